@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the run.
+
+1. Line table at this corner (transistors, 800 MHz): one short sweep with every tap
+   probed gives the tap delays tap(c) and, at one coarse code, the tree and fine
+   delays at fine codes 0, 32 and 63:  D(c, f) = tap(c) + [tree + D2(f)].
+2. Lock code: the smallest N whose N*T the line reaches with the fine code nearest
+   mid-range; the preset is two fine steps short of it (the leaf early), averaging
+   off (K = 1).
+3. The whole transistor deck (dll_core: every analog block, the code line buffers)
+   with the RTL (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's
+   d_cosim, 800 MHz through 50 ohm with 60 ps edges.
+Prints:
+  lock_cycles  reference cycles from the preset's arrival until the skew has reached
+               its settled point and stays within the lock band for the rest of the run
+  skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles
+  cpu_s        CPU seconds of the transistor run (ngspice and Icarus)
+and, for the record: the lock code, N, the fine step, the band, the dither of the settled skew.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+import linebench as lb
+import measure
+import spicerun
+
+FREQ = 800e6
+T = 1 / FREQ
+TABLE_AT = 20          # coarse code of the table sweep
+MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry in this run)
+PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
+LATENCY = 2            # loop latency in updates (RTL: one update per two clk_log cycles)
+RUN_CYCLES = 240       # reference cycles simulated
+RESET_NS = 12.0        # rst_n low for the first 12 ns (about one clk_log cycle)
+
+
+def line_table(vdd):
+    sched = [({TABLE_AT}, 0), ({TABLE_AT}, 32), ({TABLE_AT}, 63)]
+    cycles = 4
+    taps = [f"tap{i}" for i in range(lb.NCOARSE)]
+    text, _ = lb.sweep_deck("table", FREQ, sched, cycles, probes=taps)
+    spicerun.run(text, "table")
+    seg = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
+    d = measure.read_wrdata(lb.dat("table"), ["rx", "tree", "leaf"] + taps)
+    t = d["time"]
+    rx = measure.crossings(t, d["rx"], vdd / 2)
+    tapd = np.array([measure.paired_delays(rx, measure.crossings(t, d[k], vdd / 2))[-4:].mean()
+                     for k in taps])
+    if np.any(np.diff(tapd) <= 0):
+        raise measure.MeasureError("tap delays do not grow along the coarse line")
+    d1 = seg[0][0]                    # rx_out -> tree_out through tap TABLE_AT
+    tree = d1 - tapd[TABLE_AT]
+    d2 = np.array([s[1] for s in seg])  # fine 0, 32, 63
+    return tapd, tree, d2
+
+
+def lock_code(tapd, tree, d2):
+    """(N, coarse, fine real-valued) with the fine code nearest mid-range."""
+    codes = np.array([0, 32, 63])
+    best = None
+    for n in range(1, 12):
+        for c in range(len(tapd)):
+            need = n * T - tapd[c] - tree
+            if not d2[0] <= need <= d2[-1]:
+                continue
+            f = float(np.interp(need, d2, codes))
+            if MARGIN_FINE <= f <= 63 - MARGIN_FINE:
+                if best is None or abs(f - 31.5) < abs(best[2] - 31.5):
+                    best = (n, c, f)
+        if best is not None:
+            return best
+    raise measure.MeasureError("no coarse and fine code reaches a whole number of periods")
+
+
+def compile_rtl(c0, f0, run_dir):
+    vvp = os.path.join(run_dir, "dll.vvp")
+    src = [os.path.join(spicerun.ROOT, "tb/dll_cosim.sv")] + sorted(
+        os.path.join(spicerun.ROOT, "rtl", f) for f in os.listdir(os.path.join(spicerun.ROOT, "rtl"))
+        if f.endswith(".sv"))
+    cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "dll_cosim",
+           f"-Pdll_cosim.C0={c0}", f"-Pdll_cosim.F0={f0}", "-Pdll_cosim.KSEL=1"] + src
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise spicerun.BenchError("iverilog failed: " + proc.stderr[-2000:])
+    return vvp
+
+
+def loop_deck(vvp, vdd):
+    csel_in = " ".join(f"csel{i}_in" for i in range(64))
+    dig = " ".join(["dupd"] + [f"df{i}" for i in range(5, -1, -1)] + [f"dc{i}" for i in range(63, -1, -1)])
+    ana = " ".join(["upd_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
+                   [f"csel{i}_in" for i in range(63, -1, -1)])
+    t_end = RUN_CYCLES * T
+    step = T / 200
+    lines = [spicerun.preamble("deskew loop, transistors with the RTL in d_cosim", ["spice/dll_core.spice"])]
+    lines.append(".option method=trap")
+    lines.append("Vdd vdd 0 {vdd}\nVss vss 0 0")
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {T / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+                 f"{T / 2 - lb.RISE:.6e} {T:.6e})")
+    lines.append("Rsrc src pad 50")
+    lines.append(f"Vrst rstn 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})")
+    # the logic: RTL in Icarus; bridges at vdd/2 with no unknown band (Icarus would see an
+    # X between the thresholds as an extra edge)
+    lines.append("aadc [clk_log rstn dec] [dclk drst ddec] adcb")
+    lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+                 "rise_delay=1e-12 fall_delay=1e-12)")
+    lines.append(f"alogic [dclk drst ddec] [{dig}] rtl")
+    lines.append(f'.model rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50e-12')
+    lines.append(f"adac [{dig}] [{ana}] dacb")
+    lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+                 "t_rise=50e-12 t_fall=50e-12)")
+    lines.append(f"Xcore pad {csel_in} " + " ".join(f"fc{i}_in" for i in range(6)) +
+                 " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vdd vss dll_core")
+    lines.append(".control\nset num_threads=1\noption noinit")
+    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e}")
+    fc = " ".join(f"v(fc{i}_in)" for i in range(6))
+    lines.append(f"wrdata loop.dat v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log)")
+    lines.append("echo loop_done = 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def main():
+    e = spicerun.env()
+    vdd = e["vdd"]
+    tapd, tree, d2 = line_table(vdd)
+    fstep = (d2[-1] - d2[0]) / 63
+    n, c, f = lock_code(tapd, tree, d2)
+    f_lock = int(round(f))
+    f0 = f_lock + PRESET_OFFSET
+    print(f"# table: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, tree {tree * 1e9:.3f} ns, "
+          f"fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps; lock N={n} coarse {c} fine {f:.1f}; preset fine {f0}")
+    vvp = compile_rtl(c, f0, e["SIGNOFF_DIR"])
+    log, cpu = spicerun.run(loop_deck(vvp, vdd), "loop", timeout_s=3 * 3600)
+    measure.parse_figures(log, ["loop_done"])
+    names = ["rx", "leaf", "upd"] + [f"fc{i}" for i in range(6)] + ["dec", "clk_log"]
+    d = measure.read_wrdata(os.path.join(e["SIGNOFF_DIR"], "loop.dat"), names)
+    t = d["time"]
+    upd = measure.crossings(t, d["upd"], vdd / 2)
+    if upd.size < 3:
+        raise measure.MeasureError("the logic sent fewer than three code updates")
+    t_preset = upd[0]                                   # the preset's codes reach code_reg
+    rx = measure.crossings(t, d["rx"], vdd / 2)
+    leaf = measure.crossings(t, d["leaf"], vdd / 2)
+    lt, skew = measure.wrap_skew(rx, leaf, T)
+    keep = lt > t_preset + 4 * T                        # edges launched after the preset applied
+    lt, skew = lt[keep], skew[keep]
+    band = (LATENCY + 1) * fstep
+    cyc, settled = measure.lock_cycle(skew, band)
+    lock_cycles = int(round((lt[cyc] - t_preset) / T))
+    locked = skew[cyc:]
+    # fine code history (for the record)
+    codes = sum(((d[f"fc{i}"] > vdd / 2).astype(int) << i) for i in range(6))
+    print(f"# fine code: preset {f0}, final {int(codes[-1])}, range after preset "
+          f"{int(codes[t > t_preset].min())}..{int(codes[t > t_preset].max())}")
+    print(f"# settled skew dither {np.ptp(locked) * 1e12:.1f} ps p-p over {locked.size} cycles; band "
+          f"+-{band * 1e12:.1f} ps")
+    np.savetxt(os.path.join(e["SIGNOFF_DIR"], "skew.csv"),
+               np.column_stack([(lt - t_preset) / T, skew * 1e12]), delimiter=",",
+               header="cycles_after_preset,skew_ps", comments="")
+    print(f"lock_n = {n}")
+    print(f"lock_coarse = {c}")
+    print(f"lock_fine = {f_lock}")
+    print(f"fine_step_ps = {fstep * 1e12:.3f}")
+    print(f"lock_cycles = {lock_cycles}")
+    print(f"skew_ps = {locked.mean() * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.BenchError, measure.MeasureError, ValueError, OSError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

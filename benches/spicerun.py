@@ -1,0 +1,140 @@
+"""Write and run ngspice decks for the command benches.
+
+A command bench runs under `signoff run` or `signoff sim`, which set
+SIGNOFF_HEADER (models, corner, temperature, .param vdd), SIGNOFF_NETLIST (the
+listed cells), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER. Decks here
+include those, the kit's standard cells, the wire loads and the top.
+Any ngspice error, a missing output file or a missing figure fails the bench.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STD_CELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+# ngspice prints these for a failed run; each voids the bench.
+_FATAL = re.compile(
+    r"(^error\b|^\s*error:|fatal|timestep too small|singular matrix|simulation interrupted|"
+    r"could not find a valid modelname|unknown subckt|no such vector|measure .* failed|"
+    r"can't find|cannot open)",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def env():
+    """The signoff run's settings; fails outside a signoff run."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError("not run by signoff (missing " + ", ".join(missing) + "): use "
+                         "`signoff sim signoff/deskew.toml BENCH --corner tt`")
+    e = {k: os.environ[k] for k in need}
+    e["vdd"] = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not e["vdd"] > 0:
+        raise BenchError("SIGNOFF_VDD is not set to a supply voltage")
+    return e
+
+
+def preamble(title, extra_includes=()):
+    """Title line and the includes every deck of this project needs."""
+    e = env()
+    lines = [f"* {title}",
+             f".include {e['SIGNOFF_HEADER']}",
+             f".include {STD_CELLS}",
+             f".include {e['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(ROOT, 'spice/wires.spice')}"]
+    lines += [f".include {os.path.join(ROOT, p)}" for p in extra_includes]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, name, timeout_s=3600):
+    """Write `name`.sp in the run folder, run ngspice in batch mode, return (log, cpu_s).
+
+    Fails on a non-zero exit, a time-out or any error line in the log.
+    """
+    e = env()
+    deck = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
+    log = os.path.join(e["SIGNOFF_DIR"], name + ".log")
+    with open(deck, "w") as fh:
+        fh.write(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = proc.stdout + "\n" + proc.stderr
+    with open(log, "w") as fh:
+        fh.write(text)
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {log}")
+    bad = _FATAL.search(text)
+    if bad:
+        raise BenchError(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {log}")
+    print(f"# {name}: {time.time() - t0:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
+    return text, cpu
+
+
+def run_parallel(jobs, timeout_s=3600):
+    """Run several decks at once, one ngspice process (one thread) each.
+
+    jobs: list of (deck_text, name). Returns {name: (log, cpu_s)}. Any failure fails all.
+    """
+    e = env()
+    procs = {}
+    for deck_text, name in jobs:
+        deck = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
+        with open(deck, "w") as fh:
+            fh.write(deck_text)
+        out = open(os.path.join(e["SIGNOFF_DIR"], name + ".log"), "w")
+        procs[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], stdout=out,
+                                        stderr=subprocess.STDOUT), out, time.time())
+    results = {}
+    errors = []
+    for name, (p, out, t0) in procs.items():
+        try:
+            rc = p.wait(timeout=max(1, timeout_s - (time.time() - t0)))
+        except subprocess.TimeoutExpired:
+            p.kill()
+            rc = "time-out"
+        out.close()
+        path = os.path.join(e["SIGNOFF_DIR"], name + ".log")
+        with open(path) as fh:
+            text = fh.read()
+        cpu = _cpu_from_log(text)
+        if rc != 0:
+            errors.append(f"{name}: ngspice exit {rc}; see {path}")
+            continue
+        bad = _FATAL.search(text)
+        if bad:
+            errors.append(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}")
+            continue
+        print(f"# {name}: {time.time() - t0:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
+        results[name] = (text, cpu)
+    if errors:
+        raise BenchError("; ".join(errors))
+    return results
+
+
+def _cpu_from_log(text):
+    """CPU seconds from ngspice's `rusage totaltime` line (nan when absent)."""
+    m = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    if not m:
+        m = re.findall(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    return float(m[-1]) if m else float("nan")
+
+
+def bus(prefix, n):
+    """Node names prefix0 .. prefix{n-1} as one string."""
+    return " ".join(f"{prefix}{i}" for i in range(n))
