@@ -32,7 +32,8 @@ T = 1 / FREQ
 TABLE_AT = 20          # coarse code of the table sweep
 MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry in this run)
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
-LATENCY = 2            # loop latency in updates (RTL: one update per two clk_log cycles)
+BAND_STEPS = 3         # lock band +-3 fine steps: a bang-bang loop with one update of latency
+                       # (dll_ctrl's header) dithers over about +-2 steps
 RUN_CYCLES = 240       # reference cycles simulated
 RESET_NS = 12.0        # rst_n low for the first 12 ns (about one clk_log cycle)
 
@@ -81,7 +82,7 @@ def compile_rtl(c0, f0, run_dir):
         os.path.join(spicerun.ROOT, "rtl", f) for f in os.listdir(os.path.join(spicerun.ROOT, "rtl"))
         if f.endswith(".sv"))
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "dll_cosim",
-           f"-Pdll_cosim.C0={c0}", f"-Pdll_cosim.F0={f0}", "-Pdll_cosim.KSEL=1"] + src
+           f"-Pdll_cosim.C0={c0}", f"-Pdll_cosim.F0={f0}", "-Pdll_cosim.KSEL=0"] + src
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
         raise spicerun.BenchError("iverilog failed: " + proc.stderr[-2000:])
@@ -147,7 +148,7 @@ def main():
     lt, skew = measure.wrap_skew(rx, leaf, T)
     keep = lt > t_preset + 4 * T                        # edges launched after the preset applied
     lt, skew = lt[keep], skew[keep]
-    band = (LATENCY + 1) * fstep
+    band = BAND_STEPS * fstep
     cyc, settled = measure.lock_cycle(skew, band)
     lock_cycles = int(round((lt[cyc] - t_preset) / T))
     locked = skew[cyc:]

@@ -1,0 +1,94 @@
+`timescale 1ps/1ps
+// dll_cosim: the deskew DLL logic as seen by the transistor loop in ngspice (d_cosim, Icarus).
+// Not synthesised.
+//
+// Ports, in d_cosim order: clk_log, rst_n, dec (inputs), then the code bus
+//   code_bus[70:0] = {upd, fcode[5:0], csel[63:0]}
+// as three output ports, code_bus[70:64], code_bus[63:32], code_bus[31:0]. d_cosim maps a
+// vector port MSB first and the ports in order, so the 71 output nodes of the SPICE instance
+// are, in order: upd, fcode[5] .. fcode[0], csel[63] .. csel[0], exactly as one code_bus[70:0]
+// port would give. The split is needed because ngspice 45's Icarus bridge (ivlng) fails on any
+// port wider than 32 bits: 33, 40 and 71 bits hang the transient, 64 bits arrive with the upper
+// word replaced by the lower one; ports of up to 32 bits map correctly.
+// d_cosim adds its own output delay (1 ns unless its delay parameter is set), passes no Verilog
+// parameters (set them when compiling: iverilog -g2012 -Pdll_cosim.C0=20 -Pdll_cosim.F0=28 ...),
+// and shows all outputs at 0 until the first input event reaches Icarus (upd is 0 meanwhile).
+// In the deck the adc_bridge that feeds clk_log, rst_n and dec must have in_low = in_high (for
+// example both vdd/2): with an undefined band between them each analog edge reaches Icarus as
+// an X in between, and a 0 -> X -> 1 pair counts as two posedges.
+//
+// Parameters: C0, F0 preset codes (also the logic's reset codes); KSEL averaging K = 1 << KSEL;
+// FCAL fine steps per coarse step.
+//
+// Preset phase. The wrapper drives the register port itself, from its own copy of the logic's
+// two-flop reset synchroniser, counting clk_log rising edges from the release of rst_n:
+//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset, OVR set, tracking off
+//   edge 3      write OVR_CODE = {C0, F0}; upd rises: code_reg loads C0/F0
+//   edge 4      write CTRL = {KSEL, OVR 0, FREEZE 0, TRK_EN 1}; update slot, still under
+//               override: the codes stay C0/F0 (applied again by the upd of edges 5..6)
+//   edge 6      first tracking slot: the first decision (it reflects C0/F0) and the first
+//               tracked code change, applied by code_reg in the upd of edges 7..8
+// Six clk_log cycles from reset release to the first tracked change: 48 reference cycles.
+module dll_cosim #(
+  parameter logic [5:0] C0   = 6'd8,
+  parameter logic [5:0] F0   = 6'd32,
+  parameter logic [1:0] KSEL = 2'd0,
+  parameter logic [5:0] FCAL = 6'd23
+) (
+  input  logic        clk_log,
+  input  logic        rst_n,
+  input  logic        dec,
+  output logic [6:0]  code_upd_fcode,   // code_bus[70:64] = {upd, fcode[5:0]}
+  output logic [31:0] code_csel_hi,     // code_bus[63:32] = csel[63:32]
+  output logic [31:0] code_csel_lo      // code_bus[31:0]  = csel[31:0]
+);
+
+  logic [70:0] code_bus;
+
+  logic [63:0] csel;
+  logic [5:0]  fcode;
+  logic        upd, lock, lol;
+  logic [3:0]  addr;
+  logic [15:0] wdata, rdata;
+  logic        we;
+
+  // copy of the logic's reset synchroniser, then a two-step write sequence
+  logic rs1, rs2;
+  logic [1:0] st;
+  always_ff @(posedge clk_log or negedge rst_n) begin
+    if (!rst_n) begin
+      rs1 <= 1'b0;
+      rs2 <= 1'b0;
+      st  <= 2'd0;
+    end else begin
+      rs1 <= 1'b1;
+      rs2 <= rs1;
+      if (rs2 && st != 2'd2) st <= st + 2'd1;
+    end
+  end
+
+  always_comb begin
+    we    = 1'b0;
+    addr  = 4'h0;
+    wdata = 16'h0000;
+    if (rs2 && st == 2'd0) begin          // lands on edge 3
+      we    = 1'b1;
+      addr  = 4'h1;                        // OVR_CODE
+      wdata = {2'b00, C0, 2'b00, F0};
+    end else if (rs2 && st == 2'd1) begin // lands on edge 4
+      we    = 1'b1;
+      addr  = 4'h0;                        // CTRL: KSEL, TRK_EN = 1, OVR = 0, FREEZE = 0
+      wdata = {10'd0, KSEL, 4'b0001};
+    end
+  end
+
+  dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .KSEL_RST(KSEL)) u_dll (
+    .clk_log(clk_log), .rst_n(rst_n), .dec(dec),
+    .addr(addr), .wdata(wdata), .we(we), .re(1'b0), .rdata(rdata),
+    .csel(csel), .fcode(fcode), .upd(upd), .lock(lock), .lol(lol)
+  );
+
+  assign code_bus = {upd, fcode, csel};
+  assign {code_upd_fcode, code_csel_hi, code_csel_lo} = code_bus;
+
+endmodule
