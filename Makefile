@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test test-py test-rtl test-blocks loop-tt line-tt signoff sizing plots clean
+.PHONY: netlists all test test-py test-rtl test-blocks loop-tt line-tt signoff sizing plots clean
 
 all: test
 
@@ -34,3 +34,6 @@ plots:
 
 clean:
 	rm -rf build
+
+netlists:
+	$(PYTHON) spice/gen/code_reg.py

@@ -1,15 +1,23 @@
 #!/usr/bin/env python3
 """Bench `line`: the delay line on transistors with a continuous clock at 800 and 600 MHz.
 
-Prints (figures judged by signoff):
-  range_ns          line range, coarse and fine together: D(63, 63) - D(0, 0), at each frequency
-  fine_span_coarse  fine range over the largest of the 63 coarse steps, at each frequency
+Prints (figures judged by signoff), once for each frequency:
+  range_ns          line range, coarse and fine together: D(63, 63) - D(0, 0)
+  fine_span_coarse  fine range (coarse 20) over the largest of the 63 coarse steps
 and, for the datasheet and the design review (R2, R4, R9):
-  d_min_ns, coarse_step_{mean,min,max}_ps, coarse_spread_ps, coarse_spread_fine (in fine steps),
-  fine_step_ps, fine_dnl_lsb, n_800, n_600.
-Sweeps (one ngspice process each, run side by side):
-  c800: coarse 0..63 at fine 0, 800 MHz     f800: fine 0..63 at coarse 20, 800 MHz
-  c600: coarse 0..63 at fine 0, 600 MHz     f600: fine 0 and 63 at coarse 20, 600 MHz
+  d_min_ns, coarse_step_{mean,min,max}_ps, coarse_spread_ps and coarse_spread_fine (the spread
+  of the 63 coarse steps, in ps and in fine steps), fine_step_ps, fine_dnl_lsb, n_800, n_600,
+  coarse_step_600_vs_800_ps.
+Sweeps (one ngspice process each, side by side; largest time step T/200):
+  c800a, c800b  coarse 0..31 and 32..63 at fine 0, 800 MHz, each code held 2 periods
+  f800          fine codes FINE_CODES at coarse 20, 800 MHz, 3 periods each
+  x600          600 MHz: (20, 0), (20, 63), (0, 0), (63, 0), (63, 63), 3 periods each
+Every tap is probed in every sweep. The path through the tree is swept code by code at 800 MHz
+only; at 600 MHz the coarse step of code c is the tap-to-tap step measured at 600 MHz plus the
+tree path's change from c to c+1 measured at 800 MHz (the tree's gates see one edge at a time at
+either frequency), and the bench prints how far the 600 MHz tap steps lie from the 800 MHz ones.
+The fine sweep takes every bit's own step (0-1, 1-2, 3-4, 7-8, 15-16, 31-32) and steps near the
+range's ends and middle; the fine DNL is the largest of those steps against the LSB.
 """
 import sys
 
@@ -19,73 +27,89 @@ import linebench as lb
 import measure
 import spicerun
 
-CYCLES = 3        # periods each code is held (the first two let the change pass the tree)
-FINE_AT = 20      # coarse code of the fine sweep
+COARSE_CYCLES = 2
+FINE_CYCLES = 3
+FINE_AT = 20      # coarse code of the fine sweeps
+FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 62, 63]
 MARGIN = 0.3e-9   # N table: lock point at least this far inside the line's range (arch. section 6 margins)
 
 
 def main():
     e = spicerun.env()
     vdd = e["vdd"]
+    x600 = [({FINE_AT}, 0), ({FINE_AT}, 63), ({0}, 0), ({63}, 0), ({63}, 63)]
     sweeps = {
-        "c800": (800e6, [({c}, 0) for c in range(lb.NCOARSE)]),
-        "f800": (800e6, [({FINE_AT}, f) for f in range(64)]),
-        "c600": (600e6, [({c}, 0) for c in range(lb.NCOARSE)]),
-        "f600": (600e6, [({FINE_AT}, 0), ({FINE_AT}, 63), ({FINE_AT}, 0), ({FINE_AT}, 63)]),
+        "c800a": (800e6, [({c}, 0) for c in range(0, 32)], COARSE_CYCLES),
+        "c800b": (800e6, [({c}, 0) for c in range(32, 64)], COARSE_CYCLES),
+        "f800": (800e6, [({FINE_AT}, f) for f in FINE_CODES], FINE_CYCLES),
+        "x600": (600e6, x600, FINE_CYCLES),
     }
-    jobs = []
-    for name, (freq, sched) in sweeps.items():
-        text, _ = lb.sweep_deck(name, freq, sched, CYCLES)
-        jobs.append((text, name))
-    spicerun.run_parallel(jobs)
+    spicerun.run_parallel([(lb.sweep_deck(name, freq, sched, cyc)[0], name)
+                           for name, (freq, sched, cyc) in sweeps.items()])
+    res = {name: lb.measure_sweep(lb.dat(name), vdd, freq, sched, cyc)
+           for name, (freq, sched, cyc) in sweeps.items()}
 
-    res = {name: lb.measure_sweep(lb.dat(name), vdd, freq, sched, CYCLES)
-           for name, (freq, sched) in sweeps.items()}
-    figures = {}
-    for mhz in (800, 600):
-        coarse = np.array(res[f"c{mhz}"])   # rows (D1, D2) at fine 0
-        fine = np.array(res[f"f{mhz}"])
-        d1 = coarse[:, 0]
-        d2_0 = coarse[:, 1].mean()           # fine 0 through the same path
-        steps = np.diff(d1)
-        if np.any(steps <= 0):
-            bad = int(np.argmin(steps))
-            raise measure.MeasureError(f"{mhz} MHz: coarse step {bad}->{bad + 1} is not positive "
-                                       f"({steps[bad] * 1e12:.1f} ps)")
-        smin, smax, sspread = measure.spread(steps)
-        if mhz == 800:
-            d2 = fine[:, 1]
-            fstep = np.diff(d2)
-            span = d2[-1] - d2[0]
-            lsb = span / 63
-            dnl = (fstep - lsb) / lsb
-            figures["fine_step_ps"] = lsb * 1e12
-            figures["fine_dnl_lsb"] = float(np.max(np.abs(dnl)))
-            figures["coarse_spread_fine"] = sspread / lsb
-            lb.write_table(f"{lb.run_dir()}/fine800.csv", "fine_code,d2_ps",
-                           [(f, float(x * 1e12)) for f, x in enumerate(d2)])
-            lb.write_table(f"{lb.run_dir()}/coarse800.csv", "coarse_code,d_ps",
-                           [(c, float((x + d2_0) * 1e12)) for c, x in enumerate(d1)])
-        else:
-            spans = fine[1::2, 1] - fine[0::2, 1]
-            span = float(spans.mean())
-        d_min = d1[0] + d2_0
-        d_max = d1[-1] + d2_0 + span
-        period = 1 / (mhz * 1e6)
-        figures[f"n_{mhz}"] = lb.n_for(d_min, d_max, period, MARGIN)
-        print(f"range_ns = {(d_max - d_min) * 1e9:.4f}")
-        print(f"fine_span_coarse = {span / smax:.4f}")
-        print(f"# {mhz} MHz: D_min {d_min * 1e9:.3f} ns, coarse step mean {steps.mean() * 1e12:.2f} "
-              f"min {smin * 1e12:.2f} max {smax * 1e12:.2f} spread {sspread * 1e12:.2f} ps, "
-              f"fine span {span * 1e12:.1f} ps")
-        if mhz == 800:
-            figures["d_min_ns"] = d_min * 1e9
-            figures["coarse_step_mean_ps"] = steps.mean() * 1e12
-            figures["coarse_step_min_ps"] = smin * 1e12
-            figures["coarse_step_max_ps"] = smax * 1e12
-            figures["coarse_spread_ps"] = sspread * 1e12
+    # 800 MHz: every coarse code through the tree, the fine sweep
+    coarse = np.array(res["c800a"][0] + res["c800b"][0])   # (D1, D2 at fine 0) per code
+    tapd800 = res["c800a"][1]
+    d1 = coarse[:, 0]
+    dtree = d1 - tapd800                                     # selected gate and tree, per code
+    steps = np.diff(d1)
+    if np.any(steps <= 0):
+        bad = int(np.argmin(steps))
+        raise measure.MeasureError(f"800 MHz: coarse step {bad}->{bad + 1} is not positive "
+                                   f"({steps[bad] * 1e12:.1f} ps)")
+    smin, smax, sspread = measure.spread(steps)
+    fine = np.array(res["f800"][0])
+    d2 = fine[:, 1]
+    if np.any(np.diff(d2) <= 0):
+        raise measure.MeasureError("800 MHz: the fine delay does not grow with the code")
+    codes = np.array(FINE_CODES)
+    span800 = d2[-1] - d2[0]
+    lsb = span800 / 63
+    single = np.nonzero(np.diff(codes) == 1)[0]
+    dnl = (d2[single + 1] - d2[single] - lsb) / lsb
+    d2_0 = float(np.mean([coarse[:, 1].mean(), d2[0]]))      # fine 0 through the same path
+    dmin800 = d1[0] + d2_0
+    dmax800 = d1[-1] + d2_0 + span800
+
+    # 600 MHz: the five codes, and the coarse steps from the 600 MHz taps and the 800 MHz tree
+    seg600, tapd600 = res["x600"]
+    span600 = seg600[1][1] - seg600[0][1]
+    dmin600 = seg600[2][0] + seg600[2][1]
+    dmax600 = seg600[4][0] + seg600[4][1]
+    steps600 = np.diff(tapd600 + dtree)
+    if np.any(steps600 <= 0):
+        raise measure.MeasureError("600 MHz: a coarse step is not positive")
+    tapdiff = np.max(np.abs(np.diff(tapd600) - np.diff(tapd800)))
+
+    for span, dmin, dmax, smax_f in ((span800, dmin800, dmax800, smax),
+                                     (span600, dmin600, dmax600, steps600.max())):
+        print(f"range_ns = {(dmax - dmin) * 1e9:.4f}")
+        print(f"fine_span_coarse = {span / smax_f:.4f}")
+    figures = {
+        "d_min_ns": dmin800 * 1e9,
+        "d_min_600_ns": dmin600 * 1e9,
+        "coarse_step_mean_ps": steps.mean() * 1e12,
+        "coarse_step_min_ps": smin * 1e12,
+        "coarse_step_max_ps": smax * 1e12,
+        "coarse_spread_ps": sspread * 1e12,
+        "coarse_spread_fine": sspread / lsb,
+        "coarse_step_max_600_ps": steps600.max() * 1e12,
+        "coarse_step_600_vs_800_ps": tapdiff * 1e12,
+        "fine_step_ps": lsb * 1e12,
+        "fine_span_ps": span800 * 1e12,
+        "fine_span_600_ps": span600 * 1e12,
+        "fine_dnl_lsb": float(np.max(np.abs(dnl))),
+        "n_800": lb.n_for(dmin800, dmax800, 1 / 800e6, MARGIN),
+        "n_600": lb.n_for(dmin600, dmax600, 1 / 600e6, MARGIN),
+    }
     for k, v in figures.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    lb.write_table(f"{lb.run_dir()}/fine800.csv", "fine_code,d2_ps",
+                   [(int(fc), float(x * 1e12)) for fc, x in zip(codes, d2)])
+    lb.write_table(f"{lb.run_dir()}/coarse800.csv", "coarse_code,d_ps",
+                   [(c, float((x + d2_0) * 1e12)) for c, x in enumerate(d1)])
     return 0
 
 

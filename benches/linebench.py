@@ -2,19 +2,26 @@
 
 The circuit is `dll_path` (spice/dll_core.spice): receiver, coarse line, tap
 tree, fine line, spine with its leaf loads, both feeders and the divider, all
-transistors. A continuous clock drives it through 50 ohm with 60 ps edges. For
-a sweep, the coarse selects and fine bank gates are driven by the bench through
-kit buffers (standing in for code_reg), stepping through a schedule of codes;
-each code is held for a few periods and only edges that passed the changed
-gates after the change are measured.
+transistors. A clock drives it through 50 ohm with 60 ps edges. For a sweep,
+the coarse selects and fine bank gates are driven by the bench through kit
+buffers (standing in for code_reg), stepping through a schedule of codes.
+
+Start-up: the transient starts from zero (uic) with the clock held low for
+SETTLE; the circuit settles by itself (a DC operating point of this size costs
+ngspice about 100 s). The bench checks that no edge moves in the last 3 ns of
+SETTLE, so the first clock edge launches the first edge everywhere and taps,
+tree output and leaf pair with the receiver's edges by index.
 
 Delays, 50 % to 50 %:
-  D1(c)    = tree_out - rx_out   (receiver output through tap c and the tree)
+  tap(c)   = tap_c - rx_out      (every tap, every period: index pairing)
+  D1(c)    = tap(c) + [tree_out - tap_c]   (through the selected gate and the tree)
   D2(f)    = leaf3 - tree_out    (fine line at code f, spine, far leaf)
   D(c, f)  = D1(c) + D2(f)       (rx_out to the far leaf)
-Each edge is paired with the input edge that gives the delay closest to the
-previous segment's (codes step by much less than half a period), starting from
-index pairing at t = 0, where the whole path starts idle.
+A tree edge counts for a segment only if it passed the selected tap after the
+new select had settled (coarse change) and passed the fine nodes while the new
+fine code stood (fine change); the tree and fine delays of an edge are paired
+by continuity with the previous segment's (codes step by much less than half a
+period).
 """
 import os
 
@@ -48,78 +55,122 @@ def _pwl(points, vdd):
     return " ".join(out)
 
 
-def sweep_deck(title, freq, schedule, cycles, step_frac=50, probes=()):
+SETTLE = 12e-9        # clock held low while the circuit settles from zero
+QUIET = 3e-9          # ... and no edge may move in the last QUIET of it
+SEL_SETUP = 0.2e-9    # a select or bank gate settles this long after its code changes (kit buf_2)
+FINE_HOLD = 0.4e-9    # an edge needs this long past the tree output to clear the four fine nodes
+
+
+def sweep_deck(title, freq, schedule, cycles, step_frac=200):
     """Deck text for one sweep.
 
-    schedule: list of (coarse_set, fine) held `cycles` periods each, from t = 0.
-    Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and any `probes`.
+    schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE.
+    Largest time step T/200: at T/50 a 64-cell line's delay came out 8 % long with +-5 ps of
+    numerical jitter from period to period; at T/200 it is steady to 0.1 ps.
+    Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and tap0..tap63.
     """
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1.0 / freq
     seg = cycles * period
-    t_end = seg * len(schedule) + period
+    t_end = SETTLE + seg * len(schedule) + 4 * period  # the last segment's edges reach the leaf
     lines = [spicerun.preamble(f"line sweep {title}", ["spice/dll_core.spice"])]
-    lines.append(".option method=trap")
-    lines.append("Vdd vdd 0 {vdd}\nVss vss 0 0")
-    # clock source: 50 ohm source impedance, 60 ps edges, 50 % duty
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {period / 4:.6e} {RISE:.3e} {RISE:.3e} "
+    lines.append(".option method=trap klu bypass=1")
+    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
+    # clock source: 50 ohm source impedance, 60 ps edges, 50 % duty, first edge after SETTLE
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {SETTLE + period / 4:.6e} {RISE:.3e} {RISE:.3e} "
                  f"{period / 2 - RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     # code drivers: bench PWL -> kit buffer -> select / bank gate (code_reg's place)
+    starts = [0.0] + [SETTLE + k * seg for k in range(1, len(schedule))]
     for i in range(NCOARSE):
-        pts = [(k * seg, 1 if i in cs else 0) for k, (cs, _) in enumerate(schedule)]
+        pts = [(t, 1 if i in cs else 0) for t, (cs, _) in zip(starts, schedule)]
         lines.append(f"Vs{i} s{i}_d 0 PWL({_pwl(pts, vdd)})")
-        lines.append(f"Xbs{i} s{i}_d vss vss vdd vdd sel{i} sky130_fd_sc_hd__buf_2")
+        lines.append(f"Xbs{i} s{i}_d vss vss vpwr vpwr sel{i} sky130_fd_sc_hd__buf_2")
     for j, g in enumerate(FINE_GATES):
-        pts = [(k * seg, fine_gate_levels(f)[j]) for k, (_, f) in enumerate(schedule)]
+        pts = [(t, fine_gate_levels(f)[j]) for t, (_, f) in zip(starts, schedule)]
         lines.append(f"Vf{g} {g}_d 0 PWL({_pwl(pts, vdd)})")
-        lines.append(f"Xb{g} {g}_d vss vss vdd vdd {g} sky130_fd_sc_hd__buf_2")
+        lines.append(f"Xb{g} {g}_d vss vss vpwr vpwr {g} sky130_fd_sc_hd__buf_2")
     taps = spicerun.bus("tap", NCOARSE)
     sels = spicerun.bus("sel", NCOARSE)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-                 f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vdd vss dll_path")
+                 f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
     lines.append(".control\nset num_threads=1\noption noinit")
-    lines.append(f"tran {period / step_frac:.4e} {t_end:.6e} 0 {period / step_frac:.4e}")
-    extra = "".join(f" v({p})" for p in probes)
-    lines.append(f"wrdata {title}.dat v(rx_out) v(tree_out) v(leaf3){extra}")
+    lines.append(f"tran {period / step_frac:.4e} {t_end:.6e} 0 {period / step_frac:.4e} uic")
+    probes = "".join(f" v(tap{i})" for i in range(NCOARSE))
+    lines.append(f"wrdata {title}.dat v(rx_out) v(tree_out) v(leaf3){probes}")
     lines.append("echo sweep_done = 1\n.endc\n.end\n")
     return "\n".join(lines), t_end
 
 
+def edges_after_settle(t, v, vdd, name):
+    """Rising edges after SETTLE; fails if the node moved in the last QUIET of SETTLE."""
+    r = measure.crossings(t, v, vdd / 2, "rise")
+    f = measure.crossings(t, v, vdd / 2, "fall")
+    moving = np.concatenate([r, f])
+    if np.any((moving > SETTLE - QUIET) & (moving < SETTLE)):
+        raise measure.MeasureError(f"{name} still moves at the end of the settling time")
+    return r[r >= SETTLE]
+
+
 def measure_sweep(path, vdd, freq, schedule, cycles):
-    """Per segment: mean D1 and D2 (seconds), from the sweep's wrdata file."""
+    """Per segment: (D1, D2) in seconds, and the tap delays tap(c), from the sweep's wrdata file."""
     period = 1.0 / freq
     seg = cycles * period
-    d = measure.read_wrdata(path, ["rx", "tree", "leaf"])
+    taps = [f"tap{i}" for i in range(NCOARSE)]
+    d = measure.read_wrdata(path, ["rx", "tree", "leaf"] + taps)
     t = d["time"]
-    rx = measure.crossings(t, d["rx"], vdd / 2, "rise")
-    tree = measure.crossings(t, d["tree"], vdd / 2, "rise")
-    leaf = measure.crossings(t, d["leaf"], vdd / 2, "rise")
-    if min(rx.size, tree.size, leaf.size) < 2:
+    rx = edges_after_settle(t, d["rx"], vdd, "rx_out")
+    tree = edges_after_settle(t, d["tree"], vdd, "tree_out")
+    leaf = edges_after_settle(t, d["leaf"], vdd, "leaf3")
+    if min(rx.size, tree.size, leaf.size) < 3:
         raise measure.MeasureError(f"{path}: the line does not toggle (rx {rx.size}, tree {tree.size}, "
                                    f"leaf {leaf.size} rising edges)")
-    d1_prev = tree[0] - rx[0]
+    tap_edges = []
+    tapd = np.zeros(NCOARSE)
+    for i, name in enumerate(taps):
+        te = edges_after_settle(t, d[name], vdd, name)
+        dd = measure.paired_delays(rx, te)
+        if np.ptp(dd) > 5e-12:
+            raise measure.MeasureError(f"{path}: {name} delay varies by {np.ptp(dd) * 1e12:.1f} ps: lost edge")
+        tapd[i] = dd.mean()
+        tap_edges.append(te)
+    c0 = min(schedule[0][0])
+    dtree_prev = tree[0] - tap_edges[c0][0]
     d2_prev = leaf[0] - tree[0]
-    if d1_prev <= 0 or d2_prev <= 0:
-        raise measure.MeasureError(f"{path}: first edges out of order at start-up")
+    if dtree_prev <= 0 or d2_prev <= 0:
+        raise measure.MeasureError(f"{path}: first edges out of order after the settling time")
     out = []
-    for k in range(len(schedule)):
-        t0 = k * seg
-        us = tree[(tree >= t0 + 2 * period) & (tree < t0 + seg + 0.3 * period)]
-        if us.size == 0:
-            raise measure.MeasureError(f"{path}: no settled tree edge in segment {k}")
-        d1s, d2s = [], []
-        for u in us:
-            c1 = u - rx[rx < u]
+    for k, (cs, f) in enumerate(schedule):
+        t0 = SETTLE + k * seg
+        t1 = t0 + seg
+        c = min(cs)  # the rising edge follows the earliest selected tap
+        before = schedule[k - 1] if k > 0 else (cs, f)
+        after = schedule[k + 1] if k + 1 < len(schedule) else (cs, f)
+        dts, d2s = [], []
+        for u in tree[(tree > t0) & (tree < t1 + 2 * period)]:
+            cand = tap_edges[c][tap_edges[c] < u]
+            if cand.size == 0:
+                continue
+            tau = cand[np.argmin(np.abs(u - cand - dtree_prev))]
+            if cs != before[0] and tau <= t0 + SEL_SETUP:
+                continue      # passed the gate before the new select had settled
+            if f != before[1] and u <= t0 + SEL_SETUP:
+                continue      # reached the fine nodes before the new banks had settled
+            if cs != after[0] and tau >= t1 - 0.05e-9:
+                continue      # the select changed before the edge passed the gate
+            if f != after[1] and u + FINE_HOLD >= t1:
+                continue      # the banks changed before the edge cleared the fine nodes
             c2 = leaf[leaf > u] - u
-            if c1.size == 0 or c2.size == 0:
-                raise measure.MeasureError(f"{path}: segment {k}: tree edge with no partner")
-            d1s.append(c1[np.argmin(np.abs(c1 - d1_prev))])
+            if c2.size == 0:
+                raise measure.MeasureError(f"{path}: segment {k}: tree edge with no leaf edge")
+            dts.append(u - tau)
             d2s.append(c2[np.argmin(np.abs(c2 - d2_prev))])
-        d1_prev, d2_prev = float(np.mean(d1s)), float(np.mean(d2s))
-        out.append((d1_prev, d2_prev))
-    return out
+        if not dts:
+            raise measure.MeasureError(f"{path}: no settled edge in segment {k}")
+        dtree_prev, d2_prev = float(np.mean(dts)), float(np.mean(d2s))
+        out.append((tapd[c] + dtree_prev, d2_prev))
+    return out, tapd
 
 
 def n_for(d_min, d_max, period, margin):

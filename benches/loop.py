@@ -34,27 +34,21 @@ MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry 
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
 BAND_STEPS = 3         # lock band +-3 fine steps: a bang-bang loop with one update of latency
                        # (dll_ctrl's header) dithers over about +-2 steps
-RUN_CYCLES = 240       # reference cycles simulated
-RESET_NS = 12.0        # rst_n low for the first 12 ns (about one clk_log cycle)
+RUN_CYCLES = int(os.environ.get("LOOP_DEBUG_CYCLES", "150"))  # reference cycles simulated
+RESET_NS = 2.0         # rst_n released 2 ns after the clock starts (reset held through the settling)
+STEP_FRAC = 200        # largest time step T/200 (6.25 ps), as in the line sweeps
 
 
 def line_table(vdd):
     sched = [({TABLE_AT}, 0), ({TABLE_AT}, 32), ({TABLE_AT}, 63)]
-    cycles = 4
-    taps = [f"tap{i}" for i in range(lb.NCOARSE)]
-    text, _ = lb.sweep_deck("table", FREQ, sched, cycles, probes=taps)
+    cycles = 3
+    text, _ = lb.sweep_deck("table", FREQ, sched, cycles)
     spicerun.run(text, "table")
-    seg = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
-    d = measure.read_wrdata(lb.dat("table"), ["rx", "tree", "leaf"] + taps)
-    t = d["time"]
-    rx = measure.crossings(t, d["rx"], vdd / 2)
-    tapd = np.array([measure.paired_delays(rx, measure.crossings(t, d[k], vdd / 2))[-4:].mean()
-                     for k in taps])
+    seg, tapd = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
     if np.any(np.diff(tapd) <= 0):
         raise measure.MeasureError("tap delays do not grow along the coarse line")
-    d1 = seg[0][0]                    # rx_out -> tree_out through tap TABLE_AT
-    tree = d1 - tapd[TABLE_AT]
-    d2 = np.array([s[1] for s in seg])  # fine 0, 32, 63
+    tree = seg[0][0] - tapd[TABLE_AT]   # selected gate and tree, tap TABLE_AT -> tree_out
+    d2 = np.array([x[1] for x in seg])  # fine 0, 32, 63
     return tapd, tree, d2
 
 
@@ -94,15 +88,17 @@ def loop_deck(vvp, vdd):
     dig = " ".join(["dupd"] + [f"df{i}" for i in range(5, -1, -1)] + [f"dc{i}" for i in range(63, -1, -1)])
     ana = " ".join(["upd_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
                    [f"csel{i}_in" for i in range(63, -1, -1)])
-    t_end = RUN_CYCLES * T
-    step = T / 200
+    t_end = lb.SETTLE + RUN_CYCLES * T
+    step = T / STEP_FRAC
     lines = [spicerun.preamble("deskew loop, transistors with the RTL in d_cosim", ["spice/dll_core.spice"])]
-    lines.append(".option method=trap")
-    lines.append("Vdd vdd 0 {vdd}\nVss vss 0 0")
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {T / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+    lines.append(".option method=trap klu bypass=1")
+    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
+    # clock held low while the circuit settles from zero (as in the line sweeps), then runs
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {lb.SETTLE + T / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
                  f"{T / 2 - lb.RISE:.6e} {T:.6e})")
     lines.append("Rsrc src pad 50")
-    lines.append(f"Vrst rstn 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})")
+    t_rst = lb.SETTLE + RESET_NS * 1e-9
+    lines.append(f"Vrst rstn 0 PWL(0 0 {t_rst:.6e} 0 {t_rst + 50e-12:.6e} {{vdd}})")
     # the logic: RTL in Icarus; bridges at vdd/2 with no unknown band (Icarus would see an
     # X between the thresholds as an extra edge)
     lines.append("aadc [clk_log rstn dec] [dclk drst ddec] adcb")
@@ -114,9 +110,9 @@ def loop_deck(vvp, vdd):
     lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
                  "t_rise=50e-12 t_fall=50e-12)")
     lines.append(f"Xcore pad {csel_in} " + " ".join(f"fc{i}_in" for i in range(6)) +
-                 " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vdd vss dll_core")
+                 " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")
-    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e}")
+    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
     lines.append(f"wrdata loop.dat v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log)")
     lines.append("echo loop_done = 1\n.endc\n.end\n")

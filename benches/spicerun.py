@@ -3,7 +3,7 @@
 A command bench runs under `signoff run` or `signoff sim`, which set
 SIGNOFF_HEADER (models, corner, temperature, .param vdd), SIGNOFF_NETLIST (the
 listed cells), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER. Decks here
-include those, the kit's standard cells, the wire loads and the top.
+include those, the kit's standard cells and the top (the listed cells bring the wire loads).
 Any ngspice error, a missing output file or a missing figure fails the bench.
 """
 import os
@@ -49,8 +49,7 @@ def preamble(title, extra_includes=()):
     lines = [f"* {title}",
              f".include {e['SIGNOFF_HEADER']}",
              f".include {STD_CELLS}",
-             f".include {e['SIGNOFF_NETLIST']}",
-             f".include {os.path.join(ROOT, 'spice/wires.spice')}"]
+             f".include {e['SIGNOFF_NETLIST']}"]
     lines += [f".include {os.path.join(ROOT, p)}" for p in extra_includes]
     return "\n".join(lines) + "\n"
 

@@ -46,6 +46,10 @@ def test_good_block_counts():
     assert netlist.check_block(open(os.path.join(CASES, "good_inv.spice")).read()) == 3
 
 
+def test_estimated_load_passes():
+    assert netlist.check_block(open(os.path.join(CASES, "estimated_load.spice")).read()) == 1
+
+
 def test_unclosed_subckt_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.subckts(".subckt a x y\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")

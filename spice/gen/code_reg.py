@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Writes spice/code_reg.spice: the header and cell subcircuits from code_reg_header.txt, then the
+64 coarse select cells and 7 fine bank cells, whose per-bit lines differ only in their index.
+Run: python3 spice/gen/code_reg.py (or make netlists)."""
+N=64
+def ports(p,n): return ' '.join(f'{p}{i}' for i in range(n))
+def wrap(words, lead='+ ', width=96):
+    out=[];line=''
+    for w in words.split():
+        if len(line)+len(w)+1>width: out.append(line); line=''
+        line+=(' ' if line else '')+w
+    out.append(line)
+    return '\n'.join([out[0]]+[lead+l for l in out[1:]])
+import os
+HERE = os.path.dirname(os.path.abspath(__file__))
+hdr = open(os.path.join(HERE, 'code_reg_header.txt')).read()
+body=[]
+body.append(wrap('.subckt code_reg '+ports('csel',N)+' fc0 fc1 fc2 fc3 fc4 fc5 upd '+ports('tap',N)+
+    ' ck1 ck2 ck3 ck4 '+ports('sel',N)+' fb0 fb1 fb2 fb3 fb4 fb5a fb5b vdd vss'))
+body.append('''
+* ---- update pulse: updp = 1 for exactly two reference periods, starting 1..2 periods after upd
+* rises (three kit flops on tap0's falling edge; updp = q1 AND NOT q3). It ends 3..4 periods after
+* upd rises, 4 periods before the slot edge where upd falls and the codes change: no cell is
+* transparent when the codes move, whatever the skew between upd and the code lines.
+* tap0 carries the same code_reg load as every other tap: one minimum inverter (here it clocks the
+* flops).
+Xk0 tap0 tb0 vdd vss cr_inv
+Xq1 tb0 upd vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+Xq2 tb0 q1 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+Xq3 tb0 q2 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+Xpa q3 q1 vss vss vdd vdd updp0 sky130_fd_sc_hd__and2b_1
+* clkbuf_16 drives the 71 transmission gates and, through the open ones (cells whose clock is
+* low, about half), their g nodes (two 3.5 um stack gates, ~9 fF each): ~300 fF, plus the
+* ~400 um line along the register (met1 estimate 0.08 fF/um: 32 fF). Its edge sets each cell's
+* capture aperture: if updp is still rising when a cell's clock rises, g is caught part-way and
+* the write is weak and late (with a buf_4 here, a 600 ps edge, 2 of 8 phases wrote late at ss).
+Xpb updp0 vss vss vdd vdd updp sky130_fd_sc_hd__clkbuf_16
+Cupdp updp vss {32e-15*sw_fox_cap}
+''')
+body.append('* ---- coarse bits: bit i is clocked by tap(i+1), so its select moves at t(i) + dc + t_write,')
+body.append('* never before the window [t(i)+dc, t(i)+T/2-dc] opens; bit 63 uses tap63 delayed by two')
+body.append('* inverters (a stand-in for tap64: 2 inverter delays + t_write > dc at every corner)')
+for i in range(N):
+    t = f'tap{i+1}' if i<N-1 else 'tap64'
+    if i==N-1:
+        body.append('Xt64 tb63 tap64 vdd vss cr_inv')
+    body.append(f'Xc{i+1 if i<N-1 else 64} {t} tb{i+1 if i<N-1 else 64} tl{i+1 if i<N-1 else 64} g{i} updp vdd vss cr_clk')
+    body.append(f'Xb{i} tl{i+1 if i<N-1 else 64} g{i} csel{i} sel{i} sb{i} vdd vss cr_lat')
+body.append('''
+* ---- fine banks: the cells of node k are clocked by ck_k, which rises once the rising edge has
+* passed node k; node k then stays low for ~T/2 and the bank switches with 0 V on both plates'
+* sides (no charge sharing). One clock cell per bank (ck4 clocks four); fc5 drives both halves of bit 5.
+Xf5a ck1 kb5a gf5a updp vdd vss cr_fclk
+Xf5b ck2 kb5b gf5b updp vdd vss cr_fclk
+Xf4 ck3 kb4 gf4 updp vdd vss cr_fclk
+Xf3 ck4 kb3 gf3 updp vdd vss cr_fclk
+Xf2 ck4 kb2 gf2 updp vdd vss cr_fclk
+Xf1 ck4 kb1 gf1 updp vdd vss cr_fclk
+Xf0 ck4 kb0 gf0 updp vdd vss cr_fclk
+Xl5a ck1 gf5a fc5 q5a qb5a vdd vss cr_flat
+Xl5b ck2 gf5b fc5 q5b qb5b vdd vss cr_flat
+Xl4 ck3 gf4 fc4 q4 qb4 vdd vss cr_flat
+Xl3 ck4 gf3 fc3 q3f qb3 vdd vss cr_flat
+Xl2 ck4 gf2 fc2 q2f qb2 vdd vss cr_flat
+Xl1 ck4 gf1 fc1 q1f qb1 vdd vss cr_flat
+Xl0 ck4 gf0 fc0 q0f qb0 vdd vss cr_flat
+* bank gate drivers (from q, through a minimum inverter): the 16-unit switches are 8 um of lvt
+* gate (~11 fF): 1/2 um gives a ~50 ps edge at tt; 0.7/1.4 for the 8-unit bank, minimum below
+Xd5a q5a fb5a vdd vss cr_fout
+Xd5b q5b fb5b vdd vss cr_fout
+Xd4 q4 fb4 vdd vss cr_fout
+Xd3 q3f fb3 vdd vss cr_fout07
+Xd2 q2f fb2 vdd vss cr_fout04
+Xd1 q1f fb1 vdd vss cr_fout04
+Xd0 q0f fb0 vdd vss cr_fout04
+.ends code_reg
+''')
+import sys
+open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice'), 'w').write(hdr + '\n'.join(body) + '\n')
