@@ -5,11 +5,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all test test-py test-rtl test-blocks loop-tt line-tt signoff sizing plots clean
+.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt signoff sizing plots clean
 
 all: test
 
-test: test-py test-rtl
+# Python packages the benches and tests import (from PyPI).
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps test-py test-rtl
 
 test-py:
 	$(PYTHON) -m pytest -q tests
@@ -17,14 +21,14 @@ test-py:
 test-rtl:
 	$(MAKE) -C tb test
 
-loop-tt:
+loop-tt: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-line-tt:
+line-tt: deps
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 6 $(CONFIG)
 
 sizing:
 	$(PYTHON) sizing/sizing.py

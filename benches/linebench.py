@@ -59,21 +59,33 @@ SETTLE = 12e-9        # clock held low while the circuit settles from zero
 QUIET = 3e-9          # ... and no edge may move in the last QUIET of it
 SEL_SETUP = 0.2e-9    # a select or bank gate settles this long after its code changes (kit buf_2)
 FINE_HOLD = 0.4e-9    # an edge needs this long past the tree output to clear the four fine nodes
+LEAD = 7e-9           # the first code is held this much longer: the first edge must reach tap 63
+                      # (about 5.8 ns at ss) within it
 
 
-def sweep_deck(title, freq, schedule, cycles, step_frac=200):
+def segment(k, seg):
+    """Start and end of segment k of a sweep whose codes are held `seg` each."""
+    t0 = SETTLE if k == 0 else SETTLE + LEAD + k * seg
+    return t0, SETTLE + LEAD + (k + 1) * seg
+
+
+def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False):
     """Deck text for one sweep.
 
-    schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE.
+    schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE (the first
+    one LEAD longer).
     Largest time step T/200: at T/50 a 64-cell line's delay came out 8 % long with +-5 ps of
     numerical jitter from period to period; at T/200 it is steady to 0.1 ps.
+    code_reg_load: add the real code_reg on the taps and fine-node clocks, its code inputs held
+    at 0 and its outputs unused, so that the line carries the loads it has in dll_core (about
+    2 ps a coarse cell at tt). The line bench leaves it out to halve its CPU time.
     Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and tap0..tap63.
     """
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1.0 / freq
     seg = cycles * period
-    t_end = SETTLE + seg * len(schedule) + 4 * period  # the last segment's edges reach the leaf
+    t_end = segment(len(schedule) - 1, seg)[1] + 4 * period  # the last segment's edges reach the leaf
     lines = [spicerun.preamble(f"line sweep {title}", ["spice/dll_core.spice"])]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
@@ -82,7 +94,7 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200):
                  f"{period / 2 - RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     # code drivers: bench PWL -> kit buffer -> select / bank gate (code_reg's place)
-    starts = [0.0] + [SETTLE + k * seg for k in range(1, len(schedule))]
+    starts = [0.0] + [segment(k, seg)[0] for k in range(1, len(schedule))]
     for i in range(NCOARSE):
         pts = [(t, 1 if i in cs else 0) for t, (cs, _) in zip(starts, schedule)]
         lines.append(f"Vs{i} s{i}_d 0 PWL({_pwl(pts, vdd)})")
@@ -95,10 +107,15 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200):
     sels = spicerun.bus("sel", NCOARSE)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
                  f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
+    if code_reg_load:
+        held = " ".join(["vss"] * (NCOARSE + 7))
+        lines.append(f"Xcr {held} {taps} ck1 ck2 ck3 ck4 {spicerun.bus('ucr_sel', NCOARSE)} "
+                     f"{spicerun.bus('ucr_fb', 7)} vpwr vss code_reg")
     lines.append(".control\nset num_threads=1\noption noinit")
+    probes = "v(rx_out) v(tree_out) v(leaf3)" + "".join(f" v(tap{i})" for i in range(NCOARSE))
+    lines.append(f"save {probes}")  # only what is measured: all nodes would take gigabytes
     lines.append(f"tran {period / step_frac:.4e} {t_end:.6e} 0 {period / step_frac:.4e} uic")
-    probes = "".join(f" v(tap{i})" for i in range(NCOARSE))
-    lines.append(f"wrdata {title}.dat v(rx_out) v(tree_out) v(leaf3){probes}")
+    lines.append(f"wrdata {title}.dat {probes}")
     lines.append("echo sweep_done = 1\n.endc\n.end\n")
     return "\n".join(lines), t_end
 
@@ -142,8 +159,7 @@ def measure_sweep(path, vdd, freq, schedule, cycles):
         raise measure.MeasureError(f"{path}: first edges out of order after the settling time")
     out = []
     for k, (cs, f) in enumerate(schedule):
-        t0 = SETTLE + k * seg
-        t1 = t0 + seg
+        t0, t1 = segment(k, seg)
         c = min(cs)  # the rising edge follows the earliest selected tap
         before = schedule[k - 1] if k > 0 else (cs, f)
         after = schedule[k + 1] if k + 1 < len(schedule) else (cs, f)
@@ -153,6 +169,8 @@ def measure_sweep(path, vdd, freq, schedule, cycles):
             if cand.size == 0:
                 continue
             tau = cand[np.argmin(np.abs(u - cand - dtree_prev))]
+            if abs(u - tau - dtree_prev) > period / 4:
+                continue      # no tap edge fits: a glitch of a code change, not a clock edge
             if cs != before[0] and tau <= t0 + SEL_SETUP:
                 continue      # passed the gate before the new select had settled
             if f != before[1] and u <= t0 + SEL_SETUP:

@@ -12,8 +12,10 @@
    d_cosim, 800 MHz through 50 ohm with 60 ps edges.
 Prints:
   lock_cycles  reference cycles from the preset's arrival until the skew has reached
-               its settled point and stays within the lock band for the rest of the run
-  skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles
+               its settled point and stays within the lock band for the rest of the run,
+               dithering across it (a run that does not lock prints its length plus one)
+  skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles (without
+               lock: over the run's last quarter)
   cpu_s        CPU seconds of the transistor run (ngspice and Icarus)
 and, for the record: the lock code, N, the fine step, the band, the dither of the settled skew.
 """
@@ -34,27 +36,34 @@ MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry 
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
 BAND_STEPS = 3         # lock band +-3 fine steps: a bang-bang loop with one update of latency
                        # (dll_ctrl's header) dithers over about +-2 steps
-RUN_CYCLES = int(os.environ.get("LOOP_DEBUG_CYCLES", "150"))  # reference cycles simulated
+RUN_CYCLES = 150       # reference cycles simulated after the settling time
 RESET_NS = 2.0         # rst_n released 2 ns after the clock starts (reset held through the settling)
 STEP_FRAC = 200        # largest time step T/200 (6.25 ps), as in the line sweeps
 
 
+TABLE_FINE = [0, 8, 15, 16, 24, 31, 32, 40, 47, 48, 56, 63]
+
+
 def line_table(vdd):
-    sched = [({TABLE_AT}, 0), ({TABLE_AT}, 32), ({TABLE_AT}, 63)]
-    cycles = 3
-    text, _ = lb.sweep_deck("table", FREQ, sched, cycles)
+    """Tap delays, tree delay at TABLE_AT and D2 at the TABLE_FINE codes, on the line as it is in
+    dll_core (code_reg's loads on the taps and fine nodes included)."""
+    sched = [({TABLE_AT}, f) for f in TABLE_FINE]
+    cycles = 2
+    text, _ = lb.sweep_deck("table", FREQ, sched, cycles, code_reg_load=True)
     spicerun.run(text, "table")
     seg, tapd = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
     if np.any(np.diff(tapd) <= 0):
         raise measure.MeasureError("tap delays do not grow along the coarse line")
     tree = seg[0][0] - tapd[TABLE_AT]   # selected gate and tree, tap TABLE_AT -> tree_out
-    d2 = np.array([x[1] for x in seg])  # fine 0, 32, 63
+    d2 = np.array([x[1] for x in seg])
+    if np.any(np.diff(d2) <= 0):
+        raise measure.MeasureError("the fine delay does not grow with the code")
     return tapd, tree, d2
 
 
 def lock_code(tapd, tree, d2):
     """(N, coarse, fine real-valued) with the fine code nearest mid-range."""
-    codes = np.array([0, 32, 63])
+    codes = np.array(TABLE_FINE)
     best = None
     for n in range(1, 12):
         for c in range(len(tapd)):
@@ -112,9 +121,11 @@ def loop_deck(vvp, vdd):
     lines.append(f"Xcore pad {csel_in} " + " ".join(f"fc{i}_in" for i in range(6)) +
                  " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")
-    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
-    lines.append(f"wrdata loop.dat v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log)")
+    probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log)"
+    lines.append(f"save {probes}")  # only what is measured: all nodes would take gigabytes
+    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic")
+    lines.append(f"wrdata loop.dat {probes}")
     lines.append("echo loop_done = 1\n.endc\n.end\n")
     return "\n".join(lines)
 
@@ -145,9 +156,16 @@ def main():
     keep = lt > t_preset + 4 * T                        # edges launched after the preset applied
     lt, skew = lt[keep], skew[keep]
     band = BAND_STEPS * fstep
-    cyc, settled = measure.lock_cycle(skew, band)
-    lock_cycles = int(round((lt[cyc] - t_preset) / T))
-    locked = skew[cyc:]
+    try:
+        cyc, settled = measure.lock_cycle(skew, band)
+        lock_cycles = int(round((lt[cyc] - t_preset) / T))
+        locked = skew[cyc:]
+    except measure.MeasureError as exc:
+        # not locked within the run: the figure is the run's length after the preset plus one
+        # (the lock takes longer than that), and the skew is the mean of the run's last quarter
+        print(f"# not locked: {exc}")
+        lock_cycles = int(round((lt[-1] - t_preset) / T)) + 1
+        locked = skew[-(skew.size // 4):]
     # fine code history (for the record)
     codes = sum(((d[f"fc{i}"] > vdd / 2).astype(int) << i) for i in range(6))
     print(f"# fine code: preset {f0}, final {int(codes[-1])}, range after preset "

@@ -150,8 +150,10 @@ def lock_cycle(skews, band):
     locked at the later of (a) the first cycle at which the skew reaches or
     crosses the settled point from the side where it started, and (b) the cycle
     after the last one whose skew lies more than `band` from the settled point.
-    A run whose skew never reaches the settled point, or that leaves the band in
-    its last quarter, has not locked: MeasureError.
+    A run whose skew never reaches the settled point, leaves the band in its last
+    quarter, or does not cross the settled point at least twice in its second half
+    (a bang-bang loop in lock dithers across it; a slow walk does not), has not
+    locked: MeasureError.
     Returns (cycle index, settled point).
     """
     s = np.asarray(skews, dtype=float)
@@ -173,6 +175,10 @@ def lock_cycle(skews, band):
     last_out = int(outside[-1]) + 1 if outside.size else 0
     if last_out > n - n // 4:
         raise MeasureError("lock_cycle: the skew leaves the lock band in the last quarter of the run")
+    half = np.sign(s[n // 2:] - settled)
+    half = half[half != 0]
+    if np.count_nonzero(half[1:] != half[:-1]) < 2:
+        raise MeasureError("lock_cycle: no dither across the settled point in the second half: not locked")
     return max(reached, last_out), settled
 
 

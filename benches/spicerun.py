@@ -85,45 +85,57 @@ def run(deck_text, name, timeout_s=3600):
     return text, cpu
 
 
-def run_parallel(jobs, timeout_s=3600):
-    """Run several decks at once, one ngspice process (one thread) each.
+def run_parallel(jobs, width=2, timeout_s=3600):
+    """Run several decks, at most `width` at once, one ngspice process (one thread) each.
 
-    jobs: list of (deck_text, name). Returns {name: (log, cpu_s)}. Any failure fails all.
+    Each ngspice process of a line deck holds about 1.7 GB (the kit gives every transistor its
+    own model cards), so the width bounds the bench's memory. jobs: list of (deck_text, name).
+    Returns {name: (log, cpu_s)}. Any failure fails all.
     """
-    e = env()
-    procs = {}
-    for deck_text, name in jobs:
-        deck = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
-        with open(deck, "w") as fh:
-            fh.write(deck_text)
-        out = open(os.path.join(e["SIGNOFF_DIR"], name + ".log"), "w")
-        procs[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], stdout=out,
-                                        stderr=subprocess.STDOUT), out, time.time())
+    spicerun_dir = env()["SIGNOFF_DIR"]
+    queue = list(jobs)
+    running = {}
     results = {}
     errors = []
-    for name, (p, out, t0) in procs.items():
-        try:
-            rc = p.wait(timeout=max(1, timeout_s - (time.time() - t0)))
-        except subprocess.TimeoutExpired:
-            p.kill()
-            rc = "time-out"
-        out.close()
-        path = os.path.join(e["SIGNOFF_DIR"], name + ".log")
-        with open(path) as fh:
-            text = fh.read()
-        cpu = _cpu_from_log(text)
-        if rc != 0:
-            errors.append(f"{name}: ngspice exit {rc}; see {path}")
-            continue
-        bad = _FATAL.search(text)
-        if bad:
-            errors.append(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}")
-            continue
-        print(f"# {name}: {time.time() - t0:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
-        results[name] = (text, cpu)
+    t_start = time.time()
+    while queue or running:
+        while queue and len(running) < width:
+            deck_text, name = queue.pop(0)
+            deck = os.path.join(spicerun_dir, name + ".sp")
+            with open(deck, "w") as fh:
+                fh.write(deck_text)
+            out = open(os.path.join(spicerun_dir, name + ".log"), "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=spicerun_dir, stdout=out,
+                                              stderr=subprocess.STDOUT), out, time.time())
+        time.sleep(1)
+        for name in [n for n, (p, _, _) in running.items() if p.poll() is not None]:
+            p, out, t0 = running.pop(name)
+            out.close()
+            _collect(name, p.returncode, t0, spicerun_dir, results, errors)
+        if time.time() - t_start > timeout_s:
+            for name, (p, out, t0) in running.items():
+                p.kill()
+                out.close()
+                errors.append(f"{name}: ngspice ran past {timeout_s} s")
+            break
     if errors:
         raise BenchError("; ".join(errors))
     return results
+
+
+def _collect(name, rc, t0, run_dir, results, errors):
+    path = os.path.join(run_dir, name + ".log")
+    with open(path) as fh:
+        text = fh.read()
+    if rc != 0:
+        errors.append(f"{name}: ngspice exit {rc}; see {path}")
+        return
+    bad = _FATAL.search(text)
+    if bad:
+        errors.append(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}")
+        return
+    print(f"# {name}: {time.time() - t0:.1f} s wall, {_cpu_from_log(text):.1f} s CPU", file=sys.stderr)
+    results[name] = (text, _cpu_from_log(text))
 
 
 def _cpu_from_log(text):

@@ -86,6 +86,13 @@ def test_lock_cycle_never_settles():
         m.lock_cycle(np.concatenate([ramp, ramp]), band=2e-12)
 
 
+def test_lock_cycle_slow_walk_is_not_lock():
+    # a walk of 0.5 ps a cycle stays inside a 9 ps band around its own mean but never dithers
+    walk = np.linspace(90, 70, 40) * 1e-12
+    with pytest.raises(m.MeasureError):
+        m.lock_cycle(walk, band=9e-12)
+
+
 def test_segment_means():
     times = np.arange(0, 10, 1.0)
     vals = np.array([9, 9, 1, 1, 9, 9, 3, 3, 3, 3], dtype=float)

@@ -42,7 +42,7 @@ def tuning():
     b.set_ylabel("added delay (ps)")
     b.grid(alpha=0.3)
     fig.suptitle("Delay line at 800 MHz, tt 1.80 V 27 C: schematic, line bench "
-                 "(signoff sim deskew line --corner tt)", fontsize=8)
+                 "(signoff sim signoff/deskew.toml line --corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "tuning_curve.png"), dpi=90)
 
@@ -57,7 +57,7 @@ def lock():
     ax.set_ylabel("skew rx_out to far leaf (ps)")
     ax.grid(alpha=0.3)
     ax.set_title("Closed loop on transistors with the RTL, 800 MHz, tt, K = 1: schematic,\n"
-                 "loop bench (signoff sim deskew loop --corner tt)", fontsize=8)
+                 "loop bench (signoff sim signoff/deskew.toml loop --corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "lock_transient.png"), dpi=90)
 
