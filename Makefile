@@ -34,7 +34,7 @@ sizing:
 	$(PYTHON) sizing/sizing.py
 
 plots:
-	$(PYTHON) doc/plots/plots.py
+	$(PYTHON) doc/plots/plots.py build/signoff/deskew
 
 clean:
 	rm -rf build

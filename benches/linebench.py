@@ -145,12 +145,14 @@ def measure_sweep(path, vdd, freq, schedule, cycles):
                                    f"leaf {leaf.size} rising edges)")
     tap_edges = []
     tapd = np.zeros(NCOARSE)
+    steady = rx >= SETTLE + LEAD   # after the start-up lead: code_reg's update-pulse flops, when
+                                   # present, come out of their power-up state within it
     for i, name in enumerate(taps):
         te = edges_after_settle(t, d[name], vdd, name)
         dd = measure.paired_delays(rx, te)
-        if np.ptp(dd) > 5e-12:
+        if np.ptp(dd) > period / 4:
             raise measure.MeasureError(f"{path}: {name} delay varies by {np.ptp(dd) * 1e12:.1f} ps: lost edge")
-        tapd[i] = dd.mean()
+        tapd[i] = dd[steady[:dd.size]].mean()
         tap_edges.append(te)
     c0 = min(schedule[0][0])
     dtree_prev = tree[0] - tap_edges[c0][0]

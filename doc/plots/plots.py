@@ -4,8 +4,11 @@
   doc/tuning_curve.png   line delay against code at 800 MHz, typical corner (line bench)
   doc/lock_transient.png far-leaf skew per reference cycle after the preset (loop bench, typical)
 
-Run after `make line-tt` and `make loop-tt` (signoff sim, typical corner); both figures come
-from schematic runs (transistors with estimated wire loads). Each PNG names its run.
+Usage: python3 doc/plots/plots.py [RUN]   where RUN is a sign-off output folder holding
+spec/line/tt and spec/loop/tt (default: build/signoff/deskew, left by `signoff run`; the folders
+that `make line-tt` and `make loop-tt` leave serve too: build/signoff/deskew.sim.line and
+build/signoff/deskew.sim.loop). Both figures come from schematic runs (transistors with junction
+areas and estimated wire loads). Each PNG names its run.
 """
 import csv
 import os
@@ -28,8 +31,16 @@ def table(path):
     return [[float(x) for x in r] for r in rows[1:]]
 
 
-def tuning():
-    run = os.path.join(SIM, "deskew.sim.line", "spec", "line", "tt")
+def find(run, bench):
+    for base in (run, f"{run}.sim.{bench}"):
+        path = os.path.join(base, "spec", bench, "tt")
+        if os.path.isdir(path):
+            return path
+    sys.exit(f"plots: no typical-corner run of bench {bench} under {run}")
+
+
+def tuning(run):
+    run = find(run, "line")
     coarse = table(os.path.join(run, "coarse800.csv"))
     fine = table(os.path.join(run, "fine800.csv"))
     fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2))
@@ -42,13 +53,13 @@ def tuning():
     b.set_ylabel("added delay (ps)")
     b.grid(alpha=0.3)
     fig.suptitle("Delay line at 800 MHz, tt 1.80 V 27 C: schematic, line bench "
-                 "(signoff sim signoff/deskew.toml line --corner tt)", fontsize=8)
+                 "(signoff, deskew.toml, bench line, corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "tuning_curve.png"), dpi=90)
 
 
-def lock():
-    run = os.path.join(SIM, "deskew.sim.loop", "spec", "loop", "tt")
+def lock(run):
+    run = find(run, "loop")
     rows = table(os.path.join(run, "skew.csv"))
     fig, ax = plt.subplots(figsize=(6, 3.2))
     ax.plot([r[0] for r in rows], [r[1] for r in rows], ".-", ms=3)
@@ -57,14 +68,12 @@ def lock():
     ax.set_ylabel("skew rx_out to far leaf (ps)")
     ax.grid(alpha=0.3)
     ax.set_title("Closed loop on transistors with the RTL, 800 MHz, tt, K = 1: schematic,\n"
-                 "loop bench (signoff sim signoff/deskew.toml loop --corner tt)", fontsize=8)
+                 "loop bench (signoff, deskew.toml, bench loop, corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "lock_transient.png"), dpi=90)
 
 
 if __name__ == "__main__":
-    which = sys.argv[1:] or ["tuning", "lock"]
-    if "tuning" in which:
-        tuning()
-    if "lock" in which:
-        lock()
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(SIM, "deskew")
+    tuning(run)
+    lock(run)
