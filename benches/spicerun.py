@@ -90,7 +90,7 @@ def run_parallel(jobs, width=2, timeout_s=3600):
 
     Each ngspice process of a line deck holds about 1.7 GB (the kit gives every transistor its
     own model cards), so the width bounds the bench's memory. jobs: list of (deck_text, name).
-    Returns {name: (log, cpu_s)}. Any failure fails all.
+    Returns {name: (log, wall_s)}. Any failure fails all.
     """
     spicerun_dir = env()["SIGNOFF_DIR"]
     queue = list(jobs)
@@ -134,16 +134,8 @@ def _collect(name, rc, t0, run_dir, results, errors):
     if bad:
         errors.append(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}")
         return
-    print(f"# {name}: {time.time() - t0:.1f} s wall, {_cpu_from_log(text):.1f} s CPU", file=sys.stderr)
-    results[name] = (text, _cpu_from_log(text))
-
-
-def _cpu_from_log(text):
-    """CPU seconds from ngspice's `rusage totaltime` line (nan when absent)."""
-    m = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not m:
-        m = re.findall(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    return float(m[-1]) if m else float("nan")
+    print(f"# {name}: {time.time() - t0:.1f} s wall", file=sys.stderr)
+    results[name] = (text, time.time() - t0)
 
 
 def bus(prefix, n):
