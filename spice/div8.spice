@@ -17,25 +17,31 @@
 
 .subckt div8 in out vdd vss
 * input inverter: wn 0.5 / wp 1.0, ~2.5 fF on rx_out; drives stage 1's four clock gates (~4 fF)
+* sizing table tt_invdelay, 5 fF: wn/wp 0.42/0.924 -> 48 ps, 0.65/1.43 -> 37 ps; 0.5/1.0 between
 XNI ck1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPI ck1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- stage 1 (clock ck1 = f, up to 800 MHz: widest devices of the three)
 * p-latch: a1 = not q1 while ck1 is low (p stack 1.0/1.0 against n 0.5: rises in < T/2 at ss)
+* sizing table ss_gmid_pfet_01v8: ron 4306 ohm*um -> stack ~8.6 kohm, RC 26 ps per 3 fF (T/2 625 ps)
 XP11 s1a q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP12 a1 ck1 s1a vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN13 a1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * n-precharge: b1 = 1 while ck1 low, = not a1 after the rise (n stack 1.0/1.0)
+* sizing table tt_gmid: ron 821 / 3621 ohm*um -> n stack 2 x 1.0 um ~1.6 kohm, 0.7 um pfet ~5.2 kohm
 XP14 b1 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XN15 b1 a1 s1b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN16 s1b ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output stage: q1 = not b1 while ck1 high, held while ck1 low
+* sizing table tt_gmid: 1.0 um pfet ~3.6 kohm up, 2 x 1.0 um stack ~1.6 kohm down (ss 4.3 / 2.6)
 XP17 q1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN18 q1 ck1 s1c vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN19 s1c b1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * buffer q1 -> ck2 (f/2)
+* sizing table tt_invdelay: wn 0.42 wp 0.924 at 2 / 5 fF -> 30 / 48 ps; stage 2 clock gates ~3.3 fF
 XNB1 ck2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPB1 ck2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- stage 2 (clock f/2, up to 400 MHz): same topology, minimum-ish devices
+* sizing table ss_gmid_pfet_01v8: 2 x 0.7 um stack ~12 kohm, RC 37 ps per 3 fF (T/2 1.25 ns)
 XP21 s2a q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP22 a2 ck2 s2a vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XN23 a2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -45,9 +51,11 @@ XN26 s2b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1
 XP27 q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XN28 q2 ck2 s2c vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XN29 s2c b2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* sizing table tt_invdelay: wn 0.42 wp 0.924 at 2 / 5 fF -> 30 / 48 ps (ss 43 / 66 ps), as ck2
 XNB2 ck3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPB2 ck3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * --- stage 3 (clock f/4, up to 200 MHz)
+* sizing table ss_gmid_pfet_01v8: devices as stage 2 (stack ~12 kohm), T/2 2.5 ns at 200 MHz
 XP31 s3a q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP32 a3 ck3 s3a vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XN33 a3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,8 +67,10 @@ XN38 q3 ck3 s3c vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.
 XN39 s3c b3 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * --- output: static two-inverter buffer; the second drives the retimer's two clock pins and the
 * logic's clock input (~10 fF with wire): wn 1.0 / wp 2.0
+* sizing table tt_invdelay: wn 0.42 wp 0.924 at 5 fF -> 48 ps; load: the 1/2 um gates, ~3.7 fF (cgg)
 XNO1 q3b q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPO1 q3b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* sizing table tt_invdelay: wn 1 wp 2.2 at 10 fF -> 41 ps, tr 44 ps (ss 53 ps); this stage, ~10 fF
 XNO2 out q3b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPO2 out q3b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends div8
