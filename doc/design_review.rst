@@ -25,8 +25,8 @@ First review
      - breaks static_skew
      - rx's last stage is the spine's leaf buffer (kit clkbuf_16) and rx_out carries the
        leaf's load through a replica MIM cap; one feeder subcircuit used on both sides.
-     - row static_skew (loop bench, tt; ss and ff pending); the detector bench that prints the
-       slew difference is pending.
+     - row static_skew at every corner (loop bench); the detector bench that prints the slew
+       difference is pending.
    * - R2
      - NAND2 pin asymmetry makes the coarse step depend on the number of A-pin hops: step
        spread of 8 to 16 fine steps, some boundary steps negative after calibration.
