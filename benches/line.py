@@ -62,8 +62,9 @@ def main():
     smin, smax, sspread = measure.spread(steps)
     fine = np.array(res["f800"][0])
     d2 = fine[:, 1]
-    if np.any(np.diff(d2) <= 0):
-        raise measure.MeasureError("800 MHz: the fine delay does not grow with the code")
+    # a fine line that is not monotonic is a measured property of the design, not a failed
+    # measurement: it is printed (fine_monotonic = 0) and the span is still D2(63) - D2(0)
+    monotonic = int(np.all(np.diff(d2) > 0))
     codes = np.array(FINE_CODES)
     span800 = d2[-1] - d2[0]
     lsb = span800 / 63
@@ -101,6 +102,7 @@ def main():
         "fine_span_ps": span800 * 1e12,
         "fine_span_600_ps": span600 * 1e12,
         "fine_dnl_lsb": float(np.max(np.abs(dnl))),
+        "fine_monotonic": monotonic,
         "n_800": lb.n_for(dmin800, dmax800, 1 / 800e6, MARGIN),
         "n_600": lb.n_for(dmin600, dmax600, 1 / 600e6, MARGIN),
     }
