@@ -147,6 +147,8 @@ def measure_sweep(path, vdd, freq, schedule, cycles):
     tapd = np.zeros(NCOARSE)
     steady = rx >= SETTLE + LEAD   # after the start-up lead: code_reg's update-pulse flops, when
                                    # present, come out of their power-up state within it
+    if not np.any(steady):
+        raise measure.MeasureError(f"{path}: no clock edge after the start-up lead")
     for i, name in enumerate(taps):
         te = edges_after_settle(t, d[name], vdd, name)
         dd = measure.paired_delays(rx, te)

@@ -76,11 +76,9 @@ def run(deck_text, name, timeout_s=3600):
     text = proc.stdout + "\n" + proc.stderr
     with open(log, "w") as fh:
         fh.write(text)
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {log}")
-    bad = _FATAL.search(text)
-    if bad:
-        raise BenchError(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {log}")
+    error = _failure(name, proc.returncode, text, log)
+    if error:
+        raise BenchError(error)
     print(f"# {name}: {time.time() - t0:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
     return text, cpu
 
@@ -123,16 +121,23 @@ def run_parallel(jobs, width=2, timeout_s=3600):
     return results
 
 
+def _failure(name, rc, text, path):
+    """The reason a finished ngspice run failed, or None: a non-zero exit or an error line."""
+    if rc != 0:
+        return f"{name}: ngspice exit {rc}; see {path}"
+    bad = _FATAL.search(text)
+    if bad:
+        return f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}"
+    return None
+
+
 def _collect(name, rc, t0, run_dir, results, errors):
     path = os.path.join(run_dir, name + ".log")
     with open(path) as fh:
         text = fh.read()
-    if rc != 0:
-        errors.append(f"{name}: ngspice exit {rc}; see {path}")
-        return
-    bad = _FATAL.search(text)
-    if bad:
-        errors.append(f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}")
+    error = _failure(name, rc, text, path)
+    if error:
+        errors.append(error)
         return
     print(f"# {name}: {time.time() - t0:.1f} s wall", file=sys.stderr)
     results[name] = (text, time.time() - t0)
