@@ -77,10 +77,12 @@ sign) is planned with the model.
 ## Logic (bench `logic`, Icarus 13)
 
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
-- The self-checking bench (`make test`) runs 59 checks against a stand-in line (not the model,
+- The self-checking bench (`make test`, run in the sign-off run's test stage) runs 59 checks against a stand-in line (not the model,
   which is not built): tracking and dither, carries and borrows with make-before-break selects,
   override walks one tap per move, the update protocol, registers, loss of lock.
-- Synthesis (Yosys, generic): 1,008 cells, no latch.
+- Synthesis, generic cells, no kit flow (`yosys -p "read_verilog -sv rtl/*.sv; synth -top
+  dll_ctrl; stat"` on the RTL of commit 8792586, unchanged since): 1,008 cells, no latch. The
+  kit's OpenROAD flow is not built (pending).
 
 ## Blocks (first cut)
 
