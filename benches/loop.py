@@ -1,23 +1,39 @@
 #!/usr/bin/env python3
 """Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the run.
 
-1. Line table at this corner (transistors, 800 MHz): one short sweep with every tap
-   probed gives the tap delays tap(c) and, at one coarse code, the tree and fine
-   delays at fine codes 0, 32 and 63:  D(c, f) = tap(c) + [tree + D2(f)].
-2. Lock code: the smallest N whose N*T the line reaches with the fine code nearest
-   mid-range; the preset is two fine steps short of it (the leaf early), averaging
-   off (K = 1).
-3. The whole transistor deck (dll_core: every analog block, the code line buffers)
-   with the RTL (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's
-   d_cosim, 800 MHz through 50 ohm with 60 ps edges.
-Prints:
-  lock_cycles  reference cycles from the preset's arrival until the skew has reached
-               its settled point and stays within the lock band for the rest of the run,
-               dithering across it (a run that does not lock prints its length plus one)
-  skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles (without
-               lock: over the run's last quarter)
-  cpu_s        CPU seconds of the transistor run (ngspice and Icarus)
-and, for the record: the lock code, N, the fine step, the band, the dither of the settled skew.
+1. Line table at this corner (transistors, 800 MHz, code_reg's loads on the line): one short
+   sweep with every tap probed gives the tap delays tap(c) and, at one coarse code, the tree and
+   fine delays at TABLE_FINE:  D(c, f) = tap(c) + [tree + D2(f)].
+2. Fine table: the fine line's four nodes take bits 5 (nodes 1 and 2), 4 (node 3) and 0..3
+   (node 4). D2 at every code is the measured D2 of its upper bits (codes 0, 16, 32, 48) plus
+   the node-4 bits' weights measured at code 0 (codes 1, 2, 4, 8), scaled per upper-bit group so
+   that code g + 15 lands on its measured value (15, 31, 47, 63); codes 24 and 40 check the
+   result, and the bench prints how far they miss. (Interpolating between codes 8 apart missed
+   the bits' own weights by up to 2.5 fine steps.)
+3. Lock code: the smallest N whose N*T the line reaches with the fine code nearest mid-range;
+   the preset is two fine steps short of it (the leaf early), averaging off (K = 1).
+4. The whole transistor deck (dll_core: every analog block, the code line buffers) with the RTL
+   (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's d_cosim, 800 MHz through 50 ohm
+   with 60 ps edges. The logic holds the preset under override until its decisions reflect it,
+   then tracks (tb/dll_cosim.sv).
+Lock figures (architecture, section 7). The preset arrives with the second update pulse (upd),
+and counting starts there: code_reg's coarse selects take the codes at the first one, but its
+fine cells are clocked by the fine nodes' own edges, and at power-up the line passes no edge until
+that first update has cleared the selects, so the fine banks take the preset at the second one
+(code_reg's header; a defined code under reset, design review D9, is pending). The bench prints
+the first update's time too.
+  - The skew must first read the preset's offset, D(c, f0) - N*T from the table, within
+    0.7 fine step, and hold still while the preset stands; and the fine code must then move both
+    up and down. Else the bench fails: the run cannot show a lock from the preset.
+  lock_cycles  reference cycles from the preset's arrival until the skew has crossed zero and
+               stays within +-(L + 1) fine steps (L = 2 updates of latency, dll_ctrl's header;
+               the step from the table about the lock code) of the lock point (the mean of the run's second
+               half) for the rest of the run, at least HOLD_UPDATES updates. A run that does not
+               lock prints its length after the preset plus one, and no skew.
+  skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles
+  cpu_s        CPU seconds of the bench's two ngspice runs (with Icarus), and of each run
+and, for the record: the lock code, N, the fine step, the band, the dither of the settled skew,
+and the margin from the end of code_reg's update pulse to the next code change (section 5).
 """
 import os
 import subprocess
@@ -34,14 +50,17 @@ T = 1 / FREQ
 TABLE_AT = 20          # coarse code of the table sweep
 MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry in this run)
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
-BAND_STEPS = 3         # lock band +-3 fine steps: a bang-bang loop with one update of latency
-                       # (dll_ctrl's header) dithers over about +-2 steps
-RUN_CYCLES = 150       # reference cycles simulated after the settling time
+L_LOOP = 2             # loop latency in updates (dll_ctrl's header): band +-(L + 1) fine steps
+HOLD_UPDATES = 2       # lock must hold for at least this many updates (8 cycles each) to count
+PRESET_SETTLED = 8      # cycles from the preset's arrival until the leaf shows it (the update's
+                        # window, at most 3.5 periods, then N periods through the line and spine)
+RUN_CYCLES = 112       # reference cycles simulated after the settling time
 RESET_NS = 2.0         # rst_n released 2 ns after the clock starts (reset held through the settling)
 STEP_FRAC = 200        # largest time step T/200 (6.25 ps), as in the line sweeps
 
 
-TABLE_FINE = [0, 8, 15, 16, 24, 31, 32, 40, 47, 48, 56, 63]
+TABLE_FINE = [0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63]
+CHECKS = [24, 40]          # measured, not used by the fit
 
 
 def line_table(vdd):
@@ -50,7 +69,7 @@ def line_table(vdd):
     sched = [({TABLE_AT}, f) for f in TABLE_FINE]
     cycles = 2
     text, _ = lb.sweep_deck("table", FREQ, sched, cycles, code_reg_load=True)
-    spicerun.run(text, "table")
+    _, cpu = spicerun.run(text, "table")
     seg, tapd = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
     if np.any(np.diff(tapd) <= 0):
         raise measure.MeasureError("tap delays do not grow along the coarse line")
@@ -58,19 +77,35 @@ def line_table(vdd):
     d2 = np.array([x[1] for x in seg])
     if np.any(np.diff(d2) <= 0):
         raise measure.MeasureError("the fine delay does not grow with the code")
-    return tapd, tree, d2
+    return tapd, tree, d2, cpu
 
 
-def lock_code(tapd, tree, d2):
+def fine_fit(d2):
+    """D2 at every fine code 0..63 from the TABLE_FINE measurements (the module's docstring).
+    Returns (d2 at 0..63, largest miss at the CHECKS codes)."""
+    m = dict(zip(TABLE_FINE, d2))
+    w = [m[1 << b] - m[0] for b in range(4)]
+    full = np.zeros(64)
+    for f in range(64):
+        g, low = f & 0x30, f & 0x0F
+        scale = (m[g + 15] - m[g]) / (m[15] - m[0])
+        full[f] = m[g] + scale * sum(w[b] for b in range(4) if (low >> b) & 1)
+    if np.any(np.diff(full) <= 0):
+        raise measure.MeasureError("the fitted fine delay does not grow with the code")
+    miss = max(abs(full[f] - m[f]) for f in CHECKS)
+    return full, miss
+
+
+def lock_code(tapd, tree, d2full):
     """(N, coarse, fine real-valued) with the fine code nearest mid-range."""
-    codes = np.array(TABLE_FINE)
+    codes = np.arange(64)
     best = None
     for n in range(1, 12):
         for c in range(len(tapd)):
             need = n * T - tapd[c] - tree
-            if not d2[0] <= need <= d2[-1]:
+            if not d2full[0] <= need <= d2full[-1]:
                 continue
-            f = float(np.interp(need, d2, codes))
+            f = float(np.interp(need, d2full, codes))
             if MARGIN_FINE <= f <= 63 - MARGIN_FINE:
                 if best is None or abs(f - 31.5) < abs(best[2] - 31.5):
                     best = (n, c, f)
@@ -122,7 +157,8 @@ def loop_deck(vvp, vdd):
                  " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
-    probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log)"
+    # xcore.xcr.updp: code_reg's update pulse, for the margin to the next code change
+    probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log) v(xcore.xcr.updp)"
     lines.append(f"save {probes}")  # only what is measured: all nodes would take gigabytes
     lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic")
     lines.append(f"wrdata loop.dat {probes}")
@@ -133,55 +169,92 @@ def loop_deck(vvp, vdd):
 def main():
     e = spicerun.env()
     vdd = e["vdd"]
-    tapd, tree, d2 = line_table(vdd)
-    fstep = (d2[-1] - d2[0]) / 63
-    n, c, f = lock_code(tapd, tree, d2)
-    f_lock = int(round(f))
+    tapd, tree, d2, cpu_table = line_table(vdd)
+    d2full, miss = fine_fit(d2)
+    n, c, f_real = lock_code(tapd, tree, d2full)
+    f_lock = int(round(f_real))
     f0 = f_lock + PRESET_OFFSET
+    dline = tapd[c] + tree + d2full                        # D(c, f), f = 0..63
+    lo, hi = max(0, f_lock - L_LOOP - 1), min(63, f_lock + L_LOOP + 1)
+    fstep = (dline[hi] - dline[lo]) / (hi - lo)            # about the lock code
+    expect = float(dline[f0] - n * T)                      # the preset's skew by the table
     print(f"# table: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, tree {tree * 1e9:.3f} ns, "
-          f"fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps; lock N={n} coarse {c} fine {f:.1f}; preset fine {f0}")
+          f"fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps, fine fit misses codes "
+          f"{', '.join(map(str, CHECKS))} by at most {miss * 1e12:.2f} ps ({miss / fstep:.2f} step); "
+          f"lock N={n} coarse {c} fine {f_real:.2f}; preset fine {f0}, {expect * 1e12:.1f} ps by "
+          "the table")
+    print("# table D(c, f) - N*T (ps): " + ", ".join(
+        f"{f}: {(dline[f] - n * T) * 1e12:.1f}" for f in range(max(0, f0 - 2), min(63, f_lock + 5) + 1)))
     vvp = compile_rtl(c, f0, e["SIGNOFF_DIR"])
-    log, cpu = spicerun.run(loop_deck(vvp, vdd), "loop", timeout_s=3 * 3600)
+    log, cpu_run = spicerun.run(loop_deck(vvp, vdd), "loop", timeout_s=3 * 3600)
     measure.parse_figures(log, ["loop_done"])
-    names = ["rx", "leaf", "upd"] + [f"fc{i}" for i in range(6)] + ["dec", "clk_log"]
+    names = ["rx", "leaf", "upd"] + [f"fc{i}" for i in range(6)] + ["dec", "clk_log", "updp"]
     d = measure.read_wrdata(os.path.join(e["SIGNOFF_DIR"], "loop.dat"), names)
     t = d["time"]
     upd = measure.crossings(t, d["upd"], vdd / 2)
+    upd_fall = measure.crossings(t, d["upd"], vdd / 2, "fall")
     if upd.size < 3:
         raise measure.MeasureError("the logic sent fewer than three code updates")
-    t_preset = upd[0]                                   # the preset's codes reach code_reg
+    t_first = upd[0]                                    # code_reg's first update
+    t_preset = upd[1]                                   # the whole preset stands (docstring)
+    codes_t = sum(((d[f"fc{i}"] > vdd / 2).astype(int) << i) for i in range(6))
+    after = t > t_preset
+    moved = np.nonzero(after & (codes_t != f0))[0]
+    if moved.size == 0:
+        raise measure.MeasureError("the fine code never left the preset: the loop did not track")
+    t_move = t[moved[0]]                                # the first tracked code change
+    # the fine code as code_reg takes it, once an update (at each rise of upd)
+    per_update = codes_t[np.searchsorted(t, upd[upd > t_move])]
     rx = measure.crossings(t, d["rx"], vdd / 2)
     leaf = measure.crossings(t, d["leaf"], vdd / 2)
     lt, skew = measure.wrap_skew(rx, leaf, T)
-    keep = lt > t_preset + 4 * T                        # edges launched after the preset applied
+    # the preset stands at the leaf from PRESET_SETTLED cycles after its arrival until the first
+    # tracked change reaches code_reg, half a logic cycle after t_move
+    first = measure.preset_reading(lt, skew, t_preset + PRESET_SETTLED * T, t_move + 4 * T, expect,
+                                   fstep)
+    measure.moves_both_ways(np.concatenate([[f0], per_update]))
+    keep = lt > t_preset + PRESET_SETTLED * T
     lt, skew = lt[keep], skew[keep]
-    band = BAND_STEPS * fstep
-    try:
-        cyc, settled = measure.lock_cycle(skew, band)
-        lock_cycles = int(round((lt[cyc] - t_preset) / T))
-        locked = skew[cyc:]
-    except measure.MeasureError as exc:
-        # not locked within the run: the figure is the run's length after the preset plus one
-        # (the lock takes longer than that), and the skew is the mean of the run's last quarter
-        print(f"# not locked: {exc}")
-        lock_cycles = int(round((lt[-1] - t_preset) / T)) + 1
-        locked = skew[-(skew.size // 4):]
-    # fine code history (for the record)
-    codes = sum(((d[f"fc{i}"] > vdd / 2).astype(int) << i) for i in range(6))
-    print(f"# fine code: preset {f0}, final {int(codes[-1])}, range after preset "
-          f"{int(codes[t > t_preset].min())}..{int(codes[t > t_preset].max())}")
-    print(f"# settled skew dither {np.ptp(locked) * 1e12:.1f} ps p-p over {locked.size} cycles; band "
-          f"+-{band * 1e12:.1f} ps")
+    band = (L_LOOP + 1) * fstep
+    idx, point = measure.lock_index(skew, band, HOLD_UPDATES * 8)
+    length = int(round((lt[-1] - t_preset) / T))
+    # code_reg's update pulse: its end to the next code change (upd falls there), less the
+    # half period a cell's write may last after it (code_reg's header)
+    updp_fall = measure.crossings(t, d["updp"], vdd / 2, "fall")
+    gaps = [upd_fall[upd_fall > x][0] - x for x in updp_fall if np.any(upd_fall > x)]
+    if not gaps:
+        raise measure.MeasureError("no update pulse of code_reg ended before a code change")
+    margin = min(gaps) - T / 2
+    print(f"# preset read {first * 1e12:.1f} ps (table {expect * 1e12:.1f}); fine code after the "
+          f"preset {int(per_update.min())}..{int(per_update.max())}, final {int(codes_t[-1])}; "
+          f"band +-{band * 1e12:.1f} ps about the lock point {point * 1e12:.1f} ps")
+    print(f"# code_reg: update pulse ends {min(gaps) * 1e12:.0f} ps before the next code change "
+          f"(write margin {margin * 1e12:.0f} ps, over {len(gaps)} updates)")
     np.savetxt(os.path.join(e["SIGNOFF_DIR"], "skew.csv"),
                np.column_stack([(lt - t_preset) / T, skew * 1e12]), delimiter=",",
                header="cycles_after_preset,skew_ps", comments="")
     print(f"lock_n = {n}")
     print(f"lock_coarse = {c}")
     print(f"lock_fine = {f_lock}")
+    print(f"preset_fine = {f0}")
     print(f"fine_step_ps = {fstep * 1e12:.3f}")
-    print(f"lock_cycles = {lock_cycles}")
-    print(f"skew_ps = {locked.mean() * 1e12:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"fine_fit_miss_ps = {miss * 1e12:.2f}")
+    print(f"preset_skew_ps = {first * 1e12:.2f}")
+    print(f"first_update_cycles = {(t_preset - t_first) / T:.1f}")
+    print(f"update_margin_ps = {margin * 1e12:.0f}")
+    if idx is None:
+        print(f"# not locked: no zero crossing followed by {HOLD_UPDATES} updates inside the band "
+              "to the end of the run")
+        print(f"lock_cycles = {length + 1}")
+    else:
+        locked = skew[idx:]
+        print(f"# locked from {int(round((lt[idx] - t_preset) / T))} cycles; settled skew dither "
+              f"{np.ptp(locked) * 1e12:.1f} ps p-p over {locked.size} cycles")
+        print(f"lock_cycles = {int(round((lt[idx] - t_preset) / T))}")
+        print(f"skew_ps = {locked.mean() * 1e12:.2f}")
+    print(f"cpu_table_s = {cpu_table:.1f}")
+    print(f"cpu_run_s = {cpu_run:.1f}")
+    print(f"cpu_s = {cpu_table + cpu_run:.1f}")
     return 0
 
 

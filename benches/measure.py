@@ -143,43 +143,72 @@ def spread(values):
     return float(v.min()), float(v.max()), float(v.max() - v.min())
 
 
-def lock_cycle(skews, band):
-    """Reference cycle at which the loop has locked, from per-cycle skews.
+def preset_reading(times, skews, t_from, t_to, expect, step, tol_steps=0.7):
+    """Skew the leaf shows while the preset stands: the median over the edges in [t_from, t_to).
 
-    The settled point is the mean of the second half of the run. The loop has
-    locked at the later of (a) the first cycle at which the skew reaches or
-    crosses the settled point from the side where it started, and (b) the cycle
-    after the last one whose skew lies more than `band` from the settled point.
-    A run whose skew never reaches the settled point, leaves the band in its last
-    quarter, or does not cross the settled point at least twice in its second half
-    (a bang-bang loop in lock dithers across it; a slow walk does not), has not
-    locked: MeasureError.
-    Returns (cycle index, settled point).
+    It must read the table's offset of the preset, `expect`, within `tol_steps` fine steps of
+    `step`, and hold still (spread under one step): else the preset did not arrive as set, and
+    the run cannot show a lock from it (MeasureError).
+    """
+    times = np.asarray(times, dtype=float)
+    skews = np.asarray(skews, dtype=float)
+    if step <= 0:
+        raise MeasureError("preset_reading: the fine step must be positive")
+    sel = (times >= t_from) & (times < t_to)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError(f"preset_reading: {np.count_nonzero(sel)} edges while the preset stands, "
+                           "fewer than 3")
+    r = float(np.median(skews[sel]))
+    if np.ptp(skews[sel]) > step:
+        raise MeasureError(f"preset_reading: the skew moves by {np.ptp(skews[sel]) * 1e12:.1f} ps "
+                           "while the preset stands")
+    if abs(r - expect) > tol_steps * step:
+        raise MeasureError(f"preset_reading: the skew reads {r * 1e12:.1f} ps under the preset, the "
+                           f"table gives {expect * 1e12:.1f} ps (+-{tol_steps * step * 1e12:.1f})")
+    return r
+
+
+def moves_both_ways(codes):
+    """The fine code, sampled after the preset, must step both up and down (a loop that
+    tracks dithers; a frozen run or a slow walk does not): MeasureError otherwise."""
+    c = np.asarray(codes)
+    if c.size < 2:
+        raise MeasureError("moves_both_ways: too few code samples")
+    d = np.diff(c.astype(int))
+    if not np.any(d > 0) or not np.any(d < 0):
+        raise MeasureError("the fine code did not move both up and down after the preset "
+                           f"(codes {int(c.min())}..{int(c.max())}): the loop did not track")
+
+
+def lock_index(skews, band, hold):
+    """Index of the edge from which the loop has locked, or None.
+
+    Locked from edge i on: the skew has crossed zero (its sign differs from that of the first
+    skew) at or before i, and every skew from i to the end of the run lies within `band` of the
+    lock point (the mean of the run's second half), for at least `hold` edges. Returns
+    (index or None, lock point).
     """
     s = np.asarray(skews, dtype=float)
     n = s.size
     if n < 8:
-        raise MeasureError("lock_cycle: too few cycles")
+        raise MeasureError("lock_index: too few cycles")
     if band <= 0:
-        raise MeasureError("lock_cycle: band must be positive")
-    settled = float(s[n // 2:].mean())
-    side = np.sign(s[0] - settled)
+        raise MeasureError("lock_index: band must be positive")
+    point = float(s[n // 2:].mean())
+    side = np.sign(s[0])
     if side == 0:
-        reached = 0
+        crossed = 0
     else:
-        hit = np.nonzero(np.sign(s - settled) != side)[0]
+        hit = np.nonzero(np.sign(s) != side)[0]
         if hit.size == 0:
-            raise MeasureError("lock_cycle: the skew never reaches its settled point")
-        reached = int(hit[0])
-    outside = np.nonzero(np.abs(s - settled) > band)[0]
-    last_out = int(outside[-1]) + 1 if outside.size else 0
-    if last_out > n - n // 4:
-        raise MeasureError("lock_cycle: the skew leaves the lock band in the last quarter of the run")
-    half = np.sign(s[n // 2:] - settled)
-    half = half[half != 0]
-    if np.count_nonzero(half[1:] != half[:-1]) < 2:
-        raise MeasureError("lock_cycle: no dither across the settled point in the second half: not locked")
-    return max(reached, last_out), settled
+            return None, point
+        crossed = int(hit[0])
+    outside = np.nonzero(np.abs(s - point) > band)[0]
+    settled = int(outside[-1]) + 1 if outside.size else 0
+    i = max(crossed, settled)
+    if n - i < hold:
+        return None, point
+    return i, point
 
 
 def parse_figures(text, names):

@@ -4,7 +4,9 @@ Design review
 The plan (architecture, blocks, ports, budgets, sequences, benches) was reviewed before design
 work by reviewers who had no part in it and got only the requirements and the plan. Each finding
 below is a failing case worked through the plan; the plan was then fixed. A second review of the
-plan and the specification (cases S1 to S5) came later; its cases are entered in the same way.
+plan and the specification (cases S1 to S5) came later; its cases are entered in the same way,
+and so are those of the review of the first closed loop (D1 to D9) and of the revised plan (P1 to
+P5).
 "Pending" means the run that covers the case is not built yet; it stands in signoff/pending.
 
 First review
@@ -138,3 +140,106 @@ Second review
      - shift the reference against the leaf by changing the source period by 30 ps / N and
        keeping it; fail the comparison if the skew does not first move by about 30 ps.
      - pending (model agreement in the loop bench).
+
+Review of the first closed loop and of the revised plan
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One code change reaches two edges: each fine node's cells capture the update on their own
+       clock, so a change of every bit (31 to 32) can reach one edge with two nodes old and two
+       new (149 ps seen in the loop at ss, a low phase of 38 % of T).
+     - silicon failure; breaks carry_glitches
+     - one capture, one edge (architecture, section 5): the fine banks take their strobe from
+       the edge that carried the coarse change.
+     - pending (code_reg redesign, carry bench).
+   * - D2
+     - The loop bench could pass a loop that never moves: a frozen skew after one step counted
+       as lock, and a run without lock printed the mean of its last quarter as static skew.
+     - weakens lock and static_skew
+     - lock figures of section 7: counted from the preset's arrival until the skew has crossed
+       zero and stays within +-(L + 1) fine steps (band from the run's second sweep) for the
+       rest of the run; the bench fails unless the skew first reads the preset's offset (table,
+       +-0.7 step) and the fine code then moves both up and down; no skew without lock.
+     - loop bench (benches/loop.py); known-answer tests of a frozen run and a slow walk
+       (tests/test_measure.py). A loop run with tracking disabled fails the bench by the same
+       checks; that run has not been made.
+   * - D3
+     - One update every two logic cycles halves the slew: at ss, 600 MHz, 167 ps/us against the
+       265 ps/us that the supply step needs.
+     - breaks the supply-step rows
+     - one code update per logic cycle: upd high in the second half of every clk_log cycle,
+       codes moving at the rising edge.
+     - logic: dll_ctrl, and the Icarus bench's protocol monitor (tb/test_dll_ctrl.sv); the
+       transistor loop runs it (loop bench). The supply-step rows and the logic bench's ramp
+       case are pending (model).
+   * - D4
+     - An override jumps the fine code (63 to 0 moves one edge by 281 ps at ss).
+     - silicon failure
+     - every fine change moves at most F_MAX = 8 codes an update; larger targets are walked.
+     - pending (logic: F_MAX walks; carry bench override walk).
+   * - D5
+     - The two-hot state of a coarse move lasts a whole update and shortens every low phase of
+       it to about 503 ps at ss.
+     - breaks carry_glitches
+     - make and break within one both-high window; shortest phase budget 0.42 T.
+     - pending (code_reg redesign, carry bench).
+   * - D6
+     - Lock rises during a slew at K = 4 from far off.
+     - false lock
+     - lock needs decisions of both signs in the window and a code held within +-(L + 1) for 32
+       updates.
+     - pending (dll_lock rule, logic bench).
+   * - D7
+     - The fine MSB bank weighs 4.5 LSB in the line at tt.
+     - degrades lock dither and calibration
+     - size the nodes for the tree's real edge; DNL within one LSB at every corner.
+     - pending (fine line; the line bench prints fine_dnl_lsb).
+   * - D8
+     - CI would need about 1,170 CPU-minutes with every bench built.
+     - degrades everything after it
+     - the budgets and levers of architecture section 8.
+     - pending; the line and loop benches print their CPU seconds (the loop bench per ngspice
+       run).
+   * - D9
+     - At power-up the far leaf is dead for 24 cycles, then gives a 226 ps high pulse.
+     - silicon failure at start
+     - code_reg takes a defined code under the logic's reset.
+     - pending (code_reg; the loop bench's short-phase count).
+   * - P1
+     - At one update per logic cycle the loop's latency is two updates, so it dithers over +-2.5
+       fine steps and a +-1.5 band reads every corner as unlocked; a preset check of exactly two
+       steps fails where one step weighs two.
+     - breaks the lock rows as measured
+     - band +-(L + 1) with L = 2, in ps from the run's own table; the preset checked against the
+       table's difference of the two codes.
+     - loop bench; tests of the lock measurement (tests/test_measure.py).
+   * - P2
+     - F_MAX contradicted the carry, and a coarse step could share an update with a fine move.
+     - breaks carry_glitches
+     - three kinds of update, never mixed, asserted on every update.
+     - pending (logic bench).
+   * - P3
+     - The loop bench could not hold lock, dither and a 30 ps step response within its budget.
+     - degrades CI time
+     - a step of eight fine steps, one run of about 110 cycles, the model started from the run's
+       codes.
+     - pending (model agreement).
+   * - P4
+     - The carry bench as planned needed 256 landings, over an hour a corner.
+     - degrades CI time
+     - strobe of period 2T + T/8, five moves at 8 phases in CI, the rest a recorded make target.
+     - pending (carry bench).
+   * - P5
+     - The coarse-step budget still allowed 150 ps at ss, a 0.38 T phase on a move down.
+     - breaks carry_glitches
+     - coarse step at most 100 ps at ss.
+     - line bench (coarse steps at ss printed); with code_reg's loads on the line pending.

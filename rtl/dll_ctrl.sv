@@ -8,27 +8,30 @@
 //   addr, wdata, we, re, rdata   register port (map in dll_regs)
 //   csel[63:0]         coarse select, one-hot, adjacent two-hot for one update during a move
 //   fcode[5:0]         fine code
-//   upd                code update strobe for code_reg
+//   upd                code update strobe for code_reg: high in the second half of every clk_log
+//                      cycle out of reset
 //   lock, lol          lock and loss-of-lock flags
 //
-// Update cadence (the code_reg protocol). upd toggles on every clk_log edge (low out of reset).
-// An update slot is an edge where upd is high: there upd falls and the codes may change. In the
-// next cycle the codes stay still and upd is low; at the edge after it upd rises and stays high
-// for the whole following cycle, codes still, while code_reg applies them; at its end comes the
-// next slot. One code update every 2 clk_log cycles; every output is a flop. upd runs whether or
-// not the codes changed. The first upd cycle starts at the first working edge, so code_reg loads
-// the reset codes before any slot.
+// Update cadence (the code_reg protocol). One code update per clk_log cycle. Every clk_log
+// rising edge out of reset is an update slot: there the codes may change and upd falls. upd rises
+// at the falling edge half a cycle later (4 reference periods at f_ref / 8) and stays high for the
+// rest of the cycle, codes still, while code_reg applies them (its update pulse starts on the
+// first tap0 fall after upd rises and lasts two reference periods). upd runs whether or not the
+// codes changed. upd is the XOR of a rising-edge and a falling-edge toggle flop: at any instant
+// only one of them changes, so upd has no glitch. The first upd half-cycle comes right after the
+// reset synchroniser releases (before the first slot), so code_reg loads the reset codes before
+// any slot.
 //
 // Decision and latency. One decision is taken at each slot (with K = 1 the retimed decision
-// present at that edge). A code written at slot k is applied by code_reg in the upd cycle that
-// follows; the detector sees it within that cycle; the retimer's first flop takes it at slot k+1
-// and its second one cycle later, so the decision at slot k+2 is the first that reflects it.
-// In the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the loop has
-// L = 1 update of delay, provided the detector output settles within one clk_log cycle of the
-// rise of upd (8 reference periods: code_reg's wait for its window, the line and spine delay
-// N*T, the detector). A coarse move adds one update in which no decision is taken (update 2 of
-// the move), and a carry up lands its step on that second update, one update later than a
-// step inside the fine range. The lock band of dll_lock uses L_LOCK (default 4, the plan's latency budget).
+// present at that edge). A code written at slot k is applied by code_reg in the second half of
+// cycle k; the next reference edge carries it to the leaf, N periods later, and the detector
+// decides. The retimer's first flop takes that decision at slot k+1 when it has settled by then,
+// its second flop at slot k+2, and the decision the logic takes at slot k+3 is the first that
+// reflects it: in the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the
+// loop has L = 2 updates of delay (one more if the detector settles after slot k+1). A coarse
+// move adds one update in which no decision is taken (update 2 of the move), and a carry up lands
+// its step on that second update.
+// The lock band of dll_lock uses L_LOCK (default 4, the plan's latency budget).
 //
 // After reset: the codes are the override register's reset values (C_RST, F_RST) with OVR set
 // and tracking disabled; a register write enables tracking (TRK_EN = 1, OVR = 0).
@@ -70,13 +73,19 @@ module dll_ctrl #(
     end
   end
 
-  // update cadence
-  logic slot;
+  // update cadence: a slot at every working rising edge; upd high from the falling edge to the
+  // next rising edge (tg_p toggles at rising edges, tg_n copies its inverse at falling edges)
+  logic slot, tg_p, tg_n;
   always_ff @(posedge clk_log or negedge rst_i) begin
-    if (!rst_i) upd <= 1'b0;
-    else        upd <= ~upd;
+    if (!rst_i) tg_p <= 1'b0;
+    else        tg_p <= ~tg_p;
   end
-  assign slot = upd;
+  always_ff @(negedge clk_log or negedge rst_i) begin
+    if (!rst_i) tg_n <= 1'b0;
+    else        tg_n <= ~tg_p;
+  end
+  assign upd  = tg_p ^ tg_n;
+  assign slot = 1'b1;
 
   logic              trk_en, freeze, ovr, run;
   logic [1:0]        ksel;

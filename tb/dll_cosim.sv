@@ -22,13 +22,16 @@
 //
 // Preset phase. The wrapper drives the register port itself, from its own copy of the logic's
 // two-flop reset synchroniser, counting clk_log rising edges from the release of rst_n:
-//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset, OVR set, tracking off
-//   edge 3      write OVR_CODE = {C0, F0}; upd rises: code_reg loads C0/F0
-//   edge 4      write CTRL = {KSEL, OVR 0, FREEZE 0, TRK_EN 1}; update slot, still under
-//               override: the codes stay C0/F0 (applied again by the upd of edges 5..6)
-//   edge 6      first tracking slot: the first decision (it reflects C0/F0) and the first
-//               tracked code change, applied by code_reg in the upd of edges 7..8
-// Six clk_log cycles from reset release to the first tracked change: 48 reference cycles.
+//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset, OVR set, tracking off;
+//               upd rises at the falling edge after edge 2: code_reg loads C0/F0 (update 1; its
+//               coarse selects come out of their power-up state there, and the fine banks, which
+//               are clocked by the fine nodes' own edges, load once the line toggles: by update 2,
+//               after edge 3, the whole preset stands)
+//   edge 3      write OVR_CODE = {C0, F0} (the codes stay C0/F0 under override)
+//   edge 6      write CTRL = {KSEL, OVR 0, FREEZE 0, TRK_EN 1}
+//   edge 7      first tracking slot: its decision reflects the whole preset whether the loop's
+//               latency is two updates or three (update 2 carries the codes of slot 3)
+// Seven clk_log cycles from reset release to the first tracked change: 56 reference cycles.
 module dll_cosim #(
   parameter logic [5:0] C0   = 6'd8,
   parameter logic [5:0] F0   = 6'd32,
@@ -52,18 +55,18 @@ module dll_cosim #(
   logic [15:0] wdata, rdata;
   logic        we;
 
-  // copy of the logic's reset synchroniser, then a two-step write sequence
+  // copy of the logic's reset synchroniser, then the write sequence
   logic rs1, rs2;
-  logic [1:0] st;
+  logic [2:0] st;
   always_ff @(posedge clk_log or negedge rst_n) begin
     if (!rst_n) begin
       rs1 <= 1'b0;
       rs2 <= 1'b0;
-      st  <= 2'd0;
+      st  <= 3'd0;
     end else begin
       rs1 <= 1'b1;
       rs2 <= rs1;
-      if (rs2 && st != 2'd2) st <= st + 2'd1;
+      if (rs2 && st != 3'd4) st <= st + 3'd1;
     end
   end
 
@@ -71,11 +74,11 @@ module dll_cosim #(
     we    = 1'b0;
     addr  = 4'h0;
     wdata = 16'h0000;
-    if (rs2 && st == 2'd0) begin          // lands on edge 3
+    if (rs2 && st == 3'd0) begin          // lands on edge 3
       we    = 1'b1;
       addr  = 4'h1;                        // OVR_CODE
       wdata = {2'b00, C0, 2'b00, F0};
-    end else if (rs2 && st == 2'd1) begin // lands on edge 4
+    end else if (rs2 && st == 3'd3) begin // lands on edge 6
       we    = 1'b1;
       addr  = 4'h0;                        // CTRL: KSEL, TRK_EN = 1, OVR = 0, FREEZE = 0
       wdata = {10'd0, KSEL, 4'b0001};

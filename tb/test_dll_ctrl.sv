@@ -16,17 +16,20 @@
 //            one-hot / two-hot selects and fine codes, update by update
 //   average  K = 2, 4, 8: majority per window, ties give no step
 //   lol      range end and 40 same-sign results raise lol; freeze holds the codes
-//   upd      protocol monitor over the whole run (codes change only at the clk_log edge that
-//            ends an upd cycle, never while upd is high, upd toggles every cycle, csel always
-//            one-hot or adjacent two-hot)
+//   upd      protocol monitor over the whole run (codes change only at clk_log rising edges,
+//            where upd falls; upd low in the first half of every cycle and high in the second,
+//            csel always one-hot or adjacent two-hot)
 //   cosim    dll_cosim preset phase timing and tracking with the stand-in line
 //
 // Stand-in line: the delay in fine steps is pos = c * FC + f, with c the lowest selected tap
 // (the tap the rising edge follows) and FC fine steps per coarse step. code_reg is modelled as
-// taking the codes in the middle of the upd cycle, the detector as dec = 1 while
-// 2 * pos < target2 (target2 = twice the crossing, odd: the crossing lies between two codes),
-// the retimer as two flops on clk_log, then lx more updates (2 * lx clk_log cycles) of delay.
-// The loop's latency in updates is then L = 1 + lx.
+// taking the codes just after the falling edge (upd high, codes still), the detector as dec = 1
+// while 2 * pos < target2 (target2 = twice the crossing, odd: the crossing lies between two
+// codes), the retimer as two flops on clk_log, then lx more updates (clk_log cycles) of delay.
+// A code written at slot k is then first acted on at slot k + 3 + lx: the loop's latency in
+// updates is L = 2 + lx.
+// Sampling convention: the bench reads the codes 1 ps after a falling edge of clk_log, inside
+// the upd-high half of the cycle.
 
 module dll_line_standin #(parameter int FC = 23) (
   input  logic        clk_log,
@@ -47,16 +50,19 @@ module dll_line_standin #(parameter int FC = 23) (
     for (int i = 63; i >= 0; i--) if (s[i] === 1'b1) low_tap = i;
   endfunction
 
-  always @(negedge clk_log) if (upd === 1'b1) begin
-    pos = low_tap(csel) * FC + int'(fcode);
-    pd  = (2 * pos < target2);
+  always @(negedge clk_log) begin
+    #1;
+    if (upd === 1'b1) begin
+      pos = low_tap(csel) * FC + int'(fcode);
+      pd  = (2 * pos < target2);
+    end
   end
   always @(posedge clk_log) begin
     r1   <= pd;
     r2   <= r1;
     hist <= {hist[30:0], r2};
   end
-  assign dec = (lx == 0) ? r2 : hist[2 * lx - 1];
+  assign dec = (lx == 0) ? r2 : hist[lx - 1];
 endmodule
 
 // Protocol monitor of the code update cadence and of the select pattern.
@@ -72,7 +78,6 @@ module dll_proto_mon (
   logic have = 1'b0;
   logic [63:0] p_csel;
   logic [5:0]  p_fcode;
-  logic        p_upd;
 
   always @(posedge clk_log) t_edge = $time;
 
@@ -81,7 +86,16 @@ module dll_proto_mon (
     $display("  upd monitor: codes changed off a clk_log edge at %0t", $time);
   end
 
+  always @(posedge clk_log) begin
+    #1;
+    if (en && upd !== 1'b0) begin
+      errors++;
+      $display("  upd monitor: upd not low after a rising edge, %0t", $time);
+    end
+  end
+
   always @(negedge clk_log) begin
+    #1;
     if (!en) have = 1'b0;
     else begin
       if (have) begin
@@ -89,17 +103,9 @@ module dll_proto_mon (
         changed = (csel !== p_csel) || (fcode !== p_fcode);
         cycles++;
         if (changed) changes++;
-        if (upd === 1'b1 && changed) begin
+        if (upd !== 1'b1) begin
           errors++;
-          $display("  upd monitor: codes changed at the edge where upd rose, %0t", $time);
-        end
-        if (changed && p_upd !== 1'b1) begin
-          errors++;
-          $display("  upd monitor: codes changed at an edge that did not end an upd cycle, %0t", $time);
-        end
-        if (upd === p_upd) begin
-          errors++;
-          $display("  upd monitor: upd did not toggle, %0t", $time);
+          $display("  upd monitor: upd not high after a falling edge, %0t", $time);
         end
       end
       if ($countones(csel) == 2 && (csel & (csel >> 1)) != 64'd0) twohot++;
@@ -109,7 +115,6 @@ module dll_proto_mon (
       end
       p_csel  = csel;
       p_fcode = fcode;
-      p_upd   = upd;
       have    = 1'b1;
     end
   end
@@ -176,10 +181,11 @@ module test_dll_ctrl;
     for (int i = 0; i < 89; i++) if (v[i] === 1'bx || v[i] === 1'bz) unknown_bits++;
   endfunction
 
-  // wait for the next upd-high cycle and sample in its middle (codes as code_reg applies them)
+  // wait for the next upd-high half cycle and sample just inside it (codes as code_reg applies
+  // them)
   task automatic next_upd();
-    @(negedge clk);
-    while (upd !== 1'b1) @(negedge clk);
+    @(negedge clk); #1;
+    while (upd !== 1'b1) begin @(negedge clk); #1; end
   endtask
 
   // walk to the given codes under override with tracking off, then let the decisions flush
@@ -200,7 +206,7 @@ module test_dll_ctrl;
     int L, pos, dev2, dev2_0, settle, n_cross, maxdev2, lo_seen, hi_seen, lock_at, lol_seen, sum2;
     int n_two;
     int posv[0:511];
-    L = 1 + lx;
+    L = 2 + lx;
     use_line = 1'b0;
     preset(c0, f0);
     line.target2 = target2;
@@ -311,16 +317,15 @@ module test_dll_ctrl;
     dec_force = 1'b0;
     preset(10, 32);
     f_start = int'(fcode);
-    @(negedge clk); while (upd !== 1'b1) @(negedge clk);
-    // the write lands on the edge that ends this upd cycle, so the first decision of the
-    // pattern is taken at the slot after it; dec is set before each slot edge
-    addr = 4'h0; wdata = 16'(ksel) << 4 | 16'h0001; we = 1'b1;
+    // the write lands on the next rising edge; the first decision of the pattern is taken at
+    // the slot after it, and each decision is set half a cycle before its slot
+    @(negedge clk); addr = 4'h0; wdata = 16'(ksel) << 4 | 16'h0001; we = 1'b1;
     @(negedge clk); we = 1'b0;
     for (int i = 0; i < n; i++) begin
-      @(negedge clk); while (upd !== 1'b1) @(negedge clk);
       dec_force = pat[i];
+      @(negedge clk);
     end
-    @(negedge clk); while (upd !== 1'b1) @(negedge clk);
+    #1;
     check(int'(fcode) - f_start == exp_delta,
           $sformatf("average K = %0d decisions %b (first on the right): %0d fine steps (got %0d)",
                     1 << ksel, pat[7:0], exp_delta, int'(fcode) - f_start));
@@ -403,14 +408,14 @@ module test_dll_ctrl;
 
     // (b) tracking against the stand-in line
     // crossing between codes (20, 30) and (20, 31): target2 = 2 * (20 * 23 + 30) + 1
-    track_case("L1 +2", 0, 0, 20, 28, 2 * (20 * FC + 30) + 1, 8, 80, 0);
-    track_case("L1 -2", 0, 0, 20, 33, 2 * (20 * FC + 30) + 1, 8, 80, 0);
-    track_case("L4 +2", 3, 0, 20, 28, 2 * (20 * FC + 30) + 1, 16, 80, 0);
-    track_case("L4 -2", 3, 0, 20, 33, 2 * (20 * FC + 30) + 1, 16, 80, 0);
-    track_case("L1 +12", 0, 0, 20, 18, 2 * (20 * FC + 30) + 1, 16, 80, 0);
-    track_case("L1 carry", 0, 0, 20, 60, 2 * (20 * FC + 62) + 1, 12, 80, 1);
-    track_case("L1 borrow", 0, 0, 20, 3, 2 * (20 * FC + 0) + 1, 12, 80, 1);
-    track_case("L1 K4 +2", 0, 2, 20, 28, 2 * (20 * FC + 30) + 1, 24, 120, 0);
+    track_case("L2 +2", 0, 0, 20, 28, 2 * (20 * FC + 30) + 1, 8, 80, 0);
+    track_case("L2 -2", 0, 0, 20, 33, 2 * (20 * FC + 30) + 1, 8, 80, 0);
+    track_case("L4 +2", 2, 0, 20, 28, 2 * (20 * FC + 30) + 1, 16, 80, 0);
+    track_case("L4 -2", 2, 0, 20, 33, 2 * (20 * FC + 30) + 1, 16, 80, 0);
+    track_case("L2 +12", 0, 0, 20, 18, 2 * (20 * FC + 30) + 1, 16, 80, 0);
+    track_case("L2 carry", 0, 0, 20, 60, 2 * (20 * FC + 62) + 1, 12, 80, 1);
+    track_case("L2 borrow", 0, 0, 20, 3, 2 * (20 * FC + 0) + 1, 12, 80, 1);
+    track_case("L2 K4 +2", 0, 2, 20, 28, 2 * (20 * FC + 30) + 1, 24, 120, 0);
 
     // lol: range end and same-sign runs; freeze
     use_line = 1'b0;
@@ -456,9 +461,9 @@ module test_dll_ctrl;
 
     // cosim wrapper
     wait (cos_done);
-    check(cos_ok_preset, "cosim: preset codes C0/F0 up to the first tracking slot, first upd at edge 3");
-    check(cos_first_change == 6, $sformatf("cosim: first tracked code change at edge %0d after reset release (6)", cos_first_change));
-    check(cos_ok_track, "cosim: tracks the stand-in line within +-2 steps, lock rises");
+    check(cos_ok_preset, "cosim: preset codes C0/F0 up to the first tracking slot, upd low until the falling edge after edge 2");
+    check(cos_first_change == 7, $sformatf("cosim: first tracked code change at edge %0d after reset release (7)", cos_first_change));
+    check(cos_ok_track, "cosim: tracks the stand-in line within +-3 steps (L = 2), lock rises");
     check(cmon.errors == 0 && cmon.changes > 5, "cosim: upd protocol on code_bus");
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
@@ -476,19 +481,21 @@ module test_dll_ctrl;
     while (edge_n < 40) begin
       @(posedge clk); edge_n++;
       #1;
-      if (edge_n < 3 && c_upd !== 1'b0) cos_ok_preset = 0;
-      if (edge_n == 3 && c_upd !== 1'b1) cos_ok_preset = 0;
+      if (c_upd !== 1'b0) cos_ok_preset = 0;
       if (cos_first_change < 0 && !(low_tap(c_csel) == 20 && $countones(c_csel) == 1 && c_fcode == 6'd28))
         cos_first_change = edge_n;
+      @(negedge clk); #1;
+      if (edge_n < 2 && c_upd !== 1'b0) cos_ok_preset = 0;
+      if (edge_n >= 2 && c_upd !== 1'b1) cos_ok_preset = 0;
     end
     maxdev2 = 0;
     repeat (64) begin
-      @(negedge clk); while (c_upd !== 1'b1) @(negedge clk);
+      @(negedge clk); #1;
       dev2 = 2 * (low_tap(c_csel) * FC + int'(c_fcode)) - cline.target2;
       if (dev2 < 0) dev2 = -dev2;
       if (dev2 > maxdev2) maxdev2 = dev2;
     end
-    cos_ok_track = (maxdev2 <= 4) && (cos.lock === 1'b1);
+    cos_ok_track = (maxdev2 <= 6) && (cos.lock === 1'b1);   // +-(L + 1) with L = 2
     $display("  cosim: first tracked change at edge %0d, dev max %0.1f steps, lock %b",
              cos_first_change, maxdev2 / 2.0, cos.lock);
     cos_done = 1'b1;

@@ -69,28 +69,78 @@ def test_spread_both_orders():
         m.spread([])
 
 
-def test_lock_cycle_known():
-    # settles from +10 ps toward 0 by 2.5 ps a cycle, then dithers +-1 ps
-    s = [10, 7.5, 5, 2.5, 0.5, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1]
-    cyc, settled = m.lock_cycle(np.array(s) * 1e-12, band=2e-12)
-    assert settled == pytest.approx(0, abs=1e-13)
-    assert cyc == 5  # cycle 4 (0.5 ps) is inside the band but has not yet reached the settled point
-    # the same from below: sign must not matter
-    cyc2, _ = m.lock_cycle(-np.array(s) * 1e-12, band=2e-12)
-    assert cyc2 == 5
+# A lock from a preset two steps early: the skew reads -6 ps, steps up 3 ps an update, crosses
+# zero at edge 4 and dithers about +1.3 ps (the mean of the second half).
+LOCKS = [-6, -6, -6, -3, 1, 4, 7, 4, 1, -2, 1, 4, 1, -2, 1, 4, 1, -2, 1, 4]
 
 
-def test_lock_cycle_never_settles():
-    ramp = np.linspace(30, 0, 20) * 1e-12
+def test_lock_index_known_both_signs():
+    i, point = m.lock_index(np.array(LOCKS) * 1e-12, band=6e-12, hold=4)
+    assert point == pytest.approx(1.3e-12, abs=1e-15)
+    assert i == 4    # edge 3 (-3 ps) is inside the band but has not crossed zero yet
+    i2, point2 = m.lock_index(-np.array(LOCKS) * 1e-12, band=6e-12, hold=4)
+    assert (i2, point2) == (4, pytest.approx(-1.3e-12, abs=1e-15))
+
+
+def test_lock_index_takes_the_later_of_crossing_and_band():
+    # with a 5 ps band the 7 ps of edge 6 lies outside (5.7 from the point): lock from edge 7
+    i, _ = m.lock_index(np.array(LOCKS) * 1e-12, band=5e-12, hold=4)
+    assert i == 7
+    # a band too narrow for the dither: the run never settles
+    i, _ = m.lock_index(np.array(LOCKS) * 1e-12, band=2e-12, hold=4)
+    assert i is None
+
+
+def test_lock_index_never_crosses_or_too_short():
+    assert m.lock_index(np.full(20, -6e-12), band=9e-12, hold=4)[0] is None
+    # locked only for the last 3 edges: shorter than the hold
+    late = np.array([-6] * 17 + [1, -1, 1]) * 1e-12
+    assert m.lock_index(late, band=3e-12, hold=4)[0] is None
     with pytest.raises(m.MeasureError):
-        m.lock_cycle(np.concatenate([ramp, ramp]), band=2e-12)
-
-
-def test_lock_cycle_slow_walk_is_not_lock():
-    # a walk of 0.5 ps a cycle stays inside a 9 ps band around its own mean but never dithers
-    walk = np.linspace(90, 70, 40) * 1e-12
+        m.lock_index(np.zeros(5), band=1e-12, hold=1)
     with pytest.raises(m.MeasureError):
-        m.lock_cycle(walk, band=9e-12)
+        m.lock_index(np.array(LOCKS) * 1e-12, band=0, hold=4)
+
+
+def test_frozen_run_is_not_lock():
+    # the first review's case: +33 ps for 14 cycles, then -5.9 +- 0.1 ps with the codes frozen;
+    # the skew alone would pass for lock, the codes show that nothing tracked
+    skew = np.concatenate([np.full(14, 33.0), -5.9 + 0.1 * np.tile([1, -1], 20)]) * 1e-12
+    assert m.lock_index(skew, band=9e-12, hold=8)[0] == 14
+    with pytest.raises(m.MeasureError):
+        m.moves_both_ways([32] * 30)
+    with pytest.raises(m.MeasureError):
+        m.moves_both_ways([32] * 14 + [31] * 16)
+
+
+def test_slow_walk_is_not_lock():
+    # a walk of 0.5 ps an edge through zero stays in a 9 ps band around its second half's mean
+    walk = np.linspace(-6, 14, 41) * 1e-12
+    assert m.lock_index(walk, band=9e-12, hold=8)[0] is not None
+    with pytest.raises(m.MeasureError):
+        m.moves_both_ways(np.arange(30, 36))
+    with pytest.raises(m.MeasureError):
+        m.moves_both_ways(np.arange(36, 30, -1))
+    m.moves_both_ways([32, 33, 34, 33, 32, 33])
+    with pytest.raises(m.MeasureError):
+        m.moves_both_ways([32])
+
+
+def test_preset_reading():
+    times = np.arange(10) * T
+    skews = np.array([0, 0, -6.1, -5.9, -6.0, -6.0, 9, 9, 9, 9]) * 1e-12
+    got = m.preset_reading(times, skews, 2 * T, 6 * T, expect=-6.0e-12, step=3e-12)
+    assert got == pytest.approx(-6.0e-12, abs=1e-15)
+    # off by one step, or the sign swapped: the preset did not arrive as set
+    with pytest.raises(m.MeasureError):
+        m.preset_reading(times, skews, 2 * T, 6 * T, expect=-9.0e-12, step=3e-12)
+    with pytest.raises(m.MeasureError):
+        m.preset_reading(times, skews, 2 * T, 6 * T, expect=6.0e-12, step=3e-12)
+    # a skew that moves while the preset stands, and too few edges
+    with pytest.raises(m.MeasureError):
+        m.preset_reading(times, skews, 2 * T, 8 * T, expect=-6.0e-12, step=3e-12)
+    with pytest.raises(m.MeasureError):
+        m.preset_reading(times, skews, 2 * T, 4 * T, expect=-6.0e-12, step=3e-12)
 
 
 def test_segment_means():

@@ -18,10 +18,10 @@ body=[]
 body.append(wrap('.subckt code_reg '+ports('csel',N)+' fc0 fc1 fc2 fc3 fc4 fc5 upd '+ports('tap',N)+
     ' ck1 ck2 ck3 ck4 '+ports('sel',N)+' fb0 fb1 fb2 fb3 fb4 fb5a fb5b vdd vss'))
 body.append('''
-* ---- update pulse: updp = 1 for exactly two reference periods, starting 1..2 periods after upd
-* rises (three kit flops on tap0's falling edge; updp = q1 AND NOT q3). It ends 3..4 periods after
-* upd rises, 4 periods before the slot edge where upd falls and the codes change: no cell is
-* transparent when the codes move, whatever the skew between upd and the code lines.
+* ---- update pulse: updp = 1 for exactly two reference periods, starting on the first tap0 fall
+* after upd rises (three kit flops on tap0's falling edge; updp = q1 AND NOT q3). It ends 2..3
+* periods after upd rises, 1..2 periods before the rising edge where upd falls and the codes
+* change (upd is high for 4 periods), and a cell's write ends at most half a period after it.
 * tap0 carries the same code_reg load as every other tap: one minimum inverter (here it clocks the
 * flops).
 Xk0 tap0 tb0 vdd vss cr_inv
@@ -74,6 +74,44 @@ Xd2 q2f fb2 vdd vss cr_fout04
 Xd1 q1f fb1 vdd vss cr_fout04
 Xd0 q0f fb0 vdd vss cr_fout04
 .ends code_reg
+''')
+# code_reg_load: what code_reg presents to the line, for benches that do not test its function
+body.append(wrap('.subckt code_reg_load '+ports('tap',N)+' ck1 ck2 ck3 ck4 vdd vss'))
+body.append('''* code_reg's input stage as a load on the line, for the benches that measure the line as it
+* stands in dll_core without exercising code_reg: each tap's clock cell (cr_clk, whose first inverter
+* is the tap's whole load) with the gates it drives (the two 3.5 um stack devices on tl and on g of
+* cr_lat, as nfet gates), tap0's inverter with the three update-pulse flops on its output, and
+* the seven fine cells (cr_fclk and cr_flat) whole, since ck_k drives their stacks directly.
+* The update pulse and the codes are held at 0: no cell writes. 700 MOSFETs against code_reg's 1416:
+* ngspice's set-up grows faster than the device count (the kit gives every MOSFET its own model
+* cards), and the table deck of the loop bench is mostly set-up.
+Xk0 tap0 tb0 vdd vss cr_inv
+Xq1 tb0 vss vss vss vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1
+Xq2 tb0 vss vss vss vdd vdd lq2 sky130_fd_sc_hd__dfxtp_1
+Xq3 tb0 vss vss vss vdd vdd lq3 sky130_fd_sc_hd__dfxtp_1''')
+for i in range(N):
+    k = i+1 if i<N-1 else 64
+    t = f'tap{i+1}' if i<N-1 else 'tap64'
+    if i==N-1:
+        body.append('Xt64 tb63 tap64 vdd vss cr_inv')
+    body.append(f'Xc{k} {t} tb{k} tl{k} g{i} vss vdd vss cr_clk')
+    body.append(f'XL{k} ls{k} tl{k} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
+    body.append(f'XG{k} ls{k} g{i} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
+body.append('''Xf5a ck1 kb5a gf5a vss vdd vss cr_fclk
+Xf5b ck2 kb5b gf5b vss vdd vss cr_fclk
+Xf4 ck3 kb4 gf4 vss vdd vss cr_fclk
+Xf3 ck4 kb3 gf3 vss vdd vss cr_fclk
+Xf2 ck4 kb2 gf2 vss vdd vss cr_fclk
+Xf1 ck4 kb1 gf1 vss vdd vss cr_fclk
+Xf0 ck4 kb0 gf0 vss vdd vss cr_fclk
+Xl5a ck1 gf5a vss q5a qb5a vdd vss cr_flat
+Xl5b ck2 gf5b vss q5b qb5b vdd vss cr_flat
+Xl4 ck3 gf4 vss q4 qb4 vdd vss cr_flat
+Xl3 ck4 gf3 vss q3f qb3 vdd vss cr_flat
+Xl2 ck4 gf2 vss q2f qb2 vdd vss cr_flat
+Xl1 ck4 gf1 vss q1f qb1 vdd vss cr_flat
+Xl0 ck4 gf0 vss q0f qb0 vdd vss cr_flat
+.ends code_reg_load
 ''')
 import sys
 open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice'), 'w').write(hdr + '\n'.join(body) + '\n')

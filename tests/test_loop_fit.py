@@ -1,0 +1,47 @@
+"""Known-answer tests of the loop bench's fine-line fit and lock-code search (benches/loop.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PS = 1e-12
+W = [2.0, 3.9, 8.1, 16.5]                               # node-4 bit weights (ps), not binary
+UPPER = {0: 0.0, 16: 40.0, 32: 101.0, 48: 139.0}      # upper-bit groups (ps): a heavy MSB
+SCALE = {0: 1.0, 16: 0.95, 32: 0.9, 48: 0.85}         # node 4 slows less behind loaded nodes
+
+
+def line(f):
+    g, low = f & 0x30, f & 0x0F
+    return (300.0 + UPPER[g] + SCALE[g] * sum(W[b] for b in range(4) if (low >> b) & 1)) * PS
+
+
+def test_fine_fit_recovers_a_line_of_that_form():
+    d2 = np.array([line(f) for f in loop.TABLE_FINE])
+    full, miss = loop.fine_fit(d2)
+    assert full == pytest.approx([line(f) for f in range(64)], abs=1e-15)
+    assert miss == pytest.approx(0, abs=1e-15)
+
+
+def test_fine_fit_reports_its_miss_and_rejects_a_non_monotonic_line():
+    d2 = np.array([line(f) + (2 * PS if f == 40 else 0) for f in loop.TABLE_FINE])
+    _, miss = loop.fine_fit(d2)
+    assert miss == pytest.approx(2 * PS, abs=1e-15)
+    bad = np.array([line(f) - (60 * PS if f == 32 else 0) for f in loop.TABLE_FINE])
+    with pytest.raises(measure.MeasureError):
+        loop.fine_fit(bad)
+
+
+def test_lock_code_hits_the_period():
+    full = np.array([line(f) for f in range(64)])
+    tapd = np.arange(64) * 70 * PS + 100 * PS
+    tree = 600 * PS
+    n, c, f = loop.lock_code(tapd, tree, full)
+    total = tapd[c] + tree + np.interp(f, np.arange(64), full)
+    assert total == pytest.approx(n * loop.T, abs=1e-16)
+    assert loop.MARGIN_FINE <= f <= 63 - loop.MARGIN_FINE
+    assert n == 1       # the smallest N that the line reaches
