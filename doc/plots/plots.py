@@ -4,7 +4,7 @@
   doc/tuning_curve.png   line delay against code at 800 MHz, typical corner (line bench)
   doc/lock_transient.png far-leaf skew per reference cycle after the preset (loop bench, typical)
 
-Usage: python3 doc/plots/plots.py [RUN]   where RUN is a sign-off output folder holding
+Usage: python3 doc/plots/plots.py [RUN [tuning|lock]]   where RUN is a sign-off output folder holding
 spec/line/tt and spec/loop/tt (default: build/signoff/deskew, left by `signoff run`; the folders
 that `make line-tt` and `make loop-tt` leave serve too: build/signoff/deskew.sim.line and
 build/signoff/deskew.sim.loop). Both figures come from schematic runs (transistors with junction
@@ -64,7 +64,7 @@ def lock(run):
     fig, ax = plt.subplots(figsize=(6, 3.2))
     ax.plot([r[0] for r in rows], [r[1] for r in rows], ".-", ms=3)
     ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("reference cycles after the preset reaches code_reg")
+    ax.set_xlabel("reference cycles after the preset's arrival (second update)")
     ax.set_ylabel("skew rx_out to far leaf (ps)")
     ax.grid(alpha=0.3)
     ax.set_title("Closed loop on transistors with the RTL, 800 MHz, tt, K = 1: schematic,\n"
@@ -75,5 +75,8 @@ def lock(run):
 
 if __name__ == "__main__":
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(SIM, "deskew")
-    tuning(run)
-    lock(run)
+    which = sys.argv[2:] or ["tuning", "lock"]
+    if "tuning" in which:
+        tuning(run)
+    if "lock" in which:
+        lock(run)

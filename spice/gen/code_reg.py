@@ -14,6 +14,16 @@ def wrap(words, lead='+ ', width=96):
 import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 hdr = open(os.path.join(HERE, 'code_reg_header.txt')).read()
+# The seven fine bank cells: (name, clock, data bit, latch output). Node k's cells are clocked by
+# ck_k; bit 5 has a cell on each of nodes 1 and 2, bits 3..0 share ck4.
+FINE = [('5a', 'ck1', 5, 'q5a'), ('5b', 'ck2', 5, 'q5b'), ('4', 'ck3', 4, 'q4'), ('3', 'ck4', 3, 'q3f'),
+        ('2', 'ck4', 2, 'q2f'), ('1', 'ck4', 1, 'q1f'), ('0', 'ck4', 0, 'q0f')]
+def fine_cells(pulse, data):
+    """Clock cells, then latches, of the seven fine banks, with update pulse `pulse` and the
+    data net of bit b given by data(b)."""
+    clk = [f'Xf{n} {ck} kb{n} gf{n} {pulse} vdd vss cr_fclk' for n, ck, _, _ in FINE]
+    lat = [f'Xl{n} {ck} gf{n} {data(b)} {q} qb{n} vdd vss cr_flat' for n, ck, b, q in FINE]
+    return '\n'.join(clk + lat)
 body=[]
 body.append(wrap('.subckt code_reg '+ports('csel',N)+' fc0 fc1 fc2 fc3 fc4 fc5 upd '+ports('tap',N)+
     ' ck1 ck2 ck3 ck4 '+ports('sel',N)+' fb0 fb1 fb2 fb3 fb4 fb5a fb5b vdd vss'))
@@ -49,22 +59,9 @@ for i in range(N):
 body.append('''
 * ---- fine banks: the cells of node k are clocked by ck_k, which rises once the rising edge has
 * passed node k; node k then stays low for ~T/2 and the bank switches with 0 V on both plates'
-* sides (no charge sharing). One clock cell per bank (ck4 clocks four); fc5 drives both halves of bit 5.
-Xf5a ck1 kb5a gf5a updp vdd vss cr_fclk
-Xf5b ck2 kb5b gf5b updp vdd vss cr_fclk
-Xf4 ck3 kb4 gf4 updp vdd vss cr_fclk
-Xf3 ck4 kb3 gf3 updp vdd vss cr_fclk
-Xf2 ck4 kb2 gf2 updp vdd vss cr_fclk
-Xf1 ck4 kb1 gf1 updp vdd vss cr_fclk
-Xf0 ck4 kb0 gf0 updp vdd vss cr_fclk
-Xl5a ck1 gf5a fc5 q5a qb5a vdd vss cr_flat
-Xl5b ck2 gf5b fc5 q5b qb5b vdd vss cr_flat
-Xl4 ck3 gf4 fc4 q4 qb4 vdd vss cr_flat
-Xl3 ck4 gf3 fc3 q3f qb3 vdd vss cr_flat
-Xl2 ck4 gf2 fc2 q2f qb2 vdd vss cr_flat
-Xl1 ck4 gf1 fc1 q1f qb1 vdd vss cr_flat
-Xl0 ck4 gf0 fc0 q0f qb0 vdd vss cr_flat
-* bank gate drivers (from q, through a minimum inverter): the 16-unit switches are 8 um of lvt
+* sides (no charge sharing). One clock cell per bank (ck4 clocks four); fc5 drives both halves of bit 5.'''
+    + '\n' + fine_cells('updp', lambda b: f'fc{b}'))
+body.append('''* bank gate drivers (from q, through a minimum inverter): the 16-unit switches are 8 um of lvt
 * gate (~11 fF): 1/2 um gives a ~50 ps edge at tt; 0.7/1.4 for the 8-unit bank, minimum below
 Xd5a q5a fb5a vdd vss cr_fout
 Xd5b q5b fb5b vdd vss cr_fout
@@ -97,21 +94,6 @@ for i in range(N):
     body.append(f'Xc{k} {t} tb{k} tl{k} g{i} vss vdd vss cr_clk')
     body.append(f'XL{k} ls{k} tl{k} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
     body.append(f'XG{k} ls{k} g{i} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
-body.append('''Xf5a ck1 kb5a gf5a vss vdd vss cr_fclk
-Xf5b ck2 kb5b gf5b vss vdd vss cr_fclk
-Xf4 ck3 kb4 gf4 vss vdd vss cr_fclk
-Xf3 ck4 kb3 gf3 vss vdd vss cr_fclk
-Xf2 ck4 kb2 gf2 vss vdd vss cr_fclk
-Xf1 ck4 kb1 gf1 vss vdd vss cr_fclk
-Xf0 ck4 kb0 gf0 vss vdd vss cr_fclk
-Xl5a ck1 gf5a vss q5a qb5a vdd vss cr_flat
-Xl5b ck2 gf5b vss q5b qb5b vdd vss cr_flat
-Xl4 ck3 gf4 vss q4 qb4 vdd vss cr_flat
-Xl3 ck4 gf3 vss q3f qb3 vdd vss cr_flat
-Xl2 ck4 gf2 vss q2f qb2 vdd vss cr_flat
-Xl1 ck4 gf1 vss q1f qb1 vdd vss cr_flat
-Xl0 ck4 gf0 vss q0f qb0 vdd vss cr_flat
-.ends code_reg_load
-''')
+body.append(fine_cells('vss', lambda b: 'vss') + '\n.ends code_reg_load\n')
 import sys
 open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice'), 'w').write(hdr + '\n'.join(body) + '\n')

@@ -7,8 +7,9 @@ inverter pairs with a balanced, one-hot NAND2 tap tree, then a fine line that in
 coarse step with binary-weighted switched MIM capacitors (four cascaded nodes, 63 units on
 nfet_01v8_lvt switches), then a T-shaped spine to four leaves of 100 fF. A balanced D-flip-flop
 bang-bang detector compares the received reference with the far leaf through identical feeders;
-a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic (fine tracking, the
-carry between fine and coarse codes with make-before-break selects, lock detection, registers).
+a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic (fine tracking with one
+code update per logic cycle, the carry between fine and coarse codes with make-before-break
+selects, lock detection, registers).
 This tree holds the first closed loop on transistors: every analog block is a first-cut
 transistor circuit, and the logic's RTL acts during the run through ngspice's d_cosim.
 
@@ -26,23 +27,32 @@ Figures below name the run that made them; all come from schematics (transistors
 areas and estimated wire loads), none from an extracted layout, and none from the model, which
 is not built yet. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone; the slow
-corner's line and loop figures from `signoff sim signoff/deskew.toml line|loop --corner ss`
-(the sign-off run's first attempt at ss stopped on a start-up check since mended). Details, every
-corner and the blocks: `doc/datasheet.md`.
+Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
+7b8029d; the line figures are unchanged from the first cut's runs. Details, every corner and the
+blocks: `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.08 | 5.47 / 5.46 | 3.12 / 3.13 | met |
+| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.08 | 5.46 / 5.47 | 3.12 / 3.13 | met |
 | fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.00 / 2.99 | 3.40 / 3.28 | 2.26 / 2.25 | met |
-| lock from two fine steps off, 800 MHz, K = 1 (cycles) | ≤ 64 | 129 (not locked in the run) | 129 (not locked in the run) | 83 | unmet, pending |
-| static skew after lock (ps) | ±40 | 0.6 | 5.8 | 1.8 | met at every corner |
+| lock from two fine steps off, 800 MHz, K = 1 (reference cycles) | ≤ 64 | 51 | 52 | 43 | met |
+| static skew after lock (ps) | ±40 | 4.7 | 15.1 | 3.2 | met |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | met |
 | every other row | | | | | not built yet, pending |
 
-The loop bench took 46 minutes (2,768 s) at tt, 50 minutes at ff of CPU at tt (ngspice and Icarus, one thread; the plan's budget is
-20 minutes, so a split as the specification allows is planned: the settling run on a fitted
-model of the line, and ten reference cycles on transistors started in lock).
+Lock is counted from the preset's arrival (the second update pulse: at power-up code_reg's fine
+cells take the preset only once the first update has cleared its selects) until the skew has
+crossed zero and stays within ±3 fine steps of its lock point to the end of the 112-cycle run;
+the bench also checks that the skew first reads the preset's offset from its own table and that
+the fine code then moves both up and down. The static skew is the mean over the locked cycles;
+at ss the run ends inside the first dither period, with three updates of loop latency there
+(`doc/failures/loop-latency-ss.md`).
+
+The loop bench took 3,118 / 3,047 / 3,242 CPU seconds at tt / ss / ff (table deck 826 to 854 s,
+nearly all ngspice's set-up, then the transistor run with the RTL, 2,221 to 2,388 s): over the
+plan's 35 CPU-minutes a corner. The split that the specification allows (the settling run on a
+fitted model of the line, and ten reference cycles on transistors started in lock) comes with the
+model.
 
 ## Set-up and use
 

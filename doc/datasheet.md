@@ -11,9 +11,8 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Delay line (bench `line`, 800 and 600 MHz continuous clock through 50 Ω, 60 ps edges)
 
-Runs: tt and ff from `signoff run` (`.ci/run` on a clean clone of commit 3dd38d0); ss from
-`signoff sim signoff/deskew.toml line --corner ss` on commit 0a5a8e2 (the sign-off run's ss attempt
-stopped on a start-up check that commit mended; the measurement is otherwise the same).
+Runs: `signoff run` (`.ci/run` on a clean clone of commit 7b8029d), all three corners; the same
+figures as the first cut's runs (commits 3dd38d0 and 0a5a8e2), the line being unchanged.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -35,54 +34,66 @@ stopped on a start-up check that commit mended; the measurement is otherwise the
   MSB weight.
 - The line bench drives the selects and bank gates through kit buffers in code_reg's place, so its
   taps lack code_reg's clock loads (about 5 ps a coarse cell at tt, measured by the loop bench's
-  table: 67.2 ps against 61.9 ps); the loop bench carries them. Listed in `signoff/pending`.
+  table: 67.2 ps against 61.9 ps) and its bank gates have stronger drivers than code_reg's (a bank
+  weighs less behind code_reg's drivers); the loop bench's table carries both. Listed in
+  `signoff/pending`.
 
 ## Closed loop (bench `loop`, 800 MHz, K = 1, preset two fine steps short of lock)
 
-Runs: tt and ff from `signoff run` (`.ci/run` on a clean clone of commit 3dd38d0); ss from
-`signoff sim signoff/deskew.toml loop --corner ss` on commit 0a5a8e2.
+Run: `signoff run` (`.ci/run` on a clean clone of commit 7b8029d), all three corners. The logic
+makes one code update per logic cycle (8 reference cycles); the preset is held under override
+until the logic's decisions reflect it, then tracking starts.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| whole periods N, lock code (coarse, fine) from the table | — | 2, (16, 34) | 2, (6, 31) | 1, (4, 30) |
-| preset fine code; fine codes visited after it | — | 32; 31..37 | 29; 28..33 | 28; 28..32 |
-| lock_cycles (row lock_tt / lock) | ≤ 64 | 129: not locked within the run | 129: not locked within the run | 83 |
-| skew_ps, rx_out to far leaf (row static_skew) | ±40 | 0.6 (last quarter of the run) | 5.8 (last quarter of the run) | 1.8 |
-| settled dither, peak to peak (ps) | — | 5.8 | 149: an excursion as the fine code crosses 31/32 | 5.8 |
-| CPU of the transistor run (ngspice and Icarus, one thread) | plan ≤ 20 min | 2,768 s | 2,848 s | 2,972 s |
+| whole periods N, lock code (coarse, fine) from the table | — | 2, (16, 34.8) | 2, (6, 31.3) | 1, (4, 30.8) |
+| fine table: largest miss at the check codes 24 and 40 (ps) | — | 0.53 | 0.35 | 0.19 |
+| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 33; −6.0 / −4.7 | 29; −10.1 / −12.1 | 29; −2.3 / −2.9 |
+| fine codes visited after the preset | — | 34..38 | 30..35 | 30..33 |
+| lock_cycles (rows lock_tt and lock) | ≤ 64 | 51 | 52 | 43 |
+| band about the lock point, ±3 fine steps (ps) | — | ±7.7 | ±16.6 | ±6.6 |
+| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.70 | 15.11 | 3.22 |
+| settled dither, peak to peak (ps), over cycles | — | 5.9, 36 | 11.2, 35 | 7.4, 45 |
+| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 458 | 319 | 538 |
+| CPU: table deck / transistor run / bench (s) | plan ≤ 35 min | 834 / 2,283 / 3,118 | 826 / 2,221 / 3,047 | 854 / 2,388 / 3,242 |
 
-At ss the fine code crossed 31/32 near the end of the run and the skew swung by 149 ps for a
-cycle: the four fine nodes' banks are written on their own nodes' edges, so a change of every
-bit at once can reach one reference edge partly applied (the same timing as the carry case of
-the second review, listed under carry_glitches).
-
-The lock transient at tt is `doc/lock_transient.png`: for 16 cycles after the preset the skew
-reads +33 ps (code_reg's fine cells load the preset one update after its coarse selects, at
-power-up), the first decision steps the wrong way, and the loop then climbs one fine step per
-update (16 cycles) to the lock point, which it reaches as the run ends. The failure note on the
-loop's lock time gives the two attempts, the causes and the fixes planned. The transistor run
-takes 46 to 50 CPU minutes a corner against the plan's 20: the split that the specification
-allows (the settling run on a line model fitted to its bench at the corner, and ten reference
-cycles on transistors started in lock, showing the right count and a correction of the right
-sign) is planned with the model.
-
-- The lock code comes from the loop bench's own table of the line at the corner (taps, tree and
-  fine codes 0 to 63 at twelve points, with code_reg on the taps). The count starts when the
-  preset's codes reach code_reg; the logic's first decision that reflects them comes two updates
-  (24 reference cycles) later, and each later step takes one update (16 reference cycles: one code
-  update every two logic cycles, the code_reg protocol).
-- lock_cycles is the cycle at which the skew has reached its settled point and stays within ±3
-  fine steps of it, dithering across it, for the rest of the run.
+- Lock figures (architecture section 7): counted from the preset's arrival, the second update
+  pulse (at power-up code_reg's fine cells take a code only once the first update has cleared
+  its selects and the line toggles; 8 cycles after the first update at every corner), until the
+  skew has crossed zero and stays within ±(L + 1) fine steps of the lock point (the mean of the
+  run's second half) to the end of the 112-cycle run. The bench fails unless the skew first
+  reads the preset's offset from its own table within 0.7 step and the fine code then moves both
+  up and down; without lock it prints no skew. Known-answer tests: `tests/test_measure.py`.
+- The table: tap delays and the tree from one sweep with code_reg's input stage on the line and
+  its gate drivers on the banks; the fine delay at every code from the bits' own weights (see
+  `benches/loop.py`). With kit buffers on the bank gates the table had read the preset 2.9 ps
+  (1.1 step) too late at tt: `doc/failures/loop-table-gate-drivers.md`.
+- Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at
+  ss (`doc/failures/loop-latency-ss.md`); the band uses L = 2 at every corner. At ss the run ends
+  inside the first dither period (the code had turned down from 35 to 33), so its static skew is
+  the mean of a part of one period, and the lock point lies between codes 32 and 35, where the
+  fine line's 31→32 step is 15 ps.
+- The lock transient at tt is `doc/lock_transient.png`: the skew reads −6.0 ps under the preset,
+  the first tracked step reaches the leaf 24 cycles after the preset's arrival, then one fine
+  step every 8 cycles; the skew crosses zero at cycle 51, the code goes on to 38 (+7.8 ps) and
+  turns down.
+- CPU: the transistor run takes 37 to 40 CPU minutes a corner for 112 cycles, the table deck 14
+  minutes (nearly all ngspice's set-up, which grows faster than the device count: 100 MOSFETs
+  set up in 0.8 s, 400 in 8.6 s, measured with the kit's models at tt), together 51 to 54
+  minutes against the plan's 35. The split that the specification allows (the settling run on a
+  line model fitted to its bench at the corner, and ten reference cycles on transistors started
+  in lock) comes with the model.
 
 ## Logic (bench `logic`, Icarus 13)
 
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
 - The self-checking bench (`make test`, run in the sign-off run's test stage) runs 59 checks against a stand-in line (not the model,
   which is not built): tracking and dither, carries and borrows with make-before-break selects,
-  override walks one tap per move, the update protocol, registers, loss of lock.
+  override walks one tap per move, the update protocol (one update per logic cycle, upd high in
+  the second half), registers, loss of lock.
 - Synthesis, generic cells, no kit flow (`yosys -p "read_verilog -sv rtl/*.sv; synth -top
-  dll_ctrl; stat"` on the RTL of commit 8792586, unchanged since): 1,008 cells, no latch. The
-  kit's OpenROAD flow is not built (pending).
+  dll_ctrl; stat"` on the RTL of commit 7b8029d): 1,010 cells, no latch; one flop on the falling
+  edge of clk_log (half of upd). The kit's OpenROAD flow is not built (pending).
 
 ## Blocks (first cut)
 

@@ -1,4 +1,4 @@
-# Closed loop: lock in 64 cycles not met at tt and ff (open; two recorded attempts)
+# Closed loop: lock in 64 cycles (three recorded attempts)
 
 Row lock_tt (and lock at every corner): 800 MHz, preset two fine steps short of lock, K = 1, at most
 64 reference cycles. Runs: loop bench, schematic, 150 cycles after the settling time.
@@ -31,7 +31,33 @@ Row lock_tt (and lock at every corner): 800 MHz, preset two fine steps short of 
   4. At ss, a change of every fine bit at once (31 <-> 32) can reach one reference edge partly
      applied: each node's banks are written on that node's own edge, and the update pulse is
      captured per node.
-- Fixes to make (next attempt): send the preset twice before tracking starts (and make the
-  start-up sequencer do the same); find the lock code by a second table pass at fine codes around
-  the estimate; move code_reg's update to one logic cycle (its update pulse needs only 4
-  reference periods) so that a step takes 8 cycles.
+- Fixes made for attempt 3: one code update per logic cycle (upd high in the second half of each
+  clk_log cycle; a step takes 8 reference cycles); the logic holds the preset under override until
+  its decisions reflect the whole preset (first tracking slot at the seventh clk_log edge after
+  reset release); the lock code from a fine table built from the bits' own weights, with
+  code_reg's gate drivers and input stage on the line (failure note on the table's gate drivers);
+  the lock figures of architecture section 7 (count from the preset's arrival, a zero crossing,
+  then the band for the rest of the run; the preset read against the table; the fine code moving
+  both ways).
+- Attempt 3, development runs (`signoff sim signoff/deskew.toml loop --corner tt|ss|ff`, 128
+  cycles, on the change before its commit, with the table's bank gates still on kit buffers):
+  - tt: table lock 34.3, preset 32 at -5.6 ps by the table; the leaf read -8.5 ps and the bench
+    stopped on its preset check. The run itself, read again with the count from the second
+    update: the code climbed 33, 34, 35, 36 (skew +2.3 ps, the crossing), 37, 38 and turned
+    down: two updates of latency; lock at 59 cycles with a preset 3.2 steps short.
+  - ss: preset 29, read -10.1 ps (table -12.1); crossing at code 32 (+9.3 ps), three updates of
+    latency (failure note on the latency at ss); lock at 60 cycles from the first update, 52
+    from the second; skew 14.4 ps over a run that ended before a whole dither period.
+  - ff: the bench passed its 90-minute limit (table 17.7 min, then the transistor run) and was
+    stopped.
+  - Cost: the transistor run took 3,493 s (tt) and 3,441 s (ss) of CPU for 128 cycles, about
+    1.4 times the first cut's cost a time point; the table deck 860 to 1,040 s, nearly all of it
+    ngspice's set-up.
+- Attempt 3, sign-off run (`.ci/run` on a clean clone of commit 7b8029d, 112 cycles, the table's
+  bank gates on code_reg's drivers): lock at 51 (tt), 52 (ss) and 43 (ff) reference cycles from
+  the preset's arrival, skew 4.70 / 15.11 / 3.22 ps; the preset read -6.0 / -10.1 / -2.3 ps
+  against -4.7 / -12.1 / -2.9 ps by the table. Met at every corner; the note stays for the record.
+- Still open from this loop: three updates of latency at ss (its own note), the 31/32 capture of
+  code_reg (design review D1), the power-up code (D9), and the bench's CPU time (52 to 54 minutes
+  a corner against the plan's 35).
+
