@@ -6,6 +6,12 @@ trap integration, largest step T/200. None comes from an extracted layout (the f
 drawn yet) or from the model (not built yet). Runs are named as `signoff run` (the project's
 sign-off, `.ci/run`) or `signoff sim CONFIG BENCH --corner C`, with the commit they ran on.
 
+Sign-off time: `.ci/run` on a clean clone of commit 7b8029d took 85 minutes wall on 8 cores (the
+benches side by side for 59 minutes, led by the loop bench; then the fault's line reruns at three
+corners, 26 minutes); the plan asks for at most 75. Each bench's CPU seconds are in its section.
+That run ended SIGNOFF FAIL only because the pending list still held the two lock rows, which it
+met; they are removed.
+
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
 ff 1.89 V -40 °C, resistors and MIM low.
 
