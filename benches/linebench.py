@@ -32,9 +32,8 @@ import spicerun
 
 NCOARSE = 64
 FINE_GATES = ["fb0", "fb1", "fb2", "fb3", "fb4", "fb5a", "fb5b"]
-# code_reg's driver of each bank gate (spice/code_reg.spice, Xd0..Xd5b)
-GATE_DRIVER = {"fb0": "cr_fout04", "fb1": "cr_fout04", "fb2": "cr_fout04", "fb3": "cr_fout07",
-               "fb4": "cr_fout", "fb5a": "cr_fout", "fb5b": "cr_fout"}
+# code_reg_load's bank order (spice/code_reg.spice): its driver inputs fd<bank>, outputs fb<bank>
+LOAD_BANKS = ["5a", "5b", "4", "3", "2", "1", "0"]
 RISE = 60e-12  # source edge (10-90 % ~ 48 ps), as the architecture's receiver input
 
 
@@ -79,12 +78,10 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
     one LEAD longer).
     Largest time step T/200: at T/50 a 64-cell line's delay came out 8 % long with +-5 ps of
     numerical jitter from period to period; at T/200 it is steady to 0.1 ps.
-    code_reg_load: add code_reg's input stage (code_reg_load, spice/code_reg.spice) on the taps
-    and fine-node clocks, so that the line carries the loads it has in dll_core (about 5 ps a
-    coarse cell at tt), and drive the fine bank gates through code_reg's own gate drivers
-    (cr_fout, cr_fout07, cr_fout04) in place of kit buffers: a bank switch's gate bounces with
-    its node through the switch's overlap capacitance, by an amount that its driver sets, and so
-    does the bank's weight. The line bench leaves both out to halve its CPU time.
+    code_reg_load: add code_reg's input stage on the taps and fine-node clocks and its bank-gate
+    drivers (code_reg_load, spice/code_reg.spice) in place of kit buffers, so that the line
+    carries the loads it has in dll_core (about 5 ps a coarse cell at tt) and its banks weigh
+    what they weigh there. The line bench leaves both out to halve its CPU time.
     Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and tap0..tap63.
     """
     e = spicerun.env()
@@ -108,16 +105,16 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
     for j, g in enumerate(FINE_GATES):
         pts = [(t, fine_gate_levels(f)[j]) for t, (_, f) in zip(starts, schedule)]
         lines.append(f"Vf{g} {g}_d 0 PWL({_pwl(pts, vdd)})")
-        if code_reg_load:
-            lines.append(f"Xb{g} {g}_d {g} vpwr vss {GATE_DRIVER[g]}")
-        else:
+        if not code_reg_load:
             lines.append(f"Xb{g} {g}_d vss vss vpwr vpwr {g} sky130_fd_sc_hd__buf_2")
     taps = spicerun.bus("tap", NCOARSE)
     sels = spicerun.bus("sel", NCOARSE)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
                  f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
     if code_reg_load:
-        lines.append(f"Xcr {taps} ck1 ck2 ck3 ck4 vpwr vss code_reg_load")
+        fd = " ".join(f"fb{b}_d" for b in LOAD_BANKS)
+        fb = " ".join(f"fb{b}" for b in LOAD_BANKS)
+        lines.append(f"Xcr {taps} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
     lines.append(".control\nset num_threads=1\noption noinit")
     probes = "v(rx_out) v(tree_out) v(leaf3)" + "".join(f" v(tap{i})" for i in range(NCOARSE))
     lines.append(f"save {probes}")  # only what is measured: all nodes would take gigabytes

@@ -27,8 +27,8 @@ the first update's time too.
     up and down. Else the bench fails: the run cannot show a lock from the preset.
   lock_cycles  reference cycles from the preset's arrival until the skew has crossed zero and
                stays within +-(L + 1) fine steps (L = 2 updates of latency, dll_ctrl's header;
-               the step from the table about the lock code) of the lock point (the mean of the run's second
-               half) for the rest of the run, at least HOLD_UPDATES updates. A run that does not
+               the step from the table about the lock code) of the lock point (the mean of
+               the run's second half) for the rest of the run, at least HOLD_UPDATES updates. A run that does not
                lock prints its length after the preset plus one, and no skew.
   skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles
   cpu_s        CPU seconds of the bench's two ngspice runs (with Icarus), and of each run
@@ -86,10 +86,10 @@ def fine_fit(d2):
     m = dict(zip(TABLE_FINE, d2))
     w = [m[1 << b] - m[0] for b in range(4)]
     full = np.zeros(64)
+    scale = {g: (m[g + 15] - m[g]) / (m[15] - m[0]) for g in (0, 16, 32, 48)}
     for f in range(64):
         g, low = f & 0x30, f & 0x0F
-        scale = (m[g + 15] - m[g]) / (m[15] - m[0])
-        full[f] = m[g] + scale * sum(w[b] for b in range(4) if (low >> b) & 1)
+        full[f] = m[g] + scale[g] * sum(w[b] for b in range(4) if (low >> b) & 1)
     if np.any(np.diff(full) <= 0):
         raise measure.MeasureError("the fitted fine delay does not grow with the code")
     miss = max(abs(full[f] - m[f]) for f in CHECKS)
@@ -248,8 +248,7 @@ def main():
         print(f"lock_cycles = {length + 1}")
     else:
         locked = skew[idx:]
-        print(f"# locked from {int(round((lt[idx] - t_preset) / T))} cycles; settled skew dither "
-              f"{np.ptp(locked) * 1e12:.1f} ps p-p over {locked.size} cycles")
+        print(f"# settled skew dither {np.ptp(locked) * 1e12:.1f} ps p-p over {locked.size} cycles")
         print(f"lock_cycles = {int(round((lt[idx] - t_preset) / T))}")
         print(f"skew_ps = {locked.mean() * 1e12:.2f}")
     print(f"cpu_table_s = {cpu_table:.1f}")

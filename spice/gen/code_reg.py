@@ -18,6 +18,14 @@ hdr = open(os.path.join(HERE, 'code_reg_header.txt')).read()
 # ck_k; bit 5 has a cell on each of nodes 1 and 2, bits 3..0 share ck4.
 FINE = [('5a', 'ck1', 5, 'q5a'), ('5b', 'ck2', 5, 'q5b'), ('4', 'ck3', 4, 'q4'), ('3', 'ck4', 3, 'q3f'),
         ('2', 'ck4', 2, 'q2f'), ('1', 'ck4', 1, 'q1f'), ('0', 'ck4', 0, 'q0f')]
+# Bank-gate drivers: (bank, latch output, gate, driver). The 16-unit switches are 8 um of lvt gate
+# (~11 fF): cr_fout (1/2 um) gives a ~50 ps edge at tt; cr_fout07 for the 8-unit bank, minimum below.
+DRIVERS = [('5a', 'q5a', 'fb5a', 'cr_fout'), ('5b', 'q5b', 'fb5b', 'cr_fout'), ('4', 'q4', 'fb4', 'cr_fout'),
+           ('3', 'q3f', 'fb3', 'cr_fout07'), ('2', 'q2f', 'fb2', 'cr_fout04'), ('1', 'q1f', 'fb1', 'cr_fout04'),
+           ('0', 'q0f', 'fb0', 'cr_fout04')]
+def gate_drivers(src):
+    """The seven bank-gate drivers, each fed from src(bank, latch output)."""
+    return '\n'.join(f'Xd{n} {src(n, q)} {fb} vdd vss {cell}' for n, q, fb, cell in DRIVERS)
 def fine_cells(pulse, data):
     """Clock cells, then latches, of the seven fine banks, with update pulse `pulse` and the
     data net of bit b given by data(b)."""
@@ -63,23 +71,20 @@ body.append('''
     + '\n' + fine_cells('updp', lambda b: f'fc{b}'))
 body.append('''* bank gate drivers (from q, through a minimum inverter): the 16-unit switches are 8 um of lvt
 * gate (~11 fF): 1/2 um gives a ~50 ps edge at tt; 0.7/1.4 for the 8-unit bank, minimum below
-Xd5a q5a fb5a vdd vss cr_fout
-Xd5b q5b fb5b vdd vss cr_fout
-Xd4 q4 fb4 vdd vss cr_fout
-Xd3 q3f fb3 vdd vss cr_fout07
-Xd2 q2f fb2 vdd vss cr_fout04
-Xd1 q1f fb1 vdd vss cr_fout04
-Xd0 q0f fb0 vdd vss cr_fout04
-.ends code_reg
-''')
+''' + gate_drivers(lambda n, q: q) + '\n.ends code_reg\n')
 # code_reg_load: what code_reg presents to the line, for benches that do not test its function
-body.append(wrap('.subckt code_reg_load '+ports('tap',N)+' ck1 ck2 ck3 ck4 vdd vss'))
+body.append(wrap('.subckt code_reg_load '+ports('tap',N)+' ck1 ck2 ck3 ck4 '
+                 + ' '.join(f'fd{n}' for n, _, _, _ in FINE) + ' '
+                 + ' '.join(fb for _, _, fb, _ in DRIVERS) + ' vdd vss'))
 body.append('''* code_reg's input stage as a load on the line, for the benches that measure the line as it
 * stands in dll_core without exercising code_reg: each tap's clock cell (cr_clk, whose first inverter
 * is the tap's whole load) with the gates it drives (the two 3.5 um stack devices on tl and on g of
 * cr_lat, as nfet gates), tap0's inverter with the three update-pulse flops on its output, and
-* the seven fine cells (cr_fclk and cr_flat) whole, since ck_k drives their stacks directly.
-* The update pulse and the codes are held at 0: no cell writes. 700 MOSFETs against code_reg's 1416:
+* the seven fine cells (cr_fclk and cr_flat) whole, since ck_k drives their stacks directly; and
+* code_reg's seven bank-gate drivers, driven from the bench's fd inputs in place of the latches
+* (a bank weighs less behind these small drivers than behind a kit buffer: its switch's gate
+* follows its node through the overlap capacitance).
+* The update pulse and the codes are held at 0: no cell writes. 728 MOSFETs against code_reg's 1416:
 * ngspice's set-up grows faster than the device count (the kit gives every MOSFET its own model
 * cards), and the table deck of the loop bench is mostly set-up.
 Xk0 tap0 tb0 vdd vss cr_inv
@@ -94,6 +99,7 @@ for i in range(N):
     body.append(f'Xc{k} {t} tb{k} tl{k} g{i} vss vdd vss cr_clk')
     body.append(f'XL{k} ls{k} tl{k} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
     body.append(f'XG{k} ls{k} g{i} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
-body.append(fine_cells('vss', lambda b: 'vss') + '\n.ends code_reg_load\n')
+body.append(fine_cells('vss', lambda b: 'vss') + '\n' + gate_drivers(lambda n, q: f'fd{n}')
+            + '\n.ends code_reg_load\n')
 import sys
 open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice'), 'w').write(hdr + '\n'.join(body) + '\n')

@@ -8,7 +8,7 @@ sign-off, `.ci/run`) or `signoff sim CONFIG BENCH --corner C`, with the commit t
 
 Sign-off time: `.ci/run` on a clean clone of commit 7b8029d took 85 minutes wall on 8 cores (the
 benches side by side for 59 minutes, led by the loop bench; then the fault's line reruns at three
-corners, 26 minutes); the plan asks for at most 75. Each bench's CPU seconds are in its section.
+corners, 26 minutes); the plan asks for at most 75 (listed in `signoff/pending`). Each bench's CPU seconds are in its section.
 That run ended SIGNOFF FAIL only because the pending list still held the two lock rows, which it
 met; they are removed.
 
@@ -84,8 +84,9 @@ until the logic's decisions reflect it, then tracking starts.
   step every 8 cycles; the skew crosses zero at cycle 51, the code goes on to 38 (+7.8 ps) and
   turns down.
 - CPU: the transistor run takes 37 to 40 CPU minutes a corner for 112 cycles, the table deck 14
-  minutes (nearly all ngspice's set-up, which grows faster than the device count: 100 MOSFETs
-  set up in 0.8 s, 400 in 8.6 s, measured with the kit's models at tt), together 51 to 54
+  minutes (nearly all ngspice's set-up, which grows faster than the device count: a one-off deck
+  of kit inverters at tt, not kept in the tree, set up 100 MOSFETs in 0.8 s and 400 in 8.6 s),
+  together 51 to 54
   minutes against the plan's 35. The split that the specification allows (the settling run on a
   line model fitted to its bench at the corner, and ten reference cycles on transistors started
   in lock) comes with the model.
