@@ -1,23 +1,48 @@
 #!/usr/bin/env python3
 """Bench `line`: the delay line on transistors with a continuous clock at 800 and 600 MHz.
 
-Prints (figures judged by signoff), once for each frequency:
+The line as it stands in dll_core: code_reg's input stage on the 64 taps and the four fine-node
+clocks, and code_reg's own bank-gate drivers on the fine banks (code_reg_load); the coarse
+selects are driven by kit buf_2 cells (code_reg's select outputs are its latches; the tree sees
+a static select during every measured edge).
+
+Prints (figures judged by signoff), first for 800 MHz, then for 600 MHz:
   range_ns          line range, coarse and fine together: D(63, 63) - D(0, 0)
-  fine_span_coarse  fine range (coarse 20) over the largest of the 63 coarse steps
-and, for the datasheet and the design review (R2, R4, R9):
-  d_min_ns, coarse_step_{mean,min,max}_ps, coarse_spread_ps and coarse_spread_fine (the spread
-  of the 63 coarse steps, in ps and in fine steps), fine_step_ps, fine_dnl_lsb, n_800, n_600,
-  coarse_step_600_vs_800_ps.
-Sweeps (one ngspice process each, side by side; largest time step T/200):
-  c800a, c800b  coarse 0..31 and 32..63 at fine 0, 800 MHz, each code held 2 periods
-  f800          fine codes FINE_CODES at coarse 20, 800 MHz, 3 periods each
-  x600          600 MHz: (20, 0), (20, 63), (0, 0), (63, 0), (63, 63), 3 periods each
-Every tap is probed in every sweep. The path through the tree is swept code by code at 800 MHz
-only; at 600 MHz the coarse step of code c is the tap-to-tap step measured at 600 MHz plus the
-tree path's change from c to c+1 measured at 800 MHz (the tree's gates see one edge at a time at
-either frequency), and the bench prints how far the 600 MHz tap steps lie from the 800 MHz ones.
-The fine sweep takes every bit's own step (0-1, 1-2, 3-4, 7-8, 15-16, 31-32) and steps near the
-range's ends and middle; the fine DNL is the largest of those steps against the LSB.
+  fine_span_coarse  fine range over the largest of the 63 coarse steps
+and, for the datasheet and the design review (R2, R4, R9, D7, D8):
+  d_min_ns, d_min_600_ns, coarse_step_{mean,min,max}_ps, coarse_spread_ps and coarse_spread_fine
+  (the spread of the 63 coarse steps, in ps and in fine steps), coarse_step_max_600_ps,
+  coarse_step_600_vs_800_ps, fine_step_ps, fine_span_ps, fine_span_600_ps, fine_monotonic,
+  fine_dnl_lsb (largest |step / LSB - 1| over all 63 fine steps), fine_dnl_b0 .. fine_dnl_b5 (per
+  bit b, the signed DNL of largest magnitude among the steps where bit b is the highest bit that
+  changes: b5 is step 31 -> 32, b4 steps 15 -> 16 and 47 -> 48, ..., b0 the 32 even-to-odd
+  steps), fine_bit5_tree_ps (fine bit 5 seen at the tree output, below), n_800, n_600, and
+  cpu_s (CPU seconds of the bench's ngspice process, user + system).
+
+One ngspice process, one transient (linebench.run_plan and run_deck), largest step T/200 of
+800 MHz (6.25 ps) throughout, every tap probed on every edge, one clock period a code:
+  600 MHz  a first edge at (63, 63), not used (the first edges after the operating point run up
+           to 4 ps long), then (63, 63) and (63, 0);
+  800 MHz  (63, 31), then the diagonal (c, c) for c = 63 down to 0: every coarse code and every
+           fine code on one edge each.
+The codes follow the line's own edges (linebench, the one-process form): a select moves only while
+its tap is low, a bank only after the edge has passed its node.
+Delays, 50 % to 50 %, per edge: tap(c) = tap_c - rx_out; tree(c) = tree_out - tap_c; D2 = leaf3 -
+tree_out; D(c, f) = tap(c) + tree(c) + D2(f).
+  800 MHz  tap(c): mean over the diagonal's edges. D1(c) = tap(c) + tree(c) with tree(c) from the
+           diagonal edge at c, less fine bit 5's pick-up at the tree output when that edge's fine
+           code has bit 5 set: the fine line's first driver loads tree_out through its gate, and
+           bit 5's bank on that driver's output moves tree_out by a few tenths of a ps
+           (fine_bit5_tree_ps, from the edges (63, 31) and (63, 63)). So D1(c) is the tree path
+           at fine codes below 32, as the sweep form measured it at fine 0. D2(f) from the
+           diagonal edge at f. D(0, 0) = D1(0) + D2(0), D(63, 63) = D1(63) + D2(63).
+  600 MHz  tap(c): mean over the two 600 MHz edges used. Fine span: D2(63) - D2(0) from (63, 63)
+           and (63, 0). D(63, 63) from the edge (63, 63). D(0, 0) = tap(0) at 600 MHz + tree(0)
+           from 800 MHz + D2(0) at 600 MHz; the coarse step of code c is the 600 MHz tap step plus
+           the change of tree(c) at 800 MHz (the tree's gates see one edge at a time at either
+           frequency); coarse_step_600_vs_800_ps is the largest difference of the tap steps.
+Earlier forms ran four sweeps in four processes, codes held 2 or 3 periods, the fine sweep at 15
+codes, and at 600 MHz the codes (20, 0), (20, 63), (0, 0), (63, 0), (63, 63) each measured whole.
 """
 import sys
 
@@ -27,91 +52,105 @@ import linebench as lb
 import measure
 import spicerun
 
-COARSE_CYCLES = 2
-FINE_CYCLES = 3
-FINE_AT = 20      # coarse code of the fine sweeps
-FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 62, 63]
+F_MAIN, F_LOW = 800e6, 600e6
+DRAIN = 2.6e-9    # the last edge (0, 0) reaches the far leaf within this (D_min: 1.3 ns tt)
 MARGIN = 0.3e-9   # N table: lock point at least this far inside the line's range (arch. section 6 margins)
 
 
-def main():
-    e = spicerun.env()
-    vdd = e["vdd"]
-    x600 = [({FINE_AT}, 0), ({FINE_AT}, 63), ({0}, 0), ({63}, 0), ({63}, 63)]
-    sweeps = {
-        "c800a": (800e6, [({c}, 0) for c in range(0, 32)], COARSE_CYCLES),
-        "c800b": (800e6, [({c}, 0) for c in range(32, 64)], COARSE_CYCLES),
-        "f800": (800e6, [({FINE_AT}, f) for f in FINE_CODES], FINE_CYCLES),
-        "x600": (600e6, x600, FINE_CYCLES),
-    }
-    spicerun.run_parallel([(lb.sweep_deck(name, freq, sched, cyc)[0], name)
-                           for name, (freq, sched, cyc) in sweeps.items()])
-    res = {name: lb.measure_sweep(lb.dat(name), vdd, freq, sched, cyc)
-           for name, (freq, sched, cyc) in sweeps.items()}
+def figures(edges, res):
+    """The bench's figures from measure_run's result (a dict, names as printed)."""
+    roles = [e.role for e in edges]
+    idx = {r: [i for i, x in enumerate(roles) if x == r] for r in set(roles)}
+    diag = {edges[i].c: i for i in idx["diag"]}
+    if sorted(diag) != list(range(64)) or any(edges[i].f != c for c, i in diag.items()):
+        raise ValueError("the plan's diagonal must hold (c, c) for every c")
+    low = {edges[i].f: i for i in idx["low"]}
+    i_d5 = idx["delta5"][0]
+    dtree, d2, tapd = res["dtree"], res["d2"], res["tap"]
 
-    # 800 MHz: every coarse code through the tree, the fine sweep
-    coarse = np.array(res["c800a"][0] + res["c800b"][0])   # (D1, D2 at fine 0) per code
-    tapd800 = res["c800a"][1]
-    d1 = coarse[:, 0]
-    dtree = d1 - tapd800                                     # selected gate and tree, per code
+    # 800 MHz
+    tap800 = lb.tap_means(tapd, idx["diag"])
+    bit5 = float(dtree[diag[63]] - dtree[i_d5])              # (63, 63) against (63, 31)
+    tree800_raw = np.array([dtree[diag[c]] for c in range(64)])
+    tree800 = tree800_raw - bit5 * (np.arange(64) >= 32)     # fine bit 5 off
+    if np.ptp(tree800) > 0.5 * np.min(np.diff(tap800)):
+        raise measure.MeasureError(f"the tree path spreads by {np.ptp(tree800) * 1e12:.1f} ps over the "
+                                   "codes: an edge left through a neighbouring tap")
+    d1 = tap800 + tree800
     steps = np.diff(d1)
     if np.any(steps <= 0):
         bad = int(np.argmin(steps))
         raise measure.MeasureError(f"800 MHz: coarse step {bad}->{bad + 1} is not positive "
                                    f"({steps[bad] * 1e12:.1f} ps)")
     smin, smax, sspread = measure.spread(steps)
-    fine = np.array(res["f800"][0])
-    d2 = fine[:, 1]
+    fine = np.array([d2[diag[f]] for f in range(64)])
     # a fine line that is not monotonic is a measured property of the design, not a failed
     # measurement: it is printed (fine_monotonic = 0) and the span is still D2(63) - D2(0)
-    monotonic = int(np.all(np.diff(d2) > 0))
-    codes = np.array(FINE_CODES)
-    span800 = d2[-1] - d2[0]
+    monotonic = int(np.all(np.diff(fine) > 0))
+    span800 = fine[63] - fine[0]
     lsb = span800 / 63
-    single = np.nonzero(np.diff(codes) == 1)[0]
-    dnl = (d2[single + 1] - d2[single] - lsb) / lsb
-    d2_0 = float(np.mean([coarse[:, 1].mean(), d2[0]]))      # fine 0 through the same path
-    dmin800 = d1[0] + d2_0
-    dmax800 = d1[-1] + d2_0 + span800
+    dnl, per_bit = lb.bit_boundary_dnl(fine)
+    dmin800 = d1[0] + fine[0]
+    dmax800 = d1[63] + fine[63]
 
-    # 600 MHz: the five codes, and the coarse steps from the 600 MHz taps and the 800 MHz tree
-    seg600, tapd600 = res["x600"]
-    span600 = seg600[1][1] - seg600[0][1]
-    dmin600 = seg600[2][0] + seg600[2][1]
-    dmax600 = seg600[4][0] + seg600[4][1]
-    steps600 = np.diff(tapd600 + dtree)
+    # 600 MHz
+    rows600 = [low[63], low[0]]
+    tap600 = lb.tap_means(tapd, rows600)
+    span600 = d2[low[63]] - d2[low[0]]
+    dmax600 = tap600[63] + dtree[low[63]] + d2[low[63]]
+    dmin600 = tap600[0] + tree800[0] + d2[low[0]]
+    steps600 = np.diff(tap600 + tree800)
     if np.any(steps600 <= 0):
         raise measure.MeasureError("600 MHz: a coarse step is not positive")
-    tapdiff = np.max(np.abs(np.diff(tapd600) - np.diff(tapd800)))
+    tapdiff = np.max(np.abs(np.diff(tap600) - np.diff(tap800)))
 
-    for span, dmin, dmax, smax_f in ((span800, dmin800, dmax800, smax),
-                                     (span600, dmin600, dmax600, steps600.max())):
-        print(f"range_ns = {(dmax - dmin) * 1e9:.4f}")
-        print(f"fine_span_coarse = {span / smax_f:.4f}")
-    figures = {
-        "d_min_ns": dmin800 * 1e9,
-        "d_min_600_ns": dmin600 * 1e9,
-        "coarse_step_mean_ps": steps.mean() * 1e12,
-        "coarse_step_min_ps": smin * 1e12,
-        "coarse_step_max_ps": smax * 1e12,
-        "coarse_spread_ps": sspread * 1e12,
-        "coarse_spread_fine": sspread / lsb,
-        "coarse_step_max_600_ps": steps600.max() * 1e12,
-        "coarse_step_600_vs_800_ps": tapdiff * 1e12,
-        "fine_step_ps": lsb * 1e12,
-        "fine_span_ps": span800 * 1e12,
-        "fine_span_600_ps": span600 * 1e12,
-        "fine_dnl_lsb": float(np.max(np.abs(dnl))),
-        "fine_monotonic": monotonic,
-        "n_800": lb.n_for(dmin800, dmax800, 1 / 800e6, MARGIN),
-        "n_600": lb.n_for(dmin600, dmax600, 1 / 600e6, MARGIN),
-    }
-    for k, v in figures.items():
+    out = [("range_ns", (dmax800 - dmin800) * 1e9), ("fine_span_coarse", span800 / smax),
+           ("range_ns", (dmax600 - dmin600) * 1e9), ("fine_span_coarse", span600 / steps600.max())]
+    out += [
+        ("d_min_ns", dmin800 * 1e9),
+        ("d_min_600_ns", dmin600 * 1e9),
+        ("coarse_step_mean_ps", steps.mean() * 1e12),
+        ("coarse_step_min_ps", smin * 1e12),
+        ("coarse_step_max_ps", smax * 1e12),
+        ("coarse_spread_ps", sspread * 1e12),
+        ("coarse_spread_fine", sspread / lsb),
+        ("coarse_step_max_600_ps", steps600.max() * 1e12),
+        ("coarse_step_600_vs_800_ps", tapdiff * 1e12),
+        ("fine_step_ps", lsb * 1e12),
+        ("fine_span_ps", span800 * 1e12),
+        ("fine_span_600_ps", span600 * 1e12),
+        ("fine_dnl_lsb", float(np.max(np.abs(dnl)))),
+    ]
+    out += [(f"fine_dnl_b{b}", v) for b, _, v in per_bit]
+    out += [
+        ("fine_monotonic", monotonic),
+        ("fine_bit5_tree_ps", bit5 * 1e12),
+        ("n_800", lb.n_for(dmin800, dmax800, 1 / F_MAIN, MARGIN)),
+        ("n_600", lb.n_for(dmin600, dmax600, 1 / F_LOW, MARGIN)),
+    ]
+    tables = {"fine": fine, "d1": d1, "per_bit": per_bit, "dnl": dnl}
+    return out, tables
+
+
+def main():
+    e = spicerun.env()
+    vdd = e["vdd"]
+    edges = lb.run_plan(F_MAIN, F_LOW)
+    text, _ = lb.run_deck("line", edges, DRAIN)
+    log, cpu = spicerun.run(text, "line")
+    measure.parse_figures(log, ["run_done"])
+    res = lb.measure_run(lb.dat("line"), vdd, edges)
+    out, tab = figures(edges, res)
+    for b, f, v in tab["per_bit"]:
+        print(f"# bit {b}: worst step {f}->{f + 1}, DNL {v:+.3f}")
+    print("# fine DNL, steps 0->1 .. 62->63: " + " ".join(f"{x:+.2f}" for x in tab["dnl"]))
+    for k, v in out:
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"cpu_s = {cpu:.1f}")
     lb.write_table(f"{lb.run_dir()}/fine800.csv", "fine_code,d2_ps",
-                   [(int(fc), float(x * 1e12)) for fc, x in zip(codes, d2)])
+                   [(f, float(x * 1e12)) for f, x in enumerate(tab["fine"])])
     lb.write_table(f"{lb.run_dir()}/coarse800.csv", "coarse_code,d_ps",
-                   [(c, float((x + d2_0) * 1e12)) for c, x in enumerate(d1)])
+                   [(c, float((x + tab["fine"][0]) * 1e12)) for c, x in enumerate(tab["d1"])])
     return 0
 
 

@@ -1,15 +1,28 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the run.
+"""Benches `loop` and `model` (one script: `loop.py` runs bench loop, `loop.py model` bench model).
+
+Bench `model`: the line table at 600 MHz at this corner as in step 1 below (fine codes
+MODEL_FINE, fitted as in step 2), written as the model's table document (model/line.py), and at
+the slow corner a second table at 1.80 V (the corner's header with the supply changed); then
+model/run.py with the RTL in the loop (cocotb, Icarus): case lock_time prints lock_time_us (from
+reset, through the search, the calibration and fine acquisition, until lock rises), and at the
+slow corner case supply_step prints step_skew_min_ps, step_skew_max_ps and step_lock_drops
+(1.80 -> 1.71 V in a 1 us ramp). The detector's offset is taken as 0 in the table (its mismatch
+bench is not built yet). Prints cpu_table_s, cpu_model_s and cpu_s.
+
+Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the run.
 
 1. Line table at this corner (transistors, 800 MHz, code_reg's loads on the line): one short
    sweep with every tap probed gives the tap delays tap(c) and, at one coarse code, the tree and
    fine delays at TABLE_FINE:  D(c, f) = tap(c) + [tree + D2(f)].
 2. Fine table: the fine line's four nodes take bits 5 (nodes 1 and 2), 4 (node 3) and 0..3
    (node 4). D2 at every code is the measured D2 of its upper bits (codes 0, 16, 32, 48) plus
-   the node-4 bits' weights measured at code 0 (codes 1, 2, 4, 8), scaled per upper-bit group so
-   that code g + 15 lands on its measured value (15, 31, 47, 63); codes 24 and 40 check the
-   result, and the bench prints how far they miss. (Interpolating between codes 8 apart missed
-   the bits' own weights by up to 2.5 fine steps.)
+   node 4's bits from their weights measured at code 0 (codes 1, 2, 4, 8) with a term for each
+   pair of bits set (they add up to more together), scaled per upper-bit group so that code
+   g + 15 lands on its measured value (15, 31, 47, 63); codes 24 and 40 check the result, and
+   the bench prints how far they miss (fine_fit). An edge counts for a code only if it leaves
+   the tree 0.8 ns or more after the fine code changed: behind code_reg's bank-gate drivers an
+   edge 0.54 ns after 31 -> 32 read 2.6 ps long at tt.
 3. Lock code: the smallest N whose N*T the line reaches with the fine code nearest mid-range;
    the preset is two fine steps short of it (the leaf early), averaging off (K = 1).
 4. The whole transistor deck (dll_core: every analog block, the code line buffers) with the RTL
@@ -35,7 +48,10 @@ the first update's time too.
 and, for the record: the lock code, N, the fine step, the band, the dither of the settled skew,
 and the margin from the end of code_reg's update pulse to the next code change (section 5).
 """
+import json
 import os
+import re
+import resource
 import subprocess
 import sys
 
@@ -61,38 +77,76 @@ STEP_FRAC = 200        # largest time step T/200 (6.25 ps), as in the line sweep
 
 TABLE_FINE = [0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63]
 CHECKS = [24, 40]          # measured, not used by the fit
+TABLE_CYCLES = 2           # periods each table code is held
+
+# bench `model`
+MODEL_FREQ = 600e6     # lock from reset is judged at 600 MHz (specification)
+MODEL_FINE = [0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63]   # what fine_fit needs, no checks
+STEP_CORNER = "ss"     # the supply step is judged at the slow corner ...
+STEP_FROM = 1.80       # ... from 1.80 V down to the corner's 1.71 V
+MODEL_TIMEOUT_S = 900
 
 
-def line_table(vdd):
-    """Tap delays, tree delay at TABLE_AT and D2 at the TABLE_FINE codes, on the line as it is in
-    dll_core (code_reg's loads on the taps and fine nodes included)."""
-    sched = [({TABLE_AT}, f) for f in TABLE_FINE]
-    cycles = 2
-    text, _ = lb.sweep_deck("table", FREQ, sched, cycles, code_reg_load=True)
-    _, cpu = spicerun.run(text, "table")
-    seg, tapd = lb.measure_sweep(lb.dat("table"), vdd, FREQ, sched, cycles)
+def table_deck(freq=FREQ, fine=TABLE_FINE, title="table", header=None):
+    """The table sweep's deck: coarse TABLE_AT, the `fine` codes, at `freq`, on the line as it is
+    in dll_core (code_reg's loads on the taps and fine nodes included). `header`: a header file
+    to use in place of the corner's (another supply)."""
+    sched = [({TABLE_AT}, f) for f in fine]
+    text, _ = lb.sweep_deck(title, freq, sched, TABLE_CYCLES, code_reg_load=True)
+    if header is not None:
+        own = f".include {spicerun.env()['SIGNOFF_HEADER']}\n"
+        if own not in text:
+            raise spicerun.BenchError("the sweep deck does not include the corner's header")
+        text = text.replace(own, f".include {header}\n")
+    return text, sched
+
+
+def table_measure(vdd, freq, sched, title):
+    """Tap delays, tree delay at TABLE_AT and D2 at the schedule's fine codes."""
+    seg, tapd = lb.measure_sweep(lb.dat(title), vdd, freq, sched, TABLE_CYCLES,
+                                 bank_settle=lb.BANK_SETTLE_CODE_REG)
     if np.any(np.diff(tapd) <= 0):
         raise measure.MeasureError("tap delays do not grow along the coarse line")
     tree = seg[0][0] - tapd[TABLE_AT]   # selected gate and tree, tap TABLE_AT -> tree_out
     d2 = np.array([x[1] for x in seg])
     if np.any(np.diff(d2) <= 0):
         raise measure.MeasureError("the fine delay does not grow with the code")
-    return tapd, tree, d2, cpu
+    return tapd, tree, d2
 
 
-def fine_fit(d2):
-    """D2 at every fine code 0..63 from the TABLE_FINE measurements (the module's docstring).
-    Returns (d2 at 0..63, largest miss at the CHECKS codes)."""
-    m = dict(zip(TABLE_FINE, d2))
+def line_table(vdd):
+    """The loop bench's table at 800 MHz: tap delays, tree delay, D2 at TABLE_FINE, CPU s."""
+    text, sched = table_deck()
+    _, cpu = spicerun.run(text, "table")
+    return (*table_measure(vdd, FREQ, sched, "table"), cpu)
+
+
+def fine_fit(d2, codes=TABLE_FINE, checks=CHECKS):
+    """D2 at every fine code 0..63 from measurements at `codes` (the module's docstring), which
+    must hold 0, 1, 2, 4, 8 and g, g + 15 for g = 0, 16, 32, 48. Returns (d2 at 0..63, largest
+    miss at the `checks` codes, 0 when there are none).
+
+    Node 4's bits add up to more together than one by one (tt: 41.5 ps at code 15 against 40.4
+    ps from the four weights; ss 62.2 against 59.2), so the low bits' delay in group 0 is
+    F(low) = S + b S^2, S the sum of the weights of the bits set, with b such that F(15) lands on
+    code 15's measurement; each group g scales F by (D2(g + 15) - D2(g)) / (D2(15) - D2(0)).
+    Every measured code of group 0 and every g and g + 15 then land on their measurements. (A
+    linear sum scaled to land g + 15 missed code 24 or 40 by up to 1.95 ps at ss; the linear sum
+    scaled by code 15 missed g + 15 by up to 2.9 ps.)"""
+    m = dict(zip(codes, d2))
     w = [m[1 << b] - m[0] for b in range(4)]
+    top = m[15] - m[0]
+    b = (top - sum(w)) / (sum(w) ** 2 - sum(x * x for x in w))
     full = np.zeros(64)
-    scale = {g: (m[g + 15] - m[g]) / (m[15] - m[0]) for g in (0, 16, 32, 48)}
+    scale = {g: (m[g + 15] - m[g]) / top for g in (0, 16, 32, 48)}
     for f in range(64):
         g, low = f & 0x30, f & 0x0F
-        full[f] = m[g] + scale[g] * sum(w[b] for b in range(4) if (low >> b) & 1)
+        s_low = sum(w[k] for k in range(4) if (low >> k) & 1)
+        q_low = sum(w[k] ** 2 for k in range(4) if (low >> k) & 1)
+        full[f] = m[g] + scale[g] * (s_low + b * (s_low ** 2 - q_low))
     if np.any(np.diff(full) <= 0):
         raise measure.MeasureError("the fitted fine delay does not grow with the code")
-    miss = max(abs(full[f] - m[f]) for f in CHECKS)
+    miss = max((abs(full[f] - m[f]) for f in checks), default=0.0)
     return full, miss
 
 
@@ -164,6 +218,103 @@ def loop_deck(vvp, vdd):
     lines.append(f"wrdata loop.dat {probes}")
     lines.append("echo loop_done = 1\n.endc\n.end\n")
     return "\n".join(lines)
+
+
+def table_json(tables, freq, corner, source):
+    """The model's table document (model/line.py) from [(vdd, tapd, tree, d2full), ...]:
+    coarse_ps[c] = tap(c) + tree + D2(0), fine_ps[f] = D2(f) - D2(0)."""
+    entries = []
+    for v, tapd, tree, d2full in tables:
+        entries.append({"vdd": round(float(v), 4),
+                        "coarse_ps": [round(float(x), 3) for x in (tapd + tree + d2full[0]) * 1e12],
+                        "fine_ps": [round(float(x), 3) for x in (d2full - d2full[0]) * 1e12]})
+    return {"source": source, "corner": corner, "freq_mhz": freq / 1e6,
+            # the detector's static offset: its mismatch bench is not built yet, so none is
+            # assumed here (the transistor loop measures the whole static skew itself)
+            "offset_ps": 0.0, "tables": entries}
+
+
+def header_at(vdd_new, run_dir):
+    """A copy of the corner's header with the supply parameter set to vdd_new."""
+    with open(spicerun.env()["SIGNOFF_HEADER"]) as fh:
+        text = fh.read()
+    new, n = re.subn(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd_new}", text)
+    if n != 1:
+        raise spicerun.BenchError("the corner's header does not set .param vdd exactly once")
+    path = os.path.join(run_dir, f"header_{vdd_new:.2f}.spice")
+    with open(path, "w") as fh:
+        fh.write(new)
+    return path
+
+
+def run_model(table_path, case, run_dir):
+    """model/run.py on one case; its `name = value` figures and its CPU seconds."""
+    out = os.path.join(run_dir, case)
+    cmd = [sys.executable, os.path.join(spicerun.ROOT, "model", "run.py"), "--table", table_path,
+           "--case", case, "--out", out]
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
+    with open(os.path.join(run_dir, f"{case}.log"), "w") as fh:
+        fh.write(proc.stdout + "\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise spicerun.BenchError(f"model case {case} failed (exit {proc.returncode}): "
+                                  + (proc.stderr or proc.stdout)[-1500:])
+    figs = {}
+    for line in proc.stdout.splitlines():
+        m = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+        if m:
+            figs[m.group(1)] = m.group(2)
+    if "cpu_s" not in figs:
+        raise spicerun.BenchError(f"model case {case} printed no cpu_s")
+    return figs, float(figs["cpu_s"])
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def model_bench():
+    """Bench `model`: the line table at 600 MHz at this corner (and at ss also at the supply
+    step's 1.80 V), then the model with the RTL: lock from reset, and at ss the supply step."""
+    e = spicerun.env()
+    vdd, corner, run_dir = e["vdd"], e["SIGNOFF_CORNER"], e["SIGNOFF_DIR"]
+    supplies = [vdd] + ([STEP_FROM] if corner == STEP_CORNER else [])
+    jobs, scheds = [], {}
+    for v in supplies:
+        title = f"table600_{v:.2f}".replace(".", "v")
+        text, scheds[title] = table_deck(MODEL_FREQ, MODEL_FINE, title,
+                                         None if v == vdd else header_at(v, run_dir))
+        jobs.append((text, title))
+    t0 = cpu_children()
+    spicerun.run_parallel(jobs, width=len(jobs))
+    cpu_table = cpu_children() - t0
+    tables = []
+    for v, (_, title) in zip(supplies, jobs):
+        tapd, tree, d2 = table_measure(v, MODEL_FREQ, scheds[title], title)
+        d2full, _ = fine_fit(d2, MODEL_FINE, [])
+        tables.append((v, tapd, tree, d2full))
+        print(f"# table at {v:.2f} V, 600 MHz: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, "
+              f"D(0, 0) {(tapd[0] + tree + d2full[0]) * 1e9:.3f} ns, fine span "
+              f"{(d2full[-1] - d2full[0]) * 1e12:.1f} ps")
+    doc = table_json(tables, MODEL_FREQ, corner,
+                     f"bench model at {corner}: line and spine on transistors (schematic, code_reg's "
+                     "input stage on the line), 600 MHz, this run")
+    path = os.path.join(run_dir, "table600.json")
+    with open(path, "w") as fh:
+        json.dump(doc, fh, indent=1)
+    figs, cpu_model = run_model(path, "lock_time", run_dir)
+    print(f"lock_time_us = {figs['lock_time_us']}")
+    if corner == STEP_CORNER:
+        step, cpu_step = run_model(path, "supply_step", run_dir)
+        cpu_model += cpu_step
+        for k in ("step_skew_min_ps", "step_skew_max_ps", "step_lock_drops"):
+            if k not in step:
+                raise spicerun.BenchError(f"the supply-step case printed no {k}")
+            print(f"{k} = {step[k]}")
+    print(f"cpu_table_s = {cpu_table:.1f}")
+    print(f"cpu_model_s = {cpu_model:.1f}")
+    print(f"cpu_s = {cpu_table + cpu_model:.1f}")
+    return 0
 
 
 def main():
@@ -259,7 +410,13 @@ def main():
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["model"]:
+            sys.exit(model_bench())
+        if sys.argv[1:]:
+            raise ValueError(f"unknown arguments {sys.argv[1:]}: none for bench loop, 'model' "
+                             "for bench model")
         sys.exit(main())
-    except (spicerun.BenchError, measure.MeasureError, ValueError, OSError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
+    except (spicerun.BenchError, measure.MeasureError, ValueError, OSError,
+            subprocess.TimeoutExpired) as exc:
+        print(f"{'model' if sys.argv[1:] == ['model'] else 'loop'} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,15 @@ SIGNOFF_HEADER (models, corner, temperature, .param vdd), SIGNOFF_NETLIST (the
 listed cells), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER. Decks here
 include those, the kit's standard cells and the top (the listed cells bring the wire loads).
 Any ngspice error, a missing output file or a missing figure fails the bench.
+
+ngspice reads `.spiceinit` from its working directory before the deck, so every run here starts
+in the run folder with SPICEINIT below: one thread, and ngbehavior=hsa. The kit defines each
+transistor as a subcircuit holding all of its model bins (48 for nfet_01v8), so ngspice copies
+every bin into every instance and then searches all copies by name when it bins each device:
+set-up grows with the square of the device count (measured at tt: 400, 800 and 1,600 MOSFETs in
+7.0, 22 and 75 s). In hsa mode ngspice reads w and l from each instance line and keeps only the
+bin that the size falls in (400, 800, 1,600 MOSFETs: 1.9, 6.4, 22 s). The bins kept are the ones
+ngspice would pick anyway; the delays measured both ways are in the datasheet's CPU section.
 """
 import os
 import re
@@ -54,6 +63,17 @@ def preamble(title, extra_includes=()):
     return "\n".join(lines) + "\n"
 
 
+SPICEINIT = """* written by benches/spicerun.py for every ngspice run of this bench
+set ngbehavior=hsa
+set num_threads=1
+"""
+
+
+def _write_spiceinit(run_dir):
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT)
+
+
 def run(deck_text, name, timeout_s=3600):
     """Write `name`.sp in the run folder, run ngspice in batch mode, return (log, cpu_s).
 
@@ -64,6 +84,7 @@ def run(deck_text, name, timeout_s=3600):
     log = os.path.join(e["SIGNOFF_DIR"], name + ".log")
     with open(deck, "w") as fh:
         fh.write(deck_text)
+    _write_spiceinit(e["SIGNOFF_DIR"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
     try:
@@ -91,6 +112,7 @@ def run_parallel(jobs, width=2, timeout_s=3600):
     Returns {name: (log, wall_s)}. Any failure fails all.
     """
     spicerun_dir = env()["SIGNOFF_DIR"]
+    _write_spiceinit(spicerun_dir)
     queue = list(jobs)
     running = {}
     results = {}

@@ -179,13 +179,18 @@ Review of the first closed loop and of the revised plan
      - one code update per logic cycle: upd high in the second half of every clk_log cycle,
        codes moving at the rising edge.
      - logic: dll_ctrl, and the Icarus bench's protocol monitor (tb/test_dll_ctrl.sv); the
-       transistor loop runs it (loop bench). The supply-step rows and the logic bench's ramp
-       case are pending (model).
+       transistor loop runs it (loop bench); the model bench's supply step at ss (rows
+       supply_step_*) and the logic bench's ramp case (supply_ramp_ss, started just after a
+       dither step).
    * - D4
      - An override jumps the fine code (63 to 0 moves one edge by 281 ps at ss).
      - silicon failure
      - every fine change moves at most F_MAX = 8 codes an update; larger targets are walked.
-     - pending (logic: F_MAX walks; carry bench override walk).
+     - logic: dll_carry walks every target in moves of at most F_MAX; dll_kind_chk flags any
+       update of a wrong kind in simulation; the Icarus bench counts its flags and checks
+       override walks update by update; the logic bench checks the kind of every update in
+       every case (override_walks among them). The carry bench's override walk on transistors
+       is pending.
    * - D5
      - The two-hot state of a coarse move lasts a whole update and shortens every low phase of
        it to about 503 ps at ss.
@@ -197,7 +202,10 @@ Review of the first closed loop and of the revised plan
      - false lock
      - lock needs decisions of both signs in the window and a code held within +-(L + 1) for 32
        updates.
-     - pending (dll_lock rule, logic bench).
+     - dll_lock (both signs in the window, code within +-(L + 1)); the Icarus bench's slews at
+       K = 1 and, on dll_lock alone, at K = 4 (the whole logic runs K = 1 until lock), and the
+       logic bench's slew_k1 and slew_k4 from 30 fine steps off, where lock stays low until the
+       crossing.
    * - D7
      - The fine MSB bank weighs 4.5 LSB in the line at tt.
      - degrades lock dither and calibration
@@ -207,8 +215,10 @@ Review of the first closed loop and of the revised plan
      - CI would need about 1,170 CPU-minutes with every bench built.
      - degrades everything after it
      - the budgets and levers of architecture section 8.
-     - pending; the line and loop benches print their CPU seconds (the loop bench per ngspice
-       run).
+     - ngspice's set-up cut by its hsa mode (benches/spicerun.py: the kit's per-instance model
+       bins; the loop's table deck 211 s to 86 s of set-up at tt, every crossing time of 67
+       nodes unchanged to 0.0001 ps); every bench prints its CPU seconds; the datasheet keeps
+       them with the CI wall time. The budget itself is not met yet (pending row).
    * - D9
      - At power-up the far leaf is dead for 24 cycles, then gives a 226 ps high pulse.
      - silicon failure at start
@@ -226,13 +236,15 @@ Review of the first closed loop and of the revised plan
      - F_MAX contradicted the carry, and a coarse step could share an update with a fine move.
      - breaks carry_glitches
      - three kinds of update, never mixed, asserted on every update.
-     - pending (logic bench).
+     - the three kinds in dll_carry; dll_kind_chk and the logic bench's check on every update
+       (as D4).
    * - P3
      - The loop bench could not hold lock, dither and a 30 ps step response within its budget.
      - degrades CI time
      - a step of eight fine steps, one run of about 110 cycles, the model started from the run's
        codes.
-     - pending (model agreement).
+     - pending (model agreement: the model and its bench are built; the comparison with the
+       transistor loop after the eight-step phase move is not).
    * - P4
      - The carry bench as planned needed 256 landings, over an hour a corner.
      - degrades CI time

@@ -12,6 +12,11 @@
 //                      cycle out of reset
 //   lock, lol          lock and loss-of-lock flags
 //
+// Blocks: dll_regs (register port), dll_seq (sequencer and coarse search), dll_cal
+// (calibration of F_cal), dll_track (fine tracking with the gear and the 2-code step),
+// dll_carry (live codes: steps with carry and borrow, walks to targets), dll_lock (lock and
+// loss of lock); in simulation dll_kind_chk checks the kind of every update.
+//
 // Update cadence (the code_reg protocol). One code update per clk_log cycle. Every clk_log
 // rising edge out of reset is an update slot: there the codes may change and upd falls. upd rises
 // at the falling edge half a cycle later (4 reference periods at f_ref / 8) and stays high for the
@@ -22,29 +27,46 @@
 // reset synchroniser releases (before the first slot), so code_reg loads the reset codes before
 // any slot.
 //
-// Decision and latency. One decision is taken at each slot (with K = 1 the retimed decision
-// present at that edge). A code written at slot k is applied by code_reg in the second half of
-// cycle k; the next reference edge carries it to the leaf, N periods later, and the detector
-// decides. The retimer's first flop takes that decision at slot k+1 when it has settled by then,
-// its second flop at slot k+2, and the decision the logic takes at slot k+3 is the first that
-// reflects it: in the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the
-// loop has L = 2 updates of delay (one more if the detector settles after slot k+1). A coarse
-// move adds one update in which no decision is taken (update 2 of the move), and a carry up lands
-// its step on that second update.
-// The lock band of dll_lock uses L_LOCK (default 4, the plan's latency budget).
+// Who moves the codes at a slot (dll_seq's state):
+//   override        walk to OVR_CODE
+//   search          walk to (search code, 32)
+//   calibrate       walk to dll_cal's trial or return code
+//   acquire, track  dll_track's step, with carry or borrow
+//   idle, frozen, a failed search: no change (a coarse move in progress completes)
+// Every update is of one kind (dll_carry): a fine move of at most F_MAX = 8 codes, a coarse
+// move of one tap with the fine code unchanged, or a carry or borrow of net 1-2 fine steps.
 //
-// After reset: the codes are the override register's reset values (C_RST, F_RST) with OVR set
-// and tracking disabled; a register write enables tracking (TRK_EN = 1, OVR = 0).
+// Decision and latency. One decision is taken at each slot (the retimed decision present at that
+// edge). A code written at slot k is applied by code_reg in the second half of cycle k; the next
+// reference edge carries it to the leaf, N periods later, and the detector decides. The
+// retimer's first flop takes that decision at slot k+1 when it has settled by then, its second
+// flop at slot k+2, and the decision the logic takes at slot k+3 is the first that reflects it:
+// in the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the loop has
+// L = 2 updates of delay (one more if the detector settles after slot k+1). A coarse move adds
+// one update in which no tracking decision is taken (update 2 of the move), and a carry up lands
+// its step on that second update. The transistor loop measured L = 2 at tt and ff and L = 3 at
+// ss (the detector settles after slot k+1 there), so the latency-bound parameters take the
+// largest measured value, 3: the lock band of dll_lock is +-(L_LOCK + 1) with L_LOCK = 3 (a loop
+// with L = 3 dithers over +-3.5 steps, which a band of +-3 would never hold), and after a step
+// at K > 1 dll_track ignores L_GEAR = 3 decisions. The search and the calibration wait
+// L_WAIT = 4 updates at each code, enough for a latency of up to 4 (the plan's budget). (With
+// L_GEAR = 4 a supply ramp at ss that starts just after a dither step held the gear at K = 4 for
+// 16 updates and the skew reached 66.5 ps in the logic bench; with 3 it stays within 42 ps.)
 //
-// Not built yet: the start-up sequencer with its coarse search (dll_seq), the calibration of the
-// carry point (dll_cal, with trim_fail), the gear and the 2-code step of dll_track. F_cal comes
-// from its register meanwhile, and the coarse code from the override register.
+// After reset: the codes are the override register's reset values (C_RST, F_RST), and CTRL takes
+// CTRL_RST: with the product's value (EN = 1, KSEL = 2) the sequencer starts the search at the
+// first slot; with OVR set the codes hold until a register write.
 module dll_ctrl #(
-  parameter logic [5:0] C_RST    = 6'd8,    // coarse code out of reset
-  parameter logic [5:0] F_RST    = 6'd32,   // fine code out of reset
-  parameter logic [5:0] FCAL_RST = 6'd23,   // fine steps per coarse step (dll_regs)
-  parameter logic [1:0] KSEL_RST = 2'd2,    // averaging K = 4 out of reset
-  parameter int         L_LOCK   = 4        // lock band +-(L_LOCK + 1) fine steps
+  parameter logic [5:0]  C_RST    = 6'd8,       // coarse code out of reset
+  parameter logic [5:0]  F_RST    = 6'd32,      // fine code out of reset
+  parameter logic [5:0]  FCAL_RST = 6'd23,      // fine steps per coarse step (dll_regs)
+  parameter logic [15:0] CTRL_RST = 16'h0021,   // CTRL out of reset: EN = 1, KSEL = 2 (K = 4)
+  parameter logic [5:0]  CLO_RST  = 6'd3,       // search: first coarse code
+  parameter logic [5:0]  CHI_RST  = 6'd4,       // search: taps to leave above the found code
+  parameter int          L_LOCK   = 3,          // lock band +-(L_LOCK + 1) fine steps
+  parameter int          L_WAIT   = 4,          // updates waited at a code before deciding
+  parameter int          L_GEAR   = 3,          // decisions ignored after a step at K > 1
+  parameter int          F_MAX    = 8           // largest fine move of one update
 ) (
   input  logic        clk_log,
   input  logic        rst_n,
@@ -60,6 +82,8 @@ module dll_ctrl #(
   output logic        lock,
   output logic        lol
 );
+
+  localparam logic [2:0] S_SEARCH = 3'd1, S_CAL = 3'd2, S_OVR = 3'd5;
 
   // reset: asynchronous assert, synchronous release
   logic rs1, rst_i;
@@ -87,41 +111,107 @@ module dll_ctrl #(
   assign upd  = tg_p ^ tg_n;
   assign slot = 1'b1;
 
-  logic              trk_en, freeze, ovr, run;
+  // registers
+  logic              en, freeze, ovr, track_only, cal_req;
   logic [1:0]        ksel;
-  logic [5:0]        ovr_c, ovr_f, fcal, live_c;
-  logic              busy, at_end, res;
+  logic [5:0]        ovr_c, ovr_f, fcal, c_lo, c_hi;
+  // sequencer
+  logic [2:0]        state;
+  logic [5:0]        srch_c, cal_c0;
+  logic              srch_walk, search_fail, cal_go, cal_cross, cal_active, cal_run;
+  logic              trk_run, frz, lk_clr;
+  // calibration
+  logic [5:0]        cal_c, cal_f, cal_f0, cal_f1, cal_fcal;
+  logic              cal_done, trim_fail, cal_we;
+  // codes
+  logic [5:0]        live_c, w_c, w_f;
+  logic              walk, busy, at_end, at_tgt;
+  // tracking
+  logic              res, loss;
   logic signed [2:0] step;
 
-  assign run = trk_en & ~freeze & ~ovr;
-
   dll_regs #(
-    .C_RST(C_RST), .F_RST(F_RST), .FCAL_RST(FCAL_RST), .KSEL_RST(KSEL_RST)
+    .C_RST(C_RST), .F_RST(F_RST), .FCAL_RST(FCAL_RST), .CTRL_RST(CTRL_RST),
+    .CLO_RST(CLO_RST), .CHI_RST(CHI_RST)
   ) u_regs (
     .clk_log(clk_log), .rst_n(rst_i),
     .addr(addr), .wdata(wdata), .we(we), .re(re), .rdata(rdata),
-    .trk_en(trk_en), .freeze(freeze), .ovr(ovr), .ksel(ksel),
-    .ovr_c(ovr_c), .ovr_f(ovr_f), .fcal(fcal),
-    .live_c(live_c), .live_f(fcode), .move(busy), .lock(lock), .lol(lol), .at_end(at_end)
+    .en(en), .freeze(freeze), .ovr(ovr), .ksel(ksel), .cal_req(cal_req),
+    .track_only(track_only), .ovr_c(ovr_c), .ovr_f(ovr_f), .fcal(fcal),
+    .c_lo(c_lo), .c_hi(c_hi),
+    .cal_we(cal_we), .cal_fcal(cal_fcal), .cal_f0(cal_f0), .cal_f1(cal_f1),
+    .live_c(live_c), .live_f(fcode), .move(busy), .lock(lock), .lol(lol), .at_end(at_end),
+    .trim_fail(trim_fail), .search_fail(search_fail), .state(state)
   );
 
-  dll_track u_track (
+  dll_seq #(.L_WAIT(L_WAIT)) u_seq (
+    .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
+    .en(en), .freeze(freeze), .ovr(ovr), .track_only(track_only), .cal_req(cal_req),
+    .c_lo(c_lo), .c_hi(c_hi),
+    .dec(dec), .at_tgt(at_tgt), .busy(busy), .live_c(live_c), .lock(lock), .loss(loss),
+    .cal_done(cal_done),
+    .state(state), .srch_c(srch_c), .srch_walk(srch_walk), .search_fail(search_fail),
+    .cal_go(cal_go), .cal_c0(cal_c0), .cal_cross(cal_cross), .cal_active(cal_active),
+    .cal_run(cal_run), .trk_run(trk_run), .frz(frz), .lk_clr(lk_clr)
+  );
+
+  dll_cal #(.L_WAIT(L_WAIT)) u_cal (
+    .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
+    .go(cal_go), .go_c(cal_c0), .go_cross(cal_cross), .active(cal_active), .run(cal_run),
+    .live_c(live_c), .live_f(fcode), .dec(dec), .at_tgt(at_tgt),
+    .tgt_c(cal_c), .tgt_f(cal_f), .done(cal_done), .trim_fail(trim_fail),
+    .f0(cal_f0), .f1(cal_f1), .fcal_we(cal_we), .fcal_val(cal_fcal)
+  );
+
+  // walk target and enable by state
+  always_comb begin
+    case (state)
+      S_OVR: begin
+        walk = 1'b1;
+        w_c  = ovr_c;
+        w_f  = ovr_f;
+      end
+      S_SEARCH: begin
+        walk = srch_walk;
+        w_c  = srch_c;
+        w_f  = 6'd32;
+      end
+      S_CAL: begin
+        walk = cal_run;
+        w_c  = cal_c;
+        w_f  = cal_f;
+      end
+      default: begin
+        walk = 1'b0;
+        w_c  = live_c;
+        w_f  = fcode;
+      end
+    endcase
+  end
+
+  dll_track #(.L_WAIT(L_GEAR)) u_track (
     .clk_log(clk_log), .rst_n(rst_i),
-    .slot(slot), .run(run), .hold(busy), .dec(dec), .ksel(ksel),
+    .slot(slot), .run(trk_run), .hold(busy), .geared(lock), .dec(dec), .ksel(ksel),
     .res(res), .step(step)
   );
 
-  dll_carry #(.C_RST(C_RST), .F_RST(F_RST)) u_carry (
-    .clk_log(clk_log), .rst_n(rst_i),
-    .slot(slot), .step_en(res), .step(step),
-    .ovr(ovr), .ovr_c(ovr_c), .ovr_f(ovr_f), .fcal(fcal),
-    .csel(csel), .fcode(fcode), .coarse(live_c), .busy(busy), .at_end(at_end)
+  dll_carry #(.C_RST(C_RST), .F_RST(F_RST), .F_MAX(F_MAX)) u_carry (
+    .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
+    .walk(walk), .w_c(w_c), .w_f(w_f), .step_en(res), .step(step), .fcal(fcal),
+    .csel(csel), .fcode(fcode), .coarse(live_c), .busy(busy), .at_end(at_end), .at_tgt(at_tgt)
   );
 
   dll_lock #(.L(L_LOCK)) u_lock (
     .clk_log(clk_log), .rst_n(rst_i),
-    .slot(slot), .run(run), .frz(freeze & ~ovr), .res(res), .step(step), .at_end(at_end),
-    .lock(lock), .lol(lol)
+    .slot(slot), .run(trk_run), .hold(frz), .clr(lk_clr), .res(res), .step(step),
+    .at_end(at_end), .lock(lock), .lol(lol), .loss(loss)
   );
+
+`ifndef SYNTHESIS
+  // the checker holds the architecture's F_MAX = 8 of its own, whatever F_MAX is set to here
+  dll_kind_chk u_chk (
+    .clk_log(clk_log), .rst_n(rst_i), .csel(csel), .fcode(fcode), .fcal(fcal)
+  );
+`endif
 
 endmodule

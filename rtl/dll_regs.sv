@@ -6,32 +6,52 @@
 // read 0; unmapped addresses read 0 and ignore writes.
 //
 // Register map (reset values in brackets):
-//   0x0 CTRL      RW  [0]    TRK_EN  tracking enable                                  [0]
-//                     [1]    FREEZE  hold the codes and the lock flags                [0]
-//                     [2]    OVR     codes walk to OVR_CODE, tracking stopped         [1]
-//                     [5:4]  KSEL    averaging K = 1 << KSEL (1, 2, 4, 8)             [KSEL_RST]
-//                     Priority: OVR over FREEZE over TRK_EN.
-//   0x1 OVR_CODE  RW  [5:0]  FINE    fine code override                               [F_RST]
-//                     [13:8] COARSE  coarse code override                             [C_RST]
-//   0x2 CODE      RO  [5:0]  FINE    live fine code
-//                     [13:8] COARSE  live coarse code (the tap the rising edge follows)
-//                     [15]   MOVE    two-hot select: a coarse move completes at the next update
-//   0x3 FCAL      RW  [5:0]  F_CAL   fine steps per coarse step (carry point); a written
-//                                    value below 2 is stored as 2                     [FCAL_RST]
-//   0x4 STATUS    R/W1C [0]  LOCK    lock flag (RO)
-//                     [1]    LOL     loss of lock, high until lock rises again (RO)
-//                     [2]    LOL_SEEN  set while LOL is high; write 1 to clear        [0]
-//                     [3]    AT_END  code at an end of its range (RO)
+//   0x0 CTRL      RW  [0]    EN          run the sequencer                          [CTRL_RST]
+//                     [1]    FREEZE      hold the state, the codes and the flags    [CTRL_RST]
+//                     [2]    OVR         codes walk to OVR_CODE, sequencer held     [CTRL_RST]
+//                     [5:4]  KSEL        K after lock = 1 << KSEL (1, 2, 4, 8)      [CTRL_RST]
+//                     [6]    CAL         write 1: start a calibration while tracking
+//                                        (acquire or track; ignored otherwise); reads 0
+//                     [7]    TRACK_ONLY  a start (EN set with OVR clear, or OVR cleared with
+//                                        EN set) goes straight to fine tracking from the
+//                                        present codes: no search, no calibration [CTRL_RST]
+//                     Priority: OVR over FREEZE over EN. The product's CTRL_RST is 0x0021:
+//                     EN = 1, KSEL = 2 (K = 4), the rest 0.
+//   0x1 OVR_CODE  RW  [5:0]  FINE        fine code override                         [F_RST]
+//                     [13:8] COARSE      coarse code override                       [C_RST]
+//   0x2 CODE      RO  [5:0]  FINE        live fine code
+//                     [13:8] COARSE      live coarse code (the tap the rising edge follows)
+//                     [15]   MOVE        two-hot select: a coarse move completes at the next
+//                                        update
+//   0x3 FCAL      RW  [5:0]  F_CAL       fine steps per coarse step (carry point); a write
+//                                        overrides it, a calibration writes its result (a bus
+//                                        write in the same cycle wins); a value below 2 is
+//                                        stored as 2                                [FCAL_RST]
+//   0x4 STATUS    R/W1C
+//                     [0]    LOCK        lock flag
+//                     [1]    LOL         loss of lock, high until lock rises again
+//                     [2]    LOL_SEEN    set while LOL is high; write 1 to clear    [0]
+//                     [3]    AT_END      code at an end of its range
+//                     [4]    TRIM_FAIL   the last calibration could not measure F_cal [0]
+//                     [5]    SEARCH_FAIL the last search found no acceptable code   [0]
+//                     [10:8] STATE       0 idle, 1 search, 2 calibrate, 3 acquire, 4 track,
+//                                        5 override
+//   0x5 SEARCH    RW  [5:0]  C_LO        first coarse code of the search            [CLO_RST]
+//                     [13:8] C_HI        coarse taps the found code must leave above [CHI_RST]
+//   0x6 CALRES    RO  [5:0]  F0          crossing at the first code of the last calibration
+//                     [13:8] F1          crossing at the second code                [0]
 //
 // F_cal default: F_cal is the number of fine steps in one coarse step. The typical-corner
 // budget puts the coarse step at 60-80 ps and the fine step at 2.5-4 ps; their centres,
-// 70 ps / 3 ps, give 23.3, so FCAL_RST = 23 (the budgets allow 15..32). The calibration replaces
-// it once built; until then a written value serves.
+// 70 ps / 3 ps, give 23.3, so FCAL_RST = 23 (the budgets allow 15..32). The calibration
+// replaces it; a trim failure keeps it.
 module dll_regs #(
-  parameter logic [5:0] C_RST    = 6'd8,
-  parameter logic [5:0] F_RST    = 6'd32,
-  parameter logic [5:0] FCAL_RST = 6'd23,
-  parameter logic [1:0] KSEL_RST = 2'd2    // K = 4, the averaging default of the plan
+  parameter logic [5:0]  C_RST    = 6'd8,
+  parameter logic [5:0]  F_RST    = 6'd32,
+  parameter logic [5:0]  FCAL_RST = 6'd23,
+  parameter logic [15:0] CTRL_RST = 16'h0021,
+  parameter logic [5:0]  CLO_RST  = 6'd3,
+  parameter logic [5:0]  CHI_RST  = 6'd4
 ) (
   input  logic        clk_log,
   input  logic        rst_n,
@@ -41,44 +61,62 @@ module dll_regs #(
   input  logic        re,
   output logic [15:0] rdata,
   // controls
-  output logic        trk_en,
+  output logic        en,
   output logic        freeze,
   output logic        ovr,
   output logic [1:0]  ksel,
+  output logic        cal_req,     // CAL written 1 at this edge
+  output logic        track_only,
   output logic [5:0]  ovr_c,
   output logic [5:0]  ovr_f,
   output logic [5:0]  fcal,
+  output logic [5:0]  c_lo,
+  output logic [5:0]  c_hi,
+  // calibration result
+  input  logic        cal_we,
+  input  logic [5:0]  cal_fcal,
+  input  logic [5:0]  cal_f0,
+  input  logic [5:0]  cal_f1,
   // status
   input  logic [5:0]  live_c,
   input  logic [5:0]  live_f,
   input  logic        move,
   input  logic        lock,
   input  logic        lol,
-  input  logic        at_end
+  input  logic        at_end,
+  input  logic        trim_fail,
+  input  logic        search_fail,
+  input  logic [2:0]  state
 );
 
   localparam logic [3:0] A_CTRL = 4'h0, A_OVR = 4'h1, A_CODE = 4'h2, A_FCAL = 4'h3,
-                         A_STAT = 4'h4;
+                         A_STAT = 4'h4, A_SRCH = 4'h5, A_CRES = 4'h6;
 
-  logic lol_seen;
+  logic        lol_seen;
   logic [15:0] rmux;
+
+  assign cal_req = we && (addr == A_CTRL) && wdata[6];
 
   always_ff @(posedge clk_log or negedge rst_n) begin
     if (!rst_n) begin
-      trk_en   <= 1'b0;
-      freeze   <= 1'b0;
-      ovr      <= 1'b1;
-      ksel     <= KSEL_RST;
-      ovr_c    <= C_RST;
-      ovr_f    <= F_RST;
-      fcal     <= FCAL_RST;
-      lol_seen <= 1'b0;
+      en         <= CTRL_RST[0];
+      freeze     <= CTRL_RST[1];
+      ovr        <= CTRL_RST[2];
+      ksel       <= CTRL_RST[5:4];
+      track_only <= CTRL_RST[7];
+      ovr_c      <= C_RST;
+      ovr_f      <= F_RST;
+      fcal       <= (FCAL_RST < 6'd2) ? 6'd2 : FCAL_RST;
+      c_lo       <= CLO_RST;
+      c_hi       <= CHI_RST;
+      lol_seen   <= 1'b0;
     end else begin
       if (we && addr == A_CTRL) begin
-        trk_en <= wdata[0];
-        freeze <= wdata[1];
-        ovr    <= wdata[2];
-        ksel   <= wdata[5:4];
+        en         <= wdata[0];
+        freeze     <= wdata[1];
+        ovr        <= wdata[2];
+        ksel       <= wdata[5:4];
+        track_only <= wdata[7];
       end
       if (we && addr == A_OVR) begin
         ovr_f <= wdata[5:0];
@@ -86,6 +124,12 @@ module dll_regs #(
       end
       if (we && addr == A_FCAL)
         fcal <= (wdata[5:0] < 6'd2) ? 6'd2 : wdata[5:0];
+      else if (cal_we)
+        fcal <= (cal_fcal < 6'd2) ? 6'd2 : cal_fcal;
+      if (we && addr == A_SRCH) begin
+        c_lo <= wdata[5:0];
+        c_hi <= wdata[13:8];
+      end
       if (lol)
         lol_seen <= 1'b1;
       else if (we && addr == A_STAT && wdata[2])
@@ -95,11 +139,13 @@ module dll_regs #(
 
   always_comb begin
     case (addr)
-      A_CTRL:  rmux = {10'd0, ksel, 1'b0, ovr, freeze, trk_en};
+      A_CTRL:  rmux = {8'd0, track_only, 1'b0, ksel, 1'b0, ovr, freeze, en};
       A_OVR:   rmux = {2'd0, ovr_c, 2'd0, ovr_f};
       A_CODE:  rmux = {move, 1'b0, live_c, 2'd0, live_f};
       A_FCAL:  rmux = {10'd0, fcal};
-      A_STAT:  rmux = {12'd0, at_end, lol_seen, lol, lock};
+      A_STAT:  rmux = {5'd0, state, 2'd0, search_fail, trim_fail, at_end, lol_seen, lol, lock};
+      A_SRCH:  rmux = {2'd0, c_hi, 2'd0, c_lo};
+      A_CRES:  rmux = {2'd0, cal_f1, 2'd0, cal_f0};
       default: rmux = 16'd0;
     endcase
   end

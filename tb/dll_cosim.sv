@@ -17,21 +17,27 @@
 // example both vdd/2): with an undefined band between them each analog edge reaches Icarus as
 // an X in between, and a 0 -> X -> 1 pair counts as two posedges.
 //
-// Parameters: C0, F0 preset codes (also the logic's reset codes); KSEL averaging K = 1 << KSEL;
-// FCAL fine steps per coarse step.
+// Parameters: C0, F0 preset codes (also the logic's reset codes); KSEL: K = 1 << KSEL after lock
+// (0: averaging off, K = 1 throughout); FCAL fine steps per coarse step.
 //
-// Preset phase. The wrapper drives the register port itself, from its own copy of the logic's
-// two-flop reset synchroniser, counting clk_log rising edges from the release of rst_n:
-//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset, OVR set, tracking off;
+// Preset phase. The logic comes out of reset with CTRL = OVR | KSEL (CTRL_RST), so its codes
+// hold C0/F0 under override. The wrapper drives the register port itself, from its own copy of
+// the logic's two-flop reset synchroniser, counting clk_log rising edges from the release of
+// rst_n:
+//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset under override;
 //               upd rises at the falling edge after edge 2: code_reg loads C0/F0 (update 1; its
 //               coarse selects come out of their power-up state there, and the fine banks, which
 //               are clocked by the fine nodes' own edges, load once the line toggles: by update 2,
 //               after edge 3, the whole preset stands)
 //   edge 3      write OVR_CODE = {C0, F0} (the codes stay C0/F0 under override)
-//   edge 6      write CTRL = {KSEL, OVR 0, FREEZE 0, TRK_EN 1}
+//   edge 6      write CTRL = {TRACK_ONLY 1, KSEL, OVR 0, FREEZE 0, EN 1}: a start with
+//               TRACK_ONLY, so the sequencer goes straight to fine tracking (acquire, K = 1
+//               until lock) from C0/F0, with no search and no calibration
 //   edge 7      first tracking slot: its decision reflects the whole preset whether the loop's
 //               latency is two updates or three (update 2 carries the codes of slot 3)
 // Seven clk_log cycles from reset release to the first tracked change: 56 reference cycles.
+// Tracking then takes one fine step per decision, +-1, as long as fewer than 9 decisions in a
+// row have the same sign (the 2-code step starts at the 9th); after lock K = 1 << KSEL.
 module dll_cosim #(
   parameter logic [5:0] C0   = 6'd8,
   parameter logic [5:0] F0   = 6'd32,
@@ -80,12 +86,12 @@ module dll_cosim #(
       wdata = {2'b00, C0, 2'b00, F0};
     end else if (rs2 && st == 3'd3) begin // lands on edge 6
       we    = 1'b1;
-      addr  = 4'h0;                        // CTRL: KSEL, TRK_EN = 1, OVR = 0, FREEZE = 0
-      wdata = {10'd0, KSEL, 4'b0001};
+      addr  = 4'h0;                        // CTRL: TRACK_ONLY, KSEL, EN = 1, OVR = 0, FREEZE = 0
+      wdata = {8'd0, 1'b1, 1'b0, KSEL, 4'b0001};
     end
   end
 
-  dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .KSEL_RST(KSEL)) u_dll (
+  dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .CTRL_RST({10'd0, KSEL, 4'b0100})) u_dll (
     .clk_log(clk_log), .rst_n(rst_n), .dec(dec),
     .addr(addr), .wdata(wdata), .we(we), .re(1'b0), .rdata(rdata),
     .csel(csel), .fcode(fcode), .upd(upd), .lock(lock), .lol(lol)

@@ -68,3 +68,156 @@ def test_sweep_lost_tap_edge_fails(tmp_path):
     write(path, SCHED, 3, drop_tap=7)
     with pytest.raises(measure.MeasureError):
         lb.measure_sweep(str(path), VDD, 1 / T, SCHED, 3)
+
+
+# ---- the line bench's one-process form: plan, clock, run pairing, DNL per bit ----
+
+RX0 = 150e-12                         # source -> rx_out
+BIT5 = 0.3e-12                        # fine bit 5 seen at the tree output
+
+
+def test_run_plan_known_schedule():
+    edges = lb.run_plan(800e6, 600e6)
+    assert len(edges) == 68
+    assert [(e.c, e.f, e.role) for e in edges[:4]] == [
+        (63, 63, "warm"), (63, 63, "low"), (63, 0, "low"), (63, 31, "delta5")]
+    assert [(e.c, e.f) for e in edges[4:]] == [(c, c) for c in range(63, -1, -1)]
+    t6, t8 = 1 / 600e6, 1 / 800e6
+    assert edges[0].t == pytest.approx(lb.START)
+    assert lb.RELEASE < lb.START and lb.START - lb.QUIET_RUN < lb.RELEASE
+    assert edges[1].t - edges[0].t == pytest.approx(t6)
+    assert edges[3].t - edges[2].t == pytest.approx(t6 / 2 + t8 / 2)   # 600 -> 800: low half of 800
+    assert edges[5].t - edges[4].t == pytest.approx(t8)
+    assert edges[-1].t == pytest.approx(lb.START + 2 * t6 + t6 / 2 + t8 / 2 + 64 * t8)
+    lb.check_plan(edges)
+    assert lb.lead_count(edges) == 5
+
+
+def test_check_plan_refuses_a_jump():
+    edges = lb.run_plan()
+    edges[10].c -= 1
+    with pytest.raises(ValueError):
+        lb.check_plan(edges)
+
+
+def test_clock_pwl_edges_cross_at_the_planned_times():
+    edges = lb.run_plan()[:6]
+    pts = [float(x) for x in lb.clock_pwl(edges, VDD, 20e-9).split()]
+    t, v = np.array(pts[0::2]), np.array(pts[1::2])
+    assert np.all(np.diff(t) >= 0)
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    falls = measure.crossings(t, v, VDD / 2, "fall")
+    assert rises == pytest.approx([e.t for e in edges], abs=1e-14)
+    assert falls - rises == pytest.approx([e.period / 2 for e in edges], abs=2e-14)
+
+
+def test_bit_boundary_dnl_known_answer():
+    w = np.ones(63)
+    w[31] = 4.0            # step 31 -> 32 four LSB-units wide
+    w[15] = 0.5            # 15 -> 16
+    w[47] = 0.25           # 47 -> 48: the worst bit-4 step
+    d2 = np.concatenate([[0.0], np.cumsum(w)])
+    lsb = d2[63] / 63
+    dnl, per_bit = lb.bit_boundary_dnl(d2)
+    assert dnl[31] == pytest.approx(4.0 / lsb - 1)
+    assert per_bit[5] == (5, 31, pytest.approx(4.0 / lsb - 1))
+    assert per_bit[4] == (4, 47, pytest.approx(0.25 / lsb - 1))
+    assert per_bit[0][0] == 0 and per_bit[0][1] % 2 == 0   # bit 0 turns on at even -> odd
+    assert per_bit[3][1] in (7, 23, 39, 55)
+    assert float(np.max(np.abs(dnl))) == pytest.approx(4.0 / lsb - 1)
+
+
+def wave_edges(rises, highs, grid):
+    v = np.zeros_like(grid)
+    for r, h in zip(rises, highs):
+        for edge, sign in ((r, 1), (r + h, -1)):
+            v += sign * VDD * np.clip((grid - (edge - 30e-12)) / 60e-12, 0, 1)
+    return v
+
+
+def write_run(path, edges, t_end, drop_tap=None, glitch=False):
+    grid = np.arange(0, t_end, 10e-12)
+    rx = np.array([e.t + RX0 for e in edges])
+    highs = [e.period / 2 for e in edges]
+    taps = [rx + TAP0 + c * STEP for c in range(lb.NCOARSE)]
+    tree = np.array([taps[e.c][i] + TREE + BIT5 * (e.f >= 32) for i, e in enumerate(edges)])
+    leaf = tree + np.array([D2_0 + e.f * LSB for e in edges])
+    cols = [wave_edges(rx, highs, grid)]
+    tree_w = wave_edges(tree, highs, grid)
+    if glitch:
+        tree_w += wave_edges([tree[2] + edges[2].period / 2 + 0.2e-9], [60e-12], grid)
+    cols += [tree_w, wave_edges(leaf, highs, grid)]
+    for c, te in enumerate(taps):
+        keep = te < t_end - 0.2e-9
+        if drop_tap == c:
+            keep[2] = False
+        cols.append(wave_edges(te[keep], np.array(highs)[keep], grid))
+    with open(path, "w") as fh:
+        for i, t in enumerate(grid):
+            fh.write(" ".join(f"{t:.6e} {c[i]:.6e}" for c in cols) + "\n")
+
+
+def short_plan():
+    return lb.run_plan()[:8]          # 600 MHz warm and two codes, (63, 31), (63..60, same)
+
+
+def test_run_known_delays(tmp_path):
+    edges = short_plan()
+    path = tmp_path / "r.dat"
+    t_end = edges[-1].t + 5.5e-9
+    write_run(path, edges, t_end)
+    r = lb.measure_run(str(path), VDD, edges)
+    assert r["rx"] == pytest.approx([e.t + RX0 for e in edges], abs=0.2e-12)
+    for i, e in enumerate(edges):
+        assert r["dtree"][i] == pytest.approx(TREE + BIT5 * (e.f >= 32), abs=0.2e-12)
+        assert r["d2"][i] == pytest.approx(D2_0 + e.f * LSB, abs=0.2e-12)
+    assert r["tap"][0, 5] == pytest.approx(TAP0 + 5 * STEP, abs=0.2e-12)
+    means = lb.tap_means(r["tap"], [1, 2])
+    assert means[63] == pytest.approx(TAP0 + 63 * STEP, abs=0.2e-12)
+
+
+def test_run_glitch_on_tree_fails(tmp_path):
+    edges = short_plan()
+    path = tmp_path / "r.dat"
+    write_run(path, edges, edges[-1].t + 5.5e-9, glitch=True)
+    with pytest.raises(measure.MeasureError):
+        lb.measure_run(str(path), VDD, edges)
+
+
+def test_run_lost_tap_edge_fails(tmp_path):
+    edges = short_plan()
+    path = tmp_path / "r.dat"
+    write_run(path, edges, edges[-1].t + 5.5e-9, drop_tap=9)
+    with pytest.raises(measure.MeasureError):
+        lb.measure_run(str(path), VDD, edges)
+
+
+def test_line_figures_known_answer():
+    """line.figures on a synthetic run: the bit-5 pick-up at the tree is taken out of the coarse
+    path, the 600 MHz figures use the 800 MHz tree path where the docstring says."""
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import line  # noqa: E402
+    edges = lb.run_plan()
+    n = len(edges)
+    tapd = np.array([[TAP0 + c * STEP for c in range(64)]] * n)
+    tapd[1:3] += np.arange(64) * 0.5e-12      # 600 MHz taps: 0.5 ps a tap longer
+    dtree = np.array([TREE + 0.1e-12 * e.c + BIT5 * (e.f >= 32) for e in edges])
+    d2 = np.array([D2_0 + e.f * LSB for e in edges])
+    out, _ = line.figures(edges, {"rx": None, "tap": tapd, "dtree": dtree, "d2": d2})
+    names = [k for k, _ in out]
+    assert names[:4] == ["range_ns", "fine_span_coarse", "range_ns", "fine_span_coarse"]
+    fig = dict(out[4:])
+    step = STEP + 0.1e-12
+    span = 63 * LSB
+    d00 = TAP0 + TREE + D2_0
+    assert out[0][1] == pytest.approx((63 * step + span) * 1e9, abs=1e-6)
+    assert out[1][1] == pytest.approx(span / step, abs=1e-6)
+    step600 = step + 0.5e-12
+    assert out[3][1] == pytest.approx(span / step600, abs=1e-6)
+    # 600 MHz D(63, 63) from its own edge (bit 5 included), D(0, 0) from the 800 MHz tree path
+    assert out[2][1] == pytest.approx((63 * step600 + BIT5 + span) * 1e9, abs=1e-6)
+    assert fig["d_min_ns"] == pytest.approx(d00 * 1e9, abs=1e-6)
+    assert fig["fine_bit5_tree_ps"] == pytest.approx(BIT5 * 1e12, abs=1e-6)
+    assert fig["coarse_spread_ps"] == pytest.approx(0, abs=1e-6)
+    assert fig["fine_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert fig["fine_monotonic"] == 1

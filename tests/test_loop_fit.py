@@ -45,3 +45,28 @@ def test_lock_code_hits_the_period():
     assert total == pytest.approx(n * loop.T, abs=1e-16)
     assert loop.MARGIN_FINE <= f <= 63 - loop.MARGIN_FINE
     assert n == 1       # the smallest N that the line reaches
+
+
+def test_fine_fit_lands_every_group_top_on_its_measurement():
+    # the low bits do not add up: code 15 measures 1.5 ps more than its four weights together,
+    # so each group's scale must come from the weights' sum, not from code 15's measurement
+    def odd(f):
+        return line(f) + (1.5 * PS if f & 0x0F == 0x0F else 0.0)
+    d2 = np.array([odd(f) for f in loop.TABLE_FINE])
+    full, _ = loop.fine_fit(d2)
+    for g in (0, 16, 32, 48):
+        assert full[g + 15] == pytest.approx(odd(g + 15), abs=1e-16)
+        assert full[g] == pytest.approx(odd(g), abs=1e-16)
+
+
+def test_fine_fit_recovers_bits_that_add_up_to_more_together():
+    # node 4's bits interact in pairs: F(low) = S + b (S^2 - Q) in ps, b = 1e-3 / ps
+    def inter(f):
+        g, low = f & 0x30, f & 0x0F
+        ws = [W[b] for b in range(4) if (low >> b) & 1]
+        s, q = sum(ws), sum(x * x for x in ws)
+        return (300.0 + UPPER[g] + SCALE[g] * (s + 1e-3 * (s * s - q))) * PS
+    d2 = np.array([inter(f) for f in loop.TABLE_FINE])
+    full, miss = loop.fine_fit(d2)
+    assert full == pytest.approx([inter(f) for f in range(64)], abs=1e-16)
+    assert miss == pytest.approx(0, abs=1e-16)

@@ -1,0 +1,96 @@
+"""The deskew loop sampled once per logic update (architecture, section 7).
+
+One sample per logic update k (one update per clk_log cycle, clk_log = f_ref / 8), supply V[k]:
+
+    e[k] = D_line(c[k], f[k], V[k]) + D_spine(V[k]) - N*T + delta     far-leaf skew, ps
+    d[k] = [e[k - L] < 0]                  1 = leaf early: add delay
+    codes[k + 1] = logic(d[k])             the RTL (dll_ctrl) in Icarus, never a transcription
+
+D_line + D_spine comes from the table (line.py), delta is the table's offset_ps, T = 1 / f_ref.
+
+Latency, L = 2. A code written at slot k (a clk_log rising edge) is applied by code_reg in the
+second half of cycle k; the next reference edges carry it to the far leaf and the detector
+decides; the retimer's first flop takes that decision at slot k + 1, its second at slot k + 2,
+and the logic acts on it at slot k + 3. So the code that the logic writes at k + 3 is the first
+to answer the code written at k: two updates of delay between e and the decision acted on.
+
+N. The detector samples the far leaf on the reference edge and cannot tell one reference edge
+from another: it decides on the skew to the nearest edge, e wrapped into [-T/2, T/2), which is
+e itself while |e| < T/2. So the model does not pick N: the logic's coarse search walks the
+codes until the decision turns from 1 to 0, and the loop then holds the leaf on the reference
+edge nearest to it there. The skew figures use that N, N = round((D + delta) / T) at the code
+that the search found (where lock rises), and keep it for the rest of the run, so that a slip of
+a whole period shows as a skew of T rather than vanishing. Before lock the figures use the
+nearest edge at each code, as the detector does.
+"""
+import collections
+import math
+
+L = 2          # updates of loop latency (above)
+UPDATE_REF_PERIODS = 8   # one update per clk_log cycle, clk_log = f_ref / 8
+
+
+def period_ps(f_mhz):
+    """Reference period T, ps."""
+    return 1e6 / f_mhz
+
+
+def update_us(f_mhz):
+    """Time of one logic update, us: 8 reference periods."""
+    return UPDATE_REF_PERIODS / f_mhz
+
+
+def nearest_n(d_ps, t_ps, delta_ps):
+    """N of the reference edge nearest to the far leaf: round((D + delta) / T)."""
+    return int(math.floor((d_ps + delta_ps) / t_ps + 0.5))
+
+
+def skew(d_ps, n, t_ps, delta_ps):
+    """e = D + delta - N*T, ps (positive: leaf late)."""
+    return d_ps + delta_ps - n * t_ps
+
+
+def decision(e_ps, t_ps):
+    """Detector decision on skew e: 1 (leaf early, add delay) when e, wrapped into [-T/2, T/2),
+    is negative."""
+    w = e_ps - t_ps * math.floor(e_ps / t_ps + 0.5)
+    return 1 if w < 0 else 0
+
+
+class Pipeline:
+    """d[k] = detector decision on e[k - L]: push the decision on e[k], get the one on e[k - L]."""
+
+    def __init__(self, latency, fill):
+        if latency < 0:
+            raise ValueError("latency below 0")
+        self.q = collections.deque([fill] * (latency + 1), maxlen=latency + 1)
+
+    def push(self, d):
+        self.q.append(d)
+        return self.q[0]
+
+
+def ramp(v0, v1, t0_us, t_ramp_us):
+    """Supply profile V(t): v0 until t0, linear to v1 over t_ramp, then v1 (t in us)."""
+    if t_ramp_us <= 0:
+        raise ValueError("ramp time not positive")
+
+    def v(t_us):
+        if t_us <= t0_us:
+            return v0
+        if t_us >= t0_us + t_ramp_us:
+            return v1
+        return v0 + (v1 - v0) * (t_us - t0_us) / t_ramp_us
+    return v
+
+
+def f_cal_true(table, c, c2, n, t_ps, v=None):
+    """Fine steps in the coarse step between codes c and c2 = c +- 1 as the loop meets it: the
+    real fine codes f0 and f1 where D(c, f0) = D(c2, f1) = N*T - delta (linear between codes),
+    F = |f0 - f1|. None when either crossing lies outside the fine range."""
+    target = n * t_ps - table.offset_ps
+    f0 = table.fine_crossing(c, target, v)
+    f1 = table.fine_crossing(c2, target, v)
+    if f0 is None or f1 is None:
+        return None
+    return abs(f0 - f1)

@@ -1,0 +1,120 @@
+"""Model cases of the deskew loop: the RTL (dll_ctrl) in Icarus, the sampled model around it
+(harness.py). Run by model/run.py, one case a run, with the table in $DESKEW_TABLE; each writes
+its figures to $DESKEW_RESULT as {"case", "figures", "error"}. An error means the case could not
+reach the point it measures from, and it fails the run.
+
+Supply: lock_time runs at the table's lowest supply (its only one, or at ss the corner's 1.71 V
+below the 1.80 V entry); supply_step starts at 1.80 V.
+
+lock_time (600 MHz; specification row lock_time)
+  Reset, then the logic's own path: the sequencer's coarse search, calibration, fine
+  acquisition and lock, with no register write. Runs until lock rises, at most LOCK_MAX updates
+  (60 us at 600 MHz, twice the row's limit), then RESULT_HOLD more updates.
+  lock_time_us   reset release to the clk_log edge where lock rose; when lock never rises, the
+                 run's length plus one update
+  coarse, fine   codes at the end (CODE register); f_cal (FCAL register)
+  n_periods      N at the lock code (nearest reference edge); lock_updates (updates to lock,
+                 0 without lock); skew_end_ps (skew at the last update)
+
+supply_step (ss, a table at two supplies, 600 MHz; rows supply_step_*)
+  From lock reached as in lock_time (supply 1.80 V), LOCK_SETTLE updates more, then the supply
+  ramps from 1.80 to 1.71 V in 1 us; the run goes on for 2 us after the ramp.
+  step_skew_min_ps, step_skew_max_ps   lowest and highest far-leaf skew over the ramp and the
+                                       2 us after it (N from the lock code)
+  step_lock_drops                      times lock falls in that window
+  and step_skew_before_ps (skew at the ramp's start), step_coarse_moves (coarse codes crossed).
+  Without lock from reset the step cannot run: an error.
+"""
+import json
+import os
+
+import cocotb
+
+from harness import CODE, FCAL, Bench, lock_time_us
+from model import line, loop
+
+F_MHZ = 600.0
+LOCK_MAX = 4500          # updates: 60 us at 600 MHz
+RESULT_HOLD = 32         # updates after lock before the codes are read
+LOCK_SETTLE = 64         # updates in lock before the supply step (the gear reaches K after lock)
+V0, V1, RAMP_US, AFTER_US = 1.80, 1.71, 1.0, 2.0
+
+
+def _write(case, figures, error=None):
+    with open(os.environ["DESKEW_RESULT"], "w") as fh:
+        json.dump({"case": case, "figures": figures, "error": error}, fh, indent=1)
+
+
+def _table():
+    return line.load(os.environ["DESKEW_TABLE"])
+
+
+@cocotb.test()
+async def lock_time(dut):
+    table = _table()
+    b = Bench(dut, table, F_MHZ, supply=lambda t_us: table.vdds[0])
+    await b.start()
+    got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
+    if got is None:
+        # the run's length (reset release to its last update) plus one update
+        t_lock = b.last.t_us - b.t_release_us + b.t_log_us
+    else:
+        t_lock = lock_time_us(b, b.last.k)
+    await b.step(RESULT_HOLD)
+    code = await b.read(CODE)
+    fcal = await b.read(FCAL)
+    s = b.samples[-1]
+    figures = {
+        "lock_time_us": t_lock,
+        "lock_updates": got or 0,
+        "coarse": (code >> 8) & 63,
+        "fine": code & 63,
+        "f_cal": fcal & 63,
+        "n_periods": loop.nearest_n(s.d_ps, b.t_ps, table.offset_ps),
+        "vdd": s.v,
+        "skew_end_ps": s.e_ps,
+        "kind_violations": len(b.kind_errors),
+    }
+    _write("lock_time", figures)
+
+
+@cocotb.test()
+async def supply_step(dut):
+    table = _table()
+    if len(table.vdds) != 2:
+        _write("supply_step", {}, f"the table holds {len(table.vdds)} supply; the step needs two")
+        return
+    v_now = {"ramp": None}
+
+    def supply(t_us):
+        r = v_now["ramp"]
+        return V0 if r is None else r(t_us)
+
+    b = Bench(dut, table, F_MHZ, supply=supply)
+    await b.start()
+    got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
+    if got is None:
+        _write("supply_step", {}, f"no lock from reset within {LOCK_MAX} updates at {V0} V: "
+                                  "the step cannot start")
+        return
+    await b.step(LOCK_SETTLE)
+    t0 = b.last.t_us
+    v_now["ramp"] = loop.ramp(V0, V1, t0, RAMP_US)
+    k0 = len(b.samples)
+    e_before = b.last.e_ps
+    n_up = int(round((RAMP_US + AFTER_US) / b.t_log_us))
+    await b.step(n_up)
+    win = b.samples[k0:]
+    drops = sum(1 for k in b.lock_falls if k >= win[0].k)
+    coarse = [s.c for s in win]
+    figures = {
+        "step_skew_min_ps": min(s.e_ps for s in win),
+        "step_skew_max_ps": max(s.e_ps for s in win),
+        "step_lock_drops": drops,
+        "step_skew_before_ps": e_before,
+        "step_coarse_moves": max(coarse) - min(coarse),
+        "step_v_end": win[-1].v,
+        "lock_updates": got,
+        "kind_violations": len(b.kind_errors),
+    }
+    _write("supply_step", figures)
