@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt signoff sizing plots clean
+.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic signoff sizing plots clean
 
 all: test
 
@@ -26,6 +26,12 @@ loop-tt: deps
 
 line-tt: deps
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
+
+model-tt: deps
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic: deps
+	$(SIGNOFF) sim $(CONFIG) logic
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

@@ -66,7 +66,8 @@ SEL_SETUP = 0.2e-9    # a select or bank gate settles this long after its code c
 FINE_HOLD = 0.4e-9    # an edge needs this long past the tree output to clear the four fine nodes
 BANK_SETTLE_CODE_REG = 0.8e-9  # the same behind code_reg's own bank-gate drivers: at tt, 800 MHz,
                       # after 31 -> 32 an edge 0.54 ns after the change read D2 2.6 ps long, the
-                      # next one (1.79 ns) settled; 0.8 ns with 2 periods a code still leaves an
+                      # next one (1.79 ns) settled (loop bench's table, development run on the
+                      # tree of commit 298bd74); 0.8 ns with 2 periods a code still leaves an
                       # edge in every segment at 600 and 800 MHz (window 0.8 ns .. 2T - FINE_HOLD)
 LEAD = 7e-9           # the first code is held this much longer: the first edge must reach tap 63
                       # (about 5.8 ns at ss) within it

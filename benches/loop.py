@@ -39,8 +39,9 @@ the first update's time too.
     0.7 fine step, and hold still while the preset stands; and the fine code must then move both
     up and down. Else the bench fails: the run cannot show a lock from the preset.
   lock_cycles  reference cycles from the preset's arrival until the skew has crossed zero and
-               stays within +-(L + 1) fine steps (L = 2 updates of latency, dll_ctrl's header;
-               the step from the table about the lock code) of the lock point (the mean of
+               stays within +-(L + 1) fine steps (L the loop's latency in updates at the corner,
+               LATENCY: 2 at tt and ff, 3 at ss, as this bench measured it; the step from the
+               table about the lock code) of the lock point (the mean of
                the run's second half) for the rest of the run, at least HOLD_UPDATES updates. A run that does not
                lock prints its length after the preset plus one, and no skew.
   skew_ps      mean skew rx_out -> far leaf (50 % to 50 %) over the locked cycles
@@ -66,7 +67,6 @@ T = 1 / FREQ
 TABLE_AT = 20          # coarse code of the table sweep
 MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry in this run)
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
-L_LOOP = 2             # loop latency in updates (dll_ctrl's header): band +-(L + 1) fine steps
 HOLD_UPDATES = 2       # lock must hold for at least this many updates (8 cycles each) to count
 PRESET_SETTLED = 8      # cycles from the preset's arrival until the leaf shows it (the update's
                         # window, at most 3.5 periods, then N periods through the line and spine)
@@ -85,6 +85,10 @@ MODEL_FINE = [0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63]   # what fine_fit needs
 STEP_CORNER = "ss"     # the supply step is judged at the slow corner ...
 STEP_FROM = 1.80       # ... from 1.80 V down to the corner's 1.71 V
 MODEL_TIMEOUT_S = 900
+# loop latency in updates, for the lock band (+-(L + 1) fine steps) and for the model: the
+# transistor loop (this bench) measured two at tt and ff and three at ss
+# (doc/failures/loop-latency-ss.md)
+LATENCY = {"tt": 2, "ss": 3, "ff": 2}
 
 
 def table_deck(freq=FREQ, fine=TABLE_FINE, title="table", header=None):
@@ -126,13 +130,16 @@ def fine_fit(d2, codes=TABLE_FINE, checks=CHECKS):
     must hold 0, 1, 2, 4, 8 and g, g + 15 for g = 0, 16, 32, 48. Returns (d2 at 0..63, largest
     miss at the `checks` codes, 0 when there are none).
 
-    Node 4's bits add up to more together than one by one (tt: 41.5 ps at code 15 against 40.4
-    ps from the four weights; ss 62.2 against 59.2), so the low bits' delay in group 0 is
-    F(low) = S + b S^2, S the sum of the weights of the bits set, with b such that F(15) lands on
-    code 15's measurement; each group g scales F by (D2(g + 15) - D2(g)) / (D2(15) - D2(0)).
-    Every measured code of group 0 and every g and g + 15 then land on their measurements. (A
-    linear sum scaled to land g + 15 missed code 24 or 40 by up to 1.95 ps at ss; the linear sum
-    scaled by code 15 missed g + 15 by up to 2.9 ps.)"""
+    Node 4's bits add up to more together than one by one (the loop bench's 800 MHz tables: code
+    15 reads 41.5 ps against 40.4 ps from the four weights at tt, development run on the tree of
+    commit 298bd74; 62.2 against 59.2 at ss, sign-off run on commit 7b8029d), so the low bits'
+    delay in group 0 is F(low) = S + b (S^2 - Q), S the sum of the weights w_k of the bits set
+    and Q the sum of their squares (a term for each pair of bits set, none for one bit alone),
+    with b such that F(15) lands on code 15's measurement; each group g scales F by
+    (D2(g + 15) - D2(g)) / (D2(15) - D2(0)). Every measured code of group 0 and every g and
+    g + 15 then land on their measurements. (On the same tables a linear sum scaled to land
+    g + 15 missed code 24 or 40 by up to 1.95 ps at ss; the linear sum scaled by code 15 missed
+    g + 15 by up to 2.9 ps; this form misses 24 and 40 by 0.08 / 0.35 / 0.19 ps at tt / ss / ff.)"""
     m = dict(zip(codes, d2))
     w = [m[1 << b] - m[0] for b in range(4)]
     top = m[15] - m[0]
@@ -247,11 +254,12 @@ def header_at(vdd_new, run_dir):
     return path
 
 
-def run_model(table_path, case, run_dir):
-    """model/run.py on one case; its `name = value` figures and its CPU seconds."""
+def run_model(table_path, case, run_dir, latency):
+    """model/run.py on one case; its `name = value` figures and its CPU seconds. Fails when the
+    logic made an update of a wrong kind (architecture, section 3) in the case."""
     out = os.path.join(run_dir, case)
     cmd = [sys.executable, os.path.join(spicerun.ROOT, "model", "run.py"), "--table", table_path,
-           "--case", case, "--out", out]
+           "--case", case, "--out", out, "--latency", str(latency)]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
     with open(os.path.join(run_dir, f"{case}.log"), "w") as fh:
         fh.write(proc.stdout + "\n" + proc.stderr)
@@ -263,8 +271,12 @@ def run_model(table_path, case, run_dir):
         m = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
         if m:
             figs[m.group(1)] = m.group(2)
-    if "cpu_s" not in figs:
-        raise spicerun.BenchError(f"model case {case} printed no cpu_s")
+    for k in ("cpu_s", "kind_violations"):
+        if k not in figs:
+            raise spicerun.BenchError(f"model case {case} printed no {k}")
+    if int(figs["kind_violations"]) != 0:
+        raise spicerun.BenchError(f"model case {case}: {figs['kind_violations']} updates of a "
+                                  "wrong kind")
     return figs, float(figs["cpu_s"])
 
 
@@ -302,10 +314,12 @@ def model_bench():
     path = os.path.join(run_dir, "table600.json")
     with open(path, "w") as fh:
         json.dump(doc, fh, indent=1)
-    figs, cpu_model = run_model(path, "lock_time", run_dir)
+    latency = LATENCY[corner]
+    print(f"# model: loop latency {latency} updates")
+    figs, cpu_model = run_model(path, "lock_time", run_dir, latency)
     print(f"lock_time_us = {figs['lock_time_us']}")
     if corner == STEP_CORNER:
-        step, cpu_step = run_model(path, "supply_step", run_dir)
+        step, cpu_step = run_model(path, "supply_step", run_dir, latency)
         cpu_model += cpu_step
         for k in ("step_skew_min_ps", "step_skew_max_ps", "step_lock_drops"):
             if k not in step:
@@ -326,7 +340,8 @@ def main():
     f_lock = int(round(f_real))
     f0 = f_lock + PRESET_OFFSET
     dline = tapd[c] + tree + d2full                        # D(c, f), f = 0..63
-    lo, hi = max(0, f_lock - L_LOOP - 1), min(63, f_lock + L_LOOP + 1)
+    l_loop = LATENCY[e["SIGNOFF_CORNER"]]
+    lo, hi = max(0, f_lock - l_loop - 1), min(63, f_lock + l_loop + 1)
     fstep = (dline[hi] - dline[lo]) / (hi - lo)            # about the lock code
     expect = float(dline[f0] - n * T)                      # the preset's skew by the table
     print(f"# table: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, tree {tree * 1e9:.3f} ns, "
@@ -366,7 +381,7 @@ def main():
     measure.moves_both_ways(np.concatenate([[f0], per_update]))
     keep = lt > t_preset + PRESET_SETTLED * T
     lt, skew = lt[keep], skew[keep]
-    band = (L_LOOP + 1) * fstep
+    band = (l_loop + 1) * fstep
     idx, point = measure.lock_index(skew, band, HOLD_UPDATES * 8)
     length = int(round((lt[-1] - t_preset) / T))
     # code_reg's update pulse: its end to the next code change (upd falls there), less the
@@ -378,7 +393,7 @@ def main():
     margin = min(gaps) - T / 2
     print(f"# preset read {first * 1e12:.1f} ps (table {expect * 1e12:.1f}); fine code after the "
           f"preset {int(per_update.min())}..{int(per_update.max())}, final {int(codes_t[-1])}; "
-          f"band +-{band * 1e12:.1f} ps about the lock point {point * 1e12:.1f} ps")
+          f"band +-{band * 1e12:.1f} ps (L = {l_loop}) about the lock point {point * 1e12:.1f} ps")
     print(f"# code_reg: update pulse ends {min(gaps) * 1e12:.0f} ps before the next code change "
           f"(write margin {margin * 1e12:.0f} ps, over {len(gaps)} updates)")
     np.savetxt(os.path.join(e["SIGNOFF_DIR"], "skew.csv"),

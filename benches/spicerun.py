@@ -10,10 +10,12 @@ ngspice reads `.spiceinit` from its working directory before the deck, so every 
 in the run folder with SPICEINIT below: one thread, and ngbehavior=hsa. The kit defines each
 transistor as a subcircuit holding all of its model bins (48 for nfet_01v8), so ngspice copies
 every bin into every instance and then searches all copies by name when it bins each device:
-set-up grows with the square of the device count (measured at tt: 400, 800 and 1,600 MOSFETs in
-7.0, 22 and 75 s). In hsa mode ngspice reads w and l from each instance line and keeps only the
-bin that the size falls in (400, 800, 1,600 MOSFETs: 1.9, 6.4, 22 s). The bins kept are the ones
-ngspice would pick anyway; the delays measured both ways are in the datasheet's CPU section.
+set-up grows with the square of the device count (a chain of kit inverters at tt, a one-off deck
+not kept in the tree, ngspice 45 on this machine: 400, 800 and 1,600 MOSFETs set up in 7.0, 22
+and 75 s). In hsa mode ngspice reads w and l from each instance line and keeps only the bin that
+the size falls in (the same decks: 1.9, 6.4 and 22 s). The bins kept are the ones ngspice would
+pick anyway: the loop bench's table deck, run both ways, gave the same crossing times (the
+datasheet's section on sign-off time).
 """
 import os
 import re

@@ -180,8 +180,8 @@ Review of the first closed loop and of the revised plan
        codes moving at the rising edge.
      - logic: dll_ctrl, and the Icarus bench's protocol monitor (tb/test_dll_ctrl.sv); the
        transistor loop runs it (loop bench); the model bench's supply step at ss (rows
-       supply_step_*) and the logic bench's ramp case (supply_ramp_ss, started just after a
-       dither step).
+       supply_step_*, the loop latency of three measured there, the step at 16 phases of the
+       dither) and the logic bench's ramp case (supply_ramp_ss, one fixed phase).
    * - D4
      - An override jumps the fine code (63 to 0 moves one edge by 281 ps at ss).
      - silicon failure
@@ -203,9 +203,9 @@ Review of the first closed loop and of the revised plan
      - lock needs decisions of both signs in the window and a code held within +-(L + 1) for 32
        updates.
      - dll_lock (both signs in the window, code within +-(L + 1)); the Icarus bench's slews at
-       K = 1 and, on dll_lock alone, at K = 4 (the whole logic runs K = 1 until lock), and the
-       logic bench's slew_k1 and slew_k4 from 30 fine steps off, where lock stays low until the
-       crossing.
+       K = 1 and, on dll_lock alone, at K = 4 (the whole logic runs K = 1 until lock, whatever
+       KSEL says), and the logic bench's slew_k1 and slew_k4 from 30 fine steps off, where lock
+       stays low until the crossing (the two differ only after lock).
    * - D7
      - The fine MSB bank weighs 4.5 LSB in the line at tt.
      - degrades lock dither and calibration
@@ -216,9 +216,11 @@ Review of the first closed loop and of the revised plan
      - degrades everything after it
      - the budgets and levers of architecture section 8.
      - ngspice's set-up cut by its hsa mode (benches/spicerun.py: the kit's per-instance model
-       bins; the loop's table deck 211 s to 86 s of set-up at tt, every crossing time of 67
-       nodes unchanged to 0.0001 ps); every bench prints its CPU seconds; the datasheet keeps
-       them with the CI wall time. The budget itself is not met yet (pending row).
+       bins; the loop bench's table deck of the sign-off run on commit 7b8029d, rerun at tt:
+       211 s to 86 s of set-up, every crossing time of its 67 probed nodes unchanged to
+       0.0001 ps); the line bench in one ngspice process; every bench prints its CPU seconds and
+       the datasheet keeps them with the CI wall time. The budget itself is not met yet
+       (pending row).
    * - D9
      - At power-up the far leaf is dead for 24 cycles, then gives a 226 ps high pulse.
      - silicon failure at start
@@ -229,8 +231,9 @@ Review of the first closed loop and of the revised plan
        fine steps and a +-1.5 band reads every corner as unlocked; a preset check of exactly two
        steps fails where one step weighs two.
      - breaks the lock rows as measured
-     - band +-(L + 1) with L = 2, in ps from the run's own table; the preset checked against the
-       table's difference of the two codes.
+     - band +-(L + 1), in ps from the run's own table, with the latency the loop bench measured
+       (L = 2 at tt and ff, 3 at ss; dll_lock's band in the logic uses 3); the preset checked
+       against the table's difference of the two codes.
      - loop bench; tests of the lock measurement (tests/test_measure.py).
    * - P2
      - F_MAX contradicted the carry, and a coarse step could share an update with a fine move.

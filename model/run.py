@@ -2,8 +2,8 @@
 """Entry point of the deskew loop's model: builds the logic's RTL (rtl/*.sv, top dll_ctrl) in
 Icarus and runs one case of the sampled loop around it with cocotb (tb/cocotb/).
 
-  python3 model/run.py --table T.json --case lock_time   [--out DIR]
-  python3 model/run.py --table T.json --case supply_step [--out DIR]
+  python3 model/run.py --table T.json --case lock_time   [--latency L] [--out DIR]
+  python3 model/run.py --table T.json --case supply_step [--latency L] [--out DIR]
   python3 model/run.py --case logic [--out DIR]
 
 Model cases print their figures as `name = value` lines (tb/cocotb/model_cases.py says which),
@@ -32,6 +32,7 @@ for p in (TBDIR, ROOT):
         sys.path.insert(0, p)
 
 from model import line  # noqa: E402
+from model import loop as mloop  # noqa: E402
 
 MODEL_CASES = ("lock_time", "supply_step")
 SEED = 1
@@ -86,9 +87,10 @@ def fmt(v):
     return str(v)
 
 
-def run_model_case(case, table_path, out):
+def run_model_case(case, table_path, out, latency):
     table = line.load(table_path)   # fails here on a missing or garbled table
-    doc = simulate("model_cases", case, out, {"DESKEW_TABLE": os.path.abspath(table_path)})
+    doc = simulate("model_cases", case, out, {"DESKEW_TABLE": os.path.abspath(table_path),
+                                               "DESKEW_LATENCY": str(latency)})
     if doc.get("case") != case or not isinstance(doc.get("figures"), dict):
         raise RunError(f"result of case {case!r} is garbled")
     if doc.get("error"):
@@ -96,6 +98,7 @@ def run_model_case(case, table_path, out):
     for k, v in doc["figures"].items():
         print(f"{k} = {fmt(v)}")
     print(f"table_freq_mhz = {fmt(table.freq_mhz)}")
+    print(f"latency = {latency}")
     print(f"cpu_s = {cpu_children():.1f}")
     return 0
 
@@ -154,6 +157,8 @@ def main(argv=None):
     ap.add_argument("--case", required=True, choices=MODEL_CASES + ("logic",))
     ap.add_argument("--table", help="table file (model cases)")
     ap.add_argument("--out", help="run folder (default build/model/CASE)")
+    ap.add_argument("--latency", type=int, default=mloop.L,
+                    help=f"updates of loop latency L (model cases; default {mloop.L})")
     a = ap.parse_args(argv)
     out = os.path.abspath(a.out or os.path.join(ROOT, "build", "model", a.case))
     os.makedirs(out, exist_ok=True)
@@ -165,7 +170,9 @@ def main(argv=None):
             return run_logic(out)
         if not a.table:
             raise RunError(f"case {a.case} needs --table")
-        return run_model_case(a.case, a.table, out)
+        if not 1 <= a.latency <= 4:
+            raise RunError(f"latency {a.latency} outside 1..4 (the plan's budget is 4)")
+        return run_model_case(a.case, a.table, out, a.latency)
     except (RunError, line.TableError) as exc:
         print(f"model run failed: {exc}", file=sys.stderr)
         return 1

@@ -33,12 +33,14 @@
 // register's value, and the codes return (step 4). trim_fail holds until a calibration ends
 // with a result (it is cleared there). Bound: every trial takes at most 10 walk updates (8 fine
 // moves of F_MAX from one end of the fine range to the other, one coarse move of 2 updates),
-// 1 update for its target to be set, L_WAIT waits and 16 decisions, and trim_fail comes at the
-// latest at the end of the 12th trial (2 stride trials at c0, 2 after its move, 6 approximation
-// trials, 2 stride trials at c1):
-//   trim_fail within 12 (L_WAIT + 27) updates of the start: 372 at L_WAIT = 4.
-// A calibration that succeeds takes at most 18 trials (10 at c0 with its move, 8 at c1) and the
-// return: 18 (L_WAIT + 27) + 10 + L_WAIT + 1 updates, 573 at L_WAIT = 4.
+// 1 update for its target to be set, L_WAIT waits and 16 decisions. A stride test that fails
+// ends it at the latest at the end of the 12th trial (2 stride trials at c0, 2 after its move,
+// 6 approximation trials, 2 stride trials at c1): trim_fail within 12 (L_WAIT + 27) updates of
+// the start, 372 at L_WAIT = 4. A difference below 2 (step 3) is found only after the last
+// trial: trim_fail within 18 (L_WAIT + 27) updates, 558 at L_WAIT = 4.
+// A calibration takes at most 18 trials (10 at c0 with its move, 8 at c1) and the return, at
+// most 8 fine moves and two coarse moves (c1 may lie two taps from the code left when c0 moved):
+// 18 (L_WAIT + 27) + 12 + L_WAIT + 1 updates, 575 at L_WAIT = 4.
 //
 // Resolution (S3). A crossing is found to one fine step: it lies in (r, r + 1]. With the line's
 // true coarse step F (a real number of fine steps, uniform near the two crossings), the

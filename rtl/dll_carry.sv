@@ -35,7 +35,10 @@
 //                    rising edge is unchanged, the fine code too).
 // In both directions the code the detector sees changes once, in one update, and the other
 // update changes nothing on the rising edge. During the two-hot update the falling edge is one
-// coarse step late: the high phase grows by Dc and no pulse is shortened. In either direction
+// coarse step late: each high phase of that update grows by Dc and each low phase shrinks by Dc
+// (design review D5: about 503 ps at ss, 800 MHz, against the 500 ps runt limit); architecture
+// section 5 has code_reg make and break a select inside one both-high window instead, which is
+// not built yet (code_reg still holds the two-hot state for the update). In either direction
 // the two-hot state is {c, c+1} with c the tap the rising edge follows, so
 // csel = onehot(c) | (two_hot ? onehot(c+1) : 0). A move in progress always completes at the
 // next update, whatever the controls say (busy = 1 meanwhile).

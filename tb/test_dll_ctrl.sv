@@ -860,8 +860,8 @@ module test_dll_ctrl;
       end
       check(same && iabs(fc_first * Q - 180) < Q,
             "cal R6: the same F_cal from every phase of the limit cycle, within the bound, codes returned");
-      check(maxn <= 18 * (LW + 27) + 10 + LW + 1,
-            $sformatf("cal: a calibration takes at most the stated %0d updates (longest %0d)", 18 * (LW + 27) + 10 + LW + 1, maxn));
+      check(maxn <= 18 * (LW + 27) + 12 + LW + 1,
+            $sformatf("cal: a calibration takes at most the stated %0d updates (longest %0d)", 18 * (LW + 27) + 12 + LW + 1, maxn));
     end
 
     // ---------------------------------------------------------------- trim_fail (R8)

@@ -48,8 +48,8 @@ def test_lock_code_hits_the_period():
 
 
 def test_fine_fit_lands_every_group_top_on_its_measurement():
-    # the low bits do not add up: code 15 measures 1.5 ps more than its four weights together,
-    # so each group's scale must come from the weights' sum, not from code 15's measurement
+    # the low bits do not add up: code 15 measures 1.5 ps more than its four weights together;
+    # codes g and g + 15 must still land on their measurements in every group
     def odd(f):
         return line(f) + (1.5 * PS if f & 0x0F == 0x0F else 0.0)
     d2 = np.array([odd(f) for f in loop.TABLE_FINE])

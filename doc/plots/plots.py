@@ -49,7 +49,7 @@ def tuning(run):
     a.set_ylabel("rx_out to far leaf (ns)")
     a.grid(alpha=0.3)
     b.plot([r[0] for r in fine], [r[1] - fine[0][1] for r in fine], ".-", ms=3, color="C1")
-    b.set_xlabel("fine code (coarse 20)")
+    b.set_xlabel("fine code (D2: fine line, spine, far leaf)")
     b.set_ylabel("added delay (ps)")
     b.grid(alpha=0.3)
     fig.suptitle("Delay line at 800 MHz, tt 1.80 V 27 C: schematic, line bench "

@@ -37,8 +37,7 @@ gear; bits that a register block without them lacks read 0):
   0x6 CALRES   RO [5:0] f0 [13:8] f1
 CTRL words written: EN | OVR | KSEL (walk to OVR_CODE), EN | TRACK_ONLY | KSEL (track from the
 present codes), EN | CAL | KSEL (calibrate), and the word in force with FREEZE added and taken
-away. A register block whose bit 0 is a tracking enable under OVR (no sequencer) takes the first
-two the same way and ignores CAL and TRACK_ONLY.
+away.
 """
 import collections
 import math
@@ -336,6 +335,18 @@ class Bench:
         a = int(math.floor(x)) if x is not None else s.f
         lo, hi = max(0, a - self.latency), min(63, a + self.latency + 1)
         return (self.latency + 1) * float(max(fine[i + 1] - fine[i] for i in range(lo, hi)))
+
+
+def turned_up(bench):
+    """The last update moved the delay up and the last move before it was down: the sample
+    before the last was a lowest point of the dither."""
+    s = bench.samples
+    if len(s) < 3 or not s[-1].d_ps > s[-2].d_ps:
+        return False
+    for i in range(len(s) - 2, 0, -1):
+        if s[i].d_ps != s[i - 1].d_ps:
+            return s[i].d_ps < s[i - 1].d_ps
+    return False
 
 
 def lock_time_us(bench, k_lock):

@@ -27,11 +27,14 @@ cal_every_phase (tt, 800 and 750 MHz; R6, S3): locked at K = 1 from a preset, th
   table's value at the two coarse codes it used, and equal to |f0 - f1| of CALRES; the starts
   must cover every code of the limit cycle. At 800 MHz the lock code's fine code lies below 32
   (the second crossing at c - 1), at 750 MHz above (c + 1).
-supply_ramp_ss (ss, the table at 1.80 and 1.71 V, 600 MHz; D3, R7): locked from a preset at
-  1.80 V, K = 4 after lock; the supply ramps to 1.71 V in 1 us; over the ramp and 2 us after, the
-  skew stays within +-60 ps, lock never falls, lol stays low.
+supply_ramp_ss (ss, the table at 1.80 and 1.71 V, 600 MHz, loop latency 3 as measured at ss;
+  D3, R7): locked from a preset at 1.80 V, K = 4 after lock; HOLD updates later, at the first
+  update where the dither has just stepped up (a fixed phase; the model bench's supply step
+  sweeps 16), the supply ramps to 1.71 V in 1 us; over the ramp and 2 us after, the skew stays within +-60 ps,
+  lock never falls, lol stays low.
 slew_k1, slew_k4 (tt, 800 MHz; D6): from presets 30 fine steps early and 30 late, tracking at
-  KSEL 0 and 2: lock stays low at every update before the skew first crosses zero, is high after
+  KSEL 0 and 2 (the logic runs K = 1 until lock whatever KSEL says, so the two differ only after
+  lock; a slew at K = 4 without lock is the Icarus bench's, on dll_lock alone): lock stays low at every update before the skew first crosses zero, is high after
   the crossing within SLEW_MAX updates, and the skew then stays in the band for 32 updates.
 override_walks (tt, 800 MHz; D4, P2): override walks from the reset code: fine 32 -> 63, fine
   63 -> 0, coarse 8 -> 12 with fine 0 -> 40, coarse 12 -> 9 with fine 40 -> 5, and the same
@@ -63,6 +66,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 TABLES = os.path.join(ROOT, "tests", "cases", "line_tables")
 
 L = loop.L
+L_SS = 3               # loop latency in updates that the transistor loop measured at ss
 LOCK_MAX = 2250        # updates: 30 us at 600 MHz (the lock_time row), 22.5 us at 800 MHz
 HOLD = 64              # updates watched after lock
 TRIM_MAX = 1500        # search 64 (L + 8) + calibration 2 x 8 (L + 16) + walks, with margin
@@ -334,16 +338,6 @@ async def cal_every_phase(dut, chk):
     return "F_cal " + " ".join(notes)
 
 
-def _turned(b):
-    """The last update moved the delay up and the last move before it was down: the sample
-    before the last was a lowest point of the dither."""
-    s = b.samples
-    if len(s) < 3 or not s[-1].d_ps > s[-2].d_ps:
-        return False
-    for i in range(len(s) - 2, 0, -1):
-        if s[i].d_ps != s[i - 1].d_ps:
-            return s[i].d_ps < s[i - 1].d_ps
-    return False
 
 
 @logic_case
@@ -355,13 +349,22 @@ async def supply_ramp_ss(dut, chk):
     def supply(t_us):
         return v0 if ramp["f"] is None else ramp["f"](t_us)
 
-    b = Bench(dut, table, 600.0, supply=supply)
+    # the loop latency that the transistor loop measured at ss (doc/failures/loop-latency-ss.md)
+    b = Bench(dut, table, 600.0, supply=supply, latency=L_SS)
     await b.start()
     got = await lock_from_preset(b, chk, ksel=h.KSEL_RST, v=v0)
     if got is None:
         kinds_ok(b, chk)
         return "no lock before the ramp"
     await b.step(HOLD)
+    # a fixed phase of the dither, so that the case does not move with the lock time: the ramp
+    # (the leaf goes late, the loop must step down) starts just after the dither has stepped up
+    # (the model bench's supply step sweeps 16 phases)
+    turns = 0
+    while not h.turned_up(b) and turns < CYCLE_MAX:
+        await b.step(1)
+        turns += 1
+    chk(h.turned_up(b), f"the dither turns up within {CYCLE_MAX} updates before the ramp")
     t0 = b.last.t_us
     ramp["f"] = loop.ramp(v0, v1, t0, 1.0)
     k0 = len(b.samples)

@@ -3,6 +3,8 @@
 its figures to $DESKEW_RESULT as {"case", "figures", "error"}. An error means the case could not
 reach the point it measures from, and it fails the run.
 
+Latency: both cases run the loop with the latency L in $DESKEW_LATENCY (model/run.py --latency).
+
 Supply: lock_time runs at the table's lowest supply (its only one, or at ss the corner's 1.71 V
 below the 1.80 V entry); supply_step starts at 1.80 V.
 
@@ -17,12 +19,15 @@ lock_time (600 MHz; specification row lock_time)
                  0 without lock); skew_end_ps (skew at the last update)
 
 supply_step (ss, a table at two supplies, 600 MHz; rows supply_step_*)
-  From lock reached as in lock_time (supply 1.80 V), LOCK_SETTLE updates more, then the supply
-  ramps from 1.80 to 1.71 V in 1 us; the run goes on for 2 us after the ramp.
-  step_skew_min_ps, step_skew_max_ps   lowest and highest far-leaf skew over the ramp and the
-                                       2 us after it (N from the lock code)
-  step_lock_drops                      times lock falls in that window
-  and step_skew_before_ps (skew at the ramp's start), step_coarse_moves (coarse codes crossed).
+  From lock reached as in lock_time (supply 1.80 V) and LOCK_SETTLE updates more, PHASES cycles:
+  the supply ramps from 1.80 to 1.71 V in 1 us and the run goes on for 2 us (the judged window),
+  then back to 1.80 V in 1 us and RECOVER_US more, in lock again; each cycle starts one update
+  later than the last, so the steps start at PHASES phases of the dither.
+  step_skew_min_ps, step_skew_max_ps   lowest and highest far-leaf skew over the judged windows
+                                       (N from the lock code)
+  step_lock_drops                      times lock falls in the judged windows
+  and step_phases, step_worst_phase, step_skew_before_ps (at the start of the worst step),
+  step_coarse_moves (coarse codes crossed).
   Without lock from reset the step cannot run: an error.
 """
 import json
@@ -37,6 +42,8 @@ F_MHZ = 600.0
 LOCK_MAX = 4500          # updates: 60 us at 600 MHz
 RESULT_HOLD = 32         # updates after lock before the codes are read
 LOCK_SETTLE = 64         # updates in lock before the supply step (the gear reaches K after lock)
+PHASES = 16              # phases of the dither at which the step starts (one update apart)
+RECOVER_US = 2.0         # after the step back up to 1.80 V, before the next phase
 V0, V1, RAMP_US, AFTER_US = 1.80, 1.71, 1.0, 2.0
 
 
@@ -49,10 +56,15 @@ def _table():
     return line.load(os.environ["DESKEW_TABLE"])
 
 
+def _latency():
+    """Loop latency L in updates from the runner (model/run.py --latency)."""
+    return int(os.environ["DESKEW_LATENCY"])
+
+
 @cocotb.test()
 async def lock_time(dut):
     table = _table()
-    b = Bench(dut, table, F_MHZ, supply=lambda t_us: table.vdds[0])
+    b = Bench(dut, table, F_MHZ, supply=lambda t_us: table.vdds[0], latency=_latency())
     await b.start()
     got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
     if got is None:
@@ -90,7 +102,7 @@ async def supply_step(dut):
         r = v_now["ramp"]
         return V0 if r is None else r(t_us)
 
-    b = Bench(dut, table, F_MHZ, supply=supply)
+    b = Bench(dut, table, F_MHZ, supply=supply, latency=_latency())
     await b.start()
     got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
     if got is None:
@@ -98,22 +110,41 @@ async def supply_step(dut):
                                   "the step cannot start")
         return
     await b.step(LOCK_SETTLE)
-    t0 = b.last.t_us
-    v_now["ramp"] = loop.ramp(V0, V1, t0, RAMP_US)
-    k0 = len(b.samples)
-    e_before = b.last.e_ps
-    n_up = int(round((RAMP_US + AFTER_US) / b.t_log_us))
-    await b.step(n_up)
-    win = b.samples[k0:]
-    drops = sum(1 for k in b.lock_falls if k >= win[0].k)
-    coarse = [s.c for s in win]
+    # the step at PHASES phases of the dither: down at 1.80 -> 1.71 V (judged), then back up
+    # (not judged) and RECOVER_US at 1.80 V in lock; each cycle starts one update later in the
+    # dither than the one before
+    wins, befores, cross = [], [], []
+    for p in range(PHASES):
+        await b.step(p)
+        if b.last.lock != 1:
+            _write("supply_step", {}, f"phase {p}: not in lock at 1.80 V before the step")
+            return
+        t0 = b.last.t_us
+        v_now["ramp"] = loop.ramp(V0, V1, t0, RAMP_US)
+        k0 = len(b.samples)
+        befores.append(b.last.e_ps)
+        await b.step(int(round((RAMP_US + AFTER_US) / b.t_log_us)))
+        wins.append(b.samples[k0:])
+        t1 = b.last.t_us
+        v_now["ramp"] = loop.ramp(V1, V0, t1, RAMP_US)
+        await b.step(int(round((RAMP_US + RECOVER_US) / b.t_log_us)))
+        got_back = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
+        if got_back is None:
+            _write("supply_step", {}, f"phase {p}: no lock at 1.80 V after the step back")
+            return
+    lo = [min(s.e_ps for s in w) for w in wins]
+    hi = [max(s.e_ps for s in w) for w in wins]
+    drops = sum(1 for w in wins for k in b.lock_falls if w[0].k <= k <= w[-1].k)
+    coarse = [s.c for w in wins for s in w]
     figures = {
-        "step_skew_min_ps": min(s.e_ps for s in win),
-        "step_skew_max_ps": max(s.e_ps for s in win),
+        "step_skew_min_ps": min(lo),
+        "step_skew_max_ps": max(hi),
         "step_lock_drops": drops,
-        "step_skew_before_ps": e_before,
+        "step_phases": PHASES,
+        "step_worst_phase": int(max(range(PHASES), key=lambda q: max(hi[q], -lo[q]))),
+        "step_skew_before_ps": befores[int(max(range(PHASES), key=lambda q: hi[q]))],
         "step_coarse_moves": max(coarse) - min(coarse),
-        "step_v_end": win[-1].v,
+        "step_v_end": wins[-1][-1].v,
         "lock_updates": got,
         "kind_violations": len(b.kind_errors),
     }

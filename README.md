@@ -7,11 +7,14 @@ inverter pairs with a balanced, one-hot NAND2 tap tree, then a fine line that in
 coarse step with binary-weighted switched MIM capacitors (four cascaded nodes, 63 units on
 nfet_01v8_lvt switches), then a T-shaped spine to four leaves of 100 fF. A balanced D-flip-flop
 bang-bang detector compares the received reference with the far leaf through identical feeders;
-a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic (fine tracking with one
-code update per logic cycle, the carry between fine and coarse codes with make-before-break
-selects, lock detection, registers).
-This tree holds the first closed loop on transistors: every analog block is a first-cut
-transistor circuit, and the logic's RTL acts during the run through ngspice's d_cosim.
+a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic: the start-up sequencer
+with its coarse search, the calibration of the carry point (with trim failure), fine tracking
+with one code update per logic cycle and a gear after lock, the carry between fine and coarse
+codes, lock and loss-of-lock detection, and the register block.
+Every analog block is a first-cut transistor circuit; the closed loop runs on transistors with
+the logic's RTL acting in the run through ngspice's d_cosim, and a sampled z-domain model of the
+loop, with tables that its bench measures on transistors, runs the same RTL under cocotb for lock
+from reset and the supply step.
 
 ```
  clk_src -50R-> rx --rx_out--+--> coarse_line (64 pairs) --tap[63:0]--> tap_tree --> fine_line (4 nodes) --> spine --> leaf[3:0]
@@ -23,36 +26,40 @@ transistor circuit, and the logic's RTL acts during the run through ngspice's d_
 
 ## Results
 
-Figures below name the run that made them; all come from schematics (transistors with junction
-areas and estimated wire loads), none from an extracted layout, and none from the model, which
-is not built yet. Rows not yet met or not yet built are listed in `signoff/pending`.
+Figures below name the run that made them and their source: schematic (transistors with junction
+areas and estimated wire loads) or model (the sampled loop with tables its bench measures on
+transistors at the same corner, the RTL in the loop); none comes from an extracted layout. Rows
+not yet met or not yet built are listed in `signoff/pending`.
 
 Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
-7b8029d; the line figures are unchanged from the first cut's runs. Details, every corner and the
-blocks: `doc/datasheet.md`.
+298bd74. Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`.
 
-| row (specification) | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.08 | 5.46 / 5.47 | 3.12 / 3.13 | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.00 / 2.99 | 3.40 / 3.28 | 2.26 / 2.25 | met |
-| lock from two fine steps off, 800 MHz, K = 1 (reference cycles) | ≤ 64 | 51 | 52 | 43 | met |
-| static skew after lock (ps) | ±40 | 4.7 | 15.1 | 3.2 | met |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | met |
-| every other row | | | | | not built yet, pending |
+| row (specification) | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.42 / 4.42 | 5.86 / 5.86 | 3.42 / 3.42 | schematic | met |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.77 / 2.77 | 3.18 / 3.17 | 2.07 / 2.06 | schematic | met |
+| lock from two fine steps off, 800 MHz, K = 1 (reference cycles) | ≤ 64 | 51 | 52 | 51 | schematic | met |
+| static skew after lock (ps) | ±40 | 4.7 | 15.1 | 2.3 | schematic | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 5.97 | 8.22 | 7.47 | model | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −28.8 / 50.2, 0 | – | model | met |
+| logic bench around the model (failures) | 0 | 6 | – | – | model + RTL | unmet (F_cal to a whole fine step) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL | met |
+| every other row | | | | | | not built yet, pending |
 
-Lock is counted from the preset's arrival (the second update pulse: at power-up code_reg's fine
-cells take the preset only once the first update has cleared its selects) until the skew has
-crossed zero and stays within ±3 fine steps of its lock point to the end of the 112-cycle run;
-the bench also checks that the skew first reads the preset's offset from its own table and that
-the fine code then moves both up and down. The static skew is the mean over the locked cycles;
-at ss the run ends inside the first dither period, with three updates of loop latency there
-(`doc/failures/loop-latency-ss.md`).
+Lock is counted from the preset's arrival (the second update pulse) until the skew has crossed
+zero and stays within ±(L + 1) fine steps of its lock point to the end of the 112-cycle run (L,
+the loop's latency in updates: 2 at tt and ff, 3 at ss); the bench also checks that the skew
+first reads the preset's offset from its own table (within 0.1 ps at every corner) and that the
+fine code then moves both up and down. The static skew is the mean over the locked cycles.
+The supply step: the model at ss with the loop latency of three updates that the transistor loop
+shows there, the step started at 16 phases of the dither (model/run.py on the sign-off run's ss
+table, and `signoff sim ... model --corner ss` on this commit; the sign-off run itself, latency two and one phase: −15.0 /
+49.7 ps). The logic bench's six failures are the calibration's F_cal, found to a whole fine step
+where the plan asks ±0.5 (four cases, `doc/failures/calibration-half-step.md`), and the lock
+dither at a loop latency of four, which the transistor loop has not shown.
 
-The loop bench took 3,118 / 3,047 / 3,242 CPU seconds at tt / ss / ff (table deck 826 to 854 s,
-nearly all ngspice's set-up, then the transistor run with the RTL, 2,221 to 2,388 s): over the
-plan's 35 CPU-minutes a corner. The split that the specification allows (the settling run on a
-fitted model of the line, and ten reference cycles on transistors started in lock) comes with the
-model.
+The sign-off run took 89.7 minutes wall on 8 cores and ended SIGNOFF OPEN (both planted faults caught); the line, loop and model benches are over
+their CPU budgets (datasheet, and `signoff/pending`).
 
 ## Set-up and use
 
@@ -75,9 +82,10 @@ Verilog, Yosys, and the SKY130 kit under `$PDK_ROOT`.
 | folder | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: rx, coarse_line, tap_tree, fine_line, code_reg, spine, feed, pd, div8, retimer; `wires.spice` (estimated wire loads); `dll_core.spice` (the top) |
-| `rtl/` | the logic: dll_track, dll_carry, dll_lock, dll_regs, dll_ctrl |
-| `tb/` | the Icarus bench of the logic and the co-simulation wrapper used by the loop bench |
-| `benches/` | command benches (`line`, `loop`, `logic`) and the measurement code they share |
+| `rtl/` | the logic: dll_ctrl (top), dll_seq, dll_cal, dll_track, dll_carry, dll_lock, dll_regs; dll_kind_chk (simulation only) |
+| `model/` | the sampled z-domain loop (line.py: tables; loop.py: the loop's equations; run.py: runs it around the RTL) |
+| `tb/` | the Icarus bench of the logic, the co-simulation wrapper used by the loop bench, and `tb/cocotb/` (the model's harness, the model cases and the logic bench) |
+| `benches/` | command benches (`line`, `loop` and `model` in one script, `logic`) and the measurement code they share |
 | `sizing/` | gm/ID and inverter-delay tables from ngspice sweeps of the kit's devices (generated, with their generator) |
 | `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and `pending` |
 | `tests/` | tests, their cases (`tests/cases/`) and planted faults (`tests/faults/`) |

@@ -1,106 +1,196 @@
-# Deskew DLL, SKY130: datasheet (first closed loop on transistors)
+# Deskew DLL, SKY130: datasheet
 
-Every figure here comes from a schematic run: transistors with junction areas and estimated wire
-loads (`spice/wires.spice`), simulated in ngspice 45 with the kit's combined models, one thread,
-trap integration, largest step T/200. None comes from an extracted layout (the fine line is not
-drawn yet) or from the model (not built yet). Runs are named as `signoff run` (the project's
-sign-off, `.ci/run`) or `signoff sim CONFIG BENCH --corner C`, with the commit they ran on.
+Figures come from two sources, each named: schematic runs (transistors with junction areas and
+estimated wire loads, `spice/wires.spice`, in ngspice 45 with the kit's combined models, one
+thread, trap integration, largest step T/200) and the model (the sampled z-domain loop with tables
+that its bench measures on transistors at the same corner, the logic's RTL in the loop). None
+comes from an extracted layout: the fine line is not drawn yet.
 
-Sign-off time: `.ci/run` on a clean clone of commit 7b8029d took 85 minutes wall on 8 cores (the
-benches side by side for 59 minutes, led by the loop bench; then the fault's line reruns at three
-corners, 26 minutes); the plan asks for at most 75 (listed in `signoff/pending`). Each bench's CPU seconds are in its section.
-That run ended SIGNOFF FAIL only because the pending list still held the two lock rows, which it
-met; they are removed.
+Runs: "sign-off run" is `.ci/run` on a clean clone of commit 298bd74 (`signoff run -j 6
+signoff/deskew.toml`, 8 cores, CI=true, empty HOME); later commits change the model's supply step
+(latency 3 at ss, 16 phases), the loop bench's lock band at ss (L = 3), the logic bench's count
+and text; the figures they move are given with the run that made them. Other runs are named as
+`signoff sim CONFIG BENCH --corner C` with the tree they ran on.
 
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
 ff 1.89 V -40 °C, resistors and MIM low.
 
-## Delay line (bench `line`, 800 and 600 MHz continuous clock through 50 Ω, 60 ps edges)
+## Sign-off time
 
-Runs: `signoff run` (`.ci/run` on a clean clone of commit 7b8029d), all three corners; the same
-figures as the first cut's runs (commits 3dd38d0 and 0a5a8e2), the line being unchanged.
+The sign-off run took 89.7 minutes wall (5,382 s: the tests, then the benches side by side for
+62 minutes, led by the loop bench, then the two faults for 27 minutes, led by the line bench's
+reruns at three corners): within CI's 120 minutes, over the plan's 75. It ended SIGNOFF OPEN:
+every row that failed is on the pending list, and both faults were caught (the fine line without
+its multipliers: fine_span 0.67 / 0.77 / 0.50 at tt / ss / ff, against 1.25; dll_lock's flags
+without reset: 3 unknown outputs).
+
+CPU seconds of each bench a corner (sign-off run; one ngspice thread each, several benches side
+by side on 8 cores), against architecture section 8's budgets:
+
+| bench | budget (CPU min) | tt | ss | ff |
+|---|---|---|---|---|
+| line (one ngspice process) | 15 | 1,359 | 1,356 | 1,449 |
+| loop (table deck + transistor run) | 35 | 3,537 (839 + 2,698) | 3,504 (847 + 2,658) | 3,679 (864 + 2,815) |
+| model (table decks + model) | 8 | 753 | 1,456 (two table decks) | 773 |
+| logic (Icarus bench and cocotb bench, no corner) | 15 with flow | 24 | – | – |
+
+Over budget: line (about 23 minutes a corner), loop and model (their table decks; listed in
+`signoff/pending`). ngspice's set-up is no longer the cost: the kit defines each transistor as a
+subcircuit holding every model bin (48 for nfet_01v8), ngspice copies all of them into every
+instance and searches the copies by name when it bins a device, so set-up grew with the square of
+the device count; in its hsa mode (set in every run folder's `.spiceinit` by
+`benches/spicerun.py`) it keeps only the bin each instance uses. The loop bench's table deck of the
+sign-off run on commit 7b8029d, rerun at tt both ways: set-up 211 s without, 86 s with; the
+rising and falling crossing times of all 67 probed nodes (38 edges each) agree to better than
+0.0001 ps. What remains is the clocked run: about 79 ms a time point on the line deck with
+code_reg's input stage (about 2,700 MOSFETs), 170 points a nanosecond at T/200.
+
+## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
+
+Sign-off run, all three corners. One ngspice process: a first 600 MHz edge (not used), then
+(63, 63) and (63, 0) at 600 MHz, then at 800 MHz (63, 31) and the diagonal (c, c) for c = 63
+down to 0, one period a code, every tap probed on every edge. The line carries code_reg's input
+stage on its taps and fine-node clocks and code_reg's own bank-gate drivers (code_reg_load); the
+codes follow the line's own edges (a select moves only while its tap is low, a bank only after
+the edge has passed its node).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.086 / 4.076 | 5.466 / 5.460 | 3.124 / 3.134 |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.00 / 2.99 | 3.40 / 3.28 | 2.26 / 2.25 |
-| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.315 | 1.827 | 0.985 |
-| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 150 ss, ≥ 38 ff | 61.9, 61.3–62.1 | 82.2, 81.7–82.6 | 47.9, 47.3–48.3 |
-| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.75 / 0.25 | 0.92 / 0.21 | 0.97 / 0.56 |
-| fine LSB, span at 800 MHz (ps) | plan 2.5–4 at tt | 2.96, 186.4 | 4.46, 280.9 | 1.73, 109.1 |
-| fine DNL, largest bit step against the LSB (LSB) | — | 3.45 | 1.69 | 1.84 |
-| whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | plan tt 2 / 1 | 2 / 1 | 2 / 2 | 2 / 1 |
+| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.420 / 4.420 | 5.856 / 5.856 | 3.421 / 3.421 |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.77 / 2.77 | 3.18 / 3.17 | 2.07 / 2.06 |
+| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.319 | 1.832 | 0.992 |
+| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 67.2, 67.1–67.4 | 88.5, 88.4–88.6 | 52.6, 52.1–52.9 |
+| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.26 / 0.09 | 0.19 / 0.04 | 0.82 / 0.47 |
+| fine LSB, span at 800 MHz (ps) | plan 2.5–4 at tt | 2.96, 186.3 | 4.46, 281.2 | 1.73, 109.2 |
+| fine DNL, largest over all 63 steps (LSB) | plan ≤ 1 (D7) | 1.59 (31→32) | 1.39 (31→32) | 1.61 (31→32) |
+| DNL at bit 4 (15→16, 47→48) / bits 0–3, largest (LSB) | plan ≤ 1 | 1.13 / 0.17 | 1.31 / 0.24 | 0.47 / 0.29 |
+| whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | – | 2 / 1 | 2 / 2 | 2 / 1 |
 
-- Range is D(63, 63) − D(0, 0) from rx_out to the far leaf; the fine span is measured at coarse
-  code 20 and divided by the largest of the 63 coarse steps (row fine_span).
-- The coarse-step spread (design review R2) is a fraction of one fine step at every corner: the
-  symmetric NAND2 tree holds the path delay to within 1 ps across codes.
-- The fine line is monotonic, but its 32-unit bank weighs about 4.5 LSB more than 32 units in the
-  line (step 31→32 of 13.2 ps against a 2.96 ps LSB at tt): see the failure note on the fine line's
-  MSB weight.
-- The line bench drives the selects and bank gates through kit buffers in code_reg's place, so its
-  taps lack code_reg's clock loads (about 5 ps a coarse cell at tt, measured by the loop bench's
-  table: 67.2 ps against 61.9 ps) and its bank gates have stronger drivers than code_reg's (a bank
-  weighs less behind code_reg's drivers); the loop bench's table carries both. Listed in
-  `signoff/pending`.
+- Range is D(63, 63) − D(0, 0) from rx_out to the far leaf; the fine span is D2(63) − D2(0)
+  over the largest of the 63 coarse steps (row fine_span). The fine span at ff, 2.07 coarse
+  steps, is below the plan's 2.2 at cap low (architecture section 4: every lock phase has both
+  calibration crossings only above 2).
+- With code_reg's loads the coarse step grew from 61.9 to 67.2 ps at tt and the MSB's step
+  31→32 fell from 3.45 to 1.59 LSB (code_reg's drivers are weaker than the kit buffers the
+  earlier line bench used). The DNL is still above one LSB at bits 5 and 4 (design review D7,
+  pending with the fine line's resizing).
+- The form's accuracy: against the earlier sweep form on the same loads (a development deck of 7
+  codes held 3 periods each, tt), the coarse path agrees within 0.17 ps and the tap delays within
+  0.22 ps; the fine delay differs by up to 5 ps only on the sweep form's segments right after a
+  large fine-code change, where the sweep form's edges reached the banks before code_reg's small
+  drivers had settled them (fine 63 read 853.6 ps there and 857.4 ps elsewhere; the one-process
+  form reads 857.5 ps). The loop and model benches' tables, which keep the sweep form, count an
+  edge for a fine code only 0.8 ns or more after the code changed.
 
-## Closed loop (bench `loop`, 800 MHz, K = 1, preset two fine steps short of lock)
+## Closed loop on transistors (bench `loop`, 800 MHz, K = 1, preset two fine steps short of lock)
 
-Run: `signoff run` (`.ci/run` on a clean clone of commit 7b8029d), all three corners. The logic
-makes one code update per logic cycle (8 reference cycles); the preset is held under override
-until the logic's decisions reflect it, then tracking starts.
+Sign-off run, all three corners. The whole core on transistors (every analog block, code_reg
+included) with the RTL (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's d_cosim,
+800 MHz through 50 Ω with 60 ps edges; the logic holds the preset under override until its
+decisions reflect it, then tracks from it (TRACK_ONLY, K = 1). First the bench's table: tap
+delays and the tree from one sweep with code_reg's input stage on the line and its gate drivers
+on the banks, the fine delay at 14 codes fitted to all 64 (`benches/loop.py`).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| whole periods N, lock code (coarse, fine) from the table | — | 2, (16, 34.8) | 2, (6, 31.3) | 1, (4, 30.8) |
-| fine table: largest miss at the check codes 24 and 40 (ps) | — | 0.53 | 0.35 | 0.19 |
-| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 33; −6.0 / −4.7 | 29; −10.1 / −12.1 | 29; −2.3 / −2.9 |
-| fine codes visited after the preset | — | 34..38 | 30..35 | 30..33 |
-| lock_cycles (rows lock_tt and lock) | ≤ 64 | 51 | 52 | 43 |
-| band about the lock point, ±3 fine steps (ps) | — | ±7.7 | ±16.6 | ±6.6 |
-| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.70 | 15.11 | 3.22 |
-| settled dither, peak to peak (ps), over cycles | — | 5.9, 36 | 11.2, 35 | 7.4, 45 |
-| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 458 | 319 | 538 |
-| CPU: table deck / transistor run / bench (s) | plan ≤ 35 min | 834 / 2,283 / 3,118 | 826 / 2,221 / 3,047 | 854 / 2,388 / 3,242 |
+| whole periods N, lock code (coarse, fine) from the table | – | 2, (16, 35) | 2, (6, 31) | 1, (4, 28) |
+| fine table: largest miss at the check codes 24 and 40 (ps) | – | 0.08 | 0.35 | 0.12 |
+| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 33; −6.0 / −5.9 | 29; −10.1 / −10.2 | 26; −4.1 / −4.0 |
+| fine codes visited after the preset | – | 34..38 | 30..35 | 27..31 |
+| lock_cycles (rows lock_tt and lock) | ≤ 64 | 51 | 52 | 51 |
+| band about the lock point, ±(L + 1) fine steps (ps) | – | ±8.0 (L = 2) | ±15.9 (L = 2) | ±5.0 (L = 2) |
+| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.70 | 15.11 | 2.34 |
+| settled dither, peak to peak (ps), over cycles | – | 5.9, 36 | 11.2, 35 | 3.3, 37 |
+| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 458 | 319 | 537 |
 
 - Lock figures (architecture section 7): counted from the preset's arrival, the second update
-  pulse (at power-up code_reg's fine cells take a code only once the first update has cleared
-  its selects and the line toggles; 8 cycles after the first update at every corner), until the
-  skew has crossed zero and stays within ±(L + 1) fine steps of the lock point (the mean of the
-  run's second half) to the end of the 112-cycle run. The bench fails unless the skew first
-  reads the preset's offset from its own table within 0.7 step and the fine code then moves both
-  up and down; without lock it prints no skew. Known-answer tests: `tests/test_measure.py`.
-- The table: tap delays and the tree from one sweep with code_reg's input stage on the line and
-  its gate drivers on the banks; the fine delay at every code from the bits' own weights (see
-  `benches/loop.py`). With kit buffers on the bank gates the table had read the preset 2.9 ps
-  (1.1 step) too late at tt: `doc/failures/loop-table-gate-drivers.md`.
-- Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at
-  ss (`doc/failures/loop-latency-ss.md`); the band uses L = 2 at every corner. At ss the run ends
-  inside the first dither period (the code had turned down from 35 to 33), so its static skew is
-  the mean of a part of one period, and the lock point lies between codes 32 and 35, where the
-  fine line's 31→32 step is 15 ps.
-- The lock transient at tt is `doc/lock_transient.png`: the skew reads −6.0 ps under the preset,
-  the first tracked step reaches the leaf 24 cycles after the preset's arrival, then one fine
-  step every 8 cycles; the skew crosses zero at cycle 51, the code goes on to 38 (+7.8 ps) and
-  turns down.
-- CPU: the transistor run takes 37 to 40 CPU minutes a corner for 112 cycles, the table deck 14
-  minutes (nearly all ngspice's set-up, which grows faster than the device count: a one-off deck
-  of kit inverters at tt, not kept in the tree, set up 100 MOSFETs in 0.8 s and 400 in 8.6 s),
-  together 51 to 54
-  minutes against the plan's 35. The split that the specification allows (the settling run on a
-  line model fitted to its bench at the corner, and ten reference cycles on transistors started
-  in lock) comes with the model.
+  pulse (code_reg's fine cells take a code only once the first update has cleared its selects
+  and the line toggles; 8 cycles after the first update at every corner), until the skew has
+  crossed zero and stays within ±(L + 1) fine steps of the lock point (the mean of the run's
+  second half) to the end of the 112-cycle run. The bench fails unless the skew first reads the
+  preset's offset from its own table within 0.7 step and the fine code then moves both up and
+  down; without lock it prints no skew. Known-answer tests: `tests/test_measure.py`.
+- The preset now reads within 0.1 ps of the table at every corner (the run on commit 7b8029d:
+  −6.0 against −4.7 ps at tt): the table counts an edge for a fine code only 0.8 ns after the
+  code changed (behind code_reg's drivers an edge 0.54 ns after 31 → 32 read 2.6 ps long), and
+  the fit adds the pairwise weight of node 4's bits.
+- Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at ss
+  (`doc/failures/loop-latency-ss.md`). The sign-off run's band used L = 2 at every corner; the
+  commit of this datasheet uses L = 3 at ss: recomputed from the same run's ss waveform with the wider
+  band, lock_cycles 52 and skew 15.11 ps, unchanged. At ss the run ends inside the first dither
+  period.
+- The logic of commit 298bd74 (search, calibration, gear, new lock rule) tracks the preset with
+  the same ±1 steps as the first loop's logic: the figures at tt equal those of the run on
+  commit 7b8029d (lock 51 cycles, skew 4.70 ps).
+- The lock transient at tt is `doc/lock_transient.png`.
 
-## Logic (bench `logic`, Icarus 13)
+## Model (bench `model`, 600 MHz)
 
+Sign-off run. The bench measures its own table on transistors (the loop bench's sweep form at
+600 MHz, code_reg's loads on the line: tap delays from every period, the tree at coarse 20, fine
+codes 0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63 fitted to all 64), and at ss a second table at
+1.80 V; then the model (model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, d[k] = [e[k − L] <
+0], the codes from the RTL, dll_ctrl in Icarus under cocotb). δ, the detector's offset, is 0: its
+mismatch bench is not built (pending). Lock from reset runs the logic's own path (search from
+C_LO = 3, calibration, fine acquisition at K = 1, lock), no register write.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| table: tap step (ps), D(0, 0) (ns), fine span (ps) | – | 67.3, 1.321, 186.1 | 88.6, 1.834, 281.0 (1.80 V: 82.0, 1.691, 259.3) | 52.7, 0.994, 108.7 |
+| lock from reset (µs), row lock_time | ≤ 30 | 5.97 | 8.22 | 7.47 |
+| codes at lock (coarse, fine), N, F_cal | – | (4, 26), 1, 21 | (16, 18), 2, 20 | (12, 23), 1, 30 |
+| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −15.0 / 49.7 | – |
+| lock drops in the step, row supply_step_lock | 0 | – | 0 | – |
+
+- The model runs with the loop latency that the transistor loop shows: two updates at tt and
+  ff, three at ss (`doc/failures/loop-latency-ss.md`). The sign-off run's model used two at every
+  corner and started the supply step at one phase of the dither. This datasheet's commit runs three at
+  ss and starts the step at 16 phases, one update apart (each followed by a step back to 1.80 V
+  and relock): `signoff sim signoff/deskew.toml model --corner ss` on this datasheet's commit, −28.8 /
+  50.2 ps, no lock drop, lock from reset 8.22 µs (the same figures as model/run.py on the sign-off
+  run's ss table at latency 3; at latency 2 the 16 phases give −20.3 / 58.3 ps). That run's CPU:
+  1,603 s.
+- F_cal is the calibration's own measure of the code distance of one coarse step where it
+  calibrated: at tt 21 codes span the heavy 31→32 step there.
+
+## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
+
+Sign-off run (no corner).
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
-- The self-checking bench (`make test`, run in the sign-off run's test stage) runs 59 checks against a stand-in line (not the model,
-  which is not built): tracking and dither, carries and borrows with make-before-break selects,
-  override walks one tap per move, the update protocol (one update per logic cycle, upd high in
-  the second half), registers, loss of lock.
-- Synthesis, generic cells, no kit flow (`yosys -p "read_verilog -sv rtl/*.sv; synth -top
-  dll_ctrl; stat"` on the RTL of commit 7b8029d): 1,010 cells, no latch; one flop on the falling
-  edge of clk_log (half of upd). The kit's OpenROAD flow is not built (pending).
+- The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps
+  and a periodic detector): 215 checks pass, 4 known misses printed: the lock dither at a loop
+  latency of 4 (the 2-code step enters a dither whose same-sign runs, 2L + 1 = 9 decisions,
+  pass 8: ±9.6 steps against ±5) and F_cal at F = 22.25 and 22.75 (23 and 22, not within ±0.5).
+- The cocotb bench around the model (typed-in line tables from the line bench of the sign-off
+  run on commit 7b8029d, in `tests/cases/line_tables/`): 10 cases, 8 pass; lock_reset_600 and
+  cal_every_phase fail on the same F_cal rule (17 against 17.8; 23 against 22.47). Passing:
+  lock from reset at 800 MHz (6.44 µs), trim_fail with a fine line shorter than a coarse step
+  (356 updates), the supply ramp at ss (−19.9 / 41.6 ps, latency 3), slews from 30 steps off at
+  K = 1 and 4 with lock low until the crossing, override walks with the kind of every update
+  checked, loss of lock and restart, freeze.
+- Row logic_bench counts the failed cocotb cases and the Icarus bench's failures and known
+  misses: 2 in the sign-off run (which counted the cocotb cases and Icarus failures only); 6 in
+  this datasheet's commit. Unmet: F_cal is found to a whole fine step (`doc/failures/calibration-half-step.md`).
+- A planted slip (`tests/faults/lock_flags_without_reset.patch`: dll_lock's lock and lol flops
+  left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset (sign-off run: 3 unknown outputs).
+- Synthesis, generic cells, no kit flow (`yosys -p "read_slang rtl/*.sv --top dll_ctrl; synth
+  -top dll_ctrl; stat"`, tree of commit 298bd74): 1,964 cells, 296 flops, no latch. The kit's
+  OpenROAD flow is not built (pending).
+
+### Register map (dll_regs; reset values in brackets)
+
+| addr | name | bits |
+|---|---|---|
+| 0x0 | CTRL (RW) | [0] EN run the sequencer [1]; [1] FREEZE [0]; [2] OVR codes walk to OVR_CODE, sequencer held [0]; [5:4] KSEL, K after lock = 1 << KSEL [2]; [6] CAL write 1 to start a calibration while tracking, reads 0; [7] TRACK_ONLY a start goes straight to fine tracking from the present codes [0]. Priority OVR > FREEZE > EN |
+| 0x1 | OVR_CODE (RW) | [5:0] fine [32]; [13:8] coarse [8] |
+| 0x2 | CODE (RO) | [5:0] live fine; [13:8] live coarse (the tap the rising edge follows); [15] MOVE (two-hot select) |
+| 0x3 | FCAL (RW) | [5:0] F_cal, fine steps per coarse step; a write overrides, a calibration writes its result [23] |
+| 0x4 | STATUS (R, W1C) | [0] LOCK; [1] LOL; [2] LOL_SEEN (write 1 to clear); [3] AT_END; [4] TRIM_FAIL; [5] SEARCH_FAIL; [10:8] STATE (0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override) |
+| 0x5 | SEARCH (RW) | [5:0] C_LO, first coarse code of the search [3]; [13:8] C_HI, taps the found code must leave above [4] |
+| 0x6 | CALRES (RO) | [5:0] f0, [13:8] f1: the two crossings of the last calibration |
+
+Port: addr[3:0], wdata[15:0], we, re, rdata[15:0] on clk_log (f_ref / 8); a write acts at the
+edge where we is high, a read latches rdata at the edge where re is high.
 
 ## Blocks (first cut)
 

@@ -14,8 +14,16 @@
 - Fix: dll_track ignores L_GEAR = 3 decisions after a step at K > 1, the largest loop latency
   measured on transistors (3 at ss, 2 at tt and ff; failure note on the loop latency at ss), so
   that each window still sees only decisions taken after the step has reached the detector.
-  Logic bench: -19.1 .. 39.3 ps (with 2: 42.2 ps); the model bench at ss with its own measured
-  tables at 1.71 and 1.80 V: -14.0 .. 40.1 ps, no lock drop.
+  Logic bench (model/run.py --case logic on the tree of commit 298bd74): -19.1 .. 39.3 ps (with
+  2: 42.2 ps); the model bench at ss with its own measured tables at 1.71 and 1.80 V
+  (development run, `signoff sim signoff/deskew.toml model --corner ss`, on the same tree, loop
+  latency 2): -14.0 .. 40.1 ps, no lock drop.
+- Since then the model's supply step runs with the loop latency of 3 that the transistor loop
+  shows at ss and starts the step at 16 phases of the dither, one update apart: on the table
+  of the sign-off run on commit 298bd74 (model bench, ss) -28.8 .. 50.2 ps, no lock drop (at
+  latency 2: -20.3 .. 58.3 ps; one phase only, as before: 50.2 ps at latency 3). The logic
+  bench's case starts the ramp at a fixed phase (just after the dither steps up), latency 3:
+  -19.9 .. 41.6 ps.
 
 # Lock band at a latency of three updates (fixed)
 
