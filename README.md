@@ -42,7 +42,7 @@ Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clon
 | static skew after lock (ps) | ±40 | 4.7 | 15.1 | 2.3 | schematic | met |
 | lock from reset at 600 MHz (µs) | ≤ 30 | 5.97 | 8.22 | 7.47 | model | met |
 | supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −28.8 / 50.2, 0 | – | model | met |
-| logic bench around the model (failures) | 0 | 6 | – | – | model + RTL | unmet (F_cal to a whole fine step) |
+| logic bench around the model (failures) | 0 | 6 (this commit; 2 in the sign-off run, before the Icarus known misses were counted) | – | – | model + RTL | unmet (F_cal to a whole fine step) |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | RTL | met |
 | every other row | | | | | | not built yet, pending |
 

@@ -115,9 +115,9 @@ on the banks, the fine delay at 14 codes fitted to all 64 (`benches/loop.py`).
   code changed (behind code_reg's drivers an edge 0.54 ns after 31 → 32 read 2.6 ps long), and
   the fit adds the pairwise weight of node 4's bits.
 - Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at ss
-  (`doc/failures/loop-latency-ss.md`). The sign-off run's band used L = 2 at every corner; the
-  commit of this datasheet uses L = 3 at ss: recomputed from the same run's ss waveform with the wider
-  band, lock_cycles 52 and skew 15.11 ps, unchanged. At ss the run ends inside the first dither
+  (`doc/failures/loop-latency-ss.md`). The sign-off run's band used L = 2 at every corner; this
+  datasheet's commit uses L = 3 at ss: `signoff sim signoff/deskew.toml loop --corner ss` on it
+  gives a band of ±20.2 ps, lock_cycles 52 and skew 15.11 ps, unchanged (3,396 CPU s). At ss the run ends inside the first dither
   period.
 - The logic of commit 298bd74 (search, calibration, gear, new lock rule) tracks the preset with
   the same ±1 steps as the first loop's logic: the figures at tt equal those of the run on
