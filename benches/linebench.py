@@ -79,7 +79,7 @@ def segment(k, seg):
     return t0, SETTLE + LEAD + (k + 1) * seg
 
 
-def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False):
+def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False, header=None):
     """Deck text for one sweep.
 
     schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE (the first
@@ -91,6 +91,7 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
     carries the loads it has in dll_core (about 5 ps a coarse cell at tt) and its banks weigh
     what they weigh there (the loop bench's table; the line bench's one-process form below
     always carries them).
+    header: a header file in place of the corner's (spicerun.preamble).
     Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and tap0..tap63.
     """
     e = spicerun.env()
@@ -98,7 +99,7 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
     period = 1.0 / freq
     seg = cycles * period
     t_end = segment(len(schedule) - 1, seg)[1] + 4 * period  # the last segment's edges reach the leaf
-    lines = [spicerun.preamble(f"line sweep {title}", ["spice/dll_core.spice"])]
+    lines = [spicerun.preamble(f"line sweep {title}", ["spice/dll_core.spice"], header)]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
     # clock source: 50 ohm source impedance, 60 ps edges, 50 % duty, first edge after SETTLE
@@ -139,14 +140,20 @@ def _control(title, step, t_end):
                       f"wrdata {title}.dat {probes}"])
 
 
-def edges_after_settle(t, v, vdd, name):
-    """Rising edges after SETTLE; fails if the node moved in the last QUIET of SETTLE."""
+def _rising_from(t, v, vdd, name, start, quiet):
+    """Rising edges from `start`; fails if the node crossed mid-supply in the last `quiet`
+    before it (not settled when the clock starts)."""
     r = measure.crossings(t, v, vdd / 2, "rise")
     f = measure.crossings(t, v, vdd / 2, "fall")
     moving = np.concatenate([r, f])
-    if np.any((moving > SETTLE - QUIET) & (moving < SETTLE)):
+    if np.any((moving > start - quiet) & (moving < start)):
         raise measure.MeasureError(f"{name} still moves at the end of the settling time")
-    return r[r >= SETTLE]
+    return r[r >= start]
+
+
+def edges_after_settle(t, v, vdd, name):
+    """Rising edges after SETTLE; fails if the node moved in the last QUIET of SETTLE."""
+    return _rising_from(t, v, vdd, name, SETTLE, QUIET)
 
 
 def measure_sweep(path, vdd, freq, schedule, cycles, bank_settle=SEL_SETUP):
@@ -422,12 +429,7 @@ def run_deck(title, edges, drain, step=None):
 def rising_after_start(t, v, vdd, name):
     """Rising edges of a probed node from START; fails if it crossed mid-supply in the last
     QUIET_RUN before START (not settled when the clock starts)."""
-    r = measure.crossings(t, v, vdd / 2, "rise")
-    f = measure.crossings(t, v, vdd / 2, "fall")
-    moving = np.concatenate([r, f])
-    if np.any((moving > START - QUIET_RUN) & (moving < START)):
-        raise measure.MeasureError(f"{name} still moves at the end of the settling time")
-    return r[r >= START]
+    return _rising_from(t, v, vdd, name, START, QUIET_RUN)
 
 
 def measure_run(path, vdd, edges):

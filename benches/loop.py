@@ -52,7 +52,6 @@ and the margin from the end of code_reg's update pulse to the next code change (
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -96,12 +95,7 @@ def table_deck(freq=FREQ, fine=TABLE_FINE, title="table", header=None):
     in dll_core (code_reg's loads on the taps and fine nodes included). `header`: a header file
     to use in place of the corner's (another supply)."""
     sched = [({TABLE_AT}, f) for f in fine]
-    text, _ = lb.sweep_deck(title, freq, sched, TABLE_CYCLES, code_reg_load=True)
-    if header is not None:
-        own = f".include {spicerun.env()['SIGNOFF_HEADER']}\n"
-        if own not in text:
-            raise spicerun.BenchError("the sweep deck does not include the corner's header")
-        text = text.replace(own, f".include {header}\n")
+    text, _ = lb.sweep_deck(title, freq, sched, TABLE_CYCLES, code_reg_load=True, header=header)
     return text, sched
 
 
@@ -254,9 +248,10 @@ def header_at(vdd_new, run_dir):
     return path
 
 
-def run_model(table_path, case, run_dir, latency):
-    """model/run.py on one case; its `name = value` figures and its CPU seconds. Fails when the
-    logic made an update of a wrong kind (architecture, section 3) in the case."""
+def run_model(table_path, case, run_dir, latency, want):
+    """model/run.py on one case; its figures `want` (plus cpu_s and kind_violations, each must be
+    printed as a number) and its CPU seconds. Fails when the logic made an update of a wrong
+    kind (architecture, section 3) in the case."""
     out = os.path.join(run_dir, case)
     cmd = [sys.executable, os.path.join(spicerun.ROOT, "model", "run.py"), "--table", table_path,
            "--case", case, "--out", out, "--latency", str(latency)]
@@ -266,23 +261,11 @@ def run_model(table_path, case, run_dir, latency):
     if proc.returncode != 0:
         raise spicerun.BenchError(f"model case {case} failed (exit {proc.returncode}): "
                                   + (proc.stderr or proc.stdout)[-1500:])
-    figs = {}
-    for line in proc.stdout.splitlines():
-        m = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
-        if m:
-            figs[m.group(1)] = m.group(2)
-    for k in ("cpu_s", "kind_violations"):
-        if k not in figs:
-            raise spicerun.BenchError(f"model case {case} printed no {k}")
-    if int(figs["kind_violations"]) != 0:
-        raise spicerun.BenchError(f"model case {case}: {figs['kind_violations']} updates of a "
+    figs = measure.parse_figures(proc.stdout, ["cpu_s", "kind_violations"] + list(want))
+    if figs["kind_violations"] != 0:
+        raise spicerun.BenchError(f"model case {case}: {figs['kind_violations']:.0f} updates of a "
                                   "wrong kind")
-    return figs, float(figs["cpu_s"])
-
-
-def cpu_children():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+    return figs, figs["cpu_s"]
 
 
 def model_bench():
@@ -297,9 +280,9 @@ def model_bench():
         text, scheds[title] = table_deck(MODEL_FREQ, MODEL_FINE, title,
                                          None if v == vdd else header_at(v, run_dir))
         jobs.append((text, title))
-    t0 = cpu_children()
+    t0 = spicerun.cpu_children()
     spicerun.run_parallel(jobs, width=len(jobs))
-    cpu_table = cpu_children() - t0
+    cpu_table = spicerun.cpu_children() - t0
     tables = []
     for v, (_, title) in zip(supplies, jobs):
         tapd, tree, d2 = table_measure(v, MODEL_FREQ, scheds[title], title)
@@ -316,15 +299,14 @@ def model_bench():
         json.dump(doc, fh, indent=1)
     latency = LATENCY[corner]
     print(f"# model: loop latency {latency} updates")
-    figs, cpu_model = run_model(path, "lock_time", run_dir, latency)
-    print(f"lock_time_us = {figs['lock_time_us']}")
+    figs, cpu_model = run_model(path, "lock_time", run_dir, latency, ["lock_time_us"])
+    print(f"lock_time_us = {figs['lock_time_us']:.4f}")
     if corner == STEP_CORNER:
-        step, cpu_step = run_model(path, "supply_step", run_dir, latency)
+        names = ["step_skew_min_ps", "step_skew_max_ps", "step_lock_drops"]
+        step, cpu_step = run_model(path, "supply_step", run_dir, latency, names)
         cpu_model += cpu_step
-        for k in ("step_skew_min_ps", "step_skew_max_ps", "step_lock_drops"):
-            if k not in step:
-                raise spicerun.BenchError(f"the supply-step case printed no {k}")
-            print(f"{k} = {step[k]}")
+        for k in names:
+            print(f"{k} = {step[k]:.4f}" if k != "step_lock_drops" else f"{k} = {step[k]:.0f}")
     print(f"cpu_table_s = {cpu_table:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_s = {cpu_table + cpu_model:.1f}")

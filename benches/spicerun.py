@@ -54,11 +54,12 @@ def env():
     return e
 
 
-def preamble(title, extra_includes=()):
-    """Title line and the includes every deck of this project needs."""
+def preamble(title, extra_includes=(), header=None):
+    """Title line and the includes every deck of this project needs. `header`: a header file in
+    place of the corner's (the same corner at another supply)."""
     e = env()
     lines = [f"* {title}",
-             f".include {e['SIGNOFF_HEADER']}",
+             f".include {header or e['SIGNOFF_HEADER']}",
              f".include {STD_CELLS}",
              f".include {e['SIGNOFF_NETLIST']}"]
     lines += [f".include {os.path.join(ROOT, p)}" for p in extra_includes]
@@ -76,6 +77,12 @@ def _write_spiceinit(run_dir):
         fh.write(SPICEINIT)
 
 
+def cpu_children():
+    """CPU seconds (user + system) of this process's finished child processes."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def run(deck_text, name, timeout_s=3600):
     """Write `name`.sp in the run folder, run ngspice in batch mode, return (log, cpu_s).
 
@@ -87,15 +94,14 @@ def run(deck_text, name, timeout_s=3600):
     with open(deck, "w") as fh:
         fh.write(deck_text)
     _write_spiceinit(e["SIGNOFF_DIR"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_children()
     t0 = time.time()
     try:
         proc = subprocess.run(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], capture_output=True,
                               text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = cpu_children() - before
     text = proc.stdout + "\n" + proc.stderr
     with open(log, "w") as fh:
         fh.write(text)
