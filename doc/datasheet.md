@@ -74,8 +74,8 @@ the edge has passed its node).
   31→32 fell from 3.45 to 1.59 LSB (code_reg's drivers are weaker than the kit buffers the
   earlier line bench used). The DNL is still above one LSB at bits 5 and 4 (design review D7,
   pending with the fine line's resizing).
-- The form's accuracy: against the earlier sweep form on the same loads (a development deck of 7
-  codes held 3 periods each, tt), the coarse path agrees within 0.17 ps and the tap delays within
+- The form's accuracy: against the earlier sweep form on the same loads (a development deck of 7 codes held 3 periods each, tt, on the tree that became commit
+  298bd74), the coarse path agrees within 0.17 ps and the tap delays within
   0.22 ps; the fine delay differs by up to 5 ps only on the sweep form's segments right after a
   large fine-code change, where the sweep form's edges reached the banks before code_reg's small
   drivers had settled them (fine 63 read 853.6 ps there and 857.4 ps elsewhere; the one-process
