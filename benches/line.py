@@ -17,14 +17,22 @@ and, for the datasheet and the design review (R2, R4, R9, D7, D8):
   bit b, the signed DNL of largest magnitude among the steps where bit b is the highest bit that
   changes: b5 is step 31 -> 32, b4 steps 15 -> 16 and 47 -> 48, ..., b0 the 32 even-to-odd
   steps), fine_bit5_tree_ps (fine bit 5 seen at the tree output, below), n_800, n_600, and
-  cpu_s (CPU seconds of the bench's ngspice process, user + system).
+  cpu_s (CPU seconds of the bench's ngspice process, user + system);
+and for the calibration (architecture, section 4), the weights of the fine line's half- and
+quarter-unit banks at 800 MHz: fine_lsb0_ps (the LSB: the weight of fb0 at fine code 0,
+D2(1) - D2(0) on the sub-unit edges), fine_half_ps, fine_quarter_ps (each bank alone on at fine
+code 0),
+fine_half_ps_15, fine_quarter_ps_15 (at fine code 15, node 4's other banks all on), and the same
+four in that LSB: fine_half_lsb, fine_quarter_lsb, fine_half_lsb_15, fine_quarter_lsb_15.
 
 One ngspice process, one transient (linebench.run_plan and run_deck), largest step T/200 of
 800 MHz (6.25 ps) throughout, every tap probed on every edge, one clock period a code:
   600 MHz  a first edge at (63, 63), not used (the first edges after the operating point run up
            to 4 ps long), then (63, 63) and (63, 0);
-  800 MHz  (63, 31), then the diagonal (c, c) for c = 63 down to 0: every coarse code and every
-           fine code on one edge each.
+  800 MHz  at coarse 63, fine 0 alone, with the half-unit bank, with the quarter-unit bank, fine
+           1, then fine 15 alone, with the half-unit bank, with the quarter-unit bank (seven
+           edges); (63, 31); then the diagonal (c, c) for c = 63 down to 0: every coarse code and
+           every fine code on one edge each.
 The codes follow the line's own edges (linebench, the one-process form): a select moves only while
 its tap is low, a bank only after the edge has passed its node.
 Delays, 50 % to 50 %, per edge: tap(c) = tap_c - rx_out; tree(c) = tree_out - tap_c; D2 = leaf3 -
@@ -36,6 +44,13 @@ tree_out; D(c, f) = tap(c) + tree(c) + D2(f).
            (fine_bit5_tree_ps, from the edges (63, 31) and (63, 63)). So D1(c) is the tree path
            at fine codes below 32, as the sweep form measured it at fine 0. D2(f) from the
            diagonal edge at f. D(0, 0) = D1(0) + D2(0), D(63, 63) = D1(63) + D2(63).
+  sub-unit banks: a bank's weight is D2 of its edge less D2 of the edge at the same fine code
+           with neither bank on (one or two periods before it, same coarse code), and the LSB is
+           D2(63, 1) less D2(63, 0) of the same group. The diagonal's edges are no reference for
+           them: at fine 0 and 15 they read D2 up to 0.38 ps (ss) and 0.34 ps (ff) apart from
+           these edges at the same codes, and at ff its bit-0 steps scatter by +-0.12 LSB (this
+           bench at each corner, schematic, on the tree of commit ace59cb with the sub-unit banks
+           and six sub-unit edges, the LSB then taken from the diagonal).
   600 MHz  tap(c): mean over the two 600 MHz edges used. Fine span: D2(63) - D2(0) from (63, 63)
            and (63, 0). D(63, 63) from the edge (63, 63). D(0, 0) = tap(0) at 600 MHz + tree(0)
            from 800 MHz + D2(0) at 600 MHz; the coarse step of code c is the 600 MHz tap step plus
@@ -128,8 +143,31 @@ def figures(edges, res):
         ("n_800", lb.n_for(dmin800, dmax800, 1 / F_MAIN, MARGIN)),
         ("n_600", lb.n_for(dmin600, dmax600, 1 / F_LOW, MARGIN)),
     ]
+    out += sub_figures(edges, idx.get("sub", []), d2)
     tables = {"fine": fine, "d1": d1, "per_bit": per_bit, "dnl": dnl}
     return out, tables
+
+
+def sub_figures(edges, rows, d2):
+    """The sub-unit banks' weights from the plan's 'sub' edges (`rows`), in ps and in the LSB
+    D2(1) - D2(0) of the same edges: (name, value) pairs, as the module's docstring."""
+    sub = {(edges[i].f, edges[i].sub): i for i in rows}
+    need = set(lb.sub_group())
+    if len(rows) != len(need) or set(sub) != need:
+        raise ValueError("the plan's sub edges must hold each of linebench.sub_group() once")
+    lsb0 = d2[sub[(1, 0)]] - d2[sub[(0, 0)]]
+    if not lsb0 > 0:
+        raise measure.MeasureError(f"fb0 weighs {lsb0 * 1e12:.2f} ps at fine code 0: no LSB to "
+                                   "weigh the sub-unit banks in")
+    out = [("fine_lsb0_ps", lsb0 * 1e12)]
+    w = {}
+    for f in lb.SUB_FINE:
+        tail = "" if f == 0 else f"_{f}"
+        for name, s in (("half", lb.SUB_HALF), ("quarter", lb.SUB_QUARTER)):
+            w[(name, tail)] = float(d2[sub[(f, s)]] - d2[sub[(f, 0)]])
+            out.append((f"fine_{name}_ps{tail}", w[(name, tail)] * 1e12))
+    out += [(f"fine_{name}_lsb{tail}", v / lsb0) for (name, tail), v in w.items()]
+    return out
 
 
 def main():

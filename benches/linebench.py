@@ -34,18 +34,29 @@ import measure
 import spicerun
 
 NCOARSE = 64
-FINE_GATES = ["fb0", "fb1", "fb2", "fb3", "fb4", "fb5a", "fb5b"]
+FINE_GATES = ["fb0", "fb1", "fb2", "fb3", "fb4", "fb5a", "fb5b", "fbh", "fbq"]
 # code_reg_load's bank order (spice/code_reg.spice): its driver inputs fd<bank>, outputs fb<bank>
-LOAD_BANKS = ["5a", "5b", "4", "3", "2", "1", "0"]
+LOAD_BANKS = ["5a", "5b", "4", "3", "2", "1", "0", "h", "q"]
+# the calibration's sub-unit banks on node 4, as a sub code s: bit 1 the half-unit bank (fbh),
+# bit 0 the quarter-unit bank (fbq), as in the model's table document (model/line.py)
+SUB_HALF, SUB_QUARTER = 2, 1
 RISE = 60e-12  # source edge (10-90 % ~ 48 ps), as the architecture's receiver input
 
 
-def fine_gate_levels(f):
-    """Bank gate levels for fine code f: bit 5 drives both halves of the 32-unit bank."""
+def fine_gate_levels(f, sub=0):
+    """Bank gate levels (FINE_GATES' order) for fine code f and sub code `sub`: bit 5 drives both
+    halves of the 32-unit bank; sub bit 1 the half-unit bank, bit 0 the quarter-unit bank."""
     if not 0 <= f <= 63:
         raise ValueError(f"fine code {f} out of range")
+    if not 0 <= sub <= 3:
+        raise ValueError(f"sub code {sub} out of range")
     bits = [(f >> b) & 1 for b in range(6)]
-    return bits[:5] + [bits[5], bits[5]]
+    return bits[:5] + [bits[5], bits[5], (sub >> 1) & 1, sub & 1]
+
+
+def fine_code(x):
+    """A schedule's fine entry as (f, sub): a fine code alone, or (fine code, sub code)."""
+    return (x, 0) if isinstance(x, (int, np.integer)) else (int(x[0]), int(x[1]))
 
 
 def _pwl(points, vdd):
@@ -83,7 +94,7 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
     """Deck text for one sweep.
 
     schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE (the first
-    one LEAD longer).
+    one LEAD longer); fine is a fine code or (fine code, sub code) (fine_code).
     Largest time step T/200: at T/50 a 64-cell line's delay came out 8 % long with +-5 ps of
     numerical jitter from period to period; at T/200 it is steady to 0.1 ps.
     code_reg_load: add code_reg's input stage on the taps and fine-node clocks and its bank-gate
@@ -113,7 +124,7 @@ def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False
         lines.append(f"Vs{i} s{i}_d 0 PWL({_pwl(pts, vdd)})")
         lines.append(f"Xbs{i} s{i}_d vss vss vpwr vpwr sel{i} sky130_fd_sc_hd__buf_2")
     for j, g in enumerate(FINE_GATES):
-        pts = [(t, fine_gate_levels(f)[j]) for t, (_, f) in zip(starts, schedule)]
+        pts = [(t, fine_gate_levels(*fine_code(f))[j]) for t, (_, f) in zip(starts, schedule)]
         lines.append(f"Vf{g} {g}_d 0 PWL({_pwl(pts, vdd)})")
         if not code_reg_load:
             lines.append(f"Xb{g} {g}_d vss vss vpwr vpwr {g} sky130_fd_sc_hd__buf_2")
@@ -276,36 +287,58 @@ DIGITAL_DELAY = 1e-12 # bench flops and gates: clock to output
 
 
 class Edge:
-    """One rising clock edge of the run: its time at the source, its period, codes and role."""
-    __slots__ = ("t", "period", "c", "f", "role")
+    """One rising clock edge of the run: its time at the source, its period, codes (coarse c, fine
+    f, sub code `sub` of the calibration's sub-unit banks) and role."""
+    __slots__ = ("t", "period", "c", "f", "role", "sub")
 
-    def __init__(self, t, period, c, f, role):
-        self.t, self.period, self.c, self.f, self.role = t, period, c, f, role
+    def __init__(self, t, period, c, f, role, sub=0):
+        self.t, self.period, self.c, self.f, self.role, self.sub = t, period, c, f, role, sub
 
     def __repr__(self):
-        return f"Edge({self.t:.4e}, {self.period:.4e}, {self.c}, {self.f}, {self.role!r})"
+        return f"Edge({self.t:.4e}, {self.period:.4e}, {self.c}, {self.f}, {self.role!r}, {self.sub})"
+
+
+# fine codes at which the line bench weighs the sub-unit banks: code 0 (node 4's other banks off)
+# and code 15 (all of them on)
+SUB_FINE = (0, 15)
+
+
+def sub_group():
+    """The line bench's sub-unit edges as (fine code, sub code): at each code of SUB_FINE the code
+    alone, then with the half-unit bank, then with the quarter-unit bank; after code 0's three,
+    fine code 1 (fb0's weight at code 0, the LSB the banks are given in)."""
+    out = []
+    for f in SUB_FINE:
+        out += [(f, 0), (f, SUB_HALF), (f, SUB_QUARTER)]
+        if f == 0:
+            out.append((1, 0))
+    return out
 
 
 def run_plan(f_main=800e6, f_low=600e6):
     """The line bench's edges, in order.
 
     Roles: 'warm' (first edge after the operating point: it runs long, not used), 'low'
-    (f_low, codes (63, 63) and (63, 0)), 'delta5' (f_main, (63, 31): the tree's pick-up of
-    fine bit 5 through the fine line's input), 'diag' (f_main, (c, c) for c = 63 down to 0).
+    (f_low, codes (63, 63) and (63, 0)), 'sub' (f_main, coarse 63, sub_group(): each sub-unit
+    bank and fb0 are weighed against an edge one to three periods before them at the same coarse
+    code; the first follows the 600 MHz (63, 0) with no bank change), 'delta5' (f_main, (63, 31):
+    the tree's pick-up of fine bit 5 through the fine line's input), 'diag' (f_main, (c, c) for
+    c = 63 down to 0).
     The coarse code starts at 63 and steps down one tap an edge (the select token); every
     code of the diagonal is a coarse and a fine code at once.
     """
-    codes = [(f_low, 63, 63, "warm"), (f_low, 63, 63, "low"), (f_low, 63, 0, "low"),
-             (f_main, 63, 31, "delta5")]
-    codes += [(f_main, c, c, "diag") for c in range(63, -1, -1)]
+    codes = [(f_low, 63, 63, "warm", 0), (f_low, 63, 63, "low", 0), (f_low, 63, 0, "low", 0)]
+    codes += [(f_main, 63, f, "sub", s) for f, s in sub_group()]
+    codes += [(f_main, 63, 31, "delta5", 0)]
+    codes += [(f_main, c, c, "diag", 0) for c in range(63, -1, -1)]
     edges = []
     t = START
-    for i, (freq, c, f, role) in enumerate(codes):
+    for i, (freq, c, f, role, sub) in enumerate(codes):
         period = 1.0 / freq
         if i > 0:
             prev = edges[-1]
             t = prev.t + prev.period / 2 + period / 2   # high half of its own, low half of ours
-        edges.append(Edge(t, period, c, f, role))
+        edges.append(Edge(t, period, c, f, role, sub))
     return edges
 
 
@@ -322,8 +355,8 @@ def clock_pwl(edges, vdd, t_end):
 
 
 # bank gate -> the fine node whose clock times its change (fine_line: fb5a on n1, fb5b on n2,
-# fb4 on n3, fb0..fb3 on n4)
-GATE_CLOCK = {"fb0": 4, "fb1": 4, "fb2": 4, "fb3": 4, "fb4": 3, "fb5a": 1, "fb5b": 2}
+# fb4 on n3, fb0..fb3, fbh and fbq on n4)
+GATE_CLOCK = {"fb0": 4, "fb1": 4, "fb2": 4, "fb3": 4, "fb4": 3, "fb5a": 1, "fb5b": 2, "fbh": 4, "fbq": 4}
 
 
 def lead_count(edges):
@@ -345,6 +378,8 @@ def check_plan(edges):
     for e in edges:
         if not 0 <= e.f <= 63:
             raise ValueError(f"fine code {e.f} out of range")
+        if not 0 <= e.sub <= 3:
+            raise ValueError(f"sub code {e.sub} out of range")
 
 
 def run_deck(title, edges, drain, step=None):
@@ -410,7 +445,7 @@ def run_deck(title, edges, drain, step=None):
         src = f"dr{j - 1}" if j > 0 else "dzero"
         ic = 1 if j == 0 else 0
         lines.append(f"ar{j} {src} dtree {preset[ic]} dr{j} null dff{ic}")
-    levels = [fine_gate_levels(x.f) for x in edges]
+    levels = [fine_gate_levels(x.f, x.sub) for x in edges]
     for g_i, g in enumerate(FINE_GATES):
         on = [f"dr{j}" for j in range(n) if levels[j][g_i]]
         if on:

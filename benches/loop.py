@@ -2,7 +2,9 @@
 """Benches `loop` and `model` (one script: `loop.py` runs bench loop, `loop.py model` bench model).
 
 Bench `model`: the line table at 600 MHz at this corner as in step 1 below (fine codes
-MODEL_FINE, fitted as in step 2), written as the model's table document (model/line.py), and at
+MODEL_FINE, fitted as in step 2, and the sub-unit banks' weights), written as the model's table
+document (model/line.py: sub_ps, the delay that the half- and quarter-unit banks each add at fine
+code 0, at the table's coarse code and supply), and at
 the slow corner a second table at 1.80 V (the corner's header with the supply changed); then
 model/run.py with the RTL in the loop (cocotb, Icarus): case lock_time prints lock_time_us (from
 reset, through the search, the calibration and fine acquisition, until lock rises), and at the
@@ -14,7 +16,10 @@ Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the r
 
 1. Line table at this corner (transistors, 800 MHz, code_reg's loads on the line): one short
    sweep with every tap probed gives the tap delays tap(c) and, at one coarse code, the tree and
-   fine delays at TABLE_FINE:  D(c, f) = tap(c) + [tree + D2(f)].
+   fine delays at TABLE_FINE:  D(c, f) = tap(c) + [tree + D2(f)]. Right after fine code 0 the
+   sweep holds fine 0 with the half-unit bank on, then with the quarter-unit bank on (two
+   segments, SUB_CODES): their weights D2(0, half) - D2(0) and D2(0, quarter) - D2(0), which
+   the fit below never sees.
 2. Fine table: the fine line's four nodes take bits 5 (nodes 1 and 2), 4 (node 3) and 0..3
    (node 4). D2 at every code is the measured D2 of its upper bits (codes 0, 16, 32, 48) plus
    node 4's bits from their weights measured at code 0 (codes 1, 2, 4, 8) with a term for each
@@ -28,7 +33,8 @@ Bench `loop`: the whole deskew loop on transistors, with the RTL acting in the r
 4. The whole transistor deck (dll_core: every analog block, the code line buffers) with the RTL
    (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's d_cosim, 800 MHz through 50 ohm
    with 60 ps edges. The logic holds the preset under override until its decisions reflect it,
-   then tracks (tb/dll_cosim.sv).
+   then tracks (tb/dll_cosim.sv). Its code outputs, in d_cosim's order: upd, the half- and
+   quarter-unit banks (fch, fcq), fcode[5:0], csel[63:0].
 Lock figures (architecture, section 7). The preset arrives with the second update pulse (upd),
 and counting starts there: code_reg's coarse selects take the codes at the first one, but its
 fine cells are clocked by the fine nodes' own edges, and at power-up the line passes no edge until
@@ -77,6 +83,9 @@ STEP_FRAC = 200        # largest time step T/200 (6.25 ps), as in the line sweep
 TABLE_FINE = [0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63]
 CHECKS = [24, 40]          # measured, not used by the fit
 TABLE_CYCLES = 2           # periods each table code is held
+# the sub-unit banks, weighed at fine code 0 in the two segments right after it (fine code,
+# sub code): the half-unit bank, then the quarter-unit bank
+SUB_CODES = [(0, lb.SUB_HALF), (0, lb.SUB_QUARTER)]
 
 # bench `model`
 MODEL_FREQ = 600e6     # lock from reset is judged at 600 MHz (specification)
@@ -91,29 +100,46 @@ LATENCY = {"tt": 2, "ss": 3, "ff": 2}
 
 
 def table_deck(freq=FREQ, fine=TABLE_FINE, title="table", header=None):
-    """The table sweep's deck: coarse TABLE_AT, the `fine` codes, at `freq`, on the line as it is
-    in dll_core (code_reg's loads on the taps and fine nodes included). `header`: a header file
-    to use in place of the corner's (another supply)."""
-    sched = [({TABLE_AT}, f) for f in fine]
+    """The table sweep's deck: coarse TABLE_AT, the `fine` codes (the first of them 0) with the
+    SUB_CODES right after code 0, at `freq`, on the line as it is in dll_core (code_reg's loads
+    on the taps and fine nodes included). `header`: a header file to use in place of the
+    corner's (another supply)."""
+    sched = table_schedule(fine)
     text, _ = lb.sweep_deck(title, freq, sched, TABLE_CYCLES, code_reg_load=True, header=header)
     return text, sched
 
 
+def table_schedule(fine):
+    """The table sweep's codes: coarse TABLE_AT at fine code 0, the SUB_CODES, then the rest of
+    `fine`, whose first code must be 0."""
+    if len(fine) == 0 or fine[0] != 0:
+        raise ValueError("the table's first fine code must be 0: the sub-unit banks are weighed "
+                         "against it")
+    return [({TABLE_AT}, f) for f in [fine[0]] + SUB_CODES + list(fine[1:])]
+
+
 def table_measure(vdd, freq, sched, title):
-    """Tap delays, tree delay at TABLE_AT and D2 at the schedule's fine codes."""
+    """Tap delays, tree delay at TABLE_AT, D2 at the schedule's fine codes (the SUB_CODES left
+    out), and the sub-unit banks' weights [half, quarter] at fine code 0 (s)."""
+    codes = [f for _, f in sched]
+    if codes[0] != 0 or any(codes.count(x) != 1 for x in SUB_CODES):
+        raise ValueError("the table's schedule must start at fine code 0 and hold each of "
+                         "SUB_CODES once")
     seg, tapd = lb.measure_sweep(lb.dat(title), vdd, freq, sched, TABLE_CYCLES,
                                  bank_settle=lb.BANK_SETTLE_CODE_REG)
     if np.any(np.diff(tapd) <= 0):
         raise measure.MeasureError("tap delays do not grow along the coarse line")
     tree = seg[0][0] - tapd[TABLE_AT]   # selected gate and tree, tap TABLE_AT -> tree_out
-    d2 = np.array([x[1] for x in seg])
+    d2 = np.array([x[1] for x, f in zip(seg, codes) if f not in SUB_CODES])
     if np.any(np.diff(d2) <= 0):
         raise measure.MeasureError("the fine delay does not grow with the code")
-    return tapd, tree, d2
+    sub = np.array([seg[codes.index(x)][1] - seg[0][1] for x in SUB_CODES])
+    return tapd, tree, d2, sub
 
 
 def line_table(vdd):
-    """The loop bench's table at 800 MHz: tap delays, tree delay, D2 at TABLE_FINE, CPU s."""
+    """The loop bench's table at 800 MHz: tap delays, tree delay, D2 at TABLE_FINE, the sub-unit
+    banks' weights, CPU s."""
     text, sched = table_deck()
     _, cpu = spicerun.run(text, "table")
     return (*table_measure(vdd, FREQ, sched, "table"), cpu)
@@ -184,8 +210,11 @@ def compile_rtl(c0, f0, run_dir):
 
 def loop_deck(vvp, vdd):
     csel_in = " ".join(f"csel{i}_in" for i in range(64))
-    dig = " ".join(["dupd"] + [f"df{i}" for i in range(5, -1, -1)] + [f"dc{i}" for i in range(63, -1, -1)])
-    ana = " ".join(["upd_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
+    # d_cosim's output order (tb/dll_cosim.sv): upd, half- and quarter-unit banks, fcode[5:0],
+    # csel[63:0]
+    dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
+                   [f"dc{i}" for i in range(63, -1, -1)])
+    ana = " ".join(["upd_in", "fch_in", "fcq_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
                    [f"csel{i}_in" for i in range(63, -1, -1)])
     t_end = lb.SETTLE + RUN_CYCLES * T
     step = T / STEP_FRAC
@@ -209,7 +238,7 @@ def loop_deck(vvp, vdd):
     lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
                  "t_rise=50e-12 t_fall=50e-12)")
     lines.append(f"Xcore pad {csel_in} " + " ".join(f"fc{i}_in" for i in range(6)) +
-                 " upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
+                 " fch_in fcq_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
     # xcore.xcr.updp: code_reg's update pulse, for the margin to the next code change
@@ -222,13 +251,17 @@ def loop_deck(vvp, vdd):
 
 
 def table_json(tables, freq, corner, source):
-    """The model's table document (model/line.py) from [(vdd, tapd, tree, d2full), ...]:
-    coarse_ps[c] = tap(c) + tree + D2(0), fine_ps[f] = D2(f) - D2(0)."""
+    """The model's table document (model/line.py) from [(vdd, tapd, tree, d2full, sub), ...]:
+    coarse_ps[c] = tap(c) + tree + D2(0), fine_ps[f] = D2(f) - D2(0), sub_ps = the half- and
+    quarter-unit banks' weights at fine code 0 (table_measure)."""
     entries = []
-    for v, tapd, tree, d2full in tables:
+    for v, tapd, tree, d2full, sub in tables:
+        if len(sub) != 2:
+            raise ValueError(f"sub-unit weights {list(sub)}: not [half, quarter]")
         entries.append({"vdd": round(float(v), 4),
                         "coarse_ps": [round(float(x), 3) for x in (tapd + tree + d2full[0]) * 1e12],
-                        "fine_ps": [round(float(x), 3) for x in (d2full - d2full[0]) * 1e12]})
+                        "fine_ps": [round(float(x), 3) for x in (d2full - d2full[0]) * 1e12],
+                        "sub_ps": [round(float(x), 3) for x in np.asarray(sub) * 1e12]})
     return {"source": source, "corner": corner, "freq_mhz": freq / 1e6,
             # the detector's static offset: its mismatch bench is not built yet, so none is
             # assumed here (the transistor loop measures the whole static skew itself)
@@ -285,12 +318,13 @@ def model_bench():
     cpu_table = spicerun.cpu_children() - t0
     tables = []
     for v, (_, title) in zip(supplies, jobs):
-        tapd, tree, d2 = table_measure(v, MODEL_FREQ, scheds[title], title)
+        tapd, tree, d2, sub = table_measure(v, MODEL_FREQ, scheds[title], title)
         d2full, _ = fine_fit(d2, MODEL_FINE, [])
-        tables.append((v, tapd, tree, d2full))
+        tables.append((v, tapd, tree, d2full, sub))
         print(f"# table at {v:.2f} V, 600 MHz: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, "
               f"D(0, 0) {(tapd[0] + tree + d2full[0]) * 1e9:.3f} ns, fine span "
-              f"{(d2full[-1] - d2full[0]) * 1e12:.1f} ps")
+              f"{(d2full[-1] - d2full[0]) * 1e12:.1f} ps, half- and quarter-unit banks "
+              f"{sub[0] * 1e12:.2f} / {sub[1] * 1e12:.2f} ps")
     doc = table_json(tables, MODEL_FREQ, corner,
                      f"bench model at {corner}: line and spine on transistors (schematic, code_reg's "
                      "input stage on the line), 600 MHz, this run")
@@ -316,7 +350,7 @@ def model_bench():
 def main():
     e = spicerun.env()
     vdd = e["vdd"]
-    tapd, tree, d2, cpu_table = line_table(vdd)
+    tapd, tree, d2, sub, cpu_table = line_table(vdd)
     d2full, miss = fine_fit(d2)
     n, c, f_real = lock_code(tapd, tree, d2full)
     f_lock = int(round(f_real))
@@ -329,6 +363,7 @@ def main():
     print(f"# table: tap step {np.diff(tapd).mean() * 1e12:.1f} ps, tree {tree * 1e9:.3f} ns, "
           f"fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps, fine fit misses codes "
           f"{', '.join(map(str, CHECKS))} by at most {miss * 1e12:.2f} ps ({miss / fstep:.2f} step); "
+          f"half- and quarter-unit banks {sub[0] * 1e12:.2f} / {sub[1] * 1e12:.2f} ps at fine 0; "
           f"lock N={n} coarse {c} fine {f_real:.2f}; preset fine {f0}, {expect * 1e12:.1f} ps by "
           "the table")
     print("# table D(c, f) - N*T (ps): " + ", ".join(

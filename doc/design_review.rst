@@ -125,7 +125,10 @@ Second review
      - half- and quarter-unit calibration banks, F_cal rounded to nearest, spread plus
        curvature within 0.25 step; bench several phases within one fine step, carries and
        borrows, and report the worst.
-     - pending (calibration bench).
+     - the banks (fine_line fbh, fbq on node 4; code_reg; line bench weights) and dll_cal's
+       quarter-step approximation; the Icarus bench's calibration cases and the logic bench's
+       lock_reset and cal_every_phase check |F_cal - F| < 3/4 and +-0.5 (see B1); the
+       calibration bench with carries and borrows is pending.
    * - S4
      - The gear drops to K = 1 in quiet lock, so averaging never takes effect and the leaf
        wanders over 9 fine steps.
@@ -258,3 +261,41 @@ Review of the first closed loop and of the revised plan
      - breaks carry_glitches
      - coarse step at most 100 ps at ss.
      - line bench (coarse steps at ss printed); with code_reg's loads on the line pending.
+
+Findings of the logic and model benches
+---------------------------------------
+
+Cases that the benches of this project found in the plan, worked the same way; each changes the
+plan's figure named in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An integer F_cal cannot be held within +-0.5 of the true step ratio F by crossings found
+       to a finite resolution: with each crossing to a quarter step, D / 4 lies within 1/4 of F,
+       and rounding adds up to 1/2 (F = 22.47: D / 4 = 22.75 rounds to 23). Architecture,
+       section 4 asks "better than +-0.5".
+     - degrades carry_step_min/max margin
+     - quarter-step crossings and rounding give |F_cal - F| < 3/4, which is S3's own budget
+       (1/2 rounding, 1/4 resolution, 1/4 spread and curvature within the 0..2 step
+       allowance); the +-0.5 stays checked and printed.
+     - Icarus bench (bound 3/4 at every phase; +-0.5 met on the stand-in line); logic bench
+       (lock_reset_600/800, cal_every_phase: both bounds on the typed-in tables).
+   * - B2
+     - The 2-code step after 8 same-sign decisions (R7) enters the limit cycle of a loop with
+       latency 4, whose same-sign runs are 2 L + 1 = 9 decisions: the dither widens to +-9.6
+       steps against +-(L + 1) = +-5. The plan's own latency budget is 4 (L_WAIT = 4).
+     - degrades lock at L = 4
+     - the 2-code step after N2 = 9 same-sign decisions: the supply step at ss (typed-in ss
+       table at 1.80 and 1.71 V, latency 3, 16 phases) gave -28.1 / 55.0 ps with 8 and the same
+       with 9; 10 gave 63.0 ps, past the 60 ps row.
+     - Icarus bench: track L4 +2 and -2 within +-5 steps; the gear's exact sequences; the model
+       bench's supply step at ss (rows supply_step_*).
+

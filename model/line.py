@@ -3,18 +3,22 @@
 Table file (JSON), the form that the line benches write and the model reads:
   {"source": "<run that made it, schematic or extracted>", "corner": "tt", "freq_mhz": 600,
    "offset_ps": 0.0,
-   "tables": [{"vdd": 1.80, "coarse_ps": [64 numbers], "fine_ps": [64 numbers]}, ...]}
+   "tables": [{"vdd": 1.80, "coarse_ps": [64 numbers], "fine_ps": [64 numbers],
+               "sub_ps": [half, quarter]}, ...]}
 One entry per supply measured, one or two. At each supply
-  D(c, f) = coarse_ps[c] + fine_ps[f]
+  D(c, f, s) = coarse_ps[c] + fine_ps[f] + s_half * sub_ps[0] + s_quarter * sub_ps[1]
 from rx_out to the far leaf, with coarse_ps[0] the delay at code (0, 0) and fine_ps[0] = 0.
-c is the coarse tap that the rising edge follows, f the fine code. offset_ps is delta, the static
-offset of the detector and its feeders (model's skew equation, loop.py).
+c is the coarse tap that the rising edge follows, f the fine code, s the fine line's two
+calibration banks (bit 1 the half-unit bank, bit 0 the quarter-unit bank; only the calibration
+sets them), whose weights sub_ps the line bench measures at fine code 0. offset_ps is delta, the
+static offset of the detector and its feeders (model's skew equation, loop.py).
 
 Supply: with two entries, every code's delay is linear in V through the two supplies, between
 and beyond them. With one entry the table has no supply dependence and holds at its own vdd only.
 
 The loader fails (TableError) on a missing, extra, mistyped or non-finite field, a list that is
-not 64 long, fine_ps[0] other than 0, or two entries at the same supply.
+not 64 long, fine_ps[0] other than 0, sub_ps not two positive numbers, or two entries at the same
+supply.
 """
 import json
 import math
@@ -23,7 +27,7 @@ import numpy as np
 
 NCODE = 64
 KEYS = {"source", "corner", "freq_mhz", "offset_ps", "tables"}
-ENTRY_KEYS = {"vdd", "coarse_ps", "fine_ps"}
+ENTRY_KEYS = {"vdd", "coarse_ps", "fine_ps", "sub_ps"}
 
 
 class TableError(ValueError):
@@ -75,13 +79,20 @@ class LineTable:
             fine = _codes(t["fine_ps"], f"{w}.fine_ps")
             if fine[0] != 0.0:
                 raise TableError(f"{w}.fine_ps[0] is {fine[0]}, not 0")
-            ents.append((v, coarse, fine))
+            sub = t["sub_ps"]
+            if not isinstance(sub, list) or len(sub) != 2:
+                raise TableError(f"{w}.sub_ps: not a list of two numbers")
+            sub = np.array([_number(x, f"{w}.sub_ps[{i}]") for i, x in enumerate(sub)])
+            if np.any(sub <= 0):
+                raise TableError(f"{w}.sub_ps: {list(sub)} not both positive")
+            ents.append((v, coarse, fine, sub))
         ents.sort(key=lambda e: e[0])
         if len(ents) == 2 and ents[0][0] == ents[1][0]:
             raise TableError(f"{where}: two entries at {ents[0][0]} V")
         self.vdds = tuple(e[0] for e in ents)
         self._coarse = [e[1] for e in ents]
         self._fine = [e[2] for e in ents]
+        self._sub = [e[3] for e in ents]
 
     # ---- the table at one supply
     def _at(self, rows, v):
@@ -104,18 +115,26 @@ class LineTable:
         """fine_ps at supply v (64 values)."""
         return self._at(self._fine, v)
 
-    def delay(self, c, f, v=None):
-        """D_line(c, f, V) + D_spine(V), ps: coarse_ps[c] + fine_ps[f] at supply v."""
-        if not (0 <= c < NCODE and 0 <= f < NCODE):
-            raise TableError(f"code ({c}, {f}) out of range")
+    def sub(self, v=None):
+        """sub_ps at supply v: the half- and quarter-unit banks' delays."""
+        return self._at(self._sub, v)
+
+    def delay(self, c, f, v=None, s=0):
+        """D_line(c, f, s, V) + D_spine(V), ps: coarse_ps[c] + fine_ps[f] + the calibration
+        banks of s (bit 1 half, bit 0 quarter) at supply v."""
+        if not (0 <= c < NCODE and 0 <= f < NCODE and 0 <= s <= 3):
+            raise TableError(f"code ({c}, {f}, {s}) out of range")
+
+        def at(i):
+            sub = self._sub[i]
+            return self._coarse[i][c] + self._fine[i][f] + (s >> 1) * sub[0] + (s & 1) * sub[1]
         if len(self.vdds) == 1:
             self._at(self._coarse, v)   # checks the supply
-            return float(self._coarse[0][c] + self._fine[0][f])
+            return float(at(0))
         if v is None:
             raise TableError("a table at two supplies needs the supply")
         (v1, v2) = self.vdds
-        a = self._coarse[0][c] + self._fine[0][f]
-        b = self._coarse[1][c] + self._fine[1][f]
+        a, b = at(0), at(1)
         return float(a + (v - v1) * (b - a) / (v2 - v1))
 
     def fine_step(self, v=None):
@@ -140,8 +159,9 @@ class LineTable:
         return {"source": self.source, "corner": self.corner, "freq_mhz": self.freq_mhz,
                 "offset_ps": self.offset_ps,
                 "tables": [{"vdd": v, "coarse_ps": [float(x) for x in co],
-                            "fine_ps": [float(x) for x in fi]}
-                           for v, co, fi in zip(self.vdds, self._coarse, self._fine)]}
+                            "fine_ps": [float(x) for x in fi], "sub_ps": [float(x) for x in su]}
+                           for v, co, fi, su in zip(self.vdds, self._coarse, self._fine,
+                                                    self._sub)]}
 
 
 def load(path):

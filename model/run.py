@@ -139,8 +139,11 @@ def run_logic(out):
         print(f"{'PASS' if ok else 'FAIL'} {name} (cpu {cpu_txt} s): {why}")
         if not ok:
             failures += 1
-            if name in known:
+            if name in known and c is not None and not c.get("error"):
                 misses.append(name)
+            elif name in known:
+                # a crash (or no result) is never the listed miss: the case did not show it
+                print(f"note: {name} is listed as a known miss but did not run to its checks")
         elif name in known:
             print(f"note: {name} is listed as a known miss but passes: take it off the list")
     print(f"known misses ({len(misses)}, counted in the failures):")

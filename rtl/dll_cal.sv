@@ -8,52 +8,59 @@
 // (1) when more than 8 are ones, else "late" (0). Nothing is read from the bang-bang cycle
 // (R6), so the result does not depend on the phase of the limit cycle at which it starts.
 //
-// Measurement of one crossing at a coarse code c (8 trials):
+// Measurement of one crossing at a coarse code c (10 trials):
 //   stride test  fine 63 (all banks on) must be late and fine 0 (all banks off) must be early,
 //                else the crossing lies outside the fine range at c;
 //   successive approximation, bank by bank from the largest: r = 0; for b = 5 .. 0 the trial
-//                r | 2^b, kept when early. The result r is the largest fine code that is early
-//                at c: the crossing lies between r and r + 1.
+//                r | 2^b, kept when early. r is then the largest fine code that is early at c:
+//                the crossing lies between r and r + 1;
+//   sub-step     the same approximation carried on below the fine step with the fine line's
+//                two calibration banks (half and quarter unit, on the last node, switched by
+//                no one else; design review S3): s = 0; the trial (r, half), kept when early;
+//                then (r, s | quarter), kept when early. The crossing in quarter steps is
+//                q = 4 r + s: it lies between q / 4 and (q + 1) / 4 fine steps.
+//   The sub-unit banks change in an update of their own, with the coarse and fine codes still
+//   (dll_ctrl): a trial waits for them like for the codes (at_tgt covers both), and every other
+//   trial and the return set them to 0.
 // Sequence:
 //   1. at c0 (the code given at start: the search's code, or the tracking code): the crossing
-//      gives f0. If c0's stride test fails, the crossing lies one coarse step up (63 early) or
+//      gives q0. If c0's stride test fails, the crossing lies one coarse step up (63 early) or
 //      down (0 late) when the fine span exceeds a coarse step: c0 moves once that way and its
 //      stride test is repeated (a tracking loop may stand at either end of the fine range).
-//   2. at c1 = c0 + 1 when f0 >= 32, c0 - 1 when f0 < 32 (the other way at the ends of the
-//      coarse range), where the crossing lies at f0 -+ F: it gives f1.
-//   3. F_cal = f0 - f1 (c1 = c0 + 1) or f1 - f0 (c1 = c0 - 1). It is written to the FCAL
-//      register when it is at least 2; a smaller or negative difference (a line that does not
-//      move the right way) is a trim failure.
+//   2. at c1 = c0 + 1 when the whole code of q0 is at least 32, c0 - 1 otherwise (the other
+//      way at the ends of the coarse range), where the crossing lies at q0 -+ 4 F: it gives q1.
+//   3. D = q0 - q1 (c1 = c0 + 1) or q1 - q0 (c1 = c0 - 1), in quarter steps, and
+//      F_cal = (D + 2) / 4 rounded down: D / 4 rounded to the nearest whole step (halves up).
+//      It is written to the FCAL register when it is at least 2; a smaller or negative
+//      difference (a line that does not move the right way) is a trim failure.
 //   4. the codes return: to the code they left (calibration from the register), or, after the
-//      search (cross = 1), to (c0, f0), the crossing just found, when f0 was measured; then
-//      L_WAIT more updates pass, so that the first decision of the tracking that follows
-//      reflects that code, and done rises for one slot.
+//      search (cross = 1), to (c0, whole code of q0), the last early code at c0; then L_WAIT
+//      more updates pass, so that the first decision of the tracking that follows reflects that
+//      code, and done rises for one slot.
 // trim_fail: a stride test that shows the crossing outside the fine range at c1, or at c0 after
 // its one move, ends the measurement at once: trim_fail rises at that slot, F_cal keeps the
 // register's value, and the codes return (step 4). trim_fail holds until a calibration ends
 // with a result (it is cleared there). Bound: every trial takes at most 10 walk updates (8 fine
 // moves of F_MAX from one end of the fine range to the other, one coarse move of 2 updates),
-// 1 update for its target to be set, L_WAIT waits and 16 decisions. A stride test that fails
-// ends it at the latest at the end of the 12th trial (2 stride trials at c0, 2 after its move,
-// 6 approximation trials, 2 stride trials at c1): trim_fail within 12 (L_WAIT + 27) updates of
-// the start, 372 at L_WAIT = 4. A difference below 2 (step 3) is found only after the last
-// trial: trim_fail within 18 (L_WAIT + 27) updates, 558 at L_WAIT = 4.
-// A calibration takes at most 18 trials (10 at c0 with its move, 8 at c1) and the return, at
-// most 8 fine moves and two coarse moves (c1 may lie two taps from the code left when c0 moved):
-// 18 (L_WAIT + 27) + 12 + L_WAIT + 1 updates, 575 at L_WAIT = 4.
+// 1 update for the sub-unit banks, 1 update for its target to be set, L_WAIT waits and 16
+// decisions: L_WAIT + 28. A stride test that fails ends it at the latest at the end of the 14th
+// trial (2 stride trials at c0, 2 after its move, 8 approximation trials, 2 stride trials at
+// c1): trim_fail within 14 (L_WAIT + 28) updates of the start, 448 at L_WAIT = 4. A difference
+// below 2 (step 3) is found only after the last trial: trim_fail within 22 (L_WAIT + 28)
+// updates, 704 at L_WAIT = 4.
+// A calibration takes at most 22 trials (12 at c0 with its move, 10 at c1) and the return, at
+// most 8 fine moves, two coarse moves (c1 may lie two taps from the code left when c0 moved) and
+// the sub-unit update: 22 (L_WAIT + 28) + 13 + L_WAIT + 1 updates, 722 at L_WAIT = 4.
 //
-// Resolution (S3). A crossing is found to one fine step: it lies in (r, r + 1]. With the line's
-// true coarse step F (a real number of fine steps, uniform near the two crossings), the
-// crossings at c0 and c1 lie exactly F apart, so F_cal = |f0 - f1| is floor(F) or ceil(F):
-// |F_cal - F| < 1, and F_cal = F exactly when F is a whole number. Which of the two it is
-// depends on where the crossing lies within a fine step: at a fraction p of F between the two
-// whole numbers, F_cal = ceil(F) for a share p of the phases. The carry's step after
-// calibration is then s + (F - F_cal), within (s - 1, s + 1). The +-0.5 of architecture,
-// section 4, needs each crossing to half a step: the fine codes give no sub-step position
-// (each reference edge sees one whole code, and the decision at a code is the same every time
-// when the detector has no noise), so that needs a half-unit calibration bank in the fine line;
-// with a detector whose decisions near the crossing are spread by noise over more than a step,
-// a count of ones would place the crossing within the step, which this block does not use.
+// Resolution (S3). Each crossing is found to a quarter step: with sub-unit banks of exactly a
+// half and a quarter of the step at the crossing, q / 4 lies within the quarter step below the
+// true crossing x, so D / 4 = (x0 - x1) + (e1 - e0) with e0, e1 in [0, 1/4): |D / 4 - F| < 1/4
+// for the line's true coarse step F (a real number of fine steps, uniform near the crossings),
+// and rounding to the whole step adds at most 1/2: |F_cal - F| < 3/4, and |F_cal - F| <= 1/2
+// whenever D / 4 and F round the same way. A carry after calibration then moves the leaf by
+// s + (F - F_cal), within (s - 3/4, s + 3/4), which leaves a quarter step of the 0..2 step
+// allowance for the spread of the boundary steps (S3's budget). Banks that are not exactly a half
+// and a quarter move the crossings by their error (the line bench prints their weights).
 module dll_cal #(
   parameter int L_WAIT = 4    // updates waited at each trial code before counting decisions
 ) (
@@ -68,48 +75,64 @@ module dll_cal #(
   input  logic [5:0] live_c,     // the codes at start, to return to
   input  logic [5:0] live_f,
   input  logic       dec,        // retimed detector decision, 1 = leaf early
-  input  logic       at_tgt,     // codes stand at (tgt_c, tgt_f)
+  input  logic       at_tgt,     // codes and sub-unit banks stand at (tgt_c, tgt_f, tgt_s)
   output logic [5:0] tgt_c,      // trial or return code
   output logic [5:0] tgt_f,
+  output logic [1:0] tgt_s,      // sub-unit banks of the trial: [1] half, [0] quarter
   output logic       done,       // calibration ends at this slot
   output logic       trim_fail,
-  output logic [5:0] f0,         // last calibration's crossings (CALRES)
-  output logic [5:0] f1,
+  output logic [7:0] f0,         // last calibration's crossings in quarter steps (CALRES)
+  output logic [7:0] f1,
   output logic       fcal_we,    // write fcal_val to FCAL at this slot
   output logic [5:0] fcal_val
 );
 
   localparam int CW = $clog2(L_WAIT + 17);
-  localparam logic [2:0] T_HI = 3'd0, T_LO = 3'd1;   // stride trials; 2..7: bits 5..0
+  // trials: stride tests, bits 5..0 of the fine code (2..7), then the half and quarter banks
+  localparam logic [3:0] T_HI = 4'd0, T_LO = 4'd1, T_H = 4'd8, T_Q = 4'd9;
 
   logic          on_q;            // a calibration is running
   logic [1:0]    ph_q;            // 0: at c0, 1: at c1, 2: return
-  logic [2:0]    tr_q;            // trial of the measurement
+  logic [3:0]    tr_q;            // trial of the measurement
   logic          moved_q;         // c0 has moved once after a failed stride test
   logic          f0ok_q;          // f0 measured
   logic          cross_q;
   logic [5:0]    c0_q, c1_q, cc_q, r_q, rc_q, rf_q;
+  logic [1:0]    s_q;             // sub-step result so far
   logic [CW-1:0] cnt_q;
   logic [4:0]    ones_q;
 
   logic [4:0]    ones_d;
   logic          maj, last;
   logic [5:0]    bitv, rr;
-  logic [6:0]    dpos, dneg;
+  logic [7:0]    qq;              // the crossing in quarter steps after the last trial
+  logic [8:0]    dpos, dneg;      // D, both orders (bit 8: negative)
+  logic [8:0]    dsel;
+  logic [6:0]    fround;          // (D + 2) / 4
 
   // trial code
   always_comb begin
-    bitv = 6'd1 << (3'd7 - tr_q);
+    bitv  = 6'd1 << (4'd7 - tr_q);
     tgt_c = cc_q;
+    tgt_s = 2'b00;
     case (tr_q)
       T_HI:    tgt_f = 6'd63;
       T_LO:    tgt_f = 6'd0;
+      T_H: begin
+        tgt_f = r_q;
+        tgt_s = 2'b10;
+      end
+      T_Q: begin
+        tgt_f = r_q;
+        tgt_s = {s_q[1], 1'b1};
+      end
       default: tgt_f = r_q | bitv;
     endcase
     if (ph_q == 2'd2) begin
+      tgt_s = 2'b00;
       if (cross_q && f0ok_q) begin
         tgt_c = c0_q;
-        tgt_f = f0;
+        tgt_f = f0[7:2];
       end else begin
         tgt_c = rc_q;
         tgt_f = rf_q;
@@ -120,9 +143,12 @@ module dll_cal #(
   assign ones_d = ones_q + {4'd0, dec};
   assign maj    = ones_d > 5'd8;
   assign last   = (cnt_q == CW'(L_WAIT + 15));
-  assign rr     = maj ? (r_q | bitv) : r_q;          // approximation after this trial
-  assign dpos   = {1'b0, f0} - {1'b0, rr};             // f0 - f1 (c1 = c0 + 1)
-  assign dneg   = {1'b0, rr} - {1'b0, f0};             // f1 - f0 (c1 = c0 - 1)
+  assign rr     = maj ? (r_q | bitv) : r_q;           // approximation after a fine-bit trial
+  assign qq     = {r_q, s_q[1], maj};                   // after the quarter trial
+  assign dpos   = {1'b0, f0} - {1'b0, qq};              // q0 - q1 (c1 = c0 + 1)
+  assign dneg   = {1'b0, qq} - {1'b0, f0};              // q1 - q0 (c1 = c0 - 1)
+  assign dsel   = (c1_q > c0_q) ? dpos : dneg;
+  assign fround = 7'((dsel[7:0] + 9'd2) >> 2);
 
   always_comb begin
     done = 1'b0;
@@ -141,13 +167,14 @@ module dll_cal #(
       c1_q      <= 6'd0;
       cc_q      <= 6'd0;
       r_q       <= 6'd0;
+      s_q       <= 2'b00;
       rc_q      <= 6'd0;
       rf_q      <= 6'd0;
       cnt_q     <= '0;
       ones_q    <= 5'd0;
       trim_fail <= 1'b0;
-      f0        <= 6'd0;
-      f1        <= 6'd0;
+      f0        <= 8'd0;
+      f1        <= 8'd0;
       fcal_we   <= 1'b0;
       fcal_val  <= 6'd0;
     end else if (slot) begin
@@ -162,12 +189,13 @@ module dll_cal #(
         c0_q    <= go_c;
         cc_q    <= go_c;
         r_q     <= 6'd0;
+        s_q     <= 2'b00;
         rc_q    <= live_c;
         rf_q    <= live_f;
         cnt_q   <= '0;
         ones_q  <= 5'd0;
-        f0      <= 6'd0;
-        f1      <= 6'd0;
+        f0      <= 8'd0;
+        f1      <= 8'd0;
       end else if (!active) begin
         on_q <= 1'b0;
       end else if (on_q && run && at_tgt) begin
@@ -187,7 +215,7 @@ module dll_cal #(
           case (tr_q)
             T_HI, T_LO: begin
               if ((tr_q == T_HI) ? !maj : maj) begin
-                tr_q <= tr_q + 3'd1;
+                tr_q <= tr_q + 4'd1;
               end else if (ph_q == 2'd0 && !moved_q &&
                            ((tr_q == T_HI) ? (cc_q != 6'd63) : (cc_q != 6'd0))) begin
                 // crossing one coarse step away: move c0 once and test again
@@ -200,15 +228,20 @@ module dll_cal #(
                 ph_q      <= 2'd2;
               end
             end
-            3'd7: begin
-              // last bit: the crossing at this code is rr
+            T_H: begin
+              s_q  <= maj ? 2'b10 : 2'b00;
+              tr_q <= T_Q;
+            end
+            T_Q: begin
+              // last trial: the crossing at this code is qq (quarter steps)
               r_q  <= 6'd0;
+              s_q  <= 2'b00;
               tr_q <= T_HI;
               if (ph_q == 2'd0) begin
-                f0     <= rr;
+                f0     <= qq;
                 f0ok_q <= 1'b1;
                 ph_q   <= 2'd1;
-                if ((rr[5] && cc_q != 6'd63) || cc_q == 6'd0) begin
+                if ((r_q[5] && cc_q != 6'd63) || cc_q == 6'd0) begin
                   c1_q <= cc_q + 6'd1;
                   cc_q <= cc_q + 6'd1;
                 end else begin
@@ -216,30 +249,21 @@ module dll_cal #(
                   cc_q <= cc_q - 6'd1;
                 end
               end else begin
-                f1   <= rr;
+                f1   <= qq;
                 ph_q <= 2'd2;
-                if (c1_q > c0_q) begin
-                  if (!dpos[6] && dpos[5:0] >= 6'd2) begin
-                    fcal_we   <= 1'b1;
-                    fcal_val  <= dpos[5:0];
-                    trim_fail <= 1'b0;
-                  end else begin
-                    trim_fail <= 1'b1;
-                  end
+                if (!dsel[8] && fround >= 7'd2) begin
+                  fcal_we   <= 1'b1;
+                  fcal_val  <= fround[5:0];
+                  trim_fail <= 1'b0;
                 end else begin
-                  if (!dneg[6] && dneg[5:0] >= 6'd2) begin
-                    fcal_we   <= 1'b1;
-                    fcal_val  <= dneg[5:0];
-                    trim_fail <= 1'b0;
-                  end else begin
-                    trim_fail <= 1'b1;
-                  end
+                  trim_fail <= 1'b1;
                 end
               end
             end
             default: begin
+              // fine bits 5..0 (trials 2..7); after bit 0 the sub-step trials follow
               r_q  <= rr;
-              tr_q <= tr_q + 3'd1;
+              tr_q <= tr_q + 4'd1;
             end
           endcase
         end

@@ -8,6 +8,8 @@
 //   addr, wdata, we, re, rdata   register port (map in dll_regs)
 //   csel[63:0]         coarse select, one-hot, adjacent two-hot for one update during a move
 //   fcode[5:0]         fine code
+//   fsub[1:0]          the fine line's calibration banks ([1] half unit, [0] quarter unit):
+//                      set only during a calibration's sub-step trials, 0 otherwise
 //   upd                code update strobe for code_reg: high in the second half of every clk_log
 //                      cycle out of reset
 //   lock, lol          lock and loss-of-lock flags
@@ -35,6 +37,10 @@
 //   idle, frozen, a failed search: no change (a coarse move in progress completes)
 // Every update is of one kind (dll_carry): a fine move of at most F_MAX = 8 codes, a coarse
 // move of one tap with the fine code unchanged, or a carry or borrow of net 1-2 fine steps.
+// The calibration banks (fsub) change in an update of their own, with the coarse and fine codes
+// still: during a calibration once the codes stand at the trial code (the trial waits for both);
+// outside a calibration (one left early) they are cleared at the first update with no coarse
+// move in progress, and that update moves nothing else.
 //
 // Decision and latency. One decision is taken at each slot (the retimed decision present at that
 // edge). A code written at slot k is applied by code_reg in the second half of cycle k; the next
@@ -78,6 +84,7 @@ module dll_ctrl #(
   output logic [15:0] rdata,
   output logic [63:0] csel,
   output logic [5:0]  fcode,
+  output logic [1:0]  fsub,
   output logic        upd,
   output logic        lock,
   output logic        lol
@@ -121,8 +128,12 @@ module dll_ctrl #(
   logic              srch_walk, search_fail, cal_go, cal_cross, cal_active, cal_run;
   logic              trk_run, frz, lk_clr;
   // calibration
-  logic [5:0]        cal_c, cal_f, cal_f0, cal_f1, cal_fcal;
-  logic              cal_done, trim_fail, cal_we;
+  logic [5:0]        cal_c, cal_f, cal_fcal;
+  logic [7:0]        cal_f0, cal_f1;
+  logic [1:0]        cal_s;
+  logic              cal_done, trim_fail, cal_we, cal_at;
+  // calibration banks
+  logic              sub_set, sub_clr;
   // codes
   logic [5:0]        live_c, w_c, w_f;
   logic              walk, busy, at_end, at_tgt;
@@ -140,7 +151,7 @@ module dll_ctrl #(
     .track_only(track_only), .ovr_c(ovr_c), .ovr_f(ovr_f), .fcal(fcal),
     .c_lo(c_lo), .c_hi(c_hi),
     .cal_we(cal_we), .cal_fcal(cal_fcal), .cal_f0(cal_f0), .cal_f1(cal_f1),
-    .live_c(live_c), .live_f(fcode), .move(busy), .lock(lock), .lol(lol), .at_end(at_end),
+    .live_c(live_c), .live_f(fcode), .live_s(fsub), .move(busy), .lock(lock), .lol(lol), .at_end(at_end),
     .trim_fail(trim_fail), .search_fail(search_fail), .state(state)
   );
 
@@ -158,8 +169,8 @@ module dll_ctrl #(
   dll_cal #(.L_WAIT(L_WAIT)) u_cal (
     .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
     .go(cal_go), .go_c(cal_c0), .go_cross(cal_cross), .active(cal_active), .run(cal_run),
-    .live_c(live_c), .live_f(fcode), .dec(dec), .at_tgt(at_tgt),
-    .tgt_c(cal_c), .tgt_f(cal_f), .done(cal_done), .trim_fail(trim_fail),
+    .live_c(live_c), .live_f(fcode), .dec(dec), .at_tgt(cal_at),
+    .tgt_c(cal_c), .tgt_f(cal_f), .tgt_s(cal_s), .done(cal_done), .trim_fail(trim_fail),
     .f0(cal_f0), .f1(cal_f1), .fcal_we(cal_we), .fcal_val(cal_fcal)
   );
 
@@ -189,6 +200,20 @@ module dll_ctrl #(
     endcase
   end
 
+  // calibration banks: in calibration they follow the trial once the codes stand at its code
+  // (so that update changes nothing else); a calibration left early leaves them to be cleared
+  // at the first update with no coarse move in progress, which then holds every other change
+  assign sub_set = (state == S_CAL) && cal_run && at_tgt && (fsub != cal_s);
+  assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !busy;
+  assign cal_at  = at_tgt && (fsub == cal_s);
+  always_ff @(posedge clk_log or negedge rst_i) begin
+    if (!rst_i)            fsub <= 2'b00;
+    else if (slot) begin
+      if (sub_set)         fsub <= cal_s;
+      else if (sub_clr)    fsub <= 2'b00;
+    end
+  end
+
   dll_track #(.L_WAIT(L_GEAR)) u_track (
     .clk_log(clk_log), .rst_n(rst_i),
     .slot(slot), .run(trk_run), .hold(busy), .geared(lock), .dec(dec), .ksel(ksel),
@@ -197,7 +222,8 @@ module dll_ctrl #(
 
   dll_carry #(.C_RST(C_RST), .F_RST(F_RST), .F_MAX(F_MAX)) u_carry (
     .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
-    .walk(walk), .w_c(w_c), .w_f(w_f), .step_en(res), .step(step), .fcal(fcal),
+    .walk(walk && !sub_clr), .w_c(w_c), .w_f(w_f), .step_en(res && !sub_clr), .step(step),
+    .fcal(fcal),
     .csel(csel), .fcode(fcode), .coarse(live_c), .busy(busy), .at_end(at_end), .at_tgt(at_tgt)
   );
 
@@ -210,7 +236,7 @@ module dll_ctrl #(
 `ifndef SYNTHESIS
   // the checker holds the architecture's F_MAX = 8 of its own, whatever F_MAX is set to here
   dll_kind_chk u_chk (
-    .clk_log(clk_log), .rst_n(rst_i), .csel(csel), .fcode(fcode), .fcal(fcal)
+    .clk_log(clk_log), .rst_n(rst_i), .csel(csel), .fcode(fcode), .fsub(fsub), .fcal(fcal)
   );
 `endif
 

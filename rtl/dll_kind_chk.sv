@@ -14,6 +14,8 @@
 //   coarse down   update 1: one-hot {c} -> two-hot {c-1, c}, fine unchanged (coarse move) or
 //                 with a net change -F + delta f of -1 or -2 fine steps (borrow);
 //                 update 2: -> one-hot {c-1}, fine unchanged
+// The calibration banks (fsub) may change only in an update where csel and fcode stand still
+// (a sub-step trial of the calibration: under a quarter and a half fine step).
 // A two-hot select must be completed at the very next update in the direction it started; a
 // select that is neither one-hot nor adjacent two-hot, a jump of more than one tap, a coarse
 // move mixed with a fine move, or a fine move of more than F_MAX codes is flagged. Each flag
@@ -26,6 +28,7 @@ module dll_kind_chk #(
   input logic        rst_n,     // the logic's reset (checking restarts after it)
   input logic [63:0] csel,
   input logic [5:0]  fcode,
+  input logic [1:0]  fsub,
   input logic [5:0]  fcal
 );
 
@@ -35,6 +38,7 @@ module dll_kind_chk #(
   logic have    = 1'b0;
   logic p_two, p_up;
   int   p_r, p_f, p_fc;
+  logic [1:0] p_s;
 
   function automatic int low_tap(input logic [63:0] s);
     low_tap = -1;
@@ -58,7 +62,7 @@ module dll_kind_chk #(
       f   = int'(fcode);
       two = (n == 2);
       ok  = (n == 1) || (n == 2 && ((csel & (csel >> 1)) != 64'd0));
-      if (!ok || $isunknown(csel) || $isunknown(fcode)) begin
+      if (!ok || $isunknown(csel) || $isunknown(fcode) || $isunknown(fsub)) begin
         errors++;
         $display("  kind check: select %h fine %b neither one-hot nor adjacent two-hot, or unknown, at %0t",
                  csel, fcode, $time);
@@ -67,6 +71,8 @@ module dll_kind_chk #(
         if (have) begin
           updates++;
           df = f - p_f;
+          if (fsub != p_s && (r != p_r || two != p_two || df != 0))
+            flag("calibration banks changed with the codes");
           if (!p_two && !two) begin
             if (r != p_r) flag("one-hot select jumped");
             else if (df > F_MAX || df < -F_MAX) flag("fine move larger than F_MAX");
@@ -98,6 +104,7 @@ module dll_kind_chk #(
         p_two = two;
         p_r   = r;
         p_f   = f;
+        p_s   = fsub;
       end
     end
   end

@@ -20,6 +20,7 @@
 //   0x1 OVR_CODE  RW  [5:0]  FINE        fine code override                         [F_RST]
 //                     [13:8] COARSE      coarse code override                       [C_RST]
 //   0x2 CODE      RO  [5:0]  FINE        live fine code
+//                     [7:6]  SUB         live calibration banks ([7] half, [6] quarter unit)
 //                     [13:8] COARSE      live coarse code (the tap the rising edge follows)
 //                     [15]   MOVE        two-hot select: a coarse move completes at the next
 //                                        update
@@ -38,8 +39,9 @@
 //                                        5 override
 //   0x5 SEARCH    RW  [5:0]  C_LO        first coarse code of the search            [CLO_RST]
 //                     [13:8] C_HI        coarse taps the found code must leave above [CHI_RST]
-//   0x6 CALRES    RO  [5:0]  F0          crossing at the first code of the last calibration
-//                     [13:8] F1          crossing at the second code                [0]
+//   0x6 CALRES    RO  [7:0]  Q0          crossing at the first code of the last calibration,
+//                                        in quarter fine steps (fine code = Q0 / 4)  [0]
+//                     [15:8] Q1          crossing at the second code, the same way   [0]
 //
 // F_cal default: F_cal is the number of fine steps in one coarse step. The typical-corner
 // budget puts the coarse step at 60-80 ps and the fine step at 2.5-4 ps; their centres,
@@ -75,11 +77,12 @@ module dll_regs #(
   // calibration result
   input  logic        cal_we,
   input  logic [5:0]  cal_fcal,
-  input  logic [5:0]  cal_f0,
-  input  logic [5:0]  cal_f1,
+  input  logic [7:0]  cal_f0,
+  input  logic [7:0]  cal_f1,
   // status
   input  logic [5:0]  live_c,
   input  logic [5:0]  live_f,
+  input  logic [1:0]  live_s,
   input  logic        move,
   input  logic        lock,
   input  logic        lol,
@@ -141,11 +144,11 @@ module dll_regs #(
     case (addr)
       A_CTRL:  rmux = {8'd0, track_only, 1'b0, ksel, 1'b0, ovr, freeze, en};
       A_OVR:   rmux = {2'd0, ovr_c, 2'd0, ovr_f};
-      A_CODE:  rmux = {move, 1'b0, live_c, 2'd0, live_f};
+      A_CODE:  rmux = {move, 1'b0, live_c, live_s, live_f};
       A_FCAL:  rmux = {10'd0, fcal};
       A_STAT:  rmux = {5'd0, state, 2'd0, search_fail, trim_fail, at_end, lol_seen, lol, lock};
       A_SRCH:  rmux = {2'd0, c_hi, 2'd0, c_lo};
-      A_CRES:  rmux = {2'd0, cal_f1, 2'd0, cal_f0};
+      A_CRES:  rmux = {cal_f1, cal_f0};
       default: rmux = 16'd0;
     endcase
   end

@@ -8,7 +8,7 @@
 // Gear. K = 1 until lock (geared = 0), then K = 1 << ksel (1, 2, 4, 8) from the register.
 //  K = 1: every decision taken is a step, + for 1, - for 0. The 2-code step: a run of
 //         same-sign decisions at K = 1 is counted; from the (N2 + 1)-th decision of the run on
-//         (after N2 = 8 same-sign decisions) the step is 2 fine codes, until a decision of the
+//         (after N2 = 9 same-sign decisions) the step is 2 fine codes, until a decision of the
 //         other sign ends the run (its own step is 1). This holds before lock and in a slew
 //         after lock.
 //  K > 1: K decisions make a window; at its last decision the step is the majority (more ones:
@@ -17,7 +17,7 @@
 //         step has reached the detector (L_WAIT >= the loop latency L). The next full window
 //         then decides the gear: if it repeats that step's sign, the loop is slewing and K
 //         drops to 1 (that window's step is taken, and the decisions from the next slot on are
-//         steps of K = 1, with the 2-code step after 8 of them); a tie or the other sign keeps
+//         steps of K = 1, with the 2-code step after N2 of them); a tie or the other sign keeps
 //         K. In the slew, the first decision of the other sign restores K = 1 << ksel: its step
 //         (1 code) is taken and L_WAIT decisions are ignored after it, as after any step at K.
 //  ksel = 0 after lock is K = 1 throughout: no window, no ignored decisions, the 2-code step as
@@ -26,14 +26,18 @@
 // K decisions (majority over the decisions it holds).
 //
 // Latency. At K = 1 a loop with L updates of latency dithers over L + 1/2 fine steps either side
-// of its crossing, in same-sign runs of 2 L + 1 decisions: 5 at L = 2, 7 at L = 3, so the 2-code
-// step (from the 9th) stays out of the dither up to L = 3; at L = 4 it enters it and widens it.
+// of its crossing, in same-sign runs of 2 L + 1 decisions: 5 at L = 2, 7 at L = 3, 9 at L = 4.
+// N2 = 9 = 2 L + 1 at L = 4, the largest latency of the plan's budget (architecture, section 3:
+// L_WAIT = 4), so the 2-code step (from the 10th) stays out of every dither up to L = 4. (With
+// the architecture's first figure, 8, it entered the dither at L = 4 and widened it to +-9.6
+// steps, Icarus bench; the supply step at ss, typed-in ss table at 1.80 and 1.71 V, latency 3,
+// 16 phases, gave -28.1 / 55.0 ps with 8 and with 9, and 63.0 ps with 10: design review table.)
 //
 // Outputs: res = 1 at a slot where a step is taken (step = -2..+2, never 0 with res = 1 at
 // K = 1; 0 for a tie at K > 1). dll_carry applies the step at the same slot edge.
 module dll_track #(
   parameter int L_WAIT = 4,   // decisions ignored after a step at K > 1
-  parameter int N2     = 8    // same-sign decisions at K = 1 before the 2-code step
+  parameter int N2     = 9    // same-sign decisions at K = 1 before the 2-code step
 ) (
   input  logic              clk_log,
   input  logic              rst_n,   // asynchronous assert, released synchronously upstream

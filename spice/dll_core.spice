@@ -3,10 +3,12 @@
 * dll_path  the clock path with every load it drives: receiver, coarse line, tap
 *           tree, fine line, spine with the four 100 fF core clock-pin loads, the
 *           reference and feedback feeders, and the divider. Its code inputs are
-*           the tree's selects and the fine bank gates (driven by code_reg in
-*           dll_core, by kit buffers from the bench in the line bench).
+*           the tree's selects and the fine bank gates, fbh and fbq (the
+*           calibration's half- and quarter-unit banks) among them; code_reg
+*           drives them in dll_core, the bench in the line bench.
 * dll_core  dll_path + code_reg + detector + retimer, and the kit buffers that
-*           drive the code lines from the logic (the logic itself is RTL, run in
+*           drive the code lines from the logic (fch_in and fcq_in: the
+*           calibration's sub-unit banks; the logic itself is RTL, run in
 *           the loop bench through ngspice's d_cosim).
 * Blocks and their ports: architecture, section 2. Every device below is a kit
 * device or kit standard cell; the blocks themselves are in spice/<block>.spice.
@@ -20,7 +22,7 @@
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
 + sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b ck1 ck2 ck3 ck4 vpwr vss
++ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss
 Xrx pad rx_out vpwr vss rx
 Xcl rx_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
@@ -34,7 +36,7 @@ Xtt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 ta
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
 + sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 tree_out vpwr vss tap_tree
-Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b ck1 ck2 ck3 ck4 vpwr vss fine_line
+Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss fine_line
 Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine
 * core clock-pin loads: 100 fF each (specification), as kit MIM caps 7.07 x 7.07 um
 * (2 fF/um2 at typical; they move with the cap corner like the rest of the MIM)
@@ -56,7 +58,7 @@ Xdiv rx_out clk_log vpwr vss div8
 + csel37_in csel38_in csel39_in csel40_in csel41_in csel42_in csel43_in csel44_in csel45_in
 + csel46_in csel47_in csel48_in csel49_in csel50_in csel51_in csel52_in csel53_in csel54_in
 + csel55_in csel56_in csel57_in csel58_in csel59_in csel60_in csel61_in csel62_in csel63_in
-+ fc0_in fc1_in fc2_in fc3_in fc4_in fc5_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss
++ fc0_in fc1_in fc2_in fc3_in fc4_in fc5_in fch_in fcq_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss
 * code line drivers: one kit buf_2 per line from the logic's outputs
 Xbc0 csel0_in vss vss vpwr vpwr csel0 sky130_fd_sc_hd__buf_2
 Xbc1 csel1_in vss vss vpwr vpwr csel1 sky130_fd_sc_hd__buf_2
@@ -128,6 +130,8 @@ Xbf2 fc2_in vss vss vpwr vpwr fc2 sky130_fd_sc_hd__buf_2
 Xbf3 fc3_in vss vss vpwr vpwr fc3 sky130_fd_sc_hd__buf_2
 Xbf4 fc4_in vss vss vpwr vpwr fc4 sky130_fd_sc_hd__buf_2
 Xbf5 fc5_in vss vss vpwr vpwr fc5 sky130_fd_sc_hd__buf_2
+Xbfh fch_in vss vss vpwr vpwr fch sky130_fd_sc_hd__buf_2
+Xbfq fcq_in vss vss vpwr vpwr fcq sky130_fd_sc_hd__buf_2
 Xbu upd_in vss vss vpwr vpwr upd sky130_fd_sc_hd__buf_2
 Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
@@ -138,13 +142,13 @@ Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
 + sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b ck1 ck2 ck3 ck4 vpwr vss dll_path
++ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss dll_path
 Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14
 + csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26 csel27
 + csel28 csel29 csel30 csel31 csel32 csel33 csel34 csel35 csel36 csel37 csel38 csel39 csel40
 + csel41 csel42 csel43 csel44 csel45 csel46 csel47 csel48 csel49 csel50 csel51 csel52 csel53
 + csel54 csel55 csel56 csel57 csel58 csel59 csel60 csel61 csel62 csel63
-+ fc0 fc1 fc2 fc3 fc4 fc5 upd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
 + tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
@@ -152,7 +156,7 @@ Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 cs
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
 + sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b vpwr vss code_reg
++ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vpwr vss code_reg
 Xpd ref_pd fb_pd pd_out vpwr vss pd
 Xrt pd_out clk_log dec vpwr vss retimer
 .ends dll_core

@@ -3,11 +3,11 @@
 // Not synthesised.
 //
 // Ports, in d_cosim order: clk_log, rst_n, dec (inputs), then the code bus
-//   code_bus[70:0] = {upd, fcode[5:0], csel[63:0]}
-// as three output ports, code_bus[70:64], code_bus[63:32], code_bus[31:0]. d_cosim maps a
-// vector port MSB first and the ports in order, so the 71 output nodes of the SPICE instance
-// are, in order: upd, fcode[5] .. fcode[0], csel[63] .. csel[0], exactly as one code_bus[70:0]
-// port would give. The split is needed because ngspice 45's Icarus bridge (ivlng) fails on any
+//   code_bus[72:0] = {upd, fsub[1:0], fcode[5:0], csel[63:0]}
+// as three output ports, code_bus[72:64], code_bus[63:32], code_bus[31:0]. d_cosim maps a
+// vector port MSB first and the ports in order, so the 73 output nodes of the SPICE instance
+// are, in order: upd, fsub[1] (half-unit bank), fsub[0] (quarter-unit bank), fcode[5] ..
+// fcode[0], csel[63] .. csel[0], exactly as one code_bus[72:0] port would give. The split is needed because ngspice 45's Icarus bridge (ivlng) fails on any
 // port wider than 32 bits: 33, 40 and 71 bits hang the transient, 64 bits arrive with the upper
 // word replaced by the lower one; ports of up to 32 bits map correctly.
 // d_cosim adds its own output delay (1 ns unless its delay parameter is set), passes no Verilog
@@ -36,8 +36,8 @@
 //   edge 7      first tracking slot: its decision reflects the whole preset whether the loop's
 //               latency is two updates or three (update 2 carries the codes of slot 3)
 // Seven clk_log cycles from reset release to the first tracked change: 56 reference cycles.
-// Tracking then takes one fine step per decision, +-1, as long as fewer than 9 decisions in a
-// row have the same sign (the 2-code step starts at the 9th); after lock K = 1 << KSEL.
+// Tracking then takes one fine step per decision, +-1, as long as fewer than 10 decisions in a
+// row have the same sign (the 2-code step starts at the 10th); after lock K = 1 << KSEL.
 module dll_cosim #(
   parameter logic [5:0] C0   = 6'd8,
   parameter logic [5:0] F0   = 6'd32,
@@ -47,15 +47,16 @@ module dll_cosim #(
   input  logic        clk_log,
   input  logic        rst_n,
   input  logic        dec,
-  output logic [6:0]  code_upd_fcode,   // code_bus[70:64] = {upd, fcode[5:0]}
+  output logic [8:0]  code_upd_fcode,   // code_bus[72:64] = {upd, fsub[1:0], fcode[5:0]}
   output logic [31:0] code_csel_hi,     // code_bus[63:32] = csel[63:32]
   output logic [31:0] code_csel_lo      // code_bus[31:0]  = csel[31:0]
 );
 
-  logic [70:0] code_bus;
+  logic [72:0] code_bus;
 
   logic [63:0] csel;
   logic [5:0]  fcode;
+  logic [1:0]  fsub;
   logic        upd, lock, lol;
   logic [3:0]  addr;
   logic [15:0] wdata, rdata;
@@ -94,10 +95,10 @@ module dll_cosim #(
   dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .CTRL_RST({10'd0, KSEL, 4'b0100})) u_dll (
     .clk_log(clk_log), .rst_n(rst_n), .dec(dec),
     .addr(addr), .wdata(wdata), .we(we), .re(1'b0), .rdata(rdata),
-    .csel(csel), .fcode(fcode), .upd(upd), .lock(lock), .lol(lol)
+    .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .lock(lock), .lol(lol)
   );
 
-  assign code_bus = {upd, fcode, csel};
+  assign code_bus = {upd, fsub, fcode, csel};
   assign {code_upd_fcode, code_csel_hi, code_csel_lo} = code_bus;
 
 endmodule

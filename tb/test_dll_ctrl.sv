@@ -19,12 +19,12 @@
 //   carry    carry up and borrow down at K = 1: the exact sequence of selects and fine codes
 //   gear     dll_track alone: majority windows at K = 2, 4, 8, decisions ignored for L_WAIT
 //            after a step, K -> 1 when the next full window repeats the step's sign, a sign
-//            change restoring K, the 2-code step after 8 same-sign decisions at K = 1
+//            change restoring K, the 2-code step after 9 same-sign decisions at K = 1
 //   track    stand-in line from presets off the crossing (TRACK_ONLY starts): converges,
 //            dithers within +-(L + 1) fine steps on both sides, lock rises (L = 2), no lol;
 //            at L = 3 the dither (+-3.5) is wider than the lock band of L = 2 and lock stays
-//            low; at L = 4 the dither's same-sign runs (2 L + 1 = 9) reach the 2-code step,
-//            which widens the dither past +-(L + 1): a known miss
+//            low; at L = 4 the dither's same-sign runs (2 L + 1 = 9) stay short of the
+//            2-code step (from the 10th) and the dither within +-(L + 1)
 //   search   from reset, with a periodic stand-in: the stable crossing, never the false point,
 //            whether C_LO starts early or late, whether the reset code lies below or above;
 //            calibration and lock follow; a crossing above 63 - C_HI fails the search and holds
@@ -47,7 +47,8 @@
 //            csel always one-hot or adjacent two-hot)
 //   cosim    dll_cosim preset phase timing and tracking with the stand-in line
 //
-// Stand-in line: positions in 1/Q fine steps (Q = 8). pos = c * fcq + f * Q, with c the lowest
+// Stand-in line: positions in 1/Q fine steps (Q = 8). pos = c * fcq + f * Q + sub, with sub the
+// calibration banks (Q / 2 for the half unit, Q / 4 for the quarter unit), with c the lowest
 // selected tap (the tap the rising edge follows) and fcq = Q times the fine steps per coarse step
 // (any value: fractional coarse steps, or longer than the fine span). code_reg is modelled as
 // taking the codes just after the falling edge (upd high, codes still), the detector on
@@ -63,6 +64,7 @@ module dll_line_standin (
   input  logic        clk_log,
   input  logic [63:0] csel,
   input  logic [5:0]  fcode,
+  input  logic [1:0]  fsub,
   input  logic        upd,
   output logic        dec
 );
@@ -95,7 +97,7 @@ module dll_line_standin (
   always @(negedge clk_log) begin
     #1;
     if (upd === 1'b1) begin
-      pos = low_tap(csel) * fcq + int'(fcode) * Q;
+      pos = low_tap(csel) * fcq + int'(fcode) * Q + int'(fsub[1]) * (Q / 2) + int'(fsub[0]) * (Q / 4);
       pd  = early(pos);
     end
   end
@@ -113,6 +115,7 @@ module dll_proto_mon (
   input logic        en,
   input logic [63:0] csel,
   input logic [5:0]  fcode,
+  input logic [1:0]  fsub,
   input logic        upd
 );
   int   errors = 0, cycles = 0, changes = 0, twohot = 0;
@@ -120,10 +123,11 @@ module dll_proto_mon (
   logic have = 1'b0;
   logic [63:0] p_csel;
   logic [5:0]  p_fcode;
+  logic [1:0]  p_fsub;
 
   always @(posedge clk_log) t_edge = $time;
 
-  always @(csel or fcode) if (en && $time != t_edge) begin
+  always @(csel or fcode or fsub) if (en && $time != t_edge) begin
     errors++;
     $display("  upd monitor: codes changed off a clk_log edge at %0t", $time);
   end
@@ -142,7 +146,7 @@ module dll_proto_mon (
     else begin
       if (have) begin
         logic changed;
-        changed = (csel !== p_csel) || (fcode !== p_fcode);
+        changed = (csel !== p_csel) || (fcode !== p_fcode) || (fsub !== p_fsub);
         cycles++;
         if (changed) changes++;
         if (upd !== 1'b1) begin
@@ -157,6 +161,7 @@ module dll_proto_mon (
       end
       p_csel  = csel;
       p_fcode = fcode;
+      p_fsub  = fsub;
       have    = 1'b1;
     end
   end
@@ -167,7 +172,7 @@ module test_dll_ctrl;
   localparam int Q    = 8;       // stand-in: position units per fine step
   localparam int LL   = 2;       // loop latency of the stand-in with lx = 0, and the lock band's L
   localparam int LW   = 4;       // L_WAIT of the logic
-  localparam int CAL_BOUND = 12 * (LW + 27);   // dll_cal: trim_fail within this many updates
+  localparam int CAL_BOUND = 14 * (LW + 28);   // dll_cal: trim_fail within this many updates
 
   // register addresses and CTRL bits
   localparam logic [3:0]  A_CTRL = 4'h0, A_OVR = 4'h1, A_CODE = 4'h2, A_FCAL = 4'h3,
@@ -185,6 +190,7 @@ module test_dll_ctrl;
   logic [15:0] rdata;
   logic [63:0] csel;
   logic [5:0]  fcode;
+  logic [1:0]  fsub;
   logic        upd, lock, lol, dec, line_dec;
   logic        mon_en = 1'b0;
 
@@ -198,11 +204,11 @@ module test_dll_ctrl;
   dll_ctrl #(.C_RST(6'd10), .F_RST(6'd32), .FCAL_RST(6'd23), .L_LOCK(LL), .L_WAIT(LW)) dut (
     .clk_log(clk), .rst_n(rst_n), .dec(dec),
     .addr(addr), .wdata(wdata), .we(we), .re(re), .rdata(rdata),
-    .csel(csel), .fcode(fcode), .upd(upd), .lock(lock), .lol(lol)
+    .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .lock(lock), .lol(lol)
   );
 
-  dll_line_standin line (.clk_log(clk), .csel(csel), .fcode(fcode), .upd(upd), .dec(line_dec));
-  dll_proto_mon mon (.clk_log(clk), .en(mon_en), .csel(csel), .fcode(fcode), .upd(upd));
+  dll_line_standin line (.clk_log(clk), .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .dec(line_dec));
+  dll_proto_mon mon (.clk_log(clk), .en(mon_en), .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd));
 
   // ------------------------------------------------------- tasks and functions
   task automatic check(input bit ok, input string what);
@@ -232,15 +238,15 @@ module test_dll_ctrl;
   endfunction
 
   function automatic int unknown_bits();
-    logic [88:0] v;
+    logic [90:0] v;
     unknown_bits = 0;
-    v = {csel, fcode, upd, lock, lol, rdata};
-    for (int i = 0; i < 89; i++) if (v[i] === 1'bx || v[i] === 1'bz) unknown_bits++;
+    v = {csel, fcode, fsub, upd, lock, lol, rdata};
+    for (int i = 0; i < 91; i++) if (v[i] === 1'bx || v[i] === 1'bz) unknown_bits++;
   endfunction
 
   // stand-in position of the present codes, and its offset from the crossing, in 1/Q steps
   function automatic int pos_now();
-    pos_now = low_tap(csel) * line.fcq + int'(fcode) * Q;
+    pos_now = low_tap(csel) * line.fcq + int'(fcode) * Q + int'(fsub[1]) * (Q / 2) + int'(fsub[0]) * (Q / 4);
   endfunction
 
   function automatic int dev_now();
@@ -403,7 +409,7 @@ module test_dll_ctrl;
     check(lo_seen && hi_seen, $sformatf("track %s: dithers on both sides of the crossing", name));
     if (band_known)
       check_known(settle <= n_settle_max && maxdev <= (L + 1) * Q,
-                  $sformatf("track %s: settles within %0d updates and dithers within +-%0d steps (dev max %0.1f: the 2-code step enters a dither whose same-sign runs, 2 L + 1 = %0d decisions, pass 8)",
+                  $sformatf("track %s: settles within %0d updates and dithers within +-%0d steps (dev max %0.1f; same-sign runs of 2 L + 1 = %0d decisions)",
                             name, n_settle_max, L + 1, maxdev / 8.0, 2 * L + 1));
     else
       check(settle <= n_settle_max && maxdev <= (L + 1) * Q,
@@ -468,19 +474,20 @@ module test_dll_ctrl;
     cs = low_tap(csel); fs = int'(fcode);
     n_cal = 0;
     while (int'(dut.state) == 2 && n_cal < 1000) begin next_upd(); n_cal++; end
-    returned = (low_tap(csel) == cs && int'(fcode) == fs && $countones(csel) == 1);
+    returned = (low_tap(csel) == cs && int'(fcode) == fs && $countones(csel) == 1 && fsub == 2'b00);
     fcal = int'(dut.fcal);
     rd(A_CRES, r);
-    f0 = int'(r[5:0]); f1 = int'(r[13:8]);
+    f0 = int'(r[7:0]); f1 = int'(r[15:8]);
     c0 = int'(dut.u_cal.c0_q); c1 = int'(dut.u_cal.c1_q);
   endtask
 
-  // the stand-in's crossing at coarse c: the largest fine code that is early
+  // the stand-in's crossing at coarse c in quarter steps: the largest fine code and calibration
+  // banks (4 f + sub, sub in quarters) that are early
   function automatic int fx(input int c);
-    int f;
-    f = -1;
-    for (int i = 0; i < 64; i++) if (c * line.fcq + i * Q < line.target) f = i;
-    fx = f;
+    int q;
+    q = -1;
+    for (int i = 0; i < 256; i++) if (c * line.fcq + i * (Q / 4) < line.target) q = i;
+    fx = q;
   endfunction
 
   task automatic cal_case(input int fcq, input int off);
@@ -490,13 +497,13 @@ module test_dll_ctrl;
     F = fcq / 8.0;
     cal_run(fcq, 20 * fcq + 30 * Q + off, 7, fcal, f0, f1, c0, c1, returned, n_cal);
     e0 = fx(c0); e1 = fx(c1);
-    efc = (e0 > e1) ? e0 - e1 : e1 - e0;
+    efc = (((e0 > e1) ? e0 - e1 : e1 - e0) + 2) / 4;
     err8 = fcal * Q - fcq;
-    $display("  cal F = %0.3f, crossing %0d/8 into a fine step: codes %0d/%0d, f0 %0d, f1 %0d (line: %0d, %0d), F_cal %0d (error %0.3f), %0d updates, returned %0b",
+    $display("  cal F = %0.3f, crossing %0d/8 into a fine step: codes %0d/%0d, q0 %0d, q1 %0d quarter steps (line: %0d, %0d), F_cal %0d (error %0.3f), %0d updates, returned %0b",
              F, off, c0, c1, f0, f1, e0, e1, fcal, err8 / 8.0, n_cal, returned);
     check(f0 == e0 && f1 == e1 && fcal == efc && returned,
-          $sformatf("cal F = %0.3f phase %0d/8: crossings and F_cal as the line gives them, codes returned", F, off));
-    check(iabs(err8) < Q, $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| < 1 (the stated bound)", F, off));
+          $sformatf("cal F = %0.3f phase %0d/8: crossings and F_cal as the line gives them, codes and banks returned", F, off));
+    check(4 * iabs(err8) < 3 * Q, $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| < 3/4 (the stated bound)", F, off));
     check_known(2 * iabs(err8) <= Q,
                 $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| <= 0.5 (architecture, section 4): F_cal %0d", F, off, fcal));
   endtask
@@ -554,12 +561,15 @@ module test_dll_ctrl;
   logic [5:0]  kc_f = 6'd32, kc_fcal = 6'd23;
   logic        kc_rst_n = 1'b0;
 
-  dll_kind_chk u_kc (.clk_log(clk), .rst_n(kc_rst_n), .csel(kc_csel), .fcode(kc_f), .fcal(kc_fcal));
+  logic [1:0]  kc_s = 2'b00;
 
-  task automatic kc_upd(input int c, input bit two, input int f);
+  dll_kind_chk u_kc (.clk_log(clk), .rst_n(kc_rst_n), .csel(kc_csel), .fcode(kc_f), .fsub(kc_s), .fcal(kc_fcal));
+
+  task automatic kc_upd(input int c, input bit two, input int f, input logic [1:0] sub = 2'b00);
     @(posedge clk); #1;
     kc_csel = (64'd1 << c) | (two ? (64'd2 << c) : 64'd0);
     kc_f = 6'(f);
+    kc_s = sub;
   endtask
 
   task automatic kc_expect(input string what, input int b0, input int n_exp);
@@ -570,19 +580,20 @@ module test_dll_ctrl;
 
   // ------------------------------------------------------------ cosim wrapper
   logic        c_rst_n = 1'b0;
-  wire  [70:0] code_bus;    // as the SPICE nodes see it: upd, fcode[5:0], csel[63:0]
+  wire  [72:0] code_bus;    // as the SPICE nodes see it: upd, fsub[1:0], fcode[5:0], csel[63:0]
   logic        c_dec;
   wire  [63:0] c_csel  = code_bus[63:0];
   wire  [5:0]  c_fcode = code_bus[69:64];
-  wire         c_upd   = code_bus[70];
+  wire  [1:0]  c_fsub  = code_bus[71:70];
+  wire         c_upd   = code_bus[72];
   logic        cos_done = 1'b0, cos_ok_preset = 1'b1, cos_ok_track = 1'b0, cos_ok_steps = 1'b1;
   int          cos_first_change = -1;
 
   dll_cosim #(.C0(6'd20), .F0(6'd28), .KSEL(2'd0), .FCAL(6'd23)) cos (
     .clk_log(clk), .rst_n(c_rst_n), .dec(c_dec),
-    .code_upd_fcode(code_bus[70:64]), .code_csel_hi(code_bus[63:32]), .code_csel_lo(code_bus[31:0]));
-  dll_line_standin cline (.clk_log(clk), .csel(c_csel), .fcode(c_fcode), .upd(c_upd), .dec(c_dec));
-  dll_proto_mon cmon (.clk_log(clk), .en(cos.u_dll.rst_i), .csel(c_csel), .fcode(c_fcode), .upd(c_upd));
+    .code_upd_fcode(code_bus[72:64]), .code_csel_hi(code_bus[63:32]), .code_csel_lo(code_bus[31:0]));
+  dll_line_standin cline (.clk_log(clk), .csel(c_csel), .fcode(c_fcode), .fsub(c_fsub), .upd(c_upd), .dec(c_dec));
+  dll_proto_mon cmon (.clk_log(clk), .en(cos.u_dll.rst_i), .csel(c_csel), .fcode(c_fcode), .fsub(c_fsub), .upd(c_upd));
 
   // --------------------------------------------------------------- main
   int n_unk, n_unk2, n, n2;
@@ -653,7 +664,11 @@ module test_dll_ctrl;
       kc_upd(11, 0, 33); kc_upd(11, 0, 25); kc_upd(11, 0, 17); kc_upd(11, 0, 9); kc_upd(11, 0, 1);
       kc_upd(11, 0, 0);  kc_upd(10, 1, 22); kc_upd(10, 0, 22);
       kc_upd(10, 1, 22); kc_upd(11, 0, 22); kc_upd(10, 1, 22); kc_upd(10, 0, 22);
-      kc_expect("legal updates (fine moves of 8, a carry, a borrow, coarse up and down)", b, 0);
+      kc_upd(10, 0, 22, 2'b10); kc_upd(10, 0, 22, 2'b11); kc_upd(10, 0, 22, 2'b00);
+      kc_expect("legal updates (fine moves of 8, a carry, a borrow, coarse up and down, calibration banks alone)", b, 0);
+      b = u_kc.errors; kc_upd(10, 0, 23, 2'b10);                kc_expect("calibration banks changed with a fine move", b, 1);
+      b = u_kc.errors; kc_upd(10, 1, 23, 2'b00);                kc_expect("calibration banks changed with a coarse move", b, 1);
+      kc_upd(11, 0, 23);
       b = u_kc.errors; kc_upd(10, 0, 31);                       kc_expect("a fine move of 9", b, 1);
       b = u_kc.errors; kc_upd(10, 1, 32);                       kc_expect("a coarse move up mixed with a fine move", b, 1);
       b = u_kc.errors; kc_upd(10, 1, 32);                       kc_expect("a two-hot select held for a second update", b, 1);
@@ -705,17 +720,17 @@ module test_dll_ctrl;
     e[0] = cd(9, 1, 19); e[1] = cd(9, 0, 19); e[2] = cd(9, 0, 18);
     seq_case("borrow down, F_cal 20", 1'b0, 10, 0, 3);
     wr(A_FCAL, 16'd23);
-    // 2-code step: from (10, 40), decisions 1: eight steps of 1, then steps of 2 with a carry
+    // 2-code step: from (10, 40), decisions 1: nine steps of 1, then steps of 2
     e[0] = cd(10, 0, 41); e[1] = cd(10, 0, 42); e[2] = cd(10, 0, 43); e[3] = cd(10, 0, 44);
     e[4] = cd(10, 0, 45); e[5] = cd(10, 0, 46); e[6] = cd(10, 0, 47); e[7] = cd(10, 0, 48);
-    e[8] = cd(10, 0, 50); e[9] = cd(10, 0, 52);
-    seq_case("2-code step after 8 same-sign decisions", 1'b1, 10, 40, 10);
+    e[8] = cd(10, 0, 49); e[9] = cd(10, 0, 51); e[10] = cd(10, 0, 53);
+    seq_case("2-code step after 9 same-sign decisions", 1'b1, 10, 40, 11);
 
     // ---------------------------------------------------------------- gear (dll_track alone)
     tr_rst_n = 1'b1;
-    gear_case("K = 1 before lock, 2-code step from the 9th same-sign decision", 1'b0, 2,
+    gear_case("K = 1 before lock, 2-code step from the 10th same-sign decision", 1'b0, 2,
               "11111111111010000000000",
-              "++++++++PPP-+--------MM");
+              "+++++++++PP-+---------M");
     gear_case("K = 2: majority windows, ties give no step, 4 ignored after a step", 1'b1, 1,
               "0101111110101011",
               ".0.0.+.....0.0.+");
@@ -724,21 +739,21 @@ module test_dll_ctrl;
               "...+.......-.......0...+");
     gear_case("K = 4: next window repeats the sign: K = 1, 2-code step, a sign change restores K", 1'b1, 2,
               {"1011", "0000", "1111", "111111111111", "0", "0001", "1110"},
-              {"...+", "....", "...+", "++++++++PPPP", "-", "....", "...+"});
+              {"...+", "....", "...+", "+++++++++PPP", "-", "....", "...+"});
     gear_case("K = 8: six ones of eight give +1, four give a tie", 1'b1, 3,
               "110101110000111001000000",
               ".......+...........0....");
     gear_case("K = 1 after lock (KSEL = 0): as before lock", 1'b1, 0,
               "1111111111100",
-              "++++++++PPP--");
+              "+++++++++PP--");
 
     // ---------------------------------------------------------------- tracking
     // crossing between codes (20, 30) and (20, 31)
     track_case("L2 +2", 0, 0, 20, 28, (20 * 23 + 30) * Q + Q / 2 + 1, 8, 80, 0, 1, 0);
     track_case("L2 -2", 0, 0, 20, 33, (20 * 23 + 30) * Q + Q / 2 + 1, 8, 80, 0, 1, 0);
     track_case("L3 +2", 1, 0, 20, 28, (20 * 23 + 30) * Q + Q / 2 + 1, 12, 80, 0, 0, 0);
-    track_case("L4 +2", 2, 0, 20, 28, (20 * 23 + 30) * Q + Q / 2 + 1, 16, 80, 0, 0, 1);
-    track_case("L4 -2", 2, 0, 20, 33, (20 * 23 + 30) * Q + Q / 2 + 1, 16, 80, 0, 0, 1);
+    track_case("L4 +2", 2, 0, 20, 28, (20 * 23 + 30) * Q + Q / 2 + 1, 16, 80, 0, 0, 0);
+    track_case("L4 -2", 2, 0, 20, 33, (20 * 23 + 30) * Q + Q / 2 + 1, 16, 80, 0, 0, 0);
     track_case("L2 +12", 0, 0, 20, 18, (20 * 23 + 30) * Q + Q / 2 + 1, 16, 80, 0, 1, 0);
     track_case("L2 carry", 0, 0, 20, 60, (20 * 23 + 62) * Q + Q / 2 + 1, 12, 80, 1, 1, 0);
     track_case("L2 borrow", 0, 0, 20, 3, (20 * 23 + 0) * Q + Q / 2 + 1, 12, 80, 1, 1, 0);
@@ -957,7 +972,7 @@ module test_dll_ctrl;
       wr(A_STAT, 16'h0004);                 // W1C LOL_SEEN
       rd(A_STAT, r);
       check(r[2:0] == 3'b000, $sformatf("lol: LOL_SEEN clears by W1C: STATUS 0x%04h", r));
-      // 40 same-sign decisions at the largest step: 8 of 1, then 40 of 2
+      // 40 same-sign decisions at the largest step: 9 of 1, then 40 of 2
       preset(30, 0);
       wr(A_CTRL, EN | TRK);
       n = -1;
@@ -966,7 +981,7 @@ module test_dll_ctrl;
         if (lol === 1'b1) n = k + 1;
       end
       check(n >= 48 && n <= 52 && int'(dut.state) == 1,
-            $sformatf("lol: 8 steps of 1 and 40 same-sign 2-code steps (about 50 updates with carries: %0d), restart to search", n));
+            $sformatf("lol: 9 steps of 1 and 40 same-sign 2-code steps (about 51 updates with carries: %0d), restart to search", n));
       wr(A_CTRL, OVR);
     end
     begin

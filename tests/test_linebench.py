@@ -16,6 +16,17 @@ TAP0, STEP = 80e-12, 62e-12          # tap(c) = TAP0 + c * STEP
 TREE = 565e-12                       # tap_c -> tree_out
 D2_0, LSB = 670e-12, 3e-12           # tree_out -> leaf at fine f: D2_0 + f * LSB
 GRID = np.arange(0, 40e-9, 10e-12)   # ramps of 60 ps are linear between grid points: exact
+# sub-unit banks (s): weights at fine code 0 and at 15, not in a 2:1 ratio, so that a swapped
+# bank, a swapped code or a factor of 2 shows
+HALF, QUARTER = {0: 1.6e-12, 15: 1.9e-12}, {0: 0.7e-12, 15: 0.85e-12}
+
+
+def d2_code(f, sub=0):
+    """Synthetic D2 at fine code f and sub code `sub`: D2_0 + f * LSB, plus the sub-unit banks."""
+    w = D2_0 + f * LSB
+    if sub:
+        w += HALF[f] * ((sub >> 1) & 1) + QUARTER[f] * (sub & 1)
+    return w
 
 
 def wave(rises):
@@ -43,7 +54,7 @@ def write(path, schedule, cycles, drop_tap=None):
         u = tau + TREE
         _, f = code_at(u)
         tree.append(u)
-        leaf.append(u + D2_0 + f * LSB)
+        leaf.append(u + d2_code(*lb.fine_code(f)))
     cols = [wave(rx), wave(tree), wave(leaf)] + [wave(t) for t in taps]
     with open(path, "w") as fh:
         for i, t in enumerate(GRID):
@@ -76,21 +87,49 @@ RX0 = 150e-12                         # source -> rx_out
 BIT5 = 0.3e-12                        # fine bit 5 seen at the tree output
 
 
+def d2_of(e):
+    """Synthetic D2 of an edge: D2_0 + f * LSB, plus its sub-unit banks."""
+    return d2_code(e.f, e.sub)
+
+
 def test_run_plan_known_schedule():
     edges = lb.run_plan(800e6, 600e6)
-    assert len(edges) == 68
-    assert [(e.c, e.f, e.role) for e in edges[:4]] == [
-        (63, 63, "warm"), (63, 63, "low"), (63, 0, "low"), (63, 31, "delta5")]
-    assert [(e.c, e.f) for e in edges[4:]] == [(c, c) for c in range(63, -1, -1)]
+    assert len(edges) == 75
+    assert [(e.c, e.f, e.role, e.sub) for e in edges[:11]] == [
+        (63, 63, "warm", 0), (63, 63, "low", 0), (63, 0, "low", 0),
+        (63, 0, "sub", 0), (63, 0, "sub", 2), (63, 0, "sub", 1), (63, 1, "sub", 0),
+        (63, 15, "sub", 0), (63, 15, "sub", 2), (63, 15, "sub", 1), (63, 31, "delta5", 0)]
+    assert [(e.c, e.f, e.sub) for e in edges[11:]] == [(c, c, 0) for c in range(63, -1, -1)]
     t6, t8 = 1 / 600e6, 1 / 800e6
     assert edges[0].t == pytest.approx(lb.START)
     assert lb.RELEASE < lb.START and lb.START - lb.QUIET_RUN < lb.RELEASE
     assert edges[1].t - edges[0].t == pytest.approx(t6)
     assert edges[3].t - edges[2].t == pytest.approx(t6 / 2 + t8 / 2)   # 600 -> 800: low half of 800
     assert edges[5].t - edges[4].t == pytest.approx(t8)
-    assert edges[-1].t == pytest.approx(lb.START + 2 * t6 + t6 / 2 + t8 / 2 + 64 * t8)
+    assert edges[-1].t == pytest.approx(lb.START + 2 * t6 + t6 / 2 + t8 / 2 + 71 * t8)
     lb.check_plan(edges)
-    assert lb.lead_count(edges) == 5
+    assert lb.lead_count(edges) == 12
+
+
+def test_fine_gate_levels_known_answer():
+    # order fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq; sub bit 1 the half-unit bank, bit 0 the quarter
+    assert lb.FINE_GATES[-2:] == ["fbh", "fbq"]
+    assert lb.fine_gate_levels(0) == [0] * 9
+    assert lb.fine_gate_levels(0, lb.SUB_HALF) == [0] * 7 + [1, 0]
+    assert lb.fine_gate_levels(0, lb.SUB_QUARTER) == [0] * 7 + [0, 1]
+    assert lb.fine_gate_levels(33, 3) == [1, 0, 0, 0, 0, 1, 1, 1, 1]
+    assert lb.fine_gate_levels(*lb.fine_code((15, 2))) == [1, 1, 1, 1, 0, 0, 0, 1, 0]
+    assert lb.fine_code(7) == (7, 0)
+    for bad in ((64, 0), (0, 4), (0, -1)):
+        with pytest.raises(ValueError):
+            lb.fine_gate_levels(*bad)
+
+
+def test_check_plan_refuses_a_bad_sub_code():
+    edges = lb.run_plan()
+    edges[4].sub = 4
+    with pytest.raises(ValueError):
+        lb.check_plan(edges)
 
 
 def test_check_plan_refuses_a_jump():
@@ -141,7 +180,7 @@ def write_run(path, edges, t_end, drop_tap=None, glitch=False):
     highs = [e.period / 2 for e in edges]
     taps = [rx + TAP0 + c * STEP for c in range(lb.NCOARSE)]
     tree = np.array([taps[e.c][i] + TREE + BIT5 * (e.f >= 32) for i, e in enumerate(edges)])
-    leaf = tree + np.array([D2_0 + e.f * LSB for e in edges])
+    leaf = tree + np.array([d2_of(e) for e in edges])
     cols = [wave_edges(rx, highs, grid)]
     tree_w = wave_edges(tree, highs, grid)
     if glitch:
@@ -158,7 +197,7 @@ def write_run(path, edges, t_end, drop_tap=None, glitch=False):
 
 
 def short_plan():
-    return lb.run_plan()[:8]          # 600 MHz warm and two codes, (63, 31), (63..60, same)
+    return lb.run_plan()[:15]         # 600 MHz warm and two codes, seven sub, (63, 31), (63..60, same)
 
 
 def test_run_known_delays(tmp_path):
@@ -170,7 +209,7 @@ def test_run_known_delays(tmp_path):
     assert r["rx"] == pytest.approx([e.t + RX0 for e in edges], abs=0.2e-12)
     for i, e in enumerate(edges):
         assert r["dtree"][i] == pytest.approx(TREE + BIT5 * (e.f >= 32), abs=0.2e-12)
-        assert r["d2"][i] == pytest.approx(D2_0 + e.f * LSB, abs=0.2e-12)
+        assert r["d2"][i] == pytest.approx(d2_of(e), abs=0.2e-12)
     assert r["tap"][0, 5] == pytest.approx(TAP0 + 5 * STEP, abs=0.2e-12)
     means = lb.tap_means(r["tap"], [1, 2])
     assert means[63] == pytest.approx(TAP0 + 63 * STEP, abs=0.2e-12)
@@ -202,7 +241,7 @@ def test_line_figures_known_answer():
     tapd = np.array([[TAP0 + c * STEP for c in range(64)]] * n)
     tapd[1:3] += np.arange(64) * 0.5e-12      # 600 MHz taps: 0.5 ps a tap longer
     dtree = np.array([TREE + 0.1e-12 * e.c + BIT5 * (e.f >= 32) for e in edges])
-    d2 = np.array([D2_0 + e.f * LSB for e in edges])
+    d2 = np.array([d2_of(e) for e in edges])
     out, _ = line.figures(edges, {"rx": None, "tap": tapd, "dtree": dtree, "d2": d2})
     names = [k for k, _ in out]
     assert names[:4] == ["range_ns", "fine_span_coarse", "range_ns", "fine_span_coarse"]
@@ -221,3 +260,103 @@ def test_line_figures_known_answer():
     assert fig["coarse_spread_ps"] == pytest.approx(0, abs=1e-6)
     assert fig["fine_dnl_lsb"] == pytest.approx(0, abs=1e-6)
     assert fig["fine_monotonic"] == 1
+    # sub-unit banks, in ps and in the LSB of fb0 at code 0 (3 ps)
+    assert fig["fine_lsb0_ps"] == pytest.approx(LSB * 1e12, abs=1e-6)
+    assert fig["fine_half_ps"] == pytest.approx(1.6, abs=1e-6)
+    assert fig["fine_quarter_ps"] == pytest.approx(0.7, abs=1e-6)
+    assert fig["fine_half_ps_15"] == pytest.approx(1.9, abs=1e-6)
+    assert fig["fine_quarter_ps_15"] == pytest.approx(0.85, abs=1e-6)
+    assert fig["fine_half_lsb"] == pytest.approx(1.6 / 3, abs=1e-6)
+    assert fig["fine_quarter_lsb"] == pytest.approx(0.7 / 3, abs=1e-6)
+    assert fig["fine_half_lsb_15"] == pytest.approx(1.9 / 3, abs=1e-6)
+    assert fig["fine_quarter_lsb_15"] == pytest.approx(0.85 / 3, abs=1e-6)
+
+
+def synthetic_figures_input(edges):
+    n = len(edges)
+    tapd = np.array([[TAP0 + c * STEP for c in range(64)]] * n)
+    dtree = np.array([TREE + BIT5 * (e.f >= 32) for e in edges])
+    d2 = np.array([d2_of(e) for e in edges])
+    return {"rx": None, "tap": tapd, "dtree": dtree, "d2": d2}
+
+
+def test_line_figures_fail_without_a_sub_edge():
+    import line  # noqa: E402
+    edges = lb.run_plan()
+    del edges[5]                               # (63, 0) with the quarter-unit bank
+    with pytest.raises(ValueError):
+        line.figures(edges, synthetic_figures_input(edges))
+
+
+def test_line_figures_fail_on_a_garbled_sub_code():
+    import line  # noqa: E402
+    edges = lb.run_plan()
+    edges[5].sub = lb.SUB_HALF                 # two half-unit edges at code 0, no quarter
+    with pytest.raises(ValueError):
+        line.figures(edges, synthetic_figures_input(edges))
+
+
+def test_line_figures_fail_when_fb0_weighs_nothing():
+    import line  # noqa: E402
+    edges = lb.run_plan()
+    res = synthetic_figures_input(edges)
+    sub1 = next(i for i, e in enumerate(edges) if e.role == "sub" and e.f == 1)
+    res["d2"][sub1] = D2_0                     # D2(1) = D2(0): no LSB to scale by
+    with pytest.raises(measure.MeasureError):
+        line.figures(edges, res)
+
+
+# ---- the loop bench's table: the sub-unit banks' segments (benches/loop.py) ----
+
+def test_table_schedule_puts_the_sub_codes_after_code_0():
+    import loop  # noqa: E402
+    sched = loop.table_schedule([0, 1, 2])
+    assert sched == [({loop.TABLE_AT}, 0), ({loop.TABLE_AT}, (0, 2)), ({loop.TABLE_AT}, (0, 1)),
+                     ({loop.TABLE_AT}, 1), ({loop.TABLE_AT}, 2)]
+    with pytest.raises(ValueError):
+        loop.table_schedule([1, 2])
+
+
+def test_table_measure_known_sub_weights(tmp_path, monkeypatch):
+    """A synthetic sweep of the table's form: the fine codes reach the fit without the sub
+    codes, and the sub-unit banks' weights come out as written, half first."""
+    import loop  # noqa: E402
+    path = tmp_path / "table.dat"
+    sched = loop.table_schedule([0, 1, 2])
+    write(path, sched, loop.TABLE_CYCLES)
+    monkeypatch.setattr(lb, "dat", lambda title: str(path))
+    tapd, tree, d2, sub = loop.table_measure(VDD, 1 / T, sched, "table")
+    assert tree == pytest.approx(TREE, abs=0.2e-12)
+    assert d2 == pytest.approx([d2_code(0), d2_code(1), d2_code(2)], abs=0.2e-12)
+    assert sub == pytest.approx([HALF[0], QUARTER[0]], abs=0.05e-12)
+    # a schedule without its sub codes fails
+    with pytest.raises(ValueError):
+        loop.table_measure(VDD, 1 / T, [x for x in sched if not isinstance(x[1], tuple)], "table")
+
+
+def test_table_json_writes_sub_ps_that_the_model_reads():
+    import loop  # noqa: E402
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+    from model import line as model_line  # noqa: E402
+    tapd = TAP0 + np.arange(64) * STEP
+    d2full = D2_0 + np.arange(64) * LSB
+    doc = loop.table_json([(1.8, tapd, TREE, d2full, np.array([HALF[0], QUARTER[0]]))], 800e6, "tt",
+                          "synthetic")
+    assert doc["tables"][0]["sub_ps"] == [1.6, 0.7]
+    assert doc["tables"][0]["fine_ps"][1] == pytest.approx(3.0)
+    assert list(model_line.LineTable(doc).sub()) == pytest.approx([1.6, 0.7])
+    with pytest.raises(ValueError):
+        loop.table_json([(1.8, tapd, TREE, d2full, np.array([HALF[0]]))], 800e6, "tt", "synthetic")
+
+
+def test_line_figures_take_the_lsb_from_the_sub_edges():
+    """fb0's weight for the sub-unit figures comes from the sub-unit edges (63, 1) and (63, 0),
+    not from the diagonal, whose edge (1, 1) here reads 0.5 ps long."""
+    import line  # noqa: E402
+    edges = lb.run_plan()
+    res = synthetic_figures_input(edges)
+    diag1 = next(i for i, e in enumerate(edges) if e.role == "diag" and e.f == 1)
+    res["d2"][diag1] += 0.5e-12
+    fig = dict(line.figures(edges, res)[0])
+    assert fig["fine_lsb0_ps"] == pytest.approx(LSB * 1e12, abs=1e-6)
+    assert fig["fine_half_lsb"] == pytest.approx(1.6 / 3, abs=1e-6)

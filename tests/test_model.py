@@ -20,11 +20,12 @@ TABLES = os.path.join(ROOT, "tests", "cases", "line_tables")
 
 def doc(entries=((1.80, 0.0),), coarse0=1000.0, dc=60.0, df=3.0, offset=0.0):
     """Straight-line table document: coarse_ps[c] = coarse0 + dc*c + extra, fine_ps[f] = df*f,
-    one entry per (vdd, extra)."""
+    calibration banks of 0.5 and 0.2 df, one entry per (vdd, extra)."""
     return {"source": "known-answer straight lines", "corner": "tt", "freq_mhz": 600,
             "offset_ps": offset,
             "tables": [{"vdd": v, "coarse_ps": [coarse0 + dc * c + x for c in range(64)],
-                        "fine_ps": [df * f for f in range(64)]} for v, x in entries]}
+                        "fine_ps": [df * f for f in range(64)],
+                        "sub_ps": [0.5 * df, 0.2 * df]} for v, x in entries]}
 
 
 # ---------------------------------------------------------------- the table
@@ -40,6 +41,12 @@ def test_straight_lines_known_answer():
     assert t.fine_crossing(10, 1661.5) == pytest.approx(20.5)  # linear between codes
     assert t.fine_crossing(10, 1599.0) is None                 # below the fine range at c = 10
     assert t.fine_crossing(10, 1790.0) is None                 # above it
+    # calibration banks: half 1.5 ps (bit 1), quarter 0.6 ps (bit 0), not swapped
+    assert t.delay(10, 20, s=2) == pytest.approx(1661.5)
+    assert t.delay(10, 20, s=1) == pytest.approx(1660.6)
+    assert t.delay(10, 20, s=3) == pytest.approx(1662.1)
+    with pytest.raises(line.TableError):
+        t.delay(10, 20, s=4)
 
 
 def test_supply_interpolation_between_and_beyond():
@@ -88,6 +95,10 @@ def garbled():
     d = doc(); del d["tables"][0]["vdd"]; bad.append(("entry without vdd", d))
     d = doc(); d["tables"][0]["vdd"] = -1.8; bad.append(("negative vdd", d))
     d = doc(); d["tables"][0]["fine"] = d["tables"][0].pop("fine_ps"); bad.append(("renamed field", d))
+    d = doc(); del d["tables"][0]["sub_ps"]; bad.append(("no calibration banks", d))
+    d = doc(); d["tables"][0]["sub_ps"] = [1.5]; bad.append(("one calibration bank", d))
+    d = doc(); d["tables"][0]["sub_ps"] = [1.5, -0.6]; bad.append(("negative bank", d))
+    d = doc(); d["tables"][0]["sub_ps"] = [1.5, "0.6"]; bad.append(("bank as text", d))
     return bad
 
 
@@ -191,6 +202,8 @@ def sel(c, two=False):
     ((sel(10, True), 63), (sel(11), 42), "carry"),     # +1 with F_cal 22
     ((sel(10), 0), (sel(9, True), 21), "borrow"),      # -1
     ((sel(10, True), 62), (sel(11), 42), "carry"),     # +2
+    ((sel(10), 30, 0), (sel(10), 30, 2), "sub"),       # calibration banks alone
+    ((sel(10), 30, 3), (sel(10), 30, 0), "sub"),
 ])
 def test_update_kinds_legal(before, after, kind):
     assert updates.update_kind(before, after, (22, None)) == (True, kind)
@@ -206,6 +219,8 @@ def test_update_kinds_legal(before, after, kind):
     ((sel(10, True), 63), (sel(11), 45)),           # carry of net +4
     ((sel(10), 30), ((1 << 10) | (1 << 12), 30)),   # two taps apart
     ((sel(10), 30), (0, 30)),                       # no tap
+    ((sel(10), 30, 0), (sel(10), 31, 2)),           # calibration banks with a fine move
+    ((sel(10), 30, 2), (sel(10, True), 30, 0)),     # calibration banks with a select change
 ])
 def test_update_kinds_illegal(before, after):
     ok, why = updates.update_kind(before, after, (22, None))

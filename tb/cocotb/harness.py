@@ -3,13 +3,14 @@
 Rules
   - The logic is always the RTL in Icarus. The harness plays the line, spine, detector and
     retimer by the model's equations (model/loop.py) and reads the logic only through its
-    ports: csel, fcode, lock, lol and the register port.
+    ports: csel, fcode, fsub, lock, lol and the register port.
   - clk_log is driven at f_ref / 8 (one update per clk_log cycle). The harness acts once per
     cycle, at the falling edge, inside the half cycle where code_reg applies the codes written at
     the rising edge before (dll_ctrl's header). There it
-      reads csel and fcode: c = the lowest selected tap (the tap the rising edge follows; a
-        two-hot select {c, c+1} is half of a coarse move), f = fcode;
-      takes V = supply(t), D = table.delay(c, f, V), the detector's decision on the skew, and
+      reads csel, fcode and fsub: c = the lowest selected tap (the tap the rising edge follows;
+        a two-hot select {c, c+1} is half of a coarse move), f = fcode, s = fsub (the fine
+        line's calibration banks);
+      takes V = supply(t), D = table.delay(c, f, V, s), the detector's decision on the skew, and
         drives dec with the decision on the codes of L = 2 updates before (model/loop.py), so that
         the decision on the code written at slot k reaches the logic at slot k + 3;
       drives the register port for the next rising edge: a write or read that a case asked
@@ -18,7 +19,7 @@ Rules
   - Every update is checked for its kind (architecture, section 3, dll_carry; design review D4,
     P2): no change; a select change that leaves the rising edge's tap and the fine code alone
     (half of a coarse move); a coarse tap with the fine code unchanged; a fine move of at most
-    F_MAX codes with the selects unchanged; or a carry (c + 1, fine down) or borrow (c - 1, fine
+    F_MAX codes with the selects unchanged; a change of the calibration banks alone; or a carry (c + 1, fine down) or borrow (c - 1, fine
     up) whose net change, with the logic's F_cal, is 1 or 2 fine steps in the direction of the
     coarse move. Selects must be one-hot or adjacent two-hot. Anything else is counted as a
     violation with its update. (The upd protocol is the Icarus bench's, tb/test_dll_ctrl.sv.)
@@ -30,11 +31,12 @@ gear; bits that a register block without them lacks read 0):
   0x0 CTRL     [0] EN run the sequencer (reset 1) [1] FREEZE [2] OVR codes walk to OVR_CODE
                [5:4] KSEL, K after lock = 1 << KSEL (reset 2) [6] CAL write 1 starts a calibration
                [7] TRACK_ONLY start straight in fine tracking from the present codes
-  0x1 OVR_CODE [5:0] fine [13:8] coarse     0x2 CODE RO [5:0] fine [13:8] coarse [15] MOVE
+  0x1 OVR_CODE [5:0] fine [13:8] coarse     0x2 CODE RO [5:0] fine [7:6] calibration banks
+                                            [13:8] coarse [15] MOVE
   0x3 FCAL     [5:0] F_cal                  0x5 SEARCH [5:0] C_LO [13:8] C_HI
   0x4 STATUS   [0] LOCK [1] LOL [2] LOL_SEEN (W1C) [3] AT_END [4] TRIM_FAIL [5] SEARCH_FAIL
                [10:8] STATE (0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override)
-  0x6 CALRES   RO [5:0] f0 [13:8] f1
+  0x6 CALRES   RO [7:0] q0 [15:8] q1: the two crossings in quarter fine steps
 CTRL words written: EN | OVR | KSEL (walk to OVR_CODE), EN | TRACK_ONLY | KSEL (track from the
 present codes), EN | CAL | KSEL (calibrate), and the word in force with FREEZE added and taken
 away.
@@ -58,7 +60,7 @@ LOCK_B, LOL_B, LOL_SEEN_B, AT_END_B, TRIM_FAIL_B, SEARCH_FAIL_B = (1 << i for i 
 
 POLL = (STATUS, FCAL)
 
-Sample = collections.namedtuple("Sample", "k t_us c two f v d_ps e_ps n dec lock lol")
+Sample = collections.namedtuple("Sample", "k t_us c two f v d_ps e_ps n dec lock lol sub")
 
 
 def ctrl(*bits, ksel=KSEL_RST):
@@ -200,6 +202,7 @@ class Bench:
         t_us = get_sim_time("fs") * 1e-9
         m = d.csel.value.to_unsigned()
         f = d.fcode.value.to_unsigned()
+        sub = d.fsub.value.to_unsigned()
         lock = int(d.lock.value)
         lol = int(d.lol.value)
         if self._reading is not None:
@@ -217,7 +220,7 @@ class Bench:
         c = low_tap(m)
         two = m != (m & -m)
         v = self.supply(t_us)
-        dps = self.table.delay(c, f, v)
+        dps = self.table.delay(c, f, v, sub)
         n_near = mloop.nearest_n(dps, self.t_ps, self.table.offset_ps)
         pd = mloop.decision(mloop.skew(dps, n_near, self.t_ps, self.table.offset_ps), self.t_ps)
         if self._pipe is None:
@@ -233,13 +236,13 @@ class Bench:
         self._lock, self._lol = lock, lol
         n = self.n_ref if self.n_ref is not None else n_near
         e = mloop.skew(dps, n, self.t_ps, self.table.offset_ps)
-        self.samples.append(Sample(k, t_us, c, two, f, v, dps, e, n, pd, lock, lol))
+        self.samples.append(Sample(k, t_us, c, two, f, v, dps, e, n, pd, lock, lol, sub))
         if self._prev is not None:
-            ok, kind = update_kind(self._prev, (m, f), (self.fcal, self.fcal_prev))
+            ok, kind = update_kind(self._prev, (m, f, sub), (self.fcal, self.fcal_prev))
             self.kinds[kind if ok else "illegal"] += 1
             if not ok:
                 self.kind_errors.append((k, kind))
-        self._prev = (m, f)
+        self._prev = (m, f, sub)
         self._drive_port()
 
     def _drive_port(self):

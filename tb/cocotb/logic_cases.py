@@ -14,7 +14,8 @@ Every case also checks the kind of every update (harness.py) and fails on any il
 lock_reset_600, lock_reset_800 (tt): reset, then the logic's own path with no register write.
   Lock rises within LOCK_MAX updates; STATE passes search, calibrate, acquire, track in that
   order; N is the smallest that fits with the margins of architecture, section 6; F_cal is within
-  +-0.5 of the table's value at the two coarse codes the calibration used; for HOLD updates after
+  +-3/4 (dll_cal's bound) and +-0.5 (architecture, section 4) of the table's value at the two
+  coarse codes the calibration used; for HOLD updates after
   lock the skew stays within +-(L + 1) fine steps (band from the table about the lock code), the
   fine code moves both ways, lock holds and lol stays low.
 trim_fail_short_fine (tt, fine span 0.8 coarse step, 600 MHz; design review R8): from reset,
@@ -23,8 +24,9 @@ trim_fail_short_fine (tt, fine span 0.8 coarse step, 600 MHz; design review R8):
 cal_every_phase (tt, 800 and 750 MHz; R6, S3): locked at K = 1 from a preset, the dither's
   period P is measured from two of its turns (lowest points); then, for j = 0 .. P - 1, locked
   again, a calibration is started j updates after a turn (every phase of the limit cycle), with
-  F_cal first written off by +5. Each must start and finish, set F_cal within +-0.5 of the
-  table's value at the two coarse codes it used, and equal to |f0 - f1| of CALRES; the starts
+  F_cal first written off by +5. Each must start and finish, set F_cal within +-3/4 and
+  +-0.5 of the table's value at the two coarse codes it used, and equal to |q0 - q1| / 4 rounded to nearest
+  (halves up) from CALRES's crossings in quarter steps; the starts
   must cover every code of the limit cycle. At 800 MHz the lock code's fine code lies below 32
   (the second crossing at c - 1), at 750 MHz above (c + 1).
 supply_ramp_ss (ss, the table at 1.80 and 1.71 V, 600 MHz, loop latency 3 as measured at ss;
@@ -224,6 +226,9 @@ async def _lock_reset(dut, chk, f_mhz):
         "lock holds and lol stays low after lock")
     if len(cal_codes) == 2 and cal_codes[1] == cal_codes[0] + 1:
         ft = loop.f_cal_true(table, cal_codes[0], cal_codes[1], s.n, b.t_ps)
+        chk(ft is not None and abs((fcal & 63) - ft) < 0.75,
+            f"F_cal {fcal & 63} within +-3/4 of the table's {ft if ft is None else round(ft, 2)}"
+            f" at coarse {cal_codes} (dll_cal's bound)")
         chk(ft is not None and abs((fcal & 63) - ft) <= 0.5,
             f"F_cal {fcal & 63} within +-0.5 of the table's {ft if ft is None else round(ft, 2)}"
             f" at coarse {cal_codes}")
@@ -260,6 +265,7 @@ async def trim_fail_short_fine(dut, chk):
     dc = (t["coarse_ps"][-1] - t["coarse_ps"][0]) / 63
     k = 0.8 * dc / t["fine_ps"][-1]
     t["fine_ps"] = [x * k for x in t["fine_ps"]]
+    t["sub_ps"] = [x * k for x in t["sub_ps"]]     # the calibration banks shrink with the units
     doc["source"] += f" Fine line scaled by {k:.4f} to span 0.8 coarse step."
     table = line.LineTable(doc, "tt, short fine line")
     b = Bench(dut, table, 600.0)
@@ -287,9 +293,9 @@ async def cal_every_phase(dut, chk):
         await b.start()
         # the limit cycle at K = 1: its period from two turns of the dither, its codes
         got = await lock_from_preset(b, chk, ksel=0)
-        t1 = got and await b.until(_turned, CYCLE_MAX)
+        t1 = got and await b.until(h.turned_up, CYCLE_MAX)
         k1 = b.last.k
-        t2 = t1 and await b.until(_turned, CYCLE_MAX)
+        t2 = t1 and await b.until(h.turned_up, CYCLE_MAX)
         if not chk(t2 is not None and got is not None,
                    f"{f_mhz:.0f} MHz: locked at K = 1, the dither turns twice within "
                    f"{CYCLE_MAX} updates each"):
@@ -301,7 +307,7 @@ async def cal_every_phase(dut, chk):
         for j in range(period):
             # from lock, a turn of the dither, then j updates: phase j of the limit cycle
             got = await lock_from_preset(b, chk, ksel=0)
-            turn = got and await b.until(_turned, CYCLE_MAX)
+            turn = got and await b.until(h.turned_up, CYCLE_MAX)
             if not chk(turn is not None, f"{f_mhz:.0f} MHz phase {j}: locked, the dither turns"):
                 continue
             await b.step(j)
@@ -321,16 +327,20 @@ async def cal_every_phase(dut, chk):
             await b.step(4)
             fcal = (await b.read(h.FCAL)) & 63
             res = await b.read(h.CALRES)
-            f0, f1 = res & 63, (res >> 8) & 63
+            q0, q1 = res & 255, (res >> 8) & 255
             used = sorted({x.c for x in b.samples[k_cal:] if _state_at(b, x.k) == h.ST_CAL})
             ft = None
             if len(used) == 2 and used[1] == used[0] + 1:
                 ft = loop.f_cal_true(table, used[0], used[1], s.n, b.t_ps)
+            chk(ft is not None and abs(fcal - ft) < 0.75,
+                f"{f_mhz:.0f} MHz phase {j}: F_cal {fcal} within +-3/4 of the table's "
+                f"{'?' if ft is None else f'{ft:.2f}'} at coarse {used} (dll_cal's bound)")
             chk(ft is not None and abs(fcal - ft) <= 0.5,
                 f"{f_mhz:.0f} MHz phase {j}: F_cal {fcal} within +-0.5 of the table's "
                 f"{'?' if ft is None else f'{ft:.2f}'} at coarse {used} (written {wrong} before)")
-            chk(fcal == abs(f0 - f1), f"{f_mhz:.0f} MHz phase {j}: F_cal {fcal} = |f0 - f1| "
-                                      f"= |{f0} - {f1}|")
+            chk(fcal == (abs(q0 - q1) + 2) // 4,
+                f"{f_mhz:.0f} MHz phase {j}: F_cal {fcal} = |q0 - q1| / 4 rounded "
+                f"= |{q0} - {q1}| / 4 (quarter steps)")
             notes.append(f"{f_mhz:.0f}:{fcal}")
         chk(cycle <= starts, f"{f_mhz:.0f} MHz: the starts {sorted(starts)} cover the limit "
                              f"cycle's codes {sorted(cycle)} (period {period} updates)")

@@ -18,11 +18,11 @@ CASES = [
     "freeze",
 ]
 
-_FCAL = ("dll_cal finds each crossing to a whole fine step, so |F_cal - F| < 1; +-0.5 "
-         "(architecture, section 4, design review S3) needs each crossing to half a step, which "
-         "the fine line's codes do not give (dll_cal's header: a half-unit calibration bank)")
 KNOWN_MISSES = {
-    "lock_reset_600": "F_cal 17 against the table's 17.8 at coarse 4 and 5: " + _FCAL,
     "cal_every_phase": "at 750 MHz F_cal 23 against the table's 22.47 at coarse 19 and 20, at "
-                       "every phase: " + _FCAL,
+                       "every phase: within dll_cal's bound of 3/4, not within +-0.5. The "
+                       "crossings are found to a quarter of the calibration banks' weights, and "
+                       "the tt table's fine steps there differ (59 -> 60: 3.31 ps, 36 -> 37: "
+                       "2.19 ps, against a half bank of 1.38 ps), so D / 4 = 22.75 rounds to 23; "
+                       "the fine line's DNL (design review D7) is to be cut below one step",
 }
