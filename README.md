@@ -5,7 +5,8 @@ A digital deskew delay-locked loop in SKY130 at 1.8 V ±5 % and -40 to 125 °C. 
 the reference edge. A CMOS receiver, driven through 50 Ω, feeds a 64-cell coarse line of
 inverter pairs with a balanced, one-hot NAND2 tap tree, then a fine line that interpolates one
 coarse step with binary-weighted switched MIM capacitors (four cascaded nodes, 63 units on
-nfet_01v8_lvt switches), then a T-shaped spine to four leaves of 100 fF. A balanced D-flip-flop
+nfet_01v8_lvt switches, and half- and quarter-unit banks that only the calibration switches),
+then a T-shaped spine to four leaves of 100 fF. A balanced D-flip-flop
 bang-bang detector compares the received reference with the far leaf through identical feeders;
 a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic: the start-up sequencer
 with its coarse search, the calibration of the carry point (with trim failure), fine tracking
@@ -32,34 +33,36 @@ transistors at the same corner, the RTL in the loop); none comes from an extract
 not yet met or not yet built are listed in `signoff/pending`.
 
 Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
-298bd74. Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`.
+7371af9. Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.42 / 4.42 | 5.86 / 5.86 | 3.42 / 3.42 | schematic | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.77 / 2.77 | 3.18 / 3.17 | 2.07 / 2.06 | schematic | met |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.76 / 2.76 | 3.17 / 3.17 | 2.06 / 2.06 | schematic | met |
 | lock from two fine steps off, 800 MHz, K = 1 (reference cycles) | ≤ 64 | 51 | 52 | 51 | schematic | met |
-| static skew after lock (ps) | ±40 | 4.7 | 15.1 | 2.3 | schematic | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 5.97 | 8.22 | 7.47 | model | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −28.8 / 50.2, 0 | – | model | met |
-| logic bench around the model (failures) | 0 | 6 (this commit; 2 in the sign-off run, before the Icarus known misses were counted) | – | – | model + RTL | unmet (F_cal to a whole fine step) |
+| static skew after lock (ps) | ±40 | 4.4 | 14.5 | 2.3 | schematic | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 7.11 | 9.37 | 8.66 | model | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −34.3 / 49.5, 0 | – | model | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL | unmet (F_cal within 3/4, not ±0.5, at one case) |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | RTL | met |
 | every other row | | | | | | not built yet, pending |
 
 Lock is counted from the preset's arrival (the second update pulse) until the skew has crossed
 zero and stays within ±(L + 1) fine steps of its lock point to the end of the 112-cycle run (L,
 the loop's latency in updates: 2 at tt and ff, 3 at ss); the bench also checks that the skew
-first reads the preset's offset from its own table (within 0.1 ps at every corner) and that the
+first reads the preset's offset from its own table (within 0.4 ps at every corner) and that the
 fine code then moves both up and down. The static skew is the mean over the locked cycles.
 The supply step: the model at ss with the loop latency of three updates that the transistor loop
-shows there, the step started at 16 phases of the dither (model/run.py on the sign-off run's ss
-table, and `signoff sim ... model --corner ss` on this commit; the sign-off run itself, latency two and one phase: −15.0 /
-49.7 ps). The logic bench's six failures are the calibration's F_cal, found to a whole fine step
-where the plan asks ±0.5 (four cases, `doc/failures/calibration-half-step.md`), and the lock
-dither at a loop latency of four, which the transistor loop has not shown.
+shows there, the step started at 16 phases of the dither. The calibration finds each crossing to
+a quarter fine step with the fine line's half- and quarter-unit banks and rounds F_cal to the
+nearest whole step (|F_cal − F| < 3/4); the logic bench's one failure is a case where that
+lands 0.53 step from the table's ratio, because the fine line's DNL makes the quarter steps
+uneven there (`doc/failures/calibration-half-step.md`, design review B1 and D7).
 
-The sign-off run took 89.7 minutes wall on 8 cores and ended SIGNOFF OPEN (both planted faults caught); the line, loop and model benches are over
-their CPU budgets (datasheet, and `signoff/pending`).
+The sign-off run took 111.3 minutes wall on 8 cores (405 CPU-minutes; the three faults, run one
+after the other, took 46 of them) and ended SIGNOFF OPEN (all three planted faults caught); the
+line, loop and model benches and the two circuit faults are over their CPU budgets (datasheet,
+and `signoff/pending`).
 
 ## Set-up and use
 

@@ -6,36 +6,40 @@ thread, trap integration, largest step T/200) and the model (the sampled z-domai
 that its bench measures on transistors at the same corner, the logic's RTL in the loop). None
 comes from an extracted layout: the fine line is not drawn yet.
 
-Runs: "sign-off run" is `.ci/run` on a clean clone of commit 298bd74 (`signoff run -j 6
-signoff/deskew.toml`, 8 cores, CI=true, empty HOME); later commits change the model's supply step
-(latency 3 at ss, 16 phases), the loop bench's lock band at ss (L = 3), the logic bench's count
-and text; the figures they move are given with the run that made them. Other runs are named as
-`signoff sim CONFIG BENCH --corner C` with the tree they ran on.
+Runs: "sign-off run" is `.ci/run` on a clean clone of commit 7371af9 (`signoff run -j 6
+signoff/deskew.toml`, 8 cores, CI=true, empty HOME); "the earlier sign-off run" is the same on
+commit 298bd74. Other runs are named as `signoff sim CONFIG BENCH --corner C` with the tree they
+ran on.
 
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
 ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
-The sign-off run took 89.7 minutes wall (5,382 s: the tests, then the benches side by side for
-62 minutes, led by the loop bench, then the two faults for 27 minutes, led by the line bench's
-reruns at three corners): within CI's 120 minutes, over the plan's 75. It ended SIGNOFF OPEN:
-every row that failed is on the pending list, and both faults were caught (the fine line without
-its multipliers: fine_span 0.67 / 0.77 / 0.50 at tt / ss / ff, against 1.25; dll_lock's flags
-without reset: 3 unknown outputs).
+The sign-off run took 111.3 minutes wall (6,678 s; 405 CPU-minutes: the tests, then the benches
+side by side for 64.4 minutes, led by the loop bench at ff, then the three faults one after the
+other for 46.2 minutes: the line bench at three corners with the fine line's banks lacking their
+multipliers, the model bench at ss with the unit plates at the least MIM width, the logic bench
+with dll_lock's flags out of reset): within CI's 120 minutes, over the plan's 75 (the earlier
+sign-off run, two faults: 89.7 minutes). It ended SIGNOFF OPEN: every row that failed is on the
+pending list, and all three faults were caught (fine_span 0.51 to 0.77 coarse steps against
+1.25; supply_step_lock 14 drops against 0, with the skew through the step at −1,162 / 68.0 ps;
+reset_unknowns 3 against 0).
 
 CPU seconds of each bench a corner (sign-off run; one ngspice thread each, several benches side
 by side on 8 cores), against architecture section 8's budgets:
 
 | bench | budget (CPU min) | tt | ss | ff |
 |---|---|---|---|---|
-| line (one ngspice process) | 15 | 1,359 | 1,356 | 1,449 |
-| loop (table deck + transistor run) | 35 | 3,537 (839 + 2,698) | 3,504 (847 + 2,658) | 3,679 (864 + 2,815) |
-| model (table decks + model) | 8 | 753 | 1,456 (two table decks) | 773 |
-| logic (Icarus bench and cocotb bench, no corner) | 15 with flow | 24 | – | – |
+| line (one ngspice process) | 15 | 1,475 | 1,443 | 1,607 |
+| loop (table deck + transistor run) | 35 | 3,682 (829 + 2,853) | 3,602 (800 + 2,801) | 3,794 (815 + 2,979) |
+| model (table decks + model) | 8 | 839 | 1,615 (two table decks) | 869 |
+| logic (Icarus bench and cocotb bench, no corner) | 15 with flow | 39 | – | – |
+| fault fine_banks_without_multiplier (line bench) | 5 | 1,254 | 1,254 | 1,509 |
+| fault fine_units_at_least_plate (model bench, ss only) | 5 | – | 1,165 | – |
 
-Over budget: line (about 23 minutes a corner), loop and model (their table decks; listed in
-`signoff/pending`). ngspice's set-up is no longer the cost: the kit defines each transistor as a
+Over budget: line (about 25 minutes a corner), loop and model (their table decks), and the two
+circuit faults (listed in `signoff/pending`). ngspice's set-up is no longer the cost: the kit defines each transistor as a
 subcircuit holding every model bin (48 for nfet_01v8), ngspice copies all of them into every
 instance and searches the copies by name when it bins a device, so set-up grew with the square of
 the device count; in its hsa mode (set in every run folder's `.spiceinit` by
@@ -56,21 +60,29 @@ the edge has passed its node).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.420 / 4.420 | 5.856 / 5.856 | 3.421 / 3.421 |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.77 / 2.77 | 3.18 / 3.17 | 2.07 / 2.06 |
-| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.319 | 1.832 | 0.992 |
-| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 67.2, 67.1–67.4 | 88.5, 88.4–88.6 | 52.6, 52.1–52.9 |
-| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.26 / 0.09 | 0.19 / 0.04 | 0.82 / 0.47 |
-| fine LSB, span at 800 MHz (ps) | plan 2.5–4 at tt | 2.96, 186.3 | 4.46, 281.2 | 1.73, 109.2 |
-| fine DNL, largest over all 63 steps (LSB) | plan ≤ 1 (D7) | 1.59 (31→32) | 1.39 (31→32) | 1.61 (31→32) |
-| DNL at bit 4 (15→16, 47→48) / bits 0–3, largest (LSB) | plan ≤ 1 | 1.13 / 0.17 | 1.31 / 0.24 | 0.47 / 0.29 |
+| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.420 / 4.420 | 5.855 / 5.855 | 3.421 / 3.421 |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.76 / 2.76 | 3.17 / 3.17 | 2.06 / 2.06 |
+| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.322 | 1.836 | 0.993 |
+| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 67.2, 67.1–67.4 | 88.5, 88.4–88.6 | 52.6, 52.1–53.0 |
+| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.29 / 0.10 | 0.19 / 0.04 | 0.87 / 0.50 |
+| fine step (span / 63), span at 800 MHz (ps) | plan 2.5–4 at tt | 2.95, 186.1 | 4.46, 280.8 | 1.73, 109.2 |
+| fine DNL, largest over all 63 steps (LSB) | plan ≤ 1 (D7) | 1.68 (31→32) | 1.48 (31→32) | 1.74 (31→32) |
+| DNL at bit 4 (15→16, 47→48) / bits 0–3, largest (LSB) | plan ≤ 1 | 1.24 / 0.16 | 1.41 / 0.23 | 0.51 / 0.24 |
+| calibration banks at fine 0: half / quarter, in fb0's weight (fb0 at fine 0, ps) | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.54 / 0.25 (2.44) | 0.57 / 0.24 (3.42) | 0.53 / 0.27 (1.46) |
+| the same at fine 15 (node 4's other banks on) | – | 0.54 / 0.27 | 0.62 / 0.28 | 0.52 / 0.25 |
 | whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | – | 2 / 1 | 2 / 2 | 2 / 1 |
 
 - Range is D(63, 63) − D(0, 0) from rx_out to the far leaf; the fine span is D2(63) − D2(0)
-  over the largest of the 63 coarse steps (row fine_span). The fine span at ff, 2.07 coarse
+  over the largest of the 63 coarse steps (row fine_span). The fine span at ff, 2.06 coarse
   steps, is below the plan's 2.2 at cap low (architecture section 4: every lock phase has both
   calibration crossings only above 2).
-- With code_reg's loads the coarse step grew from 61.9 to 67.2 ps at tt and the MSB's step
+- The calibration banks (half and quarter unit, on node 4, switched only by the calibration)
+  are weighed on seven edges at coarse 63 before the diagonal: fine 0 alone, with each bank,
+  fine 1, then fine 15 alone and with each bank. Against the earlier sign-off run the line's
+  other figures moved by the banks' off loads and the wider ck4 inverter (1.5/3 µm for six
+  code_reg cells): the largest DNL from 1.59 / 1.39 / 1.61 to 1.68 / 1.48 / 1.74 LSB (step
+  31→32), the fine span by −0.01 coarse step.
+- With code_reg's loads (since commit 298bd74) the coarse step grew from 61.9 to 67.2 ps at tt and the MSB's step
   31→32 fell from 3.45 to 1.59 LSB (code_reg's drivers are weaker than the kit buffers the
   earlier line bench used). The DNL is still above one LSB at bits 5 and 4 (design review D7,
   pending with the fine line's resizing).
@@ -93,15 +105,16 @@ on the banks, the fine delay at 14 codes fitted to all 64 (`benches/loop.py`).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| whole periods N, lock code (coarse, fine) from the table | – | 2, (16, 35) | 2, (6, 31) | 1, (4, 28) |
-| fine table: largest miss at the check codes 24 and 40 (ps) | – | 0.08 | 0.35 | 0.12 |
-| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 33; −6.0 / −5.9 | 29; −10.1 / −10.2 | 26; −4.1 / −4.0 |
-| fine codes visited after the preset | – | 34..38 | 30..35 | 27..31 |
+| whole periods N, lock code (coarse, fine) from the table | – | 2, (16, 34.25) | 2, (6, 30.60) | 1, (4, 27.34) |
+| fine table: largest miss at the check codes 24 and 40 (ps) | – | 0.01 | 0.35 | 0.40 |
+| table: calibration banks, half / quarter at fine 0 (ps) | – | 1.33 / 0.60 | 1.98 / 0.84 | 0.79 / 0.40 |
+| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 32; −5.9 / −5.8 | 29; −6.6 / −6.8 | 25; −4.2 / −3.8 |
+| fine codes visited after the preset | – | 33..37 | 30..33 | 26..30 |
 | lock_cycles (rows lock_tt and lock) | ≤ 64 | 51 | 52 | 51 |
-| band about the lock point, ±(L + 1) fine steps (ps) | – | ±8.0 (L = 2) | ±15.9 (L = 2) | ±5.0 (L = 2) |
-| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.70 | 15.11 | 2.34 |
-| settled dither, peak to peak (ps), over cycles | – | 5.9, 36 | 11.2, 35 | 3.3, 37 |
-| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 458 | 319 | 537 |
+| band about the lock point, ±(L + 1) fine steps (ps) | – | ±10.8 (L = 2) | ±20.3 (L = 3) | ±4.8 (L = 2) |
+| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.42 | 14.49 | 2.25 |
+| settled dither, peak to peak (ps), over cycles | – | 5.9, 36 | 3.5, 35 | 3.3, 37 |
+| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 454 | 312 | 537 |
 
 - Lock figures (architecture section 7): counted from the preset's arrival, the second update
   pulse (code_reg's fine cells take a code only once the first update has cleared its selects
@@ -115,13 +128,11 @@ on the banks, the fine delay at 14 codes fitted to all 64 (`benches/loop.py`).
   code changed (behind code_reg's drivers an edge 0.54 ns after 31 → 32 read 2.6 ps long), and
   the fit adds the pairwise weight of node 4's bits.
 - Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at ss
-  (`doc/failures/loop-latency-ss.md`). The sign-off run's band used L = 2 at every corner; this
-  datasheet's commit uses L = 3 at ss: `signoff sim signoff/deskew.toml loop --corner ss` on it
-  gives a band of ±20.2 ps, lock_cycles 52 and skew 15.11 ps, unchanged (3,396 CPU s). At ss the run ends inside the first dither
-  period.
-- The logic of commit 298bd74 (search, calibration, gear, new lock rule) tracks the preset with
-  the same ±1 steps as the first loop's logic: the figures at tt equal those of the run on
-  commit 7b8029d (lock 51 cycles, skew 4.70 ps).
+  (`doc/failures/loop-latency-ss.md`); the band uses L = 3 at ss.
+- Against the earlier sign-off run (commit 298bd74: skew 4.70 / 15.11 / 2.34 ps, lock 51 / 52 /
+  51 cycles) the calibration banks' off loads and the wider ck4 inverter moved the table by
+  about a fine step, the lock codes with it, and the skew by less than 0.7 ps; the preset reads
+  within 0.4 ps of the table at every corner. The banks stay off in this run (no calibration).
 - The lock transient at tt is `doc/lock_transient.png`.
 
 ## Model (bench `model`, 600 MHz)
@@ -136,46 +147,53 @@ C_LO = 3, calibration, fine acquisition at K = 1, lock), no register write.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| table: tap step (ps), D(0, 0) (ns), fine span (ps) | – | 67.3, 1.321, 186.1 | 88.6, 1.834, 281.0 (1.80 V: 82.0, 1.691, 259.3) | 52.7, 0.994, 108.7 |
-| lock from reset (µs), row lock_time | ≤ 30 | 5.97 | 8.22 | 7.47 |
-| codes at lock (coarse, fine), N, F_cal | – | (4, 26), 1, 21 | (16, 18), 2, 20 | (12, 23), 1, 30 |
-| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −15.0 / 49.7 | – |
+| table: tap step (ps), D(0, 0) (ns), fine span (ps) | – | 67.3, 1.323, 186.1 | 88.6, 1.837, 280.7 (1.80 V: 82.0, 1.695, 259.2) | 52.7, 0.996, 108.1 |
+| table: calibration banks, half / quarter at fine 0 (ps) | – | 1.19 / 0.55 | 1.99 / 0.84 (1.80 V: 1.83 / 0.73) | 0.86 / 0.43 |
+| lock from reset (µs), row lock_time | ≤ 30 | 7.11 | 9.37 | 8.66 |
+| codes at lock (coarse, fine), N, F_cal | – | (4, 25), 1, 22 | (16, 20), 2, 20 | (12, 22), 1, 30 |
+| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −34.3 / 49.5 | – |
 | lock drops in the step, row supply_step_lock | 0 | – | 0 | – |
 
 - The model runs with the loop latency that the transistor loop shows: two updates at tt and
-  ff, three at ss (`doc/failures/loop-latency-ss.md`). The sign-off run's model used two at every
-  corner and started the supply step at one phase of the dither. This datasheet's commit runs three at
-  ss and starts the step at 16 phases, one update apart (each followed by a step back to 1.80 V
-  and relock): `signoff sim signoff/deskew.toml model --corner ss` on this datasheet's commit, −28.8 /
-  50.2 ps, no lock drop, lock from reset 8.22 µs (the same figures as model/run.py on the sign-off
-  run's ss table at latency 3; at latency 2 the 16 phases give −20.3 / 58.3 ps). That run's CPU:
-  1,603 s.
+  ff, three at ss (`doc/failures/loop-latency-ss.md`), and starts the supply step at 16 phases of
+  the dither, one update apart (each followed by a step back to 1.80 V and relock); the worst
+  phase gave −34.3 / 49.5 ps (−28.8 / 50.2 ps on commit ace59cb, before the calibration banks
+  and the 2-code step's change from 8 to 9 same-sign decisions).
+- Lock from reset is 1.1 to 1.2 µs longer than on commit ace59cb (5.97 / 8.22 / 7.47 µs): the
+  calibration takes four more trials (the two sub-step trials at each coarse code).
 - F_cal is the calibration's own measure of the code distance of one coarse step where it
-  calibrated: at tt 21 codes span the heavy 31→32 step there.
+  calibrated, rounded from crossings found to a quarter step.
 
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
 Sign-off run (no corner).
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
-- The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps
-  and a periodic detector): 215 checks pass, 4 known misses printed: the lock dither at a loop
-  latency of 4 (the 2-code step enters a dither whose same-sign runs, 2L + 1 = 9 decisions,
-  pass 8: ±9.6 steps against ±5) and F_cal at F = 22.25 and 22.75 (23 and 22, not within ±0.5).
-- The cocotb bench around the model (typed-in line tables from the line bench of the sign-off
-  run on commit 7b8029d, in `tests/cases/line_tables/`): 10 cases, 8 pass; lock_reset_600 and
-  cal_every_phase fail on the same F_cal rule (17 against 17.8; 23 against 22.47). Passing:
-  lock from reset at 800 MHz (6.44 µs), trim_fail with a fine line shorter than a coarse step
-  (356 updates), the supply ramp at ss (−19.9 / 41.6 ps, latency 3), slews from 30 steps off at
-  K = 1 and 4 with lock low until the crossing, override walks with the kind of every update
-  checked, loss of lock and restart, freeze.
+- The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps,
+  the calibration banks at a half and a quarter step, and a periodic detector): 221 checks pass,
+  no known miss. F_cal is exact for the stand-in at F = 22, 22.25, 22.5, 22.75, 23, 15.5 and 28
+  at four phases within a fine step each (within ±0.5, and the stated bound 3/4); the lock
+  dither at a loop latency of 4 stays within ±5 steps (±4.6) now that the 2-code step starts
+  after 9 same-sign decisions (design review B2; with 8 it widened the dither to ±9.6).
+- The cocotb bench around the model (line tables typed in from the line bench of the earlier
+  run on commit 7b8029d, with the calibration banks' weights from the line bench's development runs on this tree, in
+  `tests/cases/line_tables/`): 10 cases, 9 pass. cal_every_phase misses at 750 MHz: F_cal 23
+  against the table's 22.47 at every phase of the limit cycle, within dll_cal's bound of 3/4
+  but not ±0.5 (the table's fine steps at the two crossings, 3.31 and 2.19 ps, against a half
+  bank of 1.38 ps; design review B1, D7). Passing: lock from reset at 600 MHz (F_cal 18 against
+  17.8) and 800 MHz, trim_fail with a fine line shorter than a coarse step (398 updates), the
+  supply ramp at ss (−20.9 / 41.6 ps, latency 3), slews from 30 steps off at K = 1 and 4 with
+  lock low until the crossing, override walks with the kind of every update checked (the
+  calibration banks change only in updates of their own), loss of lock and restart, freeze.
 - Row logic_bench counts the failed cocotb cases and the Icarus bench's failures and known
-  misses: 2 in the sign-off run (which counted the cocotb cases and Icarus failures only); 6 in
-  this datasheet's commit. Unmet: F_cal is found to a whole fine step (`doc/failures/calibration-half-step.md`).
+  misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`).
+- The case cal_every_phase crashed from commit 1f75d8e to ace59cb on a renamed helper and was
+  printed as its listed miss (`doc/failures/logic-bench-case-crash.md`); it runs again, and a
+  listed case that crashes is no longer printed as its miss.
 - A planted slip (`tests/faults/lock_flags_without_reset.patch`: dll_lock's lock and lol flops
-  left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset (sign-off run: 3 unknown outputs).
-- Synthesis, generic cells, no kit flow (`yosys -p "read_slang rtl/*.sv --top dll_ctrl; synth
-  -top dll_ctrl; stat"`, tree of commit 298bd74): 1,964 cells, 296 flops, no latch. The kit's
-  OpenROAD flow is not built (pending).
+  left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset.
+- Synthesis, generic cells, no kit flow (`yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top
+  dll_ctrl; synth -top dll_ctrl; stat"` without dll_kind_chk, tree of commit 7371af9): 2,035
+  cells, 306 flops, no latch. The kit's OpenROAD flow is not built (pending).
 
 ### Register map (dll_regs; reset values in brackets)
 
@@ -199,8 +217,8 @@ edge where we is high, a read latches rdata at the edge where re is high.
 | rx | inverter input stage, taper, kit clkbuf_16 (the leaf buffer, R1), 95 fF MIM replica load | 44 |
 | coarse_line | 64 inverter-pair cells, dummy end load | 260 |
 | tap_tree | one-hot NAND2 gating, 6-level symmetric NAND2 merge tree (R2, R5) | 886 |
-| fine_line | four MIM nodes with restorers, 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches | 31 |
-| code_reg | per-bit latch written inside its taps' window, update pulse from tap0 (R3) | 1,416 |
+| fine_line | four MIM nodes with restorers, 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks | 33 |
+| code_reg | per-bit latch written inside its taps' window, update pulse from tap0 (R3) | 1,456 |
 | spine | kit clkbuf_8 root and branches, clkbuf_16 leaves, met4 trunk, branches and stubs | 280 |
 | feed | clkbuf_8, 875 µm return-wire replica, clkbuf_2 (one subcircuit on both sides) | 26 |
 | pd | six-NAND balanced D flip-flop with dummies | 36 |
