@@ -202,7 +202,9 @@ module dll_ctrl #(
 
   // calibration banks: in calibration they follow the trial once the codes stand at its code
   // (so that update changes nothing else); a calibration left early leaves them to be cleared
-  // at the first update with no coarse move in progress, which then holds every other change
+  // at the first update with no coarse move in progress, which then holds every other change:
+  // no walk, and no tracking decision (dll_track holds as during a coarse move, so dll_lock
+  // sees no step that was not applied)
   assign sub_set = (state == S_CAL) && cal_run && at_tgt && (fsub != cal_s);
   assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !busy;
   assign cal_at  = at_tgt && (fsub == cal_s);
@@ -216,14 +218,13 @@ module dll_ctrl #(
 
   dll_track #(.L_WAIT(L_GEAR)) u_track (
     .clk_log(clk_log), .rst_n(rst_i),
-    .slot(slot), .run(trk_run), .hold(busy), .geared(lock), .dec(dec), .ksel(ksel),
+    .slot(slot), .run(trk_run), .hold(busy || sub_clr), .geared(lock), .dec(dec), .ksel(ksel),
     .res(res), .step(step)
   );
 
   dll_carry #(.C_RST(C_RST), .F_RST(F_RST), .F_MAX(F_MAX)) u_carry (
     .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
-    .walk(walk && !sub_clr), .w_c(w_c), .w_f(w_f), .step_en(res && !sub_clr), .step(step),
-    .fcal(fcal),
+    .walk(walk && !sub_clr), .w_c(w_c), .w_f(w_f), .step_en(res), .step(step), .fcal(fcal),
     .csel(csel), .fcode(fcode), .coarse(live_c), .busy(busy), .at_end(at_end), .at_tgt(at_tgt)
   );
 

@@ -64,8 +64,8 @@ module dll_kind_chk #(
       ok  = (n == 1) || (n == 2 && ((csel & (csel >> 1)) != 64'd0));
       if (!ok || $isunknown(csel) || $isunknown(fcode) || $isunknown(fsub)) begin
         errors++;
-        $display("  kind check: select %h fine %b neither one-hot nor adjacent two-hot, or unknown, at %0t",
-                 csel, fcode, $time);
+        $display("  kind check: select %h fine %b banks %b neither one-hot nor adjacent two-hot, or unknown, at %0t",
+                 csel, fcode, fsub, $time);
         have = 1'b0;
       end else begin
         if (have) begin

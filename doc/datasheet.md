@@ -193,7 +193,8 @@ Sign-off run (no corner).
   left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset.
 - Synthesis, generic cells, no kit flow (`yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top
   dll_ctrl; synth -top dll_ctrl; stat"` without dll_kind_chk, tree of commit 7371af9): 2,035
-  cells, 306 flops, no latch. The kit's OpenROAD flow is not built (pending).
+  cells, 306 flops, no latch (2,051 cells on the next commit, which holds tracking for the
+  update that clears the calibration banks). The kit's OpenROAD flow is not built (pending).
 
 ### Register map (dll_regs; reset values in brackets)
 
