@@ -40,7 +40,8 @@
 // The calibration banks (fsub) change in an update of their own, with the coarse and fine codes
 // still: during a calibration once the codes stand at the trial code (the trial waits for both);
 // outside a calibration (one left early) they are cleared at the first update with no coarse
-// move in progress, and that update moves nothing else.
+// move in progress and FREEZE not in force (it holds them like the other codes), and that update
+// moves nothing else.
 //
 // Decision and latency. One decision is taken at each slot (the retimed decision present at that
 // edge). A code written at slot k is applied by code_reg in the second half of cycle k; the next
@@ -202,11 +203,11 @@ module dll_ctrl #(
 
   // calibration banks: in calibration they follow the trial once the codes stand at its code
   // (so that update changes nothing else); a calibration left early leaves them to be cleared
-  // at the first update with no coarse move in progress, which then holds every other change:
-  // no walk, and no tracking decision (dll_track holds as during a coarse move, so dll_lock
-  // sees no step that was not applied)
+  // at the first update with no coarse move in progress and not frozen, which then holds every
+  // other change: no walk, and no tracking decision (dll_track holds as during a coarse move,
+  // so dll_lock sees no step that was not applied)
   assign sub_set = (state == S_CAL) && cal_run && at_tgt && (fsub != cal_s);
-  assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !busy;
+  assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !busy && !frz;
   assign cal_at  = at_tgt && (fsub == cal_s);
   always_ff @(posedge clk_log or negedge rst_i) begin
     if (!rst_i)            fsub <= 2'b00;

@@ -4,11 +4,12 @@
 // States (STATUS[10:8]): 0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override.
 //   override  OVR set: the codes walk to OVR_CODE; the sequencer is held (search and
 //             calibration abort, flags clear).
-//   idle      EN clear (OVR clear): the codes hold.
-//   start     EN set with OVR clear, entered from idle or override (out of reset when CTRL's
-//             reset value has EN set and OVR clear): to search, or with TRACK_ONLY set straight
-//             to acquire from the present codes (no search, no calibration). The start acts at
-//             the first update slot after the register write that makes it.
+//   idle      EN clear (OVR and FREEZE clear): the codes hold, the flags clear.
+//   start     EN set with OVR and FREEZE clear, entered from idle or override (out of reset when
+//             CTRL's reset value has EN set and OVR and FREEZE clear): to search, or with
+//             TRACK_ONLY set straight to acquire from the present codes (no search, no
+//             calibration). The start acts at the first update slot after the register write
+//             that makes it (after OVR cleared with FREEZE set: the write that clears FREEZE).
 //   search    below; its first slot only loads C_LO.
 //   calibrate dll_cal, with the search's code; afterwards to acquire from the crossing it found.
 //   acquire   fine tracking at K = 1 (dll_track) until lock rises, then track.
@@ -17,8 +18,12 @@
 //             and goes on in acquire (lock is low while the loop is open).
 //   restart   loss of lock (dll_lock) in acquire or track: back to search. A frozen loop
 //             never loses lock.
-// FREEZE (below OVR, above EN) holds the state, the codes and the flags wherever they are; a
-// coarse move in progress still completes. Priority OVR > FREEZE > EN.
+// FREEZE (below OVR, above EN) holds the state, the codes and the flags wherever they are,
+// whatever EN is (EN set or cleared under FREEZE acts only when FREEZE clears); a coarse move in
+// progress still completes. Clearing FREEZE with EN set goes on from the held state: tracking
+// from acquire or track with the lock flag as it stood, a search or a calibration where it
+// stood, a start from idle; with EN clear, to idle. Priority OVR > FREEZE > EN: OVR aborts a
+// held search or calibration and clears the flags as from any state.
 //
 // Coarse search. The fine code is walked to 32 and the coarse code to C_LO, then stepped up one
 // tap at a time (each a coarse move with the fine code unchanged). At each code, after the codes
@@ -85,15 +90,18 @@ module dll_seq #(
   logic          in_srch, in_trk, judge, maj, found_ok, cal_start;
   logic [6:0]    top;
 
-  // present state: controls act at once, the stored state otherwise
+  assign frz = freeze & ~ovr;
+
+  // present state: controls act at once in the order OVR, FREEZE (the stored state held), EN;
+  // the stored state otherwise
   always_comb begin
     if (ovr)                 state = S_OVR;
+    else if (frz)            state = st_q;
     else if (!en)            state = S_IDLE;
     else if (st_q == S_IDLE) state = track_only ? S_ACQ : S_SEARCH;
     else                     state = st_q;
   end
 
-  assign frz       = freeze & ~ovr;
   assign in_srch   = (state == S_SEARCH);
   assign in_trk    = (state == S_ACQ) || (state == S_TRACK);
   assign srch_walk = in_srch & was_srch_q & ~frz & ~search_fail;
@@ -124,8 +132,9 @@ module dll_seq #(
       search_fail <= 1'b0;
     end else if (slot) begin
       // state
-      if (ovr || !en)  st_q <= S_IDLE;
-      else if (frz)    st_q <= state;
+      if (ovr)           st_q <= S_IDLE;
+      else if (frz)      st_q <= st_q;
+      else if (!en)      st_q <= S_IDLE;
       else begin
         case (state)
           S_SEARCH: st_q <= found_ok ? S_CAL : S_SEARCH;

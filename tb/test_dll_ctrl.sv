@@ -41,7 +41,10 @@
 //            lock exists only there), with a dithering control that locks
 //   lol      a code at the end of its range and 40 same-sign 2-code steps raise lol; restart
 //            through the search to a new lock
-//   freeze   codes, state and flags hold; OVR wins over FREEZE
+//   freeze   codes, state and flags hold whether EN is set or clear (acquire, search, a sub-unit
+//            trial of the calibration, track at lock); clearing FREEZE with EN set goes on from
+//            the held state (in track: tracking from the held codes, lock held), with EN clear
+//            to idle; OVR wins over FREEZE
 //   upd      protocol monitor over the whole run (codes change only at clk_log rising edges,
 //            where upd falls; upd low in the first half of every cycle and high in the second,
 //            csel always one-hot or adjacent two-hot)
@@ -283,6 +286,17 @@ module test_dll_ctrl;
     n = 0;
     while (int'(dut.state) != s && n <= n_max) begin next_upd(); n++; end
     if (int'(dut.state) != s) n = -1;
+  endtask
+
+  // from the codes as they stand (selects, fine code, calibration banks, returned): whether
+  // they and the sequencer's state s hold over the next n updates
+  task automatic hold_for(input int n, input int s, output logic [63:0] c0, output logic [5:0] f0,
+                          output logic [1:0] b0, output int moved);
+    c0 = csel; f0 = fcode; b0 = fsub; moved = 0;
+    repeat (n) begin
+      next_upd();
+      if (csel !== c0 || fcode !== f0 || fsub !== b0 || int'(dut.state) != s) moved = 1;
+    end
   endtask
 
   task automatic set_line(input int fcq, input int target, input int per, input int lx);
@@ -1009,7 +1023,7 @@ module test_dll_ctrl;
 
     // ---------------------------------------------------------------- freeze
     begin
-      logic [63:0] s0; logic [5:0] f0; int moved, k, st0, lk0;
+      logic [63:0] s0; logic [5:0] f0; logic [1:0] sb0; int moved, k, lk0, p0, ones, n_up, bad;
       // frozen while tracking: codes, state and lock hold under constant decisions
       use_line = 1'b0;
       dec_force = 1'b1;
@@ -1018,12 +1032,20 @@ module test_dll_ctrl;
       repeat (3) next_upd();
       wr(A_CTRL, EN | TRK | FRZ);
       next_upd();
-      s0 = csel; f0 = fcode; st0 = int'(dut.state); moved = 0;
-      repeat (20) begin next_upd(); if (csel !== s0 || fcode !== f0 || int'(dut.state) != st0) moved = 1; end
-      check(!moved && st0 == 3, "freeze: codes and state hold under constant decisions");
+      hold_for(20, 3, s0, f0, sb0, moved);
+      check(!moved, "freeze: codes and state hold under constant decisions");
       wr(A_CTRL, EN | TRK);
       next_upd(); next_upd();
       check(fcode != f0, "freeze: released, tracking goes on");
+      // FREEZE with EN clear holds acquire too; clearing FREEZE with EN clear goes idle
+      wr(A_CTRL, TRK | FRZ);
+      next_upd();
+      hold_for(20, 3, s0, f0, sb0, moved);
+      check(!moved, "freeze: with EN clear, codes and state (acquire) hold");
+      wr(A_CTRL, TRK);
+      next_upd();
+      check(int'(dut.state) == 0 && csel === s0 && fcode === f0,
+            "freeze: cleared with EN clear, the sequencer goes idle with the codes held");
       // frozen in the search: the search holds, then goes on
       reset_dut();
       set_line(23 * Q, (14 * 23 + 40) * Q + 1, 416 * Q, 0);
@@ -1031,12 +1053,49 @@ module test_dll_ctrl;
       repeat (30) next_upd();
       wr(A_CTRL, EN | FRZ | (16'd2 << 4));
       next_upd();
-      s0 = csel; f0 = fcode; moved = 0;
-      repeat (40) begin next_upd(); if (csel !== s0 || fcode !== f0 || int'(dut.state) != 1) moved = 1; end
+      hold_for(40, 1, s0, f0, sb0, moved);
       check(!moved, "freeze: the search holds its codes and state");
       wr(A_CTRL, EN | (16'd2 << 4));
+      // frozen with EN clear in a sub-unit trial of the calibration: codes, banks and state hold
+      wait_state(2, 2000, n);
+      for (k = 0; k < 1000 && fsub == 2'b00; k++) next_upd();
+      wr(A_CTRL, FRZ | (16'd2 << 4));
+      next_upd();
+      hold_for(40, 2, s0, f0, sb0, moved);
+      check(n >= 0 && sb0 != 2'b00 && !moved,
+            "freeze: with EN clear, the calibration holds its codes, banks and state");
+      wr(A_CTRL, EN | (16'd2 << 4));
       wait_state(4, 2000, n);
-      check(n > 0 && int'(dut.u_cal.c0_q) == 15, "freeze: released, the search goes on to the stable crossing and lock");
+      check(n > 0 && int'(dut.u_cal.c0_q) == 15, "freeze: released, the search goes on to the stable crossing, the calibration on to lock");
+      // locked in track (design review E6): FREEZE with EN clear, then EN | FREEZE, while every
+      // decision is 1 (the crossing moved 12 steps up): state, codes and flags hold; then EN
+      // alone: tracking goes on from the held codes (no search, no calibration, lock held), the
+      // first move one or two fine steps up within 2 K + L + 2 updates (K = 4)
+      wr(A_CTRL, FRZ | (16'd2 << 4));
+      line.target = line.target + 12 * Q;
+      next_upd();
+      s0 = csel; f0 = fcode; p0 = pos_now(); moved = 0; ones = 0;
+      for (k = 0; k < 48; k++) begin
+        if (k == 24) wr(A_CTRL, EN | FRZ | (16'd2 << 4));
+        next_upd();
+        if (csel !== s0 || fcode !== f0 || int'(dut.state) != 4 || lock !== 1'b1 || lol !== 1'b0) moved = 1;
+        if (k >= 3 && dec === 1'b1) ones++;
+      end
+      check(!moved && ones == 45, $sformatf("freeze: locked in track, FREEZE with EN clear then EN | FREEZE: state, codes, lock and lol hold (%0d of 45 decisions 1)", ones));
+      wr(A_CTRL, EN | (16'd2 << 4));
+      n = -1; n_up = -1; bad = 0;
+      for (k = 0; k < 300 && n_up < 0; k++) begin
+        next_upd();
+        if ((int'(dut.state) != 3 && int'(dut.state) != 4) || lock !== 1'b1 || lol !== 1'b0) bad = 1;
+        if (n < 0 && pos_now() != p0) begin
+          n = k;
+          if (pos_now() - p0 < Q || pos_now() - p0 > 2 * Q) bad = 1;
+        end
+        if (dev_now() > 0) n_up = k;
+      end
+      $display("  freeze: resumed, first move %0d updates after FREEZE cleared, crossing reached after %0d", n, n_up);
+      check(!bad && n >= 0 && n <= 2 * 4 + LL + 2 && n_up > 0,
+            "freeze: FREEZE cleared with EN: tracking goes on from the held codes (acquire or track, lock held, first move up by 1-2 steps in time) to the moved crossing");
       // frozen and locked: lock holds; OVR wins over FREEZE
       lk0 = lock;
       wr(A_CTRL, EN | FRZ | (16'd2 << 4));
@@ -1048,6 +1107,28 @@ module test_dll_ctrl;
       repeat (30) next_upd();
       check(low_tap(csel) == 5 && fcode == 6'd32 && int'(dut.state) == 5 && lock === 1'b0,
             "freeze: OVR over FREEZE: the codes walk to OVR_CODE, flags clear");
+      // EN cleared in a calibration at the update where a coarse move starts with a sub-unit
+      // bank on, FREEZE written in the next cycle (back to back): the banks' clear waits for the
+      // move, and then FREEZE holds them with the other codes; they clear once FREEZE does
+      reset_dut();
+      set_line(23 * Q, (14 * 23 + 40) * Q + 1, 416 * Q, 0);
+      use_line = 1'b1;
+      wait_state(2, 2000, n);
+      for (k = 0; k < 2000; k++) begin
+        @(negedge clk); #1;
+        if (fsub != 2'b00 && !dut.busy && dut.walk && fcode == dut.w_f && dut.w_c != dut.live_c) break;
+      end
+      addr = A_CTRL; wdata = 16'd2 << 4; we = 1'b1;
+      @(negedge clk); wdata = FRZ | (16'd2 << 4);
+      @(negedge clk); we = 1'b0;
+      next_upd();
+      hold_for(20, 0, s0, f0, sb0, moved);
+      check(n >= 0 && k < 2000 && sb0 != 2'b00 && $countones(s0) == 1 && !moved,
+            "freeze: set the cycle after EN cleared a calibration in a coarse move: codes and banks hold in idle");
+      wr(A_CTRL, 16'd2 << 4);
+      next_upd();
+      check(fsub == 2'b00 && csel === s0 && fcode === f0 && int'(dut.state) == 0,
+            "freeze: cleared with EN clear, the banks clear in an update of their own");
       wr(A_CTRL, OVR);
     end
 

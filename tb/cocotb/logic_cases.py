@@ -48,10 +48,16 @@ lol_restart (tt, 800 -> 700 MHz): locked at 800 MHz, the reference moves to 700 
   LOCK_MAX updates with the skew in the band for N at the new lock code, and LOL_SEEN clears by
   writing 1.
 freeze (tt, 800 -> 780 MHz): locked, FREEZE set, the reference moves to 780 MHz (the leaf 64 ps
-  early, every decision 1): for FREEZE_HOLD updates no code moves and lock holds with lol low;
-  once FREEZE is cleared the codes move up within 2 K + L + 2 updates, the skew crosses zero and
-  lock is high within SLEW_MAX updates, and from 16 updates after that lock holds with the skew
-  in the band for 32 updates.
+  early, every decision 1): for FREEZE_HOLD updates no code moves, STATE reads track and lock
+  holds with lol low; once FREEZE is cleared tracking goes on from the held codes: STATE acquire
+  or track and lock high at every update, the delay never falling, the codes move up within
+  2 K + L + 2 updates (K = 4), the skew crosses zero and lock is high within SLEW_MAX updates,
+  and from 16 updates after that lock holds with the skew in the band for 32 updates.
+freeze_en_low (tt, 800 -> 780 MHz; design review E6): as freeze, with the priority
+  OVR > FREEZE > EN: locked in track, CTRL written to FREEZE with EN clear, the reference moves
+  to 780 MHz, FREEZE_HOLD updates; then EN | FREEZE, FREEZE_HOLD updates: over both, every
+  decision 1, the codes, STATE (track), lock and lol hold; then EN alone (TRACK_ONLY clear, so
+  that only the held state can avoid a search): the resumption checks of freeze.
 """
 import json
 import os
@@ -514,34 +520,73 @@ async def lol_restart(dut, chk):
     return f"lol {k_lol - k0} updates after the move, relock after {relock}"
 
 
-@logic_case
-async def freeze(dut, chk):
-    table = _table("tt.json")
-    b = Bench(dut, table, 800.0)
-    await b.start()
-    got = await lock_from_preset(b, chk, ksel=h.KSEL_RST)
-    if got is None:
-        kinds_ok(b, chk)
-        return "no lock"
-    await b.step(32)
-    word = ctrl(h.EN, h.TRACK_ONLY)
-    await b.write(h.CTRL, word | h.FREEZE)
-    b.set_freq(780.0)
+async def _hold_frozen(b, chk, word, name, f_mhz=None, since=None):
+    """Write CTRL = word (FREEZE set), move the reference to f_mhz (when given) and, after one
+    update for a coarse move in progress to complete, watch FREEZE_HOLD updates: every decision
+    1 (the leaf early), lock high and lol low, STATE track at every poll, and the codes (with the
+    calibration banks) unchanged from the sample `since` (default: the first one watched).
+    Returns (since, the sample of the held codes)."""
+    await b.write(h.CTRL, word)
+    if f_mhz is not None:
+        b.set_freq(f_mhz)
     await b.step(1)
     k0 = len(b.samples)
-    await b.step(FREEZE_HOLD)
+    sts = []
+    for _ in range(FREEZE_HOLD):
+        await b.step()
+        sts.append(b.state())
+    since = k0 if since is None else since
+    s0 = b.samples[since]
     win = b.samples[k0:]
-    s0 = win[0]
-    chk(all(s.dec == 1 for s in win), f"every decision 1 while frozen (skew {s0.e_ps:.0f} ps)")
-    chk(all((s.c, s.two, s.f) == (s0.c, s0.two, s0.f) for s in win),
-        f"codes hold for {FREEZE_HOLD} updates while frozen")
-    chk(all(s.lock == 1 and s.lol == 0 for s in win), "lock holds and lol stays low while frozen")
-    await b.write(h.CTRL, word)
+    held = b.samples[since:]
+    chk(all(s.dec == 1 for s in win), f"{name}: every decision 1 while frozen "
+                                      f"(skew {win[0].e_ps:.0f} ps)")
+    chk(all((s.c, s.two, s.f, s.sub) == (s0.c, s0.two, s0.f, s0.sub) for s in held),
+        f"{name}: codes hold at ({s0.c}, {s0.f}) for {len(held)} updates while frozen")
+    chk(all(s.lock == 1 and s.lol == 0 for s in win), f"{name}: lock holds and lol stays low "
+                                                      f"while frozen")
+    chk(all(st == h.ST_TRACK for st in sts), f"{name}: STATE track at every poll while frozen "
+                                             f"(seen {sorted(set(sts), key=str)})")
+    return since, s0
+
+
+async def _resume(b, chk, word, s0):
+    """Clear FREEZE (CTRL = word, EN set), the leaf early of the held codes s0: tracking goes on
+    from them. Checks: STATE acquire or track at every poll and lock high, lol low at every
+    update until lock is seen after the skew's zero crossing, the delay never falling before the
+    crossing, the first move up within 2 K + L + 2 updates of the write (K = 4), the crossing and
+    lock within SLEW_MAX updates, then from 16 updates after lock the skew in the band for 32
+    updates with lock held. Returns the updates to the first move, or None."""
     k_limit = 2 * 4 + L + 2
-    moved = await b.until(lambda x: x.last.c * 64 + x.last.f != s0.c * 64 + s0.f, k_limit)
-    chk(moved is not None and b.last.c * 64 + b.last.f > s0.c * 64 + s0.f,
-        f"codes move up (the leaf is early) within {k_limit} updates of clearing FREEZE")
-    cross, lock_at = await _until_cross_and_lock(b, s0.e_ps, SLEW_MAX)
+    kw = len(b.samples)
+    await b.write(h.CTRL, word)
+    k1 = len(b.samples)
+    sts = [b.state()]
+    cross = lock_at = None
+    for _ in range(SLEW_MAX):
+        await b.step()
+        sts.append(b.state())
+        s = b.last
+        if cross is None and (s.e_ps > 0) != (s0.e_ps > 0):
+            cross = s.k
+        if cross is not None and s.lock:
+            lock_at = s.k
+            break
+    run = b.samples[kw:]
+    moved = next((s.k - k1 + 1 for s in b.samples[k1:] if s.d_ps != s0.d_ps), None)
+    first = b.samples[k1 + moved - 1] if moved is not None else None
+    chk(moved is not None and moved <= k_limit and first.d_ps > s0.d_ps,
+        f"codes move up (the leaf is early) from the held ({s0.c}, {s0.f}) within {k_limit} "
+        f"updates of clearing FREEZE (moved after {moved}"
+        f"{'' if first is None else f' to ({first.c}, {first.f})'})")
+    chk(all(st in (h.ST_ACQ, h.ST_TRACK) for st in sts),
+        f"STATE acquire or track at every poll after clearing FREEZE, no search or calibration "
+        f"(seen {sorted(set(sts), key=str)})")
+    chk(all(s.lock == 1 and s.lol == 0 for s in run),
+        "lock high and lol low at every update after clearing FREEZE")
+    upto = run if cross is None else [s for s in run if s.k <= cross]
+    chk(all(y.d_ps >= x.d_ps for x, y in zip(upto, upto[1:])),
+        "the delay never falls before the skew crosses zero")
     chk(cross is not None and lock_at is not None,
         f"the skew crosses zero and lock is high after it within {SLEW_MAX} updates")
     if lock_at is not None:
@@ -552,6 +597,45 @@ async def freeze(dut, chk):
         chk(mx <= band and all(x.lock for x in b.samples[lock_at:]),
             f"lock holds, and the skew stays within +-{band:.1f} ps for 32 updates from 16 "
             f"after the crossing (largest {mx:.1f})")
+    return moved
+
+
+async def _locked_800(dut, chk):
+    """A bench at 800 MHz (tt) locked from a preset at K = 4 and 32 updates on; None (with the
+    update kinds checked) when lock does not rise."""
+    b = Bench(dut, _table("tt.json"), 800.0)
+    await b.start()
+    got = await lock_from_preset(b, chk, ksel=h.KSEL_RST)
+    if got is None:
+        kinds_ok(b, chk)
+        return None
+    await b.step(32)
+    return b
+
+
+@logic_case
+async def freeze(dut, chk):
+    b = await _locked_800(dut, chk)
+    if b is None:
+        return "no lock"
+    word = ctrl(h.EN, h.TRACK_ONLY)
+    _, s0 = await _hold_frozen(b, chk, word | h.FREEZE, "EN | FREEZE", f_mhz=780.0)
+    moved = await _resume(b, chk, word, s0)
     kinds_ok(b, chk)
     return f"held {FREEZE_HOLD} updates; moved {moved} updates after FREEZE cleared"
 
+
+@logic_case
+async def freeze_en_low(dut, chk):
+    b = await _locked_800(dut, chk)
+    if b is None:
+        return "no lock"
+    chk(b.state() == h.ST_TRACK and b.last.lock == 1,
+        f"locked in track before the freeze (STATE {b.state()}, lock {b.last.lock})")
+    since, s0 = await _hold_frozen(b, chk, ctrl(h.FREEZE), "FREEZE, EN clear", f_mhz=780.0)
+    await _hold_frozen(b, chk, ctrl(h.EN, h.FREEZE), "EN | FREEZE", since=since)
+    n_held = len(b.samples) - since
+    moved = await _resume(b, chk, ctrl(h.EN), s0)
+    kinds_ok(b, chk)
+    return (f"held {n_held} updates at ({s0.c}, {s0.f}) in track, EN clear then set; moved "
+            f"{moved} updates after FREEZE cleared")

@@ -16,6 +16,7 @@ CASES = [
     "override_walks",
     "lol_restart",
     "freeze",
+    "freeze_en_low",
 ]
 
 KNOWN_MISSES = {
