@@ -17,27 +17,20 @@
 // example both vdd/2): with an undefined band between them each analog edge reaches Icarus as
 // an X in between, and a 0 -> X -> 1 pair counts as two posedges.
 //
-// Parameters: C0, F0 preset codes (also the logic's reset codes); KSEL: K = 1 << KSEL after lock
-// (0: averaging off, K = 1 throughout); FCAL fine steps per coarse step.
+// Parameters: C0, F0 the logic's reset codes (the loop bench's preset); KSEL: K = 1 << KSEL after
+// lock (0: averaging off, K = 1 throughout); FCAL fine steps per coarse step.
 //
-// Preset phase. The logic comes out of reset with CTRL = OVR | KSEL (CTRL_RST), so its codes
-// hold C0/F0 under override. The wrapper drives the register port itself, from its own copy of
-// the logic's two-flop reset synchroniser, counting clk_log rising edges from the release of
-// rst_n:
-//   edges 1, 2  reset synchroniser; the logic holds C0/F0 from reset under override;
-//               upd rises at the falling edge after edge 2: code_reg loads C0/F0 (update 1; its
-//               coarse selects come out of their power-up state there, and the fine banks, which
-//               are clocked by the fine nodes' own edges, load once the line toggles: by update 2,
-//               after edge 3, the whole preset stands)
-//   edge 3      write OVR_CODE = {C0, F0} (the codes stay C0/F0 under override)
-//   edge 6      write CTRL = {TRACK_ONLY 1, KSEL, OVR 0, FREEZE 0, EN 1}: a start with
-//               TRACK_ONLY, so the sequencer goes straight to fine tracking (acquire, K = 1
-//               until lock) from C0/F0, with no search and no calibration
-//   edge 7      first tracking slot: its decision reflects the whole preset whether the loop's
-//               latency is two updates or three (update 2 carries the codes of slot 3)
-// Seven clk_log cycles from reset release to the first tracked change: 56 reference cycles.
-// Tracking then takes one fine step per decision, +-1, as long as fewer than 10 decisions in a
-// row have the same sign (the 2-code step starts at the 10th); after lock K = 1 << KSEL.
+// The logic comes out of reset with CTRL = EN | TRACK_ONLY | KSEL (CTRL_RST): its codes are C0/F0
+// and the sequencer starts straight in fine tracking (acquire, K = 1 until lock) from them, with no
+// search and no calibration. The register port is idle. Counting clk_log rising edges from the
+// release of rst_n:
+//   edges 1, 2  the logic's two-flop reset synchroniser; upd rises at the falling edge after
+//               edge 2 (code_reg loads C0/F0 there, before any slot)
+//   edge 3      the first slot: the first tracking decision, one fine step of +-1
+// Tracking takes one fine step per decision as long as fewer than 10 decisions in a row have the
+// same sign (the 2-code step starts at the 10th); after lock K = 1 << KSEL. The loop bench starts
+// code_reg at C0/F0 too (its transistor run), so the line carries the preset from the first
+// reference edge and the first slot's decision already reflects it.
 module dll_cosim #(
   parameter logic [5:0] C0   = 6'd8,
   parameter logic [5:0] F0   = 6'd32,
@@ -58,43 +51,11 @@ module dll_cosim #(
   logic [5:0]  fcode;
   logic [1:0]  fsub;
   logic        upd, lock, lol;
-  logic [3:0]  addr;
-  logic [15:0] wdata, rdata;
-  logic        we;
+  logic [15:0] rdata;
 
-  // copy of the logic's reset synchroniser, then the write sequence
-  logic rs1, rs2;
-  logic [2:0] st;
-  always_ff @(posedge clk_log or negedge rst_n) begin
-    if (!rst_n) begin
-      rs1 <= 1'b0;
-      rs2 <= 1'b0;
-      st  <= 3'd0;
-    end else begin
-      rs1 <= 1'b1;
-      rs2 <= rs1;
-      if (rs2 && st != 3'd4) st <= st + 3'd1;
-    end
-  end
-
-  always_comb begin
-    we    = 1'b0;
-    addr  = 4'h0;
-    wdata = 16'h0000;
-    if (rs2 && st == 3'd0) begin          // lands on edge 3
-      we    = 1'b1;
-      addr  = 4'h1;                        // OVR_CODE
-      wdata = {2'b00, C0, 2'b00, F0};
-    end else if (rs2 && st == 3'd3) begin // lands on edge 6
-      we    = 1'b1;
-      addr  = 4'h0;                        // CTRL: TRACK_ONLY, KSEL, EN = 1, OVR = 0, FREEZE = 0
-      wdata = {8'd0, 1'b1, 1'b0, KSEL, 4'b0001};
-    end
-  end
-
-  dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .CTRL_RST({10'd0, KSEL, 4'b0100})) u_dll (
+  dll_ctrl #(.C_RST(C0), .F_RST(F0), .FCAL_RST(FCAL), .CTRL_RST({8'd0, 1'b1, 1'b0, KSEL, 4'b0001})) u_dll (
     .clk_log(clk_log), .rst_n(rst_n), .dec(dec),
-    .addr(addr), .wdata(wdata), .we(we), .re(1'b0), .rdata(rdata),
+    .addr(4'h0), .wdata(16'h0000), .we(1'b0), .re(1'b0), .rdata(rdata),
     .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .lock(lock), .lol(lol)
   );
 

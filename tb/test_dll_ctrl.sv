@@ -48,7 +48,8 @@
 //   upd      protocol monitor over the whole run (codes change only at clk_log rising edges,
 //            where upd falls; upd low in the first half of every cycle and high in the second,
 //            csel always one-hot or adjacent two-hot)
-//   cosim    dll_cosim preset phase timing and tracking with the stand-in line
+//   cosim    dll_cosim from reset: the reset codes until the first slot (edge 3), tracking at K = 1
+//            from there with the stand-in line
 //
 // Stand-in line: positions in 1/Q fine steps (Q = 8). pos = c * fcq + f * Q + sub, with sub the
 // calibration banks (Q / 2 for the half unit, Q / 4 for the quarter unit), with c the lowest
@@ -1149,8 +1150,8 @@ module test_dll_ctrl;
 
     // ---------------------------------------------------------------- cosim wrapper
     wait (cos_done);
-    check(cos_ok_preset, "cosim: preset codes C0/F0 up to the first tracking slot, upd low until the falling edge after edge 2");
-    check(cos_first_change == 7, $sformatf("cosim: first tracked code change at edge %0d after reset release (7)", cos_first_change));
+    check(cos_ok_preset, "cosim: reset codes C0/F0 up to the first slot, upd low until the falling edge after edge 2");
+    check(cos_first_change == 3, $sformatf("cosim: first tracked code change at edge %0d after reset release (3: tracking from reset)", cos_first_change));
     check(cos_ok_steps, "cosim: from two fine steps off, one step of +-1 a decision");
     check(cos_ok_track, "cosim: tracks the stand-in line within +-3 steps (L = 2), lock rises");
     check(cmon.errors == 0 && cmon.changes > 5, "cosim: upd protocol on code_bus");
