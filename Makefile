@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic signoff sizing plots clean
+.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing plots clean
 
 all: test
 
@@ -32,6 +32,10 @@ model-tt: deps
 
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The logic's power (Yosys, Icarus, OpenSTA) at the development activity, end to end.
+logic-power:
+	$(PYTHON) benches/logic_power.py --dev
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

@@ -101,4 +101,15 @@ module dll_cosim #(
   assign code_bus = {upd, fsub, fcode, csel};
   assign {code_upd_fcode, code_csel_hi, code_csel_lo} = code_bus;
 
+  // +vcd dumps the logic (u_dll and below) to dll_logic.vcd in the working folder, +vcd=FILE to
+  // FILE, for its power at the run's activity (benches/logic_power.py, scope dll_cosim/u_dll).
+  // Under d_cosim give "+vcd": ngspice's .model line takes an '=' inside sim_args for a parameter.
+  // Without the plusarg nothing is dumped.
+  string vcd;
+  initial if ($test$plusargs("vcd")) begin
+    if (!$value$plusargs("vcd=%s", vcd)) vcd = "dll_logic.vcd";
+    $dumpfile(vcd);
+    $dumpvars(0, u_dll);
+  end
+
 endmodule

@@ -1,0 +1,616 @@
+"""The logic's power: dll_ctrl synthesised to the kit's sky130_fd_sc_hd cells at typical (tt, 25 C,
+1.80 V) with Yosys, and OpenSTA's report_power at the activity of a run of the logic.
+
+For row power the loop bench adds this to the core's supply power from its transistor run at tt:
+its RTL run (tb/dll_cosim.sv in d_cosim) writes a VCD of the logic, dll_logic.vcd in its working
+folder, when "+vcd" is among its sim_args (scope dll_cosim/u_dll). On its own:
+    python3 benches/logic_power.py --vcd FILE --scope dll_cosim/u_dll [--period 10] [--out DIR]
+    python3 benches/logic_power.py --dev [--out DIR]     (the development activity, below)
+
+Steps of logic_power():
+1. read_vcd(): from the run's VCD, the ports of dll_ctrl's instance (their value changes) and the
+   parameters the run gave it (Icarus writes them at the start of the file).
+2. Synthesis (Yosys, about 4.5 s CPU) with those parameters: read_slang -D SYNTHESIS of rtl/*.sv
+   without dll_kind_chk (simulation only), synth -flatten -noabc (one technology mapping, as the
+   flow's synthesis does), dfflibmap and abc on the tt Liberty without the kit's low-power-flow
+   and probe cells, opt_clean, write_verilog. A latch fails the run: Yosys asserts that synth
+   left none, and OpenSTA must find no level-sensitive register in the mapped netlist.
+3. Replay (Icarus, under 1 s CPU): the mapped netlist with the kit's functional cell models
+   (flops 1 ns clock to Q, gates without delay), driven by the input ports' changes from the
+   VCD; an input that changed at a clk_log edge is applied 1 ps later, as the RTL's flops take
+   the value from before the edge. Every output bit must equal the RTL run's a quarter period
+   after each clk_log edge: the netlist does in this run what the RTL did.
+4. Power (OpenSTA, about 1.5 s CPU): read_vcd of the replay's VCD annotates every pin of every
+   cell (a pin left unannotated fails), so no activity is propagated. (An RTL VCD names only the
+   ports as pins, since the flattened netlist keeps RTL names on nets, not pins; OpenSTA then
+   derives every other net from its cell's inputs taken as independent, which puts more than one
+   transition a clock cycle on nets that a zero-delay run changes at most once.)
+   - clk_log: an ideal clock at the period given (10 ns: f_ref / 8 at 800 MHz). OpenSTA takes a
+     clock pin's activity from the clock's definition (2 transitions a period, duty 0.5), not
+     from the VCD; the run checks this on a flop's clock pin, and read_vcd's warning that the
+     VCD's clock period differs from the definition is printed, not failed. Transition
+     CLK_TRANSITION_NS, an estimate of a clock tree's leaf slew (no tree before the routed
+     netlist).
+   - inputs driven by a kit flip-flop (set_driving_cell dfxtp_1, pin Q): dec comes from the
+     retimer's second flop, the register port from a bus's flops. Outputs loaded by the A input
+     of a kit buf_2 (dll_core drives every code line through one; lock, lol and rdata are given
+     the same). Wires by the Liberty's own wire-load model "Small" (its default_wire_load),
+     until the routed netlist.
+   - the activity is averaged over the VCD's span, from its first to its last time stamp, as
+     read_vcd takes it: a run that holds the clock still before it starts counts that time too
+     (the loop run's settling).
+   - OpenSTA counts no power on clk_log's own net (its driver is outside the netlist):
+     clock_net_mw = C V^2 f, with C the net's capacitance (flop clock pins and the wire-load
+     model; the larger of its rise and fall values), is returned beside OpenSTA's total, and
+     logic_mw is their sum.
+report_power is printed with -digits 6 and read by parse_report_power; a missing, repeated or
+unparsed line fails, as does any error from a tool.
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from collections import namedtuple
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402  (ROOT, PDK_ROOT, cpu_children)
+
+ROOT = spicerun.ROOT
+HD = os.path.join(spicerun.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd")
+LIBERTY = os.path.join(HD, "lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+CELL_MODELS = [os.path.join(HD, "verilog/primitives.v"),
+               os.path.join(HD, "verilog/sky130_fd_sc_hd.v")]
+VDD = 1.80                   # the Liberty's corner (tt_025C_1v80)
+TOP = "dll_ctrl"
+CLOCK = "clk_log"
+SIM_ONLY = {"dll_kind_chk.sv"}
+DONT_USE = "-dont_use *lpflow* -dont_use *probe*"
+CLK_TRANSITION_NS = 0.15     # estimate of a clock tree's leaf slew on about 300 flops
+DRIVING_CELL = ("sky130_fd_sc_hd__dfxtp_1", "Q")
+LOAD_PIN = "sky130_fd_sc_hd__buf_2/A"
+WIRE_LOAD = "Small"
+REPLAY = "logic_power_replay"
+DEV_TB = os.path.join(ROOT, "tests", "cases", "logic_power", "dev_activity.sv")
+DEV_SCOPE = "dev_activity/u_cosim/u_dll"
+GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+PARTS = ("internal", "switching", "leakage", "total")
+
+
+class PowerError(RuntimeError):
+    """The logic's power could not be found from the inputs given."""
+
+
+def _cpu():
+    """CPU seconds of this process and its finished children."""
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime + spicerun.cpu_children()
+
+
+def _run(cmd, cwd, log, timeout_s):
+    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "dumb")
+    try:
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout_s,
+                              env=env)
+    except subprocess.TimeoutExpired as exc:
+        raise PowerError(f"{cmd[0]} ran past {timeout_s} s") from exc
+    except OSError as exc:
+        raise PowerError(f"cannot run {cmd[0]}: {exc}") from exc
+    text = proc.stdout + proc.stderr
+    with open(log, "w") as fh:
+        fh.write(text)
+    if proc.returncode != 0:
+        raise PowerError(f"{cmd[0]} failed (exit {proc.returncode}), see {log}:\n" + text[-1500:])
+    return text
+
+
+# ---------------------------------------------------------------- VCD
+
+Vcd = namedtuple("Vcd", "scale t_first t_last vars params")
+# vars: {name: (width, [(time, value)])}, value a string of 0 1 x z, msb first, full width;
+# params: {name: int}. Times in units of scale (seconds).
+_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path, scope):
+    """The variables declared directly in `scope` of a VCD (instance path, '/' between levels):
+    their value changes, and the values of its parameters that the file gives before its first
+    time stamp (Icarus writes them there, in a $dumpall). A vector's value shorter than its width is
+    extended on the left, with x or z where it starts with one, else with 0.
+
+    Fails on a missing or garbled file, a scope that holds no variable, a value for an undeclared
+    identifier, a time that goes back, or no time span.
+    """
+    try:
+        tokens = open(path).read().split()
+    except OSError as exc:
+        raise PowerError(f"cannot read VCD {path}: {exc}") from exc
+    want = [s for s in scope.split("/") if s]
+    if not want:
+        raise PowerError("empty VCD scope")
+    n = len(tokens)
+
+    def statement(k):
+        end = k
+        while end < n and tokens[end] != "$end":
+            end += 1
+        if end == n:
+            raise PowerError(f"{path}: {tokens[k - 1]} without $end")
+        return tokens[k:end], end + 1
+
+    stack, known, ids, pids, widths, scale = [], set(), {}, {}, {}, None
+    i = 0
+    while True:                                   # declarations
+        if i == n:
+            raise PowerError(f"{path}: no $enddefinitions")
+        tok = tokens[i]
+        body, nxt = statement(i + 1)
+        if tok == "$timescale":
+            m = re.fullmatch(r"(1|10|100)(s|ms|us|ns|ps|fs)", "".join(body))
+            if not m:
+                raise PowerError(f"{path}: timescale {' '.join(body)!r}")
+            scale = int(m.group(1)) * _UNITS[m.group(2)]
+        elif tok == "$scope":
+            if len(body) != 2:
+                raise PowerError(f"{path}: bad $scope {' '.join(body)}")
+            stack.append(body[1])
+        elif tok == "$upscope":
+            if not stack:
+                raise PowerError(f"{path}: $upscope at the top")
+            stack.pop()
+        elif tok == "$var":
+            if len(body) not in (4, 5) or not body[1].isdigit() or int(body[1]) < 1:
+                raise PowerError(f"{path}: bad $var {' '.join(body)}")
+            kind, width, code, name = body[0], int(body[1]), body[2], body[3]
+            known.add(code)
+            if stack == want:
+                if len(body) == 5:
+                    m = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", body[4])
+                    if not m or abs(int(m.group(1)) - int(m.group(2) or m.group(1))) + 1 != width:
+                        raise PowerError(f"{path}: range {body[4]} of a {width}-bit {name}")
+                if kind == "parameter":
+                    pids[code] = name
+                elif kind in ("wire", "reg", "logic"):
+                    ids.setdefault(code, []).append(name)
+                widths[name] = width
+        elif tok == "$enddefinitions":
+            i = nxt
+            break
+        elif tok not in ("$date", "$version", "$comment"):
+            raise PowerError(f"{path}: unknown declaration {tok}")
+        i = nxt
+    if scale is None:
+        raise PowerError(f"{path}: no $timescale")
+    if not ids:
+        raise PowerError(f"{path}: no variable in scope {scope}")
+
+    changes = {name: [] for names in ids.values() for name in names}
+    params = {}
+    t, t_first = None, None
+
+    def value(code, raw, where):
+        if code not in known:
+            raise PowerError(f"{path}: value for undeclared identifier {code}")
+        names = ids.get(code) or ([pids[code]] if code in pids and where is params else [])
+        for name in names:
+            w = widths[name]
+            v = raw.lower()
+            if len(v) < w:
+                v = (v[0] if v[0] in "xz" else "0") * (w - len(v)) + v
+            if len(v) != w or v.strip("01xz"):
+                raise PowerError(f"{path}: value {raw!r} for the {w}-bit {name}")
+            if where is params:
+                if v.strip("01"):
+                    raise PowerError(f"{path}: parameter {name} = {raw}")
+                params[name] = int(v, 2)
+            else:
+                changes[name].append((t, v))
+
+    while i < n:
+        tok = tokens[i]
+        i += 1
+        if tok[0] == "#":
+            try:
+                now = int(tok[1:])
+            except ValueError as exc:
+                raise PowerError(f"{path}: bad time {tok}") from exc
+            if t is not None and now < t:
+                raise PowerError(f"{path}: time goes back at {tok}")
+            t = now
+            t_first = t if t_first is None else t_first
+        elif tok in ("$dumpvars", "$dumpon", "$dumpoff", "$end"):
+            continue
+        elif tok == "$comment":
+            _, i = statement(i)
+        elif tok == "$dumpall":
+            body, i = statement(i)
+            if t is None:                        # parameter values (Icarus)
+                k = 0
+                while k < len(body):
+                    if body[k][0] in "bB" and k + 1 < len(body):
+                        if body[k + 1] in pids:
+                            value(body[k + 1], body[k][1:], params)
+                        k += 2
+                    else:
+                        k += 1
+        elif t is None:
+            raise PowerError(f"{path}: value before the first time stamp: {tok}")
+        elif tok[0] in "01xzXZ" and len(tok) > 1:
+            value(tok[1:], tok[0], changes)
+        elif tok[0] in "bB" and i < n:
+            value(tokens[i], tok[1:], changes)
+            i += 1
+        elif tok[0] in "rR" and i < n:
+            if tokens[i] not in known:
+                raise PowerError(f"{path}: value for undeclared identifier {tokens[i]}")
+            i += 1
+        else:
+            raise PowerError(f"{path}: cannot read {tok!r}")
+    if t_first is None or t <= t_first:
+        raise PowerError(f"{path}: no time span")
+    return Vcd(scale, t_first, t, {nm: (widths[nm], ch) for nm, ch in changes.items()}, params)
+
+
+def value_at(changes, t):
+    """The value of a variable at time t (its last change at or before t); None before the first."""
+    v = None
+    for tc, vc in changes:
+        if tc > t:
+            break
+        v = vc
+    return v
+
+
+# ---------------------------------------------------------------- synthesis
+
+def synthesise(out_dir, params=None, timeout_s=300):
+    """Synthesise rtl/ (top dll_ctrl, with parameter overrides {name: int}) to sky130_fd_sc_hd at
+    tt; returns the path of the mapped netlist, out_dir/dll_ctrl.v."""
+    rtl = sorted(f for f in os.listdir(os.path.join(ROOT, "rtl"))
+                 if f.endswith(".sv") and f not in SIM_ONLY)
+    if not rtl:
+        raise PowerError("no RTL in rtl/")
+    netlist = os.path.join(out_dir, f"{TOP}.v")
+    gs = "".join(f" -G {k}={int(v)}" for k, v in sorted((params or {}).items()))
+    script = "\n".join([
+        "# written by benches/logic_power.py",
+        f"read_slang -D SYNTHESIS{gs} " + " ".join(os.path.join(ROOT, "rtl", f) for f in rtl)
+        + f" --top {TOP}",
+        f"synth -top {TOP} -flatten -noabc",
+        "select -assert-none t:$_DLATCH* t:$_SR_* t:$_DLATCHSR*",     # no latch
+        f"dfflibmap -liberty {LIBERTY} {DONT_USE}",
+        f"abc -liberty {LIBERTY} {DONT_USE}",
+        "opt_clean",
+        f"write_verilog -noattr {netlist}",
+        ""])
+    ys = os.path.join(out_dir, "synth.ys")
+    with open(ys, "w") as fh:
+        fh.write(script)
+    if os.path.exists(netlist):
+        os.remove(netlist)
+    _run(["yosys", "-q", "-l", os.path.join(out_dir, "yosys.log"), ys], out_dir,
+         os.path.join(out_dir, "yosys.out"), timeout_s)
+    if not os.path.exists(netlist):
+        raise PowerError(f"Yosys wrote no netlist ({netlist})")
+    return netlist
+
+
+def netlist_ports(netlist):
+    """{port: (direction, width)} of the top module of a Yosys netlist."""
+    ports = {}
+    for line in open(netlist):
+        m = re.match(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", line)
+        if m:
+            w = abs(int(m.group(2)) - int(m.group(3))) + 1 if m.group(2) else 1
+            ports[m.group(4)] = (m.group(1), w)
+    if CLOCK not in ports:
+        raise PowerError(f"{netlist}: no port {CLOCK}")
+    return ports
+
+
+# ---------------------------------------------------------------- replay
+
+def _ps(vcd, t):
+    ps = t * vcd.scale / 1e-12
+    if abs(ps - round(ps)) > 1e-6:
+        raise PowerError(f"VCD time {t} is not a whole number of ps")
+    return int(round(ps))
+
+
+def replay_bench(vcd, ports, out_vcd):
+    """Verilog of a bench that drives the mapped dll_ctrl with the input changes of `vcd` (time in
+    ps; a change at a clock edge comes 1 ps after it) and dumps the netlist's nets and its cells'
+    pins to out_vcd until the VCD's last time."""
+    inputs = sorted(p for p, (d, _) in ports.items() if d == "input")
+    missing = [p for p in ports if p not in vcd.vars]
+    if missing:
+        raise PowerError("ports missing from the VCD: " + ", ".join(missing))
+    for p, (_, w) in ports.items():
+        if vcd.vars[p][0] != w:
+            raise PowerError(f"port {p}: {vcd.vars[p][0]} bits in the VCD, {w} in the netlist")
+    edges = {t for t, _ in vcd.vars[CLOCK][1][1:]}        # the first value is no edge
+    events = []
+    for p in inputs:
+        for t, v in vcd.vars[p][1]:
+            shift = 1 if (p != CLOCK and t in edges) else 0
+            events.append((_ps(vcd, t) + shift, p != CLOCK, p, v))
+    events.sort()
+    lines = ["`timescale 1ps/1ps",
+             "// written by benches/logic_power.py: the mapped logic driven by a run's inputs",
+             f"module {REPLAY};"]
+    for p, (d, w) in sorted(ports.items()):
+        rng = f"[{w - 1}:0] " if w > 1 else ""
+        lines.append(f"  {'reg' if d == 'input' else 'wire'} {rng}{p};")
+    lines.append(f"  {TOP} dut (" + ", ".join(f".{p}({p})" for p in sorted(ports)) + ");")
+    lines += ["  initial begin", f'    $dumpfile("{out_vcd}");', "    $dumpvars(2, dut);"]
+    now = 0
+    for t, _, p, v in events:
+        if t > now:
+            lines.append(f"    #{t - now};")
+            now = t
+        lines.append(f"    {p} = {len(v)}'b{v};")
+    end = _ps(vcd, vcd.t_last)
+    lines += [f"    #{max(end - now, 0)};", "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def replay(netlist, vcd, out_dir, timeout_s=300):
+    """Run the mapped netlist on the inputs of `vcd`; returns the replay's VCD path."""
+    ports = netlist_ports(netlist)
+    gate_vcd = os.path.join(out_dir, "replay.vcd")
+    bench = os.path.join(out_dir, "replay.v")
+    with open(bench, "w") as fh:
+        fh.write(replay_bench(vcd, ports, gate_vcd))
+    vvp = os.path.join(out_dir, "replay.vvp")
+    _run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", vvp, "-s", REPLAY,
+          bench, netlist] + CELL_MODELS, out_dir, os.path.join(out_dir, "replay_build.log"),
+         timeout_s)
+    if os.path.exists(gate_vcd):
+        os.remove(gate_vcd)
+    _run(["vvp", "-N", vvp], out_dir, os.path.join(out_dir, "replay.log"), timeout_s)
+    if not os.path.exists(gate_vcd):
+        raise PowerError("the replay wrote no VCD")
+    return gate_vcd, ports
+
+
+def compare_outputs(rtl, gate, ports, clk_period_ns):
+    """Every output bit of the replay (gate) against the RTL run, a quarter period after each
+    clk_log edge of the RTL run; returns the number of bits compared. A bit the RTL leaves
+    unknown is not compared; a difference fails."""
+    q = clk_period_ns * 1e-9 / 4 / rtl.scale
+    times = [t + q for t, _ in rtl.vars[CLOCK][1][1:] if t + q < rtl.t_last]
+    if len(times) < 2:
+        raise PowerError("the RTL run has fewer than two clock edges")
+    compared = 0
+    for p, (d, _) in sorted(ports.items()):
+        if d != "output":
+            continue
+        if p not in gate.vars:
+            raise PowerError(f"output {p} missing from the replay's VCD")
+        for t in times:
+            a = value_at(rtl.vars[p][1], t)
+            b = value_at(gate.vars[p][1], t * rtl.scale / gate.scale)
+            if a is None or b is None or len(a) != len(b):
+                raise PowerError(f"output {p}: no value of its width at "
+                                 f"{t * rtl.scale * 1e9:.3f} ns")
+            for k, (x, y) in enumerate(zip(a, b)):
+                if x in "xz":
+                    continue
+                if x != y:
+                    raise PowerError(f"the netlist differs from the RTL: {p} bit {len(a) - 1 - k} "
+                                     f"is {y}, RTL {x}, at {t * rtl.scale * 1e9:.3f} ns")
+                compared += 1
+    return compared
+
+
+# ---------------------------------------------------------------- report_power
+
+def parse_report_power(text):
+    """Parse the text of OpenSTA's report_power (the design's table).
+
+    Returns {group: {internal, switching, leakage, total}} in watts for Sequential,
+    Combinational, Clock, Macro, Pad and Total. Fails on a missing, repeated or unreadable row,
+    on any line it does not know, and where a row's parts or the groups do not add up.
+    """
+    num = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+    row = re.compile(rf"^(\w+)\s+{num}\s+{num}\s+{num}\s+{num}\s+{num}%$")
+    out, header = {}, 0
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or re.fullmatch(r"-+", s):
+            continue
+        if re.fullmatch(r"Group\s+Internal\s+Switching\s+Leakage\s+Total", s) or \
+                re.fullmatch(r"Power\s+Power\s+Power\s+Power\s+\(Watts\)", s):
+            header += 1
+            continue
+        if re.fullmatch(rf"{num}%\s+{num}%\s+{num}%", s):
+            continue
+        m = row.match(s)
+        if not m or m.group(1) not in GROUPS:
+            raise PowerError(f"report_power: unparsed line {s!r}")
+        if m.group(1) in out:
+            raise PowerError(f"report_power: row {m.group(1)} twice")
+        vals = [float(m.group(k)) for k in range(2, 6)]
+        if any(not math.isfinite(v) or v < 0 for v in vals):
+            raise PowerError(f"report_power: bad value in {s!r}")
+        out[m.group(1)] = dict(zip(PARTS, vals))
+    if header != 2:
+        raise PowerError("report_power: header missing")
+    missing = [g for g in GROUPS if g not in out]
+    if missing:
+        raise PowerError("report_power: rows missing: " + ", ".join(missing))
+
+    def close(a, b):
+        return abs(a - b) <= 1e-4 * max(abs(a), abs(b)) + 1e-12
+
+    for g, r in out.items():
+        if not close(r["internal"] + r["switching"] + r["leakage"], r["total"]):
+            raise PowerError(f"report_power: {g}: the parts do not add up to the total")
+    for p in PARTS:
+        if not close(sum(out[g][p] for g in GROUPS[:-1]), out["Total"][p]):
+            raise PowerError(f"report_power: the groups' {p} do not add up to Total")
+    return out
+
+
+def _value(text, key, kind=float):
+    m = re.findall(rf"^{key} +(\S+)$", text, re.M)
+    if len(m) != 1:
+        raise PowerError(f"OpenSTA printed {len(m)} lines of {key!r}, expected 1")
+    try:
+        return kind(m[0])
+    except ValueError as exc:
+        raise PowerError(f"OpenSTA: {key} {m[0]!r} is not a number") from exc
+
+
+STA_SCRIPT = r"""# written by benches/logic_power.py
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+set_wire_load_model -name {wire_load}
+create_clock -name {clock} -period {period} [get_ports {clock}]
+set_clock_transition {clk_tr} [get_clocks {clock}]
+set data_in {{}}
+foreach port [all_inputs] {{
+  if {{[get_full_name $port] ne "{clock}"}} {{ lappend data_in $port }}
+}}
+set_driving_cell -lib_cell {drv_cell} -pin {drv_pin} $data_in
+set_load [get_property [lindex [get_lib_pins */{load_pin}] 0] capacitance] [all_outputs]
+puts "cells [llength [get_cells *]]"
+puts "flops [llength [all_registers -cells -edge_triggered]]"
+puts "latches [llength [all_registers -cells -level_sensitive]]"
+sta::redirect_string_begin
+report_net -digits 6 {clock}
+set net_report [sta::redirect_string_end]
+set cap [regexp -inline -line {{Total capacitance: \S*?([0-9.eE+]+)$}} $net_report]
+puts "clock_net_pf [lindex $cap 1]"
+read_vcd -scope {scope} {vcd}
+report_activity_annotation
+set ck [lindex [get_pins -of_objects [get_nets {clock}] -filter "direction==input"] 0]
+puts "clock_pin [get_property $ck activity]"
+puts "begin report_power"
+report_power -digits 6
+puts "end report_power"
+"""
+
+
+def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
+    """The logic's power at the activity of a run (see the module's text).
+
+    vcd_path: VCD of the run; scope: the path of dll_ctrl's instance in it ('/' between levels,
+    e.g. dll_cosim/u_dll); clk_period_ns: clk_log's period; out_dir: run folder (netlist,
+    scripts, logs, the replay's VCD). Returns a dict: total_mw and its internal_mw, switching_mw,
+    leakage_mw; OpenSTA's groups sequential_mw, combinational_mw, clock_mw (clock-tree cells:
+    none before a tree is built); clock_net_mw and logic_mw = total_mw + clock_net_mw; cells,
+    flops; vcd_pins (pins annotated from the replay); compared_bits (output bits checked
+    against the RTL run); vcd_span_ns; cpu_s (this process and the tools).
+    """
+    if not clk_period_ns > 0:
+        raise PowerError(f"clock period {clk_period_ns} ns")
+    for f in [LIBERTY] + CELL_MODELS:
+        if not os.path.isfile(f):
+            raise PowerError(f"kit file missing: {f}")
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    cpu0 = _cpu()
+    rtl = read_vcd(vcd_path, scope)
+    if CLOCK not in rtl.vars:
+        raise PowerError(f"no {CLOCK} in scope {scope} of {vcd_path}")
+    netlist = synthesise(out_dir, rtl.params)
+    gate_vcd, ports = replay(netlist, rtl, out_dir)
+    gate = read_vcd(gate_vcd, f"{REPLAY}/dut")
+    compared = compare_outputs(rtl, gate, ports, clk_period_ns)
+    tcl = os.path.join(out_dir, "power.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(STA_SCRIPT.format(
+            lib=LIBERTY, netlist=netlist, top=TOP, wire_load=WIRE_LOAD, clock=CLOCK,
+            period=clk_period_ns, clk_tr=CLK_TRANSITION_NS, drv_cell=DRIVING_CELL[0],
+            drv_pin=DRIVING_CELL[1], load_pin=LOAD_PIN, scope=f"{REPLAY}/dut", vcd=gate_vcd))
+    text = _run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
+                os.path.join(out_dir, "sta.log"), timeout_s)
+    bad = []
+    for ln in text.splitlines():
+        if re.search(r"vcd period \S+ differs from SDC clock period", ln):
+            print(f"# OpenSTA: {ln.strip()} (the clock's activity comes from its definition)",
+                  file=sys.stderr)
+        elif re.match(r"^\s*(Error|Warning)\b", ln):
+            bad.append(ln.strip())
+    if bad:
+        raise PowerError("OpenSTA: " + "; ".join(bad[:5]))
+    if _value(text, "latches", int):
+        raise PowerError("the mapped netlist holds a latch")
+    if _value(text, "unannotated", int):
+        raise PowerError("pins without an activity from the replay's VCD (see sta.log)")
+    ck = re.findall(r"^clock_pin (\S+) (\S+) (\S+)$", text, re.M)
+    if len(ck) != 1 or ck[0][2] != "clock" or \
+            abs(float(ck[0][0]) * clk_period_ns * 1e-9 - 2.0) > 1e-3:
+        raise PowerError(f"a flop's clock pin does not take the clock's activity: {ck}")
+    m = re.search(r"^begin report_power\n(.*?)^end report_power$", text, re.M | re.S)
+    if not m:
+        raise PowerError("OpenSTA printed no report_power")
+    rep = parse_report_power(m.group(1))
+    clock_net_mw = _value(text, "clock_net_pf") * 1e-12 * VDD ** 2 / (clk_period_ns * 1e-9) * 1e3
+    tot = rep["Total"]
+    return {
+        "total_mw": tot["total"] * 1e3,
+        "internal_mw": tot["internal"] * 1e3,
+        "switching_mw": tot["switching"] * 1e3,
+        "leakage_mw": tot["leakage"] * 1e3,
+        "sequential_mw": rep["Sequential"]["total"] * 1e3,
+        "combinational_mw": rep["Combinational"]["total"] * 1e3,
+        "clock_mw": rep["Clock"]["total"] * 1e3,
+        "clock_net_mw": clock_net_mw,
+        "logic_mw": tot["total"] * 1e3 + clock_net_mw,
+        "cells": _value(text, "cells", int),
+        "flops": _value(text, "flops", int),
+        "vcd_pins": _value(text, "vcd", int),
+        "compared_bits": compared,
+        "vcd_span_ns": (gate.t_last - gate.t_first) * gate.scale * 1e9,
+        "cpu_s": _cpu() - cpu0,
+    }
+
+
+def dev_vcd(out_dir, cycles=60):
+    """Run the development activity (tests/cases/logic_power/dev_activity.sv around dll_cosim) in
+    Icarus; returns (VCD path, scope of dll_ctrl)."""
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    vvp = os.path.join(out_dir, "dev_activity.vvp")
+    vcd = os.path.join(out_dir, "dev_activity.vcd")
+    src = [DEV_TB, os.path.join(ROOT, "tb", "dll_cosim.sv")] + sorted(
+        os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+        if f.endswith(".sv"))
+    _run(["iverilog", "-g2012", "-o", vvp, "-s", "dev_activity", f"-Pdev_activity.CYCLES={cycles}"]
+         + src, out_dir, os.path.join(out_dir, "dev_build.log"), 120)
+    if os.path.exists(vcd):
+        os.remove(vcd)
+    _run(["vvp", "-N", vvp, f"+vcd={vcd}"], out_dir, os.path.join(out_dir, "dev_run.log"), 120)
+    if not os.path.exists(vcd):
+        raise PowerError("the development run wrote no VCD")
+    return vcd, DEV_SCOPE
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The logic's power from OpenSTA at a run's activity.")
+    ap.add_argument("--vcd", help="VCD of the run")
+    ap.add_argument("--scope", help="path of dll_ctrl's instance in the VCD, e.g. dll_cosim/u_dll")
+    ap.add_argument("--dev", action="store_true", help="the development activity")
+    ap.add_argument("--period", type=float, default=10.0, help="clk_log period, ns")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "logic_power"))
+    a = ap.parse_args(argv)
+    cpu0 = _cpu()
+    if a.dev:
+        vcd, scope = dev_vcd(a.out)
+    elif a.vcd and a.scope:
+        vcd, scope = a.vcd, a.scope
+    else:
+        ap.error("give --vcd and --scope, or --dev")
+    res = logic_power(vcd, scope, a.period, a.out)
+    res["cpu_s"] = _cpu() - cpu0          # the development run too
+    for k, v in res.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    main()
