@@ -237,3 +237,59 @@ def parse_figures(text, names):
     if missing:
         raise MeasureError(f"figures missing from the simulation log: {', '.join(missing)}")
     return found
+
+
+def decision_flip(skews, decisions, min_side=3, max_extra=2, near=3e-12):
+    """Skew at which a bang-bang detector's decision flips, from a sweep of the skew.
+
+    skews: the true skew of each cycle (s; positive: the leaf late), strictly increasing or
+    strictly decreasing (a sweep in either direction); decisions: the detector's decision of
+    each cycle, 1 (the leaf early) or 0 (late). Ordered by skew, the decisions must run from 1s
+    to 0s. The flip is taken between the last 1 and the first 0, at the mean of their skews
+    (with a clean sequence they are neighbours, and this is the linear interpolation of the
+    decision at one half). A sequence that changes more than once holds stray decisions; up to
+    `max_extra` changes beyond the one flip are accepted if the stretch from the first 0 to the
+    last 1 is no wider than `near`, more fail. The flip must lie inside the sweep: at least
+    `min_side` cycles of 1 before the first 0 and of 0 after the last 1.
+    Returns {'flip': skew (s), 'changes': decision changes along the sweep ordered by skew,
+    'strays': [(skew, decision)] from the first 0 to the last 1 when they are out of order,
+    'last1', 'first0': skews (s)}.
+    """
+    s = np.asarray(skews, dtype=float)
+    d = np.asarray(decisions)
+    if s.ndim != 1 or d.ndim != 1 or s.size != d.size:
+        raise MeasureError("decision_flip: skews and decisions must be two sequences of one length")
+    if s.size < 2 * min_side + 2:
+        raise MeasureError(f"decision_flip: {s.size} cycles, too few for a flip with {min_side} "
+                           "on each side")
+    if not np.all(np.isfinite(s)):
+        raise MeasureError("decision_flip: a skew is not a finite number")
+    if d.dtype == bool or not np.all(np.isin(d, (0, 1))):
+        raise MeasureError("decision_flip: a decision is not 0 or 1")
+    step = np.diff(s)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError("decision_flip: the skews do not move one way through the sweep")
+    order = np.argsort(s)
+    s, d = s[order], d[order].astype(int)
+    if d[0] == 0 and d[-1] == 1:
+        raise MeasureError("decision_flip: the decision goes from 0 to 1 as the leaf gets later: "
+                           "the detector's sense or the skew's sign is swapped")
+    zeros = np.nonzero(d == 0)[0]
+    ones = np.nonzero(d == 1)[0]
+    if zeros.size == 0 or ones.size == 0:
+        raise MeasureError(f"decision_flip: the decision is {d[0]} over the whole sweep "
+                           f"({s[0] * 1e12:.1f} to {s[-1] * 1e12:.1f} ps): no flip inside it")
+    first0, last1 = int(zeros[0]), int(ones[-1])
+    changes = int(np.count_nonzero(np.diff(d)))
+    lo, hi = min(first0, last1), max(first0, last1)
+    strays = [(float(s[i]), int(d[i])) for i in range(lo, hi + 1)] if last1 > first0 else []
+    trace = " ".join(f"{s[i] * 1e12:.1f}:{d[i]}" for i in range(lo, hi + 1))
+    if first0 < min_side or s.size - 1 - last1 < min_side:
+        raise MeasureError(f"decision_flip: the flip lies within {min_side} cycles of the sweep's "
+                           f"end ({s[0] * 1e12:.1f} to {s[-1] * 1e12:.1f} ps; flip near {trace} ps)")
+    if changes - 1 > max_extra or abs(s[last1] - s[first0]) > near:
+        raise MeasureError(f"decision_flip: {changes} decision changes, from the first 0 to the "
+                           f"last 1 (skew ps:decision) {trace}; at most {max_extra} beyond the "
+                           f"flip, within {near * 1e12:.1f} ps")
+    return {"flip": float((s[first0] + s[last1]) / 2), "changes": changes, "strays": strays,
+            "last1": float(s[last1]), "first0": float(s[first0])}

@@ -176,3 +176,93 @@ def test_parse_figures():
         m.parse_figures(log, ["x", "z"])
     with pytest.raises(m.MeasureError):
         m.parse_figures("x = failed\n", ["x"])
+
+
+# ---- decision_flip: the skew where a bang-bang detector's decision flips ----
+
+PS = 1e-12
+SWEEP = np.arange(-15, 16) * PS            # 1 ps a cycle, -15 .. +15 ps
+
+
+def bang(skews, threshold):
+    """Decisions of an ideal detector: 1 (leaf early) below `threshold`."""
+    return (np.asarray(skews) < threshold).astype(int)
+
+
+def test_flip_known_answer():
+    r = m.decision_flip(SWEEP, bang(SWEEP, 2.3 * PS))
+    # between the last 1 (2 ps) and the first 0 (3 ps): a factor of 2 or a sign would show
+    assert r["flip"] == pytest.approx(2.5 * PS, abs=1e-15)
+    assert (r["last1"], r["first0"]) == (pytest.approx(2 * PS), pytest.approx(3 * PS))
+    assert r["changes"] == 1 and r["strays"] == []
+
+
+def test_flip_uneven_skews_interpolate_between_neighbours():
+    s = SWEEP + np.linspace(0, 0.4, SWEEP.size) * PS       # measured skews, not on the grid
+    r = m.decision_flip(s, bang(s, -4.1 * PS))
+    i = int(np.nonzero(bang(s, -4.1 * PS) == 0)[0][0])
+    assert r["flip"] == pytest.approx((s[i - 1] + s[i]) / 2, abs=1e-16)
+    assert r["flip"] < -4 * PS
+
+
+def test_flip_both_sweep_directions_agree():
+    up = m.decision_flip(SWEEP, bang(SWEEP, -6.6 * PS))
+    down = m.decision_flip(SWEEP[::-1], bang(SWEEP[::-1], -6.6 * PS))
+    assert up["flip"] == pytest.approx(-6.5 * PS) and down["flip"] == pytest.approx(-6.5 * PS)
+
+
+def test_flip_stray_near_the_point_is_accepted_and_reported():
+    d = bang(SWEEP, 0.5 * PS)                 # last 1 at 0 ps, first 0 at 1 ps
+    d[SWEEP.tolist().index(2 * PS)] = 1       # a stray 1 at +2 ps
+    r = m.decision_flip(SWEEP, d)
+    assert r["changes"] == 3
+    assert r["flip"] == pytest.approx(1.5 * PS)        # from the first 0 (1) to the last 1 (2)
+    assert r["strays"] == [(pytest.approx(1 * PS), 0), (pytest.approx(2 * PS), 1)]
+    # the same stray in a down sweep gives the same answer
+    r2 = m.decision_flip(SWEEP[::-1], d[::-1])
+    assert r2["flip"] == pytest.approx(1.5 * PS) and r2["changes"] == 3
+
+
+def test_flip_too_many_strays_fail():
+    d = bang(SWEEP, 0.5 * PS)
+    d[SWEEP.tolist().index(2 * PS)] = 1
+    d[SWEEP.tolist().index(-2 * PS)] = 0      # two strays: five changes
+    with pytest.raises(m.MeasureError, match="decision changes"):
+        m.decision_flip(SWEEP, d)
+
+
+def test_flip_stray_far_from_the_point_fails():
+    d = bang(SWEEP, 0.5 * PS)
+    d[SWEEP.tolist().index(9 * PS)] = 1       # one stray, but 8 ps from the flip
+    with pytest.raises(m.MeasureError, match="within 3.0 ps"):
+        m.decision_flip(SWEEP, d)
+
+
+@pytest.mark.parametrize("threshold", [-30, -13.5, 13.5, 30])
+def test_flip_outside_the_window_fails(threshold):
+    with pytest.raises(m.MeasureError):
+        m.decision_flip(SWEEP, bang(SWEEP, threshold * PS))
+
+
+def test_flip_swapped_sense_fails():
+    with pytest.raises(m.MeasureError, match="swapped"):
+        m.decision_flip(SWEEP, 1 - bang(SWEEP, 0.5 * PS))
+
+
+@pytest.mark.parametrize("case", ["length", "nan", "level", "bool", "order", "short"])
+def test_flip_garbled_input_fails(case):
+    s, d = SWEEP.copy(), bang(SWEEP, 0.5 * PS)
+    if case == "length":
+        d = d[:-1]
+    elif case == "nan":
+        s[4] = np.nan
+    elif case == "level":
+        d = d * 2                               # a level read as 0/2
+    elif case == "bool":
+        d = d.astype(bool)
+    elif case == "order":
+        s[[10, 11]] = s[[11, 10]]               # the sweep doubles back
+    elif case == "short":
+        s, d = s[12:19], d[12:19]
+    with pytest.raises(m.MeasureError):
+        m.decision_flip(s, d)
