@@ -192,9 +192,9 @@ def test_compare_outputs():
 def test_dev_run_dumps_only_when_asked(tmp_path):
     vcd, scope = lp.dev_vcd(str(tmp_path), cycles=60)
     v = lp.read_vcd(vcd, scope)
-    # dll_cosim's defaults reach dll_ctrl: C0 = 8, F0 = 32, FCAL = 23, CTRL_RST = OVR (4)
+    # dll_cosim's defaults reach dll_ctrl: C0 = 8, F0 = 32, FCAL = 23, CTRL_RST = EN | TRACK_ONLY (0x81)
     assert {k: v.params[k] for k in ("C_RST", "F_RST", "FCAL_RST", "CTRL_RST")} == \
-        {"C_RST": 8, "F_RST": 32, "FCAL_RST": 23, "CTRL_RST": 4}
+        {"C_RST": 8, "F_RST": 32, "FCAL_RST": 23, "CTRL_RST": 0x81}
     assert v.scale == 1e-12 and v.t_last == 600000
     clk = v.vars["clk_log"][1]
     assert len(clk) == 121 and clk[1] == (5000, "1") and clk[2] == (10000, "0")
