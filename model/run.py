@@ -4,7 +4,13 @@ Icarus and runs one case of the sampled loop around it with cocotb (tb/cocotb/).
 
   python3 model/run.py --table T.json --case lock_time   [--latency L] [--out DIR]
   python3 model/run.py --table T.json --case supply_step [--latency L] [--out DIR]
+  python3 model/run.py --table T.json --case agreement --start C,F0,N [--latency L] [--out DIR]
   python3 model/run.py --case logic [--out DIR]
+
+Case agreement (tb/cocotb/agree_case.py) starts the logic at the preset (C, F0), tracking at
+K = 1, and writes the model's far-leaf skew per slot to DIR/result.json (figures.slots), for the
+loop bench's comparison with its transistor run; it prints preset_skew_ps, kind_violations and
+cpu_s.
 
 Model cases print their figures as `name = value` lines (tb/cocotb/model_cases.py says which),
 then table_freq_mhz (the frequency that the table was measured at) and cpu_s, the CPU seconds of
@@ -103,6 +109,30 @@ def run_model_case(case, table_path, out, latency):
     return 0
 
 
+def run_agreement(table_path, out, latency, start):
+    """Case agreement: the per-slot skews stay in DIR/result.json; prints the scalar figures."""
+    line.load(table_path)
+    try:
+        c, f0, n = (int(x) for x in start.split(","))
+    except ValueError as exc:
+        raise RunError(f"--start {start!r} is not C,F0,N") from exc
+    doc = simulate("agree_case", "agreement", out, {"DESKEW_TABLE": os.path.abspath(table_path),
+                                                    "DESKEW_LATENCY": str(latency),
+                                                    "DESKEW_START": f"{c},{f0},{n}"})
+    if doc.get("case") != "agreement" or not isinstance(doc.get("figures"), dict):
+        raise RunError("result of case 'agreement' is garbled")
+    if doc.get("error"):
+        raise RunError(f"case agreement: {doc['error']}")
+    figs = doc["figures"]
+    if not isinstance(figs.get("slots"), list) or not figs["slots"]:
+        raise RunError("case agreement wrote no slots")
+    print(f"preset_skew_ps = {fmt(figs['preset_skew_ps'])}")
+    print(f"kind_violations = {figs['kind_violations']}")
+    print(f"latency = {latency}")
+    print(f"cpu_s = {cpu_children():.1f}")
+    return 0
+
+
 def run_logic(out):
     import logic_plan
 
@@ -157,9 +187,10 @@ def run_logic(out):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--case", required=True, choices=MODEL_CASES + ("logic",))
+    ap.add_argument("--case", required=True, choices=MODEL_CASES + ("agreement", "logic"))
     ap.add_argument("--table", help="table file (model cases)")
     ap.add_argument("--out", help="run folder (default build/model/CASE)")
+    ap.add_argument("--start", help="case agreement: preset codes and count, C,F0,N")
     ap.add_argument("--latency", type=int, default=mloop.L,
                     help=f"updates of loop latency L (model cases; default {mloop.L})")
     a = ap.parse_args(argv)
@@ -175,6 +206,10 @@ def main(argv=None):
             raise RunError(f"case {a.case} needs --table")
         if not 1 <= a.latency <= 4:
             raise RunError(f"latency {a.latency} outside 1..4 (the plan's budget is 4)")
+        if a.case == "agreement":
+            if not a.start:
+                raise RunError("case agreement needs --start C,F0,N")
+            return run_agreement(a.table, out, a.latency, a.start)
         return run_model_case(a.case, a.table, out, a.latency)
     except (RunError, line.TableError) as exc:
         print(f"model run failed: {exc}", file=sys.stderr)

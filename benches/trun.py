@@ -1,0 +1,314 @@
+"""The loop's transistor run (architecture section 7, run 2; design review E4, F1, F2).
+
+The whole core on transistors (dll_core: every analog block, code_reg and the code-line buffers)
+with the logic's RTL in Icarus under ngspice's d_cosim (tb/dll_cosim.sv), 800 MHz through 50 ohm
+with 60 ps edges. The logic comes out of reset at the preset (its reset codes C0/F0 are the
+preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and
+code_reg's latches start at the same code (.ic on every latch's two nodes): the preset codes and
+voltages of the specification's check, in place of the reset code that code_reg does not take yet
+(design review D9, E5; code_reg's header). So the line carries the preset from the first
+reference edge, and the logic's first slot (the third clk_log edge after the reset's release,
+its two-flop synchroniser) already decides on the preset's skew.
+
+Start: the reference clock runs from the start of the transient (no settle with the clock held
+low: the line settles from zero within its first few periods, long before the first slot, and the
+run saves that time); rst_n is released before the first clk_log edge.
+
+The run lasts until a code that a decision of this run chose has reached the far leaf and the
+decisions have shown both signs: from the preset two fine steps short, the first decision 0 comes
+at slot m + L + 1 where m is the first code at or past the flip, so the run covers the first slot's
+time plus (L_MAX + 4) updates plus N periods (RUN_UPDATES); the measurement fails if it does not
+hold what it needs.
+
+What the run prints (analyse):
+  slots          per logic slot k (k = 0 the first slot): the decision d_k taken there, the fine
+                 code f_k written there, and the sign of the correction f_k - f_(k-1)
+  eras           the far-leaf skew while each code stood at the leaf: era -1 the preset, era k the
+                 code written at slot k (median over its edges, the first edge after each change
+                 left out)
+  latency L      the L for which every decision d_k is the detector's answer on era k - L - 1
+                 (d = 1 where the skew plus delta is negative), eras within FLIP_BAND of the
+                 detector's flip point not counted
+  N              the far-leaf edge's count: the leaf's k-th rising edge follows the reference's
+                 k-th by N*T + skew
+  skew_ps        static skew where the decision flips: the mean of the skews of the two adjacent
+                 codes, the last one answered 1 and the first one answered 0 (architecture
+                 section 7); none without both decisions
+  power          the core's supply current over the run (whole periods after START_SKIP), times
+                 the supply
+"""
+import os
+
+import numpy as np
+
+import measure
+import spicerun
+
+RISE = 60e-12            # source edge, as the line benches
+RESET_RELEASE = 0.5e-9   # rst_n high before the first clk_log edge (the clock starts at T/4)
+START_SKIP = 8           # periods left out of the power average (the line settling from zero)
+RUN_UPDATES_AFTER = 4    # updates after the first slot beyond L_MAX + 2 (module docstring)
+L_MAX = 3                # largest latency the run is sized for (the plan's budget is 4: the
+                         # measurement fails if the run shows more)
+FLIP_BAND = 0.3e-12      # eras this close to the detector's flip point may be answered either way
+
+
+def ic_lines(c, f, sub=0, inst="xcore"):
+    """.ic lines that start code_reg at coarse c (one-hot select) and fine code f (banks).
+
+    Node names: code_reg's select latches (sel<i> in dll_core, sb<i> inside code_reg) and its
+    fine bank latches (q/qb pairs, spice/code_reg.spice)."""
+    if not 0 <= c <= 63 or not 0 <= f <= 63 or not 0 <= sub <= 3:
+        raise ValueError(f"code ({c}, {f}, {sub}) out of range")
+    v = "{vdd}"
+    out = []
+    for i in range(64):
+        on = i == c
+        out.append(f".ic v({inst}.sel{i})={v if on else 0} v({inst}.xcr.sb{i})={0 if on else v}")
+    bits = {"5a": (f >> 5) & 1, "5b": (f >> 5) & 1, "4": (f >> 4) & 1, "3f": (f >> 3) & 1,
+            "2f": (f >> 2) & 1, "1f": (f >> 1) & 1, "0f": f & 1, "hf": (sub >> 1) & 1,
+            "qf": sub & 1}
+    qb = {"5a": "qb5a", "5b": "qb5b", "4": "qb4", "3f": "qb3", "2f": "qb2", "1f": "qb1",
+          "0f": "qb0", "hf": "qbh", "qf": "qbq"}
+    for name, b in bits.items():
+        out.append(f".ic v({inst}.xcr.q{name})={v if b else 0} v({inst}.xcr.{qb[name]})={0 if b else v}")
+    return out
+
+
+def run_cycles(n, first_slot_cycles, l_max=L_MAX):
+    """Reference cycles the run needs: the first slot, (L_MAX + 2 + RUN_UPDATES_AFTER) updates of
+    8 periods, and N periods for the last chosen code to reach the far leaf."""
+    return int(first_slot_cycles + (l_max + 2 + RUN_UPDATES_AFTER) * 8 + n)
+
+
+def deck(vvp, vdd, period, cycles, c, f0, vcd=None):
+    """The transistor run's deck text: dll_core with the RTL (vvp: dll_cosim built with C0 = c,
+    F0 = f0, KSEL = 0), code_reg started at (c, f0), `cycles` reference periods."""
+    csel_in = [f"csel{i}_in" for i in range(64)]
+    dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
+                   [f"dc{i}" for i in range(63, -1, -1)])
+    ana = " ".join(["upd_in", "fch_in", "fcq_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
+                   [f"csel{i}_in" for i in range(63, -1, -1)])
+    t_end = (cycles + 0.5) * period
+    step = period / 200
+    sim_args = f'"{vvp}"' + (f', "+vcd={vcd}"' if vcd else "")
+    lines = [spicerun.preamble("deskew loop, transistor run: the core with the RTL in d_cosim",
+                               ["spice/dll_core.spice"])]
+    lines.append(".option method=trap klu bypass=1")
+    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
+    # the reference from the start: first rising edge at T/4, 50 ohm, 60 ps edges
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {period / 4:.6e} {RISE:.3e} {RISE:.3e} "
+                 f"{period / 2 - RISE:.6e} {period:.6e})")
+    lines.append("Rsrc src pad 50")
+    lines.append(f"Vrst rstn 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {{vdd}})")
+    # bridges at vdd/2 with no unknown band (tb/dll_cosim.sv's header)
+    lines.append("aadc [clk_log rstn dec] [dclk drst ddec] adcb")
+    lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+                 "rise_delay=1e-12 fall_delay=1e-12)")
+    lines.append(f"alogic [dclk drst ddec] [{dig}] rtl")
+    lines.append(f".model rtl d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay=50e-12")
+    lines.append(f"adac [{dig}] [{ana}] dacb")
+    lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+                 "t_rise=50e-12 t_fall=50e-12)")
+    lines.append(f"Xcore pad {' '.join(csel_in)} " + " ".join(f"fc{i}_in" for i in range(6)) +
+                 " fch_in fcq_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
+    lines += ic_lines(c, f0)
+    lines.append(".control\nset num_threads=1\noption noinit")
+    fc = " ".join(f"v(fc{i}_in)" for i in range(6))
+    probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log) i(vdd)"
+    lines.append(f"save {probes.replace('i(vdd)', 'vdd#branch')}")
+    lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic")
+    lines.append(f"wrdata trun.dat {probes}")
+    lines.append("rusage all")
+    lines.append("echo trun_done = 1\n.endc\n.end\n")
+    return "\n".join(lines), t_end
+
+
+PROBES = ["rx", "leaf", "upd"] + [f"fc{i}" for i in range(6)] + ["dec", "clk_log", "ivdd"]
+
+
+def read(path, vdd):
+    """The run's signals: edges and the per-slot record (slot_record)."""
+    d = measure.read_wrdata(path, PROBES)
+    t = d["time"]
+    codes = sum(((d[f"fc{i}"] > vdd / 2).astype(int) << i) for i in range(6))
+    return {
+        "t": t,
+        "rx": measure.crossings(t, d["rx"], vdd / 2),
+        "leaf": measure.crossings(t, d["leaf"], vdd / 2),
+        "clk": measure.crossings(t, d["clk_log"], vdd / 2),
+        "upd": measure.crossings(t, d["upd"], vdd / 2),
+        "dec": d["dec"] > vdd / 2,
+        "codes": codes,
+        "ivdd": d["ivdd"],
+    }
+
+
+def slot_record(t, clk_edges, upd_rises, dec, codes, first_slot):
+    """Per slot k >= 0 (clk_log rising edges from index `first_slot` on): (time, decision taken
+    there, fine code written there). The decision is dec just before the edge (the RTL samples it
+    there); the code written is the fine code standing when upd next rises (codes change at the
+    slot and hold while upd is high). Slots with no upd rise after them are dropped."""
+    out = []
+    for tk in clk_edges[first_slot:]:
+        i = np.searchsorted(t, tk) - 1
+        if i < 0:
+            raise measure.MeasureError("slot_record: a slot before the first sample")
+        nxt = upd_rises[upd_rises > tk]
+        if nxt.size == 0:
+            break
+        j = min(np.searchsorted(t, nxt[0]), t.size - 1)
+        out.append((float(tk), int(bool(dec[i])), int(codes[j])))
+    if not out:
+        raise measure.MeasureError("slot_record: no slot with its code update")
+    return out
+
+
+def era_skews(leaf_t, skews, arrivals):
+    """Median skew of each era: era -1 from the start to arrivals[0], era k from arrivals[k]
+    to arrivals[k + 1] (the last to the end), leaving out each era's first edge (the one that may
+    carry the change itself). An era with no edge left is NaN."""
+    leaf_t = np.asarray(leaf_t, dtype=float)
+    skews = np.asarray(skews, dtype=float)
+    bounds = [leaf_t[0] - 1.0] + list(arrivals) + [leaf_t[-1] + 1.0]
+    out = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        sel = np.nonzero((leaf_t >= a) & (leaf_t < b))[0]
+        sel = sel[1:] if a > leaf_t[0] - 1.0 else sel
+        out.append(float(np.median(skews[sel])) if sel.size else float("nan"))
+    return np.array(out)
+
+
+def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND):
+    """The loop latency L in updates: the L for which each decision d_k (k = 0 ...) equals the
+    detector's answer [eras[k - L] + delta < 0] on era k - L - 1 (eras[0] is era -1, the preset),
+    over every k whose era exists and lies outside `band` of the flip point. Fails unless exactly
+    one L in l_range fits with at least three decisions judged and with both answers among them."""
+    d = np.asarray(decisions, dtype=int)
+    e = np.asarray(eras, dtype=float)
+    fits = []
+    for lat in range(l_range[0], l_range[1] + 1):
+        judged, bad, seen = 0, 0, set()
+        for k in range(d.size):
+            idx = k - lat          # eras[0] is era -1: era k - L - 1 sits at index k - L
+            if idx < 0 or idx >= e.size or not np.isfinite(e[idx]):
+                continue
+            x = e[idx] + delta
+            if abs(x) < band:
+                continue
+            want = 1 if x < 0 else 0
+            judged += 1
+            seen.add(want)
+            bad += int(d[k] != want)
+        if judged >= 3 and bad == 0 and seen == {0, 1}:
+            fits.append(lat)
+    if len(fits) != 1:
+        raise measure.MeasureError(f"latency: {'no' if not fits else 'more than one'} L in "
+                                   f"{l_range[0]}..{l_range[1]} fits the decisions {d.tolist()} "
+                                   f"(eras {np.round(e * 1e12, 1).tolist()} ps, delta "
+                                   f"{delta * 1e12:.1f} ps)")
+    return fits[0]
+
+
+def flip_skew(decisions, codes, eras, lat):
+    """Static skew where the decision flips (architecture section 7): the first decision 0 after
+    decisions of 1 answers era m = k - L - 1; with the era before it answered 1 and its code one
+    below, skew_ps is the mean of the two eras' skews. Returns (skew, code below, code above) or
+    None when the run never shows both decisions in that order. codes[k] is the fine code written
+    at slot k, codes[-1] the preset (passed as codes with the preset first)."""
+    d = np.asarray(decisions, dtype=int)
+    e = np.asarray(eras, dtype=float)
+    f = np.asarray(codes, dtype=int)      # f[0] preset (era -1), f[k + 1] written at slot k
+    ones = np.nonzero(d == 1)[0]
+    if ones.size == 0:
+        return None
+    zeros = np.nonzero((d == 0) & (np.arange(d.size) > ones[0]))[0]
+    if zeros.size == 0:
+        return None
+    k = int(zeros[0])
+    m = k - lat                           # index of era k - L - 1 in eras/codes
+    if m < 1 or m >= e.size:
+        raise measure.MeasureError(f"flip_skew: the first 0 (slot {k}) answers an era outside the run")
+    if d[k - 1] != 1:
+        raise measure.MeasureError("flip_skew: the decision before the first 0 is not 1")
+    if f[m] - f[m - 1] != 1:
+        raise measure.MeasureError(f"flip_skew: the codes about the flip are {f[m - 1]} and {f[m]}, "
+                                   "not adjacent steps up")
+    if not (np.isfinite(e[m]) and np.isfinite(e[m - 1])):
+        raise measure.MeasureError("flip_skew: an era about the flip has no edge")
+    return float((e[m - 1] + e[m]) / 2), int(f[m - 1]), int(f[m])
+
+
+def count_n(rx, leaf, period):
+    """N: the leaf's k-th rising edge follows the reference's k-th by about N*T (pairing by index:
+    the line passes every edge from the first). Fails if N is not the same for every pair."""
+    m = min(rx.size, leaf.size)
+    if m < 4:
+        raise measure.MeasureError("count_n: too few edges")
+    n = np.round((leaf[:m] - rx[:m]) / period).astype(int)
+    if np.ptp(n[2:]) != 0:
+        raise measure.MeasureError(f"count_n: the leaf's count against the reference changes "
+                                   f"({sorted(set(n.tolist()))}): an edge was lost or added")
+    return int(n[-1])
+
+
+def mean_power(t, i_vdd, vdd, rx, period, skip=START_SKIP):
+    """Mean supply power over whole reference periods from rx edge `skip` to the last one (W).
+    ngspice's branch current of Vdd is negative when the source delivers power."""
+    if rx.size < skip + 2:
+        raise measure.MeasureError("mean_power: too few reference periods")
+    a, b = rx[skip], rx[-1]
+    sel = (t >= a) & (t <= b)
+    if np.count_nonzero(sel) < 10:
+        raise measure.MeasureError("mean_power: too few samples")
+    energy = -np.trapezoid(i_vdd[sel], t[sel]) * vdd
+    return float(energy / (t[sel][-1] - t[sel][0]))
+
+
+def first_slot_index(clk_edges, t_release):
+    """Index in clk_edges of the logic's first slot: the third rising edge after the reset's
+    release (its two-flop synchroniser, dll_ctrl's header)."""
+    after = np.nonzero(clk_edges > t_release)[0]
+    if after.size < 3:
+        raise measure.MeasureError("first_slot_index: fewer than three clk_log edges after the reset")
+    return int(after[2])
+
+
+def analyse(sig, period, delta, expect_preset, step, d_min):
+    """The transistor run's figures from read()'s signals (module docstring).
+
+    delta: the detector's offset (s, model sign: the loop settles where skew + delta = 0);
+    expect_preset: the preset's skew by the table (s); step: the fine step about the lock code (s);
+    d_min: a delay shorter than any code's (s): leaf edges earlier than the first reference edge
+    plus d_min are start-up transients, not launched edges.
+    Returns a dict: n, latency, slots [(k, t, decision, code, correction sign)], eras, preset
+    reading, skew_ps (None without both decisions), flip codes, first_slot_cycles."""
+    t, rx = sig["t"], sig["rx"]
+    leaf = sig["leaf"][sig["leaf"] > rx[0] + d_min]
+    n = count_n(rx, leaf, period)
+    i0 = first_slot_index(sig["clk"], RESET_RELEASE)
+    rec = slot_record(t, sig["clk"], sig["upd"], sig["dec"], sig["codes"], i0)
+    preset = int(sig["codes"][np.searchsorted(t, sig["clk"][i0]) - 1])
+    codes = [preset] + [f for _, _, f in rec]
+    dec = [d for _, d, _ in rec]
+    corr = [int(np.sign(codes[k + 1] - codes[k])) for k in range(len(rec))]
+    # a decision of 1 (leaf early) must add delay, a 0 take it away, one step at K = 1
+    wrong = [k for k in range(len(rec)) if corr[k] != (1 if dec[k] else -1)]
+    if wrong:
+        raise measure.MeasureError(f"corrections of the wrong sign or size at slots {wrong} "
+                                   f"(decisions {dec}, codes {codes})")
+    # the code written at slot k reaches the leaf with the first reference edge launched after
+    # code_reg applies it (its update pulse starts on the first tap0 fall after upd rises, so
+    # within about one period of upd's rise), N periods later
+    upd_after = [sig["upd"][sig["upd"] > tk][0] for tk, _, _ in rec]
+    arrivals = [u + period + n * period for u in upd_after]
+    lt, sk = measure.wrap_skew(rx, leaf, period)
+    eras = era_skews(lt, sk, arrivals)
+    pre_sel = lt < arrivals[0]
+    first = measure.preset_reading(lt, sk, lt[0], arrivals[0], expect_preset, step)
+    lat = latency(dec, eras, delta)
+    flip = flip_skew(dec, codes, eras, lat)
+    return {"n": n, "latency": lat, "first_slot_cycles": float((sig["clk"][i0] - rx[0]) / period),
+            "slots": [(k, tk, d, f, corr[k]) for k, (tk, d, f) in enumerate(rec)],
+            "codes": codes, "eras": eras, "preset_skew": first, "preset_edges": int(pre_sel.sum()),
+            "flip": flip}

@@ -1,0 +1,108 @@
+"""Known-answer tests of the loop's transistor-run measurements (benches/trun.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+import trun  # noqa: E402
+
+PS = 1e-12
+T = 1.25e-9
+
+
+def loop_trace(preset, flip, lat, slots, step=3.0):
+    """A bang-bang loop at K = 1 on a line of `step` ps a code: the preset code's skew is
+    (preset - flip) * step, decisions d_k = [era k - lat - 1 < 0]. Returns (decisions, codes with
+    the preset first, era skews in s)."""
+    codes = [preset]
+    eras = [(preset - flip) * step * PS]
+    dec = []
+    for k in range(slots):
+        idx = k - lat
+        e = eras[max(idx, 0)]
+        d = 1 if e < 0 else 0
+        dec.append(d)
+        codes.append(codes[-1] + (1 if d else -1))
+        eras.append((codes[-1] - flip) * step * PS)
+    return dec, codes, np.array(eras)
+
+
+@pytest.mark.parametrize("lat", [2, 3])
+def test_latency_known(lat):
+    dec, codes, eras = loop_trace(30, 32.4, lat, 10)
+    assert trun.latency(dec, eras, 0.0) == lat
+
+
+def test_latency_sees_delta():
+    # the detector flips where skew + delta = 0: the same skews with a delta of one step move
+    # the flip by one code; the trace made with the shifted flip point fits only with delta
+    dec, codes, eras = loop_trace(30, 32.4, 2, 10)
+    shifted = eras - 3.0 * PS
+    assert trun.latency(dec, shifted, 3.0 * PS) == 2
+    with pytest.raises(measure.MeasureError):
+        trun.latency(dec, shifted, 0.0)
+
+
+def test_latency_needs_both_answers():
+    # decisions that never change sign cannot fix L
+    dec, codes, eras = loop_trace(10, 32.4, 2, 6)
+    assert set(dec) == {1}
+    with pytest.raises(measure.MeasureError):
+        trun.latency(dec, eras, 0.0)
+
+
+@pytest.mark.parametrize("lat", [2, 3])
+def test_flip_skew_known(lat):
+    dec, codes, eras = loop_trace(30, 32.4, lat, 10)
+    skew, lo, hi = trun.flip_skew(dec, codes, eras, lat)
+    assert (lo, hi) == (32, 33)
+    # codes 32 and 33 read -1.2 and +1.8 ps: the mean is +0.3 ps
+    assert skew == pytest.approx(0.3 * PS, abs=1e-15)
+
+
+def test_flip_skew_none_without_both_decisions():
+    # a run whose decisions never change sign gives no static skew
+    dec, codes, eras = loop_trace(10, 32.4, 2, 6)
+    assert trun.flip_skew(dec, codes, eras, 2) is None
+    assert trun.flip_skew([0, 0, 0], [40, 39, 38, 37], np.array([3, 2, 1, 0]) * PS, 2) is None
+
+
+def test_count_n_and_lost_edge():
+    rx = np.arange(20) * T
+    leaf = rx + 2 * T - 5 * PS
+    assert trun.count_n(rx, leaf, T) == 2
+    assert trun.count_n(rx, rx + T + 7 * PS, T) == 1
+    lost = np.delete(leaf, 10)
+    with pytest.raises(measure.MeasureError):
+        trun.count_n(rx, lost, T)
+
+
+def test_era_skews():
+    t = np.arange(12) * T
+    s = np.array([9, -5, -5, -5, 7, -2, -2, -2, 8, 1, 1, 1]) * PS
+    got = trun.era_skews(t, s, [4 * T - 1e-12, 8 * T - 1e-12])
+    # era -1 keeps its first edge (no change at its start), later eras drop theirs
+    assert got[1] == pytest.approx(-2 * PS) and got[2] == pytest.approx(1 * PS)
+    assert got[0] == pytest.approx(-5 * PS)
+
+
+def test_mean_power_known():
+    t = np.linspace(0, 20 * T, 20001)
+    i = -np.full_like(t, 5e-3)          # 5 mA delivered by the source
+    rx = np.arange(1, 19) * T
+    assert trun.mean_power(t, i, 1.8, rx, T, skip=2) == pytest.approx(9e-3, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        trun.mean_power(t, i, 1.8, rx[:3], T, skip=2)
+
+
+def test_ic_lines():
+    lines = trun.ic_lines(5, 0b101101)
+    text = "\n".join(lines)
+    assert "v(xcore.sel5)={vdd}" in text and "v(xcore.sel6)=0" in text
+    assert "v(xcore.xcr.q5a)={vdd}" in text and "v(xcore.xcr.q4)=0" in text
+    assert "v(xcore.xcr.q0f)={vdd}" in text and "v(xcore.xcr.q1f)=0" in text
+    with pytest.raises(ValueError):
+        trun.ic_lines(64, 0)
