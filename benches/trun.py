@@ -16,9 +16,10 @@ run saves that time); rst_n is released before the first clk_log edge.
 
 The run lasts until a code that a decision of this run chose has reached the far leaf and the
 decisions have shown both signs: from the preset two fine steps short, the first decision 0 comes
-at slot m + L + 1 where m is the first code at or past the flip, so the run covers the first slot's
-time plus (L_MAX + 4) updates plus N periods (RUN_UPDATES); the measurement fails if it does not
-hold what it needs.
+at slot m + L, m (at most MAX_FLIP_ERA) the first code written at or past the detector's flip
+(eras counted from the preset's, 0), so the run covers the first slot, m + L updates, and the way
+of the code that decision writes to the far leaf (run_cycles); the measurement fails if the run
+does not hold what it needs.
 
 What the run prints (analyse):
   slots          per logic slot k (k = 0 the first slot): the decision d_k taken there, the fine
@@ -47,9 +48,12 @@ import spicerun
 RISE = 60e-12            # source edge, as the line benches
 RESET_RELEASE = 0.5e-9   # rst_n high before the first clk_log edge (the clock starts at T/4)
 START_SKIP = 8           # periods left out of the power average (the line settling from zero)
-RUN_UPDATES_AFTER = 4    # updates after the first slot beyond L_MAX + 2 (module docstring)
-L_MAX = 3                # largest latency the run is sized for (the plan's budget is 4: the
-                         # measurement fails if the run shows more)
+FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's first slot: the
+                        # first clk_log edge after the divider starts from zero (about 5 cycles at
+                        # tt in the development run on the tree of commit 481b264), then two clk_log
+                        # cycles of the reset synchroniser
+MAX_FLIP_ERA = 3        # the first code at or past the detector's flip is at most the preset + 3
+                        # (the preset is two steps short of the table's lock code, rounded)
 FLIP_BAND = 0.3e-12      # eras this close to the detector's flip point may be answered either way
 
 
@@ -75,15 +79,18 @@ def ic_lines(c, f, sub=0, inst="xcore"):
     return out
 
 
-def run_cycles(n, first_slot_cycles, l_max=L_MAX):
-    """Reference cycles the run needs: the first slot, (L_MAX + 2 + RUN_UPDATES_AFTER) updates of
-    8 periods, and N periods for the last chosen code to reach the far leaf."""
-    return int(first_slot_cycles + (l_max + 2 + RUN_UPDATES_AFTER) * 8 + n)
+def run_cycles(n, lat):
+    """Reference cycles the run needs at latency `lat`: the first slot, then the first decision 0,
+    at slot MAX_FLIP_ERA + lat at the latest, half an update for the code it writes to stand on
+    code_reg's inputs, and that code's way to the far leaf (a period for code_reg, N periods
+    through the line, one edge of it)."""
+    return int(FIRST_SLOT + (MAX_FLIP_ERA + lat) * 8 + 4 + 2 + n)
 
 
-def deck(vvp, vdd, period, cycles, c, f0, vcd=None):
+def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
     """The transistor run's deck text: dll_core with the RTL (vvp: dll_cosim built with C0 = c,
-    F0 = f0, KSEL = 0), code_reg started at (c, f0), `cycles` reference periods."""
+    F0 = f0, KSEL = 0), code_reg started at (c, f0), `cycles` reference periods. vcd: the logic
+    writes dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
     csel_in = [f"csel{i}_in" for i in range(64)]
     dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
                    [f"dc{i}" for i in range(63, -1, -1)])
@@ -91,7 +98,7 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=None):
                    [f"csel{i}_in" for i in range(63, -1, -1)])
     t_end = (cycles + 0.5) * period
     step = period / 200
-    sim_args = f'"{vvp}"' + (f', "+vcd={vcd}"' if vcd else "")
+    sim_args = f'"{vvp}"' + (' "+vcd"' if vcd else "")
     lines = [spicerun.preamble("deskew loop, transistor run: the core with the RTL in d_cosim",
                                ["spice/dll_core.spice"])]
     lines.append(".option method=trap klu bypass=1")
