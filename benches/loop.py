@@ -66,6 +66,7 @@ import numpy as np
 import linebench as lb
 import measure
 import spicerun
+from linebench import fine_fit
 
 FREQ = 800e6
 T = 1 / FREQ
@@ -143,38 +144,6 @@ def line_table(vdd):
     text, sched = table_deck()
     _, cpu = spicerun.run(text, "table")
     return (*table_measure(vdd, FREQ, sched, "table"), cpu)
-
-
-def fine_fit(d2, codes=TABLE_FINE, checks=CHECKS):
-    """D2 at every fine code 0..63 from measurements at `codes` (the module's docstring), which
-    must hold 0, 1, 2, 4, 8 and g, g + 15 for g = 0, 16, 32, 48. Returns (d2 at 0..63, largest
-    miss at the `checks` codes, 0 when there are none).
-
-    Node 4's bits add up to more together than one by one (the loop bench's 800 MHz tables: code
-    15 reads 41.5 ps against 40.4 ps from the four weights at tt, development run on the tree of
-    commit 298bd74; 62.2 against 59.2 at ss, sign-off run on commit 7b8029d), so the low bits'
-    delay in group 0 is F(low) = S + b (S^2 - Q), S the sum of the weights w_k of the bits set
-    and Q the sum of their squares (a term for each pair of bits set, none for one bit alone),
-    with b such that F(15) lands on code 15's measurement; each group g scales F by
-    (D2(g + 15) - D2(g)) / (D2(15) - D2(0)). Every measured code of group 0 and every g and
-    g + 15 then land on their measurements. (On the same tables a linear sum scaled to land
-    g + 15 missed code 24 or 40 by up to 1.95 ps at ss; the linear sum scaled by code 15 missed
-    g + 15 by up to 2.9 ps; this form misses 24 and 40 by 0.08 / 0.35 / 0.19 ps at tt / ss / ff.)"""
-    m = dict(zip(codes, d2))
-    w = [m[1 << b] - m[0] for b in range(4)]
-    top = m[15] - m[0]
-    b = (top - sum(w)) / (sum(w) ** 2 - sum(x * x for x in w))
-    full = np.zeros(64)
-    scale = {g: (m[g + 15] - m[g]) / top for g in (0, 16, 32, 48)}
-    for f in range(64):
-        g, low = f & 0x30, f & 0x0F
-        s_low = sum(w[k] for k in range(4) if (low >> k) & 1)
-        q_low = sum(w[k] ** 2 for k in range(4) if (low >> k) & 1)
-        full[f] = m[g] + scale[g] * (s_low + b * (s_low ** 2 - q_low))
-    if np.any(np.diff(full) <= 0):
-        raise measure.MeasureError("the fitted fine delay does not grow with the code")
-    miss = max((abs(full[f] - m[f]) for f in checks), default=0.0)
-    return full, miss
 
 
 def lock_code(tapd, tree, d2full):
@@ -351,7 +320,7 @@ def main():
     e = spicerun.env()
     vdd = e["vdd"]
     tapd, tree, d2, sub, cpu_table = line_table(vdd)
-    d2full, miss = fine_fit(d2)
+    d2full, miss = fine_fit(d2, TABLE_FINE, CHECKS)
     n, c, f_real = lock_code(tapd, tree, d2full)
     f_lock = int(round(f_real))
     f0 = f_lock + PRESET_OFFSET

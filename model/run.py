@@ -4,6 +4,7 @@ Icarus and runs one case of the sampled loop around it with cocotb (tb/cocotb/).
 
   python3 model/run.py --table T.json --case lock_time   [--latency L] [--out DIR]
   python3 model/run.py --table T.json --case supply_step [--latency L] [--out DIR]
+  python3 model/run.py --table T.json --case cal_phases  [--latency L] [--out DIR]
   python3 model/run.py --case logic [--out DIR]
 
 Model cases print their figures as `name = value` lines (tb/cocotb/model_cases.py says which),
@@ -34,7 +35,7 @@ for p in (TBDIR, ROOT):
 from model import line  # noqa: E402
 from model import loop as mloop  # noqa: E402
 
-MODEL_CASES = ("lock_time", "supply_step")
+MODEL_CASES = ("lock_time", "supply_step", "cal_phases")
 SEED = 1
 
 

@@ -1,4 +1,5 @@
-"""Known-answer tests of the loop bench's fine-line fit and lock-code search (benches/loop.py)."""
+"""Known-answer tests of the fine-line fit (benches/linebench.py fine_fit) and the loop bench's
+lock-code search (benches/loop.py)."""
 import os
 import sys
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import linebench as lb  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -13,6 +15,9 @@ PS = 1e-12
 W = [2.0, 3.9, 8.1, 16.5]                               # node-4 bit weights (ps), not binary
 UPPER = {0: 0.0, 16: 40.0, 32: 101.0, 48: 139.0}      # upper-bit groups (ps): a heavy MSB
 SCALE = {0: 1.0, 16: 0.95, 32: 0.9, 48: 0.85}         # node 4 slows less behind loaded nodes
+# the sweep form's table codes, with codes 24 and 40 as the checks
+SWEEP_FINE = (0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63)
+SWEEP_CHECKS = (24, 40)
 
 
 def line(f):
@@ -21,19 +26,36 @@ def line(f):
 
 
 def test_fine_fit_recovers_a_line_of_that_form():
-    d2 = np.array([line(f) for f in loop.TABLE_FINE])
-    full, miss = loop.fine_fit(d2)
-    assert full == pytest.approx([line(f) for f in range(64)], abs=1e-15)
-    assert miss == pytest.approx(0, abs=1e-15)
+    for codes, checks in ((SWEEP_FINE, SWEEP_CHECKS), (lb.TABLE_FINE, lb.CHECKS)):
+        d2 = np.array([line(f) for f in codes])
+        full, miss = lb.fine_fit(d2, codes, checks)
+        assert full == pytest.approx([line(f) for f in range(64)], abs=1e-15)
+        assert miss == pytest.approx(0, abs=1e-15)
 
 
 def test_fine_fit_reports_its_miss_and_rejects_a_non_monotonic_line():
-    d2 = np.array([line(f) + (2 * PS if f == 40 else 0) for f in loop.TABLE_FINE])
-    _, miss = loop.fine_fit(d2)
+    d2 = np.array([line(f) + (2 * PS if f == 40 else 0) for f in SWEEP_FINE])
+    _, miss = lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)
     assert miss == pytest.approx(2 * PS, abs=1e-15)
-    bad = np.array([line(f) - (60 * PS if f == 32 else 0) for f in loop.TABLE_FINE])
+    d2 = np.array([line(f) - (0.7 * PS if f == 7 else 0) for f in lb.TABLE_FINE])
+    _, miss = lb.fine_fit(d2)                          # the line bench's codes, check code 7
+    assert miss == pytest.approx(0.7 * PS, abs=1e-15)
+    bad = np.array([line(f) - (60 * PS if f == 32 else 0) for f in SWEEP_FINE])
     with pytest.raises(measure.MeasureError):
-        loop.fine_fit(bad)
+        lb.fine_fit(bad, SWEEP_FINE, SWEEP_CHECKS)
+    full, _ = lb.fine_fit(bad, SWEEP_FINE, SWEEP_CHECKS, require_growth=False)
+    assert full[32] < full[31]
+
+
+def test_fine_fit_refuses_garbled_input():
+    d2 = np.array([line(f) for f in lb.TABLE_FINE])
+    with pytest.raises(ValueError):
+        lb.fine_fit(d2[:-1])                          # a delay missing
+    with pytest.raises(ValueError):
+        lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)     # 13 delays for 14 codes
+    codes = [f if f != 8 else 9 for f in lb.TABLE_FINE]
+    with pytest.raises(ValueError):
+        lb.fine_fit(d2, codes, ())                    # code 8, which the fit needs, not measured
 
 
 def test_lock_code_hits_the_period():
@@ -52,8 +74,8 @@ def test_fine_fit_lands_every_group_top_on_its_measurement():
     # codes g and g + 15 must still land on their measurements in every group
     def odd(f):
         return line(f) + (1.5 * PS if f & 0x0F == 0x0F else 0.0)
-    d2 = np.array([odd(f) for f in loop.TABLE_FINE])
-    full, _ = loop.fine_fit(d2)
+    d2 = np.array([odd(f) for f in SWEEP_FINE])
+    full, _ = lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)
     for g in (0, 16, 32, 48):
         assert full[g + 15] == pytest.approx(odd(g + 15), abs=1e-16)
         assert full[g] == pytest.approx(odd(g), abs=1e-16)
@@ -66,7 +88,7 @@ def test_fine_fit_recovers_bits_that_add_up_to_more_together():
         ws = [W[b] for b in range(4) if (low >> b) & 1]
         s, q = sum(ws), sum(x * x for x in ws)
         return (300.0 + UPPER[g] + SCALE[g] * (s + 1e-3 * (s * s - q))) * PS
-    d2 = np.array([inter(f) for f in loop.TABLE_FINE])
-    full, miss = loop.fine_fit(d2)
+    d2 = np.array([inter(f) for f in lb.TABLE_FINE])
+    full, miss = lb.fine_fit(d2)
     assert full == pytest.approx([inter(f) for f in range(64)], abs=1e-16)
     assert miss == pytest.approx(0, abs=1e-16)

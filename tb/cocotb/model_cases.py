@@ -29,13 +29,35 @@ supply_step (ss, a table at two supplies, 600 MHz; rows supply_step_*)
   and step_phases, step_worst_phase, step_skew_before_ps (at the start of the worst step),
   step_coarse_moves (coarse codes crossed).
   Without lock from reset the step cannot run: an error.
+
+cal_phases (the line bench's 800 MHz table; rows carry_step_min / max through the line bench)
+  CAL_PHASES runs from reset, one simulation: in run p the table's offset_ps is raised by
+  p / CAL_PHASES of the table's mean fine step (fine_ps[63] / 63), which moves the lock point by
+  that much within one fine step; the logic's own path (coarse search, then calibration) runs
+  until the calibration ends, at most CAL_END_MAX updates.
+  cal_phases           the number of runs
+  and per run p (suffix _p<p>):
+  cal_offset_ps        the offset the run used
+  cal_fcal             F_cal in the FCAL register after the calibration
+  cal_trim_fail        1 if the calibration ended in a trim failure (F_cal then keeps the
+                       register's value)
+  cal_q0, cal_q1       the two crossings in quarter fine steps (CALRES)
+  cal_c0, cal_c1       the coarse codes of those crossings: among the coarse codes that the
+                       calibration visited, the one whose crossing in the table lies nearest
+                       q0 / 4 + 1/8 (and q1 / 4 + 1/8); their N is that of the code where the
+                       calibration started
+  cal_ftrue            the table's F there (model/loop.py f_cal_true), printed only when both
+                       crossings lie in the fine range
+  cal_c0, cal_c1 and cal_ftrue are not printed after a trim failure or for a table whose fine
+  line does not grow with the code (it has no crossing to name). An error when a run does not
+  reach or end its calibration, or when its crossings do not lie at two adjacent coarse codes.
 """
 import json
 import os
 
 import cocotb
 
-from harness import CODE, FCAL, Bench, lock_time_us
+from harness import CALRES, CODE, FCAL, ST_CAL, STATUS, TRIM_FAIL_B, Bench, lock_time_us
 from model import line, loop
 
 F_MHZ = 600.0
@@ -45,6 +67,9 @@ LOCK_SETTLE = 64         # updates in lock before the supply step (the gear reac
 PHASES = 16              # phases of the dither at which the step starts (one update apart)
 RECOVER_US = 2.0         # after the step back up to 1.80 V, before the next phase
 V0, V1, RAMP_US, AFTER_US = 1.80, 1.71, 1.0, 2.0
+CAL_PHASES = 8           # lock points at 0, 1/8, ..., 7/8 of a fine step
+CAL_START_MAX = 1500     # updates from reset to the calibration: search 64 (L + 8) with margin
+CAL_END_MAX = 1200       # updates for the calibration (dll_cal's bound: 722 at L_WAIT = 4)
 
 
 def _write(case, figures, error=None):
@@ -149,3 +174,68 @@ async def supply_step(dut):
         "kind_violations": len(b.kind_errors),
     }
     _write("supply_step", figures)
+
+
+def _crossing_code(table, codes, q, target_ps):
+    """Of the coarse codes `codes`, the one whose fine crossing of target_ps lies nearest the
+    middle of quarter step q (q / 4 + 1/8 fine steps)."""
+    near = []
+    for c in codes:
+        x = table.fine_crossing(c, target_ps)
+        if x is not None:
+            near.append((abs(x - (q / 4 + 0.125)), c))
+    return min(near)[1] if near else None
+
+
+@cocotb.test()
+async def cal_phases(dut):
+    table = _table()
+    base = table.offset_ps
+    step = table.fine_step()
+    fine = table.fine()
+    grows = all(y > x for x, y in zip(fine, fine[1:]))   # else the table has no crossings to name
+    b = Bench(dut, table, table.freq_mhz, latency=_latency())
+    figures = {"cal_phases": CAL_PHASES}
+    for p in range(CAL_PHASES):
+        table.offset_ps = base + p * step / CAL_PHASES
+        if p == 0:
+            await b.start()
+        else:
+            await b.reset()
+        began = await b.until(lambda x: x.state() == ST_CAL, CAL_START_MAX)
+        if began is None:
+            _write("cal_phases", figures, f"run {p}: no calibration within {CAL_START_MAX} "
+                                          "updates of reset")
+            return
+        k0 = len(b.samples) - 1
+        ended = await b.until(lambda x: x.state() != ST_CAL, CAL_END_MAX)
+        if ended is None:
+            _write("cal_phases", figures, f"run {p}: the calibration did not end within "
+                                          f"{CAL_END_MAX} updates")
+            return
+        win = b.samples[k0 - 3:]          # the polled state lags by up to three updates
+        fcal = (await b.read(FCAL)) & 63
+        status = await b.read(STATUS)
+        res = await b.read(CALRES)
+        q0, q1 = res & 255, (res >> 8) & 255
+        start = b.samples[k0 - 3]
+        target = start.n * b.t_ps - table.offset_ps
+        visited = sorted({s.c for s in win if not s.two})
+        c0 = _crossing_code(table, visited, q0, target)
+        c1 = _crossing_code(table, visited, q1, target)
+        tag = f"_p{p}"
+        figures.update({f"cal_offset_ps{tag}": table.offset_ps, f"cal_fcal{tag}": fcal,
+                        f"cal_trim_fail{tag}": int(bool(status & TRIM_FAIL_B)),
+                        f"cal_q0{tag}": q0, f"cal_q1{tag}": q1})
+        if not (status & TRIM_FAIL_B) and grows:
+            if c0 is None or c1 is None or abs(c0 - c1) != 1:
+                _write("cal_phases", figures, f"run {p}: crossings q0 {q0}, q1 {q1} not found at "
+                                              f"two adjacent codes of those visited {visited}")
+                return
+            figures.update({f"cal_c0{tag}": c0, f"cal_c1{tag}": c1})
+            ft = loop.f_cal_true(table, c0, c1, start.n, b.t_ps)
+            if ft is not None:
+                figures[f"cal_ftrue{tag}"] = ft
+    table.offset_ps = base
+    figures["kind_violations"] = len(b.kind_errors)
+    _write("cal_phases", figures)
