@@ -188,7 +188,7 @@ def sweep_cycles(data, vdd, p):
     the feeders' difference (s), and the rise times of rx_out and leaf3 (s)."""
     t = data["time"]
     T = p.period
-    e = {c: lb._rising_from(t, data[c], vdd, n, START, QUIET) for c, n in zip(COLUMNS, PROBES)
+    e = {c: lb.rising_from(t, data[c], vdd, n, START, QUIET) for c, n in zip(COLUMNS, PROBES)
          if c != "out"}
     rx, leaf, ref, fb = e["rx"], e["leaf"], e["ref"], e["fb"]
     if rx.size != p.n_ref or ref.size != p.n_ref:

@@ -1,31 +1,32 @@
-"""Delay-line sweeps on transistors: shared by the line bench and the loop bench.
+"""Delay-line runs on transistors: shared by the line bench and the loop bench.
 
 The circuit is `dll_path` (spice/dll_core.spice): receiver, coarse line, tap
 tree, fine line, spine with its leaf loads, both feeders and the divider, all
-transistors. A clock drives it through 50 ohm with 60 ps edges. For a sweep,
-the coarse selects and fine bank gates are driven by the bench through kit
-buffers (standing in for code_reg), stepping through a schedule of codes.
+transistors, with code_reg's input stage on the taps and fine-node clocks and
+its bank-gate drivers (code_reg_load, spice/code_reg.spice), so that the line
+carries the loads it has in dll_core and its banks weigh what they weigh there.
+A clock drives it through 50 ohm with 60 ps edges.
 
-Start-up: the transient starts from zero (uic) with the clock held low for
-SETTLE; the circuit settles by itself (a DC operating point of this size costs
-ngspice about 100 s). The bench checks that no edge moves in the last 3 ns of
-SETTLE, so the first clock edge launches the first edge everywhere and taps,
-tree output and leaf pair with the receiver's edges by index.
+A run is one transient in one ngspice process, one clock period a code
+(run_deck; the comment block above START gives its form). Its plan is a list of
+edges (Edge; table_plan, or a plan of that form, which check_plan accepts). The
+transient starts from zero (uic) with the clock held low for START; no probed
+node may cross mid-supply in the last QUIET_RUN of it, so the first clock edge
+launches the first edge everywhere and taps, tree output and far leaf pair with
+the receiver's edges by index (measure_run). It ends when the last edge has
+reached the far leaf.
 
 Delays, 50 % to 50 %:
-  tap(c)   = tap_c - rx_out      (every tap, every period: index pairing)
+  tap(c)   = tap_c - rx_out      (every tap, every edge: index pairing)
   D1(c)    = tap(c) + [tree_out - tap_c]   (through the selected gate and the tree)
   D2(f)    = leaf3 - tree_out    (fine line at code f, spine, far leaf)
   D(c, f)  = D1(c) + D2(f)       (rx_out to the far leaf)
-A tree edge counts for a segment only if it passed the selected tap after the
-new select had settled (coarse change) and passed the fine nodes while the new
-fine code stood (fine change); the tree and fine delays of an edge are paired
-by continuity with the previous segment's (codes step by much less than half a
-period).
-
-The one-process form (table_plan, run_deck, measure_run, table_from_run; measure_table runs it
-all) is described at run_deck: the line bench's run and a table at one frequency for another
-bench. The loop bench's table uses the sweep form above it (sweep_deck, measure_sweep).
+A table at one frequency (table_from_run, Table) takes tap(c) in its own state,
+tap c selected (free_steps, select_loads), counts fine bit 5's pick-up at the
+tree output in D2 rather than in the tree path (bit_weight_at_tree), and fills
+in D2 at the fine codes not measured (fine_fit). measure_table runs a plan and
+measures a table at each of its frequencies; model_table turns tables into the
+model's table document.
 """
 import os
 
@@ -55,94 +56,7 @@ def fine_gate_levels(f, sub=0):
     return bits[:5] + [bits[5], bits[5], (sub >> 1) & 1, sub & 1]
 
 
-def fine_code(x):
-    """A schedule's fine entry as (f, sub): a fine code alone, or (fine code, sub code)."""
-    return (x, 0) if isinstance(x, (int, np.integer)) else (int(x[0]), int(x[1]))
-
-
-def _pwl(points, vdd):
-    """PWL text for a 0/1 sequence of (time, level) changes with 30 ps ramps."""
-    out = ["0", f"{points[0][1] * vdd:g}"]
-    last = points[0][1]
-    for t, lev in points[1:]:
-        if lev == last:
-            continue
-        out += [f"{t:.6e}", f"{last * vdd:g}", f"{t + 30e-12:.6e}", f"{lev * vdd:g}"]
-        last = lev
-    return " ".join(out)
-
-
-SETTLE = 12e-9        # clock held low while the circuit settles from zero
-QUIET = 3e-9          # ... and no edge may move in the last QUIET of it
-SEL_SETUP = 0.2e-9    # a select or bank gate settles this long after its code changes (kit buf_2)
-FINE_HOLD = 0.4e-9    # an edge needs this long past the tree output to clear the four fine nodes
-BANK_SETTLE_CODE_REG = 0.8e-9  # the same behind code_reg's own bank-gate drivers: at tt, 800 MHz,
-                      # after 31 -> 32 an edge 0.54 ns after the change read D2 2.6 ps long, the
-                      # next one (1.79 ns) settled (loop bench's table, development run on the
-                      # tree of commit 298bd74); 0.8 ns with 2 periods a code still leaves an
-                      # edge in every segment at 600 and 800 MHz (window 0.8 ns .. 2T - FINE_HOLD)
-LEAD = 7e-9           # the first code is held this much longer: the first edge must reach tap 63
-                      # (about 5.8 ns at ss) within it
-
-
-def segment(k, seg):
-    """Start and end of segment k of a sweep whose codes are held `seg` each."""
-    t0 = SETTLE if k == 0 else SETTLE + LEAD + k * seg
-    return t0, SETTLE + LEAD + (k + 1) * seg
-
-
-def sweep_deck(title, freq, schedule, cycles, step_frac=200, code_reg_load=False, header=None):
-    """Deck text for one sweep.
-
-    schedule: list of (coarse_set, fine) held `cycles` periods each, from SETTLE (the first
-    one LEAD longer); fine is a fine code or (fine code, sub code) (fine_code).
-    Largest time step T/200: at T/50 a 64-cell line's delay came out 8 % long with +-5 ps of
-    numerical jitter from period to period; at T/200 it is steady to 0.1 ps.
-    code_reg_load: add code_reg's input stage on the taps and fine-node clocks and its bank-gate
-    drivers (code_reg_load, spice/code_reg.spice) in place of kit buffers, so that the line
-    carries the loads it has in dll_core (about 5 ps a coarse cell at tt) and its banks weigh
-    what they weigh there (the loop bench's table; the line bench's one-process form below
-    always carries them).
-    header: a header file in place of the corner's (spicerun.preamble).
-    Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and tap0..tap63.
-    """
-    e = spicerun.env()
-    vdd = e["vdd"]
-    period = 1.0 / freq
-    seg = cycles * period
-    t_end = segment(len(schedule) - 1, seg)[1] + 4 * period  # the last segment's edges reach the leaf
-    lines = [spicerun.preamble(f"line sweep {title}", ["spice/dll_core.spice"], header)]
-    lines.append(".option method=trap klu bypass=1")
-    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    # clock source: 50 ohm source impedance, 60 ps edges, 50 % duty, first edge after SETTLE
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {SETTLE + period / 4:.6e} {RISE:.3e} {RISE:.3e} "
-                 f"{period / 2 - RISE:.6e} {period:.6e})")
-    lines.append("Rsrc src pad 50")
-    # code drivers: bench PWL -> kit buffer -> select / bank gate (code_reg's place)
-    starts = [0.0] + [segment(k, seg)[0] for k in range(1, len(schedule))]
-    for i in range(NCOARSE):
-        pts = [(t, 1 if i in cs else 0) for t, (cs, _) in zip(starts, schedule)]
-        lines.append(f"Vs{i} s{i}_d 0 PWL({_pwl(pts, vdd)})")
-        lines.append(f"Xbs{i} s{i}_d vss vss vpwr vpwr sel{i} sky130_fd_sc_hd__buf_2")
-    for j, g in enumerate(FINE_GATES):
-        pts = [(t, fine_gate_levels(*fine_code(f))[j]) for t, (_, f) in zip(starts, schedule)]
-        lines.append(f"Vf{g} {g}_d 0 PWL({_pwl(pts, vdd)})")
-        if not code_reg_load:
-            lines.append(f"Xb{g} {g}_d vss vss vpwr vpwr {g} sky130_fd_sc_hd__buf_2")
-    taps = spicerun.bus("tap", NCOARSE)
-    sels = spicerun.bus("sel", NCOARSE)
-    lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-                 f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
-    if code_reg_load:
-        fd = " ".join(f"fb{b}_d" for b in LOAD_BANKS)
-        fb = " ".join(f"fb{b}" for b in LOAD_BANKS)
-        lines.append(f"Xcr {taps} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
-    lines.append(_control(title, period / step_frac, t_end))
-    lines.append("echo sweep_done = 1\n.endc\n.end\n")
-    return "\n".join(lines), t_end
-
-
-def _control(title, step, t_end, stop=None):
+def _control(title, step, t_end, stop):
     """The control block's start: one thread, the transient from zero (uic) at largest step
     `step`, and the probes (rx_out, tree_out, leaf3, every tap) written to `<title>.dat`.
 
@@ -153,19 +67,17 @@ def _control(title, step, t_end, stop=None):
     where spicerun reads them as it reads any other."""
     probes = "v(rx_out) v(tree_out) v(leaf3)" + "".join(f" v(tap{i})" for i in range(NCOARSE))
     tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
-    lines = [".control", "set num_threads=1", "option noinit"]
-    if stop is None:
-        lines += [f"save {probes}", tran]  # only what is measured: all nodes take gigabytes
-    else:
-        node, level = stop
-        lines += [f"save {probes} v({node})", f"stop when v({node}) > {level:.4f}",
-                  f"{tran} >& {title}_tran.log",
-                  f'shell grep -v "tran simulation interrupted" {title}_tran.log']
-    lines.append(f"wrdata {title}.dat {probes}")
+    node, level = stop
+    lines = [".control", "set num_threads=1", "option noinit",
+             f"save {probes} v({node})",   # only what is measured: all nodes take gigabytes
+             f"stop when v({node}) > {level:.4f}",
+             f"{tran} >& {title}_tran.log",
+             f'shell grep -v "tran simulation interrupted" {title}_tran.log',
+             f"wrdata {title}.dat {probes}"]
     return "\n".join(lines)
 
 
-def _rising_from(t, v, vdd, name, start, quiet):
+def rising_from(t, v, vdd, name, start, quiet):
     """Rising edges from `start`; fails if the node crossed mid-supply in the last `quiet`
     before it (not settled when the clock starts)."""
     r = measure.crossings(t, v, vdd / 2, "rise")
@@ -174,80 +86,6 @@ def _rising_from(t, v, vdd, name, start, quiet):
     if np.any((moving > start - quiet) & (moving < start)):
         raise measure.MeasureError(f"{name} still moves at the end of the settling time")
     return r[r >= start]
-
-
-def edges_after_settle(t, v, vdd, name):
-    """Rising edges after SETTLE; fails if the node moved in the last QUIET of SETTLE."""
-    return _rising_from(t, v, vdd, name, SETTLE, QUIET)
-
-
-def measure_sweep(path, vdd, freq, schedule, cycles, bank_settle=SEL_SETUP):
-    """Per segment: (D1, D2) in seconds, and the tap delays tap(c), from the sweep's wrdata file.
-
-    bank_settle: an edge counts for a segment whose fine code changed only if it leaves the tree
-    this long after the change (SEL_SETUP for kit buf_2 on the bank gates; code_reg's own gate
-    drivers are weaker, see BANK_SETTLE_CODE_REG)."""
-    period = 1.0 / freq
-    seg = cycles * period
-    taps = [f"tap{i}" for i in range(NCOARSE)]
-    d = measure.read_wrdata(path, ["rx", "tree", "leaf"] + taps)
-    t = d["time"]
-    rx = edges_after_settle(t, d["rx"], vdd, "rx_out")
-    tree = edges_after_settle(t, d["tree"], vdd, "tree_out")
-    leaf = edges_after_settle(t, d["leaf"], vdd, "leaf3")
-    if min(rx.size, tree.size, leaf.size) < 3:
-        raise measure.MeasureError(f"{path}: the line does not toggle (rx {rx.size}, tree {tree.size}, "
-                                   f"leaf {leaf.size} rising edges)")
-    tap_edges = []
-    tapd = np.zeros(NCOARSE)
-    steady = rx >= SETTLE + LEAD   # after the start-up lead: code_reg's update-pulse flops, when
-                                   # present, come out of their power-up state within it
-    if not np.any(steady):
-        raise measure.MeasureError(f"{path}: no clock edge after the start-up lead")
-    for i, name in enumerate(taps):
-        te = edges_after_settle(t, d[name], vdd, name)
-        dd = measure.paired_delays(rx, te)
-        if np.ptp(dd) > period / 4:
-            raise measure.MeasureError(f"{path}: {name} delay varies by {np.ptp(dd) * 1e12:.1f} ps: lost edge")
-        tapd[i] = dd[steady[:dd.size]].mean()
-        tap_edges.append(te)
-    c0 = min(schedule[0][0])
-    dtree_prev = tree[0] - tap_edges[c0][0]
-    d2_prev = leaf[0] - tree[0]
-    if dtree_prev <= 0 or d2_prev <= 0:
-        raise measure.MeasureError(f"{path}: first edges out of order after the settling time")
-    out = []
-    for k, (cs, f) in enumerate(schedule):
-        t0, t1 = segment(k, seg)
-        c = min(cs)  # the rising edge follows the earliest selected tap
-        before = schedule[k - 1] if k > 0 else (cs, f)
-        after = schedule[k + 1] if k + 1 < len(schedule) else (cs, f)
-        dts, d2s = [], []
-        for u in tree[(tree > t0) & (tree < t1 + 2 * period)]:
-            cand = tap_edges[c][tap_edges[c] < u]
-            if cand.size == 0:
-                continue
-            tau = cand[np.argmin(np.abs(u - cand - dtree_prev))]
-            if abs(u - tau - dtree_prev) > period / 4:
-                continue      # no tap edge fits: a glitch of a code change, not a clock edge
-            if cs != before[0] and tau <= t0 + SEL_SETUP:
-                continue      # passed the gate before the new select had settled
-            if f != before[1] and u <= t0 + bank_settle:
-                continue      # reached the fine nodes before the new banks had settled
-            if cs != after[0] and tau >= t1 - 0.05e-9:
-                continue      # the select changed before the edge passed the gate
-            if f != after[1] and u + FINE_HOLD >= t1:
-                continue      # the banks changed before the edge cleared the fine nodes
-            c2 = leaf[leaf > u] - u
-            if c2.size == 0:
-                raise measure.MeasureError(f"{path}: segment {k}: tree edge with no leaf edge")
-            dts.append(u - tau)
-            d2s.append(c2[np.argmin(np.abs(c2 - d2_prev))])
-        if not dts:
-            raise measure.MeasureError(f"{path}: no settled edge in segment {k}")
-        dtree_prev, d2_prev = float(np.mean(dts)), float(np.mean(d2s))
-        out.append((tapd[c] + dtree_prev, d2_prev))
-    return out, tapd
 
 
 def n_for(d_min, d_max, period, margin):
@@ -278,23 +116,23 @@ def dat(title):
 #
 # One transient, one ngspice process (set-up paid once), a largest step of T/200 of the faster
 # clock throughout, one clock period per code. It starts from zero (uic) with the clock held low
-# for START, as the sweep form does but shorter; the bench's flops are held in their preset until
-# RELEASE, so that the settling nodes do not clock them. (The DC operating point, tried in place of
-# the settle, lands every inverter of the line at mid-supply, a solution of a chain of inverters,
-# and took 32 s; a settle with no largest step cannot share a transient with a T/200 part:
-# ngspice fixes the largest step for the whole run.) The codes follow the line's own edges, so no
-# code change depends on an estimate of a tap's delay:
+# for START; the bench's flops are held in their preset until RELEASE, so that the settling nodes
+# do not clock them. (The DC operating point, tried in place of the settle, lands every inverter
+# of the line at mid-supply, a solution of a chain of inverters, and took 32 s; a settle with no
+# largest step cannot share a transient with a T/200 part: ngspice fixes the largest step for the
+# whole run.) The codes follow the line's own edges, so no code change depends on an estimate of
+# a tap's delay:
 #   - coarse: every edge passes every tap, so each tap that the plan selects counts the edges
 #     itself: a shift register of bench flops (XSPICE d_dff, sensing the tap through an
 #     adc_bridge, which draws no current) clocked by the tap's falling edge, whose stage m stands
 #     from the tap's (m - 1)-th fall to its m-th; sel_c is the OR of the stages of the edges at
-#     c and drives its tree input through a kit buf_2, as in the sweep form. A select thus moves
-#     only while its tap is low, timed by that tap alone, whatever the distance between the old
-#     and the new tap. (A token passed from tap to tap, as an earlier form did one tap an edge,
-#     needs the new tap's rising edge to come before the old tap's fall: at ss the high phase at
-#     tap 57 is 510 ps, against 531 ps for six coarse steps.) The coarse code may stay or walk up
-#     from one edge to the next: a move up of s taps lengthens the low phase at the tree output
-#     by those s steps; a move down would shorten it by as much, so the walk never goes down.
+#     c and drives its tree input through a kit buf_2. A select thus moves only while its tap is
+#     low, timed by that tap alone, whatever the distance between the old and the new tap. (A
+#     token passed from tap to tap, as an earlier form did one tap an edge, needs the new tap's
+#     rising edge to come before the old tap's fall: at ss the high phase at tap 57 is 510 ps,
+#     against 531 ps for six coarse steps.) The coarse code may stay or walk up from one edge to
+#     the next: a move up of s taps lengthens the low phase at the tree output by those s steps;
+#     a move down would shorten it by as much, so the walk never goes down.
 #   - fine: a token register clocked by tree_out's rising edge names the next edge, and its OR
 #     per bank gives the next code; each bank's bench flop takes it when its node's clock ck_k
 #     rises (the edge has passed node k), as code_reg's fine cells do, and drives code_reg's own
@@ -445,7 +283,9 @@ def run_deck(title, edges, header=None, step=None):
     """Deck text for one run of `edges`, and its latest end.
 
     header: a header file in place of the corner's (spicerun.preamble; another supply).
-    step: largest time step (default: the shortest period / 200).
+    step: largest time step (default: the shortest period / 200; at T/50 a 64-cell line's delay
+    came out 8 % long with +-5 ps of numerical jitter from period to period, at T/200 it is
+    steady to 0.1 ps).
     The run stops when the last edge has reached the far leaf, RUN_AFTER after the last
     launch at the latest. Writes wrdata file `<title>.dat` with rx_out, tree_out, leaf3 and
     tap0..tap63.
@@ -524,7 +364,7 @@ def run_deck(title, edges, header=None, step=None):
 def rising_after_start(t, v, vdd, name):
     """Rising edges of a probed node from START; fails if it crossed mid-supply in the last
     QUIET_RUN before START (not settled when the clock starts)."""
-    return _rising_from(t, v, vdd, name, START, QUIET_RUN)
+    return rising_from(t, v, vdd, name, START, QUIET_RUN)
 
 
 def last_move(t, v, vdd):

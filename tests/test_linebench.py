@@ -1,6 +1,6 @@
 """Known-answer tests of the line benches' measurement (benches/linebench.py, benches/line.py): the
-sweep form's pairing and the one-process form's plan, pairing, tables and figures, on synthetic
-piecewise-linear waveforms written in ngspice's wrdata layout."""
+run's plan, pairing, tables and figures, on synthetic piecewise-linear waveforms written in
+ngspice's wrdata layout."""
 import copy
 import os
 import sys
@@ -13,11 +13,9 @@ import linebench as lb  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 1.8
-T = 1.25e-9
 TAP0, STEP = 80e-12, 62e-12          # tap(c) = TAP0 + c * STEP
 TREE = 565e-12                       # tap_c -> tree_out
 D2_0, LSB = 670e-12, 3e-12           # tree_out -> leaf at fine f: D2_0 + f * LSB
-GRID = np.arange(0, 40e-9, 10e-12)   # ramps of 60 ps are linear between grid points: exact
 # sub-unit banks (s): weights at fine code 0 and at 15, not in a 2:1 ratio, so that a swapped
 # bank, a swapped code or a factor of 2 shows
 HALF, QUARTER = {0: 1.6e-12, 15: 1.9e-12}, {0: 0.7e-12, 15: 0.85e-12}
@@ -30,60 +28,6 @@ def d2_code(f, sub=0):
         w += HALF[f] * ((sub >> 1) & 1) + QUARTER[f] * (sub & 1)
     return w
 
-
-def wave(rises):
-    """0/VDD clock with 50 % crossings at `rises`, high for T/2, 60 ps linear ramps."""
-    v = np.zeros_like(GRID)
-    for r in rises:
-        for edge, sign in ((r, 1), (r + T / 2, -1)):
-            ramp = np.clip((GRID - (edge - 30e-12)) / 60e-12, 0, 1)
-            v += sign * VDD * ramp
-    return v
-
-
-def write(path, schedule, cycles, drop_tap=None):
-    seg = cycles * T
-    rx = lb.SETTLE + T / 4 + np.arange(0, 20) * T
-    rx = rx[rx < GRID[-1] - 5e-9]
-    code_at = lambda t: schedule[max(k for k in range(len(schedule)) if lb.segment(k, seg)[0] <= t)]
-    taps = [rx + TAP0 + c * STEP for c in range(lb.NCOARSE)]
-    if drop_tap is not None:
-        taps[drop_tap] = np.delete(taps[drop_tap], 3)
-    tree, leaf = [], []
-    for r in rx:
-        cs, _ = code_at(r + TAP0 + 20 * STEP)
-        tau = r + TAP0 + min(cs) * STEP
-        u = tau + TREE
-        _, f = code_at(u)
-        tree.append(u)
-        leaf.append(u + d2_code(*lb.fine_code(f)))
-    cols = [wave(rx), wave(tree), wave(leaf)] + [wave(t) for t in taps]
-    with open(path, "w") as fh:
-        for i, t in enumerate(GRID):
-            fh.write(" ".join(f"{t:.6e} {c[i]:.6e}" for c in cols) + "\n")
-
-
-SCHED = [({20}, 0), ({21}, 0), ({21}, 32), ({22}, 32)]
-
-
-def test_sweep_known_delays(tmp_path):
-    path = tmp_path / "s.dat"
-    write(path, SCHED, 3)
-    out, tapd = lb.measure_sweep(str(path), VDD, 1 / T, SCHED, 3)
-    assert tapd[5] == pytest.approx(TAP0 + 5 * STEP, abs=0.2e-12)
-    for (cs, f), (d1, d2) in zip(SCHED, out):
-        assert d1 == pytest.approx(TAP0 + min(cs) * STEP + TREE, abs=0.2e-12)
-        assert d2 == pytest.approx(D2_0 + f * LSB, abs=0.2e-12)   # a factor of 2 in LSB shows
-
-
-def test_sweep_lost_tap_edge_fails(tmp_path):
-    path = tmp_path / "s.dat"
-    write(path, SCHED, 3, drop_tap=7)
-    with pytest.raises(measure.MeasureError):
-        lb.measure_sweep(str(path), VDD, 1 / T, SCHED, 3)
-
-
-# ---- the one-process form: plan, clock, run pairing, tables, the line bench's figures ----
 
 RX0 = 150e-12                         # source -> rx_out
 BIT5 = 0.3e-12                        # fine bit 5 seen at the tree output
@@ -486,46 +430,3 @@ def test_line_figures_fail_when_the_tree_left_through_another_tap():
     res["dtree"][10] += STEP                   # edge 10 followed the tap above its own
     with pytest.raises(measure.MeasureError):
         line.figures(edges, res)
-
-
-# ---- the loop bench's table: the sub-unit banks' segments (benches/loop.py) ----
-
-def test_table_schedule_puts_the_sub_codes_after_code_0():
-    import loop  # noqa: E402
-    sched = loop.table_schedule([0, 1, 2])
-    assert sched == [({loop.TABLE_AT}, 0), ({loop.TABLE_AT}, (0, 2)), ({loop.TABLE_AT}, (0, 1)),
-                     ({loop.TABLE_AT}, 1), ({loop.TABLE_AT}, 2)]
-    with pytest.raises(ValueError):
-        loop.table_schedule([1, 2])
-
-
-def test_table_measure_known_sub_weights(tmp_path, monkeypatch):
-    """A synthetic sweep of the table's form: the fine codes reach the fit without the sub
-    codes, and the sub-unit banks' weights come out as written, half first."""
-    import loop  # noqa: E402
-    path = tmp_path / "table.dat"
-    sched = loop.table_schedule([0, 1, 2])
-    write(path, sched, loop.TABLE_CYCLES)
-    monkeypatch.setattr(lb, "dat", lambda title: str(path))
-    tapd, tree, d2, sub = loop.table_measure(VDD, 1 / T, sched, "table")
-    assert tree == pytest.approx(TREE, abs=0.2e-12)
-    assert d2 == pytest.approx([d2_code(0), d2_code(1), d2_code(2)], abs=0.2e-12)
-    assert sub == pytest.approx([HALF[0], QUARTER[0]], abs=0.05e-12)
-    # a schedule without its sub codes fails
-    with pytest.raises(ValueError):
-        loop.table_measure(VDD, 1 / T, [x for x in sched if not isinstance(x[1], tuple)], "table")
-
-
-def test_table_json_writes_sub_ps_that_the_model_reads():
-    import loop  # noqa: E402
-    sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-    from model import line as model_line  # noqa: E402
-    tapd = TAP0 + np.arange(64) * STEP
-    d2full = D2_0 + np.arange(64) * LSB
-    doc = loop.table_json([(1.8, tapd, TREE, d2full, np.array([HALF[0], QUARTER[0]]))], 800e6, "tt",
-                          "synthetic")
-    assert doc["tables"][0]["sub_ps"] == [1.6, 0.7]
-    assert doc["tables"][0]["fine_ps"][1] == pytest.approx(3.0)
-    assert list(model_line.LineTable(doc).sub()) == pytest.approx([1.6, 0.7])
-    with pytest.raises(ValueError):
-        loop.table_json([(1.8, tapd, TREE, d2full, np.array([HALF[0]]))], 800e6, "tt", "synthetic")

@@ -15,9 +15,9 @@ PS = 1e-12
 W = [2.0, 3.9, 8.1, 16.5]                               # node-4 bit weights (ps), not binary
 UPPER = {0: 0.0, 16: 40.0, 32: 101.0, 48: 139.0}      # upper-bit groups (ps): a heavy MSB
 SCALE = {0: 1.0, 16: 0.95, 32: 0.9, 48: 0.85}         # node 4 slows less behind loaded nodes
-# the sweep form's table codes, with codes 24 and 40 as the checks
-SWEEP_FINE = (0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63)
-SWEEP_CHECKS = (24, 40)
+# another set of table codes than the line bench's, with codes 24 and 40 as the checks
+ALT_FINE = (0, 1, 2, 4, 8, 15, 16, 24, 31, 32, 40, 47, 48, 63)
+ALT_CHECKS = (24, 40)
 
 
 def line(f):
@@ -26,7 +26,7 @@ def line(f):
 
 
 def test_fine_fit_recovers_a_line_of_that_form():
-    for codes, checks in ((SWEEP_FINE, SWEEP_CHECKS), (lb.TABLE_FINE, lb.CHECKS)):
+    for codes, checks in ((ALT_FINE, ALT_CHECKS), (lb.TABLE_FINE, lb.CHECKS)):
         d2 = np.array([line(f) for f in codes])
         full, miss = lb.fine_fit(d2, codes, checks)
         assert full == pytest.approx([line(f) for f in range(64)], abs=1e-15)
@@ -34,16 +34,16 @@ def test_fine_fit_recovers_a_line_of_that_form():
 
 
 def test_fine_fit_reports_its_miss_and_rejects_a_non_monotonic_line():
-    d2 = np.array([line(f) + (2 * PS if f == 40 else 0) for f in SWEEP_FINE])
-    _, miss = lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)
+    d2 = np.array([line(f) + (2 * PS if f == 40 else 0) for f in ALT_FINE])
+    _, miss = lb.fine_fit(d2, ALT_FINE, ALT_CHECKS)
     assert miss == pytest.approx(2 * PS, abs=1e-15)
     d2 = np.array([line(f) - (0.7 * PS if f == 7 else 0) for f in lb.TABLE_FINE])
     _, miss = lb.fine_fit(d2)                          # the line bench's codes, check code 7
     assert miss == pytest.approx(0.7 * PS, abs=1e-15)
-    bad = np.array([line(f) - (60 * PS if f == 32 else 0) for f in SWEEP_FINE])
+    bad = np.array([line(f) - (60 * PS if f == 32 else 0) for f in ALT_FINE])
     with pytest.raises(measure.MeasureError):
-        lb.fine_fit(bad, SWEEP_FINE, SWEEP_CHECKS)
-    full, _ = lb.fine_fit(bad, SWEEP_FINE, SWEEP_CHECKS, require_growth=False)
+        lb.fine_fit(bad, ALT_FINE, ALT_CHECKS)
+    full, _ = lb.fine_fit(bad, ALT_FINE, ALT_CHECKS, require_growth=False)
     assert full[32] < full[31]
 
 
@@ -52,7 +52,7 @@ def test_fine_fit_refuses_garbled_input():
     with pytest.raises(ValueError):
         lb.fine_fit(d2[:-1])                          # a delay missing
     with pytest.raises(ValueError):
-        lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)     # 13 delays for 14 codes
+        lb.fine_fit(d2, ALT_FINE, ALT_CHECKS)     # 13 delays for 14 codes
     codes = [f if f != 8 else 9 for f in lb.TABLE_FINE]
     with pytest.raises(ValueError):
         lb.fine_fit(d2, codes, ())                    # code 8, which the fit needs, not measured
@@ -60,11 +60,11 @@ def test_fine_fit_refuses_garbled_input():
 
 def test_lock_code_hits_the_period():
     full = np.array([line(f) for f in range(64)])
-    tapd = np.arange(64) * 70 * PS + 100 * PS
-    tree = 600 * PS
-    n, c, f = loop.lock_code(tapd, tree, full)
-    total = tapd[c] + tree + np.interp(f, np.arange(64), full)
-    assert total == pytest.approx(n * loop.T, abs=1e-16)
+    d1 = np.arange(64) * 70 * PS + 700 * PS
+    delta = 25 * PS                                    # D(c, f) = N*T - delta: a swapped sign shows
+    n, c, f = loop.lock_code(d1, full, delta)
+    total = d1[c] + np.interp(f, np.arange(64), full)
+    assert total == pytest.approx(n * loop.T - delta, abs=1e-16)
     assert loop.MARGIN_FINE <= f <= 63 - loop.MARGIN_FINE
     assert n == 1       # the smallest N that the line reaches
 
@@ -74,8 +74,8 @@ def test_fine_fit_lands_every_group_top_on_its_measurement():
     # codes g and g + 15 must still land on their measurements in every group
     def odd(f):
         return line(f) + (1.5 * PS if f & 0x0F == 0x0F else 0.0)
-    d2 = np.array([odd(f) for f in SWEEP_FINE])
-    full, _ = lb.fine_fit(d2, SWEEP_FINE, SWEEP_CHECKS)
+    d2 = np.array([odd(f) for f in ALT_FINE])
+    full, _ = lb.fine_fit(d2, ALT_FINE, ALT_CHECKS)
     for g in (0, 16, 32, 48):
         assert full[g + 15] == pytest.approx(odd(g + 15), abs=1e-16)
         assert full[g] == pytest.approx(odd(g), abs=1e-16)
