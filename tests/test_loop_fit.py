@@ -52,7 +52,7 @@ def test_fine_fit_refuses_garbled_input():
     with pytest.raises(ValueError):
         lb.fine_fit(d2[:-1])                          # a delay missing
     with pytest.raises(ValueError):
-        lb.fine_fit(d2, ALT_FINE, ALT_CHECKS)     # 13 delays for 14 codes
+        lb.fine_fit(d2, ALT_FINE, ALT_CHECKS)         # 13 delays for 14 codes
     codes = [f if f != 8 else 9 for f in lb.TABLE_FINE]
     with pytest.raises(ValueError):
         lb.fine_fit(d2, codes, ())                    # code 8, which the fit needs, not measured
