@@ -196,7 +196,7 @@ def model_bench():
     print(f"delta_ps = {dl['delta_ps']:.3f}")
     print(f"cpu_table_s = {cpu_table:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
-    print(f"cpu_s = {cpu_table + cpu_model:.1f}")
+    print(f"cpu_s = {spicerun.cpu_children():.1f}")
     return 0
 
 
