@@ -5,8 +5,8 @@ The plan (architecture, blocks, ports, budgets, sequences, benches) was reviewed
 work by reviewers who had no part in it and got only the requirements and the plan. Each finding
 below is a failing case worked through the plan; the plan was then fixed. A second review of the
 plan and the specification (cases S1 to S5) came later; its cases are entered in the same way,
-and so are those of the review of the first closed loop (D1 to D9) and of the revised plan (P1 to
-P5).
+and so are those of the review of the first closed loop (D1 to D9), of the revised plan (P1 to
+P5), of the logic-and-model work (E1 to E7) and of the plan revised after it (F1 to F5).
 "Pending" means the run that covers the case is not built yet; it stands in signoff/pending.
 
 First review
@@ -249,8 +249,8 @@ Review of the first closed loop and of the revised plan
      - degrades CI time
      - a step of eight fine steps, one run of about 110 cycles, the model started from the run's
        codes.
-     - pending (model agreement: the model and its bench are built; the comparison with the
-       transistor loop after the eight-step phase move is not).
+     - superseded by F2: the agreement is taken on the response to the preset's two-step offset
+       (row model_agreement, loop bench).
    * - P4
      - The carry bench as planned needed 256 landings, over an hour a corner.
      - degrades CI time
@@ -299,3 +299,113 @@ plan's figure named in it.
      - Icarus bench: track L4 +2 and -2 within +-5 steps; the gear's exact sequences; the model
        bench's supply step at ss (rows supply_step_*).
 
+
+Review of the logic-and-model work and of the revised plan
+----------------------------------------------------------
+
+Cases E1 to E7 came from a reading of the landed tree, a held-out logic bench and benches re-run at
+other steps and frequencies; cases F1 to F5 from a reading of the revised plan. Each fix is in the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A plain 31 to 32 tracking step, not only a carry, can reach the line over two edges: at
+       the lock phases where code_reg's update pulse rises between ck1 and ck4, one edge sees
+       nodes 1-2 old and 3-4 new (fine code 0, about 135 ps early at ss, 0.39 T).
+     - silicon failure; breaks carry_glitches
+     - one capture carried along the path for the same reference edge; the coarse select made
+       and broken in one window (architecture, section 5).
+     - pending (code_reg redesign; bench carry with 31 to 32 among its moves, row
+       carry_glitches and the project's edge row).
+   * - E2
+     - The fine line's bit-boundary steps (DNL 1.7 LSB at 31 to 32, 1.2-1.4 at bit 4) put the
+       carry and borrow steps outside 0..2 fine steps even with an exact F_cal.
+     - breaks carry_step_max
+     - the four nodes in identical surroundings, sized in the line as it stands; the steps at
+       15/16, 31/32 and 47/48 within +-0.25 LSB of the mean step.
+     - rows carry_step_min / max from the line bench (built: the model with the RTL's
+       calibration picks F_cal at eight phases within a fine step; carry_step_max unmet,
+       pending); the boundary-step row and the resize pending.
+   * - E3
+     - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the
+       clock path 10.8 mW before the logic.
+     - breaks power
+     - each cell's clock gated by the update window, at most one edge per update (F5).
+     - row power from the loop bench's transistor run at tt (built; unmet, pending with the
+       figure); the gating pending (code_reg redesign).
+   * - E4
+     - Lock and static skew came from less than half a dither period: one crossing counted as
+       lock, static skew the mean of the first overshoot (tt: 4.42 ps where the decision flips
+       about +1 ps), delta 0 in the model.
+     - weakens lock and static_skew
+     - the loop in two runs (architecture, section 7): the settling run with the line and the
+       divider behavioural, fitted to the bench's own table and delta, through lock and two dither
+       periods; the transistor run from reset at the preset, static skew where the decision flips;
+       delta measured by the loop and model benches.
+     - loop bench (benches/loop.py, settle.py, trun.py, delta.py); known-answer tests: a run that
+       ends inside its first dither period is not lock, a run whose decisions never change sign
+       gives no static skew (tests/test_measure.py, tests/test_trun.py).
+   * - E5
+     - code_reg still has no reset: at power-up the far leaf is dead, then gives a runt (D9).
+     - silicon failure at start
+     - as D9.
+     - pending (code_reg redesign; the loop bench's count of far-leaf phases under 0.40 T). The
+       transistor run starts code_reg's latches at the preset (.ic), the stand-in named in
+       signoff/pending.
+   * - E6
+     - FREEZE with EN = 0 dropped the state: STATE idle, then search with LOCK 1, and clearing
+       FREEZE restarted the search instead of resuming tracking.
+     - breaks the register map's priority (OVR > FREEZE > EN)
+     - dll_seq keeps its stored state while FREEZE is set, whatever EN is; dll_ctrl holds the
+       calibration banks' clear while frozen.
+     - logic bench case freeze_en_low; the Icarus bench's freeze section
+       (doc/failures/freeze-over-en.md).
+   * - E7
+     - The sign-off cannot grow its time step (T/100 moved the banks' weights by 20-30 % and the
+       lock code by three steps), and 405 CPU-minutes would not land on a two-core machine.
+     - degrades everything after it
+     - T/200 kept; fewer simulated nanoseconds: one period a code at the bit-boundary codes in
+       every table, the loop in two runs, the transistor run from the first slot to the flip.
+     - every bench's CPU seconds in the datasheet; CI's wall time in the closing record.
+   * - F1
+     - A 24-cycle transistor run could not show a correction that its own decisions chose, and
+       no CI run would measure L any more.
+     - weakens lock, static_skew and model_agreement
+     - the transistor run from reset at the preset until the first decision 0 and the code it
+       writes (at least (L + 2) 8 + N cycles after the first slot); it prints L, which the model
+       and the band use.
+     - loop bench: L, N, every decision and the sign of every correction, at every corner; it
+       fails when L differs from the latency the model bench uses.
+   * - F2
+     - The agreement figure compared no step response: a model started from the run's own codes
+       agrees by construction, and a share of one fine step is the table's fit error.
+     - weakens model_agreement
+     - one definition: the model from the transistor run's reset state; the largest gap per
+       update up to the first zero crossing, as a share of the preset's two-step offset.
+     - row model_agreement (loop bench, model case agreement).
+   * - F3
+     - Lock from the z-domain model would have eased rows lock_tt and lock, which say transistors.
+     - weakens lock
+     - the settling run is an ngspice run with only the line (with code_reg) and the divider
+       behavioural; rx, spine, feeders, pd and retimer on transistors, with the RTL.
+     - rows lock_tt and lock (loop bench's settling run).
+   * - F4
+     - The CPU budget did not add up (carry bench 27 minutes a corner, not 12; the loop with a run
+       long enough for F1 about 32; faults rerun their rows at every corner).
+     - degrades CI time
+     - budgets from the measured rates, about 330 CPU-minutes and 75 minutes wall on 8 cores,
+       220 the goal.
+     - each bench's CPU seconds in the datasheet.
+   * - F5
+     - Gating code_reg's clocks to the update window still left the power row over 10 mW.
+     - breaks power
+     - each cell sees at most one clock edge per update (about 0.33 mW).
+     - row power (built; unmet, pending); the cell pending (code_reg redesign).
