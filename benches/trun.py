@@ -29,7 +29,10 @@ What the run prints (analyse):
                  left out)
   latency L      the L for which every decision d_k is the detector's answer on era k - L - 1
                  (d = 1 where the skew plus delta is negative), eras within FLIP_BAND of the
-                 detector's flip point not counted
+                 detector's flip point not counted; a decision that answers a far-leaf edge
+                 disturbed by a code change (design review E1) fits as disturbed, and is printed
+  odd edges      far-leaf edges at a code change more than a fine step outside the settled skews
+                 on both sides of it
   N              the far-leaf edge's count: the leaf's k-th rising edge follows the reference's
                  k-th by N*T + skew
   skew_ps        static skew where the decision flips: the mean of the skews of the two adjacent
@@ -174,28 +177,35 @@ def slot_record(t, clk_edges, upd_rises, dec, codes, first_slot):
 def era_skews(leaf_t, skews, arrivals):
     """Median skew of each era: era -1 from the start to arrivals[0], era k from arrivals[k]
     to arrivals[k + 1] (the last to the end), leaving out each era's first edge (the one that may
-    carry the change itself). An era with no edge left is NaN."""
+    carry the change itself). An era with no edge left is NaN. Also returns, per era, every
+    edge's skew, the first one included (the detector judges each edge, a disturbed one too)."""
     leaf_t = np.asarray(leaf_t, dtype=float)
     skews = np.asarray(skews, dtype=float)
     bounds = [leaf_t[0] - 1.0] + list(arrivals) + [leaf_t[-1] + 1.0]
-    out = []
+    med, every = [], []
     for a, b in zip(bounds[:-1], bounds[1:]):
         sel = np.nonzero((leaf_t >= a) & (leaf_t < b))[0]
+        every.append(skews[sel])
         sel = sel[1:] if a > leaf_t[0] - 1.0 else sel
-        out.append(float(np.median(skews[sel])) if sel.size else float("nan"))
-    return np.array(out)
+        med.append(float(np.median(skews[sel])) if sel.size else float("nan"))
+    return np.array(med), every
 
 
-def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND):
+def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND, edges=None, outlier=None):
     """The loop latency L in updates: the L for which each decision d_k (k = 0 ...) equals the
     detector's answer [eras[k - L] + delta < 0] on era k - L - 1 (eras[0] is era -1, the preset),
     over every k whose era exists and lies outside `band` of the flip point. Fails unless exactly
-    one L in l_range fits with at least three decisions judged and with both answers among them."""
+    one L in l_range fits with at least three decisions judged and with both answers among them.
+
+    edges, outlier: per era every edge's skew (era_skews) and a distance from the era's median;
+    a decision that answers an edge of its era lying farther than `outlier` from the median (a
+    far-leaf edge disturbed by a code change) where it does not answer the median fits as
+    disturbed. Returns (L, [slots whose decisions fit only as disturbed])."""
     d = np.asarray(decisions, dtype=int)
     e = np.asarray(eras, dtype=float)
     fits = []
     for lat in range(l_range[0], l_range[1] + 1):
-        judged, bad, seen = 0, 0, set()
+        judged, bad, seen, disturbed = 0, 0, set(), []
         for k in range(d.size):
             idx = k - lat          # eras[0] is era -1: era k - L - 1 sits at index k - L
             if idx < 0 or idx >= e.size or not np.isfinite(e[idx]):
@@ -206,9 +216,15 @@ def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND):
             want = 1 if x < 0 else 0
             judged += 1
             seen.add(want)
-            bad += int(d[k] != want)
+            if d[k] == want:
+                continue
+            odd = [] if edges is None else [y for y in edges[idx] if abs(y - e[idx]) > outlier]
+            if any((1 if y + delta < 0 else 0) == d[k] for y in odd):
+                disturbed.append(k)
+            else:
+                bad += 1
         if judged >= 3 and bad == 0 and seen == {0, 1}:
-            fits.append(lat)
+            fits.append((lat, disturbed))
     if len(fits) != 1:
         raise measure.MeasureError(f"latency: {'no' if not fits else 'more than one'} L in "
                                    f"{l_range[0]}..{l_range[1]} fits the decisions {d.tolist()} "
@@ -305,17 +321,26 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
         raise measure.MeasureError(f"corrections of the wrong sign or size at slots {wrong} "
                                    f"(decisions {dec}, codes {codes})")
     # the code written at slot k reaches the leaf with the first reference edge launched after
-    # code_reg applies it (its update pulse starts on the first tap0 fall after upd rises, so
-    # within about one period of upd's rise), N periods later
+    # code_reg applies it (its update pulse starts on the first tap0 fall after upd rises, half a
+    # period to a period after it), N periods later; an era starts half a period after upd's
+    # rise plus N periods, so that the edge that may carry the change is its first (left out of
+    # its median, kept among its edges)
     upd_after = [sig["upd"][sig["upd"] > tk][0] for tk, _, _ in rec]
-    arrivals = [u + period + n * period for u in upd_after]
+    arrivals = [u + (n + 0.5) * period for u in upd_after]
     lt, sk = measure.wrap_skew(rx, leaf, period)
-    eras = era_skews(lt, sk, arrivals)
+    eras, every = era_skews(lt, sk, arrivals)
     pre_sel = lt < arrivals[0]
-    first = measure.preset_reading(lt, sk, lt[0], arrivals[0], expect_preset, step)
-    lat = latency(dec, eras, delta)
+    first = measure.preset_reading(lt, sk, lt[3], arrivals[0], expect_preset, step)
+    lat, disturbed = latency(dec, eras, delta, edges=every, outlier=2 * step)
     flip = flip_skew(dec, codes, eras, lat)
+    # far-leaf edges that lie more than a fine step outside the range of the settled skews of the
+    # eras on both sides of their change (a code change reaching the line over two edges)
+    odd = []
+    for i in range(1, len(every)):
+        lo = np.nanmin(eras[i - 1:i + 1]) - step
+        hi = np.nanmax(eras[i - 1:i + 1]) + step
+        odd += [float(y) for y in every[i][:1] if not lo <= y <= hi]
     return {"n": n, "latency": lat, "first_slot_cycles": float((sig["clk"][i0] - rx[0]) / period),
             "slots": [(k, tk, d, f, corr[k]) for k, (tk, d, f) in enumerate(rec)],
             "codes": codes, "eras": eras, "preset_skew": first, "preset_edges": int(pre_sel.sum()),
-            "flip": flip}
+            "flip": flip, "disturbed": disturbed, "odd_edges": odd}

@@ -33,7 +33,7 @@ def loop_trace(preset, flip, lat, slots, step=3.0):
 @pytest.mark.parametrize("lat", [2, 3])
 def test_latency_known(lat):
     dec, codes, eras = loop_trace(30, 32.4, lat, 10)
-    assert trun.latency(dec, eras, 0.0) == lat
+    assert trun.latency(dec, eras, 0.0) == (lat, [])
 
 
 def test_latency_sees_delta():
@@ -41,9 +41,23 @@ def test_latency_sees_delta():
     # the flip by one code; the trace made with the shifted flip point fits only with delta
     dec, codes, eras = loop_trace(30, 32.4, 2, 10)
     shifted = eras - 3.0 * PS
-    assert trun.latency(dec, shifted, 3.0 * PS) == 2
+    assert trun.latency(dec, shifted, 3.0 * PS) == (2, [])
     with pytest.raises(measure.MeasureError):
         trun.latency(dec, shifted, 0.0)
+
+
+def test_latency_disturbed_decision():
+    # a decision that answers a disturbed far-leaf edge (an early edge at a code change) instead
+    # of its era's settled skew fits as disturbed, and only where such an edge is there
+    dec, codes, eras = loop_trace(29, 30.6, 2, 7)
+    k = 5                                   # answers era index 3, settled skew > 0: decision 0
+    assert dec[k] == 0
+    dec[k] = 1
+    edges = [np.array([x]) for x in eras]
+    with pytest.raises(measure.MeasureError):
+        trun.latency(dec, eras, 0.0, edges=edges, outlier=6 * PS)
+    edges[3] = np.array([-132 * PS, eras[3], eras[3]])
+    assert trun.latency(dec, eras, 0.0, edges=edges, outlier=6 * PS) == (2, [k])
 
 
 def test_latency_needs_both_answers():
@@ -83,7 +97,8 @@ def test_count_n_and_lost_edge():
 def test_era_skews():
     t = np.arange(12) * T
     s = np.array([9, -5, -5, -5, 7, -2, -2, -2, 8, 1, 1, 1]) * PS
-    got = trun.era_skews(t, s, [4 * T - 1e-12, 8 * T - 1e-12])
+    got, every = trun.era_skews(t, s, [4 * T - 1e-12, 8 * T - 1e-12])
+    assert every[1][0] == pytest.approx(7 * PS) and len(every[1]) == 4
     # era -1 keeps its first edge (no change at its start), later eras drop theirs
     assert got[1] == pytest.approx(-2 * PS) and got[2] == pytest.approx(1 * PS)
     assert got[0] == pytest.approx(-5 * PS)
