@@ -1,20 +1,18 @@
-# Closed loop: three updates of latency at ss, two at tt (open)
+# Closed loop: latency read as three updates at ss (a misreading; the cause was a disturbed edge)
 
-- Seen: loop bench at ss and tt (`signoff sim signoff/deskew.toml loop --corner ss|tt`,
-  schematic, K = 1, one code update per logic cycle). After the skew crosses zero the fine code
-  goes on up by two more codes at tt (36 -> 37 -> 38, then down) and by three at ss (32 -> 33 ->
-  34 -> 35, then down): the decision on a code written at slot k acts at slot k + 3 at tt and
-  k + 4 at ss.
-- Cause: code_reg applies a code in the second half of the logic cycle (upd rises at the falling
-  edge of clk_log, and its update pulse starts on the next tap0 fall); the first reference edge
-  that carries the code reaches the far leaf N periods later (N = 2 at ss and tt), so the
-  detector settles about 7 to 7.5 periods after the slot. At ss that is after the retimer's first
-  flop samples (its clock is clk_log through a kit delay cell), so the decision waits one more
-  logic cycle.
-- Effect: at ss the bang-bang loop dithers over about +-3.5 fine steps instead of +-2.5, and the
-  lock band of section 7 (+-(L + 1) with L = 2) is tight for it; the lock takes one update
-  longer.
-- Fix to make: let upd rise with the codes at the rising edge of clk_log (code_reg's update pulse
-  then starts 0 to 1 period after the codes settle and ends 3 to 4.5 periods before they next
-  move), so that the code reaches the leaf half a logic cycle earlier; the code_reg protocol and
-  the Icarus bench's monitor change with it.
+- Seen: loop bench at ss (sign-off run on commit 7371af9 and before, schematic, K = 1): after
+  the skew crossed zero the fine code went on up by three codes (32 -> 33 -> 34 -> 35, then
+  down) where tt went on by two, and the bench took that count as the latency, L = 3 at ss.
+- Cause: the count of codes past the crossing is not the latency. The transistor run of the
+  whole core from reset at the preset (loop bench, development run at ss on the tree of commit
+  848eb4a, schematic) shows each decision and the code it answers: every decision answers the
+  code written three slots before it (L = 2), except one. At the 31 -> 32 change one far-leaf edge
+  came 133 ps early (code_reg's fine nodes took the change on two edges, design review E1); the
+  detector judged that edge early, the retimer carried that 1 to the logic, and the code went up
+  once more. That extra step is the third code past the crossing.
+- Fix: the transistor run now measures L as the one latency that every decision fits, a
+  decision that answers such a disturbed edge fitting as disturbed (benches/trun.py), and prints
+  the disturbed decisions and the odd edges; the model and the lock band use the measured L (the
+  loop bench fails when its run shows another than the model's). The disturbed edge itself is
+  design review E1, pending with code_reg's redesign. The RTL keeps its latency-bound parameters
+  at 3 (dll_ctrl: L_LOCK, L_GEAR), the margin for a disturbed decision.
