@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic signoff sizing plots clean
+.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic signoff sizing plots clean \
+	settle-tt settle-check-tt settle-timing
 
 all: test
 
@@ -32,6 +33,25 @@ model-tt: deps
 
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The loop's settling run (behavioural line and divider) from the typical corner's table in
+# tests/cases, and its behavioural line against fixed delays: ngspice, minutes each, never in
+# `make test`. benches/settle.py writes the configuration (the sign-off's and these benches).
+SETTLE_CONFIG := build/settle.toml
+$(SETTLE_CONFIG): benches/settle.py
+	mkdir -p build
+	$(PYTHON) benches/settle.py config > $@
+
+settle-tt: deps $(SETTLE_CONFIG)
+	$(SIGNOFF) sim $(SETTLE_CONFIG) settle --corner tt
+
+settle-check-tt: deps $(SETTLE_CONFIG)
+	$(SIGNOFF) sim $(SETTLE_CONFIG) settle_check --corner tt
+
+# code_reg's update timing, the fine line's edge and the divider on the whole core, each corner
+# (about 10 CPU-minutes each): the figures that benches/settle.py keeps in CODE_REG
+settle-timing: deps $(SETTLE_CONFIG)
+	for c in tt ss ff; do $(SIGNOFF) sim $(SETTLE_CONFIG) settle_timing --corner $$c || exit 1; done
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

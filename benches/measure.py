@@ -237,3 +237,56 @@ def parse_figures(text, names):
     if missing:
         raise MeasureError(f"figures missing from the simulation log: {', '.join(missing)}")
     return found
+
+
+def dither_lock(skews, codes, band, periods=2):
+    """Lock of a bang-bang loop that dithers, from its skew and fine code per reference cycle
+    (architecture, section 7, lock figures; design review E4).
+
+    skews: far-leaf skew of each cycle, in order; codes: the fine code that each cycle's edge
+    carried. A level is a run of cycles with one code; its skew is their mean. The first crossing
+    is the first level whose skew lies on the other side of zero than the first level's (the
+    preset's); a dither period runs from a crossing in that direction to the next one. The lock
+    point is the mean skew over the whole periods that follow the first crossing. Locked from
+    cycle i on: i is at or after the first crossing, every skew from i to the end of the run lies
+    within `band` of the lock point, and at least `periods` whole periods start at or after i.
+    A run that ends inside its first dither period, a frozen run and a walk that never turns
+    back are not locked.
+
+    Returns {"index": i or None, "point", "periods": whole periods from i (or from the first
+    crossing when not locked), "period_cycles": the mean period, "crossings": the crossings'
+    cycles}; point and period_cycles are None when no whole period follows the first crossing.
+    """
+    s = np.asarray(skews, dtype=float)
+    c = np.asarray(codes, dtype=float)
+    if s.ndim != 1 or s.shape != c.shape:
+        raise MeasureError("dither_lock: skews and codes differ in length or shape")
+    if s.size < 8:
+        raise MeasureError("dither_lock: too few cycles")
+    if not np.all(np.isfinite(s)) or not np.all(np.isfinite(c)) or np.any(c != np.round(c)):
+        raise MeasureError("dither_lock: a skew is not finite or a code is not whole")
+    if not band > 0 or periods < 1:
+        raise MeasureError("dither_lock: band must be positive and periods at least 1")
+    starts = np.concatenate([[0], np.nonzero(np.diff(c))[0] + 1])
+    ends = np.concatenate([starts[1:], [s.size]])
+    level = np.array([s[a:b].mean() for a, b in zip(starts, ends)])
+    side = np.sign(level[0])
+    if side == 0:
+        raise MeasureError("dither_lock: the first level reads zero skew: no side to cross from")
+    other = level * side < 0                       # on the other side of zero
+    cross = [int(starts[k]) for k in range(1, level.size) if other[k] and not other[k - 1]]
+    out = {"index": None, "point": None, "periods": 0, "period_cycles": None,
+           "crossings": cross}
+    if len(cross) < 2:
+        return out
+    point = float(s[cross[0]:cross[-1]].mean())
+    out["point"] = point
+    out["period_cycles"] = float(np.mean(np.diff(cross)))
+    outside = np.nonzero(np.abs(s - point) > band)[0]
+    outside = outside[outside >= cross[0]]
+    i = max(cross[0], int(outside[-1]) + 1 if outside.size else 0)
+    whole = sum(1 for a in cross[:-1] if a >= i)
+    out["periods"] = whole
+    if whole >= periods:
+        out["index"] = i
+    return out

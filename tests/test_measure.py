@@ -176,3 +176,94 @@ def test_parse_figures():
         m.parse_figures(log, ["x", "z"])
     with pytest.raises(m.MeasureError):
         m.parse_figures("x = failed\n", ["x"])
+
+
+# A bang-bang loop at K = 1 with L updates of latency, one update every 8 cycles, 3 ps a fine
+# step, the flip between codes 0 and 1 (at 0.4): the code goes on 2 L + 1 updates each way, so a
+# dither period is 2 (2 L + 1) updates. From the preset two codes short (-2) at L = 2 the codes are
+# -2 -1 0 1 2 3 2 1 0 -1 -2 -1 0 1 ...: the first level above zero is code 1, entered at update 3
+# (cycle 24), and the next upward crossings follow every 10 updates (cycles 104, 184, ...).
+def bang_bang(latency, updates, preset=-2, flip=0.4, step=3.0, sign=1):
+    code, skews, codes = preset, [], []
+    for k in range(updates):
+        skews.append((code - flip) * step)
+        early = skews[max(k - latency, 0)] < 0
+        codes.append(code)
+        code += 1 if early else -1
+    c = np.repeat(codes, 8)
+    return sign * np.repeat(skews, 8) * 1e-12, sign * c
+
+
+def test_dither_lock_proper_run_index_and_period():
+    s, c = bang_bang(2, 40)
+    got = m.dither_lock(s, c, band=9e-12, periods=2)
+    assert got["index"] == 24
+    assert got["crossings"][:3] == [24, 104, 184]
+    assert got["period_cycles"] == pytest.approx(80)       # 10 updates, not 5 or 20
+    assert got["periods"] >= 2
+    # the lock point: the mean over whole periods (codes -2..3 about the flip at 0.4)
+    assert got["point"] == pytest.approx(0.3e-12, abs=1e-15)
+    s3, c3 = bang_bang(3, 40)
+    got3 = m.dither_lock(s3, c3, band=12e-12, periods=2)
+    assert (got3["index"], got3["period_cycles"]) == (24, pytest.approx(112))
+
+
+def test_dither_lock_both_signs():
+    # the preset above the flip (leaf late): the mirror image locks at the same cycle
+    s, c = bang_bang(2, 40, sign=-1)
+    got = m.dither_lock(s, c, band=9e-12, periods=2)
+    assert got["index"] == 24
+    assert got["point"] == pytest.approx(-0.3e-12, abs=1e-15)
+
+
+def test_dither_lock_ends_inside_its_first_period():
+    # the run stops after one and a half periods: one whole period after the crossing is not lock
+    s, c = bang_bang(2, 3 + 15)
+    got = m.dither_lock(s, c, band=9e-12, periods=2)
+    assert got["index"] is None and got["periods"] == 1
+    # one more period makes it lock at the same cycle
+    s, c = bang_bang(2, 3 + 25)
+    assert m.dither_lock(s, c, band=9e-12, periods=2)["index"] == 24
+
+
+def test_dither_lock_frozen_and_slow_walk_are_not_lock():
+    frozen = np.full(200, -6e-12)
+    assert m.dither_lock(frozen, np.full(200, 30), band=9e-12)["index"] is None
+    # a walk of one code an update through zero never turns back
+    codes = np.repeat(np.arange(-2, 23), 8)
+    walk = (codes - 0.4) * 3e-12
+    got = m.dither_lock(walk, codes, band=90e-12)
+    assert got["index"] is None and got["crossings"] == [24]
+
+
+def test_dither_lock_band_takes_the_later_excursion_in_both_orders():
+    s, c = bang_bang(2, 40)
+    for a, b in ((40, 60), (60, 40)):
+        t = s.copy()
+        t[a] += 20e-12 if a < b else 15e-12            # two excursions of unequal size
+        t[b] += 15e-12 if a < b else 20e-12
+        got = m.dither_lock(t, c, band=9e-12, periods=2)
+        # lock after the later excursion; the next whole periods start at 104 and 184
+        assert got["index"] == 61
+        assert got["periods"] >= 2
+    # a band narrower than the dither (+-7.5 ps about the point): never settles
+    assert m.dither_lock(s, c, band=5e-12, periods=2)["index"] is None
+
+
+def test_dither_lock_garbled_input_fails():
+    s, c = bang_bang(2, 40)
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(s[:-1], c, band=9e-12)
+    bad = s.copy()
+    bad[50] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(bad, c, band=9e-12)
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(s, c + 0.5, band=9e-12)
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(s, c, band=0)
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(s[:5], c[:5], band=9e-12)
+    with pytest.raises(m.MeasureError):
+        m.dither_lock(np.concatenate([np.zeros(8), s]), np.concatenate([np.full(8, -3), c]),
+                      band=9e-12)

@@ -1,0 +1,220 @@
+`timescale 1fs/1fs
+// dll_settle: the deskew DLL's line, code register and divider as behavioural blocks, with the
+// logic (dll_ctrl), for the loop's settling run in ngspice (d_cosim, Icarus). Not synthesised.
+// Architecture, section 7, "The loop in two runs": the line (coarse line, tap tree, fine line
+// and code_reg) and div8 are behavioural, fitted at the corner; rx, the spine, both feeders, the
+// detector and the retimer are transistors in the deck (benches/settle.py).
+//
+// Ports, in d_cosim order, one bit each: dec (the retimer's output), rx (rx_out; logged only)
+// through adc_bridges at vdd/2; line_out (onto the spine's input, fine_out) and clk_log (onto
+// the retimer's clock) through dac_bridges.
+//
+// Time. All times are in femtoseconds (the timescale's unit and precision). ngspice's Icarus
+// bridge advances Icarus to each SPICE time point and hands back each output change with its
+// own Icarus time; d_cosim then puts it out at that time plus its delay parameter, so an output
+// lands to the femtosecond (benches/settle.py checks every far-leaf edge against the table).
+//
+// Reference edges. Edge n is rx_out's n-th rising crossing of vdd/2, at
+//     r(n) = R0 + n T
+// (the source is periodic and rx a fixed circuit; the deck measures R0 in its short run, and the
+// bench checks every r(n) against rx_out). The blocks below take their edges from r(n), never
+// from the sensed rx input: an adc_bridge reports a crossing at the first time point after it,
+// up to one time step late (6.25 ps at T/200 of 800 MHz, more than a fine step). The sensed
+// edges are logged so that the bench can show that error.
+//
+// The line. Edge n reaches the far leaf at
+//     leaf(n) = r(n) + D(c, f, s),   D(c, f, s) = coarse[c] + fine[f] + s1 sub[0] + s0 sub[1]
+// with (c, f, s) the code that code_reg holds when edge n passes the fine line's last node, and
+// coarse, fine, sub the rows of the model's table document (model/line.py) at the corner, read
+// from TABLE in fs: coarse[0..63], fine[0..63], sub[0..1]. line_out rises OUT before leaf(n) (OUT:
+// from an output change here to the far leaf's vdd/2 crossing, through d_cosim's delay, the
+// dac_bridge's ramp and the spine, as the deck's short run measured it) and falls half a period
+// later. Each edge is one delayed assignment, scheduled LEAD before node 4's clock rises, when
+// its code is known.
+//
+// code_reg (spice/gen/code_reg_header.txt). The logic's upd rises at a falling edge of clk_log
+// with the codes still, and reaches code_reg's flops UPD later (d_cosim's delay, the dac_bridge
+// and the kit buffer of the transistor loop). The flops sample it on tap0's falling edge through
+// an inverter (tb0 rising, TB0 after r(n)); the update pulse updp rises UPDP after the first tb0
+// rise that finds upd high. The banks of node 4 (bits 3..0, the calibration banks) take the code
+// at the first rise of their clock ck4 after updp has risen; ck4 rises when edge m has passed
+// node 4, CK4 before that edge's far leaf:
+//     ck4(m) = r(m) + D(code of edge m) - CK4
+// so edge m passes with the old code and edge m + 1 with the new one. The other nodes (bits 5
+// and 4) and the coarse select are taken to switch for that same edge (section 5: one capture,
+// one edge); the log gives the margins of each capture, and the settling run keeps one coarse
+// code (fine tracking, no carry).
+//
+// div8: an ideal counter of the reference edges. clk_log rises DIV after r(8 j + DIV_FROM) and
+// stays high for HIGH (the transistor divider's phase and duty at the corner, measured on the
+// whole core); DIV_FROM, the count it starts from (a TSPC divider comes up at any count), puts its
+// first rise after the detector has seen the far leaf's first edge, so that no decision that the
+// logic acts on predates the line's first edge. The logic is clocked by clk_log as the retimer
+// sees it: its internal copy rises when the dac_bridge's output crosses vdd/2 (OUTCLK after the
+// output change).
+//
+// Parameters: C0, F0 the preset, the logic's reset codes, which code_reg holds from the start
+// (as under the logic's reset: design review D9); RST the logic's reset release. MODE 0: the codes
+// come from the logic, whose CTRL comes out of reset as EN | TRACK_ONLY with KSEL = 0 (fine
+// tracking at K = 1 straight from the preset); MODE 1: the codes come from SCHEDULE (from edge
+// index, code) and the logic's codes are ignored (the check against fixed delays).
+//
+// Log (LOG), times in fs: "E n r(n) c f s leaf(n)" for every edge; "U t c f s first setup ahead
+// behind" for every update (first: the first edge that carries it; setup: tb0's rise after upd
+// reached the flops; ahead / behind: ck4's rise that takes the code after updp's rise, and the
+// one before it, before updp's rise); "D t dec" at every rising edge of clk_log (the decision
+// that the logic takes there); "R t" for every sensed rx rising edge.
+module dll_settle #(
+  parameter logic [5:0] C0       = 6'd18,
+  parameter logic [5:0] F0       = 6'd22,
+  parameter int         MODE     = 0,
+  // defaults: the typical corner's at 800 MHz (benches/settle.py passes the corner's)
+  parameter longint     T_REF    = 64'd1250000,
+  parameter longint     R0       = 64'd1230000,
+  parameter longint     RST      = 64'd1000000,
+  parameter longint     OUT      = 64'd467000,
+  parameter longint     LEAD     = 64'd300000,
+  parameter longint     UPD      = 64'd135000,
+  parameter longint     TB0      = 64'd758540,
+  parameter longint     UPDP     = 64'd560390,
+  parameter longint     CK4      = 64'd321240,
+  parameter longint     DIV      = 64'd1008950,
+  parameter int         DIV_FROM = 4,
+  parameter longint     HIGH     = 64'd4936520,
+  parameter longint     OUTCLK   = 64'd40000,
+  parameter string      TABLE    = "settle_table.hex",
+  parameter string      SCHEDULE = "settle_schedule.hex",
+  parameter string      LOG      = "settle_line.log"
+) (
+  input  logic dec,
+  input  logic rx,
+  output logic line_out,
+  output logic clk_log
+);
+
+  // ---- the table: coarse[0..63], fine[0..63], sub[0..1], fs
+  logic [31:0] tab [0:129];
+  // frozen codes (MODE 1): {edge[15:0], 2'b0, s[1:0], c[5:0], f[5:0]} from that edge on;
+  // all ones ends the list
+  logic [31:0] sched [0:63];
+
+  function automatic longint delay_of(input logic [5:0] c, input logic [5:0] f,
+                                      input logic [1:0] s);
+    delay_of = longint'(tab[c]) + longint'(tab[64 + f]) + (s[1] ? longint'(tab[128]) : 0)
+               + (s[0] ? longint'(tab[129]) : 0);
+  endfunction
+
+  // the smallest i >= 0 with base + i T > t
+  function automatic longint first_after(input longint t, input longint base);
+    first_after = (t < base) ? 0 : (t - base) / T_REF + 1;
+  endfunction
+
+  // ---- div8 and the logic's reset
+  logic clk_int = 1'b0;     // clk_log as the retimer sees it (vdd/2 crossings)
+  logic rst_n;
+
+  initial begin : divider
+    longint j;
+    clk_log = 1'b0;
+    #1 rst_n = 1'b0;          // asserted once every process waits on it
+    #(RST - 1) rst_n = 1'b1;
+    for (j = 0; ; j++) begin
+      if (R0 + (8 * j + DIV_FROM) * T_REF + DIV - OUTCLK <= $time)
+        $fatal(1, "dll_settle: clk_log's first rise comes before the logic's reset release");
+      #(R0 + (8 * j + DIV_FROM) * T_REF + DIV - OUTCLK - $time) clk_log = 1'b1;
+      clk_int <= #(OUTCLK) 1'b1;
+      #(HIGH) clk_log = 1'b0;
+      clk_int <= #(OUTCLK) 1'b0;
+    end
+  end
+
+  // ---- the logic
+  logic [63:0] csel;
+  logic [5:0]  fcode;
+  logic [1:0]  fsub;
+  logic        upd, lock, lol;
+  logic [15:0] rdata;
+
+  dll_ctrl #(.C_RST(C0), .F_RST(F0), .CTRL_RST(16'h0081)) u_dll (
+    .clk_log(clk_int), .rst_n(rst_n), .dec(dec),
+    .addr(4'h0), .wdata(16'h0000), .we(1'b0), .re(1'b0), .rdata(rdata),
+    .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .lock(lock), .lol(lol)
+  );
+
+  // the tap the rising edge follows: the lowest selected one (64: none)
+  function automatic logic [6:0] lowest(input logic [63:0] sel);
+    lowest = 7'd64;
+    for (int i = 63; i >= 0; i--)
+      if (sel[i]) lowest = 7'(i);
+  endfunction
+
+  // ---- code_reg: the code it holds
+  logic [5:0] held_c = C0, held_f = F0;
+  logic [1:0] held_s = 2'b00;
+  integer     fd;
+  longint     sample;        // edge n's code is read at r(n) + sample, LEAD before ck4(n)
+
+  initial begin
+    $readmemh(TABLE, tab);
+    if (MODE == 1) $readmemh(SCHEDULE, sched);
+    fd = $fopen(LOG, "w");
+    if (fd == 0) $fatal(1, "dll_settle: cannot open %s", LOG);
+    for (int i = 0; i < 130; i++)
+      if (^tab[i] === 1'bx) $fatal(1, "dll_settle: table %s missing or short", TABLE);
+    sample = delay_of(C0, F0, 2'b00) - CK4 - LEAD;
+    if (sample <= 0 || R0 + sample <= RST) $fatal(1, "dll_settle: timing parameters out of order");
+  end
+
+  // an update (MODE 0): upd rises with the codes still
+  always @(posedge upd) begin : take
+    longint t_cr, t_tb0, t_updp, dck, m, t_sw;
+    logic [6:0] c_new;
+    if (MODE == 0) begin
+      c_new  = lowest(csel);
+      if (c_new == 7'd64) $fatal(1, "dll_settle: no coarse select at %0t", $time);
+      t_cr   = $time + UPD;                                     // upd at code_reg's flops
+      t_tb0  = R0 + TB0 + first_after(t_cr, R0 + TB0) * T_REF;  // the first tb0 rise after it
+      t_updp = t_tb0 + UPDP;                                    // updp rises
+      dck    = delay_of(held_c, held_f, held_s) - CK4;          // ck4(m) = r(m) + dck
+      m      = first_after(t_updp, R0 + dck);                   // the first ck4 rise after updp
+      t_sw   = R0 + m * T_REF + sample + T_REF / 2;             // between edges m and m + 1
+      if (t_sw <= $time) $fatal(1, "dll_settle: update at %0t lands in the past", $time);
+      held_c <= #(t_sw - $time) c_new[5:0];
+      held_f <= #(t_sw - $time) fcode;
+      held_s <= #(t_sw - $time) fsub;
+      $fdisplay(fd, "U %0d %0d %0d %0d %0d %0d %0d %0d", $time, c_new, fcode, fsub, m + 1,
+                t_tb0 - t_cr, R0 + m * T_REF + dck - t_updp,
+                t_updp - (R0 + (m - 1) * T_REF + dck));
+    end
+  end
+
+  // the edges
+  initial begin : edges
+    longint n, d, w, k;
+    n = 0;
+    k = 0;
+    line_out = 1'b0;
+    #(R0 + sample);
+    forever begin
+      if (MODE == 1 && k < 64 && sched[k] !== 32'hffffffff && n >= longint'(sched[k][31:16])) begin
+        held_s = sched[k][13:12];
+        held_c = sched[k][11:6];
+        held_f = sched[k][5:0];
+        k = k + 1;
+      end
+      d = delay_of(held_c, held_f, held_s);
+      w = d - OUT - sample;                // from now to the output change
+      if (w <= 0) $fatal(1, "dll_settle: edge %0d: delay %0d fs too short to schedule", n, d);
+      line_out <= #(w) 1'b1;
+      line_out <= #(w + T_REF / 2) 1'b0;
+      $fdisplay(fd, "E %0d %0d %0d %0d %0d %0d", n, R0 + n * T_REF, held_c, held_f, held_s,
+                R0 + n * T_REF + d);
+      n = n + 1;
+      #(T_REF);
+    end
+  end
+
+  always @(posedge clk_int) $fdisplay(fd, "D %0d %0d", $time, dec);
+  always @(posedge rx) $fdisplay(fd, "R %0d", $time);
+
+endmodule
