@@ -1,45 +1,54 @@
 #!/usr/bin/env python3
-"""The loop's settling run: behavioural line and divider (architecture, section 7, "The loop in
-two runs"; design review E4, F1, F3).
+"""The loop's settling run: behavioural line (architecture, section 7, "The loop in two runs";
+design review E4, F1, F3).
 
-What is behavioural. The line (coarse line, tap tree, fine line) with code_reg, and div8, in
-Verilog (tb/dll_settle.sv) with the logic (rtl/, top dll_ctrl) in Icarus under ngspice's d_cosim;
-rx, the spine with its four 100 fF leaf loads, both feeders, the detector and the retimer are
+What is behavioural. The line (coarse line, tap tree, fine line) with code_reg, in Verilog
+(tb/dll_settle.sv) with the logic (rtl/, top dll_ctrl) in Icarus under ngspice's d_cosim; rx, the
+spine with its four 100 fF leaf loads, both feeders, the detector, the divider and the retimer are
 the project's transistor blocks (CELLS), connected as dll_core connects them. The line delays
 each reference edge by D(c, f, s) of the table document (model/line.py) at this corner, for the
 code that code_reg holds when the edge passes the fine line's last node, and drives the spine's
-input (fine_out) through a dac_bridge with the fine line's output edge; div8 is an ideal counter
-whose clk_log has the transistor divider's phase and duty, onto the retimer's clock through a
-dac_bridge with the divider's edge. Why the divider is behavioural: its 37 MOSFETs would be 7 %
-of the deck, for a phase and duty that the whole core's timing run measures at each corner
-(CODE_REG), and the logic then runs on exact clk_log edges (through an adc_bridge it would see
-them up to a time step late); rx_out keeps the divider's and the coarse line's input loads as a
-capacitor (RX_LOAD).
+input (fine_out) through a dac_bridge with the fine line's output edge; rx_out keeps the line's
+input load as a capacitor (RX_LOAD). Why div8 stays on transistors (37 MOSFETs, 7 % of the deck):
+a behavioural divider put clk_log onto the retimer through a second dac_bridge, whose time-step
+breakpoints 20-30 ps from the line's own moved the spine's simulated delay by 0.27 ps on one
+edge in four at ff (`settle.py run` at ff, development runs on the tree of commit 9925fab: far
+leaf minus fine_out 307.11 against 307.38 ps, the line's output exact to 0.001 ps; with the
+transistor divider 307.386-307.389 ps on every edge); the transistor divider also gives clk_log's
+phase and duty at every corner with no constant, and the logic sees clk_log through an adc_bridge
+as in the transistor loop.
 
 Where the line takes its edges from. Not from rx_out through an adc_bridge: that reports each
 crossing at the first time point after it, up to a time step late (6.25 ps at T/200, more than a
 fine step; every run prints what it was). The source is periodic and rx a fixed circuit, so the
-n-th rising crossing of rx_out is r(n) = R0 + n T; a short run with the preset held (calibrate, CAL_CYCLES) measures R0
-and OUT (from a Verilog output change to the far leaf's crossing: d_cosim's delay, the dac ramp
-and the spine's delay as seen from that ramp), and the Verilog schedules edge n's output change
-at r(n) + D - OUT. d_cosim hands back each output change with its Icarus time and puts it out that
-time plus its delay later (ngspice's d_cosim code model: the time step is cut back to it when
-needed), so the edge lands to the femtosecond; the check against fixed delays shows it (below).
-Every run checks itself: every rx_out edge against r(n) and every far-leaf edge against r(n) + D of
-the code it carried, within LINE_TOL.
+n-th rising crossing of rx_out is r(n) = R0 + n T; a short run with the preset held (calibrate,
+CAL_CYCLES) measures R0 and OUT (from a Verilog output change to the far leaf's crossing: d_cosim's
+delay, the dac ramp and the spine's delay as seen from that ramp), and the Verilog schedules edge
+n's output change at r(n) + D - OUT. d_cosim hands back each output change with its Icarus time
+and puts it out that time plus its delay later (ngspice's d_cosim code model: the time step is cut
+back to it when needed), so the edge lands to the femtosecond; the check against fixed delays
+shows it (below).
+Every run checks itself (check_errors): the line's output (fine_out) against its schedule within
+BRIDGE_TOL, every rx_out edge against r(n) within LINE_TOL, and every far-leaf edge against r(n) + D
+of the code it carried within LEAF_STEPS fine steps: the transistor spine's simulated delay moves
+with the phase of the time grid at its edge, by up to 0.33 ps at ff (`settle.py run` at ff on the
+tree of commit 9925fab with the transistor divider, development run: 0.03-0.05 ps at most codes,
+0.28-0.33 at the preset's, the line's output within 0.001 ps), so a gate of 0.2 ps holds only the
+check against fixed delays at tt.
 
 code_reg's timing (its header): upd reaches code_reg's flops, which sample it on tap0's fall; the
 update pulse follows; node 4's fine cells take the code on the first rise of their clock ck4 after
-the pulse rose, so the edge after that one carries it. The constants of that chain, the fine line's
-output edge and the divider's phase and duty (CODE_REG) were measured on the whole core on
-transistors, one update on bench sources (timing_deck, `settle.py timing`, once per corner; the
-runs are named at CODE_REG). Every settling run prints the margins of its captures, and reads the
-loop latency L from its own decisions (latency_of); it fails (LatencyError) unless that is the
-transistor loop's L that the caller passes.
+the pulse rose, so the edge after that one carries it. The constants of that chain and the fine
+line's output edge (CODE_REG) were measured on the whole core on transistors, one update on bench
+sources (timing_deck, `settle.py timing`, once per corner; the runs are named at CODE_REG). Every
+settling run prints the margins of its captures, and reads the loop latency L from its own
+decisions (latency_of); it fails (LatencyError) unless that is the transistor loop's L that the
+caller passes.
 
 The run (settling_run). From the preset (the logic's reset codes, held by code_reg from the first
 edge; CTRL out of reset EN | TRACK_ONLY with KSEL = 0: fine tracking at K = 1 from the first slot,
-no register writes), for run_cycles(L) reference cycles: the logic's first slot, the crossing, and
+no register writes; the reset released once the detector has decided on a far-leaf edge,
+reset_release), for run_cycles(L) reference cycles: the logic's first slot, the crossing, and
 two dither periods. A bang-bang loop with L updates of latency runs 2 L + 1 updates each way, so
 its dither period at K = 1 is 2 (2 L + 1) updates (10 at L = 2, 14 at L = 3; the logic bench's
 track case shows the same 2 L + 1 same-sign runs), and two periods after the crossing take 160
@@ -79,11 +88,16 @@ LEAD = 300e-12             # an edge's code is read this long before node 4's cl
 CLK_AT = 1.0e-9            # the source's first edge starts here, after the operating point
 CAL_CYCLES = 10            # the short run that measures R0 and OUT
 CAL_FROM = 3               # edges before this one are not used (they follow a long low phase)
-LINE_TOL = 0.2e-12         # every far-leaf edge within this of the table, rx_out within this of r(n)
+LINE_TOL = 0.2e-12         # rx_out within this of r(n); the far leaf within this of the table in the
+                           # check against fixed delays
+BRIDGE_TOL = 0.01e-12      # the line's output within this of its schedule, every edge of a run
+LEAF_STEPS = 0.25          # the far leaf within this many mean fine steps of the table, every edge
+                           # of a run (the time grid's phase at the edge moves the transistor spine's
+                           # simulated delay by up to 0.33 ps at ff: module docstring)
 MARGIN_UPDATES = 2         # updates run past the second dither period's end
 CHECK_EDGES = 6            # edges at each code of the check against fixed delays
 
-# code_reg's update timing, the fine line's output edge and the divider, per corner, s: schematic,
+# code_reg's update timing and the fine line's output edge, per corner, s: schematic,
 # the whole core on transistors at 800 MHz, `signoff sim build/settle.toml settle_timing --corner
 # X` (make settle-timing) on the blocks of commit 4366931 (498 / 487 / 485 CPU s at tt / ss / ff;
 # there the rule of tb/dll_settle.sv put the first far-leaf edge with the new code 4.9 / 1.4 /
@@ -96,16 +110,13 @@ CHECK_EDGES = 6            # edges at each code of the check against fixed delay
 #   ck4       ck4 rise -> far leaf rise (median over the edges; 309-322 ps at tt, the shorter
 #             ones while updp is high)
 #   edge      the fine line's output edge, fine_out 20-80 %
-#   div       clk_log's rise after an rx_out rise, modulo T
-#   high      clk_log's high time
-#   clk_edge  clk_log 20-80 %
 CODE_REG = {
     "tt": {"upd": 55.47e-12, "tb0": 758.54e-12, "updp": 560.41e-12, "ck4": 321.24e-12,
-           "edge": 23.01e-12, "div": 1008.95e-12, "high": 4936.52e-12, "clk_edge": 23.96e-12},
+           "edge": 23.01e-12},
     "ss": {"upd": 77.75e-12, "tb0": 797.57e-12, "updp": 787.67e-12, "ck4": 491.95e-12,
-           "edge": 32.15e-12, "div": 1139.88e-12, "high": 4913.38e-12, "clk_edge": 32.07e-12},
+           "edge": 32.15e-12},
     "ff": {"upd": 42.47e-12, "tb0": 735.15e-12, "updp": 437.47e-12, "ck4": 223.72e-12,
-           "edge": 16.77e-12, "div": 924.16e-12, "high": 4953.38e-12, "clk_edge": 20.42e-12},
+           "edge": 16.77e-12},
 }
 
 
@@ -146,19 +157,19 @@ def write_schedule(entries, path):
 
 def line_params(period, r0, out, timing, n):
     """dll_settle's timing parameters (tb/dll_settle.sv), fs; n: N, the periods from rx_out to
-    the far leaf, which sets the divider's first count (div_from)."""
+    the far leaf, which sets the logic's reset release (reset_release)."""
     upd = LOOP_COSIM_DELAY + DAC_RISE / 2 + timing["upd"]
-    return {"T_REF": fs(period), "R0": fs(r0), "RST": fs(CLK_AT), "OUT": fs(out),
-            "DIV_FROM": div_from(n),
-            "LEAD": fs(LEAD), "UPD": fs(upd), "TB0": fs(timing["tb0"]),
-            "UPDP": fs(timing["updp"]), "CK4": fs(timing["ck4"]), "DIV": fs(timing["div"]),
-            "HIGH": fs(timing["high"]), "OUTCLK": fs(COSIM_DELAY + timing["clk_edge"] / 0.6 / 2)}
+    return {"T_REF": fs(period), "R0": fs(r0), "RST": fs(reset_release(r0, n, period)),
+            "OUT": fs(out), "LEAD": fs(LEAD), "UPD": fs(upd), "TB0": fs(timing["tb0"]),
+            "UPDP": fs(timing["updp"]), "CK4": fs(timing["ck4"])}
 
 
-def div_from(n):
-    """The divider's first count: its first clk_log rise comes DIV after edge N + 2, once the
-    detector has decided on the far leaf's first edge (edge 0 there, about N periods on)."""
-    return n + 2
+def reset_release(r0, n, period):
+    """The logic leaves reset a period after reference edge N, where the far leaf's first edge
+    meets it at the detector: the first clk_log edge after that finds the detector's decision on
+    a far-leaf edge in the retimer's first flop, and the logic's first slot (the third clk_log edge
+    after the release) takes that decision or a later one."""
+    return r0 + (n + 1) * period
 
 
 def compile_line(run_dir, name, c0, f0, mode, params):
@@ -213,20 +224,19 @@ def read_line_log(path):
 # ---- the deck ---------------------------------------------------------------------------------
 
 # the blocks on transistors; the bench lists them as its cells
-CELLS = ["rx", "spine", "feed", "pd", "retimer"]
-# rx_out's load from the behavioural blocks' inputs (rx's header: the coarse line's first cell
-# 3.2 fF, measured as charge / vdd over a full edge at tt; the divider's input inverter 1.9 fF)
-RX_LOAD = 5.1e-15
+CELLS = ["rx", "spine", "feed", "pd", "div8", "retimer"]
+# rx_out's load from the behavioural line's input: the coarse line's first cell, 3.2 fF (rx's
+# header: measured as charge / vdd over a full edge at tt)
+RX_LOAD = 3.2e-15
 
 
 def settle_deck(vvp, vdd, period, t_end, timing, title):
-    """rx, the spine with its four 100 fF leaf loads, both feeders, the detector and the retimer on
-    transistors, connected as in dll_core; the line (coarse line, tap tree, fine line, code_reg),
-    div8 and the logic in Icarus through d_cosim (tb/dll_settle.sv), onto the spine's input
-    (fine_out) and the retimer's clock (clk_log) through dac_bridges with the edges of the fine
-    line's output and of the divider's."""
+    """rx, the spine with its four 100 fF leaf loads, both feeders, the detector, the divider and
+    the retimer on transistors, connected as in dll_core; the line (coarse line, tap tree, fine
+    line, code_reg) and the logic in Icarus through d_cosim (tb/dll_settle.sv), onto the spine's
+    input (fine_out) through a dac_bridge with the fine line's output edge."""
     step = period / STEP_FRAC
-    lines = [spicerun.preamble(f"settling run {title}: behavioural line and divider")]
+    lines = [spicerun.preamble(f"settling run {title}: behavioural line")]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
     lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {CLK_AT:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
@@ -235,6 +245,7 @@ def settle_deck(vvp, vdd, period, t_end, timing, title):
     lines.append("Xrx pad rx_out vpwr vss rx")
     lines.append(f"Crx rx_out vss {RX_LOAD:.3e}")
     lines.append("Xfref rx_out ref_pd vpwr vss feed")
+    lines.append("Xdiv rx_out clk_log vpwr vss div8")
     lines.append("Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine")
     for i in range(4):
         lines.append(f"Xcl{i} leaf{i} vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07")
@@ -242,16 +253,16 @@ def settle_deck(vvp, vdd, period, t_end, timing, title):
     lines.append("Xpd ref_pd fb_pd pd_out vpwr vss pd")
     lines.append("Xrt pd_out clk_log dec vpwr vss retimer")
     # bridges at vdd/2 with no undefined band (Icarus would see an X between the thresholds)
-    lines.append("aadc [dec rx_out] [ddec drx] adcb")
+    lines.append("aadc [clk_log dec rx_out] [dclk ddec drx] adcb")
     lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
                  "rise_delay=1e-15 fall_delay=1e-15)")
-    lines.append("aline [ddec drx] [dline dclk] line")
+    lines.append("aline [dclk ddec drx] [dline] line")
     lines.append(f'.model line d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY:.3e}')
-    lines.append("aout [dline] [fine_out] dacl\naclk [dclk] [clk_log] dacc")
-    for name, edge in (("dacl", timing["edge"]), ("dacc", timing["clk_edge"])):
-        lines.append(f".model {name} dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
-                     f"t_rise={edge / 0.6:.4e} t_fall={edge / 0.6:.4e})")
-    probes = "v(rx_out) v(leaf3) v(clk_log) v(dec) v(pd_out) v(xrt.ckd)"
+    lines.append("aout [dline] [fine_out] dacl")
+    ramp = timing["edge"] / 0.6                  # a linear ramp with the fine line's 20-80 % edge
+    lines.append(f".model dacl dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+                 f"t_rise={ramp:.4e} t_fall={ramp:.4e})")
+    probes = "v(rx_out) v(leaf3) v(fine_out) v(clk_log) v(dec) v(pd_out) v(xrt.ckd)"
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
     lines.append(f"tran {step:.4e} {t_end:.6e} 0 {step:.4e}")
@@ -260,7 +271,7 @@ def settle_deck(vvp, vdd, period, t_end, timing, title):
     return "\n".join(lines)
 
 
-PROBES = ["rx", "leaf", "clk_log", "dec", "pd_out", "ckd"]
+PROBES = ["rx", "leaf", "fine_out", "clk_log", "dec", "pd_out", "ckd"]
 
 
 def retimer_margins(d, vdd):
@@ -337,27 +348,43 @@ def calibrate(table, c0, f0, period, timing, vdd, n):
     return r0, out, cpu, max(dev_rx, float(np.max(np.abs(got - out))))
 
 
-def line_errors(d, log, period, vdd, r0):
-    """The behavioural blocks against the transistors around them: rx_out's edges against r(n),
-    the far leaf against the table (leaf(n) = r(n) + D of the edge's code, from the log), the
-    sensed rx edges (adc_bridge) against r(n). Edges from CAL_FROM on. Returns rx_out's and the
-    leaf's rising edges and the three errors' (smallest, largest), s."""
+def line_errors(d, log, period, vdd, r0, out, ramp):
+    """The behavioural line against its schedule and the transistors around it, edges from
+    CAL_FROM on: "bridge", the line's output (fine_out's vdd/2 crossing) against its schedule
+    (leaf(n) - OUT, plus d_cosim's delay and half the dac_bridge's ramp `ramp`); "leaf", the far
+    leaf against the table (leaf(n) = r(n) + D of the edge's code, from the log); "rx", rx_out's
+    edges against r(n); "sensed", the adc_bridge's rx edges against r(n). Returns rx_out's and the
+    leaf's rising edges and each error's (smallest, largest), s."""
     t = d["time"]
     rx = measure.crossings(t, d["rx"], vdd / 2)
     leaf = measure.crossings(t, d["leaf"], vdd / 2)
+    fine_out = measure.crossings(t, d["fine_out"], vdd / 2)
     n = np.arange(rx.size)
     use = n >= CAL_FROM
     rx_err = rx[use] - (r0 + n[use] * period)
     e = log["edges"]
     e = e[(e[:, 0] >= CAL_FROM) & (e[:, 5] < t[-1] - period / 4)]
     leaf_err = leaf[_nearest(leaf, e[:, 5], period, "far-leaf")] - e[:, 5]
+    due = e[:, 5] - out + COSIM_DELAY + ramp / 2
+    bridge_err = fine_out[_nearest(fine_out, due, period, "fine_out")] - due
     sensed = log["sensed"]
     k = np.round((sensed - r0) / period)
     sense_err = (sensed - (r0 + k * period))[k >= CAL_FROM]
     if sense_err.size == 0 or rx_err.size == 0:
         raise measure.MeasureError("no rx_out edge to compare with r(n)")
     span = lambda x: (float(np.min(x)), float(np.max(x)))   # noqa: E731
-    return rx, leaf, {"rx": span(rx_err), "leaf": span(leaf_err), "sensed": span(sense_err)}
+    return rx, leaf, {"bridge": span(bridge_err), "leaf": span(leaf_err), "rx": span(rx_err),
+                      "sensed": span(sense_err)}
+
+
+def check_errors(err, leaf_tol):
+    """Fails unless the line's output keeps its schedule within BRIDGE_TOL, rx_out its edges r(n)
+    within LINE_TOL and the far leaf the table within leaf_tol."""
+    for name, tol in (("bridge", BRIDGE_TOL), ("rx", LINE_TOL), ("leaf", leaf_tol)):
+        worst = max(abs(x) for x in err[name])
+        if worst > tol:
+            raise measure.MeasureError(f"the behavioural line's {name} error reaches {worst * 1e12:.3f} "
+                                       f"ps (limit {tol * 1e12:.3f})")
 
 
 # ---- the settling run -------------------------------------------------------------------------
@@ -371,20 +398,20 @@ def corner_timing(corner):
 
 def run_cycles(latency, n):
     """Reference cycles the run lasts: until the code of the logic's first slot reaches the far
-    leaf (the third clk_log edge after the reset release, at edge 16 + div_from(n), then code_reg's
-    update and N periods: within a logic cycle), two or three updates to the first crossing, two
-    dither periods of 2 (2 L + 1) updates (a bang-bang loop with L updates of latency runs
-    2 L + 1 updates each way), and MARGIN_UPDATES more."""
-    return 16 + div_from(n) + 8 * (1 + 3 + 2 * 2 * (2 * latency + 1) + MARGIN_UPDATES)
+    leaf (the reset release at edge N + 1, up to a logic cycle to the next clk_log edge, the
+    third clk_log edge after it, then code_reg's update and N periods: within a logic cycle), up
+    to three updates to the first crossing, two dither periods of 2 (2 L + 1) updates (a bang-bang
+    loop with L updates of latency runs 2 L + 1 updates each way), and MARGIN_UPDATES more."""
+    return n + 1 + 8 * (1 + 2 + 1 + 3 + 2 * 2 * (2 * latency + 1) + MARGIN_UPDATES)
 
 
-def latency_of(log, cycles, skews, codes, step, first_edge, from_slot=2):
+def latency_of(log, cycles, skews, codes, step, first_edge, from_slot):
     """The loop's latency as the run shows it: the L in 0..6 for which every decision that the
     logic took at slot k reads the sign of the skew of the code written at slot k - L - 1 (the
     model's d[k] = [e[k - L] < 0]), over the codes whose skew lies at least half a step from zero,
-    from the logged clk_log edge `from_slot` on (the logic's first slot; at the first two edges
-    the retimer's flops still give their power-up state). Returns (L or None, {L: (agreeing,
-    compared)})."""
+    from the logged clk_log edge `from_slot` on (the logic's first slot: before it the retimer's
+    flops may still hold their power-up state or a decision on no far-leaf edge). Returns (L or
+    None, {L: (agreeing, compared)})."""
     dec = log["decisions"]
     upd = log["updates"]
     if dec.shape[0] < 4 or upd.shape[0] < 2:
@@ -489,8 +516,8 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     slot), "latency_run" (the latency the run shows, latency_of), "errors" (line_errors),
     "margins" (code_reg's captures, smallest), "retimer" (retimer_margins), "first_slot" (cycles
     from arrival to the logic's first slot), cpu_cal_s, cpu_run_s, cpu_s. Fails
-    (spicerun.BenchError or measure.MeasureError) when a run fails, the line misses the table by
-    more than LINE_TOL, the coarse code moves or the lock figures cannot be read; LatencyError
+    (spicerun.BenchError or measure.MeasureError) when a run fails, the line misses its schedule
+    or the table (check_errors), the coarse code moves or the lock figures cannot be read; LatencyError
     (a MeasureError, with the figures in .result) when the run's latency is not `latency`."""
     e = spicerun.env()
     vdd, corner = e["vdd"], e["SIGNOFF_CORNER"]
@@ -507,11 +534,8 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     total = run_cycles(latency, n)
     t_end = r0 + total * period + table.delay(c, f0) * 1e-12 + period / 2
     d, log, cpu_run = run_line(title, table, c, f0, 0, period, r0, out, timing, t_end, n)
-    rx, leaf, err = line_errors(d, log, period, vdd, r0)
-    worst = max(abs(err["leaf"][0]), abs(err["leaf"][1]), abs(err["rx"][0]), abs(err["rx"][1]))
-    if worst > LINE_TOL:
-        raise measure.MeasureError(f"the behavioural line misses the table by up to "
-                                   f"{worst * 1e12:.3f} ps (limit {LINE_TOL * 1e12:.2f})")
+    rx, leaf, err = line_errors(d, log, period, vdd, r0, out, timing["edge"] / 0.6)
+    check_errors(err, LEAF_STEPS * table.fine_step() * 1e-12)
     edges = log["edges"]
     if np.any(edges[:, 2] != c):
         raise measure.MeasureError("the coarse code moved: the settling run emulates fine moves only")
@@ -524,10 +548,13 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
                np.column_stack([cyc, skew * 1e12, fine]), delimiter=",",
                header="cycles_after_preset,skew_ps,fine_code", comments="")
     fig = lock_figures(cyc, skew, fine, table, n, c, f0, latency, freq)
-    lat, agree = latency_of(log, cyc, skew, fine, fig["fine_step"], first_edge)
+    slots = log["decisions"][:, 0]
+    first_slot = int(np.searchsorted(slots, reset_release(r0, n, period))) + 2
+    if first_slot >= slots.size:
+        raise measure.MeasureError("the logic took no decision after its reset")
+    lat, agree = latency_of(log, cyc, skew, fine, fig["fine_step"], first_edge, first_slot)
     upd = log["updates"]
     arrival = lt[0]
-    slots = log["decisions"][:, 0]
     res = dict(fig)
     res.update({
         "title": title, "corner": corner, "n": n, "c": c, "f0": f0, "latency": latency,
@@ -537,7 +564,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
         "margins": {"setup": float(upd[:, 5].min()), "hold": float(period - upd[:, 5].max()),
                     "ahead": float(upd[:, 6].min()), "behind": float(upd[:, 7].min())},
         "retimer": retimer_margins(d, vdd),
-        "first_slot": float((slots[slots > CLK_AT][2] - arrival) / period),
+        "first_slot": float((slots[first_slot] - arrival) / period),
         "cpu_cal_s": cpu_cal, "cpu_run_s": cpu_run, "cpu_s": cpu_cal + cpu_run})
     if lat != latency:
         raise LatencyError(f"the settling run shows a latency of {lat} updates, the transistor "
@@ -563,15 +590,15 @@ TIMING_END = 15.5      # periods from the first edge
 TIMING_CELLS = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd",
                 "div8", "retimer"]
 TIMING_PROBES = ["rx", "leaf", "fine_out", "upd_in", "upd", "tap0", "tb0", "updp", "ck1", "ck4",
-                 "fb0", "clk_log"]
+                 "fb0", "clk_log"]   # tap0, ck1, fb0, clk_log: written for inspection only
 
 
 def timing_deck(freq=FREQ):
     """The whole core (dll_core) with bench sources on its code inputs: coarse TIMING_C, fine
     TIMING_F[0], three updates (the first clears code_reg's power-up state, the second loads the
     fine banks, the third takes fine TIMING_F[1]), with the line bench's 30 ps ramps on the upd
-    and code lines. Probes what code_reg's update timing, the fine line's output edge and the
-    divider's phase are made of."""
+    and code lines. Probes what code_reg's update timing and the fine line's output edge are made
+    of."""
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1 / freq
@@ -610,7 +637,7 @@ def timing_deck(freq=FREQ):
 
 
 def timing_measure(path, vdd, freq=FREQ):
-    """code_reg's, the fine line's and the divider's timing (CODE_REG's entries) from the timing
+    """code_reg's and the fine line's timing (CODE_REG's entries) from the timing
     deck's waveforms, each the mean over the edges after the start-up (the first update clears
     code_reg's power-up state, so updp is taken at the third); also the first edge that carried
     the third update's code against the rule of tb/dll_settle.sv. Returns (timing, check)."""
@@ -635,10 +662,6 @@ def timing_measure(path, vdd, freq=FREQ):
     if upd_in.size != len(TIMING_UPD) or upd.size != upd_in.size or updp.size != upd_in.size:
         raise measure.MeasureError(f"timing deck: {upd_in.size} / {upd.size} / {updp.size} upd, "
                                    f"buffered upd and updp rises, {len(TIMING_UPD)} expected")
-    ck = edges("clk_log")
-    ck = ck[ck > rx[0]]
-    ckf = edges("clk_log", "fall")
-    ckf = ckf[ckf > ck[0]]
     rise20 = lambda name: edges(name, "rise", 0.2)   # noqa: E731
     rise80 = lambda name: edges(name, "rise", 0.8)   # noqa: E731
 
@@ -653,10 +676,7 @@ def timing_measure(path, vdd, freq=FREQ):
         "tb0": float(np.mean([x - before(rx, x) for x in tb0[tb0 > rx[0]]])),
         "updp": float(updp[-1] - before(tb0, updp[-1])),
         "ck4": float(np.median([x - before(ck4, x) for x in leaf[2:]])),
-        "edge": edge_2080("fine_out"),
-        "div": float(np.mean((ck - rx[0]) % period)),
-        "high": float(np.mean(ckf[:min(ck.size, ckf.size)] - ck[:min(ck.size, ckf.size)])),
-        "clk_edge": edge_2080("clk_log")}
+        "edge": edge_2080("fine_out")}
     # the rule: the first ck4 rise after updp's takes the code; the next edge carries it
     take = ck4[ck4 > updp[-1]][0]
     lt, skew = measure.wrap_skew(rx, leaf, period)
@@ -687,7 +707,7 @@ def check_fixed(table_path, n, c, f0, freq=FREQ, codes=None):
     t_end = r0 + total * period + max(table.delay(cc, ff, None, ss) for cc, ff, ss in codes) * 1e-12
     d, log, cpu = run_line("check", table, c, f0, 1, period, r0, out, timing, t_end, n,
                            schedule=sched)
-    _, _, err = line_errors(d, log, period, vdd, r0)
+    _, _, err = line_errors(d, log, period, vdd, r0, out, timing["edge"] / 0.6)
     seen = {tuple(int(x) for x in row[2:5]) for row in log["edges"]}
     if not all(code in seen for code in codes):
         raise measure.MeasureError("the check run did not reach every code")
@@ -718,9 +738,15 @@ def print_run(res):
     print(f"# settling run, behavioural line and divider ({res['title']}, {res['corner']}): N "
           f"{res['n']}, coarse {res['c']}, preset fine {res['f0']}, lock fine {res['f_lock']:.2f}, "
           f"L = {res['latency']}, {res['cycles'][-1] + 1:.0f} cycles from the preset's arrival")
-    print(f"# line against the table: far leaf {err['leaf'][0] * 1e12:+.3f}..{err['leaf'][1] * 1e12:+.3f} "
-          f"ps, rx_out against r(n) {err['rx'][0] * 1e12:+.3f}..{err['rx'][1] * 1e12:+.3f} ps; the "
-          f"adc_bridge's sensed rx_out {err['sensed'][0] * 1e12:+.2f}..{err['sensed'][1] * 1e12:+.2f} ps")
+    print(f"# line: its output against its schedule {err['bridge'][0] * 1e12:+.4f}.."
+          f"{err['bridge'][1] * 1e12:+.4f} ps, the far leaf against the table "
+          f"{err['leaf'][0] * 1e12:+.3f}..{err['leaf'][1] * 1e12:+.3f} ps, rx_out against r(n) "
+          f"{err['rx'][0] * 1e12:+.3f}..{err['rx'][1] * 1e12:+.3f} ps; the adc_bridge's sensed rx_out "
+          f"{err['sensed'][0] * 1e12:+.2f}..{err['sensed'][1] * 1e12:+.2f} ps")
+    spine = res["out"] - COSIM_DELAY - CODE_REG[res["corner"]]["edge"] / 0.6 / 2
+    print(f"# short run with the preset held: R0 {res['r0'] * 1e9:.4f} ns, OUT {res['out'] * 1e12:.2f} "
+          f"ps (the spine from the bridge's vdd/2 crossing {spine * 1e12:.2f} ps), its edges within "
+          f"{res['cal_dev'] * 1e12:.3f} ps of both")
     m = res["margins"]
     print(f"# code_reg captures: upd before tb0 >= {m['setup'] * 1e12:.0f} ps (after the previous "
           f">= {m['hold'] * 1e12:.0f}), ck4 after updp >= {m['ahead'] * 1e12:.0f} ps (the one "
@@ -812,14 +838,11 @@ def main():
               f"within {res['cal_dev'] * 1e12:.3f} ps")
         print(f"# adc_bridge's sensed rx_out against r(n): {err['sensed'][0] * 1e12:+.2f}.."
               f"{err['sensed'][1] * 1e12:+.2f} ps")
-        for k in ("leaf", "rx"):
+        for k in ("leaf", "bridge", "rx"):
             print(f"{k}_error_min_ps = {err[k][0] * 1e12:.3f}")
             print(f"{k}_error_max_ps = {err[k][1] * 1e12:.3f}")
         print(f"cpu_s = {res['cpu_s']:.1f}")
-        worst = max(abs(x) for k in ("leaf", "rx") for x in err[k])
-        if worst > LINE_TOL:
-            raise measure.MeasureError(f"the behavioural line misses the table by {worst * 1e12:.3f} "
-                                       f"ps (limit {LINE_TOL * 1e12:.2f})")
+        check_errors(err, LINE_TOL)
         return 0
     if args[:1] == ["run"] and len(args) <= 3:
         import loop

@@ -1,13 +1,13 @@
 `timescale 1fs/1fs
-// dll_settle: the deskew DLL's line, code register and divider as behavioural blocks, with the
-// logic (dll_ctrl), for the loop's settling run in ngspice (d_cosim, Icarus). Not synthesised.
+// dll_settle: the deskew DLL's line and code register as a behavioural block, with the logic
+// (dll_ctrl), for the loop's settling run in ngspice (d_cosim, Icarus). Not synthesised.
 // Architecture, section 7, "The loop in two runs": the line (coarse line, tap tree, fine line
-// and code_reg) and div8 are behavioural, fitted at the corner; rx, the spine, both feeders, the
-// detector and the retimer are transistors in the deck (benches/settle.py).
+// and code_reg) is behavioural, fitted at the corner; rx, the spine, both feeders, the detector,
+// the divider and the retimer are transistors in the deck (benches/settle.py).
 //
-// Ports, in d_cosim order, one bit each: dec (the retimer's output), rx (rx_out; logged only)
-// through adc_bridges at vdd/2; line_out (onto the spine's input, fine_out) and clk_log (onto
-// the retimer's clock) through dac_bridges.
+// Ports, in d_cosim order, one bit each: clk_log (the divider's output), dec (the retimer's
+// output), rx (rx_out; logged only) through adc_bridges at vdd/2; line_out onto the spine's
+// input (fine_out) through a dac_bridge.
 //
 // Time. All times are in femtoseconds (the timescale's unit and precision). ngspice's Icarus
 // bridge advances Icarus to each SPICE time point and hands back each output change with its
@@ -45,16 +45,10 @@
 // one edge); the log gives the margins of each capture, and the settling run keeps one coarse
 // code (fine tracking, no carry).
 //
-// div8: an ideal counter of the reference edges. clk_log rises DIV after r(8 j + DIV_FROM) and
-// stays high for HIGH (the transistor divider's phase and duty at the corner, measured on the
-// whole core); DIV_FROM, the count it starts from (a TSPC divider comes up at any count), puts its
-// first rise after the detector has seen the far leaf's first edge, so that no decision that the
-// logic acts on predates the line's first edge. The logic is clocked by clk_log as the retimer
-// sees it: its internal copy rises when the dac_bridge's output crosses vdd/2 (OUTCLK after the
-// output change).
-//
 // Parameters: C0, F0 the preset, the logic's reset codes, which code_reg holds from the start
-// (as under the logic's reset: design review D9); RST the logic's reset release. MODE 0: the codes
+// (as under the logic's reset: design review D9); RST the logic's reset release (after the
+// detector has decided on the far leaf's first edge, so that no decision that the logic acts on
+// predates the line's first edge). MODE 0: the codes
 // come from the logic, whose CTRL comes out of reset as EN | TRACK_ONLY with KSEL = 0 (fine
 // tracking at K = 1 straight from the preset); MODE 1: the codes come from SCHEDULE (from edge
 // index, code) and the logic's codes are ignored (the check against fixed delays).
@@ -71,25 +65,21 @@ module dll_settle #(
   // defaults: the typical corner's at 800 MHz (benches/settle.py passes the corner's)
   parameter longint     T_REF    = 64'd1250000,
   parameter longint     R0       = 64'd1230000,
-  parameter longint     RST      = 64'd1000000,
+  parameter longint     RST      = 64'd5730000,
   parameter longint     OUT      = 64'd467000,
   parameter longint     LEAD     = 64'd300000,
   parameter longint     UPD      = 64'd135000,
   parameter longint     TB0      = 64'd758540,
   parameter longint     UPDP     = 64'd560390,
   parameter longint     CK4      = 64'd321240,
-  parameter longint     DIV      = 64'd1008950,
-  parameter int         DIV_FROM = 4,
-  parameter longint     HIGH     = 64'd4936520,
-  parameter longint     OUTCLK   = 64'd40000,
   parameter string      TABLE    = "settle_table.hex",
   parameter string      SCHEDULE = "settle_schedule.hex",
   parameter string      LOG      = "settle_line.log"
 ) (
+  input  logic clk_log,
   input  logic dec,
   input  logic rx,
-  output logic line_out,
-  output logic clk_log
+  output logic line_out
 );
 
   // ---- the table: coarse[0..63], fine[0..63], sub[0..1], fs
@@ -109,23 +99,12 @@ module dll_settle #(
     first_after = (t < base) ? 0 : (t - base) / T_REF + 1;
   endfunction
 
-  // ---- div8 and the logic's reset
-  logic clk_int = 1'b0;     // clk_log as the retimer sees it (vdd/2 crossings)
+  // ---- the logic's reset
   logic rst_n;
 
-  initial begin : divider
-    longint j;
-    clk_log = 1'b0;
+  initial begin
     #1 rst_n = 1'b0;          // asserted once every process waits on it
     #(RST - 1) rst_n = 1'b1;
-    for (j = 0; ; j++) begin
-      if (R0 + (8 * j + DIV_FROM) * T_REF + DIV - OUTCLK <= $time)
-        $fatal(1, "dll_settle: clk_log's first rise comes before the logic's reset release");
-      #(R0 + (8 * j + DIV_FROM) * T_REF + DIV - OUTCLK - $time) clk_log = 1'b1;
-      clk_int <= #(OUTCLK) 1'b1;
-      #(HIGH) clk_log = 1'b0;
-      clk_int <= #(OUTCLK) 1'b0;
-    end
   end
 
   // ---- the logic
@@ -136,7 +115,7 @@ module dll_settle #(
   logic [15:0] rdata;
 
   dll_ctrl #(.C_RST(C0), .F_RST(F0), .CTRL_RST(16'h0081)) u_dll (
-    .clk_log(clk_int), .rst_n(rst_n), .dec(dec),
+    .clk_log(clk_log), .rst_n(rst_n), .dec(dec),
     .addr(4'h0), .wdata(16'h0000), .we(1'b0), .re(1'b0), .rdata(rdata),
     .csel(csel), .fcode(fcode), .fsub(fsub), .upd(upd), .lock(lock), .lol(lol)
   );
@@ -162,7 +141,7 @@ module dll_settle #(
     for (int i = 0; i < 130; i++)
       if (^tab[i] === 1'bx) $fatal(1, "dll_settle: table %s missing or short", TABLE);
     sample = delay_of(C0, F0, 2'b00) - CK4 - LEAD;
-    if (sample <= 0 || R0 + sample <= RST) $fatal(1, "dll_settle: timing parameters out of order");
+    if (sample <= 0) $fatal(1, "dll_settle: LEAD and CK4 leave no time to read an edge's code");
   end
 
   // an update (MODE 0): upd rises with the codes still
@@ -214,7 +193,7 @@ module dll_settle #(
     end
   end
 
-  always @(posedge clk_int) $fdisplay(fd, "D %0d %0d", $time, dec);
+  always @(posedge clk_log) $fdisplay(fd, "D %0d %0d", $time, dec);
   always @(posedge rx) $fdisplay(fd, "R %0d", $time);
 
 endmodule

@@ -17,9 +17,9 @@ from model import line as mline  # noqa: E402
 
 BENCH = os.path.join(ROOT, "tests", "cases", "settle", "tb_settle.sv")
 T_FS = 1250000
-# tb_settle's defaults (fs): the reference edges, the line's output delay, code_reg's timing
+# dll_settle's defaults (fs): the reference edges, the line's output delay, code_reg's timing
 P = {"R0": 1230000, "OUT": 467000, "LEAD": 300000, "UPD": 135000, "TB0": 758540, "UPDP": 560390,
-     "CK4": 321240, "DIV": 1008950, "HIGH": 4936520, "OUTCLK": 40000, "RST": 1000000}
+     "CK4": 321240, "RST": 5730000}
 C0, F0, N = 18, 22, 2
 
 
@@ -62,7 +62,7 @@ def run_bench(tmp_path, table, mode, stop_ns, schedule=None, extra=()):
 
 
 def bench_edges(tmp_path):
-    out = {"L": [], "l": [], "C": [], "c": []}
+    out = {"L": [], "l": [], "C": []}
     for line in (tmp_path / "tb_edges.log").read_text().splitlines():
         k, t = line.split()
         out[k].append(int(t))
@@ -90,10 +90,8 @@ def test_frozen_codes_land_to_the_femtosecond(tmp_path):
     assert np.array_equal(e["l"][:k] - e["L"][:k], np.full(k, T_FS // 2))
     log = settle.read_line_log(tmp_path / "settle_line.log")
     assert np.allclose(log["edges"][:, 5] * 1e15, want + P["OUT"], atol=0.5)
-    # the divider: an ideal counter of the reference edges from edge DIV_FROM (4), phase DIV, high HIGH
-    j = np.arange(e["C"].size)
-    assert np.array_equal(e["C"], P["R0"] + (8 * j + 4) * T_FS + P["DIV"] - P["OUTCLK"])
-    assert np.array_equal(e["c"] - e["C"][:e["c"].size], np.full(e["c"].size, P["HIGH"]))
+    # one decision logged at each rising edge of clk_log, at its time
+    assert np.allclose(log["decisions"][:, 0] * 1e15, e["C"][:log["decisions"].shape[0]], atol=0.5)
     # the sensed rx edges are logged as they came (RX_LATE after r(n))
     assert np.allclose(log["sensed"][:4] * 1e15, P["R0"] + 6000 + np.arange(4) * T_FS, atol=0.5)
 
@@ -143,6 +141,8 @@ def test_loop_updates_follow_code_reg_rule(tmp_path):
     measure.moves_both_ways(fine)
     # one decision logged at each rising edge of clk_log
     assert log["decisions"].shape[0] == e["C"].size
+    # the logic's first update follows its reset release (RST) through its two-flop synchroniser
+    assert log["updates"][0, 0] * 1e15 > P["RST"] + T_FS
 
 
 def test_short_or_missing_table_stops_the_run(tmp_path):
@@ -269,14 +269,14 @@ def synthetic_log(latency, updates, period=1.25e-9):
 @pytest.mark.parametrize("latency", [2, 3])
 def test_latency_of_reads_the_run(latency):
     log, cyc, sk, codes = synthetic_log(latency, 40)
-    got, votes = settle.latency_of(log, cyc, sk, codes, 3e-12, 0)
+    got, votes = settle.latency_of(log, cyc, sk, codes, 3e-12, 0, 0)
     assert got == latency
     assert votes[latency][0] == votes[latency][1] > 8
     other = 3 if latency == 2 else 2
     assert votes[other][0] < votes[other][1]
     # decisions that follow no code (swapped sign): no latency fits
     log["decisions"][:, 1] = 1 - log["decisions"][:, 1]
-    assert settle.latency_of(log, cyc, sk, codes, 3e-12, 0)[0] is None
+    assert settle.latency_of(log, cyc, sk, codes, 3e-12, 0, 0)[0] is None
 
 
 def test_run_length_holds_two_dither_periods():
@@ -285,7 +285,44 @@ def test_run_length_holds_two_dither_periods():
         cyc, sk, codes = toy_run(latency, 60)
         lk = measure.dither_lock(sk, codes, (latency + 1) * 3e-12, 2)
         third = lk["crossings"][2]
-        # the toy's cycle 0: a logic cycle before the first slot's code reaches the leaf, which
-        # comes at most 8 cycles after the slot (16 + div_from(N) at N = 2)
-        toy_start = 16 + settle.div_from(2) + 8 - 8
+        # the toy's cycle 0: a logic cycle before the first slot's code reaches the leaf, at the
+        # latest the third clk_log edge after the release at edge N + 1 = 3 plus a logic cycle
+        toy_start = 3 + 8 * (1 + 2 + 1) - 8
         assert settle.run_cycles(latency, 2) - toy_start >= third + 8
+
+
+def test_print_run_prints_every_figure(capsys):
+    table = linear_table()
+    cyc, sk, codes = toy_run(2, 40)
+    res = settle.lock_figures(cyc, sk, codes, table, N, 10, F0, 2)
+    res.update({"title": "settle", "corner": "tt", "n": N, "c": 10, "f0": F0, "latency": 2,
+                "latency_run": 2, "latency_votes": {2: (20, 20)}, "cycles": cyc, "skew": sk,
+                "code": codes, "updates": codes[::8], "decisions": np.ones(40, dtype=int),
+                "errors": {"bridge": (0, 1e-15), "rx": (-1e-15, 1e-15), "leaf": (-2e-15, 3e-15),
+                           "sensed": (6e-12, 6e-12)},
+                "cal_dev": 1e-14, "r0": 1.23e-9, "out": 4.6e-10, "retimer": 3.9e-10,
+                "margins": {"setup": 9e-10, "hold": 3e-10, "ahead": 8e-10, "behind": 4e-10},
+                "first_slot": 18.8, "cpu_cal_s": 20.0, "cpu_run_s": 270.0, "cpu_s": 290.0})
+    settle.print_run(res)
+    figs = measure.parse_figures(capsys.readouterr().out,
+                                 ["lock_cycles", "dither_pp_ps", "dither_period_updates",
+                                  "preset_skew_ps", "latency_run", "line_error_ps", "cpu_s"])
+    assert figs["lock_cycles"] == 24 and figs["dither_period_updates"] == 10
+    assert figs["line_error_ps"] == pytest.approx(0.003)
+    # a run that does not lock prints no dither
+    cyc, sk, codes = toy_run(2, 20)
+    short = settle.lock_figures(cyc, sk, codes, table, N, 10, F0, 2)
+    res.update(short)
+    settle.print_run(res)
+    out = capsys.readouterr().out
+    assert f"lock_cycles = {cyc[-1] + 2}" in out and "dither_pp_ps" not in out
+
+
+def test_check_errors_gates_each_error():
+    ok = {"bridge": (-1e-15, 2e-15), "rx": (-0.1e-12, 0.15e-12), "leaf": (-0.3e-12, 0.4e-12),
+          "sensed": (6e-12, 6e-12)}
+    settle.check_errors(ok, 0.43e-12)              # the sensed error is printed, not gated
+    for name, bad in (("bridge", (0, 0.02e-12)), ("rx", (-0.25e-12, 0)), ("leaf", (0, 0.5e-12)),
+                      ("leaf", (-0.5e-12, 0))):
+        with pytest.raises(measure.MeasureError, match=name):
+            settle.check_errors(dict(ok, **{name: bad}), 0.43e-12)
