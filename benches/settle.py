@@ -274,14 +274,15 @@ def settle_deck(vvp, vdd, period, t_end, timing, title):
 PROBES = ["rx", "leaf", "fine_out", "clk_log", "dec", "pd_out", "ckd"]
 
 
-def retimer_margins(d, vdd):
+def retimer_margins(d, vdd, t_from):
     """The retimer's first flop against the detector's output: the shortest time from a change of
-    pd_out to the next rise of the flop's delayed clock (ckd), over the run's changes (s). It sets
-    whether a decision makes the next slot (latency)."""
+    pd_out at or after t_from (the far leaf's first edge: earlier changes are the detector's start
+    on no far-leaf edge) to the next rise of the flop's delayed clock (ckd), s. It sets whether a
+    decision makes the next slot (latency)."""
     t = d["time"]
     ck = measure.crossings(t, d["ckd"], vdd / 2)
     ch = np.concatenate([measure.crossings(t, d["pd_out"], vdd / 2, k) for k in ("rise", "fall")])
-    gaps = [ck[ck > x][0] - x for x in ch if np.any(ck > x)]
+    gaps = [ck[ck > x][0] - x for x in ch if x >= t_from and np.any(ck > x)]
     if not gaps:
         raise measure.MeasureError("the detector's output never changed before a retimer sample")
     return float(min(gaps))
@@ -390,7 +391,8 @@ def check_errors(err, leaf_tol):
 # ---- the settling run -------------------------------------------------------------------------
 
 def corner_timing(corner):
-    """code_reg's and the divider's timing at the corner (CODE_REG); fails at a corner without."""
+    """code_reg's timing and the fine line's edge at the corner (CODE_REG); fails at a corner
+    without."""
     if corner not in CODE_REG:
         raise spicerun.BenchError(f"no code_reg timing for corner {corner} (settle.py timing)")
     return CODE_REG[corner]
@@ -501,13 +503,14 @@ def lock_figures(cycles, skews, codes, table, n, c, f0, latency, freq=FREQ):
 
 
 def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
-    """The settling run at this signoff corner (architecture, section 7): the line, code_reg and
-    div8 behavioural (tb/dll_settle.sv), fitted to the table document at table_path (model/line.py,
-    at this corner and frequency), rx, the spine with its leaf loads, both feeders, the detector
-    and the retimer on transistors, the logic (rtl/) in Icarus through d_cosim. From the preset
-    (coarse c, fine f0: the logic's reset codes, which code_reg holds from the start), fine
-    tracking at K = 1 at once, for run_cycles(latency) reference cycles; one ngspice thread, T/200,
-    trap, no random source. Before it, a short run with the preset held measures R0 and OUT.
+    """The settling run at this signoff corner (architecture, section 7): the line and code_reg
+    behavioural (tb/dll_settle.sv), fitted to the table document at table_path (model/line.py, at
+    this corner and frequency), rx, the spine with its leaf loads, both feeders, the detector, the
+    divider and the retimer on transistors, the logic (rtl/) in Icarus through d_cosim. From the
+    preset (coarse c, fine f0: the logic's reset codes, which code_reg holds from the start), fine
+    tracking at K = 1 from the logic's first slot, for run_cycles(latency, n) reference cycles; one
+    ngspice thread, T/200, trap, no random source. Before it, a short run with the preset held
+    measures R0 and OUT.
 
     Returns a dict: the lock figures (lock_figures, times in s), "cycles" (cycles after the preset's
     arrival, one a far-leaf edge), "skew" (s, rx_out to the far leaf, 50 % to 50 %,
@@ -563,7 +566,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
         "errors": err, "cal_dev": cal_dev, "r0": r0, "out": out,
         "margins": {"setup": float(upd[:, 5].min()), "hold": float(period - upd[:, 5].max()),
                     "ahead": float(upd[:, 6].min()), "behind": float(upd[:, 7].min())},
-        "retimer": retimer_margins(d, vdd),
+        "retimer": retimer_margins(d, vdd, arrival),
         "first_slot": float((slots[first_slot] - arrival) / period),
         "cpu_cal_s": cpu_cal, "cpu_run_s": cpu_run, "cpu_s": cpu_cal + cpu_run})
     if lat != latency:
@@ -735,7 +738,8 @@ def lock_point(table, freq=FREQ, margin=8):
 def print_run(res):
     """The settling run's figures, `name = value`, times in ps."""
     err = res["errors"]
-    print(f"# settling run, behavioural line and divider ({res['title']}, {res['corner']}): N "
+    print(f"# settling run, behavioural line, divider on transistors ({res['title']}, "
+          f"{res['corner']}): N "
           f"{res['n']}, coarse {res['c']}, preset fine {res['f0']}, lock fine {res['f_lock']:.2f}, "
           f"L = {res['latency']}, {res['cycles'][-1] + 1:.0f} cycles from the preset's arrival")
     print(f"# line: its output against its schedule {err['bridge'][0] * 1e12:+.4f}.."

@@ -326,3 +326,16 @@ def test_check_errors_gates_each_error():
                       ("leaf", (-0.5e-12, 0))):
         with pytest.raises(measure.MeasureError, match=name):
             settle.check_errors(dict(ok, **{name: bad}), 0.43e-12)
+
+
+def test_retimer_margin_from_the_first_far_leaf_edge():
+    t = np.arange(0, 20e-9, 1e-12)
+    sq = lambda edges: np.array([1.8 * (np.searchsorted(edges, x) % 2) for x in t])  # noqa: E731
+    ckd = np.array([1.0, 1.5, 11.0, 11.5]) * 1e-9           # the flop's delayed clock: rises at 1, 11
+    pd_out = np.array([0.9, 5.0, 10.6, 12.0]) * 1e-9        # changes 0.1 ns and 0.4 ns before them
+    d = {"time": t, "ckd": sq(ckd), "pd_out": sq(pd_out)}
+    assert settle.retimer_margins(d, 1.8, 0.0) == pytest.approx(0.1e-9, abs=2e-12)
+    # from the far leaf's first edge at 2 ns on, the start-up change at 0.9 ns does not count
+    assert settle.retimer_margins(d, 1.8, 2e-9) == pytest.approx(0.4e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        settle.retimer_margins(d, 1.8, 15e-9)
