@@ -1,5 +1,5 @@
 """Tests of the settling run's behavioural line (tb/dll_settle.sv, in Icarus alone, no ngspice)
-and of the settling bench's helpers (benches/settle.py) on inputs with known answers."""
+and of the settling bench's functions (benches/settle.py) on inputs with known answers."""
 import os
 import subprocess
 import sys
