@@ -18,10 +18,11 @@ Bench `loop` (800 MHz, K = 1; architecture section 7, the loop in two runs, desi
 F1..F3):
 1. Table and delta at 800 MHz. Lock code: the smallest N whose N*T - delta the line reaches with
    the fine code nearest mid-range; the preset is two fine steps short of it (the leaf early).
-2. The settling run (benches/settle.py: the line with code_reg and div8 behavioural, fitted to
-   this table; rx, spine, feeders, pd and retimer on transistors; the RTL in d_cosim) from the
-   preset through lock and two dither periods: lock_cycles (rows lock_tt and lock), named as this
-   run's, with the band +-(L + 1) fine steps of the L that the transistor run shows.
+2. The settling run (benches/settle.py: the line with code_reg behavioural, fitted to this table;
+   rx, spine, feeders, pd, the divider and the retimer on transistors; the RTL in d_cosim) from
+   the preset through lock and two dither periods: lock_cycles (rows lock_tt and lock), named as
+   this run's ("settling run, behavioural line, divider on transistors"), with the band +-(L + 1)
+   fine steps of the L that LATENCY gives (the run fails when its decisions show another).
 3. The transistor run (benches/trun.py: the whole core with the RTL from reset at the preset),
    side by side with the settling run: L, N, the decisions and the corrections' signs, and
    skew_ps where the decision flips (row static_skew).
@@ -46,6 +47,7 @@ import delta as delta_bench
 import linebench as lb
 import logic_power
 import measure
+import settle
 import spicerun
 import trun
 
@@ -226,7 +228,6 @@ def agreement(eras, model_rows, preset_offset):
 
 
 def main():
-    import settle
     e = spicerun.env()
     vdd, corner, run_dir = e["vdd"], e["SIGNOFF_CORNER"], e["SIGNOFF_DIR"]
     lat_model = LATENCY[corner]
@@ -277,8 +278,6 @@ def main():
     if lat != lat_model:
         raise measure.MeasureError(f"the transistor run shows a latency of {lat} updates; the "
                                    f"model and the lock band use LATENCY[{corner!r}] = {lat_model}")
-    # settling run's lock figures with this L
-    sf = settle.lock_figures(srun, lat, fstep, expect)
     # 4. agreement
     figs, out = run_model(["--table", table_path, "--latency", str(lat), "--case", "agreement",
                            "--start", f"{c},{f0},{n}"], "agreement", run_dir, ["preset_skew_ps"])
@@ -313,8 +312,7 @@ def main():
         sk, a, b = r["flip"]
         print(f"# static skew where the decision flips, between fine codes {a} and {b}")
         print(f"skew_ps = {sk * 1e12:.2f}")
-    for k, v in sf.items():
-        print(f"{k} = {v}")
+    settle.print_run(srun, prefix="settle_")
     print(f"model_error_pct = {err:.2f}")
     if power is not None:
         print(f"power_core_mw = {core * 1e3:.3f}")

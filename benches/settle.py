@@ -735,8 +735,9 @@ def lock_point(table, freq=FREQ, margin=8):
     raise measure.MeasureError("no code of the table reaches a whole number of periods")
 
 
-def print_run(res):
-    """The settling run's figures, `name = value`, times in ps."""
+def print_run(res, prefix=""):
+    """The settling run's figures, `name = value`, times in ps; every name but lock_cycles gets
+    `prefix` (for a bench that prints other runs' figures too)."""
     err = res["errors"]
     print(f"# settling run, behavioural line, divider on transistors ({res['title']}, "
           f"{res['corner']}): N "
@@ -762,22 +763,22 @@ def print_run(res):
     print(f"# decisions per slot: {''.join(str(x) for x in res['decisions'])}")
     print(f"# band +-{res['band'] * 1e12:.2f} ps about the lock point; crossings at cycles "
           f"{res['crossings']}; whole dither periods after lock {res['periods']}")
-    print(f"fine_step_ps = {res['fine_step'] * 1e12:.3f}")
-    print(f"preset_expect_ps = {res['preset_expect'] * 1e12:.2f}")
-    print(f"preset_skew_ps = {res['preset_skew'] * 1e12:.2f}")
-    print(f"latency_run = {res['latency_run']}")
-    print(f"first_slot_cycles = {res['first_slot']:.1f}")
+    print(f"{prefix}fine_step_ps = {res['fine_step'] * 1e12:.3f}")
+    print(f"{prefix}preset_expect_ps = {res['preset_expect'] * 1e12:.2f}")
+    print(f"{prefix}preset_skew_ps = {res['preset_skew'] * 1e12:.2f}")
+    print(f"{prefix}latency_run = {res['latency_run']}")
+    print(f"{prefix}first_slot_cycles = {res['first_slot']:.1f}")
     print(f"lock_cycles = {res['lock_cycles']}")
     if res["locked"]:
-        print(f"dither_code_lo = {res['dither_codes'][0]}")
-        print(f"dither_code_hi = {res['dither_codes'][1]}")
-        print(f"dither_pp_ps = {res['dither_pp'] * 1e12:.2f}")
-        print(f"dither_period_updates = {res['period_updates']:.2f}")
-        print(f"settled_mean_ps = {res['settled_mean'] * 1e12:.2f}")
-    print(f"line_error_ps = {max(abs(x) for x in err['leaf']) * 1e12:.3f}")
-    print(f"cpu_cal_s = {res['cpu_cal_s']:.1f}")
-    print(f"cpu_run_s = {res['cpu_run_s']:.1f}")
-    print(f"cpu_s = {res['cpu_s']:.1f}")
+        print(f"{prefix}dither_code_lo = {res['dither_codes'][0]}")
+        print(f"{prefix}dither_code_hi = {res['dither_codes'][1]}")
+        print(f"{prefix}dither_pp_ps = {res['dither_pp'] * 1e12:.2f}")
+        print(f"{prefix}dither_period_updates = {res['period_updates']:.2f}")
+        print(f"{prefix}settled_mean_ps = {res['settled_mean'] * 1e12:.2f}")
+    print(f"{prefix}line_error_ps = {max(abs(x) for x in err['leaf']) * 1e12:.3f}")
+    print(f"{prefix}cpu_cal_s = {res['cpu_cal_s']:.1f}")
+    print(f"{prefix}cpu_run_s = {res['cpu_run_s']:.1f}")
+    print(f"{prefix}cpu_s = {res['cpu_s']:.1f}")
 
 
 def _table_arg(args, corner):
