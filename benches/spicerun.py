@@ -22,6 +22,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -86,7 +87,9 @@ def cpu_children():
 def run(deck_text, name, timeout_s=3600):
     """Write `name`.sp in the run folder, run ngspice in batch mode, return (log, cpu_s).
 
-    Fails on a non-zero exit, a time-out or any error line in the log.
+    cpu_s is that ngspice process's own CPU seconds (user + system, from its exit status), so
+    that runs side by side in threads of one bench each count their own. Fails on a non-zero
+    exit, a time-out or any error line in the log.
     """
     e = env()
     deck = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
@@ -94,17 +97,28 @@ def run(deck_text, name, timeout_s=3600):
     with open(deck, "w") as fh:
         fh.write(deck_text)
     _write_spiceinit(e["SIGNOFF_DIR"])
-    before = cpu_children()
     t0 = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
-    cpu = cpu_children() - before
-    text = proc.stdout + "\n" + proc.stderr
+    killed = []
+
+    def kill(proc):
+        killed.append(True)
+        proc.kill()
+
     with open(log, "w") as fh:
-        fh.write(text)
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=e["SIGNOFF_DIR"], stdout=fh,
+                                stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, kill, [proc])
+        timer.start()
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if killed:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
+    cpu = ru.ru_utime + ru.ru_stime
+    with open(log) as fh:
+        text = fh.read()
     error = _failure(name, proc.returncode, text, log)
     if error:
         raise BenchError(error)
