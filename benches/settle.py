@@ -407,13 +407,15 @@ def run_cycles(latency, n):
     return n + 1 + 8 * (1 + 2 + 1 + 3 + 2 * 2 * (2 * latency + 1) + MARGIN_UPDATES)
 
 
-def latency_of(log, cycles, skews, codes, step, first_edge, from_slot):
+def latency_of(log, cycles, skews, codes, step, first_edge, from_slot, offset=0.0, band=0.3e-12):
     """The loop's latency as the run shows it: the L in 0..6 for which every decision that the
-    logic took at slot k reads the sign of the skew of the code written at slot k - L - 1 (the
-    model's d[k] = [e[k - L] < 0]), over the codes whose skew lies at least half a step from zero,
-    from the logged clk_log edge `from_slot` on (the logic's first slot: before it the retimer's
-    flops may still hold their power-up state or a decision on no far-leaf edge). Returns (L or
-    None, {L: (agreeing, compared)})."""
+    logic took at slot k reads the sign of the skew plus the detector's offset (the table's delta,
+    `offset`) of the code written at slot k - L - 1 (the model's d[k] = [e[k - L] < 0]), over the
+    codes whose e lies at least `band` from zero (the line's own error in the run is under a
+    tenth of a ps: settling_run checks it), from the logged clk_log edge `from_slot` on (the
+    logic's first slot: before it the retimer's flops may still hold their power-up state or a
+    decision on no far-leaf edge). Returns (L or None when no one L fits every decision alone,
+    {L: (agreeing, compared)}); `step` is kept for the callers' signature."""
     dec = log["decisions"]
     upd = log["updates"]
     if dec.shape[0] < 4 or upd.shape[0] < 2:
@@ -441,7 +443,8 @@ def latency_of(log, cycles, skews, codes, step, first_edge, from_slot):
                 continue
             else:
                 sk = by_code[written[src]]
-            if abs(sk) < step / 2:
+            sk += offset
+            if abs(sk) < band:
                 continue
             total += 1
             agree += int(dec[k, 1] == (1 if sk < 0 else 0))
@@ -555,7 +558,8 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     first_slot = int(np.searchsorted(slots, reset_release(r0, n, period))) + 2
     if first_slot >= slots.size:
         raise measure.MeasureError("the logic took no decision after its reset")
-    lat, agree = latency_of(log, cyc, skew, fine, fig["fine_step"], first_edge, first_slot)
+    lat, agree = latency_of(log, cyc, skew, fine, fig["fine_step"], first_edge, first_slot,
+                            offset=table.offset_ps * 1e-12)
     upd = log["updates"]
     arrival = lt[0]
     res = dict(fig)
@@ -569,7 +573,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
         "retimer": retimer_margins(d, vdd, arrival),
         "first_slot": float((slots[first_slot] - arrival) / period),
         "cpu_cal_s": cpu_cal, "cpu_run_s": cpu_run, "cpu_s": cpu_cal + cpu_run})
-    if lat != latency:
+    if agree[latency][1] < 8 or agree[latency][0] != agree[latency][1]:
         raise LatencyError(f"the settling run shows a latency of {lat} updates, the transistor "
                            f"loop {latency} (agreeing decisions per L: {agree})", res)
     return res
