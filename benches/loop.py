@@ -275,6 +275,12 @@ def main():
         era = r["eras"][k + 1]
         print(f"#   slot {k}: decision {d}, fine code written {f} (correction {s:+d}); its skew at "
               f"the far leaf {era * 1e12:+.2f} ps")
+    if r["disturbed"]:
+        print(f"# decisions at slots {r['disturbed']} answer a far-leaf edge disturbed by a code "
+              "change, not their code's settled skew (design review E1)")
+    if r["odd_edges"]:
+        print("# far-leaf edges at a code change more than a fine step outside the settled skews "
+              "on both sides: " + ", ".join(f"{x * 1e12:+.1f} ps" for x in r["odd_edges"]))
     if lat != lat_model:
         raise measure.MeasureError(f"the transistor run shows a latency of {lat} updates; the "
                                    f"model and the lock band use LATENCY[{corner!r}] = {lat_model}")
@@ -305,6 +311,8 @@ def main():
     print(f"latency = {lat}")
     print(f"trun_n = {r['n']}")
     print(f"trun_cycles = {cycles}")
+    print(f"trun_odd_edges = {len(r['odd_edges'])}")
+    print(f"trun_disturbed_decisions = {len(r['disturbed'])}")
     print(f"preset_skew_ps = {r['preset_skew'] * 1e12:.2f}")
     if r["flip"] is None:
         print("# the transistor run shows no flip of the decision: no static skew")
