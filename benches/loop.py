@@ -265,6 +265,8 @@ def main():
     sig = trun.read(os.path.join(run_dir, "trun.dat"), vdd)
     r = trun.analyse(sig, T, delta, expect, fstep, d_min=0.5 * (d1[0] + d2[0]))
     lat = r["latency"]
+    lb.write_table(os.path.join(run_dir, "trun_skew.csv"), "cycles_after_first_leaf_edge,skew_ps",
+                   [(float(x), float(y * 1e12)) for x, y in zip(r["cycles"], r["skews"])])
     if r["n"] != n:
         raise measure.MeasureError(f"the transistor run's far leaf counts N = {r['n']}, the table "
                                    f"N = {n}")

@@ -341,6 +341,7 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
         hi = np.nanmax(eras[i - 1:i + 1]) + step
         odd += [float(y) for y in every[i][:1] if not lo <= y <= hi]
     return {"n": n, "latency": lat, "first_slot_cycles": float((sig["clk"][i0] - rx[0]) / period),
+            "cycles": np.round((lt - lt[0]) / period), "skews": sk,
             "slots": [(k, tk, d, f, corr[k]) for k, (tk, d, f) in enumerate(rec)],
             "codes": codes, "eras": eras, "preset_skew": first, "preset_edges": int(pre_sel.sum()),
             "flip": flip, "disturbed": disturbed, "odd_edges": odd}

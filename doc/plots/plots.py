@@ -2,7 +2,8 @@
 """Plots for the datasheet, from the CSV tables that the benches leave in their run folders.
 
   doc/tuning_curve.png   line delay against code at 800 MHz, typical corner (line bench)
-  doc/lock_transient.png far-leaf skew per reference cycle after the preset (loop bench, typical)
+  doc/lock_transient.png far-leaf skew per reference cycle after the preset: the loop bench's settling
+                         run and its transistor run (typical)
 
 Usage: python3 doc/plots/plots.py [RUN [tuning|lock]]   where RUN is a sign-off output folder holding
 spec/line/tt and spec/loop/tt (default: build/signoff/deskew, left by `signoff run`; the folders
@@ -60,15 +61,20 @@ def tuning(run):
 
 def lock(run):
     run = find(run, "loop")
-    rows = table(os.path.join(run, "skew.csv"))
-    fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot([r[0] for r in rows], [r[1] for r in rows], ".-", ms=3)
+    settle = table(os.path.join(run, "settle_skew.csv"))
+    tr = table(os.path.join(run, "trun_skew.csv"))
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    ax.plot([r[0] for r in settle], [r[1] for r in settle], ".-", ms=2, lw=0.8,
+            label="settling run: behavioural line, divider on transistors")
+    ax.plot([r[0] for r in tr], [r[1] for r in tr], "x", ms=3, color="C3",
+            label="transistor run: the whole core")
     ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("reference cycles after the preset's arrival (second update)")
+    ax.set_xlabel("reference cycles after the preset's first far-leaf edge")
     ax.set_ylabel("skew rx_out to far leaf (ps)")
     ax.grid(alpha=0.3)
-    ax.set_title("Closed loop on transistors with the RTL, 800 MHz, tt, K = 1: schematic,\n"
-                 "loop bench (signoff, deskew.toml, bench loop, corner tt)", fontsize=8)
+    ax.legend(fontsize=7)
+    ax.set_title("Loop from the preset two fine steps short, 800 MHz, tt, K = 1, RTL in the run:\n"
+                 "schematic, loop bench (signoff, deskew.toml, bench loop, corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "lock_transient.png"), dpi=90)
 
