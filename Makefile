@@ -1,4 +1,4 @@
-# Deskew DLL, SKY130. `make loop-tt` runs the main job (the closed loop on transistors at
+# Deskew DLL, SKY130. `make loop-tt` runs the main job (the closed loop in its two runs at
 # typical); `make test` runs the tests; `make signoff` runs the project's sign-off.
 PYTHON ?= python3
 SIGNOFF ?= signoff

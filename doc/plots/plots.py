@@ -45,14 +45,22 @@ def tuning(run):
     coarse = table(os.path.join(run, "coarse800.csv"))
     fine = table(os.path.join(run, "fine800.csv"))
     fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2))
-    a.plot([r[0] for r in coarse], [r[1] / 1000 for r in coarse], ".-", ms=3)
+    a.plot([r[0] for r in coarse], [r[1] / 1000 for r in coarse], "-", lw=1)
+    meas = [r for r in coarse if r[2] == 1]
+    a.plot([r[0] for r in meas], [r[1] / 1000 for r in meas], "o", ms=3, label="tree path measured")
     a.set_xlabel("coarse code (fine 0)")
     a.set_ylabel("rx_out to far leaf (ns)")
     a.grid(alpha=0.3)
-    b.plot([r[0] for r in fine], [r[1] - fine[0][1] for r in fine], ".-", ms=3, color="C1")
+    a.legend(fontsize=7)
+    b.plot([r[0] for r in fine], [r[1] - fine[0][1] for r in fine], "-", lw=1, color="C1",
+           label="fit (the model's table)")
+    meas = [r for r in fine if r[2] == r[2]]
+    b.plot([r[0] for r in meas], [r[2] - fine[0][1] for r in meas], "o", ms=3, color="C3",
+           label="measured codes")
     b.set_xlabel("fine code (D2: fine line, spine, far leaf)")
     b.set_ylabel("added delay (ps)")
     b.grid(alpha=0.3)
+    b.legend(fontsize=7)
     fig.suptitle("Delay line at 800 MHz, tt 1.80 V 27 C: schematic, line bench "
                  "(signoff, deskew.toml, bench line, corner tt)", fontsize=8)
     fig.tight_layout()

@@ -3,198 +3,245 @@
 Figures come from two sources, each named: schematic runs (transistors with junction areas and
 estimated wire loads, `spice/wires.spice`, in ngspice 45 with the kit's combined models, one
 thread, trap integration, largest step T/200) and the model (the sampled z-domain loop with tables
-that its bench measures on transistors at the same corner, the logic's RTL in the loop). None
-comes from an extracted layout: the fine line is not drawn yet.
+that its bench measures on transistors at the same corner, the logic's RTL in the loop). The
+loop's settling run has a behavioural line (its Verilog delays fitted to the bench's own
+transistor table) and says so. None comes from an extracted layout: the fine line is not drawn
+yet.
 
-Runs: "sign-off run" is `.ci/run` on a clean clone of commit 7371af9 (`signoff run -j 6
-signoff/deskew.toml`, 8 cores, CI=true, empty HOME); "the earlier sign-off run" is the same on
-commit 298bd74. Other runs are named as `signoff sim CONFIG BENCH --corner C` with the tree they
-ran on.
+Runs: "sign-off run" is `.ci/run` on a clean clone of commit 0d9acb4 (`signoff run -j 6
+signoff/deskew.toml`, 8 cores, CI=true, empty HOME). Other runs are named as `signoff sim CONFIG
+BENCH --corner C` with the tree they ran on.
 
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
 ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
-The sign-off run took 111.3 minutes wall (6,678 s; 405 CPU-minutes: the tests, then the benches
-side by side for 64.4 minutes, led by the loop bench at ff, then the three faults one after the
-other for 46.2 minutes: the line bench at three corners with the fine line's banks lacking their
-multipliers, the model bench at ss with the unit plates at the least MIM width, the logic bench
-with dll_lock's flags out of reset): within CI's 120 minutes, over the plan's 75 (the earlier
-sign-off run, two faults: 89.7 minutes). It ended SIGNOFF OPEN: every row that failed is on the
-pending list, and all three faults were caught (fine_span 0.51 to 0.77 coarse steps against
-1.25; supply_step_lock 14 drops against 0, with the skew through the step at −1,162 / 68.0 ps;
-reset_unknowns 3 against 0).
+The sign-off run took 52.1 minutes wall (224.8 CPU-minutes: 222.3 user, 2.5 system): the tests,
+then the benches side by side for 36.7 minutes (led by the loop bench at ff), then the three
+faults one after the other for 14.4 minutes (the line bench at three corners with the fine
+line's banks lacking their multipliers, the model bench at ss with the unit plates at the least
+MIM width, the logic bench with dll_lock's flags out of reset). Within architecture section 8's
+330 CPU-minutes and 75 minutes wall; the goal is 220 CPU-minutes. It ended SIGNOFF OPEN: every
+row that failed is on the pending list, and all three faults were caught (fine_span 0.50 to 0.76
+coarse steps against 1.25; supply_step_lock 14 drops against 0, with the skew through the step
+at −1,162.5 / 69.1 ps; reset_unknowns 3 against 0).
 
-CPU seconds of each bench a corner (sign-off run; one ngspice thread each, several benches side
-by side on 8 cores), against architecture section 8's budgets:
+CPU seconds of each bench a corner (sign-off run; each ngspice process one thread, several
+benches and their processes side by side on 8 cores, which raises each one's CPU seconds by
+about 20 to 40 % over a lone run), against architecture section 8's budgets:
 
-| bench | budget (CPU min) | tt | ss | ff |
+| bench | budget (CPU min a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| line (one ngspice process) | 15 | 1,475 | 1,443 | 1,607 |
-| loop (table deck + transistor run) | 35 | 3,682 (829 + 2,853) | 3,602 (800 + 2,801) | 3,794 (815 + 2,979) |
-| model (table decks + model) | 8 | 839 | 1,615 (two table decks) | 869 |
-| logic (Icarus bench and cocotb bench, no corner) | 15 with flow | 39 | – | – |
-| fault fine_banks_without_multiplier (line bench) | 5 | 1,254 | 1,254 | 1,509 |
-| fault fine_units_at_least_plate (model bench, ss only) | 5 | – | 1,165 | – |
+| line (one ngspice process, then the model's calibration) | 8 (480 s) | 448 | 487 | 463 |
+| loop (table and delta, settling run, transistor run, agreement; power at tt) | 32 (1,920 s) | 2,634 | 2,544 | 2,695 |
+| of which: table / delta / settling run (with its short run) / transistor run | 7 / – / 4 / 20 | 412 / 87 / 573 / 1,552 | 408 / 85 / 568 / 1,479 | 410 / 88 / 584 / 1,611 |
+| model (table and delta at 600 MHz, at ss also a table at 1.80 V; model) | 7, ss 12 | 495 | 891 | 542 |
+| logic (Icarus bench and cocotb bench, no corner) | 15 with the flow | 24 | – | – |
+| fault fine_banks_without_multiplier (line bench) | 3 a corner | 420 | 437 | 434 |
+| fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 831 | – |
+| fault lock_flags_without_reset (logic bench) | 1 | 29 | – | – |
 
-Over budget: line (about 25 minutes a corner), loop and model (their table decks), and the two
-circuit faults (listed in `signoff/pending`). ngspice's set-up is no longer the cost: the kit defines each transistor as a
-subcircuit holding every model bin (48 for nfet_01v8), ngspice copies all of them into every
-instance and searches the copies by name when it bins a device, so set-up grew with the square of
-the device count; in its hsa mode (set in every run folder's `.spiceinit` by
-`benches/spicerun.py`) it keeps only the bin each instance uses. The loop bench's table deck of the
-sign-off run on commit 7b8029d, rerun at tt both ways: set-up 211 s without, 86 s with; the
-rising and falling crossing times of all 67 probed nodes (38 edges each) agree to better than
-0.0001 ps. What remains is the clocked run: about 79 ms a time point on the line deck with
-code_reg's input stage (about 2,700 MOSFETs), 170 points a nanosecond at T/200.
+Over budget: the loop bench by 10 to 13 minutes a corner (its settling run's two dither periods
+take 2 (2 L + 1) = 10 updates each, not 6 to 8, `doc/failures/settling-run-dither-period.md`;
+its transistor run needs 69 to 70 cycles, of which the logic's first slot takes 20 to 21: the
+divider's start and the logic's two-flop reset synchroniser); the model bench by 1 to 2.5
+minutes (its table at 600 MHz: 17 edges of 1.67 ns); the line bench at ss by 7 s; the line
+fault at 3 corners (7 minutes a corner against 3: it waits for bench `fine` on the drawn line).
+Listed in `signoff/pending` (bench_cpu_budget). Earlier sign-off runs: commit 7371af9, 111.3
+minutes and 405 CPU-minutes; commit 298bd74, 89.7 minutes.
+
+What took the time down (design review D8, E7, F4): one period a code at the fine line's
+bit-boundary codes in every table (the line bench 1,475 → 448 s at tt, the loop's table 829 →
+412 s, the model's 839 → 495 s), the loop in two runs (the transistor run 2,853 s for 112 cycles →
+1,552 s for 70), and the faults on short benches. ngspice's set-up is cut by its hsa mode
+(benches/spicerun.py writes it into every run folder's `.spiceinit`): the kit defines each
+transistor as a subcircuit holding every model bin, and without it set-up grows with the square
+of the device count.
 
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
-Sign-off run, all three corners. One ngspice process: a first 600 MHz edge (not used), then
-(63, 63) and (63, 0) at 600 MHz, then at 800 MHz (63, 31) and the diagonal (c, c) for c = 63
-down to 0, one period a code, every tap probed on every edge. The line carries code_reg's input
-stage on its taps and fine-node clocks and code_reg's own bank-gate drivers (code_reg_load); the
-codes follow the line's own edges (a select moves only while its tap is low, a bank only after
-the edge has passed its node).
+Sign-off run, all three corners, schematic. One ngspice process, one period a code, every tap
+probed on every edge (20 edges, 34 ns at tt): at coarse 0 a warm edge, (0, 0) at 600 MHz, then at
+800 MHz (0, 63), (0, 0), (0, 0) with each calibration bank and (0, 1); then the fine line's
+bit-boundary codes 2, 4, 7, 8, 15 (alone and with each bank), 16, 31, 32, 47, 48 with the
+coarse code walking up 6, 11, 17, 23, 29, 34, 40, 46, 52, 57; last (63, 63) at 600 MHz. The
+line carries code_reg's input stage on its taps and fine-node clocks and code_reg's own
+bank-gate drivers; each visited tap times its own select from its own edges, a bank changes only
+after the edge has passed its node. Tap delays from every edge; the tree path measured at the 12
+coarse codes visited (spread 0.19 / 0.25 / 0.42 ps) and interpolated between them (the 64 tree
+paths are one structure); the fine line at the 13 codes measured, the other codes from the fit
+(benches/linebench.py fine_fit; check code 7 missed by 0.43 / 0.72 / 0.21 ps).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.420 / 4.420 | 5.855 / 5.855 | 3.421 / 3.421 |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.76 / 2.76 | 3.17 / 3.17 | 2.06 / 2.06 |
-| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.322 | 1.836 | 0.993 |
-| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 67.2, 67.1–67.4 | 88.5, 88.4–88.6 | 52.6, 52.1–53.0 |
-| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.29 / 0.10 | 0.19 / 0.04 | 0.87 / 0.50 |
-| fine step (span / 63), span at 800 MHz (ps) | plan 2.5–4 at tt | 2.95, 186.1 | 4.46, 280.8 | 1.73, 109.2 |
-| fine DNL, largest over all 63 steps (LSB) | plan ≤ 1 (D7) | 1.68 (31→32) | 1.48 (31→32) | 1.74 (31→32) |
-| DNL at bit 4 (15→16, 47→48) / bits 0–3, largest (LSB) | plan ≤ 1 | 1.24 / 0.16 | 1.41 / 0.23 | 0.51 / 0.24 |
-| calibration banks at fine 0: half / quarter, in fb0's weight (fb0 at fine 0, ps) | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.54 / 0.25 (2.44) | 0.57 / 0.24 (3.42) | 0.53 / 0.27 (1.46) |
-| the same at fine 15 (node 4's other banks on) | – | 0.54 / 0.27 | 0.62 / 0.28 | 0.52 / 0.25 |
+| line range at 800 / 600 MHz (ns), row line_range | ≥ 2.1 | 4.420 / 4.420 | 5.855 / 5.855 | 3.420 / 3.420 |
+| fine span over the largest coarse step, 800 / 600 MHz, row fine_span | ≥ 1.25 | 2.77 / 2.77 | 3.16 / 3.17 | 2.06 / 2.06 |
+| after calibration, smallest / largest step at a coarse boundary (fine steps), rows carry_step_min / max | ≥ 0 / ≤ 2 | 2.66 / 3.14 | 2.61 / 2.99 | 1.97 / 2.25 |
+| F_cal at all eight phases (true F) | – | 21 (21.25–21.27) | 18 (18.10–18.23) | 30 (29.47–29.56) |
+| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.322 | 1.837 | 0.993 |
+| coarse step mean, min–max (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 67.2, 67.07–67.27 | 88.5, 88.40–88.60 | 52.6, 52.47–52.79 |
+| spread of the 63 coarse steps (ps / fine steps) | plan ≤ 1 fine step | 0.20 / 0.07 | 0.20 / 0.04 | 0.32 / 0.19 |
+| fine step (span / 63), span at 800 MHz (ps) | plan 2.5–4 at tt | 2.96, 186.2 | 4.45, 280.4 | 1.73, 108.8 |
+| fine DNL, largest (LSB) | plan ≤ 1 (D7) | 1.78 (31→32) | 1.58 (31→32) | 1.52 (31→32) |
+| DNL at bit 4 (15→16, 47→48) / bits 0–3, largest (LSB) | plan ±0.25 at bit boundaries (E2) | 1.21 / 0.20 | 1.45 / 0.27 | 0.68 / 0.19 |
+| calibration banks at fine 0: half / quarter, in fb0's weight (fb0 at fine 0, ps) | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.53 / 0.24 (2.54) | 0.58 / 0.23 (3.40) | 0.40 / 0.19 (1.82) |
 | whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | – | 2 / 1 | 2 / 2 | 2 / 1 |
 
-- Range is D(63, 63) − D(0, 0) from rx_out to the far leaf; the fine span is D2(63) − D2(0)
-  over the largest of the 63 coarse steps (row fine_span). The fine span at ff, 2.06 coarse
-  steps, is below the plan's 2.2 at cap low (architecture section 4: every lock phase has both
-  calibration crossings only above 2).
-- The calibration banks (half and quarter unit, on node 4, switched only by the calibration)
-  are weighed on seven edges at coarse 63 before the diagonal: fine 0 alone, with each bank,
-  fine 1, then fine 15 alone and with each bank. Against the earlier sign-off run the line's
-  other figures moved by the banks' off loads and the wider ck4 inverter (1.5/3 µm for six
-  code_reg cells): the largest DNL from 1.59 / 1.39 / 1.61 to 1.68 / 1.48 / 1.74 LSB (step
-  31→32), the fine span by −0.01 coarse step.
-- With code_reg's loads (since commit 298bd74) the coarse step grew from 61.9 to 67.2 ps at tt and the MSB's step
-  31→32 fell from 3.45 to 1.59 LSB (code_reg's drivers are weaker than the kit buffers the
-  earlier line bench used). The DNL is still above one LSB at bits 5 and 4 (design review D7,
-  pending with the fine line's resizing).
-- The form's accuracy: against the earlier sweep form on the same loads (a development deck of 7 codes held 3 periods each, tt, on the tree that became commit
-  298bd74), the coarse path agrees within 0.17 ps and the tap delays within
-  0.22 ps; the fine delay differs by up to 5 ps only on the sweep form's segments right after a
-  large fine-code change, where the sweep form's edges reached the banks before code_reg's small
-  drivers had settled them (fine 63 read 853.6 ps there and 857.4 ps elsewhere; the one-process
-  form reads 857.5 ps). The loop and model benches' tables, which keep the sweep form, count an
-  edge for a fine code only 0.8 ns or more after the code changed.
+- Carry steps (rows carry_step_min / max, "line bench, codes picked by the logic on the
+  model"): on the bench's own 800 MHz table the model with the RTL (dll_cal in dll_ctrl, Icarus
+  under cocotb, model case cal_phases) runs from reset at eight phases within one fine step (the
+  lock point moved by p/8 of a step), reads F_cal, and every carry (c, 63) → (c + 1, 64 − F_cal)
+  and borrow (c + 1, 0) → (c, F_cal − 1) of rtl/dll_carry.sv over the 63 boundaries is weighed in
+  the line's mean step (benches/carry_steps.py). Every one lands 2 to 3 steps: the calibration
+  measures F across the heavy 31 → 32 step, the carry's window never holds it (design review
+  E2). carry_step_max is unmet at every corner (pending); the fix is the fine line's resize.
+- Against the line bench before this form (tt, commit e4d6766, the 64-code diagonal, 1,223 CPU s
+  lone), with the same measurement code on both runs: tree path within −0.01..+0.12 ps, D2 at the
+  13 shared codes within ±0.11 ps except code 8 (+0.23 ps, read after code 7), the banks'
+  weights within 0.03 ps, every free coarse step within 0.04 ps; the tap delays drift to +0.25 ps
+  and D1 to +0.35 ps at the high codes (the 63 steps sum 0.25 ps longer, 0.006 %). Two
+  definitions changed: a tap is taken in its own selected state (its leaf gate lengthens the
+  step into it by about 0.08 ps and the step after it by 0.5 ps), and D2 includes fine bit 5's
+  pick-up at the tree output (0.14 ps at tt), so that D1 + D2 is the delay from rx_out to the far
+  leaf.
+- The fault fine_banks_without_multiplier (the three 16-unit banks written without their m = 16)
+  gives fine_span 0.66 / 0.76 / 0.50 coarse steps against 1.25 (sign-off run).
+- The tuning curves at tt: `doc/tuning_curve.png`.
 
-## Closed loop on transistors (bench `loop`, 800 MHz, K = 1, preset two fine steps short of lock)
+## Closed loop (bench `loop`, 800 MHz, K = 1, from the preset two fine steps short)
 
-Sign-off run, all three corners. The whole core on transistors (every analog block, code_reg
-included) with the RTL (rtl/*.sv through tb/dll_cosim.sv) in Icarus under ngspice's d_cosim,
-800 MHz through 50 Ω with 60 ps edges; the logic holds the preset under override until its
-decisions reflect it, then tracks from it (TRACK_ONLY, K = 1). First the bench's table: tap
-delays and the tree from one sweep with code_reg's input stage on the line and its gate drivers
-on the banks, the fine delay at 14 codes fitted to all 64 (`benches/loop.py`).
+Sign-off run, all three corners. The loop in two runs (architecture section 7, design review E4,
+F1 to F3), each figure naming its run, after the bench's own table (the line bench's one-process
+form at 800 MHz: 17 edges) and the detector's nominal offset delta (benches/delta.py: pd and both
+feeders, the reference feeder from the real rx through 50 Ω, the feedback feeder from the real
+spine's far leaf, the leaf's edge moved 1 ps a cycle over ±15 ps in one transient). The lock
+code: the smallest N the line reaches at N·T − delta with the fine code nearest mid-range; the
+preset is two fine steps below it.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| whole periods N, lock code (coarse, fine) from the table | – | 2, (16, 34.25) | 2, (6, 30.60) | 1, (4, 27.34) |
-| fine table: largest miss at the check codes 24 and 40 (ps) | – | 0.01 | 0.35 | 0.40 |
-| table: calibration banks, half / quarter at fine 0 (ps) | – | 1.33 / 0.60 | 1.98 / 0.84 | 0.79 / 0.40 |
-| preset fine code; skew read under it / by the table (ps) | table ± 0.7 step | 32; −5.9 / −5.8 | 29; −6.6 / −6.8 | 25; −4.2 / −3.8 |
-| fine codes visited after the preset | – | 33..37 | 30..33 | 26..30 |
-| lock_cycles (rows lock_tt and lock) | ≤ 64 | 51 | 52 | 51 |
-| band about the lock point, ±(L + 1) fine steps (ps) | – | ±10.8 (L = 2) | ±20.3 (L = 3) | ±4.8 (L = 2) |
-| skew_ps, rx_out to far leaf over the locked cycles (row static_skew) | ±40 | 4.42 | 14.49 | 2.25 |
-| settled dither, peak to peak (ps), over cycles | – | 5.9, 36 | 3.5, 35 | 3.3, 37 |
-| code_reg: end of its update pulse to the next code change, less half a period (ps) | > 0 | 454 | 312 | 537 |
+| delta, the detector's offset (ps; the decision flips at a skew of −delta) | – | −0.49 | −0.52 | −0.49 |
+| N, lock code (coarse, fine) from the table; preset fine code, its skew by the table (ps) | – | 2, (16, 34.53); 33, −3.54 | 2, (6, 30.69); 29, −6.90 | 1, (4, 27.78); 26, −2.50 |
+| settling run: lock_cycles (rows lock_tt and lock) | ≤ 64 | 33 | 33 | 33 |
+| settling run: dither codes, peak to peak (ps), period (updates), mean skew in lock (ps) | – | 32–37, 13.2, 10, 1.16 | 28–33, 27.3, 10, 3.14 | 25–30, 8.0, 10, 0.46 |
+| transistor run: L (updates), N, cycles | – | 2, 2, 70 | 2, 2, 70 | 2, 1, 69 |
+| transistor run: skew_ps where the decision flips (row static_skew), between codes | ±40 | 0.53 (34/35) | −0.52 (30/31) | −0.07 (27/28) |
+| transistor run: preset read / by the table (ps) | table ± 0.7 step | −3.48 / −3.54 | −6.84 / −6.90 | −2.62 / −2.50 |
+| model_error_pct (row model_agreement) | ≤ 20 | 3.9 | 4.8 | 11.8 |
+| power_mw at tt (row power): core + logic | ≤ 10 | 12.54 = 10.71 + 1.83 | – | – |
 
-- Lock figures (architecture section 7): counted from the preset's arrival, the second update
-  pulse (code_reg's fine cells take a code only once the first update has cleared its selects
-  and the line toggles; 8 cycles after the first update at every corner), until the skew has
-  crossed zero and stays within ±(L + 1) fine steps of the lock point (the mean of the run's
-  second half) to the end of the 112-cycle run. The bench fails unless the skew first reads the
-  preset's offset from its own table within 0.7 step and the fine code then moves both up and
-  down; without lock it prints no skew. Known-answer tests: `tests/test_measure.py`.
-- The preset now reads within 0.1 ps of the table at every corner (the run on commit 7b8029d:
-  −6.0 against −4.7 ps at tt): the table counts an edge for a fine code only 0.8 ns after the
-  code changed (behind code_reg's drivers an edge 0.54 ns after 31 → 32 read 2.6 ps long), and
-  the fit adds the pairwise weight of node 4's bits.
-- Latency: after the crossing the fine code goes on by two codes at tt and ff and by three at ss
-  (`doc/failures/loop-latency-ss.md`); the band uses L = 3 at ss.
-- Against the earlier sign-off run (commit 298bd74: skew 4.70 / 15.11 / 2.34 ps, lock 51 / 52 /
-  51 cycles) the calibration banks' off loads and the wider ck4 inverter moved the table by
-  about a fine step, the lock codes with it, and the skew by less than 0.7 ps; the preset reads
-  within 0.4 ps of the table at every corner. The banks stay off in this run (no calibration).
-- The lock transient at tt is `doc/lock_transient.png`.
+- The settling run ("settling run, behavioural line, divider on transistors"; benches/settle.py,
+  tb/dll_settle.sv): the line with code_reg in Verilog under d_cosim, each reference edge n
+  delayed to r(n) + D(c, f) − OUT of the code that code_reg holds when the edge passes the fine
+  line's last node (code_reg's capture timing measured on the whole core, `make settle-timing`),
+  driving the real spine's input through a dac_bridge with the fine line's edge; rx, the spine
+  with its four 100 fF leaves, both feeders, pd, div8 and the retimer on transistors; the RTL
+  (dll_ctrl) in the same Icarus. Reference edges are taken as r(n) = R0 + nT from a short run
+  with the preset held (an adc_bridge on rx_out reported every crossing 6 ps late, a fine step).
+  Each run checks itself: the far leaf lies within 0.05 / 0.09 / 0.05 ps of the table at every
+  edge. 236 cycles: the crossing at cycle 33 and two whole dither periods after it (crossings at
+  33, 113, 193). Lock figures of section 7: from the preset's first far-leaf edge until the skew
+  has crossed zero and stays within ±(L + 1) fine steps (±8.0 / ±15.7 / ±4.9 ps) of the lock
+  point for the rest of the run, with two whole dither periods after it; the skew first read the
+  preset within 0.05 ps of the table and the fine code moved both ways; the decisions fit L = 2
+  at every slot. Against the first closed loop's figure (51 / 52 / 51 cycles, sign-off run on
+  commit 7371af9), lock is counted now from the preset's first edge rather than from the second
+  update, and ends at the first crossing that stays inside the band.
+- The transistor run (benches/trun.py): the whole core (every analog block, code_reg and the
+  code-line buffers, about 5,000 MOSFETs) with the RTL from reset at the preset: the logic's
+  reset codes are the preset and CTRL's reset value starts fine tracking at K = 1 from them
+  (tb/dll_cosim.sv); code_reg's latches start at the preset by .ic, standing in for the reset
+  code that code_reg does not take yet (design review D9, E5; pending). The logic's first slot
+  comes 20 to 21 cycles after the first reference edge; the run lasts until the first decision 0
+  and the code it writes reach the far leaf. Every slot's decision and correction (tt): 1, 1, 1,
+  1, 0, 0; codes 34, 35, 36, 37, 36, 35, each correction of the decision's sign; every decision
+  answers the code written three slots before it (L = 2). At ss one far-leaf edge came 132.6 ps
+  early at the 31 → 32 change (code_reg's fine nodes took the change on two edges, design review
+  E1), and the decision at slot 5 answered that edge (1 where the settled code said 0): printed
+  as disturbed, and the reason the earlier bench read L = 3 at ss
+  (`doc/failures/loop-latency-ss.md`). The model and the lock band use L = 2 at every corner.
+- Static skew is the mean of the skews of the two adjacent codes about the decision's flip, read
+  on transistors: −0.77 / +1.83 ps at tt, −2.56 / +1.53 at ss, −0.96 / +0.81 at ff. The first
+  closed loop printed 4.42 / 14.49 / 2.25 ps as the mean of less than half a dither period
+  (design review E4).
+- Agreement (row model_agreement): the model from the same reset state (the logic walked to the
+  preset, the pipeline full of the preset's answer, then tracking at K = 1; model case
+  agreement) with this table, delta and L: the largest gap per update up to the first era at
+  zero or past it, as a share of the preset's offset: 0.14 / 0.33 / 0.29 ps at tt / ss / ff. The
+  model wrote the same codes as the transistor run to there.
+- Power (row power, tt): the core's supply over the transistor run from its eighth reference
+  period, spine and leaves included (10.71 mW), plus the logic (1.83 mW: OpenSTA on the logic
+  synthesised to sky130_fd_sc_hd at tt, 1,895 cells and 307 flops, replayed in Icarus on the
+  transistor run's own logic activity so that every pin has one, plus the clk_log net's
+  capacitance: OpenSTA's 1.63 mW, of it 1.38 mW in the sequential cells, mostly their clock pins
+  by the Liberty tables, and 0.20 mW for the net). 12.54 mW
+  against 10: unmet, pending (design review E3, F5: code_reg's cell clocks toggle every
+  reference period). A routed netlist's power comes with the flow.
+- Known-answer tests: a run that ends inside its first dither period is not lock
+  (tests/test_measure.py, dither_lock); a run whose decisions never change sign gives no static
+  skew and fixes no latency (tests/test_trun.py).
+- The lock transient at tt, both runs: `doc/lock_transient.png`.
 
 ## Model (bench `model`, 600 MHz)
 
-Sign-off run. The bench measures its own table on transistors (the loop bench's sweep form at
-600 MHz, code_reg's loads on the line: tap delays from every period, the tree at coarse 20, fine
-codes 0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63 fitted to all 64), and at ss a second table at
-1.80 V; then the model (model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, d[k] = [e[k − L] <
-0], the codes from the RTL, dll_ctrl in Icarus under cocotb). δ, the detector's offset, is 0: its
-mismatch bench is not built (pending). Lock from reset runs the logic's own path (search from
-C_LO = 3, calibration, fine acquisition at K = 1, lock), no register write.
+Sign-off run. The bench measures its own table on transistors (the one-process form at 600 MHz,
+the same 17 edges) and delta at 600 MHz, and at ss a second table at 1.80 V; then the model
+(model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, d[k] = [e[k − L] < 0], the codes from the
+RTL, dll_ctrl in Icarus under cocotb) with L = 2, the latency the loop bench's transistor run
+measures at every corner. Lock from reset runs the logic's own path (search from C_LO = 3,
+calibration, fine acquisition at K = 1, lock), no register write.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| table: tap step (ps), D(0, 0) (ns), fine span (ps) | – | 67.3, 1.323, 186.1 | 88.6, 1.837, 280.7 (1.80 V: 82.0, 1.695, 259.2) | 52.7, 0.996, 108.1 |
-| table: calibration banks, half / quarter at fine 0 (ps) | – | 1.19 / 0.55 | 1.99 / 0.84 (1.80 V: 1.83 / 0.73) | 0.86 / 0.43 |
-| lock from reset (µs), row lock_time | ≤ 30 | 7.11 | 9.37 | 8.66 |
-| codes at lock (coarse, fine), N, F_cal | – | (4, 25), 1, 22 | (16, 20), 2, 20 | (12, 22), 1, 30 |
-| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −34.3 / 49.5 | – |
+| table: D(0, 0) (ns), coarse step (ps), fine span (ps) | – | 1.323, 67.3, 186.1 | 1.838, 88.6, 280.7 (1.80 V: 1.695, 82.0, 259.1) | 0.995, 52.7, 108.2 |
+| table: calibration banks, half / quarter at fine 0 (ps); delta (ps) | – | 1.65 / 0.72; −0.51 | 2.03 / 0.84; −0.52 | 0.82 / 0.41; −0.49 |
+| lock from reset (µs), row lock_time | ≤ 30 | 7.13 | 9.37 | 8.63 |
+| codes at lock (coarse, fine), N, F_cal | – | (4, 26), 1, 22 | (16, 17), 2, 20 | (12, 24), 1, 30 |
+| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −26.0 / 51.1 | – |
 | lock drops in the step, row supply_step_lock | 0 | – | 0 | – |
 
-- The model runs with the loop latency that the transistor loop shows: two updates at tt and
-  ff, three at ss (`doc/failures/loop-latency-ss.md`), and starts the supply step at 16 phases of
-  the dither, one update apart (each followed by a step back to 1.80 V and relock); the worst
-  phase gave −34.3 / 49.5 ps (−28.8 / 50.2 ps on commit ace59cb, before the calibration banks
-  and the 2-code step's change from 8 to 9 same-sign decisions).
-- Lock from reset is 1.1 to 1.2 µs longer than on commit ace59cb (5.97 / 8.22 / 7.47 µs): the
-  calibration takes four more trials (the two sub-step trials at each coarse code).
-- F_cal is the calibration's own measure of the code distance of one coarse step where it
-  calibrated, rounded from crossings found to a quarter step.
+- The supply step starts at 16 phases of the dither, one update apart (each followed by a step
+  back to 1.80 V and relock); the worst phase (5) gave −26.0 / 51.1 ps. The sign-off run on commit
+  7371af9 ran it with L = 3 (−34.3 / 49.5 ps); the logic bench's ramp case at L = 3 stays within
+  −20.9 / 41.6 ps.
+- The fault fine_units_at_least_plate (every binary-bank unit plate at 1.0 µm in place of 1.5 µm)
+  loses lock 14 times through the step at ss, skew −1,162.5 / 69.1 ps (sign-off run).
 
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
 Sign-off run (no corner).
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
 - The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps,
-  the calibration banks at a half and a quarter step, and a periodic detector): 221 checks pass,
+  the calibration banks at a half and a quarter step, and a periodic detector): 228 checks pass,
   no known miss. F_cal is exact for the stand-in at F = 22, 22.25, 22.5, 22.75, 23, 15.5 and 28
   at four phases within a fine step each (within ±0.5, and the stated bound 3/4); the lock
-  dither at a loop latency of 4 stays within ±5 steps (±4.6) now that the 2-code step starts
-  after 9 same-sign decisions (design review B2; with 8 it widened the dither to ±9.6).
-- The cocotb bench around the model (line tables typed in from the line bench of the earlier
-  run on commit 7b8029d, with the calibration banks' weights from the line bench's development runs on this tree, in
-  `tests/cases/line_tables/`): 10 cases, 9 pass. cal_every_phase misses at 750 MHz: F_cal 23
+  dither at a loop latency of 4 stays within ±5 steps (±4.6) with the 2-code step after 9
+  same-sign decisions (design review B2). Its freeze section: FREEZE holds the state, codes and
+  flags whatever EN is (in acquire, in a calibration's sub-unit trial, locked in track); clearing
+  FREEZE with EN set goes on from the held state, with EN clear goes idle (design review E6). Its
+  cosim section: dll_cosim holds the reset codes until the first slot (the third clk_log edge
+  after the reset's release) and tracks from there.
+- The cocotb bench around the model (line tables typed in from the line bench of the run on
+  commit 7b8029d, with the calibration banks' weights from the line bench's development runs, in
+  `tests/cases/line_tables/`): 11 cases, 10 pass. cal_every_phase misses at 750 MHz: F_cal 23
   against the table's 22.47 at every phase of the limit cycle, within dll_cal's bound of 3/4
   but not ±0.5 (the table's fine steps at the two crossings, 3.31 and 2.19 ps, against a half
-  bank of 1.38 ps; design review B1, D7). Passing: lock from reset at 600 MHz (F_cal 18 against
-  17.8) and 800 MHz, trim_fail with a fine line shorter than a coarse step (398 updates), the
-  supply ramp at ss (−20.9 / 41.6 ps, latency 3), slews from 30 steps off at K = 1 and 4 with
-  lock low until the crossing, override walks with the kind of every update checked (the
-  calibration banks change only in updates of their own), loss of lock and restart, freeze.
+  bank of 1.38 ps; design review B1, D7). Passing: lock from reset at 600 MHz (547 updates,
+  F_cal 18) and 800 MHz (729 updates, F_cal 20), trim_fail with a fine line shorter than a
+  coarse step (398 updates), the supply ramp at ss (−20.9 / 41.6 ps, latency 3), slews from 30
+  steps off at K = 1 and 4 with lock low until the crossing, override walks with the kind of
+  every update checked, loss of lock and restart, freeze, and freeze_en_low (locked in track,
+  FREEZE with EN clear, then EN | FREEZE, for 99 updates with every decision 1: state, codes and
+  flags hold; EN alone then resumes tracking, the first move 4 updates later).
 - Row logic_bench counts the failed cocotb cases and the Icarus bench's failures and known
   misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`).
-- The case cal_every_phase crashed from commit 1f75d8e to ace59cb on a renamed helper and was
-  printed as its listed miss (`doc/failures/logic-bench-case-crash.md`); it runs again, and a
-  listed case that crashes is no longer printed as its miss.
 - A planted slip (`tests/faults/lock_flags_without_reset.patch`: dll_lock's lock and lol flops
-  left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset.
-- Synthesis, generic cells, no kit flow (`yosys -p "read_slang -D SYNTHESIS rtl/*.sv --top
-  dll_ctrl; synth -top dll_ctrl; stat"` without dll_kind_chk, tree of commit 7371af9): 2,035
-  cells, 306 flops, no latch (2,051 cells on the next commit, which holds tracking for the
-  update that clears the calibration banks). The kit's OpenROAD flow is not built (pending).
+  left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset (sign-off
+  run).
+- Synthesis to sky130_fd_sc_hd (benches/logic_power.py: `read_slang`, `synth -noabc`, the
+  kit's flops and cells at tt, without dll_kind_chk): 1,895 cells, 307 flops, no latch. The
+  kit's OpenROAD flow is not built (pending).
 
 ### Register map (dll_regs; reset values in brackets)
 
