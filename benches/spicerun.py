@@ -126,45 +126,6 @@ def run(deck_text, name, timeout_s=3600):
     return text, cpu
 
 
-def run_parallel(jobs, width=2, timeout_s=3600):
-    """Run several decks, at most `width` at once, one ngspice process (one thread) each.
-
-    Each ngspice process of a line deck holds about 1.7 GB (the kit gives every transistor its
-    own model cards), so the width bounds the bench's memory. jobs: list of (deck_text, name).
-    Returns {name: (log, wall_s)}. Any failure fails all.
-    """
-    spicerun_dir = env()["SIGNOFF_DIR"]
-    _write_spiceinit(spicerun_dir)
-    queue = list(jobs)
-    running = {}
-    results = {}
-    errors = []
-    t_start = time.time()
-    while queue or running:
-        while queue and len(running) < width:
-            deck_text, name = queue.pop(0)
-            deck = os.path.join(spicerun_dir, name + ".sp")
-            with open(deck, "w") as fh:
-                fh.write(deck_text)
-            out = open(os.path.join(spicerun_dir, name + ".log"), "w")
-            running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=spicerun_dir, stdout=out,
-                                              stderr=subprocess.STDOUT), out, time.time())
-        time.sleep(1)
-        for name in [n for n, (p, _, _) in running.items() if p.poll() is not None]:
-            p, out, t0 = running.pop(name)
-            out.close()
-            _collect(name, p.returncode, t0, spicerun_dir, results, errors)
-        if time.time() - t_start > timeout_s:
-            for name, (p, out, t0) in running.items():
-                p.kill()
-                out.close()
-                errors.append(f"{name}: ngspice ran past {timeout_s} s")
-            break
-    if errors:
-        raise BenchError("; ".join(errors))
-    return results
-
-
 def _failure(name, rc, text, path):
     """The reason a finished ngspice run failed, or None: a non-zero exit or an error line."""
     if rc != 0:
@@ -173,18 +134,6 @@ def _failure(name, rc, text, path):
     if bad:
         return f"{name}: ngspice reported '{bad.group(0).strip()}'; see {path}"
     return None
-
-
-def _collect(name, rc, t0, run_dir, results, errors):
-    path = os.path.join(run_dir, name + ".log")
-    with open(path) as fh:
-        text = fh.read()
-    error = _failure(name, rc, text, path)
-    if error:
-        errors.append(error)
-        return
-    print(f"# {name}: {time.time() - t0:.1f} s wall", file=sys.stderr)
-    results[name] = (text, time.time() - t0)
 
 
 def bus(prefix, n):
