@@ -16,8 +16,9 @@ that corner (bench loop fails when its run shows another).
 
 Bench `loop` (800 MHz, K = 1; architecture section 7, the loop in two runs, design review E4,
 F1..F3):
-1. Table and delta at 800 MHz. Lock code: the smallest N whose N*T - delta the line reaches with
-   the fine code nearest mid-range; the preset is two fine steps short of it (the leaf early).
+1. Table and delta at 800 MHz, written as the model's table document. Lock code (settle.lock_point):
+   the smallest N whose N*T - delta the line reaches with the fine code nearest mid-range; the
+   preset is two fine steps short of it (the leaf early).
 2. The settling run (benches/settle.py: the line with code_reg behavioural, fitted to this table;
    rx, spine, feeders, pd, the divider and the retimer on transistors; the RTL in d_cosim) from
    the preset through lock and two dither periods: lock_cycles (rows lock_tt and lock), named as
@@ -70,26 +71,6 @@ MODEL_TIMEOUT_S = 900
 # The earlier reading of 3 at ss (loop bench of the sign-off run on commit 7371af9) counted the
 # codes past the crossing, which such a decision lengthens (doc/failures/loop-latency-ss.md).
 LATENCY = {"tt": 2, "ss": 2, "ff": 2}
-
-
-def lock_code(d1, d2full, delta):
-    """(N, coarse, fine real-valued) where D(c, f) = d1[c] + d2full[f] = N*T - delta, with the
-    smallest N the line reaches and, at that N, the fine code nearest mid-range (at least
-    MARGIN_FINE from either end: no carry in the runs)."""
-    codes = np.arange(64)
-    for n in range(1, 12):
-        best = None
-        for c in range(len(d1)):
-            need = n * T - delta - d1[c]
-            if not d2full[0] <= need <= d2full[-1]:
-                continue
-            f = float(np.interp(need, d2full, codes))
-            if MARGIN_FINE <= f <= 63 - MARGIN_FINE:
-                if best is None or abs(f - 31.5) < abs(best[2] - 31.5):
-                    best = (n, c, f)
-        if best is not None:
-            return best
-    raise measure.MeasureError("no coarse and fine code reaches a whole number of periods")
 
 
 def compile_rtl(c0, f0, run_dir, name="dll.vvp"):
@@ -236,20 +217,20 @@ def main():
     t = tabs[0][1]
     delta = dl["delta_ps"] * 1e-12
     d1, d2 = t.d1, t.d2_fit
-    n, c, f_real = lock_code(d1, d2, delta)
+    table_path = write_table_doc(tabs, FREQ, corner, dl["delta_ps"], run_dir, "table800.json")
+    table = settle.mline.load(table_path)
+    n, c, f_real = settle.lock_point(table, FREQ, MARGIN_FINE)
     f_lock = int(round(f_real))
     f0 = f_lock + PRESET_OFFSET
-    dline = d1[c] + d2
-    lo, hi = max(0, f_lock - lat_model - 1), min(63, f_lock + lat_model + 1)
-    fstep = (dline[hi] - dline[lo]) / (hi - lo)            # about the lock code
-    expect = float(dline[f0] - n * T)                      # the preset's skew by the table
-    table_path = write_table_doc(tabs, FREQ, corner, dl["delta_ps"], run_dir, "table800.json")
+    fstep = settle.band_step(table, c, f_real, lat_model)   # about the lock code
+    expect = table.delay(c, f0) * 1e-12 - n * T            # the preset's skew by the table
     print(f"# table: coarse step {np.diff(d1).mean() * 1e12:.1f} ps, D(0, 0) "
           f"{(d1[0] + d2[0]) * 1e9:.3f} ns, fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps, fit misses "
           f"its check codes by {t.fit_miss * 1e12:.2f} ps; delta {dl['delta_ps']:.2f} ps; lock N={n} "
           f"coarse {c} fine {f_real:.2f}; preset fine {f0}, {expect * 1e12:.1f} ps by the table")
     print("# table D(c, f) - N*T (ps): " + ", ".join(
-        f"{f}: {(dline[f] - n * T) * 1e12:.1f}" for f in range(max(0, f0 - 2), min(63, f_lock + 5) + 1)))
+        f"{f}: {table.delay(c, f) - n * T * 1e12:.1f}"
+        for f in range(max(0, f0 - 2), min(63, f_lock + 5) + 1)))
     # 2, 3. the settling run and the transistor run, side by side
     vvp = compile_rtl(c, f0, run_dir)
     cycles = trun.run_cycles(n, lat_model)

@@ -478,9 +478,7 @@ def lock_figures(cycles, skews, codes, table, n, c, f0, latency, freq=FREQ):
     f_lock = table.fine_crossing(c, n * period * 1e12 - table.offset_ps)
     if f_lock is None:
         raise measure.MeasureError(f"lock_figures: N = {n} at coarse {c} lies outside the fine range")
-    fl = int(round(f_lock))
-    lo, hi = max(0, fl - latency - 1), min(63, fl + latency + 1)
-    step = (table.delay(c, hi) - table.delay(c, lo)) / (hi - lo) * 1e-12
+    step = band_step(table, c, f_lock, latency)
     expect = table.delay(c, f0) * 1e-12 - n * period
     if f[0] != f0:
         raise measure.MeasureError(f"lock_figures: the first edge carries fine {int(f[0])}, not the "
@@ -725,10 +723,20 @@ def check_fixed(table_path, n, c, f0, freq=FREQ, codes=None):
 
 # ---- the bench's own entry (the loop bench calls settling_run with its own table) -------------
 
+def band_step(table, c, f_lock, latency):
+    """The fine step about the lock code, s: the mean step of the table at coarse c over the codes
+    that a loop of `latency` updates dithers over, round(f_lock) - L - 1 .. round(f_lock) + L + 1
+    (the lock band is +-(L + 1) of it, architecture section 7)."""
+    fl = int(round(f_lock))
+    lo, hi = max(0, fl - latency - 1), min(63, fl + latency + 1)
+    return (table.delay(c, hi) - table.delay(c, lo)) / (hi - lo) * 1e-12
+
+
 def lock_point(table, freq=FREQ, margin=8):
-    """(N, c, real fine code) of the table's lock point: the smallest N that some coarse code
-    reaches with its fine crossing at least `margin` codes from either end, the crossing nearest
-    mid-range (as the loop bench's lock code)."""
+    """(N, c, real fine code) of the table's lock point: the smallest N for which some coarse code
+    reaches N*T - delta (the table's offset) with its fine crossing at least `margin` codes from
+    either end (no carry in the loop's runs), the crossing nearest mid-range. The loop bench's lock
+    code and the settling run's."""
     t_ps = 1e12 / freq
     for n in range(1, 16):
         found = [(c, table.fine_crossing(c, n * t_ps - table.offset_ps)) for c in range(64)]

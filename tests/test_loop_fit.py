@@ -1,5 +1,5 @@
 """Known-answer tests of the fine-line fit (benches/linebench.py fine_fit) and the loop bench's
-lock-code search (benches/loop.py)."""
+lock-code search (benches/settle.py lock_point, which the loop bench uses)."""
 import os
 import sys
 
@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import linebench as lb  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import settle  # noqa: E402
+from model import line as mline  # noqa: E402
 
 PS = 1e-12
 W = [2.0, 3.9, 8.1, 16.5]                               # node-4 bit weights (ps), not binary
@@ -59,14 +61,23 @@ def test_fine_fit_refuses_garbled_input():
 
 
 def test_lock_code_hits_the_period():
+    # the loop bench's lock code (settle.lock_point) on a model table with an offset delta:
+    # D(c, f) = N*T - delta at the code found; a swapped sign of delta would miss by 2 delta
     full = np.array([line(f) for f in range(64)])
     d1 = np.arange(64) * 70 * PS + 700 * PS
-    delta = 25 * PS                                    # D(c, f) = N*T - delta: a swapped sign shows
-    n, c, f = loop.lock_code(d1, full, delta)
+    doc = {"source": "test", "corner": "tt", "freq_mhz": 800.0, "offset_ps": 25.0,
+           "tables": [{"vdd": 1.8, "coarse_ps": list((d1 + full[0]) * 1e12),
+                       "fine_ps": list((full - full[0]) * 1e12), "sub_ps": [1.0, 0.5]}]}
+    table = mline.LineTable(doc)
+    n, c, f = settle.lock_point(table, 800e6, loop.MARGIN_FINE)
     total = d1[c] + np.interp(f, np.arange(64), full)
-    assert total == pytest.approx(n * loop.T - delta, abs=1e-16)
+    assert total == pytest.approx(n * loop.T - 25 * PS, abs=1e-16)
     assert loop.MARGIN_FINE <= f <= 63 - loop.MARGIN_FINE
     assert n == 1       # the smallest N that the line reaches
+    # the band's step about it: the table's mean step over the codes a loop of L = 2 dithers over
+    fl = int(round(f))
+    want = (full[fl + 3] - full[fl - 3]) / 6
+    assert settle.band_step(table, c, f, 2) == pytest.approx(want, rel=1e-9)
 
 
 def test_fine_fit_lands_every_group_top_on_its_measurement():
