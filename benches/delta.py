@@ -48,7 +48,6 @@ input edges must match).
 Run under signoff (spicerun.env): `python3 benches/delta.py 800` at 800 MHz (600 for 600 MHz).
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -116,7 +115,7 @@ def sweep_deck(title, freq, header=None):
     """Deck text of the sweep at `freq` and its Plan. `header`: a header file in place of the
     corner's (spicerun.preamble). Writes wrdata file `<title>.dat` with PROBES."""
     e = spicerun.env()
-    vdd = header_vdd(header or e["SIGNOFF_HEADER"])
+    vdd = spicerun.header_vdd(header or e["SIGNOFF_HEADER"])
     p = Plan(freq)
     pulse = f"{RISE:.4e} {RISE:.4e} {p.width:.6e}"
     lines = [spicerun.preamble(f"detector offset sweep {title}: pd and both feeders, "
@@ -172,15 +171,6 @@ def rise_times(t, v, vdd, edges, longest):
                                        "crossing near it")
         out.append(b[0] - a[-1])
     return np.array(out)
-
-
-def header_vdd(path):
-    """The supply that a header file sets (.param vdd=...); fails unless it sets it once."""
-    with open(path) as fh:
-        found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", fh.read())
-    if len(found) != 1:
-        raise spicerun.BenchError(f"{path} does not set .param vdd exactly once")
-    return float(found[0])
 
 
 def sweep_cycles(data, vdd, p):
@@ -307,7 +297,7 @@ def measure_delta(freq, title, header=None):
         raise measure.MeasureError(f"the control block placed the sweep at {figs['fb_td']:.6e} s, "
                                    f"the plan gives {want:.6e} s")
     out = analyse(os.path.join(e["SIGNOFF_DIR"], f"{title}.dat"),
-                  header_vdd(header or e["SIGNOFF_HEADER"]), p)
+                  spicerun.header_vdd(header or e["SIGNOFF_HEADER"]), p)
     out.update(cpu_s=cpu, mosfets=mosfets,
                place_ps=(figs["place_leaf"] - figs["place_rx"]) * 1e12)
     return out

@@ -291,7 +291,7 @@ def run_deck(title, edges, header=None, step=None):
     tap0..tap63.
     """
     check_plan(edges)
-    vdd = header_vdd(header) if header else spicerun.env()["vdd"]
+    vdd = spicerun.header_vdd(header) if header else spicerun.env()["vdd"]
     if step is None:
         step = min(x.period for x in edges) / 200
     t_end = edges[-1].t + RUN_AFTER
@@ -594,20 +594,10 @@ def measure_table(edges, title="table", header=None):
     text, _ = run_deck(title, edges, header)
     log, cpu = spicerun.run(text, title)
     measure.parse_figures(log, ["run_done"])
-    vdd = header_vdd(header) if header else spicerun.env()["vdd"]
+    vdd = spicerun.header_vdd(header) if header else spicerun.env()["vdd"]
     res = measure_run(dat(title), vdd, edges)
     freqs = sorted({round(1 / e.period) for e in edges if e.role != "warm"})
     return {f: table_from_run(edges, res, f, cpu_s=cpu) for f in freqs}, res
-
-
-def header_vdd(header):
-    """The supply a header file sets (.param vdd=...)."""
-    with open(header) as fh:
-        for line in fh:
-            x = line.strip().lower().replace(" ", "")
-            if x.startswith(".paramvdd="):
-                return float(x.split("=", 1)[1])
-    raise spicerun.BenchError(f"{header} does not set .param vdd")
 
 
 def model_table(entries, freq, corner, source, offset_ps=0.0):

@@ -38,7 +38,6 @@ Prints cpu_s (every ngspice run and simulation of the bench) and its parts.
 import concurrent.futures
 import json
 import os
-import re
 import subprocess
 import sys
 
@@ -87,19 +86,6 @@ def compile_rtl(c0, f0, run_dir, name="dll.vvp"):
     return vvp
 
 
-def header_at(vdd_new, run_dir):
-    """A copy of the corner's header with the supply parameter set to vdd_new."""
-    with open(spicerun.env()["SIGNOFF_HEADER"]) as fh:
-        text = fh.read()
-    new, n = re.subn(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd_new}", text)
-    if n != 1:
-        raise spicerun.BenchError("the corner's header does not set .param vdd exactly once")
-    path = os.path.join(run_dir, f"header_{vdd_new:.2f}.spice")
-    with open(path, "w") as fh:
-        fh.write(new)
-    return path
-
-
 def table_and_delta(freq, supplies, run_dir):
     """The line's tables at `freq` (one run per supply) and delta at the corner's supply, side by
     side (one ngspice process each). Returns ([(vdd, Table), ...], delta dict, CPU s)."""
@@ -109,7 +95,7 @@ def table_and_delta(freq, supplies, run_dir):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(supplies) + 1) as ex:
         futs = []
         for v in supplies:
-            header = None if v == vdd else header_at(v, run_dir)
+            header = None if v == vdd else spicerun.header_at(v, run_dir)
             title = f"table{tag}_{v:.2f}".replace(".", "v")
             futs.append(ex.submit(lb.measure_table, lb.table_plan(freq), title, header))
         fd = ex.submit(delta_bench.measure_delta, freq, f"delta{tag}")

@@ -67,6 +67,32 @@ def preamble(title, extra_includes=(), header=None):
     return "\n".join(lines) + "\n"
 
 
+_PARAM_VDD = re.compile(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$")
+
+
+def header_vdd(path):
+    """The supply that a header file sets (.param vdd=...); fails unless it sets it once."""
+    with open(path) as fh:
+        found = _PARAM_VDD.findall(fh.read())
+    if len(found) != 1:
+        raise BenchError(f"{path} does not set .param vdd exactly once")
+    return float(found[0])
+
+
+def header_at(vdd_new, run_dir):
+    """A copy of the corner's header with the supply parameter set to vdd_new (the same corner at
+    another supply), in run_dir; its path."""
+    with open(env()["SIGNOFF_HEADER"]) as fh:
+        text = fh.read()
+    new, n = _PARAM_VDD.subn(f".param vdd={vdd_new}", text)
+    if n != 1:
+        raise BenchError("the corner's header does not set .param vdd exactly once")
+    path = os.path.join(run_dir, f"header_{vdd_new:.2f}.spice")
+    with open(path, "w") as fh:
+        fh.write(new)
+    return path
+
+
 SPICEINIT = """* written by benches/spicerun.py for every ngspice run of this bench
 set ngbehavior=hsa
 set num_threads=1

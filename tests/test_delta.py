@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import delta  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import spicerun  # noqa: E402
 
 VDD = 1.8
 PS = 1e-12
@@ -183,16 +184,30 @@ def test_deck(signoff_env):
     assert text.count("sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07") == 4
 
 
+def test_header_at_another_supply(tmp_path, monkeypatch):
+    h = tmp_path / "h.spice"
+    h.write_text("* ss\n.temp 125\n.param vdd=1.71\n.lib x ss\n")
+    for k, v in {"SIGNOFF_HEADER": str(h), "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                 "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.71"}.items():
+        monkeypatch.setenv(k, v)
+    out = spicerun.header_at(1.80, str(tmp_path))
+    assert spicerun.header_vdd(out) == pytest.approx(1.80)
+    assert open(out).read().replace("1.8", "1.71") == h.read_text()   # nothing else changed
+    h.write_text("* ss\n.temp 125\n")
+    with pytest.raises(spicerun.BenchError):
+        spicerun.header_at(1.80, str(tmp_path))
+
+
 def test_header_supply(tmp_path):
     h = tmp_path / "h.spice"
     h.write_text("* ss\n.param vdd=1.71\n")
-    assert delta.header_vdd(str(h)) == pytest.approx(1.71)
+    assert spicerun.header_vdd(str(h)) == pytest.approx(1.71)
     h.write_text("* ss\n.param vdd=1.71\n.param vdd=1.8\n")
     with pytest.raises(Exception):
-        delta.header_vdd(str(h))
+        spicerun.header_vdd(str(h))
     h.write_text("* ss\n.temp 125\n")
     with pytest.raises(Exception):
-        delta.header_vdd(str(h))
+        spicerun.header_vdd(str(h))
 
 
 LIB = """

@@ -331,15 +331,6 @@ def test_model_table_known_answer():
         lb.model_table([(1.8, lb.Table(d1=None, d2_fit=t.d2_fit, sub=t.sub))], 800e6, "tt", "x")
 
 
-def test_header_vdd(tmp_path):
-    h = tmp_path / "h.spice"
-    h.write_text("* ss\n.temp 125\n.param vdd = 1.80\n")
-    assert lb.header_vdd(str(h)) == 1.80
-    h.write_text("* ss\n.temp 125\n")
-    with pytest.raises(Exception):
-        lb.header_vdd(str(h))
-
-
 def synthetic_res(edges, extra=0.0):
     low = [abs(e.period - 1 / 600e6) < 1e-15 for e in edges]
     # 600 MHz taps: 0.5 ps a tap longer
