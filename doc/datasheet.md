@@ -115,7 +115,9 @@ Sign-off run, all three corners. The loop in two runs (architecture section 7, d
 F1 to F3), each figure naming its run, after the bench's own table (the line bench's one-process
 form at 800 MHz: 17 edges) and the detector's nominal offset delta (benches/delta.py: pd and both
 feeders, the reference feeder from the real rx through 50 Ω, the feedback feeder from the real
-spine's far leaf, the leaf's edge moved 1 ps a cycle over ±15 ps in one transient). The lock
+spine's far leaf with its four 100 fF leaves, the spine driven by a bench source with the fine
+line's output edge (a second rx through 50 Ω in its place moved the flip by 0.01 ps at tt), the
+leaf's edge moved 1 ps a cycle over ±15 ps in one transient). The lock
 code: the smallest N the line reaches at N·T − delta with the fine code nearest mid-range; the
 preset is two fine steps below it.
 
