@@ -40,17 +40,18 @@
 // trim_fail: a stride test that shows the crossing outside the fine range at c1, or at c0 after
 // its one move, ends the measurement at once: trim_fail rises at that slot, F_cal keeps the
 // register's value, and the codes return (step 4). trim_fail holds until a calibration ends
-// with a result (it is cleared there). Bound: every trial takes at most 10 walk updates (8 fine
-// moves of F_MAX from one end of the fine range to the other, one coarse move of 2 updates),
+// with a result (it is cleared there). Bound: every trial takes at most 9 walk updates (8 fine
+// moves of F_MAX from one end of the fine range to the other, one coarse move of one update),
 // 1 update for the sub-unit banks, 1 update for its target to be set, L_WAIT waits and 16
-// decisions: L_WAIT + 28. A stride test that fails ends it at the latest at the end of the 14th
+// decisions: L_WAIT + 27. A stride test that fails ends it at the latest at the end of the 14th
 // trial (2 stride trials at c0, 2 after its move, 8 approximation trials, 2 stride trials at
-// c1): trim_fail within 14 (L_WAIT + 28) updates of the start, 448 at L_WAIT = 4. A difference
-// below 2 (step 3) is found only after the last trial: trim_fail within 22 (L_WAIT + 28)
-// updates, 704 at L_WAIT = 4.
+// c1): trim_fail within 14 (L_WAIT + 27) updates of the start, 434 at L_WAIT = 4. A difference
+// below 2 (step 3) is found only after the last trial: trim_fail within 22 (L_WAIT + 27)
+// updates, 682 at L_WAIT = 4.
 // A calibration takes at most 22 trials (12 at c0 with its move, 10 at c1) and the return, at
-// most 8 fine moves, two coarse moves (c1 may lie two taps from the code left when c0 moved) and
-// the sub-unit update: 22 (L_WAIT + 28) + 13 + L_WAIT + 1 updates, 722 at L_WAIT = 4.
+// most 8 fine moves, two coarse moves of one update each (c1 may lie two taps from the code left
+// when c0 moved) and the sub-unit update: 22 (L_WAIT + 27) + 11 + L_WAIT + 1 updates, 698 at
+// L_WAIT = 4.
 //
 // Resolution (S3). Each crossing is found to a quarter step: with sub-unit banks of exactly a
 // half and a quarter of the step at the crossing, q / 4 lies within the quarter step below the
@@ -67,7 +68,7 @@ module dll_cal #(
   input  logic       clk_log,
   input  logic       rst_n,
   input  logic       slot,       // this clk_log edge is an update slot
-  input  logic       go,         // start at this slot (codes stand still, no move in progress)
+  input  logic       go,         // start at this slot (the codes stand still)
   input  logic [5:0] go_c,       // c0
   input  logic       go_cross,   // 1 after the search: end on the crossing (c0, f0)
   input  logic       active,     // the sequencer is in calibration (0 aborts)

@@ -9,51 +9,32 @@
 //   f + s > 63     : coarse + 1 and fine f + s - F_cal                (a carry)
 //   f + s < 0      : coarse - 1 and fine f + s + F_cal                (a borrow)
 // so that D(c + 1, f + s - F_cal) = D(c, f + s): the step in delay is s fine steps across the
-// boundary as inside it. At the ends of the range (c = 63 going up, c = 0 going down) the fine
-// code saturates at 63 or 0 and at_end reports it.
+// boundary as inside it (a carry from (c, 63) with s = +1 lands on (c + 1, 64 - F_cal), a borrow
+// from (c, 0) with s = -1 on (c - 1, F_cal - 1)). At the ends of the range (c = 63 going up,
+// c = 0 going down) the fine code saturates at 63 or 0 and at_end reports it.
 //
 // Kinds of update (architecture, section 3; design review D4, P2). Every update is exactly one
-// of: no change; a fine move of at most F_MAX codes with the coarse select unchanged; one update
-// of a coarse move of one tap (below) with the fine code unchanged; one update of a carry or a
-// borrow, whose net change in delay is 1-2 fine steps. Never mixed. dll_kind_chk asserts it in
-// simulation on every update.
+// of: no change; a fine move of at most F_MAX codes with the coarse select unchanged; a coarse
+// move of one tap with the fine code unchanged; a carry or a borrow, whose net change in delay
+// is 1-2 fine steps. Never mixed. dll_kind_chk asserts it in simulation on every update.
 //
-// Why a coarse change takes two updates. The coarse selects are one-hot, and code_reg moves a
-// select only make-before-break: it turns the new tap on before the old one off, each inside the
-// window where both taps are high. While two adjacent selects {c, c+1} are on, the tap tree
-// passes the OR of the two taps (its leaf gates hold unselected taps at the non-controlling
-// level), so its rising edge follows the earlier tap c and its falling edge the later tap c+1.
-// Hence:
-//   up,   c -> c+1 : update 1 sends two-hot {c, c+1} with the fine code unchanged (the rising
-//                    edge still follows tap c, so the delay the detector sees is unchanged);
-//                    update 2 sends one-hot {c+1}: with the fine code unchanged for a coarse
-//                    move, or with the fine code dropped by F_cal - s for a carry (the rising
-//                    edge moves to c+1 and the fine code changes in the same update, net +s).
-//   down, c -> c-1 : update 1 sends two-hot {c-1, c}: with the fine code unchanged for a coarse
-//                    move, or raised by F_cal + s for a borrow (the rising edge moves to c-1 and
-//                    the fine code changes in the same update, net s); update 2 drops c (the
-//                    rising edge is unchanged, the fine code too).
-// In both directions the code the detector sees changes once, in one update, and the other
-// update changes nothing on the rising edge. During the two-hot update the falling edge is one
-// coarse step late: each high phase of that update grows by Dc and each low phase shrinks by Dc
-// (design review D5: about 503 ps at ss, 800 MHz, against the 500 ps runt limit); architecture
-// section 5 has code_reg make and break a select inside one both-high window instead, which is
-// not built yet (code_reg still holds the two-hot state for the update). In either direction
-// the two-hot state is {c, c+1} with c the tap the rising edge follows, so
-// csel = onehot(c) | (two_hot ? onehot(c+1) : 0). A move in progress always completes at the
-// next update, whatever the controls say (busy = 1 meanwhile).
+// Coarse select. csel is one-hot at every update: onehot(c). A coarse move, a carry and a borrow
+// are each one update, in which the select moves from tap c to the adjacent tap and (for a carry
+// or a borrow) the fine code changes with it. code_reg makes the new select and breaks the old
+// one inside one window where both taps are high, and applies the fine code to the edge that
+// carries the coarse change (architecture, section 5: one capture, one edge), so one reference
+// edge sees the whole old code and the next the whole new one; no state lasts across updates,
+// and a move is never in progress between slots.
 //
 // Walks. With walk = 1 the codes go to (w_c, w_f): first the fine code, in moves of at most
-// F_MAX codes with the coarse select unchanged; then the coarse code, one tap per coarse move
-// (two updates) with the fine code unchanged. Jumping between far-apart taps is never
-// glitch-free (the window where both taps are high closes as they move apart), and a fine jump
-// of more than F_MAX codes moves one reference edge by more than the section 5 budget, so every
-// target (override, search, calibration trial, return, restart) is reached this way. The target
-// may change at any update; the walk follows it from the present codes. at_tgt = 1 when the
-// codes stand at (w_c, w_f) with no move in progress.
+// F_MAX codes with the coarse select unchanged; then the coarse code, one tap an update with the
+// fine code unchanged. Jumping between far-apart taps is never glitch-free (the window where both
+// taps are high closes as they move apart), and a fine jump of more than F_MAX codes moves one
+// reference edge by more than the section 5 budget, so every target (override, search,
+// calibration trial, return, restart) is reached this way. The target may change at any update;
+// the walk follows it from the present codes. at_tgt = 1 when the codes stand at (w_c, w_f).
 //
-// Priority at an update: completion of a move in progress, then a walk, then a tracking step,
-// else no change.
+// Priority at an update: a walk, then a tracking step, else no change.
 //
 // Timing. All outputs are registers that change only at an update slot edge (slot = 1 at that
 // clk_log edge); dll_ctrl spaces the slots so that codes then stay still through the upd cycle.
@@ -71,22 +52,19 @@ module dll_carry #(
   input  logic              step_en,   // a tracking step is to be applied at this slot
   input  logic signed [2:0] step,      // fine step, -2..+2
   input  logic [5:0]        fcal,      // fine steps per coarse step; values below 2 act as 2
-  output logic [63:0]       csel,      // coarse select, one-hot or adjacent two-hot
+  output logic [63:0]       csel,      // coarse select, one-hot
   output logic [5:0]        fcode,     // fine code
-  output logic [5:0]        coarse,    // tap the rising edge follows
-  output logic              busy,      // two-hot: a coarse move completes at the next slot
+  output logic [5:0]        coarse,    // tap the rising edge follows (the selected tap)
   output logic              at_end,    // code at an end of its range: (0, 0) or (63, 63)
-  output logic              at_tgt     // codes at (w_c, w_f), no move in progress
+  output logic              at_tgt     // codes at (w_c, w_f)
 );
 
   localparam logic signed [7:0] FMX = 8'(F_MAX);
 
-  logic [5:0]  c_q, f_q, fp_q;   // coarse, fine, fine to load at update 2 of an up move
-  logic        two_q, up_q;      // two-hot state and its direction
+  logic [5:0]  c_q, f_q;
   logic [63:0] sel_q;
 
-  logic [5:0]  c_d, f_d, fp_d;
-  logic        two_d, up_d;
+  logic [5:0]  c_d, f_d;
   logic [6:0]  fc;               // fcal, at least 2, widened
   logic signed [7:0] step_x;     // step, sign-extended
   logic signed [7:0] sum;        // f + step
@@ -112,49 +90,27 @@ module dll_carry #(
     else                f_w = w_f;
   end
 
-  function automatic logic [63:0] sel_of(input logic [5:0] c, input logic two);
-    sel_of = (64'd1 << c) | (two ? (64'd2 << c) : 64'd0);
-  endfunction
-
   always_comb begin
-    c_d   = c_q;
-    f_d   = f_q;
-    fp_d  = fp_q;
-    two_d = 1'b0;
-    up_d  = 1'b0;
-    if (two_q) begin
-      // update 2 of a move: up lands on c+1 with the pending fine code; down drops the old tap
-      if (up_q) begin
-        c_d = c_q + 6'd1;
-        f_d = fp_q;
-      end
-    end else if (walk) begin
-      if (f_q != w_f) begin
-        f_d   = f_w;
-      end else if (w_c > c_q) begin
-        two_d = 1'b1;
-        up_d  = 1'b1;
-        fp_d  = f_q;
-      end else if (w_c < c_q) begin
-        two_d = 1'b1;
-        c_d   = c_q - 6'd1;
-      end
+    c_d = c_q;
+    f_d = f_q;
+    if (walk) begin
+      if (f_q != w_f)     f_d = f_w;
+      else if (w_c > c_q) c_d = c_q + 6'd1;
+      else if (w_c < c_q) c_d = c_q - 6'd1;
     end else if (step_en) begin
       if (sum > 8'sd63) begin
         if (c_q != 6'd63) begin
-          two_d = 1'b1;
-          up_d  = 1'b1;
-          fp_d  = f_up;
+          c_d = c_q + 6'd1;
+          f_d = f_up;
         end else begin
-          f_d   = 6'd63;
+          f_d = 6'd63;
         end
       end else if (sum < 8'sd0) begin
         if (c_q != 6'd0) begin
-          two_d = 1'b1;
-          c_d   = c_q - 6'd1;
-          f_d   = f_dn;
+          c_d = c_q - 6'd1;
+          f_d = f_dn;
         end else begin
-          f_d   = 6'd0;
+          f_d = 6'd0;
         end
       end else begin
         f_d = f_in;
@@ -166,25 +122,18 @@ module dll_carry #(
     if (!rst_n) begin
       c_q   <= C_RST;
       f_q   <= F_RST;
-      fp_q  <= F_RST;
-      two_q <= 1'b0;
-      up_q  <= 1'b0;
       sel_q <= 64'd1 << C_RST;
     end else if (slot) begin
       c_q   <= c_d;
       f_q   <= f_d;
-      fp_q  <= fp_d;
-      two_q <= two_d;
-      up_q  <= up_d;
-      sel_q <= sel_of(c_d, two_d);
+      sel_q <= 64'd1 << c_d;
     end
   end
 
   assign csel   = sel_q;
   assign fcode  = f_q;
   assign coarse = c_q;
-  assign busy   = two_q;
   assign at_end = ((c_q == 6'd63) && (f_q == 6'd63)) || ((c_q == 6'd0) && (f_q == 6'd0));
-  assign at_tgt = !two_q && (c_q == w_c) && (f_q == w_f);
+  assign at_tgt = (c_q == w_c) && (f_q == w_f);
 
 endmodule

@@ -6,7 +6,7 @@
 //                      so the first working edge is the third clk_log rising edge after release
 //   dec                retimed detector decision (two-flop retimer on clk_log), 1 = leaf early
 //   addr, wdata, we, re, rdata   register port (map in dll_regs)
-//   csel[63:0]         coarse select, one-hot, adjacent two-hot for one update during a move
+//   csel[63:0]         coarse select, one-hot at every update
 //   fcode[5:0]         fine code
 //   fsub[1:0]          the fine line's calibration banks ([1] half unit, [0] quarter unit):
 //                      set only during a calibration's sub-step trials, 0 otherwise
@@ -34,14 +34,14 @@
 //   search          walk to (search code, 32)
 //   calibrate       walk to dll_cal's trial or return code
 //   acquire, track  dll_track's step, with carry or borrow
-//   idle, frozen, a failed search: no change (a coarse move in progress completes)
+//   idle, frozen, a failed search: no change
 // Every update is of one kind (dll_carry): a fine move of at most F_MAX = 8 codes, a coarse
-// move of one tap with the fine code unchanged, or a carry or borrow of net 1-2 fine steps.
+// move of one tap with the fine code unchanged, or a carry or borrow of net 1-2 fine steps,
+// each in one update with csel one-hot before and after it.
 // The calibration banks (fsub) change in an update of their own, with the coarse and fine codes
 // still: during a calibration once the codes stand at the trial code (the trial waits for both);
-// outside a calibration (one left early) they are cleared at the first update with no coarse
-// move in progress and FREEZE not in force (it holds them like the other codes), and that update
-// moves nothing else.
+// outside a calibration (one left early) they are cleared at the first update with FREEZE not in
+// force (it holds them like the other codes), and that update moves nothing else.
 //
 // Decision and latency. One decision is taken at each slot (the retimed decision present at that
 // edge). A code written at slot k is applied by code_reg in the second half of cycle k; the next
@@ -49,10 +49,10 @@
 // retimer's first flop takes that decision at slot k+1 when it has settled by then, its second
 // flop at slot k+2, and the decision the logic takes at slot k+3 is the first that reflects it:
 // in the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the loop has
-// L = 2 updates of delay (one more if the detector settles after slot k+1). A coarse move adds
-// one update in which no tracking decision is taken (update 2 of the move), and a carry up lands
-// its step on that second update. The transistor loop measured L = 2 at tt and ff and L = 3 at
-// ss (the detector settles after slot k+1 there), so the latency-bound parameters take the
+// L = 2 updates of delay (one more if the detector settles after slot k+1). A carry or a borrow
+// is one update like a fine move, so a decision is taken at every slot of tracking (but the one
+// where the calibration banks are cleared). The transistor loop measured L = 2 at tt and ff and
+// L = 3 at ss (the detector settles after slot k+1 there), so the latency-bound parameters take the
 // largest measured value, 3: the lock band of dll_lock is +-(L_LOCK + 1) with L_LOCK = 3 (a loop
 // with L = 3 dithers over +-3.5 steps, which a band of +-3 would never hold), and after a step
 // at K > 1 dll_track ignores L_GEAR = 3 decisions. The search and the calibration wait
@@ -137,7 +137,7 @@ module dll_ctrl #(
   logic              sub_set, sub_clr;
   // codes
   logic [5:0]        live_c, w_c, w_f;
-  logic              walk, busy, at_end, at_tgt;
+  logic              walk, at_end, at_tgt;
   // tracking
   logic              res, loss;
   logic signed [2:0] step;
@@ -152,7 +152,7 @@ module dll_ctrl #(
     .track_only(track_only), .ovr_c(ovr_c), .ovr_f(ovr_f), .fcal(fcal),
     .c_lo(c_lo), .c_hi(c_hi),
     .cal_we(cal_we), .cal_fcal(cal_fcal), .cal_f0(cal_f0), .cal_f1(cal_f1),
-    .live_c(live_c), .live_f(fcode), .live_s(fsub), .move(busy), .lock(lock), .lol(lol), .at_end(at_end),
+    .live_c(live_c), .live_f(fcode), .live_s(fsub), .lock(lock), .lol(lol), .at_end(at_end),
     .trim_fail(trim_fail), .search_fail(search_fail), .state(state)
   );
 
@@ -160,7 +160,7 @@ module dll_ctrl #(
     .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
     .en(en), .freeze(freeze), .ovr(ovr), .track_only(track_only), .cal_req(cal_req),
     .c_lo(c_lo), .c_hi(c_hi),
-    .dec(dec), .at_tgt(at_tgt), .busy(busy), .live_c(live_c), .lock(lock), .loss(loss),
+    .dec(dec), .at_tgt(at_tgt), .live_c(live_c), .lock(lock), .loss(loss),
     .cal_done(cal_done),
     .state(state), .srch_c(srch_c), .srch_walk(srch_walk), .search_fail(search_fail),
     .cal_go(cal_go), .cal_c0(cal_c0), .cal_cross(cal_cross), .cal_active(cal_active),
@@ -203,11 +203,10 @@ module dll_ctrl #(
 
   // calibration banks: in calibration they follow the trial once the codes stand at its code
   // (so that update changes nothing else); a calibration left early leaves them to be cleared
-  // at the first update with no coarse move in progress and not frozen, which then holds every
-  // other change: no walk, and no tracking decision (dll_track holds as during a coarse move,
-  // so dll_lock sees no step that was not applied)
+  // at the first update not frozen, which then holds every other change: no walk, and no
+  // tracking decision (dll_track holds, so dll_lock sees no step that was not applied)
   assign sub_set = (state == S_CAL) && cal_run && at_tgt && (fsub != cal_s);
-  assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !busy && !frz;
+  assign sub_clr = (state != S_CAL) && (fsub != 2'b00) && !frz;
   assign cal_at  = at_tgt && (fsub == cal_s);
   always_ff @(posedge clk_log or negedge rst_i) begin
     if (!rst_i)            fsub <= 2'b00;
@@ -219,14 +218,14 @@ module dll_ctrl #(
 
   dll_track #(.L_WAIT(L_GEAR)) u_track (
     .clk_log(clk_log), .rst_n(rst_i),
-    .slot(slot), .run(trk_run), .hold(busy || sub_clr), .geared(lock), .dec(dec), .ksel(ksel),
+    .slot(slot), .run(trk_run), .hold(sub_clr), .geared(lock), .dec(dec), .ksel(ksel),
     .res(res), .step(step)
   );
 
   dll_carry #(.C_RST(C_RST), .F_RST(F_RST), .F_MAX(F_MAX)) u_carry (
     .clk_log(clk_log), .rst_n(rst_i), .slot(slot),
     .walk(walk && !sub_clr), .w_c(w_c), .w_f(w_f), .step_en(res), .step(step), .fcal(fcal),
-    .csel(csel), .fcode(fcode), .coarse(live_c), .busy(busy), .at_end(at_end), .at_tgt(at_tgt)
+    .csel(csel), .fcode(fcode), .coarse(live_c), .at_end(at_end), .at_tgt(at_tgt)
   );
 
   dll_lock #(.L(L_LOCK)) u_lock (

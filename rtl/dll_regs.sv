@@ -21,9 +21,7 @@
 //                     [13:8] COARSE      coarse code override                       [C_RST]
 //   0x2 CODE      RO  [5:0]  FINE        live fine code
 //                     [7:6]  SUB         live calibration banks ([7] half, [6] quarter unit)
-//                     [13:8] COARSE      live coarse code (the tap the rising edge follows)
-//                     [15]   MOVE        two-hot select: a coarse move completes at the next
-//                                        update
+//                     [13:8] COARSE      live coarse code (the selected tap)
 //   0x3 FCAL      RW  [5:0]  F_CAL       fine steps per coarse step (carry point); a write
 //                                        overrides it, a calibration writes its result (a bus
 //                                        write in the same cycle wins); a value below 2 is
@@ -83,7 +81,6 @@ module dll_regs #(
   input  logic [5:0]  live_c,
   input  logic [5:0]  live_f,
   input  logic [1:0]  live_s,
-  input  logic        move,
   input  logic        lock,
   input  logic        lol,
   input  logic        at_end,
@@ -144,7 +141,7 @@ module dll_regs #(
     case (addr)
       A_CTRL:  rmux = {8'd0, track_only, 1'b0, ksel, 1'b0, ovr, freeze, en};
       A_OVR:   rmux = {2'd0, ovr_c, 2'd0, ovr_f};
-      A_CODE:  rmux = {move, 1'b0, live_c, live_s, live_f};
+      A_CODE:  rmux = {2'b00, live_c, live_s, live_f};
       A_FCAL:  rmux = {10'd0, fcal};
       A_STAT:  rmux = {5'd0, state, 2'd0, search_fail, trim_fail, at_end, lol_seen, lol, lock};
       A_SRCH:  rmux = {2'd0, c_hi, 2'd0, c_lo};

@@ -19,18 +19,18 @@
 //   restart   loss of lock (dll_lock) in acquire or track: back to search. A frozen loop
 //             never loses lock.
 // FREEZE (below OVR, above EN) holds the state, the codes and the flags wherever they are,
-// whatever EN is (EN set or cleared under FREEZE acts only when FREEZE clears); a coarse move in
-// progress still completes. Clearing FREEZE with EN set goes on from the held state: tracking
-// from acquire or track with the lock flag as it stood, a search or a calibration where it
-// stood, a start from idle; with EN clear, to idle. Priority OVR > FREEZE > EN: OVR aborts a
-// held search or calibration and clears the flags as from any state.
+// whatever EN is (EN set or cleared under FREEZE acts only when FREEZE clears). Clearing FREEZE
+// with EN set goes on from the held state: tracking from acquire or track with the lock flag as
+// it stood, a search or a calibration where it stood, a start from idle; with EN clear, to
+// idle. Priority OVR > FREEZE > EN: OVR aborts a held search or calibration and clears the
+// flags as from any state.
 //
 // Coarse search. The fine code is walked to 32 and the coarse code to C_LO, then stepped up one
-// tap at a time (each a coarse move with the fine code unchanged). At each code, after the codes
-// stand there, L_WAIT updates pass (L_WAIT >= the loop latency L: every decision counted
-// reflects the code), then the majority of the next 8 decisions is taken: early (1) when at
-// least 5 are ones, else late (0). The search stops at the first code whose majority is 0 where
-// the code below gave 1: the stable crossing (1 -> 0 as the delay grows; 0 -> 1 is the false
+// tap at a time (each a coarse move of one update with the fine code unchanged). At each code,
+// after the codes stand there, L_WAIT updates pass (L_WAIT >= the loop latency L: every decision
+// counted reflects the code), then the majority of the next 8 decisions is taken: early (1) when
+// at least 5 are ones, else late (0). The search stops at the first code whose majority is 0
+// where the code below gave 1: the stable crossing (1 -> 0 as the delay grows; 0 -> 1 is the false
 // point half a period away). When C_LO gives 0, the crossing lies below C_LO, and the search goes
 // on up through the false point to the next 1 -> 0. The code c found is accepted only if it
 // leaves C_HI taps above it (c + C_HI <= 63); the search stops as soon as no acceptable code is
@@ -39,9 +39,10 @@
 // (EN or OVR toggled) searches again and clears SEARCH_FAIL. With the crossing between c - 1 and
 // c at fine 32, the crossing at c lies between 32 - F and 32 (F fine steps a coarse step): inside
 // the fine range when F <= 32, which the calibration's stride test that follows checks.
-// Bound: the first slot, walking to (C_LO, 32) in at most 4 + 2 * 63 updates, then at most
-// 64 - C_LO - C_HI codes tested, each in 2 + L_WAIT + 8 updates (14 at L_WAIT = 4): 929 updates
-// with the reset values C_LO = 3, C_HI = 4.
+// Bound: the first slot, walking to (C_LO, 32) in at most 4 + 63 updates (four fine moves, one
+// update a coarse tap), then at most 64 - C_LO - C_HI codes tested, each in 1 + L_WAIT + 8
+// updates (a coarse move, the wait, the decisions; 13 at L_WAIT = 4): 809 updates with the reset
+// values C_LO = 3, C_HI = 4.
 module dll_seq #(
   parameter int L_WAIT = 4    // updates waited at each code before counting decisions
 ) (
@@ -59,7 +60,6 @@ module dll_seq #(
   // loop
   input  logic       dec,          // retimed detector decision, 1 = leaf early
   input  logic       at_tgt,       // codes stand at the walk target
-  input  logic       busy,         // a coarse move completes at the next slot
   input  logic [5:0] live_c,
   input  logic       lock,
   input  logic       loss,         // loss of lock at this slot (dll_lock)
@@ -110,7 +110,7 @@ module dll_seq #(
   assign judge     = slot & srch_walk & at_tgt & (cnt_q == CW'(L_WAIT + 7));
   assign top       = {1'b0, srch_c} + {1'b0, c_hi};
   assign found_ok  = judge & prev1_q & ~maj & (top <= 7'd63);
-  assign cal_start = slot & cal_pend_q & ~busy & in_trk & ~frz;
+  assign cal_start = slot & cal_pend_q & in_trk & ~frz;
 
   assign cal_go     = found_ok | cal_start;
   assign cal_c0     = found_ok ? srch_c : live_c;

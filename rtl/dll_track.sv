@@ -2,9 +2,9 @@
 // (architecture, section 3; design review S4, R7).
 //
 // One detector decision may be taken at each update slot (the clk_log edge at which the codes
-// may change): dec = 1 means the far leaf is early, add delay. No decision is taken while a
-// coarse move completes or the calibration banks are cleared (hold), or while tracking is not
-// running (run = 0; every counter clears).
+// may change): dec = 1 means the far leaf is early, add delay. No decision is taken at the slot
+// where dll_ctrl clears the calibration banks after a calibration left early (hold), or while
+// tracking is not running (run = 0; every counter clears).
 //
 // Gear. K = 1 until lock (geared = 0), then K = 1 << ksel (1, 2, 4, 8) from the register.
 //  K = 1: every decision taken is a step, + for 1, - for 0. The 2-code step: a run of
@@ -44,8 +44,7 @@ module dll_track #(
   input  logic              rst_n,   // asynchronous assert, released synchronously upstream
   input  logic              slot,    // this clk_log edge is an update slot
   input  logic              run,     // fine tracking (acquisition or track), not frozen
-  input  logic              hold,    // a coarse move completes (or the calibration banks clear)
-                                     // at this slot: no decision
+  input  logic              hold,    // the calibration banks clear at this slot: no decision
   input  logic              geared,  // lock: K from the register, else K = 1
   input  logic              dec,     // retimed detector decision, 1 = leaf early
   input  logic [1:0]        ksel,    // K = 1 << ksel after lock

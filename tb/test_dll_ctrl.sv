@@ -13,10 +13,13 @@
 //   reset    every output bit, during reset and after its release, is neither X nor Z; the codes
 //            out of reset; the register map's reset values
 //   regs     readback of every register, CAL reads 0, F_cal clamp, read-only registers, W1C
-//   kinds    the checker itself flags each kind of illegal update that it is shown
-//   walk     override walks, update by update (fine first, F_MAX = 8 a move, then one tap a
-//            coarse move with the fine code unchanged), D4's fine 63 -> 0 at one coarse code
-//   carry    carry up and borrow down at K = 1: the exact sequence of selects and fine codes
+//   kinds    the checker itself flags each kind of illegal update that it is shown, and takes
+//            a carry's F_cal as it stood before the update
+//   walk     override walks, update by update (fine first, F_MAX = 8 a move, then one tap an
+//            update with the fine code unchanged), D4's fine 63 -> 0 at one coarse code
+//   carry    carry up and borrow down at K = 1, with steps of 1 and of 2 and two values of
+//            F_cal: the exact sequence of one-hot selects and fine codes, each carry and borrow
+//            one update that lands on fine f + s -+ F_cal
 //   gear     dll_track alone: majority windows at K = 2, 4, 8, decisions ignored for L_WAIT
 //            after a step, K -> 1 when the next full window repeats the step's sign, a sign
 //            change restoring K, the 2-code step after 9 same-sign decisions at K = 1
@@ -47,13 +50,13 @@
 //            to idle; OVR wins over FREEZE
 //   upd      protocol monitor over the whole run (codes change only at clk_log rising edges,
 //            where upd falls; upd low in the first half of every cycle and high in the second,
-//            csel always one-hot or adjacent two-hot)
+//            csel one-hot at every update, coarse moves among the updates)
 //   cosim    dll_cosim from reset: the reset codes until the first slot (edge 3), tracking at K = 1
 //            from there with the stand-in line
 //
 // Stand-in line: positions in 1/Q fine steps (Q = 8). pos = c * fcq + f * Q + sub, with sub the
-// calibration banks (Q / 2 for the half unit, Q / 4 for the quarter unit), with c the lowest
-// selected tap (the tap the rising edge follows) and fcq = Q times the fine steps per coarse step
+// calibration banks (Q / 2 for the half unit, Q / 4 for the quarter unit), with c the selected
+// tap and fcq = Q times the fine steps per coarse step
 // (any value: fractional coarse steps, or longer than the fine span). code_reg is modelled as
 // taking the codes just after the falling edge (upd high, codes still), the detector on
 // e = pos - target (target odd, pos even: never equal): without a period (per = 0) dec = 1 while
@@ -122,7 +125,7 @@ module dll_proto_mon (
   input logic [1:0]  fsub,
   input logic        upd
 );
-  int   errors = 0, cycles = 0, changes = 0, twohot = 0;
+  int   errors = 0, cycles = 0, changes = 0, coarse = 0;
   time  t_edge = 0;
   logic have = 1'b0;
   logic [63:0] p_csel;
@@ -153,15 +156,15 @@ module dll_proto_mon (
         changed = (csel !== p_csel) || (fcode !== p_fcode) || (fsub !== p_fsub);
         cycles++;
         if (changed) changes++;
+        if (csel !== p_csel) coarse++;
         if (upd !== 1'b1) begin
           errors++;
           $display("  upd monitor: upd not high after a falling edge, %0t", $time);
         end
       end
-      if ($countones(csel) == 2 && (csel & (csel >> 1)) != 64'd0) twohot++;
-      else if (!($countones(csel) == 1)) begin
+      if ($countones(csel) != 1) begin
         errors++;
-        $display("  upd monitor: csel %h neither one-hot nor adjacent two-hot, %0t", csel, $time);
+        $display("  upd monitor: csel %h not one-hot, %0t", csel, $time);
       end
       p_csel  = csel;
       p_fcode = fcode;
@@ -176,7 +179,7 @@ module test_dll_ctrl;
   localparam int Q    = 8;       // stand-in: position units per fine step
   localparam int LL   = 2;       // loop latency of the stand-in with lx = 0, and the lock band's L
   localparam int LW   = 4;       // L_WAIT of the logic
-  localparam int CAL_BOUND = 14 * (LW + 28);   // dll_cal: trim_fail within this many updates
+  localparam int CAL_BOUND = 14 * (LW + 27);   // dll_cal: trim_fail within this many updates
 
   // register addresses and CTRL bits
   localparam logic [3:0]  A_CTRL = 4'h0, A_OVR = 4'h1, A_CODE = 4'h2, A_FCAL = 4'h3,
@@ -330,8 +333,9 @@ module test_dll_ctrl;
   // --------------------------------------------------------------- walks and carries
   logic [69:0] e[0:15];   // expected {csel, fcode}, update by update
 
-  function automatic logic [69:0] cd(input int c, input bit two, input int f);
-    cd = {(64'd1 << c) | (two ? (64'd2 << c) : 64'd0), 6'(f)};
+  // {csel, fcode} of the code (c, f): csel one-hot at c
+  function automatic logic [69:0] cd(input int c, input int f);
+    cd = {64'd1 << c, 6'(f)};
   endfunction
 
   // from the codes (c0, f0), after the action already started, compare the codes of the next n
@@ -348,9 +352,9 @@ module test_dll_ctrl;
     end
     ok = (k == n);
     for (int i = 0; i < n; i++) begin
-      $display("  %s update %0d: csel taps %0d%s fine %0d (expected taps %0d%s fine %0d)", name, i + 1,
-               low_tap(got[i][69:6]), ($countones(got[i][69:6]) == 2) ? "+1" : "", got[i][5:0],
-               low_tap(e[i][69:6]), ($countones(e[i][69:6]) == 2) ? "+1" : "", e[i][5:0]);
+      $display("  %s update %0d: csel tap %0d (%0d selected) fine %0d (expected tap %0d fine %0d)",
+               name, i + 1, low_tap(got[i][69:6]), $countones(got[i][69:6]), got[i][5:0],
+               low_tap(e[i][69:6]), e[i][5:0]);
       if (got[i] !== e[i]) ok = 0;
     end
     check(ok, $sformatf("%s: select and fine code sequence", name));
@@ -384,7 +388,7 @@ module test_dll_ctrl;
                             input int n_run, input bit need_move, input bit need_lock,
                             input bit band_known);
     int L, dev, dev0, settle, n_cross, maxdev, lo_seen, hi_seen, lock_at, lol_seen, sum;
-    int n_two;
+    int n_cm, c_prev;
     int devv[0:511];
     L = 2 + lx;
     use_line = 1'b0;
@@ -393,10 +397,11 @@ module test_dll_ctrl;
     use_line = 1'b1;
     repeat (lx + 3) next_upd();            // the stand-in's pipeline reflects the preset codes
     wr(A_CTRL, EN | TRK | (16'(ksel) << 4));
-    lock_at = -1; lol_seen = 0; n_two = 0;
+    lock_at = -1; lol_seen = 0; n_cm = 0; c_prev = low_tap(csel);
     for (int k = 0; k < n_run; k++) begin
       next_upd();
-      if ($countones(csel) == 2) n_two++;
+      if (low_tap(csel) != c_prev) n_cm++;
+      c_prev = low_tap(csel);
       devv[k] = dev_now();
       if (lock === 1'b1 && lock_at < 0) lock_at = k;
       if (lol === 1'b1) lol_seen = 1;
@@ -414,11 +419,11 @@ module test_dll_ctrl;
       if (devv[k] < 0) lo_seen = 1; else hi_seen = 1;
       if (iabs(devv[k]) > maxdev) maxdev = iabs(devv[k]);
     end
-    $display("  %s: L = %0d K = %0d start (%0d, %0d) %0.1f steps off, crossed at update %0d, inside +-(L+1) from update %0d, last 32 updates: dev max %0.1f, mean %0.2f steps, lock at update %0d, %0d two-hot updates",
+    $display("  %s: L = %0d K = %0d start (%0d, %0d) %0.1f steps off, crossed at update %0d, inside +-(L+1) from update %0d, last 32 updates: dev max %0.1f, mean %0.2f steps, lock at update %0d, %0d carries and borrows",
              name, L, 1 << ksel, c0, f0, dev0 / 8.0, n_cross, settle,
-             maxdev / 8.0, sum / 256.0, lock_at, n_two);
+             maxdev / 8.0, sum / 256.0, lock_at, n_cm);
     if (need_move)
-      check(n_two > 0, $sformatf("track %s: the dither crosses the coarse boundary", name));
+      check(n_cm > 0, $sformatf("track %s: the dither crosses the coarse boundary", name));
     check(n_cross > 0 && n_cross <= n_settle_max,
           $sformatf("track %s: crosses within %0d updates", name, n_settle_max));
     check(lo_seen && hi_seen, $sformatf("track %s: dithers on both sides of the crossing", name));
@@ -580,11 +585,36 @@ module test_dll_ctrl;
 
   dll_kind_chk u_kc (.clk_log(clk), .rst_n(kc_rst_n), .csel(kc_csel), .fcode(kc_f), .fsub(kc_s), .fcal(kc_fcal));
 
-  task automatic kc_upd(input int c, input bit two, input int f, input logic [1:0] sub = 2'b00);
+  // one update shown to the checker: csel one-hot at c, fine f, calibration banks sub, F_cal fc
+  // (the value standing after the update)
+  task automatic kc_upd(input int c, input int f, input logic [1:0] sub = 2'b00,
+                        input int fc = 23);
     @(posedge clk); #1;
-    kc_csel = (64'd1 << c) | (two ? (64'd2 << c) : 64'd0);
+    kc_csel = 64'd1 << c;
     kc_f = 6'(f);
     kc_s = sub;
+    kc_fcal = 6'(fc);
+  endtask
+
+  // one update with the select word sel, the fine code f, no banks, F_cal 23
+  task automatic kc_sel(input logic [63:0] sel, input int f);
+    @(posedge clk); #1;
+    kc_csel = sel;
+    kc_f = 6'(f);
+    kc_s = 2'b00;
+    kc_fcal = 6'd23;
+  endtask
+
+  // restart the checker (its reset) at the code (c, f), F_cal 23: the next update is compared
+  // with this one only
+  task automatic kc_at(input int c, input int f);
+    @(posedge clk); #1;
+    kc_rst_n = 1'b0;
+    kc_csel = 64'd1 << c;
+    kc_f = 6'(f);
+    kc_s = 2'b00;
+    kc_fcal = 6'd23;
+    #1 kc_rst_n = 1'b1;
   endtask
 
   task automatic kc_expect(input string what, input int b0, input int n_exp);
@@ -672,26 +702,43 @@ module test_dll_ctrl;
     begin
       int b;
       kc_rst_n = 1'b1;
-      kc_upd(10, 0, 32);
+      kc_upd(10, 32);
       b = u_kc.errors;
-      kc_upd(10, 0, 40); kc_upd(10, 0, 48); kc_upd(10, 0, 56); kc_upd(10, 0, 62);
-      kc_upd(10, 0, 63); kc_upd(10, 1, 63); kc_upd(11, 0, 41);
-      kc_upd(11, 0, 33); kc_upd(11, 0, 25); kc_upd(11, 0, 17); kc_upd(11, 0, 9); kc_upd(11, 0, 1);
-      kc_upd(11, 0, 0);  kc_upd(10, 1, 22); kc_upd(10, 0, 22);
-      kc_upd(10, 1, 22); kc_upd(11, 0, 22); kc_upd(10, 1, 22); kc_upd(10, 0, 22);
-      kc_upd(10, 0, 22, 2'b10); kc_upd(10, 0, 22, 2'b11); kc_upd(10, 0, 22, 2'b00);
-      kc_expect("legal updates (fine moves of 8, a carry, a borrow, coarse up and down, calibration banks alone)", b, 0);
-      b = u_kc.errors; kc_upd(10, 0, 23, 2'b10);                kc_expect("calibration banks changed with a fine move", b, 1);
-      b = u_kc.errors; kc_upd(10, 1, 23, 2'b00);                kc_expect("calibration banks changed with a coarse move", b, 1);
-      kc_upd(11, 0, 23);
-      b = u_kc.errors; kc_upd(10, 0, 31);                       kc_expect("a fine move of 9", b, 1);
-      b = u_kc.errors; kc_upd(10, 1, 32);                       kc_expect("a coarse move up mixed with a fine move", b, 1);
-      b = u_kc.errors; kc_upd(10, 1, 32);                       kc_expect("a two-hot select held for a second update", b, 1);
-      b = u_kc.errors; kc_upd(11, 0, 32); kc_upd(13, 0, 32);    kc_expect("a jump of two taps", b, 1);
-      b = u_kc.errors; kc_upd(12, 1, 30); kc_upd(12, 0, 30);    kc_expect("a coarse move down mixed with a fine move (net -25 steps)", b, 1);
-      b = u_kc.errors; kc_upd(12, 1, 30); kc_upd(13, 0, 10);    kc_expect("a carry of net 3 steps", b, 1);
-      b = u_kc.errors; kc_upd(12, 1, 29); kc_upd(12, 0, 30);    kc_expect("a borrow of net -4 steps, then a move down completed with a fine move", b, 2);
-      b = u_kc.errors; @(posedge clk); #1; kc_csel = 64'h5 << 3; kc_expect("a select neither one-hot nor adjacent two-hot", b, 1);
+      kc_upd(10, 40); kc_upd(10, 48); kc_upd(10, 56); kc_upd(10, 62);
+      kc_upd(10, 63); kc_upd(11, 41);                           // carry of +1 (F_cal 23)
+      kc_upd(11, 33); kc_upd(11, 25); kc_upd(11, 17); kc_upd(11, 9); kc_upd(11, 1);
+      kc_upd(11, 0);  kc_upd(10, 22);                           // borrow of -1
+      kc_upd(10, 30); kc_upd(10, 38); kc_upd(10, 46); kc_upd(10, 54); kc_upd(10, 62);
+      kc_upd(11, 41);                                           // carry of +2
+      kc_upd(11, 33); kc_upd(11, 25); kc_upd(11, 17); kc_upd(11, 9); kc_upd(11, 1);
+      kc_upd(10, 22);                                           // borrow of -2
+      kc_upd(11, 22); kc_upd(10, 22);                           // coarse up and down
+      kc_upd(10, 22, 2'b10); kc_upd(10, 22, 2'b11); kc_upd(10, 22, 2'b00);
+      // F_cal written at a carry's or a borrow's own update: it used the value before it
+      kc_upd(10, 30); kc_upd(10, 38); kc_upd(10, 46); kc_upd(10, 54); kc_upd(10, 62);
+      kc_upd(10, 63);
+      kc_upd(11, 41, 2'b00, 20);                                // +1 with 23 (-2 with 20)
+      kc_upd(11, 41, 2'b00, 20);
+      kc_upd(10, 60, 2'b00, 20);                                // -1 with 20
+      kc_upd(11, 41, 2'b00, 23);                                // +1 with 20 (+4 with 23)
+      kc_expect("legal updates (fine moves of 8, carries and borrows of 1 and 2 steps, coarse up and down, calibration banks alone, F_cal from before a carry)", b, 0);
+      b = u_kc.errors;
+      kc_at(10, 63); kc_upd(11, 42, 2'b00, 20); kc_upd(12, 13, 2'b00, 30);
+      kc_expect("a carry checked with the F_cal before it: net -9 with 20 (+1 with the 30 written with it)", b, 1);
+      b = u_kc.errors; kc_at(11, 23); kc_upd(11, 24, 2'b10);    kc_expect("calibration banks changed with a fine move", b, 1);
+      b = u_kc.errors; kc_at(11, 23); kc_upd(12, 23, 2'b10);    kc_expect("calibration banks changed with a coarse move", b, 1);
+      b = u_kc.errors; kc_at(11, 23); kc_upd(11, 32);           kc_expect("a fine move of 9", b, 1);
+      b = u_kc.errors; kc_at(11, 23); kc_upd(12, 33);           kc_expect("a coarse move up mixed with a fine move (net +33)", b, 1);
+      b = u_kc.errors; kc_at(11, 23); kc_upd(10, 30);           kc_expect("a coarse move down mixed with a fine move (net -16)", b, 1);
+      b = u_kc.errors; kc_at(11, 25); kc_sel(64'd3 << 11, 25);  kc_expect("a two-hot select", b, 1);
+      b = u_kc.errors; kc_at(11, 25); kc_upd(13, 25);           kc_expect("a jump of two taps", b, 1);
+      b = u_kc.errors; kc_at(11, 25); kc_upd(12, 25);           kc_expect("a coarse move up of one tap", b, 0);
+      b = u_kc.errors; kc_upd(13, 5);                           kc_expect("a carry of net +3 steps", b, 1);
+      b = u_kc.errors; kc_at(12, 5); kc_upd(11, 25);            kc_expect("a borrow of net -3 steps", b, 1);
+      b = u_kc.errors; kc_at(12, 5); kc_upd(11, 0);             kc_expect("a move down with the fine code down (net -28)", b, 1);
+      b = u_kc.errors; kc_at(11, 8); kc_sel(64'd0, 8);          kc_expect("no select", b, 1);
+      b = u_kc.errors; kc_at(11, 8); kc_sel(64'h5 << 3, 8);     kc_expect("a select of two taps apart", b, 1);
+      b = u_kc.errors; kc_at(11, 8); kc_sel('x, 8);             kc_expect("an unknown select", b, 1);
       kc_rst_n = 1'b0;
     end
 
@@ -699,17 +746,15 @@ module test_dll_ctrl;
     dec_force = 1'b0;
     use_line = 1'b0;
     preset(10, 32);
-    e[0] = cd(10, 0, 24); e[1] = cd(10, 0, 16); e[2] = cd(10, 0, 8);  e[3] = cd(10, 0, 5);
-    e[4] = cd(10, 1, 5);  e[5] = cd(11, 0, 5);  e[6] = cd(11, 1, 5);  e[7] = cd(12, 0, 5);
-    e[8] = cd(12, 1, 5);  e[9] = cd(13, 0, 5);
-    walk_case("walk (10, 32) -> (13, 5)", 10, 32, 13, 5, 10);
-    e[0] = cd(13, 0, 13); e[1] = cd(13, 0, 21); e[2] = cd(13, 0, 29); e[3] = cd(13, 0, 37);
-    e[4] = cd(13, 0, 40); e[5] = cd(12, 1, 40); e[6] = cd(12, 0, 40); e[7] = cd(11, 1, 40);
-    e[8] = cd(11, 0, 40);
-    walk_case("walk (13, 5) -> (11, 40)", 13, 5, 11, 40, 9);
-    e[0] = cd(11, 0, 48); e[1] = cd(11, 0, 56); e[2] = cd(11, 0, 63);
+    e[0] = cd(10, 24); e[1] = cd(10, 16); e[2] = cd(10, 8);  e[3] = cd(10, 5);
+    e[4] = cd(11, 5);  e[5] = cd(12, 5);  e[6] = cd(13, 5);
+    walk_case("walk (10, 32) -> (13, 5)", 10, 32, 13, 5, 7);
+    e[0] = cd(13, 13); e[1] = cd(13, 21); e[2] = cd(13, 29); e[3] = cd(13, 37);
+    e[4] = cd(13, 40); e[5] = cd(12, 40); e[6] = cd(11, 40);
+    walk_case("walk (13, 5) -> (11, 40)", 13, 5, 11, 40, 7);
+    e[0] = cd(11, 48); e[1] = cd(11, 56); e[2] = cd(11, 63);
     walk_case("walk (11, 40) -> (11, 63)", 11, 40, 11, 63, 3);
-    for (int i = 0; i < 8; i++) e[i] = cd(11, 0, (i == 7) ? 0 : 55 - 8 * i);
+    for (int i = 0; i < 8; i++) e[i] = cd(11, (i == 7) ? 0 : 55 - 8 * i);
     walk_case("walk fine 63 -> 0 at one coarse code (D4)", 11, 63, 11, 0, 8);
     begin
       int nw, ok;
@@ -717,28 +762,35 @@ module test_dll_ctrl;
       wr(A_OVR, 16'h3F3F);
       nw = 0; ok = 0;
       while (nw < 200 && !ok) begin next_upd(); nw++; ok = (low_tap(csel) == 63 && fcode == 6'd63 && $countones(csel) == 1); end
-      check(ok && nw == 8 + 2 * 52, $sformatf("walk (11, 0) -> (63, 63): %0d updates (8 fine + 2 x 52 coarse)", nw));
+      check(ok && nw == 8 + 52, $sformatf("walk (11, 0) -> (63, 63): %0d updates (8 fine + 52 coarse)", nw));
       wr(A_OVR, 16'h0000);
       nw = 0; ok = 0;
       while (nw < 200 && !ok) begin next_upd(); nw++; ok = (low_tap(csel) == 0 && fcode == 6'd0 && $countones(csel) == 1); end
-      check(ok && nw == 8 + 2 * 63, $sformatf("walk (63, 63) -> (0, 0): %0d updates (8 fine + 2 x 63 coarse)", nw));
+      check(ok && nw == 8 + 63, $sformatf("walk (63, 63) -> (0, 0): %0d updates (8 fine + 63 coarse)", nw));
     end
 
     // ---------------------------------------------------------------- carry and borrow at K = 1
-    e[0] = cd(10, 0, 63); e[1] = cd(10, 1, 63); e[2] = cd(11, 0, 41); e[3] = cd(11, 0, 42);
-    seq_case("carry up", 1'b1, 10, 62, 4);
-    e[0] = cd(10, 0, 0); e[1] = cd(9, 1, 22); e[2] = cd(9, 0, 22); e[3] = cd(9, 0, 21);
-    seq_case("borrow down", 1'b0, 10, 1, 4);
+    // each carry and borrow is one update, csel one-hot on both sides, fine f + s - F_cal or
+    // f + s + F_cal (dll_carry's rules)
+    e[0] = cd(10, 63); e[1] = cd(11, 41); e[2] = cd(11, 42);
+    seq_case("carry up: (10, 63) + 1 -> (11, 64 - 23)", 1'b1, 10, 62, 3);
+    e[0] = cd(10, 0); e[1] = cd(9, 22); e[2] = cd(9, 21);
+    seq_case("borrow down: (10, 0) - 1 -> (9, 23 - 1)", 1'b0, 10, 1, 3);
+    for (int i = 0; i < 9; i++) e[i] = cd(10, 53 + i);
+    e[9] = cd(10, 63); e[10] = cd(11, 42); e[11] = cd(11, 44);
+    seq_case("carry up of a 2-code step: (10, 63) + 2 -> (11, 65 - 23)", 1'b1, 10, 52, 12);
+    for (int i = 0; i < 9; i++) e[i] = cd(10, 10 - i);
+    e[9] = cd(10, 0); e[10] = cd(9, 21); e[11] = cd(9, 19);
+    seq_case("borrow down of a 2-code step: (10, 0) - 2 -> (9, 23 - 2)", 1'b0, 10, 11, 12);
     wr(A_FCAL, 16'd20);
-    e[0] = cd(10, 1, 63); e[1] = cd(11, 0, 44); e[2] = cd(11, 0, 45);
-    seq_case("carry up, F_cal 20", 1'b1, 10, 63, 3);
-    e[0] = cd(9, 1, 19); e[1] = cd(9, 0, 19); e[2] = cd(9, 0, 18);
-    seq_case("borrow down, F_cal 20", 1'b0, 10, 0, 3);
+    e[0] = cd(11, 44); e[1] = cd(11, 45);
+    seq_case("carry up, F_cal 20: (10, 63) + 1 -> (11, 64 - 20)", 1'b1, 10, 63, 2);
+    e[0] = cd(9, 19); e[1] = cd(9, 18);
+    seq_case("borrow down, F_cal 20: (10, 0) - 1 -> (9, 20 - 1)", 1'b0, 10, 0, 2);
     wr(A_FCAL, 16'd23);
     // 2-code step: from (10, 40), decisions 1: nine steps of 1, then steps of 2
-    e[0] = cd(10, 0, 41); e[1] = cd(10, 0, 42); e[2] = cd(10, 0, 43); e[3] = cd(10, 0, 44);
-    e[4] = cd(10, 0, 45); e[5] = cd(10, 0, 46); e[6] = cd(10, 0, 47); e[7] = cd(10, 0, 48);
-    e[8] = cd(10, 0, 49); e[9] = cd(10, 0, 51); e[10] = cd(10, 0, 53);
+    for (int i = 0; i < 9; i++) e[i] = cd(10, 41 + i);
+    e[9] = cd(10, 51); e[10] = cd(10, 53);
     seq_case("2-code step after 9 same-sign decisions", 1'b1, 10, 40, 11);
 
     // ---------------------------------------------------------------- gear (dll_track alone)
@@ -851,8 +903,8 @@ module test_dll_ctrl;
       $display("  search fail: after %0d updates, codes (%0d, %0d), STATUS 0x%04h", n, c_hold, f_hold, r);
       check(r[5] && r[10:8] == 3'd1 && !moved && c_hold == 63 - 4 && f_hold == 32,
             "search: crossing above 63 - C_HI: SEARCH_FAIL, state holds in search, codes still at (59, 32)");
-      check(n <= 1 + 4 + 2 * 63 + (64 - 3 - 4) * (2 + LW + 8),
-            $sformatf("search: failure within the search's bound, %0d updates (%0d)", 1 + 4 + 2 * 63 + (64 - 3 - 4) * (2 + LW + 8), n));
+      check(n <= 1 + 4 + 63 + (64 - 3 - 4) * (1 + LW + 8),
+            $sformatf("search: failure within the search's bound, %0d updates (%0d)", 1 + 4 + 63 + (64 - 3 - 4) * (1 + LW + 8), n));
       wr(A_CTRL, OVR);
       rd(A_STAT, r);
       check(r[5] && r[10:8] == 3'd5, $sformatf("search: SEARCH_FAIL stays readable under override: STATUS 0x%04h", r));
@@ -995,8 +1047,8 @@ module test_dll_ctrl;
         next_upd();
         if (lol === 1'b1) n = k + 1;
       end
-      check(n >= 48 && n <= 52 && int'(dut.state) == 1,
-            $sformatf("lol: 9 steps of 1 and 40 same-sign 2-code steps (about 51 updates with carries: %0d), restart to search", n));
+      check(n == 49 && int'(dut.state) == 1,
+            $sformatf("lol: 9 steps of 1 and 40 same-sign 2-code steps, a carry one update like any step (49 updates: %0d), restart to search", n));
       wr(A_CTRL, OVR);
     end
     begin
@@ -1108,34 +1160,47 @@ module test_dll_ctrl;
       repeat (30) next_upd();
       check(low_tap(csel) == 5 && fcode == 6'd32 && int'(dut.state) == 5 && lock === 1'b0,
             "freeze: OVR over FREEZE: the codes walk to OVR_CODE, flags clear");
-      // EN cleared in a calibration at the update where a coarse move starts with a sub-unit
-      // bank on, FREEZE written in the next cycle (back to back): the banks' clear waits for the
-      // move, and then FREEZE holds them with the other codes; they clear once FREEZE does
+      // EN cleared in a calibration at the update where a coarse move is made with a sub-unit
+      // bank on, FREEZE written in the next cycle (back to back): the move is one update with
+      // the banks as they stood, the banks clear at the next update, in an update of their own
+      // (FREEZE takes effect only after it), and FREEZE then holds the codes in idle
       reset_dut();
       set_line(23 * Q, (14 * 23 + 40) * Q + 1, 416 * Q, 0);
       use_line = 1'b1;
       wait_state(2, 2000, n);
       for (k = 0; k < 2000; k++) begin
         @(negedge clk); #1;
-        if (fsub != 2'b00 && !dut.busy && dut.walk && fcode == dut.w_f && dut.w_c != dut.live_c) break;
+        if (fsub != 2'b00 && dut.walk && fcode == dut.w_f && dut.w_c != dut.live_c) break;
       end
-      addr = A_CTRL; wdata = 16'd2 << 4; we = 1'b1;
-      @(negedge clk); wdata = FRZ | (16'd2 << 4);
-      @(negedge clk); we = 1'b0;
-      next_upd();
-      hold_for(20, 0, s0, f0, sb0, moved);
-      check(n >= 0 && k < 2000 && sb0 != 2'b00 && $countones(s0) == 1 && !moved,
-            "freeze: set the cycle after EN cleared a calibration in a coarse move: codes and banks hold in idle");
+      begin
+        logic [63:0] sb, s1, s2; logic [5:0] fb, f1, f2; logic [1:0] b1, b2;
+        sb = csel; fb = fcode;
+        addr = A_CTRL; wdata = 16'd2 << 4; we = 1'b1;
+        @(negedge clk); #1;
+        s1 = csel; f1 = fcode; b1 = fsub;
+        wdata = FRZ | (16'd2 << 4);
+        @(negedge clk); #1;
+        we = 1'b0;
+        s2 = csel; f2 = fcode; b2 = fsub;
+        hold_for(20, 0, s0, f0, sb0, moved);
+        $display("  freeze: EN cleared at a coarse move with banks %b: tap %0d -> %0d fine %0d -> %0d, then banks %b, held at tap %0d fine %0d banks %b",
+                 b1, low_tap(sb), low_tap(s1), fb, f1, b2, low_tap(s0), f0, sb0);
+        check(n >= 0 && k < 2000 && b1 != 2'b00 && $countones(s1) == 1 && f1 == fb &&
+              iabs(low_tap(s1) - low_tap(sb)) == 1 && b2 == 2'b00 && s2 === s1 && f2 === f1 &&
+              s0 === s1 && f0 === f1 && sb0 == 2'b00 && !moved,
+              "freeze: EN cleared a calibration at a coarse move with a bank on: the move in one update, the banks cleared in the next on their own, then FREEZE holds codes and banks in idle");
+      end
       wr(A_CTRL, 16'd2 << 4);
       next_upd();
       check(fsub == 2'b00 && csel === s0 && fcode === f0 && int'(dut.state) == 0,
-            "freeze: cleared with EN clear, the banks clear in an update of their own");
+            "freeze: cleared with EN clear, codes and banks hold in idle");
       wr(A_CTRL, OVR);
     end
 
     // ---------------------------------------------------------------- kinds over the run
-    $display("  kind check: %0d updates, %0d coarse moves, %0d flags", dut.u_chk.updates, dut.u_chk.moves, dut.u_chk.errors);
-    check(dut.u_chk.updates > 10000 && dut.u_chk.moves > 500,
+    $display("  kind check: %0d updates, %0d coarse moves (%0d carries and borrows), %0d flags",
+             dut.u_chk.updates, dut.u_chk.moves, dut.u_chk.carries, dut.u_chk.errors);
+    check(dut.u_chk.updates > 10000 && dut.u_chk.moves > 500 && dut.u_chk.carries > 10,
           "kinds: every update of the run checked (walks, search, calibrations, tracking, carries)");
     if (dut.u_chk.errors != 0) begin
       $display("FAIL kinds: %0d updates of the logic break the kind rule (each counted as a failure)", dut.u_chk.errors);
@@ -1143,10 +1208,10 @@ module test_dll_ctrl;
     end else check(1'b1, "kinds: no update of the logic breaks the kind rule");
 
     // ---------------------------------------------------------------- upd protocol
-    $display("  upd monitor: %0d cycles, %0d code changes, %0d two-hot cycles, %0d errors",
-             mon.cycles, mon.changes, mon.twohot, mon.errors);
-    check(mon.errors == 0 && mon.cycles > 1000 && mon.changes > 100 && mon.twohot > 10,
-          "upd: codes never change while upd is high, cadence and select pattern kept");
+    $display("  upd monitor: %0d cycles, %0d code changes, %0d select changes, %0d errors",
+             mon.cycles, mon.changes, mon.coarse, mon.errors);
+    check(mon.errors == 0 && mon.cycles > 1000 && mon.changes > 100 && mon.coarse > 100,
+          "upd: codes never change while upd is high, cadence kept, csel one-hot at every update through the coarse moves");
 
     // ---------------------------------------------------------------- cosim wrapper
     wait (cos_done);

@@ -188,20 +188,23 @@ def test_f_cal_true_straight_lines():
 
 
 # ---------------------------------------------------------------- update kinds
-def sel(c, two=False):
-    return (1 << c) | ((2 << c) if two else 0)
+def sel(c):
+    return 1 << c
+
+
+TWO = (1 << 10) | (1 << 11)     # two adjacent taps: never a select at an update
 
 
 @pytest.mark.parametrize("before,after,kind", [
     ((sel(10), 30), (sel(10), 30), "none"),
     ((sel(10), 30), (sel(10), 38), "fine"),
     ((sel(10), 30), (sel(10), 22), "fine"),
-    ((sel(10), 30), (sel(10, True), 30), "select"),
-    ((sel(10, True), 30), (sel(11), 30), "coarse"),
-    ((sel(10), 30), (sel(9, True), 30), "coarse"),
-    ((sel(10, True), 63), (sel(11), 42), "carry"),     # +1 with F_cal 22
-    ((sel(10), 0), (sel(9, True), 21), "borrow"),      # -1
-    ((sel(10, True), 62), (sel(11), 42), "carry"),     # +2
+    ((sel(10), 30), (sel(11), 30), "coarse"),
+    ((sel(10), 30), (sel(9), 30), "coarse"),
+    ((sel(10), 63), (sel(11), 42), "carry"),     # +1 with F_cal 22, in one update
+    ((sel(10), 0), (sel(9), 21), "borrow"),      # -1
+    ((sel(10), 62), (sel(11), 42), "carry"),     # +2
+    ((sel(10), 1), (sel(9), 21), "borrow"),      # -2
     ((sel(10), 30, 0), (sel(10), 30, 2), "sub"),       # calibration banks alone
     ((sel(10), 30, 3), (sel(10), 30, 0), "sub"),
 ])
@@ -213,24 +216,35 @@ def test_update_kinds_legal(before, after, kind):
     ((sel(10), 30), (sel(10), 39)),                 # fine move of 9
     ((sel(10), 63), (sel(10), 0)),                  # design review D4
     ((sel(10), 30), (sel(12), 30)),                 # coarse jump
-    ((sel(10), 30), (sel(10, True), 31)),           # select change with a fine move
-    ((sel(10), 30), (sel(9, True), 22)),            # coarse -1 with fine -8 (P2)
-    ((sel(10, True), 63), (sel(11), 39)),           # carry of net -2: wrong sign
-    ((sel(10, True), 63), (sel(11), 45)),           # carry of net +4
+    ((sel(10), 30), (TWO, 30)),                     # two-hot select (make before break)
+    ((TWO, 30), (sel(11), 30)),                     # ... and its break
+    ((sel(10), 63), (TWO, 63)),                     # a carry's first half
+    ((sel(10), 30), (sel(9), 22)),                  # coarse -1 with fine -8 (P2)
+    ((sel(10), 30), (sel(11), 31)),                 # coarse +1 with fine +1
+    ((sel(10), 63), (sel(11), 39)),                 # carry of net -2: wrong sign
+    ((sel(10), 63), (sel(11), 45)),                 # carry of net +4
+    ((sel(10), 0), (sel(9), 24)),                   # borrow of net +2: wrong sign
     ((sel(10), 30), ((1 << 10) | (1 << 12), 30)),   # two taps apart
     ((sel(10), 30), (0, 30)),                       # no tap
     ((sel(10), 30, 0), (sel(10), 31, 2)),           # calibration banks with a fine move
-    ((sel(10), 30, 2), (sel(10, True), 30, 0)),     # calibration banks with a select change
+    ((sel(10), 30, 2), (sel(11), 30, 0)),           # calibration banks with a coarse move
 ])
 def test_update_kinds_illegal(before, after):
     ok, why = updates.update_kind(before, after, (22, None))
     assert not ok and why
 
 
+def test_one_hot():
+    assert updates.one_hot(sel(0)) and updates.one_hot(sel(63))
+    assert not updates.one_hot(0) and not updates.one_hot(TWO)
+    assert not updates.one_hot((1 << 3) | (1 << 60))
+
+
 def test_carry_uses_either_f_cal():
     # the F_cal just polled or the one before: a carry of net +1 with 22 is legal, with 30 not
-    assert updates.update_kind((sel(10, True), 63), (sel(11), 42), (30, 22))[0]
-    assert not updates.update_kind((sel(10, True), 63), (sel(11), 42), (30, None))[0]
+    assert updates.update_kind((sel(10), 63), (sel(11), 42), (30, 22))[0]
+    assert updates.update_kind((sel(10), 63), (sel(11), 42), (22, 30))[0]
+    assert not updates.update_kind((sel(10), 63), (sel(11), 42), (30, None))[0]
 
 
 # ---------------------------------------------------------------- typed-in tables

@@ -7,22 +7,22 @@ Rules
   - clk_log is driven at f_ref / 8 (one update per clk_log cycle). The harness acts once per
     cycle, at the falling edge, inside the half cycle where code_reg applies the codes written at
     the rising edge before (dll_ctrl's header). There it
-      reads csel, fcode and fsub: c = the lowest selected tap (the tap the rising edge follows;
-        a two-hot select {c, c+1} is half of a coarse move), f = fcode, s = fsub (the fine
-        line's calibration banks);
+      reads csel, fcode and fsub: c = the selected tap (csel is one-hot at every update), f =
+        fcode, s = fsub (the fine line's calibration banks);
       takes V = supply(t), D = table.delay(c, f, V, s), the detector's decision on the skew, and
         drives dec with the decision on the codes of L = 2 updates before (model/loop.py), so that
         the decision on the code written at slot k reaches the logic at slot k + 3;
       drives the register port for the next rising edge: a write or read that a case asked
         for, else a poll that reads STATUS and FCAL in turn (rdata is latched at the rising edge
         and read at the next falling edge, so polled values lag by up to two updates).
-  - Every update is checked for its kind (architecture, section 3, dll_carry; design review D4,
-    P2): no change; a select change that leaves the rising edge's tap and the fine code alone
-    (half of a coarse move); a coarse tap with the fine code unchanged; a fine move of at most
-    F_MAX codes with the selects unchanged; a change of the calibration banks alone; or a carry (c + 1, fine down) or borrow (c - 1, fine
-    up) whose net change, with the logic's F_cal, is 1 or 2 fine steps in the direction of the
-    coarse move. Selects must be one-hot or adjacent two-hot. Anything else is counted as a
-    violation with its update. (The upd protocol is the Icarus bench's, tb/test_dll_ctrl.sv.)
+  - Every update is checked for its kind (architecture, sections 3 and 5, dll_carry; design
+    review D4, P2; updates.py): no change; a coarse move of one tap with the fine code unchanged;
+    a fine move of at most F_MAX codes with the select unchanged; a change of the calibration
+    banks alone; or a carry (c + 1, fine down) or borrow (c - 1, fine up) in one update, whose
+    net change, with the logic's F_cal, is 1 or 2 fine steps in the direction of the coarse
+    move. The select must be one-hot at every update (samples where it is not are listed apart
+    as well). Anything else is counted as a violation with its update. (The upd protocol is the
+    Icarus bench's, tb/test_dll_ctrl.sv.)
   - Skew figures use N from the code where lock rose (model/loop.py), before that the nearest
     reference edge.
 
@@ -32,7 +32,7 @@ gear; bits that a register block without them lacks read 0):
                [5:4] KSEL, K after lock = 1 << KSEL (reset 2) [6] CAL write 1 starts a calibration
                [7] TRACK_ONLY start straight in fine tracking from the present codes
   0x1 OVR_CODE [5:0] fine [13:8] coarse     0x2 CODE RO [5:0] fine [7:6] calibration banks
-                                            [13:8] coarse [15] MOVE
+                                            [13:8] coarse
   0x3 FCAL     [5:0] F_cal                  0x5 SEARCH [5:0] C_LO [13:8] C_HI
   0x4 STATUS   [0] LOCK [1] LOL [2] LOL_SEEN (W1C) [3] AT_END [4] TRIM_FAIL [5] SEARCH_FAIL
                [10:8] STATE (0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override)
@@ -49,7 +49,7 @@ from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import loop as mloop
-from updates import F_MAX, low_tap, update_kind
+from updates import F_MAX, low_tap, one_hot, update_kind
 
 # register map
 CTRL, OVR_CODE, CODE, FCAL, STATUS, SEARCH, CALRES = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6
@@ -60,7 +60,7 @@ LOCK_B, LOL_B, LOL_SEEN_B, AT_END_B, TRIM_FAIL_B, SEARCH_FAIL_B = (1 << i for i 
 
 POLL = (STATUS, FCAL)
 
-Sample = collections.namedtuple("Sample", "k t_us c two f v d_ps e_ps n dec lock lol sub")
+Sample = collections.namedtuple("Sample", "k t_us c sel f v d_ps e_ps n dec lock lol sub")
 
 
 def ctrl(*bits, ksel=KSEL_RST):
@@ -122,6 +122,7 @@ class Bench:
         self._set_freq(f_mhz)
         self.samples = []
         self.kind_errors = []
+        self.not_one_hot = []     # samples k whose select is not one-hot
         self.kinds = collections.Counter()
         self.lock_rises, self.lock_falls, self.lol_rises = [], [], []
         self.states = []          # (k, STATE) each time the polled STATE changes
@@ -218,7 +219,8 @@ class Bench:
                 self.fcal_prev, self.fcal = self.fcal, val & 63
             self._reading = None
         c = low_tap(m)
-        two = m != (m & -m)
+        if not one_hot(m):
+            self.not_one_hot.append(k)
         v = self.supply(t_us)
         dps = self.table.delay(c, f, v, sub)
         n_near = mloop.nearest_n(dps, self.t_ps, self.table.offset_ps)
@@ -236,7 +238,7 @@ class Bench:
         self._lock, self._lol = lock, lol
         n = self.n_ref if self.n_ref is not None else n_near
         e = mloop.skew(dps, n, self.t_ps, self.table.offset_ps)
-        self.samples.append(Sample(k, t_us, c, two, f, v, dps, e, n, pd, lock, lol, sub))
+        self.samples.append(Sample(k, t_us, c, m, f, v, dps, e, n, pd, lock, lol, sub))
         if self._prev is not None:
             ok, kind = update_kind(self._prev, (m, f, sub), (self.fcal, self.fcal_prev))
             self.kinds[kind if ok else "illegal"] += 1
@@ -314,9 +316,9 @@ class Bench:
             fs += max(-F_MAX, min(F_MAX, f - fs))
             targets.append((c, fs))
         for tc, tf in targets:
-            if (self.last.c, self.last.two, self.last.f) != (tc, False, tf):
+            if (self.last.sel, self.last.f) != (1 << tc, tf):
                 await self.write(OVR_CODE, (tc << 8) | tf)
-                got = await self.until(lambda b: (b.last.c, b.last.two, b.last.f) == (tc, False, tf),
+                got = await self.until(lambda b: (b.last.sel, b.last.f) == (1 << tc, tf),
                                        max_updates)
                 if got is None:
                     return False

@@ -9,7 +9,8 @@ at 600 MHz use those 800 MHz tables: that run measured the coarse steps at 600 M
 0.34 ps of its 800 MHz ones at tt and 0.24 ps at ss, the fine span within 0.5 ps at tt and 3.4 %
 shorter at ss (271.3 against 280.9 ps). Limits are counts of updates.
 
-Every case also checks the kind of every update (harness.py) and fails on any illegal one.
+Every case also checks the kind of every update (harness.py, updates.py) and that csel is
+one-hot at every update, and fails on any illegal update.
 
 lock_reset_600, lock_reset_800 (tt): reset, then the logic's own path with no register write.
   Lock rises within LOCK_MAX updates; STATE passes search, calibrate, acquire, track in that
@@ -38,6 +39,14 @@ slew_k1, slew_k4 (tt, 800 MHz; D6): from presets 30 fine steps early and 30 late
   KSEL 0 and 2 (the logic runs K = 1 until lock whatever KSEL says, so the two differ only after
   lock; a slew at K = 4 without lock is the Icarus bench's, on dll_lock alone): lock stays low at every update before the skew first crosses zero, is high after
   the crossing within SLEW_MAX updates, and the skew then stays in the band for 32 updates.
+carry_borrow (tt, 800 MHz; architecture, sections 3 and 5): F_cal written off the table's
+  value by +3, so that the landing codes are the logic's rule and not the table's. From a preset
+  at fine 56 on the coarse code below the lock point's (every code there early), tracking at
+  K = 1 steps up by one fine code a decision; the first coarse change is a carry from
+  (c, 63) to (c + 1, 64 - F_cal) in one update, with csel one-hot on both sides. From a preset
+  at fine 7 on the coarse code above the lock point's (every code there late), the first coarse
+  change is a borrow from (c, 0) to (c - 1, F_cal - 1) in one update. After each the loop locks
+  within PRESET_LOCK_MAX updates.
 override_walks (tt, 800 MHz; D4, P2): override walks from the reset code: fine 32 -> 63, fine
   63 -> 0, coarse 8 -> 12 with fine 0 -> 40, coarse 12 -> 9 with fine 40 -> 5, and the same
   target again; each arrives within WALK_MAX updates and stays, with every update of a legal kind
@@ -134,6 +143,9 @@ def logic_case(fn):
 def kinds_ok(b, chk, what="every update of a legal kind"):
     errs = b.kind_errors
     first = "; ".join(f"update {k}: {t}" for k, t in errs[:3])
+    hot = b.not_one_hot
+    chk(not hot, f"csel one-hot at every update ({len(hot)} not"
+                 f"{', first at update ' + str(hot[0]) if hot else ''})")
     return chk(not errs, f"{what} ({len(errs)} illegal{': ' + first if errs else ''})")
 
 
@@ -446,6 +458,59 @@ async def slew_k4(dut, chk):
     return await _slew(dut, chk, 2)
 
 
+async def _first_coarse_change(b, max_updates):
+    """Step until the selected tap changes: (sample before, sample after), or None."""
+    for _ in range(max_updates):
+        await b.step()
+        s0, s1 = b.samples[-2], b.samples[-1]
+        if s1.c != s0.c:
+            return s0, s1
+    return None
+
+
+@logic_case
+async def carry_borrow(dut, chk):
+    table = _table("tt.json")
+    b = Bench(dut, table, 800.0)
+    await b.start()
+    n, c, f = h.lock_code(table, 800.0)
+    d_lock = n * b.t_ps - table.offset_ps
+    fc = int(round(true_fcal(table, n, b.t_ps, c, int(round(f))))) + 3
+    # the coarse code whose fine range lies wholly early of the lock point, with the next one
+    # reaching it; and the one wholly late of it, with the one below reaching it
+    c_up = max(x for x in range(63) if table.delay(x, 63) < d_lock <= table.delay(x + 1, 63))
+    c_dn = min(x for x in range(1, 64) if table.delay(x - 1, 0) <= d_lock < table.delay(x, 0))
+    notes = []
+    for name, pc, pf, want in (("carry", c_up, 56, (c_up + 1, 64 - fc)),
+                               ("borrow", c_dn, 7, (c_dn - 1, fc - 1))):
+        ok = await b.preset(pc, pf, ksel=0)
+        chk(ok, f"{name}: preset walk to ({pc}, {pf}) arrives")
+        await b.write(h.FCAL, fc)
+        k0 = len(b.samples)
+        await b.track(0)
+        got = await _first_coarse_change(b, 2 * WALK_MAX)
+        if not chk(got is not None, f"{name}: the coarse code changes within {2 * WALK_MAX} "
+                                    f"updates of tracking from ({pc}, {pf})"):
+            continue
+        s0, s1 = got
+        edge = (pc, 63) if name == "carry" else (pc, 0)
+        chk((s0.c, s0.f) == edge and (s1.c, s1.f) == want and s0.sel == 1 << s0.c
+            and s1.sel == 1 << s1.c,
+            f"{name}: one update from {edge} to {want} (F_cal {fc}), csel one-hot on both "
+            f"sides (got ({s0.c}, {s0.f}) -> ({s1.c}, {s1.f}), selects {s0.sel:#x} -> "
+            f"{s1.sel:#x})")
+        moved = [x for x in b.samples[k0:-1] if (x.c, x.f) != (pc, pf)]
+        walk = list(range(pf + 1, 64)) if name == "carry" else list(range(pf - 1, -1, -1))
+        chk(all(x.c == pc for x in moved) and [x.f for x in moved] == walk,
+            f"{name}: one fine code a decision up to the boundary (fine codes "
+            f"{[x.f for x in moved]}, expected {walk})")
+        lk = await b.until(lambda x: x.last.lock == 1, PRESET_LOCK_MAX)
+        chk(lk is not None, f"{name}: lock within {PRESET_LOCK_MAX} updates of the {name}")
+        notes.append(f"{name} ({s0.c}, {s0.f}) -> ({s1.c}, {s1.f})")
+    kinds_ok(b, chk)
+    return f"F_cal {fc}: " + ", ".join(notes)
+
+
 @logic_case
 async def override_walks(dut, chk):
     table = _table("tt.json")
@@ -460,10 +525,9 @@ async def override_walks(dut, chk):
             first = False
         k0 = len(b.samples)
         n_err = len(b.kind_errors)
-        got = await b.until(lambda x: x.last.c == c and not x.last.two and x.last.f == f,
-                            WALK_MAX)
+        got = await b.until(lambda x: x.last.sel == 1 << c and x.last.f == f, WALK_MAX)
         await b.step(4)
-        stays = all(s.c == c and not s.two and s.f == f for s in b.samples[-4:])
+        stays = all(s.sel == 1 << c and s.f == f for s in b.samples[-4:])
         walked = b.samples[k0:]
         chk(got is not None and stays, f"walk to ({c}, {f}) arrives within {WALK_MAX} updates "
                                        f"({got}) and stays")
@@ -521,10 +585,10 @@ async def lol_restart(dut, chk):
 
 
 async def _hold_frozen(b, chk, word, name, f_mhz=None, since=None):
-    """Write CTRL = word (FREEZE set), move the reference to f_mhz (when given) and, after one
-    update for a coarse move in progress to complete, watch FREEZE_HOLD updates: every decision
-    1 (the leaf early), lock high and lol low, STATE track at every poll, and the codes (with the
-    calibration banks) unchanged from the sample `since` (default: the first one watched).
+    """Write CTRL = word (FREEZE set), move the reference to f_mhz (when given), let one update
+    pass and watch FREEZE_HOLD updates: every decision 1 (the leaf early), lock high and lol low,
+    STATE track at every poll, and the codes (with the calibration banks) unchanged from the
+    sample `since` (default: the update before the first one watched, the first under FREEZE).
     Returns (since, the sample of the held codes)."""
     await b.write(h.CTRL, word)
     if f_mhz is not None:
@@ -535,13 +599,13 @@ async def _hold_frozen(b, chk, word, name, f_mhz=None, since=None):
     for _ in range(FREEZE_HOLD):
         await b.step()
         sts.append(b.state())
-    since = k0 if since is None else since
+    since = k0 - 1 if since is None else since
     s0 = b.samples[since]
     win = b.samples[k0:]
     held = b.samples[since:]
     chk(all(s.dec == 1 for s in win), f"{name}: every decision 1 while frozen "
                                       f"(skew {win[0].e_ps:.0f} ps)")
-    chk(all((s.c, s.two, s.f, s.sub) == (s0.c, s0.two, s0.f, s0.sub) for s in held),
+    chk(all((s.sel, s.f, s.sub) == (s0.sel, s0.f, s0.sub) for s in held),
         f"{name}: codes hold at ({s0.c}, {s0.f}) for {len(held)} updates while frozen")
     chk(all(s.lock == 1 and s.lol == 0 for s in win), f"{name}: lock holds and lol stays low "
                                                       f"while frozen")

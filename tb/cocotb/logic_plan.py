@@ -13,6 +13,7 @@ CASES = [
     "supply_ramp_ss",
     "slew_k1",
     "slew_k4",
+    "carry_borrow",
     "override_walks",
     "lol_restart",
     "freeze",

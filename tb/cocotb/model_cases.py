@@ -220,7 +220,7 @@ async def cal_phases(dut):
         q0, q1 = res & 255, (res >> 8) & 255
         start = b.samples[k0 - 3]
         target = start.n * b.t_ps - table.offset_ps
-        visited = sorted({s.c for s in win if not s.two})
+        visited = sorted({s.c for s in win})
         c0 = _crossing_code(table, visited, q0, target)
         c1 = _crossing_code(table, visited, q1, target)
         tag = f"_p{p}"
