@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing
+	plots clean settle-tt settle-check-tt settle-timing cellbench
 
 all: test
 
@@ -56,6 +56,17 @@ settle-check-tt: deps $(SETTLE_CONFIG)
 # (about 10 CPU-minutes each): the figures that benches/settle.py keeps in CODE_REG
 settle-timing: deps $(SETTLE_CONFIG)
 	for c in tt ss ff; do $(SIGNOFF) sim $(SETTLE_CONFIG) settle_timing --corner $$c || exit 1; done
+
+# code_reg's cell bench (benches/cellbench.py): the whole core with bench sources on code_reg's
+# inputs, sixteen updates at four phases each, every corner (about 25 CPU-minutes each): the
+# figures in code_reg's header
+CELL_CONFIG := build/cellbench.toml
+$(CELL_CONFIG): benches/cellbench.py
+	mkdir -p build
+	$(PYTHON) benches/cellbench.py config > $@
+
+cellbench: deps $(CELL_CONFIG)
+	for c in tt ss ff; do $(SIGNOFF) sim $(CELL_CONFIG) cell --corner $$c || exit 1; done
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

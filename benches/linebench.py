@@ -306,11 +306,13 @@ def run_deck(title, edges, header=None, step=None):
     # a select that the plan never sets is tied low (its leaf gate then passes nothing, as under
     # a kit buf_2 holding it low, and the run carries 6 MOSFETs fewer for each)
     sels = " ".join(f"sel{c}" if c in visited else "vss" for c in range(NCOARSE))
+    # the tap tree's level-1 nodes, which code_reg's pair captures load
+    level1 = spicerun.bus("h1_", NCOARSE // 2) + " " + spicerun.bus("b1_", NCOARSE // 2)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-                 f"{taps} {sels} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
+                 f"{taps} {sels} {level1} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
     fd = " ".join(f"fb{b}_d" for b in LOAD_BANKS)
     fb = " ".join(f"fb{b}" for b in LOAD_BANKS)
-    lines.append(f"Xcr {taps} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
+    lines.append(f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
     # bench digital: bridges at vdd/2, flops and gates of 1 ps
     dly = f"{DIGITAL_DELAY:.1e}"
     lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "

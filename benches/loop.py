@@ -281,6 +281,10 @@ def main():
     print(f"trun_n = {r['n']}")
     print(f"trun_cycles = {cycles}")
     print(f"trun_odd_edges = {len(r['odd_edges'])}")
+    print(f"# far-leaf phases from the first launched edge: shortest {r['phase_min_t']:.3f} T; "
+          f"shorter than {trun.SHORT_PHASE:.2f} T: {r['short_phases']}")
+    print(f"trun_phase_min_t = {r['phase_min_t']:.4f}")
+    print(f"trun_short_phases = {r['short_phases']}")
     print(f"trun_disturbed_decisions = {len(r['disturbed'])}")
     print(f"preset_skew_ps = {r['preset_skew'] * 1e12:.2f}")
     if r["flip"] is None:

@@ -79,6 +79,20 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def phases(rises, falls, t_from):
+    """Durations of the high and low phases of a clock from its first edge at or after t_from:
+    each phase bounded by two consecutive edges, rises and falls alternating. Fails on two
+    edges of one kind in a row or fewer than four edges."""
+    ed = sorted([(float(x), 1) for x in rises if x >= t_from] +
+                [(float(x), 0) for x in falls if x >= t_from])
+    if len(ed) < 4:
+        raise MeasureError(f"phases: {len(ed)} edges after {t_from:.4e}, too few")
+    for (a, ka), (_, kb) in zip(ed, ed[1:]):
+        if ka == kb:
+            raise MeasureError(f"phases: two {'rises' if ka else 'falls'} in a row at {a:.4e}")
+    return np.array([b - a for (a, _), (b, _) in zip(ed, ed[1:])])
+
+
 def paired_delays(in_edges, out_edges):
     """Delay of the k-th output edge after the k-th input edge, pairing by index.
 

@@ -36,9 +36,9 @@ tree of commit 9925fab with the transistor divider, development run: 0.03-0.05 p
 0.28-0.33 at the preset's, the line's output within 0.001 ps), so a gate of 0.2 ps holds only the
 check against fixed delays at tt.
 
-code_reg's timing (its header): upd reaches code_reg's flops, which sample it on tap0's fall; the
-update pulse follows; node 4's fine cells take the code on the first rise of their clock ck4 after
-the pulse rose, so the edge after that one carries it. The constants of that chain and the fine
+code_reg's timing (its header): upd reaches code_reg, whose request rises; the selected tap pair's
+capture takes it on the first rise of the pair's level-1 tree node (h1) after that, so the edge
+after that one is the first with the whole new code. The constants of that chain and the fine
 line's output edge (CODE_REG) were measured on the whole core on transistors, one update on bench
 sources (timing_deck, `settle.py timing`, once per corner; the runs are named at CODE_REG). Every
 settling run prints the margins of its captures, and reads the loop latency L from its own
@@ -72,6 +72,7 @@ import sys
 
 import numpy as np
 
+import cellbench
 import linebench as lb
 import measure
 import spicerun
@@ -84,7 +85,7 @@ STEP_FRAC = 200            # largest time step T/200 (kit notes)
 COSIM_DELAY = 20e-12       # d_cosim's output delay here: more than one time step, as d_cosim needs
 LOOP_COSIM_DELAY = 50e-12  # the transistor loop's d_cosim delay on the code lines (benches/loop.py)
 DAC_RISE = 50e-12          # ... and its dac_bridge's edge
-LEAD = 300e-12             # an edge's code is read this long before node 4's clock rises
+LEAD = 300e-12             # an edge's code is read this long before its pair's h1 rises
 CLK_AT = 1.0e-9            # the source's first edge starts here, after the operating point
 CAL_CYCLES = 10            # the short run that measures R0 and OUT
 CAL_FROM = 3               # edges before this one are not used (they follow a long low phase)
@@ -160,8 +161,8 @@ def line_params(period, r0, out, timing, n):
     the far leaf, which sets the logic's reset release (reset_release)."""
     upd = LOOP_COSIM_DELAY + DAC_RISE / 2 + timing["upd"]
     return {"T_REF": fs(period), "R0": fs(r0), "RST": fs(reset_release(r0, n, period)),
-            "OUT": fs(out), "LEAD": fs(LEAD), "UPD": fs(upd), "TB0": fs(timing["tb0"]),
-            "UPDP": fs(timing["updp"]), "CK4": fs(timing["ck4"])}
+            "OUT": fs(out), "LEAD": fs(LEAD), "UPD": fs(upd), "REQ": fs(timing["req"]),
+            "H1": fs(timing["h1"])}
 
 
 def reset_release(r0, n, period):
@@ -191,10 +192,10 @@ def compile_line(run_dir, name, c0, f0, mode, params):
 
 
 def read_line_log(path):
-    """dll_settle's log: edges [n, r, c, f, s, leaf], updates [t, c, f, s, first, setup, ahead,
-    behind], decisions [t, dec], sensed rx edges [t]; times in s. Fails on a missing file, a line
+    """dll_settle's log: edges [n, r, c, f, s, leaf], updates [t, c, f, s, first, ahead, behind],
+    decisions [t, dec], sensed rx edges [t]; times in s. Fails on a missing file, a line
     of another form, or no edge."""
-    want = {"E": 6, "U": 8, "D": 2, "R": 1}
+    want = {"E": 6, "U": 7, "D": 2, "R": 1}
     rows = {k: [] for k in want}
     try:
         with open(path) as fh:
@@ -214,7 +215,7 @@ def read_line_log(path):
     if not rows["E"]:
         raise measure.MeasureError(f"{path}: no edge logged")
     log = {k: np.array(rows[k], dtype=float).reshape(-1, want[k]) for k in want}
-    for k, cols in (("E", (1, 5)), ("U", (0, 5, 6, 7)), ("D", (0,)), ("R", (0,))):
+    for k, cols in (("E", (1, 5)), ("U", (0, 5, 6)), ("D", (0,)), ("R", (0,))):
         for col in cols:
             log[k][:, col] *= 1e-15
     return {"edges": log["E"], "updates": log["U"], "decisions": log["D"],
@@ -566,8 +567,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
         "latency_run": lat, "latency_votes": agree, "cycles": cyc, "skew": skew, "code": fine,
         "updates": upd[:, 2].astype(int), "decisions": log["decisions"][:, 1].astype(int),
         "errors": err, "cal_dev": cal_dev, "r0": r0, "out": out,
-        "margins": {"setup": float(upd[:, 5].min()), "hold": float(period - upd[:, 5].max()),
-                    "ahead": float(upd[:, 6].min()), "behind": float(upd[:, 7].min())},
+        "margins": {"ahead": float(upd[:, 5].min()), "behind": float(upd[:, 6].min())},
         "retimer": retimer_margins(d, vdd, arrival),
         "first_slot": float((slots[first_slot] - arrival) / period),
         "cpu_cal_s": cpu_cal, "cpu_run_s": cpu_run, "cpu_s": cpu_cal + cpu_run})
@@ -587,51 +587,51 @@ class LatencyError(measure.MeasureError):
 
 # ---- code_reg's update timing on transistors (on request: `settle.py timing`) -----------------
 
-TIMING_C = 20          # coarse code of the timing deck
+TIMING_C = 20          # coarse code of the timing deck (pair 10: its level-1 node h1_10)
 TIMING_F = (30, 31)    # fine code before and after its measured update (bit 0 only: node 4)
-TIMING_UPD = [(0.3, 3.3), (4.3, 7.3), (8.3, 14.0)]   # upd_in high, periods from the first edge
-TIMING_CODE_AT = 7.8   # the fine code changes here (upd low), periods from the first edge
+TIMING_UPD = [(1.3, 4.3), (5.3, 8.3), (9.3, 14.0)]   # upd_in high, periods from the first edge
+TIMING_CODE_AT = 8.8   # the fine code changes here (upd low), periods from the first edge
+TIMING_RESET = 1.0     # rstn_in low until here, periods from the first edge (code_reg reset)
 TIMING_END = 15.5      # periods from the first edge
 TIMING_CELLS = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd",
                 "div8", "retimer"]
-TIMING_PROBES = ["rx", "leaf", "fine_out", "upd_in", "upd", "tap0", "tb0", "updp", "ck1", "ck4",
-                 "fb0", "clk_log"]   # tap0, ck1, fb0, clk_log: written for inspection only
+TIMING_PROBES = ["rx", "leaf", "fine_out", "upd_in", "upd", "req", "h1", "clk_log"]
 
 
 def timing_deck(freq=FREQ):
-    """The whole core (dll_core) with bench sources on its code inputs: coarse TIMING_C, fine
-    TIMING_F[0], three updates (the first clears code_reg's power-up state, the second loads the
-    fine banks, the third takes fine TIMING_F[1]), with the line bench's 30 ps ramps on the upd
-    and code lines. Probes what code_reg's update timing and the fine line's output edge are made
-    of."""
+    """The whole core (dll_core) with bench sources on its code inputs: from reset at coarse
+    TIMING_C, fine TIMING_F[0], three updates, the third taking fine TIMING_F[1], with 30 ps ramps
+    on the upd, code and reset lines (cellbench.pwl). Probes what code_reg's update timing and the
+    fine line's output edge are made of."""
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1 / freq
-    first = lb.SETTLE + period / 4 + lb.RISE / 2        # the first source edge, 50 %
+    first = cellbench.START + period / 4 + lb.RISE / 2      # the first source edge, 50 %
     t_end = first + TIMING_END * period
     lines = [spicerun.preamble("code_reg update timing, whole core", ["spice/dll_core.spice"])]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {lb.SETTLE + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
-                 f"{period / 2 - lb.RISE:.6e} {period:.6e})")
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {cellbench.START + period / 4:.6e} {lb.RISE:.3e} "
+                 f"{lb.RISE:.3e} {period / 2 - lb.RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     for i in range(64):
         lines.append(f"Vc{i} csel{i}_in 0 {vdd if i == TIMING_C else 0}")
     f0, f1 = TIMING_F
     for b in range(6):
         pts = [(0.0, (f0 >> b) & 1), (first + TIMING_CODE_AT * period, (f1 >> b) & 1)]
-        lines.append(f"Vf{b} fc{b}_in 0 PWL({lb._pwl(pts, vdd)})")
+        lines.append(f"Vf{b} fc{b}_in 0 PWL({cellbench.pwl(pts, vdd)})")
     lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0")
     pts = [(0.0, 0)]
     for a, b in TIMING_UPD:
         pts += [(first + a * period, 1), (first + b * period, 0)]
-    lines.append(f"Vupd upd_in 0 PWL({lb._pwl(pts, vdd)})")
+    lines.append(f"Vupd upd_in 0 PWL({cellbench.pwl(pts, vdd)})")
+    lines.append(f"Vrst rstn_in 0 PWL({cellbench.pwl([(0.0, 0), (first + TIMING_RESET * period, 1)], vdd)})")
     csel = " ".join(f"csel{i}_in" for i in range(64))
     fc = " ".join(f"fc{i}_in" for i in range(6))
-    lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in dec_o clk_log rx_out leaf0 leaf1 leaf2 "
-                 "leaf3 vpwr vss dll_core")
-    probes = ("v(rx_out) v(leaf3) v(xcore.fine_out) v(upd_in) v(xcore.upd) v(xcore.tap0) "
-              "v(xcore.xcr.tb0) v(xcore.xcr.updp) v(xcore.ck1) v(xcore.ck4) v(xcore.fb0) v(clk_log)")
+    lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
+                 "leaf1 leaf2 leaf3 vpwr vss dll_core")
+    probes = ("v(rx_out) v(leaf3) v(xcore.fine_out) v(upd_in) v(xcore.upd) v(xcore.xcr.req) "
+              f"v(xcore.h1_{TIMING_C // 2}) v(clk_log)")
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
     lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e} uic")
@@ -640,16 +640,15 @@ def timing_deck(freq=FREQ):
     return "\n".join(lines)
 
 
-
 def timing_measure(path, vdd, freq=FREQ):
-    """code_reg's and the fine line's timing (CODE_REG's entries) from the timing
-    deck's waveforms, each the mean over the edges after the start-up (the first update clears
-    code_reg's power-up state, so updp is taken at the third); also the first edge that carried
-    the third update's code against the rule of tb/dll_settle.sv. Returns (timing, check)."""
+    """code_reg's and the fine line's timing (CODE_REG's entries) from the timing deck's
+    waveforms, each the mean over the updates or the median over the edges after the start-up;
+    also the first edge that carried the third update's code against the rule of
+    tb/dll_settle.sv. Returns (timing, check)."""
     period = 1 / freq
     d = measure.read_wrdata(path, TIMING_PROBES)
     t = d["time"]
-    start = lb.SETTLE
+    start = cellbench.START
 
     def edges(name, kind="rise", level=0.5):
         x = measure.crossings(t, d[name], vdd * level, kind)
@@ -662,11 +661,12 @@ def timing_measure(path, vdd, freq=FREQ):
             raise measure.MeasureError("timing deck: an edge has none before it")
         return p[-1]
 
-    rx, leaf, tb0, updp, ck4 = (edges(k) for k in ("rx", "leaf", "tb0", "updp", "ck4"))
-    upd_in, upd = edges("upd_in"), edges("upd")
-    if upd_in.size != len(TIMING_UPD) or upd.size != upd_in.size or updp.size != upd_in.size:
-        raise measure.MeasureError(f"timing deck: {upd_in.size} / {upd.size} / {updp.size} upd, "
-                                   f"buffered upd and updp rises, {len(TIMING_UPD)} expected")
+    rx, leaf, h1 = (edges(k) for k in ("rx", "leaf", "h1"))
+    upd_in, upd, req = edges("upd_in"), edges("upd"), edges("req")
+    n = len(TIMING_UPD)
+    if upd_in.size != n or upd.size != n or req.size != n:
+        raise measure.MeasureError(f"timing deck: {upd_in.size} / {upd.size} / {req.size} upd, "
+                                   f"buffered upd and request rises, {n} expected")
     rise20 = lambda name: edges(name, "rise", 0.2)   # noqa: E731
     rise80 = lambda name: edges(name, "rise", 0.8)   # noqa: E731
 
@@ -676,19 +676,19 @@ def timing_measure(path, vdd, freq=FREQ):
         b = np.array([rise80(name)[rise80(name) > x][0] for x in a[:-1]])
         return float(np.mean(b - a[:-1]))
 
+    late = leaf[leaf > rx[0] + 2 * period]
     timing = {
         "upd": float(np.mean(upd - upd_in)),
-        "tb0": float(np.mean([x - before(rx, x) for x in tb0[tb0 > rx[0]]])),
-        "updp": float(updp[-1] - before(tb0, updp[-1])),
-        "ck4": float(np.median([x - before(ck4, x) for x in leaf[2:]])),
+        "req": float(np.mean(req - upd)),
+        "h1": float(np.median([x - before(h1, x) for x in late])),
         "edge": edge_2080("fine_out")}
-    # the rule: the first ck4 rise after updp's takes the code; the next edge carries it
-    take = ck4[ck4 > updp[-1]][0]
+    # the rule: the first h1 rise after the request's takes the code; the next edge carries it
+    take = h1[h1 > req[-1]][0]
     lt, skew = measure.wrap_skew(rx, leaf, period)
     jump = np.nonzero(np.abs(np.diff(skew)) > 1e-12)[0]
-    check = {"take_after_updp": float(take - updp[-1]),
-             "previous_before_updp": float(updp[-1] - before(ck4, updp[-1])),
-             "rule_leaf": float(take + timing["ck4"] + period),
+    check = {"take_after_req": float(take - req[-1]),
+             "previous_before_req": float(req[-1] - before(h1, req[-1])),
+             "rule_leaf": float(take + timing["h1"] + period),
              "seen_leaf": float(lt[jump[-1] + 1]) if jump.size else None}
     return timing, check
 
@@ -765,8 +765,7 @@ def print_run(res, prefix=""):
           f"ps (the spine from the bridge's vdd/2 crossing {spine * 1e12:.2f} ps), its edges within "
           f"{res['cal_dev'] * 1e12:.3f} ps of both")
     m = res["margins"]
-    print(f"# code_reg captures: upd before tb0 >= {m['setup'] * 1e12:.0f} ps (after the previous "
-          f">= {m['hold'] * 1e12:.0f}), ck4 after updp >= {m['ahead'] * 1e12:.0f} ps (the one "
+    print(f"# code_reg captures: h1 after the request >= {m['ahead'] * 1e12:.0f} ps (the one "
           f"before it >= {m['behind'] * 1e12:.0f} ps before)")
     print(f"# retimer's first flop: samples the detector >= {res['retimer'] * 1e12:.0f} ps after "
           "its output changed")
@@ -840,8 +839,8 @@ def main():
         timing, check = timing_measure(os.path.join(e["SIGNOFF_DIR"], "timing.dat"), vdd)
         for k, v in timing.items():
             print(f"{k}_ps = {v * 1e12:.2f}")
-        print(f"# rule: ck4 rises {check['take_after_updp'] * 1e12:.0f} ps after updp (the one "
-              f"before {check['previous_before_updp'] * 1e12:.0f} ps before); first far-leaf edge "
+        print(f"# rule: h1 rises {check['take_after_req'] * 1e12:.0f} ps after the request (the one "
+              f"before {check['previous_before_req'] * 1e12:.0f} ps before); first far-leaf edge "
               f"with the new code by the rule {check['rule_leaf'] * 1e9:.4f} ns, seen "
               + ("none" if check["seen_leaf"] is None else f"{check['seen_leaf'] * 1e9:.4f} ns"))
         print(f"cpu_s = {cpu:.1f}")

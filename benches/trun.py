@@ -3,16 +3,19 @@
 The whole core on transistors (dll_core: every analog block, code_reg and the code-line buffers)
 with the logic's RTL in Icarus under ngspice's d_cosim (tb/dll_cosim.sv), 800 MHz through 50 ohm
 with 60 ps edges. The logic comes out of reset at the preset (its reset codes C0/F0 are the
-preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and
-code_reg's latches start at the same code (.ic on every latch's two nodes): the preset codes and
-voltages of the specification's check, in place of the reset code that code_reg does not take yet
-(design review D9, E5; code_reg's header). So the line carries the preset from the first
-reference edge, and the logic's first slot (the third clk_log edge after the reset's release,
-its two-flop synchroniser) already decides on the preset's skew.
+preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and code_reg
+takes the same code under the logic's reset (design review D9, E5: code_reg's header), so the line
+carries the preset from the first reference edge, and the logic's first slot (the third clk_log
+edge after the reset's release, its two-flop synchroniser) already decides on the preset's skew.
 
-Start: the reference clock runs from the start of the transient (no settle with the clock held
-low: the line settles from zero within its first few periods, long before the first slot, and the
-run saves that time); rst_n is released before the first clk_log edge.
+Start: the transient starts from zero (uic) and the reference clock runs from the start (no settle
+with the clock held low: the line settles from zero within its first few periods, long before the
+first slot, and the run saves that time). rst_n is high for the first RESET_BLIP, so that Icarus
+sees an input event at once (d_cosim holds the logic's outputs at 0 until the first one) and the
+logic's asynchronous reset puts its reset code on the code lines within about 0.2 ns; code_reg
+follows them while rst_n is low; rst_n is released at RESET_RELEASE, before the first clk_log edge.
+From the first far-leaf edge that a reference edge launched, the run counts far-leaf phases (high
+and low) shorter than 0.40 T (design review D9: a row of the project's own, 0).
 
 The run lasts until a code that a decision of this run chose has reached the far leaf and the
 decisions have shown both signs: from the preset two fine steps short, the first decision 0 comes
@@ -49,7 +52,11 @@ import measure
 import spicerun
 
 RISE = 60e-12            # source edge, as the line benches
-RESET_RELEASE = 0.5e-9   # rst_n high before the first clk_log edge (the clock starts at T/4)
+RESET_BLIP = 10e-12      # rst_n high at the start: the logic's first input event
+RESET_RELEASE = 1.0e-9   # rst_n high before the first clk_log edge (the clock starts at T/4): the
+                         # logic's reset code stands on code_reg's inputs from about 0.2 ns and
+                         # code_reg's reset devices (0.42 um) write it well before
+SHORT_PHASE = 0.40       # a far-leaf phase shorter than this share of T counts as short
 START_SKIP = 8           # periods left out of the power average (the line settling from zero)
 FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's first slot: the
                         # first clk_log edge after the divider starts from zero (about 5 cycles at
@@ -58,28 +65,6 @@ FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's
 MAX_FLIP_ERA = 3        # the first code at or past the detector's flip is at most the preset + 3
                         # (the preset is two steps short of the table's lock code, rounded)
 FLIP_BAND = 0.3e-12      # eras this close to the detector's flip point may be answered either way
-
-
-def ic_lines(c, f, sub=0, inst="xcore"):
-    """.ic lines that start code_reg at coarse c (one-hot select) and fine code f (banks).
-
-    Node names: code_reg's select latches (sel<i> in dll_core, sb<i> inside code_reg) and its
-    fine bank latches (q/qb pairs, spice/code_reg.spice)."""
-    if not 0 <= c <= 63 or not 0 <= f <= 63 or not 0 <= sub <= 3:
-        raise ValueError(f"code ({c}, {f}, {sub}) out of range")
-    v = "{vdd}"
-    out = []
-    for i in range(64):
-        on = i == c
-        out.append(f".ic v({inst}.sel{i})={v if on else 0} v({inst}.xcr.sb{i})={0 if on else v}")
-    bits = {"5a": (f >> 5) & 1, "5b": (f >> 5) & 1, "4": (f >> 4) & 1, "3f": (f >> 3) & 1,
-            "2f": (f >> 2) & 1, "1f": (f >> 1) & 1, "0f": f & 1, "hf": (sub >> 1) & 1,
-            "qf": sub & 1}
-    qb = {"5a": "qb5a", "5b": "qb5b", "4": "qb4", "3f": "qb3", "2f": "qb2", "1f": "qb1",
-          "0f": "qb0", "hf": "qbh", "qf": "qbq"}
-    for name, b in bits.items():
-        out.append(f".ic v({inst}.xcr.q{name})={v if b else 0} v({inst}.xcr.{qb[name]})={0 if b else v}")
-    return out
 
 
 def run_cycles(n, lat):
@@ -92,7 +77,7 @@ def run_cycles(n, lat):
 
 def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
     """The transistor run's deck text: dll_core with the RTL (vvp: dll_cosim built with C0 = c,
-    F0 = f0, KSEL = 0), code_reg started at (c, f0), `cycles` reference periods. vcd: the logic
+    F0 = f0, KSEL = 0), from reset at (c, f0), `cycles` reference periods. vcd: the logic
     writes dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
     csel_in = [f"csel{i}_in" for i in range(64)]
     dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
@@ -110,7 +95,8 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
     lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {period / 4:.6e} {RISE:.3e} {RISE:.3e} "
                  f"{period / 2 - RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
-    lines.append(f"Vrst rstn 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {{vdd}})")
+    lines.append(f"Vrst rstn 0 PWL(0 {{vdd}} {RESET_BLIP:.3e} {{vdd}} {2 * RESET_BLIP:.3e} 0 "
+                 f"{RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {{vdd}})")
     # bridges at vdd/2 with no unknown band (tb/dll_cosim.sv's header)
     lines.append("aadc [clk_log rstn dec] [dclk drst ddec] adcb")
     lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
@@ -121,8 +107,7 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
     lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
                  "t_rise=50e-12 t_fall=50e-12)")
     lines.append(f"Xcore pad {' '.join(csel_in)} " + " ".join(f"fc{i}_in" for i in range(6)) +
-                 " fch_in fcq_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
-    lines += ic_lines(c, f0)
+                 " fch_in fcq_in upd_in rstn dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
     probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log) i(vdd)"
@@ -146,6 +131,7 @@ def read(path, vdd):
         "t": t,
         "rx": measure.crossings(t, d["rx"], vdd / 2),
         "leaf": measure.crossings(t, d["leaf"], vdd / 2),
+        "leaf_fall": measure.crossings(t, d["leaf"], vdd / 2, "fall"),
         "clk": measure.crossings(t, d["clk_log"], vdd / 2),
         "upd": measure.crossings(t, d["upd"], vdd / 2),
         "dec": d["dec"] > vdd / 2,
@@ -305,7 +291,9 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
     d_min: a delay shorter than any code's (s): leaf edges earlier than the first reference edge
     plus d_min are start-up transients, not launched edges.
     Returns a dict: n, latency, slots [(k, t, decision, code, correction sign)], eras, preset
-    reading, skew_ps (None without both decisions), flip codes, first_slot_cycles."""
+    reading, skew_ps (None without both decisions), flip codes, first_slot_cycles, the shortest
+    far-leaf phase from the first launched edge (share of T) and the count of phases shorter than
+    SHORT_PHASE * T."""
     t, rx = sig["t"], sig["rx"]
     leaf = sig["leaf"][sig["leaf"] > rx[0] + d_min]
     n = count_n(rx, leaf, period)
@@ -340,7 +328,10 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
         lo = np.nanmin(eras[i - 1:i + 1]) - step
         hi = np.nanmax(eras[i - 1:i + 1]) + step
         odd += [float(y) for y in every[i][:1] if not lo <= y <= hi]
-    return {"n": n, "latency": lat, "first_slot_cycles": float((sig["clk"][i0] - rx[0]) / period),
+    # far-leaf phases from the first launched edge (design review D9)
+    ph = measure.phases(leaf, sig["leaf_fall"], leaf[0])
+    return {"n": n, "latency": lat, "phase_min_t": float(ph.min() / period),
+            "short_phases": int(np.count_nonzero(ph < SHORT_PHASE * period)), "first_slot_cycles": float((sig["clk"][i0] - rx[0]) / period),
             "cycles": np.round((lt - lt[0]) / period), "skews": sk,
             "slots": [(k, tk, d, f, corr[k]) for k, (tk, d, f) in enumerate(rec)],
             "codes": codes, "eras": eras, "preset_skew": first, "preset_edges": int(pre_sel.sum()),

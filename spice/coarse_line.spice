@@ -4,8 +4,9 @@
 * A cell is two inverters; the pair cancels the rise/fall imbalance of each inverter, so a rising
 * edge at in gives a rising edge at every tap (non-inverting). Coarse step = one cell delay.
 * Load of every tap: the next cell's input + 6 um of met1 along the 6 um tap pitch (wire_tap) +
-* one tap_tree leaf gate input (in tap_tree, with its own riser wire) + the code_reg retiming
-* clock pin (~2 fF est., in code_reg). The drive of the second inverter is planned for all of them.
+* one tap_tree leaf gate input (in tap_tree, with its own riser wire). code_reg takes its timing
+* from the tree's level-1 nodes and puts no load on the taps (it did, ~2 fF a tap, when these
+* sizes were set). The drive of the second inverter is planned for all of them.
 * End-cell balance ("Design and Characterization of CMOS High-Resolution Time-to-Digital
 * Converters", M. Mota, 2000, chapter 6.3.3): tap63 drives a dummy cell through the same pitch
 * wire, so the last cell sees the middle cells' load; every cell's output load is the same.
@@ -28,8 +29,8 @@
 * ~30 ps; a smaller first stage (0.6/1.2) made the cell 78 ps (upper end of the step window)
 XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* second inverter: drives the tap, ~12 fF (next cell 3.2 fF, measured + tap_tree leaf input ~3 fF
-* + code_reg clock pin ~2 fF est. + wire_tap and riser 1 fF + own drain ~2.5 fF): 1.26/2.52 gives
+* second inverter: drives the tap, ~10 fF (next cell 3.2 fF, measured + tap_tree leaf input ~3 fF
+* + wire_tap and riser 1 fF + own drain ~2.5 fF; sized with a 2 fF code_reg pin more): 1.26/2.52 gives
 * ~70 ps a cell at tt with ~36 ps 20-80 % edges (quick sweep: 0.84/1.68 76 ps, 1.68/3.36 70 ps:
 * no gain beyond 1.26, only power)
 XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10

@@ -13,16 +13,20 @@
 * Blocks and their ports: architecture, section 2. Every device below is a kit
 * device or kit standard cell; the blocks themselves are in spice/<block>.spice.
 
-.subckt dll_path pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
-+ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
-+ sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
-+ sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss
+.subckt dll_path pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log tap0
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
++ tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33
++ tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49
++ tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1
++ sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18
++ sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34
++ sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50
++ sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 h1_0 h1_1 h1_2
++ h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14 h1_15 h1_16 h1_17 h1_18 h1_19
++ h1_20 h1_21 h1_22 h1_23 h1_24 h1_25 h1_26 h1_27 h1_28 h1_29 h1_30 h1_31 b1_0 b1_1 b1_2 b1_3 b1_4
++ b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18 b1_19 b1_20 b1_21
++ b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh
++ fbq ck1 ck2 ck3 ck4 vpwr vss
 Xrx pad rx_out vpwr vss rx
 Xcl rx_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
@@ -31,11 +35,16 @@ Xcl rx_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 Xtt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
-+ sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
-+ sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 tree_out vpwr vss tap_tree
++ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
++ sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33
++ sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49
++ sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 h1_0 h1_1
++ h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14 h1_15 h1_16 h1_17 h1_18
++ h1_19 h1_20 h1_21 h1_22 h1_23 h1_24 h1_25 h1_26 h1_27 h1_28 h1_29 h1_30 h1_31 b1_0 b1_1 b1_2
++ b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18 b1_19
++ b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 tree_out vpwr vss
++ tap_tree
 Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss fine_line
 Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine
 * core clock-pin loads: 100 fF each (specification), as kit MIM caps 7.07 x 7.07 um
@@ -50,15 +59,15 @@ Xffb leaf3 fb_pd vpwr vss feed
 Xdiv rx_out clk_log vpwr vss div8
 .ends dll_path
 
-.subckt dll_core pad
-+ csel0_in csel1_in csel2_in csel3_in csel4_in csel5_in csel6_in csel7_in csel8_in csel9_in
-+ csel10_in csel11_in csel12_in csel13_in csel14_in csel15_in csel16_in csel17_in csel18_in
-+ csel19_in csel20_in csel21_in csel22_in csel23_in csel24_in csel25_in csel26_in csel27_in
-+ csel28_in csel29_in csel30_in csel31_in csel32_in csel33_in csel34_in csel35_in csel36_in
-+ csel37_in csel38_in csel39_in csel40_in csel41_in csel42_in csel43_in csel44_in csel45_in
-+ csel46_in csel47_in csel48_in csel49_in csel50_in csel51_in csel52_in csel53_in csel54_in
-+ csel55_in csel56_in csel57_in csel58_in csel59_in csel60_in csel61_in csel62_in csel63_in
-+ fc0_in fc1_in fc2_in fc3_in fc4_in fc5_in fch_in fcq_in upd_in dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss
+.subckt dll_core pad csel0_in csel1_in csel2_in csel3_in csel4_in csel5_in csel6_in csel7_in
++ csel8_in csel9_in csel10_in csel11_in csel12_in csel13_in csel14_in csel15_in csel16_in
++ csel17_in csel18_in csel19_in csel20_in csel21_in csel22_in csel23_in csel24_in csel25_in
++ csel26_in csel27_in csel28_in csel29_in csel30_in csel31_in csel32_in csel33_in csel34_in
++ csel35_in csel36_in csel37_in csel38_in csel39_in csel40_in csel41_in csel42_in csel43_in
++ csel44_in csel45_in csel46_in csel47_in csel48_in csel49_in csel50_in csel51_in csel52_in
++ csel53_in csel54_in csel55_in csel56_in csel57_in csel58_in csel59_in csel60_in csel61_in
++ csel62_in csel63_in fc0_in fc1_in fc2_in fc3_in fc4_in fc5_in fch_in fcq_in upd_in rstn_in dec
++ clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss
 * code line drivers: one kit buf_2 per line from the logic's outputs
 Xbc0 csel0_in vss vss vpwr vpwr csel0 sky130_fd_sc_hd__buf_2
 Xbc1 csel1_in vss vss vpwr vpwr csel1 sky130_fd_sc_hd__buf_2
@@ -133,30 +142,36 @@ Xbf5 fc5_in vss vss vpwr vpwr fc5 sky130_fd_sc_hd__buf_2
 Xbfh fch_in vss vss vpwr vpwr fch sky130_fd_sc_hd__buf_2
 Xbfq fcq_in vss vss vpwr vpwr fcq sky130_fd_sc_hd__buf_2
 Xbu upd_in vss vss vpwr vpwr upd sky130_fd_sc_hd__buf_2
-Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
-+ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
-+ sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
-+ sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss dll_path
-Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14
-+ csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26 csel27
-+ csel28 csel29 csel30 csel31 csel32 csel33 csel34 csel35 csel36 csel37 csel38 csel39 csel40
-+ csel41 csel42 csel43 csel44 csel45 csel46 csel47 csel48 csel49 csel50 csel51 csel52 csel53
-+ csel54 csel55 csel56 csel57 csel58 csel59 csel60 csel61 csel62 csel63
-+ fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
-+ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ ck1 ck2 ck3 ck4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
-+ sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48
-+ sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vpwr vss code_reg
+* the logic's reset to code_reg (low: code_reg takes the reset code the logic presents)
+Xbr rstn_in vss vss vpwr vpwr rstn sky130_fd_sc_hd__buf_2
+Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log tap0 tap1 tap2
++ tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
++ tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35
++ tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51
++ tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21
++ sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37
++ sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53
++ sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_6
++ h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14 h1_15 h1_16 h1_17 h1_18 h1_19 h1_20 h1_21 h1_22
++ h1_23 h1_24 h1_25 h1_26 h1_27 h1_28 h1_29 h1_30 h1_31 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7
++ b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18 b1_19 b1_20 b1_21 b1_22 b1_23
++ b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2
++ ck3 ck4 vpwr vss dll_path
+Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13
++ csel14 csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26
++ csel27 csel28 csel29 csel30 csel31 csel32 csel33 csel34 csel35 csel36 csel37 csel38 csel39
++ csel40 csel41 csel42 csel43 csel44 csel45 csel46 csel47 csel48 csel49 csel50 csel51 csel52
++ csel53 csel54 csel55 csel56 csel57 csel58 csel59 csel60 csel61 csel62 csel63 fc0 fc1 fc2 fc3 fc4
++ fc5 fch fcq upd rstn h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13
++ h1_14 h1_15 h1_16 h1_17 h1_18 h1_19 h1_20 h1_21 h1_22 h1_23 h1_24 h1_25 h1_26 h1_27 h1_28 h1_29
++ h1_30 h1_31 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14
++ b1_15 b1_16 b1_17 b1_18 b1_19 b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30
++ b1_31 ck1 ck2 ck3 ck4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
++ sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29
++ sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45
++ sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61
++ sel62 sel63 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vpwr vss code_reg
 Xpd ref_pd fb_pd pd_out vpwr vss pd
 Xrt pd_out clk_log dec vpwr vss retimer
 .ends dll_core

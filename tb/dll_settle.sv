@@ -33,17 +33,14 @@
 // its code is known.
 //
 // code_reg (spice/gen/code_reg_header.txt). The logic's upd rises at a falling edge of clk_log
-// with the codes still, and reaches code_reg's flops UPD later (d_cosim's delay, the dac_bridge
-// and the kit buffer of the transistor loop). The flops sample it on tap0's falling edge through
-// an inverter (tb0 rising, TB0 after r(n)); the update pulse updp rises UPDP after the first tb0
-// rise that finds upd high. The banks of node 4 (bits 3..0, the calibration banks) take the code
-// at the first rise of their clock ck4 after updp has risen; ck4 rises when edge m has passed
-// node 4, CK4 before that edge's far leaf:
-//     ck4(m) = r(m) + D(code of edge m) - CK4
-// so edge m passes with the old code and edge m + 1 with the new one. The other nodes (bits 5
-// and 4) and the coarse select are taken to switch for that same edge (section 5: one capture,
-// one edge); the log gives the margins of each capture, and the settling run keeps one coarse
-// code (fine tracking, no carry).
+// with the codes still, and reaches code_reg's upd pin UPD later (d_cosim's delay, the
+// dac_bridge and the kit buffer of the transistor loop); code_reg's request rises REQ after that.
+// The selected tap pair's capture takes it at the first rise of its level-1 tree node h1 after
+// the request; h1 rises when edge m has passed the pair, H1 before that edge's far leaf:
+//     h1(m) = r(m) + D(code of edge m) - H1
+// Edge m carries the write (its rising edge the old code), edge m + 1 is the first with the
+// whole new code: the select and every bank change for that one edge (architecture section 5:
+// one capture, one edge).
 //
 // Parameters: C0, F0 the preset, the logic's reset codes, which code_reg holds from the start
 // (as under the logic's reset: design review D9); RST the logic's reset release (after the
@@ -54,9 +51,8 @@
 // index, code) and the logic's codes are ignored (the check against fixed delays).
 //
 // Log (LOG), times in fs: "E n r(n) c f s leaf(n)" for every edge; "U t c f s first setup ahead
-// behind" for every update (first: the first edge that carries it; setup: tb0's rise after upd
-// reached the flops; ahead / behind: ck4's rise that takes the code after updp's rise, and the
-// one before it, before updp's rise); "D t dec" at every rising edge of clk_log (the decision
+// behind" for every update (first: the first edge with the new code; ahead / behind: the h1
+// rise that takes the code after the request's rise, and the one before it, before the request); "D t dec" at every rising edge of clk_log (the decision
 // that the logic takes there); "R t" for every sensed rx rising edge.
 module dll_settle #(
   parameter logic [5:0] C0       = 6'd18,
@@ -69,9 +65,8 @@ module dll_settle #(
   parameter longint     OUT      = 64'd467000,
   parameter longint     LEAD     = 64'd300000,
   parameter longint     UPD      = 64'd135000,
-  parameter longint     TB0      = 64'd758540,
-  parameter longint     UPDP     = 64'd560390,
-  parameter longint     CK4      = 64'd321240,
+  parameter longint     REQ      = 64'd300000,
+  parameter longint     H1       = 64'd1000000,
   parameter string      TABLE    = "settle_table.hex",
   parameter string      SCHEDULE = "settle_schedule.hex",
   parameter string      LOG      = "settle_line.log"
@@ -131,7 +126,7 @@ module dll_settle #(
   logic [5:0] held_c = C0, held_f = F0;
   logic [1:0] held_s = 2'b00;
   integer     fd;
-  longint     sample;        // edge n's code is read at r(n) + sample, LEAD before ck4(n)
+  longint     sample;        // edge n's code is read at r(n) + sample, LEAD before h1(n)
 
   initial begin
     $readmemh(TABLE, tab);
@@ -140,30 +135,28 @@ module dll_settle #(
     if (fd == 0) $fatal(1, "dll_settle: cannot open %s", LOG);
     for (int i = 0; i < 130; i++)
       if (^tab[i] === 1'bx) $fatal(1, "dll_settle: table %s missing or short", TABLE);
-    sample = delay_of(C0, F0, 2'b00) - CK4 - LEAD;
-    if (sample <= 0) $fatal(1, "dll_settle: LEAD and CK4 leave no time to read an edge's code");
+    sample = delay_of(C0, F0, 2'b00) - H1 - LEAD;
+    if (sample <= 0) $fatal(1, "dll_settle: LEAD and H1 leave no time to read an edge's code");
   end
 
   // an update (MODE 0): upd rises with the codes still
   always @(posedge upd) begin : take
-    longint t_cr, t_tb0, t_updp, dck, m, t_sw;
+    longint t_cr, t_req, dh, m, t_sw;
     logic [6:0] c_new;
     if (MODE == 0) begin
       c_new  = lowest(csel);
       if (c_new == 7'd64) $fatal(1, "dll_settle: no coarse select at %0t", $time);
-      t_cr   = $time + UPD;                                     // upd at code_reg's flops
-      t_tb0  = R0 + TB0 + first_after(t_cr, R0 + TB0) * T_REF;  // the first tb0 rise after it
-      t_updp = t_tb0 + UPDP;                                    // updp rises
-      dck    = delay_of(held_c, held_f, held_s) - CK4;          // ck4(m) = r(m) + dck
-      m      = first_after(t_updp, R0 + dck);                   // the first ck4 rise after updp
+      t_cr   = $time + UPD;                                     // upd at code_reg's pin
+      t_req  = t_cr + REQ;                                      // code_reg's request rises
+      dh     = delay_of(held_c, held_f, held_s) - H1;           // h1(m) = r(m) + dh
+      m      = first_after(t_req, R0 + dh);                     // the first h1 rise after it
       t_sw   = R0 + m * T_REF + sample + T_REF / 2;             // between edges m and m + 1
       if (t_sw <= $time) $fatal(1, "dll_settle: update at %0t lands in the past", $time);
       held_c <= #(t_sw - $time) c_new[5:0];
       held_f <= #(t_sw - $time) fcode;
       held_s <= #(t_sw - $time) fsub;
-      $fdisplay(fd, "U %0d %0d %0d %0d %0d %0d %0d %0d", $time, c_new, fcode, fsub, m + 1,
-                t_tb0 - t_cr, R0 + m * T_REF + dck - t_updp,
-                t_updp - (R0 + (m - 1) * T_REF + dck));
+      $fdisplay(fd, "U %0d %0d %0d %0d %0d %0d %0d", $time, c_new, fcode, fsub, m + 1,
+                R0 + m * T_REF + dh - t_req, t_req - (R0 + (m - 1) * T_REF + dh));
     end
   end
 

@@ -356,3 +356,20 @@ def test_dither_lock_garbled_input_fails():
     with pytest.raises(m.MeasureError):
         m.dither_lock(np.concatenate([np.zeros(8), s]), np.concatenate([np.full(8, -3), c]),
                       band=9e-12)
+
+
+def test_phases_known_and_garbled():
+    T = 1.25e-9
+    rises = np.arange(10) * T
+    falls = rises + 0.45 * T
+    falls[4] = rises[4] + 0.30 * T           # one short high phase, one long low phase
+    ph = m.phases(rises, falls, 0.0)
+    assert ph.size == 19
+    assert ph.min() == pytest.approx(0.30 * T)
+    assert np.count_nonzero(ph < 0.40 * T) == 1
+    # from a later start the short phase is left out
+    assert m.phases(rises, falls, 5 * T).min() == pytest.approx(0.45 * T)
+    with pytest.raises(m.MeasureError):
+        m.phases(np.delete(rises, 3), falls, 0.0)     # two falls in a row
+    with pytest.raises(m.MeasureError):
+        m.phases(rises[:1], falls[:1], 0.0)

@@ -18,8 +18,8 @@ from model import line as mline  # noqa: E402
 BENCH = os.path.join(ROOT, "tests", "cases", "settle", "tb_settle.sv")
 T_FS = 1250000
 # dll_settle's defaults (fs): the reference edges, the line's output delay, code_reg's timing
-P = {"R0": 1230000, "OUT": 467000, "LEAD": 300000, "UPD": 135000, "TB0": 758540, "UPDP": 560390,
-     "CK4": 321240, "RST": 5730000}
+P = {"R0": 1230000, "OUT": 467000, "LEAD": 300000, "UPD": 135000, "REQ": 300000, "H1": 1000000,
+     "RST": 5730000}
 C0, F0, N = 18, 22, 2
 
 
@@ -89,7 +89,9 @@ def test_frozen_codes_land_to_the_femtosecond(tmp_path):
     k = min(e["l"].size, e["L"].size)          # factor in the delay or a lost edge all show
     assert np.array_equal(e["l"][:k] - e["L"][:k], np.full(k, T_FS // 2))
     log = settle.read_line_log(tmp_path / "settle_line.log")
-    assert np.allclose(log["edges"][:, 5] * 1e15, want + P["OUT"], atol=0.5)
+    k = min(log["edges"].shape[0], want.size)  # the log may hold an edge scheduled past STOP
+    assert k >= want.size - 1
+    assert np.allclose(log["edges"][:k, 5] * 1e15, want[:k] + P["OUT"], atol=0.5)
     # one decision logged at each rising edge of clk_log, at its time
     assert np.allclose(log["decisions"][:, 0] * 1e15, e["C"][:log["decisions"].shape[0]], atol=0.5)
     # the sensed rx edges are logged as they came (RX_LATE after r(n))
@@ -101,14 +103,12 @@ def follow_updates(table, log):
     update times and the codes held before it; and the code each edge should carry."""
     held = (C0, F0, 0)
     firsts, codes = [], []
-    sample = d_fs(table, C0, F0) - P["CK4"] - P["LEAD"]
+    sample = d_fs(table, C0, F0) - P["H1"] - P["LEAD"]
     for u in log["updates"]:
         t_u = int(round(u[0] * 1e15))
-        t_cr = t_u + P["UPD"]
-        i = 0 if t_cr < P["R0"] + P["TB0"] else (t_cr - P["R0"] - P["TB0"]) // T_FS + 1
-        t_updp = P["R0"] + P["TB0"] + i * T_FS + P["UPDP"]
-        dck = d_fs(table, *held) - P["CK4"]
-        m = 0 if t_updp < P["R0"] + dck else (t_updp - P["R0"] - dck) // T_FS + 1
+        t_req = t_u + P["UPD"] + P["REQ"]
+        dh = d_fs(table, *held) - P["H1"]
+        m = 0 if t_req < P["R0"] + dh else (t_req - P["R0"] - dh) // T_FS + 1
         firsts.append(m + 1)
         new = (int(u[1]), int(u[2]), int(u[3]))
         codes.append(new)
@@ -178,11 +178,11 @@ def test_table_and_schedule_files(tmp_path):
 
 def test_read_line_log_garbled(tmp_path):
     p = tmp_path / "l.log"
-    p.write_text("E 0 1230000 18 22 0 3700000\nD 5000 1\nU 9000 18 23 0 7 100 200 300\nR 1236000\n")
+    p.write_text("E 0 1230000 18 22 0 3700000\nD 5000 1\nU 9000 18 23 0 7 100 200\nR 1236000\n")
     log = settle.read_line_log(p)
     assert log["edges"][0, 5] == pytest.approx(3.7e-9)
     assert log["updates"][0, 2] == 23 and log["updates"][0, 6] == pytest.approx(200e-15)
-    for text in ("E 0 1 2\n", "X 1 2\n", "E 0 1230000 18 22 0 x\n", ""):
+    for text in ("E 0 1 2\n", "U 9000 18 23 0 7 100 200 300\n", "X 1 2\n", "E 0 1230000 18 22 0 x\n", ""):
         p.write_text(text)
         with pytest.raises(measure.MeasureError):
             settle.read_line_log(p)

@@ -113,11 +113,14 @@ def test_mean_power_known():
         trun.mean_power(t, i, 1.8, rx[:3], T, skip=2)
 
 
-def test_ic_lines():
-    lines = trun.ic_lines(5, 0b101101)
-    text = "\n".join(lines)
-    assert "v(xcore.sel5)={vdd}" in text and "v(xcore.sel6)=0" in text
-    assert "v(xcore.xcr.q5a)={vdd}" in text and "v(xcore.xcr.q4)=0" in text
-    assert "v(xcore.xcr.q0f)={vdd}" in text and "v(xcore.xcr.q1f)=0" in text
-    with pytest.raises(ValueError):
-        trun.ic_lines(64, 0)
+def test_deck_resets_code_reg(monkeypatch, tmp_path):
+    """The deck takes code_reg out of the logic's reset (no .ic), with an input event at once."""
+    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(k, v)
+    text, _ = trun.deck("x.vvp", 1.8, T, 40, 5, 20)
+    assert ".ic" not in text
+    core = [x for x in text.splitlines() if x.startswith("Xcore")][0]
+    assert " upd_in rstn dec " in core
+    rst = [x for x in text.splitlines() if x.startswith("Vrst")][0]
+    assert rst.startswith("Vrst rstn 0 PWL(0 {vdd}")

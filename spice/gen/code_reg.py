@@ -1,109 +1,147 @@
 #!/usr/bin/env python3
-"""Writes spice/code_reg.spice: the header and cell subcircuits from code_reg_header.txt, then the
-64 coarse select cells and 9 fine bank cells, whose per-bit lines differ only in their index.
-Run: python3 spice/gen/code_reg.py (or make netlists)."""
-N=64
-def ports(p,n): return ' '.join(f'{p}{i}' for i in range(n))
-def wrap(words, lead='+ ', width=96):
-    out=[];line=''
-    for w in words.split():
-        if len(line)+len(w)+1>width: out.append(line); line=''
-        line+=(' ' if line else '')+w
-    out.append(line)
-    return '\n'.join([out[0]]+[lead+l for l in out[1:]])
+"""Writes spice/code_reg.spice: the header and cell subcircuits from code_reg_header.txt, then
+code_reg itself (request, 32 pair captures, 64 select cells, the token line, four fine-node cells,
+nine fine bank cells and their gate drivers) and code_reg_load (what code_reg presents to the
+line), whose per-bit lines differ only in their index.
+Run: python3 spice/gen/code_reg.py [output] (or make netlists)."""
 import os
+import sys
+
+N = 64          # coarse selects
+P = N // 2      # pairs: the tap tree's level-1 nodes
+
+
+def ports(p, n):
+    return ' '.join(f'{p}{i}' for i in range(n))
+
+
+def wrap(words, lead='+ ', width=96):
+    out = []
+    line = ''
+    for w in words.split():
+        if len(line) + len(w) + 1 > width:
+            out.append(line)
+            line = ''
+        line += (' ' if line else '') + w
+    out.append(line)
+    return '\n'.join([out[0]] + [lead + x for x in out[1:]])
+
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 hdr = open(os.path.join(HERE, 'code_reg_header.txt')).read()
-# The nine fine bank cells: (name, clock, data input suffix, latch output). Node k's cells are
-# clocked by ck_k; bit 5 has a cell on each of nodes 1 and 2; bits 3..0 and the calibration's half-
-# and quarter-unit banks (inputs fch, fcq), all on node 4, share ck4.
-FINE = [('5a', 'ck1', 5, 'q5a'), ('5b', 'ck2', 5, 'q5b'), ('4', 'ck3', 4, 'q4'), ('3', 'ck4', 3, 'q3f'),
-        ('2', 'ck4', 2, 'q2f'), ('1', 'ck4', 1, 'q1f'), ('0', 'ck4', 0, 'q0f'),
-        ('h', 'ck4', 'h', 'qhf'), ('q', 'ck4', 'q', 'qqf')]
-# Bank-gate drivers: (bank, latch output, gate, driver). The 16-unit switches are 8 um of lvt gate
-# (~11 fF): cr_fout (1/2 um) gives a ~50 ps edge at tt; cr_fout07 for the 8-unit bank, minimum below
-# (the sub-unit banks' switches are 0.42 um, like the one-unit bank's 0.5 um).
+
+# The nine fine bank cells: (name, node, data input, latch output). Bit 5 has a cell on each of
+# nodes 1 and 2; bits 3..0 and the calibration's half- and quarter-unit banks (inputs fch, fcq)
+# sit on node 4.
+FINE = [('5a', 1, 'fc5', 'q5a'), ('5b', 2, 'fc5', 'q5b'), ('4', 3, 'fc4', 'q4'), ('3', 4, 'fc3', 'q3f'),
+        ('2', 4, 'fc2', 'q2f'), ('1', 4, 'fc1', 'q1f'), ('0', 4, 'fc0', 'q0f'),
+        ('h', 4, 'fch', 'qhf'), ('q', 4, 'fcq', 'qqf')]
+# Bank-gate drivers: (bank, latch output, gate, driver). The 16-unit switches are 8 um of lvt
+# gate (~11 fF): cr_fout (1/2 um) gives a ~50 ps edge at tt; cr_fout07 for the 8-unit bank,
+# minimum below (the sub-unit banks' switches are 0.42 um, like the one-unit bank's 0.5 um).
 DRIVERS = [('5a', 'q5a', 'fb5a', 'cr_fout'), ('5b', 'q5b', 'fb5b', 'cr_fout'), ('4', 'q4', 'fb4', 'cr_fout'),
            ('3', 'q3f', 'fb3', 'cr_fout07'), ('2', 'q2f', 'fb2', 'cr_fout04'), ('1', 'q1f', 'fb1', 'cr_fout04'),
            ('0', 'q0f', 'fb0', 'cr_fout04'), ('h', 'qhf', 'fbh', 'cr_fout04'), ('q', 'qqf', 'fbq', 'cr_fout04')]
+
+
+def pair_cells(req):
+    """The 32 pair captures: pair j is clocked by the tap tree's level-1 node of taps 2j and 2j+1
+    (h1_j, active high; b1_j its inverse) and writes on w_j."""
+    return '\n'.join(f'Xp{j} h1_{j} b1_{j} {req} w{j} vdd vss cr_pair' for j in range(P))
+
+
+def node_cells(tk):
+    """The four fine-node cells, chained: node 1 takes the token, node k the capture of node k-1."""
+    out = []
+    for k in range(1, 5):
+        gin = tk if k == 1 else f'gn{k - 1}'
+        out.append(f'Xn{k} ck{k} {gin} gn{k} wc{k} vdd vss cr_node')
+    return '\n'.join(out)
+
+
 def gate_drivers(src):
     """The nine bank-gate drivers, each fed from src(bank, latch output)."""
     return '\n'.join(f'Xd{n} {src(n, q)} {fb} vdd vss {cell}' for n, q, fb, cell in DRIVERS)
-def fine_cells(pulse, data):
-    """Clock cells, then latches, of the nine fine banks, with update pulse `pulse` and the
-    data net of input b (0..5, h, q) given by data(b)."""
-    clk = [f'Xf{n} {ck} kb{n} gf{n} {pulse} vdd vss cr_fclk' for n, ck, _, _ in FINE]
-    lat = [f'Xl{n} {ck} gf{n} {data(b)} {q} qb{n} vdd vss cr_flat' for n, ck, b, q in FINE]
-    return '\n'.join(clk + lat)
-body=[]
-body.append(wrap('.subckt code_reg '+ports('csel',N)+' fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd '+ports('tap',N)+
-    ' ck1 ck2 ck3 ck4 '+ports('sel',N)+' fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vdd vss'))
+
+
+def token_line():
+    """w0..w31 -> tk: a wired OR along the register (architecture section 5's strobe carried to
+    the fine line): each pair's write pulls the line tl down through its own nfet against one
+    weak pfet that is always on; tk = inverter(tl) is high while any pair writes."""
+    out = [f'XT{j} tl w{j} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58'
+           for j in range(P)]
+    out.append('''* pull-up: one 0.84 um pfet (sizing table tt_gmid_pfet_01v8: ~4.3 kohm) against a 1.5 um nfet
+* (~0.55 kohm): tl low at about an eighth of the supply while a pair writes; the static current
+* flows only for that half period of an update (~0.4 mA, about 40 uW at 800 MHz). tl: ~400 um of
+* met1 along the register (0.1 fF/um) and 32 drains (~0.8 fF each): ~65 fF, pulled down in
+* ~40 ps and restored in ~0.4 ns, long before the next edge reaches node 1.
+XTP tl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Ctl tl vss {40e-15*sw_fox_cap}
+* tk drives the done latch and node 1's transmission gate
+Xtk tl tk vdd vss cr_inv1''')
+    return '\n'.join(out)
+
+
+body = []
+body.append(wrap('.subckt code_reg ' + ports('csel', N) + ' fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn '
+                 + ports('h1_', P) + ' ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 ' + ports('sel', N)
+                 + ' fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vdd vss'))
 body.append('''
-* ---- update pulse: updp = 1 for exactly two reference periods, starting on the first tap0 fall
-* after upd rises (three kit flops on tap0's falling edge; updp = q1 AND NOT q3). It ends 2..3
-* periods after upd rises, 1..2 periods before the rising edge where upd falls and the codes
-* change (upd is high for 4 periods), and a cell's write ends at most half a period after it.
-* tap0 carries the same code_reg load as every other tap: one minimum inverter (here it clocks the
-* flops).
-Xk0 tap0 tb0 vdd vss cr_inv
-Xq1 tb0 upd vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-Xq2 tb0 q1 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-Xq3 tb0 q2 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
-Xpa q3 q1 vss vss vdd vdd updp0 sky130_fd_sc_hd__and2b_1
-* clkbuf_16 drives the 73 transmission gates and, through the open ones (cells whose clock is
-* low, about half), their g nodes (two 3.5 um stack gates, ~9 fF each): ~310 fF, plus the
-* ~400 um line along the register (met1 estimate 0.08 fF/um: 32 fF). Its edge sets each cell's
-* capture aperture: if updp is still rising when a cell's clock rises, g is caught part-way and
-* the write is weak and late (with a buf_4 here, a 600 ps edge, 2 of 8 phases wrote late at ss).
-Xpb updp0 vss vss vdd vdd updp sky130_fd_sc_hd__clkbuf_16
-Cupdp updp vss {32e-15*sw_fox_cap}
+* ---- request: req = upd AND NOT done. done (a NOR2 set/reset latch) is set by the token, tk,
+* the first time a pair writes, and cleared while upd is low; so the request lasts from upd's
+* rise until the first capture has pulled the token line, and only one reference edge
+* takes it (the acknowledgement reaches every pair capture 0.3-0.6 ns after the write starts,
+* long before the next edge at that pair).
+Xui upd updb vdd vss cr_inv
+Xd1 updb doneb done vdd vss cr_nor2
+Xd2 tk done doneb vdd vss cr_nor2
+Xrq updb done req0 vdd vss cr_nor2 wn=0.42 wp=1.68
+* the request line runs along the register to 32 pair captures (each a transmission gate's
+* diffusion and, through it, a capture node: ~2 fF), ~400 um of met1 (0.1 fF/um: 40 fF):
+* clkbuf_8 gives it a sharp edge, so that a pair's capture aperture stays a few ps wide
+Xrb req0 vss vss vdd vdd req sky130_fd_sc_hd__clkbuf_8
+Creq req vss {40e-15*sw_fox_cap}
+* ---- reset: under rstn low every cell is written continuously from its code line (the logic
+* presents its reset code there), so code_reg holds the reset code from the first reference
+* edge. 146 reset gates of 0.42 um (~0.1 pF with the line): a 1/2 um inverter.
+Xri rstn rst vdd vss cr_inv1
+Crst rst vss {40e-15*sw_fox_cap}
 ''')
-body.append('* ---- coarse bits: bit i is clocked by tap(i+1), so its select moves at t(i) + dc + t_write,')
-body.append('* never before the window [t(i)+dc, t(i)+T/2-dc] opens; bit 63 uses tap63 delayed by two')
-body.append('* inverters (a stand-in for tap64: 2 inverter delays + t_write > dc at every corner)')
+body.append('* ---- pair captures (architecture section 5: one capture, one edge)')
+body.append(pair_cells('req'))
+body.append('''* ---- select cells: cell i takes csel_i on its own pair's write and on the write of the pair
+* beyond its outer neighbour (cell 2j-1 and 2j+2 are written by pair j): the selected pair writes
+* the select it holds, its partner and both outer neighbours, so that a move of one tap, up or
+* down, is made and broken on one write''')
 for i in range(N):
-    t = f'tap{i+1}' if i<N-1 else 'tap64'
-    if i==N-1:
-        body.append('Xt64 tb63 tap64 vdd vss cr_inv')
-    body.append(f'Xc{i+1 if i<N-1 else 64} {t} tb{i+1 if i<N-1 else 64} tl{i+1 if i<N-1 else 64} g{i} updp vdd vss cr_clk')
-    body.append(f'Xb{i} tl{i+1 if i<N-1 else 64} g{i} csel{i} sel{i} sb{i} vdd vss cr_lat')
-body.append('''
-* ---- fine banks: the cells of node k are clocked by ck_k, which rises once the rising edge has
-* passed node k; node k then stays low for ~T/2 and the bank switches with 0 V on both plates'
-* sides (no charge sharing). One clock cell per bank (ck4 clocks six: bits 3..0 and the half- and
-* quarter-unit banks, fch and fcq, which only the calibration sets); fc5 drives both halves of bit 5.'''
-    + '\n' + fine_cells('updp', lambda b: f'fc{b}'))
+    p = i // 2
+    nb = p - 1 if i % 2 == 0 else p + 1
+    wn = f'w{nb}' if 0 <= nb < P else 'vss'
+    body.append(f'Xs{i} w{p} {wn} rst csel{i} sel{i} qs{i} qbs{i} vdd vss cr_sel')
+body.append('* ---- token line: which edge a pair wrote on, carried to the fine line')
+body.append(token_line())
+body.append('''* ---- fine nodes: node k's cells are written on wc_k = ck_k AND gn_k, gn_k the token as node k's
+* clock captured it, passed node to node (node 1 from tk)''')
+body.append(node_cells('tk'))
+body.append('* ---- fine bank cells')
+for n, k, d, q in FINE:
+    body.append(f'Xf{n} wc{k} rst {d} {q} qb{n} vdd vss cr_fcell')
 body.append('''* bank gate drivers (from q, through a minimum inverter): the 16-unit switches are 8 um of lvt
 * gate (~11 fF): 1/2 um gives a ~50 ps edge at tt; 0.7/1.4 for the 8-unit bank, minimum below
 ''' + gate_drivers(lambda n, q: q) + '\n.ends code_reg\n')
-# code_reg_load: what code_reg presents to the line, for benches that do not test its function
-body.append(wrap('.subckt code_reg_load '+ports('tap',N)+' ck1 ck2 ck3 ck4 '
-                 + ' '.join(f'fd{n}' for n, _, _, _ in FINE) + ' '
+
+# code_reg_load: what code_reg presents to the line, for benches that do not exercise it
+body.append(wrap('.subckt code_reg_load ' + ports('h1_', P) + ' ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 '
+                 + ' '.join(f'fd{n}' for n, _, _, _ in DRIVERS) + ' '
                  + ' '.join(fb for _, _, fb, _ in DRIVERS) + ' vdd vss'))
-body.append('''* code_reg's input stage as a load on the line, for the benches that measure the line as it
-* stands in dll_core without exercising code_reg: each tap's clock cell (cr_clk, whose first inverter
-* is the tap's whole load) with the gates it drives (the two 3.5 um stack devices on tl and on g of
-* cr_lat, as nfet gates), tap0's inverter with the three update-pulse flops on its output, and
-* the nine fine cells (cr_fclk and cr_flat) whole, since ck_k drives their stacks directly; and
-* code_reg's nine bank-gate drivers, driven from the bench's fd inputs in place of the latches
-* (a bank weighs less behind these small drivers than behind a kit buffer: its switch's gate
-* follows its node through the overlap capacitance).
-* The update pulse and the codes are held at 0: no cell writes. 768 MOSFETs against code_reg's 1456:
-* ngspice's set-up grows faster than the device count (the kit gives every MOSFET its own model
-* cards), and the table deck of the loop bench is mostly set-up.
-Xk0 tap0 tb0 vdd vss cr_inv
-Xq1 tb0 vss vss vss vdd vdd lq1 sky130_fd_sc_hd__dfxtp_1
-Xq2 tb0 vss vss vss vdd vdd lq2 sky130_fd_sc_hd__dfxtp_1
-Xq3 tb0 vss vss vss vdd vdd lq3 sky130_fd_sc_hd__dfxtp_1''')
-for i in range(N):
-    k = i+1 if i<N-1 else 64
-    t = f'tap{i+1}' if i<N-1 else 'tap64'
-    if i==N-1:
-        body.append('Xt64 tb63 tap64 vdd vss cr_inv')
-    body.append(f'Xc{k} {t} tb{k} tl{k} g{i} vss vdd vss cr_clk')
-    body.append(f'XL{k} ls{k} tl{k} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
-    body.append(f'XG{k} ls{k} g{i} vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58')
-body.append(fine_cells('vss', lambda b: 'vss') + '\n' + gate_drivers(lambda n, q: f'fd{n}')
-            + '\n.ends code_reg_load\n')
-import sys
-open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice'), 'w').write(hdr + '\n'.join(body) + '\n')
+body.append('''* code_reg as a load on the line, for the benches that measure the line as it stands in
+* dll_core without exercising code_reg: the 32 pair captures on the tree's level-1 nodes and the
+* four fine-node cells on ck1..ck4, whole, with the request and the token held at 0 (nothing
+* writes), and code_reg's nine bank-gate drivers driven from the bench's fd inputs in place of
+* the bank cells. The select cells, the token line and the bank cells hang on no line node.''')
+body.append(pair_cells('vss'))
+body.append(node_cells('vss'))
+body.append(gate_drivers(lambda n, q: f'fd{n}') + '\n.ends code_reg_load\n')
+
+out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'code_reg.spice')
+open(out, 'w').write(hdr + '\n'.join(body) + '\n')

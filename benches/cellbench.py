@@ -1,0 +1,274 @@
+"""code_reg's cell bench: the whole core on transistors (dll_core) with bench sources on code_reg's
+code, update and reset inputs, at 800 MHz.
+
+From reset at (COARSE, 31) the bench lands four updates in turn, sixteen in all: fine 31 -> 32 with
+both calibration banks on (all nine bank cells change), fine 32 -> 31 with both off, coarse
+COARSE -> COARSE + 1 and back (a move up and a move down across a pair boundary: two pair captures
+take part). The update strobe repeats every 4T + T/16, so each move lands at four phases a quarter
+period apart, and the moves at phases T/16 apart. upd is high for 3 periods; the codes change in
+the middle of its low phase, as the logic changes them at the clk_log edge where upd falls.
+
+Figures (per corner; the header of spice/code_reg.spice keeps them):
+  phase_min_t      shortest far-leaf phase (high or low) from the first reference edge, share of T
+  short_phases     far-leaf phases shorter than 0.40 T
+  split_edges      far-leaf rising edges of an update more than one fine step outside the range
+                   between the old and new settled delays (architecture section 5)
+  edge_out_ps      the farthest an edge of an update lies outside that range (ps; <= 0 inside)
+  edges_per_move   per update, how many rising edges the change took (1 = one edge)
+  sel_open_ps / sel_close_ps   the select moves of the coarse updates: the new select's rise after
+                   the window opens (the later of the two taps rises) and the old select's fall
+                   before it closes (the earlier tap falls), least over the updates
+  make_break_ps    the old select's fall after the new select's rise, least
+  token_lead_ps / token_clear_ps   the token's rise before node 1's clock rise that takes it, and
+                   its fall before the next one, least over the updates
+  bank_after_ps / bank_before_ps   each bank gate's change (50 %) after its node fell, and its
+                   end (90 % of the swing) before the node rises again, least over the banks and
+                   the fine updates
+  cpu_s
+Run: signoff sim with a configuration that holds this bench (`python3 benches/cellbench.py config`
+prints one; `make cellbench` runs it at tt, ss and ff).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linebench as lb  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+FREQ = 800e6
+STEP_FRAC = 200          # largest step T/200 (kit-notes)
+COARSE = 21              # odd: the move up crosses from pair 10 to pair 11
+MOVES = [(COARSE, 32, 1, 1), (COARSE, 31, 0, 0), (COARSE + 1, 31, 0, 0), (COARSE, 31, 0, 0)]
+ROUNDS = 4               # each move at four phases
+RESET_END = 2.0          # periods: rstn low until then (code_reg follows its code lines)
+FIRST_UPD = 3.0          # periods from the first edge to the first upd rise
+UPD_PERIOD = 4 + 1 / 16  # periods
+UPD_HIGH = 3.0           # periods
+TAIL = 3.0               # periods after the last update
+START = 0.2e-9           # the source's first edge at START + T/4
+RAMP = 30e-12            # code, upd and reset source edges
+NODES = ["n1", "n2", "n3", "n4"]
+BANKS = [("fb5a", 1), ("fb5b", 2), ("fb4", 3), ("fb3", 4), ("fb2", 4), ("fb1", 4), ("fb0", 4),
+         ("fbh", 4), ("fbq", 4)]
+PROBES = (["rx", "leaf", "upd", f"tap{COARSE}", f"tap{COARSE + 1}", f"sel{COARSE}",
+           f"sel{COARSE + 1}", "xcr.tk", "ck1"] + NODES + [b for b, _ in BANKS])
+NODE_OF = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in"}
+
+
+def _node(name):
+    if name in NODE_OF:
+        return NODE_OF[name]
+    if name in NODES:
+        return f"xcore.xpath.xfl.{name}"
+    return f"xcore.{name}"
+
+
+def pwl(points, vdd):
+    """PWL text of 0/1 levels [(t, level)] with RAMP edges, starting at t = 0."""
+    out = [(0.0, points[0][1])]
+    for t, lv in points[1:]:
+        if lv != out[-1][1]:
+            out += [(t, out[-1][1]), (t + RAMP, lv)]
+    return " ".join(f"{t:.6e} {lv * vdd:g}" for t, lv in out)
+
+
+def schedule(period):
+    """Upd rises and code changes: [(t_upd_rise, t_upd_fall, t_code, codes)], times from the
+    first source edge."""
+    out = []
+    codes = MOVES * ROUNDS
+    for k, c in enumerate(codes):
+        t0 = (FIRST_UPD + k * UPD_PERIOD) * period
+        t_code = t0 - (UPD_PERIOD - UPD_HIGH) / 2 * period
+        out.append((t0, t0 + UPD_HIGH * period, t_code, c))
+    return out
+
+
+def deck(freq=FREQ):
+    e = spicerun.env()
+    vdd = e["vdd"]
+    period = 1 / freq
+    first = START + period / 4 + lb.RISE / 2
+    sch = schedule(period)
+    t_end = first + sch[-1][1] + TAIL * period
+    lines = [spicerun.preamble("code_reg cell bench, whole core", ["spice/dll_core.spice"])]
+    lines.append(".option method=trap klu bypass=1")
+    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+                 f"{period / 2 - lb.RISE:.6e} {period:.6e})")
+    lines.append("Rsrc src pad 50")
+    start = (COARSE, 31, 0, 0)
+    steps = [(0.0, start)] + [(first + t_code, c) for _, _, t_code, c in sch]
+
+    def code_pwl(bit_of):
+        return pwl([(t, bit_of(c)) for t, c in steps], vdd)
+
+    for i in range(64):
+        if any(c[0] == i for _, c in steps):
+            lines.append(f"Vc{i} csel{i}_in 0 PWL({code_pwl(lambda c, i=i: int(c[0] == i))})")
+        else:
+            lines.append(f"Vc{i} csel{i}_in 0 0")
+    for b in range(6):
+        lines.append(f"Vf{b} fc{b}_in 0 PWL({code_pwl(lambda c, b=b: (c[1] >> b) & 1)})")
+    lines.append(f"Vfh fch_in 0 PWL({code_pwl(lambda c: c[2])})")
+    lines.append(f"Vfq fcq_in 0 PWL({code_pwl(lambda c: c[3])})")
+    pts = [(0.0, 0)]
+    for a, b, _, _ in sch:
+        pts += [(first + a, 1), (first + b, 0)]
+    lines.append(f"Vupd upd_in 0 PWL({pwl(pts, vdd)})")
+    lines.append(f"Vrst rstn_in 0 PWL({pwl([(0.0, 0), (first + RESET_END * period, 1)], vdd)})")
+    csel = " ".join(f"csel{i}_in" for i in range(64))
+    fc = " ".join(f"fc{i}_in" for i in range(6))
+    lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
+                 "leaf1 leaf2 leaf3 vpwr vss dll_core")
+    probes = " ".join(f"v({_node(p)})" for p in PROBES)
+    lines.append(".control\nset num_threads=1\noption noinit")
+    lines.append(f"save {probes}")
+    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e}")
+    lines.append(f"wrdata cell.dat {probes}")
+    lines.append("echo cell_done = 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def update_edges(lt, skew, t_upd, t_next, step):
+    """For one update: the far-leaf rising edges from t_upd to t_next; the old delay (the edge
+    before t_upd), the new (the last edge before t_next); returns (edges the change took, edges
+    more than a fine step outside the range between old and new (architecture section 5), the
+    largest distance of an edge outside that range, s)."""
+    before = skew[lt < t_upd]
+    inside = (lt >= t_upd) & (lt < t_next)
+    if before.size == 0 or np.count_nonzero(inside) < 3:
+        raise measure.MeasureError("cell bench: an update without edges around it")
+    old, seen = before[-1], skew[inside]
+    new = seen[-1]
+    moved = np.abs(seen - old) > step / 2
+    took = int(np.count_nonzero(np.diff(np.concatenate([[False], moved])) != 0))
+    lo, hi = min(old, new), max(old, new)
+    out = np.maximum(lo - seen, seen - hi)          # > 0: outside the range, by that much
+    return took, int(np.count_nonzero(out > step)), float(out.max())
+
+
+# the fine step (span / 63) at each corner, s: line bench, sign-off run on commit 0d9acb4
+# (schematic); the tolerance of split_edges
+FINE_STEP = {"tt": 2.96e-12, "ss": 4.45e-12, "ff": 1.73e-12}
+
+
+def measure_run(path, vdd, fine_step, freq=FREQ):
+    period = 1 / freq
+    d = measure.read_wrdata(path, PROBES)
+    t = d["time"]
+    first = START + period / 4 + lb.RISE / 2
+    sch = schedule(period)
+    rx = measure.crossings(t, d["rx"], vdd / 2, "rise")
+    rx = rx[rx > START]
+    leaf = measure.crossings(t, d["leaf"], vdd / 2, "rise")
+    ph = measure.phases(leaf, measure.crossings(t, d["leaf"], vdd / 2, "fall"), rx[0])
+    lt, skew = measure.wrap_skew(rx, leaf, period)
+    fig = {"phase_min_t": float(ph.min() / period), "short_phases": int(np.count_nonzero(ph < 0.40 * period))}
+    took, split, dev = [], 0, []
+    for k, (a, _, _, _) in enumerate(sch):
+        nxt = sch[k + 1][0] if k + 1 < len(sch) else sch[-1][1] + 2 * period
+        n, s, x = update_edges(lt, skew, first + a, first + nxt, fine_step)
+        took.append(n)
+        split += s
+        dev.append(x)
+    fig["split_edges"] = split
+    fig["edge_out_ps"] = max(dev) * 1e12
+    fig["edges_per_move"] = max(took)
+    # coarse moves: window of taps COARSE and COARSE + 1 both high
+    ta, tb = (measure.crossings(t, d[f"tap{c}"], vdd / 2, k) for c, k in ((COARSE, "rise"), (COARSE + 1, "rise")))
+    fa = measure.crossings(t, d[f"tap{COARSE}"], vdd / 2, "fall")
+    s_lo_r = measure.crossings(t, d[f"sel{COARSE}"], vdd / 2, "rise")
+    s_lo_f = measure.crossings(t, d[f"sel{COARSE}"], vdd / 2, "fall")
+    s_hi_r = measure.crossings(t, d[f"sel{COARSE + 1}"], vdd / 2, "rise")
+    s_hi_f = measure.crossings(t, d[f"sel{COARSE + 1}"], vdd / 2, "fall")
+    opens, closes, mbb = [], [], []
+    for new_r, old_f in ((s_hi_r, s_lo_f), (s_lo_r, s_hi_f)):
+        for x in new_r[new_r > first + RESET_END * period]:
+            y = old_f[old_f > x - period / 2]
+            if y.size == 0:
+                raise measure.MeasureError("cell bench: a coarse move without the old select's fall")
+            y = y[0]
+            w_open = tb[tb < x]
+            if w_open.size == 0:
+                raise measure.MeasureError("cell bench: a select moved before the taps' first edge")
+            w_open = w_open[-1]
+            w_close = fa[fa > w_open][0]
+            opens.append(x - w_open)
+            closes.append(w_close - y)
+            mbb.append(y - x)
+    if len(opens) != 2 * ROUNDS:
+        raise measure.MeasureError(f"cell bench: {len(opens)} coarse moves seen, {2 * ROUNDS} expected")
+    fig["sel_open_ps"] = min(opens) * 1e12
+    fig["sel_close_ps"] = min(closes) * 1e12
+    fig["make_break_ps"] = min(mbb) * 1e12
+    after, before = [], []
+    for bank, k in BANKS:
+        nf = measure.crossings(t, d[NODES[k - 1]], vdd / 2, "fall")
+        nr = measure.crossings(t, d[NODES[k - 1]], vdd / 2, "rise")
+        sw = np.concatenate([measure.crossings(t, d[bank], vdd / 2, e) for e in ("rise", "fall")])
+        sw = np.sort(sw[sw > first + RESET_END * period])
+        if sw.size != 2 * ROUNDS:
+            raise measure.MeasureError(f"cell bench: bank {bank} changed {sw.size} times, {2 * ROUNDS} expected")
+        for x in sw:
+            fell = nf[nf < x][-1]
+            rise = nr[nr > fell][0]
+            up = d[bank][np.searchsorted(t, x)] > d[bank][np.searchsorted(t, x) - 1]
+            end = measure.crossings(t, d[bank], vdd * (0.9 if up else 0.1), "rise" if up else "fall")
+            end = end[end >= x][0]
+            after.append(x - fell)
+            before.append(rise - end)
+    # the token: node 1's clock takes it on the rise after it, which must find it high
+    tk_r = measure.crossings(t, d["xcr.tk"], vdd / 2, "rise")
+    tk_f = measure.crossings(t, d["xcr.tk"], vdd / 2, "fall")
+    ck1 = measure.crossings(t, d["ck1"], vdd / 2, "rise")
+    tk_r = tk_r[tk_r > first + RESET_END * period]
+    if tk_r.size != len(sch):
+        raise measure.MeasureError(f"cell bench: {tk_r.size} token pulses, {len(sch)} updates")
+    lead, clear = [], []
+    for x in tk_r:
+        take = ck1[ck1 > x][0]
+        end = tk_f[tk_f > x][0]
+        lead.append(take - x)
+        clear.append(ck1[ck1 > take][0] - end)
+        if end < take:
+            raise measure.MeasureError("cell bench: a token ended before node 1's clock took it")
+    fig["token_lead_ps"] = min(lead) * 1e12
+    fig["token_clear_ps"] = min(clear) * 1e12
+    fig["bank_after_ps"] = min(after) * 1e12
+    fig["bank_before_ps"] = min(before) * 1e12
+    return fig
+
+
+CONFIG = """# written by `python3 benches/cellbench.py config` (the Makefile's cellbench target writes it
+# to build/cellbench.toml): the sign-off configuration with code_reg's cell bench
+include = "signoff/deskew.toml"
+[[bench]]
+name = "cell"
+command = "python3 benches/cellbench.py"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd", "div8", "retimer"]
+minutes = 120
+"""
+
+
+def main(args):
+    if args == ["config"]:
+        print(CONFIG, end="")
+        return 0
+    e = spicerun.env()
+    _, cpu = spicerun.run(deck(), "cell", timeout_s=4 * 3600)
+    if e["SIGNOFF_CORNER"] not in FINE_STEP:
+        raise spicerun.BenchError(f"no fine step for corner {e['SIGNOFF_CORNER']}")
+    fig = measure_run(os.path.join(e["SIGNOFF_DIR"], "cell.dat"), e["vdd"], FINE_STEP[e["SIGNOFF_CORNER"]])
+    print(f"# code_reg cell bench, {e['SIGNOFF_CORNER']}, 800 MHz, whole core (schematic), this run")
+    for k, v in fig.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
