@@ -66,7 +66,7 @@ $(CELL_CONFIG): benches/cellbench.py
 	$(PYTHON) benches/cellbench.py config > $@
 
 cellbench: deps $(CELL_CONFIG)
-	for c in tt ss ff; do $(SIGNOFF) sim $(CELL_CONFIG) cell --corner $$c || exit 1; done
+	$(SIGNOFF) sim $(CELL_CONFIG) cell --corner tt,ss,ff -j 3
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

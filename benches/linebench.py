@@ -306,8 +306,9 @@ def run_deck(title, edges, header=None, step=None):
     # a select that the plan never sets is tied low (its leaf gate then passes nothing, as under
     # a kit buf_2 holding it low, and the run carries 6 MOSFETs fewer for each)
     sels = " ".join(f"sel{c}" if c in visited else "vss" for c in range(NCOARSE))
-    # the tap tree's level-1 nodes, which code_reg's pair captures load
-    level1 = spicerun.bus("h1_", NCOARSE // 2) + " " + spicerun.bus("b1_", NCOARSE // 2)
+    # the tap tree's level-1 nodes (its level-2 inverters' outputs), which code_reg's pair
+    # captures load
+    level1 = spicerun.bus("b1_", NCOARSE // 2)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
                  f"{taps} {sels} {level1} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
     fd = " ".join(f"fb{b}_d" for b in LOAD_BANKS)

@@ -587,7 +587,7 @@ class LatencyError(measure.MeasureError):
 
 # ---- code_reg's update timing on transistors (on request: `settle.py timing`) -----------------
 
-TIMING_C = 20          # coarse code of the timing deck (pair 10: its level-1 node h1_10)
+TIMING_C = 20          # coarse code of the timing deck (pair 10: its capture clock xcr.xp10.h)
 TIMING_F = (30, 31)    # fine code before and after its measured update (bit 0 only: node 4)
 TIMING_UPD = [(1.3, 4.3), (5.3, 8.3), (9.3, 14.0)]   # upd_in high, periods from the first edge
 TIMING_CODE_AT = 8.8   # the fine code changes here (upd low), periods from the first edge
@@ -631,7 +631,7 @@ def timing_deck(freq=FREQ):
     lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
                  "leaf1 leaf2 leaf3 vpwr vss dll_core")
     probes = ("v(rx_out) v(leaf3) v(xcore.fine_out) v(upd_in) v(xcore.upd) v(xcore.xcr.req) "
-              f"v(xcore.h1_{TIMING_C // 2}) v(clk_log)")
+              f"v(xcore.xcr.xp{TIMING_C // 2}.h) v(clk_log)")
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
     lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e} uic")
@@ -676,20 +676,31 @@ def timing_measure(path, vdd, freq=FREQ):
         b = np.array([rise80(name)[rise80(name) > x][0] for x in a[:-1]])
         return float(np.mean(b - a[:-1]))
 
-    late = leaf[leaf > rx[0] + 2 * period]
+    # h1 and the far leaf paired by index: code_reg holds its select from reset, so the pair's
+    # first h1 rise after the first reference edge is that edge's, and so is the first far-leaf
+    # rise after it (h1 to the far leaf is about a period: "the latest h1 before" is ambiguous)
+    h1s = h1[h1 > rx[0]]
+    leafs = leaf[leaf > h1s[0]]
+    k = min(h1s.size, leafs.size)
+    if k < 6:
+        raise measure.MeasureError(f"timing deck: {k} h1 / far-leaf edge pairs, too few")
     timing = {
         "upd": float(np.mean(upd - upd_in)),
         "req": float(np.mean(req - upd)),
-        "h1": float(np.median([x - before(h1, x) for x in late])),
+        "h1": float(np.median(leafs[2:k] - h1s[2:k])),
         "edge": edge_2080("fine_out")}
     # the rule: the first h1 rise after the request's takes the code; the next edge carries it
     take = h1[h1 > req[-1]][0]
     lt, skew = measure.wrap_skew(rx, leaf, period)
-    jump = np.nonzero(np.abs(np.diff(skew)) > 1e-12)[0]
+    # the first far-leaf edge from which the skew stays at the run's final code (within 0.3 ps;
+    # the edge that carries a write may be disturbed by a few ps: the carrier, carrier_ps)
+    off = np.abs(skew - skew[-1]) > 0.3e-12
+    i = int(np.nonzero(off)[0][-1]) + 1 if off.any() else 0
     check = {"take_after_req": float(take - req[-1]),
              "previous_before_req": float(req[-1] - before(h1, req[-1])),
              "rule_leaf": float(take + timing["h1"] + period),
-             "seen_leaf": float(lt[jump[-1] + 1]) if jump.size else None}
+             "seen_leaf": float(lt[i]) if 0 < i < lt.size else None,
+             "carrier_ps": float((skew[i - 1] - skew[i - 2]) * 1e12) if i >= 2 else None}
     return timing, check
 
 
@@ -842,7 +853,9 @@ def main():
         print(f"# rule: h1 rises {check['take_after_req'] * 1e12:.0f} ps after the request (the one "
               f"before {check['previous_before_req'] * 1e12:.0f} ps before); first far-leaf edge "
               f"with the new code by the rule {check['rule_leaf'] * 1e9:.4f} ns, seen "
-              + ("none" if check["seen_leaf"] is None else f"{check['seen_leaf'] * 1e9:.4f} ns"))
+              + ("none" if check["seen_leaf"] is None else f"{check['seen_leaf'] * 1e9:.4f} ns")
+              + ("" if check["carrier_ps"] is None else
+                 f"; the edge before it {check['carrier_ps']:+.2f} ps off the old code's"))
         print(f"cpu_s = {cpu:.1f}")
         return 0
     if args[:1] == ["check"] and len(args) <= 2:

@@ -8,12 +8,13 @@ takes the same code under the logic's reset (design review D9, E5: code_reg's he
 carries the preset from the first reference edge, and the logic's first slot (the third clk_log
 edge after the reset's release, its two-flop synchroniser) already decides on the preset's skew.
 
-Start: the transient starts from zero (uic) and the reference clock runs from the start (no settle
-with the clock held low: the line settles from zero within its first few periods, long before the
-first slot, and the run saves that time). rst_n is high for the first RESET_BLIP, so that Icarus
+Start: the transient starts from zero (uic). rst_n is high for the first RESET_BLIP, so that Icarus
 sees an input event at once (d_cosim holds the logic's outputs at 0 until the first one) and the
 logic's asynchronous reset puts its reset code on the code lines within about 0.2 ns; code_reg
-follows them while rst_n is low; rst_n is released at RESET_RELEASE, before the first clk_log edge.
+follows them while rst_n is low; rst_n is released at RESET_RELEASE, and the reference clock starts
+then (its first rising edge a quarter period later), as a clock that reaches a core held in reset:
+the line settles from zero within its first few periods, long before the first slot (the third
+clk_log edge after the release).
 From the first far-leaf edge that a reference edge launched, the run counts far-leaf phases (high
 and low) shorter than 0.40 T (design review D9: a row of the project's own, 0).
 
@@ -53,9 +54,9 @@ import spicerun
 
 RISE = 60e-12            # source edge, as the line benches
 RESET_BLIP = 10e-12      # rst_n high at the start: the logic's first input event
-RESET_RELEASE = 1.0e-9   # rst_n high before the first clk_log edge (the clock starts at T/4): the
-                         # logic's reset code stands on code_reg's inputs from about 0.2 ns and
-                         # code_reg's reset devices (0.42 um) write it well before
+RESET_RELEASE = 1.0e-9   # rst_n high, and the reference clock's start: the logic's reset code
+                         # stands on code_reg's inputs from about 0.2 ns and code_reg's reset
+                         # devices (0.42 um) write it well before
 SHORT_PHASE = 0.40       # a far-leaf phase shorter than this share of T counts as short
 START_SKIP = 8           # periods left out of the power average (the line settling from zero)
 FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's first slot: the
@@ -84,15 +85,15 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
                    [f"dc{i}" for i in range(63, -1, -1)])
     ana = " ".join(["upd_in", "fch_in", "fcq_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
                    [f"csel{i}_in" for i in range(63, -1, -1)])
-    t_end = (cycles + 0.5) * period
+    t_end = RESET_RELEASE + (cycles + 0.5) * period
     step = period / 200
     sim_args = f'"{vvp}"' + (' "+vcd"' if vcd else "")
     lines = [spicerun.preamble("deskew loop, transistor run: the core with the RTL in d_cosim",
                                ["spice/dll_core.spice"])]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    # the reference from the start: first rising edge at T/4, 50 ohm, 60 ps edges
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {period / 4:.6e} {RISE:.3e} {RISE:.3e} "
+    # the reference from the reset's release: first rising edge T/4 after it, 50 ohm, 60 ps edges
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {RESET_RELEASE + period / 4:.6e} {RISE:.3e} {RISE:.3e} "
                  f"{period / 2 - RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     lines.append(f"Vrst rstn 0 PWL(0 {{vdd}} {RESET_BLIP:.3e} {{vdd}} {2 * RESET_BLIP:.3e} 0 "

@@ -10,10 +10,10 @@
 * mix of pin positions whatever its code; the two inputs of each merge gate come through equal
 * wires (same length at each level, H-tree placement over the 6 um tap pitch: a level-k input
 * wire is 3*2^(k-1) um: 3, 6, 12, 24, 48, 96 um; wire_m1 estimate, spice/wires.spice).
-* Each leaf input comes from its tap through one wire_tap riser (6 um met1). The level-1 nodes
-* (h1_j, active high, and b1_j, their level-2 inverters' outputs) are ports: code_reg's pair
-* captures are clocked by them (only the selected pair toggles; each carries the same load, so the
-* tree stays symmetric).
+* Each leaf input comes from its tap through one wire_tap riser (6 um met1). The level-2
+* inverters' outputs b1_j (the level-1 nodes, active low) are ports: code_reg's pair captures are
+* clocked by them, one minimum inverter on each (only the selected pair toggles; every b1_j carries
+* the same load, so the tree stays symmetric).
 * Sizes: first cut from ngspice runs of the whole path and sizing table tt_invdelay (0.42/0.924
 * inverter into 2 fF: 30 ps; 0.65/1.43 into 5 fF: 37 ps). A NAND2 pulls down through two stacks
 * of two wn devices (as strong as one wn device) and up through one PMOS wp: wp ~2.4 wn balances
@@ -50,10 +50,9 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
 + sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
-+ h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14 h1_15 h1_16
-+ h1_17 h1_18 h1_19 h1_20 h1_21 h1_22 h1_23 h1_24 h1_25 h1_26 h1_27 h1_28 h1_29 h1_30 h1_31 b1_0
-+ b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17
-+ b1_18 b1_19 b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 out vdd vss
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16
++ b1_17 b1_18 b1_19 b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 out
++ vdd vss
 * leaves: tap through its riser, sel static from code_reg; wn 0.42 wp 0.84 keeps the tap
 * load small (~3 fF: 2 x 0.42 + 0.84 um of gate) and drives only 3 um + one level-1 input
 Xr0 tap0 t0 wire_tap

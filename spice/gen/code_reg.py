@@ -45,9 +45,9 @@ DRIVERS = [('5a', 'q5a', 'fb5a', 'cr_fout'), ('5b', 'q5b', 'fb5b', 'cr_fout'), (
 
 
 def pair_cells(req):
-    """The 32 pair captures: pair j is clocked by the tap tree's level-1 node of taps 2j and 2j+1
-    (h1_j, active high; b1_j its inverse) and writes on w_j."""
-    return '\n'.join(f'Xp{j} h1_{j} b1_{j} {req} w{j} vdd vss cr_pair' for j in range(P))
+    """The 32 pair captures: pair j is clocked by the tap tree's level-1 node of taps 2j and 2j+1,
+    taken from its level-2 inverter (b1_j, active low), and writes on w_j."""
+    return '\n'.join(f'Xp{j} b1_{j} {req} w{j} vdd vss cr_pair' for j in range(P))
 
 
 def node_cells(tk):
@@ -84,7 +84,7 @@ Xtk tl tk vdd vss cr_inv1''')
 
 body = []
 body.append(wrap('.subckt code_reg ' + ports('csel', N) + ' fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn '
-                 + ports('h1_', P) + ' ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 ' + ports('sel', N)
+                 + ports('b1_', P) + ' ck1 ck2 ck3 ck4 ' + ports('sel', N)
                  + ' fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vdd vss'))
 body.append('''
 * ---- request: req = upd AND NOT done. done (a NOR2 set/reset latch) is set by the token, tk,
@@ -131,7 +131,7 @@ body.append('''* bank gate drivers (from q, through a minimum inverter): the 16-
 ''' + gate_drivers(lambda n, q: q) + '\n.ends code_reg\n')
 
 # code_reg_load: what code_reg presents to the line, for benches that do not exercise it
-body.append(wrap('.subckt code_reg_load ' + ports('h1_', P) + ' ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 '
+body.append(wrap('.subckt code_reg_load ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 '
                  + ' '.join(f'fd{n}' for n, _, _, _ in DRIVERS) + ' '
                  + ' '.join(fb for _, _, fb, _ in DRIVERS) + ' vdd vss'))
 body.append('''* code_reg as a load on the line, for the benches that measure the line as it stands in

@@ -251,7 +251,7 @@ Sign-off run (no corner).
 |---|---|---|
 | 0x0 | CTRL (RW) | [0] EN run the sequencer [1]; [1] FREEZE [0]; [2] OVR codes walk to OVR_CODE, sequencer held [0]; [5:4] KSEL, K after lock = 1 << KSEL [2]; [6] CAL write 1 to start a calibration while tracking, reads 0; [7] TRACK_ONLY a start goes straight to fine tracking from the present codes [0]. Priority OVR > FREEZE > EN |
 | 0x1 | OVR_CODE (RW) | [5:0] fine [32]; [13:8] coarse [8] |
-| 0x2 | CODE (RO) | [5:0] live fine; [7:6] live calibration banks ([7] half unit, [6] quarter unit; 0 outside a calibration); [13:8] live coarse (the tap the rising edge follows); [15] MOVE (two-hot select) |
+| 0x2 | CODE (RO) | [5:0] live fine; [7:6] live calibration banks ([7] half unit, [6] quarter unit; 0 outside a calibration); [13:8] live coarse (the selected tap); [15:14] read 0 |
 | 0x3 | FCAL (RW) | [5:0] F_cal, fine steps per coarse step; a write overrides, a calibration writes its result [23] |
 | 0x4 | STATUS (R, W1C) | [0] LOCK; [1] LOL; [2] LOL_SEEN (write 1 to clear); [3] AT_END; [4] TRIM_FAIL; [5] SEARCH_FAIL; [10:8] STATE (0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override) |
 | 0x5 | SEARCH (RW) | [5:0] C_LO, first coarse code of the search [3]; [13:8] C_HI, taps the found code must leave above [4] |
