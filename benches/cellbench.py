@@ -133,16 +133,15 @@ def deck(freq=FREQ):
     return "\n".join(lines)
 
 
-def update_edges(lt, skew, t_upd, t_next, step):
-    """For one update: the far-leaf rising edges from t_upd to t_next; the old delay (the edge
-    before t_upd), the new (the last edge before t_next); returns (edges the change took, edges
-    more than a fine step outside the range between old and new (architecture section 5), the
-    largest distance of an edge outside that range, s)."""
-    before = skew[lt < t_upd]
+def update_edges(lt, skew, t_upd, t_next, old, step):
+    """For one update: the far-leaf rising edges from t_upd to t_next, the old delay `old` (the
+    settled delay of the code before it), the new (the last edge before t_next); returns (edges
+    the change took, edges more than a fine step outside the range between old and new
+    (architecture section 5), the largest distance of an edge outside that range, s)."""
     inside = (lt >= t_upd) & (lt < t_next)
-    if before.size == 0 or np.count_nonzero(inside) < 3:
-        raise measure.MeasureError("cell bench: an update without edges around it")
-    old, seen = before[-1], skew[inside]
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError("cell bench: an update with fewer than three far-leaf edges")
+    seen = skew[inside]
     new = seen[-1]
     moved = np.abs(seen - old) > step / 2
     took = int(np.count_nonzero(np.diff(np.concatenate([[False], moved])) != 0))
@@ -167,11 +166,29 @@ def measure_run(path, vdd, fine_step, freq=FREQ):
     leaf = measure.crossings(t, d["leaf"], vdd / 2, "rise")
     ph = measure.phases(leaf, measure.crossings(t, d["leaf"], vdd / 2, "fall"), rx[0])
     lt, skew = measure.wrap_skew(rx, leaf, period)
+    # the far leaf's first edge after the clock's start passes a line not yet settled: left out
+    lt, skew = lt[1:], skew[1:]
     fig = {"phase_min_t": float(ph.min() / period), "short_phases": int(np.count_nonzero(ph < 0.40 * period))}
+    # an update's edges: from its upd rise to the next one's (the last: to the run's end); the
+    # settled delay of a code is the last edge before the next update; the first update's old
+    # code is the reset code, whose settled delay is taken where a later update returns to it
+    # (the line's first edges after the clock's start are not settled)
+    win = [(first + a, first + sch[k + 1][0] if k + 1 < len(sch) else np.inf)
+           for k, (a, _, _, _) in enumerate(sch)]
+    settled = []
+    for a, b in win:
+        x = skew[(lt >= a) & (lt < b)]
+        if x.size == 0:
+            raise measure.MeasureError("cell bench: an update with no far-leaf edge")
+        settled.append(x[-1])
+    start = (COARSE, 31, 0, 0)
+    back = [k for k, (_, _, _, c) in enumerate(sch) if c == start]
+    if not back:
+        raise measure.MeasureError("cell bench: no update returns to the reset code")
     took, split, dev = [], 0, []
-    for k, (a, _, _, _) in enumerate(sch):
-        nxt = sch[k + 1][0] if k + 1 < len(sch) else sch[-1][1] + 2 * period
-        n, s, x = update_edges(lt, skew, first + a, first + nxt, fine_step)
+    for k, (a, b) in enumerate(win):
+        old = settled[k - 1] if k else settled[back[0]]
+        n, s, x = update_edges(lt, skew, a, b, old, fine_step)
         took.append(n)
         split += s
         dev.append(x)

@@ -24,7 +24,10 @@ and, for the datasheet and the design review (R2, R4, R9, D7, D8, E2):
   does not use), fine_dnl_lsb (largest |step / LSB - 1| over all 63 fine steps), fine_dnl_b0 ..
   fine_dnl_b5 (per bit b, the signed DNL of largest magnitude among the steps where bit b is the
   highest bit that changes: b5 is step 31 -> 32, b4 steps 15 -> 16 and 47 -> 48, ..., b0 the 32
-  even-to-odd steps), fine_bit5_tree_ps (fine bit 5 seen at the tree output), n_800, n_600;
+  even-to-odd steps), fine_boundary_dnl (the largest |DNL| of the steps 15 -> 16, 31 -> 32 and
+  47 -> 48: the project's own row, at most 0.25, design review E2) and fine_other_dnl (the largest
+  |DNL| of the other 60 steps: at most 1), fine_bit5_tree_ps (fine bit 5 seen at the tree
+  output), n_800, n_600;
 and for the calibration (architecture, section 4), the weights of the fine line's half- and
 quarter-unit banks at 800 MHz: fine_lsb0_ps (the LSB: the weight of fb0 at fine code 0,
 D2(1) - D2(0) of code 0's group), fine_half_ps, fine_quarter_ps (each bank alone on at fine
@@ -189,6 +192,11 @@ def figures(edges, res):
         ("fine_dnl_lsb", float(np.max(np.abs(dnl)))),
     ]
     out += [(f"fine_dnl_b{b}", v) for b, _, v in per_bit]
+    # the project's own row (design review E2): the steps 15 -> 16, 31 -> 32 and 47 -> 48 within
+    # +-0.25 LSB of the mean step, every other step within +-1 LSB
+    boundary = [15, 31, 47]
+    out += [("fine_boundary_dnl", float(np.max(np.abs(dnl[boundary])))),
+            ("fine_other_dnl", float(np.max(np.abs(np.delete(dnl, boundary)))))]
     out += [
         ("fine_monotonic", int(bool(t8.grows))),
         ("fine_bit5_tree_ps", t8.bit5 * 1e12),

@@ -309,11 +309,11 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
     if wrong:
         raise measure.MeasureError(f"corrections of the wrong sign or size at slots {wrong} "
                                    f"(decisions {dec}, codes {codes})")
-    # the code written at slot k reaches the leaf with the first reference edge launched after
-    # code_reg applies it (its update pulse starts on the first tap0 fall after upd rises, half a
-    # period to a period after it), N periods later; an era starts half a period after upd's
-    # rise plus N periods, so that the edge that may carry the change is its first (left out of
-    # its median, kept among its edges)
+    # the code written at slot k reaches the leaf with the reference edge after the one that
+    # code_reg's pair capture takes it on (the first rise of the selected pair's level-1 node
+    # after code_reg's request, which follows upd by about 0.3 ns), N periods later; an era
+    # starts half a period after upd's rise plus N periods, so that the edge that may carry the
+    # change is its first or second (left out of its median when first, kept among its edges)
     upd_after = [sig["upd"][sig["upd"] > tk][0] for tk, _, _ in rec]
     arrivals = [u + (n + 0.5) * period for u in upd_after]
     lt, sk = measure.wrap_skew(rx, leaf, period)

@@ -162,8 +162,15 @@ Review of the first closed loop and of the revised plan
        new (149 ps seen in the loop at ss, a low phase of 38 % of T).
      - silicon failure; breaks carry_glitches
      - one capture, one edge (architecture, section 5): the fine banks take their strobe from
-       the edge that carried the coarse change.
-     - pending (code_reg redesign, carry bench).
+       the edge that carried the coarse change. Built: code_reg's pair capture on the tap
+       tree's level-1 node of the selected pair takes the update once; its write pulse reaches
+       the fine line on a token line, and four identical fine-node cells pass it node to node on
+       their own clocks, so every node switches after the same edge.
+     - code_reg's cell bench (benches/cellbench.py, make cellbench: fine 31 to 32 with every bank
+       and back, a coarse move up and down across a pair boundary, each at four phases, every
+       corner: the edges each change took, far-leaf edges outside the old and new delays); the
+       loop bench's transistor run (odd edges at code changes); the carry bench at every bit
+       boundary (rows carry_glitches and the project's edge row) pending.
    * - D2
      - The loop bench could pass a loop that never moves: a frozen skew after one step counted
        as lock, and a run without lock printed the mean of its last quarter as static skew.
@@ -198,8 +205,13 @@ Review of the first closed loop and of the revised plan
      - The two-hot state of a coarse move lasts a whole update and shortens every low phase of
        it to about 503 ps at ss.
      - breaks carry_glitches
-     - make and break within one both-high window; shortest phase budget 0.42 T.
-     - pending (code_reg redesign, carry bench).
+     - make and break within one both-high window; shortest phase budget 0.42 T. Built: the
+       logic sends each coarse move as one update (one-hot selects); the selected pair's write
+       sets the new select and clears the old one on one write, the clear later than the set
+       (the select cell's slow keeper edge).
+     - the cell bench (the new select's rise after the window opens, the old one's fall before
+       it closes, the old one's fall after the new one's rise, the shortest far-leaf phase);
+       the Icarus bench's one-hot check on every update; the carry bench pending.
    * - D6
      - Lock rises during a slew at K = 4 from far off.
      - false lock
@@ -227,8 +239,12 @@ Review of the first closed loop and of the revised plan
    * - D9
      - At power-up the far leaf is dead for 24 cycles, then gives a 226 ps high pulse.
      - silicon failure at start
-     - code_reg takes a defined code under the logic's reset.
-     - pending (code_reg; the loop bench's short-phase count).
+     - code_reg takes a defined code under the logic's reset. Built: a reset device beside
+       every cell's write devices holds the write on while the logic's reset is low, so code_reg
+       follows the code lines, which the logic holds at its reset code.
+     - the loop bench's transistor run from the logic's reset (no start state set by the bench):
+       far-leaf phases shorter than 0.40 T from the first launched edge (trun_short_phases, a
+       row of the project's own, 0).
    * - P1
      - At one update per logic cycle the loop's latency is two updates, so it dithers over +-2.5
        fine steps and a +-1.5 band reads every corner as unlocked; a preset check of exactly two
@@ -323,8 +339,8 @@ architecture.
      - silicon failure; breaks carry_glitches
      - one capture carried along the path for the same reference edge; the coarse select made
        and broken in one window (architecture, section 5).
-     - pending (code_reg redesign; bench carry with 31 to 32 among its moves, row
-       carry_glitches and the project's edge row).
+     - as D1: the cell bench (31 to 32 among its moves, at every corner); the carry bench (row
+       carry_glitches and the project's edge row) pending.
    * - E2
      - The fine line's bit-boundary steps (DNL 1.7 LSB at 31 to 32, 1.2-1.4 at bit 4) put the
        carry and borrow steps outside 0..2 fine steps even with an exact F_cal.
@@ -338,9 +354,11 @@ architecture.
      - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the
        clock path 10.8 mW before the logic.
      - breaks power
-     - each cell's clock gated by the update window, at most one edge per update (F5).
-     - row power from the loop bench's transistor run at tt (built; unmet, pending with the
-       figure); the gating pending (code_reg redesign).
+     - each cell's clock gated by the update window, at most one edge per update (F5). Built:
+       only the selected pair's capture and the four fine-node cells see the reference clock;
+       every select and bank cell sees one write pulse per update, and code_reg no longer loads
+       the taps.
+     - row power from the loop bench's transistor run at tt.
    * - E4
      - Lock and static skew came from less than half a dither period: one crossing counted as
        lock, static skew the mean of the first overshoot (tt: 4.42 ps where the decision flips
@@ -357,9 +375,7 @@ architecture.
      - code_reg still has no reset: at power-up the far leaf is dead, then gives a runt (D9).
      - silicon failure at start
      - as D9.
-     - pending (code_reg redesign; the loop bench's count of far-leaf phases under 0.40 T). The
-       transistor run starts code_reg's latches at the preset (.ic), the stand-in named in
-       signoff/pending.
+     - as D9: the transistor run from the logic's reset, trun_short_phases.
    * - E6
      - FREEZE with EN = 0 dropped the state: STATE idle, then search with LOCK 1, and clearing
        FREEZE restarted the search instead of resuming tracking.
@@ -407,5 +423,5 @@ architecture.
    * - F5
      - Gating code_reg's clocks to the update window still left the power row over 10 mW.
      - breaks power
-     - each cell sees at most one clock edge per update (about 0.33 mW).
-     - row power (built; unmet, pending); the cell pending (code_reg redesign).
+     - each cell sees at most one clock edge per update (about 0.33 mW). Built (as E3).
+     - row power (loop bench's transistor run at tt).

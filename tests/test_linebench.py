@@ -375,6 +375,9 @@ def test_line_figures_known_answer():
     lsb = span / 63
     assert fig["fine_dnl_b5"] == pytest.approx((LSB + extra + BIT5) / lsb - 1, abs=1e-9)
     assert fig["fine_dnl_lsb"] == pytest.approx((LSB + extra + BIT5) / lsb - 1, abs=1e-9)
+    # the boundary row takes the heavy 31 -> 32 step; every other step is LSB / lsb - 1
+    assert fig["fine_boundary_dnl"] == pytest.approx((LSB + extra + BIT5) / lsb - 1, abs=1e-9)
+    assert fig["fine_other_dnl"] == pytest.approx(abs(LSB / lsb - 1), abs=1e-9)
     assert fig["fine_monotonic"] == 1
     # the calibration banks, in ps and in the LSB of fb0 at code 0 (3 ps)
     assert fig["fine_lsb0_ps"] == pytest.approx(LSB * 1e12, abs=1e-6)
