@@ -44,7 +44,8 @@ COARSE = 21              # odd: the move up crosses from pair 10 to pair 11
 MOVES = [(COARSE, 32, 1, 1), (COARSE, 31, 0, 0), (COARSE + 1, 31, 0, 0), (COARSE, 31, 0, 0)]
 ROUNDS = 4               # each move at four phases
 RESET_END = 2.0          # periods: rstn low until then (code_reg follows its code lines)
-FIRST_UPD = 3.0          # periods from the first edge to the first upd rise
+FIRST_UPD = 6.0          # periods from the first edge to the first upd rise (the line settles
+                         # over its first edges after the clock starts: 1-3 ps at ss)
 UPD_PERIOD = 4 + 1 / 16  # periods
 UPD_HIGH = 3.0           # periods
 TAIL = 3.0               # periods after the last update

@@ -98,26 +98,22 @@ LEAF_STEPS = 0.25          # the far leaf within this many mean fine steps of th
 MARGIN_UPDATES = 2         # updates run past the second dither period's end
 CHECK_EDGES = 6            # edges at each code of the check against fixed delays
 
-# code_reg's update timing and the fine line's output edge, per corner, s: schematic,
-# the whole core on transistors at 800 MHz, `signoff sim build/settle.toml settle_timing --corner
-# X` (make settle-timing) on the blocks of commit 4366931 (498 / 487 / 485 CPU s at tt / ss / ff;
-# there the rule of tb/dll_settle.sv put the first far-leaf edge with the new code 4.9 / 1.4 /
-# 5.9 ps from where it came, with the capturing ck4 rise 1120 / 485 / 707 ps after updp's and the
-# one before it 139 / 772 / 551 ps before). 50 % crossings; each the mean over the run's edges
-# after the start-up:
+# code_reg's update timing and the fine line's output edge, per corner, s: schematic, the whole
+# core on transistors at 800 MHz, `signoff sim build/settle.toml settle_timing --corner X` (make
+# settle-timing) on the blocks of commit 54d0d9e (493 / 474 / 504 CPU s at tt / ss / ff; at tt
+# and ff the rule of tb/dll_settle.sv put the first far-leaf edge with the new code 2.3 / 3.5 ps
+# from where it came, the capturing h rise 655 / 964 ps after the request's and the one before
+# it 593 / 284 ps before; at ss the deck's request fell 174 ps before an h rise and its fine
+# change 30 -> 31 did not show at the far leaf, so the ss check is not met there). 50 %
+# crossings; each the mean over the run's updates, or the median over its edges:
 #   upd       kit buffer on code_reg's upd line (upd_in -> upd)
-#   tb0       rx_out rise -> tb0 rise (tap0's fall through code_reg's clock inverter)
-#   updp      tb0 rise -> updp rise (the third update's: the first clears the power-up state)
-#   ck4       ck4 rise -> far leaf rise (median over the edges; 309-322 ps at tt, the shorter
-#             ones while updp is high)
+#   req       upd -> code_reg's request line (its inverter, NOR2 and clkbuf_8)
+#   h1        the selected pair's capture clock h (xcr.xp10.h) -> far leaf, the same edge
 #   edge      the fine line's output edge, fine_out 20-80 %
 CODE_REG = {
-    "tt": {"upd": 55.47e-12, "tb0": 758.54e-12, "updp": 560.41e-12, "ck4": 321.24e-12,
-           "edge": 23.01e-12},
-    "ss": {"upd": 77.75e-12, "tb0": 797.57e-12, "updp": 787.67e-12, "ck4": 491.95e-12,
-           "edge": 32.15e-12},
-    "ff": {"upd": 42.47e-12, "tb0": 735.15e-12, "updp": 437.47e-12, "ck4": 223.72e-12,
-           "edge": 16.77e-12},
+    "tt": {"upd": 58.43e-12, "req": 283.58e-12, "h1": 1159.5e-12, "edge": 22.88e-12},
+    "ss": {"upd": 81.98e-12, "req": 389.72e-12, "h1": 1619.8e-12, "edge": 31.71e-12},
+    "ff": {"upd": 44.88e-12, "req": 221.54e-12, "h1": 853.12e-12, "edge": 16.59e-12},
 }
 
 

@@ -51,12 +51,8 @@ def pair_cells(req):
 
 
 def node_cells(tk):
-    """The four fine-node cells, chained: node 1 takes the token, node k the capture of node k-1."""
-    out = []
-    for k in range(1, 5):
-        gin = tk if k == 1 else f'gn{k - 1}'
-        out.append(f'Xn{k} ck{k} {gin} gn{k} wc{k} vdd vss cr_node')
-    return '\n'.join(out)
+    """The four fine-node cells, each taking the token tk on its own node's clock."""
+    return '\n'.join(f'Xn{k} ck{k} {tk} wc{k} vdd vss cr_node' for k in range(1, 5))
 
 
 def gate_drivers(src):
@@ -77,7 +73,7 @@ def token_line():
 * ~40 ps and restored in ~0.4 ns, long before the next edge reaches node 1.
 XTP tl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Ctl tl vss {40e-15*sw_fox_cap}
-* tk drives the done latch and node 1's transmission gate
+* tk drives the done latch and the four nodes' transmission gates
 Xtk tl tk vdd vss cr_inv1''')
     return '\n'.join(out)
 
@@ -120,8 +116,8 @@ for i in range(N):
     body.append(f'Xs{i} w{p} {wn} rst csel{i} sel{i} qs{i} qbs{i} vdd vss cr_sel')
 body.append('* ---- token line: which edge a pair wrote on, carried to the fine line')
 body.append(token_line())
-body.append('''* ---- fine nodes: node k's cells are written on wc_k = ck_k AND gn_k, gn_k the token as node k's
-* clock captured it, passed node to node (node 1 from tk)''')
+body.append('''* ---- fine nodes: node k's cells are written on wc_k = ck_k AND the token as node k's clock
+* took it''')
 body.append(node_cells('tk'))
 body.append('* ---- fine bank cells')
 for n, k, d, q in FINE:
