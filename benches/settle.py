@@ -739,17 +739,29 @@ def band_step(table, c, f_lock, latency):
     return (table.delay(c, hi) - table.delay(c, lo)) / (hi - lo) * 1e-12
 
 
+FLIP_CLEAR = 0.3   # fine steps: the lock point's crossing at least this far from every code
+
+
 def lock_point(table, freq=FREQ, margin=8):
     """(N, c, real fine code) of the table's lock point: the smallest N for which some coarse code
     reaches N*T - delta (the table's offset) with its fine crossing at least `margin` codes from
-    either end (no carry in the loop's runs), the crossing nearest mid-range. The loop bench's lock
-    code and the settling run's."""
+    either end (no carry in the loop's runs); of those, the crossings at least FLIP_CLEAR fine
+    steps from every code, and of these the one nearest mid-range (none such: the one farthest
+    from a code). The loop bench's lock code and the settling run's. A crossing next to a code
+    leaves that code's decision to the sub-picosecond difference between the table and the
+    transistors (tt, 800 MHz, on the tree of commit 2aaf2a4: the crossing 0.24 steps above code
+    40, which the transistor run read 0.09 ps from the detector's flip, so that neither run
+    could tell L = 2 from L = 3)."""
     t_ps = 1e12 / freq
     for n in range(1, 16):
         found = [(c, table.fine_crossing(c, n * t_ps - table.offset_ps)) for c in range(64)]
         found = [(c, f) for c, f in found if f is not None and margin <= f <= 63 - margin]
         if found:
-            c, f = min(found, key=lambda x: abs(x[1] - 31.5))
+            clear = [x for x in found if abs(x[1] - round(x[1])) >= FLIP_CLEAR]
+            if clear:
+                c, f = min(clear, key=lambda x: abs(x[1] - 31.5))
+            else:
+                c, f = max(found, key=lambda x: abs(x[1] - round(x[1])))
             return n, c, f
     raise measure.MeasureError("no code of the table reaches a whole number of periods")
 
