@@ -185,6 +185,32 @@ preset is two fine steps below it.
   skew and fixes no latency (tests/test_trun.py).
 - The lock transient at tt, both runs: `doc/lock_transient.png`.
 
+## Code register (cell bench, `make cellbench`; not in the sign-off)
+
+The whole core on transistors with bench sources on code_reg's code, update and reset inputs,
+800 MHz (benches/cellbench.py, schematic): from code_reg's reset at (21, 31), sixteen updates,
+four moves at four phases each (fine 31 to 32 with both calibration banks on, so all nine bank
+cells change, and back; coarse 21 to 22 and back, across a pair boundary). Development runs:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| shortest far-leaf phase (share of T; rows' limit 0.40, budget 0.42) | 0.463 | 0.443 | 0.453 |
+| far-leaf phases under 0.40 T | 0 | 0 | 0 |
+| rising edges a change took / edges more than a fine step outside old..new | 1 / 0 | 1 / 0 | 1 / 0 |
+| new select's rise after the both-high window opens (ps) | 313 | 433 | 241 |
+| old select's fall before the window closes (ps) | 104 | −127 | 264 |
+| old select's fall after the new one's rise (ps) | 92 | 135 | 66 |
+| token's rise before node 1's clock (ps) | 108 | 146 | 113 |
+| banks changed after their node fell / done before it rose (ps) | 236 / 206 | 319 / 53 | 257 / 225 |
+
+tt and ss: the cells as they stand (commit aee0afe), one round of the four moves (~630 CPU s
+each); ff: commit 54d0d9e, all sixteen updates (1,743 CPU s), before the fine-node cells' two
+changes (their write clock two stages shorter, the token from the line at every node), which move
+only the token and bank columns; ff has not been run on the cells as they stand. At ss the old
+select falls after the lower tap: see code_reg's header (the phase stays above 0.42 T), and a
+move across a pair boundary writes the new pair's cells once more on the next edge (the same
+codes). Power-up: the transistor run starts from code_reg's reset (loop bench).
+
 ## Model (bench `model`, 600 MHz)
 
 Sign-off run. The bench measures its own table on transistors (the one-process form at 600 MHz,
@@ -268,7 +294,7 @@ edge where we is high, a read latches rdata at the edge where re is high.
 | coarse_line | 64 inverter-pair cells, dummy end load | 260 |
 | tap_tree | one-hot NAND2 gating, 6-level symmetric NAND2 merge tree (R2, R5) | 886 |
 | fine_line | four MIM nodes with restorers, 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks | 33 |
-| code_reg | per-bit latch written inside its taps' window, update pulse from tap0 (R3) | 1,456 |
+| code_reg | one capture, one edge (architecture section 5): 32 pair captures on the tap tree's level-1 nodes, 64 select cells written make-before-break on one write, a wired-OR token line to four identical fine-node cells, nine bank cells; a reset from the logic; one write edge per update per cell | 1,915 |
 | spine | kit clkbuf_8 root and branches, clkbuf_16 leaves, met4 trunk, branches and stubs | 280 |
 | feed | clkbuf_8, 875 µm return-wire replica, clkbuf_2 (one subcircuit on both sides) | 26 |
 | pd | six-NAND balanced D flip-flop with dummies | 36 |
