@@ -76,6 +76,21 @@ def pwl(points, vdd):
     return " ".join(f"{t:.6e} {lv * vdd:g}" for t, lv in out)
 
 
+def core_lines(vdd, upd_windows, t_reset):
+    """The upd and reset sources and the core's instance line of a deck with bench sources on
+    code_reg's inputs (dll_core): upd high over each (start, end) of upd_windows, rstn low until
+    t_reset."""
+    pts = [(0.0, 0)]
+    for a, b in upd_windows:
+        pts += [(a, 1), (b, 0)]
+    csel = " ".join(f"csel{i}_in" for i in range(64))
+    fc = " ".join(f"fc{i}_in" for i in range(6))
+    return [f"Vupd upd_in 0 PWL({pwl(pts, vdd)})",
+            f"Vrst rstn_in 0 PWL({pwl([(0.0, 0), (t_reset, 1)], vdd)})",
+            f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
+            "leaf1 leaf2 leaf3 vpwr vss dll_core"]
+
+
 def schedule(period):
     """Upd rises and code changes: [(t_upd_rise, t_upd_fall, t_code, codes)], times from the
     first source edge."""
@@ -116,15 +131,8 @@ def deck(freq=FREQ):
         lines.append(f"Vf{b} fc{b}_in 0 PWL({code_pwl(lambda c, b=b: (c[1] >> b) & 1)})")
     lines.append(f"Vfh fch_in 0 PWL({code_pwl(lambda c: c[2])})")
     lines.append(f"Vfq fcq_in 0 PWL({code_pwl(lambda c: c[3])})")
-    pts = [(0.0, 0)]
-    for a, b, _, _ in sch:
-        pts += [(first + a, 1), (first + b, 0)]
-    lines.append(f"Vupd upd_in 0 PWL({pwl(pts, vdd)})")
-    lines.append(f"Vrst rstn_in 0 PWL({pwl([(0.0, 0), (first + RESET_END * period, 1)], vdd)})")
-    csel = " ".join(f"csel{i}_in" for i in range(64))
-    fc = " ".join(f"fc{i}_in" for i in range(6))
-    lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
-                 "leaf1 leaf2 leaf3 vpwr vss dll_core")
+    lines += core_lines(vdd, [(first + a, first + b) for a, b, _, _ in sch],
+                        first + RESET_END * period)
     probes = " ".join(f"v({_node(p)})" for p in PROBES)
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")

@@ -617,15 +617,8 @@ def timing_deck(freq=FREQ):
         pts = [(0.0, (f0 >> b) & 1), (first + TIMING_CODE_AT * period, (f1 >> b) & 1)]
         lines.append(f"Vf{b} fc{b}_in 0 PWL({cellbench.pwl(pts, vdd)})")
     lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0")
-    pts = [(0.0, 0)]
-    for a, b in TIMING_UPD:
-        pts += [(first + a * period, 1), (first + b * period, 0)]
-    lines.append(f"Vupd upd_in 0 PWL({cellbench.pwl(pts, vdd)})")
-    lines.append(f"Vrst rstn_in 0 PWL({cellbench.pwl([(0.0, 0), (first + TIMING_RESET * period, 1)], vdd)})")
-    csel = " ".join(f"csel{i}_in" for i in range(64))
-    fc = " ".join(f"fc{i}_in" for i in range(6))
-    lines.append(f"Xcore pad {csel} {fc} fch_in fcq_in upd_in rstn_in dec_o clk_log rx_out leaf0 "
-                 "leaf1 leaf2 leaf3 vpwr vss dll_core")
+    lines += cellbench.core_lines(vdd, [(first + a * period, first + b * period) for a, b in TIMING_UPD],
+                                  first + TIMING_RESET * period)
     probes = ("v(rx_out) v(leaf3) v(xcore.fine_out) v(upd_in) v(xcore.upd) v(xcore.xcr.req) "
               f"v(xcore.xcr.xp{TIMING_C // 2}.h) v(clk_log)")
     lines.append(".control\nset num_threads=1\noption noinit")

@@ -37,40 +37,38 @@ transistor table, the rest on transistors) or model (the sampled loop with table
 measures on transistors at the same corner, the RTL in the loop); none comes from an extracted
 layout. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
-0d9acb4. Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`.
+Last sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
+fba28ec (code_reg rebuilt: one capture, one edge, a reset, one write edge per update; the logic's
+coarse moves in one update; the fine line still the one before its resize). That run's loop
+bench at tt stopped (its transistor run was killed for memory: other simulations ran on the
+machine), so it did not end in a verdict that signs anything; the figures of the benches it
+finished are below, and the rows it could not measure at tt are in `signoff/pending` with the
+development runs' figures. Details, every corner, each bench's CPU seconds and the register
+map: `doc/datasheet.md` (its loop figures are still those of the run on commit 0d9acb4, before
+code_reg's rebuild, and say so).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.42 / 4.42 | 5.85 / 5.86 | 3.42 / 3.42 | schematic, line bench | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 2.77 / 2.77 | 3.16 / 3.17 | 2.06 / 2.06 | schematic, line bench | met |
-| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 2.66 | 2.61 | 1.97 | schematic, line bench; F_cal by the RTL on the model | met |
-| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 3.14 | 2.99 | 2.25 | as above | unmet (fine line's bit-boundary steps, pending) |
-| lock from two fine steps off, 800 MHz, K = 1 (reference cycles) | ≤ 64 | 33 | 33 | 33 | settling run | met |
-| static skew where the decision flips (ps) | ±40 | 0.53 | −0.52 | −0.07 | schematic, transistor run | met |
-| model against transistors on the preset's step (%) | ≤ 20 | 3.9 | 4.8 | 11.8 | model and transistor run | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 7.13 | 9.37 | 8.63 | model | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −26.0 / 51.1, 0 | – | model | met |
-| power at 800 MHz, spine and logic included (mW) | ≤ 10 | 12.54 | – | – | schematic (core 10.71) + OpenSTA (logic 1.83) | unmet (pending) |
-| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL | unmet (F_cal within 3/4, not ±0.5, at one case) |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL | met |
+| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.46 / 5.46 | 3.13 / 3.13 | schematic, line bench (fba28ec) | met |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.00 / 3.01 | 3.40 / 3.41 | 2.25 / 2.25 | schematic, line bench (fba28ec) | met |
+| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.70 | 0.13 | 2.22 | schematic, line bench; F_cal by the RTL on the model (fba28ec) | met |
+| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 2.42 | 1.61 | 2.46 | as above | unmet at tt and ff (fine line's bit-boundary steps, pending) |
+| lock, static skew, model agreement, power (loop bench) | | – | – | – | loop bench (fba28ec): tt not measured | pending (see `signoff/pending`) |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 7.01 | 9.27 | 8.59 | model (fba28ec) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −31.2 / 50.4, 0 | – | model (fba28ec) | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (fba28ec) | unmet (F_cal within 3/4, not ±0.5, at one case) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (fba28ec) | met |
 | every other row | | | | | | not built yet, pending |
 
-The loop runs from the preset two fine steps short of the lock code that the bench finds on its
-own 800 MHz table with the detector's measured offset (−0.49 to −0.52 ps). Lock is counted in the
-settling run from the preset's first far-leaf edge until the skew has crossed zero and stays
-within ±(L + 1) fine steps of its lock point for the rest of the run, with two whole dither
-periods after it (236 cycles); the run fails unless the skew first reads the preset's offset
-from the table and the code then moves both ways. The transistor run shows every decision and
-correction, the latency L = 2 at every corner (which the model and the band use), the count N,
-and the static skew as the mean of the two codes about the decision's flip. At ss it also shows
-one far-leaf edge 133 ps early at the 31 → 32 change, code_reg taking the change on two edges
-(design review E1, pending with code_reg's redesign). The carry steps land 2 to 3 fine steps
-because the fine line's 31 → 32 step weighs 2.5 to 2.8 of its mean step (design review E2).
-
-The sign-off run took 52.1 minutes wall on 8 cores (224.8 CPU-minutes; the three faults, run one
-after the other, took 14.4 of them) and ended SIGNOFF OPEN (all three planted faults caught);
-the loop and model benches are over their CPU budgets (datasheet, and `signoff/pending`).
+code_reg (architecture section 5): each update is captured once, by the selected tap pair's
+level-1 tree node, and its write pulse reaches the four fine nodes on a token line; the select
+cells make and break a one-tap move on one write; under the logic's reset code_reg follows its
+code lines. Its cell bench (`make cellbench`, development runs, schematic) shows every change on
+one rising edge and a shortest far-leaf phase of 0.463 / 0.443 / 0.453 T at tt / ss / ff; the
+transistor run from code_reg's reset at tt (development run) read no far-leaf phase under 0.40 T
+and 8.02 mW on the core's supply (10.71 before). Open: the loop bench's latency at tt, where a
+code lies next to the detector's flip (doc/failures/loop-latency-near-flip.md), and the fine
+line's resize (its sizing deck meets the boundary steps; not yet in the tree).
 
 ## Set-up and use
 

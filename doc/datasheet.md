@@ -61,6 +61,22 @@ of the device count.
 
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
+Sign-off run on commit fba28ec (code_reg rebuilt: it no longer loads the taps; the fine line
+unchanged), all three corners, schematic; the table further below is the run on commit 0d9acb4.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.085 / 4.086 | 5.460 / 5.461 | 3.130 / 3.131 |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 (plan ≥ 2.2 at ff) | 3.00 / 3.01 | 3.40 / 3.41 | 2.25 / 2.25 |
+| after calibration, smallest / largest step at a coarse boundary (fine steps) | ≥ 0 / ≤ 2 | 0.70 / 2.42 | 0.13 / 1.61 | 2.22 / 2.46 |
+| coarse step mean / largest (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 61.9 / 62.0 | 82.2 / 82.4 | 48.0 / 48.1 |
+| D_min (ns) | plan ≤ 1.3 at tt | 1.329 | 1.849 | 0.998 |
+| fine step (ps); DNL at 31 → 32 and at bit 4 (LSB) | – | 2.96; 1.74, 1.26 | 4.45; 1.51, 1.44 | 1.72; 1.63, 0.65 |
+| boundary steps (fine_boundary_dnl) / every other step (LSB) | ±0.25 / ±1 (own row) | 1.74 / 0.19 | 1.51 / 0.30 | 1.63 / 0.22 |
+| calibration banks: half / quarter (fb0's weight at fine 0) | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.54 / 0.25 | 0.57 / 0.22 | 0.46 / 0.22 |
+| N at 800 / 600 MHz | – | 2 / 1 | 2 / 2 | 2 / 1 |
+| CPU s | 480 | 483 | 493 | 498 |
+
 Sign-off run, all three corners, schematic. One ngspice process, one period a code, every tap
 probed on every edge (20 edges, 34 ns at tt): at coarse 0 a warm edge, (0, 0) at 600 MHz, then at
 800 MHz (0, 63), (0, 0), (0, 0) with each calibration bank and (0, 1); then the fine line's
@@ -110,6 +126,14 @@ paths are one structure); the fine line at the 13 codes measured, the other code
 - The tuning curves at tt: `doc/tuning_curve.png`.
 
 ## Closed loop (bench `loop`, 800 MHz, K = 1, from the preset two fine steps short)
+
+The figures of this section are from the sign-off run on commit 0d9acb4, before code_reg's
+rebuild and the logic's one-update coarse moves. The loop bench has not completed on the tree
+since: in the sign-off run on commit fba28ec its tt transistor run was killed for memory, and in
+a development run at tt (commit 2aaf2a4) its latency checks could not decide L at a lock point
+next to the detector's flip (doc/failures/loop-latency-near-flip.md; signoff/pending). That
+development run's transistor run from code_reg's reset read no far-leaf phase under 0.40 T
+(136 phases, the shortest 0.485 T) and 8.02 mW on the core's supply (10.71 mW below).
 
 Sign-off run, all three corners. The loop in two runs (architecture section 7, design review E4,
 F1 to F3), each figure naming its run, after the bench's own table (the line bench's one-process
