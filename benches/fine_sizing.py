@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""The fine line's sizing deck: the fine line as it stands in the line, one clock period a code.
+
+Circuit: dll_path (spice/dll_core.spice: receiver, coarse line, tap tree, fine line, spine with
+its four 100 fF leaves, both feeders, divider) through 50 ohm with 60 ps edges at 800 MHz, tap 0
+selected (its select tied high, the other 63 tied low), and code_reg as the line sees it: no load
+on the taps; on each fine-node clock ck1..ck4 one per-node clock cell's input (ck_load below); on
+the bank gates code_reg's own bank-gate drivers (cr_fout on fb5a, fb5b and fb4, cr_fout07 on fb3,
+cr_fout04 on fb2, fb1, fb0, fbh and fbq; spice/code_reg.spice), driven by bench flops.
+
+Each edge carries its own bank gates (PLAN: the line bench's fine codes in its order, each
+calibration bank at fine 0 and 15, and the two halves of bit 5 one at a time, which no fine code
+sets). A gate changes only after the edge before it has passed its node (a bench flop clocked by
+the node's ck_k, as code_reg's cells are), so every edge sees its own gates on every node.
+
+Delays, 50 % to 50 %, per edge (edges pair by index, the run starts from zero with the clock held
+low for linebench.START):
+  D           rx_out rising to leaf3 rising: the line at coarse 0 and the edge's banks, spine
+              included; D at fine 0 is D_min
+  stage k     node k's falling edge less node k - 1's (node 0: the fine line's input stage
+              output `STAGE0` when the netlist has it, else tree_out rising): a restorer and a
+              driver
+  tap steps   tap j less tap j - 1, j = 5..63 (away from the selected tap 0), mean over edges
+Prints the figures below (fine codes from the fine fit of the line bench, linebench.fine_fit,
+where not measured), then cpu_s.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linebench  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+FREQ = 800e6
+NODES = ("n1", "n2", "n3", "n4")
+STAGE0 = "ib"         # the fine line's input stage output (falls on a rising edge), if it has one
+GATES = linebench.FINE_GATES
+# bank gate -> code_reg's driver subcircuit (spice/code_reg.spice)
+DRIVER = {"fb5a": "cr_fout", "fb5b": "cr_fout", "fb4": "cr_fout", "fb3": "cr_fout07",
+          "fb2": "cr_fout04", "fb1": "cr_fout04", "fb0": "cr_fout04", "fbh": "cr_fout04",
+          "fbq": "cr_fout04"}
+FREE_FROM = 5         # tap steps j - 1 -> j from j = FREE_FROM on are away from the selected tap 0
+RUN_AFTER = 4e-9      # the run ends this long after the last launch at the latest
+
+
+def gates(f=0, sub=0, only=None):
+    """Gate levels (GATES' order) for fine code f and sub code `sub`, or with only the named
+    gate on (only: 'fb5a' or 'fb5b', one half of bit 5)."""
+    if only is not None:
+        if only not in GATES:
+            raise ValueError(f"no bank gate {only}")
+        return tuple(int(g == only) for g in GATES)
+    return tuple(linebench.fine_gate_levels(f, sub))
+
+
+def plan():
+    """[(name, gate levels)] in run order: a warm edge at 63, the line bench's fine codes in its
+    order (linebench.fine_groups with the banks at 0 and 15), then bit 5's halves alone."""
+    out = [("warm", gates(63))]
+    for group in linebench.fine_groups(linebench.TABLE_FINE, (0, 15)):
+        for f, s in group:
+            out.append((f"{f}" + {0: "", linebench.SUB_HALF: "h", linebench.SUB_QUARTER: "q"}[s],
+                        gates(f, s)))
+    out += [("5a", gates(only="fb5a")), ("5b", gates(only="fb5b"))]
+    return out
+
+
+# The load of one per-node clock cell of code_reg on ck_k: an inverter (0.42 / 0.84 um) and one
+# transmission gate's pfet (0.42 um) gate; the inverter's output carries the gate's nfet twin.
+CK_LOAD = """.subckt ck_load ck vdd vss
+XN kb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP kb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTP vss ck vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN vss kb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ck_load"""
+
+
+def deck(edges, levels, probes, stage0):
+    """Deck text of one run: `edges` (linebench.Edge, one a code), `levels` the gate levels of
+    each, `probes` the fine line's internal nodes to save, `stage0` whether it has STAGE0."""
+    e = spicerun.env()
+    vdd = e["vdd"]
+    step = (1 / FREQ) / 200
+    t_end = edges[-1].t + RUN_AFTER
+    n = len(edges)
+    taps = spicerun.bus("tap", linebench.NCOARSE)
+    sels = " ".join("vpwr" if c == 0 else "vss" for c in range(linebench.NCOARSE))
+    out = [spicerun.preamble("fine line sizing deck", ["spice/dll_core.spice"]),
+           ".option method=trap klu bypass=1", CK_LOAD,
+           "Vdd vpwr 0 {vdd}\nVss vss 0 0",
+           f"Vclk src 0 PWL({linebench.clock_pwl(edges, vdd, t_end)})",
+           "Rsrc src pad 50",
+           f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
+           f"{taps} {sels} {' '.join(GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path"]
+    out += [f"Xck{k} ck{k} vpwr vss ck_load" for k in range(1, 5)]
+    out += [f"Xdrv{g} {g}_d {g} vpwr vss {DRIVER[g]}" for g in GATES]
+    dly = f"{linebench.DIGITAL_DELAY:.1e}"
+    out.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+               f"rise_delay={dly} fall_delay={dly})")
+    out.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+               "t_rise=30e-12 t_fall=30e-12)")
+    for ic in (0, 1):
+        out.append(f".model dff{ic} d_dff(clk_delay={dly} set_delay={dly} reset_delay={dly} "
+                   f"ic={ic} rise_delay={dly} fall_delay={dly})")
+    out.append(f".model dor d_or(rise_delay={dly} fall_delay={dly})")
+    r = linebench.RELEASE
+    out.append(f"Vrel rel 0 PWL(0 {vdd:g} {r:.6e} {vdd:g} {r + 30e-12:.6e} 0)")
+    out.append("aadc [tree_out leaf3 ck1 ck2 ck3 ck4 vss rel] "
+               "[dtree dleaf dck1 dck2 dck3 dck4 dzero dhold] adcb")
+    preset = {0: "null dhold", 1: "dhold null"}
+    # token r_j: set once edge j - 1 has passed tree_out; each gate's next level is the OR of the
+    # tokens of the edges that set it, taken when the edge has passed the gate's node (ck_k)
+    for j in range(n):
+        src = f"dr{j - 1}" if j else "dzero"
+        out.append(f"ar{j} {src} dtree {preset[int(j == 0)]} dr{j} null dff{int(j == 0)}")
+    for g_i, g in enumerate(GATES):
+        on = [f"dr{j}" for j in range(n) if levels[j][g_i]]
+        out.append(f"aor{g} [{' '.join(on) if on else 'dzero'} dzero] dn{g} dor")
+        ic = levels[0][g_i]
+        out.append(f"ab{g} dn{g} dck{linebench.GATE_CLOCK[g]} {preset[ic]} db{g} null dff{ic}")
+        out.append(f"afd{g} [db{g}] [{g}_d] dacb")
+    # end: l_j set when edge j has reached the far leaf
+    for j in range(n):
+        src = f"dl{j - 1}" if j else "~dzero"
+        out.append(f"al{j} {src} dleaf {preset[0]} dl{j} null dff0")
+    out.append(f"adone [dl{n - 1}] [done] dacb")
+    inner = [f"v(xpath.xfl.{p})" for p in probes]
+    saved = "v(rx_out) v(tree_out) v(fine_out) v(leaf3) " + " ".join(inner) + " " + \
+        " ".join(f"v(tap{i})" for i in range(linebench.NCOARSE))
+    tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
+    out += [".control", "set num_threads=1", "option noinit", f"save {saved} v(done)",
+            f"stop when v(done) > {vdd / 2:.4f}", f"{tran} >& sizing_tran.log",
+            'shell grep -v "tran simulation interrupted" sizing_tran.log',
+            f"wrdata sizing.dat {saved}", "rusage all", "echo run_done = 1", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def measure_edges(path, vdd, names, probes, stage0):
+    """Per edge: D (leaf3 - rx_out), the node stages and the free tap steps, from the run's
+    wrdata file (columns rx_out, tree_out, fine_out, leaf3, probes, tap0..tap63). Fails unless
+    every probed node carries one edge per launched edge."""
+    n = len(names)
+    cols = ["rx", "tree", "out", "leaf"] + list(probes) + [f"tap{i}" for i in range(linebench.NCOARSE)]
+    d = measure.read_wrdata(path, cols)
+    t = d["time"]
+    start, quiet = linebench.START, linebench.QUIET_RUN
+
+    def rises(k):
+        return linebench.rising_from(t, d[k], vdd, k, start, quiet)
+
+    def falls(k):
+        x = measure.crossings(t, d[k], vdd / 2, "fall")
+        r = measure.crossings(t, d[k], vdd / 2, "rise")
+        moving = np.concatenate([x, r])
+        if np.any((moving > start - quiet) & (moving < start)):
+            raise measure.MeasureError(f"{k} still moves at the end of the settling time")
+        return x[x >= start]
+
+    def after(x, ref):
+        """The first edge of x after each edge of ref (the edge's other half)."""
+        j = np.searchsorted(x, ref)
+        if np.any(j >= x.size):
+            raise measure.MeasureError(f"{path}: the run ended before an edge's second half")
+        return x[j]
+
+    edges = {"rx": rises("rx"), "leaf": rises("leaf"), "tree": rises("tree")}
+    for p in NODES + ((STAGE0,) if stage0 else ()):
+        edges[p] = falls(p)
+    for k, x in edges.items():
+        if x.size != n:
+            raise measure.MeasureError(f"{path}: {k} has {x.size} edges, the run launched {n}")
+    dly = edges["leaf"] - edges["rx"]
+    ref = edges[STAGE0] if stage0 else edges["tree"]
+    stages = np.stack([edges["n1"] - ref] + [edges[NODES[k]] - edges[NODES[k - 1]]
+                                             for k in range(1, 4)], axis=1)
+    if np.any(dly <= 0) or np.any(stages <= 0):
+        raise measure.MeasureError(f"{path}: edges out of order")
+    # the falling half of each edge (the source's fall T/2 after its rise): nodes rise, the far
+    # leaf falls; the leaf's high phase
+    # (the run ends when the last edge's rise reaches the far leaf: all but the last edge)
+    rx_f = after(measure.crossings(t, d["rx"], vdd / 2, "fall"), edges["rx"][:-1])
+    up = {p: after(measure.crossings(t, d[p], vdd / 2, "rise"), edges[p][:-1])
+          for p in NODES + ((STAGE0,) if stage0 else ())}
+    tree_f = after(measure.crossings(t, d["tree"], vdd / 2, "fall"), edges["tree"][:-1])
+    ref_f = up[STAGE0] if stage0 else tree_f
+    stages_f = np.stack([up["n1"] - ref_f] + [up[NODES[k]] - up[NODES[k - 1]]
+                                              for k in range(1, 4)], axis=1)
+    leaf_f = measure.crossings(t, d["leaf"], vdd / 2, "fall")
+    leaf_f = leaf_f[np.searchsorted(leaf_f, edges["leaf"][:-1])]
+    high = leaf_f - edges["leaf"][:-1]
+    # the run ends when the last edge reaches the far leaf, before the last edges reach the far
+    # taps: the tap steps come from the edges that every tap carries
+    tapr = [rises(f"tap{i}") for i in range(linebench.NCOARSE)]
+    m = min(x.size for x in tapr)
+    if m < 1 or max(x.size for x in tapr) > n:
+        raise measure.MeasureError(f"{path}: taps carry {m}..{max(x.size for x in tapr)} edges, "
+                                   f"the run launched {n}")
+    steps = np.diff(np.stack([x[:m] for x in tapr], axis=1), axis=1)[:, FREE_FROM - 1:]
+    return {"d": dict(zip(names, dly)), "stages": dict(zip(names, stages)),
+            "stages_fall": dict(zip(names, stages_f)), "d_fall": dict(zip(names, leaf_f - rx_f)),
+            "high": dict(zip(names, high)),
+            "tap_steps": steps.mean(axis=0), "d_tree": edges["tree"] - edges["rx"]}
+
+
+def figures(res):
+    """The figures from measure_edges' result (delays in seconds; names as plan()'s)."""
+    d = res["d"]
+    fine = [f for f in linebench.TABLE_FINE]
+    d2 = {f: d[str(f)] for f in fine}
+    fit, miss = linebench.fine_fit([d2[f] for f in fine], fine, linebench.CHECKS)
+    steps = linebench.fine_steps(fit, d2)
+    dnl, per_bit = linebench.bit_boundary_dnl(steps)
+    span = d2[63] - d2[0]
+    lsb = span / 63
+    lsb0 = d2[1] - d2[0]
+    coarse = res["tap_steps"]
+    out = {"d_min_ns": d2[0] * 1e9, "fine_span_ps": span * 1e12, "fine_step_ps": lsb * 1e12,
+           "coarse_step_mean_ps": coarse.mean() * 1e12, "coarse_step_max_ps": coarse.max() * 1e12,
+           "fine_span_coarse": span / coarse.max(), "fine_fit_miss_ps": miss * 1e12,
+           "fine_dnl_lsb": float(np.max(np.abs(dnl)))}
+    for f in (15, 31, 47):
+        out[f"dnl_{f}_{f + 1}"] = float(dnl[f])
+    for b, _, x in per_bit:
+        out[f"fine_dnl_b{b}"] = x
+    out["fine_lsb0_ps"] = lsb0 * 1e12
+    for f in (0, 15):
+        sfx = "" if f == 0 else "_15"
+        out[f"fine_half_lsb{sfx}"] = (d[f"{f}h"] - d[f"{f}"]) / lsb0
+        out[f"fine_quarter_lsb{sfx}"] = (d[f"{f}q"] - d[f"{f}"]) / lsb0
+    # each node's weight per unit at fine 0 (node 4: its 15 units, code 15), in LSB of the span
+    unit = {"n1": (d["5a"] - d2[0]) / 16, "n2": (d["5b"] - d2[0]) / 16,
+            "n3": (d2[16] - d2[0]) / 16, "n4": (d2[15] - d2[0]) / 15}
+    for k, w in unit.items():
+        out[f"unit_{k}_lsb"] = w / lsb
+    hi = np.array(list(res["high"].values())) * FREQ
+    out["leaf_high_min"] = float(hi.min())
+    out["leaf_high_max"] = float(hi.max())
+    sf = res["stages_fall"]["63"]
+    out["stage_fall_63_max_ps"] = float(sf.max()) * 1e12
+    st = res["stages"]["63"]
+    for k in range(4):
+        out[f"stage{k + 1}_63_ps"] = st[k] * 1e12
+        out[f"stage{k + 1}_0_ps"] = res["stages"]["0"][k] * 1e12
+    return out
+
+
+def run(candidate=None):
+    """One run at the signoff corner; prints the figures. candidate: a fine_line file whose
+    .subckt fine_line replaces the tree's in this run's netlist (sizing only)."""
+    e = spicerun.env()
+    text = open(e["SIGNOFF_NETLIST"]).read()
+    if candidate:
+        text = replace_subckt(text, open(candidate).read(), "fine_line")
+        path = os.path.join(e["SIGNOFF_DIR"], "netlist_candidate.spice")
+        with open(path, "w") as fh:
+            fh.write(text)
+        os.environ["SIGNOFF_NETLIST"] = path
+    body = subckt_body(text, "fine_line")
+    stage0 = any(line.split()[1:2] == [STAGE0] for line in body if line[:1] in "xX")
+    probes = list(NODES) + ([STAGE0] if stage0 else [])
+    names_levels = plan()
+    names = [x for x, _ in names_levels]
+    edges = linebench.timed([(FREQ, 0, 0, "table", 0)] * len(names))
+    log, cpu = spicerun.run(deck(edges, [lv for _, lv in names_levels], probes, stage0), "sizing")
+    measure.parse_figures(log, ["run_done"])
+    res = measure_edges(os.path.join(e["SIGNOFF_DIR"], "sizing.dat"), e["vdd"], names, probes,
+                        stage0)
+    for k, v in figures(res).items():
+        print(f"{k} = {v:.4f}")
+    print("# D per edge (ps): " + ", ".join(f"{k} {v * 1e12:.2f}" for k, v in res["d"].items()))
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def subckt_body(text, name):
+    """Lines of .subckt `name` (continuations joined); fails if absent."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.lower().startswith(".subckt") and s.split()[1:2] == [name]:
+            inside = True
+            continue
+        if inside:
+            if s.lower().startswith(".ends"):
+                return lines
+            if s.startswith("+") and lines:
+                lines[-1] += " " + s[1:]
+            elif s and not s.startswith("*"):
+                lines.append(s)
+    raise measure.MeasureError(f"no .subckt {name} in the netlist")
+
+
+def replace_subckt(text, new, name):
+    """`text` with its .subckt `name` ... .ends replaced by the one in `new`."""
+    def span(t):
+        ls = t.splitlines(keepends=True)
+        a = next((i for i, x in enumerate(ls) if x.strip().lower().startswith(".subckt")
+                  and x.split()[1:2] == [name]), None)
+        if a is None:
+            raise ValueError(f"no .subckt {name}")
+        b = next(i for i in range(a, len(ls)) if ls[i].strip().lower().startswith(".ends"))
+        return ls, a, b
+    ls, a, b = span(text)
+    ln, c, d = span(new)
+    return "".join(ls[:a] + ln[c:d + 1] + ls[b + 1:])
+
+
+CONFIG = """# written by `python3 benches/fine_sizing.py config` (the Makefile's fine-sizing target writes
+# it to build/fine_sizing.toml): the sign-off configuration with the fine line's sizing deck
+include = "signoff/deskew.toml"
+
+[[bench]]
+name = "fine_sizing"
+command = "python3 benches/fine_sizing.py run"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "div8"]
+minutes = 30"""
+
+
+def main():
+    args = sys.argv[1:]
+    if args == ["config"]:
+        print(CONFIG)
+        return 0
+    if args[:1] == ["run"] and len(args) <= 2:
+        run(args[1] if len(args) == 2 else None)
+        return 0
+    raise ValueError(f"unknown arguments {args}: config, or run [CANDIDATE]")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.BenchError, measure.MeasureError, ValueError, OSError) as exc:
+        print(f"fine sizing deck failed: {exc}", file=sys.stderr)
+        sys.exit(1)
