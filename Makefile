@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing cellbench
+	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench
 
 all: test
 
@@ -67,6 +67,16 @@ $(CELL_CONFIG): benches/cellbench.py
 
 cellbench: deps $(CELL_CONFIG)
 	for c in tt ss ff; do $(SIGNOFF) sim $(CELL_CONFIG) cell --corner $$c || exit 1; done
+
+# The fine line's sizing deck (benches/fine_sizing.py: the fine line in dll_path at tap 0, one
+# period a code at 800 MHz, the figures of its sizes), each corner (about 4 CPU-minutes each)
+FINE_SIZING_CONFIG := build/fine_sizing.toml
+$(FINE_SIZING_CONFIG): benches/fine_sizing.py
+	mkdir -p build
+	$(PYTHON) benches/fine_sizing.py config > $@
+
+fine-sizing: deps $(FINE_SIZING_CONFIG)
+	for c in tt ss ff; do $(SIGNOFF) sim $(FINE_SIZING_CONFIG) fine_sizing --corner $$c || exit 1; done
 
 signoff:
 	$(SIGNOFF) run -j 6 $(CONFIG)

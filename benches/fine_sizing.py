@@ -3,10 +3,10 @@
 
 Circuit: dll_path (spice/dll_core.spice: receiver, coarse line, tap tree, fine line, spine with
 its four 100 fF leaves, both feeders, divider) through 50 ohm with 60 ps edges at 800 MHz, tap 0
-selected (its select tied high, the other 63 tied low), and code_reg as the line sees it: no load
-on the taps; on each fine-node clock ck1..ck4 one per-node clock cell's input (ck_load below); on
-the bank gates code_reg's own bank-gate drivers (cr_fout on fb5a, fb5b and fb4, cr_fout07 on fb3,
-cr_fout04 on fb2, fb1, fb0, fbh and fbq; spice/code_reg.spice), driven by bench flops.
+selected (its select tied high, the other 63 tied low), and code_reg as the line sees it
+(code_reg_load, spice/code_reg.spice): its pair captures on the tree's level-1 nodes, one
+fine-node cell on each node clock ck1..ck4, and its own bank-gate drivers (cr_fout on fb5a, fb5b
+and fb4, cr_fout07 on fb3, cr_fout04 on the others), driven by bench flops.
 
 Each edge carries its own bank gates (PLAN: the line bench's fine codes in its order, each
 calibration bank at fine 0 and 15, and the two halves of bit 5 one at a time, which no fine code
@@ -38,10 +38,6 @@ FREQ = 800e6
 NODES = ("n1", "n2", "n3", "n4")
 STAGE0 = "ib"         # the fine line's input stage output (falls on a rising edge), if it has one
 GATES = linebench.FINE_GATES
-# bank gate -> code_reg's driver subcircuit (spice/code_reg.spice)
-DRIVER = {"fb5a": "cr_fout", "fb5b": "cr_fout", "fb4": "cr_fout", "fb3": "cr_fout07",
-          "fb2": "cr_fout04", "fb1": "cr_fout04", "fb0": "cr_fout04", "fbh": "cr_fout04",
-          "fbq": "cr_fout04"}
 FREE_FROM = 5         # tap steps j - 1 -> j from j = FREE_FROM on are away from the selected tap 0
 RUN_AFTER = 4e-9      # the run ends this long after the last launch at the latest
 
@@ -68,16 +64,6 @@ def plan():
     return out
 
 
-# The load of one per-node clock cell of code_reg on ck_k: an inverter (0.42 / 0.84 um) and one
-# transmission gate's pfet (0.42 um) gate; the inverter's output carries the gate's nfet twin.
-CK_LOAD = """.subckt ck_load ck vdd vss
-XN kb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP kb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTP vss ck vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN vss kb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends ck_load"""
-
-
 def deck(edges, levels, probes, stage0):
     """Deck text of one run: `edges` (linebench.Edge, one a code), `levels` the gate levels of
     each, `probes` the fine line's internal nodes to save, `stage0` whether it has STAGE0."""
@@ -88,15 +74,17 @@ def deck(edges, levels, probes, stage0):
     n = len(edges)
     taps = spicerun.bus("tap", linebench.NCOARSE)
     sels = " ".join("vpwr" if c == 0 else "vss" for c in range(linebench.NCOARSE))
+    level1 = spicerun.bus("h1_", linebench.NCOARSE // 2) + " " + spicerun.bus("b1_", linebench.NCOARSE // 2)
+    fd = " ".join(f"fb{b}_d" for b in linebench.LOAD_BANKS)
+    fb = " ".join(f"fb{b}" for b in linebench.LOAD_BANKS)
     out = [spicerun.preamble("fine line sizing deck", ["spice/dll_core.spice"]),
-           ".option method=trap klu bypass=1", CK_LOAD,
+           ".option method=trap klu bypass=1",
            "Vdd vpwr 0 {vdd}\nVss vss 0 0",
            f"Vclk src 0 PWL({linebench.clock_pwl(edges, vdd, t_end)})",
            "Rsrc src pad 50",
            f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-           f"{taps} {sels} {' '.join(GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path"]
-    out += [f"Xck{k} ck{k} vpwr vss ck_load" for k in range(1, 5)]
-    out += [f"Xdrv{g} {g}_d {g} vpwr vss {DRIVER[g]}" for g in GATES]
+           f"{taps} {sels} {level1} {' '.join(GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path",
+           f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load"]
     dly = f"{linebench.DIGITAL_DELAY:.1e}"
     out.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
                f"rise_delay={dly} fall_delay={dly})")
@@ -314,7 +302,8 @@ include = "signoff/deskew.toml"
 [[bench]]
 name = "fine_sizing"
 command = "python3 benches/fine_sizing.py run"
-cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "div8"]
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "code_reg_load", "spine", "feed",
+        "div8"]
 minutes = 30"""
 
 
