@@ -138,12 +138,14 @@ Cbp0 x0 vss {1*0.5e-15*sw_fox_cap}
 * be one plate. Both banks use that least plate. Their off-state load (~1.3 fF) is node 4's alone:
 * copies of both banks, held off, on nodes 1..3 moved no unit weight beyond the deck's scatter
 * (0.3 %) and cost 2.1 ps of node stage at ss and 4 ps of D_min at tt (sizing deck).
-* fbh: one 1.0 x 1.0 um plate; it weighs a little more than half the one-unit bank: its switch is
-* stronger for its plate than the unit's.
+* fbh: one 1.0 x 1.0 um plate.
 XCAhb n4 xh sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-* switch 0.42 um, the kit's least nfet_01v8_lvt (the unit's 0.5 um scaled would be 0.25 um):
-* 1.8 kohm * 2.6 fF = 5 ps, against the unit's 8 ps
-XSh xh fbh vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switch 0.42/0.3 um: the kit's least nfet_01v8_lvt width (the unit's 0.5 um scaled would be
+* 0.25 um), at twice the length so that its RC matches the unit's (sizing table
+* tt_gmid_nfet_01v8_lvt: 1426 ohm*um at L 0.3 -> 3.4 kohm * 2.65 fF = 9 ps; the unit 8-9 ps). At
+* L 0.15 (5 ps) it weighed 0.52 / 0.56 / 0.47 of fb0 at fine 0 and 0.48 / 0.61 / 0.48 at fine 15
+* (tt / ss / ff, sizing deck): over 0.6 at ss, where the slow corner's RC favoured it most.
+XSh xh fbh vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bottom plate: the per-unit estimate at half a unit
 Cbph xh vss {0.5*0.5e-15*sw_fox_cap}
 * fbq: two least plates in series from n4 to vss, the switch across the lower one: on, the upper
