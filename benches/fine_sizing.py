@@ -274,7 +274,7 @@ def subckt_body(text, name):
             if s.lower().startswith(".ends"):
                 return lines
             if s.startswith("+") and lines:
-                lines[-1] += " " + s[1:]
+                lines[-1] += " " + s[1:].strip()
             elif s and not s.startswith("*"):
                 lines.append(s)
     raise measure.MeasureError(f"no .subckt {name} in the netlist")
