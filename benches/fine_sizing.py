@@ -8,10 +8,11 @@ selected (its select tied high, the other 63 tied low), and code_reg as the line
 fine-node cell on each node clock ck1..ck4, and its own bank-gate drivers (cr_fout on fb5a, fb5b
 and fb4, cr_fout07 on fb3, cr_fout04 on the others), driven by bench flops.
 
-Each edge carries its own bank gates (PLAN: the line bench's fine codes in its order, each
+Each edge carries its own bank gates (plan(): the line bench's fine codes in its order, each
 calibration bank at fine 0 and 15, and the two halves of bit 5 one at a time, which no fine code
 sets). A gate changes only after the edge before it has passed its node (a bench flop clocked by
-the node's ck_k, as code_reg's cells are), so every edge sees its own gates on every node.
+the node's ck_k, as code_reg's cells are), so every edge sees its own gates on every node, and
+the falling half of each edge those of the edge after it. Largest step T/200.
 
 Delays, 50 % to 50 %, per edge (edges pair by index, the run starts from zero with the clock held
 low for linebench.START):
@@ -19,10 +20,18 @@ low for linebench.START):
               included; D at fine 0 is D_min
   stage k     node k's falling edge less node k - 1's (node 0: the fine line's input stage
               output `STAGE0` when the netlist has it, else tree_out rising): a restorer and a
-              driver
+              driver; the same on the falling half (nodes rising)
+  D_fall      rx_out falling to leaf3 falling, by the gates it carries
   tap steps   tap j less tap j - 1, j = 5..63 (away from the selected tap 0), mean over edges
-Prints the figures below (fine codes from the fine fit of the line bench, linebench.fine_fit,
-where not measured), then cpu_s.
+Figures (figures()): d_min_ns; fine_span_ps, fine_step_ps (the LSB: span / 63); coarse_step_mean_ps
+and coarse_step_max_ps (the free tap steps); fine_span_coarse (span over the largest); the line
+bench's fine fit (linebench.fine_fit) for the codes not measured and its miss at code 7
+(fine_fit_miss_ps); fine_dnl_lsb, the steps 15 -> 16, 31 -> 32, 47 -> 48 (dnl_15_16 ..., measured
+on both sides) and fine_dnl_b0 .. b5 (linebench.bit_boundary_dnl); fine_lsb0_ps (fb0 at fine 0)
+and the calibration banks in it at fine 0 and 15 (fine_half_lsb, fine_quarter_lsb, ..._15);
+unit_n1_lsb .. unit_n4_lsb (a unit on each node at fine 0, in LSB: bit 5's halves alone, code 16,
+code 15 over 15); fall_offset_min_ps / max_ps (D_fall less D at the same gates); the node stages
+at fine 63 and 0 (stage1_63_ps ...) and stage_fall_63_max_ps; then cpu_s.
 """
 import os
 import sys
@@ -166,9 +175,9 @@ def measure_edges(path, vdd, names, probes, stage0):
                                              for k in range(1, 4)], axis=1)
     if np.any(dly <= 0) or np.any(stages <= 0):
         raise measure.MeasureError(f"{path}: edges out of order")
-    # the falling half of each edge (the source's fall T/2 after its rise): nodes rise, the far
-    # leaf falls; the leaf's high phase
-    # (the run ends when the last edge's rise reaches the far leaf: all but the last edge)
+    # the falling half of each edge but the last (the run ends when the last edge's rise reaches
+    # the far leaf): nodes rise, the far leaf falls. Every bank changes while its node is low, so
+    # edge j's falling half carries the gates of edge j + 1: its figures go by that edge's name
     rx_f = after(measure.crossings(t, d["rx"], vdd / 2, "fall"), edges["rx"][:-1])
     up = {p: after(measure.crossings(t, d[p], vdd / 2, "rise"), edges[p][:-1])
           for p in NODES + ((STAGE0,) if stage0 else ())}
@@ -176,9 +185,7 @@ def measure_edges(path, vdd, names, probes, stage0):
     ref_f = up[STAGE0] if stage0 else tree_f
     stages_f = np.stack([up["n1"] - ref_f] + [up[NODES[k]] - up[NODES[k - 1]]
                                               for k in range(1, 4)], axis=1)
-    leaf_f = measure.crossings(t, d["leaf"], vdd / 2, "fall")
-    leaf_f = leaf_f[np.searchsorted(leaf_f, edges["leaf"][:-1])]
-    high = leaf_f - edges["leaf"][:-1]
+    leaf_f = after(measure.crossings(t, d["leaf"], vdd / 2, "fall"), edges["leaf"][:-1])
     # the run ends when the last edge reaches the far leaf, before the last edges reach the far
     # taps: the tap steps come from the edges that every tap carries
     tapr = [rises(f"tap{i}") for i in range(linebench.NCOARSE)]
@@ -188,8 +195,8 @@ def measure_edges(path, vdd, names, probes, stage0):
                                    f"the run launched {n}")
     steps = np.diff(np.stack([x[:m] for x in tapr], axis=1), axis=1)[:, FREE_FROM - 1:]
     return {"d": dict(zip(names, dly)), "stages": dict(zip(names, stages)),
-            "stages_fall": dict(zip(names, stages_f)), "d_fall": dict(zip(names, leaf_f - rx_f)),
-            "high": dict(zip(names, high)),
+            "stages_fall": dict(zip(names[1:], stages_f)),
+            "d_fall": dict(zip(names[1:], leaf_f - rx_f)),
             "tap_steps": steps.mean(axis=0), "d_tree": edges["tree"] - edges["rx"]}
 
 
@@ -223,9 +230,11 @@ def figures(res):
             "n3": (d2[16] - d2[0]) / 16, "n4": (d2[15] - d2[0]) / 15}
     for k, w in unit.items():
         out[f"unit_{k}_lsb"] = w / lsb
-    hi = np.array(list(res["high"].values())) * FREQ
-    out["leaf_high_min"] = float(hi.min())
-    out["leaf_high_max"] = float(hi.max())
+    # the falling edge's delay less the rising edge's at the same gates (the far leaf's high
+    # phase is T/2 plus this, code held), over the edges measured both ways
+    off = np.array([res["d_fall"][k] - d[k] for k in res["d_fall"] if k != "warm"])
+    out["fall_offset_min_ps"] = float(off.min()) * 1e12
+    out["fall_offset_max_ps"] = float(off.max()) * 1e12
     sf = res["stages_fall"]["63"]
     out["stage_fall_63_max_ps"] = float(sf.max()) * 1e12
     st = res["stages"]["63"]

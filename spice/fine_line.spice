@@ -18,7 +18,7 @@
 *   weighs the same on every node at every corner, and the bit-boundary steps (15 -> 16, 31 -> 32,
 *   47 -> 48) are one LSB. Without the input stage, D1 took the tap tree's slow root edge and a
 *   unit on n1 weighed 8 % more than on n3; without R4's dummy, n4's units weighed 10 % less
-*   (sizing deck, tt; doc/failures, "fine line: bit-boundary steps").
+*   (sizing deck, tt).
 *   Ten inversions: in -> out NON-inverting. n1..n4 all FALL on a rising edge at in (and ck1..ck4
 *   RISE then), so every bank sits on a falling node for the rising edge that the loop locks.
 * Banks (code bit -> node, units):  fb5a -> n1 (16), fb5b -> n2 (16), fb4 -> n3 (16),
@@ -35,7 +35,7 @@
 * Switch: 0.5 um of nfet_01v8_lvt per unit, binary with the bank (0.5/1/2/4/8 um; the sub-unit
 *   banks' 0.42 um, the kit's least):
 *   ron 771 ohm*um (sizing table tt_gmid_nfet_01v8_lvt, vgs 1.8 V) -> 96 ohm for 16 units,
-*   tau = 96 ohm * 87 fF = 8 ps, small against the driver (4.2 um nfet, ~200 ohm linear).
+*   tau = 96 ohm * 87 fF = 8 ps, small against the driver (4.25 um nfet, ~200 ohm linear).
 *   (0.75 and 1 um a unit gave no more span at ff: the switch's drain adds to x's off-state load.)
 * Estimated loads (plain capacitors, scaled by the kit's field-oxide factor sw_fox_cap like
 *   spice/wires.spice):
@@ -55,10 +55,12 @@
 *   out, code_reg's fine-node cells on ck1..ck4 and its bank-gate drivers on the banks; 800 MHz,
 *   one period a code, the line bench's fine codes, each half of bit 5 alone). The driver width
 *   trades the span at ff (at least 2.2 coarse steps, architecture section 4) against the node
-*   stage at ss (T/8): D 4.1 um read 2.38 coarse steps at ff and 158.2 ps at ss, 4.3 um 2.20 and
-*   154.2 ps; 4.2 um sits between with margin on both. Restorers skewed toward their pfet (2.5/8
-*   and 2/8 um) gained 2 % of span per stage delay but put the far leaf's falling edge 95 to 220 ps
-*   after the rising one's mirror at ss (a low phase near 0.40 T): not used.
+*   stage at ss (T/8): at wp/wn 2.2, D 4.1 um read 2.38 coarse steps at ff and 158.2 ps at ss,
+*   4.3 um 2.20 and 154.2 ps; 4.25 um at 2.3 keeps both edges' stages within T/8 and the span
+*   above 2.2. Restorers skewed toward their pfet (2.5/8 and 2/8 um) gained 2 % of span per stage
+*   delay but put the far leaf's falling edge 95 to 220 ps late at ss (a low phase near 0.40 T):
+*   not used. Attempts and their figures: the failure note "fine_line: sizing for even
+*   bit-boundary steps (three attempts)".
 * Measured (schematic; sizing deck `signoff sim build/fine_sizing.toml fine_sizing --corner C` on
 *   the tree of commit SIZING_COMMIT, 800 MHz; LSB = span / 63; DNL of the steps 15 -> 16 /
 *   31 -> 32 / 47 -> 48 measured, the others from the line bench's fine fit):
@@ -77,10 +79,12 @@ XR0p r0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.
 XR0n r0 ib vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * ---- node 1: bank fb5a (16 units) ----
-* D1..D4: 4.2/9.24 um, wp/wn 2.2 (sizing table tt_invbalance: 2.38 balanced; the rising-edge weight
-* on a falling node is set by the nfet); ~3 ps per 5.45 fF unit at tt with ~45 fF fixed load
-XD1p n1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06
-XD1n n1 r0 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* D1..D4: 4.25/9.78 um, wp/wn 2.3 (sizing table tt_invbalance: 2.38 balanced; the rising-edge
+* weight on a falling node is set by the nfet, the pfet sets the node's rise on the falling edge):
+* at 2.2 the node stage of the falling edge took 159.0 ps at ss, full code (over T/8), at 2.4 that
+* of the rising edge 156.7 ps; ~3 ps per 5.45 fF unit at tt with ~45 fF fixed load
+XD1p n1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20.14 ps=20.14
+XD1n n1 r0 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA1 n1 x5a sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5a x5a fb5a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp5a x5a vss {16*0.5e-15*sw_fox_cap}
@@ -94,8 +98,8 @@ XK1p ck1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XK1n ck1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- node 2: bank fb5b (16 units) ----
-XD2p n2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06
-XD2n n2 r1 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XD2p n2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20.14 ps=20.14
+XD2n n2 r1 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA2 n2 x5b sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5b x5b fb5b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp5b x5b vss {16*0.5e-15*sw_fox_cap}
@@ -106,8 +110,8 @@ XK2p ck2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XK2n ck2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- node 3: bank fb4 (16 units) ----
-XD3p n3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06
-XD3n n3 r2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XD3p n3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20.14 ps=20.14
+XD3n n3 r2 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA3 n3 x4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS4 x4 fb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp4 x4 vss {16*0.5e-15*sw_fox_cap}
@@ -118,8 +122,8 @@ XK3p ck3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XK3n ck3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- node 4: banks fb3 (8), fb2 (4), fb1 (2), fb0 (1) ----
-XD4p n4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06
-XD4n n4 r3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XD4p n4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20.14 ps=20.14
+XD4n n4 r3 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA3b n4 x3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
 XS3 x3 fb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbp3 x3 vss {8*0.5e-15*sw_fox_cap}
@@ -166,9 +170,9 @@ XR4p out n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15
 XR4n out n4 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XK4p ck4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK4n ck4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* gate dummy: D's 4.2 + 9.24 um of gate less the root's 2.84 um, as MOS capacitors (drain, source
-* and body on their rail): 3.31/7.28 um. Without it n4's units weighed 10 % less than n3's (tt)
-XYn vss out vss vss sky130_fd_pr__nfet_01v8 w=3.31 l=0.15 ad=0.96 as=0.96 pd=7.2 ps=7.2
-XYp vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=7.28 l=0.15 ad=2.111 as=2.111 pd=15.14 ps=15.14
+* gate dummy: D's 4.25 + 9.78 um of gate less the root's 2.84 um, as MOS capacitors (drain, source
+* and body on their rail): 3.39/7.8 um. Without it n4's units weighed 10 % less than n3's (tt)
+XYn vss out vss vss sky130_fd_pr__nfet_01v8 w=3.39 l=0.15 ad=0.983 as=0.983 pd=7.36 ps=7.36
+XYp vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
 
 .ends fine_line

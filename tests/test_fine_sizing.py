@@ -42,31 +42,36 @@ def node_times(levels, rx):
     return t
 
 
+FALL = 12e-12                          # the far leaf's falling edge this much later
+
+
 def write_run(path, bump_at=40, drop=None, short=False):
-    """A synthetic run of the plan; tap step j - 1 -> j is BUMP longer at j = bump_at; `drop`
-    removes one edge of that node; `short` leaves out the last tap column."""
+    """A synthetic run of the plan; each edge's falling half (T/2 after its rise) carries the next
+    edge's gates, and the far leaf falls FALL later still; tap step j - 1 -> j is BUMP longer at
+    j = bump_at; `drop` removes one edge of that node; `short` leaves out the last tap column."""
     plan = fs.plan()
     edges = lb.timed([(fs.FREQ, 0, 0, "table", 0)] * len(plan))
     half = 0.5 / fs.FREQ
     rx = np.array([e.t + RX0 for e in edges])
     times = [node_times(lv, r) for (_, lv), r in zip(plan, rx)]
+    nxt = [node_times(lv, r + half) for (_, lv), r in zip(plan[1:] + plan[-1:], rx)]
     t_end = edges[-1].t + 4e-9
     grid = np.arange(0, t_end, 10e-12)
-    highs = [half] * len(edges)
 
     def col(name, falling=False):
         x = np.array([tm[name] for tm in times])
+        highs = np.array([b[name] for b in nxt]) - x + (FALL if name == "leaf" else 0.0)
         keep = np.ones(x.size, bool)
         if drop == name:
             keep[3] = False
-        w = wave_edges(x[keep], np.array(highs)[keep], grid)
+        w = wave_edges(x[keep], highs[keep], grid)
         return VDD - w if falling else w
 
-    cols = [wave_edges(rx, highs, grid), col("tree"), col("out"), col("leaf")]
+    cols = [wave_edges(rx, [half] * rx.size, grid), col("tree"), col("out"), col("leaf")]
     cols += [col(k, True) for k in fs.NODES] + [col("ib", True)]
     for j in range(lb.NCOARSE - (1 if short else 0)):
         tj = rx + TAP0 + j * STEP + (BUMP if j >= bump_at else 0.0)
-        cols.append(wave_edges(tj, highs, grid))
+        cols.append(wave_edges(tj, [half] * rx.size, grid))
     with open(path, "w") as fh:
         for i, t in enumerate(grid):
             fh.write(" ".join(f"{t:.6e} {c[i]:.6e}" for c in cols) + "\n")
@@ -107,9 +112,12 @@ def test_known_delays(run):
     st = run["stages"]["63"]
     assert st == pytest.approx([STAGE + 16 * W["n1"], STAGE + 16 * W["n2"], STAGE + 16 * W["n3"],
                                 STAGE + 15 * W["n4"]], abs=1e-14)
-    # the falling half has the rising half's delays here: a leaf high phase of T/2
-    assert np.array(list(run["high"].values())) * fs.FREQ == pytest.approx(0.5, abs=1e-6)
+    # the falling half goes by the gates it carries, the next edge's: code 63's comes from edge
+    # 48, whose rising half has code 48's stages
     assert run["stages_fall"]["63"] == pytest.approx(st, abs=1e-14)
+    assert run["stages"]["48"][3] == pytest.approx(STAGE, abs=1e-14)
+    assert run["d_fall"]["63"] - d["63"] == pytest.approx(FALL, abs=1e-14)
+    assert "warm" not in run["d_fall"] and len(run["d_fall"]) == len(d) - 1
 
 
 def test_known_figures(run):
@@ -133,6 +141,9 @@ def test_known_figures(run):
     assert f["coarse_step_max_ps"] == pytest.approx((STEP + BUMP) * 1e12, abs=1e-6)
     assert f["coarse_step_mean_ps"] == pytest.approx((STEP + BUMP / 59) * 1e12, abs=1e-6)
     assert f["fine_span_coarse"] == pytest.approx(span / (STEP + BUMP), abs=1e-6)
+    assert f["fall_offset_min_ps"] == pytest.approx(FALL * 1e12, abs=1e-6)
+    assert f["fall_offset_max_ps"] == pytest.approx(FALL * 1e12, abs=1e-6)
+    assert f["stage_fall_63_max_ps"] == pytest.approx((STAGE + 16 * W["n1"]) * 1e12, abs=1e-6)
 
 
 def test_coarse_largest_step_either_end(tmp_path):
