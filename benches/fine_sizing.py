@@ -23,15 +23,16 @@ low for linebench.START):
               driver; the same on the falling half (nodes rising)
   D_fall      rx_out falling to leaf3 falling, by the gates it carries
   tap steps   tap j less tap j - 1, j = 5..63 (away from the selected tap 0), mean over edges
-Figures (figures()): d_min_ns; fine_span_ps, fine_step_ps (the LSB: span / 63); coarse_step_mean_ps
-and coarse_step_max_ps (the free tap steps); fine_span_coarse (span over the largest); the line
-bench's fine fit (linebench.fine_fit) for the codes not measured and its miss at code 7
-(fine_fit_miss_ps); fine_dnl_lsb, the steps 15 -> 16, 31 -> 32, 47 -> 48 (dnl_15_16 ..., measured
-on both sides) and fine_dnl_b0 .. b5 (linebench.bit_boundary_dnl); fine_lsb0_ps (fb0 at fine 0)
-and the calibration banks in it at fine 0 and 15 (fine_half_lsb, fine_quarter_lsb, ..._15);
-unit_n1_lsb .. unit_n4_lsb (a unit on each node at fine 0, in LSB: bit 5's halves alone, code 16,
-code 15 over 15); fall_offset_min_ps / max_ps (D_fall less D at the same gates); the node stages
-at fine 63 and 0 (stage1_63_ps ...) and stage_fall_63_max_ps; then cpu_s.
+Figures (figures()): d_min_ns; fine_span_ps, fine_step_ps (the LSB: span / 63);
+coarse_step_mean_ps and coarse_step_max_ps (the free tap steps); fine_span_coarse (span over the
+largest); the line bench's fine fit (linebench.fine_fit) for the codes not measured and its miss
+at code 7 (fine_fit_miss_ps); fine_monotonic (1 when the line grows with the code); fine_dnl_lsb,
+the steps 15 -> 16, 31 -> 32, 47 -> 48 (dnl_15_16 ..., measured on both sides) and fine_dnl_b0 ..
+b5 (linebench.bit_boundary_dnl); fine_lsb0_ps (fb0 at fine 0) and the calibration banks in it at
+fine 0 and 15 (fine_half_lsb, fine_quarter_lsb, ..._15); unit_n1_lsb .. unit_n4_lsb (a unit on
+each node at fine 0, in LSB: bit 5's halves alone, code 16, code 15 over 15); fall_offset_min_ps /
+max_ps (D_fall less D at the same gates); the node stages at fine 63 and 0 (stage1_63_ps ...) and
+stage_fall_63_max_ps; then cpu_s.
 """
 import os
 import sys
@@ -73,17 +74,24 @@ def plan():
     return out
 
 
-def deck(edges, levels, probes, stage0):
+STEP_DIV = 200        # largest step T/STEP_DIV (kit-notes: never longer than T/200)
+
+
+def deck(edges, levels, probes, stage0, step_div=STEP_DIV):
     """Deck text of one run: `edges` (linebench.Edge, one a code), `levels` the gate levels of
-    each, `probes` the fine line's internal nodes to save, `stage0` whether it has STAGE0."""
+    each, `probes` the fine line's internal nodes to save, `stage0` whether it has STAGE0,
+    largest step T/step_div."""
+    if step_div < STEP_DIV:
+        raise ValueError(f"largest step T/{step_div}: never longer than T/{STEP_DIV}")
     e = spicerun.env()
     vdd = e["vdd"]
-    step = (1 / FREQ) / 200
+    step = (1 / FREQ) / step_div
     t_end = edges[-1].t + RUN_AFTER
     n = len(edges)
     taps = spicerun.bus("tap", linebench.NCOARSE)
     sels = " ".join("vpwr" if c == 0 else "vss" for c in range(linebench.NCOARSE))
-    level1 = spicerun.bus("h1_", linebench.NCOARSE // 2) + " " + spicerun.bus("b1_", linebench.NCOARSE // 2)
+    half = linebench.NCOARSE // 2
+    level1 = spicerun.bus("h1_", half) + " " + spicerun.bus("b1_", half)
     fd = " ".join(f"fb{b}_d" for b in linebench.LOAD_BANKS)
     fb = " ".join(f"fb{b}" for b in linebench.LOAD_BANKS)
     out = [spicerun.preamble("fine line sizing deck", ["spice/dll_core.spice"]),
@@ -140,7 +148,8 @@ def measure_edges(path, vdd, names, probes, stage0):
     wrdata file (columns rx_out, tree_out, fine_out, leaf3, probes, tap0..tap63). Fails unless
     every probed node carries one edge per launched edge."""
     n = len(names)
-    cols = ["rx", "tree", "out", "leaf"] + list(probes) + [f"tap{i}" for i in range(linebench.NCOARSE)]
+    cols = (["rx", "tree", "out", "leaf"] + list(probes)
+            + [f"tap{i}" for i in range(linebench.NCOARSE)])
     d = measure.read_wrdata(path, cols)
     t = d["time"]
     start, quiet = linebench.START, linebench.QUIET_RUN
@@ -197,15 +206,16 @@ def measure_edges(path, vdd, names, probes, stage0):
     return {"d": dict(zip(names, dly)), "stages": dict(zip(names, stages)),
             "stages_fall": dict(zip(names[1:], stages_f)),
             "d_fall": dict(zip(names[1:], leaf_f - rx_f)),
-            "tap_steps": steps.mean(axis=0), "d_tree": edges["tree"] - edges["rx"]}
+            "tap_steps": steps.mean(axis=0)}
 
 
 def figures(res):
     """The figures from measure_edges' result (delays in seconds; names as plan()'s)."""
     d = res["d"]
-    fine = [f for f in linebench.TABLE_FINE]
+    fine = list(linebench.TABLE_FINE)
     d2 = {f: d[str(f)] for f in fine}
-    fit, miss = linebench.fine_fit([d2[f] for f in fine], fine, linebench.CHECKS)
+    fit, miss = linebench.fine_fit([d2[f] for f in fine], fine, linebench.CHECKS,
+                                   require_growth=False)
     steps = linebench.fine_steps(fit, d2)
     dnl, per_bit = linebench.bit_boundary_dnl(steps)
     span = d2[63] - d2[0]
@@ -215,7 +225,9 @@ def figures(res):
     out = {"d_min_ns": d2[0] * 1e9, "fine_span_ps": span * 1e12, "fine_step_ps": lsb * 1e12,
            "coarse_step_mean_ps": coarse.mean() * 1e12, "coarse_step_max_ps": coarse.max() * 1e12,
            "fine_span_coarse": span / coarse.max(), "fine_fit_miss_ps": miss * 1e12,
-           "fine_dnl_lsb": float(np.max(np.abs(dnl)))}
+           "fine_dnl_lsb": float(np.max(np.abs(dnl))),
+           "fine_monotonic": float(np.all(np.diff(fit) > 0)
+                                   and np.all(np.diff([d2[f] for f in fine]) > 0))}
     for f in (15, 31, 47):
         out[f"dnl_{f}_{f + 1}"] = float(dnl[f])
     for b, _, x in per_bit:
@@ -244,9 +256,10 @@ def figures(res):
     return out
 
 
-def run(candidate=None):
+def run(candidate=None, step_div=STEP_DIV):
     """One run at the signoff corner; prints the figures. candidate: a fine_line file whose
-    .subckt fine_line replaces the tree's in this run's netlist (sizing only)."""
+    .subckt fine_line replaces the tree's in this run's netlist (sizing only); step_div: the
+    largest step T/step_div (a finer step to see how far T/200 moves a figure)."""
     e = spicerun.env()
     text = open(e["SIGNOFF_NETLIST"]).read()
     if candidate:
@@ -261,7 +274,9 @@ def run(candidate=None):
     names_levels = plan()
     names = [x for x, _ in names_levels]
     edges = linebench.timed([(FREQ, 0, 0, "table", 0)] * len(names))
-    log, cpu = spicerun.run(deck(edges, [lv for _, lv in names_levels], probes, stage0), "sizing")
+    log, cpu = spicerun.run(deck(edges, [lv for _, lv in names_levels], probes, stage0, step_div),
+                            "sizing")
+    print(f"# largest step T/{step_div}")
     measure.parse_figures(log, ["run_done"])
     res = measure_edges(os.path.join(e["SIGNOFF_DIR"], "sizing.dat"), e["vdd"], names, probes,
                         stage0)
@@ -304,8 +319,9 @@ def replace_subckt(text, new, name):
     return "".join(ls[:a] + ln[c:d + 1] + ls[b + 1:])
 
 
-CONFIG = """# written by `python3 benches/fine_sizing.py config` (the Makefile's fine-sizing target writes
-# it to build/fine_sizing.toml): the sign-off configuration with the fine line's sizing deck
+CONFIG = """# written by `python3 benches/fine_sizing.py config` (the Makefile's fine-sizing target
+# writes it to build/fine_sizing.toml): the sign-off configuration with the fine line's sizing
+# deck
 include = "signoff/deskew.toml"
 
 [[bench]]
@@ -321,10 +337,15 @@ def main():
     if args == ["config"]:
         print(CONFIG)
         return 0
-    if args[:1] == ["run"] and len(args) <= 2:
-        run(args[1] if len(args) == 2 else None)
-        return 0
-    raise ValueError(f"unknown arguments {args}: config, or run [CANDIDATE]")
+    if args[:1] == ["run"]:
+        rest = args[1:]
+        step_div = STEP_DIV
+        if rest[:1] == ["--step-div"] and len(rest) >= 2:
+            step_div, rest = int(rest[1]), rest[2:]
+        if len(rest) <= 1:
+            run(rest[0] if rest else None, step_div)
+            return 0
+    raise ValueError(f"unknown arguments {args}: config, or run [--step-div N] [CANDIDATE]")
 
 
 if __name__ == "__main__":

@@ -61,17 +61,45 @@
 *   delay but put the far leaf's falling edge 95 to 220 ps late at ss (a low phase near 0.40 T):
 *   not used. Attempts and their figures: the failure note "fine_line: sizing for even
 *   bit-boundary steps (three attempts)".
-* Measured (schematic; sizing deck `signoff sim build/fine_sizing.toml fine_sizing --corner C` on
-*   the tree of commit SIZING_COMMIT, 800 MHz; LSB = span / 63; DNL of the steps 15 -> 16 /
-*   31 -> 32 / 47 -> 48 measured, the others from the line bench's fine fit):
-*   FIGURES
+* Measured (schematic, 800 MHz; LSB = span / 63; banks in fb0's weight at fine 0):
+*   sizing deck, `signoff sim build/fine_sizing.toml fine_sizing --corner C` on the tree of commit
+*   b6f6a3c (largest step T/200; the steps 15 -> 16, 31 -> 32, 47 -> 48 measured on both sides,
+*   the others from the line bench's fine fit; node stage: the largest at fine 63, rising edge /
+*   falling edge; offset: the far leaf's falling edge less its rising edge, code held):
+*          LSB      span    coarse  span/    DNL 15->16 31->32 47->48  others  half    quarter
+*                           step    coarse                             |DNL|   0 / 15  0 / 15
+*   tt 800 3.00 ps  189 ps  62.0    3.05     -0.04  +0.05  +0.08       0.15    0.46 / 0.50  0.24 / 0.25
+*   ss 800 4.57 ps  288 ps  82.3    3.50     -0.03  -0.02  +0.13       0.28    0.49 / 0.55  0.24 / 0.29
+*   ff 800 1.72 ps  108 ps  48.2    2.25     -0.09  +0.16  +0.08       0.15    0.40 / 0.46  0.23 / 0.21
+*          D_min     node stage     offset       unit weight n1 n2 n3 n4 (LSB)   CPU
+*   tt     1.379 ns  110 / 114 ps   -1..+15 ps   0.991 0.993 0.991 0.993        316 s
+*   ss     1.914 ns  154 / 154 ps   -12..+13 ps  0.992 0.991 0.990 0.992        310 s
+*   ff     1.039 ns   71 /  81 ps   +2..+29 ps   0.994 0.992 0.996 1.002        345 s
+*   (coarse step: the largest free tap step, ps; D_min: rx_out to the far leaf at (0, 0).)
+*   At ff and T/800 (same deck, 819 s): steps -0.04 / -0.00 / +0.05, span 2.28 coarse steps, half
+*   0.44 / 0.45, quarter 0.23 / 0.25, unit weights 0.997 0.995 0.994 0.997: the scatter of T/200
+*   at ff is about 0.1 LSB on a step and 0.04 on a bank's ratio.
+*   Line bench, `signoff sim signoff/deskew.toml line --corner C` on commit b6f6a3c (code_reg's
+*   loads as in dll_core): fine_dnl_b4 / b5 +0.10 / -0.02, +0.14 / +0.01, +0.15 / -0.02 LSB at
+*   tt / ss / ff (fine_dnl_lsb 0.20 / 0.30 / 0.20); fine_span 3.05 / 3.49 / 2.25 coarse steps;
+*   carry_step_min..max 0.27..0.86 / 0.87..1.28 / 0.53..1.14 fine steps; D_min 1.380 / 1.915 /
+*   1.039 ns; banks at fine 0 0.47 / 0.26, 0.48 / 0.24, 0.42 / 0.22 and at 15 0.51 / 0.22,
+*   0.53 / 0.27, 0.38 / 0.14 (ff at 15: that bench weighs both banks against the first edge after
+*   a coarse move; both read 0.12 ps less than in the deck, as if that edge were 0.12 ps long; on
+*   commit 499f63e, the same banks with 4.2/9.24 um drivers, they read 0.47 / 0.25 there); CPU
+*   348 / 367 / 386 s (line and model).
+*   Against the old netlist (commit 660acb8's) in the same deck at tt: 31 -> 32 +1.74 LSB, 15 -> 16
+*   +1.08, 47 -> 48 +1.16, D_min 1.334 ns. D_min is 45 ps longer now: the fine line at fine 0 takes
+*   322 ps against 255 (the input stage, R4 loaded like a restorer), the tree 634 ps against 660
+*   (I0's 7 fF in place of D1's 18 fF), the spine 423 against 418 (R4's edge into its root).
 * MOSFETs: 10 path inverters + 4 ck inverters + 2 dummy gates + 9 switches = 39.
 
 .subckt fine_line in out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vdd vss
 
 * ---- input stage: I0 then R0, so that D1 takes a restorer's edge like D2..D4 ----
 * I0: 1.5/3.3 um, ~7 fF on the tree's root NAND2 (D1's 18 fF was its load before: the tree now
-* runs ~30 ps faster, tt); drives only R0's gate. 2.5/5.5 um gave the same D_min and weights.
+* runs 26 ps faster, tt); drives only R0's gate. 2.5/5.5 um gave the same D_min and weights,
+* 1.0/2.2 um 8 ps more D_min.
 XI0p ib in vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XI0n ib in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * R0: the restorer size, loaded by D1 as R1..R3 are by D2..D4

@@ -22,7 +22,7 @@ TAP0, STEP, BUMP = 80e-12, 62e-12, 1e-12
 
 
 def units(levels):
-    """Units on each node for gate levels in fs.GATES' order (fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq)."""
+    """Units on each node for gate levels in fs.GATES' order (fb0 .. fb4, fb5a, fb5b, fbh, fbq)."""
     g = dict(zip(fs.GATES, levels))
     return {"n1": 16 * g["fb5a"], "n2": 16 * g["fb5b"], "n3": 16 * g["fb4"],
             "n4": g["fb0"] + 2 * g["fb1"] + 4 * g["fb2"] + 8 * g["fb3"]}, g
@@ -125,6 +125,7 @@ def test_known_figures(run):
     span = 16 * (W["n1"] + W["n2"] + W["n3"]) + 15 * W["n4"]
     lsb = span / 63
     assert f["fine_span_ps"] == pytest.approx(span * 1e12, abs=1e-6)
+    assert f["fine_monotonic"] == 1
     # 31 -> 32 turns node 1's heavy units on: positive, 15 -> 16 and 47 -> 48 one unit of 3 ps
     assert f["dnl_31_32"] == pytest.approx((16 * W["n1"] + 16 * W["n2"] - 16 * W["n3"]
                                             - 15 * W["n4"]) / lsb - 1, abs=1e-6)
@@ -144,6 +145,18 @@ def test_known_figures(run):
     assert f["fall_offset_min_ps"] == pytest.approx(FALL * 1e12, abs=1e-6)
     assert f["fall_offset_max_ps"] == pytest.approx(FALL * 1e12, abs=1e-6)
     assert f["stage_fall_63_max_ps"] == pytest.approx((STAGE + 16 * W["n1"]) * 1e12, abs=1e-6)
+
+
+def test_line_that_does_not_grow(run):
+    """A node 3 that weighs almost nothing (its bank without its multiplier): code 16 below 15;
+    the figures still come, with fine_monotonic 0."""
+    res = dict(run)
+    d = dict(run["d"])
+    d["16"] = d["0"] + 1e-12
+    res["d"] = d
+    f = fs.figures(res)
+    assert f["fine_monotonic"] == 0
+    assert f["dnl_15_16"] < -1
 
 
 def test_coarse_largest_step_either_end(tmp_path):
@@ -169,7 +182,8 @@ def test_lost_edge_or_column_fails(tmp_path):
 
 
 def test_subckt_replace():
-    text = "* top\n.subckt a x y\nR1 x y 1\n.ends\n.subckt fine_line in out\nR1 in\n+ out 2\n.ends\n"
+    text = ("* top\n.subckt a x y\nR1 x y 1\n.ends\n"
+            ".subckt fine_line in out\nR1 in\n+ out 2\n.ends\n")
     assert fs.subckt_body(text, "fine_line") == ["R1 in out 2"]
     new = fs.replace_subckt(text, ".subckt fine_line in out\nR9 in out 5\n.ends fine_line\n",
                             "fine_line")
