@@ -66,7 +66,7 @@ $(CELL_CONFIG): benches/cellbench.py
 	$(PYTHON) benches/cellbench.py config > $@
 
 cellbench: deps $(CELL_CONFIG)
-	for c in tt ss ff; do $(SIGNOFF) sim $(CELL_CONFIG) cell --corner $$c || exit 1; done
+	$(SIGNOFF) sim $(CELL_CONFIG) cell --corner tt,ss,ff -j 3
 
 # The fine line's sizing deck (benches/fine_sizing.py: the fine line in dll_path at tap 0, one
 # period a code at 800 MHz, the figures of its sizes), each corner (about 4 CPU-minutes each)
