@@ -4,9 +4,9 @@
 Circuit: dll_path (spice/dll_core.spice: receiver, coarse line, tap tree, fine line, spine with
 its four 100 fF leaves, both feeders, divider) through 50 ohm with 60 ps edges at 800 MHz, tap 0
 selected (its select tied high, the other 63 tied low), and code_reg as the line sees it
-(code_reg_load, spice/code_reg.spice): its pair captures on the tree's level-1 nodes, one
-fine-node cell on each node clock ck1..ck4, and its own bank-gate drivers (cr_fout on fb5a, fb5b
-and fb4, cr_fout07 on fb3, cr_fout04 on the others), driven by bench flops.
+(code_reg_load, spice/code_reg.spice): its pair captures on the tree's level-2 inverters (b1_j),
+one fine-node cell on each node clock ck1..ck4, and its own bank-gate drivers (cr_fout on fb5a,
+fb5b and fb4, cr_fout07 on fb3, cr_fout04 on the others), driven by bench flops.
 
 Each edge carries its own bank gates (plan(): the line bench's fine codes in its order, each
 calibration bank at fine 0 and 15, and the two halves of bit 5 one at a time, which no fine code
@@ -90,8 +90,7 @@ def deck(edges, levels, probes, stage0, step_div=STEP_DIV):
     n = len(edges)
     taps = spicerun.bus("tap", linebench.NCOARSE)
     sels = " ".join("vpwr" if c == 0 else "vss" for c in range(linebench.NCOARSE))
-    half = linebench.NCOARSE // 2
-    level1 = spicerun.bus("h1_", half) + " " + spicerun.bus("b1_", half)
+    level1 = spicerun.bus("b1_", linebench.NCOARSE // 2)   # the pair captures' clock nodes
     fd = " ".join(f"fb{b}_d" for b in linebench.LOAD_BANKS)
     fb = " ".join(f"fb{b}" for b in linebench.LOAD_BANKS)
     out = [spicerun.preamble("fine line sizing deck", ["spice/dll_core.spice"]),
