@@ -62,7 +62,11 @@ of the device count.
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
 Sign-off run on commit fba28ec (code_reg rebuilt: it no longer loads the taps; the fine line
-unchanged), all three corners, schematic; the table further below is the run on commit 0d9acb4.
+before its resize), all three corners, schematic; the table further below is the run on commit
+0d9acb4. The resized fine line (merged after that run; its header) read, in development runs of
+this bench on commit b6f6a3c: fine_dnl_b4 / b5 +0.10 / −0.02, +0.14 / +0.01, +0.15 / −0.02 LSB,
+fine span 3.05 / 3.49 / 2.25 coarse steps, carry steps 0.27..0.86 / 0.87..1.28 / 0.53..1.14 fine
+steps and D_min 1.380 / 1.915 / 1.039 ns at tt / ss / ff.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -317,7 +321,7 @@ edge where we is high, a read latches rdata at the edge where re is high.
 | rx | inverter input stage, taper, kit clkbuf_16 (the leaf buffer, R1), 95 fF MIM replica load | 44 |
 | coarse_line | 64 inverter-pair cells, dummy end load | 260 |
 | tap_tree | one-hot NAND2 gating, 6-level symmetric NAND2 merge tree (R2, R5) | 886 |
-| fine_line | four MIM nodes with restorers, 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks | 33 |
+| fine_line | input stage, four MIM nodes in identical surroundings (one driver, restorer and clock-inverter size, a follower after node 4), 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks | 39 |
 | code_reg | one capture, one edge (architecture section 5): 32 pair captures on the tap tree's level-1 nodes, 64 select cells written make-before-break on one write, a wired-OR token line to four identical fine-node cells, nine bank cells; a reset from the logic; one write edge per update per cell | 1,915 |
 | spine | kit clkbuf_8 root and branches, clkbuf_16 leaves, met4 trunk, branches and stubs | 280 |
 | feed | clkbuf_8, 875 µm return-wire replica, clkbuf_2 (one subcircuit on both sides) | 26 |

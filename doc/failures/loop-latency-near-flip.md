@@ -16,6 +16,10 @@ code within 1.4 ps of the flip, so the delta deck's accuracy at this level was n
 Cause: the detector offset that the loop sees differs from the delta deck's by 0.6 ps or more
 (the deck drives the spine from a bench source with the fine line's edge; the loop's runs from
 the line itself or its behavioural copy): not yet found.
+A lead to follow: the delta deck sweeps the far leaf one way only (early to late, 1 ps a
+cycle) and takes the flip there, while the loop holds each code for a whole update and dithers
+both ways; a detector with memory of its last state (a flip-flop's internal nodes) flips at
+different skews in the two directions, and a one-way sweep reads one of them.
 Fix: open. Either find the difference (the delta deck against the settling run's spine drive
 and the transistor run's own flip), or a lock point whose codes lie well clear of the flip (the
 lock-point rule now prefers a crossing at least 0.3 steps from every code; at tt on this table
