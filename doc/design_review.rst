@@ -224,8 +224,10 @@ Review of the first closed loop and of the revised plan
    * - D7
      - The fine MSB bank weighs 4.5 LSB in the line at tt.
      - degrades lock dither and calibration
-     - size the nodes for the tree's real edge; DNL within one LSB at every corner.
-     - pending (fine line; the line bench prints fine_dnl_lsb).
+     - size the nodes for the tree's real edge; DNL within one LSB at every corner. Built (as
+       E2).
+     - the line bench's fine_dnl_lsb and the boundary-step row (as E2); the crossing runs
+       pending.
    * - D8
      - CI would need about 1,170 CPU-minutes with every bench built.
      - degrades everything after it
@@ -346,10 +348,14 @@ architecture.
        carry and borrow steps outside 0..2 fine steps even with an exact F_cal.
      - breaks carry_step_max
      - the four nodes in identical surroundings, sized in the line as it stands; the steps at
-       15/16, 31/32 and 47/48 within +-0.25 LSB of the mean step.
-     - rows carry_step_min / max from the line bench (built: the model with the RTL's
-       calibration picks F_cal at eight phases within a fine step; carry_step_max unmet,
-       pending); the boundary-step row and the resize pending.
+       15/16, 31/32 and 47/48 within +-0.25 LSB of the mean step. Built: an input stage and a
+       restorer before node 1, a follower after node 4 loaded like a restorer, one driver,
+       restorer and clock-inverter size on every node (spice/fine_line.spice; its sizing deck,
+       benches/fine_sizing.py).
+     - the line bench's fine_boundary_dnl (a row of the project's own) and fine_other_dnl, and
+       rows carry_step_min / max from the line bench (development runs on the resized line:
+       boundary steps within 0.15 LSB, carry steps 0.27..1.28 fine steps at every corner; not yet
+       a sign-off run, pending).
    * - E3
      - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the
        clock path 10.8 mW before the logic.
