@@ -63,35 +63,37 @@
 *   bit-boundary steps (three attempts)".
 * Measured (schematic, 800 MHz; LSB = span / 63; banks in fb0's weight at fine 0):
 *   sizing deck, `signoff sim build/fine_sizing.toml fine_sizing --corner C` on the tree of commit
-*   b6f6a3c (largest step T/200; the steps 15 -> 16, 31 -> 32, 47 -> 48 measured on both sides,
+*   fd050c8 (largest step T/200; the steps 15 -> 16, 31 -> 32, 47 -> 48 measured on both sides,
 *   the others from the line bench's fine fit; node stage: the largest at fine 63, rising edge /
 *   falling edge; offset: the far leaf's falling edge less its rising edge, code held):
 *          LSB      span    coarse  span/    DNL 15->16 31->32 47->48  others  half    quarter
 *                           step    coarse                             |DNL|   0 / 15  0 / 15
-*   tt 800 3.00 ps  189 ps  62.0    3.05     -0.04  +0.05  +0.08       0.15    0.46 / 0.50  0.24 / 0.25
-*   ss 800 4.57 ps  288 ps  82.3    3.50     -0.03  -0.02  +0.13       0.28    0.49 / 0.55  0.24 / 0.29
-*   ff 800 1.72 ps  108 ps  48.2    2.25     -0.09  +0.16  +0.08       0.15    0.40 / 0.46  0.23 / 0.21
+*   tt 800 3.00 ps  189 ps  62.0    3.05     -0.05  +0.08  +0.10       0.14    0.47 / 0.48  0.25 / 0.25
+*   ss 800 4.57 ps  288 ps  82.3    3.50     -0.02  +0.00  +0.13       0.27    0.48 / 0.55  0.24 / 0.28
+*   ff 800 1.72 ps  109 ps  48.2    2.25     -0.16  -0.04  +0.03       0.09    0.44 / 0.45  0.17 / 0.19
 *          D_min     node stage     offset       unit weight n1 n2 n3 n4 (LSB)   CPU
-*   tt     1.379 ns  110 / 114 ps   -1..+15 ps   0.991 0.993 0.991 0.993        316 s
-*   ss     1.914 ns  154 / 154 ps   -12..+13 ps  0.992 0.991 0.990 0.992        310 s
-*   ff     1.039 ns   71 /  81 ps   +2..+29 ps   0.994 0.992 0.996 1.002        345 s
+*   tt     1.374 ns  110 / 114 ps   +3..+20 ps   0.992 0.992 0.992 0.995        353 s
+*   ss     1.911 ns  154 / 154 ps   -11..+14 ps  0.993 0.992 0.991 0.992        352 s
+*   ff     1.033 ns   71 /  81 ps   +9..+37 ps   0.993 0.989 0.994 1.004        406 s
 *   (coarse step: the largest free tap step, ps; D_min: rx_out to the far leaf at (0, 0).)
-*   At ff and T/800 (same deck, 819 s): steps -0.04 / -0.00 / +0.05, span 2.28 coarse steps, half
-*   0.44 / 0.45, quarter 0.23 / 0.25, unit weights 0.997 0.995 0.994 0.997: the scatter of T/200
-*   at ff is about 0.1 LSB on a step and 0.04 on a bank's ratio.
-*   Line bench, `signoff sim signoff/deskew.toml line --corner C` on commit b6f6a3c (code_reg's
-*   loads as in dll_core): fine_dnl_b4 / b5 +0.10 / -0.02, +0.14 / +0.01, +0.15 / -0.02 LSB at
-*   tt / ss / ff (fine_dnl_lsb 0.20 / 0.30 / 0.20); fine_span 3.05 / 3.49 / 2.25 coarse steps;
-*   carry_step_min..max 0.27..0.86 / 0.87..1.28 / 0.53..1.14 fine steps; D_min 1.380 / 1.915 /
-*   1.039 ns; banks at fine 0 0.47 / 0.26, 0.48 / 0.24, 0.42 / 0.22 and at 15 0.51 / 0.22,
-*   0.53 / 0.27, 0.38 / 0.14 (ff at 15: that bench weighs both banks against the first edge after
-*   a coarse move; both read 0.12 ps less than in the deck, as if that edge were 0.12 ps long; on
-*   commit 499f63e, the same banks with 4.2/9.24 um drivers, they read 0.47 / 0.25 there); CPU
-*   348 / 367 / 386 s (line and model).
-*   Against the old netlist (commit 660acb8's) in the same deck at tt: 31 -> 32 +1.74 LSB, 15 -> 16
-*   +1.08, 47 -> 48 +1.16, D_min 1.334 ns. D_min is 45 ps longer now: the fine line at fine 0 takes
-*   322 ps against 255 (the input stage, R4 loaded like a restorer), the tree 634 ps against 660
-*   (I0's 7 fF in place of D1's 18 fF), the spine 423 against 418 (R4's edge into its root).
+*   At T/800 (same deck and commit; `fine_sizing.py run --step-div 800`, 1111 / 1120 s), ss / ff:
+*   steps -0.04 / -0.02 / +0.14 and -0.05 / +0.00 / +0.04 LSB, span 3.51 / 2.28 coarse steps,
+*   half 0.48 / 0.55 and 0.44 / 0.44, quarter 0.24 / 0.29 and 0.24 / 0.24, unit weights 0.993
+*   0.991 0.990 0.992 and 0.997 0.995 0.995 0.998, node stage at ss 154 / 154 ps: at ff, T/200
+*   scatters about 0.1 LSB on a step and 0.06 on a bank's ratio (0.1 ps).
+*   Line bench, `signoff sim signoff/deskew.toml line --corner C` on commit fd050c8 (code_reg's
+*   loads as in dll_core), tt / ss / ff: fine_boundary_dnl 0.15 / 0.15 / 0.08 LSB (fine_dnl_b4
+*   +0.15 / +0.15 / -0.07, b5 +0.03 / +0.02 / +0.08), fine_other_dnl 0.17 / 0.30 / 0.12; fine_span
+*   3.05 / 3.49 / 2.26 coarse steps; carry_step_min..max 0.38..0.83 / 0.92..1.29 / 0.67..1.01 fine
+*   steps; D_min 1.375 / 1.911 / 1.033 ns; banks at fine 0 0.47 / 0.25, 0.48 / 0.23, 0.43 / 0.24,
+*   at 15 0.49 / 0.24, 0.54 / 0.27, 0.44 / 0.26; CPU 406 / 415 / 413 s (line and model). (On
+*   commit b6f6a3c the same bench read the ff banks at 15 as 0.38 / 0.14: it weighs them against
+*   the first edge after a coarse move, which read 0.12 ps long in that run.)
+*   Against the old netlist (commit 660acb8's) in the same deck at tt (code_reg of commit 6b8cd0c
+*   in both): 31 -> 32 +1.74 LSB, 15 -> 16 +1.08, 47 -> 48 +1.16, D_min 1.334 ns against 1.379 on
+*   commit b6f6a3c. D_min is 45 ps longer: the fine line at fine 0 takes 322 ps against 255 (the
+*   input stage, R4 loaded like a restorer), the tree 634 ps against 660 (I0's 7 fF in place of
+*   D1's 18 fF), the spine 423 against 418 (R4's edge into its root).
 * MOSFETs: 10 path inverters + 4 ck inverters + 2 dummy gates + 9 switches = 39.
 
 .subckt fine_line in out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vdd vss

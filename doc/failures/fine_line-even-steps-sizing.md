@@ -36,7 +36,8 @@ schematic; dll_path at tap 0, code_reg's real edge loads), LSB = span / 63.
    / 154.0 ps at ss, the span at ff 2.25. Met; the block's header keeps the figures and the line
    bench's runs.
 
-Open: D_min at tt grows by about 42 ps (two stages before node 1, R4 loaded like a restorer) less
-the tree's lighter load: 1.376 ns in the line bench, so its N at 600 MHz with 0.3 ns margin
-becomes 2 at tt. The same run's 800 MHz table puts N = 1 at 600 MHz at coarse 3, fine 35 (or
-4, 15): the line still reaches it, three coarse steps above code 0.
+Open: D_min at tt grows by about 45 ps (two stages before node 1, R4 loaded like a restorer, less
+the tree's lighter load): 1.375 ns in the line bench on commit fd050c8, so its N at 600 MHz with
+0.3 ns margin becomes 2 at tt (1.367 ns would keep 1). The same run's 800 MHz table puts N = 1 at
+600 MHz at coarse 3, fine 36 (or 4, 15): the line still reaches it, three coarse steps above
+code 0.
