@@ -8,8 +8,9 @@ The circuit, all transistors as in dll_path (spice/dll_core.spice):
              dll_path: coarse line cell 0 (with cell 1 on its tap), the divider and the reference
              feeder. rx_out -> feed -> pd.ref.
   far leaf   the spine with its four 100 fF core loads and the dummy feeder inputs, its input driven
-             by a source with the fine line's output edge (60 ps ramp, 36 ps 20-80 %; the fine
-             line's output inverter gives about 40 ps at tt, fine_line's header). leaf3 -> feed
+             by a source with a fine-line-like edge (60 ps ramp, 36 ps 20-80 %; the fine line's
+             output gives 23 ps 20-80 % at tt, the settling bench's timing deck: the source's
+             edge moves the spine's delay, not the far leaf's edge, below). leaf3 -> feed
              -> pd.fb.
 The far leaf's edge is made by the spine's leaf buffer from its branch wire, three buffer stages
 after the spine's input, so the source's edge moves the spine's delay, which the bench reads in

@@ -354,7 +354,7 @@ architecture.
        benches/fine_sizing.py).
      - the line bench's fine_boundary_dnl (a row of the project's own) and fine_other_dnl, and
        rows carry_step_min / max from the line bench (development runs on the resized line:
-       boundary steps within 0.15 LSB, carry steps 0.27..1.28 fine steps at every corner; not yet
+       boundary steps within 0.15 LSB, carry steps 0.38..1.29 fine steps at every corner; not yet
        a sign-off run, pending).
    * - E3
      - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the

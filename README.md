@@ -68,7 +68,7 @@ one rising edge and a shortest far-leaf phase of 0.463 / 0.443 / 0.453 T at tt /
 transistor run from code_reg's reset at tt (development run) read no far-leaf phase under 0.40 T
 and 8.02 mW on the core's supply (10.71 before). The fine line, resized with its four nodes in
 identical surroundings, was merged after the sign-off run: in development runs of the line bench
-its boundary steps lie within 0.15 LSB and the carry steps within 0.27..1.28 fine steps at every
+its boundary steps lie within 0.15 LSB and the carry steps within 0.38..1.29 fine steps at every
 corner (datasheet), not yet judged by a sign-off run. Open: the loop bench's latency at tt, where
 a code lies next to the detector's flip (doc/failures/loop-latency-near-flip.md).
 

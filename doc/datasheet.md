@@ -64,9 +64,9 @@ of the device count.
 Sign-off run on commit fba28ec (code_reg rebuilt: it no longer loads the taps; the fine line
 before its resize), all three corners, schematic; the table further below is the run on commit
 0d9acb4. The resized fine line (merged after that run; its header) read, in development runs of
-this bench on commit b6f6a3c: fine_dnl_b4 / b5 +0.10 / −0.02, +0.14 / +0.01, +0.15 / −0.02 LSB,
-fine span 3.05 / 3.49 / 2.25 coarse steps, carry steps 0.27..0.86 / 0.87..1.28 / 0.53..1.14 fine
-steps and D_min 1.380 / 1.915 / 1.039 ns at tt / ss / ff.
+this bench on commit fd050c8: fine_dnl_b4 / b5 +0.15 / +0.03, +0.15 / +0.02, −0.07 / +0.08 LSB,
+fine span 3.05 / 3.49 / 2.26 coarse steps, carry steps 0.38..0.83 / 0.92..1.29 / 0.67..1.01 fine
+steps and D_min 1.375 / 1.911 / 1.033 ns at tt / ss / ff.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -10,3 +10,5 @@ largest node stage (restorer + driver) at ss, 800 MHz, full code then grows from
 past T/8 = 156 ps; that is met again by taking ~10 ps out of each stage's fixed part (a stronger
 restorer R1..R3, O1 with less input load), or by a larger unit (2 x 2 um: -19 % at cap low) with
 drivers scaled to it. Not done in this first cut.
+
+Since: with code_reg no longer on the taps and the resized fine line, the span at ff reads 2.26 coarse steps (development run of the line bench, commit fd050c8; 2.25 on the old line in the sign-off run on commit fba28ec).

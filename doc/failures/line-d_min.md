@@ -15,3 +15,5 @@
   ~18 fF on the tree's last NAND2: tap0 -> tree out is 548 ps with 8 fF on out and 2 fF per tap,
   566 ps with the fine line and 3 fF per tap), or fewer restorers in the fine line. Re-measure after
   extraction, which adds delay everywhere.
+
+Since: D_min 1.375 ns at tt with the resized fine line (development run of the line bench, commit fd050c8), 1.329 on the old one with code_reg off the taps (sign-off run on commit fba28ec): pending row line_d_min.
