@@ -100,20 +100,20 @@ CHECK_EDGES = 6            # edges at each code of the check against fixed delay
 
 # code_reg's update timing and the fine line's output edge, per corner, s: schematic, the whole
 # core on transistors at 800 MHz, `signoff sim build/settle.toml settle_timing --corner X` (make
-# settle-timing) on the blocks of commit 54d0d9e (493 / 474 / 504 CPU s at tt / ss / ff; at tt
-# and ff the rule of tb/dll_settle.sv put the first far-leaf edge with the new code 2.3 / 3.5 ps
-# from where it came, the capturing h rise 655 / 964 ps after the request's and the one before
-# it 593 / 284 ps before; at ss the deck's request fell 174 ps before an h rise and its fine
-# change 30 -> 31 did not show at the far leaf, so the ss check is not met there). 50 %
-# crossings; each the mean over the run's updates, or the median over its edges:
+# settle-timing) on the blocks of commit a2fdcaa (code_reg as it stands, the resized fine line;
+# 469 / 469 / 491 CPU s at tt / ss / ff): the rule of tb/dll_settle.sv put the first far-leaf edge
+# with the new code 3.6 / 1.6 / 2.3 ps from where it came, the capturing h rise 964 / 174 / 655 ps
+# after the request's and the one before it 284 / 1078 / 593 ps before; the edge that carried the
+# write within 0.14 ps of the old code's. 50 % crossings; each the mean over the run's updates, or
+# the median over its edges:
 #   upd       kit buffer on code_reg's upd line (upd_in -> upd)
 #   req       upd -> code_reg's request line (its inverter, NOR2 and clkbuf_8)
 #   h1        the selected pair's capture clock h (xcr.xp10.h) -> far leaf, the same edge
 #   edge      the fine line's output edge, fine_out 20-80 %
 CODE_REG = {
-    "tt": {"upd": 58.43e-12, "req": 283.58e-12, "h1": 1159.5e-12, "edge": 22.88e-12},
-    "ss": {"upd": 81.98e-12, "req": 389.72e-12, "h1": 1619.8e-12, "edge": 31.71e-12},
-    "ff": {"upd": 44.88e-12, "req": 221.54e-12, "h1": 853.12e-12, "edge": 16.59e-12},
+    "tt": {"upd": 58.43e-12, "req": 283.58e-12, "h1": 1209.3e-12, "edge": 34.29e-12},
+    "ss": {"upd": 81.98e-12, "req": 389.72e-12, "h1": 1689.6e-12, "edge": 47.24e-12},
+    "ff": {"upd": 44.88e-12, "req": 221.55e-12, "h1": 889.36e-12, "edge": 25.13e-12},
 }
 
 
