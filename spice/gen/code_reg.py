@@ -99,7 +99,8 @@ Xrb req0 vss vss vdd vdd req sky130_fd_sc_hd__clkbuf_8
 Creq req vss {40e-15*sw_fox_cap}
 * ---- reset: under rstn low every cell is written continuously from its code line (the logic
 * presents its reset code there), so code_reg holds the reset code from the first reference
-* edge. 146 reset gates of 0.42 um (~0.1 pF with the line): a 1/2 um inverter.
+* edge. 146 reset gates of 1 um (~0.25 pF with the line): a 1/2 um inverter (its edge is slow,
+* and nothing times it).
 Xri rstn rst vdd vss cr_inv1
 Crst rst vss {40e-15*sw_fox_cap}
 ''')
