@@ -40,8 +40,10 @@ layout. Rows not yet met or not yet built are listed in `signoff/pending`.
 Last sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
 fba28ec (code_reg rebuilt: one capture, one edge, a reset, one write edge per update; the logic's
 coarse moves in one update; the fine line still the one before its resize). That run's loop
-bench at tt stopped (its transistor run was killed for memory: other simulations ran on the
-machine), so it did not end in a verdict that signs anything; the figures of the benches it
+bench stopped at every corner (tt: its transistor run killed for memory, other simulations ran
+beside it; ss: the far leaf dead, code_reg's reset devices too weak at ss, since widened; ff:
+the settling run's latency check at a code next to the detector's flip), so it did not end in a
+verdict that signs anything; the figures of the benches it
 finished are below, and the rows it could not measure at tt are in `signoff/pending` with the
 development runs' figures. Details, every corner, each bench's CPU seconds and the register
 map: `doc/datasheet.md` (its loop figures are still those of the run on commit 0d9acb4, before

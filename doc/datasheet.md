@@ -133,9 +133,10 @@ paths are one structure); the fine line at the 13 codes measured, the other code
 
 The figures of this section are from the sign-off run on commit 0d9acb4, before code_reg's
 rebuild and the logic's one-update coarse moves. The loop bench has not completed on the tree
-since: in the sign-off run on commit fba28ec its tt transistor run was killed for memory, and in
-a development run at tt (commit 2aaf2a4) its latency checks could not decide L at a lock point
-next to the detector's flip (doc/failures/loop-latency-near-flip.md; signoff/pending). That
+since: in the sign-off run on commit fba28ec it stopped at every corner (tt: the transistor run
+killed for memory; ss: the far leaf dead, code_reg's reset devices too weak at ss, since widened;
+ff: the settling run's latency check), and in a development run at tt (commit 2aaf2a4) its
+latency checks could not decide L at a lock point next to the detector's flip (doc/failures/loop-latency-near-flip.md; signoff/pending). That
 development run's transistor run from code_reg's reset read no far-leaf phase under 0.40 T
 (136 phases, the shortest 0.485 T) and 8.02 mW on the core's supply (10.71 mW below).
 
