@@ -43,7 +43,8 @@ coarse moves in one update; the fine line still the one before its resize). That
 bench stopped at every corner (tt: its transistor run killed for memory, other simulations ran
 beside it; ss: the far leaf dead, code_reg's reset devices too weak at ss, since widened; ff:
 the settling run's latency check at a code next to the detector's flip), so it did not end in a
-verdict that signs anything; the figures of the benches it
+verdict that signs anything (SIGNOFF FAIL: the loop bench's rows gave no value; 59.6 minutes wall,
+216 CPU-minutes with other simulations beside it; the three planted faults caught); the figures of the benches it
 finished are below, and the rows it could not measure at tt are in `signoff/pending` with the
 development runs' figures. Details, every corner, each bench's CPU seconds and the register
 map: `doc/datasheet.md` (its loop figures are still those of the run on commit 0d9acb4, before
