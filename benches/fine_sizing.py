@@ -101,36 +101,13 @@ def deck(edges, levels, probes, stage0, step_div=STEP_DIV):
            f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
            f"{taps} {sels} {level1} {' '.join(GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path",
            f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load"]
-    dly = f"{linebench.DIGITAL_DELAY:.1e}"
-    out.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
-               f"rise_delay={dly} fall_delay={dly})")
-    out.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
-               "t_rise=30e-12 t_fall=30e-12)")
-    for ic in (0, 1):
-        out.append(f".model dff{ic} d_dff(clk_delay={dly} set_delay={dly} reset_delay={dly} "
-                   f"ic={ic} rise_delay={dly} fall_delay={dly})")
-    out.append(f".model dor d_or(rise_delay={dly} fall_delay={dly})")
+    out += linebench.bench_models(vdd)
     r = linebench.RELEASE
     out.append(f"Vrel rel 0 PWL(0 {vdd:g} {r:.6e} {vdd:g} {r + 30e-12:.6e} 0)")
     out.append("aadc [tree_out leaf3 ck1 ck2 ck3 ck4 vss rel] "
                "[dtree dleaf dck1 dck2 dck3 dck4 dzero dhold] adcb")
-    preset = {0: "null dhold", 1: "dhold null"}
-    # token r_j: set once edge j - 1 has passed tree_out; each gate's next level is the OR of the
-    # tokens of the edges that set it, taken when the edge has passed the gate's node (ck_k)
-    for j in range(n):
-        src = f"dr{j - 1}" if j else "dzero"
-        out.append(f"ar{j} {src} dtree {preset[int(j == 0)]} dr{j} null dff{int(j == 0)}")
-    for g_i, g in enumerate(GATES):
-        on = [f"dr{j}" for j in range(n) if levels[j][g_i]]
-        out.append(f"aor{g} [{' '.join(on) if on else 'dzero'} dzero] dn{g} dor")
-        ic = levels[0][g_i]
-        out.append(f"ab{g} dn{g} dck{linebench.GATE_CLOCK[g]} {preset[ic]} db{g} null dff{ic}")
-        out.append(f"afd{g} [db{g}] [{g}_d] dacb")
-    # end: l_j set when edge j has reached the far leaf
-    for j in range(n):
-        src = f"dl{j - 1}" if j else "~dzero"
-        out.append(f"al{j} {src} dleaf {preset[0]} dl{j} null dff0")
-    out.append(f"adone [dl{n - 1}] [done] dacb")
+    # the fine banks' token register and the run's end, as the line bench's decks have them
+    out += linebench.fine_token_lines(levels)
     inner = [f"v(xpath.xfl.{p})" for p in probes]
     saved = "v(rx_out) v(tree_out) v(fine_out) v(leaf3) " + " ".join(inner) + " " + \
         " ".join(f"v(tap{i})" for i in range(linebench.NCOARSE))

@@ -279,6 +279,47 @@ def check_plan(edges):
                                  "code, frequency and sub code with fine bit 5 changed")
 
 
+def bench_models(vdd):
+    """The bench digital's models: bridges at vdd/2, flops and gates of DIGITAL_DELAY."""
+    dly = f"{DIGITAL_DELAY:.1e}"
+    out = [f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+           f"rise_delay={dly} fall_delay={dly})",
+           f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+           "t_rise=30e-12 t_fall=30e-12)"]
+    for ic in (0, 1):
+        out.append(f".model dff{ic} d_dff(clk_delay={dly} set_delay={dly} reset_delay={dly} "
+                   f"ic={ic} rise_delay={dly} fall_delay={dly})")
+    out.append(f".model dor d_or(rise_delay={dly} fall_delay={dly})")
+    return out
+
+
+def fine_token_lines(levels):
+    """The bench digital of the fine banks and the run's end, one entry of `levels` (the fine
+    gates' levels, fine_gate_levels) an edge: a token register on tree_out (r_j set after edge
+    j - 1 has passed tree_out), the next code per gate as the OR of its codes' tokens, a flop per
+    gate on its node's clock (its output fd<gate> through a dac bridge); l_j set when edge j has
+    reached the far leaf, and `done` with the last one. Needs the bridges, flops (dff0, dff1,
+    held by dhold) and d_or of run_deck."""
+    n = len(levels)
+    preset = {0: "null dhold", 1: "dhold null"}
+    out = []
+    for j in range(n):
+        src = f"dr{j - 1}" if j > 0 else "dzero"
+        ic = 1 if j == 0 else 0
+        out.append(f"ar{j} {src} dtree {preset[ic]} dr{j} null dff{ic}")
+    for g_i, g in enumerate(FINE_GATES):
+        on = [f"dr{j}" for j in range(n) if levels[j][g_i]]
+        out.append(f"aor{g} [{' '.join(on) if on else 'dzero'} dzero] dn{g} dor")
+        ic = levels[0][g_i]
+        out.append(f"ab{g} dn{g} dck{GATE_CLOCK[g]} {preset[ic]} db{g} null dff{ic}")
+        out.append(f"afd{g} [db{g}] [{g}_d] dacb")
+    for j in range(n):
+        src = f"dl{j - 1}" if j > 0 else "~dzero"
+        out.append(f"al{j} {src} dleaf {preset[0]} dl{j} null dff0")
+    out.append(f"adone [dl{n - 1}] [done] dacb")
+    return out
+
+
 def run_deck(title, edges, header=None, step=None):
     """Deck text for one run of `edges`, and its latest end.
 
@@ -315,15 +356,7 @@ def run_deck(title, edges, header=None, step=None):
     fb = " ".join(f"fb{b}" for b in LOAD_BANKS)
     lines.append(f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
     # bench digital: bridges at vdd/2, flops and gates of 1 ps
-    dly = f"{DIGITAL_DELAY:.1e}"
-    lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
-                 f"rise_delay={dly} fall_delay={dly})")
-    lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
-                 "t_rise=30e-12 t_fall=30e-12)")
-    for ic in (0, 1):
-        lines.append(f".model dff{ic} d_dff(clk_delay={dly} set_delay={dly} reset_delay={dly} "
-                     f"ic={ic} rise_delay={dly} fall_delay={dly})")
-    lines.append(f".model dor d_or(rise_delay={dly} fall_delay={dly})")
+    lines += bench_models(vdd)
     lines.append(f"Vrel rel 0 PWL(0 {vdd:g} {RELEASE:.6e} {vdd:g} {RELEASE + 30e-12:.6e} 0)")
     dtaps = " ".join(f"dt{c}" for c in visited)
     lines.append(f"aadc [{' '.join(f'tap{c}' for c in visited)} tree_out leaf3 ck1 ck2 ck3 ck4 vss "
@@ -340,24 +373,7 @@ def run_deck(title, edges, header=None, step=None):
         lines.append(f"asor{c} [{' '.join(held)} dzero] ds{c} dor")
         lines.append(f"asel{c} [ds{c}] [s{c}_d] dacb")
         lines.append(f"Xbs{c} s{c}_d vss vss vpwr vpwr sel{c} sky130_fd_sc_hd__buf_2")
-    # fine: token register on tree_out (r_j set after edge j - 1 has passed tree_out), the next
-    # code per gate as the OR of its codes' tokens, a flop per gate on its node's clock
-    for j in range(n):
-        src = f"dr{j - 1}" if j > 0 else "dzero"
-        ic = 1 if j == 0 else 0
-        lines.append(f"ar{j} {src} dtree {preset[ic]} dr{j} null dff{ic}")
-    levels = [fine_gate_levels(x.f, x.sub) for x in edges]
-    for g_i, g in enumerate(FINE_GATES):
-        on = [f"dr{j}" for j in range(n) if levels[j][g_i]]
-        lines.append(f"aor{g} [{' '.join(on) if on else 'dzero'} dzero] dn{g} dor")
-        ic = levels[0][g_i]
-        lines.append(f"ab{g} dn{g} dck{GATE_CLOCK[g]} {preset[ic]} db{g} null dff{ic}")
-        lines.append(f"afd{g} [db{g}] [{g}_d] dacb")
-    # end: l_j set when edge j has reached the far leaf; `done` rises with the last one
-    for j in range(n):
-        src = f"dl{j - 1}" if j > 0 else "~dzero"
-        lines.append(f"al{j} {src} dleaf {preset[0]} dl{j} null dff0")
-    lines.append(f"adone [dl{n - 1}] [done] dacb")
+    lines += fine_token_lines([fine_gate_levels(x.f, x.sub) for x in edges])
     lines.append(_control(title, step, t_end, stop=("done", vdd / 2)))
     lines.append("rusage all")     # time points and analysis time, for the bench's log
     lines.append("echo run_done = 1\n.endc\n.end\n")
