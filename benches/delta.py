@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The detector's nominal offset delta: pd with both feeders, from a sweep of the skew at 1 ps a
-cycle in one transient (architecture, section 7).
+"""The detector's nominal offset delta and its hysteresis: pd with both feeders, from a sweep of
+the skew early to late and one late to early, a quarter ps a cycle (architecture, section 7).
 
 The circuit, all transistors as in dll_path (spice/dll_core.spice):
   reference  the clock through 50 ohm with 60 ps edges into the receiver, as the line bench drives
@@ -21,29 +21,42 @@ place (a one-off development run, `signoff sim` at tt, 800 MHz, schematic, on th
 pd's output drives nothing here: the retimer's input sits after pd's output latch and does not
 reach the decision nodes.
 
-The sweep. The spine's source runs at T + 1 ps against the clock's T, so the far leaf moves 1 ps
-later against rx_out each cycle, from HALF_WINDOW early to HALF_WINDOW late (31 cycles), after WARM
-cycles that are not used. The spine's delay moves with the corner (317 ps at ff to 606 ps at ss in
-the spine's header), so the sweep is placed by a short first transient in the same ngspice process
-(one set-up): with both sources in phase it reads rx_out's and leaf3's edges after the clock's edge
-PLACE_EDGE, and the control block moves the spine's source (alter) so that the first used cycle
-lands HALF_WINDOW early. The sweep is the second transient; the bench fails if its skews do not
-span the window to within PLACE_TOL or do not step by 1 ps (within half a step).
+The sweeps. The detector holds a memory of its last decision: pd's input load follows its state
+(the feeders' difference below differs by 0.44 ps after a 1 and after a 0), so the skew where the
+decision turns depends on the side it comes from. A 1 ps sweep one way at tt, 800 MHz
+(development runs, schematic, on commit 7b03795) read the turn between -0.02 and +0.99 ps going
+early to late and between -1.02 and -0.02 ps going late to early: a skew of -0.02 ps read early
+after early decisions and late after late ones. So the bench sweeps both ways, each in its own
+transient after one placing transient (one ngspice process, one set-up): in the up sweep the
+spine's source runs at T + SWEEP_STEP against the clock's T, so the far leaf moves SWEEP_STEP later
+against rx_out each cycle, from HALF_WINDOW early to HALF_WINDOW late; in the down sweep at
+T - SWEEP_STEP from HALF_WINDOW late to HALF_WINDOW early; WARM cycles before each window are not
+used. The spine's delay moves with the corner (317 ps at ff to 606 ps at ss in the spine's
+header), so the sweeps are placed by a short first transient: with both sources in phase it
+reads rx_out's and leaf3's edges after the clock's edge PLACE_EDGE, and the control block moves
+the spine's source (alter) so that each sweep's first used cycle lands at its window's end. A
+sweep fails if its skews do not span the window to within PLACE_TOL or do not step by SWEEP_STEP
+(within half a step).
 Per used cycle k:
   skew      leaf3's rising edge - rx_out's rising edge of the same cycle, 50 % to 50 % (the
             loop's skew: positive, the leaf late)
   decision  pd_out when the next reference edge reaches pd (ref_pd rising): the state pd took on
             edge k, held until the next decision changes it (clock-to-out at least 108 ps, pd's
             header); 1 = the leaf early. A level within RESOLVED of neither rail fails.
-The flip is taken between the last 1 and the first 0 (measure.decision_flip: at most two
-decision changes beyond the flip, within 3 ps; the flip at least 3 cycles inside the window).
-delta = -(skew at the flip): the model's e = D + delta - N*T is zero where the loop settles, and
-the loop settles where the decision flips (model/loop.py).
+Each sweep's turn is taken between its last 1 and first 0 (measure.decision_flip: at most two
+decision changes beyond the turn, within 3 ps; the turn at least 3 cycles inside the window):
+flip_up, met with the detector in state 1, and flip_down, in state 0. The detector reads the leaf
+early (1) while the skew stays below flip_up after a 1, and below flip_down after a 0; between the
+two it keeps its last decision. In the model's sign (model/loop.py):
+  delta = -(flip_up + flip_down) / 2     the centre of the two turns
+  hyst  = flip_up - flip_down            the hysteresis, at least 0
+so that with e = D - N*T + delta the decision is [e < +hyst/2] after a 1 and [e < -hyst/2] after
+a 0. A hysteresis below -SWEEP_STEP (the turns crossed by more than the sweep's resolution) fails.
 Largest step T/200, trap, one thread; the circuit settles from zero (uic) with both sources low
 for START.
 The bench also prints, for the record, the feeders' difference ((fb_pd - leaf3) - (ref_pd -
-rx_out); mean over the used cycles after a decision 1 and after a 0, as pd's input load follows
-its state) and the 20-80 % rise times of rx_out and leaf3 (design review R1: the two feeders'
+rx_out); mean over both sweeps' used cycles after a decision 1 and after a 0, as pd's input load
+follows its state) and the 20-80 % rise times of rx_out and leaf3 (design review R1: the two feeders'
 input edges must match).
 
 Run under signoff (spicerun.env): `python3 benches/delta.py 800` at 800 MHz (600 for 600 MHz).
@@ -65,10 +78,10 @@ START = 1.5e-9        # both sources low while the circuit settles from zero (th
 QUIET = 1e-9          # ... and no probed node may cross mid-supply in the last QUIET of it
 RISE = lb.RISE        # both sources' ramps (0-100 %)
 PLACE_EDGE = 1        # the placing transient reads the paths' delays after this clock edge
-HALF_WINDOW = 15e-12  # the sweep: from -HALF_WINDOW to +HALF_WINDOW ...
-SWEEP_STEP = 1e-12    # ... at this much a cycle
+HALF_WINDOW = 4e-12   # each sweep: from -HALF_WINDOW to +HALF_WINDOW and back ...
+SWEEP_STEP = 0.25e-12 # ... at this much a cycle (each turn to +-0.125 ps)
 WARM = 2              # cycles of the spine's source before the window, not used
-PLACE_TOL = 2e-12     # the window's ends must land this close to +-HALF_WINDOW
+PLACE_TOL = 1e-12     # the window's ends must land this close to +-HALF_WINDOW
 RESOLVED = 0.1        # pd_out must lie within this share of vdd of a rail when it is read
 STEP_FRAC = 200       # largest time step T/200
 PROBES = ["rx_out", "leaf3", "ref_pd", "fb_pd", "pd_out"]
@@ -76,26 +89,31 @@ COLUMNS = ["rx", "leaf", "ref", "fb", "out"]   # their names in the wrdata file
 
 
 class Plan:
-    """Times of one sweep at clock frequency `freq` (s).
+    """Times of one sweep at clock frequency `freq` (s), `direction` +1 (up: early to late) or -1
+    (down: late to early).
 
     Clock edge k (50 % at the source) at START + k*T, k = 0 .. n_ref - 1. The spine's source
-    pulse j at fb0 + j*(T + SWEEP_STEP), j = 0 ..; pulse j meets clock edge j + 1, and the used
-    cycles are j = WARM .. WARM + n_sweep - 1 (the last clock edge only reads the last decision).
-    fb0 = START + T + skew0 - (leaf - rx), leaf and rx the placing transient's edges after clock
-    edge PLACE_EDGE (the spine path's and the receiver's delays have the same origin there), so
-    pulse j lands at skew skew0 + j*SWEEP_STEP.
+    pulse j at fb0 + j*(T + direction*SWEEP_STEP), j = 0 ..; pulse j meets clock edge j + 1, and
+    the used cycles are j = WARM .. WARM + n_sweep - 1 (the last clock edge only reads the last
+    decision). fb0 = START + T + skew0 - (leaf - rx), leaf and rx the placing transient's edges
+    after clock edge PLACE_EDGE (the spine path's and the receiver's delays have the same origin
+    there), so pulse j lands at skew skew0 + j*direction*SWEEP_STEP.
     """
 
-    def __init__(self, freq):
+    def __init__(self, freq, direction=1):
         if not 100e6 <= freq <= 2e9:
             raise ValueError(f"clock frequency {freq:g} Hz out of range")
+        if direction not in (1, -1):
+            raise ValueError(f"sweep direction {direction!r} is not +1 or -1")
         self.freq = freq
+        self.direction = direction
         self.period = 1.0 / freq
         self.step = self.period / STEP_FRAC
+        self.move = direction * SWEEP_STEP                  # the leaf's move a cycle
         self.n_sweep = int(round(2 * HALF_WINDOW / SWEEP_STEP)) + 1
         self.n_ref = 1 + WARM + self.n_sweep + 1
-        self.skew0 = -HALF_WINDOW - WARM * SWEEP_STEP
-        self.fb_period = self.period + SWEEP_STEP
+        self.skew0 = -direction * HALF_WINDOW - WARM * self.move
+        self.fb_period = self.period + self.move
         self.width = self.period / 2 - RISE           # high time at full level
         self.t_place_from = START + PLACE_EDGE * self.period
         self.t_place = self.t_place_from + self.period
@@ -109,15 +127,20 @@ class Plan:
 
     def expected_skews(self):
         """The skews the sweep is planned to show at its used cycles (s)."""
-        return -HALF_WINDOW + SWEEP_STEP * np.arange(self.n_sweep)
+        return -self.direction * HALF_WINDOW + self.move * np.arange(self.n_sweep)
+
+
+SWEEPS = (("up", 1), ("down", -1))   # each sweep's name (its wrdata file <title>_<name>.dat)
 
 
 def sweep_deck(title, freq, header=None):
-    """Deck text of the sweep at `freq` and its Plan. `header`: a header file in place of the
-    corner's (spicerun.preamble). Writes wrdata file `<title>.dat` with PROBES."""
+    """Deck text of both sweeps at `freq` and their Plans ({name: Plan}, SWEEPS). `header`: a
+    header file in place of the corner's (spicerun.preamble). Writes wrdata files
+    `<title>_<name>.dat` with PROBES."""
     e = spicerun.env()
     vdd = spicerun.header_vdd(header or e["SIGNOFF_HEADER"])
-    p = Plan(freq)
+    plans = {name: Plan(freq, d) for name, d in SWEEPS}
+    p = plans["up"]
     pulse = f"{RISE:.4e} {RISE:.4e} {p.width:.6e}"
     lines = [spicerun.preamble(f"detector offset sweep {title}: pd and both feeders, "
                                f"{freq / 1e6:g} MHz", [], header)]
@@ -134,7 +157,7 @@ def sweep_deck(title, freq, header=None):
     lines.append("Xfref rx_out ref_pd vpwr vss feed")
     lines.append("* far leaf: the spine with its four 100 fF core loads (dll_path's MIMs), its input\n"
                  "* driven with the fine line's output edge; in phase with the clock for the placing\n"
-                 "* transient, then moved and run at T + 1 ps for the sweep (control block)")
+                 "* transient, then moved and run at T +- SWEEP_STEP for each sweep (control block)")
     lines.append(f"Vfb fine_out 0 PULSE(0 {{vdd}} {START - RISE / 2:.6e} {pulse} {p.period:.6e})")
     lines.append("Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine")
     for i in range(4):
@@ -148,15 +171,21 @@ def sweep_deck(title, freq, header=None):
               f"tran {p.step:.4e} {p.t_place:.6e} 0 {p.step:.4e} uic",
               f"meas tran place_rx when v(rx_out)={vh:.4f} rise=1 from={p.t_place_from:.6e}",
               f"meas tran place_leaf when v(leaf3)={vh:.4f} rise=1 from={p.t_place_from:.6e}",
-              f"let fb_td = {p.fb0_base - RISE / 2:.6e} - (place_leaf - place_rx)",
-              "print fb_td",
-              f"alter @vfb[pulse] = [ 0 {vdd:g} $&fb_td {pulse} {p.fb_period:.6e} ]",
-              "* the sweep",
-              f"tran {p.step:.4e} {p.t_end:.6e} 0 {p.step:.4e} uic",
-              f"wrdata {title}.dat {probes}",
-              "rusage all",
-              "echo sweep_done = 1", ".endc", ".end", ""]
-    return "\n".join(lines), p
+              "print place_rx place_leaf",
+              "* both sweeps' placing, kept in variables: the measured vectors belong to the",
+              "* placing transient's plot, which the next transient replaces"]
+    for name, _ in SWEEPS:
+        q = plans[name]
+        lines += [f"let fb_td_{name} = {q.fb0_base - RISE / 2:.6e} - (place_leaf - place_rx)",
+                  f"print fb_td_{name}", f"set fbtd_{name} = $&fb_td_{name}"]
+    for name, _ in SWEEPS:
+        q = plans[name]
+        lines += [f"* the {name} sweep",
+                  f"alter @vfb[pulse] = [ 0 {vdd:g} $fbtd_{name} {pulse} {q.fb_period:.6e} ]",
+                  f"tran {q.step:.4e} {q.t_end:.6e} 0 {q.step:.4e} uic",
+                  f"wrdata {title}_{name}.dat {probes}"]
+    lines += ["rusage all", "echo sweep_done = 1", ".endc", ".end", ""]
+    return "\n".join(lines), plans
 
 
 def rise_times(t, v, vdd, edges, longest):
@@ -201,9 +230,9 @@ def sweep_cycles(data, vdd, p):
         raise measure.MeasureError("a far-leaf edge lies a quarter period or more from its reference "
                                    "edge (lost or extra edge, or the sweep misplaced)")
     rate = np.diff(skews)
-    if np.any(np.abs(rate - SWEEP_STEP) > SWEEP_STEP / 2):
+    if np.any(np.abs(rate - p.move) > SWEEP_STEP / 2):
         raise measure.MeasureError(f"the far leaf moves by {rate.min() * 1e12:.2f} to "
-                                   f"{rate.max() * 1e12:.2f} ps a cycle, not {SWEEP_STEP * 1e12:g}")
+                                   f"{rate.max() * 1e12:.2f} ps a cycle, not {p.move * 1e12:g}")
     want = p.expected_skews()
     if abs(skews[0] - want[0]) > PLACE_TOL or abs(skews[-1] - want[-1]) > PLACE_TOL:
         raise measure.MeasureError(f"the sweep spans {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f} "
@@ -222,27 +251,43 @@ def sweep_cycles(data, vdd, p):
 
 
 def analyse(path, vdd, p):
-    """Figures of a finished sweep from its wrdata file: the flip, delta and the record."""
+    """Figures of one finished sweep (Plan p) from its wrdata file: its turn and the record."""
     data = measure.read_wrdata(path, COLUMNS)
     c = sweep_cycles(data, vdd, p)
     flip = measure.decision_flip(c["skews"], c["decisions"])
-    return {"delta_ps": -flip["flip"] * 1e12, "flip_skew_ps": flip["flip"] * 1e12,
-            "decisions": [int(x) for x in c["decisions"]],
+    dec = np.asarray(c["decisions"])
+    return {"flip_skew_ps": flip["flip"] * 1e12,
+            "decisions": [int(x) for x in dec],
             "skews": [float(x) * 1e12 for x in c["skews"]],
             "changes": flip["changes"],
             "strays": [(s * 1e12, d) for s, d in flip["strays"]],
-            "feeder_after1_ps": _mean_after(c["feeder"], c["decisions"], 1) * 1e12,
-            "feeder_after0_ps": _mean_after(c["feeder"], c["decisions"], 0) * 1e12,
+            # pd's state before each cycle from the second on, and that cycle's feeders' difference
+            "state": dec[:-1].copy(), "feeder": np.asarray(c["feeder"])[1:] * 1e12,
             "rise_rx_ps": float(np.mean(c["rise_rx"])) * 1e12,
             "rise_leaf_ps": float(np.mean(c["rise_leaf"])) * 1e12}
 
 
-def _mean_after(values, decisions, d):
-    """Mean of values[i] over the cycles i whose previous decision was d (pd's state before
-    edge i); NaN when there is none."""
-    sel = np.asarray(decisions)[:-1] == d
-    v = np.asarray(values)[1:][sel]
-    return float(v.mean()) if v.size else float("nan")
+def combine(up, down):
+    """delta and the hysteresis from the two sweeps' figures (analyse: the up sweep's turn is
+    met in state 1, the down sweep's in state 0; module docstring). Fails when the turns cross
+    by more than one sweep step. The record: the feeders' difference after a 1 and after a 0 over
+    both sweeps, the mean rise times."""
+    f_up, f_dn = up["flip_skew_ps"], down["flip_skew_ps"]
+    hyst = f_up - f_dn
+    if hyst < -SWEEP_STEP * 1e12:
+        raise measure.MeasureError(f"the detector turns at {f_up:+.3f} ps going late and at "
+                                   f"{f_dn:+.3f} ps going early: the turns cross")
+    state = np.concatenate([up["state"], down["state"]])
+    feeder = np.concatenate([up["feeder"], down["feeder"]])
+
+    def after(d):
+        v = feeder[state == d]
+        return float(v.mean()) if v.size else float("nan")
+    return {"delta_ps": -(f_up + f_dn) / 2, "hyst_ps": hyst, "flip_up_ps": f_up,
+            "flip_down_ps": f_dn, "flip_skew_ps": (f_up + f_dn) / 2,
+            "feeder_after1_ps": after(1), "feeder_after0_ps": after(0),
+            "rise_rx_ps": (up["rise_rx_ps"] + down["rise_rx_ps"]) / 2,
+            "rise_leaf_ps": (up["rise_leaf_ps"] + down["rise_leaf_ps"]) / 2}
 
 
 def mosfet_count(deck_text, library_text):
@@ -282,30 +327,36 @@ def mosfet_count(deck_text, library_text):
 
 
 def measure_delta(freq, title, header=None):
-    """Run the sweep at `freq` (Hz) as ngspice deck `title` in the signoff run's folder and
-    measure it. Returns {'delta_ps', 'flip_skew_ps', 'decisions', 'skews' (ps, per used cycle),
-    'cpu_s', 'mosfets', 'changes', 'strays', 'feeder_after1_ps', 'feeder_after0_ps' (the
-    feeders' difference in the cycles after a decision 1 and after a 0), 'rise_rx_ps',
-    'rise_leaf_ps',
-    'place_ps' (the spine path's delay less the receiver's in the placing transient)}."""
+    """Run both sweeps at `freq` (Hz) as ngspice deck `title` in the signoff run's folder and
+    measure them. Returns combine()'s figures ('delta_ps', 'hyst_ps', 'flip_up_ps',
+    'flip_down_ps', 'flip_skew_ps' (the centre), 'feeder_after1_ps', 'feeder_after0_ps',
+    'rise_rx_ps', 'rise_leaf_ps'), each sweep's figures under 'up' and 'down' (analyse), and
+    'cpu_s', 'mosfets', 'place_ps' (the spine path's delay less the receiver's in the placing
+    transient)."""
     e = spicerun.env()
-    text, p = sweep_deck(title, freq, header)
+    text, plans = sweep_deck(title, freq, header)
     mosfets = mosfet_count(text, open(e["SIGNOFF_NETLIST"]).read())
     log, cpu = spicerun.run(text, title)
-    figs = measure.parse_figures(log, ["place_rx", "place_leaf", "fb_td", "sweep_done"])
-    want = p.fb_td(figs["place_rx"], figs["place_leaf"])
-    if abs(figs["fb_td"] - want) > 1e-14:
-        raise measure.MeasureError(f"the control block placed the sweep at {figs['fb_td']:.6e} s, "
-                                   f"the plan gives {want:.6e} s")
-    out = analyse(os.path.join(e["SIGNOFF_DIR"], f"{title}.dat"),
-                  spicerun.header_vdd(header or e["SIGNOFF_HEADER"]), p)
-    out.update(cpu_s=cpu, mosfets=mosfets,
+    names = [name for name, _ in SWEEPS]
+    figs = measure.parse_figures(log, ["place_rx", "place_leaf", "sweep_done"]
+                                 + [f"fb_td_{n}" for n in names])
+    vdd = spicerun.header_vdd(header or e["SIGNOFF_HEADER"])
+    res = {}
+    for name in names:
+        q = plans[name]
+        want = q.fb_td(figs["place_rx"], figs["place_leaf"])
+        if abs(figs[f"fb_td_{name}"] - want) > 1e-14:
+            raise measure.MeasureError(f"the control block placed the {name} sweep at "
+                                       f"{figs[f'fb_td_{name}']:.6e} s, the plan gives {want:.6e} s")
+        res[name] = analyse(os.path.join(e["SIGNOFF_DIR"], f"{title}_{name}.dat"), vdd, q)
+    out = combine(res["up"], res["down"])
+    out.update(res, cpu_s=cpu, mosfets=mosfets,
                place_ps=(figs["place_leaf"] - figs["place_rx"]) * 1e12)
     return out
 
 
 def near_flip(r, span=4):
-    """'skew:decision' of the cycles within `span` of the flip, for the log."""
+    """'skew:decision' of one sweep's cycles within `span` of its turn, for the log."""
     s = np.array(r["skews"])
     i = int(np.argmin(np.abs(s - r["flip_skew_ps"])))
     lo, hi = max(0, i - span), min(s.size, i + span + 1)
@@ -320,12 +371,17 @@ def main(argv):
     corner = spicerun.env()["SIGNOFF_CORNER"]
     print(f"# detector offset at {corner}, {mhz} MHz: deck of {r['mosfets']} MOSFETs; spine path "
           f"{r['place_ps']:.1f} ps longer than the receiver's (placing transient)")
-    print(f"# skew:decision near the flip (ps): {near_flip(r)}")
-    print(f"# decision changes {r['changes']}; feeders' difference {r['feeder_after1_ps']:+.2f} ps "
+    for name, _ in SWEEPS:
+        print(f"# {name} sweep, skew:decision near its turn (ps): {near_flip(r[name])}; decision "
+              f"changes {r[name]['changes']}")
+    print(f"# turns at {r['flip_up_ps']:+.3f} ps going late (state 1) and {r['flip_down_ps']:+.3f} "
+          f"ps going early (state 0)")
+    print(f"# feeders' difference {r['feeder_after1_ps']:+.2f} ps "
           f"after a 1, {r['feeder_after0_ps']:+.2f} ps after a 0; rise time 20-80 % rx_out "
           f"{r['rise_rx_ps']:.1f} ps, leaf3 {r['rise_leaf_ps']:.1f} ps")
     print(f"flip_skew_ps = {r['flip_skew_ps']:.3f}")
     print(f"delta_ps = {r['delta_ps']:.3f}")
+    print(f"hyst_ps = {r['hyst_ps']:.3f}")
     print(f"slew_diff_ps = {r['rise_leaf_ps'] - r['rise_rx_ps']:.2f}")
     print(f"mosfets = {r['mosfets']}")
     print(f"cpu_s = {r['cpu_s']:.1f}")

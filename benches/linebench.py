@@ -619,7 +619,7 @@ def measure_table(edges, title="table", header=None):
     return {f: table_from_run(edges, res, f, cpu_s=cpu) for f in freqs}, res
 
 
-def model_table(entries, freq, corner, source, offset_ps=0.0):
+def model_table(entries, freq, corner, source, offset_ps=0.0, hyst_ps=0.0):
     """The model's table document (model/line.py) from [(vdd, Table), ...] at one frequency:
     coarse_ps[c] = D1(c) + D2(0), fine_ps[f] = D2(f) - D2(0) from the fit, sub_ps = the half- and
     quarter-unit banks' weights at fine code 0."""
@@ -633,7 +633,7 @@ def model_table(entries, freq, corner, source, offset_ps=0.0):
                      "fine_ps": [round(float(x), 3) for x in (t.d2_fit - t.d2_fit[0]) * 1e12],
                      "sub_ps": [round(float(x), 3) for x in np.asarray(t.sub[0]) * 1e12]})
     return {"source": source, "corner": corner, "freq_mhz": freq / 1e6, "offset_ps": offset_ps,
-            "tables": tabs}
+            "hyst_ps": hyst_ps, "tables": tabs}
 
 
 FIT_NEEDS = (0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63)

@@ -4,8 +4,9 @@
 Both measure what they need themselves (benches share no results): the line's table on
 transistors at their frequency (linebench's one-process table run: one period a code, every tap
 probed on each edge, the fine line at its bit-boundary codes fitted to all 64) and the detector's
-nominal offset delta (benches/delta.py: pd and both feeders, a 1 ps sweep in one transient), run
-side by side; the table and delta form the model's table document (model/line.py).
+nominal offset delta and its hysteresis (benches/delta.py: pd and both feeders, a quarter-ps sweep
+each way), run side by side; the table, delta and the hysteresis form the model's table document
+(model/line.py).
 
 Bench `model` (600 MHz; at ss also a table at 1.80 V): model/run.py with the RTL in the loop
 (cocotb, Icarus): case lock_time prints lock_time_us (from reset, through the search, the
@@ -28,7 +29,7 @@ F1..F3):
    side by side with the settling run: L, N, the decisions and the corrections' signs, and
    skew_ps where the decision flips (row static_skew).
 4. Agreement (row model_agreement): the model from the transistor run's reset state with this
-   table, delta and L (model/run.py case agreement); the largest gap per update up to the first
+   table, delta, the hysteresis and L (model/run.py case agreement); the largest gap per update up to the first
    zero crossing, as a share of the preset's two-step offset: model_error_pct.
 5. At tt, power (row power): the core's supply over the transistor run (spine and leaves
    included) plus the logic's power from OpenSTA on the logic synthesised to sky130hd at the
@@ -129,11 +130,12 @@ def run_model(args, name, run_dir, want):
     return figs, out
 
 
-def write_table_doc(tabs, freq, corner, delta_ps, run_dir, name):
+def write_table_doc(tabs, freq, corner, delta_ps, run_dir, name, hyst_ps=0.0):
     source = (f"bench {'loop' if freq == FREQ else 'model'} at {corner}: line and spine on "
               f"transistors (schematic, code_reg's input stage on the line), "
               f"{freq / 1e6:.0f} MHz, delta from pd and both feeders, this run")
-    doc = lb.model_table(tabs, freq, corner, source, offset_ps=round(float(delta_ps), 3))
+    doc = lb.model_table(tabs, freq, corner, source, offset_ps=round(float(delta_ps), 3),
+                         hyst_ps=round(float(hyst_ps), 3))
     path = os.path.join(run_dir, name)
     with open(path, "w") as fh:
         json.dump(doc, fh, indent=1)
@@ -151,9 +153,11 @@ def model_bench():
               f"step {np.diff(t.d1).mean() * 1e12:.1f} ps, fine span "
               f"{(t.d2_fit[-1] - t.d2_fit[0]) * 1e12:.1f} ps, half- and quarter-unit banks "
               f"{t.sub[0][0] * 1e12:.2f} / {t.sub[0][1] * 1e12:.2f} ps at fine 0")
-    print(f"# detector offset delta {dl['delta_ps']:.2f} ps (flip at a skew of "
-          f"{dl['flip_skew_ps']:+.2f} ps, 600 MHz)")
-    path = write_table_doc(tabs, MODEL_FREQ, corner, dl["delta_ps"], run_dir, "table600.json")
+    print(f"# detector offset delta {dl['delta_ps']:.2f} ps, hysteresis {dl['hyst_ps']:.2f} ps "
+          f"(turns at skews of {dl['flip_up_ps']:+.2f} ps going late and {dl['flip_down_ps']:+.2f} "
+          f"ps going early, 600 MHz)")
+    path = write_table_doc(tabs, MODEL_FREQ, corner, dl["delta_ps"], run_dir, "table600.json",
+                           dl["hyst_ps"])
     latency = LATENCY[corner]
     print(f"# model: loop latency {latency} updates (bench loop's transistor run at {corner})")
     targs = ["--table", path, "--latency", str(latency)]
@@ -167,6 +171,7 @@ def model_bench():
         for k in names:
             print(f"{k} = {step[k]:.4f}" if k != "step_lock_drops" else f"{k} = {step[k]:.0f}")
     print(f"delta_ps = {dl['delta_ps']:.3f}")
+    print(f"hyst_ps = {dl['hyst_ps']:.3f}")
     print(f"cpu_table_s = {cpu_table:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_s = {spicerun.cpu_children():.1f}")
@@ -203,7 +208,8 @@ def main():
     t = tabs[0][1]
     delta = dl["delta_ps"] * 1e-12
     d1, d2 = t.d1, t.d2_fit
-    table_path = write_table_doc(tabs, FREQ, corner, dl["delta_ps"], run_dir, "table800.json")
+    table_path = write_table_doc(tabs, FREQ, corner, dl["delta_ps"], run_dir, "table800.json",
+                                 dl["hyst_ps"])
     table = settle.mline.load(table_path)
     n, c, f_real = settle.lock_point(table, FREQ, MARGIN_FINE)
     f_lock = int(round(f_real))
@@ -212,7 +218,8 @@ def main():
     expect = table.delay(c, f0) * 1e-12 - n * T            # the preset's skew by the table
     print(f"# table: coarse step {np.diff(d1).mean() * 1e12:.1f} ps, D(0, 0) "
           f"{(d1[0] + d2[0]) * 1e9:.3f} ns, fine span {(d2[-1] - d2[0]) * 1e12:.1f} ps, fit misses "
-          f"its check codes by {t.fit_miss * 1e12:.2f} ps; delta {dl['delta_ps']:.2f} ps; lock N={n} "
+          f"its check codes by {t.fit_miss * 1e12:.2f} ps; delta {dl['delta_ps']:.2f} ps, hysteresis "
+          f"{dl['hyst_ps']:.2f} ps; lock N={n} "
           f"coarse {c} fine {f_real:.2f}; preset fine {f0}, {expect * 1e12:.1f} ps by the table")
     print("# table D(c, f) - N*T (ps): " + ", ".join(
         f"{f}: {table.delay(c, f) - n * T * 1e12:.1f}"
@@ -230,7 +237,8 @@ def main():
     cpu_runs = spicerun.cpu_children() - t0
     measure.parse_figures(log, ["trun_done"])
     sig = trun.read(os.path.join(run_dir, "trun.dat"), vdd)
-    r = trun.analyse(sig, T, delta, expect, fstep, d_min=0.5 * (d1[0] + d2[0]))
+    r = trun.analyse(sig, T, delta, expect, fstep, d_min=0.5 * (d1[0] + d2[0]),
+                     hyst=dl["hyst_ps"] * 1e-12)
     lat = r["latency"]
     lb.write_table(os.path.join(run_dir, "trun_skew.csv"), "cycles_after_first_leaf_edge,skew_ps",
                    [(float(x), float(y * 1e12)) for x, y in zip(r["cycles"], r["skews"])])
@@ -275,6 +283,7 @@ def main():
     print(f"lock_fine = {f_lock}")
     print(f"preset_fine = {f0}")
     print(f"delta_ps = {dl['delta_ps']:.3f}")
+    print(f"hyst_ps = {dl['hyst_ps']:.3f}")
     print(f"fine_step_ps = {fstep * 1e12:.3f}")
     print(f"fine_fit_miss_ps = {t.fit_miss * 1e12:.2f}")
     print(f"latency = {lat}")

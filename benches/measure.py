@@ -308,6 +308,22 @@ def decision_flip(skews, decisions, min_side=3, max_extra=2, near=3e-12):
     return {"flip": float((s[first0] + s[last1]) / 2), "changes": changes, "strays": strays,
             "last1": float(s[last1]), "first0": float(s[first0])}
 
+def detector_answer(x, hyst, band, state):
+    """What a detector with hysteresis answers to a skew (model/loop.py): x the skew plus delta
+    (s; its turns at -hyst/2 coming from late and +hyst/2 coming from early), `state` its last
+    answer (1, 0, or None when not known). 1 (the leaf early) below -hyst/2, 0 above +hyst/2, the
+    state between; None (not judged) within `band` of either turn, or between them with no state.
+    """
+    lo, hi = -hyst / 2, hyst / 2
+    if abs(x - lo) < band or abs(x - hi) < band:
+        return None
+    if x < lo:
+        return 1
+    if x > hi:
+        return 0
+    return None if state is None else int(state)
+
+
 def dither_lock(skews, codes, band, periods=2):
     """Lock of a bang-bang loop that dithers, from its skew and fine code per reference cycle
     (architecture, section 7, lock figures; design review E4).

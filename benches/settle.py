@@ -404,14 +404,17 @@ def run_cycles(latency, n):
     return n + 1 + 8 * (1 + 2 + 1 + 3 + 2 * 2 * (2 * latency + 1) + MARGIN_UPDATES)
 
 
-def latency_of(log, cycles, skews, codes, step, first_edge, from_slot, offset=0.0, band=0.3e-12):
+def latency_of(log, cycles, skews, codes, step, first_edge, from_slot, offset=0.0, band=0.3e-12,
+               hyst=0.0):
     """The loop's latency as the run shows it: the L in 0..6 for which every decision that the
-    logic took at slot k reads the sign of the skew plus the detector's offset (the table's delta,
-    `offset`) of the code written at slot k - L - 1 (the model's d[k] = [e[k - L] < 0]), over the
-    codes whose e lies at least `band` from zero (the line's own error in the run is under a
-    tenth of a ps: settling_run checks it), from the logged clk_log edge `from_slot` on (the
-    logic's first slot: before it the retimer's flops may still hold their power-up state or a
-    decision on no far-leaf edge). Returns (L or None when no one L fits every decision alone,
+    logic took at slot k is the detector's answer (measure.detector_answer: the model's
+    d[k] = p[k - L], with the detector's hysteresis) to the skew plus the detector's offset (the
+    table's delta, `offset`, and hysteresis `hyst`) of the code written at slot k - L - 1, over
+    the codes whose e lies at least `band` from either turn (the line's own error in the run is
+    under a tenth of a ps: settling_run checks it); between the turns the answer is the state
+    that the decision at slot k - 1 read. From the logged clk_log edge `from_slot` on (the logic's
+    first slot: before it the retimer's flops may still hold their power-up state or a decision
+    on no far-leaf edge). Returns (L or None when no one L fits every decision alone,
     {L: (agreeing, compared)}); `step` is kept for the callers' signature."""
     dec = log["decisions"]
     upd = log["updates"]
@@ -440,11 +443,12 @@ def latency_of(log, cycles, skews, codes, step, first_edge, from_slot, offset=0.
                 continue
             else:
                 sk = by_code[written[src]]
-            sk += offset
-            if abs(sk) < band:
+            state = int(dec[k - 1, 1]) if k - 1 >= from_slot else None
+            want = measure.detector_answer(sk + offset, hyst, band, state)
+            if want is None:
                 continue
             total += 1
-            agree += int(dec[k, 1] == (1 if sk < 0 else 0))
+            agree += int(dec[k, 1] == want)
         res[lat] = (agree, total)
     good = [lat for lat, (a, n) in res.items() if n >= 8 and a == n]
     return (good[0] if len(good) == 1 else None), res
@@ -554,7 +558,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     if first_slot >= slots.size:
         raise measure.MeasureError("the logic took no decision after its reset")
     lat, agree = latency_of(log, cyc, skew, fine, fig["fine_step"], first_edge, first_slot,
-                            offset=table.offset_ps * 1e-12)
+                            offset=table.offset_ps * 1e-12, hyst=table.hyst_ps * 1e-12)
     upd = log["updates"]
     arrival = lt[0]
     res = dict(fig)
@@ -732,29 +736,41 @@ def band_step(table, c, f_lock, latency):
     return (table.delay(c, hi) - table.delay(c, lo)) / (hi - lo) * 1e-12
 
 
-FLIP_CLEAR = 0.3   # fine steps: the lock point's crossing at least this far from every code
+FLIP_CLEAR_PS = 0.8   # ps: the lock point's two codes at least this far from the detector's turns
+
+
+def code_clearance(table, c, f, target_ps):
+    """ps from the detector's nearer turn to the nearer of the two codes about the real fine code
+    f at coarse c, for the lock target N*T - delta: the codes' skews plus delta lie at
+    D(c, code) - target, the turns at -hyst/2 and +hyst/2 (model/loop.py)."""
+    lo, hi = int(np.floor(f)), min(63, int(np.floor(f)) + 1)
+    h = table.hyst_ps / 2
+    return min(abs(table.delay(c, k) - target_ps) - h for k in (lo, hi))
 
 
 def lock_point(table, freq=FREQ, margin=8):
     """(N, c, real fine code) of the table's lock point: the smallest N for which some coarse code
     reaches N*T - delta (the table's offset) with its fine crossing at least `margin` codes from
-    either end (no carry in the loop's runs); of those, the crossings at least FLIP_CLEAR fine
-    steps from every code, and of these the one nearest mid-range (none such: the one farthest
-    from a code). The loop bench's lock code and the settling run's. A crossing next to a code
-    leaves that code's decision to the sub-picosecond difference between the table and the
-    transistors (tt, 800 MHz, on the tree of commit 2aaf2a4: the crossing 0.24 steps above code
-    40, which the transistor run read 0.09 ps from the detector's flip, so that neither run
-    could tell L = 2 from L = 3)."""
+    either end (no carry in the loop's runs); of those, the ones whose two codes about the
+    crossing lie at least FLIP_CLEAR_PS from either of the detector's turns (code_clearance), and
+    of these the one nearest mid-range (none such: the clearest). The loop bench's lock code and
+    the settling run's. A code next to a turn leaves its decision to the sub-picosecond
+    difference between the table and the transistors: at tt, 800 MHz, on the tree of commit
+    2aaf2a4, the transistor run read code 40 0.5 ps later than the table did, and neither run
+    could tell L = 2 from L = 3. FLIP_CLEAR_PS is that 0.5 ps and the latency checks' 0.3 ps
+    band."""
     t_ps = 1e12 / freq
     for n in range(1, 16):
-        found = [(c, table.fine_crossing(c, n * t_ps - table.offset_ps)) for c in range(64)]
-        found = [(c, f) for c, f in found if f is not None and margin <= f <= 63 - margin]
+        target = n * t_ps - table.offset_ps
+        found = [(c, table.fine_crossing(c, target)) for c in range(64)]
+        found = [(c, f, code_clearance(table, c, f, target)) for c, f in found
+                 if f is not None and margin <= f <= 63 - margin]
         if found:
-            clear = [x for x in found if abs(x[1] - round(x[1])) >= FLIP_CLEAR]
+            clear = [x for x in found if x[2] >= FLIP_CLEAR_PS]
             if clear:
-                c, f = min(clear, key=lambda x: abs(x[1] - 31.5))
+                c, f, _ = min(clear, key=lambda x: abs(x[1] - 31.5))
             else:
-                c, f = max(found, key=lambda x: abs(x[1] - round(x[1])))
+                c, f, _ = max(found, key=lambda x: x[2])
             return n, c, f
     raise measure.MeasureError("no code of the table reaches a whole number of periods")
 

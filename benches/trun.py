@@ -32,8 +32,9 @@ What the run prints (analyse):
                  code written at slot k (median over its edges, the first edge after each change
                  left out)
   latency L      the L for which every decision d_k is the detector's answer on era k - L - 1
-                 (d = 1 where the skew plus delta is negative), eras within FLIP_BAND of the
-                 detector's flip point not counted; a decision that answers a far-leaf edge
+                 (d = 1 where the skew plus delta lies below the turn of the detector's state,
+                 -hyst/2 after a 0 and +hyst/2 after a 1: benches/delta.py), eras within FLIP_BAND
+                 of either turn not counted; a decision that answers a far-leaf edge
                  disturbed by a code change (design review E1) fits as disturbed, and is printed
   odd edges      far-leaf edges at a code change more than a fine step outside the settled skews
                  on both sides of it
@@ -178,11 +179,14 @@ def era_skews(leaf_t, skews, arrivals):
     return np.array(med), every
 
 
-def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND, edges=None, outlier=None):
+def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND, edges=None, outlier=None,
+            hyst=0.0):
     """The loop latency L in updates: the L for which each decision d_k (k = 0 ...) equals the
-    detector's answer [eras[k - L] + delta < 0] on era k - L - 1 (eras[0] is era -1, the preset),
-    over every k whose era exists and lies outside `band` of the flip point. Fails unless exactly
-    one L in l_range fits with at least three decisions judged and with both answers among them.
+    detector's answer to eras[k - L] + delta on era k - L - 1 (eras[0] is era -1, the preset):
+    measure.detector_answer with the detector's hysteresis `hyst`, the state between its turns
+    being d_(k-1), over every k whose era exists and lies outside `band` of either turn. Fails
+    unless exactly one L in l_range fits with at least three decisions judged and with both
+    answers among them.
 
     edges, outlier: per era every edge's skew (era_skews) and a distance from the era's median;
     a decision that answers an edge of its era lying farther than `outlier` from the median (a
@@ -197,16 +201,16 @@ def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND, edges=None, 
             idx = k - lat          # eras[0] is era -1: era k - L - 1 sits at index k - L
             if idx < 0 or idx >= e.size or not np.isfinite(e[idx]):
                 continue
-            x = e[idx] + delta
-            if abs(x) < band:
+            state = int(d[k - 1]) if k >= 1 else None
+            want = measure.detector_answer(e[idx] + delta, hyst, band, state)
+            if want is None:
                 continue
-            want = 1 if x < 0 else 0
             judged += 1
             seen.add(want)
             if d[k] == want:
                 continue
             odd = [] if edges is None else [y for y in edges[idx] if abs(y - e[idx]) > outlier]
-            if any((1 if y + delta < 0 else 0) == d[k] for y in odd):
+            if any(measure.detector_answer(y + delta, hyst, 0.0, state) == d[k] for y in odd):
                 disturbed.append(k)
             else:
                 bad += 1
@@ -284,10 +288,11 @@ def first_slot_index(clk_edges, t_release):
     return int(after[2])
 
 
-def analyse(sig, period, delta, expect_preset, step, d_min):
+def analyse(sig, period, delta, expect_preset, step, d_min, hyst=0.0):
     """The transistor run's figures from read()'s signals (module docstring).
 
-    delta: the detector's offset (s, model sign: the loop settles where skew + delta = 0);
+    delta: the detector's offset (s, model sign: the loop settles where skew + delta = 0), hyst
+    its hysteresis (s, the distance between its two turns);
     expect_preset: the preset's skew by the table (s); step: the fine step about the lock code (s);
     d_min: a delay shorter than any code's (s): leaf edges earlier than the first reference edge
     plus d_min are start-up transients, not launched edges.
@@ -320,7 +325,7 @@ def analyse(sig, period, delta, expect_preset, step, d_min):
     eras, every = era_skews(lt, sk, arrivals)
     pre_sel = lt < arrivals[0]
     first = measure.preset_reading(lt, sk, lt[3], arrivals[0], expect_preset, step)
-    lat, disturbed = latency(dec, eras, delta, edges=every, outlier=2 * step)
+    lat, disturbed = latency(dec, eras, delta, edges=every, outlier=2 * step, hyst=hyst)
     flip = flip_skew(dec, codes, eras, lat)
     # far-leaf edges that lie more than a fine step outside the range of the settled skews of the
     # eras on both sides of their change (a code change reaching the line over two edges)

@@ -2,7 +2,7 @@
 
 Table file (JSON), the form that the line benches write and the model reads:
   {"source": "<run that made it, schematic or extracted>", "corner": "tt", "freq_mhz": 600,
-   "offset_ps": 0.0,
+   "offset_ps": 0.0, "hyst_ps": 0.0,
    "tables": [{"vdd": 1.80, "coarse_ps": [64 numbers], "fine_ps": [64 numbers],
                "sub_ps": [half, quarter]}, ...]}
 One entry per supply measured, one or two. At each supply
@@ -11,7 +11,10 @@ from rx_out to the far leaf, with coarse_ps[0] the delay at code (0, 0) and fine
 c is the coarse tap that the rising edge follows, f the fine code, s the fine line's two
 calibration banks (bit 1 the half-unit bank, bit 0 the quarter-unit bank; only the calibration
 sets them), whose weights sub_ps the line bench measures at fine code 0. offset_ps is delta, the
-static offset of the detector and its feeders (model's skew equation, loop.py).
+static offset of the detector and its feeders (model's skew equation, loop.py), the centre of its
+two turns; hyst_ps (at least 0) the distance between the turns, the detector's hysteresis
+(benches/delta.py). hyst_ps is optional: a table without it models a detector with one turn (the
+tables typed in from line benches that did not measure the hysteresis).
 
 Supply: with two entries, every code's delay is linear in V through the two supplies, between
 and beyond them. With one entry the table has no supply dependence and holds at its own vdd only.
@@ -27,6 +30,7 @@ import numpy as np
 
 NCODE = 64
 KEYS = {"source", "corner", "freq_mhz", "offset_ps", "tables"}
+OPTIONAL_KEYS = {"hyst_ps"}
 ENTRY_KEYS = {"vdd", "coarse_ps", "fine_ps", "sub_ps"}
 
 
@@ -52,7 +56,7 @@ class LineTable:
     def __init__(self, doc, where="table"):
         if not isinstance(doc, dict):
             raise TableError(f"{where}: not a JSON object")
-        missing, extra = KEYS - doc.keys(), doc.keys() - KEYS
+        missing, extra = KEYS - doc.keys(), doc.keys() - KEYS - OPTIONAL_KEYS
         if missing or extra:
             raise TableError(f"{where}: missing {sorted(missing)}, unknown {sorted(extra)}")
         for k in ("source", "corner"):
@@ -64,6 +68,9 @@ class LineTable:
         if self.freq_mhz <= 0:
             raise TableError(f"{where}: freq_mhz {self.freq_mhz} is not positive")
         self.offset_ps = _number(doc["offset_ps"], f"{where}: offset_ps")
+        self.hyst_ps = _number(doc.get("hyst_ps", 0.0), f"{where}: hyst_ps")
+        if self.hyst_ps < 0:
+            raise TableError(f"{where}: hyst_ps {self.hyst_ps} is negative")
         tabs = doc["tables"]
         if not isinstance(tabs, list) or not 1 <= len(tabs) <= 2:
             raise TableError(f"{where}: tables is not a list of one or two entries")
@@ -157,7 +164,7 @@ class LineTable:
     def to_dict(self):
         """The table as a JSON document of the file's form."""
         return {"source": self.source, "corner": self.corner, "freq_mhz": self.freq_mhz,
-                "offset_ps": self.offset_ps,
+                "offset_ps": self.offset_ps, "hyst_ps": self.hyst_ps,
                 "tables": [{"vdd": v, "coarse_ps": [float(x) for x in co],
                             "fine_ps": [float(x) for x in fi], "sub_ps": [float(x) for x in su]}
                            for v, co, fi, su in zip(self.vdds, self._coarse, self._fine,

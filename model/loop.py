@@ -3,10 +3,16 @@
 One sample per logic update k (one update per clk_log cycle, clk_log = f_ref / 8), supply V[k]:
 
     e[k] = D_line(c[k], f[k], V[k]) + D_spine(V[k]) - N*T + delta     far-leaf skew, ps
-    d[k] = [e[k - L] < 0]                  1 = leaf early: add delay
+    p[k] = [e[k] < (2 p[k - 1] - 1) H / 2]      the detector's answer, 1 = leaf early: add delay
+    d[k] = p[k - L]                        the decision the logic acts on
     codes[k + 1] = logic(d[k])             the RTL (dll_ctrl) in Icarus, never a transcription
 
-D_line + D_spine comes from the table (line.py), delta is the table's offset_ps, T = 1 / f_ref.
+D_line + D_spine comes from the table (line.py), delta is the table's offset_ps, H its hyst_ps,
+T = 1 / f_ref. The detector has hysteresis: pd's input load follows its state, so it reads the
+leaf early until e rises above +H/2 after a 1, and late until e falls below -H/2 after a 0
+(benches/delta.py measures both turns); between the two it keeps its last answer. With H = 0,
+p[k] = [e[k] < 0]. The skew stays put for the eight reference edges of an update, so the answer
+to the update's last edge is the state that the next update's first edge meets.
 
 Latency, L = 2. A code written at slot k (a clk_log rising edge) is applied by code_reg in the
 second half of cycle k; the next reference edges carry it to the far leaf and the detector
@@ -50,11 +56,13 @@ def skew(d_ps, n, t_ps, delta_ps):
     return d_ps + delta_ps - n * t_ps
 
 
-def decision(e_ps, t_ps):
+def decision(e_ps, t_ps, state=None, hyst_ps=0.0):
     """Detector decision on skew e: 1 (leaf early, add delay) when e, wrapped into [-T/2, T/2),
-    is negative."""
+    lies below the turn of the detector's state: +hyst/2 after a 1, -hyst/2 after a 0, 0 with no
+    state yet (the first answer)."""
     w = e_ps - t_ps * math.floor(e_ps / t_ps + 0.5)
-    return 1 if w < 0 else 0
+    turn = 0.0 if state is None else (hyst_ps / 2 if state == 1 else -hyst_ps / 2)
+    return 1 if w < turn else 0
 
 
 class Pipeline:

@@ -43,13 +43,15 @@ def level_wave(grid, changes, first):
     return v
 
 
-def sweep(threshold=1.3 * PS, rate=delta.SWEEP_STEP, offset=0.0, drop_leaf=None, sense=1,
-          stuck_at=None):
+def sweep(threshold=1.3 * PS, rate=None, offset=0.0, drop_leaf=None, sense=1, stuck_at=None,
+          direction=1, hyst=0.0):
     """Synthetic waveforms of a sweep as the plan lays it out: edges, feeders, and pd_out taking
-    the decision [skew < threshold] 150 ps after each ref_pd edge. rate: the leaf's move a cycle;
-    offset: a misplaced window; drop_leaf: a far-leaf edge lost; sense -1: pd's sense swapped;
-    stuck_at: a cycle whose pd_out stays mid-supply."""
-    p = delta.Plan(FREQ)
+    the decision [skew < threshold +- hyst/2] (+ after a 1, - after a 0) 150 ps after each ref_pd
+    edge. rate: the leaf's move a cycle (the plan's by default); offset: a misplaced window;
+    drop_leaf: a far-leaf edge lost; sense -1: pd's sense swapped; stuck_at: a cycle whose pd_out
+    stays mid-supply; direction: the sweep's (+1 up, -1 down)."""
+    p = delta.Plan(FREQ, direction)
+    rate = p.move if rate is None else rate
     T = p.period
     grid = np.arange(0, p.t_end + GRID_STEP / 2, GRID_STEP)
     rx = delta.START + np.arange(p.n_ref) * T + D_RX
@@ -60,9 +62,12 @@ def sweep(threshold=1.3 * PS, rate=delta.SWEEP_STEP, offset=0.0, drop_leaf=None,
         leaf = np.delete(leaf, drop_leaf)
     ref, fb = rx + FEED, leaf + FEED + 0.4 * PS
     changes = [(ref[0] + 150e-12, 0)]
+    state = None
     for k in range(1, p.n_ref):
         skew = leaf[k - 1] - rx[k] if k - 1 < leaf.size else 1.0
-        d = int(skew < threshold) if sense == 1 else int(skew >= threshold)
+        turn = threshold + (0.0 if state is None else (hyst / 2 if state == 1 else -hyst / 2))
+        d = int(skew < turn) if sense == 1 else int(skew >= turn)
+        state = d
         changes.append((ref[k] + 150e-12, d))
     out = level_wave(grid, changes, 0)
     if stuck_at is not None:
@@ -86,9 +91,10 @@ def good(tmp_path_factory):
     return p, str(path)
 
 
-def test_plan_places_the_window():
-    p = delta.Plan(FREQ)
-    assert p.n_sweep == 31 and p.n_ref == 1 + delta.WARM + 31 + 1
+@pytest.mark.parametrize("direction", [1, -1])
+def test_plan_places_the_window(direction):
+    p = delta.Plan(FREQ, direction)
+    assert p.n_sweep == 33 and p.n_ref == 1 + delta.WARM + 33 + 1
     assert p.step == pytest.approx(1 / FREQ / 200)
     # the placing transient's edges after clock edge PLACE_EDGE; the sweep's pulse j then meets
     # clock edge j + 1 at skew -HALF_WINDOW + (j - WARM) ps
@@ -98,34 +104,55 @@ def test_plan_places_the_window():
     leaf = td + delta.RISE / 2 + j * p.fb_period + D_FB
     rx = delta.START + (j + 1) * p.period + D_RX
     assert (leaf - rx) / PS == pytest.approx(p.expected_skews() / PS, abs=1e-6)
-    assert p.expected_skews()[[0, 15, -1]] / PS == pytest.approx([-15, 0, 15])
+    assert p.expected_skews()[[0, 16, -1]] / PS == pytest.approx([-4 * direction, 0, 4 * direction])
     with pytest.raises(ValueError):
         delta.Plan(8e3)
+    with pytest.raises(ValueError):
+        delta.Plan(FREQ, 0)
 
 
 def test_sweep_known_answer(good):
     p, path = good
     r = delta.analyse(path, VDD, p)
-    assert r["skews"] == pytest.approx(list(range(-15, 16)), abs=0.01)
-    assert r["decisions"] == [1] * 17 + [0] * 14          # 1 up to +1 ps, 0 from +2 ps
-    assert r["flip_skew_ps"] == pytest.approx(1.5, abs=0.01)
-    assert r["delta_ps"] == pytest.approx(-1.5, abs=0.01)  # the model's sign: -(flip)
+    assert r["skews"] == pytest.approx(list(np.arange(-4, 4.01, 0.25)), abs=0.01)
+    assert r["decisions"] == [1] * 22 + [0] * 11          # 1 up to +1.25 ps, 0 from +1.5 ps
+    assert r["flip_skew_ps"] == pytest.approx(1.375, abs=0.01)
     assert r["changes"] == 1
-    assert r["feeder_after1_ps"] == pytest.approx(0.4, abs=0.01)
-    assert r["feeder_after0_ps"] == pytest.approx(0.4, abs=0.01)
+    assert r["feeder"] == pytest.approx([0.4] * 32, abs=0.01)
     assert r["rise_rx_ps"] == pytest.approx(36, abs=0.1)   # 20-80 % of a 60 ps ramp
     assert r["rise_leaf_ps"] == pytest.approx(36, abs=0.1)
 
 
 def test_sweep_flip_moves_with_the_detector(tmp_path):
-    p, grid, cols = sweep(threshold=-6.2 * PS)
+    p, grid, cols = sweep(threshold=-2.2 * PS)
     write(tmp_path / "s.dat", grid, cols)
-    assert delta.analyse(str(tmp_path / "s.dat"), VDD, p)["delta_ps"] == pytest.approx(6.5, abs=0.01)
+    assert delta.analyse(str(tmp_path / "s.dat"), VDD, p)["flip_skew_ps"] == pytest.approx(
+        -2.125, abs=0.01)
+
+
+def test_both_sweeps_give_delta_and_hysteresis(tmp_path):
+    # turns at +0.8 ps going late (state 1) and -0.2 ps going early (state 0): centre +0.3 ps
+    res = {}
+    for name, d in delta.SWEEPS:
+        p, grid, cols = sweep(threshold=0.3 * PS, hyst=1.0 * PS, direction=d)
+        write(tmp_path / f"{name}.dat", grid, cols)
+        res[name] = delta.analyse(str(tmp_path / f"{name}.dat"), VDD, p)
+    assert res["up"]["flip_skew_ps"] == pytest.approx(0.875, abs=0.01)     # between 0.75 and 1.0
+    assert res["down"]["flip_skew_ps"] == pytest.approx(-0.125, abs=0.01)  # between -0.25 and 0
+    c = delta.combine(res["up"], res["down"])
+    assert c["hyst_ps"] == pytest.approx(1.0, abs=0.01)
+    assert c["delta_ps"] == pytest.approx(-0.375, abs=0.01)   # the model's sign: -(centre)
+    assert c["feeder_after1_ps"] == pytest.approx(0.4, abs=0.01)
+    assert c["feeder_after0_ps"] == pytest.approx(0.4, abs=0.01)
+    # turns crossed by more than a sweep step fail
+    with pytest.raises(measure.MeasureError, match="cross"):
+        delta.combine(res["down"], res["up"])
 
 
 @pytest.mark.parametrize("fault, match", [
-    ({"rate": 2 * PS}, "a cycle"),                 # the leaf moves 2 ps a cycle
-    ({"offset": 5 * PS}, "placing"),               # the window misplaced
+    ({"rate": 2 * delta.SWEEP_STEP}, "a cycle"),   # the leaf moves two steps a cycle
+    ({"offset": 1.5 * PS}, "placing"),             # the window misplaced
+    ({"direction": -1, "rate": delta.SWEEP_STEP}, "a cycle"),   # a down sweep moving up
     ({"drop_leaf": 12}, "edge"),                   # a far-leaf edge lost
     ({"sense": -1}, "swapped"),                    # pd's sense swapped
     ({"stuck_at": 9}, "not resolved"),             # pd_out mid-supply when read
@@ -173,11 +200,14 @@ def test_deck(signoff_env):
     text, p = delta.sweep_deck("d", 600e6)
     step = f"{1 / 600e6 / 200:.4e}"
     trans = [x for x in text.splitlines() if x.startswith("tran ")]
-    assert len(trans) == 2 and all(x.split()[1] == step and x.split()[4] == step for x in trans)
+    assert len(trans) == 3 and all(x.split()[1] == step and x.split()[4] == step for x in trans)
     assert all(x.split()[-1] == "uic" for x in trans)
     assert "set num_threads=1" in text and "method=trap" in text
     alter = [x for x in text.splitlines() if x.startswith("alter @vfb[pulse]")]
-    assert len(alter) == 1 and alter[0].split()[-2] == f"{1 / 600e6 + 1e-12:.6e}"
+    assert [a.split()[-2] for a in alter] == [f"{1 / 600e6 + 0.25e-12:.6e}",
+                                              f"{1 / 600e6 - 0.25e-12:.6e}"]
+    assert [x.split()[1] for x in text.splitlines() if x.startswith("wrdata")] == ["d_up.dat",
+                                                                                   "d_down.dat"]
     for inst in ("Xrx pad rx_out", "Xfref rx_out ref_pd", "Xffb leaf3 fb_pd", "Xpd ref_pd fb_pd pd_out",
                  "Xsp fine_out leaf0 leaf1 leaf2 leaf3", "Xdiv rx_out", "Xc0 rx_out"):
         assert inst in text

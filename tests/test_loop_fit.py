@@ -103,3 +103,23 @@ def test_fine_fit_recovers_bits_that_add_up_to_more_together():
     full, miss = lb.fine_fit(d2)
     assert full == pytest.approx([inter(f) for f in range(64)], abs=1e-16)
     assert miss == pytest.approx(0, abs=1e-16)
+
+
+def test_lock_point_keeps_its_codes_clear_of_the_turns():
+    # a linear line of 3 ps a fine step and 70.1 ps a coarse step: the fine crossing's fraction
+    # moves with the coarse code; with turns at +-0.25 ps the chosen point's two codes lie at
+    # least FLIP_CLEAR_PS from either turn, and a wider hysteresis moves the choice with it
+    fine = list(np.arange(64) * 3.0)
+    doc = {"source": "test", "corner": "tt", "freq_mhz": 800.0, "offset_ps": 0.0, "hyst_ps": 0.5,
+           "tables": [{"vdd": 1.8, "coarse_ps": list(900.0 + np.arange(64) * 70.1),
+                       "fine_ps": fine, "sub_ps": [1.0, 0.5]}]}
+    table = mline.LineTable(doc)
+    n, c, f = settle.lock_point(table, 800e6, loop.MARGIN_FINE)
+    target = n * 1250.0
+    assert settle.code_clearance(table, c, f, target) >= settle.FLIP_CLEAR_PS
+    for k in (int(np.floor(f)), int(np.floor(f)) + 1):
+        assert abs(table.delay(c, k) - target) >= 0.25 + settle.FLIP_CLEAR_PS - 1e-9
+    doc["hyst_ps"] = 0.9
+    wide = mline.LineTable(doc)
+    n2, c2, f2 = settle.lock_point(wide, 800e6, loop.MARGIN_FINE)
+    assert settle.code_clearance(wide, c2, f2, n2 * 1250.0) >= settle.FLIP_CLEAR_PS

@@ -83,6 +83,8 @@ def garbled():
     d = doc(); d["freq_mhz"] = 0; bad.append(("zero frequency", d))
     d = doc(); d["offset_ps"] = float("nan"); bad.append(("NaN offset", d))
     d = doc(); d["offset_ps"] = True; bad.append(("boolean offset", d))
+    d = doc(); d["hyst_ps"] = -0.5; bad.append(("negative hysteresis", d))
+    d = doc(); d["hyst_ps"] = "1.0"; bad.append(("hysteresis as text", d))
     d = doc(); d["tables"] = []; bad.append(("no entry", d))
     d = doc(((1.8, 0), (1.7, 1), (1.6, 2))); bad.append(("three entries", d))
     d = doc(((1.8, 0), (1.8, 1))); bad.append(("two entries at one supply", d))
@@ -125,6 +127,9 @@ def test_round_trip():
     u = line.LineTable(copy.deepcopy(t.to_dict()))
     assert u.delay(30, 40, 1.75) == pytest.approx(t.delay(30, 40, 1.75))
     assert u.offset_ps == -4.0
+    assert u.hyst_ps == 0.0                        # a table without it: one turn
+    d = doc(); d["hyst_ps"] = 1.02
+    assert line.LineTable(copy.deepcopy(line.LineTable(d).to_dict())).hyst_ps == 1.02
 
 
 # ---------------------------------------------------------------- the loop's equations
@@ -150,6 +155,18 @@ def test_decision_sign_and_wrap():
     assert loop.decision(-0.6 * t_ps, t_ps) == 0  # nearer the edge before: seen as late
     assert loop.decision(0.6 * t_ps, t_ps) == 1   # the false point at T/2 (architecture, section 3)
     assert loop.decision(1.0 * t_ps - 5, t_ps) == 1
+
+
+def test_decision_hysteresis():
+    t_ps, h = 1250.0, 1.0
+    # between the turns (-0.5 .. +0.5 ps) the detector keeps its last answer
+    for e in (-0.4, 0.0, 0.4):
+        assert loop.decision(e, t_ps, 1, h) == 1
+        assert loop.decision(e, t_ps, 0, h) == 0
+    assert loop.decision(0.6, t_ps, 1, h) == 0     # past the upper turn: late from either state
+    assert loop.decision(-0.6, t_ps, 0, h) == 1    # below the lower turn: early from either state
+    assert loop.decision(-0.1, t_ps, None, h) == 1  # no state yet: the centre
+    assert loop.decision(0.1, t_ps, None, h) == 0
 
 
 def test_pipeline_latency_two():

@@ -244,16 +244,19 @@ def test_lock_figures_not_lock_and_failures():
         settle.lock_figures(np.arange(walk.size), (walk - 24.4) * 3e-12, walk, table, N, 10, F0, 2)
 
 
-def synthetic_log(latency, updates, period=1.25e-9):
+def synthetic_log(latency, updates, period=1.25e-9, flip=24.4, hyst=0.0):
     """dll_settle's log of a toy loop with `latency`: slots every 8 periods, an update in the
     middle of each slot's cycle whose code the edges carry from 6 edges after the slot; the
-    decision at slot k reads the code written at slot k - L - 1 (the preset before the first)."""
-    flip, step = 24.4, 3.0
-    code, written, dec = F0, [], []
+    decision at slot k reads the code written at slot k - L - 1 (the preset before the first),
+    by a detector with turns at -hyst/2 and +hyst/2 ps (model/loop.py)."""
+    step = 3.0
+    code, written, dec, state = F0, [], [], None
     for k in range(updates):
         src = k - latency - 1
-        sk = (written[src] if src >= 0 else F0) - flip
-        d = int(sk < 0)
+        sk = ((written[src] if src >= 0 else F0) - flip) * step
+        turn = 0.0 if state is None else (hyst / 2 if state else -hyst / 2)
+        d = int(sk < turn)
+        state = d
         dec.append([k * 8 * period, d])
         code += 1 if d else -1
         written.append(code)
@@ -277,6 +280,15 @@ def test_latency_of_reads_the_run(latency):
     # decisions that follow no code (swapped sign): no latency fits
     log["decisions"][:, 1] = 1 - log["decisions"][:, 1]
     assert settle.latency_of(log, cyc, sk, codes, 3e-12, 0, 0)[0] is None
+
+
+@pytest.mark.parametrize("latency", [2, 3])
+def test_latency_of_with_hysteresis(latency):
+    # code 24 at -0.12 ps, inside turns at -0.5 / +0.5 ps: answered by the detector's state
+    log, cyc, sk, codes = synthetic_log(latency, 40, flip=24.04, hyst=1.0)
+    got, votes = settle.latency_of(log, cyc, sk, codes, 3e-12, 0, 0, hyst=1.0e-12)
+    assert got == latency and votes[latency][0] == votes[latency][1] > 8
+    assert settle.latency_of(log, cyc, sk, codes, 3e-12, 0, 0, band=0.1e-12)[0] is None
 
 
 def test_run_length_holds_two_dither_periods():

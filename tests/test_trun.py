@@ -124,3 +124,42 @@ def test_deck_resets_code_reg(monkeypatch, tmp_path):
     assert " upd_in rstn dec " in core
     rst = [x for x in text.splitlines() if x.startswith("Vrst")][0]
     assert rst.startswith("Vrst rstn 0 PWL(0 {vdd}")
+
+
+def loop_trace_hyst(preset, flip, lat, slots, hyst, step=3.0):
+    """loop_trace with a detector whose turns lie at -hyst/2 and +hyst/2 ps: between them it
+    keeps its last answer (model/loop.py)."""
+    codes = [preset]
+    eras = [(preset - flip) * step * PS]
+    dec, state = [], None
+    for k in range(slots):
+        e = eras[max(k - lat, 0)] / PS
+        turn = 0.0 if state is None else (hyst / 2 if state else -hyst / 2)
+        d = 1 if e < turn else 0
+        state = d
+        dec.append(d)
+        codes.append(codes[-1] + (1 if d else -1))
+        eras.append((codes[-1] - flip) * step * PS)
+    return dec, codes, np.array(eras)
+
+
+@pytest.mark.parametrize("lat", [2, 3])
+def test_latency_with_hysteresis(lat):
+    # code 32 sits 0.12 ps early, inside turns at -0.5 / +0.5 ps: the detector answers it by its
+    # state, late after late answers; only the check that knows the turns fixes L alone
+    dec, codes, eras = loop_trace_hyst(29, 32.04, lat, 24, 1.0)
+    assert 32 in codes[3:]
+    assert trun.latency(dec, eras, 0.0, hyst=1.0 * PS) == (lat, [])
+    with pytest.raises(measure.MeasureError):
+        trun.latency(dec, eras, 0.0, hyst=0.0, band=0.1 * PS)
+
+
+def test_detector_answer():
+    h, b = 1.0 * PS, 0.3 * PS
+    assert measure.detector_answer(-2 * PS, h, b, 0) == 1
+    assert measure.detector_answer(2 * PS, h, b, 1) == 0
+    assert measure.detector_answer(0.0, h, b, 1) == 1          # between the turns: the state
+    assert measure.detector_answer(0.0, h, b, 0) == 0
+    assert measure.detector_answer(0.0, h, b, None) is None    # ... unknown without one
+    assert measure.detector_answer(0.6 * PS, h, b, 1) is None  # near a turn: not judged
+    assert measure.detector_answer(-0.1 * PS, 0.0, b, 1) is None

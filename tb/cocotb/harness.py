@@ -131,6 +131,7 @@ class Bench:
         self._reading = None
         self._poll = 0
         self._pipe = None
+        self._pd_state = None     # the detector's last answer (its hysteresis: model/loop.py)
         self._prev = None
         self._lock = self._lol = 0
         self.n_ref = None
@@ -224,7 +225,9 @@ class Bench:
         v = self.supply(t_us)
         dps = self.table.delay(c, f, v, sub)
         n_near = mloop.nearest_n(dps, self.t_ps, self.table.offset_ps)
-        pd = mloop.decision(mloop.skew(dps, n_near, self.t_ps, self.table.offset_ps), self.t_ps)
+        pd = mloop.decision(mloop.skew(dps, n_near, self.t_ps, self.table.offset_ps), self.t_ps,
+                            self._pd_state, self.table.hyst_ps)
+        self._pd_state = pd
         if self._pipe is None:
             self._pipe = mloop.Pipeline(self.latency, pd)
         d.dec.value = self._pipe.push(pd)
