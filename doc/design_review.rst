@@ -373,10 +373,16 @@ architecture.
      - the loop in two runs (architecture, section 7): the settling run with the line and the
        divider behavioural, fitted to the bench's own table and delta, through lock and two dither
        periods; the transistor run from reset at the preset, static skew where the decision flips;
-       delta measured by the loop and model benches.
+       delta measured by the loop and model benches. The detector turns at different skews going
+       late and going early (about 0.5 ps apart at every corner: pd's input load follows its
+       state), so the delta deck sweeps both ways, the model's detector keeps its last answer
+       between the two turns, and the latency checks judge by both
+       (doc/failures/loop-latency-near-flip.md).
      - loop bench (benches/loop.py, settle.py, trun.py, delta.py); known-answer tests: a run that
        ends inside its first dither period is not lock, a run whose decisions never change sign
-       gives no static skew (tests/test_measure.py, tests/test_trun.py).
+       gives no static skew (tests/test_measure.py, tests/test_trun.py); a sweep each way with
+       hysteresis, a loop whose code sits between the turns (tests/test_delta.py,
+       tests/test_trun.py, tests/test_settle.py, tests/test_model.py).
    * - E5
      - code_reg still has no reset: at power-up the far leaf is dead, then gives a runt (D9).
      - silicon failure at start
