@@ -4,8 +4,8 @@ the logic's calibration on the model with the bench's own 800 MHz table.
 
 The line as it stands in dll_core: code_reg's input stage on the 64 taps and the four fine-node
 clocks, and code_reg's own bank-gate drivers on the fine banks (code_reg_load); the coarse
-selects that the run sets are driven by kit buf_2 cells (code_reg's select outputs are its
-latches; the tree sees a static select during every measured edge), the others are tied low.
+selects that the run sets are driven through code_reg's select output inverter with its wire
+(the tree sees a static select during every measured edge), the others are tied low.
 
 Prints (figures judged by signoff), first for 800 MHz, then for 600 MHz:
   range_ns          line range, coarse and fine together: D(63, 63) - D(0, 0)

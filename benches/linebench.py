@@ -126,7 +126,12 @@ def dat(title):
 #     itself: a shift register of bench flops (XSPICE d_dff, sensing the tap through an
 #     adc_bridge, which draws no current) clocked by the tap's falling edge, whose stage m stands
 #     from the tap's (m - 1)-th fall to its m-th; sel_c is the OR of the stages of the edges at
-#     c and drives its tree input through a kit buf_2. A select thus moves only while its tap is
+#     c, and drives its tree input as code_reg's select cell does: its inverse (a NOR of the
+#     stages) through a bridge into code_reg's output inverter (cr_inv) with the cell's 1 fF of
+#     wire. (A kit buf_2 in that place read the line 0.22 ps faster at coarse 17, fine 23, tt,
+#     than code_reg's minimum inverter: the leaf gate's select input follows the tap's edge
+#     through its own capacitance more on the weaker driver. Development runs on commit eca7e1e,
+#     the loop bench's 800 MHz table and a held code.) A select thus moves only while its tap is
 #     low, timed by that tap alone, whatever the distance between the old and the new tap. (A
 #     token passed from tap to tap, as an earlier form did one tap an edge, needs the new tap's
 #     rising edge to come before the old tap's fall: at ss the high phase at tap 57 is 510 ps,
@@ -290,6 +295,7 @@ def bench_models(vdd):
         out.append(f".model dff{ic} d_dff(clk_delay={dly} set_delay={dly} reset_delay={dly} "
                    f"ic={ic} rise_delay={dly} fall_delay={dly})")
     out.append(f".model dor d_or(rise_delay={dly} fall_delay={dly})")
+    out.append(f".model dnor d_nor(rise_delay={dly} fall_delay={dly})")
     return out
 
 
@@ -345,7 +351,7 @@ def run_deck(title, edges, header=None, step=None):
     taps = spicerun.bus("tap", NCOARSE)
     visited = sorted({e.c for e in edges})
     # a select that the plan never sets is tied low (its leaf gate then passes nothing, as under
-    # a kit buf_2 holding it low, and the run carries 6 MOSFETs fewer for each)
+    # code_reg's select inverter holding it low, and the run carries 6 MOSFETs fewer for each)
     sels = " ".join(f"sel{c}" if c in visited else "vss" for c in range(NCOARSE))
     # the tap tree's level-1 nodes (its level-2 inverters' outputs), which code_reg's pair
     # captures load
@@ -370,9 +376,10 @@ def run_deck(title, edges, header=None, step=None):
             src = f"do{c}_{m - 1}" if m else "dzero"
             lines.append(f"ao{c}_{m} {src} ~dt{c} {preset[int(m == 0)]} do{c}_{m} null dff{int(m == 0)}")
         held = [f"do{c}_{j}" for j, e in enumerate(edges) if e.c == c]
-        lines.append(f"asor{c} [{' '.join(held)} dzero] ds{c} dor")
-        lines.append(f"asel{c} [ds{c}] [s{c}_d] dacb")
-        lines.append(f"Xbs{c} s{c}_d vss vss vpwr vpwr sel{c} sky130_fd_sc_hd__buf_2")
+        lines.append(f"asor{c} [{' '.join(held)} dzero] dsb{c} dnor")
+        lines.append(f"asel{c} [dsb{c}] [sb{c}_d] dacb")
+        lines.append(f"Xbs{c} sb{c}_d sel{c} vpwr vss cr_inv")
+        lines.append(f"Csel{c} sel{c} vss {{1e-15*sw_fox_cap}}")
     lines += fine_token_lines([fine_gate_levels(x.f, x.sub) for x in edges])
     lines.append(_control(title, step, t_end, stop=("done", vdd / 2)))
     lines.append("rusage all")     # time points and analysis time, for the bench's log

@@ -138,9 +138,11 @@ def test_deck_counts_the_edges_at_each_selected_tap(monkeypatch, tmp_path):
     lines = text.splitlines()
     ors = {ln.split()[0]: ln for ln in lines if ln.startswith("asor")}
     assert sorted(int(k[4:]) for k in ors) == lb.walk_codes(11)
-    assert ors["asor0"] == "asor0 [do0_0 do0_1 do0_2 do0_3 do0_4 do0_5 do0_6 dzero] ds0 dor"
-    assert ors["asor29"] == "asor29 [do29_11 do29_12 do29_13 dzero] ds29 dor"
-    assert ors["asor63"] == "asor63 [do63_19 dzero] ds63 dor"
+    assert ors["asor0"] == "asor0 [do0_0 do0_1 do0_2 do0_3 do0_4 do0_5 do0_6 dzero] dsb0 dnor"
+    assert ors["asor29"] == "asor29 [do29_11 do29_12 do29_13 dzero] dsb29 dnor"
+    assert ors["asor63"] == "asor63 [do63_19 dzero] dsb63 dnor"
+    # each through code_reg's select output stage: its inverse into cr_inv, with 1 fF of wire
+    assert "Xbs29 sb29_d sel29 vpwr vss cr_inv" in lines and "asel29 [dsb29] [sb29_d] dacb" in lines
     stages = [ln for ln in lines if ln.startswith("ao63_")]
     assert len(stages) == 20
     assert stages[0] == "ao63_0 dzero ~dt63 dhold null do63_0 null dff1"      # stands for edge 0
