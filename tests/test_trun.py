@@ -13,17 +13,19 @@ PS = 1e-12
 T = 1.25e-9
 
 
-def loop_trace(preset, flip, lat, slots, step=3.0):
+def loop_trace(preset, flip, lat, slots, step=3.0, hyst=0.0):
     """A bang-bang loop at K = 1 on a line of `step` ps a code: the preset code's skew is
-    (preset - flip) * step, decisions d_k = [era k - lat - 1 < 0]. Returns (decisions, codes with
-    the preset first, era skews in s)."""
+    (preset - flip) * step, decisions d_k = the detector's answer to era k - lat - 1, its turns at
+    -hyst/2 and +hyst/2 ps (between them it keeps its last answer: model/loop.py; with hyst 0,
+    d_k = [era < 0]). Returns (decisions, codes with the preset first, era skews in s)."""
     codes = [preset]
     eras = [(preset - flip) * step * PS]
-    dec = []
+    dec, state = [], None
     for k in range(slots):
-        idx = k - lat
-        e = eras[max(idx, 0)]
-        d = 1 if e < 0 else 0
+        e = eras[max(k - lat, 0)] / PS
+        turn = 0.0 if state is None else (hyst / 2 if state else -hyst / 2)
+        d = 1 if e < turn else 0
+        state = d
         dec.append(d)
         codes.append(codes[-1] + (1 if d else -1))
         eras.append((codes[-1] - flip) * step * PS)
@@ -126,28 +128,11 @@ def test_deck_resets_code_reg(monkeypatch, tmp_path):
     assert rst.startswith("Vrst rstn 0 PWL(0 {vdd}")
 
 
-def loop_trace_hyst(preset, flip, lat, slots, hyst, step=3.0):
-    """loop_trace with a detector whose turns lie at -hyst/2 and +hyst/2 ps: between them it
-    keeps its last answer (model/loop.py)."""
-    codes = [preset]
-    eras = [(preset - flip) * step * PS]
-    dec, state = [], None
-    for k in range(slots):
-        e = eras[max(k - lat, 0)] / PS
-        turn = 0.0 if state is None else (hyst / 2 if state else -hyst / 2)
-        d = 1 if e < turn else 0
-        state = d
-        dec.append(d)
-        codes.append(codes[-1] + (1 if d else -1))
-        eras.append((codes[-1] - flip) * step * PS)
-    return dec, codes, np.array(eras)
-
-
 @pytest.mark.parametrize("lat", [2, 3])
 def test_latency_with_hysteresis(lat):
     # code 32 sits 0.12 ps early, inside turns at -0.5 / +0.5 ps: the detector answers it by its
     # state, late after late answers; only the check that knows the turns fixes L alone
-    dec, codes, eras = loop_trace_hyst(29, 32.04, lat, 24, 1.0)
+    dec, codes, eras = loop_trace(29, 32.04, lat, 24, hyst=1.0)
     assert 32 in codes[3:]
     assert trun.latency(dec, eras, 0.0, hyst=1.0 * PS) == (lat, [])
     with pytest.raises(measure.MeasureError):
