@@ -37,43 +37,43 @@ transistor table, the rest on transistors) or model (the sampled loop with table
 measures on transistors at the same corner, the RTL in the loop); none comes from an extracted
 layout. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off run: `.ci/run` (`signoff run -j 6 signoff/deskew.toml`) on a clean clone of commit
-fba28ec (code_reg rebuilt: one capture, one edge, a reset, one write edge per update; the logic's
-coarse moves in one update; the fine line still the one before its resize). That run's loop
-bench stopped at every corner (tt: its transistor run killed for memory, other simulations ran
-beside it; ss: the far leaf dead, code_reg's reset devices too weak at ss, since widened; ff:
-the settling run's latency check at a code next to the detector's flip), so it did not end in a
-verdict that signs anything (SIGNOFF FAIL: the loop bench's rows gave no value; 59.6 minutes wall,
-216 CPU-minutes with other simulations beside it; the three planted faults caught); the figures of the benches it
-finished are below, and the rows it could not measure at tt are in `signoff/pending` with the
-development runs' figures. Details, every corner, each bench's CPU seconds and the register
-map: `doc/datasheet.md` (its loop figures are still those of the run on commit 0d9acb4, before
-code_reg's rebuild, and say so).
+Last sign-off run: `signoff run -j 6 signoff/deskew.toml` on a clone of commit ddee22e (code_reg
+rebuilt: one capture, one edge, a reset, one write edge per update; the fine line resized with its
+four nodes in identical surroundings; the detector's two turns measured and modelled). Every bench
+ran to its end at every corner; its spec check failed only on rows of `signoff/pending`, once that
+list dropped the rows the run met (lock, static skew, power, the carry steps), and the three
+planted faults were caught. The `.ci/run` on a clean clone of the commit that holds that list:
+see the datasheet's time table. Details, every corner, each bench's CPU seconds and the register
+map: `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.46 / 5.46 | 3.13 / 3.13 | schematic, line bench (fba28ec) | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.00 / 3.01 | 3.40 / 3.41 | 2.25 / 2.25 | schematic, line bench (fba28ec) | met |
-| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.70 | 0.13 | 2.22 | schematic, line bench; F_cal by the RTL on the model (fba28ec) | met |
-| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 2.42 | 1.61 | 2.46 | as above | unmet at tt and ff (fine line's bit-boundary steps, pending) |
-| lock, static skew, model agreement, power (loop bench) | | – | – | – | loop bench (fba28ec): tt not measured | pending (see `signoff/pending`) |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 7.01 | 9.27 | 8.59 | model (fba28ec) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −31.2 / 50.4, 0 | – | model (fba28ec) | met |
-| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (fba28ec) | unmet (F_cal within 3/4, not ±0.5, at one case) |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (fba28ec) | met |
+| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.47 / 5.47 | 3.13 / 3.13 | schematic, line bench (ddee22e) | met |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.05 / 3.05 | 3.49 / 3.50 | 2.26 / 2.26 | schematic, line bench (ddee22e) | met |
+| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.37 | 0.92 | 0.63 | schematic, line bench; F_cal by the RTL on the model (ddee22e) | met |
+| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 1.96 | 1.29 | 1.05 | as above | met |
+| fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.15 | 0.15 | 0.08 | schematic, line bench (ddee22e) | met (every other step within 0.17 / 0.30 / 0.15) |
+| lock from the preset (reference cycles) | ≤ 64 | 41 | 41 | 32 | settling run: behavioural line, the rest on transistors (ddee22e) | met |
+| static skew where the decision flips (ps) | ±40 | 0.78 | 2.07 | 0.43 | schematic, the loop bench's transistor run (ddee22e) | met |
+| model against the transistor run (% of the preset's offset) | ≤ 20 | 13.74 | 6.91 | 22.20 | model and schematic (ddee22e) | unmet at ff (pending: an off fine bank's bottom plate floats) |
+| power at 800 MHz, core + logic (mW) | ≤ 10 | 9.67 = 7.91 + 1.76 | – | – | schematic transistor run; logic by OpenSTA on its activity (ddee22e) | met |
+| far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (ddee22e) | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 7.05 | 9.10 | 8.65 | model (ddee22e) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −21.3 / 49.0, 0 | – | model (ddee22e) | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (ddee22e) | unmet (F_cal within 3/4, not ±0.5, at one case, on the old line's typed-in tables) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (ddee22e) | met |
 | every other row | | | | | | not built yet, pending |
 
 code_reg (architecture section 5): each update is captured once, by the selected tap pair's
 level-1 tree node, and its write pulse reaches the four fine nodes on a token line; the select
 cells make and break a one-tap move on one write; under the logic's reset code_reg follows its
-code lines. Its cell bench (`make cellbench`, development runs, schematic) shows every change on
-one rising edge and a shortest far-leaf phase of 0.463 / 0.443 / 0.453 T at tt / ss / ff; the
-transistor run from code_reg's reset at tt (development run) read no far-leaf phase under 0.40 T
-and 8.02 mW on the core's supply (10.71 before). The fine line, resized with its four nodes in
-identical surroundings, was merged after the sign-off run: in development runs of the line bench
-its boundary steps lie within 0.15 LSB and the carry steps within 0.38..1.29 fine steps at every
-corner (datasheet), not yet judged by a sign-off run. Open: the loop bench's latency at tt, where
-a code lies next to the detector's flip (doc/failures/loop-latency-near-flip.md).
+code lines. Its cell bench (`make cellbench`, development runs on the tree of commit eca7e1e,
+schematic) shows every change on one rising edge and a shortest far-leaf phase of 0.465 / 0.438 /
+0.448 T at tt / ss / ff; at ss the old select clears 201 ps after the both-high window and the
+fine cells are written twice with the same codes (pending). The detector turns about 0.5 ps
+later going late than going early (pd's input load follows its state): the delta deck sweeps
+both ways and the model's detector keeps its last answer between the two turns
+(doc/failures/loop-latency-near-flip.md).
 
 ## Set-up and use
 
