@@ -246,7 +246,8 @@ Review of the first closed loop and of the revised plan
        follows the code lines, which the logic holds at its reset code.
      - the loop bench's transistor run from the logic's reset (no start state set by the bench):
        far-leaf phases shorter than 0.40 T from the first launched edge (trun_short_phases, a
-       row of the project's own, 0).
+       row of the project's own, 0): 0 at tt, ss and ff, the shortest 0.484 / 0.489 / 0.473 T
+       (sign-off run on commit ddee22e).
    * - P1
      - At one update per logic cycle the loop's latency is two updates, so it dithers over +-2.5
        fine steps and a +-1.5 band reads every corner as unlocked; a preset check of exactly two
@@ -353,9 +354,9 @@ architecture.
        restorer and clock-inverter size on every node (spice/fine_line.spice; its sizing deck,
        benches/fine_sizing.py).
      - the line bench's fine_boundary_dnl (a row of the project's own) and fine_other_dnl, and
-       rows carry_step_min / max from the line bench (development runs on the resized line:
-       boundary steps within 0.15 LSB, carry steps 0.38..1.29 fine steps at every corner; not yet
-       a sign-off run, pending).
+       rows carry_step_min / max from the line bench (sign-off run on commit ddee22e: boundary
+       steps 0.15 / 0.15 / 0.08 LSB, every other step within 0.17 / 0.30 / 0.15 LSB, carry steps
+       0.37..1.96 / 0.92..1.29 / 0.63..1.05 fine steps at tt / ss / ff: met).
    * - E3
      - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the
        clock path 10.8 mW before the logic.
@@ -364,7 +365,8 @@ architecture.
        only the selected pair's capture and the four fine-node cells see the reference clock;
        every select and bank cell sees one write pulse per update, and code_reg no longer loads
        the taps.
-     - row power from the loop bench's transistor run at tt.
+     - row power from the loop bench's transistor run at tt: 9.67 mW = 7.91 core + 1.76 logic
+       against 10 (sign-off run on commit ddee22e).
    * - E4
      - Lock and static skew came from less than half a dither period: one crossing counted as
        lock, static skew the mean of the first overshoot (tt: 4.42 ps where the decision flips

@@ -8,8 +8,10 @@ loop's settling run has a behavioural line (its Verilog delays fitted to the ben
 transistor table) and says so. None comes from an extracted layout: the fine line is not drawn
 yet.
 
-Runs: "sign-off run" is `.ci/run` on a clean clone of commit 0d9acb4 (`signoff run -j 6
-signoff/deskew.toml`, 8 cores, CI=true, empty HOME). Other runs are named as `signoff sim CONFIG
+Runs: "sign-off run" is `signoff run -j 6 signoff/deskew.toml` on a clone of commit ddee22e (8
+cores, with the shared lock beside it); the `.ci/run` on a clean clone of the commit after it,
+dfea505 (CI=true, empty HOME), runs the same benches on the same circuits and benches, and its
+time and verdict are given under "Sign-off time". Other runs are named as `signoff sim CONFIG
 BENCH --corner C` with the tree they ran on.
 
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
@@ -61,27 +63,30 @@ of the device count.
 
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
-Sign-off run on commit fba28ec (code_reg rebuilt: it no longer loads the taps; the fine line
-before its resize), all three corners, schematic; the table further below is the run on commit
-0d9acb4. The resized fine line (merged after that run; its header) read, in development runs of
-this bench on commit fd050c8: fine_dnl_b4 / b5 +0.15 / +0.03, +0.15 / +0.02, −0.07 / +0.08 LSB,
-fine span 3.05 / 3.49 / 2.26 coarse steps, carry steps 0.38..0.83 / 0.92..1.29 / 0.67..1.01 fine
-steps and D_min 1.375 / 1.911 / 1.033 ns at tt / ss / ff.
+Sign-off run on commit ddee22e (code_reg rebuilt; the fine line resized with its four nodes in
+identical surroundings; the selects that the run sets driven through code_reg's own select output
+inverter), all three corners, schematic:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| line range at 800 / 600 MHz (ns) | ≥ 2.1 | 4.085 / 4.086 | 5.460 / 5.461 | 3.130 / 3.131 |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 (plan ≥ 2.2 at ff) | 3.00 / 3.01 | 3.40 / 3.41 | 2.25 / 2.25 |
-| after calibration, smallest / largest step at a coarse boundary (fine steps) | ≥ 0 / ≤ 2 | 0.70 / 2.42 | 0.13 / 1.61 | 2.22 / 2.46 |
+| line range at 800 / 600 MHz (ns), row line_range | ≥ 2.1 | 4.088 / 4.088 | 5.467 / 5.468 | 3.131 / 3.131 |
+| fine span over the largest coarse step, 800 / 600 MHz, row fine_span | ≥ 1.25 (plan ≥ 2.2 at ff) | 3.05 / 3.05 | 3.49 / 3.50 | 2.26 / 2.26 |
+| after calibration, smallest / largest step at a coarse boundary (fine steps), rows carry_step_min / max | ≥ 0 / ≤ 2 | 0.37 / 1.96 | 0.92 / 1.29 | 0.63 / 1.05 |
+| F_cal at all eight phases (true F) | – | 20–21 (20.62) | 18 (18.00–18.02) | 28 (27.93–27.94) |
 | coarse step mean / largest (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 61.9 / 62.0 | 82.2 / 82.4 | 48.0 / 48.1 |
-| D_min (ns) | plan ≤ 1.3 at tt | 1.329 | 1.849 | 0.998 |
-| fine step (ps); DNL at 31 → 32 and at bit 4 (LSB) | – | 2.96; 1.74, 1.26 | 4.45; 1.51, 1.44 | 1.72; 1.63, 0.65 |
-| boundary steps (fine_boundary_dnl) / every other step (LSB) | ±0.25 / ±1 (own row) | 1.74 / 0.19 | 1.51 / 0.30 | 1.63 / 0.22 |
-| calibration banks: half / quarter (fb0's weight at fine 0) | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.54 / 0.25 | 0.57 / 0.22 | 0.46 / 0.22 |
-| N at 800 / 600 MHz | – | 2 / 1 | 2 / 2 | 2 / 1 |
-| CPU s | 480 | 483 | 493 | 498 |
+| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.375 | 1.911 | 1.033 |
+| fine step (span / 63, ps); largest DNL (LSB) | plan 2.5–4 at tt; ≤ 1 (D7) | 3.00; 0.17 | 4.57; 0.30 | 1.72; 0.15 |
+| boundary steps 15 → 16, 31 → 32, 47 → 48 (fine_boundary_dnl) / every other step (LSB) | ±0.25 / ±1 (own row) | 0.15 / 0.17 | 0.15 / 0.30 | 0.08 / 0.15 |
+| calibration banks at fine 0: half / quarter, in fb0's weight | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.47 / 0.24 | 0.48 / 0.23 | 0.43 / 0.23 |
+| whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | – | 2 / 2 | 2 / 2 | 2 / 1 |
+| CPU s | 480 | 353 | 350 | 366 |
 
-Sign-off run, all three corners, schematic. One ngspice process, one period a code, every tap
+D_min misses its plan at tt (1.375 ns against 1.3: the resized fine line's input stage and node
+4's follower add 45 ps; pending line_d_min). Before the resize (sign-off run on commit fba28ec)
+the boundary steps read 1.74 / 1.51 / 1.63 LSB and the largest carry step 2.42 / 1.61 / 2.46 fine
+steps.
+
+How the bench measures (the figures in the table below it are those of the sign-off run on commit 0d9acb4, before code_reg's rebuild and the fine line's resize). One ngspice process, one period a code, every tap
 probed on every edge (20 edges, 34 ns at tt): at coarse 0 a warm edge, (0, 0) at 600 MHz, then at
 800 MHz (0, 63), (0, 0), (0, 0) with each calibration bank and (0, 1); then the fine line's
 bit-boundary codes 2, 4, 7, 8, 15 (alone and with each bank), 16, 31, 32, 47, 48 with the
@@ -113,9 +118,10 @@ paths are one structure); the fine line at the 13 codes measured, the other code
   under cocotb, model case cal_phases) runs from reset at eight phases within one fine step (the
   lock point moved by p/8 of a step), reads F_cal, and every carry (c, 63) → (c + 1, 64 − F_cal)
   and borrow (c + 1, 0) → (c, F_cal − 1) of rtl/dll_carry.sv over the 63 boundaries is weighed in
-  the line's mean step (benches/carry_steps.py). Every one lands 2 to 3 steps: the calibration
-  measures F across the heavy 31 → 32 step, the carry's window never holds it (design review
-  E2). carry_step_max is unmet at every corner (pending); the fix is the fine line's resize.
+  the line's mean step (benches/carry_steps.py). On commit 0d9acb4 every one landed 2 to 3
+  steps: the calibration measured F across the heavy 31 → 32 step, which the carry's window
+  never holds (design review E2); on the resized line (commit ddee22e) every carry and borrow
+  lands within 0.37..1.96 / 0.92..1.29 / 0.63..1.05 steps at tt / ss / ff.
 - Against the line bench before this form (tt, commit e4d6766, the 64-code diagonal, 1,223 CPU s
   lone), with the same measurement code on both runs: tree path within −0.01..+0.12 ps, D2 at the
   13 shared codes within ±0.11 ps except code 8 (+0.23 ps, read after code 7), the banks'
@@ -131,36 +137,32 @@ paths are one structure); the fine line at the 13 codes measured, the other code
 
 ## Closed loop (bench `loop`, 800 MHz, K = 1, from the preset two fine steps short)
 
-The figures of this section are from the sign-off run on commit 0d9acb4, before code_reg's
-rebuild and the logic's one-update coarse moves. The loop bench has not completed on the tree
-since: in the sign-off run on commit fba28ec it stopped at every corner (tt: the transistor run
-killed for memory; ss: the far leaf dead, code_reg's reset devices too weak at ss, since widened;
-ff: the settling run's latency check), and in a development run at tt (commit 2aaf2a4) its
-latency checks could not decide L at a lock point next to the detector's flip (doc/failures/loop-latency-near-flip.md; signoff/pending). That
-development run's transistor run from code_reg's reset read no far-leaf phase under 0.40 T
-(136 phases, the shortest 0.485 T) and 8.02 mW on the core's supply (10.71 mW below).
-
-Sign-off run, all three corners. The loop in two runs (architecture section 7, design review E4,
-F1 to F3), each figure naming its run, after the bench's own table (the line bench's one-process
-form at 800 MHz: 17 edges) and the detector's nominal offset delta (benches/delta.py: pd and both
-feeders, the reference feeder from the real rx through 50 Ω, the feedback feeder from the real
-spine's far leaf with its four 100 fF leaves, the spine driven by a bench source with the fine
-line's output edge (a second rx through 50 Ω in its place moved the flip by 0.01 ps at tt), the
-leaf's edge moved 1 ps a cycle over ±15 ps in one transient). The lock
-code: the smallest N the line reaches at N·T − delta with the fine code nearest mid-range; the
-preset is two fine steps below it.
+Sign-off run on commit ddee22e, all three corners. The loop in two runs (architecture section 7,
+design review E4, F1 to F3), each figure naming its run, after the bench's own table (the line
+bench's one-process form at 800 MHz: 17 edges) and the detector's nominal offset and hysteresis
+(benches/delta.py: pd and both feeders, the reference feeder from the real rx through 50 Ω, the
+feedback feeder from the real spine's far leaf with its four 100 fF leaves, the spine driven by a
+bench source with the fine line's output edge; the leaf's edge moved 0.25 ps a cycle over ±4 ps,
+early to late and then late to early, each sweep its own transient). The detector turns at a
+skew of +0.11 / +0.15 / +0.12 ps going late and −0.39 / −0.36 / −0.37 ps going early (pd's input
+load follows its state; doc/failures/loop-latency-near-flip.md): delta is the centre of the two
+turns, and the model's detector keeps its last answer between them. The lock code: the smallest N
+the line reaches at N·T − delta, with its two codes at least 0.8 ps from either turn and the fine
+code nearest mid-range; the preset is two fine steps below it.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| delta, the detector's offset (ps; the decision flips at a skew of −delta) | – | −0.49 | −0.52 | −0.49 |
-| N, lock code (coarse, fine) from the table; preset fine code, its skew by the table (ps) | – | 2, (16, 34.53); 33, −3.54 | 2, (6, 30.69); 29, −6.90 | 1, (4, 27.78); 26, −2.50 |
-| settling run: lock_cycles (rows lock_tt and lock) | ≤ 64 | 33 | 33 | 33 |
-| settling run: dither codes, peak to peak (ps), period (updates), mean skew in lock (ps) | – | 32–37, 13.2, 10, 1.16 | 28–33, 27.3, 10, 3.14 | 25–30, 8.0, 10, 0.46 |
+| delta / hysteresis (ps; model sign: the loop settles where skew + delta = 0) | – | +0.142 / 0.504 | +0.104 / 0.512 | +0.124 / 0.490 |
+| N, lock code (coarse, fine) from the table; preset fine code, its skew by the table (ps) | – | 2, (17, 24.44); 22, −7.78 | 2, (5, 39.19); 37, −9.95 | 1, (4, 14.51); 13, −2.77 |
+| settling run: lock_cycles (rows lock_tt and lock) | ≤ 64 | 41 | 41 | 32 |
+| settling run: dither codes, peak to peak (ps), period (updates), mean skew in lock (ps) | – | 22–27, 15.1, 10, 0.61 | 37–42, 23.6, 10, 2.98 | 12–17, 8.5, 10, 0.20 |
 | transistor run: L (updates), N, cycles | – | 2, 2, 70 | 2, 2, 70 | 2, 1, 69 |
-| transistor run: skew_ps where the decision flips (row static_skew), between codes | ±40 | 0.53 (34/35) | −0.52 (30/31) | −0.07 (27/28) |
-| transistor run: preset read / by the table (ps) | table ± 0.7 step | −3.48 / −3.54 | −6.84 / −6.90 | −2.62 / −2.50 |
-| model_error_pct (row model_agreement) | ≤ 20 | 3.9 | 4.8 | 11.8 |
-| power_mw at tt (row power): core + logic | ≤ 10 | 12.54 = 10.71 + 1.83 | – | – |
+| transistor run: skew_ps where the decision flips (row static_skew), between codes | ±40 | 0.78 (24/25) | 2.07 (39/40) | 0.43 (14/15) |
+| transistor run: preset read / by the table (ps) | table ± 0.7 step | −6.72 / −7.78 | −9.51 / −9.95 | −2.17 / −2.77 |
+| transistor run: shortest far-leaf phase from the first edge (T); phases under 0.40 T | own row: 0 | 0.484; 0 | 0.489; 0 | 0.473; 0 |
+| model_error_pct (row model_agreement) | ≤ 20 | 13.74 | 6.91 | 22.20 |
+| power_mw at tt (row power): core + logic | ≤ 10 | 9.67 = 7.91 + 1.76 | – | – |
+| CPU s: table / delta / settling run (with its short run) / transistor run; bench | 1,920 a corner | 303 / 103 / 419 / 1,480; 2,311 | 329 / 102 / 417 / 1,429; 2,279 | 319 / 106 / 430 / 1,568; 2,424 |
 
 - The settling run ("settling run, behavioural line, divider on transistors"; benches/settle.py,
   tb/dll_settle.sv): the line with code_reg in Verilog under d_cosim, each reference edge n
@@ -168,109 +170,98 @@ preset is two fine steps below it.
   line's last node (code_reg's capture timing measured on the whole core, `make settle-timing`),
   driving the real spine's input through a dac_bridge with the fine line's edge; rx, the spine
   with its four 100 fF leaves, both feeders, pd, div8 and the retimer on transistors; the RTL
-  (dll_ctrl) in the same Icarus. Reference edges are taken as r(n) = R0 + nT from a short run
-  with the preset held (an adc_bridge on rx_out reported every crossing 6 ps late, a fine step).
-  Each run checks itself: the far leaf lies within 0.05 / 0.09 / 0.05 ps of the table at every
-  edge. 236 cycles: the crossing at cycle 33 and two whole dither periods after it (crossings at
-  33, 113, 193). Lock figures of section 7: from the preset's first far-leaf edge until the skew
-  has crossed zero and stays within ±(L + 1) fine steps (±8.0 / ±15.7 / ±4.9 ps) of the lock
-  point for the rest of the run, with two whole dither periods after it; the skew first read the
-  preset within 0.05 ps of the table and the fine code moved both ways; the decisions fit L = 2
-  at every slot. Against the first closed loop's figure (51 / 52 / 51 cycles, sign-off run on
-  commit 7371af9), lock is counted now from the preset's first edge rather than from the second
-  update, and ends at the first crossing that stays inside the band.
+  (dll_ctrl) in the same Icarus. Each run checks itself: the far leaf lies within 0.06 / 0.03 /
+  0.09 ps of the table at every edge. 235 to 236 cycles: the first crossing and two whole dither
+  periods after it (crossings at cycles 41, 121, 201 at tt). Lock figures of section 7: from the
+  preset's first far-leaf edge until the skew has crossed zero and stays within ±(L + 1) fine
+  steps (±9.0 / ±13.8 / ±5.1 ps) of the lock point for the rest of the run, with two whole
+  dither periods after it. Its decisions fit L = 2 alone at every corner (28 of 28, the next
+  best 23), judged by the detector's two turns.
 - The transistor run (benches/trun.py): the whole core (every analog block, code_reg and the
-  code-line buffers, about 5,000 MOSFETs) with the RTL from reset at the preset: the logic's
-  reset codes are the preset and CTRL's reset value starts fine tracking at K = 1 from them
-  (tb/dll_cosim.sv); code_reg's latches start at the preset by .ic, standing in for the reset
-  code that code_reg does not take yet (design review D9, E5; pending). The logic's first slot
-  comes 20 to 21 cycles after the first reference edge; the run lasts until the first decision 0
-  and the code it writes reach the far leaf. Every slot's decision and correction (tt): 1, 1, 1,
-  1, 0, 0; codes 34, 35, 36, 37, 36, 35, each correction of the decision's sign; every decision
-  answers the code written three slots before it (L = 2). At ss one far-leaf edge came 132.6 ps
-  early at the 31 → 32 change (code_reg's fine nodes took the change on two edges, design review
-  E1), and the decision at slot 5 answered that edge (1 where the settled code said 0): printed
-  as disturbed, and the reason the earlier bench read L = 3 at ss
-  (`doc/failures/loop-latency-ss.md`). The model and the lock band use L = 2 at every corner.
-- Static skew is the mean of the skews of the two adjacent codes about the decision's flip, read
-  on transistors: −0.77 / +1.83 ps at tt, −2.56 / +1.53 at ss, −0.96 / +0.81 at ff. The first
-  closed loop printed 4.42 / 14.49 / 2.25 ps as the mean of less than half a dither period
-  (design review E4).
-- Agreement (row model_agreement): the model from the same reset state (the logic walked to the
-  preset, the pipeline full of the preset's answer, then tracking at K = 1; model case
-  agreement) with this table, delta and L: the largest gap per update up to the first era at
-  zero or past it, as a share of the preset's offset: 0.14 / 0.33 / 0.29 ps at tt / ss / ff. The
-  model wrote the same codes as the transistor run to there.
+  code-line buffers) with the RTL from the logic's reset at the preset, from zero with no
+  initial condition: code_reg takes the reset code under the logic's reset (design review D9,
+  E5), and no far-leaf phase falls under 0.40 T from the first launched edge at any corner. The
+  logic's first slot comes 20 to 21 cycles after the first reference edge; the run lasts until
+  the first decision 0 and the code it writes reach the far leaf; every decision answers the
+  code written three slots before it (L = 2) at every corner, none answers a disturbed edge.
+- Agreement (row model_agreement): the model from the same reset state (model case agreement)
+  with this table, delta, the hysteresis and L: the largest gap per update up to the first era
+  at zero or past it, as a share of the preset's offset: 1.07 / 0.69 / 0.62 ps at tt / ss / ff.
+  The transistor run reads each code later than the table (at ff −2.15 / −0.44 / +1.30 / +2.53
+  ps against −2.77 / −1.04 / +0.74 / +2.37): an off fine bank's bottom plate floats and keeps,
+  from power-up, a level the table deck never gives it (doc/failures/fine_line-floating-bottom-plates.md;
+  pending). Unmet at ff, pending with its attempts.
 - Power (row power, tt): the core's supply over the transistor run from its eighth reference
-  period, spine and leaves included (10.71 mW), plus the logic (1.83 mW: OpenSTA on the logic
-  synthesised to sky130_fd_sc_hd at tt, 1,895 cells and 307 flops, replayed in Icarus on the
-  transistor run's own logic activity so that every pin has one, plus the clk_log net's
-  capacitance: OpenSTA's 1.63 mW, of it 1.38 mW in the sequential cells, mostly their clock pins
-  by the Liberty tables, and 0.20 mW for the net). 12.54 mW
-  against 10: unmet, pending (design review E3, F5: code_reg's cell clocks toggle every
-  reference period). A routed netlist's power comes with the flow.
+  period, spine and leaves included (7.91 mW, 10.71 mW before code_reg's rebuild), plus the
+  logic (1.76 mW: OpenSTA on the logic synthesised to sky130_fd_sc_hd at tt, replayed in Icarus
+  on the transistor run's own logic activity, plus the clk_log net's capacitance): 9.67 mW
+  against 10, met. A routed netlist's power comes with the flow.
 - Known-answer tests: a run that ends inside its first dither period is not lock
   (tests/test_measure.py, dither_lock); a run whose decisions never change sign gives no static
-  skew and fixes no latency (tests/test_trun.py).
-- The lock transient at tt, both runs: `doc/lock_transient.png`.
+  skew and fixes no latency, a loop whose code sits between the detector's turns fixes L only
+  with both turns (tests/test_trun.py, tests/test_settle.py).
+- The lock transient at tt, both runs: `doc/lock_transient.png` (made on commit 0d9acb4, before
+  code_reg's rebuild).
 
 ## Code register (cell bench, `make cellbench`; not in the sign-off)
 
 The whole core on transistors with bench sources on code_reg's code, update and reset inputs,
 800 MHz (benches/cellbench.py, schematic): from code_reg's reset at (21, 31), sixteen updates,
 four moves at four phases each (fine 31 to 32 with both calibration banks on, so all nine bank
-cells change, and back; coarse 21 to 22 and back, across a pair boundary). Development runs:
+cells change, and back; coarse 21 to 22 and back, across a pair boundary). Development runs on
+the tree of commit eca7e1e (the cells as they stand, the resized fine line), 1,629 / 1,585 /
+1,652 CPU s:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| shortest far-leaf phase (share of T; rows' limit 0.40, budget 0.42) | 0.463 | 0.443 | 0.453 |
+| shortest far-leaf phase (share of T; rows' limit 0.40, budget 0.42) | 0.465 | 0.438 | 0.448 |
 | far-leaf phases under 0.40 T | 0 | 0 | 0 |
-| rising edges a change took / edges more than a fine step outside old..new | 1 / 0 | 1 / 0 | 1 / 0 |
-| new select's rise after the both-high window opens (ps) | 313 | 433 | 241 |
-| old select's fall before the window closes (ps) | 104 | −127 | 264 |
-| old select's fall after the new one's rise (ps) | 92 | 135 | 66 |
-| token's rise before node 1's clock (ps) | 108 | 146 | 113 |
-| banks changed after their node fell / done before it rose (ps) | 236 / 206 | 319 / 53 | 257 / 225 |
+| rising edges a change took / farthest edge outside old..new (ps) | 1 / 0.17 | 1 / 0.34 | 1 / 0.46 |
+| new select's rise after the both-high window opens (ps) | 315 | 436 | 242 |
+| old select's fall before the window closes (ps) | 94 | −201 | 256 |
+| old select's fall after the new one's rise (ps) | 100 | 147 | 72 |
+| token's rise before node 1's clock / its fall before the next (ps) | 150 / 353 | 140 / −956 | 121 / 413 |
+| banks changed after their node fell / done before it rose (ps) | 258 / 189 | 349 / 13 | 196 / 317 |
 
-tt and ss: the cells as they stand (commit aee0afe), one round of the four moves (~630 CPU s
-each); ff: commit 54d0d9e, all sixteen updates (1,743 CPU s), before the fine-node cells' two
-changes (their write clock two stages shorter, the token from the line at every node), which move
-only the token and bank columns; ff has not been run on the cells as they stand. At ss the old
-select falls after the lower tap: see code_reg's header (the phase stays above 0.42 T), and a
-move across a pair boundary writes the new pair's cells once more on the next edge (the same
-codes). Power-up: the transistor run starts from code_reg's reset (loop bench).
+At ss the old select falls after the lower tap (the phase stays above 0.42 T; code_reg's
+header), the token is still high at node 1's next clock rise, so the fine cells are written a
+second time with the same codes, and the last bank gate ends its swing 13 ps before its node
+rises (pending code_reg_ss_window, code_reg_ss_second_write). Power-up: the transistor run starts
+from code_reg's reset (loop bench).
 
 ## Model (bench `model`, 600 MHz)
 
-Sign-off run. The bench measures its own table on transistors (the one-process form at 600 MHz,
-the same 17 edges) and delta at 600 MHz, and at ss a second table at 1.80 V; then the model
-(model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, d[k] = [e[k − L] < 0], the codes from the
-RTL, dll_ctrl in Icarus under cocotb) with L = 2, the latency the loop bench's transistor run
-measures at every corner. Lock from reset runs the logic's own path (search from C_LO = 3,
-calibration, fine acquisition at K = 1, lock), no register write.
+Sign-off run on commit ddee22e. The bench measures its own table on transistors (the
+one-process form at 600 MHz, the same 17 edges) and the detector's offset and hysteresis at 600
+MHz (both sweeps, as the loop bench), and at ss a second table at 1.80 V; then the model
+(model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, the detector's answer [e < ±H/2] by its
+last answer, d[k] its answer L updates back, the codes from the RTL, dll_ctrl in Icarus under
+cocotb) with L = 2, the latency the loop bench's transistor run measures at every corner. Lock
+from reset runs the logic's own path (search from C_LO = 3, calibration, fine acquisition at
+K = 1, lock), no register write.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| table: D(0, 0) (ns), coarse step (ps), fine span (ps) | – | 1.323, 67.3, 186.1 | 1.838, 88.6, 280.7 (1.80 V: 1.695, 82.0, 259.1) | 0.995, 52.7, 108.2 |
-| table: calibration banks, half / quarter at fine 0 (ps); delta (ps) | – | 1.65 / 0.72; −0.51 | 2.03 / 0.84; −0.52 | 0.82 / 0.41; −0.49 |
-| lock from reset (µs), row lock_time | ≤ 30 | 7.13 | 9.37 | 8.63 |
-| codes at lock (coarse, fine), N, F_cal | – | (4, 26), 1, 22 | (16, 17), 2, 20 | (12, 24), 1, 30 |
-| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −26.0 / 51.1 | – |
+| table: D(0, 0) (ns), coarse step (ps), fine span (ps) | – | 1.376, 62.0, 188.6 | 1.913, 82.3, 287.6 (1.80 V: 1.765, 76.2, 265.3) | 1.034, 48.1, 108.6 |
+| table: calibration banks, half / quarter at fine 0 (ps); delta / hysteresis (ps) | – | 1.19 / 0.67; +0.12 / 0.51 | 1.90 / 0.95; +0.12 / 0.48 | 0.70 / 0.30; +0.15 / 0.51 |
+| lock from reset (µs), row lock_time | ≤ 30 | 7.05 | 9.10 | 8.65 |
+| codes at lock (coarse, fine), N, F_cal | – | (4, 14), 1, 21 | (16, 23), 2, 18 | (13, 4), 1, 28 |
+| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −21.3 / 49.0 | – |
 | lock drops in the step, row supply_step_lock | 0 | – | 0 | – |
+| CPU s (budget 420, ss 720) | – | 455 | 758 | 502 |
 
 - The supply step starts at 16 phases of the dither, one update apart (each followed by a step
-  back to 1.80 V and relock); the worst phase (5) gave −26.0 / 51.1 ps. The sign-off run on commit
-  7371af9 ran it with L = 3 (−34.3 / 49.5 ps); the logic bench's ramp case at L = 3 stays within
-  −20.9 / 41.6 ps.
+  back to 1.80 V and relock); the worst phase (5) gave −21.3 / 49.0 ps.
 - The fault fine_units_at_least_plate (every binary-bank unit plate at 1.0 µm in place of 1.5 µm)
-  loses lock 14 times through the step at ss, skew −1,162.5 / 69.1 ps (sign-off run).
+  loses lock 11 times through the step at ss, skew −1,106.9 / 113.3 ps (sign-off run on commit
+  ddee22e).
 
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
-Sign-off run (no corner).
+Sign-off run on commit ddee22e (no corner).
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
 - The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps,
-  the calibration banks at a half and a quarter step, and a periodic detector): 228 checks pass,
+  the calibration banks at a half and a quarter step, and a periodic detector): 235 checks pass,
   no known miss. F_cal is exact for the stand-in at F = 22, 22.25, 22.5, 22.75, 23, 15.5 and 28
   at four phases within a fine step each (within ±0.5, and the stated bound 3/4); the lock
   dither at a loop latency of 4 stays within ±5 steps (±4.6) with the 2-code step after 9
@@ -292,12 +283,14 @@ Sign-off run (no corner).
   FREEZE with EN clear, then EN | FREEZE, for 99 updates with every decision 1: state, codes and
   flags hold; EN alone then resumes tracking, the first move 4 updates later).
 - Row logic_bench counts the failed cocotb cases and the Icarus bench's failures and known
-  misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`).
+  misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`); the typed-in tables are
+  those of the line before the fine line's resize, and the case has not been re-run on the
+  resized line's tables.
 - A planted slip (`tests/faults/lock_flags_without_reset.patch`: dll_lock's lock and lol flops
   left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset (sign-off
   run).
 - Synthesis to sky130_fd_sc_hd (benches/logic_power.py: `read_slang`, `synth -noabc`, the
-  kit's flops and cells at tt, without dll_kind_chk): 1,895 cells, 307 flops, no latch. The
+  kit's flops and cells at tt, without dll_kind_chk): 1,793 cells, 299 flops, no latch. The
   kit's OpenROAD flow is not built (pending).
 
 ### Register map (dll_regs; reset values in brackets)
