@@ -42,8 +42,9 @@ rebuilt: one capture, one edge, a reset, one write edge per update; the fine lin
 four nodes in identical surroundings; the detector's two turns measured and modelled). Every bench
 ran to its end at every corner; its spec check failed only on rows of `signoff/pending`, once that
 list dropped the rows the run met (lock, static skew, power, the carry steps), and the three
-planted faults were caught. The `.ci/run` on a clean clone of the commit that holds that list:
-see the datasheet's time table. Details, every corner, each bench's CPU seconds and the register
+planted faults were caught. `.ci/run` on a clean clone of the commit that holds that list
+(dfea505): SIGNOFF OPEN, 49.2 minutes wall, 207 CPU-minutes by its benches' own counts, the three
+faults caught. Details, every corner, each bench's CPU seconds and the register
 map: `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | source | status |

@@ -19,39 +19,39 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
-The sign-off run took 52.1 minutes wall (224.8 CPU-minutes: 222.3 user, 2.5 system): the tests,
-then the benches side by side for 36.7 minutes (led by the loop bench at ff), then the three
-faults one after the other for 14.4 minutes (the line bench at three corners with the fine
-line's banks lacking their multipliers, the model bench at ss with the unit plates at the least
-MIM width, the logic bench with dll_lock's flags out of reset). Within architecture section 8's
-330 CPU-minutes and 75 minutes wall; the goal is 220 CPU-minutes. It ended SIGNOFF OPEN: every
-row that failed is on the pending list, and all three faults were caught (fine_span 0.50 to 0.76
-coarse steps against 1.25; supply_step_lock 14 drops against 0, with the skew through the step
-at −1,162.5 / 69.1 ps; reset_unknowns 3 against 0).
+`.ci/run` on a clean clone of commit dfea505 (CI=true, empty HOME, 8 cores; the sign-off run on
+commit ddee22e finished its last fault beside it in its first minutes) took 49.2 minutes wall
+(2,950 s): the tests, then the benches side by side for 37.0 minutes (led by the loop bench at
+ff), then the three faults one after the other for 11.2 minutes. Its benches' own CPU seconds
+add up to 207 CPU-minutes (the tests, pip and signoff's own work not counted). Within
+architecture section 8's 330 CPU-minutes and 75 minutes wall; the goal is 220 CPU-minutes. It
+ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list, and all three faults
+were caught (fine_span 0.57 to 0.89 coarse steps against 1.25; supply_step_lock 11 drops
+against 0; reset_unknowns 3 against 0). Its figures equal the sign-off run's on commit ddee22e,
+which this datasheet cites (the commits between change documents and the pending list only).
 
-CPU seconds of each bench a corner (sign-off run; each ngspice process one thread, several
+CPU seconds of each bench a corner (that `.ci/run`; each ngspice process one thread, several
 benches and their processes side by side on 8 cores, which raises each one's CPU seconds by
 about 20 to 40 % over a lone run), against architecture section 8's budgets:
 
 | bench | budget (CPU min a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| line (one ngspice process, then the model's calibration) | 8 (480 s) | 448 | 487 | 463 |
-| loop (table and delta, settling run, transistor run, agreement; power at tt) | 32 (1,920 s) | 2,634 | 2,544 | 2,695 |
-| of which: table / delta / settling run (with its short run) / transistor run | 7 / – / 4 / 20 | 412 / 87 / 573 / 1,552 | 408 / 85 / 568 / 1,479 | 410 / 88 / 584 / 1,611 |
-| model (table and delta at 600 MHz, at ss also a table at 1.80 V; model) | 7, ss 12 | 495 | 891 | 542 |
-| logic (Icarus bench and cocotb bench, no corner) | 15 with the flow | 24 | – | – |
-| fault fine_banks_without_multiplier (line bench) | 3 a corner | 420 | 437 | 434 |
-| fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 831 | – |
-| fault lock_flags_without_reset (logic bench) | 1 | 29 | – | – |
+| line (one ngspice process, then the model's calibration) | 8 (480 s) | 395 | 412 | 408 |
+| loop (table and delta, settling run, transistor run, agreement; power at tt) | 32 (1,920 s) | 2,507 | 2,505 | 2,628 |
+| model (table and delta at 600 MHz, at ss also a table at 1.80 V; model) | 7, ss 12 | 480 | 797 | 530 |
+| logic (Icarus bench and cocotb bench, no corner) | 15 with the flow | 29 | – | – |
+| fault fine_banks_without_multiplier (line bench) | 3 a corner | 325 | 336 | 343 |
+| fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 710 | – |
+| fault lock_flags_without_reset (logic bench) | 1 | 24 | – | – |
 
-Over budget: the loop bench by 10 to 13 minutes a corner (its settling run's two dither periods
-take 2 (2 L + 1) = 10 updates each, not 6 to 8, `doc/failures/settling-run-dither-period.md`;
-its transistor run needs 69 to 70 cycles, of which the logic's first slot takes 20 to 21: the
-divider's start and the logic's two-flop reset synchroniser); the model bench by 1 to 2.5
-minutes (its table at 600 MHz: 17 edges of 1.67 ns); the line bench at ss by 7 s; the line
-fault at 3 corners (7 minutes a corner against 3: it waits for bench `fine` on the drawn line).
-Listed in `signoff/pending` (bench_cpu_budget). Earlier sign-off runs: commit 7371af9, 111.3
-minutes and 405 CPU-minutes; commit 298bd74, 89.7 minutes.
+Over budget (pending bench_cpu_budget): the loop bench by 10 to 12 minutes a corner (its
+transistor run of 69 to 70 cycles on the whole core with code_reg's 1,915 MOSFETs, 1,429 to
+1,568 CPU s in the sign-off run on commit ddee22e against 20 minutes; its settling run's two
+dither periods, `doc/failures/settling-run-dither-period.md`; its delta deck now sweeps both
+ways, about 100 s); the model bench by 1 to 2 minutes (its table at 600 MHz and its two-way
+delta deck); the line fault at 3 corners (it waits for bench `fine` on the drawn line). Earlier
+sign-off runs: commit 0d9acb4, 52.1 minutes and 224.8 CPU-minutes; commit 7371af9, 111.3
+minutes and 405 CPU-minutes.
 
 What took the time down (design review D8, E7, F4): one period a code at the fine line's
 bit-boundary codes in every table (the line bench 1,475 → 448 s at tt, the loop's table 829 →
