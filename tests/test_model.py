@@ -293,8 +293,27 @@ def test_ss_two_supplies_is_the_ss_table_scaled():
     assert "not measured" in two.source
 
 
+# figures the line bench printed on the resized fine line (tt, 800 MHz; development run
+# `signoff sim signoff/deskew.toml line --corner tt` on the tree of commit f947ebe):
+# coarse_step_mean_ps, fine_step_ps, d_min_ns, fine_half_ps, fine_quarter_ps
+RESIZED = (61.8924, 2.9987, 1.3749, 1.3145, 0.6821)
+
+
+def test_resized_table_matches_its_run():
+    t = line.load(os.path.join(TABLES, "tt_resized.json"))
+    dc, df, dmin, half, quarter = RESIZED
+    assert t.corner == "tt" and t.freq_mhz == 800 and "f947ebe" in t.source
+    assert t.coarse_step() == pytest.approx(dc, abs=0.01)
+    assert t.fine_step() == pytest.approx(df, abs=0.001)
+    assert t.delay(0, 0) / 1000 == pytest.approx(dmin, abs=0.001)
+    assert list(t.sub()) == pytest.approx([half, quarter], abs=0.001)
+    fine = t.fine()
+    assert all(b > a for a, b in zip(fine, fine[1:]))
+
+
 def test_every_typed_in_table_loads():
     files = sorted(glob.glob(os.path.join(TABLES, "*.json")))
-    assert len(files) == 4
+    assert [os.path.basename(f) for f in files] == ["ff.json", "ss.json", "ss_two_supplies.json",
+                                                     "tt.json", "tt_resized.json"]
     for f in files:
         assert math.isfinite(line.load(f).delay(63, 63, line.load(f).vdds[0]))

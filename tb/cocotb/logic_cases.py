@@ -3,11 +3,17 @@
 Run by `python3 model/run.py --case logic`; each case appends its checks and CPU seconds to
 $DESKEW_RESULT. The case list and the known misses are in logic_plan.py.
 
-Tables: tests/cases/line_tables/, typed in from the line bench of the sign-off run on commit
-7b8029d (schematic, 800 MHz, without code_reg's loads; each file's "source" says how). The cases
-at 600 MHz use those 800 MHz tables: that run measured the coarse steps at 600 MHz within
+Tables: tests/cases/line_tables/, each file's "source" says how it was made. tt.json, ss.json,
+ff.json and ss_two_supplies.json are typed in from the line bench of the sign-off run on commit
+7b8029d (schematic, 800 MHz, without code_reg's loads), before the fine line was resized. The
+cases at 600 MHz use those 800 MHz tables: that run measured the coarse steps at 600 MHz within
 0.34 ps of its 800 MHz ones at tt and 0.24 ps at ss, the fine span within 0.5 ps at tt and 3.4 %
-shorter at ss (271.3 against 280.9 ps). Limits are counts of updates.
+shorter at ss (271.3 against 280.9 ps). tt_resized.json is the resized fine line's: the line
+bench at tt, development run `signoff sim signoff/deskew.toml line --corner tt` on the tree of
+commit f947ebe (schematic, 800 MHz, with code_reg's loads; fine DNL 0.17 LSB, 0.15 at the bit
+boundaries), that run's own 800 MHz table document as its calibration read it, written by the
+generator beside it (make_tt_resized.py). Only cal_every_phase_resized uses it. Limits are counts
+of updates.
 
 Every case also checks the kind of every update (harness.py, updates.py) and that csel is
 one-hot at every update, and fails on any illegal update.
@@ -22,14 +28,21 @@ lock_reset_600, lock_reset_800 (tt): reset, then the logic's own path with no re
 trim_fail_short_fine (tt, fine span 0.8 coarse step, 600 MHz; design review R8): from reset,
   TRIM_FAIL rises within TRIM_MAX updates, F_cal keeps its register value, and the sequencer goes
   on to acquisition or tracking.
-cal_every_phase (tt, 800 and 750 MHz; R6, S3): locked at K = 1 from a preset, the dither's
+cal_every_phase (tt.json, 800 and 750 MHz; R6, S3): locked at K = 1 from a preset, the dither's
   period P is measured from two of its turns (lowest points); then, for j = 0 .. P - 1, locked
   again, a calibration is started j updates after a turn (every phase of the limit cycle), with
   F_cal first written off by +5. Each must start and finish, set F_cal within +-3/4 and
   +-0.5 of the table's value at the two coarse codes it used, and equal to |q0 - q1| / 4 rounded to nearest
   (halves up) from CALRES's crossings in quarter steps; the starts
-  must cover every code of the limit cycle. At 800 MHz the lock code's fine code lies below 32
-  (the second crossing at c - 1), at 750 MHz above (c + 1).
+  must cover every code of the limit cycle. At 800 MHz the table's lock code (harness.lock_code:
+  coarse 18, fine 24.2) lies below fine 32 (the second crossing at c - 1), at 750 MHz above
+  (coarse 20, fine 36.8: c + 1); but the preset, the code nearest in delay to two fine steps
+  early of it, lies one coarse code down at both, (17, 42) and (19, 57), and the limit cycle
+  with it, so that on tt.json both calibrations take their second crossing at c + 1.
+cal_every_phase_resized (tt_resized.json, the resized fine line, 800 and 750 MHz): the checks of
+  cal_every_phase on that table. Its lock codes are coarse 17, fine 24.5 at 800 MHz and coarse
+  19, fine 38.9 at 750 MHz, and the presets (17, 22) and (19, 37) keep their coarse codes: the
+  second crossing at c - 1 at 800 MHz, at c + 1 at 750 MHz.
 supply_ramp_ss (ss, the table at 1.80 and 1.71 V, 600 MHz, loop latency 3 as measured at ss;
   D3, R7): locked from a preset at 1.80 V, K = 4 after lock; HOLD updates later, at the first
   update where the dither has just stepped up (a fixed phase; the model bench's supply step
@@ -302,9 +315,10 @@ async def trim_fail_short_fine(dut, chk):
     return f"trim_fail after {got} updates"
 
 
-@logic_case
-async def cal_every_phase(dut, chk):
-    table = _table("tt.json")
+async def _cal_every_phase(dut, chk, table_name):
+    """Case cal_every_phase on the table tests/cases/line_tables/<table_name> (the module's
+    docstring): the calibration started at every phase of the limit cycle at 800 and 750 MHz."""
+    table = _table(table_name)
     notes = []
     for f_mhz in (800.0, 750.0):
         b = Bench(dut, table, f_mhz)
@@ -366,6 +380,14 @@ async def cal_every_phase(dut, chk):
     return "F_cal " + " ".join(notes)
 
 
+@logic_case
+async def cal_every_phase(dut, chk):
+    return await _cal_every_phase(dut, chk, "tt.json")
+
+
+@logic_case
+async def cal_every_phase_resized(dut, chk):
+    return await _cal_every_phase(dut, chk, "tt_resized.json")
 
 
 @logic_case

@@ -10,6 +10,7 @@ CASES = [
     "lock_reset_800",
     "trim_fail_short_fine",
     "cal_every_phase",
+    "cal_every_phase_resized",
     "supply_ramp_ss",
     "slew_k1",
     "slew_k4",
@@ -25,6 +26,7 @@ KNOWN_MISSES = {
                        "every phase: within dll_cal's bound of 3/4, not within +-0.5. The "
                        "crossings are found to a quarter of the calibration banks' weights, and "
                        "the tt table's fine steps there differ (59 -> 60: 3.31 ps, 36 -> 37: "
-                       "2.19 ps, against a half bank of 1.38 ps), so D / 4 = 22.75 rounds to 23; "
-                       "the fine line's DNL (design review D7) is to be cut below one step",
+                       "2.19 ps, against a half bank of 1.38 ps), so D / 4 = 22.75 rounds to 23. "
+                       "That table is the line before its resize (design review D7, E2); on the "
+                       "resized line's table the same checks pass (cal_every_phase_resized)",
 }

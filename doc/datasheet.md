@@ -272,10 +272,16 @@ Sign-off run on commit ddee22e (no corner).
   after the reset's release) and tracks from there.
 - The cocotb bench around the model (line tables typed in from the line bench of the run on
   commit 7b8029d, with the calibration banks' weights from the line bench's development runs, in
-  `tests/cases/line_tables/`): 11 cases, 10 pass. cal_every_phase misses at 750 MHz: F_cal 23
-  against the table's 22.47 at every phase of the limit cycle, within dll_cal's bound of 3/4
-  but not ±0.5 (the table's fine steps at the two crossings, 3.31 and 2.19 ps, against a half
-  bank of 1.38 ps; design review B1, D7). Passing: lock from reset at 600 MHz (547 updates,
+  `tests/cases/line_tables/`; and `tt_resized.json`, the tt table of the resized fine line from
+  the line bench's development run on the tree of commit f947ebe, schematic, 800 MHz): 13 cases,
+  12 pass (logic bench, development run on that tree with the new case: failures = 1, the
+  listed miss). cal_every_phase misses at 750 MHz on the old tt table: F_cal 23 against the
+  table's 22.47 at every phase of the limit cycle, within dll_cal's bound of 3/4 but not ±0.5
+  (the table's fine steps at the two crossings, 3.31 and 2.19 ps, against a half bank of
+  1.38 ps; design review B1, D7). cal_every_phase_resized, the same checks on the resized line's
+  table, passes: F_cal 21 at every phase at 800 MHz (table 20.62, coarse 16 and 17) and at
+  750 MHz (table 20.65, coarse 19 and 20), each from crossings |q0 - q1| / 4 = 20.5 rounded up,
+  0.35 to 0.38 from the table's value (0.12 to 0.15 inside ±0.5). Passing: lock from reset at 600 MHz (547 updates,
   F_cal 18) and 800 MHz (729 updates, F_cal 20), trim_fail with a fine line shorter than a
   coarse step (398 updates), the supply ramp at ss (−20.9 / 41.6 ps, latency 3), slews from 30
   steps off at K = 1 and 4 with lock low until the crossing, override walks with the kind of
