@@ -99,8 +99,8 @@ def deck(edges, levels, probes, stage0, step_div=STEP_DIV):
            f"Vclk src 0 PWL({linebench.clock_pwl(edges, vdd, t_end)})",
            "Rsrc src pad 50",
            f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-           f"{taps} {sels} {level1} {' '.join(GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path",
-           f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load"]
+           f"{taps} {sels} {level1} {' '.join(GATES)} ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss dll_path",
+           f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} pr1 pr2 pr3 pr4 vpwr vss code_reg_load"]
     out += linebench.bench_models(vdd)
     r = linebench.RELEASE
     out.append(f"Vrel rel 0 PWL(0 {vdd:g} {r:.6e} {vdd:g} {r + 30e-12:.6e} 0)")

@@ -357,10 +357,10 @@ def run_deck(title, edges, header=None, step=None):
     # captures load
     level1 = spicerun.bus("b1_", NCOARSE // 2)
     lines.append(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log "
-                 f"{taps} {sels} {level1} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 vpwr vss dll_path")
+                 f"{taps} {sels} {level1} {' '.join(FINE_GATES)} ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss dll_path")
     fd = " ".join(f"fb{b}_d" for b in LOAD_BANKS)
     fb = " ".join(f"fb{b}" for b in LOAD_BANKS)
-    lines.append(f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} vpwr vss code_reg_load")
+    lines.append(f"Xcr {level1} ck1 ck2 ck3 ck4 {fd} {fb} pr1 pr2 pr3 pr4 vpwr vss code_reg_load")
     # bench digital: bridges at vdd/2, flops and gates of 1 ps
     lines += bench_models(vdd)
     lines.append(f"Vrel rel 0 PWL(0 {vdd:g} {RELEASE:.6e} {vdd:g} {RELEASE + 30e-12:.6e} 0)")

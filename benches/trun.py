@@ -11,10 +11,16 @@ edge after the reset's release, its two-flop synchroniser) already decides on th
 Start: the transient starts from zero (uic). rst_n is high for the first RESET_BLIP, so that Icarus
 sees an input event at once (d_cosim holds the logic's outputs at 0 until the first one) and the
 logic's asynchronous reset puts its reset code on the code lines within about 0.2 ns; code_reg
-follows them while rst_n is low; rst_n is released at RESET_RELEASE, and the reference clock starts
-then (its first rising edge a quarter period later), as a clock that reaches a core held in reset:
-the line settles from zero within its first few periods, long before the first slot (the third
-clk_log edge after the release).
+follows them while rst_n is low. The reference clock starts at CLOCK_START (its first rising edge a
+quarter period later) and reaches a core held in reset: rst_n is released RESET_PERIODS periods
+later, before the divider's first clk_log edge (4 to 5.5 periods after the clock's start), so
+the logic's timeline from the release is the one it would have with the clock starting there.
+Under the reset code_reg writes each fine node's cells and refreshes the fine line's plates in
+every period (code_reg's header): the banks that a start from zero leaves off with their plates
+where a bank opened while its node was high sits (the failure note "Fine line: an off bank's
+bottom plate keeps the charge it had when its switch opened") reach the level that the line's
+tables measure before the release. The line settles from zero within its first few periods,
+long before the first slot (the third clk_log edge after the release).
 From the first far-leaf edge that a reference edge launched, the run counts far-leaf phases (high
 and low) shorter than 0.40 T (design review D9: a row of the project's own, 0).
 
@@ -55,9 +61,16 @@ import spicerun
 
 RISE = 60e-12            # source edge, as the line benches
 RESET_BLIP = 10e-12      # rst_n high at the start: the logic's first input event
-RESET_RELEASE = 1.0e-9   # rst_n high, and the reference clock's start: the logic's reset code
-                         # stands on code_reg's inputs from about 0.2 ns and code_reg's reset
-                         # devices (0.42 um) write it well before
+CLOCK_START = 1.0e-9     # the reference clock's start: the logic's reset code stands on
+                         # code_reg's inputs from about 0.2 ns and code_reg's reset devices write
+                         # it well before
+RESET_PERIODS = 3.5      # reference periods from the clock's start to rst_n's rise: the
+                         # plates are refreshed on the edges that reach the fine line under the
+                         # reset (a 0.5 um refresh device takes 60-75 % of a start-up offset a
+                         # pulse: fine line's header); with 2.5 periods (two pulses) the first
+                         # update's refresh still moved the preset's skew by 0.17 ps at tt. The
+                         # first clk_log edge comes 4.1 / 5.2 / 5.4 periods after the clock's
+                         # start at ff / tt / ss (development runs), after the release
 SHORT_PHASE = 0.40       # a far-leaf phase shorter than this share of T counts as short
 START_SKIP = 8           # periods left out of the power average (the line settling from zero)
 FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's first slot: the
@@ -67,6 +80,11 @@ FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's
 MAX_FLIP_ERA = 3        # the first code at or past the detector's flip is at most the preset + 3
                         # (the preset is two steps short of the table's lock code, rounded)
 FLIP_BAND = 0.3e-12      # eras this close to the detector's flip point may be answered either way
+
+
+def release_time(period):
+    """rst_n's rise: RESET_PERIODS reference periods after the clock's start."""
+    return CLOCK_START + RESET_PERIODS * period
 
 
 def run_cycles(n, lat):
@@ -86,19 +104,20 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
                    [f"dc{i}" for i in range(63, -1, -1)])
     ana = " ".join(["upd_in", "fch_in", "fcq_in"] + [f"fc{i}_in" for i in range(5, -1, -1)] +
                    [f"csel{i}_in" for i in range(63, -1, -1)])
-    t_end = RESET_RELEASE + (cycles + 0.5) * period
+    t_end = CLOCK_START + (cycles + 0.5) * period
+    t_rel = release_time(period)
     step = period / 200
     sim_args = f'"{vvp}"' + (' "+vcd"' if vcd else "")
     lines = [spicerun.preamble("deskew loop, transistor run: the core with the RTL in d_cosim",
                                ["spice/dll_core.spice"])]
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    # the reference from the reset's release: first rising edge T/4 after it, 50 ohm, 60 ps edges
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {RESET_RELEASE + period / 4:.6e} {RISE:.3e} {RISE:.3e} "
+    # the reference from the clock's start: first rising edge T/4 after it, 50 ohm, 60 ps edges
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {CLOCK_START + period / 4:.6e} {RISE:.3e} {RISE:.3e} "
                  f"{period / 2 - RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     lines.append(f"Vrst rstn 0 PWL(0 {{vdd}} {RESET_BLIP:.3e} {{vdd}} {2 * RESET_BLIP:.3e} 0 "
-                 f"{RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {{vdd}})")
+                 f"{t_rel:.6e} 0 {t_rel + 50e-12:.6e} {{vdd}})")
     # bridges at vdd/2 with no unknown band (tb/dll_cosim.sv's header)
     lines.append("aadc [clk_log rstn dec] [dclk drst ddec] adcb")
     lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
@@ -303,7 +322,7 @@ def analyse(sig, period, delta, expect_preset, step, d_min, hyst=0.0):
     t, rx = sig["t"], sig["rx"]
     leaf = sig["leaf"][sig["leaf"] > rx[0] + d_min]
     n = count_n(rx, leaf, period)
-    i0 = first_slot_index(sig["clk"], RESET_RELEASE)
+    i0 = first_slot_index(sig["clk"], release_time(period))
     rec = slot_record(t, sig["clk"], sig["upd"], sig["dec"], sig["codes"], i0)
     preset = int(sig["codes"][np.searchsorted(t, sig["clk"][i0]) - 1])
     codes = [preset] + [f for _, _, f in rec]

@@ -317,6 +317,19 @@ plan's figure named in it.
        with 9; 10 gave 63.0 ps, past the 60 ps row.
      - Icarus bench: track L4 +2 and -2 within +-5 steps; the gear's exact sequences; the model
        bench's supply step at ss (rows supply_step_*).
+   * - B3
+     - An off fine bank's bottom plate floats and keeps the charge it had when its switch
+       opened: a bank opened while its node is high (at power-up, or by a reset that meets a
+       still clock) sits 0.4 V lower for microseconds and its code reads 0.8 ps late at tt,
+       0.4 ps at ff (two 16-unit banks). The transistor run's start does exactly that; the
+       line's tables, written with each node low, never see it (row model_agreement at ff).
+     - degrades model_agreement; the delay of a code depends on its history
+     - a plate refresh device on each bank of 8 units and more, pulsed for ~150 ps inside its
+       node's low half on every write (every update) and, under the logic's reset, every
+       period; the transistor run holds the reset for 2.5 periods of a running clock.
+     - loop bench (model_agreement at every corner, its transistor run from a start at zero);
+       line bench (the refresh devices' load in the boundary steps and the span); code_reg's
+       cell bench (the write window with the refresh cells on wc).
 
 
 Review of the logic-and-model work and of the revised plan
@@ -364,9 +377,13 @@ architecture.
      - each cell's clock gated by the update window, at most one edge per update (F5). Built:
        only the selected pair's capture and the four fine-node cells see the reference clock;
        every select and bank cell sees one write pulse per update, and code_reg no longer loads
-       the taps.
+       the taps. At ss the request reached the pair captures too late and a pair took it again
+       on its next edge (the fine cells written twice): the token now drops the request itself
+       (failure note "code_reg: at ss a pair took the request again on its next edge").
      - row power from the loop bench's transistor run at tt: 9.67 mW = 7.91 core + 1.76 logic
-       against 10 (sign-off run on commit ddee22e).
+       against 10 (sign-off run on commit ddee22e); code_reg's cell bench (``make cellbench``,
+       development runs): one token a write at every corner, the token clear of node 1's next
+       clock edge by 205 ps at ss.
    * - E4
      - Lock and static skew came from less than half a dither period: one crossing counted as
        lock, static skew the mean of the first overshoot (tt: 4.42 ps where the decision flips

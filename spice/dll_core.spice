@@ -4,8 +4,9 @@
 *           tree, fine line, spine with the four 100 fF core clock-pin loads, the
 *           reference and feedback feeders, and the divider. Its code inputs are
 *           the tree's selects and the fine bank gates, fbh and fbq (the
-*           calibration's half- and quarter-unit banks) among them; code_reg
-*           drives them in dll_core, the bench in the line bench.
+*           calibration's half- and quarter-unit banks) among them, and the fine
+*           line's plate refresh pulses pr1..pr4; code_reg drives them in dll_core,
+*           the bench (through code_reg_load) in the line bench.
 * dll_core  dll_path + code_reg + detector + retimer, and the kit buffers that
 *           drive the code lines from the logic (fch_in and fcq_in: the
 *           calibration's sub-unit banks; the logic itself is RTL, run in
@@ -24,7 +25,7 @@
 + sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 b1_0 b1_1 b1_2
 + b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18 b1_19
 + b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 fb0 fb1 fb2 fb3 fb4 fb5a
-+ fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss
++ fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss
 Xrx pad rx_out vpwr vss rx
 Xcl rx_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
@@ -41,7 +42,7 @@ Xtt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 ta
 + b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18
 + b1_19 b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 tree_out vpwr vss
 + tap_tree
-Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vpwr vss fine_line
+Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss fine_line
 Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine
 * core clock-pin loads: 100 fF each (specification), as kit MIM caps 7.07 x 7.07 um
 * (2 fF/um2 at typical; they move with the cap corner like the rest of the MIM)
@@ -151,7 +152,7 @@ Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log 
 + sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6
 + b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14 b1_15 b1_16 b1_17 b1_18 b1_19 b1_20 b1_21 b1_22
 + b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30 b1_31 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1
-+ ck2 ck3 ck4 vpwr vss dll_path
++ ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss dll_path
 Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13
 + csel14 csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26
 + csel27 csel28 csel29 csel30 csel31 csel32 csel33 csel34 csel35 csel36 csel37 csel38 csel39
@@ -163,7 +164,7 @@ Xcr csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 cs
 + sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28
 + sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44
 + sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60
-+ sel61 sel62 sel63 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vpwr vss code_reg
++ sel61 sel62 sel63 fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss code_reg
 Xpd ref_pd fb_pd pd_out vpwr vss pd
 Xrt pd_out clk_log dec vpwr vss retimer
 .ends dll_core

@@ -29,6 +29,17 @@
 * Bank cell: node -- MIM (capm top plate, on the node) -- x -- nfet_01v8_lvt switch -- vss.
 *   With the switch on the MIM is a full load (x held at vss, no threshold loss as with a pass gate
 *   on the node side); with it off the node sees the MIM in series with the small load on x.
+* Plate refresh (pr1..pr4, from code_reg's fine-node cells): an off bank's plate x floats and
+*   keeps the charge it had when its switch opened. Opened while its node is low, x swings about
+*   -0.1 .. +1.65 V with the node and stays there; opened while the node is high (at power-up, or
+*   under a reset that meets a still clock), x starts 1.7 V lower, is pumped up on each fall until
+*   the switch's channel conducts, and sits near -0.45 .. +1.2 V for microseconds, where the
+*   bank's off load reads 0.8 ps more at tt (0.4 ps at ff) for two 16-unit banks (development
+*   deck, fine line alone, 40 periods). A refresh device beside each switch of 8 units and more
+*   grounds x for a pulse of about 150 ps inside the node's low half on every write and, under
+*   the logic's reset, every period: each off plate then sits at the level of a bank opened
+*   while its node is low, whatever its history (the failure note "Fine line: an off bank's
+*   bottom plate keeps the charge it had when its switch opened").
 * Unit: cap_mim_m3_1 1.5 x 1.5 um: 2.0 fF/um2 * (1.5+0.15)^2 = 5.45 fF tt; 4.30 fF cap low (-21 %),
 *   6.79 fF cap high (+25 %) (parameters_cap_{low,high}: ca and dw). Chosen against 2 x 2 um
 *   (9.25 fF) to keep the drivers, and so power, 40 % smaller for the same 3 ps step.
@@ -89,14 +100,19 @@
 *   at 15 0.49 / 0.24, 0.54 / 0.27, 0.44 / 0.26; CPU 406 / 415 / 413 s (line and model). (On
 *   commit b6f6a3c the same bench read the ff banks at 15 as 0.38 / 0.14: it weighs them against
 *   the first edge after a coarse move, which read 0.12 ps long in that run.)
+*   With the plate refresh devices (the same bench, development run with --corner tt,ss,ff on
+*   the tree of commit 1a0eec1 with the refresh added), tt / ss / ff: fine_boundary_dnl 0.15 /
+*   0.14 / 0.11 LSB (b4 +0.15 / +0.14 / -0.11, b5 +0.02 / +0.01 / +0.06), fine_other_dnl 0.18 /
+*   0.25 / 0.12; fine_span 3.04 / 3.48 / 2.25 coarse steps; carry_step_min..max 0.44..0.89 /
+*   0.98..1.34 / 0.78..1.18 fine steps; D_min 1.376 / 1.912 / 1.033 ns; CPU 175 / 182 / 202 s.
 *   Against the old netlist (commit 660acb8's) in the same deck at tt (code_reg of commit 6b8cd0c
 *   in both): 31 -> 32 +1.74 LSB, 15 -> 16 +1.08, 47 -> 48 +1.16, D_min 1.334 ns against 1.379 on
 *   commit b6f6a3c. D_min is 45 ps longer: the fine line at fine 0 takes 322 ps against 255 (the
 *   input stage, R4 loaded like a restorer), the tree 634 ps against 660 (I0's 7 fF in place of
 *   D1's 18 fF), the spine 423 against 418 (R4's edge into its root).
-* MOSFETs: 10 path inverters + 4 ck inverters + 2 dummy gates + 9 switches = 39.
+* MOSFETs: 10 path inverters + 4 ck inverters + 2 dummy gates + 9 switches + 4 plate refresh = 43.
 
-.subckt fine_line in out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 vdd vss
+.subckt fine_line in out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vdd vss
 
 * ---- input stage: I0 then R0, so that D1 takes a restorer's edge like D2..D4 ----
 * I0: 1.5/3.3 um, ~7 fF on the tree's root NAND2 (D1's 18 fF was its load before: the tree now
@@ -118,6 +134,12 @@ XD1n n1 r0 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.
 XCA1 n1 x5a sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5a x5a fb5a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp5a x5a vss {16*0.5e-15*sw_fox_cap}
+* plate refresh (code_reg's pr1, a ~150 ps pulse while n1 is low on every write and every reset
+* period): grounds an off bank's plate x at the level the bank has when it opens while its
+* node is low. 0.5 um lvt, 1/16 of the switch (x's load grows as it would with 0.53 um a unit:
+* +0.1 ps a 16-unit bank at tt); ~1.5 kohm into the bank's ~100 fF: 60-75 % of a start-up
+* offset per pulse (development deck, tt / ff)
+XQ5a x5a pr1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw1 n1 vss {3e-15*sw_fox_cap}
 * R1..R4: 3.5/7.7 um restorers, ~15 fF on the node, each drives one D-sized gate (~19 fF) with a
 * sharp edge (3.0/6.6 and 4.0/8.8 um read the same span per stage delay at ss)
@@ -133,6 +155,7 @@ XD2n n2 r1 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.
 XCA2 n2 x5b sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5b x5b fb5b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp5b x5b vss {16*0.5e-15*sw_fox_cap}
+XQ5b x5b pr2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw2 n2 vss {3e-15*sw_fox_cap}
 XR2p r2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 XR2n r2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -145,6 +168,7 @@ XD3n n3 r2 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.
 XCA3 n3 x4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS4 x4 fb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp4 x4 vss {16*0.5e-15*sw_fox_cap}
+XQ4 x4 pr3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw3 n3 vss {3e-15*sw_fox_cap}
 XR3p r3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 XR3n r3 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -157,6 +181,9 @@ XD4n n4 r3 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.
 XCA3b n4 x3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
 XS3 x3 fb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbp3 x3 vss {8*0.5e-15*sw_fox_cap}
+* plate refresh as on nodes 1..3, at the kit's least width (1/9.5 of the switch); the banks below
+* have none: their plates' start-up offset weighs under 0.1 ps (4 units and less)
+XQ3 x3 pr4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCA2b n4 x2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
 XS2 x2 fb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cbp2 x2 vss {4*0.5e-15*sw_fox_cap}

@@ -52,7 +52,7 @@ def pair_cells(req):
 
 def node_cells(tk):
     """The four fine-node cells, each taking the token tk on its own node's clock."""
-    return '\n'.join(f'Xn{k} ck{k} {tk} wc{k} vdd vss cr_node' for k in range(1, 5))
+    return '\n'.join(f'Xn{k} ck{k} {tk} wc{k} pr{k} vdd vss cr_node' for k in range(1, 5))
 
 
 def gate_drivers(src):
@@ -73,6 +73,13 @@ def token_line():
 * ~40 ps and restored in ~0.4 ns, long before the next edge reaches node 1.
 XTP tl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Ctl tl vss {40e-15*sw_fox_cap}
+* under the logic's reset the line is held low too (a 1.5 um nfet as a pair's), so tk is high and
+* every node's bank cells are written, and its plates refreshed, in every period while the reset
+* lasts; the pull-up's current then flows for the whole reset (~0.4 mA). The reset's release
+* lets tl rise at any time: a node whose clock rises as tk falls may take a part of a write
+* pulse on that edge, which writes the code its cells already hold (the reset code) and refreshes
+* its plates for a part of a pulse, inside the node's low half
+XTR tl rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * tk drives the done latch and the four nodes' transmission gates
 Xtk tl tk vdd vss cr_inv1''')
     return '\n'.join(out)
@@ -81,21 +88,27 @@ Xtk tl tk vdd vss cr_inv1''')
 body = []
 body.append(wrap('.subckt code_reg ' + ports('csel', N) + ' fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn '
                  + ports('b1_', P) + ' ck1 ck2 ck3 ck4 ' + ports('sel', N)
-                 + ' fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq vdd vss'))
+                 + ' fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vdd vss'))
 body.append('''
-* ---- request: req = upd AND NOT done. done (a NOR2 set/reset latch) is set by the token, tk,
-* the first time a pair writes, and cleared while upd is low; so the request lasts from upd's
-* rise until the first capture has pulled the token line, and only one reference edge
-* takes it (the acknowledgement reaches every pair capture 0.3-0.6 ns after the write starts,
-* long before the next edge at that pair).
+* ---- request: req = upd AND NOT done AND NOT tk. done (a NOR2 set/reset latch) is set by the
+* token, tk, the first time a pair writes, and cleared while upd is low; so the request lasts
+* from upd's rise until the first capture has pulled the token line, and only one reference edge
+* takes it. The token drops the request itself, and done holds it down once the token has gone:
+* the request must be gone from the pair captures before the next edge reaches the pair that
+* wrote, or, after a coarse move, the pair that holds the new select (its first edge comes about
+* one period after the write). With req = upd AND NOT done, a clkbuf_8 on the line and the
+* done latch in the path, the request reached the pair captures about 1.1 ns after the write
+* started at ss, the new pair took it again on its first edge and the fine cells were written
+* a second time (cell bench, development runs at ss, 800 MHz)
 Xui upd updb vdd vss cr_inv
 Xd1 updb doneb done vdd vss cr_nor2
 Xd2 tk done doneb vdd vss cr_nor2
-Xrq updb done req0 vdd vss cr_nor2 wn=0.42 wp=1.68
+Xrq updb done tk req0 vdd vss cr_nor3 wn=0.42 wp=1.68
 * the request line runs along the register to 32 pair captures (each a transmission gate's
 * diffusion and, through it, a capture node: ~2 fF), ~400 um of met1 (0.1 fF/um: 40 fF):
-* clkbuf_8 gives it a sharp edge, so that a pair's capture aperture stays a few ps wide
-Xrb req0 vss vss vdd vdd req sky130_fd_sc_hd__clkbuf_8
+* clkbuf_16 gives it a sharp edge, so that a pair's capture aperture stays a few ps wide, and
+* drops it within about 0.1 ns of req0 at ss (clkbuf_8: 0.26 ns)
+Xrb req0 vss vss vdd vdd req sky130_fd_sc_hd__clkbuf_16
 Creq req vss {40e-15*sw_fox_cap}
 * ---- reset: under rstn low every cell is written continuously from its code line (the logic
 * presents its reset code there), so code_reg holds the reset code from the first reference
@@ -130,7 +143,7 @@ body.append('''* bank gate drivers (from q, through a minimum inverter): the 16-
 # code_reg_load: what code_reg presents to the line, for benches that do not exercise it
 body.append(wrap('.subckt code_reg_load ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 '
                  + ' '.join(f'fd{n}' for n, _, _, _ in DRIVERS) + ' '
-                 + ' '.join(fb for _, _, fb, _ in DRIVERS) + ' vdd vss'))
+                 + ' '.join(fb for _, _, fb, _ in DRIVERS) + ' pr1 pr2 pr3 pr4 vdd vss'))
 body.append('''* code_reg as a load on the line, for the benches that measure the line as it stands in
 * dll_core without exercising code_reg: the 32 pair captures on the tree's level-1 nodes and the
 * four fine-node cells on ck1..ck4, whole, with the request and the token held at 0 (nothing

@@ -209,25 +209,30 @@ The whole core on transistors with bench sources on code_reg's code, update and 
 800 MHz (benches/cellbench.py, schematic): from code_reg's reset at (21, 31), sixteen updates,
 four moves at four phases each (fine 31 to 32 with both calibration banks on, so all nine bank
 cells change, and back; coarse 21 to 22 and back, across a pair boundary). Development runs on
-the tree of commit eca7e1e (the cells as they stand, the resized fine line), 1,629 / 1,585 /
-1,652 CPU s:
+the tree that adds the fine line's plate refresh and has the token drop the request (the
+commit after 1a0eec1), 1,023 / 1,024 / 1,067 CPU s (the ss run with the request, done, the
+token line and two pairs' latches probed as well):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| shortest far-leaf phase (share of T; rows' limit 0.40, budget 0.42) | 0.465 | 0.438 | 0.448 |
+| shortest far-leaf phase (share of T; rows' limit 0.40, budget 0.42) | 0.465 | 0.443 | 0.448 |
 | far-leaf phases under 0.40 T | 0 | 0 | 0 |
-| rising edges a change took / farthest edge outside old..new (ps) | 1 / 0.17 | 1 / 0.34 | 1 / 0.46 |
+| rising edges a change took / farthest edge outside old..new (ps) | 1 / 0.18 | 1 / 0.39 | 1 / 0.47 |
 | new select's rise after the both-high window opens (ps) | 315 | 436 | 242 |
-| old select's fall before the window closes (ps) | 94 | −201 | 256 |
+| old select's fall before the window closes (ps) | 93 | −142 | 256 |
 | old select's fall after the new one's rise (ps) | 100 | 147 | 72 |
-| token's rise before node 1's clock / its fall before the next (ps) | 150 / 353 | 140 / −956 | 121 / 413 |
-| banks changed after their node fell / done before it rose (ps) | 258 / 189 | 349 / 13 | 196 / 317 |
+| token's rise before node 1's clock / its fall before the next (ps) | 99 / 328 | 181 / 205 | 120 / 393 |
+| banks changed after their node fell / done before it rose (ps) | 274 / 211 | 376 / 51 | 206 / 332 |
 
-At ss the old select falls after the lower tap (the phase stays above 0.42 T; code_reg's
-header), the token is still high at node 1's next clock rise, so the fine cells are written a
-second time with the same codes, and the last bank gate ends its swing 13 ps before its node
-rises (pending code_reg_ss_window, code_reg_ss_second_write). Power-up: the transistor run starts
-from code_reg's reset (loop bench).
+One token a write at every corner: at ss each pair's latch lets go of the request at least 99 ps
+before that pair's next edge. On the tree of commit eca7e1e the token was still high 956 ps
+after node 1's next clock rise at ss and the fine cells were written twice (failure note
+"code_reg: at ss a pair took the request again on its next edge"). At ss the old select falls
+142 ps after the lower tap (the phase stays above 0.42 T; code_reg's header; pending
+code_reg_ss_window). Power-up: the transistor run starts from code_reg's reset with the
+reference running for 3.5 periods, so that the fine line's plates are refreshed before the
+release (loop bench). A deck of code_reg alone at ss (development run) flips eight fine cells
+set against their code lines under the reset with no clock.
 
 ## Model (bench `model`, 600 MHz)
 
@@ -321,8 +326,8 @@ edge where we is high, a read latches rdata at the edge where re is high.
 | rx | inverter input stage, taper, kit clkbuf_16 (the leaf buffer, R1), 95 fF MIM replica load | 44 |
 | coarse_line | 64 inverter-pair cells, dummy end load | 260 |
 | tap_tree | one-hot NAND2 gating, 6-level symmetric NAND2 merge tree (R2, R5) | 886 |
-| fine_line | input stage, four MIM nodes in identical surroundings (one driver, restorer and clock-inverter size, a follower after node 4), 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks | 39 |
-| code_reg | one capture, one edge (architecture section 5): 32 pair captures on the tap tree's level-1 nodes, 64 select cells written make-before-break on one write, a wired-OR token line to four identical fine-node cells, nine bank cells; a reset from the logic; one write edge per update per cell | 1,915 |
+| fine_line | input stage, four MIM nodes in identical surroundings (one driver, restorer and clock-inverter size, a follower after node 4), 63 units of 1.5 × 1.5 µm on nfet_01v8_lvt switches, half- and quarter-unit calibration banks, a plate refresh device on each bank of 8 units and more | 43 |
+| code_reg | one capture, one edge (architecture section 5): 32 pair captures on the tap tree's level-1 nodes, 64 select cells written make-before-break on one write, a wired-OR token line to four identical fine-node cells, nine bank cells; each fine-node cell's plate refresh pulse; a reset from the logic; one write edge per update per cell | 2,006 |
 | spine | kit clkbuf_8 root and branches, clkbuf_16 leaves, met4 trunk, branches and stubs | 280 |
 | feed | clkbuf_8, 875 µm return-wire replica, clkbuf_2 (one subcircuit on both sides) | 26 |
 | pd | six-NAND balanced D flip-flop with dummies | 36 |

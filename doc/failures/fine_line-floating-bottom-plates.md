@@ -26,8 +26,37 @@ Cause: a design fault of the fine line: the bottom plate of an off bank has no d
 the delay of a code depends on the history of its banks (power-up, and the phase at which each
 switch last opened). The table deck writes every bank while its node is low and never sees it.
 
-Fix: open (pending row fine_bank_plate_level). Candidates: define the off plate's level (a weak
-long-channel device from x to ground, sized against the switch's own leakage and the MIM's
-coupling), or have code_reg switch every bank on under reset and open each on its first write,
-while its node is low, so that each plate starts at the level the table measures; either then
-re-measured on the line, loop and cell benches.
+Found next (development decks, fine line alone at tt and ff, 40 to 120 periods; and the whole
+core held at coarse 17, fine 23 at tt from three starts, 12 periods each):
+- the level depends only on the node's level when the switch last opened: a bank opened while
+  its node is low swings -0.09 .. +1.65 V (ff) and stays there; a bank off from a start at zero
+  swings the same; a bank opened while its node is high starts 1.7 V low, is pumped up by the
+  switch's channel on each fall and sits at -0.47 .. +1.22 V, recovering by 0.1 V in 100
+  periods. Its far-leaf delay is 0.8 ps longer at tt and 0.4 ps at ff (two 16-unit banks off);
+- the transistor run's start opens banks while their nodes are high: from zero (uic) the bank
+  drivers' inputs start low, so the 16-unit gates rise to 1.84 V before the reset's write pulls
+  them down with the nodes high (in is low before the clock starts); from an operating point the
+  cells sit half way (gates at 0.88 V) and the reset opens them the same way. A silicon power-up
+  can do the same (cells at random, a still clock under the reset).
+
+Cause: a design fault of the fine line: the bottom plate of an off bank has no defined level, so
+the delay of a code depends on the history of its banks (power-up, and whether each switch last
+opened with its node low). The table deck writes every bank while its node is low and never
+sees it.
+
+Fix: a plate refresh device (0.5 um lvt, 1/16 of the switch; 0.42 um on the 8-unit bank) from
+each plate of the banks of 8 units and more to ground, driven by a pulse of about 150 ps that
+code_reg's fine-node cell makes just after its write pulse starts, inside the node's low half
+(fine line's and code_reg's headers). Writes come at every update, and under the logic's reset
+code_reg holds the token line so that every node writes, and refreshes, in every period. The
+transistor run now holds the reset for 3.5 periods of a running clock (three refreshes or more)
+before the release (with 2.5 periods the first update's refresh still moved the preset's skew
+by 0.17 ps at tt). In the fine-line deck a pulse every eight periods took a plate opened with its
+node high to the node-low level within three pulses (60-75 % of the offset a pulse); the
+device adds 0.1 ps to a 16-unit bank's off load at tt.
+
+Measured after the fix (schematic, development runs, `signoff sim signoff/deskew.toml loop` and
+`line` on the tree that adds the refresh): model_agreement 1.23 % at ff (22.20 % on commit
+ddee22e), 3.62 % at ss (6.91 %); the preset read -4.12 ps at ff against -4.17 by the table (was
+-2.15 against -2.77); the line bench's bit-boundary steps 0.15 / 0.14 / 0.11 LSB and fine span
+3.04 / 3.48 / 2.25 coarse steps at tt / ss / ff.
