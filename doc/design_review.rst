@@ -327,9 +327,11 @@ plan's figure named in it.
      - a plate refresh device on each bank of 8 units and more, pulsed for ~150 ps inside its
        node's low half on every write (every update) and, under the logic's reset, every
        period; the transistor run holds the reset for 2.5 periods of a running clock.
-     - loop bench (model_agreement at every corner, its transistor run from a start at zero);
-       line bench (the refresh devices' load in the boundary steps and the span); code_reg's
-       cell bench (the write window with the refresh cells on wc).
+     - loop bench (model_agreement at every corner, its transistor run from a start at zero:
+       8.39 / 3.62 / 1.23 % at tt / ss / ff, ``.ci/run`` on commit 8b6d4d3, against 13.74 /
+       6.91 / 22.20 before); line bench (the refresh devices' load in the boundary steps, 0.15 /
+       0.14 / 0.09 LSB, and the span, 2.25 coarse steps at ff); code_reg's cell bench (the write
+       window with the refresh cells on wc: the banks done 51 ps before their node rises at ss).
 
 
 Review of the logic-and-model work and of the revised plan

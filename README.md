@@ -37,41 +37,41 @@ transistor table, the rest on transistors) or model (the sampled loop with table
 measures on transistors at the same corner, the RTL in the loop); none comes from an extracted
 layout. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off run: `signoff run -j 6 signoff/deskew.toml` on a clone of commit ddee22e (code_reg
-rebuilt: one capture, one edge, a reset, one write edge per update; the fine line resized with its
-four nodes in identical surroundings; the detector's two turns measured and modelled). Every bench
-ran to its end at every corner; its spec check failed only on rows of `signoff/pending`, once that
-list dropped the rows the run met (lock, static skew, power, the carry steps), and the three
-planted faults were caught. `.ci/run` on a clean clone of the commit that holds that list
-(dfea505): SIGNOFF OPEN, 49.2 minutes wall, 207 CPU-minutes by its benches' own counts, the three
-faults caught. Details, every corner, each bench's CPU seconds and the register
-map: `doc/datasheet.md`.
+Last sign-off: `.ci/run` on a clean clone of commit 8b6d4d3 (the tests, then `signoff run
+signoff/deskew.toml` whole; code_reg with one capture, one edge, a reset and one write edge per
+update; the fine line resized with its four nodes in identical surroundings and its plates
+refreshed on every write): SIGNOFF OPEN (exit 0), 27.4 minutes wall, 116 CPU-minutes by its
+benches' own counts; every bench ran to its end at every corner, its spec check failed only on
+rows of `signoff/pending`, and the three planted faults were caught. Details, every corner, each
+bench's CPU seconds and the register map: `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.47 / 5.47 | 3.13 / 3.13 | schematic, line bench (ddee22e) | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.05 / 3.05 | 3.49 / 3.50 | 2.26 / 2.26 | schematic, line bench (ddee22e) | met |
-| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.37 | 0.92 | 0.63 | schematic, line bench; F_cal by the RTL on the model (ddee22e) | met |
-| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 1.96 | 1.29 | 1.05 | as above | met |
-| fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.15 | 0.15 | 0.08 | schematic, line bench (ddee22e) | met (every other step within 0.17 / 0.30 / 0.15) |
-| lock from the preset (reference cycles) | ≤ 64 | 41 | 41 | 32 | settling run: behavioural line, the rest on transistors (ddee22e) | met |
-| static skew where the decision flips (ps) | ±40 | 0.78 | 2.07 | 0.43 | schematic, the loop bench's transistor run (ddee22e) | met |
-| model against the transistor run (% of the preset's offset) | ≤ 20 | 13.74 | 6.91 | 22.20 | model and schematic (ddee22e) | unmet at ff (pending: an off fine bank's bottom plate floats) |
-| power at 800 MHz, core + logic (mW) | ≤ 10 | 9.67 = 7.91 + 1.76 | – | – | schematic transistor run; logic by OpenSTA on its activity (ddee22e) | met |
-| far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (ddee22e) | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 7.05 | 9.10 | 8.65 | model (ddee22e) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −21.3 / 49.0, 0 | – | model (ddee22e) | met |
-| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (ddee22e) | unmet (F_cal within 3/4, not ±0.5, at one case, on the old line's typed-in tables) |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (ddee22e) | met |
+| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.47 / 5.47 | 3.13 / 3.13 | schematic, line bench (8b6d4d3) | met |
+| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.04 / 3.04 | 3.48 / 3.48 | 2.25 / 2.25 | schematic, line bench (8b6d4d3) | met |
+| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.44 | 0.98 | 0.78 | schematic, line bench; F_cal by the RTL on the model (8b6d4d3) | met |
+| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 0.89 | 1.34 | 1.18 | as above | met |
+| fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.15 | 0.14 | 0.09 | schematic, line bench (8b6d4d3) | met (every other step within 0.18 / 0.25 / 0.11) |
+| lock from the preset (reference cycles) | ≤ 64 | 41 | 41 | 40 | settling run: behavioural line, the rest on transistors (8b6d4d3) | met |
+| static skew where the decision flips (ps) | ±40 | 0.63 | 2.11 | 0.13 | schematic, the loop bench's transistor run (8b6d4d3) | met |
+| model against the transistor run (% of the preset's offset) | ≤ 20 | 8.39 | 3.62 | 1.23 | model and schematic (8b6d4d3) | met (22.20 at ff on ddee22e, before the plate refresh) |
+| power at 800 MHz, core + logic (mW) | ≤ 10 | 9.71 = 7.95 + 1.76 | – | – | schematic transistor run; logic by OpenSTA on its activity (8b6d4d3) | met |
+| far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (8b6d4d3) | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 7.06 | 9.10 | 8.63 | model (8b6d4d3) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −20.3 / 50.1, 0 | – | model (8b6d4d3) | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (8b6d4d3) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (8b6d4d3) | met |
 | every other row | | | | | | not built yet, pending |
 
 code_reg (architecture section 5): each update is captured once, by the selected tap pair's
-level-1 tree node, and its write pulse reaches the four fine nodes on a token line; the select
-cells make and break a one-tap move on one write; under the logic's reset code_reg follows its
-code lines. Its cell bench (`make cellbench`, development runs on the tree of commit eca7e1e,
-schematic) shows every change on one rising edge and a shortest far-leaf phase of 0.465 / 0.438 /
-0.448 T at tt / ss / ff; at ss the old select clears 201 ps after the both-high window and the
-fine cells are written twice with the same codes (pending). The detector turns about 0.5 ps
+level-1 tree node, and its write pulse reaches the four fine nodes on a token line, which also
+drops the request; the select cells make and break a one-tap move on one write; under the
+logic's reset code_reg follows its code lines. Each fine-node cell also pulses the fine line's
+plate refresh devices inside its node's low half, so that an off bank's plate sits where the
+line's tables measure it whatever its history (design review B3). Its cell bench (`make
+cellbench`, development runs on the tree of commit 8b6d4d3, schematic) shows every change on one
+rising edge, one token a write, and a shortest far-leaf phase of 0.465 / 0.443 / 0.448 T at
+tt / ss / ff; at ss the old select clears 142 ps after the both-high window (pending). The detector turns about 0.5 ps
 later going late than going early (pd's input load follows its state): the delta deck sweeps
 both ways and the model's detector keeps its last answer between the two turns
 (doc/failures/loop-latency-near-flip.md).

@@ -8,50 +8,49 @@ loop's settling run has a behavioural line (its Verilog delays fitted to the ben
 transistor table) and says so. None comes from an extracted layout: the fine line is not drawn
 yet.
 
-Runs: "sign-off run" is `signoff run -j 6 signoff/deskew.toml` on a clone of commit ddee22e (8
-cores, with the shared lock beside it); the `.ci/run` on a clean clone of the commit after it,
-dfea505 (CI=true, empty HOME), runs the same benches on the same circuits and benches, and its
-time and verdict are given under "Sign-off time". Other runs are named as `signoff sim CONFIG
-BENCH --corner C` with the tree they ran on.
+Runs: "the `.ci/run`" is `.ci/run` on a clean clone of commit 8b6d4d3 (CI=true, empty HOME, 8
+cores, the shared lock beside it): the tests and `signoff run signoff/deskew.toml`, whole; its
+time and verdict are given under "Sign-off time". "Sign-off run" is `signoff run -j 6
+signoff/deskew.toml` on a clone of commit ddee22e, cited where a figure comes from before the
+fine line's plate refresh. Other runs are named as `signoff sim CONFIG BENCH --corner C` with the
+tree they ran on.
 
 Corners (the specification's): tt 1.80 V 27 °C; ss 1.71 V 125 °C, resistors and MIM high;
 ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
-`.ci/run` on a clean clone of commit dfea505 (CI=true, empty HOME, 8 cores; the sign-off run on
-commit ddee22e finished its last fault beside it in its first minutes) took 49.2 minutes wall
-(2,950 s): the tests, then the benches side by side for 37.0 minutes (led by the loop bench at
-ff), then the three faults one after the other for 11.2 minutes. Its benches' own CPU seconds
-add up to 207 CPU-minutes (the tests, pip and signoff's own work not counted). Within
-architecture section 8's 330 CPU-minutes and 75 minutes wall; the goal is 220 CPU-minutes. It
-ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list, and all three faults
-were caught (fine_span 0.57 to 0.89 coarse steps against 1.25; supply_step_lock 11 drops
-against 0; reset_unknowns 3 against 0). Its figures equal the sign-off run's on commit ddee22e,
-which this datasheet cites (the commits between change documents and the pending list only).
+`.ci/run` on a clean clone of commit 8b6d4d3 (CI=true, empty HOME, 8 cores, nothing else
+running) took 27.4 minutes wall (03:53:20 to 04:20:45): the tests, then the benches side by side
+for 20.8 minutes (1,246 s, led by the loop bench), then the three faults one after the other for
+6.3 minutes (376 s). Its benches' own CPU seconds add up to 116 CPU-minutes (6,938 s; the tests,
+pip and signoff's own work not counted): within architecture section 8's 330 CPU-minutes and 75
+minutes wall, and within its goal of 220 CPU-minutes. It ended SIGNOFF OPEN (exit 0): every row
+that failed is on the pending list, and all three faults were caught (fine_span 0.57 to 0.89
+coarse steps against 1.25; supply_step_lock 13 drops against 0; reset_unknowns 3 against 0).
+The figures in the sections below are that run's.
 
 CPU seconds of each bench a corner (that `.ci/run`; each ngspice process one thread, several
-benches and their processes side by side on 8 cores, which raises each one's CPU seconds by
-about 20 to 40 % over a lone run), against architecture section 8's budgets:
+benches and their processes side by side on 8 cores), against architecture section 8's budgets:
 
 | bench | budget (CPU min a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| line (one ngspice process, then the model's calibration) | 8 (480 s) | 395 | 412 | 408 |
-| loop (table and delta, settling run, transistor run, agreement; power at tt) | 32 (1,920 s) | 2,507 | 2,505 | 2,628 |
-| model (table and delta at 600 MHz, at ss also a table at 1.80 V; model) | 7, ss 12 | 480 | 797 | 530 |
-| logic (Icarus bench and cocotb bench, no corner) | 15 with the flow | 29 | – | – |
-| fault fine_banks_without_multiplier (line bench) | 3 a corner | 325 | 336 | 343 |
-| fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 710 | – |
-| fault lock_flags_without_reset (logic bench) | 1 | 24 | – | – |
+| line (one ngspice process, then the model's calibration) | 8 (480 s) | 228 | 241 | 227 |
+| loop (table and delta, settling run, transistor run, agreement; power at tt) | 32 (1,920 s) | 1,369 | 1,364 | 1,442 |
+| model (table and delta at 600 MHz, at ss also a table at 1.80 V; model) | 7, ss 12 | 292 | 544 | 332 |
+| logic (Icarus bench and cocotb bench, no corner) | 15 with the flow | 15 | – | – |
+| fault fine_banks_without_multiplier (line bench) | 3 a corner | 165 | 186 | 208 |
+| fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 317 | – |
+| fault lock_flags_without_reset (logic bench) | 1 | 8 | – | – |
 
-Over budget (pending bench_cpu_budget): the loop bench by 10 to 12 minutes a corner (its
-transistor run of 69 to 70 cycles on the whole core with code_reg's 1,915 MOSFETs, 1,429 to
-1,568 CPU s in the sign-off run on commit ddee22e against 20 minutes; its settling run's two
-dither periods, `doc/failures/settling-run-dither-period.md`; its delta deck now sweeps both
-ways, about 100 s); the model bench by 1 to 2 minutes (its table at 600 MHz and its two-way
-delta deck); the line fault at 3 corners (it waits for bench `fine` on the drawn line). Earlier
-sign-off runs: commit 0d9acb4, 52.1 minutes and 224.8 CPU-minutes; commit 7371af9, 111.3
-minutes and 405 CPU-minutes.
+Over budget (pending bench_cpu_budget): the line fault at ss and ff by 6 and 28 s (it waits for
+bench `fine` on the drawn line). The loop bench's parts at tt: table and delta 246 s, settling
+run 207 s, transistor run 912 s (70 cycles, the whole core with code_reg's 2,006 MOSFETs). The
+`.ci/run` on commit dfea505, on this machine before its restart, counted 2,505 to 2,628 CPU s
+for the loop bench and 207 CPU-minutes in all for the same benches on nearly the same circuits:
+the CPU seconds that a bench prints follow the machine it runs on. Earlier sign-off runs:
+commit ddee22e, 2,279 to 2,424 s for the loop bench; commit 0d9acb4, 52.1 minutes and 224.8
+CPU-minutes; commit 7371af9, 111.3 minutes and 405 CPU-minutes.
 
 What took the time down (design review D8, E7, F4): one period a code at the fine line's
 bit-boundary codes in every table (the line bench 1,475 → 448 s at tt, the loop's table 829 →
@@ -63,26 +62,28 @@ of the device count.
 
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
-Sign-off run on commit ddee22e (code_reg rebuilt; the fine line resized with its four nodes in
-identical surroundings; the selects that the run sets driven through code_reg's own select output
-inverter), all three corners, schematic:
+`.ci/run` on commit 8b6d4d3 (the fine line resized with its four nodes in identical
+surroundings, with its plate refresh devices; the selects that the run sets driven through
+code_reg's own select output inverter), all three corners, schematic:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| line range at 800 / 600 MHz (ns), row line_range | ≥ 2.1 | 4.088 / 4.088 | 5.467 / 5.468 | 3.131 / 3.131 |
-| fine span over the largest coarse step, 800 / 600 MHz, row fine_span | ≥ 1.25 (plan ≥ 2.2 at ff) | 3.05 / 3.05 | 3.49 / 3.50 | 2.26 / 2.26 |
-| after calibration, smallest / largest step at a coarse boundary (fine steps), rows carry_step_min / max | ≥ 0 / ≤ 2 | 0.37 / 1.96 | 0.92 / 1.29 | 0.63 / 1.05 |
-| F_cal at all eight phases (true F) | – | 20–21 (20.62) | 18 (18.00–18.02) | 28 (27.93–27.94) |
+| line range at 800 / 600 MHz (ns), row line_range | ≥ 2.1 | 4.087 / 4.088 | 5.466 / 5.467 | 3.130 / 3.131 |
+| fine span over the largest coarse step, 800 / 600 MHz, row fine_span | ≥ 1.25 (plan ≥ 2.2 at ff) | 3.04 / 3.04 | 3.48 / 3.48 | 2.245 / 2.25 |
+| after calibration, smallest / largest step at a coarse boundary (fine steps), rows carry_step_min / max | ≥ 0 / ≤ 2 | 0.44 / 0.89 | 0.98 / 1.34 | 0.78 / 1.18 |
+| F_cal at all eight phases (true F) | – | 21 (20.68) | 18 (18.09–18.13) | 28 (28.09–28.10) |
 | coarse step mean / largest (ps) | plan 60–80 tt, ≤ 100 ss, ≥ 38 ff | 61.9 / 62.0 | 82.2 / 82.4 | 48.0 / 48.1 |
-| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.375 | 1.911 | 1.033 |
-| fine step (span / 63, ps); largest DNL (LSB) | plan 2.5–4 at tt; ≤ 1 (D7) | 3.00; 0.17 | 4.57; 0.30 | 1.72; 0.15 |
-| boundary steps 15 → 16, 31 → 32, 47 → 48 (fine_boundary_dnl) / every other step (LSB) | ±0.25 / ±1 (own row) | 0.15 / 0.17 | 0.15 / 0.30 | 0.08 / 0.15 |
-| calibration banks at fine 0: half / quarter, in fb0's weight | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.47 / 0.24 | 0.48 / 0.23 | 0.43 / 0.23 |
+| D_min, rx_out to far leaf at code (0, 0), 800 MHz (ns) | plan ≤ 1.3 at tt | 1.376 | 1.912 | 1.033 |
+| fine step (span / 63, ps); largest DNL (LSB) | plan 2.5–4 at tt; ≤ 1 (D7) | 2.99; 0.18 | 4.55; 0.25 | 1.72; 0.11 |
+| boundary steps 15 → 16, 31 → 32, 47 → 48 (fine_boundary_dnl) / every other step (LSB) | ±0.25 / ±1 (own row) | 0.15 / 0.18 | 0.14 / 0.25 | 0.09 / 0.11 |
+| calibration banks at fine 0: half / quarter, in fb0's weight | 0.5 ± 0.1 / 0.25 ± 0.07 | 0.47 / 0.25 | 0.48 / 0.24 | 0.44 / 0.23 |
 | whole periods N the line reaches with 0.3 ns margin, 800 / 600 MHz | – | 2 / 2 | 2 / 2 | 2 / 1 |
-| CPU s | 480 | 353 | 350 | 366 |
+| CPU s | 480 | 228 | 241 | 227 |
 
-D_min misses its plan at tt (1.375 ns against 1.3: the resized fine line's input stage and node
-4's follower add 45 ps; pending line_d_min). Before the resize (sign-off run on commit fba28ec)
+D_min misses its plan at tt (1.376 ns against 1.3: the resized fine line's input stage and node
+4's follower add 45 ps; pending line_d_min). On commit ddee22e, before the plate refresh
+devices, the same bench read the boundary steps 0.15 / 0.15 / 0.08 LSB and the span 3.05 / 3.49 /
+2.26 coarse steps. Before the resize (sign-off run on commit fba28ec)
 the boundary steps read 1.74 / 1.51 / 1.63 LSB and the largest carry step 2.42 / 1.61 / 2.46 fine
 steps.
 
@@ -120,8 +121,9 @@ paths are one structure); the fine line at the 13 codes measured, the other code
   and borrow (c + 1, 0) → (c, F_cal − 1) of rtl/dll_carry.sv over the 63 boundaries is weighed in
   the line's mean step (benches/carry_steps.py). On commit 0d9acb4 every one landed 2 to 3
   steps: the calibration measured F across the heavy 31 → 32 step, which the carry's window
-  never holds (design review E2); on the resized line (commit ddee22e) every carry and borrow
-  lands within 0.37..1.96 / 0.92..1.29 / 0.63..1.05 steps at tt / ss / ff.
+  never holds (design review E2); on the resized line every carry and borrow lands within
+  0.44..0.89 / 0.98..1.34 / 0.78..1.18 steps at tt / ss / ff (commit 8b6d4d3; 0.37..1.96 /
+  0.92..1.29 / 0.63..1.05 on commit ddee22e).
 - Against the line bench before this form (tt, commit e4d6766, the 64-code diagonal, 1,223 CPU s
   lone), with the same measurement code on both runs: tree path within −0.01..+0.12 ps, D2 at the
   13 shared codes within ±0.11 ps except code 8 (+0.23 ps, read after code 7), the banks'
@@ -132,19 +134,19 @@ paths are one structure); the fine line at the 13 codes measured, the other code
   pick-up at the tree output (0.14 ps at tt), so that D1 + D2 is the delay from rx_out to the far
   leaf.
 - The fault fine_banks_without_multiplier (the three 16-unit banks written without their m = 16)
-  gives fine_span 0.66 / 0.76 / 0.50 coarse steps against 1.25 (sign-off run).
+  gives fine_span 0.57 to 0.89 coarse steps against 1.25 (`.ci/run` on commit 8b6d4d3).
 - The tuning curves at tt: `doc/tuning_curve.png`.
 
 ## Closed loop (bench `loop`, 800 MHz, K = 1, from the preset two fine steps short)
 
-Sign-off run on commit ddee22e, all three corners. The loop in two runs (architecture section 7,
+The `.ci/run` on commit 8b6d4d3, all three corners. The loop in two runs (architecture section 7,
 design review E4, F1 to F3), each figure naming its run, after the bench's own table (the line
 bench's one-process form at 800 MHz: 17 edges) and the detector's nominal offset and hysteresis
 (benches/delta.py: pd and both feeders, the reference feeder from the real rx through 50 Ω, the
 feedback feeder from the real spine's far leaf with its four 100 fF leaves, the spine driven by a
 bench source with the fine line's output edge; the leaf's edge moved 0.25 ps a cycle over ±4 ps,
 early to late and then late to early, each sweep its own transient). The detector turns at a
-skew of +0.11 / +0.15 / +0.12 ps going late and −0.39 / −0.36 / −0.37 ps going early (pd's input
+skew of +0.11 / +0.15 / +0.12 ps going late and −0.39 / −0.36 / −0.37 ps going early (sign-off run on commit ddee22e; the same delta and hysteresis in the `.ci/run`; pd's input
 load follows its state; doc/failures/loop-latency-near-flip.md): delta is the centre of the two
 turns, and the model's detector keeps its last answer between them. The lock code: the smallest N
 the line reaches at N·T − delta, with its two codes at least 0.8 ps from either turn and the fine
@@ -153,16 +155,16 @@ code nearest mid-range; the preset is two fine steps below it.
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | delta / hysteresis (ps; model sign: the loop settles where skew + delta = 0) | – | +0.142 / 0.504 | +0.104 / 0.512 | +0.124 / 0.490 |
-| N, lock code (coarse, fine) from the table; preset fine code, its skew by the table (ps) | – | 2, (17, 24.44); 22, −7.78 | 2, (5, 39.19); 37, −9.95 | 1, (4, 14.51); 13, −2.77 |
-| settling run: lock_cycles (rows lock_tt and lock) | ≤ 64 | 41 | 41 | 32 |
-| settling run: dither codes, peak to peak (ps), period (updates), mean skew in lock (ps) | – | 22–27, 15.1, 10, 0.61 | 37–42, 23.6, 10, 2.98 | 12–17, 8.5, 10, 0.20 |
+| N, lock code (coarse, fine) from the table; preset fine code, its skew by the table (ps) | – | 2, (17, 24.31); 22, −7.27 | 2, (5, 39.10); 37, −9.41 | 1, (3, 42.37); 40, −4.17 |
+| settling run: lock_cycles (rows lock_tt and lock) | ≤ 64 | 41 | 41 | 40 |
+| settling run: dither codes, peak to peak (ps), period (updates), mean skew in lock (ps) | – | 22–27, 14.8, 10, 1.00 | 37–42, 23.3, 10, 3.37 | 40–45, 8.6, 10, 0.53 |
 | transistor run: L (updates), N, cycles | – | 2, 2, 70 | 2, 2, 70 | 2, 1, 69 |
-| transistor run: skew_ps where the decision flips (row static_skew), between codes | ±40 | 0.78 (24/25) | 2.07 (39/40) | 0.43 (14/15) |
-| transistor run: preset read / by the table (ps) | table ± 0.7 step | −6.72 / −7.78 | −9.51 / −9.95 | −2.17 / −2.77 |
-| transistor run: shortest far-leaf phase from the first edge (T); phases under 0.40 T | own row: 0 | 0.484; 0 | 0.489; 0 | 0.473; 0 |
-| model_error_pct (row model_agreement) | ≤ 20 | 13.74 | 6.91 | 22.20 |
-| power_mw at tt (row power): core + logic | ≤ 10 | 9.67 = 7.91 + 1.76 | – | – |
-| CPU s: table / delta / settling run (with its short run) / transistor run; bench | 1,920 a corner | 303 / 103 / 419 / 1,480; 2,311 | 329 / 102 / 417 / 1,429; 2,279 | 319 / 106 / 430 / 1,568; 2,424 |
+| transistor run: skew_ps where the decision flips (row static_skew), between codes | ±40 | 0.63 (24/25) | 2.11 (39/40) | 0.13 (42/43) |
+| transistor run: preset read / by the table (ps) | table ± 0.7 step | −6.66 / −7.27 | −9.19 / −9.41 | −4.12 / −4.17 |
+| transistor run: shortest far-leaf phase from the first edge (T); phases under 0.40 T | own row: 0 | 0.481; 0 | 0.480; 0 | 0.465; 0 |
+| model_error_pct (row model_agreement) | ≤ 20 | 8.39 | 3.62 | 1.23 |
+| power_mw at tt (row power): core + logic | ≤ 10 | 9.71 = 7.95 + 1.76 | – | – |
+| CPU s: table and delta / settling run (with its short run) / transistor run; bench | 1,920 a corner | 246 / 207 / 912; 1,369 | 261 / 201 / 902; 1,364 | 262 / 220 / 960; 1,442 |
 
 - The settling run ("settling run, behavioural line, divider on transistors"; benches/settle.py,
   tb/dll_settle.sv): the line with code_reg in Verilog under d_cosim, each reference edge n
@@ -170,32 +172,39 @@ code nearest mid-range; the preset is two fine steps below it.
   line's last node (code_reg's capture timing measured on the whole core, `make settle-timing`),
   driving the real spine's input through a dac_bridge with the fine line's edge; rx, the spine
   with its four 100 fF leaves, both feeders, pd, div8 and the retimer on transistors; the RTL
-  (dll_ctrl) in the same Icarus. Each run checks itself: the far leaf lies within 0.06 / 0.03 /
-  0.09 ps of the table at every edge. 235 to 236 cycles: the first crossing and two whole dither
+  (dll_ctrl) in the same Icarus. Each run checks itself: the far leaf lies within 0.16 / 0.07 /
+  0.04 ps of the table at every edge. 235 to 236 cycles: the first crossing and two whole dither
   periods after it (crossings at cycles 41, 121, 201 at tt). Lock figures of section 7: from the
   preset's first far-leaf edge until the skew has crossed zero and stays within ±(L + 1) fine
-  steps (±9.0 / ±13.8 / ±5.1 ps) of the lock point for the rest of the run, with two whole
+  steps (±8.9 / ±13.7 / ±5.2 ps) of the lock point for the rest of the run, with two whole
   dither periods after it. Its decisions fit L = 2 alone at every corner (28 of 28, the next
   best 23), judged by the detector's two turns.
 - The transistor run (benches/trun.py): the whole core (every analog block, code_reg and the
   code-line buffers) with the RTL from the logic's reset at the preset, from zero with no
   initial condition: code_reg takes the reset code under the logic's reset (design review D9,
-  E5), and no far-leaf phase falls under 0.40 T from the first launched edge at any corner. The
-  logic's first slot comes 20 to 21 cycles after the first reference edge; the run lasts until
-  the first decision 0 and the code it writes reach the far leaf; every decision answers the
-  code written three slots before it (L = 2) at every corner, none answers a disturbed edge.
+  E5); the reference runs for 3.5 periods under the reset, so that code_reg refreshes the fine
+  line's plates before the release (design review B3); no far-leaf phase falls under 0.40 T
+  from the first launched edge at any corner. The logic's first slot comes 20 to 21 cycles
+  after the first reference edge; the run lasts until the first decision 0 and the code it
+  writes reach the far leaf; every decision answers the code written three slots before it
+  (L = 2) at every corner, none answers a disturbed edge.
 - Agreement (row model_agreement): the model from the same reset state (model case agreement)
   with this table, delta, the hysteresis and L: the largest gap per update up to the first era
-  at zero or past it, as a share of the preset's offset: 1.07 / 0.69 / 0.62 ps at tt / ss / ff.
-  The transistor run reads each code later than the table (at ff −2.15 / −0.44 / +1.30 / +2.53
-  ps against −2.77 / −1.04 / +0.74 / +2.37): an off fine bank's bottom plate floats and keeps,
-  from power-up, a level the table deck never gives it (doc/failures/fine_line-floating-bottom-plates.md;
-  pending). Unmet at ff, pending with its attempts.
+  at zero or past it, as a share of the preset's offset: 0.61 / 0.34 / 0.06 ps at tt / ss / ff
+  (8.39 / 3.62 / 1.23 %). On commit ddee22e, before the plate refresh, the transistor run read
+  each code later than the table (at ff −2.15 / −0.44 / +1.30 / +2.53 ps against −2.77 / −1.04 /
+  +0.74 / +2.37; 22.20 %): an off fine bank's bottom plate kept the level of its last opening,
+  and the run's start opened the 16-unit banks with their nodes high (failure note "Fine line:
+  an off bank's bottom plate keeps the charge it had when its switch opened"). At tt the run
+  still reads codes 22 and 23 0.56 to 0.61 ps later than the table and the later codes 0.17 to
+  0.41 ps later; the table's codes other than the 13 measured come from the bits' weights (its
+  fit misses its check code 7 by 0.26 ps at tt), which may account for part of it; not
+  separated yet.
 - Power (row power, tt): the core's supply over the transistor run from its eighth reference
-  period, spine and leaves included (7.91 mW, 10.71 mW before code_reg's rebuild), plus the
-  logic (1.76 mW: OpenSTA on the logic synthesised to sky130_fd_sc_hd at tt, replayed in Icarus
-  on the transistor run's own logic activity, plus the clk_log net's capacitance): 9.67 mW
-  against 10, met. A routed netlist's power comes with the flow.
+  period, spine and leaves included (7.95 mW; 7.91 mW on commit ddee22e, 10.71 mW before
+  code_reg's rebuild), plus the logic (1.76 mW: OpenSTA on the logic synthesised to
+  sky130_fd_sc_hd at tt, replayed in Icarus on the transistor run's own logic activity, plus the
+  clk_log net's capacitance): 9.71 mW against 10, met. A routed netlist's power comes with the flow.
 - Known-answer tests: a run that ends inside its first dither period is not lock
   (tests/test_measure.py, dither_lock); a run whose decisions never change sign gives no static
   skew and fixes no latency, a loop whose code sits between the detector's turns fixes L only
@@ -209,8 +218,8 @@ The whole core on transistors with bench sources on code_reg's code, update and 
 800 MHz (benches/cellbench.py, schematic): from code_reg's reset at (21, 31), sixteen updates,
 four moves at four phases each (fine 31 to 32 with both calibration banks on, so all nine bank
 cells change, and back; coarse 21 to 22 and back, across a pair boundary). Development runs on
-the tree that adds the fine line's plate refresh and has the token drop the request (the
-commit after 1a0eec1), 1,023 / 1,024 / 1,067 CPU s (the ss run with the request, done, the
+the tree of commit 8b6d4d3 (the fine line's plate refresh, the token dropping the request),
+1,023 / 1,024 / 1,067 CPU s (the ss run with the request, done, the
 token line and two pairs' latches probed as well):
 
 | figure | tt | ss | ff |
@@ -236,7 +245,7 @@ set against their code lines under the reset with no clock.
 
 ## Model (bench `model`, 600 MHz)
 
-Sign-off run on commit ddee22e. The bench measures its own table on transistors (the
+The `.ci/run` on commit 8b6d4d3. The bench measures its own table on transistors (the
 one-process form at 600 MHz, the same 17 edges) and the detector's offset and hysteresis at 600
 MHz (both sweeps, as the loop bench), and at ss a second table at 1.80 V; then the model
 (model/loop.py: e[k] = D(c[k], f[k], V[k]) − N·T + δ, the detector's answer [e < ±H/2] by its
@@ -247,23 +256,22 @@ K = 1, lock), no register write.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| table: D(0, 0) (ns), coarse step (ps), fine span (ps) | – | 1.376, 62.0, 188.6 | 1.913, 82.3, 287.6 (1.80 V: 1.765, 76.2, 265.3) | 1.034, 48.1, 108.6 |
-| table: calibration banks, half / quarter at fine 0 (ps); delta / hysteresis (ps) | – | 1.19 / 0.67; +0.12 / 0.51 | 1.90 / 0.95; +0.12 / 0.48 | 0.70 / 0.30; +0.15 / 0.51 |
-| lock from reset (µs), row lock_time | ≤ 30 | 7.05 | 9.10 | 8.65 |
-| codes at lock (coarse, fine), N, F_cal | – | (4, 14), 1, 21 | (16, 23), 2, 18 | (13, 4), 1, 28 |
-| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −21.3 / 49.0 | – |
+| table: D(0, 0) (ns), coarse step (ps), fine span (ps) | – | 1.377, 62.0, 187.9 | 1.914, 82.3, 286.6 (1.80 V: 1.766, 76.2, 264.3) | 1.034, 48.1, 108.1 |
+| table: calibration banks, half / quarter at fine 0 (ps); delta / hysteresis (ps) | – | 1.28 / 0.68; +0.12 / 0.51 | 1.93 / 0.96; +0.12 / 0.48 | 0.57 / 0.31; +0.15 / 0.51 |
+| lock from reset (µs), row lock_time | ≤ 30 | 7.06 | 9.10 | 8.63 |
+| codes at lock (coarse, fine), N, F_cal | – | (4, 16), 1, 21 | (16, 23), 2, 18 | (13, 2), 1, 28 |
+| supply step 1.80 → 1.71 V in 1 µs: skew min / max (ps), rows supply_step_skew_* | ±60 | – | −20.3 / 50.1 | – |
 | lock drops in the step, row supply_step_lock | 0 | – | 0 | – |
-| CPU s (budget 420, ss 720) | – | 455 | 758 | 502 |
+| CPU s (budget 420, ss 720) | – | 292 | 544 | 332 |
 
 - The supply step starts at 16 phases of the dither, one update apart (each followed by a step
-  back to 1.80 V and relock); the worst phase (5) gave −21.3 / 49.0 ps.
+  back to 1.80 V and relock); the worst phase (6) gave −20.3 / 50.1 ps.
 - The fault fine_units_at_least_plate (every binary-bank unit plate at 1.0 µm in place of 1.5 µm)
-  loses lock 11 times through the step at ss, skew −1,106.9 / 113.3 ps (sign-off run on commit
-  ddee22e).
+  loses lock 13 times through the step at ss, skew −1,113.4 / 113.7 ps (the `.ci/run`).
 
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
-Sign-off run on commit ddee22e (no corner).
+The `.ci/run` (no corner): failures = 1, reset_unknowns = 0, 15 CPU s.
 - Reset: no output bit unknown during or after reset (row logic_reset: 0 outputs).
 - The Icarus bench (`tb/test_dll_ctrl.sv`, against a stand-in line with fractional coarse steps,
   the calibration banks at a half and a quarter step, and a periodic detector): 235 checks pass,
@@ -279,8 +287,7 @@ Sign-off run on commit ddee22e (no corner).
   commit 7b8029d, with the calibration banks' weights from the line bench's development runs, in
   `tests/cases/line_tables/`; and `tt_resized.json`, the tt table of the resized fine line from
   the line bench's development run on the tree of commit f947ebe, schematic, 800 MHz): 13 cases,
-  12 pass (logic bench, development run on that tree with the new case: failures = 1, the
-  listed miss). cal_every_phase misses at 750 MHz on the old tt table: F_cal 23 against the
+  12 pass (failures = 1, the listed miss). cal_every_phase misses at 750 MHz on the old tt table: F_cal 23 against the
   table's 22.47 at every phase of the limit cycle, within dll_cal's bound of 3/4 but not ±0.5
   (the table's fine steps at the two crossings, 3.31 and 2.19 ps, against a half bank of
   1.38 ps; design review B1, D7). cal_every_phase_resized, the same checks on the resized line's
@@ -294,9 +301,8 @@ Sign-off run on commit ddee22e (no corner).
   FREEZE with EN clear, then EN | FREEZE, for 99 updates with every decision 1: state, codes and
   flags hold; EN alone then resumes tracking, the first move 4 updates later).
 - Row logic_bench counts the failed cocotb cases and the Icarus bench's failures and known
-  misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`); the typed-in tables are
-  those of the line before the fine line's resize, and the case has not been re-run on the
-  resized line's tables.
+  misses: 1. Unmet, pending (`doc/failures/calibration-half-step.md`): the case on the old tt
+  table stays in as the listed miss; on the resized line's table it passes.
 - A planted slip (`tests/faults/lock_flags_without_reset.patch`: dll_lock's lock and lol flops
   left out of the reset branch) gives reset_unknowns = 3 and fails row logic_reset (sign-off
   run).
