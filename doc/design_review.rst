@@ -371,7 +371,9 @@ architecture.
      - the line bench's fine_boundary_dnl (a row of the project's own) and fine_other_dnl, and
        rows carry_step_min / max from the line bench (sign-off run on commit ddee22e: boundary
        steps 0.15 / 0.15 / 0.08 LSB, every other step within 0.17 / 0.30 / 0.15 LSB, carry steps
-       0.37..1.96 / 0.92..1.29 / 0.63..1.05 fine steps at tt / ss / ff: met).
+       0.37..1.96 / 0.92..1.29 / 0.63..1.05 fine steps at tt / ss / ff: met; ``.ci/run`` on
+       commit 8b6d4d3, with the plate refresh devices: 0.15 / 0.14 / 0.09 LSB, every other step
+       within 0.18 / 0.25 / 0.11, carry steps 0.44..0.89 / 0.98..1.34 / 0.78..1.18: met).
    * - E3
      - code_reg's cell clocks toggle every reference period: 2.63 mW of its clock inputs, the
        clock path 10.8 mW before the logic.
@@ -383,7 +385,8 @@ architecture.
        on its next edge (the fine cells written twice): the token now drops the request itself
        (failure note "code_reg: at ss a pair took the request again on its next edge").
      - row power from the loop bench's transistor run at tt: 9.67 mW = 7.91 core + 1.76 logic
-       against 10 (sign-off run on commit ddee22e); code_reg's cell bench (``make cellbench``,
+       against 10 (sign-off run on commit ddee22e), 9.71 = 7.95 + 1.76 (``.ci/run`` on commit
+       8b6d4d3); code_reg's cell bench (``make cellbench``,
        development runs): one token a write at every corner, the token clear of node 1's next
        clock edge by 205 ps at ss.
    * - E4
