@@ -324,9 +324,11 @@ plan's figure named in it.
        0.4 ps at ff (two 16-unit banks). The transistor run's start does exactly that; the
        line's tables, written with each node low, never see it (row model_agreement at ff).
      - degrades model_agreement; the delay of a code depends on its history
-     - a plate refresh device on each bank of 8 units and more, pulsed for ~150 ps inside its
+     - a plate refresh device on each bank of 8 units and more, pulsed for 105-200 ps inside its
        node's low half on every write (every update) and, under the logic's reset, every
-       period; the transistor run holds the reset for 2.5 periods of a running clock.
+       period (at ss node 4's pulse can reach its node's rise: pending
+       plate_refresh_pulse_ss); the transistor run holds the reset for 3.5 periods of a
+       running clock.
      - loop bench (model_agreement at every corner, its transistor run from a start at zero:
        8.39 / 3.62 / 1.23 % at tt / ss / ff, ``.ci/run`` on commit 8b6d4d3, against 13.74 /
        6.91 / 22.20 before); line bench (the refresh devices' load in the boundary steps, 0.15 /

@@ -36,7 +36,8 @@
 *   the switch's channel conducts, and sits near -0.45 .. +1.2 V for microseconds, where the
 *   bank's off load reads 0.8 ps more at tt (0.4 ps at ff) for two 16-unit banks (development
 *   deck, fine line alone, 40 periods). A refresh device beside each switch of 8 units and more
-*   grounds x for a pulse of about 150 ps inside the node's low half on every write and, under
+*   grounds x for a pulse of 105 to 200 ps inside the node's low half (at ss it can reach the
+*   node's rise: code_reg's header, pending plate_refresh_pulse_ss) on every write and, under
 *   the logic's reset, every period: each off plate then sits at the level of a bank opened
 *   while its node is low, whatever its history (the failure note "Fine line: an off bank's
 *   bottom plate keeps the charge it had when its switch opened").
@@ -134,7 +135,7 @@ XD1n n1 r0 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.
 XCA1 n1 x5a sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5a x5a fb5a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cbp5a x5a vss {16*0.5e-15*sw_fox_cap}
-* plate refresh (code_reg's pr1, a ~150 ps pulse while n1 is low on every write and every reset
+* plate refresh (code_reg's pr1, a 105-200 ps pulse while n1 is low on every write and every reset
 * period): grounds an off bank's plate x at the level the bank has when it opens while its
 * node is low. 0.5 um lvt, 1/16 of the switch (x's load grows as it would with 0.53 um a unit:
 * +0.1 ps a 16-unit bank at tt); ~1.5 kohm into the bank's ~100 fF: 60-75 % of a start-up

@@ -147,7 +147,7 @@ body.append(wrap('.subckt code_reg_load ' + ports('b1_', P) + ' ck1 ck2 ck3 ck4 
 body.append('''* code_reg as a load on the line, for the benches that measure the line as it stands in
 * dll_core without exercising code_reg: the 32 pair captures on the tree's level-1 nodes and the
 * four fine-node cells on ck1..ck4, whole, with the request and the token held at 0 (nothing
-* writes), and code_reg's nine bank-gate drivers driven from the bench's fd inputs in place of
+* writes, and their plate refresh pulses pr1..pr4 stay low), and code_reg's nine bank-gate drivers driven from the bench's fd inputs in place of
 * the bank cells. The select cells, the token line and the bank cells hang on no line node.''')
 body.append(pair_cells('vss'))
 body.append(node_cells('vss'))

@@ -16,27 +16,16 @@ import csv
 import json
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import line as line_bench  # noqa: E402  (the bench's plan: which edge measured which code)
+import measure  # noqa: E402
 from model import line  # noqa: E402
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tt_resized.json")
-
-
-def figures(log):
-    """name = value lines of the bench's output (the last one of each name)."""
-    out = {}
-    for m in re.finditer(r"^([a-z_0-9]+) = (\S+)$", log, re.MULTILINE):
-        try:
-            out[m.group(1)] = float(m.group(2))
-        except ValueError:
-            pass
-    return out
 
 
 def rows(path):
@@ -49,13 +38,12 @@ def main(run, commit):
         bench_doc = json.load(fh)
     with open(os.path.join(run, "command.log")) as fh:
         log = fh.read()
-    fig = figures(log)
     need = ("fine_step_ps", "fine_dnl_lsb", "fine_boundary_dnl", "fine_fit_miss_ps", "fine_lsb0_ps",
             "fine_half_ps", "fine_quarter_ps", "fine_half_lsb", "fine_quarter_lsb",
             "fine_bit5_tree_ps", "coarse_step_mean_ps", "d_min_ns", "cpu_line_s")
-    missing = [k for k in need if k not in fig]
-    if missing or "line bench failed" in log:
-        sys.exit(f"{run}: not a finished line bench run (missing {missing})")
+    if "line bench failed" in log:
+        sys.exit(f"{run}: not a finished line bench run")
+    fig = measure.parse_figures(log, need)     # fails on a figure the run did not print
     if bench_doc["corner"] != "tt" or bench_doc["freq_mhz"] != 800 or len(bench_doc["tables"]) != 1:
         sys.exit(f"{run}: table800.json is not one 800 MHz entry at tt")
     ent = bench_doc["tables"][0]
