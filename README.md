@@ -41,7 +41,8 @@ Last sign-off: `.ci/run` on a clean clone of commit 8b6d4d3 (the tests, then `si
 signoff/deskew.toml` whole; code_reg with one capture, one edge, a reset and one write edge per
 update; the fine line resized with its four nodes in identical surroundings and its plates
 refreshed on every write): SIGNOFF OPEN (exit 0), 27.4 minutes wall, 116 CPU-minutes by its
-benches' own counts; every bench ran to its end at every corner, its spec check failed only on
+benches' own counts (again on commit b9cd894, the same devices: 30.9 minutes, 122 CPU-minutes,
+the same figures); every bench ran to its end at every corner, its spec check failed only on
 rows of `signoff/pending`, and the three planted faults were caught. Details, every corner, each
 bench's CPU seconds and the register map: `doc/datasheet.md`.
 

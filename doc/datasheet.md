@@ -28,7 +28,13 @@ pip and signoff's own work not counted): within architecture section 8's 330 CPU
 minutes wall, and within its goal of 220 CPU-minutes. It ended SIGNOFF OPEN (exit 0): every row
 that failed is on the pending list, and all three faults were caught (fine_span 0.57 to 0.89
 coarse steps against 1.25; supply_step_lock 13 drops against 0; reset_unknowns 3 against 0).
-The figures in the sections below are that run's.
+The figures in the sections below are that run's. A second `.ci/run`, on a clean clone of
+commit b9cd894 (the same devices; comments, documents, pending rows and the fault patches'
+context lines changed), took 30.9 minutes wall (spec 1,368 s, faults 459 s) and 122 CPU-minutes
+by the benches' counts, ended SIGNOFF OPEN (exit 0) with the same figures on every row and the
+three faults caught; its CPU seconds a corner: line 210 / 209 / 207, loop 1,450 / 1,425 /
+1,535, model 273 / 469 / 295, logic 16, the line fault 245 / 248 / 211, the model fault 531,
+the logic fault 11.
 
 CPU seconds of each bench a corner (that `.ci/run`; each ngspice process one thread, several
 benches and their processes side by side on 8 cores), against architecture section 8's budgets:
@@ -43,8 +49,8 @@ benches and their processes side by side on 8 cores), against architecture secti
 | fault fine_units_at_least_plate (model bench, ss only) | 12 | – | 317 | – |
 | fault lock_flags_without_reset (logic bench) | 1 | 8 | – | – |
 
-Over budget (pending bench_cpu_budget): the line fault at ss and ff by 6 and 28 s (it waits for
-bench `fine` on the drawn line). The loop bench's parts at tt: table and delta 246 s, settling
+Over budget (pending bench_cpu_budget): the line fault at ss and ff by 6 and 28 s in this run,
+at all three corners by 31 to 68 s in the second (it waits for bench `fine` on the drawn line). The loop bench's parts at tt: table and delta 246 s, settling
 run 207 s, transistor run 912 s (70 cycles, the whole core with code_reg's 2,006 MOSFETs). The
 `.ci/run` on commit dfea505, on this machine before its restart, counted 2,505 to 2,628 CPU s
 for the loop bench and 207 CPU-minutes in all for the same benches on nearly the same circuits:
