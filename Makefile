@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench
+	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss
 
 all: test
 
@@ -92,3 +92,33 @@ clean:
 
 netlists:
 	$(PYTHON) spice/gen/code_reg.py
+
+# The carry bench's development runs (benches/carry.py): the checked case (the CI bench's landings
+# on dll_core whole, against code_reg with its idle part tied off) at tt, about 45 CPU-minutes;
+# and the sweep at sixteen phases (every fine bit boundary, the logic's own carry and borrow, an
+# override walk: six groups, each a run of 1-2 CPU-hours at ss) at CARRY_CORNERS.
+CARRY_CONFIG := build/carry.toml
+CARRY_CORNERS ?= tt,ss,ff
+$(CARRY_CONFIG): benches/carry.py
+	mkdir -p build
+	$(PYTHON) benches/carry.py config > $@
+
+carry-check: deps $(CARRY_CONFIG)
+	$(SIGNOFF) sim $(CARRY_CONFIG) carry_check --corner tt
+
+carry-sweep: deps $(CARRY_CONFIG)
+	$(SIGNOFF) sim $(CARRY_CONFIG) carry_low carry_mid carry_high carry_carry carry_borrow carry_walk \
+		--corner $(CARRY_CORNERS) -j 6
+
+# The whole closed loop on transistors at ss, from the preset through lock and two dither periods
+# (bench loop_long, benches/longloop.py): its own table and delta, the settling run, then the whole
+# core with the RTL for a length set by count from the settling run's lock and dither period
+# (286 reference cycles at ss). One ngspice process at a time; about 76 CPU-minutes and 3.4 GB;
+# never in `make test` or CI.
+LONGLOOP_CONFIG := build/longloop.toml
+$(LONGLOOP_CONFIG): benches/loop.py benches/longloop.py
+	mkdir -p build
+	$(PYTHON) benches/loop.py long config > $@
+
+loop-long-ss: deps $(LONGLOOP_CONFIG)
+	$(SIGNOFF) sim $(LONGLOOP_CONFIG) loop_long --corner ss --out build/dev/longloop_ss

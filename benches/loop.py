@@ -315,15 +315,31 @@ def main():
     return 0
 
 
+BENCH_NAMES = {"model": "model", "long": "loop_long"}   # by the first argument; none: loop
+
+
 if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["model"]:
             sys.exit(model_bench())
+        if sys.argv[1:2] == ["long"] and (sys.argv[2:] in ([], ["config"]) or
+                                          (sys.argv[2:3] == ["analyse"] and len(sys.argv) == 4)):
+            # bench loop_long, outside CI (benches/longloop.py); `long config` prints its
+            # configuration, `long analyse RUN_DIR` reads a finished run again
+            import longloop
+            if sys.argv[2:] == ["config"]:
+                print(longloop.CONFIG, end="")
+                sys.exit(0)
+            if sys.argv[2:3] == ["analyse"]:
+                sys.exit(longloop.analyse_main(sys.argv[3]))
+            sys.exit(longloop.main())
         if sys.argv[1:]:
             raise ValueError(f"unknown arguments {sys.argv[1:]}: none for bench loop, 'model' "
-                             "for bench model")
+                             "for bench model, 'long' for bench loop_long ('long config' prints "
+                             "its configuration, 'long analyse RUN_DIR' reads a run again)")
         sys.exit(main())
     except (spicerun.BenchError, measure.MeasureError, ValueError, OSError,
             subprocess.TimeoutExpired, logic_power.PowerError) as exc:
-        print(f"{'model' if sys.argv[1:] == ['model'] else 'loop'} bench failed: {exc}", file=sys.stderr)
+        print(f"{BENCH_NAMES.get(sys.argv[1] if sys.argv[1:] else '', 'loop')} bench failed: {exc}",
+              file=sys.stderr)
         sys.exit(1)

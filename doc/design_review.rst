@@ -27,8 +27,11 @@ First review
      - breaks static_skew
      - rx's last stage is the spine's leaf buffer (kit clkbuf_16) and rx_out carries the
        leaf's load through a replica MIM cap; one feeder subcircuit used on both sides.
-     - row static_skew at every corner (loop bench); the detector bench that prints the slew
-       difference is pending.
+     - row static_skew at every corner (loop bench); bench detector (pd and both feeders from the
+       real rx and the spine's leaf buffer, 30 fixed-seed mismatch samples a corner) prints the
+       slew difference of rx_out and the far leaf: -0.07 / +0.37 / -0.43 ps mean at tt / ss / ff
+       (development runs), within 15. Its row detector_offset is unmet (the feeders' mismatch;
+       pending).
    * - R2
      - NAND2 pin asymmetry makes the coarse step depend on the number of A-pin hops: step
        spread of 8 to 16 fine steps, some boundary steps negative after calibration.
@@ -44,7 +47,9 @@ First review
      - one-hot selects with make-before-break, each select retimed from its own tap inside
        the window where the taps it moves between are both high; fine banks switched after
        the edge has passed their node.
-     - row carry_glitches pending (carry bench).
+     - row carry_glitches at every corner (bench carry: fine 31 to 32, a carry, a borrow, a
+       coarse move down and up, each at eight phases; runt phases 0 and the project's edge row
+       split_edges 0 at tt, ss and ff).
    * - R4
      - One lumped fine node cannot settle at 800 MHz at ss: usable span falls to 1.2-1.5
        coarse steps and the tables differ between 600 and 800 MHz.
@@ -107,8 +112,9 @@ Second review
      - breaks carry_glitches
      - every coarse change (preset, override, restart, calibration) goes through one path in
        dll_carry that moves one tap per update, make-before-break.
-     - logic test of a far override (tb/test_dll_ctrl.sv); a multi-tap move in the carry bench
-       is pending (carry bench).
+     - logic test of a far override (tb/test_dll_ctrl.sv); on transistors the carry sweep's
+       override walk (`make carry-sweep`, group walk: two taps up one an update, the fine code
+       walked in moves of 8, and back, at sixteen phases; recorded in the datasheet).
    * - S2
      - A carry whose coarse and fine parts reach different clock edges: one edge sees the old
        tap with the new fine code and lands a coarse step early; the runt count misses it
@@ -117,7 +123,9 @@ Second review
      - the carry bench must also fail any far-leaf rising edge more than one fine step outside
        the range between the old and new settled delays; the fine update must follow the same
        edge as the coarse one.
-     - pending (carry bench); code_reg's header states the timing of both paths.
+     - bench carry: split_edges (rising edges more than one fine step outside the old and new
+       settled delays) and edges_per_move (1: the whole change on one edge) at every corner;
+       code_reg's header states the timing of both paths.
    * - S3
      - Calibration rounding uses the whole 0..2 step allowance, and one calibration at one
        phase can hide a failing chip; carries and borrows use different codes.
@@ -142,7 +150,10 @@ Second review
      - makes model_agreement vacuous
      - shift the reference against the leaf by changing the source period by 30 ps / N and
        keeping it; fail the comparison if the skew does not first move by about 30 ps.
-     - pending (model agreement in the loop bench).
+     - superseded by F2: the agreement is taken on the response to the preset's offset of two
+       fine steps, which the reference does not cancel (row model_agreement, loop bench, every
+       corner: 8.39 / 3.62 / 1.23 % at tt / ss / ff, the ``.ci/run`` on commit 8b6d4d3; the
+       bench fails unless the transistor run first reads the preset's offset, table +-0.7 step).
 
 Review of the first closed loop and of the revised plan
 -------------------------------------------------------
@@ -169,8 +180,9 @@ Review of the first closed loop and of the revised plan
      - code_reg's cell bench (benches/cellbench.py, make cellbench: fine 31 to 32 with every bank
        and back, a coarse move up and down across a pair boundary, each at four phases, every
        corner: the edges each change took, far-leaf edges outside the old and new delays); the
-       loop bench's transistor run (odd edges at code changes); the carry bench at every bit
-       boundary (rows carry_glitches and the project's edge row) pending.
+       loop bench's transistor run (odd edges at code changes); bench carry (row carry_glitches,
+       split_edges and edges_per_move at eight phases, every corner) and the carry sweep at
+       every fine bit boundary at sixteen phases (`make carry-sweep`, recorded).
    * - D2
      - The loop bench could pass a loop that never moves: a frozen skew after one step counted
        as lock, and a run without lock printed the mean of its last quarter as static skew.
@@ -199,8 +211,8 @@ Review of the first closed loop and of the revised plan
      - logic: dll_carry walks every target in moves of at most F_MAX; dll_kind_chk flags any
        update of a wrong kind in simulation; the Icarus bench counts its flags and checks
        override walks update by update; the logic bench checks the kind of every update in
-       every case (override_walks among them). The carry bench's override walk on transistors
-       is pending.
+       every case (override_walks among them); on transistors the carry sweep's override walk
+       (fine moves of 8 at sixteen phases, `make carry-sweep`, recorded in the datasheet).
    * - D5
      - The two-hot state of a coarse move lasts a whole update and shortens every low phase of
        it to about 503 ps at ss.
@@ -211,7 +223,8 @@ Review of the first closed loop and of the revised plan
        (the select cell's slow keeper edge).
      - the cell bench (the new select's rise after the window opens, the old one's fall before
        it closes, the old one's fall after the new one's rise, the shortest far-leaf phase);
-       the Icarus bench's one-hot check on every update; the carry bench pending.
+       the Icarus bench's one-hot check on every update; bench carry (coarse moves up and down
+       at eight phases, the shortest far-leaf phase by kind, every corner).
    * - D6
      - Lock rises during a slew at K = 4 from far off.
      - false lock
@@ -274,12 +287,18 @@ Review of the first closed loop and of the revised plan
      - The carry bench as planned needed 256 landings, over an hour a corner.
      - degrades CI time
      - strobe of period 2T + T/8, five moves at 8 phases in CI, the rest a recorded make target.
-     - pending (carry bench).
+       Built with 4T + T/8: a landing holds its code lines until node 4's write pulse ends, up
+       to 3.06 T after the strobe at ss (at 3T + T/8 the bench's own check failed there by
+       110 ps), and the logic holds them for 4 periods.
+     - bench carry's CPU seconds (code_reg's idle part tied off: 654 of its 2,006 MOSFETs, shown
+       equal on a checked case; datasheet); the sweep is `make carry-sweep`.
    * - P5
      - The coarse-step budget still allowed 150 ps at ss, a 0.38 T phase on a move down.
      - breaks carry_glitches
      - coarse step at most 100 ps at ss.
-     - line bench (coarse steps at ss printed); with code_reg's loads on the line pending.
+     - line bench with code_reg's input stage on the line (coarse step 82.2 ps at ss, the
+       ``.ci/run`` on commit 8b6d4d3; 79.0 to 80.5 ps at the slow crossings, development runs);
+       bench carry's shortest phase on a coarse move down at ss (0.439 T, development run).
 
 Findings of the logic and model benches
 ---------------------------------------
@@ -359,8 +378,8 @@ architecture.
      - silicon failure; breaks carry_glitches
      - one capture carried along the path for the same reference edge; the coarse select made
        and broken in one window (architecture, section 5).
-     - as D1: the cell bench (31 to 32 among its moves, at every corner); the carry bench (row
-       carry_glitches and the project's edge row) pending.
+     - as D1: the cell bench (31 to 32 among its moves, at every corner); bench carry (31 to 32
+       at eight phases among its moves, row carry_glitches and split_edges, every corner).
    * - E2
      - The fine line's bit-boundary steps (DNL 1.7 LSB at 31 to 32, 1.2-1.4 at bit 4) put the
        carry and borrow steps outside 0..2 fine steps even with an exact F_cal.
@@ -408,7 +427,12 @@ architecture.
        ends inside its first dither period is not lock, a run whose decisions never change sign
        gives no static skew (tests/test_measure.py, tests/test_trun.py); a sweep each way with
        hysteresis, a loop whose code sits between the turns (tests/test_delta.py,
-       tests/test_trun.py, tests/test_settle.py, tests/test_model.py).
+       tests/test_trun.py, tests/test_settle.py, tests/test_model.py). Outside CI, the whole
+       loop on transistors at ss from the preset through lock and three dither periods (``make
+       loop-long-ss``, benches/longloop.py, development run): lock at 42 cycles against the
+       settling run's 41, the same dither set (fine 37 to 42, 10 updates, 23.3 ps peak to
+       peak), static skew 2.11 ps where the decision first flips (all six flips 2.03 to
+       2.11 ps).
    * - E5
      - code_reg still has no reset: at power-up the far leaf is dead, then gives a runt (D9).
      - silicon failure at start

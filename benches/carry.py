@@ -1,0 +1,534 @@
+"""Bench `carry` (architecture section 5; design review D1, E1, P4, P5, R3): code changes at
+every phase of the period, on the clock path and code_reg on transistors, 800 MHz.
+
+The circuit: the clock through 50 ohm with 60 ps edges into dll_path (receiver, coarse line, tap
+tree, fine line, spine with its four 100 fF core loads, both feeders and the divider, as in
+dll_core) and code_reg, whose inputs the bench drives as the logic does, through the kit buf_2
+that dll_core puts on every line from the logic: the code lines, upd and rstn. code_reg is
+simulated with its idle part tied off (below); the detector and the retimer, which hang on the
+feeders' and the divider's outputs and bear on no edge of the path, are left out.
+
+The landings. The bench plays the logic's part: upd rises with the codes still, stays high for
+UPD_HIGH = 3 T, and the codes change in the middle of its low phase (the logic holds them while
+upd is high and changes them at the clk_log edge where upd falls); code_reg takes each update on
+the reference edge that reaches the selected pair first after its request (code_reg's header).
+The strobe repeats every UPD_PERIOD = 4T + T/8, so each landing takes four periods and its phase
+against the reference steps by T/8 by itself. Four periods, not the plan's two (architecture
+section 5 names 2T + T/8): a landing holds its code lines in use until node 4's write pulse
+ends, which came up to 3.06 T after upd's rise at ss (this bench at 3T + T/8, development run at
+ss: node 4's write still on 110 ps after the next landing's codes moved, 0.15 T before the next
+upd; tt and ff left 368 and 675 ps), so at 2T + T/8 or 3T + T/8 the next landing's codes would
+reach node 4's cells while they are written, which the logic never does (it holds them for the
+4 periods that upd is high). The bench fails if a landing's codes move before node 4's write
+pulse of the landing before it has ended (code_still_ps below).
+
+Five moves, each at the eight phases: the cycle of five landings below repeats eight times
+(40 landings), and since 5 and 8 share no factor, each landing of the cycle falls on all eight
+phases T/8 apart. From (C, 31), with F = F_cal of the corner (the line bench's calibration):
+  even rounds: (C, 31) -> (C, 32)        fine 31 -> 32 (every fine bit changes)
+               (C, 32) -> (C+1, 33-F)    carry: coarse up with the fine code down by F - 1
+               (C+1, 33-F) -> (C, 33-F)  coarse move down (across the pair boundary 11 -> 10)
+               (C, 33-F) -> (C-1, 32)    borrow: coarse down with the fine code up by F - 1
+               (C-1, 32) -> (C, 32)      coarse move up (inside pair 10)
+  odd rounds:  the same from (C, 32), with fine 32 -> 31 first, back to (C, 31).
+A carry or borrow here changes the coarse and fine codes on one edge exactly as dll_carry's do
+(coarse +-1, fine -+(F - 1), net one fine step); the fine code it starts from is 31 or 32, the
+heaviest bit boundary, not 63 or 0, so that the cycle closes in five landings. The carries and
+borrows at the logic's own codes (C, 63) -> (C+1, 64-F) and (C+1, 0) -> (C, F-1) are in the
+make target's sweep (`python3 benches/carry.py sweep GROUP`, `make carry-sweep`), with every bit
+boundary and an override walk, at sixteen phases (strobe 4T + T/16; groups low, mid, high,
+carry, borrow, walk: sweep_group).
+
+Figures (at the far leaf, leaf3, from the first reference edge at rx_out):
+  glitches       far-leaf phases (high or low) shorter than 0.40 T (row carry_glitches)
+  phase_min_t    the shortest phase as a share of T (architecture section 6: at least 0.42 T)
+  split_edges    far-leaf rising edges of a landing more than one fine step outside the range
+                 between the old and new settled delays (the project's own row, 0; section 5)
+  edge_out_ps    the farthest such an edge lies outside that range (<= 0: inside)
+  edges_per_move the most far-leaf edges one landing's change took (edge-to-edge moves of more
+                 than half a fine step; 1 = the whole change on one edge)
+  phase_min_<kind>_t  the shortest phase inside the landings of each kind, share of T
+  landings       landings measured (40)
+  code_still_ps  the least time from the end of node 4's write pulse (the last cells a landing
+                 writes) to the next landing's code change: the bench's own timing, must be > 0
+  cpu_s          ngspice's CPU seconds
+A landing's edges are the far leaf's rising edges from the one that node 1's clock took the
+landing's token on (code_reg's token: one pulse a write) to the one before the next landing's;
+ck1's and the far leaf's rising edges are paired by their count from the start. The edge that
+carries a write passes the old code on its rising edge and the new on its falling edge (code_reg's
+header), so the landing's first rising edge is the old delay and the next ones the new; the old
+delay is the edge before the landing's first, the new its last. The change reaches the far leaf
+2.3 to 3.2 T after upd's rise at tt (development run), later than the next upd rise, so the
+edges are not grouped by upd.
+
+code_reg with its idle part tied off (architecture section 8: a bench may tie off a block's idle
+part, shown equal on one checked case). Only pairs 10 and 11 (taps 20..23) hold a select here,
+so only their level-1 nodes toggle; the other 30 pair captures never write, and the select cells
+that pairs 10 and 11 do not write (all but 19..24) never change. The bench derives
+code_reg_idle from the code_reg netlist that signoff supplies: each idle pair becomes what it
+hangs on code_reg's shared lines (its token-line nfet, whose gate, the pair's write line, is tied
+low, and its input gates on the request line, as a minimum inverter), each idle select cell its
+two 1 um reset gates on the reset line; their write lines are tied low, their selects (the
+tree's leaf gates) and code lines held at 0 by the bench, without buffers (the logic's buf_2
+drive only the lines that move or feed a written cell). Everything else of code_reg is the
+netlist's own: 654 MOSFETs in place of 2,006. The checked case (`python3 benches/carry.py check`: the first ten landings on dll_core whole, their far-leaf edges
+against the bench's own, `python3 benches/carry.py compare DIR_A DIR_B VDD`) is given in the
+datasheet's section on this bench.
+
+Largest step T/200 (kit-notes), trap, one thread.
+Run: signoff sim signoff/deskew.toml carry --corner tt
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cellbench as cb  # noqa: E402
+import linebench as lb  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+FREQ = 800e6
+STEP_FRAC = 200
+COARSE = 21
+UPD_PERIOD = 4 + 1 / 8       # periods
+UPD_HIGH = 3.0               # periods
+FIRST_UPD = 6.0              # periods from the first reference edge to the first upd rise
+RESET_END = 2.0              # periods: rstn low until then
+TAIL = 3.0                   # periods after the last landing's upd rise + UPD_PERIOD
+ROUNDS = 8
+CHECK_ROUNDS = 2             # the checked case (dll_core whole): the first ten landings
+# F_cal (line bench's calibration, .ci/run on commit 8b6d4d3, schematic, 800 MHz, all eight
+# phases) and the fine step (span / 63, the same run), per corner
+FCAL = {"tt": 21, "ss": 18, "ff": 28}
+FINE_STEP = {"tt": 2.99e-12, "ss": 4.55e-12, "ff": 1.72e-12}
+KINDS = ["fine", "carry", "coarse_down", "borrow", "coarse_up"]
+SWEEP_PERIOD = 4 + 1 / 16    # the sweep's strobe, periods: sixteen phases T/16 apart
+SWEEP_ROUNDS = 16
+SWEEP_GROUPS = ["low", "mid", "high", "carry", "borrow", "walk"]
+RUN = "carry"
+
+
+def cycle(fcal, c=COARSE, rounds=ROUNDS):
+    """The landings: [(kind, (coarse, fine))], the code each lands on, from (c, 31)."""
+    out = []
+    for r in range(rounds):
+        a, b = (31, 32) if r % 2 == 0 else (32, 31)
+        lo = b + 1 - fcal                                  # the fine code a carry lands on
+        out += [("fine", (c, b)), ("carry", (c + 1, lo)), ("coarse_down", (c, lo)),
+                ("borrow", (c - 1, b)), ("coarse_up", (c, b))]
+        assert lo + fcal - 1 == b and lo >= 0
+    return out
+
+
+def start_code():
+    return (COARSE, 31)
+
+
+def kind_of(old, new):
+    """A landing's kind from its old and new codes (the sweep's labels)."""
+    dc, df = new[0] - old[0], new[1] - old[1]
+    if dc == 0:
+        return "none" if df == 0 else f"fine_{old[1]}_{new[1]}"
+    if df == 0:
+        return "coarse_up" if dc == 1 else "coarse_down"
+    return "carry" if (dc, df > 0) == (1, False) else "borrow" if (dc, df > 0) == (-1, True) else "mixed"
+
+
+def walk(a, b, fmax=8):
+    """Fine codes from a to b in moves of at most fmax (dll_carry's walk), b included."""
+    out, x = [], a
+    while x != b:
+        x = x + max(-fmax, min(fmax, b - x))
+        out.append(x)
+    return out
+
+
+def sweep_group(name, fcal, c=COARSE):
+    """One cycle of the make target's sweep (module docstring): (start, [codes]); the cycle's
+    length is odd (a landing with no change added where needed), so that over SWEEP_ROUNDS rounds
+    at a strobe of 4T + T/16 each landing of the cycle falls on all sixteen phases."""
+    if name == "low":
+        start, codes = (c, 0), [(c, f) for f in (1, 2, 3, 4, 3, 2, 1, 0)]
+    elif name == "mid":
+        start, codes = (c, 7), [(c, f) for f in (8, 15, 16, 15, 8, 7)]
+    elif name == "high":
+        start, codes = (c, 31), [(c, f) for f in (32, 40, 47, 48, 47, 40, 32, 31)]
+    elif name == "carry":
+        # the logic's own carry, (c, 63) -> (c+1, 64-F), then a coarse move down and the fine
+        # code walked back up to 63
+        start = (c, 63)
+        codes = [(c + 1, 64 - fcal), (c, 64 - fcal)] + [(c, f) for f in walk(64 - fcal, 63)]
+    elif name == "borrow":
+        # the logic's own borrow, (c+1, 0) -> (c, F-1), then a coarse move up and the fine code
+        # walked back down to 0
+        start = (c + 1, 0)
+        codes = [(c, fcal - 1), (c + 1, fcal - 1)] + [(c + 1, f) for f in walk(fcal - 1, 0)]
+    elif name == "walk":
+        # an override from (c, 10) to (c+2, 26) and back: one tap an update, then the fine code
+        # in moves of at most F_MAX = 8 (dll_carry, design review D4)
+        start = (c, 10)
+        codes = [(c + 1, 10), (c + 2, 10)] + [(c + 2, f) for f in walk(10, 26)]
+        codes += [(c + 1, 26), (c, 26)] + [(c, f) for f in walk(26, 10)]
+    else:
+        raise ValueError(f"no sweep group {name}")
+    if len(codes) % 2 == 0:
+        codes.append(codes[-1])
+    assert codes[-1] == start
+    return start, codes
+
+
+def sweep_landings(name, fcal, rounds=None):
+    start, codes = sweep_group(name, fcal)
+    out, old = [], start
+    for _ in range(rounds or SWEEP_ROUNDS):
+        for code in codes:
+            out.append((kind_of(old, code), code))
+            old = code
+    return start, out
+
+
+# ---- code_reg with its idle part tied off ----
+_PAIR = re.compile(r"^Xp(\d+) b1_(\d+) req w(\d+) vdd vss cr_pair$")
+_SEL = re.compile(r"^Xs(\d+) (w\d+|vss) (w\d+|vss) rst csel(\d+) sel(\d+) qs\d+ qbs\d+ vdd vss cr_sel$")
+_NMOS_1U = ("sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+
+def written_cells(pairs):
+    """Select cells that the pairs' writes reach: pair j writes cells 2j-1 .. 2j+2."""
+    return sorted({i for j in pairs for i in range(2 * j - 1, 2 * j + 3) if 0 <= i < 64})
+
+
+def tie_off(netlist_text, pairs):
+    """code_reg_idle from the netlist's code_reg: the pairs outside `pairs` and the select cells
+    they alone write replaced by their loads on the shared lines (module docstring). Fails unless
+    the netlist's code_reg has the 32 pair captures and 64 select cells in the form expected."""
+    m = re.search(r"(?ims)^\.subckt code_reg (.*?)^\.ends code_reg\b", netlist_text)
+    if not m:
+        raise spicerun.BenchError("carry: no code_reg subcircuit in the netlist")
+    lines = ("subckt code_reg " + m.group(1)).splitlines()
+    cells = set(written_cells(pairs))
+    idle_w = {f"w{j}" for j in range(32) if j not in pairs}
+    seen_p, seen_s, out = set(), set(), []
+    for ln in lines:
+        s = ln.strip()
+        mp = _PAIR.match(s)
+        ms = _SEL.match(s)
+        if mp:
+            j = int(mp.group(1))
+            if not (j == int(mp.group(2)) == int(mp.group(3))):
+                raise spicerun.BenchError(f"carry: unexpected pair line '{s}'")
+            seen_p.add(j)
+            if j in pairs:
+                out.append(s)
+            else:
+                out.append(f"Xp{j}ld req pld{j} vdd vss cr_inv")
+            continue
+        if ms:
+            i = int(ms.group(1))
+            seen_s.add(i)
+            if i in cells:
+                out.append(" ".join("vss" if w in idle_w else w for w in s.split()))
+            else:
+                out.append(f"XR{i}a vss rst vss vss {_NMOS_1U}\nXR{i}b vss rst vss vss {_NMOS_1U}")
+            continue
+        words = ln.split()
+        if words and words[0].upper().startswith("XT") and len(words) > 2 and words[2] in idle_w:
+            words[2] = "vss"
+            out.append(" ".join(words))
+            continue
+        out.append(ln)
+    if seen_p != set(range(32)) or seen_s != set(range(64)):
+        raise spicerun.BenchError(f"carry: code_reg has {len(seen_p)} pair and {len(seen_s)} select "
+                                  "lines of the expected form, not 32 and 64")
+    out[0] = "." + out[0].replace("subckt code_reg ", "subckt code_reg_idle ", 1)
+    return "* code_reg with its idle part tied off: written by benches/carry.py for this run\n" + \
+        "\n".join(out) + "\n.ends code_reg_idle\n"
+
+
+def schedule(period, landings, upd_period=UPD_PERIOD):
+    """[(t_upd_rise, t_upd_fall, t_code, code)], times from the first reference edge."""
+    out = []
+    for k, (_, code) in enumerate(landings):
+        t0 = (FIRST_UPD + k * upd_period) * period
+        # the codes move in the middle of the low phase before this landing's upd rise
+        out.append((t0, t0 + UPD_HIGH * period, t0 - (upd_period - UPD_HIGH) / 2 * period, code))
+    return out
+
+
+PROBES = ["rx", "leaf", "upd", "tk", "ck1", "wc4"]
+
+
+def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_period=UPD_PERIOD):
+    """The transient deck. whole: dll_core as it stands (the checked case); else dll_path with
+    code_reg_idle (code_reg_file, written by the caller) and buffers on the moving lines."""
+    e = spicerun.env()
+    vdd = e["vdd"]
+    period = 1 / freq
+    first = cb.START + period / 4 + lb.RISE / 2
+    sch = schedule(period, landings, upd_period)
+    t_end = first + sch[-1][0] + (upd_period + TAIL) * period
+    inc = ["spice/dll_core.spice"]
+    lines = [spicerun.preamble("carry bench: code changes at every phase", inc)]
+    if not whole:
+        lines.append(f".include {code_reg_file}")
+    lines.append(".option method=trap klu bypass=1")
+    lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {cb.START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+                 f"{period / 2 - lb.RISE:.6e} {period:.6e})")
+    lines.append("Rsrc src pad 50")
+    steps = [(0.0, start or start_code())] + [(first + tc, c) for _, _, tc, c in sch]
+
+    def code_pwl(bit_of):
+        return cb.pwl([(t, bit_of(c)) for t, c in steps], vdd)
+
+    used = sorted({c[0] for _, c in steps})
+    pairs = sorted({c // 2 for c in used})
+    cells = written_cells(pairs) if not whole else list(range(64))
+    for i in range(64):
+        if i in used:
+            lines.append(f"Vc{i} csel{i}_in 0 PWL({code_pwl(lambda c, i=i: int(c[0] == i))})")
+        elif whole or i in cells:
+            lines.append(f"Vc{i} csel{i}_in 0 0")
+    for b in range(6):
+        lines.append(f"Vf{b} fc{b}_in 0 PWL({code_pwl(lambda c, b=b: (c[1] >> b) & 1)})")
+    lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0")
+    wins = [(first + a, first + b) for a, b, _, _ in sch]
+    if whole:
+        lines += cb.core_lines(vdd, wins, first + RESET_END * period)
+    else:
+        pts = [(0.0, 0)]
+        for a, b in wins:
+            pts += [(a, 1), (b, 0)]
+        lines.append(f"Vupd upd_in 0 PWL({cb.pwl(pts, vdd)})")
+        lines.append(f"Vrst rstn_in 0 PWL({cb.pwl([(0.0, 0), (first + RESET_END * period, 1)], vdd)})")
+        lines.append("* the logic's drivers (kit buf_2, as in dll_core) on the lines that move or feed a "
+                     "written cell")
+        for i in cells:
+            lines.append(f"Xbc{i} csel{i}_in vss vss vpwr vpwr csel{i} sky130_fd_sc_hd__buf_2")
+        for n in ["fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fch", "fcq", "upd", "rstn"]:
+            lines.append(f"Xb{n} {n}_in vss vss vpwr vpwr {n} sky130_fd_sc_hd__buf_2")
+        sel = " ".join(f"sel{i}" if i in cells else "vss" for i in range(64))
+        csel = " ".join(f"csel{i}" if i in cells else "vss" for i in range(64))
+        taps = spicerun.bus("tap", 64)
+        b1 = spicerun.bus("b1_", 32)
+        banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
+        lines.append(lb_wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
+                             f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path"))
+        lines.append(lb_wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
+                             f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
+                             "code_reg_idle"))
+    nodes = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in", "tk": "xcore.xcr.tk" if whole else "xcr.tk",
+             "ck1": "xcore.ck1" if whole else "ck1", "wc4": "xcore.xcr.wc4" if whole else "xcr.wc4"}
+    probes = " ".join(f"v({nodes[p]})" for p in PROBES)
+    lines.append(".control\nset num_threads=1\noption noinit")
+    lines.append(f"save {probes}")
+    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e}")
+    lines.append(f"wrdata {RUN}.dat {probes}")
+    lines.append(f"echo {RUN}_done = 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def lb_wrap(text, width=100):
+    """A long instance line folded with '+' continuations."""
+    out, line = [], ""
+    for w in text.split():
+        if line and len(line) + len(w) + 1 > width:
+            out.append(line)
+            line = "+"
+        line += (" " if line else "") + w
+    out.append(line)
+    return "\n".join(out)
+
+
+def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
+    """The figures of one run (module docstring) from its waveforms d (PROBES and time).
+
+    A landing's edges are the far leaf's rising edges from the one that node 1's clock took its
+    token on to the one before the next landing's: the token (tk) rises once a write, before node
+    1's clock rise that takes it (code_reg's header), and ck1's rising edges and the far leaf's
+    are paired by their count from the start (both pass whole edges from the first one). The
+    old delay of a landing is the far-leaf edge before its first; the new, its last."""
+    period = 1 / freq
+    first = cb.START + period / 4 + lb.RISE / 2
+    t = d["time"]
+    rx = measure.crossings(t, d["rx"], vdd / 2, "rise")
+    rx = rx[rx > cb.START]
+    if rx.size < 4:
+        raise measure.MeasureError("carry: fewer than four reference edges")
+    ck = measure.crossings(t, d["ck1"], vdd / 2, "rise")
+    ck = ck[ck > rx[0]]
+    lr = measure.crossings(t, d["leaf"], vdd / 2, "rise")
+    lf = measure.crossings(t, d["leaf"], vdd / 2, "fall")
+    ph = measure.phases(lr, lf, rx[0])
+    lr = lr[lr > ck[0]] if ck.size else lr
+    n = min(ck.size, lr.size)
+    lag = measure.paired_delays(ck[:n], lr[:n])
+    if lag.max() - lag.min() > 0.4 * period:
+        raise measure.MeasureError("carry: node 1's clock and the far leaf do not pair edge for edge "
+                                   f"(their delay spans {(lag.max() - lag.min()) * 1e12:.0f} ps)")
+    n = int(np.count_nonzero(lr[:n] <= rx[-1] + period / 2))     # the run's last edges: the
+    lt, skew = measure.wrap_skew(rx, lr[:n], period)             # reference's span only
+    if lt.size != n:
+        raise measure.MeasureError("carry: a far-leaf edge before the reference's first")
+    tk = measure.crossings(t, d["tk"], vdd / 2, "rise")
+    tk = tk[tk > first + (RESET_END + 0.5) * period]
+    if tk.size != len(landings):
+        raise measure.MeasureError(f"carry: {tk.size} token pulses for {len(landings)} landings")
+    e = [int(np.searchsorted(ck[:n], x)) for x in tk]
+    if e[0] < 1 or e[-1] >= n - 2 or np.any(np.diff(e) < 2):
+        raise measure.MeasureError("carry: a landing's token without two far-leaf edges after it")
+    fig = {"glitches": int(np.count_nonzero(ph < 0.40 * period)),
+           "phase_min_t": float(ph.min() / period)}
+    took, split, dev = [], 0, []
+    by_kind = {k: [] for k, _ in landings}
+    edges = np.sort(np.concatenate([measure.crossings(t, d["leaf"], vdd / 2, "rise"), lf]))
+    edges = edges[edges >= rx[0]]
+    durations, ends = np.diff(edges), edges[1:]
+    for k in range(len(landings)):
+        a, b = e[k], e[k + 1] if k + 1 < len(e) else n
+        seen, old = skew[a:b], skew[a - 1]
+        new = seen[-1]
+        # edges the change took: moves of more than half a fine step from one edge to the next
+        took.append(int(np.count_nonzero(np.abs(np.diff(np.concatenate([[old], seen]))) > fine_step / 2)))
+        lo, hi = min(old, new), max(old, new)
+        out = np.maximum(lo - seen, seen - hi)
+        split += int(np.count_nonzero(out > fine_step))
+        dev.append(float(out.max()))
+        inside = (ends > lt[a]) & (ends <= (lt[b] if b < n else np.inf))
+        if np.any(inside):
+            by_kind[landings[k][0]].append(durations[inside].min())
+    # the bench's own timing: node 4's write pulse (the last cells a landing writes) must end
+    # before the next landing's codes move
+    wc = measure.crossings(t, d["wc4"], vdd / 2, "fall")
+    sch = schedule(period, landings, upd_period)
+    still = []
+    for k in range(len(landings) - 1):
+        w = wc[(wc > tk[k]) & (wc < tk[k + 1])]
+        if w.size != 1:
+            raise measure.MeasureError(f"carry: landing {k} has {w.size} write pulses on node 4")
+        still.append(first + sch[k + 1][2] - w[0])
+    fig["code_still_ps"] = min(still) * 1e12
+    if min(still) <= 0:
+        raise measure.MeasureError("carry: a landing's codes moved before node 4's cells were written "
+                                   f"({min(still) * 1e12:.0f} ps): the bench's strobe is too short")
+    fig["split_edges"] = split
+    fig["edge_out_ps"] = max(dev) * 1e12
+    fig["edges_per_move"] = max(took)
+    for kind, v in by_kind.items():
+        if v:
+            fig[f"phase_min_{kind}_t"] = float(min(v) / period)
+    fig["landings"] = len(landings)
+    return fig
+
+
+CONFIG = """# written by `python3 benches/carry.py config` (the Makefile's carry targets write it to
+# build/carry.toml): the sign-off configuration with the carry bench's development runs: the
+# checked case (dll_core whole) and the sweep's six groups (every bit boundary, the logic's own
+# carry and borrow, an override walk; sixteen phases)
+include = "signoff/deskew.toml"
+[[bench]]
+name = "carry_check"
+command = "python3 benches/carry.py check"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd", "div8", "retimer"]
+minutes = 120
+""" + "".join(f"""[[bench]]
+name = "carry_{g}"
+command = "python3 benches/carry.py sweep {g}"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "div8"]
+minutes = 240
+""" for g in SWEEP_GROUPS)
+
+
+def parse_args(args):
+    """(mode, group, fcal, step): mode '' (the bench), 'check' or 'sweep'; --fcal N and --step PS
+    put another F_cal and fine step in place of the corner's (the crossings, where the line bench
+    at the same crossing gives them)."""
+    args = list(args)
+    fcal = step = None
+    for flag in ("--fcal", "--step"):
+        if flag in args:
+            k = args.index(flag)
+            if k + 1 >= len(args):
+                raise ValueError(f"{flag} needs a value")
+            v = args[k + 1]
+            del args[k:k + 2]
+            if flag == "--fcal":
+                fcal = int(v)
+            else:
+                step = float(v) * 1e-12
+    if args == []:
+        return "", None, fcal, step
+    if args == ["check"]:
+        return "check", None, fcal, step
+    if len(args) == 2 and args[0] == "sweep" and args[1] in SWEEP_GROUPS:
+        return "sweep", args[1], fcal, step
+    raise ValueError(f"unknown arguments {args}: none, 'check', 'sweep GROUP' ({', '.join(SWEEP_GROUPS)}) "
+                     "or 'config', with --fcal N and --step PS")
+
+
+def compare(dir_a, dir_b, vdd):
+    """The checked case: the far leaf's rising edges of two runs' waveforms (carry.dat in each
+    run folder) over the span both cover; (edges compared, largest difference in s)."""
+    ea, eb = (measure.crossings(x["time"], x["leaf"], vdd / 2, "rise")
+              for x in (measure.read_wrdata(os.path.join(r, f"{RUN}.dat"), PROBES) for r in (dir_a, dir_b)))
+    n = min(ea.size, eb.size)
+    if n < 10:
+        raise measure.MeasureError("carry compare: fewer than ten far-leaf edges in common")
+    return n, float(np.abs(ea[:n] - eb[:n]).max())
+
+
+def main(args):
+    if args == ["config"]:
+        print(CONFIG, end="")
+        return 0
+    if args[:1] == ["compare"]:
+        if len(args) != 4:
+            raise ValueError("compare RUN_DIR_A RUN_DIR_B VDD")
+        n, dmax = compare(args[1], args[2], float(args[3]))
+        print(f"edges_compared = {n}\nedge_diff_max_ps = {dmax * 1e12:.3f}")
+        return 0
+    mode, group, fcal, step = parse_args(args)
+    e = spicerun.env()
+    corner = e["SIGNOFF_CORNER"]
+    if (fcal is None or step is None) and corner not in FCAL:
+        raise spicerun.BenchError(f"carry: no F_cal or fine step for corner {corner}: give --fcal and --step")
+    fcal = fcal if fcal is not None else FCAL[corner]
+    step = step if step is not None else FINE_STEP[corner]
+    if mode == "sweep":
+        start, landings = sweep_landings(group, fcal)
+        upd_period = SWEEP_PERIOD
+    else:
+        start, upd_period = start_code(), UPD_PERIOD
+        landings = cycle(fcal, rounds=CHECK_ROUNDS if mode == "check" else ROUNDS)
+    whole = mode == "check"
+    crf = None
+    if not whole:
+        pairs = sorted({c[0] // 2 for _, c in landings} | {start[0] // 2})
+        with open(e["SIGNOFF_NETLIST"]) as fh:
+            text = tie_off(fh.read(), pairs)
+        crf = os.path.join(e["SIGNOFF_DIR"], "code_reg_idle.spice")
+        with open(crf, "w") as fh:
+            fh.write(text)
+    text = deck(landings, whole=whole, code_reg_file=crf, start=start, upd_period=upd_period)
+    _, cpu = spicerun.run(text, RUN, timeout_s=8 * 3600)
+    d = measure.read_wrdata(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.dat"), PROBES)
+    fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period)
+    what = "dll_core whole" if whole else "code_reg's idle part tied off"
+    strobe = "4T + T/16" if mode == "sweep" else "4T + T/8"
+    print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({e['vdd']} V), 800 MHz, {what} "
+          f"(schematic), F = {fcal}, fine step {step * 1e12:.2f} ps, strobe {strobe}, this run")
+    for k, v in fig.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (spicerun.BenchError, measure.MeasureError, ValueError) as exc:
+        print(f"carry bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,174 @@
+"""The carry bench's landings, its tie-off of code_reg's idle part and its analysis on made-up
+waveforms (no ngspice)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import carry  # noqa: E402
+import cellbench as cb  # noqa: E402
+import linebench as lb  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+
+@pytest.mark.parametrize("fcal", [18, 21, 28])
+def test_each_move_at_eight_phases(fcal):
+    land = carry.cycle(fcal)
+    assert len(land) == 40
+    for kind in carry.KINDS:
+        ks = [k for k, (kd, _) in enumerate(land) if kd == kind]
+        assert len(ks) == 8
+        # the strobe's phase steps by T/8 a landing: landing k at phase k mod 8
+        assert sorted(k % 8 for k in ks) == list(range(8))
+    assert land[-1][1] == carry.start_code()
+    prev = carry.start_code()
+    for kind, code in land:
+        dc, df = code[0] - prev[0], code[1] - prev[1]
+        want = {"fine": (0, None), "carry": (1, -(fcal - 1)), "borrow": (-1, fcal - 1),
+                "coarse_up": (1, 0), "coarse_down": (-1, 0)}[kind]
+        assert dc == want[0]
+        if kind == "fine":
+            assert {prev[1], code[1]} == {31, 32}
+        else:
+            assert df == want[1]
+        assert 0 <= code[1] <= 63
+        prev = code
+
+
+def _code_reg_text():
+    with open(os.path.join(ROOT, "spice", "code_reg.spice")) as fh:
+        return fh.read()
+
+
+def test_tie_off_keeps_the_written_part():
+    text = carry.tie_off(_code_reg_text(), [10, 11])
+    assert ".subckt code_reg_idle " in text and text.rstrip().endswith(".ends code_reg_idle")
+    assert "Xp10 b1_10 req w10 vdd vss cr_pair" in text
+    assert "Xp11 b1_11 req w11 vdd vss cr_pair" in text
+    assert "Xp9 " not in text and "Xp9ld req pld9 vdd vss cr_inv" in text
+    kept = [i for i in range(64) if f"\nXs{i} " in text]
+    assert kept == [19, 20, 21, 22, 23, 24]
+    # cell 19's own pair (9) is idle: its write input tied low; cell 24's outer one (13) too
+    assert "Xs19 vss w10 rst csel19 " in text
+    assert "Xs24 w12 w11 rst" not in text and "Xs24 vss w11 rst csel24 " in text
+    assert "XT9 tl vss vss vss " in text and "XT10 tl w10 vss vss " in text
+    assert text.count(" rst vss vss sky130_fd_pr__nfet_01v8 w=1.0") == 2 * 58
+
+
+def test_tie_off_fails_on_an_unexpected_netlist():
+    text = _code_reg_text().replace("Xp7 b1_7 req w7 vdd vss cr_pair", "Xp7 b1_7 req w7 vdd vss cr_pairx")
+    with pytest.raises(spicerun.BenchError):
+        carry.tie_off(text, [10, 11])
+    with pytest.raises(spicerun.BenchError):
+        carry.tie_off("* nothing\n", [10, 11])
+
+
+def _waves(landings, delay_of, vdd=1.8, runt_at=None, split_at=None):
+    """A reference, node 1's clock, the token and the far leaf as sampled square waves: the
+    token of landing k 1.2 T after its upd rise; the first ck1 rise after it carries the write,
+    whose far-leaf rising edge keeps the old delay, and the next ones have delay_of(new code).
+    runt_at: a time where the leaf gets a runt; split_at: a landing whose change reaches the
+    leaf one edge late and first at half way."""
+    period = 1 / carry.FREQ
+    first = cb.START + period / 4 + lb.RISE / 2
+    sch = carry.schedule(period, landings)
+    n = int(sch[-1][0] / period) + 12
+    ref = first + period * np.arange(n)
+    ck1 = ref + 0.3e-9
+    tk = np.array([first + a + 1.2 * period for a, _, _, _ in sch])
+    carrier = [int(np.searchsorted(ck1, x)) for x in tk]
+    delay = []
+    for i in range(n):
+        c, k_last = carry.start_code(), None
+        for k, ci in enumerate(carrier):
+            if i > ci:
+                c, k_last = landings[k][1], k
+        dl = delay_of(c)
+        if split_at is not None and k_last == split_at and i == carrier[split_at] + 1:
+            prev = landings[split_at - 1][1] if split_at else carry.start_code()
+            dl = (delay_of(prev) + delay_of(c)) / 2 + 8e-12
+        delay.append(dl)
+    lr = ref + np.array(delay)
+    t = np.arange(0, ref[-1] + period, 1e-12)
+
+    def square(rises, width):
+        v = np.zeros_like(t)
+        for a in rises:
+            v[(t >= a) & (t < a + width)] = vdd
+        return v
+    # node 4's write pulse: node 4's clock half a period from the carrying edge's arrival there
+    wc4 = ck1[carrier] + 0.3e-9
+    d = {"time": t, "rx": square(ref, period / 2), "ck1": square(ck1, period / 2),
+         "tk": square(tk, period / 2), "leaf": square(lr, period / 2), "wc4": square(wc4, period / 2)}
+    if runt_at is not None:
+        d["leaf"][(t >= runt_at) & (t < runt_at + 0.3 * period)] = 0.0
+    return d
+
+
+def _line(c):
+    # a coarse step of F fine steps (F = 21): a carry moves the edge by one fine step
+    return 0.5e-9 + (c[0] - carry.COARSE) * 21 * 3e-12 + c[1] * 3e-12
+
+
+def test_analyse_clean_landings():
+    land = carry.cycle(21)
+    fig = carry.analyse(_waves(land, _line), 1.8, land, 3e-12)
+    assert fig["glitches"] == 0 and fig["split_edges"] == 0
+    assert fig["landings"] == 40 and fig["edges_per_move"] == 1
+    # a coarse move down of 63 ps shortens one high phase to T/2 - 63 ps
+    assert fig["phase_min_t"] == pytest.approx(0.5 - 63e-12 * carry.FREQ, abs=0.002)
+    assert fig["phase_min_coarse_down_t"] == pytest.approx(fig["phase_min_t"])
+    assert fig["phase_min_fine_t"] > 0.49
+
+
+def test_analyse_counts_a_runt():
+    land = carry.cycle(21)
+    period = 1 / carry.FREQ
+    first = cb.START + period / 4 + lb.RISE / 2
+    when = first + carry.schedule(period, land)[7][0] + 1.6 * period
+    fig = carry.analyse(_waves(land, _line, runt_at=when), 1.8, land, 3e-12)
+    assert fig["glitches"] >= 1
+    assert fig["phase_min_t"] < 0.40
+
+
+def test_analyse_counts_a_split_landing():
+    land = carry.cycle(21)
+    # landing 2 (a coarse move down): one edge half way (and 8 ps on), inside old..new: the
+    # change takes two edges
+    fig = carry.analyse(_waves(land, _line, split_at=2), 1.8, land, 3e-12)
+    assert fig["edges_per_move"] == 2
+    # landing 1 (a carry, net one fine step): half way + 8 ps lies outside old..new by > a step
+    fig = carry.analyse(_waves(land, _line, split_at=1), 1.8, land, 3e-12)
+    assert fig["split_edges"] == 1 and fig["edge_out_ps"] > 3
+
+
+def test_analyse_fails_when_the_codes_move_during_a_write():
+    land = carry.cycle(21)
+    d = _waves(land, _line)
+    period = 1 / carry.FREQ
+    first = cb.START + period / 4 + lb.RISE / 2
+    t_code = first + carry.schedule(period, land)[5][2]
+    # landing 4's write on node 4 still on when landing 5's codes move
+    d["wc4"][(d["time"] > t_code - 0.2e-9) & (d["time"] < t_code + 0.1e-9)] = 1.8
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+
+
+def test_analyse_fails_without_a_token_each():
+    land = carry.cycle(21)
+    d = _waves(land, _line)
+    d["tk"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+
+
+def test_analyse_fails_without_edges():
+    land = carry.cycle(21)
+    t = np.arange(0, 10e-9, 1e-12)
+    z = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError):
+        carry.analyse({"time": t, "rx": z, "ck1": z, "tk": z, "leaf": z, "wc4": z}, 1.8, land, 3e-12)

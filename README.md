@@ -62,6 +62,8 @@ bench's CPU seconds and the register map: `doc/datasheet.md`.
 | supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −20.3 / 50.1, 0 | – | model (8b6d4d3) | met |
 | logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (8b6d4d3) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (8b6d4d3) | met |
+| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | schematic, bench carry (development runs; ff at the shorter strobe) | met |
+| detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −47.6 / +42.7 | −77.2 / +69.4 | −31.0 / +27.7 | schematic, bench detector (development runs) | unmet (the feeders' mismatch; pending) |
 | every other row | | | | | | not built yet, pending |
 
 code_reg (architecture section 5): each update is captured once, by the selected tap pair's

@@ -249,6 +249,70 @@ reference running for 3.5 periods, so that the fine line's plates are refreshed 
 release (loop bench). A deck of code_reg alone at ss (development run) flips eight fine cells
 set against their code lines under the reset with no clock.
 
+## Code changes (bench `carry`, 800 MHz)
+
+benches/carry.py, schematic: the clock path (dll_path) and code_reg on transistors, bench sources
+in the logic's part on code_reg's real inputs through the logic's buf_2 drivers; code_reg's idle
+part tied off (the 30 pair captures and 58 select cells that hold no select here reduced to their
+loads on the shared lines: 654 of its 2,006 MOSFETs). Five moves at eight phases each (a cycle of
+five landings eight times: fine 31 ↔ 32, a carry and a borrow at the fine 31/32 boundary with the
+corner's F_cal, a coarse move down across a pair boundary and one up), strobe 4T + T/8 (the plan's
+2T + T/8 is too short: a landing holds its code lines until node 4's write pulse ends, up to
+3.06 T after the strobe at ss; at 3T + T/8 the bench's own check failed there by 110 ps).
+Development runs, `signoff sim signoff/deskew.toml carry --corner C`, on the bench as committed
+(tt and ss at 4T + T/8; ff at 3T + T/8 before the strobe was lengthened, its code-still margin
+675 ps):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| far-leaf runt phases (< 0.40 T), row carry_glitches | 0 | 0 | 0 | 0 |
+| shortest far-leaf phase (T; budget 0.42), the move | – | 0.462 coarse down | 0.439 coarse down | 0.449 fine / coarse up |
+| rising edges more than a fine step outside old..new (own row) / farthest outside (ps) | 0 | 0 / 0.32 | 0 / 0.56 | 0 / 0.52 |
+| edges a change took | 1 | 1 | 1 | 1 |
+| node 4's write ended before the next codes moved, least (ps) | > 0 | 1,101 | 625 | 675 |
+| CPU s (beside 8 to 11 other runs) | 1,620 | 1,162 | 1,221 | 1,211 |
+
+The sweep (`make carry-sweep`, outside CI; strobe 4T + T/16, each landing of a cycle at sixteen
+phases), development runs at ss only (tt and ff not run yet): every fine bit boundary up and down
+(0 ↔ 1 ↔ 2 ↔ 3 ↔ 4, 7 ↔ 8, 15 ↔ 16, 31 ↔ 32, 47 ↔ 48 with walks of 7 and 8 codes between), the
+logic's own carry (21, 63) → (22, 46) and borrow (22, 0) → (21, 17) with the coarse move and the
+fine walk back, and an override walk (21, 10) → (23, 26) and back, one tap an update and the fine
+code in moves of 8: 704 landings, no runt phase, no edge outside old..new by more than a fine
+step, every change on one edge; shortest phases 0.400 (low bits), 0.410 (bits 3, 4), 0.447 (bits
+5, 6), 0.437 (carry), 0.400 (borrow), 0.416 (walk) T. Those shortest phases of 0.400 to 0.416 T
+are below the 0.42 T budget of architecture section 6 though above the row's 0.40 T: they fall
+outside the kinds' own figures (every kind's shortest 0.439 T or more), on no landing's own
+edges, and their cause is not yet read from the waveforms (pending carry_sweep_phase). CPU s:
+3,660 / 2,991 / 3,750 / 2,247 / 2,250 / 3,828.
+
+The checked case of the tie-off (dll_core whole against code_reg's idle part tied off) was not
+completed: the whole-core run was stopped by the machine's memory at 148 of its 168 ns
+(pending carry_tie_off_check).
+
+## Detector (bench `detector`, 800 MHz, 30 fixed-seed mismatch samples a corner)
+
+benches/detector.py, schematic: pd and both feeders, the reference feeder from the real rx
+through 50 Ω, the feedback feeder from the spine's leaf buffer (kit clkbuf_16) with its stub and
+100 fF, fed by a ramp of the spine's branch edge; each sample's offset the centre of a 1 ps sweep
+up and back down in one transient, the window centred on the feeders' measured difference.
+Development runs (`signoff sim` with the bench's configuration, tree of commit cfe75c3 with the
+bench): mean −2.47 / −3.94 / −1.65 ps, σ 15.05 / 24.43 / 9.79 ps at tt / ss / ff: row
+detector_offset unmet (mean ± 3σ out to −77 / +69 ps at ss). The feeders' difference spreads
+with σ 15.0 / 24.4 / 9.6 ps (the kit cells' small devices), pd alone 1.51 / 2.29 / 1.08 ps.
+Slew difference of rx_out and the far leaf −0.07 / +0.37 / −0.43 ps (design review R1: within
+15). A feeder of sized devices met the row on the same bench (σ 1.80 / 2.73 / 1.27 ps) and is
+not yet in the product (pending detector_offset). CPU s a corner 241 to 287 beside eight other
+runs (budget 180).
+
+## Whole closed loop at ss (`make loop-long-ss`, outside CI)
+
+benches/longloop.py, development run at ss, 800 MHz: the whole core on transistors with the RTL
+from the preset for 286 reference cycles (3,995 CPU s): lock at 42 cycles (settling run 41), the
+same dither set, fine 37 to 42 over 10 updates, 23.3 ps peak to peak (settling run 23.3), static
+skew 2.11 ps where the decision first flips (all six flips 2.03 to 2.11 ps; the loop bench's
+transistor run 2.11 ps), no far-leaf phase under 0.40 T (shortest 0.480 T); the logic's lock
+flag rises 266.9 cycles after the preset's arrival (32 updates in the band).
+
 ## Model (bench `model`, 600 MHz)
 
 The `.ci/run` on commit 8b6d4d3. The bench measures its own table on transistors (the
