@@ -20,6 +20,14 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
+`.ci/run` on a clean clone of commit 2131f4b (CI=true, empty HOME, 8 cores), with benches
+carry and detector added: SIGNOFF OPEN (exit 0), about 35.5 minutes wall (10:09 to 10:44), the
+three faults caught (449 s). CPU s a corner: line 213 / 213 / 209, loop 1,347 / 1,334 / 1,405,
+model 253 / 428 / 249, carry 1,102 / 1,058 / 1,105, detector 202 / 215 / 208 (30 samples);
+about 187 CPU-minutes with the earlier run's logic and fault figures, within section 8's 330 and
+its goal of 220. The sections below keep the figures of the run on commit 8b6d4d3 where they
+are named so.
+
 `.ci/run` on a clean clone of commit 8b6d4d3 (CI=true, empty HOME, 8 cores, nothing else
 running) took 27.4 minutes wall (03:53:20 to 04:20:45): the tests, then the benches side by side
 for 20.8 minutes (1,246 s, led by the loop bench), then the three faults one after the other for
@@ -259,18 +267,16 @@ five landings eight times: fine 31 ↔ 32, a carry and a borrow at the fine 31/3
 corner's F_cal, a coarse move down across a pair boundary and one up), strobe 4T + T/8 (the plan's
 2T + T/8 is too short: a landing holds its code lines until node 4's write pulse ends, up to
 3.06 T after the strobe at ss; at 3T + T/8 the bench's own check failed there by 110 ps).
-Development runs, `signoff sim signoff/deskew.toml carry --corner C`, on the bench as committed
-(tt and ss at 4T + T/8; ff at 3T + T/8 before the strobe was lengthened, its code-still margin
-675 ps):
+The `.ci/run` on a clean clone of commit 2131f4b (schematic, all three corners at 4T + T/8; the
+margin row from development runs):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | far-leaf runt phases (< 0.40 T), row carry_glitches | 0 | 0 | 0 | 0 |
-| shortest far-leaf phase (T; budget 0.42), the move | – | 0.462 coarse down | 0.439 coarse down | 0.449 fine / coarse up |
-| rising edges more than a fine step outside old..new (own row) / farthest outside (ps) | 0 | 0 / 0.32 | 0 / 0.56 | 0 / 0.52 |
-| edges a change took | 1 | 1 | 1 | 1 |
-| node 4's write ended before the next codes moved, least (ps) | > 0 | 1,101 | 625 | 675 |
-| CPU s (beside 8 to 11 other runs) | 1,620 | 1,162 | 1,221 | 1,211 |
+| shortest far-leaf phase (T; budget 0.42) | – | 0.461 | 0.439 | 0.449 |
+| rising edges more than a fine step outside old..new (own row) / farthest outside (ps) | 0 | 0 / 0.31 | 0 / 0.56 | 0 / 0.73 |
+| node 4's write ended before the next codes moved, least (ps; development runs, ff at 3T + T/8) | > 0 | 1,101 | 625 | 675 |
+| CPU s | 1,620 | 1,102 | 1,058 | 1,105 |
 
 The sweep (`make carry-sweep`, outside CI; strobe 4T + T/16, each landing of a cycle at sixteen
 phases), development runs at ss only (tt and ff not run yet): every fine bit boundary up and down
@@ -301,8 +307,9 @@ detector_offset unmet (mean ± 3σ out to −77 / +69 ps at ss). The feeders' di
 with σ 15.0 / 24.4 / 9.6 ps (the kit cells' small devices), pd alone 1.51 / 2.29 / 1.08 ps.
 Slew difference of rx_out and the far leaf −0.07 / +0.37 / −0.43 ps (design review R1: within
 15). A feeder of sized devices met the row on the same bench (σ 1.80 / 2.73 / 1.27 ps) and is
-not yet in the product (pending detector_offset). CPU s a corner 241 to 287 beside eight other
-runs (budget 180).
+not yet in the product (pending detector_offset). The `.ci/run` on commit 2131f4b gave the same
+mean ± 3σ (−47.6 / +42.7, −77.2 / +69.4, −31.0 / +27.7 ps) in 201 / 215 / 208 CPU s a corner
+(budget 180; pending bench_cpu_budget).
 
 ## Whole closed loop at ss (`make loop-long-ss`, outside CI)
 
