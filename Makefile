@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss
+	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss loop-band
 
 all: test
 
@@ -127,3 +127,15 @@ $(LONGLOOP_CONFIG): benches/loop.py benches/longloop.py
 
 loop-long-ss: deps $(LONGLOOP_CONFIG)
 	$(SIGNOFF) sim $(LONGLOOP_CONFIG) loop_long --corner ss --out build/dev/longloop_ss
+
+# The loop bench's two runs at 600 MHz, the band's other end (bench loop600: its own table and
+# delta, the settling run, the transistor run, the model's agreement), at tt, ss and ff: L and the
+# dither at 600 MHz (the model bench's LATENCY[600]). About 25 CPU-minutes a corner; never in
+# `make test` or CI; its results are recorded, failures too.
+BAND_CONFIG := build/band.toml
+$(BAND_CONFIG): benches/loop.py
+	mkdir -p build
+	$(PYTHON) benches/loop.py band config > $@
+
+loop-band: deps $(BAND_CONFIG)
+	$(SIGNOFF) sim $(BAND_CONFIG) loop600 --corner tt,ss,ff -j 3 --out build/dev/band600

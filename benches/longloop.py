@@ -281,7 +281,8 @@ def main():
     import loop
     e = spicerun.env()
     vdd, corner, run_dir = e["vdd"], e["SIGNOFF_CORNER"], e["SIGNOFF_DIR"]
-    lat_model = loop.LATENCY[corner]
+    lat_model = loop.LATENCY[round(FREQ / 1e6)][corner]
+    t_logic = loop.logic_delay(corner)
     c0 = spicerun.cpu_children()
     # 1. table and delta
     table_path, _, dl = table_and_delta(run_dir)
@@ -303,7 +304,7 @@ def main():
     # 2. the settling run
     c1 = spicerun.cpu_children()
     try:
-        srun = settle.settling_run(table_path, n, c, f0, lat_model, "settle")
+        srun = settle.settling_run(table_path, n, c, f0, lat_model, t_logic, "settle")
     except settle.LatencyError as exc:
         srun = exc.result
         print(f"# the settling run's latency differs from L = {lat_model}: {exc}")
@@ -327,7 +328,9 @@ def main():
         print(f"# the logic's lock flag cannot rise before cycle {flag_at} (its {LOCK_SLOTS}th "
               "slot): the run ends before it")
     vvp = loop.compile_rtl(c, f0, run_dir)
-    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, vcd=True)
+    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, t_logic, vcd=True)
+    print(f"# the logic's outputs reach the code-line buffers {t_logic * 1e12:.0f} ps after "
+          f"clk_log (benches/logic_timing.py at {corner})")
     log, cpu_long = spicerun.run(text, "trun_long", TIMEOUT_S)
     measure.parse_figures(log, ["trun_done"])
     os.replace(os.path.join(run_dir, "dll_logic.vcd"), os.path.join(run_dir, VCD))

@@ -35,6 +35,14 @@ F1..F3):
    included) plus the logic's power from OpenSTA on the logic synthesised to sky130hd at the
    run's activity (benches/logic_power.py): power_mw, with power_core_mw and power_logic_mw.
 Prints cpu_s (every ngspice run and simulation of the bench) and its parts.
+Both runs give the logic's outputs the logic's own delay at the corner (logic_delay: its clock
+tree and upd's clock-to-output delay, benches/logic_timing.py), so that L is the silicon's
+(design review G1).
+
+Bench `loop600` (`loop.py 600`; make loop-band, outside CI): the same two runs and comparison at
+600 MHz, the band's other end, where the lock point may take another N (N = 1 included) and the
+request meets the pair capture at another phase: it measures L at 600 MHz, which the model bench
+uses (LATENCY[600]). Its figures are recorded, not judged.
 """
 import concurrent.futures
 import json
@@ -47,30 +55,37 @@ import numpy as np
 import delta as delta_bench
 import linebench as lb
 import logic_power
+import logic_timing
 import measure
 import settle
 import spicerun
 import trun
 
 FREQ = 800e6
-T = 1 / FREQ
+BAND_FREQ = 600e6      # the band's other end: bench loop600 (make loop-band, outside CI)
 MARGIN_FINE = 8        # lock fine code kept this far from either end (no carry in the runs)
 PRESET_OFFSET = -2     # fine steps: preset two steps short of the lock code (leaf early)
-LOGIC_PERIOD_NS = 8 / FREQ * 1e9   # clk_log = f_ref / 8
 
 # bench `model`
 MODEL_FREQ = 600e6     # lock from reset is judged at 600 MHz (specification)
 STEP_CORNER = "ss"     # the supply step is judged at the slow corner ...
 STEP_FROM = 1.80       # ... from 1.80 V down to the corner's 1.71 V
 MODEL_TIMEOUT_S = 900
-# Loop latency L in updates at each corner, as bench loop's transistor run measures it (it
-# fails when its run shows another); the model bench runs the model with it. L = 2 at tt, ss and
-# ff: transistor runs of the whole core from reset at the preset (schematic, development runs on
-# the tree of commit 848eb4a with the older tables' presets; at ss one decision answered a
-# far-leaf edge 133 ps early at the 31 -> 32 change, design review E1, and fitted as disturbed).
-# The earlier reading of 3 at ss (loop bench of the sign-off run on commit 7371af9) counted the
-# codes past the crossing, which such a decision lengthens (doc/failures/loop-latency-ss.md).
-LATENCY = {"tt": 2, "ss": 2, "ff": 2}
+# Loop latency L in updates at each frequency (MHz) and corner, as the loop bench's transistor
+# run measures it with the logic's delay (benches/logic_timing.py) on the code lines: bench loop at
+# 800 MHz, bench loop600 (make loop-band) at 600 MHz. Each fails when its run shows another; the
+# model bench runs the model at 600 MHz with LATENCY[600].
+LATENCY = {800: {"tt": 2, "ss": 2, "ff": 2},
+           600: {"tt": 2, "ss": 2, "ff": 2}}
+
+
+def logic_delay(corner):
+    """The logic's delay from the clk_log edge to its outputs at code_reg's code-line buffers at
+    the corner (s): its estimated clock tree and the synthesised logic's clock-to-output delay of
+    upd, by OpenSTA (benches/logic_timing.py, LOGIC_DELAY)."""
+    if corner not in logic_timing.LOGIC_DELAY:
+        raise spicerun.BenchError(f"no logic delay for corner {corner} (benches/logic_timing.py)")
+    return logic_timing.LOGIC_DELAY[corner]
 
 
 def compile_rtl(c0, f0, run_dir, name="dll.vvp"):
@@ -130,8 +145,9 @@ def run_model(args, name, run_dir, want):
     return figs, out
 
 
-def write_table_doc(tabs, freq, corner, delta_ps, run_dir, name, hyst_ps=0.0):
-    source = (f"bench {'loop' if freq == FREQ else 'model'} at {corner}: line and spine on "
+def write_table_doc(tabs, freq, corner, delta_ps, run_dir, name, hyst_ps=0.0, bench=None):
+    bench = bench or ("loop" if freq == FREQ else "model")
+    source = (f"bench {bench} at {corner}: line and spine on "
               f"transistors (schematic, code_reg's input stage on the line), "
               f"{freq / 1e6:.0f} MHz, delta from pd and both feeders, this run")
     doc = lb.model_table(tabs, freq, corner, source, offset_ps=round(float(delta_ps), 3),
@@ -158,8 +174,9 @@ def model_bench():
           f"ps going early, 600 MHz)")
     path = write_table_doc(tabs, MODEL_FREQ, corner, dl["delta_ps"], run_dir, "table600.json",
                            dl["hyst_ps"])
-    latency = LATENCY[corner]
-    print(f"# model: loop latency {latency} updates (bench loop's transistor run at {corner})")
+    latency = LATENCY[round(MODEL_FREQ / 1e6)][corner]
+    print(f"# model: loop latency {latency} updates (bench loop600's transistor run at {corner}, "
+          f"{MODEL_FREQ / 1e6:.0f} MHz, with the logic's delay)")
     targs = ["--table", path, "--latency", str(latency)]
     figs, _ = run_model(targs + ["--case", "lock_time"], "lock_time", run_dir, ["lock_time_us"])
     cpu_model = figs["cpu_s"]
@@ -199,19 +216,22 @@ def agreement(eras, model_rows, preset_offset):
     return float(gaps.max() / abs(preset_offset) * 100), gaps
 
 
-def main():
+def main(freq=FREQ):
     e = spicerun.env()
     vdd, corner, run_dir = e["vdd"], e["SIGNOFF_CORNER"], e["SIGNOFF_DIR"]
-    lat_model = LATENCY[corner]
+    mhz = round(freq / 1e6)
+    T = 1 / freq
+    lat_model = LATENCY[mhz][corner]
+    t_logic = logic_delay(corner)
     # 1. table and delta
-    tabs, dl, cpu_table = table_and_delta(FREQ, [vdd], run_dir)
+    tabs, dl, cpu_table = table_and_delta(freq, [vdd], run_dir)
     t = tabs[0][1]
     delta = dl["delta_ps"] * 1e-12
     d1, d2 = t.d1, t.d2_fit
-    table_path = write_table_doc(tabs, FREQ, corner, dl["delta_ps"], run_dir, "table800.json",
-                                 dl["hyst_ps"])
+    table_path = write_table_doc(tabs, freq, corner, dl["delta_ps"], run_dir, f"table{mhz}.json",
+                                 dl["hyst_ps"], BENCH_NAMES.get(str(mhz), "loop"))
     table = settle.mline.load(table_path)
-    n, c, f_real = settle.lock_point(table, FREQ, MARGIN_FINE)
+    n, c, f_real = settle.lock_point(table, freq, MARGIN_FINE)
     f_lock = int(round(f_real))
     f0 = f_lock + PRESET_OFFSET
     fstep = settle.band_step(table, c, f_real, lat_model)   # about the lock code
@@ -227,10 +247,13 @@ def main():
     # 2, 3. the settling run and the transistor run, side by side
     vvp = compile_rtl(c, f0, run_dir)
     cycles = trun.run_cycles(n, lat_model)
-    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, vcd=(corner == "tt"))
+    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, t_logic, vcd=(corner == "tt"))
+    print(f"# the logic's outputs reach the code-line buffers {t_logic * 1e12:.0f} ps after "
+          f"clk_log (benches/logic_timing.py at {corner}: clock tree and upd's clock-to-output)")
     t0 = spicerun.cpu_children()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        f_settle = ex.submit(settle.settling_run, table_path, n, c, f0, lat_model, "settle")
+        f_settle = ex.submit(settle.settling_run, table_path, n, c, f0, lat_model, t_logic,
+                             "settle", freq)
         f_trun = ex.submit(spicerun.run, text, "trun", 3 * 3600)
         log, cpu_trun = f_trun.result()
         srun = f_settle.result()
@@ -260,7 +283,8 @@ def main():
               "on both sides: " + ", ".join(f"{x * 1e12:+.1f} ps" for x in r["odd_edges"]))
     if lat != lat_model:
         raise measure.MeasureError(f"the transistor run shows a latency of {lat} updates; the "
-                                   f"model and the lock band use LATENCY[{corner!r}] = {lat_model}")
+                                   f"model and the lock band use LATENCY[{mhz}][{corner!r}] = "
+                                   f"{lat_model}")
     # 4. agreement
     figs, out = run_model(["--table", table_path, "--latency", str(lat), "--case", "agreement",
                            "--start", f"{c},{f0},{n}"], "agreement", run_dir, ["preset_skew_ps"])
@@ -275,7 +299,7 @@ def main():
     if corner == "tt":
         core = trun.mean_power(sig["t"], sig["ivdd"], vdd, sig["rx"], T)
         lp = logic_power.logic_power(os.path.join(run_dir, "dll_logic.vcd"), "dll_cosim/u_dll",
-                                     LOGIC_PERIOD_NS, os.path.join(run_dir, "logic_power"))
+                                     8 * T * 1e9, os.path.join(run_dir, "logic_power"))
         power = core * 1e3 + lp["logic_mw"]
     # figures
     print(f"lock_n = {n}")
@@ -287,6 +311,7 @@ def main():
     print(f"fine_step_ps = {fstep * 1e12:.3f}")
     print(f"fine_fit_miss_ps = {t.fit_miss * 1e12:.2f}")
     print(f"latency = {lat}")
+    print(f"logic_delay_ps = {t_logic * 1e12:.0f}")
     print(f"trun_n = {r['n']}")
     print(f"trun_cycles = {cycles}")
     print(f"trun_odd_edges = {len(r['odd_edges'])}")
@@ -315,13 +340,33 @@ def main():
     return 0
 
 
-BENCH_NAMES = {"model": "model", "long": "loop_long"}   # by the first argument; none: loop
+BENCH_NAMES = {"model": "model", "long": "loop_long", "600": "loop600"}   # by the first
+# argument; none: loop
+
+# bench loop600, the loop bench at the band's other end (make loop-band writes this to
+# build/band.toml and runs it at tt, ss and ff; outside CI, its results recorded)
+BAND_CONFIG = """# written by `python3 benches/loop.py band config`: the sign-off configuration with
+# bench loop600 (the loop bench's two runs at 600 MHz; development runs, not the sign-off)
+include = "signoff/deskew.toml"
+
+[[bench]]
+name = "loop600"
+command = "python3 benches/loop.py 600"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "code_reg_load", "spine", "feed",
+        "pd", "div8", "retimer"]
+minutes = 120
+"""
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["model"]:
             sys.exit(model_bench())
+        if sys.argv[1:] == ["band", "config"]:
+            print(BAND_CONFIG, end="")
+            sys.exit(0)
+        if sys.argv[1:] == [f"{BAND_FREQ / 1e6:.0f}"]:
+            sys.exit(main(BAND_FREQ))
         if sys.argv[1:2] == ["long"] and (sys.argv[2:] in ([], ["config"]) or
                                           (sys.argv[2:3] == ["analyse"] and len(sys.argv) == 4)):
             # bench loop_long, outside CI (benches/longloop.py); `long config` prints its
@@ -335,7 +380,8 @@ if __name__ == "__main__":
             sys.exit(longloop.main())
         if sys.argv[1:]:
             raise ValueError(f"unknown arguments {sys.argv[1:]}: none for bench loop, 'model' "
-                             "for bench model, 'long' for bench loop_long ('long config' prints "
+                             "for bench model, '600' for bench loop600 ('band config' prints its "
+                             "configuration), 'long' for bench loop_long ('long config' prints "
                              "its configuration, 'long analyse RUN_DIR' reads a run again)")
         sys.exit(main())
     except (spicerun.BenchError, measure.MeasureError, ValueError, OSError,

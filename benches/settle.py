@@ -83,8 +83,6 @@ from model import line as mline  # noqa: E402
 FREQ = 800e6
 STEP_FRAC = 200            # largest time step T/200 (kit notes)
 COSIM_DELAY = 20e-12       # d_cosim's output delay here: more than one time step, as d_cosim needs
-LOOP_COSIM_DELAY = 50e-12  # the transistor loop's d_cosim delay on the code lines (benches/loop.py)
-DAC_RISE = 50e-12          # ... and its dac_bridge's edge
 LEAD = 300e-12             # an edge's code is read this long before its pair's h1 rises
 CLK_AT = 1.0e-9            # the source's first edge starts here, after the operating point
 CAL_CYCLES = 10            # the short run that measures R0 and OUT
@@ -154,8 +152,11 @@ def write_schedule(entries, path):
 
 def line_params(period, r0, out, timing, n):
     """dll_settle's timing parameters (tb/dll_settle.sv), fs; n: N, the periods from rx_out to
-    the far leaf, which sets the logic's reset release (reset_release)."""
-    upd = LOOP_COSIM_DELAY + DAC_RISE / 2 + timing["upd"]
+    the far leaf, which sets the logic's reset release (reset_release); timing: corner_timing's,
+    whose "logic" is the time from the clk_log edge that the logic sees to its outputs' 50 %
+    crossing at code_reg's code-line buffers (its clock tree and clock-to-output delay at the
+    corner, benches/logic_timing.py), as the transistor run gives it (benches/trun.py)."""
+    upd = timing["logic"] + timing["upd"]
     return {"T_REF": fs(period), "R0": fs(r0), "RST": fs(reset_release(r0, n, period)),
             "OUT": fs(out), "LEAD": fs(LEAD), "UPD": fs(upd), "REQ": fs(timing["req"]),
             "H1": fs(timing["h1"])}
@@ -272,17 +273,23 @@ PROBES = ["rx", "leaf", "fine_out", "clk_log", "dec", "pd_out", "ckd"]
 
 
 def retimer_margins(d, vdd, t_from):
-    """The retimer's first flop against the detector's output: the shortest time from a change of
-    pd_out at or after t_from (the far leaf's first edge: earlier changes are the detector's start
-    on no far-leaf edge) to the next rise of the flop's delayed clock (ckd), s. It sets whether a
-    decision makes the next slot (latency)."""
+    """The retimer's first flop against the detector's output, s: (setup, hold), the shortest
+    time from a change of pd_out at or after t_from (the far leaf's first edge: earlier changes
+    are the detector's start on no far-leaf edge) to the next rise of the flop's delayed clock
+    (ckd), and the shortest time from a rise of ckd after t_from to the next change of pd_out.
+    They set whether a decision makes the next slot (latency) and whether the flop takes it
+    whole."""
     t = d["time"]
     ck = measure.crossings(t, d["ckd"], vdd / 2)
-    ch = np.concatenate([measure.crossings(t, d["pd_out"], vdd / 2, k) for k in ("rise", "fall")])
-    gaps = [ck[ck > x][0] - x for x in ch if x >= t_from and np.any(ck > x)]
-    if not gaps:
-        raise measure.MeasureError("the detector's output never changed before a retimer sample")
-    return float(min(gaps))
+    ch = np.sort(np.concatenate([measure.crossings(t, d["pd_out"], vdd / 2, k)
+                                 for k in ("rise", "fall")]))
+    ch = ch[ch >= t_from]
+    ck = ck[ck >= t_from]
+    setup = [ck[ck > x][0] - x for x in ch if np.any(ck > x)]
+    hold = [ch[ch > x][0] - x for x in ck if np.any(ch > x)]
+    if not setup or not hold:
+        raise measure.MeasureError("the detector's output never changed between retimer samples")
+    return float(min(setup)), float(min(hold))
 
 
 def run_line(name, table, c0, f0, mode, period, r0, out, timing, t_end, n, schedule=None):
@@ -387,12 +394,14 @@ def check_errors(err, leaf_tol):
 
 # ---- the settling run -------------------------------------------------------------------------
 
-def corner_timing(corner):
-    """code_reg's timing and the fine line's edge at the corner (CODE_REG); fails at a corner
-    without."""
+def corner_timing(corner, logic_delay):
+    """code_reg's timing and the fine line's edge at the corner (CODE_REG), with the logic's
+    delay to its outputs (s) as "logic"; fails at a corner without."""
     if corner not in CODE_REG:
         raise spicerun.BenchError(f"no code_reg timing for corner {corner} (settle.py timing)")
-    return CODE_REG[corner]
+    if not 0 < logic_delay < 5e-9:
+        raise ValueError(f"logic delay {logic_delay} s: not a delay of the logic")
+    return dict(CODE_REG[corner], logic=float(logic_delay))
 
 
 def run_cycles(latency, n):
@@ -504,7 +513,7 @@ def lock_figures(cycles, skews, codes, table, n, c, f0, latency, freq=FREQ):
     return out
 
 
-def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
+def settling_run(table_path, n, c, f0, latency, logic_delay, title="settle", freq=FREQ):
     """The settling run at this signoff corner (architecture, section 7): the line and code_reg
     behavioural (tb/dll_settle.sv), fitted to the table document at table_path (model/line.py, at
     this corner and frequency), rx, the spine with its leaf loads, both feeders, the detector, the
@@ -533,7 +542,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     if abs(table.freq_mhz * 1e6 - freq) > 1:
         raise measure.MeasureError(f"table {table_path} is at {table.freq_mhz} MHz, the run at "
                                    f"{freq / 1e6:g} MHz")
-    timing = corner_timing(corner)
+    timing = corner_timing(corner, logic_delay)
     period = 1 / freq
     r0, out, cpu_cal, cal_dev = calibrate(table, c, f0, period, timing, vdd, n)
     total = run_cycles(latency, n)
@@ -564,6 +573,7 @@ def settling_run(table_path, n, c, f0, latency, title="settle", freq=FREQ):
     res = dict(fig)
     res.update({
         "title": title, "corner": corner, "n": n, "c": c, "f0": f0, "latency": latency,
+        "logic_delay": timing["logic"],
         "latency_run": lat, "latency_votes": agree, "cycles": cyc, "skew": skew, "code": fine,
         "updates": upd[:, 2].astype(int), "decisions": log["decisions"][:, 1].astype(int),
         "errors": err, "cal_dev": cal_dev, "r0": r0, "out": out,
@@ -589,10 +599,16 @@ class LatencyError(measure.MeasureError):
 
 TIMING_C = 20          # coarse code of the timing deck (pair 10: its capture clock xcr.xp10.h)
 TIMING_F = (30, 31)    # fine code before and after its measured update (bit 0 only: node 4)
-TIMING_UPD = [(1.3, 4.3), (5.3, 8.3), (9.3, 14.0)]   # upd_in high, periods from the first edge
-TIMING_CODE_AT = 8.8   # the fine code changes here (upd low), periods from the first edge
-TIMING_RESET = 1.0     # rstn_in low until here, periods from the first edge (code_reg reset)
-TIMING_END = 15.5      # periods from the first edge
+TIMING_UPD = [(2.3, 5.3), (6.3, 9.3), (10.3, 15.0)]  # upd_in high, periods from the first edge
+TIMING_CODE_AT = 9.8   # the fine code changes here (upd low), periods from the first edge
+TIMING_RESET = 1.0     # rstn_in low until here, periods from the first edge (code_reg reset);
+                       # the first update comes 1.3 periods after it: code_reg's token line is
+                       # held under the reset, and an update that rises before the release has
+                       # cleared it sets the done latch and takes no request (at ss, -40 C, an
+                       # update 0.3 periods after the release took none: development run of
+                       # settle_timing there); the logic's first update comes two logic cycles
+                       # after the release (its reset synchroniser)
+TIMING_END = 16.5      # periods from the first edge
 TIMING_CELLS = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd",
                 "div8", "retimer"]
 TIMING_PROBES = ["rx", "leaf", "fine_out", "upd_in", "upd", "req", "h1", "clk_log"]
@@ -697,7 +713,7 @@ def timing_measure(path, vdd, freq=FREQ):
     return timing, check
 
 
-def check_fixed(table_path, n, c, f0, freq=FREQ, codes=None):
+def check_fixed(table_path, n, c, f0, logic_delay, freq=FREQ, codes=None):
     """The behavioural line against fixed delays (MODE 1, codes frozen in turn): the short run at
     the preset measures R0 and OUT, then every far-leaf edge of a run through `codes` (default:
     the preset, fine 0, 63, 31, 32, the calibration banks, coarse c +- 1) lands where the table
@@ -705,7 +721,7 @@ def check_fixed(table_path, n, c, f0, freq=FREQ, codes=None):
     e = spicerun.env()
     vdd, corner = e["vdd"], e["SIGNOFF_CORNER"]
     table = mline.load(table_path)
-    timing = corner_timing(corner)
+    timing = corner_timing(corner, logic_delay)
     period = 1 / freq
     codes = codes or [(c, f0, 0), (c, 0, 0), (c, 63, 0), (c, 31, 0), (c, 32, 0), (c, f0, 3),
                       (c, f0, 2), (c + 1, f0, 0), (c - 1, f0, 0)]
@@ -795,8 +811,8 @@ def print_run(res, prefix=""):
     m = res["margins"]
     print(f"# code_reg captures: h1 after the request >= {m['ahead'] * 1e12:.0f} ps (the one "
           f"before it >= {m['behind'] * 1e12:.0f} ps before)")
-    print(f"# retimer's first flop: samples the detector >= {res['retimer'] * 1e12:.0f} ps after "
-          "its output changed")
+    print(f"# retimer's first flop: samples the detector >= {res['retimer'][0] * 1e12:.0f} ps after "
+          f"its output changed and >= {res['retimer'][1] * 1e12:.0f} ps before it changes again")
     print(f"# latency: agreeing decisions per L {res['latency_votes']}")
     print(f"# fine code per update: {' '.join(str(x) for x in res['updates'])}")
     print(f"# decisions per slot: {''.join(str(x) for x in res['decisions'])}")
@@ -806,6 +822,9 @@ def print_run(res, prefix=""):
     print(f"{prefix}preset_expect_ps = {res['preset_expect'] * 1e12:.2f}")
     print(f"{prefix}preset_skew_ps = {res['preset_skew'] * 1e12:.2f}")
     print(f"{prefix}latency_run = {res['latency_run']}")
+    print(f"{prefix}retimer_setup_ps = {res['retimer'][0] * 1e12:.0f}")
+    print(f"{prefix}retimer_hold_ps = {res['retimer'][1] * 1e12:.0f}")
+    print(f"{prefix}logic_delay_ps = {res['logic_delay'] * 1e12:.0f}")
     print(f"{prefix}first_slot_cycles = {res['first_slot']:.1f}")
     print(f"lock_cycles = {res['lock_cycles']}")
     if res["locked"]:
@@ -876,9 +895,11 @@ def main():
         print(f"cpu_s = {cpu:.1f}")
         return 0
     if args[:1] == ["check"] and len(args) <= 2:
+        import loop
         table = mline.load(_table_arg(args[1:], corner))
         n, c, f = lock_point(table)
-        res = check_fixed(_table_arg(args[1:], corner), n, c, int(round(f)) - 2)
+        res = check_fixed(_table_arg(args[1:], corner), n, c, int(round(f)) - 2,
+                          loop.logic_delay(corner))
         err = res["errors"]
         print(f"# codes {res['codes']}, {res['edges_per_code']} edges each; calibration edges "
               f"within {res['cal_dev'] * 1e12:.3f} ps")
@@ -893,10 +914,11 @@ def main():
     if args[:1] == ["run"] and len(args) <= 3:
         import loop
         path = _table_arg(args[1:2], corner)
-        latency = int(args[2]) if len(args) == 3 else loop.LATENCY[corner]
+        latency = int(args[2]) if len(args) == 3 else loop.LATENCY[round(FREQ / 1e6)][corner]
         n, c, f = lock_point(mline.load(path))
         try:
-            print_run(settling_run(path, n, c, int(round(f)) - 2, latency))
+            print_run(settling_run(path, n, c, int(round(f)) - 2, latency,
+                                   loop.logic_delay(corner)))
         except LatencyError as exc:
             print_run(exc.result)
             raise

@@ -8,6 +8,13 @@ takes the same code under the logic's reset (design review D9, E5: code_reg's he
 carries the preset from the first reference edge, and the logic's first slot (the third clk_log
 edge after the reset's release, its two-flop synchroniser) already decides on the preset's skew.
 
+The logic's timing (design review G1). d_cosim samples clk_log at its raw edge (div8's output),
+and its outputs reach the code-line buffers the logic's own delay later: the estimated clock tree
+plus the clock-to-output delay of the synthesised logic at the corner, as OpenSTA finds it
+(benches/logic_timing.py, LOGIC_DELAY, upd's path: the latest output, launched half a logic cycle
+after the codes). Every output gets that one delay (d_cosim has one); the codes, which change half
+a logic cycle before upd, only arrive later than they would.
+
 Start: the transient starts from zero (uic). rst_n is high for the first RESET_BLIP, so that Icarus
 sees an input event at once (d_cosim holds the logic's outputs at 0 until the first one) and the
 logic's asynchronous reset puts its reset code on the code lines within about 0.2 ns; code_reg
@@ -71,6 +78,8 @@ RESET_PERIODS = 3.5      # reference periods from the clock's start to rst_n's r
                          # update's refresh still moved the preset's skew by 0.17 ps at tt. The
                          # first clk_log edge comes 4.1 / 5.2 / 5.4 periods after the clock's
                          # start at ff / tt / ss (development runs), after the release
+DAC_EDGE = 50e-12         # the dac_bridge's edge onto the code-line buffers (a kit flop's or
+                         # gate's output edge into a buf_2 input)
 SHORT_PHASE = 0.40       # a far-leaf phase shorter than this share of T counts as short
 START_SKIP = 8           # periods left out of the power average (the line settling from zero)
 FIRST_SLOT = 22         # reference cycles from the clock's start to the logic's first slot: the
@@ -95,10 +104,23 @@ def run_cycles(n, lat):
     return int(FIRST_SLOT + (MAX_FLIP_ERA + lat) * 8 + 4 + 2 + n)
 
 
-def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
+def cosim_delay(logic_delay):
+    """d_cosim's output delay (s) that puts the logic's outputs at their 50 % crossing
+    `logic_delay` after the clk_log edge that d_cosim sees: the dac_bridge's ramp (DAC_EDGE) adds
+    half of itself. Fails on a delay that leaves d_cosim less than a picosecond."""
+    d = logic_delay - DAC_EDGE / 2
+    if not d >= 1e-12:
+        raise ValueError(f"a logic delay of {logic_delay * 1e12:.1f} ps is shorter than half the "
+                         f"dac_bridge's {DAC_EDGE * 1e12:.0f} ps edge")
+    return d
+
+
+def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False):
     """The transistor run's deck text: dll_core with the RTL (vvp: dll_cosim built with C0 = c,
-    F0 = f0, KSEL = 0), from reset at (c, f0), `cycles` reference periods. vcd: the logic
-    writes dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
+    F0 = f0, KSEL = 0), from reset at (c, f0), `cycles` reference periods; the logic's outputs
+    reach the code-line buffers `logic_delay` (s) after the clk_log edge, its clock tree and
+    clock-to-output delay at the corner (benches/logic_timing.py). vcd: the logic writes
+    dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
     csel_in = [f"csel{i}_in" for i in range(64)]
     dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
                    [f"dc{i}" for i in range(63, -1, -1)])
@@ -123,10 +145,11 @@ def deck(vvp, vdd, period, cycles, c, f0, vcd=False):
     lines.append(f".model adcb adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
                  "rise_delay=1e-12 fall_delay=1e-12)")
     lines.append(f"alogic [dclk drst ddec] [{dig}] rtl")
-    lines.append(f".model rtl d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay=50e-12")
+    lines.append(f".model rtl d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] "
+                 f"delay={cosim_delay(logic_delay):.4e}")
     lines.append(f"adac [{dig}] [{ana}] dacb")
     lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
-                 "t_rise=50e-12 t_fall=50e-12)")
+                 f"t_rise={DAC_EDGE:.3e} t_fall={DAC_EDGE:.3e})")
     lines.append(f"Xcore pad {' '.join(csel_in)} " + " ".join(f"fc{i}_in" for i in range(6)) +
                  " fch_in fcq_in upd_in rstn dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
     lines.append(".control\nset num_threads=1\noption noinit")

@@ -251,6 +251,6 @@ def test_the_deck_writes_what_the_analysis_reads(monkeypatch, tmp_path):
         monkeypatch.setenv(k, str(tmp_path / k))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    text, _ = trun.deck(str(tmp_path / "dll.vvp"), 1.71, T, 286, 5, 37, vcd=True)
+    text, _ = trun.deck(str(tmp_path / "dll.vvp"), 1.71, T, 286, 5, 37, 1.0e-9, vcd=True)
     assert f"wrdata {longloop.DAT} " in text
     assert '"+vcd"' in text

@@ -71,7 +71,7 @@ def test_lock_code_hits_the_period():
     table = mline.LineTable(doc)
     n, c, f = settle.lock_point(table, 800e6, loop.MARGIN_FINE)
     total = d1[c] + np.interp(f, np.arange(64), full)
-    assert total == pytest.approx(n * loop.T - 25 * PS, abs=1e-16)
+    assert total == pytest.approx(n / loop.FREQ - 25 * PS, abs=1e-16)
     assert loop.MARGIN_FINE <= f <= 63 - loop.MARGIN_FINE
     assert n == 1       # the smallest N that the line reaches
     # the band's step about it: the table's mean step over the codes a loop of L = 2 dithers over

@@ -312,7 +312,8 @@ def test_print_run_prints_every_figure(capsys):
                 "code": codes, "updates": codes[::8], "decisions": np.ones(40, dtype=int),
                 "errors": {"bridge": (0, 1e-15), "rx": (-1e-15, 1e-15), "leaf": (-2e-15, 3e-15),
                            "sensed": (6e-12, 6e-12)},
-                "cal_dev": 1e-14, "r0": 1.23e-9, "out": 4.6e-10, "retimer": 3.9e-10,
+                "cal_dev": 1e-14, "r0": 1.23e-9, "out": 4.6e-10, "retimer": (3.9e-10, 4.1e-10),
+                "logic_delay": 8.1e-10,
                 "margins": {"setup": 9e-10, "hold": 3e-10, "ahead": 8e-10, "behind": 4e-10},
                 "first_slot": 18.8, "cpu_cal_s": 20.0, "cpu_run_s": 270.0, "cpu_s": 290.0})
     settle.print_run(res)
@@ -346,8 +347,16 @@ def test_retimer_margin_from_the_first_far_leaf_edge():
     ckd = np.array([1.0, 1.5, 11.0, 11.5]) * 1e-9           # the flop's delayed clock: rises at 1, 11
     pd_out = np.array([0.9, 5.0, 10.6, 12.0]) * 1e-9        # changes 0.1 ns and 0.4 ns before them
     d = {"time": t, "ckd": sq(ckd), "pd_out": sq(pd_out)}
-    assert settle.retimer_margins(d, 1.8, 0.0) == pytest.approx(0.1e-9, abs=2e-12)
+    setup, hold = settle.retimer_margins(d, 1.8, 0.0)
+    assert setup == pytest.approx(0.1e-9, abs=2e-12)
+    assert hold == pytest.approx(1.0e-9, abs=2e-12)         # 11 -> 12 ns (1 -> 5 ns is longer)
     # from the far leaf's first edge at 2 ns on, the start-up change at 0.9 ns does not count
-    assert settle.retimer_margins(d, 1.8, 2e-9) == pytest.approx(0.4e-9, abs=2e-12)
+    setup, hold = settle.retimer_margins(d, 1.8, 2e-9)
+    assert setup == pytest.approx(0.4e-9, abs=2e-12) and hold == pytest.approx(1.0e-9, abs=2e-12)
+    # the change after a sample close to it sets the hold margin, whichever sample comes first
+    for late in ([1.25, 5.0, 10.6, 12.0], [0.9, 5.0, 10.6, 11.2]):
+        d["pd_out"] = sq(np.array(late) * 1e-9)
+        assert settle.retimer_margins(d, 1.8, 0.0)[1] == pytest.approx(0.2e-9 if late[0] == 0.9
+                                                                       else 0.25e-9, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         settle.retimer_margins(d, 1.8, 15e-9)

@@ -120,8 +120,12 @@ def test_deck_resets_code_reg(monkeypatch, tmp_path):
     for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
                  ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(k, v)
-    text, _ = trun.deck("x.vvp", 1.8, T, 40, 5, 20)
+    text, _ = trun.deck("x.vvp", 1.8, T, 40, 5, 20, 0.8e-9)
     assert ".ic" not in text
+    # the logic's outputs reach the buffers 0.8 ns after clk_log: d_cosim's delay less half the
+    # dac_bridge's edge
+    model = [x for x in text.splitlines() if x.startswith(".model rtl d_cosim")][0]
+    assert "delay=7.7500e-10" in model
     core = [x for x in text.splitlines() if x.startswith("Xcore")][0]
     assert " upd_in rstn dec " in core
     rst = [x for x in text.splitlines() if x.startswith("Vrst")][0]
@@ -148,3 +152,11 @@ def test_detector_answer():
     assert measure.detector_answer(0.0, h, b, None) is None    # ... unknown without one
     assert measure.detector_answer(0.6 * PS, h, b, 1) is None  # near a turn: not judged
     assert measure.detector_answer(-0.1 * PS, 0.0, b, 1) is None
+
+
+def test_cosim_delay_takes_half_the_dac_edge():
+    assert trun.cosim_delay(0.8e-9) == pytest.approx(0.8e-9 - trun.DAC_EDGE / 2)
+    assert trun.cosim_delay(1.2e-9) > trun.cosim_delay(0.8e-9)
+    for bad in (0.0, trun.DAC_EDGE / 2, float("nan")):
+        with pytest.raises(ValueError):
+            trun.cosim_delay(bad)
