@@ -292,6 +292,33 @@ def retimer_margins(d, vdd, t_from):
     return float(min(setup)), float(min(hold))
 
 
+def latency_margin(log, d, vdd):
+    """The loop latency's margin, s: for each update, from the first far-leaf edge that carries
+    its code (the log's `first`) to the retimer's first-flop sample that must take the decision
+    on it for a latency of L = 2 (the last rise of the flop's clock, ckd, before the second
+    clk_log edge after the update's slot: the retimer's second flop takes the first flop there and
+    the logic acts on it at the slot after); the least over the run's updates whose sample lies
+    inside the run. The detector's feeder and its resolution must fit in it: a margin shorter
+    than that puts the decision one slot later (L = 3)."""
+    t = d["time"]
+    ck = measure.crossings(t, d["ckd"], vdd / 2)
+    slots = log["decisions"][:, 0]
+    edges = log["edges"]
+    out = []
+    for u in log["updates"]:
+        later = slots[slots > u[0]]
+        row = edges[edges[:, 0] == u[4]]
+        if later.size < 2 or row.size == 0:
+            continue
+        before = ck[ck < later[1]]
+        if before.size == 0:
+            continue
+        out.append(before[-1] - row[0, 5])
+    if not out:
+        raise measure.MeasureError("latency_margin: no update whose decision the run samples")
+    return float(min(out))
+
+
 def run_line(name, table, c0, f0, mode, period, r0, out, timing, t_end, n, schedule=None):
     """Compile, write the table (and the schedule), run the deck: (waveforms, log, cpu)."""
     e = spicerun.env()
@@ -579,6 +606,7 @@ def settling_run(table_path, n, c, f0, latency, logic_delay, title="settle", fre
         "errors": err, "cal_dev": cal_dev, "r0": r0, "out": out,
         "margins": {"ahead": float(upd[:, 5].min()), "behind": float(upd[:, 6].min())},
         "retimer": retimer_margins(d, vdd, arrival),
+        "latency_margin": latency_margin(log, d, vdd),
         "first_slot": float((slots[first_slot] - arrival) / period),
         "cpu_cal_s": cpu_cal, "cpu_run_s": cpu_run, "cpu_s": cpu_cal + cpu_run})
     if agree[latency][1] < 8 or agree[latency][0] != agree[latency][1]:
@@ -825,6 +853,7 @@ def print_run(res, prefix=""):
     print(f"{prefix}retimer_setup_ps = {res['retimer'][0] * 1e12:.0f}")
     print(f"{prefix}retimer_hold_ps = {res['retimer'][1] * 1e12:.0f}")
     print(f"{prefix}logic_delay_ps = {res['logic_delay'] * 1e12:.0f}")
+    print(f"{prefix}latency_margin_ps = {res['latency_margin'] * 1e12:.0f}")
     print(f"{prefix}first_slot_cycles = {res['first_slot']:.1f}")
     print(f"lock_cycles = {res['lock_cycles']}")
     if res["locked"]:

@@ -313,7 +313,7 @@ def test_print_run_prints_every_figure(capsys):
                 "errors": {"bridge": (0, 1e-15), "rx": (-1e-15, 1e-15), "leaf": (-2e-15, 3e-15),
                            "sensed": (6e-12, 6e-12)},
                 "cal_dev": 1e-14, "r0": 1.23e-9, "out": 4.6e-10, "retimer": (3.9e-10, 4.1e-10),
-                "logic_delay": 8.1e-10,
+                "logic_delay": 8.1e-10, "latency_margin": 2.2e-9,
                 "margins": {"setup": 9e-10, "hold": 3e-10, "ahead": 8e-10, "behind": 4e-10},
                 "first_slot": 18.8, "cpu_cal_s": 20.0, "cpu_run_s": 270.0, "cpu_s": 290.0})
     settle.print_run(res)
@@ -360,3 +360,27 @@ def test_retimer_margin_from_the_first_far_leaf_edge():
                                                                        else 0.25e-9, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         settle.retimer_margins(d, 1.8, 15e-9)
+
+
+def test_latency_margin_is_the_last_sample_before_the_second_slot():
+    # slots (clk_log rises seen by the logic) every 10 ns; an update at 5 ns (slot 0's half
+    # cycle) whose code first reaches the far leaf on edge 7 at 12.0 ns; the retimer's first
+    # flop samples at 10.3, 15.3, 20.3 ns: the last before slot 2 (20 ns) is 15.3 ns
+    t = np.arange(0, 30e-9, 5e-12)
+    ckd_rises = np.array([0.3, 5.3, 10.3, 15.3, 20.3, 25.3]) * 1e-9
+    ckd = np.array([1.8 if np.any((x >= ckd_rises) & (x < ckd_rises + 1e-9)) else 0.0 for x in t])
+    log = {"decisions": np.array([[0.0, 1], [10e-9, 1], [20e-9, 0]]),
+           "updates": np.array([[5e-9, 20, 31, 0, 7, 0, 0]]),
+           "edges": np.array([[6, 0, 20, 30, 0, 10.75e-9], [7, 0, 20, 31, 0, 12.0e-9]])}
+    got = settle.latency_margin(log, {"time": t, "ckd": ckd}, 1.8)
+    assert got == pytest.approx(3.3e-9, abs=10e-12)
+    # a later first edge leaves less; two updates: the least
+    log["updates"] = np.array([[5e-9, 20, 31, 0, 7, 0, 0], [15e-9, 20, 30, 0, 6, 0, 0]])
+    log["edges"] = np.array([[6, 0, 20, 30, 0, 24.0e-9], [7, 0, 20, 31, 0, 12.0e-9]])
+    log["decisions"] = np.array([[0.0, 1], [10e-9, 1], [20e-9, 0], [30e-9, 0]])
+    assert settle.latency_margin(log, {"time": t, "ckd": ckd}, 1.8) == pytest.approx(1.3e-9,
+                                                                                      abs=10e-12)
+    # no update whose second slot lies inside the run: fails
+    log["decisions"] = np.array([[0.0, 1], [10e-9, 1]])
+    with pytest.raises(measure.MeasureError):
+        settle.latency_margin(log, {"time": t, "ckd": ckd}, 1.8)
