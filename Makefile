@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing \
+.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
 	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss
 
 all: test
@@ -37,6 +37,11 @@ logic: deps
 # The logic's power (Yosys, Icarus, OpenSTA) at the development activity, end to end.
 logic-power:
 	$(PYTHON) benches/logic_power.py --dev
+
+# The logic's clock-to-output delays at tt, ss and ff (Yosys, OpenSTA; estimated clock tree and
+# wires): the figures kept in benches/logic_timing.py's LOGIC_DELAY.
+logic-timing:
+	$(PYTHON) benches/logic_timing.py
 
 # The loop's settling run (behavioural line and divider) from the typical corner's table in
 # tests/cases, and its behavioural line against fixed delays: ngspice, minutes each, never in

@@ -310,6 +310,207 @@ def netlist_ports(netlist):
     return ports
 
 
+# ---------------------------------------------------------------- wiring and clock tree (estimate)
+# Until the logic is placed and routed, its wires and its clock tree are estimated here from the
+# synthesised netlist; benches/logic_timing.py uses the same estimate for the logic's delays.
+SET_RC = os.path.join(os.environ.get("FLOW_HOME") or "/opt/orfs/flow",
+                      "platforms", "sky130hd", "setRC.tcl")
+UTILISATION = 0.5            # placed cell area over block area (a small block's usual density)
+STEINER = 0.7                # shortest tree over n points spread over an area A: 0.7 sqrt(n A)
+NEIGHBOURS = 9               # a net's cells sit each among 9 placed cells (a 3 x 3 patch)
+EXT_WIRE_UM = 50.0           # a port's wire outside the block (to code_reg's buffers, from the
+#                              retimer and the register port)
+TREE_ROOT = ("sky130_fd_sc_hd__clkbuf_16", "A", "X")     # at the clock's entry
+TREE_LEAF = ("sky130_fd_sc_hd__clkbuf_4", "A", "X")      # one per cluster of flops
+TREE_FANOUT = 16             # flops a leaf buffer
+FLOP_CLOCK_PINS = ("CLK", "CLK_N")
+TREE_NETS = ("ck_root", "ck_leaf")
+
+Block = namedtuple("Block", "cells cell_area_um2 area_um2 side_um pitch_um flops leaves "
+                            "root_wire_um leaf_wire_um signal_pf_um clock_pf_um "
+                            "signal_layer clock_layer")
+
+
+def read_set_rc(path=SET_RC):
+    """The per-um wire capacitance (pF/um) and resistance (kohm/um) that the OpenROAD platform of
+    sky130hd gives its signal and clock layers (set_layer_rc, set_wire_rc -signal / -clock: values
+    correlated against extracted routed designs, so coupling to neighbours is in them).
+    Returns {"signal": (layer, c, r), "clock": (layer, c, r)}; fails on a missing file, layer or
+    value."""
+    try:
+        text = open(path).read()
+    except OSError as exc:
+        raise PowerError(f"cannot read the platform's wire RC {path}: {exc}") from exc
+    num = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+    rc = {}
+    for m in re.finditer(rf"^\s*set_layer_rc\s+-layer\s+(\w+)\s+-capacitance\s+{num}\s+"
+                         rf"-resistance\s+{num}\s*$", text, re.M):
+        rc[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+    out = {}
+    for kind in ("signal", "clock"):
+        m = re.findall(rf"^\s*set_wire_rc\s+-{kind}\s+-layer\s+(\w+)\s*$", text, re.M)
+        if len(m) != 1 or m[0] not in rc:
+            raise PowerError(f"{path}: no single {kind} layer with its RC")
+        c, r = rc[m[0]]
+        if not (0 < c < 1e-2 and 0 < r < 1):
+            raise PowerError(f"{path}: {m[0]} capacitance {c} pF/um, resistance {r} kohm/um")
+        out[kind] = (m[0], c, r)
+    return out
+
+
+def liberty_areas(lib=LIBERTY):
+    """{cell: area in um2} of a Liberty file; fails where a cell gives no single area."""
+    try:
+        text = open(lib).read()
+    except OSError as exc:
+        raise PowerError(f"cannot read {lib}: {exc}") from exc
+    heads = [(m.start(), m.group(1)) for m in
+             re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', text, re.M)]
+    areas = {}
+    for k, (pos, name) in enumerate(heads):
+        end = heads[k + 1][0] if k + 1 < len(heads) else len(text)
+        a = re.findall(r"^\s*area\s*:\s*([0-9.eE+-]+)\s*;", text[pos:end], re.M)
+        if len(a) != 1:
+            raise PowerError(f"{lib}: cell {name} has {len(a)} areas")
+        areas[name] = float(a[0])
+    if not areas:
+        raise PowerError(f"{lib}: no cell")
+    return areas
+
+
+_INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(\s*$", re.M)
+
+
+def block_estimate(netlist_text, areas, set_rc):
+    """The block's size and its clock tree, on paper, from the mapped netlist's text.
+
+    Area: the cells' area over UTILISATION, taken square (side_um); pitch_um, the side of the
+    placed area a cell takes. Flops: the cells whose clock pin (CLK, CLK_N) is on clk_log, each
+    counted once. Tree: a TREE_ROOT at the clock's entry drives ceil(flops / TREE_FANOUT) leaf
+    buffers (TREE_LEAF), each at the middle of its cluster of flops; the root's net spans the
+    block (STEINER sqrt((leaves + 1) area)), a leaf's net its cluster's share of the block
+    (STEINER sqrt((TREE_FANOUT + 1) area / leaves)), both on the platform's clock layer."""
+    counts = {}
+    for cell, _ in _INSTANCE.findall(netlist_text):
+        counts[cell] = counts.get(cell, 0) + 1
+    if not counts:
+        raise PowerError("the netlist holds no kit cell")
+    unknown = [c for c in counts if c not in areas]
+    if unknown:
+        raise PowerError("cells without a Liberty area: " + ", ".join(sorted(unknown)))
+    flops = len(re.findall(rf"\.(?:{'|'.join(FLOP_CLOCK_PINS)})\({CLOCK}\)", netlist_text))
+    if flops < 1:
+        raise PowerError(f"no flop clocked by {CLOCK}")
+    cells = sum(counts.values())
+    cell_area = sum(n * areas[c] for c, n in counts.items())
+    area = cell_area / UTILISATION
+    leaves = math.ceil(flops / TREE_FANOUT)
+    return Block(
+        cells=cells, cell_area_um2=cell_area, area_um2=area, side_um=math.sqrt(area),
+        pitch_um=math.sqrt(area / cells), flops=flops, leaves=leaves,
+        root_wire_um=STEINER * math.sqrt((leaves + 1) * area),
+        leaf_wire_um=STEINER * math.sqrt((TREE_FANOUT + 1) * area / leaves),
+        signal_pf_um=set_rc["signal"][1], clock_pf_um=set_rc["clock"][1],
+        signal_layer=set_rc["signal"][0], clock_layer=set_rc["clock"][0])
+
+
+def data_wire_um(fanout, block):
+    """Estimated length of a data net of `fanout` loads: the shortest tree over its fanout + 1
+    cells, spread each among NEIGHBOURS placed cells (STEINER (fanout + 1) sqrt(NEIGHBOURS) pitch),
+    at most a tree over as many points spread over the whole block; 0 for no load."""
+    if fanout < 1:
+        return 0.0
+    local = STEINER * (fanout + 1) * math.sqrt(NEIGHBOURS) * block.pitch_um
+    return min(local, STEINER * math.sqrt((fanout + 1) * block.area_um2))
+
+
+def port_wire_um(block):
+    """The wire a port's net adds to its fan-out estimate: from its cells to the block's edge
+    (half the side, on average) and EXT_WIRE_UM outside the block."""
+    return block.side_um / 2 + EXT_WIRE_UM
+
+
+def insert_clock_tree(netlist_text, block):
+    """The mapped netlist with the estimated clock tree written into it: clk_log drives the
+    root buffer's input only, the root drives ck_root into the leaf buffers, leaf j drives
+    ck_leaf[j] into its flops (flop i on leaf i mod leaves: clusters of TREE_FANOUT or one less).
+    Fails where clk_log reaches anything but a flop's clock pin, or the netlist has another
+    module. Returns the new text."""
+    if len(re.findall(r"^\s*module\b", netlist_text, re.M)) != 1:
+        raise PowerError("the netlist must hold one module")
+    pins = "|".join(FLOP_CLOCK_PINS)
+    k = [0]
+
+    def leaf(m):
+        j = k[0] % block.leaves
+        k[0] += 1
+        return f".{m.group(1)}({TREE_NETS[1]}[{j}])"
+
+    for name in TREE_NETS + ("ck_root_buf", "ck_leaf_buf_"):
+        if name in netlist_text:
+            raise PowerError(f"the netlist already has a name {name}")
+    text = re.sub(rf"\.({pins})\({CLOCK}\)", leaf, netlist_text)
+    if k[0] != block.flops:
+        raise PowerError(f"{k[0]} flop clock pins on {CLOCK}, {block.flops} counted")
+    # what else names clk_log: the port, and the flattened blocks' names for it (Yosys keeps
+    # `wire \u_x.clk_log ;` and `assign \u_x.clk_log = clk_log;`), each of which must reach
+    # nothing else
+    aliases = re.findall(rf"^\s*assign\s+(\\\S+)\s+=\s+{CLOCK}\s*;\s*$", text, re.M)
+    for a in aliases:
+        if text.count(a + " ") != 2:
+            raise PowerError(f"{a}, a name of {CLOCK}, reaches more than the flops")
+    rest = [ln.strip() for ln in text.splitlines()
+            if re.search(rf"(^|[^.\w]){CLOCK}\b", ln) and not ln.strip().startswith("module")
+            and not any(a + " " in ln for a in aliases)]
+    if sorted(rest) not in (sorted([f"input {CLOCK};", f"wire {CLOCK};"]), [f"input {CLOCK};"]):
+        raise PowerError(f"{CLOCK} reaches more than the flops' clock pins: {rest[:4]}")
+    root, leafc = TREE_ROOT, TREE_LEAF
+    add = [f"  // clock tree (estimate, benches/logic_power.py): {block.flops} flops, "
+           f"{block.leaves} leaves",
+           f"  wire {TREE_NETS[0]};", f"  wire [{block.leaves - 1}:0] {TREE_NETS[1]};",
+           f"  {root[0]} ck_root_buf (.{root[1]}({CLOCK}), .{root[2]}({TREE_NETS[0]}));"]
+    for j in range(block.leaves):
+        add.append(f"  {leafc[0]} ck_leaf_buf_{j} (.{leafc[1]}({TREE_NETS[0]}), "
+                   f".{leafc[2]}({TREE_NETS[1]}[{j}]));")
+    end = text.rfind("endmodule")
+    if end < 0:
+        raise PowerError("the netlist has no endmodule")
+    return text[:end] + "\n".join(add) + "\n" + text[end:]
+
+
+def wire_tcl(block, max_fanout=1024):
+    """OpenSTA commands that put the estimated wires on the netlist with its tree: set_load of
+    each tree net's wire, and of every other net by its fan-out (input pins and output ports on
+    it), with port_wire_um more on a port's net; clk_log's own net (port to the root buffer, at
+    the clock's entry) carries none. A fan-out past max_fanout fails the run."""
+    c_sig, c_clk = block.signal_pf_um, block.clock_pf_um
+    table = " ".join(f"{data_wire_um(k, block) * c_sig:.6g}" for k in range(max_fanout + 1))
+    leaves = " ".join(f"{{{TREE_NETS[1]}[{j}]}}" for j in range(block.leaves))
+    return "\n".join([
+        "# wires (estimate, benches/logic_power.py): the tree's on the clock layer, the data",
+        "# nets' by fan-out on the signal layer",
+        f"set_load {block.root_wire_um * c_clk:.6g} [get_nets {TREE_NETS[0]}]",
+        f"set_load {block.leaf_wire_um * c_clk:.6g} [get_nets {{{leaves}}}]",
+        f"set wire_pf {{{table}}}",
+        f"set port_pf {port_wire_um(block) * c_sig:.6g}",
+        "set wire_nets 0",
+        "foreach net [get_nets *] {",
+        "  set name [get_full_name $net]",
+        f"  if {{$name eq \"{CLOCK}\" || $name eq \"{TREE_NETS[0]}\" || "
+        f"[string match {{{TREE_NETS[1]}\\[*}} $name]}} continue",
+        "  set ports [get_ports -quiet -of_objects $net]",
+        "  set k [llength [get_pins -quiet -of_objects $net -filter \"direction==input\"]]",
+        "  foreach p $ports { if {[get_property $p direction] eq \"output\"} { incr k } }",
+        f"  if {{$k > {max_fanout}}} {{ error \"net $name: fan-out $k\" }}",
+        "  set c [lindex $wire_pf $k]",
+        "  if {[llength $ports]} { set c [expr {$c + $port_pf}] }",
+        "  set_load $c $net",
+        "  incr wire_nets",
+        "}",
+        "puts \"wire_nets $wire_nets\"",
+        ""])
+
+
 # ---------------------------------------------------------------- replay
 
 def _ps(vcd, t):

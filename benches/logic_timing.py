@@ -1,0 +1,382 @@
+"""The logic's clock-to-output delays into code_reg at each corner, from OpenSTA on the synthesised
+logic with an estimated clock tree.
+
+The loop's runs give the RTL's outputs (d_cosim) the delay that the built logic will have from its
+clock's source (clk_log at the logic's clock input) to its output ports: LOGIC_DELAY below, one
+figure a corner, read by the loop benches.
+
+Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 10 s CPU):
+1. Synthesis of rtl/ with the product's parameters, by benches/logic_power.py's synthesise() (the
+   same Yosys script as the power bench: typical Liberty, synth -flatten -noabc, dfflibmap, abc).
+2. The estimated clock tree written into the mapped netlist and the estimated wires put on its
+   nets, by logic_power's block_estimate(), insert_clock_tree() and wire_tcl(): the flops counted
+   from the netlist (those whose clock pin is on clk_log), a kit clkbuf_16 at the clock's entry
+   driving one clkbuf_4 for every 16 flops; the block's area is the cells' area at 50 %
+   utilisation; wires by the shortest-tree length over a net's pins with the per-um capacitance
+   of the OpenROAD platform's sky130hd setRC.tcl (met1 for signals, 0.172 fF/um; met3 for the
+   clock, 0.215 fF/um: values correlated against extracted routed designs, so coupling to
+   neighbours is in them; the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, gives met1 at
+   0.085 fF/um to substrate alone). Wire resistance is left out: the root net's 562 um of met3 is
+   88 ohm, which adds at most 9 ps (Elmore, R (C_wire / 2 + C_pins) with 0.12 pF of wire and
+   0.04 pF of pins), a leaf net 1 ps, an output's 160 um of met1 (140 ohm, 16 fF) 2 ps.
+3. OpenSTA at each corner's Liberty with the clock propagated through the tree (the clock's
+   transition at the logic's input CLK_SOURCE_TRANSITION_NS, an estimate of div8's output stage
+   driving the wire to the logic), every output loaded by a kit buf_2 A pin (dll_core drives
+   every code line through one, in the transistor netlist) and its net's wire: its fan-out's
+   estimate, half the block's side to the block's edge and 50 um beyond (logic_power.port_wire_um).
+   For every output bit, the latest (max) and earliest (min) path from the clock's source: the
+   codes csel, fcode, fsub from the rising edge; upd from the falling edge (its rise: tg_n's
+   flop) and from the rising edge (its fall: tg_p's flop). Each figure is the path's arrival less
+   its launching edge's time, so the clock tree is in it; its parts are printed: the tree (source
+   to the flop's clock pin), the flop's clock to Q, and the gates and output load after it.
+
+Corners (the kit's sky130_fd_sc_hd Liberty files):
+- tt: tt_025C_1v80, the corner itself.
+- ss: the project's ss corner is ss devices at 1.71 V and 125 C; the kit has no such Liberty.
+  ss_100C_1v60 is taken: it is not faster than that corner on either count. Its supply is lower
+  (1.60 V against 1.71 V: slower), and its temperature lower (100 C against 125 C), which in
+  these files is no faster either: every pair of the kit's files that differ in temperature alone
+  has the hotter one faster at these supplies (the logic's upd path: ss at 1.60 V, 2.99 ns at
+  -40 C against 2.56 ns at 100 C; tt at 1.80 V, 1.449 ns at 25 C against 1.419 ns at 100 C).
+  ss_n40C_1v76 is not taken: its supply is higher (faster) and its temperature lower (slower),
+  so it can lie on either side; upd on it (2.24 ns) is faster than the bound that the files give
+  for the ss corner (upd at 1.71 V and -40 C, log-linear in supply between ss_n40C_1v60 and
+  ss_n40C_1v76: 2.45 ns; 125 C is no slower than that). The run checks each of these relations
+  and fails where the files do not show them.
+- ff: the project's ff corner is ff devices at 1.89 V and -40 C; ff_n40C_1v95 is the nearest
+  file not slower: the same temperature and 60 mV more supply (the run checks that ff_n40C_1v76
+  is slower, and prints upd interpolated to 1.89 V between the two).
+
+Why upd's path sets cosim_delay_ns: code_reg starts a write when upd rises (its request is upd
+AND NOT done), and the codes change at the rising edge, half a logic cycle (5 ns at 100 MHz)
+before upd rises at the falling edge: the codes are still long before upd, and upd's rise is the
+latest event of an update, the one that sets when the write lands and so the loop's latency. Its
+delay from the clock's source (tree, tg_n's clock to Q, the XOR, the output's load) is
+cosim_delay_ns, which d_cosim gives every output. upd's fall (from the rising edge, through
+tg_p) only clears code_reg's done latch for the next update, half a cycle ahead: it is printed
+(upd_fall_ns), not used.
+
+Figures (`name = number`; ns): for each corner C of tt, ss, ff
+  logic_timing.upd_ns.C, logic_timing.upd_min_ns.C          upd from the falling edge
+  logic_timing.upd_fall_ns.C, logic_timing.upd_fall_min_ns.C upd from the rising edge
+  logic_timing.csel_ns.C, logic_timing.csel_min_ns.C, and the same for fcode and fsub (max and
+      min over the bits)
+  logic_timing.tree_ns.C, logic_timing.tree_min_ns.C         source to a flop's clock pin (over
+      the reported paths)
+  logic_timing.upd_tree_ns.C, logic_timing.upd_clk_to_q_ns.C, logic_timing.upd_gates_ns.C  parts
+      of upd's latest path (the gates: the XOR with the output's load)
+  cosim_delay_ns.C                                            upd_ns.C
+and the corner checks: logic_timing.upd_ns.LIB for the other Liberty files named above,
+logic_timing.ss_bound_ns (upd at 1.71 V, -40 C) and logic_timing.ff_est_ns (1.89 V, -40 C).
+Any error or warning from a tool, a report it cannot parse, or a missing output path fails.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from collections import namedtuple
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_power as lp  # noqa: E402  (synthesis, tree and wire estimate, tool runner)
+
+# The delay from clk_log at the logic's input to upd at its output port, per corner, in seconds:
+# the clock tree, tg_n's clock to Q, the XOR and the output's load (estimated tree and wires, the
+# synthesised netlist as it is, without the flow's port buffers or sizing). From
+# `python3 benches/logic_timing.py` (cosim_delay_ns.C) on the RTL of commit 8992ea3, branch sta;
+# parts (tree / clock to Q / XOR and load, ns): tt 0.5105 / 0.4438 / 0.4947,
+# ss 0.8409 / 0.8775 / 0.8453, ff 0.3713 / 0.2847 / 0.3441.
+LOGIC_DELAY = {"tt": 1.4490e-9, "ss": 2.5637e-9, "ff": 1.0001e-9}
+
+LIB_DIR = os.path.join(lp.HD, "lib")
+CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+CHECK_LIBS = ("ss_n40C_1v60", "ss_n40C_1v76", "tt_100C_1v80", "ff_n40C_1v76")
+SS_REAL = (1.71, 125.0)      # the project's ss corner: supply (V), temperature (C)
+FF_REAL = (1.89, -40.0)
+CLK_SOURCE_TRANSITION_NS = 0.15
+PERIOD_NS = 10.0             # clk_log: f_ref / 8 at 800 MHz
+CODES = ("csel", "fcode", "fsub")
+UPD = "upd"
+
+
+class TimingError(RuntimeError):
+    """The logic's delays could not be found."""
+
+
+def liberty(name):
+    return os.path.join(LIB_DIR, f"sky130_fd_sc_hd__{name}.lib")
+
+
+STA_SCRIPT = r"""# written by benches/logic_timing.py
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+{wires}
+create_clock -name {clock} -period {period} [get_ports {clock}]
+set_propagated_clock [all_clocks]
+set_input_transition {src_tr} [get_ports {clock}]
+set data_in {{}}
+foreach port [all_inputs] {{
+  if {{[get_full_name $port] ne "{clock}"}} {{ lappend data_in $port }}
+}}
+set_driving_cell -lib_cell {drv_cell} -pin {drv_pin} $data_in
+set_load [get_property [lindex [get_lib_pins */{load_pin}] 0] capacitance] [all_outputs]
+set_output_delay 0 -clock {clock} [all_outputs]
+set codes [get_ports {{{codes}}}]
+set upd [get_ports {upd}]
+set n [expr {{[llength $codes] + 1}}]
+foreach kind {{max min}} {{
+  puts "begin $kind rise"
+  report_checks -path_delay $kind -rise_from [get_clocks {clock}] -to [concat $codes $upd] \
+    -group_path_count $n -endpoint_path_count 1 -format full_clock_expanded -digits 4
+  puts "end $kind rise"
+  puts "begin $kind fall"
+  report_checks -path_delay $kind -fall_from [get_clocks {clock}] -to $upd \
+    -group_path_count 1 -endpoint_path_count 1 -format full_clock_expanded -digits 4
+  puts "end $kind fall"
+}}
+"""
+
+Path = namedtuple("Path", "kind start end edge launch_ns tree_ns clk_to_q_ns gates_ns total_ns")
+
+_NUM = r"-?\d+(?:\.\d+)?"
+_LINE = re.compile(rf"^\s*({_NUM})\s+({_NUM})\s+(?:([\^v])\s+)?(\S.*?)\s*$")
+
+
+def parse_paths(text):
+    """The paths of OpenSTA report_checks -format full_clock_expanded (default fields).
+
+    For each path: its type (max, min), startpoint (a flop instance), endpoint (an output
+    port), launching edge (rise, fall) and, from its data arrival: launch_ns (the edge's time),
+    tree_ns (the edge to the flop's clock pin, the first line of the startpoint's instance),
+    clk_to_q_ns (that pin to the next line of the same instance), gates_ns (from there to the
+    port) and total_ns (arrival less the edge's time). Fails on a path that lacks any of these,
+    a startpoint that is not a flop, an endpoint that is not an output port, a time that goes
+    back, or a line it does not know in the arrival part."""
+    blocks = re.split(r"^(?=Startpoint: )", text, flags=re.M)
+    if blocks and not blocks[0].startswith("Startpoint: "):
+        head = blocks.pop(0)
+        if head.strip() and not re.fullmatch(r"(No paths found\.\s*)+", head.strip()):
+            raise TimingError(f"report_checks: text before the first path: {head.strip()[:80]!r}")
+    paths = []
+    for b in blocks:
+        lines = b.splitlines()
+        m = re.match(r"^Startpoint: (\S+) \((rising|falling) edge-triggered flip-flop clocked by "
+                     r"(\S+)\)$", lines[0])
+        if not m:
+            raise TimingError(f"report_checks: startpoint not a flop: {lines[0]!r}")
+        start = m.group(1)
+        e = re.search(r"^Endpoint: (\S+) \(output port clocked by \S+\)$", b, re.M)
+        k = re.search(r"^Path Type: (max|min)$", b, re.M)
+        if not e or not k:
+            raise TimingError(f"report_checks: path from {start}: no output endpoint or type")
+        end, kind = e.group(1), k.group(1)
+        rows, seen_table, done = [], False, False
+        for ln in lines[1:]:
+            s = ln.strip()
+            if re.fullmatch(r"-+", s):
+                if seen_table:
+                    break
+                seen_table = True
+                continue
+            if not seen_table:
+                continue
+            if s.endswith("data arrival time"):
+                done = True
+                arrival = float(s.split()[0])
+                break
+            mm = _LINE.match(ln)
+            if not mm:
+                raise TimingError(f"report_checks: path to {end}: unparsed line {s!r}")
+            rows.append((float(mm.group(1)), float(mm.group(2)), mm.group(4)))
+        if not done:
+            raise TimingError(f"report_checks: path to {end}: no data arrival time")
+        ce = [r for r in rows if re.fullmatch(r"clock \S+ \((rise|fall) edge\)", r[2])]
+        if len(ce) != 1 or rows[0] is not ce[0]:
+            raise TimingError(f"report_checks: path to {end}: no single launching edge first")
+        edge = "rise" if "(rise edge)" in ce[0][2] else "fall"
+        launch = ce[0][1]
+        times = [r[1] for r in rows]
+        if any(b2 < a - 1e-9 for a, b2 in zip(times, times[1:])) or \
+                any(abs(r[1] - r0[1] - r[0]) > 2e-4 for r0, r in zip(rows, rows[1:])):
+            raise TimingError(f"report_checks: path to {end}: times do not add up")
+        own = [i for i, r in enumerate(rows) if r[2].startswith(start + "/")]
+        if len(own) != 2 or own[1] != own[0] + 1:
+            raise TimingError(f"report_checks: path to {end}: no clock pin and output of {start}")
+        ck, q = rows[own[0]][1], rows[own[1]][1]
+        if not re.match(rf"^{re.escape(end)} \(out\)$", rows[-1][2]) or \
+                abs(rows[-1][1] - arrival) > 2e-4:
+            raise TimingError(f"report_checks: path to {end}: does not end at the port")
+        paths.append(Path(kind, start, end, edge, launch, ck - launch, q - ck, arrival - q,
+                          arrival - launch))
+    return paths
+
+
+def sections(text):
+    """{(kind, edge): body} of the script's begin/end markers; fails on a missing or repeated one."""
+    out = {}
+    for m in re.finditer(r"^begin (max|min) (rise|fall)\n(.*?)^end \1 \2$", text, re.M | re.S):
+        key = (m.group(1), m.group(2))
+        if key in out:
+            raise TimingError(f"report {key} twice")
+        out[key] = m.group(3)
+    want = [(k, e) for k in ("max", "min") for e in ("rise", "fall")]
+    if sorted(out) != sorted(want):
+        raise TimingError(f"reports missing: {sorted(set(want) - set(out))}")
+    return out
+
+
+def _port(end):
+    return re.sub(r"\[\d+\]$", "", end)
+
+
+def summarise(paths, widths):
+    """The figures of one corner from its paths (all four reports): {name: ns}. widths: {port:
+    bits} of the code outputs; every bit must have its max and min path from the rising edge,
+    and upd its four (max and min, rise and fall)."""
+    fig, got = {}, {}
+    for p in paths:
+        got.setdefault((p.kind, p.edge, p.end), []).append(p)
+    for key, ps in got.items():
+        if len(ps) != 1:
+            raise TimingError(f"{len(ps)} paths for {key}")
+    for port, w in widths.items():
+        bits = [port] if w == 1 else [f"{port}[{i}]" for i in range(w)]
+        for kind in ("max", "min"):
+            missing = [b for b in bits if ("%s" % kind, "rise", b) not in got]
+            if missing:
+                raise TimingError(f"no {kind} path from the rising edge to {missing[:3]}")
+            vals = [got[(kind, "rise", b)][0].total_ns for b in bits]
+            fig[f"{port}_ns" if kind == "max" else f"{port}_min_ns"] = \
+                max(vals) if kind == "max" else min(vals)
+    for kind in ("max", "min"):
+        for edge, name in (("fall", UPD), ("rise", UPD + "_fall")):
+            if (kind, edge, UPD) not in got:
+                raise TimingError(f"no {kind} path from the {edge} edge to {UPD}")
+            fig[f"{name}_ns" if kind == "max" else f"{name}_min_ns"] = \
+                got[(kind, edge, UPD)][0].total_ns
+    late = got[("max", "fall", UPD)][0]
+    fig["upd_tree_ns"], fig["upd_clk_to_q_ns"], fig["upd_gates_ns"] = \
+        late.tree_ns, late.clk_to_q_ns, late.gates_ns
+    fig["tree_ns"] = max(p.tree_ns for p in paths)
+    fig["tree_min_ns"] = min(p.tree_ns for p in paths)
+    fig["cosim_delay_ns"] = fig["upd_ns"]
+    return fig
+
+
+def corner_run(netlist, block, lib_name, widths, out_dir, timeout_s=300):
+    """OpenSTA on the netlist with its tree at one Liberty; returns (figures, report text)."""
+    lib = liberty(lib_name)
+    out_dir = os.path.abspath(out_dir)
+    if not os.path.isfile(lib):
+        raise TimingError(f"kit Liberty missing: {lib}")
+    tcl = os.path.join(out_dir, f"timing_{lib_name}.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(STA_SCRIPT.format(
+            lib=lib, netlist=netlist, top=lp.TOP, wires=lp.wire_tcl(block), clock=lp.CLOCK,
+            period=PERIOD_NS, src_tr=CLK_SOURCE_TRANSITION_NS, drv_cell=lp.DRIVING_CELL[0],
+            drv_pin=lp.DRIVING_CELL[1], load_pin=lp.LOAD_PIN,
+            codes=" ".join(f"{c}*" for c in CODES), upd=UPD))
+    try:
+        text = lp._run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
+                       os.path.join(out_dir, f"timing_{lib_name}.log"), timeout_s)
+    except lp.PowerError as exc:
+        raise TimingError(str(exc)) from exc
+    bad = [ln.strip() for ln in text.splitlines() if re.match(r"^\s*(Error|Warning)\b", ln)]
+    if bad:
+        raise TimingError("OpenSTA: " + "; ".join(bad[:5]))
+    paths = []
+    for body in sections(text).values():
+        paths += parse_paths(body)
+    return summarise(paths, widths), text
+
+
+def loglin(x, x0, y0, x1, y1):
+    """y at x on the line through (x0, log y0) and (x1, log y1)."""
+    return math.exp(math.log(y0) + (math.log(y1) - math.log(y0)) * (x - x0) / (x1 - x0))
+
+
+def corner_checks(upd):
+    """The choice of the ss and ff Liberty files, from upd's latest path on each file {name: ns}
+    (see the module's text). Fails where the kit's files do not show what the choice rests on:
+    hotter no slower at 1.60 V (ss) and at 1.80 V (tt), a lower supply slower (ss at -40 C, ff
+    at -40 C). Returns (ss_bound, ff_est): upd at 1.71 V and -40 C, log-linear in supply between
+    ss_n40C_1v60 and ss_n40C_1v76 (the ss corner at 125 C is no slower than that), and at
+    1.89 V and -40 C between ff_n40C_1v76 and ff_n40C_1v95."""
+    checks = [("ss_n40C_1v60", "ss_100C_1v60", "hotter is no slower at 1.60 V"),
+              ("tt_025C_1v80", "tt_100C_1v80", "hotter is no slower at 1.80 V"),
+              ("ss_n40C_1v60", "ss_n40C_1v76", "a lower supply is slower (ss)"),
+              ("ff_n40C_1v76", "ff_n40C_1v95", "a lower supply is slower (ff)")]
+    for slow, fast, why in checks:
+        if upd[slow] < upd[fast]:
+            raise TimingError(f"the Liberty files do not show that {why}: {slow} "
+                              f"{upd[slow]:.4f} ns, {fast} {upd[fast]:.4f} ns")
+    ss_bound = loglin(SS_REAL[0], 1.60, upd["ss_n40C_1v60"], 1.76, upd["ss_n40C_1v76"])
+    ff_est = loglin(FF_REAL[0], 1.76, upd["ff_n40C_1v76"], 1.95, upd["ff_n40C_1v95"])
+    if upd[CORNERS["ss"]] < ss_bound or upd[CORNERS["ff"]] > ff_est:
+        raise TimingError("a chosen Liberty is on the wrong side of its corner")
+    return ss_bound, ff_est
+
+
+def logic_timing(out_dir):
+    """Synthesis, tree, and OpenSTA at every corner and check file; returns (figures {name:
+    value}, block)."""
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    try:
+        netlist = lp.synthesise(out_dir)
+        text = open(netlist).read()
+        block = lp.block_estimate(text, lp.liberty_areas(), lp.read_set_rc())
+        cts = os.path.join(out_dir, f"{lp.TOP}_tree.v")
+        with open(cts, "w") as fh:
+            fh.write(lp.insert_clock_tree(text, block))
+        ports = lp.netlist_ports(netlist)
+    except lp.PowerError as exc:
+        raise TimingError(str(exc)) from exc
+    widths = {}
+    for c in CODES:
+        if c not in ports or ports[c][0] != "output":
+            raise TimingError(f"no output {c} in the netlist")
+        widths[c] = ports[c][1]
+    figs, upd = {}, {}
+    for corner, name in CORNERS.items():
+        f, _ = corner_run(cts, block, name, widths, out_dir)
+        upd[name] = f["upd_ns"]
+        for k, val in f.items():
+            figs[("cosim_delay_ns" if k == "cosim_delay_ns" else f"logic_timing.{k}")
+                 + f".{corner}"] = val
+    for name in CHECK_LIBS:
+        f, _ = corner_run(cts, block, name, widths, out_dir)
+        upd[name] = f["upd_ns"]
+        figs[f"logic_timing.upd_ns.{name}"] = f["upd_ns"]
+    figs["logic_timing.ss_bound_ns"], figs["logic_timing.ff_est_ns"] = corner_checks(upd)
+    return figs, block
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The logic's clock-to-output delays (OpenSTA).")
+    ap.add_argument("--out", default=os.path.join(lp.ROOT, "build", "logic_timing"))
+    a = ap.parse_args(argv)
+    cpu0 = lp._cpu()
+    try:
+        figs, b = logic_timing(a.out)
+    except TimingError as exc:
+        print(f"logic_timing: {exc}", file=sys.stderr)
+        return 1
+    print(f"# block: {b.cells} cells, {b.cell_area_um2:.0f} um2 of cells, {b.area_um2:.0f} um2 at "
+          f"{lp.UTILISATION:.0%} ({b.side_um:.0f} um square); {b.flops} flops; tree "
+          f"{lp.TREE_ROOT[0]} -> {b.leaves} x {lp.TREE_LEAF[0]}, root net {b.root_wire_um:.0f} um "
+          f"and leaf nets {b.leaf_wire_um:.0f} um of {b.clock_layer} at "
+          f"{b.clock_pf_um * 1e3:.4f} fF/um; signal wires on {b.signal_layer} at "
+          f"{b.signal_pf_um * 1e3:.4f} fF/um, a port's net {lp.port_wire_um(b):.0f} um more")
+    print(f"# Liberty: " + ", ".join(f"{c} {n}" for c, n in CORNERS.items()))
+    print(f"logic_timing.flops = {b.flops}")
+    print(f"logic_timing.tree_leaves = {b.leaves}")
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}")
+    print(f"logic_timing.cpu_s = {lp._cpu() - cpu0:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
