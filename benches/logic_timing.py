@@ -5,7 +5,7 @@ The loop's runs give the RTL's outputs (d_cosim) the delay that the built logic 
 clock's source (clk_log at the logic's clock input) to its output ports: LOGIC_DELAY below, one
 figure a corner, read by the loop benches.
 
-Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 10 s CPU):
+Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 20 s CPU):
 1. Synthesis of rtl/ with the product's parameters, by benches/logic_power.py's synthesise() (the
    same Yosys script as the power bench: typical Liberty, synth -flatten -noabc, dfflibmap, abc).
 2. The estimated clock tree written into the mapped netlist and the estimated wires put on its
@@ -29,6 +29,11 @@ Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 1
    flop) and from the rising edge (its fall: tg_p's flop). Each figure is the path's arrival less
    its launching edge's time, so the clock tree is in it; its parts are printed: the tree (source
    to the flop's clock pin), the flop's clock to Q, and the gates and output load after it.
+4. dec's input delay for flow/dll_ctrl.sdc, a Liberty estimate until the retimer's clock to Q is
+   measured on transistors: the kit dfxtp_1 (the retimer's second flop) at ss into dec as
+   synthesised (max) and at ff into a port buffer and the wire outside the block (min).
+5. flow/dll_ctrl.sdc read by OpenSTA on the netlist (sdc_check): nothing from check_setup, no
+   tool warning, finite slacks, printed.
 
 Corners (the kit's sky130_fd_sc_hd Liberty files):
 - tt: tt_025C_1v80, the corner itself.
@@ -66,6 +71,19 @@ Figures (`name = number`; ns): for each corner C of tt, ss, ff
   logic_timing.upd_tree_ns.C, logic_timing.upd_clk_to_q_ns.C, logic_timing.upd_gates_ns.C  parts
       of upd's latest path (the gates: the XOR with the output's load)
   cosim_delay_ns.C                                            upd_ns.C
+  logic_timing.dec_load_pf.C, logic_timing.dec_cq_ns.C, logic_timing.dec_slew_ns.C   the retimer's
+      dfxtp_1 (clocked at the root of clk_log) into dec as synthesised: its clock to Q and Q's
+      transition, the later and slower of rise and fall (the input delay's maximum in
+      flow/dll_ctrl.sdc, at ss)
+  logic_timing.dec_buffered_load_pf.C, logic_timing.dec_cq_min_ns.C, logic_timing.dec_slew_min_ns.C
+      the same into one port buffer's input and EXT_WIRE_UM of wire, the earlier and faster (the
+      minimum, at ff)
+  logic_timing.{setup,hold,recovery,removal,dec_setup,dec_hold}_slack_ns.C   worst slacks with
+      flow/dll_ctrl.sdc on the netlist with the estimated tree and wires (clk_log's paths; the
+      reset's recovery and removal; the paths from dec), and the same with _ideal: the
+      synthesised netlist with an ideal clock and no wire. The synthesised netlist is neither
+      sized nor buffered (its reset net drives about 300 pins from one dfrtp_1): its setup and
+      recovery slacks show what the flow's repair has to make up, not the logic's final timing.
 and the corner checks: logic_timing.upd_ns.LIB for the other Liberty files named above,
 logic_timing.ss_bound_ns (upd at 1.71 V, -40 C) and logic_timing.ff_est_ns (1.89 V, -40 C).
 Any error or warning from a tool, a report it cannot parse, or a missing output path fails.
@@ -97,6 +115,8 @@ CLK_SOURCE_TRANSITION_NS = 0.15
 PERIOD_NS = 10.0             # clk_log: f_ref / 8 at 800 MHz
 CODES = ("csel", "fcode", "fsub")
 UPD = "upd"
+DEC = "dec"
+RETIMER_FF = "sky130_fd_sc_hd__dfxtp_1"
 
 
 class TimingError(RuntimeError):
@@ -122,6 +142,12 @@ foreach port [all_inputs] {{
 set_driving_cell -lib_cell {drv_cell} -pin {drv_pin} $data_in
 set_load [get_property [lindex [get_lib_pins */{load_pin}] 0] capacitance] [all_outputs]
 set_output_delay 0 -clock {clock} [all_outputs]
+sta::redirect_string_begin
+report_net -digits 6 {dec}
+set dec_report [sta::redirect_string_end]
+set cap [regexp -inline -line {{Total capacitance: \S*?([0-9.eE+]+)$}} $dec_report]
+puts "dec_pf [lindex $cap 1]"
+puts "load_pin_pf [get_property [lindex [get_lib_pins */{load_pin}] 0] capacitance]"
 set codes [get_ports {{{codes}}}]
 set upd [get_ports {upd}]
 set n [expr {{[llength $codes] + 1}}]
@@ -276,7 +302,7 @@ def corner_run(netlist, block, lib_name, widths, out_dir, timeout_s=300):
             lib=lib, netlist=netlist, top=lp.TOP, wires=lp.wire_tcl(block), clock=lp.CLOCK,
             period=PERIOD_NS, src_tr=CLK_SOURCE_TRANSITION_NS, drv_cell=lp.DRIVING_CELL[0],
             drv_pin=lp.DRIVING_CELL[1], load_pin=lp.LOAD_PIN,
-            codes=" ".join(f"{c}*" for c in CODES), upd=UPD))
+            codes=" ".join(f"{c}*" for c in CODES), upd=UPD, dec=DEC))
     try:
         text = lp._run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
                        os.path.join(out_dir, f"timing_{lib_name}.log"), timeout_s)
@@ -288,7 +314,158 @@ def corner_run(netlist, block, lib_name, widths, out_dir, timeout_s=300):
     paths = []
     for body in sections(text).values():
         paths += parse_paths(body)
-    return summarise(paths, widths), text
+    fig = summarise(paths, widths)
+    fig["dec_load_pf"] = _figure(text, "dec_pf")
+    fig["load_pin_pf"] = _figure(text, "load_pin_pf")
+    return fig, text
+
+
+def _figure(text, key):
+    m = re.findall(rf"^{key} (\S+)$", text, re.M)
+    try:
+        val = float(m[0]) if len(m) == 1 else float("nan")
+    except ValueError:
+        val = float("nan")
+    if not (math.isfinite(val) and val > 0):
+        raise TimingError(f"OpenSTA printed {len(m)} lines of {key!r} ({m[:2]}), expected one "
+                          "positive number")
+    return val
+
+
+RFF_NETLIST = """// written by benches/logic_timing.py: the retimer's second flop driving dec
+module retimer_ff (clk, d, q);
+  input clk, d;
+  output q;
+  {cell} ff (.CLK(clk), .D(d), .Q(q));
+endmodule
+"""
+
+RFF_SCRIPT = r"""# written by benches/logic_timing.py
+read_liberty {lib}
+read_verilog {netlist}
+link_design retimer_ff
+create_clock -name clk -period {period} [get_ports clk]
+set_input_transition {src_tr} [get_ports clk]
+set_load {load} [get_ports q]
+set_output_delay 0 -clock clk [get_ports q]
+puts "q_slew_max [get_property [get_pins ff/Q] slew_max]"
+puts "q_slew_min [get_property [get_pins ff/Q] slew_min]"
+foreach kind {{max min}} {{
+  foreach e {{rise fall}} {{
+    puts "begin $kind $e"
+    report_checks -path_delay $kind -${{e}}_to [get_ports q] -format full_clock_expanded -digits 4
+    puts "end $kind $e"
+  }}
+}}
+"""
+
+
+def retimer_clk_to_q(lib_name, load_pf, out_dir, timeout_s=120):
+    """The kit dfxtp_1's clock to Q from the Liberty `lib_name` with load_pf on Q, its clock at
+    CLK_SOURCE_TRANSITION_NS (the retimer's second flop is clocked at the root of clk_log):
+    {max_ns, min_ns (over Q's rise and fall), slew_max_ns, slew_min_ns}."""
+    out_dir = os.path.abspath(out_dir)
+    tag = f"{lib_name}_{load_pf * 1e3:.2f}fF"
+    net = os.path.join(out_dir, "retimer_ff.v")
+    with open(net, "w") as fh:
+        fh.write(RFF_NETLIST.format(cell=RETIMER_FF))
+    tcl = os.path.join(out_dir, f"retimer_ff_{tag}.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(RFF_SCRIPT.format(lib=liberty(lib_name), netlist=net, period=PERIOD_NS,
+                                   src_tr=CLK_SOURCE_TRANSITION_NS, load=f"{load_pf:.6g}"))
+    try:
+        text = lp._run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
+                       os.path.join(out_dir, f"retimer_ff_{tag}.log"), timeout_s)
+    except lp.PowerError as exc:
+        raise TimingError(str(exc)) from exc
+    bad = [ln.strip() for ln in text.splitlines() if re.match(r"^\s*(Error|Warning)\b", ln)]
+    if bad:
+        raise TimingError("OpenSTA: " + "; ".join(bad[:5]))
+    cq = {}
+    for (kind, edge), body in sections(text).items():
+        ps = parse_paths(body)
+        if len(ps) != 1 or ps[0].tree_ns != 0.0:
+            raise TimingError(f"retimer flop: {len(ps)} paths for {kind} {edge}")
+        cq[(kind, edge)] = ps[0].clk_to_q_ns
+    return {"max_ns": max(cq[("max", e)] for e in ("rise", "fall")),
+            "min_ns": min(cq[("min", e)] for e in ("rise", "fall")),
+            "slew_max_ns": _figure(text, "q_slew_max"), "slew_min_ns": _figure(text, "q_slew_min")}
+
+
+SDC = os.path.join(lp.ROOT, "flow", "dll_ctrl.sdc")
+
+SDC_SCRIPT = r"""# written by benches/logic_timing.py: flow/dll_ctrl.sdc on the netlist
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+{wires}
+read_sdc {sdc}
+{propagate}
+check_setup -verbose
+foreach {{name group kind}} {{setup {clock} max hold {clock} min recovery asynchronous max
+                          removal asynchronous min}} {{
+  set p [lindex [find_timing_paths -path_delay $kind -path_group $group -sort_by_slack] 0]
+  puts "slack $name [get_property $p slack] [get_full_name [get_property $p endpoint]]"
+}}
+foreach {{name kind}} {{dec_setup max dec_hold min}} {{
+  set p [lindex [find_timing_paths -path_delay $kind -from [get_ports {dec}] -sort_by_slack] 0]
+  puts "slack $name [get_property $p slack] [get_full_name [get_property $p endpoint]]"
+}}
+puts "begin paths"
+report_checks -path_delay min_max -group_path_count 3 -digits 4
+puts "end paths"
+"""
+SDC_SLACKS = ("setup", "hold", "recovery", "removal", "dec_setup", "dec_hold")
+
+
+def sdc_check(netlist, lib_name, out_dir, block=None, timeout_s=300):
+    """OpenSTA reads flow/dll_ctrl.sdc on the netlist at one Liberty: with `block`, the netlist
+    is the one with the estimated tree (clock propagated) and wires, else the synthesised one
+    (ideal clock, no wire). check_setup must print nothing (no unconstrained endpoint, no port
+    without its delay, no loop), and no tool error or warning may appear. Returns {name: (slack
+    in ns, endpoint)} for the worst setup and hold of clk_log's paths, the worst recovery and
+    removal (the reset), and the worst setup and hold of the paths from dec."""
+    out_dir, netlist = os.path.abspath(out_dir), os.path.abspath(netlist)
+    if not os.path.isfile(SDC):
+        raise TimingError(f"no constraints file {SDC}")
+    tag = lib_name + ("_tree" if block else "")
+    tcl = os.path.join(out_dir, f"sdc_{tag}.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(SDC_SCRIPT.format(
+            lib=liberty(lib_name), netlist=netlist, top=lp.TOP, sdc=SDC, dec=DEC,
+            clock=lp.CLOCK, wires=lp.wire_tcl(block) if block else "",
+            propagate="set_propagated_clock [all_clocks]" if block else ""))
+    try:
+        text = lp._run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
+                       os.path.join(out_dir, f"sdc_{tag}.log"), timeout_s)
+    except lp.PowerError as exc:
+        raise TimingError(str(exc)) from exc
+    return parse_sdc_check(text)
+
+
+def parse_sdc_check(text):
+    """The slacks of sdc_check's script output; fails on any line before the paths it does not
+    know (check_setup's findings, a tool's warning), a slack missing, repeated or not finite."""
+    head = text.split("\nbegin paths\n")[0]
+    out = {}
+    for ln in head.splitlines():
+        s = ln.strip()
+        if not s or re.match(r"^wire_nets \d+$", s):
+            continue
+        m = re.match(r"^slack (\w+) (\S+) (\S+)$", s)
+        if not m or m.group(1) not in SDC_SLACKS or m.group(1) in out:
+            raise TimingError(f"OpenSTA on {os.path.basename(SDC)}: {s}")
+        try:
+            val = float(m.group(2))
+        except ValueError:
+            val = float("nan")
+        if not math.isfinite(val):
+            raise TimingError(f"OpenSTA on {os.path.basename(SDC)}: {s}")
+        out[m.group(1)] = (val, m.group(3))
+    missing = [k for k in SDC_SLACKS if k not in out]
+    if missing or "\nbegin paths\n" not in text:
+        raise TimingError(f"OpenSTA on {os.path.basename(SDC)}: no slack for {missing}")
+    return out
 
 
 def loglin(x, x0, y0, x1, y1):
@@ -342,6 +519,18 @@ def logic_timing(out_dir):
     for corner, name in CORNERS.items():
         f, _ = corner_run(cts, block, name, widths, out_dir)
         upd[name] = f["upd_ns"]
+        # dec: the retimer's flop into the synthesised net (the largest load it can see), and
+        # into one port buffer and the wire outside the block (the flow buffers its ports)
+        f["dec_buffered_load_pf"] = f["load_pin_pf"] + lp.EXT_WIRE_UM * block.signal_pf_um
+        full = retimer_clk_to_q(name, f["dec_load_pf"], out_dir)
+        buffered = retimer_clk_to_q(name, f["dec_buffered_load_pf"], out_dir)
+        f["dec_cq_ns"], f["dec_slew_ns"] = full["max_ns"], full["slew_max_ns"]
+        f["dec_cq_min_ns"], f["dec_slew_min_ns"] = buffered["min_ns"], buffered["slew_min_ns"]
+        del f["load_pin_pf"]
+        for tag, chk in (("", sdc_check(cts, name, out_dir, block)),
+                         ("_ideal", sdc_check(netlist, name, out_dir))):
+            for k, (val, _) in chk.items():
+                f[f"{k}_slack{tag}_ns"] = val
         for k, val in f.items():
             figs[("cosim_delay_ns" if k == "cosim_delay_ns" else f"logic_timing.{k}")
                  + f".{corner}"] = val

@@ -132,3 +132,72 @@ def test_logic_delay_table():
     assert all(isinstance(v, float) for v in d.values())
     # seconds, from the clock's source: more than a flop's clock to Q, less than half a cycle
     assert 0.3e-9 < d["ff"] < d["tt"] < d["ss"] < lt.PERIOD_NS * 1e-9 / 2
+
+
+# ---------------------------------------------------------------- the constraints file
+
+SDC_OUT = """wire_nets 2204
+slack setup -3.2017 _2959_/D
+slack hold -0.1946 _2961_/D
+slack recovery -6.5947 _3142_/RESET_B
+slack removal 5.2989 _2933_/RESET_B
+slack dec_setup -0.1445 _3163_/D
+slack dec_hold -0.1946 _2961_/D
+begin paths
+Startpoint: ...
+end paths
+"""
+
+
+def test_sdc_output_known_answer():
+    r = lt.parse_sdc_check(SDC_OUT)
+    assert r["setup"] == (-3.2017, "_2959_/D") and r["removal"] == (5.2989, "_2933_/RESET_B")
+    assert r["dec_hold"] == (-0.1946, "_2961_/D")
+    assert set(r) == set(lt.SDC_SLACKS)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("wire_nets 2204\n", "Warning: There is 1 input port missing set_input_delay.\n  rst_n\n"),
+    ("slack hold -0.1946 _2961_/D\n", ""),
+    ("slack hold -0.1946", "slack hold nan"),
+    ("slack hold -0.1946", "slack hold INF"),
+    ("slack hold -0.1946 _2961_/D\n", "slack hold -0.1946 _2961_/D\nslack hold -0.2 _1_/D\n"),
+    ("begin paths\n", ""),
+], ids=["check_setup_finding", "missing", "nan", "inf", "twice", "no_paths"])
+def test_sdc_output_garbled_fails(old, new):
+    with pytest.raises(lt.TimingError):
+        lt.parse_sdc_check(SDC_OUT.replace(old, new, 1))
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("synth")
+    return lt.lp.synthesise(str(out)), out
+
+
+def test_sdc_reads_on_the_synthesised_netlist(netlist):
+    """OpenSTA reads flow/dll_ctrl.sdc on the synthesised logic (Yosys, about 5 s) with nothing
+    from check_setup and every slack finite."""
+    path, out = netlist
+    r = lt.sdc_check(path, "tt_025C_1v80", str(out))
+    assert set(r) == set(lt.SDC_SLACKS)
+    # a path from dec is constrained at both ends (its delays are in the file)
+    assert -10 < r["dec_setup"][0] < 10 and -10 < r["dec_hold"][0] < 10
+
+
+def test_sdc_with_an_error_fails(netlist, tmp_path, monkeypatch):
+    path, out = netlist
+    with open(lt.SDC) as fh:
+        text = fh.read()
+    bad = tmp_path / "bad.sdc"
+    bad.write_text(text.replace("[get_ports dec]", "[get_ports deq]", 1))    # no such port
+    monkeypatch.setattr(lt, "SDC", str(bad))
+    with pytest.raises(lt.TimingError):
+        lt.sdc_check(path, "tt_025C_1v80", str(out))
+    bad.write_text(text.replace("set_input_delay -clock clk_log -max 1.0 $regs_in\n", "")
+                   .replace("set_input_delay -clock clk_log -min 0.0 $regs_in\n", ""))
+    with pytest.raises(lt.TimingError):                    # ports without an input delay
+        lt.sdc_check(path, "tt_025C_1v80", str(out))
+    monkeypatch.setattr(lt, "SDC", str(tmp_path / "none.sdc"))
+    with pytest.raises(lt.TimingError):
+        lt.sdc_check(path, "tt_025C_1v80", str(out))

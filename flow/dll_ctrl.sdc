@@ -1,0 +1,59 @@
+# dll_ctrl: timing constraints of the deskew DLL's logic (rtl/, top dll_ctrl) for its flow.
+# Units: ns and pF (the kit's sky130_fd_sc_hd Liberty). Figures marked "Liberty estimate" come from
+# `python3 benches/logic_timing.py` (OpenSTA on the kit's Liberty; RTL of commit 8992ea3), whose
+# test reads this file against the synthesised netlist (tests/test_logic_timing.py).
+
+# ---- clock: clk_log from div8, f_ref / 8 at 800 MHz. Its transition at the logic's input is an
+# estimate of div8's output stage driving the wire to the logic.
+create_clock -name clk_log -period 10.0 [get_ports clk_log]
+set_input_transition 0.15 [get_ports clk_log]
+
+# ---- dec, from the retimer's second flop (a kit dfxtp_1). That flop is clocked at the root of
+# clk_log, ahead of the logic's clock tree, so dec's delay is referred to the clock's source, the
+# clock port: with the tree, the logic's flops take dec late, and hold repair must pad the path
+# (the minimum below against the tree's insertion delay).
+# Liberty estimate, to be replaced by the retimer's clock to Q measured on transistors: the
+# dfxtp_1's clock to Q, its clock at 0.15 ns,
+#   max: ss_100C_1v60, into dec as synthesised (the logic's 17 input pins and its estimated wire,
+#        0.0987 pF: the largest load it can see), the later of Q's rise and fall: 1.577 ns, Q's
+#        transition 1.441 ns;
+#   min: ff_n40C_1v95, into one port buffer's input and 50 um of wire outside the block
+#        (0.0105 pF: the flow buffers its ports), the earlier of Q's rise and fall: 0.197 ns, Q's
+#        transition 0.042 ns.
+set_input_delay -clock clk_log -max 1.577 [get_ports dec]
+set_input_delay -clock clk_log -min 0.197 [get_ports dec]
+set_input_transition -max 1.441 [get_ports dec]
+set_input_transition -min 0.042 [get_ports dec]
+
+# ---- register port (addr, wdata, we, re) from a bus's kit flops on clk_log: the flop's clock to Q
+# from its Liberty cell, after 1.0 ns (the bus's clock and wire, at most) or none.
+set regs_in [get_ports {addr[*] wdata[*] we re}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $regs_in
+set_input_delay -clock clk_log -max 1.0 $regs_in
+set_input_delay -clock clk_log -min 0.0 $regs_in
+
+# ---- rst_n: asserted asynchronously, released through the logic's own two-flop synchroniser (its
+# first flop may go metastable on the release; the second gives it a cycle): not a timed path.
+set_input_transition 0.15 [get_ports rst_n]
+set_input_delay -clock clk_log 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+
+# ---- outputs into code_reg: each code line drives a kit buf_2 (0.0018 pF at tt) through about
+# 50 um of wire outside the block (0.0086 pF): 0.0104 pF.
+# The codes (csel, fcode, fsub) change at the rising edge and must be still when upd rises at the
+# next edge, the falling one; upd must be up before the next rising edge. Both stand 1.0 ns
+# ahead of that edge (the code-line buffers and the spread between lines into code_reg); the
+# margin stands until code_reg's capture timing gives the figure.
+set codes [get_ports {csel[*] fcode[*] fsub[*]}]
+set_load 0.0104 [concat $codes [get_ports upd]]
+set_output_delay -clock clk_log -clock_fall -max 1.0 $codes
+set_output_delay -clock clk_log -clock_fall -min 0.0 $codes
+set_output_delay -clock clk_log -max 1.0 [get_ports upd]
+set_output_delay -clock clk_log -min 0.0 [get_ports upd]
+
+# ---- register port outputs (rdata) and the flags (lock, lol) to a bus's flops on clk_log: 2.0 ns
+# before the next rising edge (their setup, clock and wire), the same load as the code lines.
+set regs_out [get_ports {rdata[*] lock lol}]
+set_load 0.0104 $regs_out
+set_output_delay -clock clk_log -max 2.0 $regs_out
+set_output_delay -clock clk_log -min 0.0 $regs_out
