@@ -15,34 +15,57 @@ Steps of logic_power():
    flow's synthesis does), dfflibmap and abc on the tt Liberty without the kit's low-power-flow
    and probe cells, opt_clean, write_verilog. A latch fails the run: Yosys asserts that synth
    left none, and OpenSTA must find no level-sensitive register in the mapped netlist.
-3. Replay (Icarus, under 1 s CPU): the mapped netlist with the kit's functional cell models
-   (flops 1 ns clock to Q, gates without delay), driven by the input ports' changes from the
-   VCD; an input that changed at a clk_log edge is applied 1 ps later, as the RTL's flops take
-   the value from before the edge. Every output bit must equal the RTL run's a quarter period
+3. The block's wires and clock tree, estimated until the routed netlist (block_estimate(),
+   insert_clock_tree(), wire_tcl()):
+   - the block: the cells' Liberty area at UTILISATION (50 %), taken square: 32,246 um2, 180 um
+     a side, for the product's 1,793 cells (16,123 um2 of cells);
+   - wire capacitance per um from the OpenROAD platform of sky130hd ($FLOW_HOME/platforms/
+     sky130hd/setRC.tcl, the values its flow estimates wires with, correlated against extracted
+     routed designs so that coupling to neighbours is in them): signal wires on met1 at
+     0.172 fF/um, the clock on met3 at 0.215 fF/um. (The kit's technology LEF, libs.ref/
+     sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef, gives met1 at 0.085 fF/um to substrate
+     alone; the Liberty's wire-load model "Small", used before, 0.014 fF/um.)
+   - a data net of fan-out k (its input pins and output ports): the shortest tree over its k + 1
+     cells, each among NEIGHBOURS = 9 placed cells (0.7 (k + 1) 3 pitch, pitch 4.24 um: 17.8 um
+     at k = 1, 8.9 um more a load), at most a tree over as many points over the whole block; a
+     port's net half the block's side and EXT_WIRE_UM (50 um) more, to the block's edge and
+     beyond. 12.7 pF over the product's 2,204 data nets.
+   - the clock tree, written into the netlist: the flops counted from it (299), a kit
+     clkbuf_16 at the clock's entry driving one clkbuf_4 for every TREE_FANOUT = 16 flops (19),
+     each at the middle of its cluster; the root's net spans the block (0.7 sqrt(20 area), 562
+     um), a leaf's its cluster (0.7 sqrt(17 area / 19), 119 um), both on met3.
+4. Replay (Icarus, under 1 s CPU): the mapped netlist with its tree and the kit's functional
+   cell models (flops 1 ns clock to Q, gates without delay), driven by the input ports' changes
+   from the VCD; an input that changed at a clk_log edge is applied 1 ps later, as the RTL's flops
+   take the value from before the edge. Every output bit must equal the RTL run's a quarter period
    after each clk_log edge: the netlist does in this run what the RTL did.
-4. Power (OpenSTA, about 1.5 s CPU): read_vcd of the replay's VCD annotates every pin of every
-   cell (a pin left unannotated fails), so no activity is propagated. (An RTL VCD names only the
-   ports as pins, since the flattened netlist keeps RTL names on nets, not pins; OpenSTA then
-   derives every other net from its cell's inputs taken as independent, which puts more than one
-   transition a clock cycle on nets that a zero-delay run changes at most once.)
-   - clk_log: an ideal clock at the period given (10 ns: f_ref / 8 at 800 MHz). OpenSTA takes a
-     clock pin's activity from the clock's definition (2 transitions a period, duty 0.5), not
-     from the VCD; the run checks this on a flop's clock pin, and read_vcd's warning that the
-     VCD's clock period differs from the definition is printed, not failed. Transition
-     CLK_TRANSITION_NS, an estimate of a clock tree's leaf slew (no tree before the routed
-     netlist).
+5. Power (OpenSTA, two runs of about 1.5 s CPU): read_vcd of the replay's VCD annotates every pin
+   of every cell, the tree's too (a pin left unannotated fails), so no activity is propagated.
+   (An RTL VCD names only the ports as pins, since the flattened netlist keeps RTL names on nets,
+   not pins; OpenSTA then derives every other net from its cell's inputs taken as independent,
+   which puts more than one transition a clock cycle on nets that a zero-delay run changes at
+   most once.)
+   - clk_log: a clock at the period given (10 ns: f_ref / 8 at 800 MHz), propagated through the
+     tree from CLK_SOURCE_TRANSITION_NS at the logic's input. OpenSTA takes a clock pin's activity
+     from the clock's definition (2 transitions a period, duty 0.5), not from the VCD; the run
+     checks this on the root buffer's input and on a flop's clock pin, and read_vcd's warning that
+     the VCD's clock period differs from the definition is printed, not failed.
    - inputs driven by a kit flip-flop (set_driving_cell dfxtp_1, pin Q): dec comes from the
      retimer's second flop, the register port from a bus's flops. Outputs loaded by the A input
      of a kit buf_2 (dll_core drives every code line through one; lock, lol and rdata are given
-     the same). Wires by the Liberty's own wire-load model "Small" (its default_wire_load),
-     until the routed netlist.
+     the same) beside their nets' wires.
    - the activity is averaged over the VCD's span, from its first to its last time stamp, as
      read_vcd takes it: a run that holds the clock still before it starts counts that time too
      (the loop run's settling).
-   - OpenSTA counts no power on clk_log's own net (its driver is outside the netlist):
-     clock_net_mw = C V^2 f, with C the net's capacitance (flop clock pins and the wire-load
-     model; the larger of its rise and fall values), is returned beside OpenSTA's total, and
-     logic_mw is their sum.
+   - OpenSTA counts no power on clk_log's own net (its driver is outside the netlist; it reaches
+     only the root buffer's input): clock_net_mw = C V^2 f, with C the net's capacitance (the
+     larger of its rise and fall values), is returned beside OpenSTA's total, and logic_mw is
+     their sum.
+   - its parts: clock_tree_mw, OpenSTA's Clock group (the tree's buffers: their internal power
+     and the switching of the tree's nets, their wires and the flops' clock pins) and
+     clock_net_mw; data_wire_mw, the total less that of a second run whose data nets carry no
+     wire; cells_mw, the rest (the flops' and gates' internal power, switching of their pins,
+     leakage).
 report_power is printed with -digits 6 and read by parse_report_power; a missing, repeated or
 unparsed line fails, as does any error from a tool.
 """
@@ -68,10 +91,10 @@ TOP = "dll_ctrl"
 CLOCK = "clk_log"
 SIM_ONLY = {"dll_kind_chk.sv"}
 DONT_USE = "-dont_use *lpflow* -dont_use *probe*"
-CLK_TRANSITION_NS = 0.15     # estimate of a clock tree's leaf slew on about 300 flops
+CLK_SOURCE_TRANSITION_NS = 0.15   # clk_log at the logic's input: div8's output stage driving the
+#                                   wire to the logic (estimate)
 DRIVING_CELL = ("sky130_fd_sc_hd__dfxtp_1", "Q")
 LOAD_PIN = "sky130_fd_sc_hd__buf_2/A"
-WIRE_LOAD = "Small"
 REPLAY = "logic_power_replay"
 DEV_TB = os.path.join(ROOT, "tests", "cases", "logic_power", "dev_activity.sv")
 DEV_SCOPE = "dev_activity/u_cosim/u_dll"
@@ -465,24 +488,30 @@ def insert_clock_tree(netlist_text, block):
     if sorted(rest) not in (sorted([f"input {CLOCK};", f"wire {CLOCK};"]), [f"input {CLOCK};"]):
         raise PowerError(f"{CLOCK} reaches more than the flops' clock pins: {rest[:4]}")
     root, leafc = TREE_ROOT, TREE_LEAF
+    decl = f"  wire {TREE_NETS[0]};\n  wire [{block.leaves - 1}:0] {TREE_NETS[1]};\n"
     add = [f"  // clock tree (estimate, benches/logic_power.py): {block.flops} flops, "
            f"{block.leaves} leaves",
-           f"  wire {TREE_NETS[0]};", f"  wire [{block.leaves - 1}:0] {TREE_NETS[1]};",
            f"  {root[0]} ck_root_buf (.{root[1]}({CLOCK}), .{root[2]}({TREE_NETS[0]}));"]
     for j in range(block.leaves):
         add.append(f"  {leafc[0]} ck_leaf_buf_{j} (.{leafc[1]}({TREE_NETS[0]}), "
                    f".{leafc[2]}({TREE_NETS[1]}[{j}]));")
+    port = re.search(rf"^\s*input {CLOCK};\n", text, re.M)
     end = text.rfind("endmodule")
-    if end < 0:
-        raise PowerError("the netlist has no endmodule")
-    return text[:end] + "\n".join(add) + "\n" + text[end:]
+    if end < 0 or not port:
+        raise PowerError(f"the netlist has no endmodule or no input {CLOCK}")
+    # the tree's nets declared before their first use (after the clock's port), its cells last
+    return (text[:port.end()] + decl + text[port.end():end] + "\n".join(add) + "\n"
+            + text[end:])
 
 
 def wire_tcl(block, max_fanout=1024):
     """OpenSTA commands that put the estimated wires on the netlist with its tree: set_load of
     each tree net's wire, and of every other net by its fan-out (input pins and output ports on
     it), with port_wire_um more on a port's net; clk_log's own net (port to the root buffer, at
-    the clock's entry) carries none. A fan-out past max_fanout fails the run."""
+    the clock's entry) carries none. The data nets' loads are kept in a list and set by the
+    procedure data_wires SCALE (1: the estimate; 0: none), called here with 1; the run prints
+    wire_nets (data nets given a wire) and data_wire_pf (their sum). A fan-out past max_fanout
+    fails the run."""
     c_sig, c_clk = block.signal_pf_um, block.clock_pf_um
     table = " ".join(f"{data_wire_um(k, block) * c_sig:.6g}" for k in range(max_fanout + 1))
     leaves = " ".join(f"{{{TREE_NETS[1]}[{j}]}}" for j in range(block.leaves))
@@ -493,7 +522,8 @@ def wire_tcl(block, max_fanout=1024):
         f"set_load {block.leaf_wire_um * c_clk:.6g} [get_nets {{{leaves}}}]",
         f"set wire_pf {{{table}}}",
         f"set port_pf {port_wire_um(block) * c_sig:.6g}",
-        "set wire_nets 0",
+        "set data_wire_loads {}",
+        "set data_wire_sum 0.0",
         "foreach net [get_nets *] {",
         "  set name [get_full_name $net]",
         f"  if {{$name eq \"{CLOCK}\" || $name eq \"{TREE_NETS[0]}\" || "
@@ -504,10 +534,16 @@ def wire_tcl(block, max_fanout=1024):
         f"  if {{$k > {max_fanout}}} {{ error \"net $name: fan-out $k\" }}",
         "  set c [lindex $wire_pf $k]",
         "  if {[llength $ports]} { set c [expr {$c + $port_pf}] }",
-        "  set_load $c $net",
-        "  incr wire_nets",
+        "  lappend data_wire_loads $net $c",
+        "  set data_wire_sum [expr {$data_wire_sum + $c}]",
         "}",
-        "puts \"wire_nets $wire_nets\"",
+        "proc data_wires {scale} {",
+        "  global data_wire_loads",
+        "  foreach {net c} $data_wire_loads { set_load [expr {$scale * $c}] $net }",
+        "}",
+        "data_wires 1",
+        "puts \"wire_nets [expr {[llength $data_wire_loads] / 2}]\"",
+        "puts \"data_wire_pf $data_wire_sum\"",
         ""])
 
 
@@ -669,9 +705,11 @@ STA_SCRIPT = r"""# written by benches/logic_power.py
 read_liberty {lib}
 read_verilog {netlist}
 link_design {top}
-set_wire_load_model -name {wire_load}
+{wires}
+data_wires {scale}
 create_clock -name {clock} -period {period} [get_ports {clock}]
-set_clock_transition {clk_tr} [get_clocks {clock}]
+set_propagated_clock [all_clocks]
+set_input_transition {src_tr} [get_ports {clock}]
 set data_in {{}}
 foreach port [all_inputs] {{
   if {{[get_full_name $port] ne "{clock}"}} {{ lappend data_in $port }}
@@ -690,46 +728,18 @@ read_vcd -scope {scope} {vcd}
 report_activity_annotation
 set ck [lindex [get_pins -of_objects [get_nets {clock}] -filter "direction==input"] 0]
 puts "clock_pin [get_property $ck activity]"
+set ck [lindex [get_pins -of_objects [get_nets {{{leaf0}}}] -filter "direction==input"] 0]
+puts "flop_clock_pin [get_property $ck activity]"
 puts "begin report_power"
 report_power -digits 6
 puts "end report_power"
 """
 
 
-def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
-    """The logic's power at the activity of a run (see the module's text).
-
-    vcd_path: VCD of the run; scope: the path of dll_ctrl's instance in it ('/' between levels,
-    e.g. dll_cosim/u_dll); clk_period_ns: clk_log's period; out_dir: run folder (netlist,
-    scripts, logs, the replay's VCD). Returns a dict: total_mw and its internal_mw, switching_mw,
-    leakage_mw; OpenSTA's groups sequential_mw, combinational_mw, clock_mw (clock-tree cells:
-    none before a tree is built); clock_net_mw and logic_mw = total_mw + clock_net_mw; cells,
-    flops; vcd_pins (pins annotated from the replay); compared_bits (output bits checked
-    against the RTL run); vcd_span_ns; cpu_s (this process and the tools).
-    """
-    if not clk_period_ns > 0:
-        raise PowerError(f"clock period {clk_period_ns} ns")
-    for f in [LIBERTY] + CELL_MODELS:
-        if not os.path.isfile(f):
-            raise PowerError(f"kit file missing: {f}")
-    out_dir = os.path.abspath(out_dir)
-    os.makedirs(out_dir, exist_ok=True)
-    cpu0 = _cpu()
-    rtl = read_vcd(vcd_path, scope)
-    if CLOCK not in rtl.vars:
-        raise PowerError(f"no {CLOCK} in scope {scope} of {vcd_path}")
-    netlist = synthesise(out_dir, rtl.params)
-    gate_vcd, ports = replay(netlist, rtl, out_dir)
-    gate = read_vcd(gate_vcd, f"{REPLAY}/dut")
-    compared = compare_outputs(rtl, gate, ports, clk_period_ns)
-    tcl = os.path.join(out_dir, "power.tcl")
-    with open(tcl, "w") as fh:
-        fh.write(STA_SCRIPT.format(
-            lib=LIBERTY, netlist=netlist, top=TOP, wire_load=WIRE_LOAD, clock=CLOCK,
-            period=clk_period_ns, clk_tr=CLK_TRANSITION_NS, drv_cell=DRIVING_CELL[0],
-            drv_pin=DRIVING_CELL[1], load_pin=LOAD_PIN, scope=f"{REPLAY}/dut", vcd=gate_vcd))
+def _power_run(tcl, out_dir, log, clk_period_ns, timeout_s):
+    """One OpenSTA power run (see STA_SCRIPT) with its checks; returns (text, report_power)."""
     text = _run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
-                os.path.join(out_dir, "sta.log"), timeout_s)
+                os.path.join(out_dir, log), timeout_s)
     bad = []
     for ln in text.splitlines():
         if re.search(r"vcd period \S+ differs from SDC clock period", ln):
@@ -742,17 +752,71 @@ def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
     if _value(text, "latches", int):
         raise PowerError("the mapped netlist holds a latch")
     if _value(text, "unannotated", int):
-        raise PowerError("pins without an activity from the replay's VCD (see sta.log)")
-    ck = re.findall(r"^clock_pin (\S+) (\S+) (\S+)$", text, re.M)
-    if len(ck) != 1 or ck[0][2] != "clock" or \
-            abs(float(ck[0][0]) * clk_period_ns * 1e-9 - 2.0) > 1e-3:
-        raise PowerError(f"a flop's clock pin does not take the clock's activity: {ck}")
-    m = re.search(r"^begin report_power\n(.*?)^end report_power$", text, re.M | re.S)
-    if not m:
-        raise PowerError("OpenSTA printed no report_power")
-    rep = parse_report_power(m.group(1))
+        raise PowerError(f"pins without an activity from the replay's VCD (see {log})")
+    for key, what in (("clock_pin", "the root buffer's input"),
+                      ("flop_clock_pin", "a flop's clock pin")):
+        ck = re.findall(rf"^{key} (\S+) (\S+) (\S+)$", text, re.M)
+        if len(ck) != 1 or ck[0][2] != "clock" or \
+                abs(float(ck[0][0]) * clk_period_ns * 1e-9 - 2.0) > 1e-3:
+            raise PowerError(f"{what} does not take the clock's activity: {ck}")
+    m = re.findall(r"^begin report_power\n(.*?)^end report_power$", text, re.M | re.S)
+    if len(m) != 1:
+        raise PowerError(f"OpenSTA printed {len(m)} report_power, expected 1")
+    return text, parse_report_power(m[0])
+
+
+def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
+    """The logic's power at the activity of a run (see the module's text).
+
+    vcd_path: VCD of the run; scope: the path of dll_ctrl's instance in it ('/' between levels,
+    e.g. dll_cosim/u_dll); clk_period_ns: clk_log's period; out_dir: run folder (netlist,
+    scripts, logs, the replay's VCD). Returns a dict: total_mw and its internal_mw, switching_mw,
+    leakage_mw; OpenSTA's groups sequential_mw, combinational_mw, clock_mw (the estimated
+    tree's buffers); clock_net_mw and logic_mw = total_mw + clock_net_mw, and its parts
+    clock_tree_mw, data_wire_mw and cells_mw; data_wire_pf (the data nets' estimated wire);
+    cells (the tree's among them), tree_cells, flops; vcd_pins (pins annotated from the replay);
+    compared_bits (output bits checked against the RTL run); vcd_span_ns; cpu_s (this process
+    and the tools).
+    """
+    if not clk_period_ns > 0:
+        raise PowerError(f"clock period {clk_period_ns} ns")
+    for f in [LIBERTY, SET_RC] + CELL_MODELS:
+        if not os.path.isfile(f):
+            raise PowerError(f"kit file missing: {f}")
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    cpu0 = _cpu()
+    rtl = read_vcd(vcd_path, scope)
+    if CLOCK not in rtl.vars:
+        raise PowerError(f"no {CLOCK} in scope {scope} of {vcd_path}")
+    netlist = synthesise(out_dir, rtl.params)
+    text = open(netlist).read()
+    block = block_estimate(text, liberty_areas(), read_set_rc())
+    netlist = os.path.join(out_dir, f"{TOP}_tree.v")
+    with open(netlist, "w") as fh:
+        fh.write(insert_clock_tree(text, block))
+    gate_vcd, ports = replay(netlist, rtl, out_dir)
+    gate = read_vcd(gate_vcd, f"{REPLAY}/dut")
+    compared = compare_outputs(rtl, gate, ports, clk_period_ns)
+    runs = {}
+    for tag, scale in (("", 1), ("_no_data_wires", 0)):
+        tcl = os.path.join(out_dir, f"power{tag}.tcl")
+        with open(tcl, "w") as fh:
+            fh.write(STA_SCRIPT.format(
+                lib=LIBERTY, netlist=netlist, top=TOP, wires=wire_tcl(block), scale=scale,
+                clock=CLOCK, period=clk_period_ns, src_tr=CLK_SOURCE_TRANSITION_NS,
+                drv_cell=DRIVING_CELL[0], drv_pin=DRIVING_CELL[1], load_pin=LOAD_PIN,
+                scope=f"{REPLAY}/dut", vcd=gate_vcd, leaf0=f"{TREE_NETS[1]}[0]"))
+        runs[tag] = _power_run(tcl, out_dir, f"sta{tag}.log", clk_period_ns, timeout_s)
+    text, rep = runs[""]
+    bare = runs["_no_data_wires"][1]
     clock_net_mw = _value(text, "clock_net_pf") * 1e-12 * VDD ** 2 / (clk_period_ns * 1e-9) * 1e3
     tot = rep["Total"]
+    data_wire_mw = (tot["total"] - bare["Total"]["total"]) * 1e3
+    clock_tree_mw = rep["Clock"]["total"] * 1e3 + clock_net_mw
+    if data_wire_mw < 0 or rep["Clock"]["total"] <= 0:
+        raise PowerError(f"the data wires' share ({data_wire_mw} mW) or the clock tree's "
+                         f"({rep['Clock']['total']} W) is not positive")
     return {
         "total_mw": tot["total"] * 1e3,
         "internal_mw": tot["internal"] * 1e3,
@@ -763,7 +827,12 @@ def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
         "clock_mw": rep["Clock"]["total"] * 1e3,
         "clock_net_mw": clock_net_mw,
         "logic_mw": tot["total"] * 1e3 + clock_net_mw,
+        "clock_tree_mw": clock_tree_mw,
+        "data_wire_mw": data_wire_mw,
+        "cells_mw": tot["total"] * 1e3 + clock_net_mw - clock_tree_mw - data_wire_mw,
+        "data_wire_pf": _value(text, "data_wire_pf"),
         "cells": _value(text, "cells", int),
+        "tree_cells": block.leaves + 1,
         "flops": _value(text, "flops", int),
         "vcd_pins": _value(text, "vcd", int),
         "compared_bits": compared,

@@ -111,7 +111,7 @@ CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 CHECK_LIBS = ("ss_n40C_1v60", "ss_n40C_1v76", "tt_100C_1v80", "ff_n40C_1v76")
 SS_REAL = (1.71, 125.0)      # the project's ss corner: supply (V), temperature (C)
 FF_REAL = (1.89, -40.0)
-CLK_SOURCE_TRANSITION_NS = 0.15
+CLK_SOURCE_TRANSITION_NS = lp.CLK_SOURCE_TRANSITION_NS
 PERIOD_NS = 10.0             # clk_log: f_ref / 8 at 800 MHz
 CODES = ("csel", "fcode", "fsub")
 UPD = "upd"
@@ -450,7 +450,7 @@ def parse_sdc_check(text):
     out = {}
     for ln in head.splitlines():
         s = ln.strip()
-        if not s or re.match(r"^wire_nets \d+$", s):
+        if not s or re.match(r"^(wire_nets \d+|data_wire_pf \S+)$", s):
             continue
         m = re.match(r"^slack (\w+) (\S+) (\S+)$", s)
         if not m or m.group(1) not in SDC_SLACKS or m.group(1) in out:

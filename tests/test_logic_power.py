@@ -4,6 +4,7 @@ without dll_cosim's +vcd plusarg. The whole chain (development run, Yosys, repla
 s CPU) runs with `make logic-power`.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -204,3 +205,171 @@ def test_dev_run_dumps_only_when_asked(tmp_path):
         run.mkdir()
         subprocess.run(["vvp", "-N", vvp] + args, cwd=run, check=True, capture_output=True)
         assert sorted(p.name for p in run.glob("*.vcd")) == written
+
+
+# ---------------------------------------------------------------- wiring and clock tree estimate
+
+SET_RC = """# per-um values
+set_layer_rc -layer li1 -capacitance 1.5e-04 -resistance 7.0e-02
+set_layer_rc -layer met1 -capacitance 2.0E-04 -resistance 1.0e-03
+set_layer_rc -layer met3 -capacitance 3.0E-04 -resistance 2.0e-04
+set_layer_rc -via via -resistance 4.5E-3
+set_wire_rc -signal -layer met1
+set_wire_rc -clock -layer met3
+"""
+
+
+def test_set_rc_known_answer(tmp_path):
+    p = tmp_path / "setRC.tcl"
+    p.write_text(SET_RC)
+    assert lp.read_set_rc(str(p)) == {"signal": ("met1", 2.0e-4, 1.0e-3),
+                                      "clock": ("met3", 3.0e-4, 2.0e-4)}
+
+
+@pytest.mark.parametrize("old,new", [
+    ("set_wire_rc -clock -layer met3\n", ""),
+    ("set_wire_rc -clock -layer met3", "set_wire_rc -clock -layer met4"),     # no RC for it
+    ("-capacitance 2.0E-04", "-capacitance 2.0E+01"),                         # 20 pF/um
+    ("-capacitance 2.0E-04", "-capacitance x"),
+    ("set_wire_rc -signal -layer met1\n", "set_wire_rc -signal -layer met1\n" * 2),
+], ids=["no_clock_layer", "layer_without_rc", "absurd", "garbled", "twice"])
+def test_set_rc_bad_fails(tmp_path, old, new):
+    p = tmp_path / "setRC.tcl"
+    p.write_text(SET_RC.replace(old, new, 1))
+    with pytest.raises(lp.PowerError):
+        lp.read_set_rc(str(p))
+    with pytest.raises(lp.PowerError):
+        lp.read_set_rc(str(tmp_path / "none.tcl"))
+
+
+LIB = """library (x) {
+    cell ("c_a") {
+        leakage_power () { value : 1.0; }
+        area : 1.5;
+        pin ("A") { capacitance : 0.002; }
+    }
+    cell ("c_b") {
+        area : 20.0;
+    }
+}
+"""
+
+
+def test_liberty_areas(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text(LIB)
+    assert lp.liberty_areas(str(p)) == {"c_a": 1.5, "c_b": 20.0}
+    p.write_text(LIB.replace("        area : 20.0;\n", ""))
+    with pytest.raises(lp.PowerError):
+        lp.liberty_areas(str(p))
+    p.write_text(LIB.replace("area : 20.0;", "area : 20.0;\n area : 3.0;"))
+    with pytest.raises(lp.PowerError):
+        lp.liberty_areas(str(p))
+
+
+NETLIST = r"""module dll_ctrl(clk_log, a, y);
+  input clk_log;
+  wire clk_log;
+  input a;
+  output y;
+  wire n1;
+  wire n2;
+  wire \u_x.clk_log ;
+  sky130_fd_sc_hd__dfrtp_1 _1_ (
+    .CLK(clk_log),
+    .D(a),
+    .Q(n1),
+    .RESET_B(a)
+  );
+  sky130_fd_sc_hd__dfrtn_1 _2_ (
+    .CLK_N(clk_log),
+    .D(n1),
+    .Q(n2),
+    .RESET_B(a)
+  );
+  sky130_fd_sc_hd__dfrtp_1 _3_ (
+    .CLK(clk_log),
+    .D(n2),
+    .Q(y),
+    .RESET_B(a)
+  );
+  sky130_fd_sc_hd__nand2_1 _4_ (
+    .A(n1),
+    .B(n2),
+    .Y(n3)
+  );
+  assign \u_x.clk_log  = clk_log;
+endmodule
+"""
+AREAS = {"sky130_fd_sc_hd__dfrtp_1": 25.0, "sky130_fd_sc_hd__dfrtn_1": 25.0,
+         "sky130_fd_sc_hd__nand2_1": 3.75}
+RC = {"signal": ("met1", 2.0e-4, 1e-3), "clock": ("met3", 3.0e-4, 2e-4)}
+
+
+def test_block_estimate_known_answer():
+    b = lp.block_estimate(NETLIST, AREAS, RC)
+    assert (b.cells, b.flops, b.leaves) == (4, 3, 1)
+    assert b.cell_area_um2 == 78.75 and b.area_um2 == 157.5          # 50 % utilisation
+    assert b.pitch_um == pytest.approx((157.5 / 4) ** 0.5)
+    assert b.root_wire_um == pytest.approx(0.7 * (2 * 157.5) ** 0.5)
+    assert b.leaf_wire_um == pytest.approx(0.7 * (17 * 157.5) ** 0.5)
+    assert (b.signal_pf_um, b.clock_pf_um) == (2.0e-4, 3.0e-4)
+    with pytest.raises(lp.PowerError):                 # a cell without an area
+        lp.block_estimate(NETLIST, {k: v for k, v in AREAS.items() if "nand" not in k}, RC)
+    with pytest.raises(lp.PowerError):                 # no flop on clk_log
+        lp.block_estimate(NETLIST.replace("(clk_log)", "(a)"), AREAS, RC)
+
+
+def test_data_wire_known_answer():
+    b = lp.Block(*([None] * len(lp.Block._fields)))._replace(pitch_um=4.0, area_um2=10000.0)
+    assert lp.data_wire_um(0, b) == 0.0
+    assert lp.data_wire_um(1, b) == pytest.approx(0.7 * 2 * 3 * 4.0)          # 16.8 um
+    assert lp.data_wire_um(4, b) == pytest.approx(0.7 * 5 * 3 * 4.0)          # 42 um
+    # a net over the whole block at most: 0.7 sqrt(101 x 10000) = 703.5 < 0.7 x 101 x 12
+    assert lp.data_wire_um(100, b) == pytest.approx(0.7 * (101 * 10000) ** 0.5)
+    b2 = b._replace(side_um=100.0)
+    assert lp.port_wire_um(b2) == 50.0 + lp.EXT_WIRE_UM
+
+
+def test_insert_clock_tree(monkeypatch):
+    monkeypatch.setattr(lp, "TREE_FANOUT", 2)
+    b = lp.block_estimate(NETLIST, AREAS, RC)
+    assert b.leaves == 2
+    text = lp.insert_clock_tree(NETLIST, b)
+    # flops round robin on the leaves; clk_log only into the root buffer
+    assert ".CLK(ck_leaf[0])" in text and ".CLK_N(ck_leaf[1])" in text
+    assert text.count("ck_leaf[0])") == 3 and text.count("ck_leaf[1])") == 2
+    assert "(clk_log)" not in text.replace(".A(clk_log)", "")
+    assert "sky130_fd_sc_hd__clkbuf_16 ck_root_buf (.A(clk_log), .X(ck_root));" in text
+    assert "sky130_fd_sc_hd__clkbuf_4 ck_leaf_buf_1 (.A(ck_root), .X(ck_leaf[1]));" in text
+    # the tree's nets are declared before their first use
+    assert text.index("wire [1:0] ck_leaf;") < text.index(".CLK(ck_leaf[0])")
+    assert text.index("ck_root_buf") < text.index("endmodule")
+
+
+@pytest.mark.parametrize("old,new", [
+    (".D(n2),\n    .Q(y)", ".D(clk_log),\n    .Q(y)"),                      # clk_log as data
+    ("  assign \\u_x.clk_log  = clk_log;\n",
+     "  assign \\u_x.clk_log  = clk_log;\n  assign n3 = \\u_x.clk_log ;\n"),  # its alias used
+    ("endmodule\n", "endmodule\nmodule other;\nendmodule\n"),
+    ("  wire n2;\n", "  wire n2;\n  wire ck_root;\n"),                          # name taken
+], ids=["clock_as_data", "alias_used", "two_modules", "name_taken"])
+def test_insert_clock_tree_fails(old, new):
+    b = lp.block_estimate(NETLIST, AREAS, RC)
+    bad = NETLIST.replace(old, new, 1)
+    assert bad != NETLIST
+    with pytest.raises(lp.PowerError):
+        lp.insert_clock_tree(bad, b)
+    with pytest.raises(lp.PowerError):              # flops counted on another netlist
+        lp.insert_clock_tree(NETLIST, b._replace(flops=4))
+
+
+def test_wire_tcl_values():
+    b = lp.block_estimate(NETLIST, AREAS, RC)
+    tcl = lp.wire_tcl(b, max_fanout=4)
+    assert f"set_load {b.root_wire_um * 3.0e-4:.6g} [get_nets ck_root]" in tcl
+    assert f"set_load {b.leaf_wire_um * 3.0e-4:.6g} [get_nets {{{{ck_leaf[0]}}}}]" in tcl
+    table = [float(x) for x in re.search(r"set wire_pf \{([^}]*)\}", tcl).group(1).split()]
+    assert table == pytest.approx([lp.data_wire_um(k, b) * 2.0e-4 for k in range(5)], rel=1e-5)
+    assert f"set port_pf {lp.port_wire_um(b) * 2.0e-4:.6g}" in tcl
+    assert "data_wires 1" in tcl
