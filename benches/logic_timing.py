@@ -71,6 +71,9 @@ Figures (`name = number`; ns): for each corner C of tt, ss, ff
   logic_timing.upd_tree_ns.C, logic_timing.upd_clk_to_q_ns.C, logic_timing.upd_gates_ns.C  parts
       of upd's latest path (the gates: the XOR with the output's load)
   cosim_delay_ns.C                                            upd_ns.C
+  logic_timing.upd_port_buffered_ns.C    upd_ns with a kit buf_4 between the XOR and the port, as
+      the flow's port buffering would put it (printed, not used: the flow's own timing, with its
+      sizing, replaces the whole estimate)
   logic_timing.dec_load_pf.C, logic_timing.dec_cq_ns.C, logic_timing.dec_slew_ns.C   the retimer's
       dfxtp_1 (clocked at the root of clk_log) into dec as synthesised: its clock to Q and Q's
       transition, the later and slower of rise and fall (the input delay's maximum in
@@ -101,7 +104,7 @@ import logic_power as lp  # noqa: E402  (synthesis, tree and wire estimate, tool
 # The delay from clk_log at the logic's input to upd at its output port, per corner, in seconds:
 # the clock tree, tg_n's clock to Q, the XOR and the output's load (estimated tree and wires, the
 # synthesised netlist as it is, without the flow's port buffers or sizing). From
-# `python3 benches/logic_timing.py` (cosim_delay_ns.C) on the RTL of commit 8992ea3, branch sta;
+# `python3 benches/logic_timing.py` (cosim_delay_ns.C) at commit c069b32 (RTL of commit 8992ea3);
 # parts (tree / clock to Q / XOR and load, ns): tt 0.5105 / 0.4438 / 0.4947,
 # ss 0.8409 / 0.8775 / 0.8453, ff 0.3713 / 0.2847 / 0.3441.
 LOGIC_DELAY = {"tt": 1.4490e-9, "ss": 2.5637e-9, "ff": 1.0001e-9}
@@ -290,13 +293,13 @@ def summarise(paths, widths):
     return fig
 
 
-def corner_run(netlist, block, lib_name, widths, out_dir, timeout_s=300):
+def corner_run(netlist, block, lib_name, widths, out_dir, tag="", timeout_s=300):
     """OpenSTA on the netlist with its tree at one Liberty; returns (figures, report text)."""
     lib = liberty(lib_name)
     out_dir = os.path.abspath(out_dir)
     if not os.path.isfile(lib):
         raise TimingError(f"kit Liberty missing: {lib}")
-    tcl = os.path.join(out_dir, f"timing_{lib_name}.tcl")
+    tcl = os.path.join(out_dir, f"timing_{lib_name}{tag}.tcl")
     with open(tcl, "w") as fh:
         fh.write(STA_SCRIPT.format(
             lib=lib, netlist=netlist, top=lp.TOP, wires=lp.wire_tcl(block), clock=lp.CLOCK,
@@ -305,7 +308,7 @@ def corner_run(netlist, block, lib_name, widths, out_dir, timeout_s=300):
             codes=" ".join(f"{c}*" for c in CODES), upd=UPD, dec=DEC))
     try:
         text = lp._run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
-                       os.path.join(out_dir, f"timing_{lib_name}.log"), timeout_s)
+                       os.path.join(out_dir, f"timing_{lib_name}{tag}.log"), timeout_s)
     except lp.PowerError as exc:
         raise TimingError(str(exc)) from exc
     bad = [ln.strip() for ln in text.splitlines() if re.match(r"^\s*(Error|Warning)\b", ln)]
@@ -495,6 +498,27 @@ def corner_checks(upd):
     return ss_bound, ff_est
 
 
+PORT_BUFFER = ("sky130_fd_sc_hd__buf_4", "A", "X")   # the platform's buffer for ports
+
+
+def buffer_port(netlist_text, port):
+    """The netlist with a PORT_BUFFER between the output `port` and the cell that drives it (as
+    the flow's port buffering does): fails where no single cell output drives the port."""
+    pin = rf"^(\s*)\.(\w+)\({port}\)(,?\s*)$"
+    drv = re.findall(pin, netlist_text, re.M)
+    if len(drv) != 1 or not re.search(rf"^\s*output {port};$", netlist_text, re.M):
+        raise TimingError(f"{port}: {len(drv)} cell pins on it, expected one driver")
+    inner = f"{port}_pb"
+    if inner in netlist_text:
+        raise TimingError(f"the netlist already has {inner}")
+    text = re.sub(pin, rf"\1.\2({inner})\3", netlist_text, flags=re.M)
+    text = re.sub(rf"^(\s*output {port};\n)", rf"\1  wire {inner};\n", text, count=1,
+                  flags=re.M)
+    cell, a, x = PORT_BUFFER
+    end = text.rfind("endmodule")
+    return text[:end] + f"  {cell} {port}_port_buf (.{a}({inner}), .{x}({port}));\n" + text[end:]
+
+
 def logic_timing(out_dir):
     """Synthesis, tree, and OpenSTA at every corner and check file; returns (figures {name:
     value}, block)."""
@@ -507,6 +531,9 @@ def logic_timing(out_dir):
         cts = os.path.join(out_dir, f"{lp.TOP}_tree.v")
         with open(cts, "w") as fh:
             fh.write(lp.insert_clock_tree(text, block))
+        cts_pb = os.path.join(out_dir, f"{lp.TOP}_tree_upd_buffered.v")
+        with open(cts_pb, "w") as fh:
+            fh.write(buffer_port(open(cts).read(), UPD))
         ports = lp.netlist_ports(netlist)
     except lp.PowerError as exc:
         raise TimingError(str(exc)) from exc
@@ -519,6 +546,10 @@ def logic_timing(out_dir):
     for corner, name in CORNERS.items():
         f, _ = corner_run(cts, block, name, widths, out_dir)
         upd[name] = f["upd_ns"]
+        # upd as it would be with the flow's port buffer (not used: the flow's own timing will
+        # give it)
+        f["upd_port_buffered_ns"] = corner_run(cts_pb, block, name, widths, out_dir,
+                                               tag="_upd_buffered")[0]["upd_ns"]
         # dec: the retimer's flop into the synthesised net (the largest load it can see), and
         # into one port buffer and the wire outside the block (the flow buffers its ports)
         f["dec_buffered_load_pf"] = f["load_pin_pf"] + lp.EXT_WIRE_UM * block.signal_pf_um

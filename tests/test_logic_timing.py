@@ -201,3 +201,17 @@ def test_sdc_with_an_error_fails(netlist, tmp_path, monkeypatch):
     monkeypatch.setattr(lt, "SDC", str(tmp_path / "none.sdc"))
     with pytest.raises(lt.TimingError):
         lt.sdc_check(path, "tt_025C_1v80", str(out))
+
+
+def test_buffer_port():
+    net = ("module m(a, upd);\n  input a;\n  output upd;\n  wire upd;\n"
+           "  sky130_fd_sc_hd__xor2_1 _1_ (\n    .A(a),\n    .B(a),\n    .X(upd)\n  );\n"
+           "endmodule\n")
+    text = lt.buffer_port(net, "upd")
+    assert "    .X(upd_pb)\n" in text
+    assert text.index("wire upd_pb;") < text.index(".X(upd_pb)")
+    assert "  sky130_fd_sc_hd__buf_4 upd_port_buf (.A(upd_pb), .X(upd));\nendmodule" in text
+    with pytest.raises(lt.TimingError):                       # two cell pins on the port
+        lt.buffer_port(net.replace("    .B(a),", "    .B(upd),"), "upd")
+    with pytest.raises(lt.TimingError):                       # not an output
+        lt.buffer_port(net.replace("output upd;", "input upd;"), "upd")
