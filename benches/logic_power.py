@@ -29,7 +29,8 @@ Steps of logic_power():
      cells, each among NEIGHBOURS = 9 placed cells (0.7 (k + 1) 3 pitch, pitch 4.24 um: 17.8 um
      at k = 1, 8.9 um more a load), at most a tree over as many points over the whole block; a
      port's net half the block's side and EXT_WIRE_UM (50 um) more, to the block's edge and
-     beyond. 12.7 pF over the product's 2,204 data nets.
+     beyond. 12.7 pF over the product's 1,818 data nets (the other names Yosys keeps for them
+     carry none).
    - the clock tree, written into the netlist: the flops counted from it (299), a kit
      clkbuf_16 at the clock's entry driving one clkbuf_4 for every TREE_FANOUT = 16 flops (19),
      each at the middle of its cluster; the root's net spans the block (0.7 sqrt(20 area), 562
@@ -510,8 +511,9 @@ def wire_tcl(block, max_fanout=1024):
     it), with port_wire_um more on a port's net; clk_log's own net (port to the root buffer, at
     the clock's entry) carries none. The data nets' loads are kept in a list and set by the
     procedure data_wires SCALE (1: the estimate; 0: none), called here with 1; the run prints
-    wire_nets (data nets given a wire) and data_wire_pf (their sum). A fan-out past max_fanout
-    fails the run."""
+    wire_nets (data nets given a wire: a net without pins or ports, such as the names Yosys
+    keeps for a flattened block's ports, gets none) and data_wire_pf (their sum). A fan-out
+    past max_fanout fails the run."""
     c_sig, c_clk = block.signal_pf_um, block.clock_pf_um
     table = " ".join(f"{data_wire_um(k, block) * c_sig:.6g}" for k in range(max_fanout + 1))
     leaves = " ".join(f"{{{TREE_NETS[1]}[{j}]}}" for j in range(block.leaves))
@@ -534,6 +536,7 @@ def wire_tcl(block, max_fanout=1024):
         f"  if {{$k > {max_fanout}}} {{ error \"net $name: fan-out $k\" }}",
         "  set c [lindex $wire_pf $k]",
         "  if {[llength $ports]} { set c [expr {$c + $port_pf}] }",
+        "  if {$c <= 0} continue",
         "  lappend data_wire_loads $net $c",
         "  set data_wire_sum [expr {$data_wire_sum + $c}]",
         "}",

@@ -242,7 +242,8 @@ def parse_paths(text):
 
 
 def sections(text):
-    """{(kind, edge): body} of the script's begin/end markers; fails on a missing or repeated one."""
+    """{(kind, edge): body} of the script's begin/end markers; fails on a missing or repeated
+    one."""
     out = {}
     for m in re.finditer(r"^begin (max|min) (rise|fall)\n(.*?)^end \1 \2$", text, re.M | re.S):
         key = (m.group(1), m.group(2))
@@ -272,7 +273,7 @@ def summarise(paths, widths):
     for port, w in widths.items():
         bits = [port] if w == 1 else [f"{port}[{i}]" for i in range(w)]
         for kind in ("max", "min"):
-            missing = [b for b in bits if ("%s" % kind, "rise", b) not in got]
+            missing = [b for b in bits if (kind, "rise", b) not in got]
             if missing:
                 raise TimingError(f"no {kind} path from the rising edge to {missing[:3]}")
             vals = [got[(kind, "rise", b)][0].total_ns for b in bits]

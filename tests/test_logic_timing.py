@@ -45,7 +45,8 @@ def _edit(old, new):
     _edit("             7.5637   data arrival time\n", ""),
     _edit("   0.8453    7.5637 ^ _2919_/X", "   0.4453    7.5637 ^ _2919_/X"),     # does not add up
     _edit("   0.8776    6.7184 ^ _3142_/Q", "   0.8776    6.7184 ^ _3143_/Q"),     # no flop output
-    _edit("(falling edge-triggered flip-flop clocked by clk_log)", "(input port clocked by clk_log)"),
+    _edit("(falling edge-triggered flip-flop clocked by clk_log)",
+          "(input port clocked by clk_log)"),
     _edit("Endpoint: upd (output port", "Endpoint: _3000_/D (rising edge-triggered flip-flop"),
     _edit("   0.8453    7.5637 ^ _2919_/X", "   0.8453    7.5637 ^ _2919_/X extra\nbogus"),
     _edit("   5.0000    5.0000   clock clk_log (fall edge)\n", ""),
