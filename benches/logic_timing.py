@@ -5,7 +5,7 @@ The loop's runs give the RTL's outputs (d_cosim) the delay that the built logic 
 clock's source (clk_log at the logic's clock input) to its output ports: LOGIC_DELAY below, one
 figure a corner, read by the loop benches.
 
-Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 20 s CPU):
+Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 25 s CPU):
 1. Synthesis of rtl/ with the product's parameters, by benches/logic_power.py's synthesise() (the
    same Yosys script as the power bench: typical Liberty, synth -flatten -noabc, dfflibmap, abc).
 2. The estimated clock tree written into the mapped netlist and the estimated wires put on its

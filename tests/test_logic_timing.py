@@ -1,6 +1,6 @@
 """Tests of the logic-timing bench (benches/logic_timing.py): its report_checks reader on a known
 report, the worst-picking of its figures, its checks of the Liberty choice, and its committed
-table. The whole run (Yosys and OpenSTA at seven Liberty files, about 10 s CPU) is
+table. The whole run (Yosys and OpenSTA at seven Liberty files, about 25 s CPU) is
 `make logic-timing`.
 """
 import os
