@@ -34,6 +34,7 @@ set_input_delay -clock clk_log -min 0.0 $regs_in
 
 # ---- rst_n: asserted asynchronously, released through the logic's own two-flop synchroniser (its
 # first flop may go metastable on the release; the second gives it a cycle): not a timed path.
+# Its input delay is there so that every input port has one (check_setup).
 set_input_transition 0.15 [get_ports rst_n]
 set_input_delay -clock clk_log 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
