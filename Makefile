@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss
+	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss retimer-timing
 
 all: test
 
@@ -122,3 +122,15 @@ $(LONGLOOP_CONFIG): benches/loop.py benches/longloop.py
 
 loop-long-ss: deps $(LONGLOOP_CONFIG)
 	$(SIGNOFF) sim $(LONGLOOP_CONFIG) loop_long --corner ss --out build/dev/longloop_ss
+
+# The detector's output against the retimer's clocks, the feeder's delay and edge, the second
+# flop's clock-to-Q and the feeders' power (benches/retimer_timing.py), tt, ss, ff at 800 and
+# 600 MHz, schematic: the figures in spice/retimer.spice and doc/failures/retimer-setup.md
+RETIMER_CONFIG := build/retimer.toml
+$(RETIMER_CONFIG): benches/retimer_timing.py
+	mkdir -p build
+	$(PYTHON) benches/retimer_timing.py config > $@
+
+retimer-timing: deps $(RETIMER_CONFIG)
+	for f in 800 600; do $(SIGNOFF) sim $(RETIMER_CONFIG) retimer_timing --corner tt,ss,ff -j 3 \
+		-D freq=$$f --out build/dev/retimer_$$f || exit 1; done

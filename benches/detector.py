@@ -7,12 +7,12 @@ header of a sampled run sets MC_MM_SWITCH=1 and `.option seed=` to the sample's 
 (SIGNOFF_SEED), which draws the kit's per-device threshold mismatch (AGAUSS in every kit
 transistor, the standard cells' too, and the MIMs' area term). The bench fails unless the header
 carries SIGNOFF_SEED and the switch, and unless two nominally equal device pairs (pd's decision
-pair XN3a / XN4a, and the two feeders' clkbuf_2 input NMOS) read different delvto: the draws
-reached the devices. Without a seed (`signoff sim ... --samples 0`) the circuit is nominal and
-the same pairs must read equal. Two seeds give two offsets: the sign-off's seeds 1..30 gave 30
+pair XN3a / XN4a, and the two feeders' input NMOS XN1) read different delvto: the draws
+reached the devices. Without a seed (`signoff sim ... --samples 0`: SIGNOFF_SEED empty, the
+header's switch off) the circuit is nominal and the same pairs must read equal. Two seeds give two offsets: the sign-off's seeds 1..30 gave 30
 different offsets at each corner (COST).
 
-The circuit, all transistors, the blocks from the signoff netlist (172 MOSFETs):
+The circuit, all transistors, the blocks from the signoff netlist (136 MOSFETs):
   reference  the clock through 50 ohm with 60 ps edges into the receiver (the rx block whole:
              its two input inverters, its last stage the kit clkbuf_16, the 125 um stub and the
              replica MIM), as the line benches drive it. In dll_path rx_out also drives coarse
@@ -38,6 +38,8 @@ Simplifications against dll_path, and why:
      rx_out and leaf3), and the edge into the leaf buffer, which 1 covers.
   5. pd's output drives nothing: the retimer's input sits after pd's output latch and does not
      reach the decision nodes.
+At a crossing (a corner of another name, or a sign-off corner moved by --at) the leaf source
+takes its process's LEAF_IN_EDGE (corner_edge).
 The checked case, bench detector_check (`detector.py check`): this circuit and dll_path's circuit
 around the detector (benches/delta.py's: rx from 50 ohm with cell 0, cell 1 and the divider; the
 spine from a 60 ps ramp with its four 100 fF leaves and dummies), both nominal, the same sweep at
@@ -78,21 +80,19 @@ move SWEEP_STEP a cycle within STEP_TOL, and unless every edge pairs with its so
 Largest step T/200, trap, one thread; each transient starts from the operating point with both
 sources low, and no edge node may cross mid-supply in the QUIET before the sources start.
 
-Placing and the window. The feeders' delay mismatch sets nearly all of the offset: over the
-seeds 1..30 the feeders' difference spreads with sigma 15.0 ps at tt, 24.4 at ss and 9.6 at ff
-(about 10.6 ps for each feeder's 290 ps at tt, 3.6 %), the clkbuf_8 and the clkbuf_2 in about
-equal parts (a development run of 12 of those seeds at tt with the feeders' inner nodes probed:
-their differences spread 10.6 and 13.4 ps, the return wire 0.01), against 1.5 ps for the
-detector itself. A window fixed about zero would need about +-70 ps at ss (280 cycles, near
-55 s a sample). So a placing transient (the sources' first edges only, PLACE_RUN) reads the
-first edges at rx_out, leaf3, ref_pd and fb_pd; the window's centre is PD_CENTRE less the
-feeders' difference (fb_pd - leaf3) - (ref_pd - rx_out), and the control block moves the clock
-(alter) so that leaf3 - rx_out runs the plan's skews about that centre. The window then holds
-what is left, the detector's own share, offset + feeder difference (pd_share_ps): over the
-seeds 1..30, -4.63..+1.95 ps at tt (sigma 1.51, mean -0.77), -6.53..+3.45 at ss (2.29, -1.11),
--3.03..+1.48 at ff (1.08, -0.37) (the 30-sample runs, COST). With PD_CENTRE -1.5 ps and
-HALF_WINDOW 7 ps a turn is read from -8.0 to +5.0 ps about the feeders' centre, 1.5 ps beyond
-the widest samples (ss); a 6 ps window saves 4 cycles (0.8 s a sample) and leaves 0.5 ps.
+Placing and the window. The feeders' delay mismatch sets most of the offset: a placing transient
+(the sources' first edges only, PLACE_RUN) reads the first edges at rx_out, leaf3, ref_pd and
+fb_pd; the window's centre is PD_CENTRE less the feeders' difference (fb_pd - leaf3) - (ref_pd -
+rx_out), and the control block moves the clock (alter) so that leaf3 - rx_out runs the plan's
+skews about that centre. The window then holds what is left, the detector's own share, offset +
+feeder difference (pd_share_ps). With the kit-cell feeders (clkbuf_8 and clkbuf_2) the feeders'
+difference spread with sigma 15.0 / 24.4 / 9.6 ps at tt / ss / ff over the seeds 1..30; with the
+feeder of sized devices (spice/feed.spice) 1.37 / 1.94 ps at tt / ss, and pd's share over the
+same seeds -2.06..+1.48 ps at tt (sigma 1.01, mean -0.08) and -3.53..+2.97 ps at ss (1.66,
+-0.07) (development runs `signoff sim signoff/deskew.toml detector --corner C --samples 30 -j 3`,
+schematic, on the tree of commit 8992ea3 with that feeder, HALF_WINDOW 7, PD_CENTRE -1.5). With
+PD_CENTRE -0.25 ps and HALF_WINDOW 5 ps a turn is read from -5.25 to +4.75 ps about the feeders'
+centre, 1.7 ps beyond the widest of those samples.
 
 Prints, each run: offset_ps (row detector_offset: mean +- 3 sigma over the 30 samples),
 feeder_diff_ps and pd_share_ps (above), turn_up_ps, turn_down_ps, hyst_ps, seed, mismatch,
@@ -129,7 +129,7 @@ import spicerun  # noqa: E402
 FREQ = 800e6
 STEP_FRAC = 200          # largest time step T/200 (kit notes: skew benches)
 SWEEP_STEP = 1e-12       # the leaf's move a cycle
-HALF_WINDOW = 7e-12      # the window: its centre +- HALF_WINDOW (module docstring: the spread)
+HALF_WINDOW = 5e-12      # the window: its centre +- HALF_WINDOW (module docstring: the spread)
 WARM = 1                 # cycles at the window's low end before it, not used (pd's state 1)
 MIN_SIDE = 1             # decisions of each sign a turn needs inside the window
 PLACE_TOL = 0.5e-12      # the measured sweep must reach each end of the window this close
@@ -137,7 +137,7 @@ STEP_TOL = 0.25e-12      # each cycle's move within this of SWEEP_STEP
 RESOLVED = 0.1           # pd_out within this share of vdd of a rail when read
 RISE = 60e-12            # the clock source's ramps through 50 ohm (0-100 %), as the line benches
 T_FIRST = 0.6e-9         # the leaf source's first edge (50 %); the clock's is placed from it
-PD_CENTRE = -1.5e-12     # the window's centre less the skew that cancels the feeders' difference
+PD_CENTRE = -0.25e-12    # the window's centre less the skew that cancels the feeders' difference
                          # (module docstring: the detector's own share, 30 samples a corner)
 MAX_CENTRE = 150e-12     # a centre beyond this (about T/8) is a misplaced measurement
 QUIET = 0.2e-9           # no probed edge node may cross mid-supply this long before the first
@@ -158,7 +158,7 @@ PLACE = ["rx", "leaf", "ref", "fb"]   # the placing transient's first edges (pla
 COLUMNS = ["rx", "leaf", "ref", "fb", "out"]
 # nominally equal device pairs whose delvto must differ under mismatch and agree without it
 MM_PAIRS = [("m.xpd.xn3a.msky130_fd_pr__nfet_01v8", "m.xpd.xn4a.msky130_fd_pr__nfet_01v8"),
-            ("m.xfref.xb2.x5.msky130_fd_pr__nfet_01v8", "m.xffb.xb2.x5.msky130_fd_pr__nfet_01v8")]
+            ("m.xfref.xn1.msky130_fd_pr__nfet_01v8", "m.xffb.xn1.msky130_fd_pr__nfet_01v8")]
 MM_EQUAL = 1e-9          # V: delvto of a pair counts as equal below this difference
 
 # COST: the 30-sample runs, `signoff sim build/detector.toml detector --corner C -j 2` at tt, ss
@@ -485,16 +485,20 @@ def header_mismatch(text):
 
 def check_mismatch(header_text, seed_env, delvto):
     """The run's mismatch as the row needs it: with SIGNOFF_SEED set, the header carries that
-    seed and MC_MM_SWITCH=1, and each pair of MM_PAIRS reads two delvto; without, neither, and
-    each pair reads one. `delvto`: {device: V}. Returns (seed or None, 0/1, [pair differences])."""
+    seed and MC_MM_SWITCH=1, and each pair of MM_PAIRS reads two delvto; without (unset or empty,
+    as signoff sets it for --samples 0), the switch is off (signoff's nominal header still sets a
+    seed, which draws nothing with the switch off) and each pair reads one. `delvto`: {device: V}.
+    Returns (seed or None, 0/1, [pair differences])."""
     seed, mm = header_mismatch(header_text)
+    if seed_env is not None and not str(seed_env).strip():
+        seed_env = None
     diffs = []
     for a, b in MM_PAIRS:
         if a not in delvto or b not in delvto:
             raise measure.MeasureError(f"delvto of {a} or {b} missing from the log")
         diffs.append(delvto[b] - delvto[a])
     if seed_env is None:
-        if seed is not None or mm:
+        if mm:
             raise spicerun.BenchError("no SIGNOFF_SEED, yet the header draws mismatch")
         if any(abs(d) > MM_EQUAL for d in diffs):
             raise spicerun.BenchError("nominal run, yet equal devices differ: mismatch is on")
@@ -556,10 +560,16 @@ def run_sweep(title, kind, plan, leaf_in_edge, cells, extra_probes=()):
     return res, data, log, cpu, mosfets
 
 
-def corner_edge(corner):
-    if corner not in LEAF_IN_EDGE:
-        raise spicerun.BenchError(f"no leaf input edge for corner {corner}")
-    return LEAF_IN_EDGE[corner]
+def corner_edge(corner, process=None):
+    """The leaf buffer's input edge (LEAF_IN_EDGE) for a corner: its own, or for a crossing (a
+    corner of another name, or a sign-off corner moved by --at) its process's. The leaf buffer's
+    output edge is set by its own output stage and load, so the input edge reaches the offset only
+    through leaf3's slew, which the bench prints (slew_diff_ps); fails for a process not listed."""
+    if corner in LEAF_IN_EDGE:
+        return LEAF_IN_EDGE[corner]
+    if process in LEAF_IN_EDGE:
+        return LEAF_IN_EDGE[process]
+    raise spicerun.BenchError(f"no leaf input edge for corner {corner} (process {process})")
 
 
 def own_cpu():
@@ -574,17 +584,21 @@ def bench():
                                                         "spice/dll_core.spice")).read())
     plan = Plan()
     res, _, log, cpu, mosfets = run_sweep("detector", "bench", plan,
-                                          corner_edge(e["SIGNOFF_CORNER"]), cells)
+                                          corner_edge(e["SIGNOFF_CORNER"],
+                                                      os.environ.get("SIGNOFF_PROCESS")), cells)
     with open(e["SIGNOFF_HEADER"]) as fh:
         seed, mm, diffs = check_mismatch(fh.read(), os.environ.get("SIGNOFF_SEED"),
                                          parse_delvto(log))
     ps = 1e12
     lo, hi = res["centre"] - plan.half, res["centre"] + plan.half
-    print(f"# detector bench, {e['SIGNOFF_CORNER']}, {FREQ / 1e6:g} MHz, schematic: pd, both "
-          f"feeders, rx, the leaf buffer from an ideal ramp; {mosfets} MOSFETs; sweep "
-          f"{lo * ps:+.2f} .. {hi * ps:+.2f} ps and back at {plan.step * ps:g} ps a cycle")
+    edge = corner_edge(e["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_PROCESS"))
+    print(f"# detector bench, {e['SIGNOFF_CORNER']} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, {e['vdd']:g} V), {FREQ / 1e6:g} MHz, "
+          f"schematic: pd, both feeders, rx, the leaf buffer from an ideal ramp of "
+          f"{edge[0] * ps:.1f} / {edge[1] * ps:.1f} ps (20-80 % rise / fall); {mosfets} MOSFETs; "
+          f"sweep {lo * ps:+.2f} .. {hi * ps:+.2f} ps and back at {plan.step * ps:g} ps a cycle")
     print(f"# mismatch: delvto differences of the equal pairs {diffs[0] * 1e3:+.2f} mV (pd "
-          f"XN3a/XN4a), {diffs[1] * 1e3:+.2f} mV (feeders' clkbuf_2)")
+          f"XN3a/XN4a), {diffs[1] * 1e3:+.2f} mV (feeders' input NMOS XN1)")
     for name in ("up", "down"):
         f = res["flips"][name]
         print(f"# {name} sweep: last 1 at {f['last1'] * ps:+.2f} ps, first 0 at "

@@ -100,13 +100,18 @@ def test_placing_arithmetic_puts_the_planned_skews_at_the_nodes():
                                                       abs=1e-18)
 
 
+# the plan that the made-up log and the synthetic sweeps were laid out for (a 7 ps window, the
+# centre 1.5 ps below the feeders'), fixed here so that their known answers stay put
+OLD_PLAN = {"half_window": 7 * PS, "pd_centre": -1.5 * PS}
+
+
 def test_placement_read_from_a_log():
     log = open(os.path.join(CASES, "sweep.log")).read()
-    p = detector.Plan()
+    p = detector.Plan(**OLD_PLAN)
     place, centre, td = detector.placement(log, p)
     assert place["ref"] == pytest.approx(1.10333e-9)
     # feeders' difference (fb - leaf) - (ref - rx) = 313.000 - 292.497 ps
-    assert centre / PS == pytest.approx(detector.PD_CENTRE / PS - 20.503, abs=1e-6)
+    assert centre / PS == pytest.approx(-1.5 - 20.503, abs=1e-6)
     assert td == pytest.approx(4.79197e-10, abs=1e-16)
     # a centre, clock or end that the control block got wrong, or a run cut short, fails
     for old, new in (("centre = -2.2", "centre = -2.3"), ("clock_td = 4.79", "clock_td = 4.78"),
@@ -127,12 +132,15 @@ def test_mismatch_read_from_header_and_log():
     dv = detector.parse_delvto(log)
     assert dv["m.xpd.xn4a.msky130_fd_pr__nfet_01v8"] == pytest.approx(1.494243e-2)
     assert detector.header_mismatch(sample) == (7, 1)
-    assert detector.header_mismatch(nominal) == (None, 0)
+    assert detector.header_mismatch(nominal) == (1, 0)        # signoff's nominal header: seed, no switch
     seed, mm, diffs = detector.check_mismatch(sample, "7", dv)
     assert (seed, mm) == (7, 1)
     assert diffs[0] / 1e-3 == pytest.approx(18.75943, abs=1e-4)
     equal = {k: 0.01 for k in dv}
     assert detector.check_mismatch(nominal, None, equal)[:2] == (None, 0)
+    assert detector.check_mismatch(nominal, "", equal)[:2] == (None, 0)  # SIGNOFF_SEED empty
+    with pytest.raises(spicerun.BenchError):                  # no seed given, switch on
+        detector.check_mismatch(nominal.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), "", equal)
     with pytest.raises(spicerun.BenchError):
         detector.check_mismatch(sample, "8", dv)              # another sample's seed
     with pytest.raises(spicerun.BenchError):
@@ -239,7 +247,7 @@ def synthetic(tmp_path, thr=0.3 * PS, hyst=0.6 * PS, stuck_at=None, drop_leaf=No
     """wrdata file of a sweep as the plan lays it out, pd taking [fb - ref < thr +- hyst/2]
     (+ after a 1), its output moving 150 ps after each ref_pd edge. Returns (path, plan, td,
     centre)."""
-    p = detector.Plan()
+    p = detector.Plan(**OLD_PLAN)
     place = {"rx": detector.T_FIRST + D_RX, "leaf": p.leaf_t[0] + D_LEAF,
              "ref": detector.T_FIRST + D_RX + FEED, "fb": p.leaf_t[0] + D_LEAF + FEED_FB}
     centre, td = p.centre(place), p.clock_td(place)
@@ -279,7 +287,7 @@ def synthetic(tmp_path, thr=0.3 * PS, hyst=0.6 * PS, stuck_at=None, drop_leaf=No
 
 def test_sweep_known_answer(tmp_path):
     path, p, td, centre = synthetic(tmp_path)
-    assert centre / PS == pytest.approx(detector.PD_CENTRE / PS - 3.0)
+    assert centre / PS == pytest.approx(-1.5 - 3.0)
     res, _ = detector.analyse(path, VDD, p, td, centre)
     assert res["skews"] / PS == pytest.approx((centre + p.used) / PS, abs=1e-3)
     # skews on the grid centre + n ps = -4.5 + n; pd turns at fb - ref = 0.6 (state 1) and 0.0
@@ -324,3 +332,31 @@ def test_config_and_usage(capsys):
     assert 'name = "detector"\ncommand = "python3 benches/detector.py"' in out
     with pytest.raises(ValueError):
         detector.main(["bogus"])
+
+
+def _devices(text, block):
+    """{instance: (model, {param: value})} of the MOSFETs in one subcircuit."""
+    out = {}
+    for _, line in netlist.subckts(text)[block]:
+        tok = line.split()
+        pos = [x for x in tok[1:] if "=" not in x]
+        if pos and netlist.KIT_FET.match(pos[-1]):
+            out[tok[0].upper()] = (pos[-1], dict(x.lower().split("=", 1) for x in tok[1:]
+                                                  if "=" in x), pos[:-1])
+    return out
+
+
+def test_spine_dummies_are_the_feeders_first_stages():
+    # the spine's dummy feeder inputs on leaf0..leaf2 are feed's XN1 XP1 XN2 XP2, device for device
+    feed = _devices(open(os.path.join(ROOT, "spice", "feed.spice")).read(), "feed")
+    spine = _devices(open(os.path.join(ROOT, "spice", "spine.spice")).read(), "spine")
+    assert len(feed) == 8
+    for i in range(3):
+        for dev in ("N1", "P1", "N2", "P2"):
+            model, par, _ = spine[f"XD{i}{dev}"]
+            assert (model, par) == feed[f"X{dev}"][:2], f"spine XD{i}{dev} differs from feed X{dev}"
+        # stage 1's gate on leaf i, stage 2's gate on stage 1's output
+        assert spine[f"XD{i}N1"][2][1] == f"leaf{i}" == spine[f"XD{i}P1"][2][1]
+        assert spine[f"XD{i}N2"][2][1] == spine[f"XD{i}N1"][2][0]
+    # the input device pair that the bench's mismatch check reads is feed's stage-1 NMOS
+    assert all(".xn1." in b for _, b in detector.MM_PAIRS[1:]) and "XN1" in feed
