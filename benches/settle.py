@@ -98,20 +98,22 @@ CHECK_EDGES = 6            # edges at each code of the check against fixed delay
 
 # code_reg's update timing and the fine line's output edge, per corner, s: schematic, the whole
 # core on transistors at 800 MHz, `signoff sim build/settle.toml settle_timing --corner X` (make
-# settle-timing) on the blocks of commit a2fdcaa (code_reg as it stands, the resized fine line;
-# 469 / 469 / 491 CPU s at tt / ss / ff): the rule of tb/dll_settle.sv put the first far-leaf edge
-# with the new code 3.6 / 1.6 / 2.3 ps from where it came, the capturing h rise 964 / 174 / 655 ps
-# after the request's and the one before it 284 / 1078 / 593 ps before; the edge that carried the
-# write within 0.14 ps of the old code's. 50 % crossings; each the mean over the run's updates, or
-# the median over its edges:
+# settle-timing) on the blocks of commit 3c535c0 with the sized feeder (commit c92db77; code_reg as
+# it stands, its request through NOR3 and clkbuf_16; 341 / 336 / 345 CPU s at tt / ss / ff beside
+# eleven other runs): the rule of tb/dll_settle.sv put the first far-leaf edge with the new code
+# 2.7 / 1250.2 / 2.0 ps from where it came: at ss the request rose 95 ps before an h1 rise, which
+# did not take it, and the next one did (the capture needs more set-up than that at ss: pending
+# code_reg_capture_aperture; the loop's latency has more than a period of margin, so the rule's
+# edge moves the settling run's landing, not its L). 50 % crossings; each the mean over the run's
+# updates, or the median over its edges:
 #   upd       kit buffer on code_reg's upd line (upd_in -> upd)
-#   req       upd -> code_reg's request line (its inverter, NOR2 and clkbuf_8)
+#   req       upd -> code_reg's request line (its inverter, NOR3 and clkbuf_16)
 #   h1        the selected pair's capture clock h (xcr.xp10.h) -> far leaf, the same edge
 #   edge      the fine line's output edge, fine_out 20-80 %
 CODE_REG = {
-    "tt": {"upd": 58.43e-12, "req": 283.58e-12, "h1": 1209.3e-12, "edge": 34.29e-12},
-    "ss": {"upd": 81.98e-12, "req": 389.72e-12, "h1": 1689.6e-12, "edge": 47.24e-12},
-    "ff": {"upd": 44.88e-12, "req": 221.55e-12, "h1": 889.36e-12, "edge": 25.13e-12},
+    "tt": {"upd": 58.43e-12, "req": 350.71e-12, "h1": 1211.4e-12, "edge": 34.31e-12},
+    "ss": {"upd": 81.98e-12, "req": 467.60e-12, "h1": 1692.4e-12, "edge": 47.07e-12},
+    "ff": {"upd": 44.88e-12, "req": 271.56e-12, "h1": 891.33e-12, "edge": 24.85e-12},
 }
 
 
