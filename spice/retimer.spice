@@ -20,7 +20,7 @@
 *                 reference: 292 / 398 / 218 ps at tt / ss / ff, 800 MHz) to d_slow (the two
 *                 edges within 0.05 ps: 684 / 943 / 486 ps)
 * and the first flop must sample at least 200 ps after the latest change and 200 ps before the
-* next cycle's earliest. clkbuf_2 then clkinv_1 on clk_log put the sample between them with the
+* next cycle's earliest. clkdlybuf4s18_1 then clkinv_1 on clk_log put the sample between them with the
 * two margins nearly equal at ss, the tightest corner, and both tracking the feeder and pd over
 * the corners (benches/retimer_timing.py's survey of kit chains at 800 MHz, development runs, the
 * figures in doc/failures/retimer-setup.md).
@@ -29,13 +29,15 @@
 * same edge: dec enters the logic with an input delay of this flop's clock-to-Q referred to the
 * clock's source (flow/dll_ctrl.sdc), and the flow's hold repair pads it so that the logic takes
 * it at the next edge, as the loop runs (d_cosim samples at the root) assume.
-* Kit cells: sky130_fd_sc_hd (dfxtp_1 pins CLK D VGND VNB VPB VPWR Q; clkbuf_2 A VGND VNB VPB
-* VPWR X; clkinv_1 A VGND VNB VPB VPWR Y). MOSFETs: 6 + 3 + 2 x 24 = 57.
+* Kit cells: sky130_fd_sc_hd (dfxtp_1 pins CLK D VGND VNB VPB VPWR Q; clkdlybuf4s18_1 A VGND
+* VNB VPB VPWR X; clkinv_1 A VGND VNB VPB VPWR Y). MOSFETs: 8 + 3 + 2 x 24 = 59.
 
 .subckt retimer d clk q vdd vss
-* clkbuf_2: the delay (with the inverter, 20-60 ps past clk_log's fall at 800 MHz) and an edge
-* that does not load clk_log more than one cell input
-Xdlb clk vss vss vdd vdd ckx sky130_fd_sc_hd__clkbuf_2
+* clkdlybuf4s18_1: the delay (with the inverter, the sample 5.06-5.13 ns after clk_log's rise at
+* 800 MHz, its fall coming about 5.0 ns after the rise); of
+* the kit chains surveyed it leaves the two margins nearest equal at ss with one cell input on
+* clk_log (clkbuf_2 ahead of the inverter left 250 / 454 ps there)
+Xdly clk vss vss vdd vdd ckx sky130_fd_sc_hd__clkdlybuf4s18_1
 * clkinv_1: the inversion that puts the first flop on clk_log's falling edge
 Xinv ckx vss vss vdd vdd ckd sky130_fd_sc_hd__clkinv_1
 Xff1 ckd d vss vss vdd vdd m sky130_fd_sc_hd__dfxtp_1
