@@ -12,17 +12,16 @@ set_input_transition 0.15 [get_ports clk_log]
 # clk_log, ahead of the logic's clock tree, so dec's delay is referred to the clock's source, the
 # clock port: with the tree, the logic's flops take dec late, and hold repair must pad the path
 # (the minimum below against the tree's insertion delay).
-# Liberty estimate, to be replaced by the retimer's clock to Q measured on transistors: the
-# dfxtp_1's clock to Q, its clock at 0.15 ns,
-#   max: ss_100C_1v60, into dec as synthesised (the logic's 17 input pins and its estimated wire,
-#        0.0987 pF: the largest load it can see), the later of Q's rise and fall: 1.577 ns, Q's
-#        transition 1.441 ns;
-#   min: ff_n40C_1v95, into one port buffer's input and 50 um of wire outside the block
-#        (0.0105 pF: the flow buffers its ports), the earlier of Q's rise and fall: 0.197 ns, Q's
-#        transition 0.042 ns.
-set_input_delay -clock clk_log -max 1.577 [get_ports dec]
-set_input_delay -clock clk_log -min 0.197 [get_ports dec]
-set_input_transition -max 1.441 [get_ports dec]
+# Measured on transistors (benches/retimer_timing.py, `make retimer-timing`, development runs on
+# the tree of commit c117584, schematic, 800 MHz): clk_log at div8's output (50 %) to dec (50 %),
+# dec loaded by two kit flop D pins and 20 um of met1 (the logic's input behind a port buffer),
+#   max: ss (1.71 V, 125 C), dec's rise: 0.291 ns;
+#   min: ff (1.89 V, -40 C), dec's fall: 0.133 ns (tt: 0.206 / 0.179 ns).
+# The transitions are Liberty estimates (dfxtp_1 into a port buffer's input and 50 um of wire,
+# 0.0105 pF: ss_100C_1v60 and ff_n40C_1v95).
+set_input_delay -clock clk_log -max 0.291 [get_ports dec]
+set_input_delay -clock clk_log -min 0.133 [get_ports dec]
+set_input_transition -max 0.15 [get_ports dec]
 set_input_transition -min 0.042 [get_ports dec]
 
 # ---- register port (addr, wdata, we, re) from a bus's kit flops on clk_log: the flop's clock to Q

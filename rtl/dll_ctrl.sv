@@ -44,19 +44,21 @@
 // force (it holds them like the other codes), and that update moves nothing else.
 //
 // Decision and latency. One decision is taken at each slot (the retimed decision present at that
-// edge). A code written at slot k is applied by code_reg in the second half of cycle k; the next
-// reference edge carries it to the leaf, N periods later, and the detector decides. The
-// retimer's first flop takes that decision at slot k+1 when it has settled by then, its second
-// flop at slot k+2, and the decision the logic takes at slot k+3 is the first that reflects it:
-// in the sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the loop has
-// L = 2 updates of delay (one more if the detector settles after slot k+1). A carry or a borrow
-// is one update like a fine move, so a decision is taken at every slot of tracking (but the one
-// where the calibration banks are cleared). The transistor loop measured L = 2 at tt and ff and
-// L = 3 at ss (the detector settles after slot k+1 there), so the latency-bound parameters take the
-// largest measured value, 3: the lock band of dll_lock is +-(L_LOCK + 1) with L_LOCK = 3 (a loop
-// with L = 3 dithers over +-3.5 steps, which a band of +-3 would never hold), and after a step
-// at K > 1 dll_track ignores L_GEAR = 3 decisions. The search and the calibration wait
-// L_WAIT = 4 updates at each code, enough for a latency of up to 4 (the plan's budget). (With
+// edge). A code written at slot k is applied by code_reg in the second half of cycle k: upd rises
+// at the falling edge and reaches code_reg after the logic's clock tree and upd's clock-to-output
+// (up to 2.6 ns at ss by OpenSTA on the synthesised logic); the next reference edge after
+// code_reg's capture carries it to the leaf, N periods later, and the detector decides. The
+// retimer's first flop takes that decision at clk_log's falling edge in cycle k+1, its second flop
+// at slot k+2, and the decision the logic takes at slot k+3 is the first that reflects it: in the
+// sampled model's terms (codes[k+1] = logic(d[k]), d[k] = [e[k-L] < 0]) the loop has L = 2
+// updates of delay. (With the first flop on the rising edge of slot k+1 the logic's delay put
+// the decision one slot later at ss: L = 3.) A carry or a borrow is one update like a fine move,
+// so a decision is taken at every slot of tracking (but the one where the calibration banks are
+// cleared). The loop bench measures L = 2 at tt, ss and ff, at 800 and at 600 MHz, with the
+// logic's delay on its outputs: the lock band of dll_lock is +-(L_LOCK + 1) with L_LOCK = 2 (a
+// loop with L = 2 dithers over 2 L + 1 = 5 codes, inside the band's span of 6), and after a step
+// at K > 1 dll_track ignores L_GEAR = 3 decisions, one more than L. The search and the
+// calibration wait L_WAIT = 4 updates at each code, enough for a latency of up to 4. (With
 // L_GEAR = 4 a supply ramp at ss that starts just after a dither step held the gear at K = 4 for
 // 16 updates and the skew reached 66.5 ps in the logic bench; with 3 it stays within 42 ps.)
 //
@@ -70,7 +72,7 @@ module dll_ctrl #(
   parameter logic [15:0] CTRL_RST = 16'h0021,   // CTRL out of reset: EN = 1, KSEL = 2 (K = 4)
   parameter logic [5:0]  CLO_RST  = 6'd3,       // search: first coarse code
   parameter logic [5:0]  CHI_RST  = 6'd4,       // search: taps to leave above the found code
-  parameter int          L_LOCK   = 3,          // lock band +-(L_LOCK + 1) fine steps
+  parameter int          L_LOCK   = 2,          // lock band +-(L_LOCK + 1) fine steps
   parameter int          L_WAIT   = 4,          // updates waited at a code before deciding
   parameter int          L_GEAR   = 3,          // decisions ignored after a step at K > 1
   parameter int          F_MAX    = 8           // largest fine move of one update
