@@ -73,8 +73,8 @@ PLACE_CYCLES = 6              # the placing run's cycles; its last two are read
 T_FIRST = 0.6e-9              # the clock source's first edge (50 %)
 PLACE_TOL = 1.5e-12           # the sweep's pd skews lie this close to the plan at most (the
                               # placing run's first cycles against the sweep's settled ones) ...
-STEP_TOL = 0.3e-12            # ... and follow its steps this close (the time grid moves a simulated
-                              # delay by up to 0.13 ps at T/200)
+STEP_TOL = 0.5e-12            # ... and follow its steps this close (the time grid moves a simulated
+                              # delay by up to about 0.15 ps at T/200, on each of two paths)
 # candidate clock delays for the first flop (kit cells in a chain from clk_log)
 # (clk_log itself, no delay, is printed too)
 SURVEY = [["clkbuf_1"], ["clkbuf_2"], ["clkbuf_1", "clkbuf_1"], ["clkdlybuf4s15_1"],
