@@ -92,7 +92,10 @@ same seeds -2.06..+1.48 ps at tt (sigma 1.01, mean -0.08) and -3.53..+2.97 ps at
 -0.07) (development runs `signoff sim signoff/deskew.toml detector --corner C --samples 30 -j 3`,
 schematic, on the tree of commit 8992ea3 with that feeder, HALF_WINDOW 7, PD_CENTRE -1.5). With
 PD_CENTRE -0.25 ps and HALF_WINDOW 5 ps a turn is read from -5.25 to +4.75 ps about the feeders'
-centre, 1.7 ps beyond the widest of those samples.
+centre. pd's share in the runs with this window (COST): -2.31..+1.72 / -3.78..+2.72 / -1.77..+1.30
+ps at tt / ss / ff, and at the crossings -2.34..+2.22 (ss, -40 C), -2.79..+1.70 (ff, 125 C, 1.71 V),
+-3.80..+2.73 (ss, res and cap low), -1.35..+1.19 ps (ff, res and cap high): the window reaches
+1.45 ps beyond the widest.
 
 Prints, each run: offset_ps (row detector_offset: mean +- 3 sigma over the 30 samples),
 feeder_diff_ps and pd_share_ps (above), turn_up_ps, turn_down_ps, hyst_ps, seed, mismatch,
@@ -102,12 +105,10 @@ cpu_s (ngspice's and this script's CPU seconds).
 
 Cost (architecture section 8: 3 CPU-minutes a corner, about 6 s a sample). A one-off deck of
 nearly this circuit (rx's last stage from a ramp), ngspice with spicerun's .spiceinit (hsa, one
-thread) on an idle machine: set-up 0.6 s and 0.165 s a simulated ns (20 and 40 ns runs). This
-deck through spicerun.run at tt at windows of 1, 7 and 13 ps, beside eight other ngspice runs:
-2.16 / 6.78 / 13.70 s, so 0.82 s fixed (set-up and the placing transient) and 0.154 s a ns from
-the first two (the third lies 1.5 s above that line), 6.8 s a sample at 7 ps (31 cycles,
-38.7 ns). A corner takes about 3.4 CPU-minutes on its own, 4 to 4.8 in the 30-sample runs beside
-eight others (COST); 3 would need the 6 ps window.
+thread) on an idle machine: set-up 0.6 s and 0.165 s a simulated ns (20 and 40 ns runs). With the
+kit-cell feeders (172 MOSFETs) and a 7 ps window (31 cycles) a corner took 201-215 CPU s in the
+.ci/run of commit 2131f4b. With the feeder of sized devices (136 MOSFETs) and the 5 ps window
+(23 cycles, about 5400 time points a sample), 4.0 to 8.1 s a sample, 129-186 s a corner (COST).
 
 Run: signoff sim with a configuration that holds this bench (`python3 benches/detector.py
 config` prints one).
@@ -161,11 +162,13 @@ MM_PAIRS = [("m.xpd.xn3a.msky130_fd_pr__nfet_01v8", "m.xpd.xn4a.msky130_fd_pr__n
             ("m.xfref.xn1.msky130_fd_pr__nfet_01v8", "m.xffb.xn1.msky130_fd_pr__nfet_01v8")]
 MM_EQUAL = 1e-9          # V: delvto of a pair counts as equal below this difference
 
-# COST: the 30-sample runs, `signoff sim build/detector.toml detector --corner C -j 2` at tt, ss
-# and ff, schematic, on the tree of commit cfe75c3 with this module (before this comment), eight
-# other ngspice runs beside them (load average 8.4 on 8 cores): cpu_s 9.55 / 8.04 / 8.04 s a
-# sample, 287 / 241 / 241 s a corner at tt / ss / ff (ngspice alone 9.30 / 7.82 / 7.79 s); wall
-# 2.6 / 2.1 / 2.1 minutes. Every sample gave a value; 30 different offsets at each corner.
+# COST: the 30-sample runs, `signoff sim signoff/deskew.toml detector --corner C --samples 30 -j 3`,
+# schematic, on commit 6ef418e (this window and feeder), two to five other workers' ngspice runs
+# beside them (load average 4.5 to 13 on 8 cores): cpu_s 144 / 151 / 186 s a corner at tt / ss /
+# ff (4.4-5.4, 4.3-5.9, 5.3-8.1 s a sample); ff again at a load average of 7 to 13: 145 s
+# (4.5-6.1). The crossings: ss at -40 C 155 s, ff at 125 C and 1.71 V 129 s, ss with res and cap
+# low 124 s, ff with res and cap high 128 s. Every sample gave a value; 30 different offsets at
+# each corner.
 
 
 class Plan:

@@ -24,6 +24,12 @@
   sigma 1.84 / 2.82 ps, -5.64 / +5.39 and -8.60 / +8.31 ps (the feeders' difference 1.37 / 1.94
   ps sigma), inside the row. A stage-3 PMOS of 7 um (fall 322 ps at ss) was left out: it adds
   gate load on the timed stage-2 node and power for little more low phase.
+- The row with this feeder and the bench's 5 ps window (commit 6ef418e, the same command, -j 3;
+  mean, sigma, mean - 3 sigma / mean + 3 sigma, ps): tt -0.19, 1.90, -5.90 / +5.52; ss -0.22,
+  2.83, -8.69 / +8.26; ff -0.14, 1.37, -4.24 / +3.96. At the crossings (development runs, outside
+  the sign-off): ss at -40 C -0.16, 2.85, -8.70 / +8.39; ff at 125 C, 1.71 V -0.03, 1.85, -5.59 /
+  +5.53; ss with res and cap low +0.03, 2.60, -7.77 / +7.82; ff with res and cap high -0.28,
+  1.44, -4.61 / +4.05.
 - Consequences: the rising delay falls from 293 / 424 / 218 ps to 156 / 211 / 115 ps (tt / ss /
   ff), so pd's output changes earlier and the retimer's first flop clock was re-chosen
   (doc/failures/retimer-setup.md); the input is about 9 fF against the clkbuf_8's 3.9 fF, on
