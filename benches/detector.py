@@ -54,6 +54,10 @@ commit cfe75c3 with this module:
       -0.071 at ff (lower by 0.09 / 0.17 / 0.11 ps); edges within 0.3 ps.
   er in dll_path's circuit: 57.37 / 44.60 ps (rise / fall) at tt, 78.73 / 70.67 ss, 46.15 /
       33.09 ff (LEAF_IN_EDGE).
+  With the feeder of sized devices (and the spine's dummies its first two stages), the same at
+      0.25 ps a cycle on commit dbad1d6: -0.185 against -0.163 ps at tt, -0.286 against +0.049 at
+      ss, -0.218 against -0.204 at ff (lower by 0.02 / 0.34 / 0.01 ps); er 57.37 / 44.61, 78.73 /
+      70.67, 46.17 / 33.09 ps (LEAF_IN_EDGE unchanged).
   At 0.1 ps a cycle the measured skews run backwards at ff where pd's output switches: a path's
   simulated delay moves by up to 0.13 ps with the phase of the time grid at its edge (kit notes:
   skews at T/200 move by less than 0.2 ps). So the check steps 0.25 ps, and the bench's 1 ps
@@ -677,14 +681,9 @@ def check():
     return 0
 
 
-CONFIG = """# written by `python3 benches/detector.py config`: the sign-off configuration with the
-# detector's mismatch bench (row detector_offset) and its checked case (nominal, both circuits)
+CONFIG = """# written by `python3 benches/detector.py config`: the sign-off configuration (which holds the
+# detector's mismatch bench, row detector_offset) with its checked case (nominal, both circuits)
 include = "signoff/deskew.toml"
-[[bench]]
-name = "detector"
-command = "python3 benches/detector.py"
-cell = ["rx", "spine", "feed", "pd"]
-minutes = 10
 [[bench]]
 name = "detector_check"
 command = "python3 benches/detector.py check"

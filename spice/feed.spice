@@ -16,8 +16,9 @@
 * The falling edge's devices (p1, n2, p3, n4) are not timed but must bring pd's inputs low for long
 * enough: the high phase at pd is T/2 plus the feeder's fall less its rise delay, so they are sized
 * for a low phase at pd of about 450 ps at ss, 800 MHz (doc/failures/feed-mismatch.md).
-* Measured (benches/retimer_timing.py, development runs at 800 MHz, schematic: rx from 50 ohm
-* into this feeder and pd; rx_out 50 % to ref_pd 50 %):
+* Measured (benches/retimer_timing.py, `make retimer-timing`, 800 MHz, schematic, commit 6ef418e:
+* rx from 50 ohm into this feeder and pd; rx_out 50 % to ref_pd 50 %; the same at 600 MHz within
+* 1.3 ps):
 *   delay, rising  156 ps tt, 211 ss, 115 ff      falling  278 ps tt, 383 ss, 201 ff
 *   edge at pd (20-80 %), rising 26 ps tt, 34 ss, 20 ff      falling 42 ps tt, 57 ss, 31 ff
 *   both feeders' supply power 0.70 mW at tt (0.71 ss, 0.68 ff)
