@@ -1,12 +1,13 @@
-# retimer: first flop sampled the detector output too soon after it changed (fixed twice)
+# retimer: first flop sampled the detector output too soon after it changed (fixed twice; then moved to clk_log's falling edge)
 
 - Budget: the retimer's first flop samples pd.out at least 200 ps after its latest change (pd's
   slowest resolution, the two edges within 0.05 ps) and at least 200 ps before its next change
   (one reference period later, fastest resolution), at every corner, at 800 and 600 MHz.
 - Cause: pd.out and clk_log are both timed from rx_out, at a fixed phase. pd.out changes at
   rx_out + feeder + detector clock-to-out; clk_log rises a fixed time after an rx_out rise (div8
-  counts rx_out's falling edges). Sampling on the falling edge of clk_log does not help: it comes
-  four rx_out periods after the rise, at the same phase.
+  counts rx_out's falling edges). Sampling on the falling edge of clk_log does not help these
+  margins: it comes four rx_out periods after the rise, at nearly the same phase (it does help the
+  loop's latency: below).
 - First occurrence (kit-cell feeders, 293 ps tt, 424 ps ss): pd.out changed 142..580 ps tt and
   197..733 ps ss after the feeder; clk_log rose 1046 ps (tt) and 1171 ps (ss) after an rx_out
   rise at 800 MHz: 173 ps margin at tt, 14 ps at ss. Fix: the first flop clocked through a kit
@@ -30,7 +31,7 @@
   ps). Each rising edge of the first flop's clock pin is compared with the latest change it can
   follow and the next one. dec loaded by 20 um of met1 and two kit flop D pins; clk_log by 20 um
   of met1 and a kit clkbuf_4 input (the logic's clock root, estimated).
-- Fix (spice/retimer.spice): two clkbuf_1 into the first flop's clock pin (107 / 143 / 82 ps after
+- Second fix (kept only until the third): two clkbuf_1 into the first flop's clock pin (107 / 143 / 82 ps after
   clk_log at tt / ss / ff). Latest change / next change to the sample, development runs on commit
   c92db77 with the retimer changed (`signoff sim build/retimer.toml retimer_timing --corner
   tt,ss,ff -j 3 -D freq=F`):
@@ -47,10 +48,29 @@
   clk_log 1020 / 1156 / 933 ps after the rx_out rise at 800 MHz. The 600 MHz ff figures were read
   again from that run's waveforms with the step tolerance of the bench raised from 0.3 to 0.5 ps
   (the run had failed that check by 0.31 ps).
+- Third change (doc/failures/loop-latency-logic-delay.md): the logic's own delay on upd (up to
+  2.56 ns at ss) made the loop latency three updates at ss with the first flop on clk_log's rising
+  edge; the first flop now samples on clk_log's falling edge, four periods later at nearly the same
+  phase. Chain (spice/retimer.spice): clkdlybuf4s18_1 then clkinv_1. Survey on clk_log with the
+  inverting chains (bench retimer_survey, 800 MHz, development runs on commit 1cb748f; those
+  chains load clk_log, so each is read against clkbuf_2 + clkinv_1 in the same run): clkinv_1 alone
+  216 / 489 ps at ss, clkbuf_2 + clkinv_1 288 / 416, clkdlybuf4s15_1 + clkinv_1 348 / 357,
+  clkdlybuf4s18_1 + clkinv_1 366 / 339. Without the survey's chains (`signoff sim
+  build/retimer.toml retimer_timing --corner tt,ss,ff -j 3 -D freq=F`, development runs on commit
+  c117584), latest change / next change to the sample:
+
+  | clock | 800 MHz tt | ss | ff | 600 MHz tt | ss | ff |
+  |---|---|---|---|---|---|---|
+  | clkbuf_2 + clkinv_1 (commit 1cb748f) | 382 / 493 | 250 / 454 | 474 / 507 | | | |
+  | clkdlybuf4s18_1 + clkinv_1 (chosen) | 440 / 434 | 330 / 375 | 514 / 468 | 692 / 642 | 476 / 584 | failed |
+
+  The 600 MHz ff run stopped on the bench's own check (pd's input skew 0.31 ps off its planned
+  steps against 0.3 ps) and was not read again; at tt and ss both margins grew by 146 to 252 ps
+  from 800 to 600 MHz.
 - The second flop, clocked on clk_log at div8's output, launches dec ahead of the logic's clock
   tree (design review G2): its clock-to-Q (clk_log at div8's output to dec at 50 %, the load
-  above) is 179 (fall) / 207 (rise) ps tt, 259 / 292 ps ss, 133 / 151 ps ff at 800 MHz (the same
-  at 600 MHz within 1 ps); the logic's constraints give dec that input delay referred to
+  above) is 179 (fall) / 207 (rise) ps tt, 258 / 291 ps ss, 133 / 150 ps ff at 800 MHz (commit
+  c117584; the same at 600 MHz within 1 ps); the logic's constraints give dec that input delay referred to
   clk_log's source, and the flow's hold repair pads it.
 - Depends on rx_out's duty cycle (div8 counts its falling edges): a duty error moves the sample by
   the same amount; re-check once rx is measured.
