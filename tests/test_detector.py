@@ -329,7 +329,12 @@ def test_config_and_usage(capsys):
     assert detector.main(["config"]) == 0
     out = capsys.readouterr().out
     assert 'include = "signoff/deskew.toml"' in out
-    assert 'name = "detector"\ncommand = "python3 benches/detector.py"' in out
+    # the checked case only: signoff/deskew.toml, which it includes, holds bench detector (a
+    # second bench of that name makes signoff refuse the configuration)
+    assert 'name = "detector_check"\ncommand = "python3 benches/detector.py check"' in out
+    assert 'name = "detector"\n' not in out
+    toml = open(os.path.join(ROOT, "signoff", "deskew.toml")).read()
+    assert 'name = "detector"\ncommand = "python3 benches/detector.py"' in toml
     with pytest.raises(ValueError):
         detector.main(["bogus"])
 
