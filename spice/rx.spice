@@ -8,12 +8,14 @@
 *
 * Load arithmetic (tt; MIM 2.0 fF/um2, kit wire estimates of spice/wires.spice):
 *   far leaf:  clkbuf_16 -> wire_stub (125 um met4, 11.3 fF, 2.9 ohm) -> leaf3 node
-*              with 100 fF core load + one feed input (clkbuf_8, 3.9 fF)           = 115.2 fF
+*              with 100 fF core load + one feed input (its first stage, ~10 fF)     = 121 fF
 *   rx_out:    clkbuf_16 -> wire_stub (the same wire) -> out node with
 *              replica MIM 94.9 fF + coarse_line input 3.2 fF (cell 0, measured as charge/vdd
 *              over a full edge at tt) + div8 input 1.9 fF (its 0.5/1.0 input inverter, scaled from
-*              the cell-0 figure) + one feed input 3.9 fF                          = 115.2 fF
+*              the cell-0 figure) + one feed input ~10 fF                          = 121 fF
 *   replica  = 100 - 3.2 - 1.9 = 94.9 fF -> cap_mim_m3_1 6.89 x 6.89 um (47.5 um2)
+* (The feed input was 3.9 fF, a kit clkbuf_8, when the replica was sized: it is the same on both
+* sides, so the balance holds; the feeder's header gives its input stage.)
 * The replica MIM, like the top's 100 fF leaf MIMs, moves with the cap corner (+11.5 / -11 %).
 * Its bottom plate (c1, met3) is on vss, so its capacitance to substrate is shorted out and adds
 * no load to out; the top plate's fringe to neighbours (est. < 1 fF) is neglected.
