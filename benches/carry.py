@@ -49,6 +49,11 @@ Figures (at the far leaf, leaf3, from the first reference edge at rx_out):
                  than half a fine step; 1 = the whole change on one edge)
   phase_min_<kind>_t  the shortest phase inside the landings of each kind, share of T
   landings       landings measured (40)
+  set_margin_ps  on a move up (tap c to c + 1), the new select's rise (50 %) before the fall (50 %)
+                 of the lower tap, c, that ends the high phase the set came in: the set's margin
+                 before the window of both taps high closes, least over the moves up (the cell
+                 bench's set_margins; taps and selects of the codes used are saved for it, two
+                 vectors a code, six in this bench)
   code_still_ps  the least time from the end of node 4's write pulse (the last cells a landing
                  writes) to the next landing's code change: the bench's own timing, must be > 0
   cpu_s          ngspice's CPU seconds
@@ -261,6 +266,14 @@ def schedule(period, landings, upd_period=UPD_PERIOD):
 PROBES = ["rx", "leaf", "upd", "tk", "ck1", "wc4"]
 
 
+def probe_names(landings, start=None):
+    """PROBES and, for the set's margin on a move up (set_margin_ps), the tap and the select of
+    every coarse code the run uses: two more vectors a code (three codes in the bench, two or
+    three in the sweep's groups)."""
+    used = sorted({c[0] for _, c in landings} | {(start or start_code())[0]})
+    return PROBES + [f"tap{c}" for c in used] + [f"sel{c}" for c in used]
+
+
 def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_period=UPD_PERIOD):
     """The transient deck. whole: dll_core as it stands (the checked case); else dll_path with
     code_reg_idle (code_reg_file, written by the caller) and buffers on the moving lines."""
@@ -322,7 +335,10 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
                              "code_reg_idle"))
     nodes = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in", "tk": "xcore.xcr.tk" if whole else "xcr.tk",
              "ck1": "xcore.ck1" if whole else "ck1", "wc4": "xcore.xcr.wc4" if whole else "xcr.wc4"}
-    probes = " ".join(f"v({nodes[p]})" for p in PROBES)
+    for c in used:
+        for n in (f"tap{c}", f"sel{c}"):
+            nodes[n] = f"xcore.{n}" if whole else n
+    probes = " ".join(f"v({nodes[p]})" for p in probe_names(landings, start))
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
     lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e}")
@@ -343,14 +359,16 @@ def lb_wrap(text, width=100):
     return "\n".join(out)
 
 
-def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
+def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start=None):
     """The figures of one run (module docstring) from its waveforms d (PROBES and time).
 
     A landing's edges are the far leaf's rising edges from the one that node 1's clock took its
     token on to the one before the next landing's: the token (tk) rises once a write, before node
     1's clock rise that takes it (code_reg's header), and ck1's rising edges and the far leaf's
     are paired by their count from the start (both pass whole edges from the first one). The
-    old delay of a landing is the far-leaf edge before its first; the new, its last."""
+    old delay of a landing is the far-leaf edge before its first; the new, its last. start: the
+    code before the first landing (start_code() if None). With the taps' and selects' waveforms
+    (probe_names) it adds set_margin_ps, the least over the moves up."""
     period = 1 / freq
     first = cb.START + period / 4 + lb.RISE / 2
     t = d["time"]
@@ -421,6 +439,18 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
         if v:
             fig[f"phase_min_{kind}_t"] = float(min(v) / period)
     fig["landings"] = len(landings)
+    # the set's margin before the window closes, on each move up (cellbench.set_margins)
+    taps = {int(k[3:]): v for k, v in d.items() if k.startswith("tap")}
+    sels = {int(k[3:]): v for k, v in d.items() if k.startswith("sel")}
+    ups = sum(1 for k in range(len(landings))
+              if landings[k][1][0] == (landings[k - 1][1] if k else start or start_code())[0] + 1)
+    if ups:
+        if not sels:
+            raise measure.MeasureError("carry: moves up but no select waveforms")
+        sm = cb.set_margins(t, taps, sels, vdd, first + RESET_END * period, period)
+        if len(sm) != ups:
+            raise measure.MeasureError(f"carry: {len(sm)} moves up seen on the selects, {ups} landed")
+        fig["set_margin_ps"] = min(m for _, _, m in sm) * 1e12
     return fig
 
 
@@ -469,11 +499,21 @@ def parse_args(args):
                      "or 'config', with --fcal N and --step PS")
 
 
+def read_run(run_dir):
+    """A run's waveforms: carry.dat with the vectors that carry.probes names (written beside it
+    by main), or PROBES alone where a run folder has no carry.probes (runs before it was kept)."""
+    names = PROBES
+    pf = os.path.join(run_dir, f"{RUN}.probes")
+    if os.path.exists(pf):
+        with open(pf) as fh:
+            names = fh.read().split()
+    return measure.read_wrdata(os.path.join(run_dir, f"{RUN}.dat"), names)
+
+
 def compare(dir_a, dir_b, vdd):
     """The checked case: the far leaf's rising edges of two runs' waveforms (carry.dat in each
     run folder) over the span both cover; (edges compared, largest difference in s)."""
-    ea, eb = (measure.crossings(x["time"], x["leaf"], vdd / 2, "rise")
-              for x in (measure.read_wrdata(os.path.join(r, f"{RUN}.dat"), PROBES) for r in (dir_a, dir_b)))
+    ea, eb = (measure.crossings(x["time"], x["leaf"], vdd / 2, "rise") for x in (read_run(r) for r in (dir_a, dir_b)))
     n = min(ea.size, eb.size)
     if n < 10:
         raise measure.MeasureError("carry compare: fewer than ten far-leaf edges in common")
@@ -513,9 +553,11 @@ def main(args):
         with open(crf, "w") as fh:
             fh.write(text)
     text = deck(landings, whole=whole, code_reg_file=crf, start=start, upd_period=upd_period)
+    with open(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.probes"), "w") as fh:
+        fh.write(" ".join(probe_names(landings, start)) + "\n")
     _, cpu = spicerun.run(text, RUN, timeout_s=8 * 3600)
-    d = measure.read_wrdata(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.dat"), PROBES)
-    fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period)
+    d = read_run(e["SIGNOFF_DIR"])
+    fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period, start=start)
     what = "dll_core whole" if whole else "code_reg's idle part tied off"
     strobe = "4T + T/16" if mode == "sweep" else "4T + T/8"
     print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({e['vdd']} V), 800 MHz, {what} "

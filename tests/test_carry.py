@@ -67,12 +67,18 @@ def test_tie_off_fails_on_an_unexpected_netlist():
         carry.tie_off("* nothing\n", [10, 11])
 
 
-def _waves(landings, delay_of, vdd=1.8, runt_at=None, split_at=None):
+TAP_STEP = 70e-12        # the made-up taps: tap c rises 0.1 ns + (c - 20) * 70 ps after the reference
+
+
+def _waves(landings, delay_of, vdd=1.8, runt_at=None, split_at=None, set_delay=150e-12, late_set=None):
     """A reference, node 1's clock, the token and the far leaf as sampled square waves: the
     token of landing k 1.2 T after its upd rise; the first ck1 rise after it carries the write,
     whose far-leaf rising edge keeps the old delay, and the next ones have delay_of(new code).
     runt_at: a time where the leaf gets a runt; split_at: a landing whose change reaches the
-    leaf one edge late and first at half way."""
+    leaf one edge late and first at half way. The taps and selects of the codes used: on a
+    coarse move the new select rises set_delay after the upper of the two taps rises on the
+    carrying edge (late_set: (landing, delay) in its place for one landing), the old one falls
+    100 ps after it."""
     period = 1 / carry.FREQ
     first = cb.START + period / 4 + lb.RISE / 2
     sch = carry.schedule(period, landings)
@@ -104,6 +110,22 @@ def _waves(landings, delay_of, vdd=1.8, runt_at=None, split_at=None):
     wc4 = ck1[carrier] + 0.3e-9
     d = {"time": t, "rx": square(ref, period / 2), "ck1": square(ck1, period / 2),
          "tk": square(tk, period / 2), "leaf": square(lr, period / 2), "wc4": square(wc4, period / 2)}
+    names = carry.probe_names(landings)
+    for n in names[len(carry.PROBES):]:
+        c = int(n[3:])
+        if n.startswith("tap"):
+            d[n] = square(ref + 0.1e-9 + (c - 20) * TAP_STEP, period / 2)
+        else:
+            d[n] = np.full_like(t, vdd if c == carry.start_code()[0] else 0.0)
+    prev = carry.start_code()
+    for k, (_, code) in enumerate(landings):
+        if code[0] != prev[0]:
+            up = max(code[0], prev[0])
+            dl = late_set[1] if late_set and late_set[0] == k else set_delay
+            x = ref[carrier[k]] + 0.1e-9 + (up - 20) * TAP_STEP + dl
+            d[f"sel{code[0]}"][t >= x] = vdd
+            d[f"sel{prev[0]}"][t >= x + 100e-12] = 0.0
+        prev = code
     if runt_at is not None:
         d["leaf"][(t >= runt_at) & (t < runt_at + 0.3 * period)] = 0.0
     return d
@@ -123,6 +145,58 @@ def test_analyse_clean_landings():
     assert fig["phase_min_t"] == pytest.approx(0.5 - 63e-12 * carry.FREQ, abs=0.002)
     assert fig["phase_min_coarse_down_t"] == pytest.approx(fig["phase_min_t"])
     assert fig["phase_min_fine_t"] > 0.49
+    # the set on a move up: 150 ps after the upper tap rises, 70 ps after the lower one, whose
+    # high phase is T/2: a margin of T/2 - 220 ps
+    assert fig["set_margin_ps"] == pytest.approx(625 - 220, abs=2)
+
+
+def _first_up(land):
+    prev = carry.start_code()
+    for k, (_, code) in enumerate(land):
+        if code[0] == prev[0] + 1:
+            return k
+        prev = code
+
+
+def test_set_margin_least_and_late():
+    land = carry.cycle(21)
+    k = _first_up(land)
+    # one move up set 300 ps later: the least margin is that one's, 105 ps
+    fig = carry.analyse(_waves(land, _line, late_set=(k, 450e-12)), 1.8, land, 3e-12)
+    assert fig["set_margin_ps"] == pytest.approx(625 - 520, abs=2)
+    # set after the lower tap fell (but before the upper one): a negative margin, not the next
+    # period's fall
+    fig = carry.analyse(_waves(land, _line, late_set=(k, 600e-12)), 1.8, land, 3e-12)
+    assert fig["set_margin_ps"] == pytest.approx(625 - 670, abs=2)
+    # a move down set late does not count (only moves up)
+    kd = next(i for i, (kd, _) in enumerate(land) if kd == "coarse_down")
+    fig = carry.analyse(_waves(land, _line, late_set=(kd, 450e-12)), 1.8, land, 3e-12)
+    assert fig["set_margin_ps"] == pytest.approx(405, abs=2)
+
+
+def test_set_margin_fails_on_garbled_selects():
+    land = carry.cycle(21)
+    d = _waves(land, _line)
+    # a select that never moves: moves up landed but not seen on the selects
+    d["sel22"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+    d = _waves(land, _line)
+    for k in [k for k in d if k.startswith("sel")]:
+        del d[k]
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+    d = _waves(land, _line)
+    del d["tap21"]
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+
+
+def test_probe_names():
+    land = carry.cycle(21)
+    assert carry.probe_names(land) == carry.PROBES + ["tap20", "tap21", "tap22", "sel20", "sel21", "sel22"]
+    start, land = carry.sweep_landings("walk", 21)
+    assert carry.probe_names(land, start)[len(carry.PROBES):] == ["tap21", "tap22", "tap23", "sel21", "sel22", "sel23"]
 
 
 def test_analyse_counts_a_runt():

@@ -41,3 +41,58 @@ def test_schedule_phases():
     # codes change while upd is low, between one update's end and the next one's start
     for (a, b, c, _), (a2, _, c2, _) in zip(sch, sch[1:]):
         assert b < c2 < a2
+
+
+def _square(t, rises, width):
+    v = np.zeros_like(t)
+    for a in rises:
+        v[(t >= a) & (t < a + width)] = 1.8
+    return v
+
+
+def _selects(t, moves):
+    """sel21 and sel22 from [(t_set, new)]: the new one rises at t_set, the old falls 80 ps on."""
+    s = {21: np.full_like(t, 1.8), 22: np.zeros_like(t)}
+    for x, new in moves:
+        old = 43 - new
+        s[new][t >= x] = 1.8
+        s[old][t >= x + 80 * PS] = 0.0
+    return s
+
+
+@pytest.mark.parametrize("order", [(300, 500), (500, 300)])
+def test_set_margins_known_answer(order):
+    t = np.arange(0, 20 * T, 1 * PS)
+    edges = np.arange(1, 19) * T
+    taps = {21: _square(t, edges, T / 2), 22: _square(t, edges + 70 * PS, T / 2)}
+    # two moves up, set `order` ps after tap 21 rises, and a move down between them, set late
+    # (a move down is not counted)
+    a, b = order
+    moves = [(3 * T + a * PS, 22), (7 * T + 600 * PS, 21), (11 * T + b * PS, 22)]
+    sm = cellbench.set_margins(t, taps, _selects(t, moves), 1.8, 0.5 * T, T)
+    assert [c for _, c, _ in sm] == [21, 21]
+    got = [m / PS for _, _, m in sm]
+    assert got == pytest.approx([625 - a, 625 - b], abs=1.5)
+    assert min(got) == pytest.approx(125, abs=1.5)
+
+
+def test_set_margins_late_set_is_negative():
+    t = np.arange(0, 8 * T, 1 * PS)
+    edges = np.arange(1, 7) * T
+    taps = {21: _square(t, edges, T / 2), 22: _square(t, edges + 70 * PS, T / 2)}
+    sm = cellbench.set_margins(t, taps, _selects(t, [(3 * T + 680 * PS, 22)]), 1.8, 0.5 * T, T)
+    assert len(sm) == 1 and sm[0][2] / PS == pytest.approx(625 - 680, abs=1.5)
+
+
+def test_set_margins_fails_on_garbled_input():
+    t = np.arange(0, 8 * T, 1 * PS)
+    edges = np.arange(1, 7) * T
+    taps = {21: _square(t, edges, T / 2), 22: _square(t, edges + 70 * PS, T / 2)}
+    sels = _selects(t, [(3 * T + 300 * PS, 22)])
+    both = {21: sels[21], 22: sels[22], 23: np.full_like(t, 1.8)}      # two neighbours selected
+    with pytest.raises(measure.MeasureError):
+        cellbench.set_margins(t, taps, both, 1.8, 0.5 * T, T)
+    with pytest.raises(measure.MeasureError):                          # no lower tap
+        cellbench.set_margins(t, {22: taps[22]}, sels, 1.8, 0.5 * T, T)
+    with pytest.raises(measure.MeasureError):                          # the lower tap never rose
+        cellbench.set_margins(t, {21: np.zeros_like(t), 22: taps[22]}, sels, 1.8, 0.5 * T, T)
