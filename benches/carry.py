@@ -39,9 +39,12 @@ make target's sweep (`python3 benches/carry.py sweep GROUP`, `make carry-sweep`)
 boundary and an override walk, at sixteen phases (strobe 4T + T/16; groups low, mid, high,
 carry, borrow, walk: sweep_group).
 
-Figures (at the far leaf, leaf3, from the first reference edge at rx_out):
+Figures (at the far leaf, leaf3; phases from the far-leaf rising edge before the first
+landing's first, which carries the start code's settled delay):
   glitches       far-leaf phases (high or low) shorter than 0.40 T (row carry_glitches)
   phase_min_t    the shortest phase as a share of T (architecture section 6: at least 0.42 T)
+  start_phase_min_t  the shortest phase before the first landing: the clock's start, not counted
+                 in the two above (below)
   split_edges    far-leaf rising edges of a landing more than one fine step outside the range
                  between the old and new settled delays (the project's own row, 0; section 5)
   edge_out_ps    the farthest such an edge lies outside that range (<= 0: inside)
@@ -66,6 +69,17 @@ delay is the edge before the landing's first, the new its last. The change reach
 2.3 to 3.2 T after upd's rise at tt (development run), later than the next upd rise, so the
 edges are not grouped by upd.
 
+The clock's start. The source starts from a still clock at t = 0 with the start code held under
+code_reg's reset; the first far-leaf rising edge then runs late by the fine line's off banks:
+at the operating point each off bank's bottom plate sits at ground under a high node, and on
+the node's first fall it is pulled below ground until its switch conducts, so the bank loads
+the node on that one fall (the refresh pulses under the reset put the plates at their running
+level from then on). At fine 0 (all 63 units off) the first far-leaf high phase came to 0.400 T
+at ss (development deck, the sweep group low's first three landings, schematic: the first
+rising edge 109 ps late through the fine line, the bank 5a plate at -0.74 V); with fewer units
+off, less. Those edges lie before any landing, and no code change makes them: the phases count
+from the edge before the first landing's first (start_phase_min_t prints the start's own).
+
 code_reg with its idle part tied off (architecture section 8: a bench may tie off a block's idle
 part, shown equal on one checked case). Only pairs 10 and 11 (taps 20..23) hold a select here,
 so only their level-1 nodes toggle; the other 30 pair captures never write, and the select cells
@@ -82,6 +96,8 @@ datasheet's section on this bench.
 
 Largest step T/200 (kit-notes), trap, one thread.
 Run: signoff sim signoff/deskew.toml carry --corner tt
+`python3 benches/carry.py reread RUN_DIR CORNER VDD [check | sweep GROUP] [--fcal N --step PS]`
+prints a finished run's figures again from its waveforms, without ngspice.
 """
 import os
 import re
@@ -380,7 +396,7 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start
     ck = ck[ck > rx[0]]
     lr = measure.crossings(t, d["leaf"], vdd / 2, "rise")
     lf = measure.crossings(t, d["leaf"], vdd / 2, "fall")
-    ph = measure.phases(lr, lf, rx[0])
+    ph_all = measure.phases(lr, lf, rx[0])
     lr = lr[lr > ck[0]] if ck.size else lr
     n = min(ck.size, lr.size)
     lag = measure.paired_delays(ck[:n], lr[:n])
@@ -398,8 +414,15 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start
     e = [int(np.searchsorted(ck[:n], x)) for x in tk]
     if e[0] < 1 or e[-1] >= n - 2 or np.any(np.diff(e) < 2):
         raise measure.MeasureError("carry: a landing's token without two far-leaf edges after it")
+    # phases are counted from the far-leaf rising edge before the first landing's first (its old
+    # delay): the edges before it are the clock's start from a still clock under the reset,
+    # which no landing makes (start_phase_min_t, module docstring)
+    t0 = lr[e[0] - 1]
+    ph = measure.phases(lr, lf, t0)
     fig = {"glitches": int(np.count_nonzero(ph < 0.40 * period)),
-           "phase_min_t": float(ph.min() / period)}
+           "phase_min_t": float(ph.min() / period),
+           "start_phase_min_t": float(ph_all[:ph_all.size - ph.size].min() / period)
+           if ph_all.size > ph.size else float("nan")}
     took, split, dev = [], 0, []
     by_kind = {k: [] for k, _ in landings}
     edges = np.sort(np.concatenate([measure.crossings(t, d["leaf"], vdd / 2, "rise"), lf]))
@@ -464,6 +487,11 @@ name = "carry_check"
 command = "python3 benches/carry.py check"
 cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd", "div8", "retimer"]
 minutes = 120
+[[bench]]
+name = "carry_check_tied"
+command = "python3 benches/carry.py check tied"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "div8"]
+minutes = 60
 """ + "".join(f"""[[bench]]
 name = "carry_{g}"
 command = "python3 benches/carry.py sweep {g}"
@@ -473,7 +501,7 @@ minutes = 240
 
 
 def parse_args(args):
-    """(mode, group, fcal, step): mode '' (the bench), 'check' or 'sweep'; --fcal N and --step PS
+    """(mode, group, fcal, step): mode '' (the bench), 'check', 'check_tied' or 'sweep'; --fcal N and --step PS
     put another F_cal and fine step in place of the corner's (the crossings, where the line bench
     at the same crossing gives them)."""
     args = list(args)
@@ -493,9 +521,11 @@ def parse_args(args):
         return "", None, fcal, step
     if args == ["check"]:
         return "check", None, fcal, step
+    if args == ["check", "tied"]:
+        return "check_tied", None, fcal, step
     if len(args) == 2 and args[0] == "sweep" and args[1] in SWEEP_GROUPS:
         return "sweep", args[1], fcal, step
-    raise ValueError(f"unknown arguments {args}: none, 'check', 'sweep GROUP' ({', '.join(SWEEP_GROUPS)}) "
+    raise ValueError(f"unknown arguments {args}: none, 'check', 'check tied', 'sweep GROUP' ({', '.join(SWEEP_GROUPS)}) "
                      "or 'config', with --fcal N and --step PS")
 
 
@@ -530,9 +560,16 @@ def main(args):
         n, dmax = compare(args[1], args[2], float(args[3]))
         print(f"edges_compared = {n}\nedge_diff_max_ps = {dmax * 1e12:.3f}")
         return 0
+    reread = None
+    if args[:1] == ["reread"]:
+        # the figures again from a finished run's folder (its carry.dat), without ngspice
+        if len(args) < 4:
+            raise ValueError("reread RUN_DIR CORNER VDD [check | sweep GROUP] [--fcal N --step PS]")
+        reread, corner, vdd, args = args[1], args[2], float(args[3]), args[4:]
     mode, group, fcal, step = parse_args(args)
-    e = spicerun.env()
-    corner = e["SIGNOFF_CORNER"]
+    if reread is None:
+        e = spicerun.env()
+        corner = e["SIGNOFF_CORNER"]
     if (fcal is None or step is None) and corner not in FCAL:
         raise spicerun.BenchError(f"carry: no F_cal or fine step for corner {corner}: give --fcal and --step")
     fcal = fcal if fcal is not None else FCAL[corner]
@@ -542,8 +579,15 @@ def main(args):
         upd_period = SWEEP_PERIOD
     else:
         start, upd_period = start_code(), UPD_PERIOD
-        landings = cycle(fcal, rounds=CHECK_ROUNDS if mode == "check" else ROUNDS)
+        landings = cycle(fcal, rounds=CHECK_ROUNDS if mode in ("check", "check_tied") else ROUNDS)
     whole = mode == "check"
+    if reread is not None:
+        fig = analyse(read_run(reread), vdd, landings, step, upd_period=upd_period, start=start)
+        print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({vdd} V), figures read again "
+              f"from {reread}, F = {fcal}, fine step {step * 1e12:.2f} ps")
+        for k, v in fig.items():
+            print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+        return 0
     crf = None
     if not whole:
         pairs = sorted({c[0] // 2 for _, c in landings} | {start[0] // 2})

@@ -246,3 +246,38 @@ def test_analyse_fails_without_edges():
     z = np.zeros_like(t)
     with pytest.raises(measure.MeasureError):
         carry.analyse({"time": t, "rx": z, "ck1": z, "tk": z, "leaf": z, "wc4": z}, 1.8, land, 3e-12)
+
+
+def _shorten_high(d, k, to_t):
+    """The far leaf's k-th high phase cut to to_t periods (its fall moved early; no edge added)."""
+    period = 1 / carry.FREQ
+    r = measure.crossings(d["time"], d["leaf"], 0.9, "rise")[k]
+    d["leaf"][(d["time"] >= r + to_t * period) & (d["time"] < r + 0.5 * period)] = 0.0
+
+
+def test_start_phases_not_counted():
+    land = carry.cycle(21)
+    d = _waves(land, _line)
+    # the clock's start: the first far-leaf high phase 0.35 T, before any landing
+    _shorten_high(d, 0, 0.35)
+    fig = carry.analyse(d, 1.8, land, 3e-12)
+    assert fig["glitches"] == 0
+    assert fig["start_phase_min_t"] == pytest.approx(0.35, abs=0.003)
+    assert fig["phase_min_t"] == pytest.approx(0.5 - 63e-12 * carry.FREQ, abs=0.002)
+    # the same phase after the first landing's old edge counts
+    d = _waves(land, _line)
+    _shorten_high(d, 12, 0.35)
+    fig = carry.analyse(d, 1.8, land, 3e-12)
+    assert fig["glitches"] == 1 and fig["phase_min_t"] == pytest.approx(0.35, abs=0.003)
+    assert fig["start_phase_min_t"] > 0.49
+
+
+def test_parse_args_modes():
+    assert carry.parse_args([]) == ("", None, None, None)
+    assert carry.parse_args(["check"])[0] == "check"
+    assert carry.parse_args(["check", "tied"])[0] == "check_tied"
+    assert carry.parse_args(["sweep", "low", "--fcal", "17", "--step", "4.65"]) == ("sweep", "low", 17, pytest.approx(4.65e-12))
+    with pytest.raises(ValueError):
+        carry.parse_args(["check", "whole"])
+    with pytest.raises(ValueError):
+        carry.parse_args(["--fcal"])
