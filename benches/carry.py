@@ -69,16 +69,17 @@ delay is the edge before the landing's first, the new its last. The change reach
 2.3 to 3.2 T after upd's rise at tt (development run), later than the next upd rise, so the
 edges are not grouped by upd.
 
-The clock's start. The source starts from a still clock at t = 0 with the start code held under
-code_reg's reset; the first far-leaf rising edge then runs late by the fine line's off banks:
-at the operating point each off bank's bottom plate sits at ground under a high node, and on
-the node's first fall it is pulled below ground until its switch conducts, so the bank loads
-the node on that one fall (the refresh pulses under the reset put the plates at their running
-level from then on). At fine 0 (all 63 units off) the first far-leaf high phase came to 0.400 T
-at ss (development deck, the sweep group low's first three landings, schematic: the first
-rising edge 109 ps late through the fine line, the bank 5a plate at -0.74 V); with fewer units
-off, less. Those edges lie before any landing, and no code change makes them: the phases count
-from the edge before the first landing's first (start_phase_min_t prints the start's own).
+The start. The transient starts from zero (uic) with the clock still and low for START (4 ns, as
+the line bench) and the start code held under code_reg's reset from t = 0; no saved node may
+cross mid-supply in the last QUIET (1.5 ns) before the source's first edge (the bench fails
+otherwise). From an operating point instead, ngspice's gmin stepping at ss -40 C left every node
+near mid-supply at t = 0 (rx_out 0.84 V with its input at 0; crossings run, development, tree of
+commit 71a9e05), and the start's spurious edges on node 1's clock broke the pairing by count
+with the far leaf (failure note carry-crossing-start). Phases count from the far-leaf rising
+edge before the first landing's first; the clock's start before it, which no code change makes,
+is printed apart (start_phase_min_t): from an operating point its first far-leaf high phase came
+to 0.400 T at ss at fine 0, the off banks' bottom plates sitting at ground under high nodes and
+pulled below ground on the first fall (failure note carry-sweep-start-phase).
 
 code_reg with its idle part tied off (architecture section 8: a bench may tie off a block's idle
 part, shown equal on one checked case). Only pairs 10 and 11 (taps 20..23) hold a select here,
@@ -130,6 +131,9 @@ SWEEP_PERIOD = 4 + 1 / 16    # the sweep's strobe, periods: sixteen phases T/16 
 SWEEP_ROUNDS = 16
 SWEEP_GROUPS = ["low", "mid", "high", "carry", "borrow", "walk"]
 RUN = "carry"
+START = lb.START             # the source's first rise at START + T/4; the circuit settles from
+                             # zero (uic) with the clock still and low before it
+QUIET = 1.5e-9               # no saved node may cross mid-supply in the last QUIET before it
 
 
 def cycle(fcal, c=COARSE, rounds=ROUNDS):
@@ -296,7 +300,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1 / freq
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = START + period / 4 + lb.RISE / 2
     sch = schedule(period, landings, upd_period)
     t_end = first + sch[-1][0] + (upd_period + TAIL) * period
     inc = ["spice/dll_core.spice"]
@@ -305,7 +309,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
         lines.append(f".include {code_reg_file}")
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {cb.START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
                  f"{period / 2 - lb.RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     steps = [(0.0, start or start_code())] + [(first + tc, c) for _, _, tc, c in sch]
@@ -357,7 +361,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
     probes = " ".join(f"v({nodes[p]})" for p in probe_names(landings, start))
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
-    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e}")
+    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e} uic")
     lines.append(f"wrdata {RUN}.dat {probes}")
     lines.append(f"echo {RUN}_done = 1\n.endc\n.end\n")
     return "\n".join(lines)
@@ -386,10 +390,16 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start
     code before the first landing (start_code() if None). With the taps' and selects' waveforms
     (probe_names) it adds set_margin_ps, the least over the moves up."""
     period = 1 / freq
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = START + period / 4 + lb.RISE / 2
     t = d["time"]
+    # the circuit has settled from zero before the clock's first edge (module docstring)
+    for name in [k for k in d if k != "time"]:
+        x = np.concatenate([measure.crossings(t, d[name], vdd / 2, e) for e in ("rise", "fall")])
+        if np.any((x > START - QUIET) & (x < START + period / 4)):
+            raise measure.MeasureError(f"carry: {name} still moves {QUIET * 1e9:.1f} ns or less before "
+                                       "the clock's first edge (not settled)")
     rx = measure.crossings(t, d["rx"], vdd / 2, "rise")
-    rx = rx[rx > cb.START]
+    rx = rx[rx > START]
     if rx.size < 4:
         raise measure.MeasureError("carry: fewer than four reference edges")
     ck = measure.crossings(t, d["ck1"], vdd / 2, "rise")

@@ -80,7 +80,7 @@ def _waves(landings, delay_of, vdd=1.8, runt_at=None, split_at=None, set_delay=1
     carrying edge (late_set: (landing, delay) in its place for one landing), the old one falls
     100 ps after it."""
     period = 1 / carry.FREQ
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = carry.START + period / 4 + lb.RISE / 2
     sch = carry.schedule(period, landings)
     n = int(sch[-1][0] / period) + 12
     ref = first + period * np.arange(n)
@@ -202,7 +202,7 @@ def test_probe_names():
 def test_analyse_counts_a_runt():
     land = carry.cycle(21)
     period = 1 / carry.FREQ
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = carry.START + period / 4 + lb.RISE / 2
     when = first + carry.schedule(period, land)[7][0] + 1.6 * period
     fig = carry.analyse(_waves(land, _line, runt_at=when), 1.8, land, 3e-12)
     assert fig["glitches"] >= 1
@@ -224,7 +224,7 @@ def test_analyse_fails_when_the_codes_move_during_a_write():
     land = carry.cycle(21)
     d = _waves(land, _line)
     period = 1 / carry.FREQ
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = carry.START + period / 4 + lb.RISE / 2
     t_code = first + carry.schedule(period, land)[5][2]
     # landing 4's write on node 4 still on when landing 5's codes move
     d["wc4"][(d["time"] > t_code - 0.2e-9) & (d["time"] < t_code + 0.1e-9)] = 1.8
@@ -281,3 +281,18 @@ def test_parse_args_modes():
         carry.parse_args(["check", "whole"])
     with pytest.raises(ValueError):
         carry.parse_args(["--fcal"])
+
+
+def test_analyse_fails_when_not_settled_before_the_clock():
+    land = carry.cycle(21)
+    d = _waves(land, _line)
+    # node 1's clock pulses 1 ns before the source's first edge: the start did not settle
+    m = (d["time"] > carry.START - 1.0e-9) & (d["time"] < carry.START - 0.8e-9)
+    d["ck1"][m] = 1.8
+    with pytest.raises(measure.MeasureError):
+        carry.analyse(d, 1.8, land, 3e-12)
+    # the same pulse 2 ns before is inside the settling time: measured
+    d = _waves(land, _line)
+    m = (d["time"] > carry.START - 2.0e-9) & (d["time"] < carry.START - 1.8e-9)
+    d["ck1"][m] = 1.8
+    assert carry.analyse(d, 1.8, land, 3e-12)["glitches"] == 0
