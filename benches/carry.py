@@ -57,6 +57,8 @@ landing's first, which carries the start code's settled delay):
                  before the window of both taps high closes, least over the moves up (the cell
                  bench's set_margins; taps and selects of the codes used are saved for it, two
                  vectors a code, six in this bench)
+  set_margin_down_ps  the same on a move down (tap c + 1 to c): the lower tap is the new select's
+                 own, and its window closes a coarse step sooner after the selected tap's rise
   code_still_ps  the least time from the end of node 4's write pulse (the last cells a landing
                  writes) to the next landing's code change: the bench's own timing, must be > 0
   cpu_s          ngspice's CPU seconds
@@ -475,15 +477,19 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start
     # the set's margin before the window closes, on each move up (cellbench.set_margins)
     taps = {int(k[3:]): v for k, v in d.items() if k.startswith("tap")}
     sels = {int(k[3:]): v for k, v in d.items() if k.startswith("sel")}
-    ups = sum(1 for k in range(len(landings))
-              if landings[k][1][0] == (landings[k - 1][1] if k else start or start_code())[0] + 1)
-    if ups:
+    dc = [landings[k][1][0] - (landings[k - 1][1] if k else start or start_code())[0]
+          for k in range(len(landings))]
+    if any(dc):
         if not sels:
-            raise measure.MeasureError("carry: moves up but no select waveforms")
+            raise measure.MeasureError("carry: coarse moves but no select waveforms")
         sm = cb.set_margins(t, taps, sels, vdd, first + RESET_END * period, period)
-        if len(sm) != ups:
-            raise measure.MeasureError(f"carry: {len(sm)} moves up seen on the selects, {ups} landed")
-        fig["set_margin_ps"] = min(m for _, _, m in sm) * 1e12
+        for kind, step_c, name in (("up", 1, "set_margin_ps"), ("down", -1, "set_margin_down_ps")):
+            m = [x for _, _, x, k in sm if k == kind]
+            if len(m) != dc.count(step_c):
+                raise measure.MeasureError(f"carry: {len(m)} moves {kind} seen on the selects, "
+                                           f"{dc.count(step_c)} landed")
+            if m:
+                fig[name] = min(m) * 1e12
     return fig
 
 

@@ -22,6 +22,9 @@ Figures (per corner; the header of spice/code_reg.spice keeps them):
   set_margin_ps    on a move up (tap c to c + 1), the new select's rise (50 %) before the fall
                    (50 %) of the lower tap, c, that ends the high phase the set came in: the set's
                    margin before the window closes, least over the moves up (set_margins)
+  set_margin_down_ps  the same on a move down (tap c + 1 to c), where the lower tap is the new
+                   select's own: the window closes a coarse step sooner after the selected tap's
+                   rise, from which the write is timed
   token_lead_ps / token_clear_ps   the token's rise before node 1's clock rise that takes it, and
                    its fall before the next one, least over the updates
   bank_after_ps / bank_before_ps   each bank gate's change (50 %) after its node fell, and its
@@ -163,29 +166,29 @@ def update_edges(lt, skew, t_upd, t_next, old, step):
 
 
 def set_margins(t, taps, sels, vdd, t_from, period):
-    """The set's margin on each move up after t_from: [(t_set, c, margin)], margin in s.
+    """The set's margin on each coarse move after t_from: [(t_set, lower, margin, kind)] in time
+    order, kind 'up' or 'down', margin in s.
 
     taps, sels: {coarse code: waveform} for the codes a run uses (a code left out is never
-    selected). A move up from c to c + 1 is a rise of sel(c + 1) while sel(c) was still high a
-    quarter period before (make before break: the old select falls after the new one rises; a
-    move down from c + 2 has sel(c + 2) high instead). The window where taps c and c + 1 are both
-    high closes at tap c's fall; the margin is from the set's 50 % crossing to the 50 % fall of
-    tap c that follows tap c's last rise before the set: negative when the set came after that
-    fall. Fails when a select rises with neither neighbour high or both, or when tap c has no rise
-    before the set or no fall after that rise."""
+    selected). A rise of sel(n) is a move up from n - 1 if sel(n - 1) was still high a quarter
+    period before (make before break: the old select falls after the new one rises), a move down
+    from n + 1 if sel(n + 1) was. The window where both taps are high closes at the lower tap's
+    fall (tap n - 1 on a move up, tap n itself on a move down); the margin is from the set's 50 %
+    crossing to the 50 % fall of the lower tap that follows that tap's last rise before the set:
+    negative when the set came after that fall. Fails when a select rises with neither neighbour
+    high or both, or when the lower tap has no waveform, no rise before the set or no fall after
+    that rise."""
     out = []
-    for c1 in sorted(sels):
-        c = c1 - 1
-        for x in measure.crossings(t, sels[c1], vdd / 2, "rise"):
+    for n in sorted(sels):
+        for x in measure.crossings(t, sels[n], vdd / 2, "rise"):
             if x <= t_from:
                 continue
             k = max(int(np.searchsorted(t, x - period / 4)) - 1, 0)
-            was = {n: bool(sels[n][k] > vdd / 2) for n in (c, c1 + 1) if n in sels}
+            was = {m: bool(sels[m][k] > vdd / 2) for m in (n - 1, n + 1) if m in sels}
             if sum(was.values()) != 1:
-                raise measure.MeasureError(f"set_margins: sel{c1} rose at {x:.4e} with "
+                raise measure.MeasureError(f"set_margins: sel{n} rose at {x:.4e} with "
                                            f"{sum(was.values())} neighbours selected, not one")
-            if not was.get(c, False):
-                continue                                   # a move down
+            kind, c = ("up", n - 1) if was.get(n - 1, False) else ("down", n)
             if c not in taps:
                 raise measure.MeasureError(f"set_margins: no waveform of tap{c}")
             up = measure.crossings(t, taps[c], vdd / 2, "rise")
@@ -196,8 +199,8 @@ def set_margins(t, taps, sels, vdd, t_from, period):
             dn = dn[dn > up[-1]]
             if dn.size == 0:
                 raise measure.MeasureError(f"set_margins: tap{c} does not fall after {up[-1]:.4e}")
-            out.append((float(x), c, float(dn[0] - x)))
-    return out
+            out.append((float(x), c, float(dn[0] - x), kind))
+    return sorted(out)
 
 
 # the fine step (span / 63) at each corner, s: line bench, sign-off run on commit 0d9acb4
@@ -274,9 +277,11 @@ def measure_run(path, vdd, fine_step, freq=FREQ):
     fig["make_break_ps"] = min(mbb) * 1e12
     sm = set_margins(t, {c: d[f"tap{c}"] for c in (COARSE, COARSE + 1)},
                      {c: d[f"sel{c}"] for c in (COARSE, COARSE + 1)}, vdd, first + RESET_END * period, period)
-    if len(sm) != ROUNDS:
-        raise measure.MeasureError(f"cell bench: {len(sm)} moves up seen, {ROUNDS} expected")
-    fig["set_margin_ps"] = min(m for _, _, m in sm) * 1e12
+    for kind, name in (("up", "set_margin_ps"), ("down", "set_margin_down_ps")):
+        m = [x for _, _, x, k in sm if k == kind]
+        if len(m) != ROUNDS:
+            raise measure.MeasureError(f"cell bench: {len(m)} moves {kind} seen, {ROUNDS} expected")
+        fig[name] = min(m) * 1e12
     after, before = [], []
     for bank, k in BANKS:
         nf = measure.crossings(t, d[NODES[k - 1]], vdd / 2, "fall")

@@ -168,10 +168,13 @@ def test_set_margin_least_and_late():
     # period's fall
     fig = carry.analyse(_waves(land, _line, late_set=(k, 600e-12)), 1.8, land, 3e-12)
     assert fig["set_margin_ps"] == pytest.approx(625 - 670, abs=2)
-    # a move down set late does not count (only moves up)
+    # a move down set late: its own figure; its lower tap (the new select's) rises 70 ps before
+    # the upper, from which the set is timed: a margin of T/2 - 70 ps - the set's delay
+    assert fig["set_margin_down_ps"] == pytest.approx(625 - 70 - 150, abs=2)
     kd = next(i for i, (kd, _) in enumerate(land) if kd == "coarse_down")
     fig = carry.analyse(_waves(land, _line, late_set=(kd, 450e-12)), 1.8, land, 3e-12)
     assert fig["set_margin_ps"] == pytest.approx(405, abs=2)
+    assert fig["set_margin_down_ps"] == pytest.approx(625 - 70 - 450, abs=2)
 
 
 def test_set_margin_fails_on_garbled_selects():

@@ -66,14 +66,15 @@ def test_set_margins_known_answer(order):
     edges = np.arange(1, 19) * T
     taps = {21: _square(t, edges, T / 2), 22: _square(t, edges + 70 * PS, T / 2)}
     # two moves up, set `order` ps after tap 21 rises, and a move down between them, set late
-    # (a move down is not counted)
     a, b = order
     moves = [(3 * T + a * PS, 22), (7 * T + 600 * PS, 21), (11 * T + b * PS, 22)]
     sm = cellbench.set_margins(t, taps, _selects(t, moves), 1.8, 0.5 * T, T)
-    assert [c for _, c, _ in sm] == [21, 21]
-    got = [m / PS for _, _, m in sm]
+    assert [(c, k) for _, c, _, k in sm] == [(21, "up"), (21, "down"), (21, "up")]
+    got = [m / PS for _, _, m, k in sm if k == "up"]
     assert got == pytest.approx([625 - a, 625 - b], abs=1.5)
     assert min(got) == pytest.approx(125, abs=1.5)
+    # the move down: set 600 ps after tap 21 rose, whose own high phase ends at 625 ps
+    assert [m / PS for _, _, m, k in sm if k == "down"] == pytest.approx([25], abs=1.5)
 
 
 def test_set_margins_late_set_is_negative():
