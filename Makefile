@@ -93,8 +93,9 @@ clean:
 netlists:
 	$(PYTHON) spice/gen/code_reg.py
 
-# The carry bench's development runs (benches/carry.py): the checked case (the CI bench's landings
-# on dll_core whole, against code_reg with its idle part tied off) at tt, about 45 CPU-minutes;
+# The carry bench's development runs (benches/carry.py): the checked case at tt (the CI bench's
+# first ten landings on dll_core whole and with code_reg's idle part tied off, two processes, their
+# far-leaf edges compared);
 # and the sweep at sixteen phases (every fine bit boundary, the logic's own carry and borrow, an
 # override walk: six groups, each a run of 1-2 CPU-hours at ss) at CARRY_CORNERS.
 CARRY_CONFIG := build/carry.toml
@@ -104,7 +105,9 @@ $(CARRY_CONFIG): benches/carry.py
 	$(PYTHON) benches/carry.py config > $@
 
 carry-check: deps $(CARRY_CONFIG)
-	$(SIGNOFF) sim $(CARRY_CONFIG) carry_check --corner tt
+	$(SIGNOFF) sim $(CARRY_CONFIG) carry_check carry_check_tied --corner tt -j 2 --out build/dev/carry_check_tt
+	$(PYTHON) benches/carry.py compare build/dev/carry_check_tt/spec/carry_check/tt \
+		build/dev/carry_check_tt/spec/carry_check_tied/tt 1.8
 
 carry-sweep: deps $(CARRY_CONFIG)
 	$(SIGNOFF) sim $(CARRY_CONFIG) carry_low carry_mid carry_high carry_carry carry_borrow carry_walk \

@@ -93,9 +93,10 @@ low, and its input gates on the request line, as a minimum inverter), each idle 
 two 1 um reset gates on the reset line; their write lines are tied low, their selects (the
 tree's leaf gates) and code lines held at 0 by the bench, without buffers (the logic's buf_2
 drive only the lines that move or feed a written cell). Everything else of code_reg is the
-netlist's own: 654 MOSFETs in place of 2,006. The checked case (`python3 benches/carry.py check`: the first ten landings on dll_core whole, their far-leaf edges
-against the bench's own, `python3 benches/carry.py compare DIR_A DIR_B VDD`) is given in the
-datasheet's section on this bench.
+netlist's own: 654 MOSFETs in place of 2,006. The checked case (`make carry-check`: the bench's first ten landings on dll_core whole,
+`python3 benches/carry.py check`, and the same ten with the idle part tied off, `check tied`,
+their far-leaf rising edges compared one by one, `python3 benches/carry.py compare DIR_A DIR_B
+VDD`) is given in the datasheet's section on this bench.
 
 Largest step T/200 (kit-notes), trap, one thread.
 Run: signoff sim signoff/deskew.toml carry --corner tt
