@@ -39,9 +39,12 @@ make target's sweep (`python3 benches/carry.py sweep GROUP`, `make carry-sweep`)
 boundary and an override walk, at sixteen phases (strobe 4T + T/16; groups low, mid, high,
 carry, borrow, walk: sweep_group).
 
-Figures (at the far leaf, leaf3, from the first reference edge at rx_out):
+Figures (at the far leaf, leaf3; phases from the far-leaf rising edge before the first
+landing's first, which carries the start code's settled delay):
   glitches       far-leaf phases (high or low) shorter than 0.40 T (row carry_glitches)
   phase_min_t    the shortest phase as a share of T (architecture section 6: at least 0.42 T)
+  start_phase_min_t  the shortest phase before the first landing: the clock's start, not counted
+                 in the two above (below)
   split_edges    far-leaf rising edges of a landing more than one fine step outside the range
                  between the old and new settled delays (the project's own row, 0; section 5)
   edge_out_ps    the farthest such an edge lies outside that range (<= 0: inside)
@@ -49,6 +52,13 @@ Figures (at the far leaf, leaf3, from the first reference edge at rx_out):
                  than half a fine step; 1 = the whole change on one edge)
   phase_min_<kind>_t  the shortest phase inside the landings of each kind, share of T
   landings       landings measured (40)
+  set_margin_ps  on a move up (tap c to c + 1), the new select's rise (50 %) before the fall (50 %)
+                 of the lower tap, c, that ends the high phase the set came in: the set's margin
+                 before the window of both taps high closes, least over the moves up (the cell
+                 bench's set_margins; taps and selects of the codes used are saved for it, two
+                 vectors a code, six in this bench)
+  set_margin_down_ps  the same on a move down (tap c + 1 to c): the lower tap is the new select's
+                 own, and its window closes a coarse step sooner after the selected tap's rise
   code_still_ps  the least time from the end of node 4's write pulse (the last cells a landing
                  writes) to the next landing's code change: the bench's own timing, must be > 0
   cpu_s          ngspice's CPU seconds
@@ -61,6 +71,18 @@ delay is the edge before the landing's first, the new its last. The change reach
 2.3 to 3.2 T after upd's rise at tt (development run), later than the next upd rise, so the
 edges are not grouped by upd.
 
+The start. The transient starts from zero (uic) with the clock still and low for START (4 ns, as
+the line bench) and the start code held under code_reg's reset from t = 0; no saved node may
+cross mid-supply in the last QUIET (1.5 ns) before the source's first edge (the bench fails
+otherwise). From an operating point instead, ngspice's gmin stepping at ss -40 C left every node
+near mid-supply at t = 0 (rx_out 0.84 V with its input at 0; crossings run, development, tree of
+commit 71a9e05), and the start's spurious edges on node 1's clock broke the pairing by count
+with the far leaf (failure note carry-crossing-start). Phases count from the far-leaf rising
+edge before the first landing's first; the clock's start before it, which no code change makes,
+is printed apart (start_phase_min_t): from an operating point its first far-leaf high phase came
+to 0.400 T at ss at fine 0, the off banks' bottom plates sitting at ground under high nodes and
+pulled below ground on the first fall (failure note carry-sweep-start-phase).
+
 code_reg with its idle part tied off (architecture section 8: a bench may tie off a block's idle
 part, shown equal on one checked case). Only pairs 10 and 11 (taps 20..23) hold a select here,
 so only their level-1 nodes toggle; the other 30 pair captures never write, and the select cells
@@ -71,12 +93,15 @@ low, and its input gates on the request line, as a minimum inverter), each idle 
 two 1 um reset gates on the reset line; their write lines are tied low, their selects (the
 tree's leaf gates) and code lines held at 0 by the bench, without buffers (the logic's buf_2
 drive only the lines that move or feed a written cell). Everything else of code_reg is the
-netlist's own: 654 MOSFETs in place of 2,006. The checked case (`python3 benches/carry.py check`: the first ten landings on dll_core whole, their far-leaf edges
-against the bench's own, `python3 benches/carry.py compare DIR_A DIR_B VDD`) is given in the
-datasheet's section on this bench.
+netlist's own: 654 MOSFETs in place of 2,006. The checked case (`make carry-check`: the bench's first ten landings on dll_core whole,
+`python3 benches/carry.py check`, and the same ten with the idle part tied off, `check tied`,
+their far-leaf rising edges compared one by one, `python3 benches/carry.py compare DIR_A DIR_B
+VDD`) is given in the datasheet's section on this bench.
 
 Largest step T/200 (kit-notes), trap, one thread.
 Run: signoff sim signoff/deskew.toml carry --corner tt
+`python3 benches/carry.py reread RUN_DIR CORNER VDD [check | sweep GROUP] [--fcal N --step PS]`
+prints a finished run's figures again from its waveforms, without ngspice.
 """
 import os
 import re
@@ -109,6 +134,9 @@ SWEEP_PERIOD = 4 + 1 / 16    # the sweep's strobe, periods: sixteen phases T/16 
 SWEEP_ROUNDS = 16
 SWEEP_GROUPS = ["low", "mid", "high", "carry", "borrow", "walk"]
 RUN = "carry"
+START = lb.START             # the source's first rise at START + T/4; the circuit settles from
+                             # zero (uic) with the clock still and low before it
+QUIET = 1.5e-9               # no saved node may cross mid-supply in the last QUIET before it
 
 
 def cycle(fcal, c=COARSE, rounds=ROUNDS):
@@ -261,13 +289,21 @@ def schedule(period, landings, upd_period=UPD_PERIOD):
 PROBES = ["rx", "leaf", "upd", "tk", "ck1", "wc4"]
 
 
+def probe_names(landings, start=None):
+    """PROBES and, for the set's margin on a move up (set_margin_ps), the tap and the select of
+    every coarse code the run uses: two more vectors a code (three codes in the bench, two or
+    three in the sweep's groups)."""
+    used = sorted({c[0] for _, c in landings} | {(start or start_code())[0]})
+    return PROBES + [f"tap{c}" for c in used] + [f"sel{c}" for c in used]
+
+
 def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_period=UPD_PERIOD):
     """The transient deck. whole: dll_core as it stands (the checked case); else dll_path with
     code_reg_idle (code_reg_file, written by the caller) and buffers on the moving lines."""
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1 / freq
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = START + period / 4 + lb.RISE / 2
     sch = schedule(period, landings, upd_period)
     t_end = first + sch[-1][0] + (upd_period + TAIL) * period
     inc = ["spice/dll_core.spice"]
@@ -276,7 +312,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
         lines.append(f".include {code_reg_file}")
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
-    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {cb.START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
+    lines.append(f"Vclk src 0 PULSE(0 {{vdd}} {START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
                  f"{period / 2 - lb.RISE:.6e} {period:.6e})")
     lines.append("Rsrc src pad 50")
     steps = [(0.0, start or start_code())] + [(first + tc, c) for _, _, tc, c in sch]
@@ -322,10 +358,13 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
                              "code_reg_idle"))
     nodes = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in", "tk": "xcore.xcr.tk" if whole else "xcr.tk",
              "ck1": "xcore.ck1" if whole else "ck1", "wc4": "xcore.xcr.wc4" if whole else "xcr.wc4"}
-    probes = " ".join(f"v({nodes[p]})" for p in PROBES)
+    for c in used:
+        for n in (f"tap{c}", f"sel{c}"):
+            nodes[n] = f"xcore.{n}" if whole else n
+    probes = " ".join(f"v({nodes[p]})" for p in probe_names(landings, start))
     lines.append(".control\nset num_threads=1\noption noinit")
     lines.append(f"save {probes}")
-    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e}")
+    lines.append(f"tran {period / STEP_FRAC:.4e} {t_end:.6e} 0 {period / STEP_FRAC:.4e} uic")
     lines.append(f"wrdata {RUN}.dat {probes}")
     lines.append(f"echo {RUN}_done = 1\n.endc\n.end\n")
     return "\n".join(lines)
@@ -343,26 +382,34 @@ def lb_wrap(text, width=100):
     return "\n".join(out)
 
 
-def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
+def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start=None):
     """The figures of one run (module docstring) from its waveforms d (PROBES and time).
 
     A landing's edges are the far leaf's rising edges from the one that node 1's clock took its
     token on to the one before the next landing's: the token (tk) rises once a write, before node
     1's clock rise that takes it (code_reg's header), and ck1's rising edges and the far leaf's
     are paired by their count from the start (both pass whole edges from the first one). The
-    old delay of a landing is the far-leaf edge before its first; the new, its last."""
+    old delay of a landing is the far-leaf edge before its first; the new, its last. start: the
+    code before the first landing (start_code() if None). With the taps' and selects' waveforms
+    (probe_names) it adds set_margin_ps, the least over the moves up."""
     period = 1 / freq
-    first = cb.START + period / 4 + lb.RISE / 2
+    first = START + period / 4 + lb.RISE / 2
     t = d["time"]
+    # the circuit has settled from zero before the clock's first edge (module docstring)
+    for name in [k for k in d if k != "time"]:
+        x = np.concatenate([measure.crossings(t, d[name], vdd / 2, e) for e in ("rise", "fall")])
+        if np.any((x > START - QUIET) & (x < START + period / 4)):
+            raise measure.MeasureError(f"carry: {name} still moves {QUIET * 1e9:.1f} ns or less before "
+                                       "the clock's first edge (not settled)")
     rx = measure.crossings(t, d["rx"], vdd / 2, "rise")
-    rx = rx[rx > cb.START]
+    rx = rx[rx > START]
     if rx.size < 4:
         raise measure.MeasureError("carry: fewer than four reference edges")
     ck = measure.crossings(t, d["ck1"], vdd / 2, "rise")
     ck = ck[ck > rx[0]]
     lr = measure.crossings(t, d["leaf"], vdd / 2, "rise")
     lf = measure.crossings(t, d["leaf"], vdd / 2, "fall")
-    ph = measure.phases(lr, lf, rx[0])
+    ph_all = measure.phases(lr, lf, rx[0])
     lr = lr[lr > ck[0]] if ck.size else lr
     n = min(ck.size, lr.size)
     lag = measure.paired_delays(ck[:n], lr[:n])
@@ -380,8 +427,15 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
     e = [int(np.searchsorted(ck[:n], x)) for x in tk]
     if e[0] < 1 or e[-1] >= n - 2 or np.any(np.diff(e) < 2):
         raise measure.MeasureError("carry: a landing's token without two far-leaf edges after it")
+    # phases are counted from the far-leaf rising edge before the first landing's first (its old
+    # delay): the edges before it are the clock's start from a still clock under the reset,
+    # which no landing makes (start_phase_min_t, module docstring)
+    t0 = lr[e[0] - 1]
+    ph = measure.phases(lr, lf, t0)
     fig = {"glitches": int(np.count_nonzero(ph < 0.40 * period)),
-           "phase_min_t": float(ph.min() / period)}
+           "phase_min_t": float(ph.min() / period),
+           "start_phase_min_t": float(ph_all[:ph_all.size - ph.size].min() / period)
+           if ph_all.size > ph.size else float("nan")}
     took, split, dev = [], 0, []
     by_kind = {k: [] for k, _ in landings}
     edges = np.sort(np.concatenate([measure.crossings(t, d["leaf"], vdd / 2, "rise"), lf]))
@@ -421,6 +475,22 @@ def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD):
         if v:
             fig[f"phase_min_{kind}_t"] = float(min(v) / period)
     fig["landings"] = len(landings)
+    # the set's margin before the window closes, on each move up (cellbench.set_margins)
+    taps = {int(k[3:]): v for k, v in d.items() if k.startswith("tap")}
+    sels = {int(k[3:]): v for k, v in d.items() if k.startswith("sel")}
+    dc = [landings[k][1][0] - (landings[k - 1][1] if k else start or start_code())[0]
+          for k in range(len(landings))]
+    if any(dc):
+        if not sels:
+            raise measure.MeasureError("carry: coarse moves but no select waveforms")
+        sm = cb.set_margins(t, taps, sels, vdd, first + RESET_END * period, period)
+        for kind, step_c, name in (("up", 1, "set_margin_ps"), ("down", -1, "set_margin_down_ps")):
+            m = [x for _, _, x, k in sm if k == kind]
+            if len(m) != dc.count(step_c):
+                raise measure.MeasureError(f"carry: {len(m)} moves {kind} seen on the selects, "
+                                           f"{dc.count(step_c)} landed")
+            if m:
+                fig[name] = min(m) * 1e12
     return fig
 
 
@@ -434,6 +504,11 @@ name = "carry_check"
 command = "python3 benches/carry.py check"
 cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "pd", "div8", "retimer"]
 minutes = 120
+[[bench]]
+name = "carry_check_tied"
+command = "python3 benches/carry.py check tied"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "spine", "feed", "div8"]
+minutes = 60
 """ + "".join(f"""[[bench]]
 name = "carry_{g}"
 command = "python3 benches/carry.py sweep {g}"
@@ -443,7 +518,7 @@ minutes = 240
 
 
 def parse_args(args):
-    """(mode, group, fcal, step): mode '' (the bench), 'check' or 'sweep'; --fcal N and --step PS
+    """(mode, group, fcal, step): mode '' (the bench), 'check', 'check_tied' or 'sweep'; --fcal N and --step PS
     put another F_cal and fine step in place of the corner's (the crossings, where the line bench
     at the same crossing gives them)."""
     args = list(args)
@@ -463,17 +538,29 @@ def parse_args(args):
         return "", None, fcal, step
     if args == ["check"]:
         return "check", None, fcal, step
+    if args == ["check", "tied"]:
+        return "check_tied", None, fcal, step
     if len(args) == 2 and args[0] == "sweep" and args[1] in SWEEP_GROUPS:
         return "sweep", args[1], fcal, step
-    raise ValueError(f"unknown arguments {args}: none, 'check', 'sweep GROUP' ({', '.join(SWEEP_GROUPS)}) "
+    raise ValueError(f"unknown arguments {args}: none, 'check', 'check tied', 'sweep GROUP' ({', '.join(SWEEP_GROUPS)}) "
                      "or 'config', with --fcal N and --step PS")
+
+
+def read_run(run_dir):
+    """A run's waveforms: carry.dat with the vectors that carry.probes names (written beside it
+    by main), or PROBES alone where a run folder has no carry.probes (runs before it was kept)."""
+    names = PROBES
+    pf = os.path.join(run_dir, f"{RUN}.probes")
+    if os.path.exists(pf):
+        with open(pf) as fh:
+            names = fh.read().split()
+    return measure.read_wrdata(os.path.join(run_dir, f"{RUN}.dat"), names)
 
 
 def compare(dir_a, dir_b, vdd):
     """The checked case: the far leaf's rising edges of two runs' waveforms (carry.dat in each
     run folder) over the span both cover; (edges compared, largest difference in s)."""
-    ea, eb = (measure.crossings(x["time"], x["leaf"], vdd / 2, "rise")
-              for x in (measure.read_wrdata(os.path.join(r, f"{RUN}.dat"), PROBES) for r in (dir_a, dir_b)))
+    ea, eb = (measure.crossings(x["time"], x["leaf"], vdd / 2, "rise") for x in (read_run(r) for r in (dir_a, dir_b)))
     n = min(ea.size, eb.size)
     if n < 10:
         raise measure.MeasureError("carry compare: fewer than ten far-leaf edges in common")
@@ -490,9 +577,16 @@ def main(args):
         n, dmax = compare(args[1], args[2], float(args[3]))
         print(f"edges_compared = {n}\nedge_diff_max_ps = {dmax * 1e12:.3f}")
         return 0
+    reread = None
+    if args[:1] == ["reread"]:
+        # the figures again from a finished run's folder (its carry.dat), without ngspice
+        if len(args) < 4:
+            raise ValueError("reread RUN_DIR CORNER VDD [check | sweep GROUP] [--fcal N --step PS]")
+        reread, corner, vdd, args = args[1], args[2], float(args[3]), args[4:]
     mode, group, fcal, step = parse_args(args)
-    e = spicerun.env()
-    corner = e["SIGNOFF_CORNER"]
+    if reread is None:
+        e = spicerun.env()
+        corner = e["SIGNOFF_CORNER"]
     if (fcal is None or step is None) and corner not in FCAL:
         raise spicerun.BenchError(f"carry: no F_cal or fine step for corner {corner}: give --fcal and --step")
     fcal = fcal if fcal is not None else FCAL[corner]
@@ -502,8 +596,15 @@ def main(args):
         upd_period = SWEEP_PERIOD
     else:
         start, upd_period = start_code(), UPD_PERIOD
-        landings = cycle(fcal, rounds=CHECK_ROUNDS if mode == "check" else ROUNDS)
+        landings = cycle(fcal, rounds=CHECK_ROUNDS if mode in ("check", "check_tied") else ROUNDS)
     whole = mode == "check"
+    if reread is not None:
+        fig = analyse(read_run(reread), vdd, landings, step, upd_period=upd_period, start=start)
+        print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({vdd} V), figures read again "
+              f"from {reread}, F = {fcal}, fine step {step * 1e12:.2f} ps")
+        for k, v in fig.items():
+            print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+        return 0
     crf = None
     if not whole:
         pairs = sorted({c[0] // 2 for _, c in landings} | {start[0] // 2})
@@ -513,9 +614,11 @@ def main(args):
         with open(crf, "w") as fh:
             fh.write(text)
     text = deck(landings, whole=whole, code_reg_file=crf, start=start, upd_period=upd_period)
+    with open(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.probes"), "w") as fh:
+        fh.write(" ".join(probe_names(landings, start)) + "\n")
     _, cpu = spicerun.run(text, RUN, timeout_s=8 * 3600)
-    d = measure.read_wrdata(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.dat"), PROBES)
-    fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period)
+    d = read_run(e["SIGNOFF_DIR"])
+    fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period, start=start)
     what = "dll_core whole" if whole else "code_reg's idle part tied off"
     strobe = "4T + T/16" if mode == "sweep" else "4T + T/8"
     print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({e['vdd']} V), 800 MHz, {what} "
