@@ -17,11 +17,12 @@ a logic cycle before upd, only arrive later than they would.
 
 Start: the transient starts from zero (uic). rst_n is high for the first RESET_BLIP, so that Icarus
 sees an input event at once (d_cosim holds the logic's outputs at 0 until the first one) and the
-logic's asynchronous reset puts its reset code on the code lines within about 0.2 ns; code_reg
-follows them while rst_n is low. The reference clock starts at CLOCK_START (its first rising edge a
-quarter period later) and reaches a core held in reset: rst_n is released RESET_PERIODS periods
-later, before the divider's first clk_log edge (4 to 5.5 periods after the clock's start), so
-the logic's timeline from the release is the one it would have with the clock starting there.
+logic's asynchronous reset puts its reset code on the code lines the logic's delay plus about
+0.2 ns later; code_reg follows them while rst_n is low. The reference clock starts at
+CLOCK_START (its first rising edge a quarter period later) and reaches a core held in reset:
+rst_n is released RESET_PERIODS periods later, before the divider's first clk_log edge (4 to 5.5
+periods after the clock's start), so the logic's timeline from the release is the one it would
+have with the clock starting there.
 Under the reset code_reg writes each fine node's cells and refreshes the fine line's plates in
 every period (code_reg's header): the banks that a start from zero leaves off with their plates
 where a bank opened while its node was high sits (the failure note "Fine line: an off bank's
@@ -68,9 +69,15 @@ import spicerun
 
 RISE = 60e-12            # source edge, as the line benches
 RESET_BLIP = 10e-12      # rst_n high at the start: the logic's first input event
-CLOCK_START = 1.0e-9     # the reference clock's start: the logic's reset code stands on
-                         # code_reg's inputs from about 0.2 ns and code_reg's reset devices write
-                         # it well before
+CLOCK_START = 3.0e-9     # the reference clock's start: the logic's reset code stands on
+                         # code_reg's inputs the logic's delay after the start (2.56 ns at ss:
+                         # benches/logic_timing.py) plus about 0.2 ns, and code_reg's reset
+                         # devices write it before the first edge reaches the taps. At 1.0 ns the
+                         # first edge at ss passed the selected tap before its select stood and
+                         # the far leaf lost it (loop bench at ss, development run: N counted 3
+                         # against the table's 2). deck() fails on a delay that leaves less than
+                         # CODE_SETUP before the start
+CODE_SETUP = 0.4e-9      # the reset code's time on code_reg's inputs before the clock's start
 RESET_PERIODS = 3.5      # reference periods from the clock's start to rst_n's rise: the
                          # plates are refreshed on the edges that reach the fine line under the
                          # reset (a 0.5 um refresh device takes 60-75 % of a start-up offset a
@@ -121,6 +128,10 @@ def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False):
     reach the code-line buffers `logic_delay` (s) after the clk_log edge, its clock tree and
     clock-to-output delay at the corner (benches/logic_timing.py). vcd: the logic writes
     dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
+    if cosim_delay(logic_delay) + CODE_SETUP > CLOCK_START:
+        raise ValueError(f"a logic delay of {logic_delay * 1e12:.0f} ps leaves the reset code less "
+                         f"than {CODE_SETUP * 1e12:.0f} ps on code_reg's inputs before the clock's "
+                         f"start at {CLOCK_START * 1e9:.1f} ns")
     csel_in = [f"csel{i}_in" for i in range(64)]
     dig = " ".join(["dupd", "dfh", "dfq"] + [f"df{i}" for i in range(5, -1, -1)] +
                    [f"dc{i}" for i in range(63, -1, -1)])

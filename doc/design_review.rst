@@ -6,7 +6,8 @@ work by reviewers who had no part in it and got only the requirements and the pl
 below is a failing case worked through the plan; the plan was then fixed. A second review of the
 plan and the specification (cases S1 to S5) came later; its cases are entered in the same way,
 and so are those of the review of the first closed loop (D1 to D9), of the revised plan (P1 to
-P5), of the logic-and-model work (E1 to E7) and of the plan revised after it (F1 to F5).
+P5), of the logic-and-model work (E1 to E7), of the plan revised after it (F1 to F5) and of the
+corner work (G1 to G5).
 "Pending" means the run that covers the case is not built yet; it stands in signoff/pending.
 
 First review
@@ -487,3 +488,66 @@ architecture.
      - breaks power
      - each cell sees at most one clock edge per update (about 0.33 mW). Built (as E3).
      - row power (loop bench's transistor run at tt).
+
+Review of the corner work
+-------------------------
+
+Cases G1 to G5 came from a reading of the corner work (the detector's feeders, the whole loop at
+ss, the crossings). Each fix is in the design; the runs that cover them are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The loop's latency at ss rested on an ideal logic: the runs put the RTL's outputs on
+       code_reg's inputs 50 ps after clk_log, where the synthesised logic takes 2.56 ns at ss
+       (clock tree 0.84, clock-to-Q 0.88, the XOR and its load 0.85 ns). With that delay the
+       decision missed the retimer's sample and L became 3 at ss: dither over 7 codes.
+     - degrades lock and the dither; moves the lock band
+     - the settling and transistor runs give the logic's outputs the delay that OpenSTA finds on
+       the synthesised logic at the corner with an estimated clock tree (benches/logic_timing.py:
+       1.45 / 2.56 / 1.00 ns at tt / ss / ff); the retimer's first flop samples on clk_log's
+       falling edge, four reference periods later (failure note "Closed loop: the logic's own
+       delay made the latency three updates at ss");
+       dll_lock's band from L = 2; settle-timing re-measured on today's code_reg. The transistor
+       run's clock starts after the reset code stands on code_reg's inputs with that delay.
+     - loop bench (L, latency_margin_ps at every corner, 800 MHz) and bench loop600 (`make
+       loop-band`, 600 MHz); `make settle-timing`.
+   * - G2
+     - The retimer's second flop launched dec outside the logic's clock tree: at ff dec could
+       change before the logic's flops took it (a hold failure: the codes a mix of old and new).
+     - silicon failure
+     - dec's input delay in flow/dll_ctrl.sdc from the retimer's second flop's measured
+       clock-to-Q referred to clk_log's source: 0.291 ns (ss) as the maximum, 0.133 ns (ff) as the
+       minimum (`make retimer-timing`), so that the flow's hold repair pads dec; the retimer's
+       header says so.
+     - pending: the flow's hold slack with that constraint (row logic_hold_slack).
+   * - G3
+     - The power row's logic share left out the wiring and the clock tree (0.25 to 0.4 mW).
+     - breaks power
+     - benches/logic_power.py adds a clock tree (a buffer per 8 flops, its input and wire
+       capacitance) and the data wires from the kit's per-µm figures
+       ($FLOW_HOME/platforms/sky130hd/setRC.tcl) to OpenSTA's figure; the routed netlist's power
+       and the clock gating of the idle registers come with the flow.
+     - row power (loop bench at tt); pending power with its figure.
+   * - G4
+     - The set's margin before the lower tap falls was not printed.
+     - hides a failure
+     - the cell and carry benches print set_margin_ps (a move up) and set_margin_down_ps (a move
+       down: the window closes a coarse step sooner).
+     - bench carry and the cell bench; at ss -40 °C set_margin_down_ps read 7.9 ps and a borrow's
+       fine part landed a half period before its coarse part
+       (failure note "code_reg: at ss -40 C a borrow's fall took the fine part alone"; pending
+       code_reg_move_down_window).
+   * - G5
+     - The 600 MHz model used the latency measured at 800 MHz.
+     - degrades model_agreement at 600 MHz
+     - bench loop600 measures L at 600 MHz at every corner; the model bench takes it from
+       benches/loop.py's LATENCY[600], which names its run.
+     - bench loop600 (`make loop-band`); the model bench's latency note.

@@ -160,3 +160,15 @@ def test_cosim_delay_takes_half_the_dac_edge():
     for bad in (0.0, trun.DAC_EDGE / 2, float("nan")):
         with pytest.raises(ValueError):
             trun.cosim_delay(bad)
+
+
+def test_deck_starts_the_clock_after_the_reset_code_stands(monkeypatch, tmp_path):
+    # the slowest corner's logic delay (ss) leaves the reset code CODE_SETUP before the clock
+    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_VDD", "1.71")):
+        monkeypatch.setenv(k, v)
+    text, _ = trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, 2.5637e-9)
+    assert "PULSE(0 {vdd} 3.3125" in text
+    late = trun.CLOCK_START - trun.CODE_SETUP + trun.DAC_EDGE
+    with pytest.raises(ValueError):
+        trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, late)

@@ -96,7 +96,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 TABLES = os.path.join(ROOT, "tests", "cases", "line_tables")
 
 L = loop.L
-L_SS = 3               # loop latency in updates that the transistor loop measured at ss
+L_SS = 2               # loop latency in updates at ss, 600 MHz: bench loop600's transistor run
+                       # with the logic's delay on the code lines (make loop-band)
 LOCK_MAX = 2250        # updates: 30 us at 600 MHz (the lock_time row), 22.5 us at 800 MHz
 HOLD = 64              # updates watched after lock
 TRIM_MAX = 1500        # search 64 (L + 8) + calibration 2 x 8 (L + 16) + walks, with margin
@@ -399,7 +400,7 @@ async def supply_ramp_ss(dut, chk):
     def supply(t_us):
         return v0 if ramp["f"] is None else ramp["f"](t_us)
 
-    # the loop latency that the transistor loop measured at ss (doc/failures/loop-latency-ss.md)
+    # the loop latency that the transistor loop measures at ss and 600 MHz (L_SS)
     b = Bench(dut, table, 600.0, supply=supply, latency=L_SS)
     await b.start()
     got = await lock_from_preset(b, chk, ksel=h.KSEL_RST, v=v0)
