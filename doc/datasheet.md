@@ -226,6 +226,30 @@ code nearest mid-range; the preset is two fine steps below it.
 - The lock transient at tt, both runs: `doc/lock_transient.png` (made on commit 0d9acb4, before
   code_reg's rebuild).
 
+## The band's other end (bench loop600, `make loop-band`, 600 MHz, outside CI)
+
+The loop bench's two runs at 600 MHz with its own table and delta at 600 MHz, the logic's delay
+on the code lines as at 800 MHz (1.45 / 2.56 / 1.00 ns at tt / ss / ff). Development runs on the
+tree of commit 85f1319 (schematic; the settling run with the behavioural line), all three corners
+side by side with the loop bench's ss run and two carry runs, so their CPU seconds run high:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| N, lock code (coarse, fine) from the table; preset fine code | 1, (4, 13.28); 11 | 2, (16, 22.31); 20 | 1, (12, 30.89); 29 |
+| transistor run: L (updates); static skew (ps); shortest far-leaf phase (T) | 2; 0.60; 0.477 | 2; 1.87; 0.458 | 2; 0.22; 0.468 |
+| settling run: L from its decisions; latency margin (ps) | 2; 7,962 | 2; 6,449 | 2 or 3 (no single fit); 9,528 |
+| settling run: lock_cycles; dither codes, peak to peak (ps) | 42; 11–16, 15.3 | 42; 20–25, 22.8 | no lock in 235 cycles; 28–34 |
+| model_error_pct | 6.10 | 13.05 | 17.34 |
+| power (mW): core + logic | 7.67 = 5.99 + 1.69 | – | – |
+| CPU s (bench) | 3,256 | 3,125 | 3,732 |
+
+At ff the code 31 lay between the detector's two turns (+0.02 ps, turns about 0.5 ps apart) and
+the dither took seven codes, its ends 0.24 ps outside the settling run's band of ±(L + 1) steps
+about the table's crossing (failure note "Loop at 600 MHz, ff: a code inside the detector's
+hysteresis widened the dither past the lock band"; pending loop600_ff_dither). The logic's lock
+window (a span of at most 2 (L + 1) = 6 steps) holds seven codes. The model bench's 600 MHz rows
+use L = 2 at every corner from these runs.
+
 ## Code register (cell bench, `make cellbench`; not in the sign-off)
 
 The whole core on transistors with bench sources on code_reg's code, update and reset inputs,
@@ -310,6 +334,42 @@ Slew difference of rx_out and the far leaf −0.07 / +0.37 / −0.43 ps (design 
 not yet in the product (pending detector_offset). The `.ci/run` on commit 2131f4b gave the same
 mean ± 3σ (−47.6 / +42.7, −77.2 / +69.4, −31.0 / +27.7 ps) in 201 / 215 / 208 CPU s a corner
 (budget 180; pending bench_cpu_budget).
+
+## Crossings (development runs, outside CI)
+
+The sign-off's corners move process, supply, temperature and the passives together; the
+crossings take them apart (benches/crossings.py): ss −40 °C (1.71 V, res and cap high), ff 125 °C
+1.71 V (res and cap low), ss with res and cap low (1.71 V, 125 °C), ff with res and cap high
+(1.89 V, −40 °C). Each block's shortest bench, `signoff sim build/crossings.toml BENCH`,
+schematic:
+
+| bench, figure | ss −40 °C | ff 125 °C 1.71 V | ss, res/cap low | ff, res/cap high |
+|---|---|---|---|---|
+| line: fine span (coarse steps; row ≥ 1.25) | 3.71 | 2.33 | 2.32 | 3.38 |
+| line: carry steps after calibration (fine steps; rows 0..2) | 0.95..1.03 | 0.71..1.16 | 0.90..1.28 | 0.39..0.99 |
+| line: coarse step (ps); D_min (ns) | 79.0; 1.906 | 60.4; 1.267 | 80.5; 1.782 | 49.2; 1.117 |
+| line: F_cal; fine step (ps) | 17; 4.653 | – | – | 19; 2.647 |
+| detector: mean − 3σ / mean + 3σ (ps; row ±15) | −8.70 / +8.39 | −5.59 / +5.53 | −7.77 / +7.82 | −4.61 / +4.05 |
+| settle_timing: upd / req / h1 / edge (ps) | 77.5 / 480.2 / 1,690.7 / 39.1 | 54.9 / 321.9 / 1,103.1 / 36.7 | 82.0 / 460.6 / 1,526.2 / 40.5 | 44.9 / 278.4 / 994.3 / 29.1 |
+| carry: runt phases under 0.40 T (row carry_glitches: 0) | **1** | 0 | 0 | 0 |
+| carry: shortest far-leaf phase (T; budget 0.42) | **0.391** | 0.461 | 0.437 | 0.460 |
+| carry: set margin on a move up / down (ps) | 87.4 / 7.9 | – | – | 341 / 306 |
+
+Runs: the line bench's first three columns from earlier development runs (their tree was not
+recorded), its fourth on the tree of commit 85f1319
+(`line --corner ff_rchigh`, 1.7 CPU-minutes); the detector on the tree of commit 6ef418e (30
+samples each, the feeder of today); settle_timing on the tree of commit 85f1319 (439 / 479 / 517 /
+385 CPU s); carry at ff 125 °C 1.71 V and ss with res and cap low from earlier development runs (tree
+not recorded; the bench then printed no margin figures), at ss −40 °C on the tree of commit e7e64a4 (1,348 CPU s),
+at ff with res and cap high on the tree of commit 85f1319 (`carry_at --corner ff_rchigh -D
+fcal=19 -D step=2.6469`, 2,482 CPU s beside eight other runs; its clock's start 0.461 T).
+
+At ss −40 °C a borrow's fine part landed on the carrying pulse's fall and its coarse part on the
+next rise: one far-leaf phase of 0.391 T (failure note "code_reg: at ss -40 C a borrow's fall took
+the fine part alone"; pending code_reg_move_down_window). The bench's earlier failure at that
+crossing (no edge pairing) was its start from an operating point near mid-supply (failure note
+"Bench carry at ss -40 C: node 1's clock and the far leaf did not pair edge for edge"); it now
+starts from zero with the clock still.
 
 ## Whole closed loop at ss (`make loop-long-ss`, outside CI)
 
