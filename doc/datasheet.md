@@ -315,9 +315,12 @@ outside the kinds' own figures (every kind's shortest 0.439 T or more), on no la
 edges, and their cause is not yet read from the waveforms (pending carry_sweep_phase). CPU s:
 3,660 / 2,991 / 3,750 / 2,247 / 2,250 / 3,828.
 
-The checked case of the tie-off (dll_core whole against code_reg's idle part tied off) was not
-completed: the whole-core run was stopped by the machine's memory at 148 of its 168 ns
-(pending carry_tie_off_check).
+The checked case of the tie-off (`make carry-check`, tree of commit ccbeee5, tt, schematic): the
+bench's first ten landings on dll_core whole (1,615 CPU s) and with code_reg's idle part tied off
+(788 CPU s), side by side beside five sweep runs. Their 49 far-leaf rising edges in common agree
+to 0.840 ps at the most (0.28 of a fine step); every figure of the two runs is the same (no runt,
+shortest phase 0.4618 T, no split edge, one edge a move, set margin on a move up 255.7 ps) but
+the set margin on a move down, 153.4 ps whole against 150.8 ps tied off.
 
 ## Detector (bench `detector`, 800 MHz, 30 fixed-seed mismatch samples a corner)
 
