@@ -303,7 +303,7 @@ margin row from development runs):
 | CPU s | 1,620 | 1,102 | 1,058 | 1,105 |
 
 The sweep (`make carry-sweep`, outside CI; strobe 4T + T/16, each landing of a cycle at sixteen
-phases), development runs at ss only (tt and ff not run yet): every fine bit boundary up and down
+phases), development runs at ss before the bench's fix below: every fine bit boundary up and down
 (0 ↔ 1 ↔ 2 ↔ 3 ↔ 4, 7 ↔ 8, 15 ↔ 16, 31 ↔ 32, 47 ↔ 48 with walks of 7 and 8 codes between), the
 logic's own carry (21, 63) → (22, 46) and borrow (22, 0) → (21, 17) with the coarse move and the
 fine walk back, and an override walk (21, 10) → (23, 26) and back, one tap an update and the fine
@@ -312,8 +312,16 @@ step, every change on one edge; shortest phases 0.400 (low bits), 0.410 (bits 3,
 5, 6), 0.437 (carry), 0.400 (borrow), 0.416 (walk) T. Those shortest phases of 0.400 to 0.416 T
 are below the 0.42 T budget of architecture section 6 though above the row's 0.40 T: they fall
 outside the kinds' own figures (every kind's shortest 0.439 T or more), on no landing's own
-edges, and their cause is not yet read from the waveforms (pending carry_sweep_phase). CPU s:
-3,660 / 2,991 / 3,750 / 2,247 / 2,250 / 3,828.
+edges. CPU s: 3,660 / 2,991 / 3,750 / 2,247 / 2,250 / 3,828. Read from the waveforms, they
+were the far leaf's first high phase after the clock's start, before any landing (an off bank's
+plate at ground under its high node loads the node on its first fall: failure note "Bench carry:
+the sweep's shortest phases lay on the clock's first edge, not on a landing"); the bench now
+counts phases from the far-leaf edge before the first landing and prints the start apart
+(start_phase_min_t). Development runs at tt after that fix (tree of commit ccbeee5, schematic,
+beside other runs): low 0.4888 T (start 0.4536), mid 0.4863 (0.4613), carry 0.4684 (0.4765),
+borrow 0.4796 (0.4541); no runt, no split edge, one edge a move; 7,792 / 6,197 / 4,757 / 4,713 CPU
+s. Groups high and walk at tt were stopped unfinished, and ff and ss (again) not run: pending
+carry_sweep_phase.
 
 The checked case of the tie-off (`make carry-check`, tree of commit ccbeee5, tt, schematic): the
 bench's first ten landings on dll_core whole (1,615 CPU s) and with code_reg's idle part tied off
