@@ -153,6 +153,16 @@ paths are one structure); the fine line at the 13 codes measured, the other code
 
 ## Closed loop (bench `loop`, 800 MHz, K = 1, from the preset two fine steps short)
 
+Development runs of the loop bench with the logic's delay on its outputs (1.45 / 2.56 / 1.00 ns
+after clk_log at tt / ss / ff, benches/logic_timing.py), the sized feeders and the retimer's
+first flop on clk_log's falling edge (tt and ff on the tree of commit ede49d7, ss on 85f1319,
+schematic, beside other runs): L = 2 at every corner, latency margin 4,837 / 3,741 / 5,987 ps,
+lock 42 / 43 / 47 cycles, dither 21–26 / 36–41 / 11–16 (14.9 / 22.7 / 8.6 ps peak to peak),
+static skew 0.27 / 0.46 / 0.57 ps, model_error_pct 5.81 / 3.04 / 7.10, power at tt 10.319 mW
+= 8.082 core + 2.236 logic (pending power); CPU s 2,388 / 3,126 / 2,448 (the transistor run 1,517 /
+1,940 / 1,613 beside eight other ngspice runs). The table below is the `.ci/run` on commit
+8b6d4d3, before those changes.
+
 The `.ci/run` on commit 8b6d4d3, all three corners. The loop in two runs (architecture section 7,
 design review E4, F1 to F3), each figure naming its run, after the bench's own table (the line
 bench's one-process form at 800 MHz: 17 edges) and the detector's nominal offset and hysteresis
@@ -332,19 +342,18 @@ the set margin on a move down, 153.4 ps whole against 150.8 ps tied off.
 
 ## Detector (bench `detector`, 800 MHz, 30 fixed-seed mismatch samples a corner)
 
-benches/detector.py, schematic: pd and both feeders, the reference feeder from the real rx
-through 50 Ω, the feedback feeder from the spine's leaf buffer (kit clkbuf_16) with its stub and
-100 fF, fed by a ramp of the spine's branch edge; each sample's offset the centre of a 1 ps sweep
-up and back down in one transient, the window centred on the feeders' measured difference.
-Development runs (`signoff sim` with the bench's configuration, tree of commit cfe75c3 with the
-bench): mean −2.47 / −3.94 / −1.65 ps, σ 15.05 / 24.43 / 9.79 ps at tt / ss / ff: row
-detector_offset unmet (mean ± 3σ out to −77 / +69 ps at ss). The feeders' difference spreads
-with σ 15.0 / 24.4 / 9.6 ps (the kit cells' small devices), pd alone 1.51 / 2.29 / 1.08 ps.
-Slew difference of rx_out and the far leaf −0.07 / +0.37 / −0.43 ps (design review R1: within
-15). A feeder of sized devices met the row on the same bench (σ 1.80 / 2.73 / 1.27 ps) and is
-not yet in the product (pending detector_offset). The `.ci/run` on commit 2131f4b gave the same
-mean ± 3σ (−47.6 / +42.7, −77.2 / +69.4, −31.0 / +27.7 ps) in 201 / 215 / 208 CPU s a corner
-(budget 180; pending bench_cpu_budget).
+benches/detector.py, schematic: pd and both feeders (one sized feeder subcircuit on each side:
+four inverters of kit devices, 8 MOSFETs), the reference feeder from the real rx through 50 Ω,
+the feedback feeder from the spine's leaf buffer (kit clkbuf_16) with its stub and 100 fF, fed by
+a ramp of the spine's branch edge; each sample's offset the centre of a 1 ps sweep up and back
+down in one transient, the window ±5 ps about −0.25 ps. The `.ci/run` on a clean clone of commit
+32dec8b: mean −0.19 / −0.22 / −0.14 ps, σ 1.90 / 2.83 / 1.37 ps, mean − 3σ / mean + 3σ
+−5.90 / +5.52, −8.69 / +8.26, −4.24 / +3.96 ps at tt / ss / ff: row detector_offset met. The
+feeders' difference of one sample reaches 5.2 ps at ss (sample 29); pd's own share 3.8 ps at
+the most. CPU s a corner (the samples' sum, beside the other benches): 309 / 286 / 357 against
+180 (pending bench_cpu_budget). With the kit cells clkbuf_8 and clkbuf_2 as feeders (the
+`.ci/run` on commit 2131f4b) the row read −47.6 / +42.7, −77.2 / +69.4, −31.0 / +27.7 ps
+(failure note on the feeders' mismatch).
 
 ## Crossings (development runs, outside CI)
 
