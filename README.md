@@ -37,14 +37,14 @@ transistor table, the rest on transistors) or model (the sampled loop with table
 measures on transistors at the same corner, the RTL in the loop); none comes from an extracted
 layout. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off: `.ci/run` on a clean clone of commit 8b6d4d3 (the tests, then `signoff run
-signoff/deskew.toml` whole; code_reg with one capture, one edge, a reset and one write edge per
-update; the fine line resized with its four nodes in identical surroundings and its plates
-refreshed on every write): SIGNOFF OPEN (exit 0), 27.4 minutes wall, 116 CPU-minutes by its
-benches' own counts (again on commit b9cd894, the same devices: 30.9 minutes, 122 CPU-minutes,
-the same figures); every bench ran to its end at every corner, its spec check failed only on
-rows of `signoff/pending`, and the three planted faults were caught. Details, every corner, each
-bench's CPU seconds and the register map: `doc/datasheet.md`.
+Last sign-off: `.ci/run` on a clean clone of commit 32dec8b (the tests, then `signoff run
+signoff/deskew.toml` whole; the detector's sized feeders, the retimer's first flop on clk_log's
+falling edge, the logic's synthesised delay on its outputs in the loop's runs): SIGNOFF OPEN
+(exit 0), 60.3 minutes wall, 327 CPU-minutes by its benches' own counts; every bench ran to its
+end at every corner, its spec check failed only on rows of `signoff/pending` (power 10.31 mW
+among them), and the three planted faults were caught. Details, every corner, each bench's CPU
+seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come from the
+`.ci/run` on that earlier commit.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|

@@ -20,6 +20,25 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
+`.ci/run` on a clean clone of commit 32dec8b (CI=true, empty HOME, 8 cores, nothing else
+running; the sized feeders, the falling-edge retimer, the logic's delay on its outputs): SIGNOFF
+OPEN (exit 0), 60.3 minutes wall (20:32:54 to 21:33:12): the tests (414 and 235 passed), the
+benches side by side for 2,874 s, then the three faults one after the other (661 s, all three
+caught). Its benches' own CPU seconds add up to 327 CPU-minutes (spec 17,808 s, faults 1,811 s):
+within architecture section 8's 330 CPU-minutes and 75 minutes wall, over its goal of 220. CPU s
+a corner (tt / ss / ff): line 368 / 400 / 405 (budget 480), loop 2,496 / 2,462 / 2,646 (1,920;
+table 457 / 459 / 456, transistor run 1,556 / 1,551 / 1,721), model 556 / 1,060 / 548 (420 / 720 /
+420), carry 1,914 / 1,890 / 2,081 (1,620), detector 309 / 286 / 357 (180), logic 30, the line
+fault 369 / 384 / 288 (180), the model fault 750 (720), the logic fault 20 (60): pending
+bench_cpu_budget. The line bench, whose circuit did not change, took 1.6 to 1.8 times the CPU
+seconds of the run on commit 8b6d4d3 below. The rows that failed were all on the pending list:
+power 10.307 mW, the logic bench's listed miss, and the rows not built yet. Its figures: loop L = 2
+at every corner, lock 42 / 43 / 47 cycles, static skew 0.27 / 0.46 / 0.57 ps, model_error_pct
+5.83 / 3.04 / 7.10, power 10.307 = 8.083 + 2.225 mW; model lock from reset 7.03 / 9.13 / 8.41 µs,
+supply step −20.3 / +49.1 ps with no lock drop; carry no runt, shortest phase 0.462 / 0.437 /
+0.448 T, set margin on a move up / down 212.4 / 150.8, 43.1 / −34.7, 366.6 / 317.8 ps; detector
+as in its section.
+
 `.ci/run` on a clean clone of commit 2131f4b (CI=true, empty HOME, 8 cores), with benches
 carry and detector added: SIGNOFF OPEN (exit 0), about 35.5 minutes wall (10:09 to 10:44), the
 three faults caught (449 s). CPU s a corner: line 213 / 213 / 209, loop 1,347 / 1,334 / 1,405,
