@@ -74,11 +74,11 @@ MODEL_TIMEOUT_S = 900
 # Loop latency L in updates at each frequency (MHz) and corner, as the loop bench's transistor
 # run measures it with the logic's delay (benches/logic_timing.py) on the code lines: bench loop at
 # 800 MHz, bench loop600 (make loop-band) at 600 MHz. Each fails when its run shows another; the
-# model bench runs the model at 600 MHz with LATENCY[600]. Development runs on the tree of commit
-# 85f1319 (schematic): L = 2 in every transistor run at 800 and 600 MHz, tt, ss and ff; the
-# settling run's decisions fitted L = 2 alone but at ff 600 MHz (L = 2 and 3 alike, a code inside
-# the detector's hysteresis: failure note "Loop at 600 MHz, ff: a code inside the detector's
-# hysteresis widened the dither past the lock band").
+# model bench runs the model at 600 MHz with LATENCY[600]. L = 2 in every transistor run, schematic:
+# at 800 MHz the .ci/run on commit 32dec8b, at 600 MHz development runs of bench loop600 on the tree
+# of commit 85f1319; the settling runs' decisions fitted L = 2 alone but at ff 600 MHz (L = 2 and 3
+# alike, a code inside the detector's hysteresis: failure note "Loop at 600 MHz, ff: a code inside
+# the detector's hysteresis widened the dither past the lock band").
 LATENCY = {800: {"tt": 2, "ss": 2, "ff": 2},
            600: {"tt": 2, "ss": 2, "ff": 2}}
 

@@ -115,11 +115,16 @@ def test_mean_power_known():
         trun.mean_power(t, i, 1.8, rx[:3], T, skip=2)
 
 
+def _signoff_env(monkeypatch, tmp_path, corner, vdd):
+    """The variables that signoff sets for a bench, so that deck() can write its preamble."""
+    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", corner), ("SIGNOFF_VDD", vdd)):
+        monkeypatch.setenv(k, v)
+
+
 def test_deck_resets_code_reg(monkeypatch, tmp_path):
     """The deck takes code_reg out of the logic's reset (no .ic), with an input event at once."""
-    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
-                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8")):
-        monkeypatch.setenv(k, v)
+    _signoff_env(monkeypatch, tmp_path, "tt", "1.8")
     text, _ = trun.deck("x.vvp", 1.8, T, 40, 5, 20, 0.8e-9)
     assert ".ic" not in text
     # the logic's outputs reach the buffers 0.8 ns after clk_log: d_cosim's delay less half the
@@ -164,9 +169,7 @@ def test_cosim_delay_takes_half_the_dac_edge():
 
 def test_deck_starts_the_clock_after_the_reset_code_stands(monkeypatch, tmp_path):
     # the slowest corner's logic delay (ss) leaves the reset code CODE_SETUP before the clock
-    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
-                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_VDD", "1.71")):
-        monkeypatch.setenv(k, v)
+    _signoff_env(monkeypatch, tmp_path, "ss", "1.71")
     text, _ = trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, 2.5637e-9)
     assert "PULSE(0 {vdd} 3.3125" in text
     late = trun.CLOCK_START - trun.CODE_SETUP + trun.DAC_EDGE

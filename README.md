@@ -53,16 +53,16 @@ seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come f
 | after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.52 | 0.95 | 0.74 | schematic, line bench; F_cal by the RTL on the model (CI on 32dec8b) | met |
 | after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 0.84 | 1.35 | 1.26 | as above | met |
 | fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.15 | 0.14 | 0.09 | schematic, line bench (8b6d4d3) | met (every other step within 0.18 / 0.25 / 0.11) |
-| lock from the preset (reference cycles) | ≤ 64 | 42 | 43 | 47 | settling run: behavioural line, the rest on transistors, the logic's delay on its outputs (development runs of the loop bench, tt and ff on ede49d7, ss on 85f1319) | met |
-| static skew where the decision flips (ps) | ±40 | 0.27 | 0.46 | 0.57 | schematic, the loop bench's transistor run (as above) | met |
-| model against the transistor run (% of the preset's offset) | ≤ 20 | 5.81 | 3.04 | 7.10 | model and schematic (as above) | met |
-| power at 800 MHz, core + logic (mW) | ≤ 10 | 10.32 = 8.08 + 2.24 | – | – | schematic transistor run; logic by OpenSTA on its activity with an estimated clock tree and wires (as above) | unmet (pending: the routed logic and its clock gating come with the flow) |
+| lock from the preset (reference cycles) | ≤ 64 | 42 | 43 | 47 | settling run: behavioural line, the rest on transistors, the logic's delay on its outputs (CI on 32dec8b) | met |
+| static skew where the decision flips (ps) | ±40 | 0.27 | 0.46 | 0.57 | schematic, the loop bench's transistor run (CI on 32dec8b) | met |
+| model against the transistor run (% of the preset's offset) | ≤ 20 | 5.83 | 3.04 | 7.10 | model and schematic (CI on 32dec8b) | met |
+| power at 800 MHz, core + logic (mW) | ≤ 10 | 10.31 = 8.08 + 2.23 | – | – | schematic transistor run; logic by OpenSTA on its activity with an estimated clock tree and wires (CI on 32dec8b) | unmet (pending: the routed logic and its clock gating come with the flow) |
 | far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (8b6d4d3) | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 7.06 | 9.10 | 8.63 | model (8b6d4d3) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −20.3 / 50.1, 0 | – | model (8b6d4d3) | met |
-| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (8b6d4d3) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (8b6d4d3) | met |
-| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | schematic, bench carry (development runs; ff at the shorter strobe) | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 7.03 | 9.13 | 8.41 | model, L = 2 from bench loop600 (CI on 32dec8b) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −20.3 / 49.1, 0 | – | model (CI on 32dec8b) | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (CI on 32dec8b) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (CI on 32dec8b) | met |
+| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | schematic, bench carry (CI on 32dec8b; shortest phase 0.462 / 0.437 / 0.448 T) | met |
 | detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b) | met (sized feeders) |
 | every other row | | | | | | not built yet, pending |
 
