@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
-.PHONY: netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
+.PHONY: layout layout-png fine-tt netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
 	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss loop-band retimer-timing
 
 all: test
@@ -22,14 +22,18 @@ test-py:
 test-rtl:
 	$(MAKE) -C tb test
 
-loop-tt: deps
+loop-tt: deps layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-line-tt: deps
+line-tt: deps layout
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
-model-tt: deps
+model-tt: deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# The fine line alone, drawn and extracted (bench fine, signoff/fine_line.toml) at typical.
+fine-tt: deps layout
+	$(SIGNOFF) sim signoff/fine_line.toml fine --corner tt
 
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
@@ -51,15 +55,15 @@ $(SETTLE_CONFIG): benches/settle.py
 	mkdir -p build
 	$(PYTHON) benches/settle.py config > $@
 
-settle-tt: deps $(SETTLE_CONFIG)
+settle-tt: deps layout $(SETTLE_CONFIG)
 	$(SIGNOFF) sim $(SETTLE_CONFIG) settle --corner tt
 
-settle-check-tt: deps $(SETTLE_CONFIG)
+settle-check-tt: deps layout $(SETTLE_CONFIG)
 	$(SIGNOFF) sim $(SETTLE_CONFIG) settle_check --corner tt
 
 # code_reg's update timing, the fine line's edge and the divider on the whole core, each corner
 # (about 10 CPU-minutes each): the figures that benches/settle.py keeps in CODE_REG
-settle-timing: deps $(SETTLE_CONFIG)
+settle-timing: deps layout $(SETTLE_CONFIG)
 	for c in tt ss ff; do $(SIGNOFF) sim $(SETTLE_CONFIG) settle_timing --corner $$c || exit 1; done
 
 # code_reg's cell bench (benches/cellbench.py): the whole core with bench sources on code_reg's
@@ -70,7 +74,7 @@ $(CELL_CONFIG): benches/cellbench.py
 	mkdir -p build
 	$(PYTHON) benches/cellbench.py config > $@
 
-cellbench: deps $(CELL_CONFIG)
+cellbench: deps layout $(CELL_CONFIG)
 	$(SIGNOFF) sim $(CELL_CONFIG) cell --corner tt,ss,ff -j 3
 
 # The fine line's sizing deck (benches/fine_sizing.py: the fine line in dll_path at tap 0, one
@@ -80,10 +84,20 @@ $(FINE_SIZING_CONFIG): benches/fine_sizing.py
 	mkdir -p build
 	$(PYTHON) benches/fine_sizing.py config > $@
 
-fine-sizing: deps $(FINE_SIZING_CONFIG)
+fine-sizing: deps layout $(FINE_SIZING_CONFIG)
 	for c in tt ss ff; do $(SIGNOFF) sim $(FINE_SIZING_CONFIG) fine_sizing --corner $$c || exit 1; done
 
-signoff:
+# The fine line's layout (layout/fine_line.py, gdstk): build/gds/fine_line.gds, which both
+# sign-off configurations read; its picture for the README and datasheet.
+layout:
+	$(PYTHON) layout/fine_line.py build/gds/fine_line.gds
+
+layout-png:
+	$(PYTHON) layout/fine_line.py build/gds/fine_line.gds --png doc/fine_line_layout.png
+
+# The sign-off: the drawn fine line alone (kind analog), then the whole DLL (kind models).
+signoff: layout
+	$(SIGNOFF) run signoff/fine_line.toml
 	$(SIGNOFF) run -j 6 $(CONFIG)
 
 sizing:
@@ -109,12 +123,12 @@ $(CARRY_CONFIG): benches/carry.py
 	mkdir -p build
 	$(PYTHON) benches/carry.py config > $@
 
-carry-check: deps $(CARRY_CONFIG)
+carry-check: deps layout $(CARRY_CONFIG)
 	$(SIGNOFF) sim $(CARRY_CONFIG) carry_check carry_check_tied --corner tt -j 2 --out build/dev/carry_check_tt
 	$(PYTHON) benches/carry.py compare build/dev/carry_check_tt/spec/carry_check/tt \
 		build/dev/carry_check_tt/spec/carry_check_tied/tt 1.8
 
-carry-sweep: deps $(CARRY_CONFIG)
+carry-sweep: deps layout $(CARRY_CONFIG)
 	$(SIGNOFF) sim $(CARRY_CONFIG) carry_low carry_mid carry_high carry_carry carry_borrow carry_walk \
 		--corner $(CARRY_CORNERS) -j 6
 
@@ -128,7 +142,7 @@ $(LONGLOOP_CONFIG): benches/loop.py benches/longloop.py
 	mkdir -p build
 	$(PYTHON) benches/loop.py long config > $@
 
-loop-long-ss: deps $(LONGLOOP_CONFIG)
+loop-long-ss: deps layout $(LONGLOOP_CONFIG)
 	$(SIGNOFF) sim $(LONGLOOP_CONFIG) loop_long --corner ss --out build/dev/longloop_ss
 
 # The loop bench's two runs at 600 MHz, the band's other end (bench loop600: its own table and
@@ -140,7 +154,7 @@ $(BAND_CONFIG): benches/loop.py
 	mkdir -p build
 	$(PYTHON) benches/loop.py band config > $@
 
-loop-band: deps $(BAND_CONFIG)
+loop-band: deps layout $(BAND_CONFIG)
 	$(SIGNOFF) sim $(BAND_CONFIG) loop600 --corner tt,ss,ff -j 3 --out build/dev/band600
 
 # The detector's output against the retimer's clocks, the feeder's delay and edge, the second
@@ -151,6 +165,6 @@ $(RETIMER_CONFIG): benches/retimer_timing.py
 	mkdir -p build
 	$(PYTHON) benches/retimer_timing.py config > $@
 
-retimer-timing: deps $(RETIMER_CONFIG)
+retimer-timing: deps layout $(RETIMER_CONFIG)
 	for f in 800 600; do $(SIGNOFF) sim $(RETIMER_CONFIG) retimer_timing --corner tt,ss,ff -j 3 \
 		-D freq=$$f --out build/dev/retimer_$$f || exit 1; done

@@ -111,11 +111,7 @@ def deck(edges, levels, probes, stage0, step_div=STEP_DIV):
     inner = [f"v(xpath.xfl.{p})" for p in probes]
     saved = "v(rx_out) v(tree_out) v(fine_out) v(leaf3) " + " ".join(inner) + " " + \
         " ".join(f"v(tap{i})" for i in range(linebench.NCOARSE))
-    tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
-    out += [".control", "set num_threads=1", "option noinit", f"save {saved} v(done)",
-            f"stop when v(done) > {vdd / 2:.4f}", f"{tran} >& sizing_tran.log",
-            'shell grep -v "tran simulation interrupted" sizing_tran.log',
-            f"wrdata sizing.dat {saved}", "rusage all", "echo run_done = 1", ".endc", ".end", ""]
+    out += linebench.stopped_run_lines("sizing", step, t_end, saved, vdd)
     return "\n".join(out)
 
 

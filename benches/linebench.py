@@ -77,6 +77,18 @@ def _control(title, step, t_end, stop):
     return "\n".join(lines)
 
 
+def stopped_run_lines(title, step, t_end, saved, vdd):
+    """A bench deck's control block: one thread, the transient from zero (uic) at largest step
+    `step`, `saved` (ngspice vectors) and v(done) kept, the run stopped once v(done) passes mid
+    supply (messages handled as in _control), `saved` written to `<title>.dat`, the CPU count and
+    run_done = 1 printed. Returns the lines, .end included."""
+    tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
+    return [".control", "set num_threads=1", "option noinit", f"save {saved} v(done)",
+            f"stop when v(done) > {vdd / 2:.4f}", f"{tran} >& {title}_tran.log",
+            f'shell grep -v "tran simulation interrupted" {title}_tran.log',
+            f"wrdata {title}.dat {saved}", "rusage all", "echo run_done = 1", ".endc", ".end", ""]
+
+
 def rising_from(t, v, vdd, name, start, quiet):
     """Rising edges from `start`; fails if the node crossed mid-supply in the last `quiet`
     before it (not settled when the clock starts)."""

@@ -78,7 +78,9 @@ MODEL_TIMEOUT_S = 900
 # at 800 MHz the .ci/run on commit 32dec8b, at 600 MHz development runs of bench loop600 on the tree
 # of commit 85f1319; the settling runs' decisions fitted L = 2 alone but at ff 600 MHz (L = 2 and 3
 # alike, a code inside the detector's hysteresis: failure note "Loop at 600 MHz, ff: a code inside
-# the detector's hysteresis widened the dither past the lock band").
+# the detector's hysteresis widened the dither past the lock band"). With the fine line extracted
+# from its layout, bench loop600 (development runs, make loop-band) read L = 2 at every corner,
+# in the transistor runs and the settling runs alike.
 LATENCY = {800: {"tt": 2, "ss": 2, "ff": 2},
            600: {"tt": 2, "ss": 2, "ff": 2}}
 

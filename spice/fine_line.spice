@@ -49,12 +49,12 @@
 *   ron 771 ohm*um (sizing table tt_gmid_nfet_01v8_lvt, vgs 1.8 V) -> 96 ohm for 16 units,
 *   tau = 96 ohm * 87 fF = 8 ps, small against the driver (4.25 um nfet, ~200 ohm linear).
 *   (0.75 and 1 um a unit gave no more span at ff: the switch's drain adds to x's off-state load.)
-* Estimated loads (plain capacitors, scaled by the kit's field-oxide factor sw_fox_cap like
-*   spice/wires.spice):
-*   - bottom plate (met3) + strap to the switch drain: 0.5 fF per unit on x (magic sky130A met3 over
-*     substrate 12.37 aF/um2, 40.99 aF/um: ~0.08 fF area + ~0.1 fF edge per unit at 2.5 um pitch,
-*     ~0.3 fF met3/via strap to the switch);
-*   - top-plate strap (met4, ~30 um) and driver drain wiring: 3 fF per node.
+* Wiring: drawn (layout/fine_line.py); every bench simulates the extracted netlist (capacitance
+*   only), which replaced the estimated loads of the schematic stage (0.5 fF per unit on each
+*   plate x, 3 fF per node). Extracted (Magic, typical): per unit 0.43 fF from the node's met4
+*   comb to the unit's met3 island (in parallel with the plate: it switches with it) and about
+*   0.6 fF from x to the rest; 7.6 fF from each node to the rest (estimated: 3 fF). This schematic holds only the
+*   devices, as LVS compares them.
 * ck1..ck4: K_k, a 0.5/1 um inverter on each node, the same on all four; each drives one fine-node
 *   cell of code_reg (a minimum inverter and a transmission gate's pfet, ~2.5 fF). ck_k RISES when
 *   node k FALLS, i.e. once the rising edge at in has passed node k; node k then stays low for about
@@ -134,14 +134,12 @@ XD1p n1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20
 XD1n n1 r0 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA1 n1 x5a sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5a x5a fb5a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cbp5a x5a vss {16*0.5e-15*sw_fox_cap}
 * plate refresh (code_reg's pr1, a 105-200 ps pulse while n1 is low on every write and every reset
 * period): grounds an off bank's plate x at the level the bank has when it opens while its
 * node is low. 0.5 um lvt, 1/16 of the switch (x's load grows as it would with 0.53 um a unit:
 * +0.1 ps a 16-unit bank at tt); ~1.5 kohm into the bank's ~100 fF: 60-75 % of a start-up
 * offset per pulse (development deck, tt / ff)
 XQ5a x5a pr1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cw1 n1 vss {3e-15*sw_fox_cap}
 * R1..R4: 3.5/7.7 um restorers, ~15 fF on the node, each drives one D-sized gate (~19 fF) with a
 * sharp edge (3.0/6.6 and 4.0/8.8 um read the same span per stage delay at ss)
 XR1p r1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
@@ -155,9 +153,7 @@ XD2p n2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20
 XD2n n2 r1 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA2 n2 x5b sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS5b x5b fb5b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cbp5b x5b vss {16*0.5e-15*sw_fox_cap}
 XQ5b x5b pr2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cw2 n2 vss {3e-15*sw_fox_cap}
 XR2p r2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 XR2n r2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XK2p ck2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,9 +164,7 @@ XD3p n3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20
 XD3n n3 r2 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA3 n3 x4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XS4 x4 fb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cbp4 x4 vss {16*0.5e-15*sw_fox_cap}
 XQ4 x4 pr3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cw3 n3 vss {3e-15*sw_fox_cap}
 XR3p r3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 XR3n r3 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XK3p ck3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -181,19 +175,15 @@ XD4p n4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.78 l=0.15 ad=2.836 as=2.836 pd=20
 XD4n n4 r3 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
 XCA3b n4 x3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
 XS3 x3 fb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cbp3 x3 vss {8*0.5e-15*sw_fox_cap}
 * plate refresh as on nodes 1..3, at the kit's least width (1/9.5 of the switch); the banks below
 * have none: their plates' start-up offset weighs under 0.1 ps (4 units and less)
 XQ3 x3 pr4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCA2b n4 x2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
 XS2 x2 fb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cbp2 x2 vss {4*0.5e-15*sw_fox_cap}
 XCA1b n4 x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
 XS1 x1 fb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cbp1 x1 vss {2*0.5e-15*sw_fox_cap}
 XCA0b n4 x0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1
 XS0 x0 fb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cbp0 x0 vss {1*0.5e-15*sw_fox_cap}
 * Sub-unit banks (calibration only). capm is at least 1.0 um wide (kit DRC capm.1) and a plate of
 * w gives ca*(w + dw)^2, dw 0.15 um at tt: the least plate, 1.0 x 1.0 um, holds 2.65 fF tt, 0.49 of
 * a unit (0.46 at cap low, 0.51 at cap high: dw does not scale with the plate), so a quarter cannot
@@ -208,8 +198,6 @@ XCAhb n4 xh sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 * L 0.15 (5 ps) it weighed 0.52 / 0.56 / 0.47 of fb0 at fine 0 and 0.48 / 0.61 / 0.48 at fine 15
 * (tt / ss / ff, sizing deck): over 0.6 at ss, where the slow corner's RC favoured it most.
 XSh xh fbh vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bottom plate: the per-unit estimate at half a unit
-Cbph xh vss {0.5*0.5e-15*sw_fox_cap}
 * fbq: two least plates in series from n4 to vss, the switch across the lower one: on, the upper
 * plate is a whole half-unit load; off, the pair in series is half of that, so the switch moves
 * about a quarter unit (C - C/2), and equal plates keep the ratio to the half bank at every cap
@@ -219,9 +207,6 @@ XCAqb n4 xq sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 XCAqs xq vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 * switch as fbh's (kit least width); it shorts the lower plate: 1.8 kohm * 2.6 fF = 5 ps
 XSq xq fbq vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bottom plate of the upper plate, on xq: the per-unit estimate at half a unit
-Cbpq xq vss {0.5*0.5e-15*sw_fox_cap}
-Cw4 n4 vss {3e-15*sw_fox_cap}
 * R4: the restorer size; it drives the spine root (clkbuf_8: 2 x 0.42 um nfet + 2 x 1 um pfet of
 * gate) and the gate dummy below, one D-sized gate in all, as R1..R3 drive D2..D4
 XR4p out n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98

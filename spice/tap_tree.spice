@@ -443,6 +443,7 @@ X5w0 b5_0 b5_0w wire_m1 len=96
 X5n1 b4_2w b4_3w h5_1 vdd vss tt_snand2 wn=0.5 wp=1.2
 X5i1 h5_1 b5_1 vdd vss tt_inv wn=1.26 wp=2.52
 X5w1 b5_1 b5_1w wire_m1 len=96
-* level 6: 1 NAND2 wn 1.26 wp 2.52, drives out: the fine line input (4.4/9.7 um inverter, ~18 fF) + wire (~3 fF est.)
+* level 6: 1 NAND2 wn 1.26 wp 2.52, drives out: the fine line's input stage I0 (1.5/3.3 um, ~7 fF);
+* the wire from here to the fine line's port is not instanced (the blocks' floorplan is not drawn)
 X6n0 b5_0w b5_1w out vdd vss tt_snand2 wn=1.26 wp=2.52
 .ends tap_tree

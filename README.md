@@ -12,7 +12,9 @@ a TSPC divide-by-8 and a two-flop retimer clock the SystemVerilog logic: the sta
 with its coarse search, the calibration of the carry point (with trim failure), fine tracking
 with one code update per logic cycle and a gear after lock, the carry between fine and coarse
 codes, lock and loss-of-lock detection, and the register block.
-Every analog block is a first-cut transistor circuit. The closed loop is judged in the
+Every analog block is a first-cut transistor circuit; the fine line is also drawn (a gdstk
+script, `layout/fine_line.py`, clean in the kit's DRC and in LVS), and every bench simulates its
+extracted netlist. The closed loop is judged in the
 specification's two runs, with the logic's RTL acting in both through ngspice's d_cosim: a
 settling run with the line behavioural (fitted to the bench's own transistor table) and every
 other block on transistors, through lock and two dither periods, and a run of the whole core on
@@ -32,10 +34,11 @@ transistor run.
 ## Results
 
 Figures below name the run that made them and their source: schematic (transistors with junction
-areas and estimated wire loads), settling run (behavioural line fitted to the bench's own
-transistor table, the rest on transistors) or model (the sampled loop with tables its bench
-measures on transistors at the same corner, the RTL in the loop); none comes from an extracted
-layout. Rows not yet met or not yet built are listed in `signoff/pending`.
+areas and estimated wire loads), extracted (the fine line from its drawn layout, capacitance only,
+in the otherwise schematic line: every run from this README's last sign-off on), settling run
+(behavioural line fitted to the bench's own transistor table, the rest on transistors) or model
+(the sampled loop with tables its bench measures on transistors at the same corner, the RTL in the
+loop). Rows not yet met or not yet built are listed in `signoff/pending`.
 
 Last sign-off: `.ci/run` on a clean clone of commit 32dec8b (the tests, then `signoff run
 signoff/deskew.toml` whole; the detector's sized feeders, the retimer's first flop on clk_log's
@@ -99,13 +102,14 @@ Verilog, Yosys, OpenSTA, and the SKY130 kit under `$PDK_ROOT`.
 
 | folder | what |
 |---|---|
+| `layout/` | the fine line's layout, a gdstk script (`make layout`: build/gds/fine_line.gds; `make layout-png`: doc/fine_line_layout.png) |
 | `spice/` | one hand-written subcircuit a block: rx, coarse_line, tap_tree, fine_line, code_reg, spine, feed, pd, div8, retimer; `wires.spice` (estimated wire loads); `dll_core.spice` (the top) |
 | `rtl/` | the logic: dll_ctrl (top), dll_seq, dll_cal, dll_track, dll_carry, dll_lock, dll_regs; dll_kind_chk (simulation only) |
 | `model/` | the sampled z-domain loop (line.py: tables; loop.py: the loop's equations; run.py: runs it around the RTL) |
 | `tb/` | the Icarus bench of the logic, the co-simulation wrapper of the transistor run, the settling run's behavioural line (`dll_settle.sv`), and `tb/cocotb/` (the model's harness, the model cases and the logic bench) |
 | `benches/` | command benches (`line`; `loop` and `model` in one script with the settling run `settle.py`, the transistor run `trun.py`, the detector's offset `delta.py` and the logic's power `logic_power.py`; `logic`) and the measurement code they share |
 | `sizing/` | gm/ID and inverter-delay tables from ngspice sweeps of the kit's devices (generated, with their generator) |
-| `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and `pending` |
+| `signoff/` | the sign-off configurations (`deskew.toml`, the DLL; `fine_line.toml`, the drawn fine line alone), the locked limits (unchanged copies) and `pending` |
 | `tests/` | tests, their cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, failure notes, plots and their generator |
 

@@ -5,8 +5,10 @@ estimated wire loads, `spice/wires.spice`, in ngspice 45 with the kit's combined
 thread, trap integration, largest step T/200) and the model (the sampled z-domain loop with tables
 that its bench measures on transistors at the same corner, the logic's RTL in the loop). The
 loop's settling run has a behavioural line (its Verilog delays fitted to the bench's own
-transistor table) and says so. None comes from an extracted layout: the fine line is not drawn
-yet.
+transistor table) and says so. The fine line is drawn (`layout/fine_line.py`): from the runs on
+the commit that drew it on, every bench simulates its extracted netlist (Magic, capacitance only)
+inside the otherwise schematic circuit, and the figures say "extracted"; figures of earlier runs
+are schematic throughout.
 
 Runs: "the `.ci/run`" is `.ci/run` on a clean clone of commit 8b6d4d3 (CI=true, empty HOME, 8
 cores, the shared lock beside it): the tests and `signoff run signoff/deskew.toml`, whole; its
@@ -92,6 +94,50 @@ bit-boundary codes in every table (the line bench 1,475 → 448 s at tt, the loo
 (benches/spicerun.py writes it into every run folder's `.spiceinit`): the kit defines each
 transistor as a subcircuit holding every model bin, and without it set-up grows with the square
 of the device count.
+
+## Fine line, drawn (`signoff/fine_line.toml`: layout, DRC, LVS, extraction, bench `fine`)
+
+![fine line layout](fine_line_layout.png)
+
+`layout/fine_line.py` (gdstk; `make layout`, `make layout-png`) draws the block in six slices at
+a 13.6 µm pitch: the input stage, the four nodes and the gate dummy. Each node's driver, clock
+inverter and restorer sit in one inverter row at the same places in every slice; its bank
+switches (nfet_01v8_lvt fingers) in a switch row above; its array of 1.5 × 1.5 µm
+cap_mim_m3_1 units over them, each column of units over its own switch fingers, so that every
+unit carries the same plate wiring (island, one via2, one pitch of met2). Nodes 1 to 3 hold 4 × 4
+units of one bank; node 4 its banks of 2, 1, the half-unit plate, the quarter-unit pair, 4 and 8
+(two columns) side by side. Ports are labelled in the top cell (met1; ck1..ck4 on met2 at the
+bottom edge). Area 1,907 µm² (signoff's figure; about 80 × 23 µm).
+
+Checks (`signoff run signoff/fine_line.toml --only drc,lvs,pex`, development runs on the layout
+of this commit): DRC clean in the kit's KLayout deck and Magic's full rules (density and antenna
+rules not run); LVS (netgen) matches: 43 MOSFETs drawn as 130 fingers, 63 units and three least
+plates; extraction 191 capacitors. Extracted at typical: each unit's island 0.43 fF to its node's
+comb (in parallel with the plate), each plate node x 0.61 fF a unit to the rest on nodes 1 to 3
+and 0.68 / 0.73 / 0.77 / 0.80 fF a unit on node 4's banks of 8 / 4 / 2 / 1; each node 7.6 fF to
+the rest (node 4: 8.6), against 3 fF estimated on the schematic.
+
+Bench `fine` (the fine line alone as the line has it: the tap tree's last stages in, the spine
+and its four 100 fF leaves out, code_reg's fine-node cells and bank-gate drivers; four coarse
+cells for the coarse step; 800 MHz, one period a code; development runs, `signoff sim
+signoff/fine_line.toml fine --corner C`):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| span over the largest of four coarse steps, extracted (row fine_span) | ≥ 1.25 | 3.47 | 4.19 | 2.73 |
+| the same, schematic (estimated loads) | – | 3.04 | 3.49 | 2.25 |
+| fine step (span / 63, ps), extracted / schematic | – | 3.41 / 2.99 | 5.47 / 4.55 | 2.08 / 1.71 |
+| steps 15 → 16, 31 → 32, 47 → 48 (LSB), extracted | 1 ± 0.25 (own row) | 1.10 / 1.14 / 1.22 | 1.09 / 1.12 / 1.24 | 1.13 / 1.18 / 1.19 |
+| the same, schematic | – | 0.96 / 1.03 / 1.14 | 0.95 / 1.01 / 1.13 | 0.92 / 1.06 / 1.05 |
+| D(0), the tree's last stages to the far leaf (ps), extracted / schematic | – | 856 / 799 | 1,186 / 1,111 | 652 / 586 |
+| half / quarter bank at fine 0 (fb0's weight), extracted | – | 0.45 / 0.27 | 0.46 / 0.25 | 0.43 / 0.27 |
+| CPU s (extracted) | 180 | 34 | 83 | 92 |
+
+The boundary steps and the node stage at ss (181 ps against T/8 = 156 on the extracted line,
+the sizing deck at ss) are pending (fine_boundary_steps, fine_node_stage_ss; failure note "Fine
+line layout: a bank's plate wiring set the bit-boundary steps"). Faults on this configuration:
+the three 16-unit banks drawn with one unit each (bench fine: span 0.70 coarse steps at ff in a
+development run, row fine_span) and the top row of each array left without its via3 (LVS).
 
 ## Delay line (bench `line`, 800 and 600 MHz through 50 Ω, 60 ps edges)
 
