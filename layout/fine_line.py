@@ -316,7 +316,8 @@ def node(b, X, k):
         for xp in xs:
             b.via(xp, ys + 0.12)
         b.rect("m2", xs[0] - 0.16, ys - 0.04, xs[-1] + 0.16, ys + 0.28)
-    b.rect("m4", min(strips) - 0.5, TOP_BAR, max(strips) + 0.5, TOP_BAR + 0.6)
+    if strips:
+        b.rect("m4", min(strips) - 0.5, TOP_BAR, max(strips) + 0.5, TOP_BAR + 0.6)
     if k == 4:
         b.rect("m4", X + 0.6 + 1.075 - 0.3, LINK[0], min(strips) + 0.5, LINK[1])
 

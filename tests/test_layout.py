@@ -112,3 +112,30 @@ def test_script_writes_gds(tmp_path):
                    check=True)
     lib = gdstk.read_gds(str(path))
     assert [c.name for c in lib.top_level()] == ["fine_line"]
+
+
+@pytest.mark.parametrize("patch,plates", [
+    ("fine_banks_without_multiplier", {(1.5, 1.5): 18, (1.0, 1.0): 3}),
+    ("fine_units_at_least_plate", {(1.0, 1.0): 66}),
+    ("fine_top_row_unstrapped", {(1.5, 1.5): 63, (1.0, 1.0): 3}),
+])
+def test_fault_patches_apply_and_the_layout_builds(tmp_path, patch, plates):
+    """Each planted fault that touches the drawing applies to a copy and its layout builds (the
+    fault's build step), with the plates the fault means."""
+    import shutil
+    import subprocess
+    import sys
+    for d in ("layout", "spice"):
+        shutil.copytree(os.path.join(ROOT, d), tmp_path / d)
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, "tests", "faults", patch + ".patch")],
+                   cwd=tmp_path, check=True)
+    gds = tmp_path / "f.gds"
+    subprocess.run([sys.executable, str(tmp_path / "layout" / "fine_line.py"), str(gds)], check=True)
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    sizes = {}
+    for p in top.polygons:
+        if (p.layer, p.datatype) == LAYOUT.LAY["capm"]:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            key = (round(x1 - x0, 3), round(y1 - y0, 3))
+            sizes[key] = sizes.get(key, 0) + 1
+    assert sizes == plates
