@@ -316,13 +316,20 @@ def fine_token_lines(levels):
     gates' levels, fine_gate_levels) an edge: a token register on tree_out (r_j set after edge
     j - 1 has passed tree_out), the next code per gate as the OR of its codes' tokens, a flop per
     gate on its node's clock (its output fd<gate> through a dac bridge); l_j set when edge j has
-    reached the far leaf, and `done` with the last one. Needs the bridges, flops (dff0, dff1,
-    held by dhold) and d_or of run_deck."""
+    reached the far leaf, and `done` with the last one. The last token holds once set, so that
+    the last edge's falling half carries that edge's code as every other falling half carries the
+    code after it: with every bank switched off behind it, the last edge of the loop bench's table
+    at ss (fine 63) left the fine line as a 0.23 ns pulse that the spine did not pass (.ci/run on
+    commit d8b2161, the extracted fine line). Needs the bridges, flops (dff0, dff1, held by
+    dhold) and d_or of run_deck."""
     n = len(levels)
     preset = {0: "null dhold", 1: "dhold null"}
     out = []
     for j in range(n):
         src = f"dr{j - 1}" if j > 0 else "dzero"
+        if j == n - 1 and n > 1:
+            out.append(f"arhold [dr{j - 1} dr{j}] drhold dor")
+            src = "drhold"
         ic = 1 if j == 0 else 0
         out.append(f"ar{j} {src} dtree {preset[ic]} dr{j} null dff{ic}")
     for g_i, g in enumerate(FINE_GATES):

@@ -355,11 +355,24 @@ def _nearest(times, targets, period, what):
 
 
 def calibrate(table, c0, f0, period, timing, vdd, n):
-    """The short run with the preset held (MODE 1), from first guesses: R0, rx_out's first rising
-    crossing continued back from its settled edges at the source's period, and OUT, from an output
-    change of the line to the far leaf's crossing. Returns (r0, out, cpu, the largest deviation of
-    either over the edges used)."""
-    r0_g, out_g = CLK_AT + 0.25e-9, 0.5e-9
+    """R0 and OUT in two short runs (calibrate_once): the first from first guesses, the second
+    from the first's figures, so that the line's output edges fall where the settling run's do.
+    The time steps around those edges move rx_out's simulated crossing a little: at ff, 800 MHz,
+    on the extracted fine line (loop bench, .ci/run on commit d8b2161) the first run's R0 lay
+    0.109 ps before the settling run's rx_out edges and the settling run failed its rx check
+    (0.202 ps against LINE_TOL); the second run's R0 lay within 0.001 ps of them (the same
+    decks run again by hand). Returns (r0, out, cpu of both, the second run's deviation)."""
+    r0, out, cpu1, _ = calibrate_once(table, c0, f0, period, timing, vdd, n)
+    r0, out, cpu2, dev = calibrate_once(table, c0, f0, period, timing, vdd, n, guess=(r0, out))
+    return r0, out, cpu1 + cpu2, dev
+
+
+def calibrate_once(table, c0, f0, period, timing, vdd, n, guess=None):
+    """The short run with the preset held (MODE 1), from first guesses (or `guess`, (R0, OUT)):
+    R0, rx_out's first rising crossing continued back from its settled edges at the source's
+    period, and OUT, from an output change of the line to the far leaf's crossing. Returns (r0,
+    out, cpu, the largest deviation of either over the edges used)."""
+    r0_g, out_g = guess if guess is not None else (CLK_AT + 0.25e-9, 0.5e-9)
     t_end = CLK_AT + (CAL_CYCLES + 1) * period + table.delay(c0, f0) * 1e-12
     d, log, cpu = run_line("cal", table, c0, f0, 1, period, r0_g, out_g, timing, t_end, n,
                            schedule=[(0, c0, f0, 0)])

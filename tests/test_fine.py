@@ -152,7 +152,11 @@ def test_deck(signoff_env):
     assert sum("tt_snand2 wn=0.42 wp=0.84" in x for x in lines) == fine.NCELLS + 2
     assert "Xca clk ta vpwr vss cl_pair" in lines and "Xc4 c4 tap4 vpwr vss cl_pair" in lines
     # one bench flop a bank gate on its node's clock, one token a edge
-    assert sum(x.startswith("ar") for x in lines) == len(fine.PLAN)
+    assert sum(x.startswith("ar") and not x.startswith("arhold") for x in lines) == len(fine.PLAN)
+    # the last token holds (the last edge's falling half keeps its code)
+    n = len(fine.PLAN)
+    assert f"arhold [dr{n - 2} dr{n - 1}] drhold dor" in lines
+    assert any(x.startswith(f"ar{n - 1} drhold dtree ") for x in lines)
     assert any(x.startswith("abfb5a dnfb5a dck1 ") for x in lines)
     # one thread, T/200, the run stops on the last edge; no probe inside the fine line
     assert "set num_threads=1" in lines
