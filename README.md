@@ -40,33 +40,35 @@ in the otherwise schematic line: every run from this README's last sign-off on),
 (the sampled loop with tables its bench measures on transistors at the same corner, the RTL in the
 loop). Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off: `.ci/run` on a clean clone of commit 32dec8b (the tests, then `signoff run
-signoff/deskew.toml` whole; the detector's sized feeders, the retimer's first flop on clk_log's
-falling edge, the logic's synthesised delay on its outputs in the loop's runs): SIGNOFF OPEN
-(exit 0), 60.3 minutes wall, 327 CPU-minutes by its benches' own counts; every bench ran to its
-end at every corner, its spec check failed only on rows of `signoff/pending` (power 10.31 mW
-among them), and the three planted faults were caught. Details, every corner, each bench's CPU
-seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come from the
-`.ci/run` on that earlier commit.
+Last sign-off: `.ci/run` on a clean clone of commit 8be4daa (the tests, then `signoff run
+signoff/fine_line.toml` and `signoff run -j 6 signoff/deskew.toml` side by side; the fine line
+drawn and extracted into every bench): deskew SIGNOFF OPEN and fine_line SIGNOFF PASS (exit 0),
+61.4 minutes wall, 379 CPU-minutes by the benches' own counts (over section 8's 330: pending
+bench_cpu_budget); every bench ran to its end at every corner, the spec check failed only on rows
+of `signoff/pending` (power 10.65 mW among them), and the five planted faults were caught.
+Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`. Rows
+marked "(8b6d4d3)" come from the `.ci/run` on that earlier commit, "(32dec8b)" from the one before
+the layout (schematic fine line).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 / 600 MHz | ≥ 2.1 | 4.09 / 4.09 | 5.47 / 5.47 | 3.13 / 3.13 | schematic, line bench (CI on 32dec8b) | met |
-| fine span over the largest coarse step, 800 / 600 MHz | ≥ 1.25 | 3.04 / 3.04 | 3.48 / 3.48 | 2.24 / 2.25 | schematic, line bench (CI on 32dec8b) | met |
-| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 0.52 | 0.95 | 0.74 | schematic, line bench; F_cal by the RTL on the model (CI on 32dec8b) | met |
-| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 0.84 | 1.35 | 1.26 | as above | met |
-| fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.15 | 0.14 | 0.09 | schematic, line bench (8b6d4d3) | met (every other step within 0.18 / 0.25 / 0.11) |
-| lock from the preset (reference cycles) | ≤ 64 | 42 | 43 | 47 | settling run: behavioural line, the rest on transistors, the logic's delay on its outputs (CI on 32dec8b) | met |
-| static skew where the decision flips (ps) | ±40 | 0.27 | 0.46 | 0.57 | schematic, the loop bench's transistor run (CI on 32dec8b) | met |
-| model against the transistor run (% of the preset's offset) | ≤ 20 | 5.83 | 3.04 | 7.10 | model and schematic (CI on 32dec8b) | met |
-| power at 800 MHz, core + logic (mW) | ≤ 10 | 10.31 = 8.08 + 2.23 | – | – | schematic transistor run; logic by OpenSTA on its activity with an estimated clock tree and wires (CI on 32dec8b) | unmet (pending: the routed logic and its clock gating come with the flow) |
+| line range, coarse and fine (ns), 800 MHz | ≥ 2.1 | 4.11 | 5.53 | 3.15 | extracted fine line, line bench (CI on 8be4daa) | met |
+| fine span over the largest coarse step, 800 MHz | ≥ 1.25 | 3.47 | 4.21 | 2.73 | extracted, line bench (CI on 8be4daa); bench fine on the drawn line alone: 3.47 / 4.19 / 2.73 | met |
+| after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 1.03 | 1.03 | 1.13 | extracted, line bench; F_cal by the RTL on the model (CI on 8be4daa) | met |
+| after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 1.28 | 1.38 | 1.32 | as above | met |
+| fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.21 | 0.25 | 0.23 | extracted, line bench (CI on 8be4daa) | unmet at ss by 0.001 (pending fine_boundary_steps; schematic 0.15 / 0.14 / 0.09) |
+| lock from the preset (reference cycles) | ≤ 64 | 42 | 35 | 47 | settling run: behavioural line fitted to the extracted line's table, the rest on transistors, the logic's delay on its outputs (CI on 8be4daa) | met |
+| static skew where the decision flips (ps) | ±40 | 1.10 | −2.29 | −0.08 | extracted fine line, the rest schematic: the loop bench's transistor run (CI on 8be4daa) | met |
+| model against the transistor run (% of the preset's offset) | ≤ 20 | 7.27 | 9.60 | 3.25 | model and transistor run, extracted fine line (CI on 8be4daa) | met |
+| power at 800 MHz, core + logic (mW) | ≤ 10 | 10.65 = 8.43 + 2.22 | – | – | transistor run with the extracted fine line; logic by OpenSTA on its activity with an estimated clock tree and wires (CI on 8be4daa) | unmet (pending: the routed logic and its clock gating come with the flow) |
 | far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (8b6d4d3) | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 7.03 | 9.13 | 8.41 | model, L = 2 from bench loop600 (CI on 32dec8b) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −20.3 / 49.1, 0 | – | model (CI on 32dec8b) | met |
-| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (CI on 32dec8b) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
-| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (CI on 32dec8b) | met |
-| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | schematic, bench carry (CI on 32dec8b; shortest phase 0.462 / 0.437 / 0.448 T) | met |
-| detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b) | met (sized feeders) |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 11.34 | 8.93 | 8.25 | model on tables with the extracted fine line, L = 2 (bench loop600 on the extracted line: L = 2 at every corner) (CI on 8be4daa) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −31.7 / 48.4, 0 | – | model, extracted fine line's tables (CI on 8be4daa) | met |
+| logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (CI on 8be4daa) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
+| outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (CI on 8be4daa) | met |
+| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | extracted fine line, the rest schematic, bench carry (CI on 8be4daa; shortest phase 0.463 / 0.440 / 0.455 T) | met |
+| detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b; the CI on 8be4daa read the same worst figure, −8.69) | met (sized feeders) |
+| fine line drawn: DRC, LVS, extraction; fine span alone (bench fine) | clean, match, ≥ 1.25 | 3.47 | 4.19 | 2.73 | extracted, signoff/fine_line.toml (CI on 8be4daa: SIGNOFF PASS) | met |
 | every other row | | | | | | not built yet, pending |
 
 code_reg (architecture section 5): each update is captured once, by the selected tap pair's
@@ -82,6 +84,8 @@ later going late than going early (pd's input load follows its state): the delta
 both ways and the model's detector keeps its last answer between the two turns
 (doc/failures/loop-latency-near-flip.md).
 
+![fine line layout](doc/fine_line_layout.png)
+
 ## Set-up and use
 
 Two commands do all of it on a fresh machine of this project's kind:
@@ -89,8 +93,8 @@ Two commands do all of it on a fresh machine of this project's kind:
     make loop-tt     # the main job: the closed loop in its two runs at the typical corner
     make test        # the tests (measurement code, block structure, sizing tables, logic)
 
-`bash .ci/run` installs what the project uses, runs `make test`, prints `signoff/pending` and runs
-the sign-off, whole.
+`bash .ci/run` installs what the project uses, runs `make test`, prints `signoff/pending`, builds the
+fine line's layout and runs both sign-off configurations, whole.
 
 The project needs the sign-off command `signoff` (installed on the machine; `signoff help`). It
 judges every row of the specification at the typical, slow and fast corners; its last line is the

@@ -22,6 +22,26 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
+`.ci/run` on a clean clone of commit 8be4daa (CI=true, empty HOME, 8 cores, nothing else
+running; the fine line drawn, its extracted netlist in every bench): deskew SIGNOFF OPEN and
+fine_line SIGNOFF PASS (exit 0), 61.4 minutes wall (01:59:55 to 03:01:19): the tests (445 and 235
+passed), then both configurations side by side. The benches' own CPU seconds add up to 379
+CPU-minutes (deskew spec 21,871 s, its faults 552 s; fine_line spec 170 s, its faults 162 s):
+within 75 minutes wall, over section 8's 330 CPU-minutes (pending bench_cpu_budget). CPU s a
+corner (tt / ss / ff): line 397 / 418 / 394, loop 3,180 / 3,120 / 3,271 (table 546 / 534 / 522,
+transistor run 2,066 / 2,038 / 2,154), model 719 / 1,279 / 721, carry 2,463 / 2,461 / 2,592,
+detector 275 / 253 / 292 (30 samples), logic 36, fine 55 / 58 / 57; faults: the model fault 538
+(ss), the logic fault 14, the fine-bank fault 54 / 55 / 53 (bench fine), the layout fault (LVS,
+seconds). The benches whose circuits changed only by the fine line's extraction (carry, loop)
+took 1.25 to 1.3 times their CPU seconds of the run on commit 32dec8b. Figures: L = 2 at every
+corner, lock 42 / 35 / 47 cycles, static skew 1.10 / −2.29 / −0.08 ps, model_error_pct 7.27 /
+9.60 / 3.25, power 10.648 = 8.427 + 2.221 mW; model lock from reset 11.34 / 8.93 / 8.25 µs,
+supply step −31.7 / +48.4 ps with no lock drop; carry no runt, shortest phase 0.463 / 0.440 /
+0.455 T, set margin on a move up / down 212.7 / 150.8, 43.1 / −35.1, 366.7 / 317.8 ps; line range
+4.114 / 5.527 / 3.154 ns, fine span 3.47 / 4.21 / 2.73 coarse steps, carry steps 1.03..1.28 /
+1.03..1.38 / 1.13..1.32 fine steps, D_min 1.434 / 1.991 / 1.101 ns, boundary steps 0.209 / 0.251
+/ 0.228 LSB from the mean (own row ±0.25: pending fine_boundary_steps).
+
 `.ci/run` on a clean clone of commit 32dec8b (CI=true, empty HOME, 8 cores, nothing else
 running; the sized feeders, the falling-edge retimer, the logic's delay on its outputs): SIGNOFF
 OPEN (exit 0), 60.3 minutes wall (20:32:54 to 21:33:12): the tests (414 and 235 passed), the
@@ -109,8 +129,8 @@ units of one bank; node 4 its banks of 2, 1, the half-unit plate, the quarter-un
 (two columns) side by side. Ports are labelled in the top cell (met1; ck1..ck4 on met2 at the
 bottom edge). Area 1,907 µm² (signoff's figure; about 80 × 23 µm).
 
-Checks (`signoff run signoff/fine_line.toml --only drc,lvs,pex`, development runs on the layout
-of this commit): DRC clean in the kit's KLayout deck and Magic's full rules (density and antenna
+Checks (`signoff run signoff/fine_line.toml`, .ci/run on commit 8be4daa: SIGNOFF PASS, the two
+faults caught; the same figures in the development runs): DRC clean in the kit's KLayout deck and Magic's full rules (density and antenna
 rules not run); LVS (netgen) matches: 43 MOSFETs drawn as 130 fingers, 63 units and three least
 plates; extraction 191 capacitors. Extracted at typical: each unit's island 0.43 fF to its node's
 comb (in parallel with the plate), each plate node x 0.61 fF a unit to the rest on nodes 1 to 3
