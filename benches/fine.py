@@ -108,6 +108,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linebench  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import spicerun  # noqa: E402
 
 FREQ = 800e6
@@ -146,21 +147,14 @@ SAVED = {"clk": "clk", "root_in": "b5aw", "tree_out": "tree_out", "fine_out": "f
 def subckt_ports(text, name):
     """The port list of .subckt `name` in a netlist's text (continuation lines joined, params
     dropped), lower case; fails if the netlist has none."""
-    lines = text.splitlines()
-    for i, raw in enumerate(lines):
-        s = raw.strip()
-        if s.lower().startswith(".subckt") and s.split()[1:2] and s.split()[1].lower() == name:
-            words = s.split()[2:]
-            for nxt in lines[i + 1:]:
-                n = nxt.strip()
-                if not n.startswith("+"):
-                    break
-                words += n[1:].split()
+    for _, line in netlist.logical_lines(text):
+        w = line.split()
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name:
             out = []
-            for w in words:
-                if "=" in w or w.lower().startswith("params:"):
+            for x in w[2:]:
+                if "=" in x or x.lower() == "params:":
                     break
-                out.append(w.lower())
+                out.append(x.lower())
             return out
     raise measure.MeasureError(f"no .subckt {name} in the netlist")
 

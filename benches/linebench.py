@@ -56,16 +56,18 @@ def fine_gate_levels(f, sub=0):
     return bits[:5] + [bits[5], bits[5], (sub >> 1) & 1, sub & 1]
 
 
-def _control(title, step, t_end, stop):
+def _control(title, step, t_end, stop, probes=None):
     """The control block's start: one thread, the transient from zero (uic) at largest step
-    `step`, and the probes (rx_out, tree_out, leaf3, every tap) written to `<title>.dat`.
+    `step`, and the probes (default: rx_out, tree_out, leaf3, every tap; else the ngspice vectors
+    `probes`) written to `<title>.dat`.
 
     stop: (node, level): the transient ends before t_end once the node rises past the level
     (`stop when`; the node is saved too, as the condition needs). ngspice reports such an end as
     "tran simulation interrupted", which spicerun counts as a failed run, so the tran command's
     messages go to `<title>_tran.log` and every line of it but that one is copied into the log,
     where spicerun reads them as it reads any other."""
-    probes = "v(rx_out) v(tree_out) v(leaf3)" + "".join(f" v(tap{i})" for i in range(NCOARSE))
+    if probes is None:
+        probes = "v(rx_out) v(tree_out) v(leaf3)" + "".join(f" v(tap{i})" for i in range(NCOARSE))
     tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
     node, level = stop
     lines = [".control", "set num_threads=1", "option noinit",
@@ -78,15 +80,11 @@ def _control(title, step, t_end, stop):
 
 
 def stopped_run_lines(title, step, t_end, saved, vdd):
-    """A bench deck's control block: one thread, the transient from zero (uic) at largest step
-    `step`, `saved` (ngspice vectors) and v(done) kept, the run stopped once v(done) passes mid
-    supply (messages handled as in _control), `saved` written to `<title>.dat`, the CPU count and
-    run_done = 1 printed. Returns the lines, .end included."""
-    tran = f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic"
-    return [".control", "set num_threads=1", "option noinit", f"save {saved} v(done)",
-            f"stop when v(done) > {vdd / 2:.4f}", f"{tran} >& {title}_tran.log",
-            f'shell grep -v "tran simulation interrupted" {title}_tran.log',
-            f"wrdata {title}.dat {saved}", "rusage all", "echo run_done = 1", ".endc", ".end", ""]
+    """The whole control block of a bench deck that ends on `done` (fine_token_lines): _control
+    with the vectors `saved`, then the CPU count and run_done = 1. Returns the lines, .end
+    included."""
+    return (_control(title, step, t_end, ("done", vdd / 2), saved).split("\n")
+            + ["rusage all", "echo run_done = 1", ".endc", ".end", ""])
 
 
 def rising_from(t, v, vdd, name, start, quiet):

@@ -341,9 +341,9 @@ def build():
         b.rect("m1", x0, ys - 0.04, x1, ys + 0.28)
 
     # slice 0: the input stage I0 (1.5/3.3, two fingers) and R0 where R_k sits in slice k
-    x1, bar, _ = inverter(b, X[0] + 2.5, 1.5, 3.3, 2, inp="in")
+    _, bar, _ = inverter(b, X[0] + 2.5, 1.5, 3.3, 2, inp="in")
     wire(bar[0], X[0] + 4.77 - 0.3)
-    x1, bar, _ = inverter(b, X[0] + 4.77, 3.5, 7.7, 4)
+    _, bar, _ = inverter(b, X[0] + 4.77, 3.5, 7.7, 4)
     prev_bar = bar
     # switch row rail, taps and implants under the four arrays
     sx0, sx1 = X[1] - 0.2, X[4] + CAP_X + PX * 7 + 3.2
@@ -359,11 +359,11 @@ def build():
     for k in range(1, 5):
         Xk = X[k]
         # inverter row: D_k (4.25/9.78), K_k (0.5/1), R_k (3.5/7.7)
-        xd1, dbar, _ = inverter(b, Xk + 0.6, 4.25, 9.78, 4)
+        _, dbar, _ = inverter(b, Xk + 0.6, 4.25, 9.78, 4)
         wire(prev_bar[0], Xk + 0.6 - 0.3)              # R_{k-1} -> D_k
-        xk1, kbar, kstrap = inverter(b, Xk + 3.5, 0.5, 1.0, 1)
+        _, kbar, kstrap = inverter(b, Xk + 3.5, 0.5, 1.0, 1)
         wire(dbar[0], Xk + 3.5 - 0.3)                  # node k -> K_k (and on in li to R_k)
-        xr1, rbar, rstrap = inverter(b, Xk + 4.77, 3.5, 7.7, 4, inp=False)
+        _, rbar, rstrap = inverter(b, Xk + 4.77, 3.5, 7.7, 4, inp=False)
         b.rect("li", kstrap[0], ys, rstrap[1], ys + 0.17)
         prev_bar = rbar
         # K_k's output: a via onto met2, down to the bottom edge
