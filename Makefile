@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: layout layout-png fine-tt netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check carry-sweep loop-long-ss loop-band retimer-timing
+	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing
 
 all: test
 
@@ -131,6 +131,19 @@ carry-check: deps layout $(CARRY_CONFIG)
 carry-sweep: deps layout $(CARRY_CONFIG)
 	$(SIGNOFF) sim $(CARRY_CONFIG) carry_low carry_mid carry_high carry_carry carry_borrow carry_walk \
 		--corner $(CARRY_CORNERS) -j 6
+
+# The loop bench's transistor run checked (benches/tieoff.py): bench loop_tied (the core's idle
+# part tied off) and bench loop (at tt: dll_core whole) at tt, side by side, their far-leaf skews
+# compared edge for edge.
+TRUN_CHECK_CONFIG := build/trun_check.toml
+$(TRUN_CHECK_CONFIG): benches/loop.py
+	mkdir -p build
+	$(PYTHON) benches/loop.py check config > $@
+
+trun-check: deps layout $(TRUN_CHECK_CONFIG)
+	$(SIGNOFF) sim $(TRUN_CHECK_CONFIG) loop_tied loop --corner tt -j 2 --out build/dev/trun_check_tt
+	$(PYTHON) benches/loop.py compare build/dev/trun_check_tt/spec/loop_tied/tt \
+		build/dev/trun_check_tt/spec/loop/tt
 
 # The whole closed loop on transistors at ss, from the preset through lock and two dither periods
 # (bench loop_long, benches/longloop.py): its own table and delta, the settling run, then the whole

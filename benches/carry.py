@@ -83,20 +83,19 @@ is printed apart (start_phase_min_t): from an operating point its first far-leaf
 to 0.400 T at ss at fine 0, the off banks' bottom plates sitting at ground under high nodes and
 pulled below ground on the first fall (failure note carry-sweep-start-phase).
 
-code_reg with its idle part tied off (architecture section 8: a bench may tie off a block's idle
-part, shown equal on one checked case). Only pairs 10 and 11 (taps 20..23) hold a select here,
-so only their level-1 nodes toggle; the other 30 pair captures never write, and the select cells
-that pairs 10 and 11 do not write (all but 19..24) never change. The bench derives
-code_reg_idle from the code_reg netlist that signoff supplies: each idle pair becomes what it
-hangs on code_reg's shared lines (its token-line nfet, whose gate, the pair's write line, is tied
-low, and its input gates on the request line, as a minimum inverter), each idle select cell its
-two 1 um reset gates on the reset line; their write lines are tied low, their selects (the
-tree's leaf gates) and code lines held at 0 by the bench, without buffers (the logic's buf_2
-drive only the lines that move or feed a written cell). Everything else of code_reg is the
-netlist's own: 654 MOSFETs in place of 2,006. The checked case (`make carry-check`: the bench's first ten landings on dll_core whole,
-`python3 benches/carry.py check`, and the same ten with the idle part tied off, `check tied`,
-their far-leaf rising edges compared one by one, `python3 benches/carry.py compare DIR_A DIR_B
-VDD`) is given in the datasheet's section on this bench.
+The idle part tied off (architecture section 8: a bench may tie off a block's idle part, shown
+equal on one checked case; benches/tieoff.py). Only pairs 10 and 11 (taps 20..23) hold a select
+here, so only their level-1 nodes toggle; the other 30 pair captures never write, and the select
+cells that pairs 10 and 11 do not write (all but 19..24) never change, nor do the tap tree's
+leaves on those selects and every tree node that only they feed. From the netlist that signoff
+supplies, code_reg's idle pairs and select cells become their loads on code_reg's shared lines
+(654 MOSFETs in place of 2,006), the tap tree keeps the gates that move, each idle leaf the
+devices its tap drives, and every tap riser (about 300 MOSFETs in place of 886); the idle
+selects and code lines are held at 0, without buffers (the logic's buf_2 drive only the lines
+that move or feed a written cell). The checked case (`make carry-check`: the bench's first ten
+landings on dll_core whole, `python3 benches/carry.py check`, and the same ten with the idle
+part tied off, `check tied`, their far-leaf rising edges compared one by one, `python3
+benches/carry.py compare DIR_A DIR_B VDD`) is given in the datasheet's section on this bench.
 
 Largest step T/200 (kit-notes), trap, one thread.
 Run: signoff sim signoff/deskew.toml carry --corner tt
@@ -104,7 +103,6 @@ Run: signoff sim signoff/deskew.toml carry --corner tt
 prints a finished run's figures again from its waveforms, without ngspice.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -114,6 +112,8 @@ import cellbench as cb  # noqa: E402
 import linebench as lb  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import tieoff  # noqa: E402
+from tieoff import written_cells  # noqa: E402
 
 FREQ = 800e6
 STEP_FRAC = 200
@@ -218,64 +218,6 @@ def sweep_landings(name, fcal, rounds=None):
     return start, out
 
 
-# ---- code_reg with its idle part tied off ----
-_PAIR = re.compile(r"^Xp(\d+) b1_(\d+) req w(\d+) vdd vss cr_pair$")
-_SEL = re.compile(r"^Xs(\d+) (w\d+|vss) (w\d+|vss) rst csel(\d+) sel(\d+) qs\d+ qbs\d+ vdd vss cr_sel$")
-_NMOS_1U = ("sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-
-
-def written_cells(pairs):
-    """Select cells that the pairs' writes reach: pair j writes cells 2j-1 .. 2j+2."""
-    return sorted({i for j in pairs for i in range(2 * j - 1, 2 * j + 3) if 0 <= i < 64})
-
-
-def tie_off(netlist_text, pairs):
-    """code_reg_idle from the netlist's code_reg: the pairs outside `pairs` and the select cells
-    they alone write replaced by their loads on the shared lines (module docstring). Fails unless
-    the netlist's code_reg has the 32 pair captures and 64 select cells in the form expected."""
-    m = re.search(r"(?ims)^\.subckt code_reg (.*?)^\.ends code_reg\b", netlist_text)
-    if not m:
-        raise spicerun.BenchError("carry: no code_reg subcircuit in the netlist")
-    lines = ("subckt code_reg " + m.group(1)).splitlines()
-    cells = set(written_cells(pairs))
-    idle_w = {f"w{j}" for j in range(32) if j not in pairs}
-    seen_p, seen_s, out = set(), set(), []
-    for ln in lines:
-        s = ln.strip()
-        mp = _PAIR.match(s)
-        ms = _SEL.match(s)
-        if mp:
-            j = int(mp.group(1))
-            if not (j == int(mp.group(2)) == int(mp.group(3))):
-                raise spicerun.BenchError(f"carry: unexpected pair line '{s}'")
-            seen_p.add(j)
-            if j in pairs:
-                out.append(s)
-            else:
-                out.append(f"Xp{j}ld req pld{j} vdd vss cr_inv")
-            continue
-        if ms:
-            i = int(ms.group(1))
-            seen_s.add(i)
-            if i in cells:
-                out.append(" ".join("vss" if w in idle_w else w for w in s.split()))
-            else:
-                out.append(f"XR{i}a vss rst vss vss {_NMOS_1U}\nXR{i}b vss rst vss vss {_NMOS_1U}")
-            continue
-        words = ln.split()
-        if words and words[0].upper().startswith("XT") and len(words) > 2 and words[2] in idle_w:
-            words[2] = "vss"
-            out.append(" ".join(words))
-            continue
-        out.append(ln)
-    if seen_p != set(range(32)) or seen_s != set(range(64)):
-        raise spicerun.BenchError(f"carry: code_reg has {len(seen_p)} pair and {len(seen_s)} select "
-                                  "lines of the expected form, not 32 and 64")
-    out[0] = "." + out[0].replace("subckt code_reg ", "subckt code_reg_idle ", 1)
-    return "* code_reg with its idle part tied off: written by benches/carry.py for this run\n" + \
-        "\n".join(out) + "\n.ends code_reg_idle\n"
-
-
 def schedule(period, landings, upd_period=UPD_PERIOD):
     """[(t_upd_rise, t_upd_fall, t_code, code)], times from the first reference edge."""
     out = []
@@ -298,8 +240,9 @@ def probe_names(landings, start=None):
 
 
 def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_period=UPD_PERIOD):
-    """The transient deck. whole: dll_core as it stands (the checked case); else dll_path with
-    code_reg_idle (code_reg_file, written by the caller) and buffers on the moving lines."""
+    """The transient deck. whole: dll_core as it stands (the checked case); else dll_path_idle
+    with code_reg_idle (code_reg_file: benches/tieoff.py's file, written by the caller) and
+    buffers on the moving lines."""
     e = spicerun.env()
     vdd = e["vdd"]
     period = 1 / freq
@@ -352,7 +295,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
         b1 = spicerun.bus("b1_", 32)
         banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
         lines.append(lb_wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
-                             f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path"))
+                             f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path_idle"))
         lines.append(lb_wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
                              f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
                              "code_reg_idle"))
@@ -609,17 +552,20 @@ def main(args):
     if not whole:
         pairs = sorted({c[0] // 2 for _, c in landings} | {start[0] // 2})
         with open(e["SIGNOFF_NETLIST"]) as fh:
-            text = tie_off(fh.read(), pairs)
-        crf = os.path.join(e["SIGNOFF_DIR"], "code_reg_idle.spice")
+            net = fh.read()
+        with open(os.path.join(spicerun.ROOT, "spice", "dll_core.spice")) as fh:
+            text, idle_what = tieoff.core_idle(net, fh.read(), pairs)
+        crf = os.path.join(e["SIGNOFF_DIR"], "core_idle.spice")
         with open(crf, "w") as fh:
             fh.write(text)
+        print(f"# idle part tied off: {idle_what}")
     text = deck(landings, whole=whole, code_reg_file=crf, start=start, upd_period=upd_period)
     with open(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.probes"), "w") as fh:
         fh.write(" ".join(probe_names(landings, start)) + "\n")
     _, cpu = spicerun.run(text, RUN, timeout_s=8 * 3600)
     d = read_run(e["SIGNOFF_DIR"])
     fig = analyse(d, e["vdd"], landings, step, upd_period=upd_period, start=start)
-    what = "dll_core whole" if whole else "code_reg's idle part tied off"
+    what = "dll_core whole" if whole else "the idle part of code_reg and the tap tree tied off"
     strobe = "4T + T/16" if mode == "sweep" else "4T + T/8"
     print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({e['vdd']} V), 800 MHz, {what} "
           f"(schematic), F = {fcal}, fine step {step * 1e12:.2f} ps, strobe {strobe}, this run")

@@ -25,7 +25,9 @@ F1..F3):
    the preset through lock and two dither periods: lock_cycles (rows lock_tt and lock), named as
    this run's ("settling run, behavioural line, divider on transistors"), with the band +-(L + 1)
    fine steps of the L that LATENCY gives (the run fails when its decisions show another).
-3. The transistor run (benches/trun.py: the whole core with the RTL from reset at the preset),
+3. The transistor run (benches/trun.py: the whole core with the RTL from reset at the preset;
+   at ss and ff its idle part tied off, TIE_OFF_CORNERS; `loop.py tied` ties it off at tt too,
+   for the check `make trun-check`),
    side by side with the settling run: L, N, the decisions and the corrections' signs, and
    skew_ps where the decision flips (row static_skew).
 4. Agreement (row model_agreement): the model from the transistor run's reset state with this
@@ -59,6 +61,7 @@ import logic_timing
 import measure
 import settle
 import spicerun
+import tieoff
 import trun
 
 FREQ = 800e6
@@ -222,9 +225,20 @@ def agreement(eras, model_rows, preset_offset):
     return float(gaps.max() / abs(preset_offset) * 100), gaps
 
 
-def main(freq=FREQ):
+# corners whose transistor run ties off the core's idle part (benches/tieoff.py). At tt the run
+# stays whole: row power stands there, and on the tied-off core the core's power read 0.073 mW
+# (0.9 %) low (make trun-check, tt, development runs), the idle pair captures' own nodes on the
+# request line among what is left out.
+TIE_OFF_CORNERS = ("ss", "ff")
+
+
+def main(freq=FREQ, whole=None):
+    """The loop bench (module docstring). whole: True runs the transistor run on dll_core whole,
+    False ties off its idle part, None (the bench) ties off at TIE_OFF_CORNERS only."""
     e = spicerun.env()
     vdd, corner, run_dir = e["vdd"], e["SIGNOFF_CORNER"], e["SIGNOFF_DIR"]
+    if whole is None:
+        whole = corner not in TIE_OFF_CORNERS
     mhz = round(freq / 1e6)
     T = 1 / freq
     lat_model = LATENCY[mhz][corner]
@@ -253,7 +267,19 @@ def main(freq=FREQ):
     # 2, 3. the settling run and the transistor run, side by side
     vvp = compile_rtl(c, f0, run_dir)
     cycles = trun.run_cycles(n, lat_model)
-    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, t_logic, vcd=(corner == "tt"))
+    idle_file = None
+    if not whole:
+        # coarse code c's pair alone can select in this run: the rest tied off (benches/tieoff.py)
+        with open(e["SIGNOFF_NETLIST"]) as fh:
+            net = fh.read()
+        with open(os.path.join(spicerun.ROOT, "spice", "dll_core.spice")) as fh:
+            idle_text, idle_what = tieoff.core_idle(net, fh.read(), [c // 2])
+        idle_file = os.path.join(run_dir, "core_idle.spice")
+        with open(idle_file, "w") as fh:
+            fh.write(idle_text)
+        print(f"# transistor run's core, idle part tied off: {idle_what}")
+    text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, t_logic, vcd=(corner == "tt"),
+                        idle_file=idle_file)
     print(f"# the logic's outputs reach the code-line buffers {t_logic * 1e12:.0f} ps after "
           f"clk_log (benches/logic_timing.py at {corner}: clock tree and upd's clock-to-output)")
     t0 = spicerun.cpu_children()
@@ -274,7 +300,8 @@ def main(freq=FREQ):
     if r["n"] != n:
         raise measure.MeasureError(f"the transistor run's far leaf counts N = {r['n']}, the table "
                                    f"N = {n}")
-    print(f"# transistor run ({cycles} reference cycles, the whole core on transistors with the "
+    print(f"# transistor run ({cycles} reference cycles, the whole core on transistors"
+          f"{' (dll_core whole)' if whole else ' (its idle part tied off)'} with the "
           f"RTL): first slot {r['first_slot_cycles']:.1f} cycles after the first reference edge; "
           f"preset read {r['preset_skew'] * 1e12:.2f} ps (table {expect * 1e12:.2f})")
     for k, tk, d, f, s in r["slots"]:
@@ -287,6 +314,12 @@ def main(freq=FREQ):
     if r["odd_edges"]:
         print("# far-leaf edges at a code change more than a fine step outside the settled skews "
               "on both sides: " + ", ".join(f"{x * 1e12:+.1f} ps" for x in r["odd_edges"]))
+    if idle_file:
+        fs = [f0] + [f for _, _, _, f, _ in r["slots"]]
+        if any(abs(b - a) > 2 for a, b in zip(fs, fs[1:])):
+            raise measure.MeasureError(f"the transistor run's fine codes {fs} jump by more than the "
+                                       "2-code step: a carry or borrow, which may leave the pair "
+                                       "that the tied-off core keeps")
     if lat != lat_model:
         raise measure.MeasureError(f"the transistor run shows a latency of {lat} updates; the "
                                    f"model and the lock band use LATENCY[{mhz}][{corner!r}] = "
@@ -346,7 +379,53 @@ def main(freq=FREQ):
     return 0
 
 
-BENCH_NAMES = {"model": "model", "long": "loop_long", "600": "loop600"}   # by the first
+def compare(dir_tied, dir_whole):
+    """The transistor run's check (make trun-check): the far-leaf skew of every edge and the
+    figures of the loop bench's run with the core's idle part tied off (dir_tied: bench
+    loop_tied) against the same run on dll_core whole (dir_whole: bench loop at tt), the same
+    table, preset and logic. Prints the largest and the mean difference of the skews, edge for
+    edge from the second (the first is the line's start from zero, printed apart), and both
+    runs' figures; fails when the runs do not have the same edges."""
+    runs = []
+    for d in (dir_tied, dir_whole):
+        rows = np.loadtxt(os.path.join(d, "trun_skew.csv"), delimiter=",", skiprows=1, ndmin=2)
+        with open(os.path.join(d, "command.log")) as fh:
+            figs = dict(ln.split(" = ", 1) for ln in fh.read().splitlines()
+                        if " = " in ln and not ln.startswith("#"))
+        runs.append((rows, figs))
+    (a, fa), (b, fb) = runs
+    if a.shape != b.shape or np.max(np.abs(a[:, 0] - b[:, 0])) > 0.01:
+        raise measure.MeasureError(f"the runs' far-leaf edges differ in number or place ({a.shape[0]} "
+                                   f"and {b.shape[0]})")
+    diff = a[:, 1] - b[:, 1]
+    print(f"# transistor run, idle part tied off ({dir_tied}) against dll_core whole ({dir_whole}): "
+          f"{a.shape[0]} far-leaf edges; the first, the line's start from zero, differs by "
+          f"{diff[0]:+.2f} ps")
+    print(f"trun_check_skew_diff_max_ps = {np.max(np.abs(diff[1:])):.3f}")
+    print(f"trun_check_skew_diff_mean_ps = {np.mean(diff[1:]):.3f}")
+    for k in ("lock_cycles", "latency", "skew_ps", "preset_skew_ps", "model_error_pct",
+              "power_core_mw", "cpu_trun_s"):
+        if k in fa or k in fb:
+            print(f"# {k}: tied {fa.get(k, '-')}, whole {fb.get(k, '-')}")
+    return 0
+
+
+# the transistor run's check (make trun-check): bench loop_tied (idle part tied off) and bench
+# loop (at tt: dll_core whole), side by side at tt
+CHECK_CONFIG = """# written by `python3 benches/loop.py check config`: the sign-off configuration with
+# bench loop_tied (bench loop with the core's idle part tied off at every corner; development
+# runs, not the sign-off)
+include = "signoff/deskew.toml"
+
+[[bench]]
+name = "loop_tied"
+command = "python3 benches/loop.py tied"
+cell = ["rx", "coarse_line", "tap_tree", "fine_line", "code_reg", "code_reg_load", "spine", "feed",
+        "pd", "div8", "retimer"]
+minutes = 120
+"""
+
+BENCH_NAMES = {"model": "model", "long": "loop_long", "600": "loop600", "tied": "loop_tied"}   # by the first
 # argument; none: loop
 
 # bench loop600, the loop bench at the band's other end (make loop-band writes this to
@@ -373,6 +452,13 @@ if __name__ == "__main__":
             sys.exit(0)
         if sys.argv[1:] == [f"{BAND_FREQ / 1e6:.0f}"]:
             sys.exit(main(BAND_FREQ))
+        if sys.argv[1:] == ["tied"]:
+            sys.exit(main(whole=False))
+        if sys.argv[1:] == ["check", "config"]:
+            print(CHECK_CONFIG, end="")
+            sys.exit(0)
+        if sys.argv[1:2] == ["compare"] and len(sys.argv) == 4:
+            sys.exit(compare(sys.argv[2], sys.argv[3]))
         if sys.argv[1:2] == ["long"] and (sys.argv[2:] in ([], ["config"]) or
                                           (sys.argv[2:3] == ["analyse"] and len(sys.argv) == 4)):
             # bench loop_long, outside CI (benches/longloop.py); `long config` prints its

@@ -2,7 +2,12 @@
 
 The whole core on transistors (dll_core: every analog block, code_reg and the code-line buffers)
 with the logic's RTL in Icarus under ngspice's d_cosim (tb/dll_cosim.sv), 800 MHz through 50 ohm
-with 60 ps edges. The logic comes out of reset at the preset (its reset codes C0/F0 are the
+with 60 ps edges. The coarse code stays at the preset's in this run (a fine move only; the loop
+bench fails if a code jumps as a carry would), so at ss and ff the core's idle part is tied off
+(benches/tieoff.py: code_reg's 31 other pair captures and their select cells, the tap tree's
+nodes that only the idle leaves feed, the idle select lines' buffers; every leaf gate stays on
+its tap): 1,970 MOSFETs in place of 4,150. At tt, where row power stands, the run is whole. The
+tie-off's check, the same run both ways at tt, is `make trun-check` (datasheet). The logic comes out of reset at the preset (its reset codes C0/F0 are the
 preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and code_reg
 takes the same code under the logic's reset (design review D9, E5: code_reg's header), so the line
 carries the preset from the first reference edge, and the logic's first slot (the third clk_log
@@ -122,12 +127,14 @@ def cosim_delay(logic_delay):
     return d
 
 
-def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False):
+def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False, idle_file=None):
     """The transistor run's deck text: dll_core with the RTL (vvp: dll_cosim built with C0 = c,
     F0 = f0, KSEL = 0), from reset at (c, f0), `cycles` reference periods; the logic's outputs
     reach the code-line buffers `logic_delay` (s) after the clk_log edge, its clock tree and
     clock-to-output delay at the corner (benches/logic_timing.py). vcd: the logic writes
-    dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd)."""
+    dll_logic.vcd in the run folder (its activity, for its power: dll_cosim's +vcd). idle_file:
+    the core as dll_core_idle from that file (benches/tieoff.py: coarse code c's pair alone can
+    select), else dll_core whole."""
     if cosim_delay(logic_delay) + CODE_SETUP > CLOCK_START:
         raise ValueError(f"a logic delay of {logic_delay * 1e12:.0f} ps leaves the reset code less "
                          f"than {CODE_SETUP * 1e12:.0f} ps on code_reg's inputs before the clock's "
@@ -143,6 +150,8 @@ def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False):
     sim_args = f'"{vvp}"' + (' "+vcd"' if vcd else "")
     lines = [spicerun.preamble("deskew loop, transistor run: the core with the RTL in d_cosim",
                                ["spice/dll_core.spice"])]
+    if idle_file:
+        lines.append(f".include {idle_file}")
     lines.append(".option method=trap klu bypass=1")
     lines.append("Vdd vpwr 0 {vdd}\nVss vss 0 0")
     # the reference from the clock's start: first rising edge T/4 after it, 50 ohm, 60 ps edges
@@ -162,7 +171,8 @@ def deck(vvp, vdd, period, cycles, c, f0, logic_delay, vcd=False):
     lines.append(f".model dacb dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
                  f"t_rise={DAC_EDGE:.3e} t_fall={DAC_EDGE:.3e})")
     lines.append(f"Xcore pad {' '.join(csel_in)} " + " ".join(f"fc{i}_in" for i in range(6)) +
-                 " fch_in fcq_in upd_in rstn dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss dll_core")
+                 " fch_in fcq_in upd_in rstn dec clk_log rx_out leaf0 leaf1 leaf2 leaf3 vpwr vss " +
+                 ("dll_core_idle" if idle_file else "dll_core"))
     lines.append(".control\nset num_threads=1\noption noinit")
     fc = " ".join(f"v(fc{i}_in)" for i in range(6))
     probes = f"v(rx_out) v(leaf3) v(upd_in) {fc} v(dec) v(clk_log) i(vdd)"

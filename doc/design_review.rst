@@ -74,7 +74,10 @@ First review
      - breaks supply_step rows
      - one same-sign window drops K to 1, a 2-code step after 8 same-sign decisions, loss of
        lock only at a range end or after 40 same-sign decisions; ss tables at 1.80 and 1.71 V.
-     - pending (model, gear).
+     - rows supply_step_skew_min / max and supply_step_lock (model bench at ss: the step at 16
+       phases of the dither and, since the worst case moved with the lock point's place within a
+       fine step, at eight such places; L_GEAR = 2 decisions ignored after a step at K > 1;
+       failure notes gear-supply-ramp and supply-step-lock-point); the logic bench's ramp case.
    * - R8
      - A fine line shorter than a coarse step never reaches calibration, so trim_fail never
        rises.
@@ -481,8 +484,10 @@ architecture.
        long enough for F1 about 32; faults rerun their rows at every corner).
      - degrades CI time
      - budgets from the measured rates, about 330 CPU-minutes and 75 minutes wall on 8 cores,
-       220 the goal.
-     - each bench's CPU seconds in the datasheet.
+       220 the goal; the carry bench and the loop's transistor run at ss and ff tie off the core's
+       idle part (benches/tieoff.py), each shown equal on a checked case at tt (make carry-check,
+       make trun-check).
+     - each bench's CPU seconds in the datasheet; pending bench_cpu_budget while over.
    * - F5
      - Gating code_reg's clocks to the update window still left the power row over 10 mW.
      - breaks power

@@ -57,10 +57,16 @@
 // cleared). The loop bench measures L = 2 at tt, ss and ff, at 800 and at 600 MHz, with the
 // logic's delay on its outputs: the lock band of dll_lock is +-(L_LOCK + 1) with L_LOCK = 2 (a
 // loop with L = 2 dithers over 2 L + 1 = 5 codes, inside the band's span of 6), and after a step
-// at K > 1 dll_track ignores L_GEAR = 3 decisions, one more than L. The search and the
+// at K > 1 dll_track ignores L_GEAR = L = 2 decisions: the first decision of the next window is
+// the first that reflects the step. A latency one longer than L costs nothing that matters: the
+// window's first decision then answers the code before the step, and in a dither the other
+// three outvote it (no false slew); at L + 2 a dither window ties (no step). The search and the
 // calibration wait L_WAIT = 4 updates at each code, enough for a latency of up to 4. (With
 // L_GEAR = 4 a supply ramp at ss that starts just after a dither step held the gear at K = 4 for
-// 16 updates and the skew reached 66.5 ps in the logic bench; with 3 it stays within 42 ps.)
+// 16 updates and the skew reached 66.5 ps in the logic bench; with 3 the model bench's step,
+// with the lock point at eight places within a fine step, reached 62.8 ps on its own ss table
+// (where one place read 48.7); with 2, 47.1 ps on that table: failure note
+// supply-step-lock-point.)
 //
 // After reset: the codes are the override register's reset values (C_RST, F_RST), and CTRL takes
 // CTRL_RST: with the product's value (EN = 1, KSEL = 2) the sequencer starts the search at the
@@ -74,7 +80,7 @@ module dll_ctrl #(
   parameter logic [5:0]  CHI_RST  = 6'd4,       // search: taps to leave above the found code
   parameter int          L_LOCK   = 2,          // lock band +-(L_LOCK + 1) fine steps
   parameter int          L_WAIT   = 4,          // updates waited at a code before deciding
-  parameter int          L_GEAR   = 3,          // decisions ignored after a step at K > 1
+  parameter int          L_GEAR   = 2,          // decisions ignored after a step at K > 1 (= L)
   parameter int          F_MAX    = 8           // largest fine move of one update
 ) (
   input  logic        clk_log,

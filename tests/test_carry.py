@@ -1,5 +1,4 @@
-"""The carry bench's landings, its tie-off of code_reg's idle part and its analysis on made-up
-waveforms (no ngspice)."""
+"""The carry bench's landings and its analysis on made-up waveforms (no ngspice)."""
 import os
 import sys
 
@@ -37,34 +36,6 @@ def test_each_move_at_eight_phases(fcal):
             assert df == want[1]
         assert 0 <= code[1] <= 63
         prev = code
-
-
-def _code_reg_text():
-    with open(os.path.join(ROOT, "spice", "code_reg.spice")) as fh:
-        return fh.read()
-
-
-def test_tie_off_keeps_the_written_part():
-    text = carry.tie_off(_code_reg_text(), [10, 11])
-    assert ".subckt code_reg_idle " in text and text.rstrip().endswith(".ends code_reg_idle")
-    assert "Xp10 b1_10 req w10 vdd vss cr_pair" in text
-    assert "Xp11 b1_11 req w11 vdd vss cr_pair" in text
-    assert "Xp9 " not in text and "Xp9ld req pld9 vdd vss cr_inv" in text
-    kept = [i for i in range(64) if f"\nXs{i} " in text]
-    assert kept == [19, 20, 21, 22, 23, 24]
-    # cell 19's own pair (9) is idle: its write input tied low; cell 24's outer one (13) too
-    assert "Xs19 vss w10 rst csel19 " in text
-    assert "Xs24 w12 w11 rst" not in text and "Xs24 vss w11 rst csel24 " in text
-    assert "XT9 tl vss vss vss " in text and "XT10 tl w10 vss vss " in text
-    assert text.count(" rst vss vss sky130_fd_pr__nfet_01v8 w=1.0") == 2 * 58
-
-
-def test_tie_off_fails_on_an_unexpected_netlist():
-    text = _code_reg_text().replace("Xp7 b1_7 req w7 vdd vss cr_pair", "Xp7 b1_7 req w7 vdd vss cr_pairx")
-    with pytest.raises(spicerun.BenchError):
-        carry.tie_off(text, [10, 11])
-    with pytest.raises(spicerun.BenchError):
-        carry.tie_off("* nothing\n", [10, 11])
 
 
 TAP_STEP = 70e-12        # the made-up taps: tap c rises 0.1 ns + (c - 20) * 70 ps after the reference

@@ -19,15 +19,21 @@ lock_time (600 MHz; specification row lock_time)
                  0 without lock); skew_end_ps (skew at the last update)
 
 supply_step (ss, a table at two supplies, 600 MHz; rows supply_step_*)
-  From lock reached as in lock_time (supply 1.80 V) and LOCK_SETTLE updates more, PHASES cycles:
-  the supply ramps from 1.80 to 1.71 V in 1 us and the run goes on for 2 us (the judged window),
-  then back to 1.80 V in 1 us and RECOVER_US more, in lock again; each cycle starts one update
-  later than the last, so the steps start at PHASES phases of the dither.
+  STEP_OFFSETS runs from reset, one simulation: in run o the table's offset_ps is raised by
+  o / STEP_OFFSETS of the table's mean fine step at 1.80 V, so that the lock point takes STEP_OFFSETS
+  places within one fine step (the worst skew of the step moved from 48.7 to 62.8 ps with the
+  lock point's place alone, 16 phases each, at L_GEAR = 3: the model bench's ss table, an
+  offset sweep outside the sign-off). In each run, from lock reached as in lock_time (supply
+  1.80 V) and LOCK_SETTLE updates more, PHASES cycles: the supply ramps from 1.80 to 1.71 V in
+  1 us and the run goes on for 2 us (the judged window), then back to 1.80 V in 1 us and
+  RECOVER_US more, in lock again; each cycle starts one update later than the last, so the steps
+  start at PHASES phases of the dither.
   step_skew_min_ps, step_skew_max_ps   lowest and highest far-leaf skew over the judged windows
-                                       (N from the lock code)
+                                       of every run (N from the lock code)
   step_lock_drops                      times lock falls in the judged windows
-  and step_phases, step_worst_phase, step_skew_before_ps (at the start of the worst step),
-  step_coarse_moves (coarse codes crossed).
+  and step_offsets, step_phases, step_worst_offset and step_worst_phase (of the largest skew
+  either way), step_skew_before_ps (at the start of the step with the highest skew),
+  step_coarse_moves (coarse codes crossed, the most in one run).
   Without lock from reset the step cannot run: an error.
 
 cal_phases (the line bench's 800 MHz table; rows carry_step_min / max through the line bench)
@@ -65,6 +71,7 @@ LOCK_MAX = 4500          # updates: 60 us at 600 MHz
 RESULT_HOLD = 32         # updates after lock before the codes are read
 LOCK_SETTLE = 64         # updates in lock before the supply step (the gear reaches K after lock)
 PHASES = 16              # phases of the dither at which the step starts (one update apart)
+STEP_OFFSETS = 8         # lock points at 0, 1/8, ..., 7/8 of a fine step
 RECOVER_US = 2.0         # after the step back up to 1.80 V, before the next phase
 V0, V1, RAMP_US, AFTER_US = 1.80, 1.71, 1.0, 2.0
 CAL_PHASES = 8           # lock points at 0, 1/8, ..., 7/8 of a fine step
@@ -127,50 +134,67 @@ async def supply_step(dut):
         r = v_now["ramp"]
         return V0 if r is None else r(t_us)
 
+    base = table.offset_ps
+    step = table.fine_step(V0)
     b = Bench(dut, table, F_MHZ, supply=supply, latency=_latency())
-    await b.start()
-    got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
-    if got is None:
-        _write("supply_step", {}, f"no lock from reset within {LOCK_MAX} updates at {V0} V: "
-                                  "the step cannot start")
-        return
-    await b.step(LOCK_SETTLE)
-    # the step at PHASES phases of the dither: down at 1.80 -> 1.71 V (judged), then back up
-    # (not judged) and RECOVER_US at 1.80 V in lock; each cycle starts one update later in the
-    # dither than the one before
-    wins, befores, cross = [], [], []
-    for p in range(PHASES):
-        await b.step(p)
-        if b.last.lock != 1:
-            _write("supply_step", {}, f"phase {p}: not in lock at 1.80 V before the step")
+    runs = []        # per run: (windows, skews before each step, lock updates)
+    for o in range(STEP_OFFSETS):
+        table.offset_ps = base + o * step / STEP_OFFSETS
+        v_now["ramp"] = None
+        if o == 0:
+            await b.start()
+        else:
+            await b.reset()
+        got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
+        if got is None:
+            _write("supply_step", {}, f"run {o}: no lock from reset within {LOCK_MAX} updates at "
+                                      f"{V0} V: the step cannot start")
             return
-        t0 = b.last.t_us
-        v_now["ramp"] = loop.ramp(V0, V1, t0, RAMP_US)
-        k0 = len(b.samples)
-        befores.append(b.last.e_ps)
-        await b.step(int(round((RAMP_US + AFTER_US) / b.t_log_us)))
-        wins.append(b.samples[k0:])
-        t1 = b.last.t_us
-        v_now["ramp"] = loop.ramp(V1, V0, t1, RAMP_US)
-        await b.step(int(round((RAMP_US + RECOVER_US) / b.t_log_us)))
-        got_back = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
-        if got_back is None:
-            _write("supply_step", {}, f"phase {p}: no lock at 1.80 V after the step back")
-            return
-    lo = [min(s.e_ps for s in w) for w in wins]
-    hi = [max(s.e_ps for s in w) for w in wins]
-    drops = sum(1 for w in wins for k in b.lock_falls if w[0].k <= k <= w[-1].k)
-    coarse = [s.c for w in wins for s in w]
+        await b.step(LOCK_SETTLE)
+        # the step at PHASES phases of the dither: down at 1.80 -> 1.71 V (judged), then back up
+        # (not judged) and RECOVER_US at 1.80 V in lock; each cycle starts one update later in
+        # the dither than the one before
+        wins, befores = [], []
+        for p in range(PHASES):
+            await b.step(p)
+            if b.last.lock != 1:
+                _write("supply_step", {}, f"run {o}, phase {p}: not in lock at 1.80 V before the step")
+                return
+            t0 = b.last.t_us
+            v_now["ramp"] = loop.ramp(V0, V1, t0, RAMP_US)
+            k0 = len(b.samples)
+            befores.append(b.last.e_ps)
+            await b.step(int(round((RAMP_US + AFTER_US) / b.t_log_us)))
+            wins.append(b.samples[k0:])
+            t1 = b.last.t_us
+            v_now["ramp"] = loop.ramp(V1, V0, t1, RAMP_US)
+            await b.step(int(round((RAMP_US + RECOVER_US) / b.t_log_us)))
+            got_back = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
+            if got_back is None:
+                _write("supply_step", {}, f"run {o}, phase {p}: no lock at 1.80 V after the step back")
+                return
+        runs.append((wins, befores, got))
+    table.offset_ps = base
+    # (run, phase, lowest, highest) of every judged window
+    spans = [(o, p, min(s.e_ps for s in w), max(s.e_ps for s in w))
+             for o, (wins, _, _) in enumerate(runs) for p, w in enumerate(wins)]
+    worst = max(spans, key=lambda x: max(x[3], -x[2]))
+    top = max(spans, key=lambda x: x[3])
+    drops = sum(1 for wins, _, _ in runs for w in wins for k in b.lock_falls if w[0].k <= k <= w[-1].k)
+    moves = [max(s.c for w in wins for s in w) - min(s.c for w in wins for s in w)
+             for wins, _, _ in runs]
     figures = {
-        "step_skew_min_ps": min(lo),
-        "step_skew_max_ps": max(hi),
+        "step_skew_min_ps": min(x[2] for x in spans),
+        "step_skew_max_ps": max(x[3] for x in spans),
         "step_lock_drops": drops,
+        "step_offsets": STEP_OFFSETS,
         "step_phases": PHASES,
-        "step_worst_phase": int(max(range(PHASES), key=lambda q: max(hi[q], -lo[q]))),
-        "step_skew_before_ps": befores[int(max(range(PHASES), key=lambda q: hi[q]))],
-        "step_coarse_moves": max(coarse) - min(coarse),
-        "step_v_end": wins[-1][-1].v,
-        "lock_updates": got,
+        "step_worst_offset": worst[0],
+        "step_worst_phase": worst[1],
+        "step_skew_before_ps": runs[top[0]][1][top[1]],
+        "step_coarse_moves": max(moves),
+        "step_v_end": runs[-1][0][-1][-1].v,
+        "lock_updates": runs[0][2],
         "kind_violations": len(b.kind_errors),
     }
     _write("supply_step", figures)

@@ -248,6 +248,17 @@ static skew 0.27 / 0.46 / 0.57 ps, model_error_pct 5.81 / 3.04 / 7.10, power at 
 1,940 / 1,613 beside eight other ngspice runs). The table below is the `.ci/run` on commit
 8b6d4d3, before those changes.
 
+The transistor run at ss and ff ties off the core's idle part (benches/tieoff.py: code_reg's
+idle pair captures and select cells, the tap tree's nodes that only idle leaves feed, the idle
+select lines' buffers; 1,976 of 4,150 MOSFETs); at tt, where row power stands, it is whole. The
+checked case (`make trun-check`, development runs at tt on the tree of this commit, the fine line
+extracted, side by side with other runs): the same run both ways from the same table, preset and
+logic. Whole: 1,607 CPU s for the transistor run, L = 2, lock 42 cycles, preset −7.12 ps, static
+skew 1.10 ps, model_error_pct 7.27, core power 8.427 mW. Tied off: 591 CPU s, L = 2, lock 42,
+preset −7.28 ps, static skew 0.95 ps, model_error_pct 5.12, core power 8.354 mW (0.073 mW, 0.9 %,
+low: the reason tt stays whole). Their 68 far-leaf edges after the first agree to 0.169 ps (mean
+−0.155 ps, the tied-off line early); the first, the line's start from zero, by 12.9 ps.
+
 The `.ci/run` on commit 8b6d4d3, all three corners. The loop in two runs (architecture section 7,
 design review E4, F1 to F3), each figure naming its run, after the bench's own table (the line
 bench's one-process form at 800 MHz: 17 edges) and the detector's nominal offset and hysteresis
@@ -378,10 +389,12 @@ set against their code lines under the reset with no clock.
 
 ## Code changes (bench `carry`, 800 MHz)
 
-benches/carry.py, schematic: the clock path (dll_path) and code_reg on transistors, bench sources
-in the logic's part on code_reg's real inputs through the logic's buf_2 drivers; code_reg's idle
-part tied off (the 30 pair captures and 58 select cells that hold no select here reduced to their
-loads on the shared lines: 654 of its 2,006 MOSFETs). Five moves at eight phases each (a cycle of
+benches/carry.py: the clock path (dll_path, the fine line extracted) and code_reg on transistors,
+bench sources in the logic's part on code_reg's real inputs through the logic's buf_2 drivers;
+the core's idle part tied off (benches/tieoff.py: the 30 pair captures and 58 select cells that
+hold no select here reduced to their loads on the shared lines, 654 of code_reg's 2,006 MOSFETs;
+the tap tree's nodes that only idle leaves feed left out, every leaf gate kept whole on its tap,
+464 of the tree's 886). Five moves at eight phases each (a cycle of
 five landings eight times: fine 31 ↔ 32, a carry and a borrow at the fine 31/32 boundary with the
 corner's F_cal, a coarse move down across a pair boundary and one up), strobe 4T + T/8 (the plan's
 2T + T/8 is too short: a landing holds its code lines until node 4's write pulse ends, up to
@@ -418,12 +431,17 @@ borrow 0.4796 (0.4541); no runt, no split edge, one edge a move; 7,792 / 6,197 /
 s. Groups high and walk at tt were stopped unfinished, and ff and ss (again) not run: pending
 carry_sweep_phase.
 
-The checked case of the tie-off (`make carry-check`, tree of commit ccbeee5, tt, schematic): the
-bench's first ten landings on dll_core whole (1,615 CPU s) and with code_reg's idle part tied off
-(788 CPU s), side by side beside five sweep runs. Their 49 far-leaf rising edges in common agree
-to 0.840 ps at the most (0.28 of a fine step); every figure of the two runs is the same (no runt,
-shortest phase 0.4618 T, no split edge, one edge a move, set margin on a move up 255.7 ps) but
-the set margin on a move down, 153.4 ps whole against 150.8 ps tied off.
+The checked case of the tie-off (`make carry-check`, development runs at tt on the tree of this
+commit, fine line extracted): the bench's first ten landings on dll_core whole (1,390 CPU s) and
+with the idle part of code_reg and the tap tree tied off (477 CPU s; the two runs not side by
+side, so their CPU seconds are not a ratio). Their 49 far-leaf rising edges in common agree to
+0.17 ps from the third on (the second, the clock's start before any landing, 1.31 ps). The
+counts agree (no runt, no split edge, one edge a move, node 4's write ended 1,191 ps before the
+next codes moved); every phase figure within 0.0005 T (0.6 ps; shortest 0.4627 T whole, 0.4622
+tied off); the set margins 255.7 / 153.4 ps whole against 255.6 / 150.7 tied off; the farthest
+edge outside old..new 0.333 against 0.353 ps. With the idle leaves cut down to their taps' devices
+the edges came 1.4-1.5 ps early (failure note tie-off-idle-leaf); with code_reg's tie-off alone
+(tree of commit ccbeee5, schematic) they agreed to 0.840 ps.
 
 ## Detector (bench `detector`, 800 MHz, 30 fixed-seed mismatch samples a corner)
 
@@ -509,7 +527,16 @@ K = 1, lock), no register write.
 - The supply step starts at 16 phases of the dither, one update apart (each followed by a step
   back to 1.80 V and relock); the worst phase (6) gave −20.3 / 50.1 ps.
 - The fault fine_units_at_least_plate (every binary-bank unit plate at 1.0 µm in place of 1.5 µm)
-  loses lock 13 times through the step at ss, skew −1,113.4 / 113.7 ps (the `.ci/run`).
+  loses lock 13 times through the step at ss, skew −1,113.4 / 113.7 ps (the `.ci/run`; the
+  schematic fine line, before the gear's change below).
+- Since then (failure note supply-step-lock-point): the worst step depends on where the lock point
+  sits within a fine step (on the ss table of a development run of this bench, the extracted fine
+  line: 48.2 to 62.8 ps over eight places, 16 phases each, at L_GEAR = 3), so the step now runs
+  at eight lock points a fine step apart by eighths, from reset each, 16 phases each (about 25 s
+  of CPU for the model part), and dll_track ignores L_GEAR = 2 decisions after a step at K > 1
+  (was 3): on the same table −32.9 / +47.1 ps, no lock drop. With the fault's patch (development
+  run, its own tables: fine span 166.0 ps at 1.80 V against 317.6) −16.6 / +58.8 ps, no lock
+  drop: inside the rows, a listed miss (signoff/pending).
 
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
