@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: layout layout-png fine-tt netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
-	plots clean settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing
+	plots clean flow settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing
 
 all: test
 
@@ -111,6 +111,11 @@ clean:
 
 netlists:
 	$(PYTHON) spice/gen/code_reg.py
+
+# The logic through the OpenROAD flow (benches/flow.py, bench flow; FLOW_CORES threads, default 2),
+# its picture of the routed block written to doc/logic_layout.png.
+flow: deps
+	$(PYTHON) benches/flow.py --out build/dev/flow/run --png doc/logic_layout.png
 
 # The carry bench's development runs (benches/carry.py): the checked case at tt (the CI bench's
 # first ten landings on dll_core whole and with code_reg's idle part tied off, two processes, their

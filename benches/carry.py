@@ -294,9 +294,9 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
         taps = spicerun.bus("tap", 64)
         b1 = spicerun.bus("b1_", 32)
         banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
-        lines.append(lb_wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
+        lines.append(tieoff.wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
                              f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path_idle"))
-        lines.append(lb_wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
+        lines.append(tieoff.wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
                              f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
                              "code_reg_idle"))
     nodes = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in", "tk": "xcore.xcr.tk" if whole else "xcr.tk",
@@ -311,18 +311,6 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
     lines.append(f"wrdata {RUN}.dat {probes}")
     lines.append(f"echo {RUN}_done = 1\n.endc\n.end\n")
     return "\n".join(lines)
-
-
-def lb_wrap(text, width=100):
-    """A long instance line folded with '+' continuations."""
-    out, line = [], ""
-    for w in text.split():
-        if line and len(line) + len(w) + 1 > width:
-            out.append(line)
-            line = "+"
-        line += (" " if line else "") + w
-    out.append(line)
-    return "\n".join(out)
 
 
 def analyse(d, vdd, landings, fine_step, freq=FREQ, upd_period=UPD_PERIOD, start=None):

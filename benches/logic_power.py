@@ -289,19 +289,24 @@ def value_at(changes, t):
 
 # ---------------------------------------------------------------- synthesis
 
-def synthesise(out_dir, params=None, timeout_s=300):
-    """Synthesise rtl/ (top dll_ctrl, with parameter overrides {name: int}) to sky130_fd_sc_hd at
-    tt; returns the path of the mapped netlist, out_dir/dll_ctrl.v."""
+def rtl_files():
+    """The logic's synthesisable RTL: rtl/*.sv but SIM_ONLY, sorted, as absolute paths."""
     rtl = sorted(f for f in os.listdir(os.path.join(ROOT, "rtl"))
                  if f.endswith(".sv") and f not in SIM_ONLY)
     if not rtl:
         raise PowerError("no RTL in rtl/")
+    return [os.path.join(ROOT, "rtl", f) for f in rtl]
+
+
+def synthesise(out_dir, params=None, timeout_s=300):
+    """Synthesise rtl/ (top dll_ctrl, with parameter overrides {name: int}) to sky130_fd_sc_hd at
+    tt; returns the path of the mapped netlist, out_dir/dll_ctrl.v."""
+    rtl = rtl_files()
     netlist = os.path.join(out_dir, f"{TOP}.v")
     gs = "".join(f" -G {k}={int(v)}" for k, v in sorted((params or {}).items()))
     script = "\n".join([
         "# written by benches/logic_power.py",
-        f"read_slang -D SYNTHESIS{gs} " + " ".join(os.path.join(ROOT, "rtl", f) for f in rtl)
-        + f" --top {TOP}",
+        f"read_slang -D SYNTHESIS{gs} " + " ".join(rtl) + f" --top {TOP}",
         f"synth -top {TOP} -flatten -noabc",
         "select -assert-none t:$_DLATCH* t:$_SR_* t:$_DLATCHSR*",     # no latch
         f"dfflibmap -liberty {LIBERTY} {DONT_USE}",
@@ -704,6 +709,30 @@ def _value(text, key, kind=float):
         raise PowerError(f"OpenSTA: {key} {m[0]!r} is not a number") from exc
 
 
+# the part of both power scripts after the netlist and its clock: counts, clk_log's own net, the
+# replay's activity, the clock's activity on the tree's input and on a flop's clock pin ({flop_ck}),
+# report_power
+_COUNTS_AND_POWER = r"""puts "cells [llength [get_cells *]]"
+puts "flops [llength [all_registers -cells -edge_triggered]]"
+puts "latches [llength [all_registers -cells -level_sensitive]]"
+sta::redirect_string_begin
+report_net -digits 6 {clock}
+set net_report [sta::redirect_string_end]
+set cap [regexp -inline -line {{Total capacitance: \S*?([0-9.eE+]+)$}} $net_report]
+puts "clock_net_pf [lindex $cap 1]"
+read_vcd -scope {scope} {vcd}
+report_activity_annotation
+set ck [lindex [get_pins -of_objects [get_nets {clock}] -filter "direction==input"] 0]
+puts "clock_pin [get_property $ck activity]"
+set ck {flop_ck}
+puts "flop_clock_pin [get_property $ck activity]"
+puts "begin report_power"
+report_power -digits 6
+puts "end report_power"
+"""
+FLOP_CK_EST = '[lindex [get_pins -of_objects [get_nets {{{leaf0}}}] -filter "direction==input"] 0]'
+
+
 STA_SCRIPT = r"""# written by benches/logic_power.py
 read_liberty {lib}
 read_verilog {netlist}
@@ -719,37 +748,34 @@ foreach port [all_inputs] {{
 }}
 set_driving_cell -lib_cell {drv_cell} -pin {drv_pin} $data_in
 set_load [get_property [lindex [get_lib_pins */{load_pin}] 0] capacitance] [all_outputs]
-puts "cells [llength [get_cells *]]"
-puts "flops [llength [all_registers -cells -edge_triggered]]"
-puts "latches [llength [all_registers -cells -level_sensitive]]"
-sta::redirect_string_begin
-report_net -digits 6 {clock}
-set net_report [sta::redirect_string_end]
-set cap [regexp -inline -line {{Total capacitance: \S*?([0-9.eE+]+)$}} $net_report]
-puts "clock_net_pf [lindex $cap 1]"
-read_vcd -scope {scope} {vcd}
-report_activity_annotation
-set ck [lindex [get_pins -of_objects [get_nets {clock}] -filter "direction==input"] 0]
-puts "clock_pin [get_property $ck activity]"
-set ck [lindex [get_pins -of_objects [get_nets {{{leaf0}}}] -filter "direction==input"] 0]
-puts "flop_clock_pin [get_property $ck activity]"
-puts "begin report_power"
-report_power -digits 6
-puts "end report_power"
-"""
+""" + _COUNTS_AND_POWER.replace("{flop_ck}", FLOP_CK_EST)
 
 
-def _power_run(tcl, out_dir, log, clk_period_ns, timeout_s):
-    """One OpenSTA power run (see STA_SCRIPT) with its checks; returns (text, report_power)."""
+# OpenSTA's warnings on a routed netlist's SPEF about the flow's antenna diodes: 6_final.v leaves
+# out the physical-only cells (fill, tap, antenna diodes), and the SPEF names the diodes
+# (ANTENNA_<n>) among the pins of the nets they hang on; their junctions are left out
+_ANTENNA_SPEF = re.compile(r"Warning 16(48|50): \S+\.spef line \d+, (instance|net) ANTENNA_\d+"
+                           r"(:DIODE)? not found\.$")
+
+
+def _power_run(tcl, out_dir, log, clk_period_ns, timeout_s, antenna_ok=False):
+    """One OpenSTA power run (see STA_SCRIPT) with its checks; returns (text, report_power).
+    antenna_ok: the SPEF's warnings on the flow's antenna diodes (_ANTENNA_SPEF) are counted and
+    printed, not failed."""
     text = _run(["sta", "-no_init", "-no_splash", "-exit", tcl], out_dir,
                 os.path.join(out_dir, log), timeout_s)
-    bad = []
+    bad, diodes = [], 0
     for ln in text.splitlines():
         if re.search(r"vcd period \S+ differs from SDC clock period", ln):
             print(f"# OpenSTA: {ln.strip()} (the clock's activity comes from its definition)",
                   file=sys.stderr)
+        elif antenna_ok and _ANTENNA_SPEF.search(ln.strip()):
+            diodes += 1
         elif re.match(r"^\s*(Error|Warning)\b", ln):
             bad.append(ln.strip())
+    if diodes:
+        print(f"# OpenSTA: {diodes} SPEF entries name the flow's antenna diodes, which the routed "
+              "netlist leaves out (their junctions are not counted)", file=sys.stderr)
     if bad:
         raise PowerError("OpenSTA: " + "; ".join(bad[:5]))
     if _value(text, "latches", int):
@@ -766,6 +792,32 @@ def _power_run(tcl, out_dir, log, clk_period_ns, timeout_s):
     if len(m) != 1:
         raise PowerError(f"OpenSTA printed {len(m)} report_power, expected 1")
     return text, parse_report_power(m[0])
+
+
+def _figures(text, rep, clk_period_ns, data_wire_mw):
+    """The figures both power runs print, from a power script's output and its report_power:
+    OpenSTA's total and its parts, its groups, clk_log's own net (C V^2 f), logic_mw (their sum),
+    clock_tree_mw (the Clock group and that net), cells_mw (the rest, less data_wire_mw), the
+    counts of cells and flops, and the pins annotated."""
+    clock_net_mw = _value(text, "clock_net_pf") * 1e-12 * VDD ** 2 / (clk_period_ns * 1e-9) * 1e3
+    tot = rep["Total"]
+    clock_tree_mw = rep["Clock"]["total"] * 1e3 + clock_net_mw
+    return {
+        "total_mw": tot["total"] * 1e3,
+        "internal_mw": tot["internal"] * 1e3,
+        "switching_mw": tot["switching"] * 1e3,
+        "leakage_mw": tot["leakage"] * 1e3,
+        "sequential_mw": rep["Sequential"]["total"] * 1e3,
+        "combinational_mw": rep["Combinational"]["total"] * 1e3,
+        "clock_mw": rep["Clock"]["total"] * 1e3,
+        "clock_net_mw": clock_net_mw,
+        "logic_mw": tot["total"] * 1e3 + clock_net_mw,
+        "clock_tree_mw": clock_tree_mw,
+        "cells_mw": tot["total"] * 1e3 + clock_net_mw - clock_tree_mw - data_wire_mw,
+        "cells": _value(text, "cells", int),
+        "flops": _value(text, "flops", int),
+        "vcd_pins": _value(text, "vcd", int),
+    }
 
 
 def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
@@ -813,35 +865,81 @@ def logic_power(vcd_path, scope, clk_period_ns, out_dir, timeout_s=600):
         runs[tag] = _power_run(tcl, out_dir, f"sta{tag}.log", clk_period_ns, timeout_s)
     text, rep = runs[""]
     bare = runs["_no_data_wires"][1]
-    clock_net_mw = _value(text, "clock_net_pf") * 1e-12 * VDD ** 2 / (clk_period_ns * 1e-9) * 1e3
-    tot = rep["Total"]
-    data_wire_mw = (tot["total"] - bare["Total"]["total"]) * 1e3
-    clock_tree_mw = rep["Clock"]["total"] * 1e3 + clock_net_mw
+    data_wire_mw = (rep["Total"]["total"] - bare["Total"]["total"]) * 1e3
     if data_wire_mw < 0 or rep["Clock"]["total"] <= 0:
         raise PowerError(f"the data wires' share ({data_wire_mw} mW) or the clock tree's "
                          f"({rep['Clock']['total']} W) is not positive")
-    return {
-        "total_mw": tot["total"] * 1e3,
-        "internal_mw": tot["internal"] * 1e3,
-        "switching_mw": tot["switching"] * 1e3,
-        "leakage_mw": tot["leakage"] * 1e3,
-        "sequential_mw": rep["Sequential"]["total"] * 1e3,
-        "combinational_mw": rep["Combinational"]["total"] * 1e3,
-        "clock_mw": rep["Clock"]["total"] * 1e3,
-        "clock_net_mw": clock_net_mw,
-        "logic_mw": tot["total"] * 1e3 + clock_net_mw,
-        "clock_tree_mw": clock_tree_mw,
+    return dict(_figures(text, rep, clk_period_ns, data_wire_mw), **{
         "data_wire_mw": data_wire_mw,
-        "cells_mw": tot["total"] * 1e3 + clock_net_mw - clock_tree_mw - data_wire_mw,
         "data_wire_pf": _value(text, "data_wire_pf"),
-        "cells": _value(text, "cells", int),
         "tree_cells": block.leaves + 1,
-        "flops": _value(text, "flops", int),
-        "vcd_pins": _value(text, "vcd", int),
         "compared_bits": compared,
         "vcd_span_ns": (gate.t_last - gate.t_first) * gate.scale * 1e9,
         "cpu_s": _cpu() - cpu0,
-    }
+    })
+
+
+ROUTED_STA_SCRIPT = r"""# written by benches/logic_power.py: the routed logic's power
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+create_clock -name {clock} -period {period} [get_ports {clock}]
+set_propagated_clock [all_clocks]
+read_spef {spef}
+puts "clock_gates [llength [get_cells -quiet -filter "ref_name =~ *dlclkp*" *]]"
+""" + _COUNTS_AND_POWER.replace("{flop_ck}", "[lindex [all_registers -edge_triggered -clock_pins] 0]")
+
+
+def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600):
+    """The logic's power at the activity of a run, on the logic routed by the OpenROAD flow with
+    the run's parameters (benches/flow.py in out_dir/flow: its clock tree, clock gates, sizing,
+    buffers and the extracted parasitics of its wires, 6_final.v and 6_final.spef).
+
+    The replay (step 4 of the module's text) runs the routed netlist on the run's inputs and
+    every output bit must equal the RTL run's; OpenSTA (typical Liberty) then reads the routed
+    netlist, flow/dll_ctrl.sdc (the ports' drivers and loads; clk_log set again at the run's
+    period), the parasitics and the replay's VCD, and reports the power: logic_mw = OpenSTA's total plus clk_log's own port net
+    (C V^2 f, as in logic_power()), with clock_tree_mw (OpenSTA's Clock group: the tree's
+    buffers and clock gates, the clock nets, the flops' clock pins, plus that port net) and
+    cells_mw (the rest). A latch fails (OpenSTA counts the clock gates' latches as clock gates,
+    not as registers), as does a pin left without an activity. Returns a dict as logic_power() does (no data-wire split: the wires are the
+    routed ones), with clock_gates; cpu_s counts every child process that ended meanwhile."""
+    import flow as fl      # benches/flow.py imports this module
+    if not clk_period_ns > 0:
+        raise PowerError(f"clock period {clk_period_ns} ns")
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    cpu0 = _cpu()
+    rtl = read_vcd(vcd_path, scope)
+    if CLOCK not in rtl.vars:
+        raise PowerError(f"no {CLOCK} in scope {scope} of {vcd_path}")
+    work = os.path.join(out_dir, "flow")
+    os.makedirs(work, exist_ok=True)
+    try:
+        fl.run_flow(work, n_cores, params=rtl.params)
+        d = fl.dirs(work)
+        netlist = fl.need(os.path.join(d["results"], "6_final.v"))
+        spef = fl.need(os.path.join(d["results"], "6_final.spef"))
+    except fl.FlowError as exc:
+        raise PowerError(f"the flow for the run's logic: {exc}") from exc
+    gate_vcd, ports = replay(netlist, rtl, out_dir, timeout_s)
+    gate = read_vcd(gate_vcd, f"{REPLAY}/dut")
+    compared = compare_outputs(rtl, gate, ports, clk_period_ns)
+    tcl = os.path.join(out_dir, "power_routed.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(ROUTED_STA_SCRIPT.format(lib=LIBERTY, netlist=netlist, top=TOP, sdc=fl.SDC,
+                                          spef=spef, clock=CLOCK, period=clk_period_ns,
+                                          scope=f"{REPLAY}/dut", vcd=gate_vcd))
+    text, rep = _power_run(tcl, out_dir, "sta_routed.log", clk_period_ns, timeout_s,
+                           antenna_ok=True)
+    if rep["Clock"]["total"] <= 0:
+        raise PowerError(f"the clock tree's power ({rep['Clock']['total']} W) is not positive")
+    fig = _figures(text, rep, clk_period_ns, 0.0)
+    fig.update({"clock_gates": _value(text, "clock_gates", int), "compared_bits": compared,
+                "vcd_span_ns": (gate.t_last - gate.t_first) * gate.scale * 1e9,
+                "cpu_s": _cpu() - cpu0})
+    return fig
 
 
 def dev_vcd(out_dir, cycles=60):

@@ -102,12 +102,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import logic_power as lp  # noqa: E402  (synthesis, tree and wire estimate, tool runner)
 
 # The delay from clk_log at the logic's input to upd at its output port, per corner, in seconds:
-# the clock tree, tg_n's clock to Q, the XOR and the output's load (estimated tree and wires, the
-# synthesised netlist as it is, without the flow's port buffers or sizing). From
-# `python3 benches/logic_timing.py` (cosim_delay_ns.C) at commit c069b32 (RTL of commit 8992ea3);
-# parts (tree / clock to Q / XOR and load, ns): tt 0.5105 / 0.4438 / 0.4947,
-# ss 0.8409 / 0.8775 / 0.8453, ff 0.3713 / 0.2847 / 0.3441.
-LOGIC_DELAY = {"tt": 1.4490e-9, "ss": 2.5637e-9, "ff": 1.0001e-9}
+# the clock tree, tg_n's clock to Q, the XOR, the output's buffer and load, on the logic routed
+# by the OpenROAD flow (benches/flow.py, bench flow: upd_tt_ns, upd_ss_ns, upd_ff_ns, derate 1,
+# the routed clock tree with its clock gates and the extracted wires), development run of the
+# flow bench (build/dev/flow/cts3) on the tree of the commit that gated the registers' clocks
+# and set the clock tree's buffers (design review G1, G3). The estimate before it (the
+# synthesised netlist with an estimated tree and wires, this script's cosim_delay_ns at commit
+# c069b32) read 1.449 / 2.564 / 1.000 ns; the routed, gated logic is 277 / 593 / 156 ps later
+# (its tree balances the gated flops behind their clock gates), more than 100 ps, so the loop's
+# latency was measured again (bench loop at ss and bench loop600 at ss, with 3.170 ns at ss from
+# the flow's run before the tree's buffers were set: L = 2 in both). The flow bench prints
+# logic_delay_moved_ps against these figures.
+LOGIC_DELAY = {"tt": 1.7262e-9, "ss": 3.1571e-9, "ff": 1.1558e-9}
 
 LIB_DIR = os.path.join(lp.HD, "lib")
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}

@@ -34,8 +34,10 @@ F1..F3):
    table, delta, the hysteresis and L (model/run.py case agreement); the largest gap per update up to the first
    zero crossing, as a share of the preset's two-step offset: model_error_pct.
 5. At tt, power (row power): the core's supply over the transistor run (spine and leaves
-   included) plus the logic's power from OpenSTA on the logic synthesised to sky130hd at the
-   run's activity (benches/logic_power.py): power_mw, with power_core_mw and power_logic_mw.
+   included) plus the logic's power from OpenSTA on the logic routed by the OpenROAD flow with
+   the run's parameters (benches/flow.py: its clock tree, clock gates and extracted wires), at
+   the run's activity (benches/logic_power.py, routed_power): power_mw, with power_core_mw,
+   power_logic_mw and its clock tree's part, power_logic_clock_mw.
 Prints cpu_s (every ngspice run and simulation of the bench) and its parts.
 Both runs give the logic's outputs the logic's own delay at the corner (logic_delay: its clock
 tree and upd's clock-to-output delay, benches/logic_timing.py), so that L is the silicon's
@@ -55,6 +57,7 @@ import sys
 import numpy as np
 
 import delta as delta_bench
+import flow
 import linebench as lb
 import logic_power
 import logic_timing
@@ -83,9 +86,17 @@ MODEL_TIMEOUT_S = 900
 # alike, a code inside the detector's hysteresis: failure note "Loop at 600 MHz, ff: a code inside
 # the detector's hysteresis widened the dither past the lock band"). With the fine line extracted
 # from its layout, bench loop600 (development runs, make loop-band) read L = 2 at every corner,
-# in the transistor runs and the settling runs alike.
+# in the transistor runs and the settling runs alike. With the routed, clock-gated logic's delay
+# (3.17 ns at ss, 606 ps more than the estimate before it) bench loop600 at ss and bench loop at
+# ss (development runs) read L = 2 again, latency margins 4,782 and 2,491 ps; loop600 at tt and
+# ff, whose delays moved less (309 and 188 ps), was not run again.
 LATENCY = {800: {"tt": 2, "ss": 2, "ff": 2},
            600: {"tt": 2, "ss": 2, "ff": 2}}
+
+
+def flow_cores():
+    """Threads of the OpenROAD flow that the power at tt runs (benches/flow.py's FLOW_CORES)."""
+    return flow.cores()
 
 
 def logic_delay(corner):
@@ -337,8 +348,9 @@ def main(freq=FREQ, whole=None):
     power = None
     if corner == "tt":
         core = trun.mean_power(sig["t"], sig["ivdd"], vdd, sig["rx"], T)
-        lp = logic_power.logic_power(os.path.join(run_dir, "dll_logic.vcd"), "dll_cosim/u_dll",
-                                     8 * T * 1e9, os.path.join(run_dir, "logic_power"))
+        lp = logic_power.routed_power(os.path.join(run_dir, "dll_logic.vcd"), "dll_cosim/u_dll",
+                                      8 * T * 1e9, os.path.join(run_dir, "logic_power"),
+                                      flow_cores())
         power = core * 1e3 + lp["logic_mw"]
     # figures
     print(f"lock_n = {n}")
@@ -371,6 +383,10 @@ def main(freq=FREQ, whole=None):
     if power is not None:
         print(f"power_core_mw = {core * 1e3:.3f}")
         print(f"power_logic_mw = {lp['logic_mw']:.3f}")
+        print(f"power_logic_clock_mw = {lp['clock_tree_mw']:.3f}")
+        print(f"# the logic routed with the run's parameters: {lp['cells']} cells, {lp['flops']} "
+              f"flops, {lp['clock_gates']} clock gates; {lp['compared_bits']} output bits of the "
+              "replay equal to the RTL run's")
         print(f"power_mw = {power:.3f}")
     print(f"cpu_table_s = {cpu_table:.1f}")
     print(f"cpu_trun_s = {cpu_trun:.1f}")
@@ -477,7 +493,7 @@ if __name__ == "__main__":
                              "its configuration, 'long analyse RUN_DIR' reads a run again)")
         sys.exit(main())
     except (spicerun.BenchError, measure.MeasureError, ValueError, OSError,
-            subprocess.TimeoutExpired, logic_power.PowerError) as exc:
+            subprocess.TimeoutExpired, logic_power.PowerError, flow.FlowError) as exc:
         print(f"{BENCH_NAMES.get(sys.argv[1] if sys.argv[1:] else '', 'loop')} bench failed: {exc}",
               file=sys.stderr)
         sys.exit(1)

@@ -74,8 +74,8 @@ import spicerun
 
 RISE = 60e-12            # source edge, as the line benches
 RESET_BLIP = 10e-12      # rst_n high at the start: the logic's first input event
-CLOCK_START = 3.0e-9     # the reference clock's start: the logic's reset code stands on
-                         # code_reg's inputs the logic's delay after the start (2.56 ns at ss:
+CLOCK_START = 4.0e-9     # the reference clock's start: the logic's reset code stands on
+                         # code_reg's inputs the logic's delay after the start (3.17 ns at ss:
                          # benches/logic_timing.py) plus about 0.2 ns, and code_reg's reset
                          # devices write it before the first edge reaches the taps. At 1.0 ns the
                          # first edge at ss passed the selected tap before its select stood and

@@ -523,7 +523,10 @@ ss, the crossings). Each fix is in the design; the runs that cover them are name
        dll_lock's band from L = 2; settle-timing re-measured on today's code_reg. The transistor
        run's clock starts after the reset code stands on code_reg's inputs with that delay.
      - loop bench (L, latency_margin_ps at every corner, 800 MHz) and bench loop600 (`make
-       loop-band`, 600 MHz); `make settle-timing`.
+       loop-band`, 600 MHz); `make settle-timing`. Since the flow: the delay is upd's on the
+       routed logic with its clock gates (bench flow: 1.726 / 3.157 / 1.156 ns), 277 / 593 /
+       156 ps later than the estimate, and the latency measured again at ss (L = 2 at 800 and
+       600 MHz; datasheet).
    * - G2
      - The retimer's second flop launched dec outside the logic's clock tree: at ff dec could
        change before the logic's flops took it (a hold failure: the codes a mix of old and new).
@@ -532,15 +535,21 @@ ss, the crossings). Each fix is in the design; the runs that cover them are name
        clock-to-Q referred to clk_log's source: 0.291 ns (ss) as the maximum, 0.133 ns (ff) as the
        minimum (`make retimer-timing`), so that the flow's hold repair pads dec; the retimer's
        header says so.
-     - pending: the flow's hold slack with that constraint (row logic_hold_slack).
+     - row logic_hold_slack (bench flow, routed, both corners, 5 % derate: dec's hold slack
+       0.229 ns at fast, one hold buffer on its path, development run); the fault
+       sdc_dec_without_input_delay (the rule dropped) fails the flow bench's check of the
+       constraints before the flow.
    * - G3
      - The power row's logic share left out the wiring and the clock tree (0.25 to 0.4 mW).
      - breaks power
-     - benches/logic_power.py adds a clock tree (a buffer per 8 flops, its input and wire
-       capacitance) and the data wires from the kit's per-µm figures
-       ($FLOW_HOME/platforms/sky130hd/setRC.tcl) to OpenSTA's figure; the routed netlist's power
-       and the clock gating of the idle registers come with the flow.
-     - row power (loop bench at tt); pending power with its figure.
+     - the logic's power from OpenSTA on the logic routed by the flow with the transistor run's
+       parameters (its clock tree, clock gates, buffers and extracted wires) at that run's
+       activity (benches/logic_power.py, routed_power); the registers that stand still while
+       tracking clock-gated with the kit's dlclkp_1 (the coarse code and select, the
+       calibration, the register block and its read data: 205 of the 299 flops); the clock
+       tree of clkbuf_2 and clkbuf_4 (failure note power-routed-logic).
+     - row power (loop bench at tt; development run: 9.847 mW = core 8.427 + logic 1.420, of
+       which the clock tree 0.372).
    * - G4
      - The set's margin before the lower tap falls was not printed.
      - hides a failure

@@ -57,3 +57,9 @@ set regs_out [get_ports {rdata[*] lock lol}]
 set_load 0.0104 $regs_out
 set_output_delay -clock clk_log -max 2.0 $regs_out
 set_output_delay -clock clk_log -min 0.0 $regs_out
+
+# ---- on-chip variation: 5 % on every cell and net delay, clock and data paths, late and early
+# (the sign-off's derate; the flow repairs with it and benches/flow.py times the routed block
+# with it).
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95

@@ -156,7 +156,13 @@ module dll_cal #(
     if (on_q && run && at_tgt && ph_q == 2'd2 && cnt_q == CW'(L_WAIT)) done = 1'b1;
   end
 
-  always_ff @(posedge clk_log or negedge rst_n) begin
+  // Between calibrations nothing here changes (on_q, go and fcal_we low): the registers are
+  // clocked through a gate open only while one starts, runs or writes its result (power row;
+  // design review G3).
+  logic clk_g;
+  dll_cg u_cg (.clk(clk_log), .en(slot && (go || on_q || fcal_we)), .gclk(clk_g));
+
+  always_ff @(posedge clk_g or negedge rst_n) begin
     if (!rst_n) begin
       on_q      <= 1'b0;
       ph_q      <= 2'd0;

@@ -118,14 +118,23 @@ module dll_carry #(
     end
   end
 
+  // The coarse code and its one-hot select (70 of the logic's flops) change only on a coarse
+  // move, a carry or a borrow: clocked through a gate open only at a slot that changes the
+  // coarse code (power row; design review G3). The fine code is clocked at every slot.
+  logic clk_c;
+  dll_cg u_cg (.clk(clk_log), .en(slot && (c_d != c_q)), .gclk(clk_c));
+
   always_ff @(posedge clk_log or negedge rst_n) begin
+    if (!rst_n)    f_q <= F_RST;
+    else if (slot) f_q <= f_d;
+  end
+
+  always_ff @(posedge clk_c or negedge rst_n) begin
     if (!rst_n) begin
       c_q   <= C_RST;
-      f_q   <= F_RST;
       sel_q <= 64'd1 << C_RST;
-    end else if (slot) begin
+    end else begin
       c_q   <= c_d;
-      f_q   <= f_d;
       sel_q <= 64'd1 << c_d;
     end
   end

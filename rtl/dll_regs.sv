@@ -97,7 +97,14 @@ module dll_regs #(
 
   assign cal_req = we && (addr == A_CTRL) && wdata[6];
 
-  always_ff @(posedge clk_log or negedge rst_n) begin
+  // The registers change only at a bus write, a calibration's result or while lol is high, and
+  // rdata only at a read: each set clocked through a gate open only then (power row; design
+  // review G3).
+  logic clk_w, clk_r;
+  dll_cg u_cg_w (.clk(clk_log), .en(we || cal_we || lol), .gclk(clk_w));
+  dll_cg u_cg_r (.clk(clk_log), .en(re), .gclk(clk_r));
+
+  always_ff @(posedge clk_w or negedge rst_n) begin
     if (!rst_n) begin
       en         <= CTRL_RST[0];
       freeze     <= CTRL_RST[1];
@@ -150,9 +157,9 @@ module dll_regs #(
     endcase
   end
 
-  always_ff @(posedge clk_log or negedge rst_n) begin
-    if (!rst_n)  rdata <= 16'd0;
-    else if (re) rdata <= rmux;
+  always_ff @(posedge clk_r or negedge rst_n) begin
+    if (!rst_n) rdata <= 16'd0;
+    else        rdata <= rmux;
   end
 
 endmodule

@@ -167,11 +167,16 @@ def test_cosim_delay_takes_half_the_dac_edge():
             trun.cosim_delay(bad)
 
 
+def lp_delay_ss():
+    import logic_timing
+    return logic_timing.LOGIC_DELAY["ss"]
+
+
 def test_deck_starts_the_clock_after_the_reset_code_stands(monkeypatch, tmp_path):
     # the slowest corner's logic delay (ss) leaves the reset code CODE_SETUP before the clock
     _signoff_env(monkeypatch, tmp_path, "ss", "1.71")
-    text, _ = trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, 2.5637e-9)
-    assert "PULSE(0 {vdd} 3.3125" in text
+    text, _ = trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, lp_delay_ss())
+    assert "PULSE(0 {vdd} 4.3125" in text
     late = trun.CLOCK_START - trun.CODE_SETUP + trun.DAC_EDGE
     with pytest.raises(ValueError):
         trun.deck("x.vvp", 1.71, 1.25e-9, 40, 5, 20, late)

@@ -86,6 +86,11 @@ both ways and the model's detector keeps its last answer between the two turns
 
 ![fine line layout](doc/fine_line_layout.png)
 
+The logic placed and routed by bench `flow` (met1 to met5; 2,711 cells on a 208 µm square core,
+development run of `benches/flow.py`; datasheet):
+
+![logic layout](doc/logic_layout.png)
+
 ## Set-up and use
 
 Two commands do all of it on a fresh machine of this project's kind:
@@ -100,7 +105,9 @@ The project needs the sign-off command `signoff` (installed on the machine; `sig
 judges every row of the specification at the typical, slow and fast corners; its last line is the
 verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on the
 pending list). Other tools used as installed: ngspice 45 (with d_cosim and Icarus), Icarus
-Verilog, Yosys, OpenSTA, and the SKY130 kit under `$PDK_ROOT`.
+Verilog, Yosys, OpenSTA, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (bench
+`flow`: the logic placed and routed on sky130hd, `make flow`), KLayout, and the SKY130 kit under
+`$PDK_ROOT`.
 
 ## Layout of the tree
 
@@ -108,10 +115,11 @@ Verilog, Yosys, OpenSTA, and the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | `layout/` | the fine line's layout, a gdstk script (`make layout`: build/gds/fine_line.gds; `make layout-png`: doc/fine_line_layout.png) |
 | `spice/` | one hand-written subcircuit a block: rx, coarse_line, tap_tree, fine_line, code_reg, spine, feed, pd, div8, retimer; `wires.spice` (estimated wire loads); `dll_core.spice` (the top) |
-| `rtl/` | the logic: dll_ctrl (top), dll_seq, dll_cal, dll_track, dll_carry, dll_lock, dll_regs; dll_kind_chk (simulation only) |
+| `rtl/` | the logic: dll_ctrl (top), dll_seq, dll_cal, dll_track, dll_carry, dll_lock, dll_regs, dll_cg (clock gate); dll_kind_chk (simulation only) |
+| `flow/` | the logic's OpenROAD flow: design configuration (`config.mk`), the repair after the clock tree (`post_cts.tcl`) and the constraints (`dll_ctrl.sdc`) |
 | `model/` | the sampled z-domain loop (line.py: tables; loop.py: the loop's equations; run.py: runs it around the RTL) |
 | `tb/` | the Icarus bench of the logic, the co-simulation wrapper of the transistor run, the settling run's behavioural line (`dll_settle.sv`), and `tb/cocotb/` (the model's harness, the model cases and the logic bench) |
-| `benches/` | command benches (`line`; `loop` and `model` in one script with the settling run `settle.py`, the transistor run `trun.py`, the detector's offset `delta.py` and the logic's power `logic_power.py`; `logic`) and the measurement code they share |
+| `benches/` | command benches (`line`; `loop` and `model` in one script with the settling run `settle.py`, the transistor run `trun.py`, the detector's offset `delta.py` and the logic's power `logic_power.py`; `logic`; `flow`, the logic's place and route; `carry`; `detector`; `fine`) and the code they share (`tieoff.py`: a core's idle part tied off) |
 | `sizing/` | gm/ID and inverter-delay tables from ngspice sweeps of the kit's devices (generated, with their generator) |
 | `signoff/` | the sign-off configurations (`deskew.toml`, the DLL; `fine_line.toml`, the drawn fine line alone), the locked limits (unchanged copies) and `pending` |
 | `tests/` | tests, their cases (`tests/cases/`) and planted faults (`tests/faults/`) |

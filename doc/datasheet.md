@@ -538,6 +538,55 @@ K = 1, lock), no register write.
   run, its own tables: fine span 166.0 ps at 1.80 V against 317.6) −16.6 / +58.8 ps, no lock
   drop: inside the rows, a listed miss (signoff/pending).
 
+## Logic, placed and routed (bench `flow`, OpenROAD flow scripts on sky130hd)
+
+benches/flow.py with flow/config.mk and flow/post_cts.tcl: rtl/ (without the simulation-only
+checker) through the stock flow, SystemVerilog read by its slang front end; CORNERS = slow fast
+(ss_100C_1v60, ff_n40C_1v95), the 5 % derate in flow/dll_ctrl.sdc, the repair after the clock
+tree in POST_CTS_TCL (the constraints read again with the tree built), HOLD_SLACK_MARGIN 0.05 ns,
+core utilisation 40 %, OR_SEED 7; the kit's adder cells left out of the mapping and ABC's area
+script (with the adder cells the flow ended 2.99 ns short of setup at slow). Before the flow the
+bench checks the constraints on the synthesised logic (check_setup silent, every slack finite).
+The registers that stand still while the loop tracks run on gated clocks (rtl/dll_cg.sv, the
+kit's sky130_fd_sc_hd__dlclkp_1, four gates): the coarse code and its one-hot select in dll_carry
+(70 flops, clocked only at a coarse move), the calibration (82), the register block's registers
+(37, at a write, a calibration's result or loss of lock) and its read data (16, at a read).
+
+The clock tree is built of the kit's clkbuf_2 and clkbuf_4 alone (CTS_BUF_LIST; left to choose,
+the tree builder took 42 clkbuf_16 and the power row read 10.116 mW: failure note
+power-routed-logic).
+
+Development run (`FLOW_CORES=3 python3 benches/flow.py --out build/dev/flow/cts3`, on the tree of
+the commit that added the clock gates; routed layout, extracted parasitics):
+
+| figure | limit | slow | fast |
+|---|---|---|---|
+| worst setup slack (ns), row logic_setup_slack | ≥ 0 | 0.290 (fcode[5]) | 2.663 |
+| worst hold slack (ns), row logic_hold_slack | ≥ 0 | 0.207 | 0.076 |
+| dec: setup / hold slack (ns) | – | 1.423 / – | – / 0.229 |
+| routing: DRC and antenna violations, row logic_route | 0 | 0 | |
+| clk_log to upd (rise, from the falling edge) / latest code (ns), derate 1 | – | 3.157 / 3.534 | 1.156 / 1.274 (tt 1.726 / 1.916) |
+
+Cells 2,743 (fill and tap cells left out: 299 flops, 4 clock gates, 46 clock buffers, 20 clock
+inverters, 299 repair buffers, 58 of them inserted for hold, one on dec's path behind the port's
+clkdlybuf4s15_1, 2 antenna diodes); standard-cell area 21,508 µm², core 43,266 µm² (208 µm a
+side), die 47,430 µm². 1,545 CPU s on three threads (the same flow before the clock gates: 964
+CPU s on two). doc/logic_layout.png: met1 to met5 of the routed block, drawn by the bench.
+
+The loop benches give the logic's outputs upd's routed delay (benches/logic_timing.py,
+LOGIC_DELAY: 1.726 / 3.157 / 1.156 ns at tt / ss / ff, against the estimate's 1.449 / 2.564 /
+1.000 before the clock gates and the flow): more than 100 ps later, so the loop's latency was
+measured again at ss, with 3.170 ns (the flow's run before the tree's buffers were set):
+bench loop at 800 MHz, L = 2, latency margin 2,491 ps, lock 36 cycles, static skew −2.46 ps,
+model_error_pct 11.14 (1,684 CPU s, the transistor run tied off: 694); bench loop600, L = 2,
+margin 4,782 ps, lock 35, static skew −0.29 ps, model_error_pct 3.43 (development runs,
+extracted fine line). loop600 at tt and ff, whose delays moved less, was not run again.
+
+The power at tt (row power): the loop bench's power step runs the same flow with the transistor
+run's parameters and OpenSTA at tt on its routed netlist with the extracted parasitics at that
+run's activity (development run on the VCD of the loop bench's transistor run at tt, whole core):
+logic 1.420 mW (clock tree 0.372), core 8.427 mW: 9.847 mW.
+
 ## Logic (bench `logic`, Icarus 13 and cocotb 2.1)
 
 The `.ci/run` (no corner): failures = 1, reset_unknowns = 0, 15 CPU s.
