@@ -903,8 +903,9 @@ def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600
     (C V^2 f, as in logic_power()), with clock_tree_mw (OpenSTA's Clock group: the tree's
     buffers and clock gates, the clock nets, the flops' clock pins, plus that port net) and
     cells_mw (the rest). A latch fails (OpenSTA counts the clock gates' latches as clock gates,
-    not as registers), as does a pin left without an activity. Returns a dict as logic_power() does (no data-wire split: the wires are the
-    routed ones), with clock_gates; cpu_s counts every child process that ended meanwhile."""
+    not as registers), as does a pin left without an activity. Returns a dict as logic_power()
+    does (no data-wire split: the wires are the routed ones), with clock_gates; cpu_s counts
+    every child process that ended meanwhile."""
     import flow as fl      # benches/flow.py imports this module
     if not clk_period_ns > 0:
         raise PowerError(f"clock period {clk_period_ns} ns")

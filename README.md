@@ -40,33 +40,38 @@ in the otherwise schematic line: every run from this README's last sign-off on),
 (the sampled loop with tables its bench measures on transistors at the same corner, the RTL in the
 loop). Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off: `.ci/run` on a clean clone of commit 8be4daa (the tests, then `signoff run
-signoff/fine_line.toml` and `signoff run -j 6 signoff/deskew.toml` side by side; the fine line
-drawn and extracted into every bench): deskew SIGNOFF OPEN and fine_line SIGNOFF PASS (exit 0),
-61.4 minutes wall, 379 CPU-minutes by the benches' own counts (over section 8's 330: pending
-bench_cpu_budget); every bench ran to its end at every corner, the spec check failed only on rows
-of `signoff/pending` (power 10.65 mW among them), and the five planted faults were caught.
-Details, every corner, each bench's CPU seconds and the register map: `doc/datasheet.md`. Rows
-marked "(8b6d4d3)" come from the `.ci/run` on that earlier commit, "(32dec8b)" from the one before
-the layout (schematic fine line).
+Last sign-off: `.ci/run` on a clean clone of commit edceaed (the tests, then `signoff run
+signoff/fine_line.toml` and `signoff run -j 6 signoff/deskew.toml` side by side): fine_line
+SIGNOFF PASS; deskew SIGNOFF FAIL (exit 1), on one item: the planted fault of dec's dropped input
+delay stopped the flow bench with an error instead of failing row logic_hold_slack with a value,
+which the sign-off does not count as caught (now a listed miss in `signoff/pending`; the commit
+after that run adds only that row and these figures, and `.ci/run` was not run again on it). The
+spec check was OPEN: every row met but two of `signoff/pending` (ripple_jitter, not built;
+logic_bench). 61.1 minutes wall, 310.5 CPU-minutes by the benches' own counts (within section 8's
+330; several benches over their own budgets: pending bench_cpu_budget). Details, every corner,
+each bench's CPU seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come
+from the `.ci/run` on that earlier commit, "(32dec8b)" from the one before the layout (schematic
+fine line), "(8be4daa)" from the one before the flow.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| line range, coarse and fine (ns), 800 MHz | ≥ 2.1 | 4.11 | 5.53 | 3.15 | extracted fine line, line bench (CI on 8be4daa) | met |
+| line range, coarse and fine (ns), 800 MHz | ≥ 2.1 | 4.11 | 5.52 | 3.15 | extracted fine line, line bench (CI on edceaed) | met |
 | fine span over the largest coarse step, 800 MHz | ≥ 1.25 | 3.47 | 4.21 | 2.73 | extracted, line bench (CI on 8be4daa); bench fine on the drawn line alone: 3.47 / 4.19 / 2.73 | met |
 | after calibration, smallest step at a coarse boundary (fine steps) | ≥ 0 | 1.03 | 1.03 | 1.13 | extracted, line bench; F_cal by the RTL on the model (CI on 8be4daa) | met |
 | after calibration, largest step at a coarse boundary (fine steps) | ≤ 2 | 1.28 | 1.38 | 1.32 | as above | met |
 | fine steps at 15 → 16, 31 → 32, 47 → 48 (LSB from the mean; the project's own row) | ±0.25 | 0.21 | 0.25 | 0.23 | extracted, line bench (CI on 8be4daa) | unmet at ss by 0.001 (pending fine_boundary_steps; schematic 0.15 / 0.14 / 0.09) |
-| lock from the preset (reference cycles) | ≤ 64 | 42 | 35 | 47 | settling run: behavioural line fitted to the extracted line's table, the rest on transistors, the logic's delay on its outputs (CI on 8be4daa) | met |
-| static skew where the decision flips (ps) | ±40 | 1.10 | −2.29 | −0.08 | extracted fine line, the rest schematic: the loop bench's transistor run (CI on 8be4daa) | met |
-| model against the transistor run (% of the preset's offset) | ≤ 20 | 7.27 | 9.60 | 3.25 | model and transistor run, extracted fine line (CI on 8be4daa) | met |
-| power at 800 MHz, core + logic (mW) | ≤ 10 | 10.65 = 8.43 + 2.22 | – | – | transistor run with the extracted fine line; logic by OpenSTA on its activity with an estimated clock tree and wires (CI on 8be4daa) | unmet (pending: the routed logic and its clock gating come with the flow) |
+| lock from the preset (reference cycles) | ≤ 64 | 42 | 36 | 47 | settling run: behavioural line fitted to the extracted line's table, the rest on transistors, the routed logic's delay on its outputs (CI on edceaed) | met |
+| static skew where the decision flips (ps) | ±40 | 1.10 | −2.46 | −0.19 | extracted fine line, the rest schematic: the loop bench's transistor run, at ss and ff with the core's idle part tied off (CI on edceaed) | met |
+| model against the transistor run (% of the preset's offset) | ≤ 20 | 7.24 | 11.18 | 3.34 | model and transistor run, extracted fine line (CI on edceaed) | met |
+| power at 800 MHz, core + logic (mW) | ≤ 10 | 9.848 = 8.428 + 1.420 | – | – | transistor run with the extracted fine line; logic by OpenSTA on the logic routed by the flow (clock-gated, its clock tree 0.372 mW) at that run's activity (CI on edceaed) | met (by 0.15 mW) |
 | far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (8b6d4d3) | met |
-| lock from reset at 600 MHz (µs) | ≤ 30 | 11.34 | 8.93 | 8.25 | model on tables with the extracted fine line, L = 2 (bench loop600 on the extracted line: L = 2 at every corner) (CI on 8be4daa) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −31.7 / 48.4, 0 | – | model, extracted fine line's tables (CI on 8be4daa) | met |
+| lock from reset at 600 MHz (µs) | ≤ 30 | 11.34 | 8.93 | 8.25 | model on tables with the extracted fine line, L = 2 (CI on edceaed) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −32.9 / 46.8, 0 | – | model, extracted fine line's tables, the lock point at eight places within a fine step, 16 phases each (CI on edceaed) | met |
 | logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (CI on 8be4daa) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (CI on 8be4daa) | met |
-| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | extracted fine line, the rest schematic, bench carry (CI on 8be4daa; shortest phase 0.463 / 0.440 / 0.455 T) | met |
+| far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | extracted fine line, the rest schematic, the core's idle part tied off, bench carry (CI on edceaed; shortest phase 0.462 / 0.440 / 0.455 T) | met |
+| logic routed: worst setup / hold slack at slow and fast, 5 % derate (ns) | ≥ 0 | 0.290 / 0.076 | – | – | OpenROAD flow on sky130hd, routed with extracted parasitics, bench flow (CI on edceaed) | met |
+| logic routed: DRC and antenna violations | 0 | 0 | – | – | bench flow (CI on edceaed) | met |
 | detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b; the CI on 8be4daa read the same worst figure, −8.69) | met (sized feeders) |
 | fine line drawn: DRC, LVS, extraction; fine span alone (bench fine) | clean, match, ≥ 1.25 | 3.47 | 4.19 | 2.73 | extracted, signoff/fine_line.toml (CI on 8be4daa: SIGNOFF PASS) | met |
 | every other row | | | | | | not built yet, pending |

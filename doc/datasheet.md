@@ -22,6 +22,28 @@ ff 1.89 V -40 °C, resistors and MIM low.
 
 ## Sign-off time
 
+`.ci/run` on a clean clone of commit edceaed (CI=true, empty HOME, 8 cores, nothing else
+running): 61.1 minutes wall; fine_line SIGNOFF PASS; deskew SIGNOFF FAIL on one item, the fault
+of dec's dropped input delay (the flow bench stopped with an error, which the sign-off does not
+count as the row failing; a listed miss since); spec OPEN (ripple_jitter not built, logic_bench
+pending). 310.5 CPU-minutes by the benches' own counts: deskew spec 17,708 s, faults 571 s (the
+model fault 555, the logic fault 16; the constraints fault stopped in seconds, not counted),
+fine_line 351 s. CPU s a corner (tt / ss / ff): line 450 / 451 / 449, loop 3,476 / 1,713 / 1,755
+(transistor run 1,463 whole / 770 / 775 tied off; at tt the power step's flow with the run's
+parameters), model 487 / 877 / 462, carry 1,729 / 1,699 / 1,819 (the idle part of code_reg and
+the tap tree tied off), detector 305 / 347 / 344 (30 samples), flow 1,314 (two threads), logic
+29, fine 56 / 53 / 60, the fine-bank fault 59 / 59 / 62. Figures: L = 2 at every corner, lock 42 /
+36 / 47 cycles, static skew 1.10 / −2.46 / −0.19 ps, model_error_pct 7.24 / 11.18 / 3.34, power
+9.848 = 8.428 + 1.420 mW (the logic's clock tree 0.372); model lock from reset 11.34 / 8.93 /
+8.25 µs, supply step −32.9 / +46.8 ps with no lock drop; carry no runt, shortest phase 0.462 /
+0.440 / 0.455 T, set margin on a move up / down 212.5 / 150.7, 42.96 / −35.17, 366.5 / 317.6 ps;
+line range 4.114 / 5.524 / 3.154 ns, fine span 3.47 / 4.18 / 2.72 coarse steps, carry steps
+1.03..1.28 / 1.03..1.38 / 1.13..1.32 fine steps, D_min 1.434 / 1.991 / 1.101 ns, boundary
+steps 0.209 / 0.251 / 0.228 LSB; flow setup 0.290 ns (slow), hold 0.076 ns (fast), no routing
+violation, 2,743 cells.
+
+The run before it:
+
 `.ci/run` on a clean clone of commit 8be4daa (CI=true, empty HOME, 8 cores, nothing else
 running; the fine line drawn, its extracted netlist in every bench): deskew SIGNOFF OPEN and
 fine_line SIGNOFF PASS (exit 0), 61.4 minutes wall (01:59:55 to 03:01:19): the tests (445 and 235
