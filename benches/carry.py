@@ -89,8 +89,8 @@ here, so only their level-1 nodes toggle; the other 30 pair captures never write
 cells that pairs 10 and 11 do not write (all but 19..24) never change, nor do the tap tree's
 leaves on those selects and every tree node that only they feed. From the netlist that signoff
 supplies, code_reg's idle pairs and select cells become their loads on code_reg's shared lines
-(654 MOSFETs in place of 2,006), the tap tree keeps the gates that move, each idle leaf the
-devices its tap drives, and every tap riser (about 300 MOSFETs in place of 886); the idle
+(654 MOSFETs in place of 2,006), the tap tree keeps the gates that move and every tap's riser
+and leaf gate whole (464 MOSFETs in place of 886: failure note tie-off-idle-leaf); the idle
 selects and code lines are held at 0, without buffers (the logic's buf_2 drive only the lines
 that move or feed a written cell). The checked case (`make carry-check`: the bench's first ten
 landings on dll_core whole, `python3 benches/carry.py check`, and the same ten with the idle
@@ -539,14 +539,8 @@ def main(args):
     crf = None
     if not whole:
         pairs = sorted({c[0] // 2 for _, c in landings} | {start[0] // 2})
-        with open(e["SIGNOFF_NETLIST"]) as fh:
-            net = fh.read()
-        with open(os.path.join(spicerun.ROOT, "spice", "dll_core.spice")) as fh:
-            text, idle_what = tieoff.core_idle(net, fh.read(), pairs)
         crf = os.path.join(e["SIGNOFF_DIR"], "core_idle.spice")
-        with open(crf, "w") as fh:
-            fh.write(text)
-        print(f"# idle part tied off: {idle_what}")
+        print(f"# idle part tied off: {tieoff.write_core_idle(e['SIGNOFF_NETLIST'], pairs, crf)}")
     text = deck(landings, whole=whole, code_reg_file=crf, start=start, upd_period=upd_period)
     with open(os.path.join(e["SIGNOFF_DIR"], f"{RUN}.probes"), "w") as fh:
         fh.write(" ".join(probe_names(landings, start)) + "\n")
@@ -556,7 +550,7 @@ def main(args):
     what = "dll_core whole" if whole else "the idle part of code_reg and the tap tree tied off"
     strobe = "4T + T/16" if mode == "sweep" else "4T + T/8"
     print(f"# carry bench{' sweep ' + group if group else ''}, {corner} ({e['vdd']} V), 800 MHz, {what} "
-          f"(schematic), F = {fcal}, fine step {step * 1e12:.2f} ps, strobe {strobe}, this run")
+          f"(fine line extracted, the rest schematic), F = {fcal}, fine step {step * 1e12:.2f} ps, strobe {strobe}, this run")
     for k, v in fig.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
     print(f"cpu_s = {cpu:.1f}")

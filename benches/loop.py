@@ -94,15 +94,10 @@ LATENCY = {800: {"tt": 2, "ss": 2, "ff": 2},
            600: {"tt": 2, "ss": 2, "ff": 2}}
 
 
-def flow_cores():
-    """Threads of the OpenROAD flow that the power at tt runs (benches/flow.py's FLOW_CORES)."""
-    return flow.cores()
-
-
 def logic_delay(corner):
     """The logic's delay from the clk_log edge to its outputs at code_reg's code-line buffers at
-    the corner (s): its estimated clock tree and the synthesised logic's clock-to-output delay of
-    upd, by OpenSTA (benches/logic_timing.py, LOGIC_DELAY)."""
+    the corner (s): upd's delay on the routed logic, its clock tree and clock gates included, by
+    the flow bench's OpenSTA (benches/logic_timing.py, LOGIC_DELAY)."""
     if corner not in logic_timing.LOGIC_DELAY:
         raise spicerun.BenchError(f"no logic delay for corner {corner} (benches/logic_timing.py)")
     return logic_timing.LOGIC_DELAY[corner]
@@ -281,13 +276,8 @@ def main(freq=FREQ, whole=None):
     idle_file = None
     if not whole:
         # coarse code c's pair alone can select in this run: the rest tied off (benches/tieoff.py)
-        with open(e["SIGNOFF_NETLIST"]) as fh:
-            net = fh.read()
-        with open(os.path.join(spicerun.ROOT, "spice", "dll_core.spice")) as fh:
-            idle_text, idle_what = tieoff.core_idle(net, fh.read(), [c // 2])
         idle_file = os.path.join(run_dir, "core_idle.spice")
-        with open(idle_file, "w") as fh:
-            fh.write(idle_text)
+        idle_what = tieoff.write_core_idle(e["SIGNOFF_NETLIST"], [c // 2], idle_file)
         print(f"# transistor run's core, idle part tied off: {idle_what}")
     text, _ = trun.deck(vvp, vdd, T, cycles, c, f0, t_logic, vcd=(corner == "tt"),
                         idle_file=idle_file)
@@ -350,7 +340,7 @@ def main(freq=FREQ, whole=None):
         core = trun.mean_power(sig["t"], sig["ivdd"], vdd, sig["rx"], T)
         lp = logic_power.routed_power(os.path.join(run_dir, "dll_logic.vcd"), "dll_cosim/u_dll",
                                       8 * T * 1e9, os.path.join(run_dir, "logic_power"),
-                                      flow_cores())
+                                      flow.cores())
         power = core * 1e3 + lp["logic_mw"]
     # figures
     print(f"lock_n = {n}")

@@ -23,6 +23,7 @@ Everything else is the netlist's own. The checked cases: bench carry's first ten
 dll_core whole against the same on this (`make carry-check`), and the loop bench's transistor
 run at tt whole against tied (`make trun-check`); their figures are in the datasheet.
 """
+import os
 import re
 
 import spicerun
@@ -276,3 +277,15 @@ def core_idle(netlist_text, core_text, pairs):
     for block in (cr, tt, path, out):
         text += [wrap(ln) if ln and not ln.startswith("*") else ln for ln in block] + [""]
     return "\n".join(text) + "\n", summary
+
+
+def write_core_idle(netlist_path, pairs, out_path):
+    """core_idle() from the netlist signoff supplies (netlist_path) and spice/dll_core.spice,
+    written to out_path; returns its summary line."""
+    with open(netlist_path) as fh:
+        net = fh.read()
+    with open(os.path.join(spicerun.ROOT, "spice", "dll_core.spice")) as fh:
+        text, summary = core_idle(net, fh.read(), pairs)
+    with open(out_path, "w") as fh:
+        fh.write(text)
+    return summary

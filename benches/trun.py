@@ -6,17 +6,17 @@ with 60 ps edges. The coarse code stays at the preset's in this run (a fine move
 bench fails if a code jumps as a carry would), so at ss and ff the core's idle part is tied off
 (benches/tieoff.py: code_reg's 31 other pair captures and their select cells, the tap tree's
 nodes that only the idle leaves feed, the idle select lines' buffers; every leaf gate stays on
-its tap): 1,970 MOSFETs in place of 4,150. At tt, where row power stands, the run is whole. The
-tie-off's check, the same run both ways at tt, is `make trun-check` (datasheet). The logic comes out of reset at the preset (its reset codes C0/F0 are the
-preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and code_reg
+its tap): 1,976 MOSFETs in place of 4,150. At tt, where row power stands, the run is whole. The
+tie-off's check, the same run both ways at tt, is `make trun-check` (datasheet).
+The logic comes out of reset at the preset (its reset codes C0/F0 are the preset, CTRL's reset value starts fine tracking at K = 1 from them: tb/dll_cosim.sv), and code_reg
 takes the same code under the logic's reset (design review D9, E5: code_reg's header), so the line
 carries the preset from the first reference edge, and the logic's first slot (the third clk_log
 edge after the reset's release, its two-flop synchroniser) already decides on the preset's skew.
 
 The logic's timing (design review G1). d_cosim samples clk_log at its raw edge (div8's output),
-and its outputs reach the code-line buffers the logic's own delay later: the estimated clock tree
-plus the clock-to-output delay of the synthesised logic at the corner, as OpenSTA finds it
-(benches/logic_timing.py, LOGIC_DELAY, upd's path: the latest output, launched half a logic cycle
+and its outputs reach the code-line buffers the logic's own delay later: the routed logic's clock
+tree (its clock gates included) and clock-to-output delay at the corner, as the flow bench's
+OpenSTA finds it (benches/logic_timing.py, LOGIC_DELAY, upd's path: the latest output, launched half a logic cycle
 after the codes). Every output gets that one delay (d_cosim has one); the codes, which change half
 a logic cycle before upd, only arrive later than they would.
 

@@ -97,3 +97,12 @@ def test_core_idle_ties_the_idle_lines_and_drops_their_buffers():
     assert next(ln for ln in path if ln.startswith("Xtt ")).endswith(" tap_tree_idle")
     # dll_core_idle has dll_core's ports
     assert lines and core[0].split()[2:] == tieoff.subckt(_text("dll_core.spice"), "dll_core")[0].split()[2:]
+
+
+def test_write_core_idle_writes_what_core_idle_gives(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(_netlist())
+    out = tmp_path / "core_idle.spice"
+    summary = tieoff.write_core_idle(str(net), [10, 11], str(out))
+    text, want = tieoff.core_idle(_netlist(), _text("dll_core.spice"), [10, 11])
+    assert summary == want and out.read_text() == text
