@@ -12,7 +12,8 @@ build/dev/flow/run on the tree of commit aed42b9; the same flow on a busier mach
 
 Steps:
 0. The constraints on the synthesised logic (constraints_check: OpenSTA's check_setup and every
-   slack finite, dec's among them), in seconds, before the flow.
+   slack finite, dec's among them, with dec's arrival from the retimer), in seconds, before the
+   flow.
 1. ORFS (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, its default target: synthesis
    to the final report): rtl/*.sv without the simulation-only checker (logic_power.rtl_files())
    read by ORFS's slang frontend (SYNTH_HDL_FRONTEND = slang), constraints flow/dll_ctrl.sdc
@@ -23,16 +24,18 @@ Steps:
    logs/.../5_2_route.log must agree) and antenna violations left after it (the last check_antennas
    of 5_2_route.log: nets and pins; its report drt_antennas.log must exist).
 3. The routed block's timing (OpenROAD, one session: both corners' Liberty, results/.../6_final.odb,
-   flow/dll_ctrl.sdc read with the tree built and the clock propagated, 6_final.spef from the
-   flow's OpenRCX): check_setup must print nothing (every input with its delay, every endpoint
-   constrained); the worst setup (and recovery) and hold (and removal) slack at each corner with
-   the derate; the paths from dec (its hold against the tree, and the buffers that pad it); then,
-   with the derate set to 1, the clock-to-output delays from clk_log's port: upd from the falling
-   edge (its rise, which code_reg waits for) and the codes csel, fcode, fsub from the rising edge,
-   latest at each corner (and at tt, tt_025C_1v80, for the loop bench at tt) and earliest at fast
-   (logic_timing's report reader and summary). logic_delay_moved_ps: the most that upd's delay
-   at tt, ss or ff lies from logic_timing.LOGIC_DELAY, the delay the loop benches give the
-   logic's outputs (the loop's latency is to be measured again when it is over 100 ps).
+   flow/dll_ctrl.sdc read with the tree built and the clock propagated, then dec's arrival from the
+   retimer (flow/retimer_dec.sdc: the block is judged against it, whatever dll_ctrl.sdc's own rule
+   for dec made the flow repair), 6_final.spef from the flow's OpenRCX): check_setup must print
+   nothing (every input with its delay, every endpoint constrained); the worst setup (and recovery)
+   and hold (and removal) slack at each corner with the derate; the paths from dec (its hold against
+   the tree, and the buffers that pad it); then, with the derate set to 1, the clock-to-output
+   delays from clk_log's port: upd from the falling edge (its rise, which code_reg waits for) and
+   the codes csel, fcode, fsub from the rising edge, latest at each corner (and at tt, tt_025C_1v80,
+   for the loop bench at tt) and earliest at fast (logic_timing's report reader and summary).
+   logic_delay_moved_ps: the most that upd's delay at tt, ss or ff lies from
+   logic_timing.LOGIC_DELAY, the delay the loop benches give the logic's outputs (the loop's latency
+   is to be measured again when it is over 100 ps).
 4. Cells and area from the flow's final report (6_report.log): cells = every instance but the
    fill and tap cells; cell_area_um2 = report_design_area's standard cell area (no fill, taps
    included); area_um2 = the core area (the rows the cells stand in), die_area_um2 beside it.
@@ -237,6 +240,7 @@ read_liberty -corner typ {typ}
 read_db {odb}
 set ::clock_tree_built 1
 read_sdc {sdc}
+read_sdc {retimer_dec}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 puts "begin check_setup"
@@ -421,7 +425,8 @@ def run_sta(d, out_dir, timeout_s=600):
     with open(tcl, "w") as fh:
         fh.write(STA_SCRIPT.format(
             slow=CORNERS["slow"], fast=CORNERS["fast"], typ=TYPICAL, odb=need(os.path.join(res, "6_final.odb")),
-            sdc=SDC, spef=need(os.path.join(res, "6_final.spef")), dec=lt.DEC, buffers=BUFFERS,
+            sdc=SDC, retimer_dec=need(lt.RETIMER_DEC), spef=need(os.path.join(res, "6_final.spef")),
+            dec=lt.DEC, buffers=BUFFERS,
             codes=" ".join(f"{c}*" for c in lt.CODES), upd=lt.UPD, clock=lp.CLOCK))
     try:
         text = lp._run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", tcl],
@@ -491,8 +496,9 @@ def picture(d, out_dir, timeout_s=300):
 def constraints_check(out_dir):
     """Before the flow: flow/dll_ctrl.sdc on the logic synthesised as the power and timing
     benches synthesise it (logic_timing.sdc_check at ss: check_setup prints nothing, every slack
-    finite, dec's setup and hold among them), so that a port left without its delay (dec's,
-    which sets the hold repair behind the clock tree) fails in seconds, not after routing."""
+    finite, dec's setup and hold among them against the retimer's arrival), so that a port left
+    without its delay fails in seconds, not after routing. A dropped rule for dec is not caught
+    here (the retimer's arrival stands in for it): the routed block's dec hold shows it."""
     pre = os.path.join(out_dir, "sdc_check")
     os.makedirs(pre, exist_ok=True)
     try:
@@ -545,8 +551,8 @@ def main(argv=None):
         print(f"flow: {exc}", file=sys.stderr)
         return 1
     print(f"# ORFS {PLATFORM}, corners slow {os.path.basename(CORNERS['slow'])}, fast "
-          f"{os.path.basename(CORNERS['fast'])}, 5 % derate from {os.path.relpath(SDC, lp.ROOT)}; "
-          f"run folder {out}")
+          f"{os.path.basename(CORNERS['fast'])}, 5 % derate from {os.path.relpath(SDC, lp.ROOT)}, "
+          f"dec's arrival from {os.path.relpath(lt.RETIMER_DEC, lp.ROOT)}; run folder {out}")
     for (name, c), (val, end) in sorted(sta["slack"].items()):
         print(f"# worst {name} at {c}: {val:.4f} ns at {end}")
     print("# dec's buffers: " + (", ".join(f"{i} ({m})" for i, m in sta["dec_buffers"]) or "none")

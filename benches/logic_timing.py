@@ -32,8 +32,8 @@ Steps (python3 benches/logic_timing.py [--out DIR]; `make logic-timing`; about 2
 4. dec's input delay for flow/dll_ctrl.sdc, a Liberty estimate until the retimer's clock to Q is
    measured on transistors: the kit dfxtp_1 (the retimer's second flop) at ss into dec as
    synthesised (max) and at ff into a port buffer and the wire outside the block (min).
-5. flow/dll_ctrl.sdc read by OpenSTA on the netlist (sdc_check): nothing from check_setup, no
-   tool warning, finite slacks, printed.
+5. flow/dll_ctrl.sdc, then dec's arrival from the retimer (flow/retimer_dec.sdc), read by OpenSTA
+   on the netlist (sdc_check): nothing from check_setup, no tool warning, finite slacks, printed.
 
 Corners (the kit's sky130_fd_sc_hd Liberty files):
 - tt: tt_025C_1v80, the corner itself.
@@ -82,9 +82,10 @@ Figures (`name = number`; ns): for each corner C of tt, ss, ff
       the same into one port buffer's input and EXT_WIRE_UM of wire, the earlier and faster (the
       minimum, at ff)
   logic_timing.{setup,hold,recovery,removal,dec_setup,dec_hold}_slack_ns.C   worst slacks with
-      flow/dll_ctrl.sdc on the netlist with the estimated tree and wires (clk_log's paths; the
-      reset's recovery and removal; the paths from dec), and the same with _ideal: the
-      synthesised netlist with an ideal clock and no wire. The synthesised netlist is neither
+      flow/dll_ctrl.sdc and flow/retimer_dec.sdc on the netlist with the estimated tree and
+      wires (clk_log's paths; the reset's recovery and removal; the paths from dec), and the
+      same with _ideal: the synthesised netlist with an ideal clock and no wire. The
+      synthesised netlist is neither
       sized nor buffered (its reset net drives about 300 pins from one dfrtp_1): its setup and
       recovery slacks show what the flow's repair has to make up, not the logic's final timing.
 and the corner checks: logic_timing.upd_ns.LIB for the other Liberty files named above,
@@ -403,13 +404,17 @@ def retimer_clk_to_q(lib_name, load_pf, out_dir, timeout_s=120):
 
 
 SDC = os.path.join(lp.ROOT, "flow", "dll_ctrl.sdc")
+# dec's arrival from the retimer, read after SDC: the logic is timed against it whatever SDC's own
+# rule for dec (which steers the flow's hold repair) says
+RETIMER_DEC = os.path.join(lp.ROOT, "flow", "retimer_dec.sdc")
 
-SDC_SCRIPT = r"""# written by benches/logic_timing.py: flow/dll_ctrl.sdc on the netlist
+SDC_SCRIPT = r"""# written by benches/logic_timing.py: flow/dll_ctrl.sdc, flow/retimer_dec.sdc on the netlist
 read_liberty {lib}
 read_verilog {netlist}
 link_design {top}
 {wires}
 read_sdc {sdc}
+read_sdc {retimer_dec}
 {propagate}
 check_setup -verbose
 foreach {{name group kind}} {{setup {clock} max hold {clock} min recovery asynchronous max
@@ -429,20 +434,23 @@ SDC_SLACKS = ("setup", "hold", "recovery", "removal", "dec_setup", "dec_hold")
 
 
 def sdc_check(netlist, lib_name, out_dir, block=None, timeout_s=300):
-    """OpenSTA reads flow/dll_ctrl.sdc on the netlist at one Liberty: with `block`, the netlist
+    """OpenSTA reads flow/dll_ctrl.sdc, then dec's arrival from the retimer (flow/retimer_dec.sdc),
+    on the netlist at one Liberty: with `block`, the netlist
     is the one with the estimated tree (clock propagated) and wires, else the synthesised one
     (ideal clock, no wire). check_setup must print nothing (no unconstrained endpoint, no port
     without its delay, no loop), and no tool error or warning may appear. Returns {name: (slack
     in ns, endpoint)} for the worst setup and hold of clk_log's paths, the worst recovery and
     removal (the reset), and the worst setup and hold of the paths from dec."""
     out_dir, netlist = os.path.abspath(out_dir), os.path.abspath(netlist)
-    if not os.path.isfile(SDC):
-        raise TimingError(f"no constraints file {SDC}")
+    for f in (SDC, RETIMER_DEC):
+        if not os.path.isfile(f):
+            raise TimingError(f"no constraints file {f}")
     tag = lib_name + ("_tree" if block else "")
     tcl = os.path.join(out_dir, f"sdc_{tag}.tcl")
     with open(tcl, "w") as fh:
         fh.write(SDC_SCRIPT.format(
-            lib=liberty(lib_name), netlist=netlist, top=lp.TOP, sdc=SDC, dec=DEC,
+            lib=liberty(lib_name), netlist=netlist, top=lp.TOP, sdc=SDC, retimer_dec=RETIMER_DEC,
+            dec=DEC,
             clock=lp.CLOCK, wires=lp.wire_tcl(block) if block else "",
             propagate="set_propagated_clock [all_clocks]" if block else ""))
     try:

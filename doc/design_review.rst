@@ -537,8 +537,9 @@ ss, the crossings). Each fix is in the design; the runs that cover them are name
        header says so.
      - row logic_hold_slack (bench flow, routed, both corners, 5 % derate: dec's hold slack
        0.229 ns at fast, one hold buffer on its path, development run); the fault
-       sdc_dec_without_input_delay (the rule dropped) fails the flow bench's check of the
-       constraints before the flow.
+       sdc_dec_without_input_delay (the rule dropped): the benches time the logic against the
+       retimer's arrival (flow/retimer_dec.sdc) whatever the rule says, so the unpadded dec
+       misses its hold, -0.192 ns at slow (development run), and row logic_hold_slack fails.
    * - G3
      - The power row's logic share left out the wiring and the clock tree (0.25 to 0.4 mW).
      - breaks power

@@ -11,14 +11,9 @@ set_input_transition 0.15 [get_ports clk_log]
 # ---- dec, from the retimer's second flop (a kit dfxtp_1). That flop is clocked at the root of
 # clk_log, ahead of the logic's clock tree, so dec's delay is referred to the clock's source, the
 # clock port: with the tree, the logic's flops take dec late, and hold repair must pad the path
-# (the minimum below against the tree's insertion delay).
-# Measured on transistors (benches/retimer_timing.py, `make retimer-timing`, development runs on
-# the tree of commit c117584, schematic, 800 MHz): clk_log at div8's output (50 %) to dec (50 %),
-# dec loaded by two kit flop D pins and 20 um of met1 (the logic's input behind a port buffer),
-#   max: ss (1.71 V, 125 C), dec's rise: 0.291 ns;
-#   min: ff (1.89 V, -40 C), dec's fall: 0.133 ns (tt: 0.206 / 0.179 ns).
-# The transitions are Liberty estimates (dfxtp_1 into a port buffer's input and 50 um of wire,
-# 0.0105 pF: ss_100C_1v60 and ff_n40C_1v95).
+# (the minimum below against the tree's insertion delay). The figures are the retimer's measured
+# arrival (flow/retimer_dec.sdc, with their runs), which the benches time the logic against
+# after reading this file; without this rule the flow leaves dec's hold unrepaired.
 set_input_delay -clock clk_log -max 0.291 [get_ports dec]
 set_input_delay -clock clk_log -min 0.133 [get_ports dec]
 set_input_transition -max 0.15 [get_ports dec]

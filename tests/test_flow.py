@@ -4,6 +4,7 @@ formats with known answers, and its failures on a missing or garbled report. The
 (ORFS, 10-20 CPU-minutes) runs with `python3 benches/flow.py`.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -305,3 +306,22 @@ def test_config_reads_the_benches_rtl_and_liberty():
     assert os.path.realpath(v["SDC_FILE"]) == os.path.realpath(flow.SDC)
     assert v["DLL_CTRL_SDC"] == v["SDC_FILE"]
     assert os.path.isfile(v["POST_CTS_TCL"])
+
+
+def _dec_delays(path):
+    """{"max": ns, "min": ns} of the set_input_delay lines on dec in an SDC file."""
+    got = {}
+    for m in re.finditer(r"^set_input_delay -clock clk_log -(max|min) (\S+) \[get_ports dec\]$",
+                         open(path).read(), re.M):
+        assert m.group(1) not in got
+        got[m.group(1)] = float(m.group(2))
+    return got
+
+
+def test_flow_rule_for_dec_covers_the_retimers_arrival():
+    """The flow repairs dec's hold by dll_ctrl.sdc's rule; the benches judge the logic against
+    the retimer's arrival. The rule must be there and no looser than that arrival."""
+    rule, arrival = _dec_delays(flow.SDC), _dec_delays(lt.RETIMER_DEC)
+    assert sorted(arrival) == ["max", "min"]
+    assert sorted(rule) == ["max", "min"], "dll_ctrl.sdc has no input delay rule for dec"
+    assert rule["max"] >= arrival["max"] and rule["min"] <= arrival["min"]
