@@ -1,5 +1,5 @@
-"""Bench `carry` (architecture section 5; design review D1, E1, P4, P5, R3): code changes at
-every phase of the period, on the clock path and code_reg on transistors, 800 MHz.
+"""Bench `carry` (design document, Code changes; design review D1, E1, P4, P5, R3): code
+changes at every phase of the period, on the clock path and code_reg on transistors, 800 MHz.
 
 The circuit: the clock through 50 ohm with 60 ps edges into dll_path (receiver, coarse line, tap
 tree, fine line, spine with its four 100 fF core loads, both feeders and the divider, as in
@@ -13,14 +13,13 @@ UPD_HIGH = 3 T, and the codes change in the middle of its low phase (the logic h
 upd is high and changes them at the clk_log edge where upd falls); code_reg takes each update on
 the reference edge that reaches the selected pair first after its request (code_reg's header).
 The strobe repeats every UPD_PERIOD = 4T + T/8, so each landing takes four periods and its phase
-against the reference steps by T/8 by itself. Four periods, not the plan's two (architecture
-section 5 names 2T + T/8): a landing holds its code lines in use until node 4's write pulse
-ends, which came up to 3.06 T after upd's rise at ss (this bench at 3T + T/8, development run at
-ss: node 4's write still on 110 ps after the next landing's codes moved, 0.15 T before the next
-upd; tt and ff left 368 and 675 ps), so at 2T + T/8 or 3T + T/8 the next landing's codes would
-reach node 4's cells while they are written, which the logic never does (it holds them for the
-4 periods that upd is high). The bench fails if a landing's codes move before node 4's write
-pulse of the landing before it has ended (code_still_ps below).
+against the reference steps by T/8 by itself. Four periods, not two (2T + T/8): a landing holds
+its code lines in use until node 4's write pulse ends, which came up to 3.06 T after upd's rise
+at ss (this bench at 3T + T/8, development run at ss: node 4's write still on 110 ps after the next
+landing's codes moved, 0.15 T before the next upd; tt and ff left 368 and 675 ps), so at 2T + T/8 or
+3T + T/8 the next landing's codes would reach node 4's cells while they are written, which the logic
+never does (it holds them for the 4 periods that upd is high). The bench fails if a landing's codes
+move before node 4's write pulse of the landing before it has ended (code_still_ps below).
 
 Five moves, each at the eight phases: the cycle of five landings below repeats eight times
 (40 landings), and since 5 and 8 share no factor, each landing of the cycle falls on all eight
@@ -42,11 +41,12 @@ carry, borrow, walk: sweep_group).
 Figures (at the far leaf, leaf3; phases from the far-leaf rising edge before the first
 landing's first, which carries the start code's settled delay):
   glitches       far-leaf phases (high or low) shorter than 0.40 T (row carry_glitches)
-  phase_min_t    the shortest phase as a share of T (architecture section 6: at least 0.42 T)
+  phase_min_t    the shortest phase as a share of T (design document, Budgets: at least 0.42 T)
   start_phase_min_t  the shortest phase before the first landing: the clock's start, not counted
                  in the two above (below)
   split_edges    far-leaf rising edges of a landing more than one fine step outside the range
-                 between the old and new settled delays (the project's own row, 0; section 5)
+                 between the old and new settled delays (the project's own row, 0;
+                 design document, Code changes)
   edge_out_ps    the farthest such an edge lies outside that range (<= 0: inside)
   edges_per_move the most far-leaf edges one landing's change took (edge-to-edge moves of more
                  than half a fine step; 1 = the whole change on one edge)
@@ -83,21 +83,21 @@ is printed apart (start_phase_min_t): from an operating point its first far-leaf
 to 0.400 T at ss at fine 0, the off banks' bottom plates sitting at ground under high nodes and
 pulled below ground on the first fall (failure note carry-sweep-start-phase).
 
-The idle part tied off (architecture section 8: a bench may tie off a block's idle part, shown
-equal on one checked case; benches/tieoff.py). Only pairs 10 and 11 (taps 20..23) hold a select
-here, so only their level-1 nodes toggle; the other 30 pair captures never write, and the select
-cells that pairs 10 and 11 do not write (all but 19..24) never change, nor do the tap tree's
-leaves on those selects and every tree node that only they feed. From the netlist that signoff
-supplies, code_reg's idle pairs and select cells become their loads on code_reg's shared lines
-(654 MOSFETs in place of 2,006), the tap tree keeps the gates that move and every tap's riser
-and leaf gate whole (464 MOSFETs in place of 886: failure note tie-off-idle-leaf); the idle
-selects and code lines are held at 0, without buffers (the logic's buf_2 drive only the lines
-that move or feed a written cell). The checked case (`make carry-check`: the bench's first ten
-landings on dll_core whole, `python3 benches/carry.py check`, and the same ten with the idle
-part tied off, `check tied`, their far-leaf rising edges compared one by one, `python3
-benches/carry.py compare DIR_A DIR_B VDD`) is given in the datasheet's section on this bench.
+The idle part tied off (a bench may tie off a block's idle part, shown equal on one checked
+case: design document, Benches and the loop in two runs; benches/tieoff.py). Only pairs 10 and
+11 (taps 20..23) hold a select here, so only their level-1 nodes toggle; the other 30 pair captures
+never write, and the select cells that pairs 10 and 11 do not write (all but 19..24) never change,
+nor do the tap tree's leaves on those selects and every tree node that only they feed. From the
+netlist that signoff supplies, code_reg's idle pairs and select cells become their loads on
+code_reg's shared lines (654 MOSFETs in place of 2,006), the tap tree keeps the gates that move and
+every tap's riser and leaf gate whole (464 MOSFETs in place of 886: failure note tie-off-idle-leaf);
+the idle selects and code lines are held at 0, without buffers (the logic's buf_2 drive only the
+lines that move or feed a written cell). The checked case (`make carry-check`: the bench's first ten
+landings on dll_core whole, `python3 benches/carry.py check`, and the same ten with the idle part
+tied off, `check tied`, their far-leaf rising edges compared one by one, `python3 benches/carry.py
+compare DIR_A DIR_B VDD`) is given in the datasheet's section on this bench.
 
-Largest step T/200 (kit-notes), trap, one thread.
+Largest step T/200 (design document, Benches), trap, one thread.
 Run: signoff sim signoff/deskew.toml carry --corner tt
 `python3 benches/carry.py reread RUN_DIR CORNER VDD [check | sweep GROUP] [--fcal N --step PS]`
 prints a finished run's figures again from its waveforms, without ngspice.

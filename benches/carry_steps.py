@@ -1,7 +1,7 @@
 """Steps at the coarse boundaries after calibration: rows carry_step_min and carry_step_max.
 
-Specification: "After calibration, the step at every coarse boundary lies between 0 and 2 fine
-steps (line bench, codes picked by the logic on the model)".
+The rows: after calibration, the step at every coarse boundary lies between 0 and 2 fine steps
+(line bench, codes picked by the logic on the model).
 
 A tracking step s (one fine code, s = +1 or -1) that leaves the fine range is applied by
 rtl/dll_carry.sv as one update, with fc = F_cal (values below 2 act as 2) and 6-bit codes:

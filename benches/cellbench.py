@@ -8,11 +8,11 @@ take part). The update strobe repeats every 4T + T/16, so each move lands at fou
 period apart, and the moves at phases T/16 apart. upd is high for 3 periods; the codes change in
 the middle of its low phase, as the logic changes them at the clk_log edge where upd falls.
 
-Figures (per corner; the header of spice/code_reg.spice keeps them):
+Figures (per corner; the block history keeps them, under code_reg):
   phase_min_t      shortest far-leaf phase (high or low) from the first reference edge, share of T
   short_phases     far-leaf phases shorter than 0.40 T
   split_edges      far-leaf rising edges of an update more than one fine step outside the range
-                   between the old and new settled delays (architecture section 5)
+                   between the old and new settled delays (design document, Code changes)
   edge_out_ps      the farthest an edge of an update lies outside that range (ps; <= 0 inside)
   edges_per_move   per update, how many rising edges the change took (1 = one edge)
   sel_open_ps / sel_close_ps   the select moves of the coarse updates: the new select's rise after
@@ -45,7 +45,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 FREQ = 800e6
-STEP_FRAC = 200          # largest step T/200 (kit-notes)
+STEP_FRAC = 200          # largest step T/200 (design document, Benches)
 COARSE = 21              # odd: the move up crosses from pair 10 to pair 11
 MOVES = [(COARSE, 32, 1, 1), (COARSE, 31, 0, 0), (COARSE + 1, 31, 0, 0), (COARSE, 31, 0, 0)]
 ROUNDS = 4               # each move at four phases
@@ -152,7 +152,7 @@ def update_edges(lt, skew, t_upd, t_next, old, step):
     """For one update: the far-leaf rising edges from t_upd to t_next, the old delay `old` (the
     settled delay of the code before it), the new (the last edge before t_next); returns (edges
     the change took, edges more than a fine step outside the range between old and new
-    (architecture section 5), the largest distance of an edge outside that range, s)."""
+    (design document, Code changes), the largest distance of an edge outside that range, s)."""
     inside = (lt >= t_upd) & (lt < t_next)
     if np.count_nonzero(inside) < 3:
         raise measure.MeasureError("cell bench: an update with fewer than three far-leaf edges")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The detector's nominal offset delta and its hysteresis: pd with both feeders, from a sweep of
-the skew early to late and one late to early, a quarter ps a cycle (architecture, section 7).
+the skew early to late and one late to early, a quarter ps a cycle (design document, Model).
 
 The circuit, all transistors as in dll_path (spice/dll_core.spice):
   reference  the clock through 50 ohm with 60 ps edges into the receiver, as the line bench drives

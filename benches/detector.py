@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench `detector`: the detector's offset under mismatch, pd with both feeders (row
-detector_offset; architecture sections 2, 6 and 8; design review R1).
+detector_offset; design document, Blocks (feed, pd) and Budgets; design review R1).
 
 Mismatch. signoff runs the bench once per corner and mismatch sample (30 a corner). The corner's
 header of a sampled run sets MC_MM_SWITCH=1 and `.option seed=` to the sample's seed
@@ -59,12 +59,12 @@ commit cfe75c3 with this module:
       ss, -0.218 against -0.204 at ff (lower by 0.02 / 0.34 / 0.01 ps); er 57.37 / 44.61, 78.73 /
       70.67, 46.17 / 33.09 ps (LEAF_IN_EDGE unchanged).
   At 0.1 ps a cycle the measured skews run backwards at ff where pd's output switches: a path's
-  simulated delay moves by up to 0.13 ps with the phase of the time grid at its edge (kit notes:
-  skews at T/200 move by less than 0.2 ps). So the check steps 0.25 ps, and the bench's 1 ps
+  simulated delay moves by up to 0.13 ps with the phase of the time grid at its edge (at
+  T/200 a skew moves by less than 0.2 ps so). So the check steps 0.25 ps, and the bench's 1 ps
   steps carry about 0.1 ps of that noise.
 
 The sweep, in one transient. Skew = leaf3's rising edge - rx_out's rising edge of the same cycle,
-50 % to 50 %, positive: the leaf late (the loop's sign; architecture section 1). The leaf's
+50 % to 50 %, positive: the leaf late (the loop's sign; design document, Signal path). The leaf's
 source steps SWEEP_STEP a cycle against the clock: after WARM cycle(s) at the window's low end,
 up across the window and back down; the top cycle belongs to both sweeps. The detector has
 hysteresis (benches/delta.py: pd's input loads follow its state), so the turn met going up (pd in
@@ -107,7 +107,7 @@ rise_rx_ps and rise_leaf_ps (20-80 %, mean over the used cycles), slew_diff_ps (
 design review R1: within 15 ps), fall_rx_ps, fall_leaf_ps, cycles, mosfets, cpu_ngspice_s and
 cpu_s (ngspice's and this script's CPU seconds).
 
-Cost (architecture section 8: 3 CPU-minutes a corner, about 6 s a sample). A one-off deck of
+Cost (the bench's budget: 3 CPU-minutes a corner, about 6 s a sample). A one-off deck of
 nearly this circuit (rx's last stage from a ramp), ngspice with spicerun's .spiceinit (hsa, one
 thread) on an idle machine: set-up 0.6 s and 0.165 s a simulated ns (20 and 40 ns runs). With the
 kit-cell feeders (172 MOSFETs) and a 7 ps window (31 cycles) a corner took 201-215 CPU s in the
@@ -132,7 +132,7 @@ import netlist  # noqa: E402
 import spicerun  # noqa: E402
 
 FREQ = 800e6
-STEP_FRAC = 200          # largest time step T/200 (kit notes: skew benches)
+STEP_FRAC = 200          # largest time step T/200 (design document, Benches)
 SWEEP_STEP = 1e-12       # the leaf's move a cycle
 HALF_WINDOW = 5e-12      # the window: its centre +- HALF_WINDOW (module docstring: the spread)
 WARM = 1                 # cycles at the window's low end before it, not used (pd's state 1)

@@ -46,7 +46,7 @@ with the quarter-unit bank (fbh, fbq: the calibration's); then fine 1, 2, 4, 7, 
 47, 48, 63 (the line bench's fine codes: its fit takes the 51 others from them, code 7 its
 check); and fine 0 again, after 63 as the first 0 is (the run's repeatability). 17 edges, about
 24 ns. The run stops when the last edge has reached the far leaf. Largest step T/200 (6.25 ps;
-it reads path delays about 0.15 % long, kit notes), trap, one thread.
+it reads path delays about 0.15 % long), trap, one thread.
 
 Delays, 50 % to 50 %, on the rising edge at the far leaf, the edge the loop locks on: D(f) from
 the root gate's input (the level-5 wire's far end, falling) to leaf3 rising, so that the fine
@@ -86,7 +86,7 @@ a time; 503 MOSFETs, 25 ns simulated):
   deck (62.0 / 82.3 / 48.2 ps, the fine line's header), so span_coarse here reads up to 0.4 %
   above a ratio over the whole line; the line bench gave 3.04 / 3.48 / 2.25 on the same fine line
   (the fine line's header, with the plate refresh devices). At ff the four steps alternate by 0.1
-  ps and one step spreads 0.15 ps over the edges: T/200's scatter there (kit notes).
+  ps and one step spreads 0.15 ps over the edges: T/200's scatter there.
 Measured (extracted layout, layout/fine_line.py as committed with this text: `signoff sim
 signoff/fine_line.toml fine --corner C`, development runs one corner at a time beside other
 runs; 190 extracted capacitors in the fine line):
@@ -113,7 +113,7 @@ import spicerun  # noqa: E402
 
 FREQ = 800e6
 PERIOD = 1 / FREQ
-STEP_DIV = 200        # largest step T/STEP_DIV (kit notes: never longer than T/200)
+STEP_DIV = 200        # largest step T/STEP_DIV (design document, Benches)
 START = 3e-9          # first rising clock edge; the circuit settles from zero before it
 QUIET = 1e-9          # no probed node may cross mid-supply in the last QUIET before START
 RELEASE = START - 1e-9  # the bench flops leave their preset here

@@ -74,7 +74,7 @@ def plan():
     return out
 
 
-STEP_DIV = 200        # largest step T/STEP_DIV (kit-notes: never longer than T/200)
+STEP_DIV = 200        # largest step T/STEP_DIV (design document, Benches)
 
 
 def deck(edges, levels, probes, stage0, step_div=STEP_DIV):

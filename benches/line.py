@@ -28,7 +28,7 @@ and, for the datasheet and the design review (R2, R4, R9, D7, D8, E2):
   47 -> 48: the project's own row, at most 0.25, design review E2) and fine_other_dnl (the largest
   |DNL| of the other 60 steps: at most 1), fine_bit5_tree_ps (fine bit 5 seen at the tree
   output), n_800, n_600;
-and for the calibration (architecture, section 4), the weights of the fine line's half- and
+and for the calibration (design document, Calibration), the weights of the fine line's half- and
 quarter-unit banks at 800 MHz: fine_lsb0_ps (the LSB: the weight of fb0 at fine code 0,
 D2(1) - D2(0) of code 0's group), fine_half_ps, fine_quarter_ps (each bank alone on at fine
 code 0), fine_half_ps_15, fine_quarter_ps_15 (at fine code 15, node 4's other banks all on), and
@@ -88,22 +88,22 @@ the banks' weights within 0.034 ps, fb0's weight at code 0 +0.08 ps, fine bit 5 
 output 0.14 against 0.17 ps; the taps' free steps within 0.04 ps each, but 0.25 ps (0.006 %)
 longer over the 63 of them, so that tap(c) and D1(c) read longer by about 0.004 ps a code (tap 63
 +0.25, D1 at 52 +0.35 ps), at the resolution of the T/200 step (it reads the path delays about
-0.15 % long: kit notes). The earlier form's own D1, from means of the taps over edges that
+0.15 % long: design document, Benches). The earlier form's own D1, from means of the taps over edges that
 selected other taps, reads 0.10 ps below to 0.65 ps above the D1 that table_from_run makes of
 the same run (codes 0 and 63), so its printed D(c, 0) and this form's differ by +0.12 ps at code
 0 to -0.38 ps at 63.
 
-The calibration (specification: "After calibration, the step at every coarse boundary lies
-between 0 and 2 fine steps (line bench, codes picked by the logic on the model)"): the 800 MHz
-table of this run is written as the model's table document (model/line.py; table800.json in the
-run folder: coarse_ps = D1 + D2(0), fine_ps from the fit, sub_ps at fine 0, no detector offset),
-and the model with the RTL (dll_ctrl, its dll_cal, in Icarus under cocotb: model/run.py, case
-cal_phases) runs from reset through the coarse search and the calibration at eight phases
-within one fine step (the lock point moved by 0, 1/8, .., 7/8 of the mean fine step through the
-table's offset). For every F_cal found, the step at each of the 63 coarse boundaries, carry and
-borrow, with rtl/dll_carry.sv's arithmetic (carry_steps.py): boundary_min_fine and
-boundary_max_fine are the smallest and largest over them all, in fine steps of the line's mean
-step over codes 0..63, and the bench names the boundary of each.
+The calibration (rows carry_step_min and carry_step_max: after calibration, the step at every coarse
+boundary, with the codes the logic picks on the model, lies within 0 to 2 fine steps): the 800 MHz
+table of this run is written as the model's table document (model/line.py; table800.json in the run
+folder: coarse_ps = D1 + D2(0), fine_ps from the fit, sub_ps at fine 0, no detector offset), and the
+model with the RTL (dll_ctrl, its dll_cal, in Icarus under cocotb: model/run.py, case cal_phases)
+runs from reset through the coarse search and the calibration at eight phases within one fine step
+(the lock point moved by 0, 1/8, .., 7/8 of the mean fine step through the table's offset). For
+every F_cal found, the step at each of the 63 coarse boundaries, carry and borrow, with
+rtl/dll_carry.sv's arithmetic (carry_steps.py): boundary_min_fine and boundary_max_fine are the
+smallest and largest over them all, in fine steps of the line's mean step over codes 0..63, and the
+bench names the boundary of each.
 """
 import json
 import os
@@ -117,7 +117,7 @@ import measure
 import spicerun
 
 F_MAIN, F_LOW = 800e6, 600e6
-MARGIN = 0.3e-9   # N table: lock point at least this far inside the line's range (arch. section 6 margins)
+MARGIN = 0.3e-9   # N table: lock point this far inside the line's range (supply, temperature drift)
 SUB_FINE = (0, 15)   # fine codes at which the calibration banks are weighed
 FINE = tuple(f for f in lb.TABLE_FINE if f != 63)    # fine 63 at 800 MHz: the 'bit5' edge
 LEAD = [(F_MAIN, 63, "warm"), (F_LOW, 0, "low"), (F_MAIN, 63, "bit5")]

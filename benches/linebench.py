@@ -42,7 +42,7 @@ LOAD_BANKS = ["5a", "5b", "4", "3", "2", "1", "0", "h", "q"]
 # the calibration's sub-unit banks on node 4, as a sub code s: bit 1 the half-unit bank (fbh),
 # bit 0 the quarter-unit bank (fbq), as in the model's table document (model/line.py)
 SUB_HALF, SUB_QUARTER = 2, 1
-RISE = 60e-12  # source edge (10-90 % ~ 48 ps), as the architecture's receiver input
+RISE = 60e-12  # source edge (10-90 % ~ 48 ps): the reference clock at rx's input
 
 
 def fine_gate_levels(f, sub=0):

@@ -7,7 +7,7 @@ that cannot measure fails, it never prints a zero.
 Conventions
 - Times in seconds, voltages in volts.
 - An edge time is the linear interpolation of the crossing of `level`
-  (normally vdd/2: 50 % to 50 % delays, as the architecture defines skew).
+  (normally vdd/2: 50 % to 50 % delays, as skew is defined).
 - Skew = far-leaf rising edge - reference rising edge, wrapped into
   (-T/2, T/2]: positive means the leaf is late.
 """
@@ -326,7 +326,7 @@ def detector_answer(x, hyst, band, state):
 
 def dither_lock(skews, codes, band, periods=2):
     """Lock of a bang-bang loop that dithers, from its skew and fine code per reference cycle
-    (architecture, section 7, lock figures; design review E4).
+    (design document, Benches and the loop in two runs: lock figures; design review E4).
 
     skews: far-leaf skew of each cycle, in order; codes: the fine code that each cycle's edge
     carried. A level is a run of cycles with one code; its skew is their mean. The first crossing

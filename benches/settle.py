@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The loop's settling run: behavioural line (architecture, section 7, "The loop in two runs";
-design review E4, F1, F3).
+"""The loop's settling run: behavioural line (design document, Benches and the loop in two
+runs; design review E4, F1, F3).
 
 What is behavioural. The line (coarse line, tap tree, fine line) with code_reg, in Verilog
 (tb/dll_settle.sv) with the logic (rtl/, top dll_ctrl) in Icarus under ngspice's d_cosim; rx, the
@@ -53,11 +53,12 @@ two dither periods. A bang-bang loop with L updates of latency runs 2 L + 1 upda
 its dither period at K = 1 is 2 (2 L + 1) updates (10 at L = 2, 14 at L = 3; the logic bench's
 track case shows the same 2 L + 1 same-sign runs), and two periods after the crossing take 160
 cycles at L = 2 and 224 at L = 3. One ngspice thread, trap, largest step T/200, no random source.
-The lock figures (lock_figures, measure.dither_lock) follow section 7: from the preset's arrival at
-the far leaf (its first edge), until the skew has crossed zero and stays within +-(L + 1) fine steps
-of the lock point for the rest of the run, with two whole dither periods after that point; the skew
-must first read the preset's offset from the table within 0.7 step and the fine code must move both
-ways. A run that does not lock gives lock_cycles as its length plus one and no dither.
+The lock figures (lock_figures, measure.dither_lock), as the design document defines them: from
+the preset's arrival at the far leaf (its first edge), until the skew has crossed zero and stays
+within +-(L + 1) fine steps of the lock point for the rest of the run, with two whole dither periods
+after that point; the skew must first read the preset's offset from the table within 0.7 step and
+the fine code must move both ways. A run that does not lock gives lock_cycles as its length plus one
+and no dither.
 
 Use: settling_run(table_path, n, c, f0, latency, title) under a signoff run (SIGNOFF_HEADER,
 SIGNOFF_NETLIST with CELLS, SIGNOFF_DIR); on its own, `python3 benches/settle.py run [TABLE [L]]`
@@ -81,7 +82,7 @@ sys.path.insert(0, spicerun.ROOT)
 from model import line as mline  # noqa: E402
 
 FREQ = 800e6
-STEP_FRAC = 200            # largest time step T/200 (kit notes)
+STEP_FRAC = 200            # largest time step T/200 (design document, Benches)
 COSIM_DELAY = 20e-12       # d_cosim's output delay here: more than one time step, as d_cosim needs
 LEAD = 300e-12             # an edge's code is read this long before its pair's h1 rises
 CLK_AT = 1.0e-9            # the source's first edge starts here, after the operating point
@@ -506,7 +507,8 @@ def latency_of(log, cycles, skews, codes, step, first_edge, from_slot, offset=0.
 
 
 def lock_figures(cycles, skews, codes, table, n, c, f0, latency, freq=FREQ):
-    """Lock figures of a run from the preset (architecture, section 7; design review D2, E4).
+    """Lock figures of a run from the preset (design document, Benches and the loop in
+    two runs; design review D2, E4).
 
     cycles: reference cycles after the preset's arrival at the far leaf (0, 1, ...), one a
     far-leaf edge; skews: rx_out to far leaf, s; codes: the fine code each edge carried; table: the
@@ -556,7 +558,7 @@ def lock_figures(cycles, skews, codes, table, n, c, f0, latency, freq=FREQ):
 
 
 def settling_run(table_path, n, c, f0, latency, logic_delay, title="settle", freq=FREQ):
-    """The settling run at this signoff corner (architecture, section 7): the line and code_reg
+    """The settling run at this signoff corner (run 1 of the loop's two): the line and code_reg
     behavioural (tb/dll_settle.sv), fitted to the table document at table_path (model/line.py, at
     this corner and frequency), rx, the spine with its leaf loads, both feeders, the detector, the
     divider and the retimer on transistors, the logic (rtl/) in Icarus through d_cosim. From the
@@ -789,7 +791,7 @@ def check_fixed(table_path, n, c, f0, logic_delay, freq=FREQ, codes=None):
 def band_step(table, c, f_lock, latency):
     """The fine step about the lock code, s: the mean step of the table at coarse c over the codes
     that a loop of `latency` updates dithers over, round(f_lock) - L - 1 .. round(f_lock) + L + 1
-    (the lock band is +-(L + 1) of it, architecture section 7)."""
+    (the lock band is +-(L + 1) of it)."""
     fl = int(round(f_lock))
     lo, hi = max(0, fl - latency - 1), min(63, fl + latency + 1)
     return (table.delay(c, hi) - table.delay(c, lo)) / (hi - lo) * 1e-12

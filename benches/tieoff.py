@@ -1,6 +1,6 @@
 """A core's idle part tied off, for the benches whose coarse code stays among a few pairs (bench
-carry, and the loop bench's transistor run): architecture section 8 lets a bench tie off a
-block's idle part when one checked case shows it equal.
+carry, and the loop bench's transistor run): a bench may tie off a block's idle part when one
+checked case shows it equal, for cost (design document, Benches and the loop in two runs).
 
 Which part is idle. code_reg writes the tree's selects a pair at a time: pair j writes select
 cells 2j-1 .. 2j+2 (written_cells). A run whose coarse codes stay in the pairs `pairs` never

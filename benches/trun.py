@@ -1,4 +1,4 @@
-"""The loop's transistor run (architecture section 7, run 2; design review E4, F1, F2).
+"""The loop's transistor run (run 2 of the loop's two; design review E4, F1, F2).
 
 The whole core on transistors (dll_core: every analog block, code_reg and the code-line buffers)
 with the logic's RTL in Icarus under ngspice's d_cosim (tb/dll_cosim.sv), 800 MHz through 50 ohm
@@ -60,8 +60,8 @@ What the run prints (analyse):
   N              the far-leaf edge's count: the leaf's k-th rising edge follows the reference's
                  k-th by N*T + skew
   skew_ps        static skew where the decision flips: the mean of the skews of the two adjacent
-                 codes, the last one answered 1 and the first one answered 0 (architecture
-                 section 7); none without both decisions
+                 codes, the last one answered 1 and the first one answered 0; none without
+                 both decisions
   power          the core's supply current over the run (whole periods after START_SKIP), times
                  the supply
 """
@@ -288,11 +288,12 @@ def latency(decisions, eras, delta, l_range=(1, 4), band=FLIP_BAND, edges=None, 
 
 
 def flip_skew(decisions, codes, eras, lat):
-    """Static skew where the decision flips (architecture section 7): the first decision 0 after
-    decisions of 1 answers era m = k - L - 1; with the era before it answered 1 and its code one
-    below, skew_ps is the mean of the two eras' skews. Returns (skew, code below, code above) or
-    None when the run never shows both decisions in that order. codes[k] is the fine code written
-    at slot k, codes[-1] the preset (passed as codes with the preset first)."""
+    """Static skew where the decision flips (design document, Benches and the loop in two runs):
+    the first decision 0 after decisions of 1 answers era m = k - L - 1; with the era before it
+    answered 1 and its code one below, skew_ps is the mean of the two eras' skews. Returns (skew,
+    code below, code above) or None when the run never shows both decisions in that order. codes[k]
+    is the fine code written at slot k, codes[-1] the preset (passed as codes with the preset
+    first)."""
     d = np.asarray(decisions, dtype=int)
     e = np.asarray(eras, dtype=float)
     f = np.asarray(codes, dtype=int)      # f[0] preset (era -1), f[k + 1] written at slot k

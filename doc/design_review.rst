@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan (architecture, blocks, ports, budgets, sequences, benches) was reviewed before design
-work by reviewers who had no part in it and got only the requirements and the plan. Each finding
-below is a failing case worked through the plan; the plan was then fixed. A second review of the
-plan and the specification (cases S1 to S5) came later; its cases are entered in the same way,
-and so are those of the review of the first closed loop (D1 to D9), of the revised plan (P1 to
-P5), of the logic-and-model work (E1 to E7), of the plan revised after it (F1 to F5) and of the
-corner work (G1 to G5).
+The design (blocks, ports, budgets, sequences, benches; as it stands now: the design document) was
+reviewed before the circuits were drawn by reviewers who had no part in it and got only the
+requirements and the design. Each finding below is a failing case worked through the design; the
+design was then fixed. A second review of the design and the requirements (cases S1 to S5) came
+later; its cases are entered in the same way, and so are those of the review of the first closed
+loop (D1 to D9), of the revised design (P1 to P5), of the logic-and-model work (E1 to E7), of the
+design revised after it (F1 to F5) and of the corner work (G1 to G5).
 "Pending" means the run that covers the case is not built yet; it stands in signoff/pending.
 
 First review
@@ -139,7 +139,7 @@ Second review
        borrows, and report the worst.
      - the banks (fine_line fbh, fbq on node 4; code_reg; line bench weights) and dll_cal's
        quarter-step approximation; the Icarus bench's calibration cases and the logic bench's
-       lock_reset and cal_every_phase check |F_cal - F| < 3/4 and +-0.5 (see B1); the
+       lock_reset and cal_every_phase check \|F_cal - F\| < 3/4 and +-0.5 (see B1); the
        calibration bench with carries and borrows is pending.
    * - S4
      - The gear drops to K = 1 in quiet lock, so averaging never takes effect and the leaf
@@ -159,8 +159,8 @@ Second review
        corner: 8.39 / 3.62 / 1.23 % at tt / ss / ff, the ``.ci/run`` on commit 8b6d4d3; the
        bench fails unless the transistor run first reads the preset's offset, table +-0.7 step).
 
-Review of the first closed loop and of the revised plan
--------------------------------------------------------
+Review of the first closed loop and of the revised design
+---------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ Review of the first closed loop and of the revised plan
        clock, so a change of every bit (31 to 32) can reach one edge with two nodes old and two
        new (149 ps seen in the loop at ss, a low phase of 38 % of T).
      - silicon failure; breaks carry_glitches
-     - one capture, one edge (architecture, section 5): the fine banks take their strobe from
+     - one capture, one edge (design document, Code changes): the fine banks take their strobe from
        the edge that carried the coarse change. Built: code_reg's pair capture on the tap
        tree's level-1 node of the selected pair takes the update once; its write pulse reaches
        the fine line on a token line, and four identical fine-node cells pass it node to node on
@@ -191,7 +191,8 @@ Review of the first closed loop and of the revised plan
      - The loop bench could pass a loop that never moves: a frozen skew after one step counted
        as lock, and a run without lock printed the mean of its last quarter as static skew.
      - weakens lock and static_skew
-     - lock figures of section 7: counted from the preset's arrival until the skew has crossed
+     - lock figures (design document, Benches and the loop in two runs): counted from the
+       preset's arrival until the skew has crossed
        zero and stays within +-(L + 1) fine steps (band from the run's second sweep) for the
        rest of the run; the bench fails unless the skew first reads the preset's offset (table,
        +-0.7 step) and the fine code then moves both up and down; no skew without lock.
@@ -248,7 +249,8 @@ Review of the first closed loop and of the revised plan
    * - D8
      - CI would need about 1,170 CPU-minutes with every bench built.
      - degrades everything after it
-     - the budgets and levers of architecture section 8.
+     - the CPU budgets and levers of the design document, Benches and the loop in two runs: fewer
+       simulated nanoseconds, idle parts tied off, faults aimed at short benches.
      - ngspice's set-up cut by its hsa mode (benches/spicerun.py: the kit's per-instance model
        bins; the loop bench's table deck of the sign-off run on commit 7b8029d, rerun at tt:
        211 s to 86 s of set-up, every crossing time of its 67 probed nodes unchanged to
@@ -307,8 +309,8 @@ Review of the first closed loop and of the revised plan
 Findings of the logic and model benches
 ---------------------------------------
 
-Cases that the benches of this project found in the plan, worked the same way; each changes the
-plan's figure named in it.
+Cases that the benches of this project found in the design, worked the same way; each changes
+the design figure named in it.
 
 .. list-table::
    :header-rows: 1
@@ -322,10 +324,10 @@ plan's figure named in it.
    * - B1
      - An integer F_cal cannot be held within +-0.5 of the true step ratio F by crossings found
        to a finite resolution: with each crossing to a quarter step, D / 4 lies within 1/4 of F,
-       and rounding adds up to 1/2 (F = 22.47: D / 4 = 22.75 rounds to 23). Architecture,
-       section 4 asks "better than +-0.5".
+       and rounding adds up to 1/2 (F = 22.47: D / 4 = 22.75 rounds to 23). The calibration
+       aimed at "better than +-0.5".
      - degrades carry_step_min/max margin
-     - quarter-step crossings and rounding give |F_cal - F| < 3/4, which is S3's own budget
+     - quarter-step crossings and rounding give \|F_cal - F\| < 3/4, which is S3's own budget
        (1/2 rounding, 1/4 resolution, 1/4 spread and curvature within the 0..2 step
        allowance); the +-0.5 stays checked and printed.
      - Icarus bench (bound 3/4 at every phase; +-0.5 met on the stand-in line); logic bench
@@ -333,7 +335,7 @@ plan's figure named in it.
    * - B2
      - The 2-code step after 8 same-sign decisions (R7) enters the limit cycle of a loop with
        latency 4, whose same-sign runs are 2 L + 1 = 9 decisions: the dither widens to +-9.6
-       steps against +-(L + 1) = +-5. The plan's own latency budget is 4 (L_WAIT = 4).
+       steps against +-(L + 1) = +-5. The design's own latency budget is 4 (L_WAIT = 4).
      - degrades lock at L = 4
      - the 2-code step after N2 = 9 same-sign decisions: the supply step at ss (typed-in ss
        table at 1.80 and 1.71 V, latency 3, 16 phases) gave -28.1 / 55.0 ps with 8 and the same
@@ -359,12 +361,12 @@ plan's figure named in it.
        window with the refresh cells on wc: the banks done 51 ps before their node rises at ss).
 
 
-Review of the logic-and-model work and of the revised plan
-----------------------------------------------------------
+Review of the logic-and-model work and of the revised design
+------------------------------------------------------------
 
 Cases E1 to E7 came from a reading of the landed tree, a held-out logic bench and benches re-run at
-other steps and frequencies; cases F1 to F5 from a reading of the revised plan. Each fix is in the
-architecture.
+other steps and frequencies; cases F1 to F5 from a reading of the revised design. Each fix is in
+the design (the design document).
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +383,7 @@ architecture.
        nodes 1-2 old and 3-4 new (fine code 0, about 135 ps early at ss, 0.39 T).
      - silicon failure; breaks carry_glitches
      - one capture carried along the path for the same reference edge; the coarse select made
-       and broken in one window (architecture, section 5).
+       and broken in one window (design document, Code changes).
      - as D1: the cell bench (31 to 32 among its moves, at every corner); bench carry (31 to 32
        at eight phases among its moves, row carry_glitches and split_edges, every corner).
    * - E2
@@ -419,7 +421,8 @@ architecture.
        lock, static skew the mean of the first overshoot (tt: 4.42 ps where the decision flips
        about +1 ps), delta 0 in the model.
      - weakens lock and static_skew
-     - the loop in two runs (architecture, section 7): the settling run with the line and the
+     - the loop in two runs (design document, Benches and the loop in two runs): the settling
+       run with the line and the
        divider behavioural, fitted to the bench's own table and delta, through lock and two dither
        periods; the transistor run from reset at the preset, static skew where the decision flips;
        delta measured by the loop and model benches. The detector turns at different skews going

@@ -1,4 +1,4 @@
-"""Sampled z-domain model of the deskew loop (architecture, section 7).
+"""Sampled z-domain model of the deskew loop (design document, Model).
 
 line   the code-to-delay table D_line(c, f, V) + D_spine(V), read from a table file
 loop   the loop's sampled equations: skew, detector, decision pipeline, supply profile

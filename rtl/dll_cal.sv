@@ -1,5 +1,7 @@
 // dll_cal: calibration of the carry point F_cal, the number of fine steps in one coarse step
-// (architecture, section 4; design review R6, R8, S3).
+// (design document, Calibration; design review R6, R8, S3). It finds the loop's crossing to a
+// quarter fine step at two adjacent coarse codes, open loop, and F_cal is their difference
+// rounded to whole fine steps; a crossing outside the fine range raises trim_fail.
 //
 // All open loop: the loop does not track while it runs. Each trial walks the codes to a trial
 // code (dll_carry's walk: fine moves of at most F_MAX codes, one coarse tap per move), waits

@@ -1,6 +1,7 @@
 // dll_carry: live coarse and fine codes of the deskew DLL: tracking steps with the glitch-free
-// carry and borrow, and walks to a target code, every update of one kind (architecture,
-// sections 3 and 5).
+// carry and borrow, and walks to a target code, every update of one kind (design document, Code
+// changes). A step past the fine range becomes a carry or borrow whose net change is the step
+// itself; any larger target is walked in fine moves of at most F_MAX and coarse moves of one tap.
 //
 // Codes. c is the coarse tap that the rising edge follows, f the fine code. The line's delay is
 // D(c, f) = D0 + c * Dc + f * Df with Dc = F_cal * Df (F_cal from the register, set by the
@@ -13,7 +14,7 @@
 // from (c, 0) with s = -1 on (c - 1, F_cal - 1)). At the ends of the range (c = 63 going up,
 // c = 0 going down) the fine code saturates at 63 or 0 and at_end reports it.
 //
-// Kinds of update (architecture, section 3; design review D4, P2). Every update is exactly one
+// Kinds of update (design review D4, P2). Every update is exactly one
 // of: no change; a fine move of at most F_MAX codes with the coarse select unchanged; a coarse
 // move of one tap with the fine code unchanged; a carry or a borrow, whose net change in delay
 // is 1-2 fine steps. Never mixed. dll_kind_chk asserts it in simulation on every update.
@@ -22,15 +23,15 @@
 // are each one update, in which the select moves from tap c to the adjacent tap and (for a carry
 // or a borrow) the fine code changes with it. code_reg makes the new select and breaks the old
 // one inside one window where both taps are high, and applies the fine code to the edge that
-// carries the coarse change (architecture, section 5: one capture, one edge), so one reference
-// edge sees the whole old code and the next the whole new one; no state lasts across updates,
-// and a move is never in progress between slots.
+// carries the coarse change (one capture, one edge: design document, Code changes), so one
+// reference edge sees the whole old code and the next the whole new one; no state lasts across
+// updates, and a move is never in progress between slots.
 //
 // Walks. With walk = 1 the codes go to (w_c, w_f): first the fine code, in moves of at most
 // F_MAX codes with the coarse select unchanged; then the coarse code, one tap an update with the
 // fine code unchanged. Jumping between far-apart taps is never glitch-free (the window where both
 // taps are high closes as they move apart), and a fine jump of more than F_MAX codes moves one
-// reference edge by more than the section 5 budget, so every target (override, search,
+// reference edge by more than the 40 ps budget at ss, so every target (override, search,
 // calibration trial, return, restart) is reached this way. The target may change at any update;
 // the walk follows it from the present codes. at_tgt = 1 when the codes stand at (w_c, w_f).
 //

@@ -1,4 +1,7 @@
-// dll_ctrl: top of the deskew DLL logic (clock clk_log = f_ref / 8).
+// dll_ctrl: top of the deskew DLL logic (clock clk_log = f_ref / 8). It makes one code update
+// a clk_log cycle for code_reg: at each update slot it takes the retimed detector decision, the
+// sequencer's state chooses who moves the codes (a walk, the calibration or fine tracking), and
+// dll_carry makes that update of exactly one kind (design document, The loop).
 //
 // Ports
 //   clk_log            logic clock from div8
@@ -243,7 +246,7 @@ module dll_ctrl #(
   );
 
 `ifndef SYNTHESIS
-  // the checker holds the architecture's F_MAX = 8 of its own, whatever F_MAX is set to here
+  // the checker holds the design's F_MAX = 8 of its own, whatever F_MAX is set to here
   dll_kind_chk u_chk (
     .clk_log(clk_log), .rst_n(rst_i), .csel(csel), .fcode(fcode), .fsub(fsub), .fcal(fcal)
   );

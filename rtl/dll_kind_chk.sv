@@ -1,5 +1,5 @@
 // dll_kind_chk: simulation checker of the kind of every code update of the deskew DLL
-// (architecture, sections 3 and 5; design review D4, P2). Not synthesised: the whole module lies
+// (design document, Code changes; design review D4, P2). Not synthesised: the whole module lies
 // inside `ifndef SYNTHESIS, and dll_ctrl instantiates it only there.
 //
 // It watches the codes that code_reg receives (csel, fcode) once per clk_log cycle, at the

@@ -1,5 +1,7 @@
-// dll_lock: lock and loss-of-lock flags of the deskew DLL (architecture, section 3; design
-// review D6, P1, R7).
+// dll_lock: lock and loss-of-lock flags of the deskew DLL (design document, The loop; design
+// review D6, P1, R7). Lock rises when the line's position has stayed within +-(L + 1) fine steps
+// for 32 update slots with steps of both signs; loss of lock is a code at an end of its range or
+// a long run of same-sign 2-code steps.
 //
 // Lock. The position of the line is followed in fine steps relative to the start of an
 // observation window (rel, the sum of the steps that dll_track applied; a carry or borrow counts

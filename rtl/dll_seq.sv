@@ -1,5 +1,7 @@
-// dll_seq: start-up sequencer and coarse search of the deskew DLL (architecture, sections 3
-// and 4; design review R8).
+// dll_seq: start-up sequencer and coarse search of the deskew DLL (design document, The loop;
+// design review R8). From reset it searches the coarse code for the stable crossing, has dll_cal
+// measure F_cal, then tracks (acquire until lock, then track with the gear), and restarts on loss
+// of lock; the register's OVR, FREEZE and EN bits override it in that order.
 //
 // States (STATUS[10:8]): 0 idle, 1 search, 2 calibrate, 3 acquire, 4 track, 5 override.
 //   override  OVR set: the codes walk to OVR_CODE; the sequencer is held (search and

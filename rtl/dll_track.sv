@@ -1,5 +1,7 @@
 // dll_track: bang-bang fine tracking of the deskew DLL, with its gear and its 2-code step
-// (architecture, section 3; design review S4, R7).
+// (design document, The loop; design review S4, R7). Each update slot's decision is a step of one
+// fine code at K = 1, two after a run of same-sign decisions; after lock K decisions make a
+// window whose majority is the step, and a slew drops the gear back to K = 1.
 //
 // One detector decision may be taken at each update slot (the clk_log edge at which the codes
 // may change): dec = 1 means the far leaf is early, add delay. No decision is taken at the slot
@@ -28,11 +30,10 @@
 //
 // Latency. At K = 1 a loop with L updates of latency dithers over L + 1/2 fine steps either side
 // of its crossing, in same-sign runs of 2 L + 1 decisions: 5 at L = 2, 7 at L = 3, 9 at L = 4.
-// N2 = 9 = 2 L + 1 at L = 4, the largest latency of the plan's budget (architecture, section 3:
-// L_WAIT = 4), so the 2-code step (from the 10th) stays out of every dither up to L = 4. (With
-// the architecture's first figure, 8, it entered the dither at L = 4 and widened it to +-9.6
-// steps, Icarus bench; the supply step at ss, typed-in ss table at 1.80 and 1.71 V, latency 3,
-// 16 phases, gave -28.1 / 55.0 ps with 8 and with 9, and 63.0 ps with 10: design review table.)
+// N2 = 9 = 2 L + 1 at L = 4, the largest latency the search and calibration wait for
+// (L_WAIT = 4), so the 2-code step (from the 10th) stays out of every dither up to L = 4
+// (design review B2: with 8 it entered the dither at L = 4; with 10 the supply step at ss
+// passed the row's 60 ps).
 //
 // Outputs: res = 1 at a slot where a step is taken (step = -2..+2, never 0 with res = 1 at
 // K = 1; 0 for a tie at K > 1). dll_carry applies the step at the same slot edge.

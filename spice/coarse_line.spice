@@ -1,6 +1,7 @@
-* coarse_line: 64 inverter-pair delay cells, taps tap0..tap63 (architecture, sections 1 and 2)
+* coarse_line: 64 inverter-pair delay cells, taps tap0..tap63
 *
-* in (rx_out) -> cell 0 -> tap0 -> cell 1 -> tap1 ... -> cell 63 -> tap63 -> dummy cell
+* Ports: in (rx_out), tap0..tap63 (each to one tap_tree leaf), vdd, vss.
+* in -> cell 0 -> tap0 -> cell 1 -> tap1 ... -> cell 63 -> tap63 -> dummy cell
 * A cell is two inverters; the pair cancels the rise/fall imbalance of each inverter, so a rising
 * edge at in gives a rising edge at every tap (non-inverting). Coarse step = one cell delay.
 * Load of every tap: the next cell's input + 6 um of met1 along the 6 um tap pitch (wire_tap) +
@@ -12,15 +13,11 @@
 * wire, so the last cell sees the middle cells' load; every cell's output load is the same.
 * Cell 0 is driven by rx_out (a clkbuf_16 edge, R1), not by a cell: its delay differs, which moves
 * D_min only; the 63 steps tap0->tap63 are all between cells with a cell-driven input.
-* Wire loads: spice/wires.spice (wire_tap), .include it with this file.
-* Sizing: quick ngspice sweeps of a few cells with their tap loads, then the whole line through
-* rx and tap_tree (one transient stepping the select through all 64 codes, 800 and 600 MHz,
-* three corners). Sizing table tt_invbalance gives wp/wn 2.38 for tplh = tphl at wn = 1 um; 2.0 is
-* taken because the pair cancels the imbalance and the lighter PMOS saves tap load and power.
-* Measured at 800 MHz (rising edges, through the tree): step 69.0 ps tt, 90.6 ps ss, 54.0 ps ff;
-* spread of the 63 steps 0.3-0.7 ps. L = 0.15 um (minimum): L = 0.16 gave 84 ps and L = 0.18
-* 99-112 ps a cell at tt in the sweeps, above the 60-80 ps step target, so a longer gate against
-* flicker is not affordable.
+* wp/wn 2.0, not the 2.38 that balances one inverter (sizing table tt_invbalance): the pair
+* cancels the imbalance and the lighter pfet saves tap load and power. L = 0.15 um (minimum): a
+* longer gate against flicker puts the step above its 60-80 ps target at tt.
+* Wire loads: spice/wires.spice (wire_tap), .include it with this file. Measured figures and
+* their runs: block history, coarse_line.
 * MOSFETs: 64 cells x 4 + dummy 4 = 260.
 
 * one delay cell: a -> m -> y

@@ -11,7 +11,7 @@
 *           drive the code lines from the logic (fch_in and fcq_in: the
 *           calibration's sub-unit banks; the logic itself is RTL, run in
 *           the loop bench through ngspice's d_cosim).
-* Blocks and their ports: architecture, section 2. Every device below is a kit
+* Blocks and their ports: design document, Blocks. Every device below is a kit
 * device or kit standard cell; the blocks themselves are in spice/<block>.spice.
 
 .subckt dll_path pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd clk_log tap0
@@ -44,7 +44,7 @@ Xtt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 ta
 + tap_tree
 Xfl tree_out fine_out fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4 vpwr vss fine_line
 Xsp fine_out leaf0 leaf1 leaf2 leaf3 vpwr vss spine
-* core clock-pin loads: 100 fF each (specification), as kit MIM caps 7.07 x 7.07 um
+* core clock-pin loads: 100 fF each (a core's clock pins), as kit MIM caps 7.07 x 7.07 um
 * (2 fF/um2 at typical; they move with the cap corner like the rest of the MIM)
 Xcl0 leaf0 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 Xcl1 leaf1 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

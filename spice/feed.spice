@@ -1,4 +1,5 @@
 * feed: detector feeder, used twice and identical on both sides
+* Ports: in, out, vdd, vss.
 *   reference side: rx_out -> feed -> pd.ref      feedback side: far leaf -> feed -> pd.fb
 * The feedback side needs 875 um of met4 to bring the far leaf back to the detector; the
 * reference side carries the same wire as a replica, so the two paths cancel and only their
@@ -10,18 +11,12 @@
 * threshold mismatch, over the slope of the edge each one switches on, is the feeders' share of
 * the detector's offset (mismatch sigma goes as 1/sqrt(W*L)). The first stage, which takes the
 * slowest edge (the leaf's, about 90 ps 20-80 % at tt), has the largest area and L = 0.3 um.
-* The kit cells used before (clkbuf_8 into the wire, clkbuf_2 at the detector) have small input
-* devices: their feeders' difference spread 15.0 / 24.4 / 9.6 ps (sigma, tt / ss / ff); this
-* feeder's 1.37 / 1.94 ps at tt / ss (bench detector, 30 samples).
+* Kit clock buffers in this place have small input devices, and spread the feeders' difference
+* ten times more (failure note "feed: kit-cell feeders set the detector's offset under mismatch").
 * The falling edge's devices (p1, n2, p3, n4) are not timed but must bring pd's inputs low for long
 * enough: the high phase at pd is T/2 plus the feeder's fall less its rise delay, so they are sized
-* for a low phase at pd of about 450 ps at ss, 800 MHz (doc/failures/feed-mismatch.md).
-* Measured (benches/retimer_timing.py, `make retimer-timing`, 800 MHz, schematic, commit 6ef418e:
-* rx from 50 ohm into this feeder and pd; rx_out 50 % to ref_pd 50 %; the same at 600 MHz within
-* 1.3 ps):
-*   delay, rising  156 ps tt, 211 ss, 115 ff      falling  278 ps tt, 383 ss, 201 ff
-*   edge at pd (20-80 %), rising 26 ps tt, 34 ss, 20 ff      falling 42 ps tt, 57 ss, 31 ff
-*   both feeders' supply power 0.70 mW at tt (0.71 ss, 0.68 ff)
+* for a low phase at pd of about 450 ps at ss, 800 MHz (same failure note). Measured figures and
+* their runs: block history, feed.
 * Stages 1 and 2 (XN1 XP1 XN2 XP2) are also the spine's dummy feeder inputs on leaf0..leaf2, drawn
 * there device for device (tests/test_detector.py compares them), so that every leaf carries the
 * same input load with the same Miller swing behind it.

@@ -1,5 +1,6 @@
 * pd: balanced D flip-flop bang-bang phase detector
 *
+* Ports: ref (ref_pd), fb (fb_pd), out (to the retimer), vdd, vss.
 * Samples fb on the rising edge of ref. out = 1: fb rose before ref (the far leaf is early:
 * add delay); out = 0: fb late. out is a full-swing level held from one ref rising edge to the next.
 *
@@ -23,13 +24,7 @@
 * latch uses W = 1.5 um devices for matching area at L = 0.15 um (speed of the regeneration).
 * sizing table tt_invbalance (wn 1, 10 fF): wp/wn 2.38 gives tplh = tphl, 3.06 tr = tf; 3:1 sits by 3.06
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-* MOSFETs: 36.
-* Measured with both feeders from leaf-like edges (clkbuf_16, 125 um stub, 100 fF), referred to
-* the feeders' inputs: decision threshold (fb - ref) between +0.10 and +0.15 ps after a 1 and
-* between -0.45 and -0.40 ps after a 0 at tt (ss +0.15..+0.25 / -0.40..-0.15, ff 0..+0.05 /
-* -0.50..-0.45): mean offset within 0.25 ps, history term 0.3-0.6 ps (charge the last decision
-* leaves in the stack nodes shifts the input loads). Clock-to-out at 30 ps: 142 ps (out falls) / 295 ps
-* (rises) tt, 197/416 ss, 108/217 ff.
+* MOSFETs: 36. Measured figures and their runs: block history, pd.
 
 .subckt pd ref fb out vdd vss
 * --- n3 = NAND3(ref, n4, n2): ref on the top device (decision latch, ref side)

@@ -1,4 +1,4 @@
-* rx: clock receiver, CMOS inverters, driven through 50 ohm with 60 ps edges (architecture, sections 1, 2)
+* rx: clock receiver, CMOS inverters, driven through 50 ohm with 60 ps edges
 *
 * in (pad node behind the 50 ohm source, which is in the top/bench) -> inverter A -> inverter B
 * -> clkbuf_16 -> 125 um stub replica -> out (rx_out). Non-inverting: two inverters and the

@@ -1,5 +1,6 @@
 * spine: T-shaped clock buffer tree from the fine line's output to the four leaves
 *
+* Ports: in (fine_out), leaf0..leaf3 (leaf3 the far leaf), vdd, vss.
 * in -> root buffer -> trunk 500 um -> two branch buffers -> branches 2 x 250 um ->
 * four leaf buffers (two at each branch end) -> stubs 4 x 125 um -> leaf0..leaf3
 * Every path is the same chain of cells and wires, so the leaves match by construction.
@@ -7,10 +8,7 @@
 * input, so leaf0..leaf2 carry a dummy of that input (the feeder's first two stages, output open).
 * The 100 fF leaf loads are in the top, not here. Wire loads: spice/wires.spice (.include it).
 * Kit cells: sky130_fd_sc_hd (pins A VGND VNB VPB VPWR X). MOSFETs: root 20 + branches 40 +
-* leaves 160 + dummies 12 = 232.
-* Measured (800 MHz, 100 fF leaves, clkbuf_4-driven input; with the earlier kit-cell dummies,
-* 3.9 fF, not re-measured with the 10 fF feeder stages): in -> leaf 420/446 ps (rise/fall) tt,
-* 606/630 ss, 317/354 ff; leaf edge 85/62 ps (20-80 %) tt.
+* leaves 160 + dummies 12 = 232. Measured figures and their runs: block history, spine.
 
 .subckt spine in leaf0 leaf1 leaf2 leaf3 vdd vss
 * root: clkbuf_8 drives the trunk (45 fF) plus two clkbuf_8 inputs (2 x 3.9 fF): ~53 fF;

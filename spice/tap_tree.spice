@@ -1,5 +1,6 @@
 * tap_tree: one-hot 64:1 tap select, gated at the leaves, balanced NAND2 merge tree
 *
+* Ports: tap0..tap63, sel0..sel63 (active high), out, b1_0..b1_31 (level-1 nodes, below), vdd, vss.
 * leaf i:   g_i = NAND2(tap_i, sel_i)             active low: only the selected leaf toggles (R5)
 * level 1:  NAND2(g_2j, g_2j+1)                   active low in -> active high OR out
 * levels 2..6: inverter (back to active low, drives the level's wire) then NAND2
@@ -17,9 +18,8 @@
 * Sizes: first cut from ngspice runs of the whole path and sizing table tt_invdelay (0.42/0.924
 * inverter into 2 fF: 30 ps; 0.65/1.43 into 5 fF: 37 ps). A NAND2 pulls down through two stacks
 * of two wn devices (as strong as one wn device) and up through one PMOS wp: wp ~2.4 wn balances
-* rise and fall (sizing table tt_invbalance: wp/wn 2.38). With wp 0.6 the tree took 661 ps for a
-* rising tap and 495 ps for a falling one at tt; with wp 1.0, 548 / 524 ps (8 fF on out), and
-* 566 / 534 ps driving the fine line's input through the last NAND2 at 1.26/2.52. Gates stay
+* rise and fall (sizing table tt_invbalance: wp/wn 2.38; wp 0.6 left the rising tap 166 ps
+* slower than the falling one at tt: block history, tap_tree). Gates stay
 * small where they drive only a short wire and the next gate, and grow toward the root where the
 * 48 and 96 um wires load them. Only the selected path toggles: the tree's power is its path.
 * MOSFETs: 127 NAND2 x 6 + 62 inverters x 2 = 886.

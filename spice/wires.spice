@@ -42,7 +42,7 @@ R1 a b sky130_fd_pr__res_generic_m1 w={w} l={len}
 C1 b 0 {sw_fox_cap*len*(w*25.78e-18 + 2*40.57e-18)/2}
 .ends wire_m1
 
-* named wires of the assumed floorplan (architecture, section 2)
+* named wires of the assumed floorplan (design document, Blocks: wires)
 * spine trunk, 500 um met4 2 um wide: 45 fF, 11.5 ohm (tt)
 .subckt wire_trunk a b
 X1 a b wire_m4 len=500 w=2

@@ -1,9 +1,10 @@
 `timescale 1fs/1fs
 // dll_settle: the deskew DLL's line and code register as a behavioural block, with the logic
 // (dll_ctrl), for the loop's settling run in ngspice (d_cosim, Icarus). Not synthesised.
-// Architecture, section 7, "The loop in two runs": the line (coarse line, tap tree, fine line
-// and code_reg) is behavioural, fitted at the corner; rx, the spine, both feeders, the detector,
-// the divider and the retimer are transistors in the deck (benches/settle.py).
+// The loop in two runs (design document, Benches and the loop in two runs): the line (coarse
+// line, tap tree, fine line and code_reg) is behavioural, fitted at the corner; rx, the spine,
+// both feeders, the detector, the divider and the retimer are transistors in the deck
+// (benches/settle.py).
 //
 // Ports, in d_cosim order, one bit each: clk_log (the divider's output), dec (the retimer's
 // output), rx (rx_out; logged only) through adc_bridges at vdd/2; line_out onto the spine's
@@ -39,8 +40,8 @@
 // the request; h1 rises when edge m has passed the pair, H1 before that edge's far leaf:
 //     h1(m) = r(m) + D(code of edge m) - H1
 // Edge m carries the write (its rising edge the old code), edge m + 1 is the first with the
-// whole new code: the select and every bank change for that one edge (architecture section 5:
-// one capture, one edge).
+// whole new code: the select and every bank change for that one edge (one capture, one edge:
+// design document, Code changes).
 //
 // Parameters: C0, F0 the preset, the logic's reset codes, which code_reg holds from the start
 // (as under the logic's reset: design review D9); RST the logic's reset release (after the

@@ -33,8 +33,8 @@
 //            calibration and lock follow; a crossing above 63 - C_HI fails the search and holds
 //   cal      F_cal from the register's CAL bit at several fractional coarse steps and phases:
 //            the exact answer of the stand-in, the stated bound |F_cal - F| < 1, the return to
-//            the code it left, R6 (start at every phase of the limit cycle); the +-0.5 of
-//            architecture, section 4, is checked and printed as a known miss where unmet
+//            the code it left, R6 (start at every phase of the limit cycle); the calibration's
+//            aim of +-0.5 is checked and printed as a known miss where unmet
 //   trim     a fine line shorter than a coarse step: trim_fail within the bound of dll_cal,
 //            F_cal kept, the sequencer goes on
 //   gear2    the whole logic locked at K = 4 and a 30-step jump of the crossing: K = 4 first,
@@ -525,7 +525,7 @@ module test_dll_ctrl;
           $sformatf("cal F = %0.3f phase %0d/8: crossings and F_cal as the line gives them, codes and banks returned", F, off));
     check(4 * iabs(err8) < 3 * Q, $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| < 3/4 (the stated bound)", F, off));
     check_known(2 * iabs(err8) <= Q,
-                $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| <= 0.5 (architecture, section 4): F_cal %0d", F, off, fcal));
+                $sformatf("cal F = %0.3f phase %0d/8: |F_cal - F| <= 0.5 (the calibration's aim): F_cal %0d", F, off, fcal));
   endtask
 
   // --------------------------------------------------------------- dll_track alone (gear)

@@ -153,7 +153,7 @@ def test_decision_sign_and_wrap():
     assert loop.decision(10.0, t_ps) == 0
     assert loop.decision(-0.4 * t_ps, t_ps) == 1
     assert loop.decision(-0.6 * t_ps, t_ps) == 0  # nearer the edge before: seen as late
-    assert loop.decision(0.6 * t_ps, t_ps) == 1   # the false point at T/2 (architecture, section 3)
+    assert loop.decision(0.6 * t_ps, t_ps) == 1   # the false point at T/2, not the search's crossing
     assert loop.decision(1.0 * t_ps - 5, t_ps) == 1
 
 
@@ -317,3 +317,58 @@ def test_every_typed_in_table_loads():
                                                      "tt.json", "tt_resized.json"]
     for f in files:
         assert math.isfinite(line.load(f).delay(63, 63, line.load(f).vdds[0]))
+
+
+# ---- the gear's dither (model/loop.py gear_dither) ---------------------------------------------
+
+def _cycle(codes_updates, step=4.0, flip=19.5):
+    """Per-update skews (ps) and codes of a made-up dither: each code's skew (code - flip) * step."""
+    return [(c - flip) * step for c in codes_updates], list(codes_updates)
+
+
+# the model's limit cycle at K = 4 (ss, 600 MHz, the model bench's table): six updates at 21, a
+# step to 20, a slew at K = 1 down to 17, six updates at 18, a step to 19, a slew up to 22
+K4_CYCLE = [21] * 6 + [20, 19, 18, 17] + [18] * 6 + [19, 20, 21, 22]
+
+
+def test_gear_dither_reads_the_last_whole_periods():
+    e, c = _cycle([22, 21, 20, 19] + K4_CYCLE * 4 + [21] * 3)
+    g = loop.gear_dither(e, c)
+    assert g["period"] == 20
+    assert (g["code_lo"], g["code_hi"]) == (17, 22)
+    assert g["pp_ps"] == pytest.approx(5 * 4.0)
+    assert g["whole"] >= 2
+
+
+def test_gear_dither_two_codes_and_the_settling():
+    # a wide excursion first (16, 23, 17), then a dither over 19 and 20 of 12 updates a period
+    lead = [16] * 4 + [23] * 4 + [17] * 3
+    e, c = _cycle(lead + ([19] * 6 + [20] * 6) * 4)
+    g = loop.gear_dither(e, c)
+    assert (g["code_lo"], g["code_hi"], g["period"]) == (19, 20, 12)
+    assert g["pp_ps"] == pytest.approx(4.0)
+    # steady from the first crossing into 20 after the excursion: sample 11 + 6
+    assert g["settle"] == len(lead) + 6
+    assert g["whole"] == 3
+
+
+def test_gear_dither_fails_without_two_whole_periods():
+    e, c = _cycle(K4_CYCLE * 2)          # crossings at 6 and 26 (and 46 never comes): one period
+    with pytest.raises(ValueError):
+        loop.gear_dither(e, c)
+    e, c = _cycle([18] * 40)             # frozen: no crossing
+    with pytest.raises(ValueError):
+        loop.gear_dither(e, c)
+
+
+def test_gear_dither_fails_on_a_tail_outside_the_steady_span():
+    e, c = _cycle(([19] * 6 + [20] * 6) * 4 + [19] * 3 + [15] * 2)
+    with pytest.raises(ValueError):
+        loop.gear_dither(e, c)
+
+
+def test_gear_dither_fails_on_a_missing_skew():
+    e, c = _cycle(K4_CYCLE * 4)
+    e[30] = float("nan")
+    with pytest.raises(ValueError):
+        loop.gear_dither(e, c)

@@ -61,8 +61,8 @@ def gate_drivers(src):
 
 
 def token_line():
-    """w0..w31 -> tk: a wired OR along the register (architecture section 5's strobe carried to
-    the fine line): each pair's write pulls the line tl down through its own nfet against one
+    """w0..w31 -> tk: a wired OR along the register (the capture's strobe carried to the fine
+    line with the edge that took it): each pair's write pulls the line tl down through its own nfet against one
     weak pfet that is always on; tk = inverter(tl) is high while any pair writes."""
     out = [f'XT{j} tl w{j} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58'
            for j in range(P)]
@@ -117,7 +117,7 @@ Creq req vss {40e-15*sw_fox_cap}
 Xri rstn rst vdd vss cr_inv1
 Crst rst vss {40e-15*sw_fox_cap}
 ''')
-body.append('* ---- pair captures (architecture section 5: one capture, one edge)')
+body.append('* ---- pair captures (one capture, one edge: design document, Code changes)')
 body.append(pair_cells('req'))
 body.append('''* ---- select cells: cell i takes csel_i on its own pair's write and on the write of the pair
 * beyond its outer neighbour (cell 2j-1 and 2j+2 are written by pair j): the selected pair writes

@@ -1,4 +1,4 @@
-"""Model case `agreement` (architecture section 7, run 3; design review F2; row model_agreement).
+"""Model case `agreement` (the loop in two runs, step 3; design review F2; row model_agreement).
 
 The model started from the transistor run's reset state: the logic at the preset codes (c, f0),
 tracking at K = 1 from them, the pipeline of L decisions full of the detector's answer on the

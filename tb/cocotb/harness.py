@@ -15,7 +15,7 @@ Rules
       drives the register port for the next rising edge: a write or read that a case asked
         for, else a poll that reads STATUS and FCAL in turn (rdata is latched at the rising edge
         and read at the next falling edge, so polled values lag by up to two updates).
-  - Every update is checked for its kind (architecture, sections 3 and 5, dll_carry; design
+  - Every update is checked for its kind (design document, Code changes; dll_carry; design
     review D4, P2; updates.py): no change; a coarse move of one tap with the fine code unchanged;
     a fine move of at most F_MAX codes with the select unchanged; a change of the calibration
     banks alone; or a carry (c + 1, fine down) or borrow (c - 1, fine up) in one update, whose
@@ -73,7 +73,7 @@ def ctrl(*bits, ksel=KSEL_RST):
 
 def expected_n(table, f_mhz, v=None):
     """Smallest N whose N*T - delta the line reaches with a margin at both ends of
-    max(3 coarse steps, 10 % of N*T) (architecture, section 6, margins); 0 if none."""
+    max(3 coarse steps, 10 % of N*T) (design document, Coarse search); 0 if none."""
     t = mloop.period_ps(f_mhz)
     lo = table.delay(0, 0, v)
     hi = table.delay(63, 63, v)
@@ -333,8 +333,8 @@ class Bench:
         await self.write(CTRL, ctrl(EN, TRACK_ONLY, ksel=ksel))
 
     def lock_band_ps(self, s):
-        """The lock band about sample s's lock point, +-(L + 1) fine steps in ps (architecture,
-        section 7, the band from the table of the codes visited): the fine crossing f* at s's
+        """The lock band about sample s's lock point, +-(L + 1) fine steps in ps (design document,
+        Benches and the loop in two runs: the band from the table of the codes visited): the fine crossing f* at s's
         coarse code for its N; a bang-bang loop with L updates of latency dithers over the codes
         floor(f*) - L .. floor(f*) + L + 1, so the band is (L + 1) times the largest single
         fine step among them (a step that the dither crosses may weigh more than the mean)."""

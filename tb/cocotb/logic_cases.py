@@ -20,9 +20,9 @@ one-hot at every update, and fails on any illegal update.
 
 lock_reset_600, lock_reset_800 (tt): reset, then the logic's own path with no register write.
   Lock rises within LOCK_MAX updates; STATE passes search, calibrate, acquire, track in that
-  order; N is the smallest that fits with the margins of architecture, section 6; F_cal is within
-  +-3/4 (dll_cal's bound) and +-0.5 (architecture, section 4) of the table's value at the two
-  coarse codes the calibration used; for HOLD updates after
+  order; N is the smallest that fits with the search's margins (design document, Coarse
+  search); F_cal is within +-3/4 (dll_cal's bound) and +-0.5 (the calibration's aim) of the
+  table's value at the two coarse codes the calibration used; for HOLD updates after
   lock the skew stays within +-(L + 1) fine steps (band from the table about the lock code), the
   fine code moves both ways, lock holds and lol stays low.
 trim_fail_short_fine (tt, fine span 0.8 coarse step, 600 MHz; design review R8): from reset,
@@ -52,7 +52,7 @@ slew_k1, slew_k4 (tt, 800 MHz; D6): from presets 30 fine steps early and 30 late
   KSEL 0 and 2 (the logic runs K = 1 until lock whatever KSEL says, so the two differ only after
   lock; a slew at K = 4 without lock is the Icarus bench's, on dll_lock alone): lock stays low at every update before the skew first crosses zero, is high after
   the crossing within SLEW_MAX updates, and the skew then stays in the band for 32 updates.
-carry_borrow (tt, 800 MHz; architecture, sections 3 and 5): F_cal written off the table's
+carry_borrow (tt, 800 MHz; design document, Code changes): F_cal written off the table's
   value by +3, so that the landing codes are the logic's rule and not the table's. From a preset
   at fine 56 on the coarse code below the lock point's (every code there early), tracking at
   K = 1 steps up by one fine code a decision; the first coarse change is a carry from

@@ -1,5 +1,5 @@
 """Kinds of code update of the deskew logic, as the logic bench checks them on every update
-(architecture, sections 3 and 5, dll_carry; design review D4, P2). Pure functions of the select
+(design document, Code changes; dll_carry; design review D4, P2). Pure functions of the select
 word, fine code and calibration banks (fsub) before and after one update. The select is one-hot at
 every update (code_reg makes and breaks a select inside one window where both taps are high, so a
 coarse move is one update):
@@ -14,7 +14,7 @@ update (a coarse move with a fine move that is not a carry or borrow, a change o
 banks with anything else).
 """
 
-F_MAX = 8            # largest fine move in one update (architecture, section 3)
+F_MAX = 8            # largest fine move in one update (design document, Code changes)
 
 
 def low_tap(m):

@@ -47,8 +47,8 @@ delay stopped the flow bench with an error instead of failing row logic_hold_sla
 which the sign-off does not count as caught (now a listed miss in `signoff/pending`; the commit
 after that run adds only that row and these figures, and `.ci/run` was not run again on it). The
 spec check was OPEN: every row met but two of `signoff/pending` (ripple_jitter, not built;
-logic_bench). 61.1 minutes wall, 310.5 CPU-minutes by the benches' own counts (within section 8's
-330; several benches over their own budgets: pending bench_cpu_budget). Details, every corner,
+logic_bench). 61.1 minutes wall, 310.5 CPU-minutes by the benches' own counts (within the budget
+of 330; several benches over their own budgets: pending bench_cpu_budget). Details, every corner,
 each bench's CPU seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come
 from the `.ci/run` on that earlier commit, "(32dec8b)" from the one before the layout (schematic
 fine line), "(8be4daa)" from the one before the flow.
@@ -76,7 +76,7 @@ fine line), "(8be4daa)" from the one before the flow.
 | fine line drawn: DRC, LVS, extraction; fine span alone (bench fine) | clean, match, ≥ 1.25 | 3.47 | 4.19 | 2.73 | extracted, signoff/fine_line.toml (CI on 8be4daa: SIGNOFF PASS) | met |
 | every other row | | | | | | not built yet, pending |
 
-code_reg (architecture section 5): each update is captured once, by the selected tap pair's
+code_reg (design document, Code changes): each update is captured once, by the selected tap pair's
 level-1 tree node, and its write pulse reaches the four fine nodes on a token line, which also
 drops the request; the select cells make and break a one-tap move on one write; under the
 logic's reset code_reg follows its code lines. Each fine-node cell also pulses the fine line's

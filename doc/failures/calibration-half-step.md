@@ -3,8 +3,8 @@
 - Seen: logic bench (model/run.py --case logic, tree of commit 298bd74), cases lock_reset_600
   (F_cal 17 against 17.8 fine steps per coarse step in the tt table at coarse 4 and 5) and
   cal_every_phase (750 MHz: F_cal 23 against 22.47 at every phase of the limit cycle); the
-  Icarus bench misses at F = 22.25 and 22.75. The plan asks for F_cal within +-0.5 fine step
-  (architecture, section 4; design review S3).
+  Icarus bench misses at F = 22.25 and 22.75. The calibration aims at F_cal within +-0.5 fine
+  step (design document, Calibration; design review S3).
 - Cause: dll_cal found each of the two crossings as a whole fine code (f0 at coarse c, f1 at
   c +- 1); with a noiseless detector each is the code just past the real crossing, so
   F_cal = |f0 - f1| was the floor or the ceiling of the true ratio: |F_cal - F| < 1. Measuring at

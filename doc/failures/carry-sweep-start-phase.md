@@ -3,7 +3,7 @@
 Seen as: the carry sweep at ss (`make carry-sweep`, development runs, schematic) read shortest
 far-leaf phases of 0.400 T in groups low and borrow, 0.410 T in mid and 0.416 T in walk, on edges
 outside every landing's own window (each landing kind's shortest 0.439 T or more), below the
-0.42 T budget of architecture section 6.
+0.42 T budget (design document, Code changes).
 
 Found (development deck, ss, schematic: the sweep group low's first three landings, start code
 (21, 0), the fine line's nodes and bank plates probed; build/dev/diag_ss_low on the tree of

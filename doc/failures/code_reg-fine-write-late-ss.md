@@ -8,4 +8,4 @@ edge that carried the write came out of the line with bits 4..0 still off and a 
 Cause: eight gate stages from the node's clock to the bank switch, at ss, against a low phase of
 about T/2.
 Fix: the write clock from a NAND2 and one inverter (two stages fewer); the cell bench at ss
-re-run on it (the code_reg header keeps its figures).
+re-run on it (the block history keeps its figures).

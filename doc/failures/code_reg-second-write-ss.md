@@ -25,7 +25,7 @@ after the token has gone), and a clkbuf_16 drives the request line. At ss (four 
 token now clears 205 ps before node 1's next clock rise, and each pair's latch lets go of the
 request at least 99 ps before that pair's next edge; the fine cells see one write per update at
 every corner (token clear 205 / 328 / 393 ps at ss / tt / ff, cell bench, development runs; in
-code_reg's header).
+the block history, code_reg).
 
 Also: the fine cells' q pull-up widened from 0.84 to 1.26 um. The plate refresh chain's input on
 the write pulse wc (fine line's plate refresh) had made node 3's 16-unit bank end its on swing

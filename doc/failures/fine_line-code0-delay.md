@@ -11,4 +11,4 @@ Fix: (a) accept it if rx_out -> tap0 + tree + spine stay within ~1.05 ns at tt (
 code; out = n4): about -45 ps, but the next block's input slew then adds to the LSB weight, so D4
 must be re-balanced against the spine's real root buffer at every corner.
 
-Since: the resized fine line has an input stage and a follower more: 322 ps at fine 0 at tt against 255 (its header, sizing deck).
+Since: the resized fine line has an input stage and a follower more: 322 ps at fine 0 at tt against 255 (block history, fine_line: sizing deck).

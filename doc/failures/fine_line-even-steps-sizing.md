@@ -33,8 +33,8 @@ schematic; dll_path at tap 0, code_reg's real edge loads), LSB = span / 63.
    the stand-in loads (0.570 before), and the falling edge's node stage (the node rising through
    D's pfet) read 159.0 ps at ss. Fixes: the half-unit bank's switch at L 0.3 um, so that its RC
    matches the unit's (0.56 at ss, fine 15); D 4.25/9.78 um (wp/wn 2.3): both edges' stages 154.5
-   / 154.0 ps at ss, the span at ff 2.25. Met; the block's header keeps the figures and the line
-   bench's runs.
+   / 154.0 ps at ss, the span at ff 2.25. Met; the block history (fine_line) keeps the figures and
+   the line bench's runs.
 
 Open: D_min at tt grows by about 45 ps (two stages before node 1, R4 loaded like a restorer, less
 the tree's lighter load): 1.375 ns in the line bench on commit fd050c8, so its N at 600 MHz with

@@ -47,7 +47,7 @@ sees it.
 Fix: a plate refresh device (0.5 um lvt, 1/16 of the switch; 0.42 um on the 8-unit bank) from
 each plate of the banks of 8 units and more to ground, driven by a pulse of 105 to 200 ps that
 code_reg's fine-node cell makes just after its write pulse starts, inside the node's low half
-(fine line's and code_reg's headers; at ss the pulse, 202 ps wide, ended 3 ps after node 4
+(code_reg's header and the fine line's devices; at ss the pulse, 202 ps wide, ended 3 ps after node 4
 began its rise once and 8 ps before node 2's at one update: still open, pending
 plate_refresh_pulse_ss). Writes come at every update, and under the logic's reset
 code_reg holds the token line so that every node writes, and refreshes, in every period. The

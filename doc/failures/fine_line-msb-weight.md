@@ -14,4 +14,4 @@
 - Fix to try: size D1 and D2 for the tree's real output edge (or add a restoring stage in front of
   n1, at the cost of D_min), and re-measure every bit's step in the line bench.
 
-Since: the fine line was resized with its four nodes in identical surroundings (its header; failure note "fine_line: sizing for even bit-boundary steps"): the step 31 -> 32 reads +0.03 / +0.02 / +0.08 LSB at tt / ss / ff in development runs of the line bench (commit fd050c8).
+Since: the fine line was resized with its four nodes in identical surroundings (design document, Blocks; failure note "fine_line: sizing for even bit-boundary steps"): the step 31 -> 32 reads +0.03 / +0.02 / +0.08 LSB at tt / ss / ff in development runs of the line bench (commit fd050c8).

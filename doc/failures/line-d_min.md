@@ -1,11 +1,11 @@
 # D_min at tt: 1.33 ns against the 1.3 ns budget (open)
 
-- Budget (architecture section 6, design review R9): D_min = line at code 0/0 + spine <= 1.3 ns, tt.
+- Budget (design document, Budgets; design review R9): D_min = line at code 0/0 + spine <= 1.3 ns, tt.
 - Measured, rx_out to the far leaf, 800 MHz, rising / falling edges (D_min dev bench: rx, coarse_line,
   tap_tree, fine_line at code 0, spine, 100 fF leaf MIMs, both feeders, div8; 3 fF per tap for
   code_reg): tt 1326 / 1321 ps; ss 1840 / 1851 ps; ff 1001 / 999 ps.
 - Parts at tt (rising): rx_out -> tap0 87 ps (cell 0), tap0 -> tree out 566 ps (tree budget
-  0.5-0.85 ns: met), fine line at code 0 254 ps (the plan assumed 135 ps), spine 419 ps
+  0.5-0.85 ns: met), fine line at code 0 254 ps (the first-cut estimate: 135 ps), spine 419 ps
   (budget 0.3-0.5 ns: met). The excess is the fine line's zero-code delay: eight inverters (four
   node drivers, three restorers, an output stage: R4's cascaded nodes) where the estimate
   assumed a single node.

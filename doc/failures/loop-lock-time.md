@@ -36,9 +36,9 @@ Row lock_tt (and lock at every corner): 800 MHz, preset two fine steps short of 
   its decisions reflect the whole preset (first tracking slot at the seventh clk_log edge after
   reset release); the lock code from a fine table built from the bits' own weights, with
   code_reg's gate drivers and input stage on the line (failure note on the table's gate drivers);
-  the lock figures of architecture section 7 (count from the preset's arrival, a zero crossing,
-  then the band for the rest of the run; the preset read against the table; the fine code moving
-  both ways).
+  the lock figures (design document, Benches and the loop in two runs: count from the preset's
+  arrival, a zero crossing, then the band for the rest of the run; the preset read against the
+  table; the fine code moving both ways).
 - Attempt 3, development runs (`signoff sim signoff/deskew.toml loop --corner tt|ss|ff`, 128
   cycles, on the change before its commit, with the table's bank gates still on kit buffers):
   - tt: table lock 34.3, preset 32 at -5.6 ps by the table; the leaf read -8.5 ps and the bench
@@ -59,5 +59,5 @@ Row lock_tt (and lock at every corner): 800 MHz, preset two fine steps short of 
   against -4.7 / -12.1 / -2.9 ps by the table. Met at every corner; the note stays for the record.
 - Still open from this loop: three updates of latency at ss (its own note), the 31/32 capture of
   code_reg (design review D1), the power-up code (D9), and the bench's CPU time (52 to 54 minutes
-  a corner against the plan's 35).
+  a corner against its budget of 35).
 
