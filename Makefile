@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: layout layout-png fine-tt netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
-	plots clean flow settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing
+	plots clean flow settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing ripple-tt
 
 all: test
 
@@ -30,6 +30,11 @@ line-tt: deps layout
 
 model-tt: deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Deterministic jitter under 20 MHz supply ripple at the lock codes of benches/ripple_lock.txt
+# (bench ripple; its rows stand at tt and, a stretch row, at ss).
+ripple-tt: deps layout
+	$(SIGNOFF) sim $(CONFIG) ripple --corner tt
 
 # The fine line alone, drawn and extracted (bench fine, signoff/fine_line.toml) at typical.
 fine-tt: deps layout
@@ -68,7 +73,7 @@ settle-timing: deps layout $(SETTLE_CONFIG)
 
 # code_reg's cell bench (benches/cellbench.py): the whole core with bench sources on code_reg's
 # inputs, sixteen updates at four phases each, every corner (about 25 CPU-minutes each): the
-# figures in code_reg's header
+# figures in the block history, code_reg
 CELL_CONFIG := build/cellbench.toml
 $(CELL_CONFIG): benches/cellbench.py
 	mkdir -p build
