@@ -155,10 +155,12 @@ trun-check: deps layout $(TRUN_CHECK_CONFIG)
 	$(PYTHON) benches/loop.py compare build/dev/trun_check_tt/spec/loop_tied/tt \
 		build/dev/trun_check_tt/spec/loop/tt
 
-# The whole closed loop on transistors at ss, from the preset through lock and two dither periods
-# (bench loop_long, benches/longloop.py): its own table and delta, the settling run, then the whole
-# core with the RTL for a length set by count from the settling run's lock and dither period
-# (286 reference cycles at ss). One ngspice process at a time; about 76 CPU-minutes and 3.4 GB;
+# The whole closed loop on transistors at ss, from the preset through lock, K = 1 until the lock
+# flag and K = 4 after it (bench loop_long, benches/longloop.py): its own table and delta, the
+# settling run, the model on its table (the gear's settling and dither period), then the whole
+# core with the RTL for a length set by count: the earliest flag and three of the model's dither
+# periods at K = 4 past it (918 reference cycles at ss, about 3.5 to 6.5 CPU-hours estimated;
+# 286 cycles and 76 CPU-minutes with K = 1 throughout). One ngspice process at a time, 3.4 GB;
 # never in `make test` or CI.
 LONGLOOP_CONFIG := build/longloop.toml
 $(LONGLOOP_CONFIG): benches/loop.py benches/longloop.py

@@ -84,8 +84,9 @@ WARM = 2              # cycles of the spine's source before the window, not used
 PLACE_TOL = 1e-12     # the window's ends must land this close to +-HALF_WINDOW
 RESOLVED = 0.1        # pd_out must lie within this share of vdd of a rail when it is read
 STEP_FRAC = 200       # largest time step T/200
-PROBES = ["rx_out", "leaf3", "ref_pd", "fb_pd", "pd_out"]
-COLUMNS = ["rx", "leaf", "ref", "fb", "out"]   # their names in the wrdata file
+PROBES = ["rx_out", "leaf3", "ref_pd", "fb_pd", "pd_out", "leaf0", "leaf1", "leaf2"]
+COLUMNS = ["rx", "leaf", "ref", "fb", "out", "l0", "l1", "l2"]   # their names in the wrdata file
+OTHER_LEAVES = ("l0", "l1", "l2")    # the spine's other three leaves, for the leaf-to-leaf skew
 
 
 class Plan:
@@ -245,9 +246,27 @@ def sweep_cycles(data, vdd, p):
         raise measure.MeasureError(f"pd_out reads {level[bad]:.2f} V at skew "
                                    f"{skews[bad] * 1e12:.1f} ps: not resolved by the next edge")
     return {"skews": skews, "decisions": high.astype(int),
-            "feeder": d_fb[j] - d_ref[k],
+            "feeder": d_fb[j] - d_ref[k], "leaf_spread": leaf_spread(e, leaf[j], T),
             "rise_rx": rise_times(t, data["rx"], vdd, rx[k], T / 4),
             "rise_leaf": rise_times(t, data["leaf"], vdd, leaf[j], T / 4)}
+
+
+def leaf_spread(edges, far, T):
+    """Per far-leaf edge in `far`, the spread (latest less earliest) of the four leaves' rising
+    edges: leaf3's and, of each other leaf (edges[OTHER_LEAVES]), its edge nearest it, which must
+    lie within T/4 (else an edge is lost)."""
+    rows = [far]
+    for c in OTHER_LEAVES:
+        x = edges[c]
+        if x.size == 0:
+            raise measure.MeasureError(f"leaf {c}: no rising edge")
+        near = x[np.argmin(np.abs(x[None, :] - far[:, None]), axis=1)]
+        if np.any(np.abs(near - far) >= T / 4):
+            raise measure.MeasureError(f"leaf {c}: an edge lies a quarter period or more from "
+                                       "the far leaf's")
+        rows.append(near)
+    m = np.vstack(rows)
+    return m.max(axis=0) - m.min(axis=0)
 
 
 def analyse(path, vdd, p):
@@ -264,7 +283,8 @@ def analyse(path, vdd, p):
             # pd's state before each cycle from the second on, and that cycle's feeders' difference
             "state": dec[:-1].copy(), "feeder": np.asarray(c["feeder"])[1:] * 1e12,
             "rise_rx_ps": float(np.mean(c["rise_rx"])) * 1e12,
-            "rise_leaf_ps": float(np.mean(c["rise_leaf"])) * 1e12}
+            "rise_leaf_ps": float(np.mean(c["rise_leaf"])) * 1e12,
+            "leaf_spread_ps": float(np.max(c["leaf_spread"])) * 1e12}
 
 
 def combine(up, down):
@@ -287,7 +307,8 @@ def combine(up, down):
             "flip_down_ps": f_dn, "flip_skew_ps": (f_up + f_dn) / 2,
             "feeder_after1_ps": after(1), "feeder_after0_ps": after(0),
             "rise_rx_ps": (up["rise_rx_ps"] + down["rise_rx_ps"]) / 2,
-            "rise_leaf_ps": (up["rise_leaf_ps"] + down["rise_leaf_ps"]) / 2}
+            "rise_leaf_ps": (up["rise_leaf_ps"] + down["rise_leaf_ps"]) / 2,
+            "leaf_skew_pp_ps": max(up["leaf_spread_ps"], down["leaf_spread_ps"])}
 
 
 def mosfet_count(deck_text, library_text):
@@ -330,7 +351,8 @@ def measure_delta(freq, title, header=None):
     """Run both sweeps at `freq` (Hz) as ngspice deck `title` in the signoff run's folder and
     measure them. Returns combine()'s figures ('delta_ps', 'hyst_ps', 'flip_up_ps',
     'flip_down_ps', 'flip_skew_ps' (the centre), 'feeder_after1_ps', 'feeder_after0_ps',
-    'rise_rx_ps', 'rise_leaf_ps'), each sweep's figures under 'up' and 'down' (analyse), and
+    'rise_rx_ps', 'rise_leaf_ps', 'leaf_skew_pp_ps' (the largest spread of the four leaves'
+    edges over both sweeps' used cycles)), each sweep's figures under 'up' and 'down' (analyse), and
     'cpu_s', 'mosfets', 'place_ps' (the spine path's delay less the receiver's in the placing
     transient)."""
     e = spicerun.env()
@@ -383,6 +405,7 @@ def main(argv):
     print(f"delta_ps = {r['delta_ps']:.3f}")
     print(f"hyst_ps = {r['hyst_ps']:.3f}")
     print(f"slew_diff_ps = {r['rise_leaf_ps'] - r['rise_rx_ps']:.2f}")
+    print(f"leaf_skew_pp_ps = {r['leaf_skew_pp_ps']:.3f}")
     print(f"mosfets = {r['mosfets']}")
     print(f"cpu_s = {r['cpu_s']:.1f}")
     return 0

@@ -6,11 +6,15 @@ transistors at their frequency (linebench's one-process table run: one period a 
 probed on each edge, the fine line at its bit-boundary codes fitted to all 64) and the detector's
 nominal offset delta and its hysteresis (benches/delta.py: pd and both feeders, a quarter-ps sweep
 each way), run side by side; the table, delta and the hysteresis form the model's table document
-(model/line.py).
+(model/line.py). The delta run also gives leaf_skew_pp_ps: the largest spread of the spine's four
+leaves' rising edges over its sweeps' cycles (the skew budget's leaf-to-leaf part; the spine
+there is driven by a ramp, not the fine line).
 
 Bench `model` (600 MHz; at ss also a table at 1.80 V): model/run.py with the RTL in the loop
 (cocotb, Icarus): case lock_time prints lock_time_us (from reset, through the search, the
-calibration and fine acquisition, until lock rises), and at ss case supply_step prints
+calibration and fine acquisition, until lock rises) and the dither once the gear has engaged
+(K = 4 after the flag, GEAR_FIGURES: gear_dither_pp_ps, gear_dither_codes and its period, over
+240 updates from the flag), and at ss case supply_step prints
 step_skew_min_ps, step_skew_max_ps and step_lock_drops (1.80 -> 1.71 V in a 1 us ramp). The model
 runs with the loop latency L of LATENCY, the latency that bench loop's transistor run measures at
 that corner (bench loop fails when its run shows another).
@@ -32,7 +36,9 @@ F1..F3):
    skew_ps where the decision flips (row static_skew).
 4. Agreement (row model_agreement): the model from the transistor run's reset state with this
    table, delta, the hysteresis and L (model/run.py case agreement); the largest gap per update up to the first
-   zero crossing, as a share of the preset's two-step offset: model_error_pct.
+   zero crossing, as a share of the preset's two-step offset: model_error_pct. Then the model's
+   lock_time case on the same table (from reset, K = 4 after lock): the dither once the gear has
+   engaged at this frequency (GEAR_FIGURES, as bench model prints them at 600 MHz).
 5. At tt, power (row power): the core's supply over the transistor run (spine and leaves
    included) plus the logic's power from OpenSTA on the logic routed by the OpenROAD flow with
    the run's parameters (benches/flow.py: its clock tree, clock gates and extracted wires), at
@@ -103,14 +109,15 @@ def logic_delay(corner):
     return logic_timing.LOGIC_DELAY[corner]
 
 
-def compile_rtl(c0, f0, run_dir, name="dll.vvp"):
-    """tb/dll_cosim.sv with the RTL, reset codes (c0, f0), K = 1 throughout."""
+def compile_rtl(c0, f0, run_dir, name="dll.vvp", ksel=0):
+    """tb/dll_cosim.sv with the RTL, reset codes (c0, f0), K = 1 until lock and K = 1 << ksel
+    after it (ksel 0: K = 1 throughout, the loop bench's runs)."""
     vvp = os.path.join(run_dir, name)
     src = [os.path.join(spicerun.ROOT, "tb/dll_cosim.sv")] + sorted(
         os.path.join(spicerun.ROOT, "rtl", f) for f in os.listdir(os.path.join(spicerun.ROOT, "rtl"))
         if f.endswith(".sv"))
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "dll_cosim",
-           f"-Pdll_cosim.C0={c0}", f"-Pdll_cosim.F0={f0}", "-Pdll_cosim.KSEL=0"] + src
+           f"-Pdll_cosim.C0={c0}", f"-Pdll_cosim.F0={f0}", f"-Pdll_cosim.KSEL={ksel}"] + src
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
         raise spicerun.BenchError("iverilog failed: " + proc.stderr[-2000:])
@@ -160,6 +167,25 @@ def run_model(args, name, run_dir, want):
     return figs, out
 
 
+# the dither once the gear has engaged (K = 4 after the lock flag), from the model's lock_time case
+# (tb/cocotb/model_cases.py: over GEAR_UPDATES updates from the flag, model/loop.py gear_dither)
+GEAR_FIGURES = ["gear_dither_pp_ps", "gear_dither_codes", "gear_dither_code_lo",
+                "gear_dither_code_hi", "gear_dither_period_updates", "gear_settle_updates",
+                "gear_dither_periods", "gear_lock_falls"]
+
+
+def print_gear(figs, freq):
+    """The gear's dither figures of a lock_time run (GEAR_FIGURES), as figures of this bench."""
+    print(f"# model, lock from reset at {freq / 1e6:.0f} MHz, then K = 4: the far leaf's dither "
+          f"over fine {figs['gear_dither_code_lo']:.0f} to {figs['gear_dither_code_hi']:.0f}, a "
+          f"period of {figs['gear_dither_period_updates']:.1f} updates, steady "
+          f"{figs['gear_settle_updates']:.0f} updates after the flag")
+    for k in GEAR_FIGURES:
+        v = figs[k]
+        print(f"{k} = {v:.3f}" if k in ("gear_dither_pp_ps", "gear_dither_period_updates")
+              else f"{k} = {v:.0f}")
+
+
 def write_table_doc(tabs, freq, corner, delta_ps, run_dir, name, hyst_ps=0.0, bench=None):
     bench = bench or ("loop" if freq == FREQ else "model")
     source = (f"bench {bench} at {corner}: line and spine on "
@@ -193,9 +219,11 @@ def model_bench():
     print(f"# model: loop latency {latency} updates (bench loop600's transistor run at {corner}, "
           f"{MODEL_FREQ / 1e6:.0f} MHz, with the logic's delay)")
     targs = ["--table", path, "--latency", str(latency)]
-    figs, _ = run_model(targs + ["--case", "lock_time"], "lock_time", run_dir, ["lock_time_us"])
+    figs, _ = run_model(targs + ["--case", "lock_time"], "lock_time", run_dir,
+                        ["lock_time_us"] + GEAR_FIGURES)
     cpu_model = figs["cpu_s"]
     print(f"lock_time_us = {figs['lock_time_us']:.4f}")
+    print_gear(figs, MODEL_FREQ)
     if corner == STEP_CORNER:
         names = ["step_skew_min_ps", "step_skew_max_ps", "step_lock_drops"]
         step, _ = run_model(targs + ["--case", "supply_step"], "supply_step", run_dir, names)
@@ -204,6 +232,7 @@ def model_bench():
             print(f"{k} = {step[k]:.4f}" if k != "step_lock_drops" else f"{k} = {step[k]:.0f}")
     print(f"delta_ps = {dl['delta_ps']:.3f}")
     print(f"hyst_ps = {dl['hyst_ps']:.3f}")
+    print(f"leaf_skew_pp_ps = {dl['leaf_skew_pp_ps']:.3f}")
     print(f"cpu_table_s = {cpu_table:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_s = {spicerun.cpu_children():.1f}")
@@ -331,6 +360,9 @@ def main(freq=FREQ, whole=None):
     with open(os.path.join(out, "result.json")) as fh:
         rows = json.load(fh)["figures"]["slots"]
     err, gaps = agreement(r["eras"], rows, expect)
+    # the model on the same table from reset through lock, then K = 4: the gear's dither
+    gfigs, _ = run_model(["--table", table_path, "--latency", str(lat), "--case", "lock_time"],
+                         "gear", run_dir, GEAR_FIGURES)
     print("# agreement, transistor against model skew per update up to the first crossing (ps): " +
           ", ".join(f"{a * 1e12:+.2f}/{b * 1e12:+.2f}" for a, b in zip(r["eras"], [expect] + [
               x["skew_ps"] * 1e-12 for x in rows])))
@@ -349,6 +381,7 @@ def main(freq=FREQ, whole=None):
     print(f"preset_fine = {f0}")
     print(f"delta_ps = {dl['delta_ps']:.3f}")
     print(f"hyst_ps = {dl['hyst_ps']:.3f}")
+    print(f"leaf_skew_pp_ps = {dl['leaf_skew_pp_ps']:.3f}")
     print(f"fine_step_ps = {fstep * 1e12:.3f}")
     print(f"fine_fit_miss_ps = {t.fit_miss * 1e12:.2f}")
     print(f"latency = {lat}")
@@ -370,6 +403,7 @@ def main(freq=FREQ, whole=None):
         print(f"skew_ps = {sk * 1e12:.2f}")
     settle.print_run(srun, prefix="settle_")
     print(f"model_error_pct = {err:.2f}")
+    print_gear(gfigs, freq)
     if power is not None:
         print(f"power_core_mw = {core * 1e3:.3f}")
         print(f"power_logic_mw = {lp['logic_mw']:.3f}")

@@ -1,4 +1,4 @@
-"""The deskew loop sampled once per logic update (architecture, section 7).
+"""The deskew loop sampled once per logic update (design document, Model).
 
 One sample per logic update k (one update per clk_log cycle, clk_log = f_ref / 8), supply V[k]:
 
@@ -102,3 +102,48 @@ def f_cal_true(table, c, c2, n, t_ps, v=None):
     if f0 is None or f1 is None:
         return None
     return abs(f0 - f1)
+
+
+def gear_dither(skews_ps, codes, periods=2):
+    """The loop's dither once the gear has engaged, from its skew and code in order from the lock
+    flag on (one a logic update in the model, one a far-leaf edge on transistors).
+
+    skews_ps: the far-leaf skew e of each sample; codes: the code each sample carried (any whole
+    number that names the line's setting: a change of code starts a new level). A level's side is
+    early (e < 0) or late; a crossing is a level that is late after an early one, and a dither
+    period runs from one crossing to the next. The dither is read over the last `periods` whole
+    periods of the run (the steady dither); the settling index is the first crossing from which
+    every sample to the end lies within that dither's span (the gear's engagement and any slew
+    after lock lie before it). A run with fewer than `periods` whole periods, or whose samples
+    after the last crossing leave that span, has no dither: ValueError, never a figure.
+
+    Returns {"pp_ps": peak to peak over the steady periods, "code_lo", "code_hi": the codes
+    visited there, "period": the mean steady period in samples, "settle": the settling index
+    (samples after the flag), "whole": whole periods from the settling index}.
+    """
+    e = [float(x) for x in skews_ps]
+    c = [int(x) for x in codes]
+    if len(e) != len(c) or not e:
+        raise ValueError("gear_dither: one code a skew, and at least one sample")
+    if any(not math.isfinite(x) for x in e) or periods < 1:
+        raise ValueError("gear_dither: a skew is not finite, or fewer than one period asked for")
+    starts = [0] + [i for i in range(1, len(c)) if c[i] != c[i - 1]]
+    ends = starts[1:] + [len(c)]
+    late = [sum(e[a:b]) / (b - a) >= 0 for a, b in zip(starts, ends)]
+    cross = [starts[j] for j in range(1, len(starts)) if late[j] and not late[j - 1]]
+    if len(cross) < periods + 1:
+        raise ValueError(f"gear_dither: {max(0, len(cross) - 1)} whole dither periods after the "
+                         f"flag, {periods} needed: the run is too short or the loop does not dither")
+    a, b = cross[-periods - 1], cross[-1]
+    lo, hi = min(e[a:b]), max(e[a:b])
+    if not all(lo <= y <= hi for y in e[b:]):
+        raise ValueError("gear_dither: the samples after the last crossing leave the span of the "
+                         "last whole periods: the dither has not settled")
+    settle = a
+    for x in reversed(cross[:-periods - 1]):
+        if not all(lo <= y <= hi for y in e[x:a]):
+            break
+        settle = x
+    return {"pp_ps": hi - lo, "code_lo": min(c[a:b]), "code_hi": max(c[a:b]),
+            "period": (b - a) / periods, "settle": settle,
+            "whole": sum(1 for x in cross if x >= settle) - 1}

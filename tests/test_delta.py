@@ -43,13 +43,17 @@ def level_wave(grid, changes, first):
     return v
 
 
+LEAVES = (-1.5 * PS, 2.0 * PS, 0.5 * PS)   # leaf0, leaf1, leaf2 against leaf3: spread 3.5 ps
+
+
 def sweep(threshold=1.3 * PS, rate=None, offset=0.0, drop_leaf=None, sense=1, stuck_at=None,
-          direction=1, hyst=0.0):
+          direction=1, hyst=0.0, leaves=LEAVES):
     """Synthetic waveforms of a sweep as the plan lays it out: edges, feeders, and pd_out taking
     the decision [skew < threshold +- hyst/2] (+ after a 1, - after a 0) 150 ps after each ref_pd
     edge. rate: the leaf's move a cycle (the plan's by default); offset: a misplaced window;
     drop_leaf: a far-leaf edge lost; sense -1: pd's sense swapped; stuck_at: a cycle whose pd_out
-    stays mid-supply; direction: the sweep's (+1 up, -1 down)."""
+    stays mid-supply; direction: the sweep's (+1 up, -1 down); leaves: the other three leaves'
+    edges against leaf3's (None: leaf0 stays low)."""
     p = delta.Plan(FREQ, direction)
     rate = p.move if rate is None else rate
     T = p.period
@@ -74,6 +78,10 @@ def sweep(threshold=1.3 * PS, rate=None, offset=0.0, drop_leaf=None, sense=1, st
         k = delta.WARM + 1 + stuck_at
         out[(grid > ref[k] + 200e-12) & (grid < ref[k + 1] + 100e-12)] = VDD / 2
     cols = [ramp_wave(grid, x, T / 2) for x in (rx, leaf, ref, fb)] + [out]
+    if leaves is None:
+        cols += [np.zeros_like(grid)] + [ramp_wave(grid, leaf, T / 2)] * 2
+    else:
+        cols += [ramp_wave(grid, leaf + d, T / 2) for d in leaves]
     return p, grid, cols
 
 
@@ -121,6 +129,23 @@ def test_sweep_known_answer(good):
     assert r["feeder"] == pytest.approx([0.4] * 32, abs=0.01)
     assert r["rise_rx_ps"] == pytest.approx(36, abs=0.1)   # 20-80 % of a 60 ps ramp
     assert r["rise_leaf_ps"] == pytest.approx(36, abs=0.1)
+    assert r["leaf_spread_ps"] == pytest.approx(3.5, abs=0.05)
+
+
+@pytest.mark.parametrize("leaves, spread", [((1.0 * PS, 3.0 * PS, 2.0 * PS), 3.0),
+                                            ((-3.0 * PS, -1.0 * PS, -2.0 * PS), 3.0)])
+def test_leaf_spread_with_the_far_leaf_at_either_end(tmp_path, leaves, spread):
+    p, grid, cols = sweep(leaves=leaves)
+    write(tmp_path / "s.dat", grid, cols)
+    assert delta.analyse(str(tmp_path / "s.dat"), VDD, p)["leaf_spread_ps"] == pytest.approx(
+        spread, abs=0.05)
+
+
+def test_a_leaf_without_edges_fails(tmp_path):
+    p, grid, cols = sweep(leaves=None)
+    write(tmp_path / "s.dat", grid, cols)
+    with pytest.raises(delta.measure.MeasureError):
+        delta.analyse(str(tmp_path / "s.dat"), VDD, p)
 
 
 def test_sweep_flip_moves_with_the_detector(tmp_path):

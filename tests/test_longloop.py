@@ -174,12 +174,14 @@ def test_lock_flag_rise():
 
 # ---- the whole analysis on a made-up transistor run -----------------------------------------
 
-def made_up_run(cycles, preset=37, flip=39.4, step=4.5, lat=2, n=2):
+def made_up_run(cycles, preset=37, flip=39.4, step=4.5, lat=2, n=2, tail=None, k_tail=None):
     """trun.read's signals of a made-up run: reference edges from 1.5 ns, clk_log every 8 periods
     from 7 ns (the logic's first slot the third after the reset's release), upd 4 periods after
     each slot with the code written there, the far leaf N periods after each reference edge plus
     the skew of the code it carries (the code of a slot from the reference edge half a period
     after its upd on), a start-up edge 30 ps late first; decisions [era k - lat - 1 < 0].
+    tail: the codes written from slot k_tail on, in place of the K = 1 loop's (the gear's
+    pattern after the lock flag), repeated to the run's end.
     Returns (signals, the code each far-leaf edge carries)."""
     rx = 1.5e-9 + np.arange(cycles) * T
     clk = 7.0e-9 + np.arange(cycles // 8) * 8 * T
@@ -192,7 +194,10 @@ def made_up_run(cycles, preset=37, flip=39.4, step=4.5, lat=2, n=2):
     for k in range(slots.size):
         d = 1 if (codes[max(k - lat, 0)] - flip) < 0 else 0
         dec.append(d)
-        codes.append(codes[-1] + (1 if d else -1))
+        if tail is not None and k >= k_tail:
+            codes.append(tail[(k - k_tail) % len(tail)])
+        else:
+            codes.append(codes[-1] + (1 if d else -1))
     edge_code = np.array([codes[np.searchsorted(upd + 0.5 * T, r, side="right")] for r in rx])
     skew = (edge_code - flip) * step * PS
     skew[0] = 30 * PS
@@ -254,3 +259,49 @@ def test_the_deck_writes_what_the_analysis_reads(monkeypatch, tmp_path):
     text, _ = trun.deck(str(tmp_path / "dll.vvp"), 1.71, T, 286, 5, 37, 1.0e-9, vcd=True)
     assert f"wrdata {longloop.DAT} " in text
     assert '"+vcd"' in text
+
+
+# the gear's limit cycle after the flag (the model's, tests/test_model.py K4_CYCLE), about 39.4
+K4_TAIL = [41] * 6 + [40, 39, 38, 37] + [38] * 6 + [39, 40, 41, 42]
+
+
+def test_long_figures_after_the_lock_flag():
+    """K = 1 up to the flag's slot (31), then the gear's pattern: the K = 1 checks hold on the
+    slots up to the flag, the dither from lock to the flag is the K = 1 dither, and the gear's
+    dither after it is read over whole periods."""
+    sig, edge_code = made_up_run(920, tail=K4_TAIL, k_tail=32)
+    t_flag = sig["clk"][trun.first_slot_index(sig["clk"], trun.release_time(T)) + 31]
+    fig, fails = longloop.long_figures(sig, T, 0.0, -10.8 * PS, 4.5 * PS, BAND, 0.0, 0.9e-9, 2,
+                                       t_flag)
+    assert fails == []
+    assert fig["k1_slots"] == 32 and fig["latency"] == 2
+    assert [x[0] for x in fig["dither_set"]] == [37, 38, 39, 40, 41, 42]
+    assert fig["lock"]["period_cycles"] == pytest.approx(80)
+    g = fig["gear"]
+    assert (g["code_lo"], g["code_hi"]) == (37, 42)
+    assert g["period_updates"] == pytest.approx(20)
+    assert g["pp"] == pytest.approx(5 * 4.5 * PS, abs=0.01 * PS)
+    assert g["periods"] >= 2
+    # without the flag the same run fails its K = 1 checks on the gear's slots
+    _, fails = longloop.long_figures(sig, T, 0.0, -10.8 * PS, 4.5 * PS, BAND, 0.0, 0.9e-9, 2)
+    assert any("wrong sign or size" in f for f in fails)
+
+
+def test_long_figures_lists_a_flag_with_too_few_gear_periods():
+    sig, _ = made_up_run(420, tail=K4_TAIL, k_tail=32)
+    t_flag = sig["clk"][trun.first_slot_index(sig["clk"], trun.release_time(T)) + 31]
+    fig, fails = longloop.long_figures(sig, T, 0.0, -10.8 * PS, 4.5 * PS, BAND, 0.0, 0.9e-9, 2,
+                                       t_flag)
+    assert fig["gear"] is None
+    assert any("no dither at K = 4" in f for f in fails)
+
+
+def test_run_length_with_the_gear():
+    # the earliest flag 22 + 8 x 32 = 278, then the model's 20 updates of settling and
+    # (2 + 1) x 20 updates of dither at K = 4: 278 + 640 = 918
+    assert longloop.run_length(41, 17.9, 10.0, gear=(20, 20.0)) == 918
+    assert longloop.run_length(41, 17.9, 10.0, margin_periods=0, gear=(20, 20.0)) == 758
+    # never shorter than the K = 1 rule
+    assert longloop.run_length(41, 17.9, 10.0, gear=(0, 0.25)) == 286   # 278 + 6 = 284
+    with pytest.raises(measure.MeasureError):
+        longloop.run_length(41, 17.9, 10.0, gear=(20, 0.0))

@@ -8,15 +8,26 @@ Latency: both cases run the loop with the latency L in $DESKEW_LATENCY (model/ru
 Supply: lock_time runs at the table's lowest supply (its only one, or at ss the corner's 1.71 V
 below the 1.80 V entry); supply_step starts at 1.80 V.
 
-lock_time (600 MHz; specification row lock_time)
+lock_time (at the table's frequency: 600 MHz in the model bench, specification row lock_time;
+the loop bench runs it on its 800 MHz table for the gear's dither)
   Reset, then the logic's own path: the sequencer's coarse search, calibration, fine
   acquisition and lock, with no register write. Runs until lock rises, at most LOCK_MAX updates
-  (60 us at 600 MHz, twice the row's limit), then RESULT_HOLD more updates.
+  (60 us at 600 MHz, twice the row's limit), then RESULT_HOLD more updates, and on to
+  GEAR_UPDATES after the flag.
   lock_time_us   reset release to the clk_log edge where lock rose; when lock never rises, the
                  run's length plus one update
-  coarse, fine   codes at the end (CODE register); f_cal (FCAL register)
+  coarse, fine   codes at the end of the RESULT_HOLD updates (CODE register); f_cal (FCAL register)
   n_periods      N at the lock code (nearest reference edge); lock_updates (updates to lock,
-                 0 without lock); skew_end_ps (skew at the last update)
+                 0 without lock); skew_end_ps (skew at the last of the RESULT_HOLD updates)
+  With lock, the dither once the gear has engaged (K = 1 << KSEL out of reset, 4), over the
+  GEAR_UPDATES updates from the flag (model/loop.py gear_dither, on the skew e and the fine code
+  of each update; an error when it finds fewer than GEAR_PERIODS whole periods, or the coarse
+  code or the calibration banks move):
+  gear_dither_pp_ps           peak to peak of the skew over the last GEAR_PERIODS whole periods
+  gear_dither_codes           the fine codes it spans (code_hi - code_lo; and both codes)
+  gear_dither_period_updates  its period; gear_settle_updates, updates from the flag until the
+                              skew stays inside that span; gear_dither_periods, whole periods
+                              from there; gear_lock_falls, lock falls over the window
 
 supply_step (ss, a table at two supplies, 600 MHz; rows supply_step_*)
   STEP_OFFSETS runs from reset, one simulation: in run o the table's offset_ps is raised by
@@ -63,12 +74,16 @@ import os
 
 import cocotb
 
-from harness import CALRES, CODE, FCAL, ST_CAL, STATUS, TRIM_FAIL_B, Bench, lock_time_us
+from harness import CALRES, CODE, FCAL, KSEL_RST, ST_CAL, STATUS, TRIM_FAIL_B, Bench, lock_time_us
 from model import line, loop
 
 F_MHZ = 600.0
 LOCK_MAX = 4500          # updates: 60 us at 600 MHz
 RESULT_HOLD = 32         # updates after lock before the codes are read
+GEAR_UPDATES = 240       # updates from the lock flag over which the gear's dither is read: at
+                         # K = 4, L_GEAR = 2 a step takes 6 updates and a dither over two codes
+                         # 12; 240 leave the gear's engagement (and a slew) and many whole periods
+GEAR_PERIODS = 2         # the steady dither is read over the last two whole periods
 LOCK_SETTLE = 64         # updates in lock before the supply step (the gear reaches K after lock)
 PHASES = 16              # phases of the dither at which the step starts (one update apart)
 STEP_OFFSETS = 8         # lock points at 0, 1/8, ..., 7/8 of a fine step
@@ -96,7 +111,7 @@ def _latency():
 @cocotb.test()
 async def lock_time(dut):
     table = _table()
-    b = Bench(dut, table, F_MHZ, supply=lambda t_us: table.vdds[0], latency=_latency())
+    b = Bench(dut, table, table.freq_mhz, supply=lambda t_us: table.vdds[0], latency=_latency())
     await b.start()
     got = await b.until(lambda x: x.last.lock == 1, LOCK_MAX)
     if got is None:
@@ -104,10 +119,30 @@ async def lock_time(dut):
         t_lock = b.last.t_us - b.t_release_us + b.t_log_us
     else:
         t_lock = lock_time_us(b, b.last.k)
+    i_lock = len(b.samples) - 1
     await b.step(RESULT_HOLD)
     code = await b.read(CODE)
     fcal = await b.read(FCAL)
     s = b.samples[-1]
+    gear = {}
+    if got is not None:
+        # the gear engaged at lock (K = 1 << KSEL, KSEL as out of reset): GEAR_UPDATES from the flag
+        await b.step(max(0, i_lock + GEAR_UPDATES - (len(b.samples) - 1)))
+        win = b.samples[i_lock:i_lock + GEAR_UPDATES + 1]
+        if len({x.c for x in win}) != 1 or len({x.sub for x in win}) != 1:
+            _write("lock_time", {}, "the coarse code or the calibration banks moved after lock: "
+                                    "the gear's dither is read in fine codes at one coarse code")
+            return
+        try:
+            g = loop.gear_dither([x.e_ps for x in win], [x.f for x in win], GEAR_PERIODS)
+        except ValueError as exc:
+            _write("lock_time", {}, f"no dither at K = {1 << KSEL_RST} after lock: {exc}")
+            return
+        gear = {"gear_dither_pp_ps": g["pp_ps"], "gear_dither_codes": g["code_hi"] - g["code_lo"],
+                "gear_dither_code_lo": g["code_lo"], "gear_dither_code_hi": g["code_hi"],
+                "gear_dither_period_updates": g["period"], "gear_settle_updates": g["settle"],
+                "gear_dither_periods": g["whole"], "gear_updates": GEAR_UPDATES,
+                "gear_lock_falls": sum(1 for k in b.lock_falls if win[0].k <= k <= win[-1].k)}
     figures = {
         "lock_time_us": t_lock,
         "lock_updates": got or 0,
@@ -119,6 +154,7 @@ async def lock_time(dut):
         "skew_end_ps": s.e_ps,
         "kind_violations": len(b.kind_errors),
     }
+    figures.update(gear)
     _write("lock_time", figures)
 
 
