@@ -6,7 +6,7 @@ CONFIG := signoff/deskew.toml
 export TMPDIR ?= /tmp
 
 .PHONY: layout layout-png fine-tt netlists all deps test test-py test-rtl loop-tt line-tt model-tt logic logic-power logic-timing signoff sizing \
-	plots clean flow settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing ripple-tt
+	plots clean flow settle-tt settle-check-tt settle-timing fine-sizing cellbench carry-check trun-check carry-sweep loop-long-ss loop-band retimer-timing ripple-tt noise-tt noise-png
 
 all: test
 
@@ -35,6 +35,14 @@ model-tt: deps layout
 # (bench ripple; its rows stand at tt and, a stretch row, at ss).
 ripple-tt: deps layout
 	$(SIGNOFF) sim $(CONFIG) ripple --corner tt
+
+# Random jitter at the far leaf, an estimate (bench noise, stretch row random_jitter), at tt; its
+# plot of the jitter by source copied to doc/ (noise-png, after noise-tt).
+noise-tt: deps layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise_tt
+
+noise-png:
+	cp build/noise_tt/spec/noise/tt/noise_by_source.png doc/noise_by_source.png
 
 # The fine line alone, drawn and extracted (bench fine, signoff/fine_line.toml) at typical.
 fine-tt: deps layout

@@ -285,20 +285,7 @@ def deck(landings, whole=False, freq=FREQ, code_reg_file=None, start=None, upd_p
         lines.append(f"Vrst rstn_in 0 PWL({cb.pwl([(0.0, 0), (first + RESET_END * period, 1)], vdd)})")
         lines.append("* the logic's drivers (kit buf_2, as in dll_core) on the lines that move or feed a "
                      "written cell")
-        for i in cells:
-            lines.append(f"Xbc{i} csel{i}_in vss vss vpwr vpwr csel{i} sky130_fd_sc_hd__buf_2")
-        for n in ["fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fch", "fcq", "upd", "rstn"]:
-            lines.append(f"Xb{n} {n}_in vss vss vpwr vpwr {n} sky130_fd_sc_hd__buf_2")
-        sel = " ".join(f"sel{i}" if i in cells else "vss" for i in range(64))
-        csel = " ".join(f"csel{i}" if i in cells else "vss" for i in range(64))
-        taps = spicerun.bus("tap", 64)
-        b1 = spicerun.bus("b1_", 32)
-        banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
-        lines.append(tieoff.wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
-                             f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path_idle"))
-        lines.append(tieoff.wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
-                             f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
-                             "code_reg_idle"))
+        lines += tieoff.idle_core_lines(cells)
     nodes = {"rx": "rx_out", "leaf": "leaf3", "upd": "upd_in", "tk": "xcore.xcr.tk" if whole else "xcr.tk",
              "ck1": "xcore.ck1" if whole else "ck1", "wc4": "xcore.xcr.wc4" if whole else "xcr.wc4"}
     for c in used:

@@ -248,20 +248,7 @@ def deck(lock, core_file, vdd, freq=FREQ):
     lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0\nVupd upd_in 0 0")
     t_rst = first + RESET_END * period
     lines.append(f"Vrst rstn_in 0 PWL(0 0 {t_rst:.6e} 0 {t_rst + 20e-12:.6e} {vdd})")
-    for i in cells:
-        lines.append(f"Xbc{i} csel{i}_in vss vss vpwr vpwr csel{i} sky130_fd_sc_hd__buf_2")
-    for n in ["fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fch", "fcq", "upd", "rstn"]:
-        lines.append(f"Xb{n} {n}_in vss vss vpwr vpwr {n} sky130_fd_sc_hd__buf_2")
-    sel = " ".join(f"sel{i}" if i in cells else "vss" for i in range(64))
-    csel = " ".join(f"csel{i}" if i in cells else "vss" for i in range(64))
-    taps = spicerun.bus("tap", 64)
-    b1 = spicerun.bus("b1_", 32)
-    banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
-    lines.append(tieoff.wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
-                             f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path_idle"))
-    lines.append(tieoff.wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
-                             f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
-                             "code_reg_idle"))
+    lines += tieoff.idle_core_lines(cells)
     probes = " ".join(f"v({p})" for p in PROBES)
     lines += [".control", "set num_threads=1", "option noinit", f"save {probes}",
               f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic",

@@ -289,3 +289,23 @@ def write_core_idle(netlist_path, pairs, out_path):
     with open(out_path, "w") as fh:
         fh.write(text)
     return summary
+
+
+def idle_core_lines(cells):
+    """Deck lines that place the tied-off core's path and code_reg (dll_path_idle, code_reg_idle
+    from write_core_idle's file) with the logic's kit buf_2 drivers, as dll_core has them, on the
+    select lines of `cells` and on every code line: inputs csel<i>_in (i in cells), fc0_in ..
+    fc5_in, fch_in, fcq_in, upd_in, rstn_in; the idle selects tied to ground."""
+    lines = [f"Xbc{i} csel{i}_in vss vss vpwr vpwr csel{i} sky130_fd_sc_hd__buf_2" for i in cells]
+    for n in ["fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fch", "fcq", "upd", "rstn"]:
+        lines.append(f"Xb{n} {n}_in vss vss vpwr vpwr {n} sky130_fd_sc_hd__buf_2")
+    sel = " ".join(f"sel{i}" if i in cells else "vss" for i in range(64))
+    csel = " ".join(f"csel{i}" if i in cells else "vss" for i in range(64))
+    taps, b1 = spicerun.bus("tap", 64), spicerun.bus("b1_", 32)
+    banks = "fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq ck1 ck2 ck3 ck4 pr1 pr2 pr3 pr4"
+    lines.append(wrap(f"Xpath pad rx_out tree_out fine_out leaf0 leaf1 leaf2 leaf3 ref_pd fb_pd "
+                      f"clk_log {taps} {sel} {b1} {banks} vpwr vss dll_path_idle"))
+    lines.append(wrap(f"Xcr {csel} fc0 fc1 fc2 fc3 fc4 fc5 fch fcq upd rstn {b1} ck1 ck2 ck3 ck4 "
+                      f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
+                      "code_reg_idle"))
+    return lines

@@ -160,8 +160,10 @@ loop's own dither in lock.
 |---|---|---|---|---|
 | ripple: far-leaf jitter peak to peak under 30 mV p-p of 20 MHz on the supply (ps), row ripple_jitter ≤ 60 at tt (ripple_jitter_slow at ss, stretch) | **93.6** (unmet) | **102.6** | – | bench ripple, development runs: the path and code_reg (idle part tied off) at the 600 MHz lock codes, frozen; transistors, fine line extracted |
 | ripple: residual with the ripple at 0 (ps) | 0.07 | 0.12 | – | the same runs |
+| random jitter added at the far leaf, rms (ps), an estimate; row random_jitter ≤ 2 (stretch) | 0.374 | 0.428 | 0.294 | bench noise, development runs: impulse sensitivity from 34 charge kicks in one transient, device noise from .noise at the kicks' bias points, white 0.373 / 0.425 / 0.292 and flicker (10 to 400 MHz) 0.036 / 0.045 / 0.033; the 800 MHz lock codes; transistors, fine line extracted |
 | loop dither at K = 1, 800 MHz: codes, peak to peak (ps) | 38–43, 16.6 | 45–50, 27.7 | 46–51, 10.5 | bench loop, settling run (line behavioural), `.ci/run` on edceaed |
-| loop dither in lock with the gear engaged (K = 4 after lock) | to come | to come | to come | **to come**: being measured |
+| loop dither in lock with the gear engaged (K = 4 after lock), 600 MHz: codes, peak to peak (ps) | 27–32, 17.6 | 17–22, 27.6 | 14–19, 10.2 | model (RTL in Icarus, L = 2) on bench model's tables of the `.ci/run` on edceaed, 240 updates past the lock flag |
+| the same at 800 MHz | 20–25, 16.7 | 16–21, 27.1 | 24–29, 10.3 | model on bench loop's tables of that run |
 
 The ripple row is unmet: at 600 MHz the loop locks two periods long (N = 2: at tt the one-period
 crossing lies near coarse 2, below the search's first code C_LO = 3, which keeps three coarse
@@ -169,7 +171,15 @@ steps below the lock for supply and temperature drift; one period would need D_m
 1.3 ns, and it is 1.434), and the jitter goes with the path's delay, 3.55 ns: its supply
 sensitivity (dD/D)/(dV/V) −1.59 at tt times the ripple's 1.67 % times 3.55 ns; the receiver's
 share 5.3 ps. With one period the same sensitivity would give about 48 ps (an estimate, not a
-run). Pending ripple_jitter. The loop's dither above is at 800 MHz, the ripple at 600 MHz.
+run). Pending ripple_jitter.
+
+The gear does not narrow the dither yet: with K = 4 after the flag the model dithers over 5 fine
+steps at every corner and both ends of the band, the K = 1 width, with a period of 20 updates
+(10 at K = 1). A K = 4 step is followed by a window that repeats its sign, so the gear drops
+to K = 1; the K = 1 slew overshoots by L codes, and the next K = 4 step cannot reach the
+crossing (pending gear_dither, the project's own limit of 2 fine steps peak to peak). The
+whole loop on transistors at ss with K = 4 after the flag (`make loop-long-ss`, 918 reference
+cycles) had not ended when this was written.
 
 ## Skew budget
 
@@ -206,8 +216,8 @@ edge where we is high, a read latches rdata at the edge where re is high.
 - The fine line's layout: ![fine line layout](fine_line_layout.png) `layout/fine_line.py`
   (`make layout-png`).
 - The routed logic, met1 to met5: ![logic layout](logic_layout.png) drawn by bench flow.
-- Phase noise by source: `doc/noise_by_source.png`, **to come**: made by bench noise (random
-  jitter estimate, stretch row random_jitter; `benches/noise.py`).
+- Random jitter by source at tt: ![jitter by source](noise_by_source.png) bench noise,
+  development run at tt (an estimate: impulse sensitivity and .noise; `make noise-tt noise-png`).
 
 ## Blocks
 

@@ -318,6 +318,12 @@ fine step reached 62.8 ps on the model bench's own ss table; with 2, 47.1 ps (fa
 supply ramp at ss held K = 4 too long" and "Supply step at ss: the skew depended on where the lock
 point sits within a fine step").
 
+The gear does not yet narrow the dither: on the `.ci/run` tables of commit edceaed the model (RTL
+in Icarus, L = 2) dithers over 5 fine steps with K = 4 after the flag, as at K = 1, at every corner
+and at 600 and 800 MHz. A K = 4 step is followed by a window that repeats its sign, so the gear
+drops to K = 1; the K = 1 slew overshoots by L codes and the next K = 4 step cannot reach the
+crossing (pending gear_dither; the datasheet, Jitter in lock, has the figures).
+
 Slew rate at K = 1, worked: at ss, 600 MHz, 75 updates a µs × 4.55 ps (the fine step at ss, line
 bench, `.ci/run` on 8b6d4d3, schematic) = 341 ps/µs, 682 ps/µs with the 2-code step. The supply step
 1.80 → 1.71 V in 1 µs at ss moves the line's delay by 1.59 × 0.09 / 1.80 = 8 % (the coarse line's
@@ -363,6 +369,14 @@ port clocked by clk_log; the map is in the datasheet. Priority: override over fr
 | detector | mean within ±5 ps, σ ≤ 3 ps, feeders included | the detector offset row's ±15 ps at 3σ |
 | static skew (nominal) | pd 5 + input path 7 + end cells 3 + dither mean Δf ≤ 18 ps | row static_skew's ±40 ps, room for mismatch |
 | power at 800 MHz | each code_reg cell one clock edge per update; the logic's idle registers clock-gated | the 10 mW row |
+
+The skew budget (`python3 model/skew_budget.py SIGNOFF_DIR`, from a sign-off run's logs, each
+corner): the detector's offset under mismatch (pd's share) and the input path's mismatch (the
+feeders' difference), each as a signed mean and a 3σ random part, from bench detector; the end
+cells' imbalance (bench line's largest coarse step from the mean); the leaf-to-leaf spine skew
+(the spread of the four leaves' edges in the δ run, benches loop and model). The signed means and
+the magnitudes add; the random parts add in root-sum-square, and the all-linear worst case is
+printed beside it (the two random parts move together, so RSS understates them).
 
 D_min is met at ss and ff but not at tt on the resized, drawn fine line (1.434 ns at tt, extracted,
 `.ci/run` on edceaed): the fine line's input stage and node 4's follower add 45 ps (failure note
@@ -424,8 +438,8 @@ the goal (several benches are over theirs: pending bench_cpu_budget):
 | model | its own table at 600 MHz (ss: also at 1.80 V) and δ; lock from reset and the supply step with the RTL | 7 (ss 12) |
 | detector | pd and feeders from rx-like and leaf-like edges, 30 fixed-seed mismatch samples, the offset from a 1 ps sweep in one transient | 3 |
 | carry | line, code_reg and spine at 800 MHz, the logic's part played by bench sources: fine 31 ↔ 32, a carry, a borrow, a coarse move up and down, each at 8 phases | 27 |
-| ripple | line and spine at the 600 MHz lock codes, codes frozen, one ripple period after settling (not built yet: pending) | 10 |
-| noise | .noise at the cycle's bias points and charge kicks in one transient (not built yet: pending) | 8 |
+| ripple | line, spine and code_reg (idle part tied off) at the 600 MHz lock codes of benches/ripple_lock.txt, codes frozen; 30 mV p-p of 20 MHz at the block's supply through 1 Ω with 200 pF of MIM; a quiet window, then one ripple period; tt (row) and ss (stretch) | 10 |
+| noise | at the 800 MHz lock codes of benches/noise_lock.txt, idle part tied off: a timing run, 34 charge kicks in one transient (the impulse sensitivity of eight node classes), .noise at the kicks' bias points (no KLU); an estimate | 8 |
 | fine | the drawn fine line alone: DRC, LVS, extraction, its span | 3 |
 | logic, flow | the cocotb logic bench around the model, the Icarus bench of dll_ctrl; the OpenROAD flow on sky130hd at the slow and fast corners | 15 in all |
 | faults | each planted fault reruns its row at every corner, so faults aim at short benches | about 25 in all |
