@@ -138,14 +138,14 @@ Vcd = namedtuple("Vcd", "scale t_first t_last vars params")
 _UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
-def read_vcd(path, scope):
+def read_vcd(path, scope, span=True):
     """The variables declared directly in `scope` of a VCD (instance path, '/' between levels):
     their value changes, and the values of its parameters that the file gives before its first
     time stamp (Icarus writes them there, in a $dumpall). A vector's value shorter than its width is
     extended on the left, with x or z where it starts with one, else with 0.
 
     Fails on a missing or garbled file, a scope that holds no variable, a value for an undeclared
-    identifier, a time that goes back, or no time span.
+    identifier, a time that goes back, or (with span) no time span.
     """
     try:
         tokens = open(path).read().split()
@@ -272,7 +272,7 @@ def read_vcd(path, scope):
             i += 1
         else:
             raise PowerError(f"{path}: cannot read {tok!r}")
-    if t_first is None or t <= t_first:
+    if t_first is None or (span and t <= t_first):
         raise PowerError(f"{path}: no time span")
     return Vcd(scale, t_first, t, {nm: (widths[nm], ch) for nm, ch in changes.items()}, params)
 
@@ -891,7 +891,39 @@ puts "clock_gates [llength [get_cells -quiet -filter "ref_name =~ *dlclkp*" *]]"
 """ + _COUNTS_AND_POWER.replace("{flop_ck}", "[lindex [all_registers -edge_triggered -clock_pins] 0]")
 
 
-def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600):
+def vvp_params(vvp, scope, out_dir, timeout_s=60):
+    """The parameters of `scope` in a compiled Icarus design (a dll_cosim build, which dumps with
+    +vcd): the design run alone to its end at time 0 with +vcd, and its VCD's header read. Lets the
+    flow start with a run's parameters before the run has written its own VCD."""
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    vcd = os.path.join(out_dir, "params.vcd")
+    if os.path.exists(vcd):
+        os.remove(vcd)
+    _run(["vvp", "-N", vvp, f"+vcd={vcd}"], out_dir, os.path.join(out_dir, "params.log"), timeout_s)
+    params = read_vcd(vcd, scope, span=False).params
+    if not params:
+        raise PowerError(f"no parameter of {scope} in {vcd}")
+    return params
+
+
+def routed_flow(out_dir, n_cores, params):
+    """The OpenROAD flow (benches/flow.py) on the logic with `params`, in out_dir/flow: returns
+    {"netlist": 6_final.v, "spef": 6_final.spef, "params": params}."""
+    import flow as fl      # benches/flow.py imports this module
+    work = os.path.join(os.path.abspath(out_dir), "flow")
+    os.makedirs(work, exist_ok=True)
+    try:
+        fl.run_flow(work, n_cores, params=params)
+        d = fl.dirs(work)
+        return {"netlist": fl.need(os.path.join(d["results"], "6_final.v")),
+                "spef": fl.need(os.path.join(d["results"], "6_final.spef")),
+                "params": dict(params)}
+    except fl.FlowError as exc:
+        raise PowerError(f"the flow for the run's logic: {exc}") from exc
+
+
+def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600, routed=None):
     """The logic's power at the activity of a run, on the logic routed by the OpenROAD flow with
     the run's parameters (benches/flow.py in out_dir/flow: its clock tree, clock gates, sizing,
     buffers and the extracted parasitics of its wires, 6_final.v and 6_final.spef).
@@ -905,7 +937,8 @@ def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600
     cells_mw (the rest). A latch fails (OpenSTA counts the clock gates' latches as clock gates,
     not as registers), as does a pin left without an activity. Returns a dict as logic_power()
     does (no data-wire split: the wires are the routed ones), with clock_gates; cpu_s counts
-    every child process that ended meanwhile."""
+    every child process that ended meanwhile. routed: routed_flow's result when the flow has run
+    already (its parameters must equal the VCD's), else the flow runs here."""
     import flow as fl      # benches/flow.py imports this module
     if not clk_period_ns > 0:
         raise PowerError(f"clock period {clk_period_ns} ns")
@@ -915,15 +948,12 @@ def routed_power(vcd_path, scope, clk_period_ns, out_dir, n_cores, timeout_s=600
     rtl = read_vcd(vcd_path, scope)
     if CLOCK not in rtl.vars:
         raise PowerError(f"no {CLOCK} in scope {scope} of {vcd_path}")
-    work = os.path.join(out_dir, "flow")
-    os.makedirs(work, exist_ok=True)
-    try:
-        fl.run_flow(work, n_cores, params=rtl.params)
-        d = fl.dirs(work)
-        netlist = fl.need(os.path.join(d["results"], "6_final.v"))
-        spef = fl.need(os.path.join(d["results"], "6_final.spef"))
-    except fl.FlowError as exc:
-        raise PowerError(f"the flow for the run's logic: {exc}") from exc
+    if routed is None:
+        routed = routed_flow(out_dir, n_cores, rtl.params)
+    elif routed["params"] != rtl.params:
+        raise PowerError(f"the logic was routed with {routed['params']}, the run's VCD has "
+                         f"{rtl.params}")
+    netlist, spef = routed["netlist"], routed["spef"]
     gate_vcd, ports = replay(netlist, rtl, out_dir, timeout_s)
     gate = read_vcd(gate_vcd, f"{REPLAY}/dut")
     compared = compare_outputs(rtl, gate, ports, clk_period_ns)

@@ -42,7 +42,8 @@ F1..F3):
 5. At tt, power (row power): the core's supply over the transistor run (spine and leaves
    included) plus the logic's power from OpenSTA on the logic routed by the OpenROAD flow with
    the run's parameters (benches/flow.py: its clock tree, clock gates and extracted wires), at
-   the run's activity (benches/logic_power.py, routed_power): power_mw, with power_core_mw,
+   the run's activity (benches/logic_power.py, routed_power; the flow runs beside the two runs,
+   with the parameters the run's logic is compiled with): power_mw, with power_core_mw,
    power_logic_mw and its clock tree's part, power_logic_clock_mw.
 Prints cpu_s (every ngspice run and simulation of the bench) and its parts.
 Both runs give the logic's outputs the logic's own delay at the corner (logic_delay: its clock
@@ -313,12 +314,22 @@ def main(freq=FREQ, whole=None):
     print(f"# the logic's outputs reach the code-line buffers {t_logic * 1e12:.0f} ps after "
           f"clk_log (benches/logic_timing.py at {corner}: clock tree and upd's clock-to-output)")
     t0 = spicerun.cpu_children()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+    routed = None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as ex:
         f_settle = ex.submit(settle.settling_run, table_path, n, c, f0, lat_model, t_logic,
                              "settle", freq)
         f_trun = ex.submit(spicerun.run, text, "trun", 3 * 3600)
+        if corner == "tt":
+            # the logic routed with the run's parameters (its reset codes), beside the two runs:
+            # row power needs it after the transistor run
+            params = logic_power.vvp_params(vvp, "dll_cosim/u_dll",
+                                            os.path.join(run_dir, "logic_power"))
+            f_flow = ex.submit(logic_power.routed_flow, os.path.join(run_dir, "logic_power"),
+                               flow.cores(), params)
         log, cpu_trun = f_trun.result()
         srun = f_settle.result()
+        if corner == "tt":
+            routed = f_flow.result()
     cpu_runs = spicerun.cpu_children() - t0
     measure.parse_figures(log, ["trun_done"])
     sig = trun.read(os.path.join(run_dir, "trun.dat"), vdd)
@@ -372,7 +383,7 @@ def main(freq=FREQ, whole=None):
         core = trun.mean_power(sig["t"], sig["ivdd"], vdd, sig["rx"], T)
         lp = logic_power.routed_power(os.path.join(run_dir, "dll_logic.vcd"), "dll_cosim/u_dll",
                                       8 * T * 1e9, os.path.join(run_dir, "logic_power"),
-                                      flow.cores())
+                                      flow.cores(), routed=routed)
         power = core * 1e3 + lp["logic_mw"]
     # figures
     print(f"lock_n = {n}")

@@ -122,6 +122,22 @@ def test_vcd_missing_or_wrong_scope_fails(tmp_path):
         lp.read_vcd(str(p), "top")                                   # no time span
 
 
+def test_vcd_header_alone_gives_the_parameters(tmp_path):
+    """span=False (vvp_params: a design run to its end at time 0) reads the parameters of a VCD
+    without a time span; a garbled one still fails."""
+    text = ("$timescale 1ns $end\n$scope module top $end\n$var wire 1 ! clk_log $end\n"
+            "$var parameter 6 % C_RST $end\n$upscope $end\n$enddefinitions $end\n"
+            "$dumpall b11101 % $end\n#0\n0!\n")
+    p = tmp_path / "head.vcd"
+    p.write_text(text)
+    assert lp.read_vcd(str(p), "top", span=False).params == {"C_RST": 29}
+    with pytest.raises(lp.PowerError):
+        lp.read_vcd(str(p), "top")
+    p.write_text(text.replace("b11101", "b1x101"))
+    with pytest.raises(lp.PowerError):
+        lp.read_vcd(str(p), "top", span=False)
+
+
 # ---------------------------------------------------------------- replay and comparison
 
 def vcd(vars_, scale=1e-12, t_last=20000):

@@ -74,7 +74,9 @@ fine line), "(8be4daa)" from the one before the flow.
 | logic routed: DRC and antenna violations | 0 | 0 | – | – | bench flow (CI on edceaed) | met |
 | detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b; the CI on 8be4daa read the same worst figure, −8.69) | met (sized feeders) |
 | fine line drawn: DRC, LVS, extraction; fine span alone (bench fine) | clean, match, ≥ 1.25 | 3.47 | 4.19 | 2.73 | extracted, signoff/fine_line.toml (CI on 8be4daa: SIGNOFF PASS) | met |
-| every other row | | | | | | not built yet, pending |
+| deterministic jitter at the far leaf, 30 mV p-p of 20 MHz on the supply, codes frozen at the 600 MHz lock (ps) | ≤ 60 at tt (ss: stretch) | 93.6 | 102.6 | – | bench ripple: line, spine and code_reg on transistors, extracted fine line (development runs) | unmet (the path is two periods long at 600 MHz; pending ripple_jitter) |
+| added random jitter at the far leaf, rms (ps), an estimate (stretch) | ≤ 2 | 0.374 | 0.428 | 0.294 | bench noise: impulse sensitivity from charge kicks and .noise at their bias points, extracted fine line (development runs) | met |
+| dither with the gear engaged, K = 4 (fine steps peak to peak; the project's own row) | ≤ 2 | 5 | 5 | 5 | model on the CI tables of edceaed, 600 and 800 MHz | unmet (pending gear_dither) |
 
 code_reg (design document, Code changes): each update is captured once, by the selected tap pair's
 level-1 tree node, and its write pulse reaches the four fine nodes on a token line, which also
@@ -122,13 +124,13 @@ Verilog, Yosys, OpenSTA, OpenROAD with the OpenROAD flow scripts under `$FLOW_HO
 | `spice/` | one hand-written subcircuit a block: rx, coarse_line, tap_tree, fine_line, code_reg, spine, feed, pd, div8, retimer; `wires.spice` (estimated wire loads); `dll_core.spice` (the top) |
 | `rtl/` | the logic: dll_ctrl (top), dll_seq, dll_cal, dll_track, dll_carry, dll_lock, dll_regs, dll_cg (clock gate); dll_kind_chk (simulation only) |
 | `flow/` | the logic's OpenROAD flow: design configuration (`config.mk`), the repair after the clock tree (`post_cts.tcl`) and the constraints (`dll_ctrl.sdc`) |
-| `model/` | the sampled z-domain loop (line.py: tables; loop.py: the loop's equations; run.py: runs it around the RTL) |
+| `model/` | the sampled z-domain loop (line.py: tables; loop.py: the loop's equations and the dither reader; run.py: runs it around the RTL); skew_budget.py, the static skew budget from a sign-off run |
 | `tb/` | the Icarus bench of the logic, the co-simulation wrapper of the transistor run, the settling run's behavioural line (`dll_settle.sv`), and `tb/cocotb/` (the model's harness, the model cases and the logic bench) |
-| `benches/` | command benches (`line`; `loop` and `model` in one script with the settling run `settle.py`, the transistor run `trun.py`, the detector's offset `delta.py` and the logic's power `logic_power.py`; `logic`; `flow`, the logic's place and route; `carry`; `detector`; `fine`) and the code they share (`tieoff.py`: a core's idle part tied off) |
+| `benches/` | command benches (`line`; `loop` and `model` in one script with the settling run `settle.py`, the transistor run `trun.py`, the detector's offset `delta.py` and the logic's power `logic_power.py`; `logic`; `flow`, the logic's place and route; `carry`; `detector`; `fine`; `ripple`, supply ripple; `noise`, random jitter) and the code they share (`tieoff.py`: a core's idle part tied off) |
 | `sizing/` | gm/ID and inverter-delay tables from ngspice sweeps of the kit's devices (generated, with their generator) |
 | `signoff/` | the sign-off configurations (`deskew.toml`, the DLL; `fine_line.toml`, the drawn fine line alone), the locked limits (unchanged copies) and `pending` |
 | `tests/` | tests, their cases (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review table, failure notes, plots and their generator |
+| `doc/` | the design document (`design.md`), the datasheet (its rows and CPU tables written by `rows.py` from a sign-off run), the blocks' measurement history, the design review table, failure notes, plots and their generator |
 
 The technique's background: *Design and Characterization of CMOS High-Resolution Time-to-Digital
 Converters* (M. Mota, doctoral thesis, Technical University of Lisbon, 2000): chapter 6.3 (static
