@@ -179,7 +179,8 @@ steps at every corner and both ends of the band, the K = 1 width, with a period 
 to K = 1; the K = 1 slew overshoots by L codes, and the next K = 4 step cannot reach the
 crossing (pending gear_dither, the project's own limit of 2 fine steps peak to peak). The
 whole loop on transistors at ss with K = 4 after the flag (`make loop-long-ss`, 918 reference
-cycles) had not ended when this was written.
+cycles) was stopped at 586 ns of 1,152 ns after 2 CPU-hours, to keep the machine's memory for the
+sign-off run; it has no figure.
 
 ## Skew budget
 
