@@ -1,7 +1,7 @@
 """Bench `loop_long` (development, outside CI): the whole closed loop on transistors, from the
-preset through lock and two dither periods (architecture, sections 7 and 8: "a whole closed-loop run
-on transistors to two dither periods" is a make target whose results are recorded, failures too;
-design review E4, F1, F2).
+preset through lock and past the lock flag (a whole closed-loop run on transistors to two dither
+periods is a make target whose results are recorded, failures too: design document, Benches and
+the loop in two runs; design review E4, F1, F2).
 
 Run: `python3 benches/loop.py long` under `signoff sim` with a configuration that holds bench
 loop_long (`python3 benches/loop.py long config` prints one; the Makefile's loop-long-ss target
@@ -79,7 +79,7 @@ GEAR_PERIODS = 2        # whole dither periods at K = 4 read past the lock flag 
 LOGIC_SCOPE = "dll_cosim/u_dll"
 RATE_CPU_S_NS = (11.0, 20.0)   # CPU s a simulated ns on the whole core, one thread: bench loop's
                                # transistor run alone (977 s for 89.5 ns at ss, development run on
-                               # the tree of commit 8b6d4d3) and with neighbours (kit notes)
+                               # the tree of commit 8b6d4d3) and with neighbours (about 20)
 SETUP_CPU_S = 150.0     # the whole core's set-up in hsa mode (about)
 TIMEOUT_S = 10 * 3600   # a guard on the ngspice process; the run's length is set by count
 GEAR_MODEL_FIGURES = ["gear_settle_updates", "gear_dither_period_updates", "gear_dither_pp_ps",
@@ -181,7 +181,7 @@ def flips(decisions, codes, eras, lat):
     each k where d_k differs from d_(k-1); d_k answers era index m = k - lat (eras[0] the preset's,
     codes[0] the preset), and the flip lies between eras m - 1 and m: direction +1 (1 then 0)
     where the code stepped up into era m, -1 (0 then 1) where it stepped down. The skew is the mean
-    of the two eras' skews (architecture section 7). Flips whose eras are outside the run, have no
+    of the two eras' skews (design document, Benches and the loop in two runs). Flips whose eras are outside the run, have no
     edge or are not one code apart in the flip's direction are left out."""
     d = np.asarray(decisions, dtype=int)
     e = np.asarray(eras, dtype=float)

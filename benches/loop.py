@@ -19,8 +19,8 @@ step_skew_min_ps, step_skew_max_ps and step_lock_drops (1.80 -> 1.71 V in a 1 us
 runs with the loop latency L of LATENCY, the latency that bench loop's transistor run measures at
 that corner (bench loop fails when its run shows another).
 
-Bench `loop` (800 MHz, K = 1; architecture section 7, the loop in two runs, design review E4,
-F1..F3):
+Bench `loop` (800 MHz, K = 1; design document, Benches and the loop in two runs; design review
+E4, F1..F3):
 1. Table and delta at 800 MHz, written as the model's table document. Lock code (settle.lock_point):
    the smallest N whose N*T - delta the line reaches with the fine code nearest mid-range; the
    preset is two fine steps short of it (the leaf early).
@@ -151,8 +151,8 @@ def table_and_delta(freq, supplies, run_dir):
 
 def run_model(args, name, run_dir, want):
     """model/run.py with `args`; its figures `want` (plus cpu_s and kind_violations, each must be
-    printed as a number). Fails when the logic made an update of a wrong kind (architecture,
-    section 3)."""
+    printed as a number). Fails when the logic made an update of a wrong kind (design document,
+    Code changes)."""
     out = os.path.join(run_dir, name)
     cmd = [sys.executable, os.path.join(spicerun.ROOT, "model", "run.py"), "--out", out] + args
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
@@ -241,7 +241,7 @@ def model_bench():
 
 
 def agreement(eras, model_rows, preset_offset):
-    """model_error_pct (architecture section 7, 3): the largest gap between the transistor run's
+    """model_error_pct (design document, Benches and the loop in two runs): the largest gap between the transistor run's
     era skews (eras[0] the preset, eras[k + 1] the code written at slot k) and the model's skew of
     the code it wrote at slot k, up to the first era whose transistor skew is at or past zero
     (the preset's era included), as a share of the preset's offset. Also returns the gaps (s).

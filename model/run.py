@@ -206,7 +206,7 @@ def main(argv=None):
         if not a.table:
             raise RunError(f"case {a.case} needs --table")
         if not 1 <= a.latency <= 4:
-            raise RunError(f"latency {a.latency} outside 1..4 (the plan's budget is 4)")
+            raise RunError(f"latency {a.latency} outside 1..4 (the latency budget is 4: L_WAIT)")
         if a.case == "agreement":
             if not a.start:
                 raise RunError("case agreement needs --start C,F0,N")

@@ -367,6 +367,7 @@ port clocked by clk_log; the map is in the datasheet. Priority: override over fr
 | D_min = line at (0, 0) + spine | ≤ 1.3 ns at tt (R9) | the lowest N·T the loop can reach |
 | loop latency L | ≤ 4 updates (L_WAIT) | lock in 64 cycles from two steps short |
 | detector | mean within ±5 ps, σ ≤ 3 ps, feeders included | the detector offset row's ±15 ps at 3σ |
+| ripple jitter, 600 MHz | tt, one period (N = 1): 1.77 ns × 0.072 %/mV × 30 mV ≈ 38 ps | row ripple_jitter's 60 ps; with N = 2 about twice (R9) |
 | static skew (nominal) | pd 5 + input path 7 + end cells 3 + dither mean Δf ≤ 18 ps | row static_skew's ±40 ps, room for mismatch |
 | power at 800 MHz | each code_reg cell one clock edge per update; the logic's idle registers clock-gated | the 10 mW row |
 

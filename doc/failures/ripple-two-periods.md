@@ -11,7 +11,7 @@
   the model's lock from reset at 600 MHz (bench model, `.ci/run` on commit edceaed) takes
   n_periods = 2 at tt: the one-period crossing lies near coarse 2 (D(0, 32) about 1.54 ns
   against T = 1.667 ns), below the search's first code C_LO = 3, which keeps three coarse steps
-  below the lock for supply and temperature drift. The plan's 38 ps assumed one period, which
+  below the lock for supply and temperature drift. The budget's 38 ps assumed one period, which
   needs D_min at most about 1.3 ns (row line_d_min: 1.434 ns at tt with the extracted fine line).
 - Fix: none yet. What would move it: a shorter D_min (the fine line's input stage and node 4's
   follower, the spine), so that one period fits above C_LO at tt (about 48 ps by the same
