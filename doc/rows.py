@@ -122,7 +122,13 @@ def table(run_label, signoff_dir):
         rows = tomllib.load(fh)["spec"]
     values = read_values(os.path.join(signoff_dir, "spec", "values.csv"))
     with open(os.path.join(signoff_dir, "report.json")) as fh:
-        items = {i["name"]: i for i in json.load(fh)["checks"]["spec"]["items"]}
+        spec = json.load(fh)["checks"]["spec"]
+    items = {i["name"]: i for i in spec["items"]}
+    # a stretch row is no item: the sign-off's note on it says "stretch row NAME, met|missed"
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\w+), (met|missed)\b", note)
+        if m and m.group(1) not in items:
+            items[m.group(1)] = {"status": f"stretch, {m.group(2)}"}
     known = {r["name"] for r in rows}
     unknown = sorted({name for name, _ in values} - known)
     if unknown:

@@ -220,7 +220,7 @@ def table(run_dir, corners):
             sums[c] = None
             ok = False
     for key, name in (("signed", "signed parts added with their signs"),
-                      ("systematic", "systematic: |signed| + magnitudes"),
+                      ("systematic", "systematic: the signed sum's size + magnitudes"),
                       ("rss", "random: 3σ in root-sum-square"),
                       ("budget", "budget: systematic + random RSS"),
                       ("worst", "worst case: every part linear")):

@@ -1,5 +1,6 @@
 """doc/rows.py, the datasheet's table of rows from a sign-off run's folder (a small run folder
 written for the test: tests/cases/rows)."""
+import json
 import os
 import shutil
 import sys
@@ -177,3 +178,12 @@ def test_datasheet_missing_run_fails_unwritten(tmp_path):
         rows.fill_datasheet("a run", str(tmp_path / "none"), sheet, CONFIG, DESIGN)
     assert open(sheet).read() == before
     assert rows.main(["--datasheet", "a run", str(tmp_path / "none")]) == 1
+
+
+def test_stretch_row_status_from_the_notes(tmp_path):
+    d = _run(tmp_path, "row,where,value,unit,netlist\nrandom_jitter,tt,0.37,ps,schematic\n")
+    rep = os.path.join(d, "report.json")
+    data = json.load(open(rep))
+    data["checks"]["spec"]["notes"] = ["stretch row random_jitter, met on the schematic: 0.37 ps"]
+    json.dump(data, open(rep, "w"))
+    assert _line(rows.table("a run", d), "random_jitter (stretch)")[7] == "stretch, met"

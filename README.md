@@ -40,18 +40,17 @@ in the otherwise schematic line: every run from this README's last sign-off on),
 (the sampled loop with tables its bench measures on transistors at the same corner, the RTL in the
 loop). Rows not yet met or not yet built are listed in `signoff/pending`.
 
-Last sign-off: `.ci/run` on a clean clone of commit edceaed (the tests, then `signoff run
-signoff/fine_line.toml` and `signoff run -j 6 signoff/deskew.toml` side by side): fine_line
-SIGNOFF PASS; deskew SIGNOFF FAIL (exit 1), on one item: the planted fault of dec's dropped input
-delay stopped the flow bench with an error instead of failing row logic_hold_slack with a value,
-which the sign-off does not count as caught (now a listed miss in `signoff/pending`; the commit
-after that run adds only that row and these figures, and `.ci/run` was not run again on it). The
-spec check was OPEN: every row met but two of `signoff/pending` (ripple_jitter, not built;
-logic_bench). 61.1 minutes wall, 310.5 CPU-minutes by the benches' own counts (within the budget
-of 330; several benches over their own budgets: pending bench_cpu_budget). Details, every corner,
-each bench's CPU seconds and the register map: `doc/datasheet.md`. Rows marked "(8b6d4d3)" come
-from the `.ci/run` on that earlier commit, "(32dec8b)" from the one before the layout (schematic
-fine line), "(8be4daa)" from the one before the flow.
+Last sign-off: `.ci/run` on a clean clone of commit f0f3e65 (the tests, then `signoff run
+signoff/fine_line.toml` and `signoff run -j 6 signoff/deskew.toml` side by side; the commits after
+it change documents, comments and one error message only): fine_line SIGNOFF PASS; deskew SIGNOFF
+OPEN (exit 0). The spec check was OPEN: every row met but two of `signoff/pending` (ripple_jitter,
+93.6 ps against 60; logic_bench, the listed miss); the faults OPEN, three of four caught (the
+fine-unit fault a listed miss). 72.3 minutes wall, 410.7 CPU-minutes by the benches' own counts:
+over the budget of 330 (pending bench_cpu_budget). Details, every corner, each bench's CPU seconds,
+the skew budget, the pins and the register map: `doc/datasheet.md`; how the design works:
+`doc/design.md`. Rows marked "edceaed" come from the `.ci/run` on that commit, whose rows read the
+same, "(8b6d4d3)" from an earlier one, "(32dec8b)" from the one before the layout (schematic fine
+line), "(8be4daa)" from the one before the flow.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -66,7 +65,7 @@ fine line), "(8be4daa)" from the one before the flow.
 | power at 800 MHz, core + logic (mW) | ≤ 10 | 9.848 = 8.428 + 1.420 | – | – | transistor run with the extracted fine line; logic by OpenSTA on the logic routed by the flow (clock-gated, its clock tree 0.372 mW) at that run's activity (CI on edceaed) | met (by 0.15 mW) |
 | far-leaf phases under 0.40 T from the first edge (the project's own row) | 0 | 0 | 0 | 0 | schematic, transistor run from code_reg's reset (8b6d4d3) | met |
 | lock from reset at 600 MHz (µs) | ≤ 30 | 11.34 | 8.93 | 8.25 | model on tables with the extracted fine line, L = 2 (CI on edceaed) | met |
-| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −32.9 / 46.8, 0 | – | model, extracted fine line's tables, the lock point at eight places within a fine step, 16 phases each (CI on edceaed) | met |
+| supply step 1.80 → 1.71 V in 1 µs at ss: skew (ps), lock drops | ±60, 0 | – | −32.9 / 46.8, 0 | – | model, extracted fine line's tables, the lock point at eight places within a fine step, 16 phases each (CI on edceaed; 47.1 on f0f3e65) | met |
 | logic bench around the model (failures) | 0 | 1 | – | – | model + RTL (CI on 8be4daa) | unmet (F_cal within 3/4, not ±0.5, at one case on the old line's typed-in table; the same case on the resized line's table passes) |
 | outputs unknown after reset (logic) | 0 | 0 | – | – | RTL (CI on 8be4daa) | met |
 | far-leaf runt phases while carries and borrows land at eight phases | 0 | 0 | 0 | 0 | extracted fine line, the rest schematic, the core's idle part tied off, bench carry (CI on edceaed; shortest phase 0.462 / 0.440 / 0.455 T) | met |
@@ -74,8 +73,8 @@ fine line), "(8be4daa)" from the one before the flow.
 | logic routed: DRC and antenna violations | 0 | 0 | – | – | bench flow (CI on edceaed) | met |
 | detector offset, mean ± 3σ of 30 mismatch samples (ps) | ±15 | −5.90 / +5.52 | −8.69 / +8.26 | −4.24 / +3.96 | schematic, bench detector (CI on 32dec8b; the CI on 8be4daa read the same worst figure, −8.69) | met (sized feeders) |
 | fine line drawn: DRC, LVS, extraction; fine span alone (bench fine) | clean, match, ≥ 1.25 | 3.47 | 4.19 | 2.73 | extracted, signoff/fine_line.toml (CI on 8be4daa: SIGNOFF PASS) | met |
-| deterministic jitter at the far leaf, 30 mV p-p of 20 MHz on the supply, codes frozen at the 600 MHz lock (ps) | ≤ 60 at tt (ss: stretch) | 93.6 | 102.6 | – | bench ripple: line, spine and code_reg on transistors, extracted fine line (development runs) | unmet (the path is two periods long at 600 MHz; pending ripple_jitter) |
-| added random jitter at the far leaf, rms (ps), an estimate (stretch) | ≤ 2 | 0.374 | 0.428 | 0.294 | bench noise: impulse sensitivity from charge kicks and .noise at their bias points, extracted fine line (development runs) | met |
+| deterministic jitter at the far leaf, 30 mV p-p of 20 MHz on the supply, codes frozen at the 600 MHz lock (ps) | ≤ 60 at tt (ss: stretch) | 93.6 | 102.6 | – | bench ripple: line, spine and code_reg on transistors, extracted fine line (CI on f0f3e65) | unmet (the path is two periods long at 600 MHz; pending ripple_jitter) |
+| added random jitter at the far leaf, rms (ps), an estimate (stretch) | ≤ 2 | 0.374 | 0.428 | 0.294 | bench noise: impulse sensitivity from charge kicks and .noise at their bias points, extracted fine line (CI on f0f3e65) | met |
 | dither with the gear engaged, K = 4 (fine steps peak to peak; the project's own row) | ≤ 2 | 5 | 5 | 5 | model on the CI tables of edceaed, 600 and 800 MHz | unmet (pending gear_dither) |
 
 code_reg (design document, Code changes): each update is captured once, by the selected tap pair's
