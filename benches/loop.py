@@ -241,8 +241,8 @@ def model_bench():
 
 
 def agreement(eras, model_rows, preset_offset):
-    """model_error_pct (design document, Benches and the loop in two runs): the largest gap between the transistor run's
-    era skews (eras[0] the preset, eras[k + 1] the code written at slot k) and the model's skew of
+    """model_error_pct (design document, Benches and the loop in two runs): the largest gap
+    between the transistor run's era skews (eras[0] the preset, eras[k + 1] the code written at slot k) and the model's skew of
     the code it wrote at slot k, up to the first era whose transistor skew is at or past zero
     (the preset's era included), as a share of the preset's offset. Also returns the gaps (s).
     The model's codes must be the run's own up to there: else the two loops took other

@@ -83,7 +83,7 @@ F_LO_ALT = 1e6
 F_HI = FREQ / 2
 LINEARITY_MAX = 0.25  # the 2q kicks off by more than this: the kicks are not small, the bench fails
 LOCK_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "noise_lock.txt")
-LOCK_FIELDS = ["corner", "n_periods", "coarse", "fine"]
+LOCK_FIELDS = [("corner", str), ("n_periods", int), ("coarse", int), ("fine", int)]
 PFET, PFET_HVT, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"
 
 
@@ -121,34 +121,12 @@ def class_counts(coarse):
 
 
 def read_lock(path=LOCK_FILE):
-    """{corner: {n_periods, coarse, fine}}; fails on a missing file, an unsigned first line or a
-    garbled row."""
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as exc:
-        raise spicerun.BenchError(f"noise: cannot read the lock codes: {exc}") from exc
-    if not lines or not lines[0].startswith("# written by `python3 benches/noise.py lock"):
-        raise spicerun.BenchError(f"noise: {path} does not start with the line that says what wrote it")
-    out = {}
-    for num, ln in enumerate(lines[1:], 2):
-        s = ln.strip()
-        if not s or s.startswith("#"):
-            continue
-        w = s.split()
-        if len(w) != len(LOCK_FIELDS):
-            raise spicerun.BenchError(f"noise: {path} line {num}: {len(w)} fields, not {len(LOCK_FIELDS)}")
-        try:
-            row = {"n_periods": int(w[1]), "coarse": int(w[2]), "fine": int(w[3])}
-        except ValueError as exc:
-            raise spicerun.BenchError(f"noise: {path} line {num}: {exc}") from exc
+    """{corner: {n_periods, coarse, fine}} from the lock file (spicerun.read_written_rows); fails
+    on a value out of range too."""
+    out = spicerun.read_written_rows(path, "python3 benches/noise.py lock", LOCK_FIELDS, "noise")
+    for corner, row in out.items():
         if not (0 <= row["coarse"] <= 63 and 0 <= row["fine"] <= 63 and row["n_periods"] >= 1):
-            raise spicerun.BenchError(f"noise: {path} line {num}: a value out of range")
-        if w[0] in out:
-            raise spicerun.BenchError(f"noise: {path}: corner {w[0]} twice")
-        out[w[0]] = row
-    if not out:
-        raise spicerun.BenchError(f"noise: {path} holds no corner")
+            raise spicerun.BenchError(f"noise: {path}, corner {corner}: a value out of range")
     return out
 
 
@@ -166,7 +144,7 @@ def lock_text(loop_dir, label):
         raise spicerun.BenchError(f"noise lock: no CORNER/command.log under {loop_dir}")
     return "\n".join([f"# written by `python3 benches/noise.py lock LOOP_DIR LABEL` from bench loop's "
                       f"800 MHz lock codes (its own table), {label}: write it again that way, not by hand",
-                      "# " + " ".join(LOCK_FIELDS)] + rows) + "\n"
+                      "# " + " ".join(name for name, _ in LOCK_FIELDS)] + rows) + "\n"
 
 
 # ---- the decks ----
@@ -187,14 +165,7 @@ def circuit(lock, core_file, vdd, title, freq=FREQ):
              "Vdd vpwr 0 {vdd}", "Vss vss 0 0",
              f"Vclk src 0 PULSE(0 {{vdd}} {START + period / 4:.6e} {lb.RISE:.3e} {lb.RISE:.3e} "
              f"{period / 2 - lb.RISE:.6e} {period:.6e})", "Rsrc src pad 50"]
-    for i in cells:
-        lines.append(f"Vc{i} csel{i}_in 0 {vdd if i == c else 0}")
-    for b in range(6):
-        lines.append(f"Vf{b} fc{b}_in 0 {vdd if (f >> b) & 1 else 0}")
-    lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0\nVupd upd_in 0 0")
-    t_rst = pad_edge(2, period)
-    lines.append(f"Vrst rstn_in 0 PWL(0 0 {t_rst:.6e} 0 {t_rst + 20e-12:.6e} {vdd})")
-    lines += tieoff.idle_core_lines(cells)
+    lines += tieoff.frozen_code_lines(cells, c, f, vdd, pad_edge(2, period))
     return lines
 
 

@@ -108,7 +108,8 @@ QUIET = 1.5e-9
 RUN = "ripple"
 PROBES = ["pad", "rx_out", "leaf3", "vpwr"]
 LOCK_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ripple_lock.txt")
-LOCK_FIELDS = ["corner", "coarse", "fine", "f_cal", "n_periods", "coarse_step_ps", "table_skew_ps"]
+LOCK_FIELDS = [("corner", str), ("coarse", int), ("fine", int), ("f_cal", int), ("n_periods", int),
+               ("coarse_step_ps", float), ("table_skew_ps", float)]
 
 
 def n_ripple():
@@ -123,36 +124,13 @@ def n_ripple():
 
 
 def read_lock(path=LOCK_FILE):
-    """{corner: {field: value}} from the lock file; fails on a missing file, a first line that
-    does not say what wrote it, or a garbled row."""
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as exc:
-        raise spicerun.BenchError(f"ripple: cannot read the lock codes: {exc}") from exc
-    if not lines or not lines[0].startswith("# written by `python3 benches/ripple.py lock"):
-        raise spicerun.BenchError(f"ripple: {path} does not start with the line that says what wrote it")
-    out = {}
-    for num, ln in enumerate(lines[1:], 2):
-        s = ln.strip()
-        if not s or s.startswith("#"):
-            continue
-        w = s.split()
-        if len(w) != len(LOCK_FIELDS):
-            raise spicerun.BenchError(f"ripple: {path} line {num}: {len(w)} fields, not {len(LOCK_FIELDS)}")
-        try:
-            row = {"coarse": int(w[1]), "fine": int(w[2]), "f_cal": int(w[3]), "n_periods": int(w[4]),
-                   "coarse_step_ps": float(w[5]), "table_skew_ps": float(w[6])}
-        except ValueError as exc:
-            raise spicerun.BenchError(f"ripple: {path} line {num}: {exc}") from exc
+    """{corner: {field: value}} from the lock file (spicerun.read_written_rows); fails on a value
+    out of range too."""
+    out = spicerun.read_written_rows(path, "python3 benches/ripple.py lock", LOCK_FIELDS, "ripple")
+    for corner, row in out.items():
         if not (0 <= row["coarse"] <= 63 and 0 <= row["fine"] <= 63 and row["n_periods"] >= 1
-                and row["coarse_step_ps"] > 0 and all(math.isfinite(v) for v in row.values())):
-            raise spicerun.BenchError(f"ripple: {path} line {num}: a value out of range")
-        if w[0] in out:
-            raise spicerun.BenchError(f"ripple: {path}: corner {w[0]} twice")
-        out[w[0]] = row
-    if not out:
-        raise spicerun.BenchError(f"ripple: {path} holds no corner")
+                and row["coarse_step_ps"] > 0):
+            raise spicerun.BenchError(f"ripple: {path}, corner {corner}: a value out of range")
     return out
 
 
@@ -191,7 +169,7 @@ def lock_text(model_dir, label):
     """The lock file's text from a model bench run (lock_rows) named `label`."""
     out = [f"# written by `python3 benches/ripple.py lock MODEL_DIR LABEL` from bench model's lock_time "
            f"case and its 600 MHz line table, {label}: write it again that way, not by hand",
-           "# " + " ".join(LOCK_FIELDS)]
+           "# " + " ".join(name for name, _ in LOCK_FIELDS)]
     for corner, r in lock_rows(model_dir):
         out.append(f"{corner} {r['coarse']} {r['fine']} {r['f_cal']} {r['n_periods']} "
                    f"{r['coarse_step_ps']:.1f} {r['table_skew_ps']:.1f}")
@@ -241,14 +219,7 @@ def deck(lock, core_file, vdd, freq=FREQ):
              f"{period / 2 - lb.RISE:.6e} {period:.6e})",
              "Rsrc src pad 50",
              "* the logic's outputs (static: codes frozen, no update) and its buffers (kit buf_2)"]
-    for i in cells:
-        lines.append(f"Vc{i} csel{i}_in 0 {vdd if i == c else 0}")
-    for b in range(6):
-        lines.append(f"Vf{b} fc{b}_in 0 {vdd if (f >> b) & 1 else 0}")
-    lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0\nVupd upd_in 0 0")
-    t_rst = first + RESET_END * period
-    lines.append(f"Vrst rstn_in 0 PWL(0 0 {t_rst:.6e} 0 {t_rst + 20e-12:.6e} {vdd})")
-    lines += tieoff.idle_core_lines(cells)
+    lines += tieoff.frozen_code_lines(cells, c, f, vdd, first + RESET_END * period)
     probes = " ".join(f"v({p})" for p in PROBES)
     lines += [".control", "set num_threads=1", "option noinit", f"save {probes}",
               f"tran {step:.4e} {t_end:.6e} 0 {step:.4e} uic",

@@ -17,6 +17,7 @@ the size falls in (the same decks: 1.9, 6.4 and 22 s). The bins kept are the one
 pick anyway: the loop bench's table deck, run both ways, gave the same crossing times (the
 datasheet's section on sign-off time).
 """
+import math
 import os
 import re
 import resource
@@ -165,3 +166,38 @@ def _failure(name, rc, text, path):
 def bus(prefix, n):
     """Node names prefix0 .. prefix{n-1} as one string."""
     return " ".join(f"{prefix}{i}" for i in range(n))
+
+
+def read_written_rows(path, writer, fields, what):
+    """The rows of a table file that a bench's generator wrote (a lock-code file): its first line
+    "# written by `WRITER ...", then one row a line (lines starting with # skipped), each of
+    len(fields) words converted by fields' (name, type) in order; the first field keys the row.
+    Returns {key: {name: value}} without the key. Fails (BenchError, `what` in the message) on a
+    missing file, a first line that does not name `writer`, a row of another length, a word that
+    does not convert or a number that is not finite, a key twice, or no row."""
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise BenchError(f"{what}: cannot read {path}: {exc}") from exc
+    if not lines or not lines[0].startswith(f"# written by `{writer}"):
+        raise BenchError(f"{what}: {path} does not start with the line that says what wrote it")
+    out = {}
+    for num, ln in enumerate(lines[1:], 2):
+        words = ln.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != len(fields):
+            raise BenchError(f"{what}: {path} line {num}: {len(words)} fields, not {len(fields)}")
+        try:
+            vals = [kind(w) for w, (_, kind) in zip(words, fields)]
+        except ValueError as exc:
+            raise BenchError(f"{what}: {path} line {num}: {exc}") from exc
+        if any(isinstance(v, float) and not math.isfinite(v) for v in vals):
+            raise BenchError(f"{what}: {path} line {num}: a number that is not finite")
+        if vals[0] in out:
+            raise BenchError(f"{what}: {path}: {fields[0][0]} {vals[0]} twice")
+        out[vals[0]] = {name: v for (name, _), v in zip(fields[1:], vals[1:])}
+    if not out:
+        raise BenchError(f"{what}: {path} holds no row")
+    return out

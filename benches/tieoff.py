@@ -309,3 +309,15 @@ def idle_core_lines(cells):
                       f"{sel} fb0 fb1 fb2 fb3 fb4 fb5a fb5b fbh fbq pr1 pr2 pr3 pr4 vpwr vss "
                       "code_reg_idle"))
     return lines
+
+
+def frozen_code_lines(cells, coarse, fine, vdd, t_rst):
+    """Static sources on the logic's lines for codes frozen at (coarse, fine): the select of
+    `coarse` high and the other selects of `cells` low, the fine code's bits, the calibration
+    banks and upd low, and rstn low until t_rst (code_reg takes the codes under its reset), then
+    high; then idle_core_lines(cells)."""
+    lines = [f"Vc{i} csel{i}_in 0 {vdd if i == coarse else 0}" for i in cells]
+    lines += [f"Vf{b} fc{b}_in 0 {vdd if (fine >> b) & 1 else 0}" for b in range(6)]
+    lines.append("Vfh fch_in 0 0\nVfq fcq_in 0 0\nVupd upd_in 0 0")
+    lines.append(f"Vrst rstn_in 0 PWL(0 0 {t_rst:.6e} 0 {t_rst + 20e-12:.6e} {vdd})")
+    return lines + idle_core_lines(cells)
