@@ -134,3 +134,24 @@ def test_lock_file(tmp_path):
     with pytest.raises(spicerun.BenchError):
         noise.read_lock(str(tmp_path / "missing.txt"))
     assert set(noise.read_lock()) == {"tt", "ss", "ff"}
+
+
+# the kicked nodes' drivers as the bench types them in, against the block files: (block file,
+# drain node, gate node) of each class whose driver is a project device pair
+DRIVERS = {"rx_a": ("rx", "a", "in"), "rx_b": ("rx", "b", "a"), "coarse_m": ("coarse_line", "m", "a"),
+           "coarse_y": ("coarse_line", "y", "m"), "fine_r": ("fine_line", "r2", "n2"),
+           "fine_n": ("fine_line", "n3", "r2")}
+
+
+def test_kicked_drivers_match_the_block_files():
+    nodes = noise.kicked_nodes(20)
+    for cls, (block, drain, gate) in DRIVERS.items():
+        text = open(os.path.join(spicerun.ROOT, "spice", f"{block}.spice")).read()
+        found = set()
+        for ln in text.splitlines():
+            w = ln.split()
+            if len(w) >= 7 and w[0].startswith("X") and w[1] == drain and w[2] == gate:
+                size = {k: float(v) for k, v in (t.split("=") for t in w[6:] if "=" in t)}
+                found.add((w[5], size["w"], size["l"]))
+        want = {(model, wd, ln_) for model, wd, ln_, m in nodes[cls][4]}
+        assert want <= found, f"{cls}: the bench's drivers {want} are not in {block}.spice {found}"
