@@ -350,7 +350,9 @@ def build():
     taps(b, sx0, sx1, SW_RAIL[0], "p")
     b.rect("nsdm", sx0 - 0.2, SW_RAIL[0] + 0.57, sx1 + 0.2, YT + 0.125)
     b.rect("npc", sx0 - 0.2, YT + 0.13, sx1 + 0.2, YT + 0.50)
-    b.rect("lvtn", sx0 + 0.3, YT - 1.0 - 0.2, sx1 - 0.3, YT + 0.2)
+    # lvtn at least 0.2 past every gate of the switch row (kit rule lvtn.4b: 0.18); node 4's
+    # refresh device ends the row at sx1, so the layer runs on to the implant's edge
+    b.rect("lvtn", sx0 + 0.3, YT - 1.0 - 0.2, sx1 + 0.2, YT + 0.2)
     # the two vss rails joined in met2 at both ends of the inverter row
     for x in (sx0 + 0.3, xr - 0.3):
         b.via(x, 0.24)
