@@ -281,10 +281,10 @@ runs): DRC clean in the sign-off's decks, the kit's KLayout manufacturing deck (
 and Magic's full rules (density and antenna rules not run); clean too in the kit's other KLayout
 deck, sky130A.lydrc with its front-end rules on, which adds rule lvtn.4b (a development run on
 commit 0341336, not part of CI); LVS (netgen) matches: 43 MOSFETs drawn as 130 fingers, 63 units
-and three least plates; extraction 191 capacitors. Extracted at typical: each unit's island 0.43 fF to its node's comb (in
-parallel with the plate), each plate node x 0.61 fF a unit to the rest on nodes 1 to 3 and 0.68 /
-0.73 / 0.77 / 0.80 fF a unit on node 4's banks of 8 / 4 / 2 / 1; each node 7.6 fF to the rest (node
-4: 8.6), against 3 fF estimated on the schematic.
+and three least plates; extraction 191 capacitors. Extracted at typical: each unit's island 0.43
+fF to its node's comb (in parallel with the plate), each plate node x 0.61 fF a unit to the rest on
+nodes 1 to 3 and 0.68 / 0.73 / 0.77 / 0.80 fF a unit on node 4's banks of 8 / 4 / 2 / 1; each node
+7.6 fF to the rest (node 4: 8.6), against 3 fF estimated on the schematic.
 
 Bench `fine` (the fine line alone as the line has it: the tap tree's last stages in, the spine and
 its four 100 fF leaves out, code_reg's fine-node cells and bank-gate drivers; four coarse cells for
